@@ -1,0 +1,104 @@
+//! Cell descriptions (cells/*.toml): function, pins and every arc, written in Liberty's own
+//! names. The characteriser runs what an arc lists and nothing else.
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CellDesc {
+    pub name: String,
+    /// combinational, flip_flop, latch or clock_gate
+    pub kind: String,
+    /// subcircuit port order is read from the netlist; these are the logic pins
+    pub pins: Vec<PinDesc>,
+    #[serde(default)]
+    pub ff: Option<StateDesc>,
+    pub arcs: Vec<ArcDesc>,
+    /// arcs the kit has that we do not characterise yet, with the reason
+    #[serde(default)]
+    pub not_characterised: Vec<NotCharacterised>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PinDesc {
+    pub name: String,
+    /// input or output
+    pub direction: String,
+    #[serde(default)]
+    pub function: Option<String>,
+    #[serde(default)]
+    pub clock: bool,
+}
+
+/// The ff group: internal state names, clock and next state.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct StateDesc {
+    pub state: [String; 2],
+    pub clocked_on: String,
+    pub next_state: String,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ArcDesc {
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_type: String,
+    #[serde(default)]
+    pub timing_sense: Option<String>,
+    /// Liberty table groups this arc has
+    pub tables: Vec<String>,
+    /// allowed states of the other inputs; the delay tables take the slowest
+    #[serde(default)]
+    pub side_states: Vec<BTreeMap<String, bool>>,
+    /// constraints: the outcome that passes (captured or kept)
+    #[serde(default)]
+    pub pass: Option<String>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct NotCharacterised {
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub reason: String,
+}
+
+impl CellDesc {
+    pub fn load(path: &Path) -> Result<CellDesc> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read", path.display()))?;
+        let desc: CellDesc = toml::from_str(&text).map_err(|e| anyhow::anyhow!("{}: {e}", path.display()))?;
+        desc.check().with_context(|| path.display().to_string())?;
+        Ok(desc)
+    }
+
+    /// Every arc names pins the cell has, and constraints state their pass test.
+    pub fn check(&self) -> Result<()> {
+        for arc in &self.arcs {
+            for pin in [&arc.related_pin, &arc.pin] {
+                if !self.pins.iter().any(|p| &p.name == pin) {
+                    bail!("{}: arc names pin {pin}, which the cell does not have", self.name);
+                }
+            }
+            let constraint = arc.timing_type.starts_with("setup") || arc.timing_type.starts_with("hold")
+                || arc.timing_type.starts_with("recovery") || arc.timing_type.starts_with("removal");
+            match (&arc.pass, constraint) {
+                (None, true) => bail!("{}: {} arc {} to {} has no pass test", self.name, arc.timing_type, arc.related_pin, arc.pin),
+                (Some(p), true) if p != "captured" && p != "kept" => bail!("{}: pass test {p} is neither captured nor kept", self.name),
+                (Some(_), false) => bail!("{}: {} arc has a pass test", self.name, arc.timing_type),
+                _ => {}
+            }
+        }
+        Ok(())
+    }
+
+    pub fn pin(&self, name: &str) -> Option<&PinDesc> {
+        self.pins.iter().find(|p| p.name == name)
+    }
+}

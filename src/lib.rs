@@ -1,0 +1,4 @@
+pub mod cell;
+pub mod kit;
+pub mod liberty;
+pub mod model;

@@ -1,0 +1,4 @@
+//! Liberty: a reader for the kit's files and the writer of our own library.
+
+pub mod parse;
+pub mod write;
