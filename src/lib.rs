@@ -1,4 +1,10 @@
 pub mod cell;
+pub mod characterise;
+pub mod job;
 pub mod kit;
 pub mod liberty;
 pub mod model;
+pub mod netlist;
+pub mod output;
+pub mod spice;
+pub mod table;

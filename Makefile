@@ -1,0 +1,37 @@
+# Test command of the project: make check
+EPTICK := target/release/eptick
+JOB := jobs/ci.toml
+BUILD := build
+LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
+JOBS ?= $(shell nproc)
+
+.PHONY: check build unit characterise readcheck signoff pending bench
+
+check: build unit characterise readcheck signoff pending
+
+build:
+	cargo build --release --locked
+
+unit: build
+	cargo test --release --locked
+
+# the CI sample, afresh: the deck cache is emptied first
+characterise: build
+	rm -rf $(BUILD)/cache $(BUILD)/work $(BUILD)/models $(BUILD)/lib
+	$(EPTICK) -j $(JOBS) run $(JOB)
+
+readcheck:
+	EPTICK_LIB=$(LIB) sta -no_init -exit tcl/read_lib.tcl
+	yosys -q -s yosys/read_lib.ys -p "read_liberty -lib $(LIB)"
+	@echo "OpenSTA and Yosys read $(LIB) without a warning"
+
+signoff:
+	signoff run signoff/eptick.toml | tee $(BUILD)/signoff.log
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "signoff did not pass"; exit 1; }
+
+pending:
+	sh signoff/pending_check.sh signoff/pending
+
+bench: build
+	rm -rf $(BUILD)/bench
+	/usr/bin/time -f "wall %e s" taskset -c 0,1 $(EPTICK) -j 2 --build $(BUILD)/bench characterise $(JOB)

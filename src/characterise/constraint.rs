@@ -1,0 +1,470 @@
+//! Setup and hold of a flip-flop at one slew pair. One deck runs, for each D edge, the
+//! reference clock-to-Q, the bisection for the capture boundary tm, a golden-section
+//! search for the least D-to-Q delay in ln(s - tm), and the hold bisection with the pushout
+//! found at setup as its limit. The searches themselves run in ngspice's control language.
+
+use super::ramp::{full_swing, Edge};
+use super::Setting;
+use crate::model::{Conditions, ConstraintPoint};
+use crate::netlist::{supply_node, Subckt};
+use crate::spice::{self, num, Deck, Record};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+
+/// Search limits, all fixed by the job so the deck text fixes the result.
+#[derive(Debug, Clone)]
+pub struct SearchLimits {
+    pub resolution: f64,
+    pub max_steps: usize,
+    /// transients of the least D-to-Q search, and how many of them are golden-section steps
+    pub min_steps: usize,
+    pub golden_steps: usize,
+    pub golden_low: f64,
+    pub golden_high: f64,
+    /// least pushout allowed in the hold search, as a share of tcq0 and in seconds
+    pub floor_share: f64,
+    pub floor_least: f64,
+}
+
+/// The hold search compares each run's clock-to-Q with tcq0 plus the pushout found at
+/// setup. Where that pushout is below half the arc bound (2.5 % of tcq0, 1 ps at least),
+/// the floor takes its place, because D's return edge couples about a picosecond into Q
+/// and a smaller limit would read that as a failed hold.
+impl Default for SearchLimits {
+    fn default() -> Self {
+        SearchLimits {
+            resolution: 0.25e-12,
+            max_steps: 16,
+            min_steps: 8,
+            golden_steps: 5,
+            golden_low: 0.5e-12,
+            golden_high: 200e-12,
+            floor_share: 0.025,
+            floor_least: 1e-12,
+        }
+    }
+}
+
+/// Times of the stimulus for one slew pair.
+#[derive(Debug, Clone)]
+pub struct Layout {
+    pub clock_ramp: f64,
+    pub data_ramp: [f64; 2],
+    pub t_init: f64,
+    pub t_fall: f64,
+    pub t_edge: f64,
+    pub t_stop: f64,
+    pub s_far: f64,
+    pub h_far: f64,
+    pub t_step: f64,
+}
+
+pub fn layout(conditions: &Conditions, clock_slew: f64, data_slew: f64) -> Result<Layout> {
+    let clock_ramp = full_swing(conditions, clock_slew, Edge::Rise)?;
+    let data_ramp = [full_swing(conditions, data_slew, Edge::Rise)?, full_swing(conditions, data_slew, Edge::Fall)?];
+    let rd = data_ramp[0].max(data_ramp[1]);
+    let t_init = 0.1e-9 + clock_ramp / 2.0;
+    let t_fall = t_init + clock_ramp + 1e-9;
+    let s_far = rd + clock_ramp / 2.0 + 1e-9;
+    let t_edge = t_fall + clock_ramp / 2.0 + s_far + rd / 2.0 + 0.1e-9;
+    let t_stop = t_edge + clock_ramp / 2.0 + 2e-9;
+    let h_far = t_stop - t_edge + rd;
+    Ok(Layout { clock_ramp, data_ramp, t_init, t_fall, t_edge, t_stop, s_far, h_far, t_step: 2e-12 })
+}
+
+/// Brackets wide enough for the kit's flip-flops at these ramps: D settling half the two
+/// ramps and 100 ps after the clock does not capture, and half the ramps and 500 ps before
+/// it does. Each widening moves both ends out by another 200 ps, within the stimulus.
+pub fn brackets(layout: &Layout, widen: u32) -> ([f64; 2], [f64; 2]) {
+    let rd = layout.data_ramp[0].max(layout.data_ramp[1]);
+    let span = (layout.clock_ramp + rd) / 2.0;
+    let extra = 200e-12 * widen as f64;
+    let earliest = rd - layout.s_far + 50e-12;
+    let latest = layout.s_far - rd;
+    let setup = [-span - 100e-12 - extra, (span + 0.5e-9 + extra).min(latest)];
+    let hold = [(-span - 100e-12 - extra).max(earliest), span + 0.5e-9 + extra];
+    (setup, hold)
+}
+
+pub fn deck(
+    setting: &Setting,
+    subckt: &Subckt,
+    clock_slew: f64,
+    data_slew: f64,
+    edges: &[Edge],
+    limits: &SearchLimits,
+    widen: u32,
+) -> Result<Deck> {
+    let conditions = &setting.conditions;
+    let layout = layout(conditions, clock_slew, data_slew)?;
+    let vdd = conditions.nom_voltage;
+    let instance = subckt.instance("x1", |port| {
+        supply_node(port).or_else(|| match port {
+            "CLK" => Some("clk".into()),
+            "D" => Some("d".into()),
+            "Q" => Some("q".into()),
+            _ => None,
+        })
+    })?;
+    let (setup_bracket, hold_bracket) = brackets(&layout, widen);
+
+    let mut searches = String::new();
+    for &edge in edges {
+        let (v0, v1, threshold) = match edge {
+            Edge::Rise => (0.0, vdd, conditions.output_threshold_pct_rise),
+            Edge::Fall => (vdd, 0.0, conditions.output_threshold_pct_fall),
+        };
+        let mut measure_params = BTreeMap::new();
+        for (key, value) in [
+            ("q_mid", threshold / 100.0 * vdd),
+            ("t_from", layout.t_edge - layout.clock_ramp / 2.0),
+            ("t_stop", layout.t_stop),
+            ("t_edge", layout.t_edge),
+            ("q0", v0),
+            ("q1", v1),
+            ("band", 0.1 * vdd),
+        ] {
+            measure_params.insert(key.to_string(), num(value));
+        }
+        let measure = spice::render(spice::template("measure_q")?, &measure_params)?;
+        let mut params: BTreeMap<String, String> = BTreeMap::new();
+        params.insert("measure".into(), measure);
+        params.insert("edge".into(), edge.name().into());
+        params.insert("edge_name".into(), format!("D {}", if edge == Edge::Rise { "rising" } else { "falling" }));
+        for (key, value) in [
+            ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
+            ("v0", v0),
+            ("v1", v1),
+            ("s_far", layout.s_far),
+            ("h_far", layout.h_far),
+            ("t_step", layout.t_step),
+            ("t_stop", layout.t_stop),
+            ("s_lo", setup_bracket[0]),
+            ("s_hi", setup_bracket[1]),
+            ("h_lo", hold_bracket[0]),
+            ("h_hi", hold_bracket[1]),
+            ("resolution", limits.resolution),
+            ("u_lo", (limits.golden_low / 1e-12).ln()),
+            ("u_hi", (limits.golden_high / 1e-12).ln()),
+        ] {
+            params.insert(key.into(), num(value));
+        }
+        params.insert("max_steps".into(), (limits.max_steps + 2).to_string());
+        params.insert("golden_steps".into(), limits.golden_steps.to_string());
+        params.insert("min_steps".into(), limits.min_steps.to_string());
+        params.insert("floor_share".into(), num(limits.floor_share));
+        params.insert("floor_least".into(), num(limits.floor_least));
+        searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
+    }
+
+    let mut params: BTreeMap<String, String> = BTreeMap::new();
+    params.insert(
+        "title".into(),
+        format!("{} setup and hold, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew)),
+    );
+    params.insert("models".into(), setting.models.display().to_string());
+    params.insert("section".into(), setting.section.clone());
+    params.insert("subckt".into(), subckt.text.clone());
+    params.insert("temp".into(), num(conditions.nom_temperature));
+    params.insert("vdd".into(), num(vdd));
+    params.insert("instance".into(), instance);
+    params.insert("searches".into(), searches);
+    for (key, value) in [
+        ("clock_ramp", layout.clock_ramp),
+        ("t_init", layout.t_init),
+        ("t_fall", layout.t_fall),
+        ("t_edge", layout.t_edge),
+        ("s_far", layout.s_far),
+        ("h_far", layout.h_far),
+        ("load", setting.constraint_load),
+    ] {
+        params.insert(key.into(), num(value));
+    }
+    let text = spice::render(spice::template("flop_constraint")?, &params)?;
+    Ok(Deck { name: format!("{} setup/hold {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+}
+
+/// Why one edge's searches gave no result.
+#[derive(Debug, Clone, PartialEq)]
+pub enum EdgeFailure {
+    /// the two ends of a bracket gave the same outcome
+    EndsAgree(&'static str),
+    /// the bracket was still wider than the resolution when the steps ran out
+    OutOfSteps(&'static str),
+    /// the reference run did not capture
+    Reference,
+}
+
+/// Read one edge's records into a constraint point.
+pub fn read_edge(
+    records: &[Record],
+    edge: Edge,
+    clock_slew: f64,
+    data_slew: f64,
+    limits: &SearchLimits,
+) -> Result<std::result::Result<ConstraintPoint, EdgeFailure>> {
+    let mine: Vec<&Record> = records.iter().filter(|r| r.fields.get("edge").map(String::as_str) == Some(edge.name())).collect();
+    let find = |kind: &str| -> Result<&Record> {
+        mine.iter().copied().find(|r| r.kind == kind).ok_or_else(|| anyhow!("no `eptick {kind}` line for D {}", edge.name()))
+    };
+    let reference = find("ref")?;
+    if reference.outcome()? != spice::Outcome::Captured {
+        return Ok(Err(EdgeFailure::Reference));
+    }
+    let tcq0 = reference.value("dly")?;
+
+    // capture boundary
+    let tm_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "tm").collect();
+    let tm_result = find("tmresult")?;
+    match search_verdict(&tm_steps, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), limits)? {
+        Verdict::Found(_) => {}
+        Verdict::EndsAgree => return Ok(Err(EdgeFailure::EndsAgree("setup"))),
+        Verdict::OutOfSteps => return Ok(Err(EdgeFailure::OutOfSteps("setup"))),
+    }
+    if !tm_result.flag("ok")? {
+        bail!("D {}: the deck's capture search disagrees with its own steps", edge.name());
+    }
+    let tm = tm_result.value("hi")?;
+
+    // least D-to-Q among the visited points
+    let visited: Vec<(f64, f64)> = mine
+        .iter()
+        .filter(|r| r.kind == "min")
+        .map(|r| Ok((r.value("s")?, r.value("dly")?, r.outcome()?)))
+        .collect::<Result<Vec<_>>>()?
+        .into_iter()
+        .filter(|(_, _, outcome)| *outcome == spice::Outcome::Captured)
+        .map(|(s, dly, _)| (s, dly))
+        .collect();
+    // the deck picks the least s + tcq in full precision; its pick must be a visited point
+    // and the least within the six digits echoed
+    let setup_line = find("setup")?;
+    let best = (setup_line.value("s")?, setup_line.value("dly")?);
+    let least = least_dq(&visited).ok_or_else(|| anyhow!("D {}: no minimisation step captured", edge.name()))?;
+    if !visited.iter().any(|p| *p == best) || (best.0 + best.1) - (least.0 + least.1) > 0.01e-12 {
+        bail!("D {}: the deck's least D-to-Q point differs from its steps", edge.name());
+    }
+    let pushout = best.1 - tcq0;
+    let (fit_tau, _) = fit_pushout(&visited, tm).context(format!("D {} pushout fit", edge.name()))?;
+    let limit = best.1.max(tcq0 + (limits.floor_share * tcq0).max(limits.floor_least));
+    if (setup_line.value("limit")? - limit).abs() > 1e-5 * limit {
+        bail!("D {}: the deck's hold limit {} differs from {limit:e}", edge.name(), setup_line.text("limit")?);
+    }
+
+    // hold
+    let hold_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "hold").collect();
+    let hold = match search_verdict(&hold_steps, "h", |r| Ok(r.outcome()? == spice::Outcome::Captured && r.value("dly")? <= limit), limits)? {
+        Verdict::Found(value) => value,
+        Verdict::EndsAgree => return Ok(Err(EdgeFailure::EndsAgree("hold"))),
+        Verdict::OutOfSteps => return Ok(Err(EdgeFailure::OutOfSteps("hold"))),
+    };
+    let transients = mine.iter().filter(|r| r.is_transient()).count();
+    Ok(Ok(ConstraintPoint {
+        edge: edge.name().into(),
+        clock_slew,
+        data_slew,
+        tcq0,
+        tm,
+        setup: best.0,
+        pushout,
+        hold,
+        fit_setup: tm + fit_tau,
+        fit_tau,
+        transients,
+    }))
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Verdict {
+    Found(f64),
+    EndsAgree,
+    OutOfSteps,
+}
+
+/// Replay a bisection from its steps: the first two are the failing and the passing end,
+/// the rest are midpoints. The result is the passing end of the final bracket, and only
+/// when the bracket closed within the step limit.
+pub fn search_verdict(
+    steps: &[&Record],
+    variable: &str,
+    pass: impl Fn(&Record) -> Result<bool>,
+    limits: &SearchLimits,
+) -> Result<Verdict> {
+    if steps.len() < 2 {
+        bail!("a search echoed {} steps, fewer than its two ends", steps.len());
+    }
+    let (low, high) = (steps[0], steps[1]);
+    if pass(low)? || !pass(high)? {
+        return Ok(Verdict::EndsAgree);
+    }
+    let mut lo = low.value(variable)?;
+    let mut hi = high.value(variable)?;
+    let midpoints = &steps[2..];
+    if midpoints.len() > limits.max_steps {
+        return Ok(Verdict::OutOfSteps);
+    }
+    for step in midpoints {
+        let value = step.value(variable)?;
+        // the deck echoes six significant digits
+        if (value - (lo + hi) / 2.0).abs() > 1e-5 * value.abs().max((hi - lo).abs()) + 1e-18 {
+            bail!("search step {variable}={value} is not the midpoint of [{lo}, {hi}]");
+        }
+        if pass(step)? {
+            hi = value;
+        } else {
+            lo = value;
+        }
+    }
+    if (hi - lo).abs() > limits.resolution {
+        return Ok(Verdict::OutOfSteps);
+    }
+    Ok(Verdict::Found(hi))
+}
+
+/// The visited point with the least D-to-Q delay s + tcq; of equal ones, the first.
+pub fn least_dq(points: &[(f64, f64)]) -> Option<(f64, f64)> {
+    points.iter().copied().fold(None, |best: Option<(f64, f64)>, point| match best {
+        Some(b) if b.0 + b.1 <= point.0 + point.1 => Some(b),
+        _ => Some(point),
+    })
+}
+
+/// Least-squares fit of tcq = a - tau ln(s - tm), which puts the least D-to-Q delay at
+/// s = tm + tau. The log law holds only near tm, and with slow clocks tcq even dips below
+/// tcq0 further out, so the fit takes the visited points within 0.3 of the best one in
+/// ln(s - tm), or the three nearest where fewer lie that close. Returns (tau, a).
+pub fn fit_pushout(points: &[(f64, f64)], tm: f64) -> Result<(f64, f64)> {
+    let best = least_dq(points).ok_or_else(|| anyhow!("no points to fit"))?;
+    if best.0 <= tm {
+        bail!("the least D-to-Q point lies at or below tm");
+    }
+    let centre = (best.0 - tm).ln();
+    let mut usable: Vec<(f64, f64)> = points.iter().filter(|(s, _)| *s > tm).map(|(s, tcq)| ((s - tm).ln(), *tcq)).collect();
+    usable.sort_by(|a, b| (a.0 - centre).abs().partial_cmp(&(b.0 - centre).abs()).unwrap());
+    let near = usable.iter().filter(|p| (p.0 - centre).abs() <= 0.3).count();
+    usable.truncate(near.max(3));
+    if usable.len() < 3 {
+        bail!("{} points above tm, the fit needs 3", usable.len());
+    }
+    let n = usable.len() as f64;
+    let mean_x = usable.iter().map(|p| p.0).sum::<f64>() / n;
+    let mean_y = usable.iter().map(|p| p.1).sum::<f64>() / n;
+    let sxx: f64 = usable.iter().map(|p| (p.0 - mean_x).powi(2)).sum();
+    let sxy: f64 = usable.iter().map(|p| (p.0 - mean_x) * (p.1 - mean_y)).sum();
+    if sxx <= 0.0 {
+        bail!("the visited points all lie at one distance from tm");
+    }
+    let tau = -sxy / sxx;
+    if !(tau > 0.0) {
+        bail!("the fitted time constant {tau} is not positive");
+    }
+    Ok((tau, mean_y + tau * mean_x))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn step(s: f64, pass: bool) -> Record {
+        let mut fields = BTreeMap::new();
+        fields.insert("s".to_string(), format!("{s:e}"));
+        fields.insert("out".to_string(), if pass { "1" } else { "2" }.to_string());
+        Record { kind: "tm".into(), fields }
+    }
+
+    /// Steps of a true bisection on a boundary at `edge`.
+    fn bisection(lo: f64, hi: f64, edge: f64, count: usize) -> Vec<Record> {
+        let mut steps = vec![step(lo, lo >= edge), step(hi, hi >= edge)];
+        let (mut a, mut b) = (lo, hi);
+        for _ in 0..count {
+            let m = (a + b) / 2.0;
+            steps.push(step(m, m >= edge));
+            if m >= edge {
+                b = m
+            } else {
+                a = m
+            }
+        }
+        steps
+    }
+
+    fn verdict(steps: &[Record]) -> Verdict {
+        let refs: Vec<&Record> = steps.iter().collect();
+        search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).unwrap()
+    }
+
+    #[test]
+    fn a_closed_bisection_gives_its_passing_end() {
+        // 4 ps wide bracket, 0.25 ps resolution: 4 halvings close it
+        match verdict(&bisection(0.0, 4e-12, 1.3e-12, 4)) {
+            Verdict::Found(value) => assert!((value - 1.5e-12).abs() < 1e-18),
+            other => panic!("{other:?}"),
+        }
+    }
+
+    #[test]
+    fn ends_that_agree_fail() {
+        assert_eq!(verdict(&bisection(2e-12, 4e-12, 1e-12, 3)), Verdict::EndsAgree);
+        assert_eq!(verdict(&bisection(0.0, 4e-12, 5e-12, 3)), Verdict::EndsAgree);
+    }
+
+    #[test]
+    fn a_search_one_step_past_its_limit_fails() {
+        // 16 midpoints close a 16 ns bracket to 0.244 ps; a 17th step is past the count
+        let limit = SearchLimits::default().max_steps;
+        assert!(matches!(verdict(&bisection(0.0, 16e-9, 3.3e-9, limit)), Verdict::Found(_)));
+        assert_eq!(verdict(&bisection(0.0, 32e-9, 3.3e-9, limit + 1)), Verdict::OutOfSteps);
+        // and a bracket still open when the steps end
+        assert_eq!(verdict(&bisection(0.0, 32e-9, 3.3e-9, limit)), Verdict::OutOfSteps);
+    }
+
+    #[test]
+    fn a_step_off_the_midpoint_is_an_error() {
+        let mut steps = bisection(0.0, 4e-12, 1.3e-12, 4);
+        steps[3] = step(0.9e-12, false);
+        let refs: Vec<&Record> = steps.iter().collect();
+        assert!(search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).is_err());
+    }
+
+    #[test]
+    fn least_dq_in_both_orders() {
+        let a = (40e-12, 190e-12);
+        let b = (50e-12, 185e-12);
+        assert_eq!(least_dq(&[a, b]), Some(a));
+        assert_eq!(least_dq(&[b, a]), Some(a));
+        assert_eq!(least_dq(&[]), None);
+    }
+
+    #[test]
+    fn the_fit_recovers_a_log_law() {
+        // tcq = 250 ps - 10 ps ln((s - tm)/1 ps): least s + tcq at s = tm + 10 ps
+        let tm = 30e-12;
+        let tau = 10e-12;
+        let points: Vec<(f64, f64)> =
+            [4.0, 7.0, 9.0, 10.5, 12.0, 16.0, 25.0].iter().map(|d| (tm + d * 1e-12, 250e-12 - tau * (d * 1e-12 / 1e-12f64).ln())).collect();
+        let (fitted, _) = fit_pushout(&points, tm).unwrap();
+        assert!((fitted - tau).abs() < 1e-15, "{fitted:e}");
+        assert!(fit_pushout(&points[..2], tm).is_err());
+    }
+
+    #[test]
+    fn brackets_stay_inside_the_stimulus() {
+        let layout = Layout {
+            clock_ramp: 2.5e-9,
+            data_ramp: [2.5e-9, 2.5e-9],
+            t_init: 0.0,
+            t_fall: 0.0,
+            t_edge: 10e-9,
+            t_stop: 13e-9,
+            s_far: 4.75e-9,
+            h_far: 5e-9,
+            t_step: 2e-12,
+        };
+        for widen in 0..3 {
+            let (setup, hold) = brackets(&layout, widen);
+            assert!(setup[0] < setup[1] && hold[0] < hold[1]);
+            assert!(setup[1] <= layout.s_far - 2.5e-9 + 1e-18);
+            assert!(hold[0] >= 2.5e-9 - layout.s_far);
+        }
+    }
+}

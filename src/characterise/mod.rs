@@ -1,0 +1,254 @@
+//! Characterisation of one job: pin capacitances, NLDM tables with their refinement and
+//! test points, clock-to-Q, and flip-flop setup and hold.
+
+pub mod capacitance;
+pub mod constraint;
+pub mod nldm;
+pub mod ramp;
+
+use crate::model::Conditions;
+use std::path::PathBuf;
+
+/// What every deck of a job shares.
+#[derive(Debug, Clone)]
+pub struct Setting {
+    pub conditions: Conditions,
+    pub models: PathBuf,
+    pub section: String,
+    /// Q load of the constraint decks, farads
+    pub constraint_load: f64,
+}
+
+use crate::cell::CellDesc;
+use crate::job::Job;
+use crate::kit::{self, KitPaths};
+use crate::model::{ArcModel, CellModel, ConstraintPoint, Exclusion, Table};
+use crate::netlist::{self, Subckt};
+use crate::spice::Runner;
+use anyhow::{anyhow, Context, Result};
+use ramp::Edge;
+use std::path::Path;
+
+/// Setup found by search and by the pushout fit must agree this closely.
+pub const FIT_AGREEMENT: f64 = 2e-12;
+
+pub fn setting(job: &Job, paths: &KitPaths) -> Result<Setting> {
+    Ok(Setting {
+        conditions: kit::read_conditions(&paths.lib)?,
+        models: paths.models.clone(),
+        section: job.section.clone(),
+        constraint_load: job.constraints.load,
+    })
+}
+
+pub fn kit_paths(job: &Job) -> Result<KitPaths> {
+    let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+    kit::kit_paths(&root, &job.pdk, &job.library, &job.corner)
+}
+
+pub fn subckt(job: &Job, paths: &KitPaths, cell: &str) -> Result<Subckt> {
+    match job.netlists.get(cell) {
+        Some(path) => netlist::read(path, cell),
+        None => netlist::read(&paths.spice, cell),
+    }
+}
+
+/// One cell: its description, its model, and what its searches and rounds cost.
+pub struct CellResult {
+    pub desc: CellDesc,
+    pub model: CellModel,
+    pub notes: Vec<String>,
+}
+
+/// Characterise every cell of a job. Arcs, constraint pairs and capacitance decks of all
+/// cells run side by side; the runner keeps the number of ngspice processes to its workers.
+pub fn run_job(job: &Job, cells_folder: &Path, runner: &Runner) -> Result<Vec<CellResult>> {
+    let paths = kit_paths(job)?;
+    let setting = setting(job, &paths)?;
+    let mut prepared = Vec::new();
+    for name in &job.cells {
+        let desc = CellDesc::load(&cells_folder.join(format!("{name}.toml")))?;
+        let subckt = subckt(job, &paths, name)?;
+        let area = kit::lef_area(&paths.lef, name)?;
+        let ranges = kit::kit_ranges(&paths.lib, name)?;
+        prepared.push((desc, subckt, area, ranges));
+    }
+
+    std::thread::scope(|scope| {
+        let handles: Vec<_> = prepared
+            .iter()
+            .map(|(desc, subckt, area, ranges)| {
+                let setting = &setting;
+                scope.spawn(move || characterise_cell(job, setting, runner, desc, subckt, *area, ranges.max_load))
+            })
+            .collect();
+        handles.into_iter().map(|h| h.join().map_err(|_| anyhow!("a cell's thread panicked"))?).collect()
+    })
+}
+
+fn characterise_cell(
+    job: &Job,
+    setting: &Setting,
+    runner: &Runner,
+    desc: &CellDesc,
+    subckt: &Subckt,
+    area: f64,
+    max_load: f64,
+) -> Result<CellResult> {
+    let mut model = CellModel { name: desc.name.clone(), area, capacitances: vec![], arcs: vec![], constraints: vec![], excluded: vec![] };
+    let mut notes = Vec::new();
+    let grid = nldm::Grid {
+        slews: nldm::geometric(job.tables.first_slew, setting.conditions.default_max_transition, job.tables.slews),
+        loads: nldm::geometric(job.tables.first_load, max_load, job.tables.loads),
+    };
+
+    std::thread::scope(|scope| -> Result<()> {
+        // delay arcs
+        let arc_handles: Vec<_> = desc
+            .arcs
+            .iter()
+            .enumerate()
+            .filter(|(_, arc)| job.wants("tables") && arc.pass.is_none())
+            .map(|(k, arc)| {
+                let grid = grid.clone();
+                let seed = job.seed.wrapping_add(k as u64);
+                (arc, scope.spawn(move || nldm::characterise_arc(runner, setting, subckt, desc, arc, grid, seed)))
+            })
+            .collect();
+
+        // capacitance
+        let capacitance = job.wants("capacitance").then(|| {
+            scope.spawn(move || -> Result<Vec<crate::model::PinCapacitance>> {
+                let deck = capacitance::deck(setting, subckt, desc, job.capacitance.slew)?;
+                let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
+                capacitance::read(&output.records, desc)
+            })
+        });
+
+        // setup and hold
+        let has_constraints = desc.arcs.iter().any(|a| a.pass.is_some());
+        let constraints = (job.wants("constraints") && has_constraints).then(|| scope.spawn(move || constraints(job, setting, runner, desc, subckt)));
+
+        for (arc, handle) in arc_handles {
+            let result = handle.join().map_err(|_| anyhow!("an arc's thread panicked"))??;
+            notes.push(format!("{} to {}: {} rounds, {} refinement points", arc.related_pin, arc.pin, result.rounds, result.points));
+            match result.model {
+                Ok(arc_model) => model.arcs.push(arc_model),
+                Err(reason) => model.excluded.push(Exclusion { what: format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin), reason }),
+            }
+        }
+        if let Some(handle) = capacitance {
+            model.capacitances = handle.join().map_err(|_| anyhow!("the capacitance thread panicked"))??;
+        }
+        if let Some(handle) = constraints {
+            let (points, arcs, excluded) = handle.join().map_err(|_| anyhow!("the constraint thread panicked"))??;
+            model.constraints = points;
+            model.arcs.extend(arcs);
+            model.excluded.extend(excluded);
+        }
+        Ok(())
+    })?;
+    Ok(CellResult { desc: desc.clone(), model, notes })
+}
+
+type ConstraintOutcome = (Vec<ConstraintPoint>, Vec<ArcModel>, Vec<Exclusion>);
+
+/// Setup and hold on the job's slew grid. An edge whose bracket ends agree is searched
+/// again with a wider bracket, twice at most; a point still missing leaves its arc out.
+fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, subckt: &Subckt) -> Result<ConstraintOutcome> {
+    let limits = constraint::SearchLimits::default();
+    let mut pending: Vec<(f64, f64, Vec<Edge>)> = Vec::new();
+    for &clock in &job.constraints.clock_slews {
+        for &data in &job.constraints.data_slews {
+            pending.push((clock, data, vec![Edge::Rise, Edge::Fall]));
+        }
+    }
+    let mut points: Vec<ConstraintPoint> = Vec::new();
+    let mut failures: Vec<String> = Vec::new();
+    for widen in 0..3u32 {
+        if pending.is_empty() {
+            break;
+        }
+        let decks = pending
+            .iter()
+            .map(|(clock, data, edges)| constraint::deck(setting, subckt, *clock, *data, edges, &limits, widen))
+            .collect::<Result<Vec<_>>>()?;
+        let outputs = runner.run(&decks);
+        let mut again = Vec::new();
+        for ((clock, data, edges), output) in pending.iter().zip(outputs) {
+            let output = output?;
+            let mut retry = Vec::new();
+            for &edge in edges {
+                match constraint::read_edge(&output.records, edge, *clock, *data, &limits)? {
+                    Ok(point) => points.push(point),
+                    Err(constraint::EdgeFailure::EndsAgree(which)) if widen < 2 => {
+                        let _ = which;
+                        retry.push(edge);
+                    }
+                    Err(failure) => failures.push(format!("D {} at clock slew {clock:e}, data slew {data:e}: {failure:?}", edge.name())),
+                }
+            }
+            if !retry.is_empty() {
+                again.push((*clock, *data, retry));
+            }
+        }
+        pending = again;
+    }
+
+    let mut excluded = Vec::new();
+    let mut arcs = Vec::new();
+    for arc in desc.arcs.iter().filter(|a| a.pass.is_some()) {
+        let what = format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin);
+        if !failures.is_empty() {
+            excluded.push(Exclusion { what, reason: format!("searches failed: {}", failures.join("; ")) });
+            continue;
+        }
+        let setup = arc.timing_type.starts_with("setup");
+        if setup {
+            let missed: Vec<String> = points
+                .iter()
+                .filter(|p| (p.setup - p.fit_setup).abs() > FIT_AGREEMENT)
+                .map(|p| format!("D {} at ({:e}, {:e}): search {:.2} ps, fit {:.2} ps", p.edge, p.clock_slew, p.data_slew, p.setup * 1e12, p.fit_setup * 1e12))
+                .collect();
+            if !missed.is_empty() {
+                excluded.push(Exclusion { what, reason: format!("setup search and pushout fit differ by more than 2 ps: {}", missed.join("; ")) });
+                continue;
+            }
+        }
+        let mut tables = Vec::new();
+        for (name, edge) in [("rise_constraint", "rise"), ("fall_constraint", "fall")] {
+            let values = job
+                .constraints
+                .clock_slews
+                .iter()
+                .map(|&clock| {
+                    job.constraints
+                        .data_slews
+                        .iter()
+                        .map(|&data| {
+                            points
+                                .iter()
+                                .find(|p| p.edge == edge && p.clock_slew == clock && p.data_slew == data)
+                                .map(|p| if setup { p.setup } else { p.hold })
+                                .ok_or_else(|| anyhow!("no {edge} point at ({clock:e}, {data:e})"))
+                        })
+                        .collect::<Result<Vec<f64>>>()
+                })
+                .collect::<Result<Vec<Vec<f64>>>>()
+                .context(what.clone())?;
+            tables.push(Table { name: name.into(), index_1: job.constraints.clock_slews.clone(), index_2: job.constraints.data_slews.clone(), values });
+        }
+        arcs.push(ArcModel {
+            related_pin: arc.related_pin.clone(),
+            pin: arc.pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            timing_sense: arc.timing_sense.clone(),
+            tables,
+            side_state: Default::default(),
+            test_points: vec![],
+            min_tables: vec![],
+        });
+    }
+    points.sort_by(|a, b| (a.edge.as_str(), a.clock_slew, a.data_slew).partial_cmp(&(b.edge.as_str(), b.clock_slew, b.data_slew)).unwrap());
+    Ok((points, arcs, excluded))
+}

@@ -1,0 +1,120 @@
+//! Jobs (jobs/*.toml): which cells to characterise, on which grids, with which seed.
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Job {
+    pub name: String,
+    pub seed: u64,
+    pub pdk: String,
+    pub library: String,
+    pub corner: String,
+    /// section of the combined model library
+    pub section: String,
+    pub cells: Vec<String>,
+    pub tables: TableGrid,
+    pub constraints: ConstraintGrid,
+    pub capacitance: CapacitanceSetting,
+    /// netlist files that replace the kit's subcircuit, by cell
+    #[serde(default)]
+    pub netlists: BTreeMap<String, PathBuf>,
+    /// limit the job to these parts of each cell: tables, capacitance, constraints
+    #[serde(default)]
+    pub only: Vec<String>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct TableGrid {
+    pub slews: usize,
+    pub loads: usize,
+    /// seconds
+    pub first_slew: f64,
+    /// farads
+    pub first_load: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ConstraintGrid {
+    /// seconds
+    pub clock_slews: Vec<f64>,
+    pub data_slews: Vec<f64>,
+    /// Q load during the searches, farads
+    pub load: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct CapacitanceSetting {
+    /// seconds
+    pub slew: f64,
+}
+
+/// The default job, compiled into the binary.
+pub const DEFAULT: &str = include_str!("../jobs/default.toml");
+
+impl Job {
+    pub fn parse(text: &str, origin: &str) -> Result<Job> {
+        let job: Job = toml::from_str(text).map_err(|e| anyhow!("{origin}: {e}"))?;
+        job.check().with_context(|| origin.to_string())?;
+        Ok(job)
+    }
+
+    pub fn load(path: &Path) -> Result<Job> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("job {}", path.display()))?;
+        Job::parse(&text, &path.display().to_string())
+    }
+
+    pub fn check(&self) -> Result<()> {
+        if self.cells.is_empty() {
+            bail!("the job names no cells");
+        }
+        if self.tables.slews < 2 || self.tables.loads < 2 {
+            bail!("a table grid needs at least 2 values an axis");
+        }
+        if !(self.tables.first_slew > 0.0 && self.tables.first_load > 0.0) {
+            bail!("the first slew and load must be positive");
+        }
+        for (name, axis) in [("clock_slews", &self.constraints.clock_slews), ("data_slews", &self.constraints.data_slews)] {
+            if axis.is_empty() || axis.windows(2).any(|w| !(w[1] > w[0])) || axis[0] <= 0.0 {
+                bail!("constraints.{name} must be positive and rising");
+            }
+        }
+        for part in &self.only {
+            if !["tables", "capacitance", "constraints"].contains(&part.as_str()) {
+                bail!("only = {part:?} is not tables, capacitance or constraints");
+            }
+        }
+        Ok(())
+    }
+
+    pub fn wants(&self, part: &str) -> bool {
+        self.only.is_empty() || self.only.iter().any(|p| p == part)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn default_job_reads() {
+        let job = Job::parse(DEFAULT, "default").unwrap();
+        assert!(job.cells.iter().any(|c| c == "sky130_fd_sc_hd__dfxtp_1"));
+    }
+
+    #[test]
+    fn garbled_and_missing_fail() {
+        assert!(Job::parse("name = \"x\"", "short").is_err());
+        let bad = DEFAULT.replace("seed =", "sead =");
+        assert!(Job::parse(&bad, "misspelt").is_err());
+        let falling = DEFAULT.replace("clock_slews = [1.0e-11, 5.0e-10, 1.5e-9]", "clock_slews = [1.0e-11, 1.5e-9, 5.0e-10]");
+        assert_ne!(falling, DEFAULT, "the default job's clock slews changed; update this test");
+        assert!(Job::parse(&falling, "falling").is_err());
+    }
+}

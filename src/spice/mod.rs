@@ -1,0 +1,219 @@
+//! Deck text from templates, ngspice runs in a worker pool, and the result lines the decks
+//! echo. A deck prints one `eptick KIND key=value ...` line per transient or result; any
+//! other ngspice error, a missing `eptick done` or an unparsable value fails the whole deck.
+
+pub mod cache;
+pub mod runner;
+
+use anyhow::{anyhow, bail, Result};
+use std::collections::BTreeMap;
+
+pub use runner::{Deck, DeckOutput, Runner};
+
+/// Fill `{{name}}` placeholders. Every placeholder must be given and every value used.
+pub fn render(template: &str, params: &BTreeMap<String, String>) -> Result<String> {
+    let mut out = String::with_capacity(template.len());
+    let mut used = std::collections::BTreeSet::new();
+    let mut rest = template;
+    while let Some(start) = rest.find("{{") {
+        out.push_str(&rest[..start]);
+        let after = &rest[start + 2..];
+        let end = after.find("}}").ok_or_else(|| anyhow!("template has an unclosed placeholder"))?;
+        let key = after[..end].trim();
+        let value = params.get(key).ok_or_else(|| anyhow!("template placeholder {{{{{key}}}}} has no value"))?;
+        out.push_str(value);
+        used.insert(key.to_string());
+        rest = &after[end + 2..];
+    }
+    out.push_str(rest);
+    if let Some(unused) = params.keys().find(|k| !used.contains(k.as_str())) {
+        bail!("parameter {unused} is not used by the template");
+    }
+    Ok(out)
+}
+
+/// Deck templates, compiled in so a deck never depends on the working folder.
+pub fn template(name: &str) -> Result<&'static str> {
+    Ok(match name {
+        "flop_constraint" => include_str!("../../templates/flop_constraint.sp"),
+        "flop_edge" => include_str!("../../templates/flop_edge.sp"),
+        "measure_q" => include_str!("../../templates/measure_q.sp"),
+        "comb_table" => include_str!("../../templates/comb_table.sp"),
+        "flop_table" => include_str!("../../templates/flop_table.sp"),
+        "table_point" => include_str!("../../templates/table_point.sp"),
+        "pin_cap" => include_str!("../../templates/pin_cap.sp"),
+        _ => bail!("no deck template named {name}"),
+    })
+}
+
+/// A number as the deck writes it.
+pub fn num(value: f64) -> String {
+    format!("{value:.6e}")
+}
+
+/// What a point's transient ended in.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, serde::Serialize, serde::Deserialize)]
+pub enum Outcome {
+    Captured,
+    Kept,
+    Unresolved,
+    Disturbed,
+}
+
+impl Outcome {
+    pub fn from_code(code: &str) -> Result<Outcome> {
+        match code.trim() {
+            "1" => Ok(Outcome::Captured),
+            "2" => Ok(Outcome::Kept),
+            "3" => Ok(Outcome::Unresolved),
+            "4" => Ok(Outcome::Disturbed),
+            _ => bail!("outcome code {code:?} is not 1 to 4"),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Outcome::Captured => "captured",
+            Outcome::Kept => "kept",
+            Outcome::Unresolved => "unresolved",
+            Outcome::Disturbed => "disturbed",
+        }
+    }
+}
+
+/// One echoed line: its kind and its fields.
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct Record {
+    pub kind: String,
+    pub fields: BTreeMap<String, String>,
+}
+
+impl Record {
+    pub fn value(&self, key: &str) -> Result<f64> {
+        let text = self.fields.get(key).ok_or_else(|| anyhow!("line `eptick {}` has no {key}", self.kind))?;
+        let value: f64 = text.parse().map_err(|_| anyhow!("line `eptick {}`: {key}={text} is not a number", self.kind))?;
+        if !value.is_finite() {
+            bail!("line `eptick {}`: {key}={text} is not finite", self.kind);
+        }
+        Ok(value)
+    }
+
+    pub fn text(&self, key: &str) -> Result<&str> {
+        self.fields.get(key).map(|s| s.as_str()).ok_or_else(|| anyhow!("line `eptick {}` has no {key}", self.kind))
+    }
+
+    pub fn outcome(&self) -> Result<Outcome> {
+        Outcome::from_code(self.text("out")?)
+    }
+
+    /// A transient's own line carries its outcome.
+    pub fn is_transient(&self) -> bool {
+        self.fields.contains_key("out")
+    }
+
+    pub fn flag(&self, key: &str) -> Result<bool> {
+        Ok(self.value(key)? != 0.0)
+    }
+}
+
+/// ngspice prints this when a `meas ... when` finds no crossing. The decks preset such
+/// values to -1 before measuring, so the message is expected and harmless.
+fn benign_error(line: &str) -> bool {
+    let line = line.trim();
+    line.starts_with("Error: measure") && line.ends_with("out of interval")
+}
+
+/// Read ngspice's output: every `eptick` line, or the reason the deck failed.
+pub fn parse_output(stdout: &str) -> Result<Vec<Record>> {
+    let mut records = Vec::new();
+    let mut done = false;
+    for (number, line) in stdout.lines().enumerate() {
+        let trimmed = line.trim();
+        let lower = trimmed.to_ascii_lowercase();
+        if (lower.contains("error") || lower.starts_with("warning from checkvalid") || lower.contains("no such vector")
+            || lower.contains("no such variable") || lower.contains("timestep too small") || lower.contains("aborted"))
+            && !benign_error(trimmed)
+        {
+            bail!("ngspice reported an error on output line {}: {trimmed}", number + 1);
+        }
+        let Some(rest) = trimmed.strip_prefix("eptick ") else { continue };
+        let mut words = rest.split_whitespace();
+        let kind = words.next().ok_or_else(|| anyhow!("empty eptick line {}", number + 1))?.to_string();
+        if kind == "done" {
+            done = true;
+            continue;
+        }
+        let mut fields = BTreeMap::new();
+        for word in words {
+            let (key, value) = word.split_once('=').ok_or_else(|| anyhow!("output line {}: `{word}` is not key=value", number + 1))?;
+            if value.is_empty() {
+                bail!("output line {}: {key} has no value", number + 1);
+            }
+            fields.insert(key.to_string(), value.to_string());
+        }
+        let record = Record { kind, fields };
+        if record.is_transient() {
+            record.outcome().map_err(|e| anyhow!("output line {}: {e}", number + 1))?;
+        }
+        records.push(record);
+    }
+    if !done {
+        bail!("ngspice output ends without `eptick done`: the deck did not finish");
+    }
+    Ok(records)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn deck_output(body: &str) -> String {
+        format!("Circuit: * test\n{body}\neptick done\nNote: Simulation executed from .control section\n")
+    }
+
+    #[test]
+    fn each_outcome_is_read() {
+        for (code, outcome) in [("1", Outcome::Captured), ("2", Outcome::Kept), ("3", Outcome::Unresolved), ("4", Outcome::Disturbed)] {
+            let records = parse_output(&deck_output(&format!("eptick tm edge=rise s=1.5E-11 out={code} dly=1.8E-10"))).unwrap();
+            assert_eq!(records[0].outcome().unwrap(), outcome);
+            assert!((records[0].value("s").unwrap() - 1.5e-11).abs() < 1e-20);
+        }
+    }
+
+    #[test]
+    fn missing_outcome_line_fails() {
+        let text = "eptick tm edge=rise s=1.5E-11 out=1 dly=1.8E-10\n";
+        assert!(parse_output(text).is_err(), "no done line");
+    }
+
+    #[test]
+    fn garbled_values_fail() {
+        assert!(parse_output(&deck_output("eptick tm edge=rise s=1.5E-11 out=7 dly=1")).is_err());
+        assert!(parse_output(&deck_output("eptick tm edge=rise s=1.5E-11 out=1.5 dly=1")).is_err());
+        assert!(parse_output(&deck_output("eptick tm edge=rise s= out=1")).is_err());
+        assert!(parse_output(&deck_output("eptick tm edge rise")).is_err());
+        let records = parse_output(&deck_output("eptick tm edge=rise s=1.5E-1x out=1")).unwrap();
+        assert!(records[0].value("s").is_err());
+        assert!(records[0].value("dly").is_err(), "missing field");
+    }
+
+    #[test]
+    fn ngspice_error_fails_but_empty_measure_does_not() {
+        let failed = deck_output("Error: unknown subckt: x1 clk d 0 0 vpwr vpwr q nokit_dff\neptick ref edge=rise out=1 dly=2E-10");
+        assert!(parse_output(&failed).is_err());
+        let vector = deck_output("Error: &qend: no such variable.\neptick ref edge=rise out=1 dly=2E-10");
+        assert!(parse_output(&vector).is_err());
+        let measure = deck_output("Error: measure  tq  when(WHEN) : out of interval\neptick ref edge=rise out=2 dly=-1E-10");
+        assert_eq!(parse_output(&measure).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn render_fills_and_rejects() {
+        let mut params = BTreeMap::new();
+        params.insert("a".to_string(), "1".to_string());
+        assert_eq!(render("x {{a}} y", &params).unwrap(), "x 1 y");
+        assert!(render("x {{a}} {{b}}", &params).is_err());
+        assert!(render("x", &params).is_err(), "unused parameter");
+        assert!(render("x {{a", &params).is_err());
+    }
+}

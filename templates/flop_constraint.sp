@@ -1,0 +1,56 @@
+* {{title}}
+.lib {{models}} {{section}}
+{{subckt}}
+.temp {{temp}}
+.param vdd={{vdd}} rc={{clock_ramp}} rd=1e-11 t1={{t_init}} t2={{t_fall}} te={{t_edge}}
+.param s={{s_far}} h={{h_far}} v0=0 v1={{vdd}} cl={{load}}
+
+vdd vpwr 0 'vdd'
+vclk clk 0 pwl(0 0 't1-rc/2' 0 't1+rc/2' 'vdd' 't2-rc/2' 'vdd' 't2+rc/2' 0 'te-rc/2' 0 'te+rc/2' 'vdd')
+vd d 0 pwl(0 'v0' 'te-s-rd/2' 'v0' 'te-s+rd/2' 'v1' 'te+h-rd/2' 'v1' 'te+h+rd/2' 'v0')
+{{instance}}
+cl q 0 'cl'
+
+.control
+set num_threads=1
+save v(q) v(clk) v(d)
+* search state lives in the const plot, so it outlasts each transient's own plot
+let n = 0
+let tcq0 = 0
+let lo = 0
+let hi = 0
+let k = 0
+let ends = 0
+let ok = 0
+let st = 0
+let tm = 0
+let ga = 0
+let gb = 0
+let gx1 = 0
+let gx2 = 0
+let gf1 = 0
+let gf2 = 0
+let gu = 0
+let gf = 0
+let best = 0
+let bests = 0
+let bestd = 0
+let limit = 0
+let hok = 0
+let pass = 0
+let fa = 0
+let fb = 0
+let mode = 0
+let p1 = 0
+let p2 = 0
+let p3 = 0
+let q1 = 0
+let q2 = 0
+let q3 = 0
+let den = 0
+let pu = 0
+let floor = 0
+{{searches}}
+echo "eptick done"
+.endc
+.end

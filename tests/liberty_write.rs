@@ -1,0 +1,442 @@
+// Liberty writer on a synthetic inverter and flip-flop
+
+use eptick::cell::CellDesc;
+use eptick::liberty::write::write_library;
+use eptick::model::{ArcModel, CellModel, Conditions, DriverWaveform, PinCapacitance, Table, Units};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const SLEWS: [f64; 3] = [1e-11, 1e-10, 1e-9];
+const LOADS: [f64; 3] = [5e-16, 2e-15, 8e-15];
+
+fn conditions() -> Conditions {
+    // straight ramp, the 20-80 slew spanning 0.6 of the swing
+    let slews = vec![1e-11, 1e-10, 5e-10, 1.5e-9];
+    let voltages = vec![0.0, 0.5, 1.0];
+    let times = slews.iter().map(|s| voltages.iter().map(|v| v * s / 0.6).collect()).collect();
+
+    Conditions {
+        library: "sky130_fd_sc_hd__tt_025C_1v80".into(),
+        source: "hand-built for the writer tests".into(),
+        units: Units {
+            time_unit: "1ns".into(),
+            time_s: 1e-9,
+            voltage_unit: "1V".into(),
+            voltage_v: 1.0,
+            current_unit: "1mA".into(),
+            current_a: 1e-3,
+            leakage_power_unit: "1nW".into(),
+            leakage_power_w: 1e-9,
+            pulling_resistance_unit: "1kohm".into(),
+            pulling_resistance_ohm: 1e3,
+            capacitive_load_unit: (1.0, "pf".into()),
+            capacitance_f: 1e-12,
+        },
+        nom_voltage: 1.8,
+        nom_temperature: 25.0,
+        nom_process: 1.0,
+        operating_conditions: "tt_025C_1v80".into(),
+        input_threshold_pct_rise: 50.0,
+        input_threshold_pct_fall: 50.0,
+        output_threshold_pct_rise: 50.0,
+        output_threshold_pct_fall: 50.0,
+        slew_lower_threshold_pct_rise: 20.0,
+        slew_lower_threshold_pct_fall: 20.0,
+        slew_upper_threshold_pct_rise: 80.0,
+        slew_upper_threshold_pct_fall: 80.0,
+        slew_derate_from_library: 1.0,
+        driver_waveform: DriverWaveform { name: "ramp".into(), slews, voltages, times },
+        default_max_transition: 1.5e-9,
+    }
+}
+
+/// A 3x3 table whose nine values all differ.
+fn table(name: &str, index_1: &[f64], index_2: &[f64], base: f64, per_1: f64, per_2: f64) -> Table {
+    let values = index_1.iter().map(|x| index_2.iter().map(|y| base + per_1 * x + per_2 * y).collect()).collect();
+    Table { name: name.into(), index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
+}
+
+fn arc(related_pin: &str, pin: &str, timing_type: &str, sense: Option<&str>, tables: Vec<Table>) -> ArcModel {
+    ArcModel {
+        related_pin: related_pin.into(),
+        pin: pin.into(),
+        timing_type: timing_type.into(),
+        timing_sense: sense.map(String::from),
+        tables,
+        side_state: BTreeMap::new(),
+        test_points: Vec::new(),
+        min_tables: Vec::new(),
+    }
+}
+
+fn delay_tables(base: f64) -> Vec<Table> {
+    vec![
+        table("cell_rise", &SLEWS, &LOADS, base, 0.3, 4e3),
+        table("rise_transition", &SLEWS, &LOADS, base / 2.0, 0.1, 7e3),
+        table("cell_fall", &SLEWS, &LOADS, base * 0.8, 0.25, 3e3),
+        table("fall_transition", &SLEWS, &LOADS, base / 3.0, 0.08, 5e3),
+    ]
+}
+
+fn constraint_tables(base: f64) -> Vec<Table> {
+    vec![
+        table("rise_constraint", &SLEWS, &SLEWS, base, -0.2, 0.4),
+        table("fall_constraint", &SLEWS, &SLEWS, base * 1.3, -0.15, 0.35),
+    ]
+}
+
+fn inverter() -> (CellDesc, CellModel) {
+    let desc: CellDesc = toml::from_str(
+        r#"
+        name = "sky130_fd_sc_hd__inv_1"
+        kind = "combinational"
+        pins = [
+            { name = "A", direction = "input" },
+            { name = "Y", direction = "output", function = "(!A)" },
+        ]
+        [[arcs]]
+        related_pin = "A"
+        pin = "Y"
+        timing_type = "combinational"
+        timing_sense = "negative_unate"
+        tables = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+        "#,
+    )
+    .expect("inverter description");
+    desc.check().expect("inverter description is sound");
+
+    let model = CellModel {
+        name: desc.name.clone(),
+        area: 3.75,
+        capacitances: vec![PinCapacitance { pin: "A".into(), rise: 2.3e-15, fall: 2.1e-15 }],
+        arcs: vec![arc("A", "Y", "combinational", Some("negative_unate"), delay_tables(2e-11))],
+        constraints: Vec::new(),
+        excluded: Vec::new(),
+    };
+    (desc, model)
+}
+
+fn flip_flop() -> (CellDesc, CellModel) {
+    let desc: CellDesc = toml::from_str(
+        r#"
+        name = "sky130_fd_sc_hd__dfxtp_1"
+        kind = "flip_flop"
+        pins = [
+            { name = "CLK", direction = "input", clock = true },
+            { name = "D", direction = "input" },
+            { name = "Q", direction = "output", function = "IQ" },
+        ]
+        ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }
+        [[arcs]]
+        related_pin = "CLK"
+        pin = "Q"
+        timing_type = "rising_edge"
+        timing_sense = "non_unate"
+        tables = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+        [[arcs]]
+        related_pin = "CLK"
+        pin = "D"
+        timing_type = "setup_rising"
+        tables = ["rise_constraint", "fall_constraint"]
+        pass = "captured"
+        [[arcs]]
+        related_pin = "CLK"
+        pin = "D"
+        timing_type = "hold_rising"
+        tables = ["rise_constraint", "fall_constraint"]
+        pass = "kept"
+        "#,
+    )
+    .expect("flip-flop description");
+    desc.check().expect("flip-flop description is sound");
+
+    let model = CellModel {
+        name: desc.name.clone(),
+        area: 20.0,
+        capacitances: vec![
+            PinCapacitance { pin: "CLK".into(), rise: 1.9e-15, fall: 1.7e-15 },
+            PinCapacitance { pin: "D".into(), rise: 1.65e-15, fall: 1.7e-15 },
+        ],
+        arcs: vec![
+            arc("CLK", "Q", "rising_edge", Some("non_unate"), delay_tables(2.5e-10)),
+            arc("CLK", "D", "setup_rising", None, constraint_tables(1.1e-10)),
+            arc("CLK", "D", "hold_rising", None, constraint_tables(-4e-11)),
+        ],
+        constraints: Vec::new(),
+        excluded: Vec::new(),
+    };
+    (desc, model)
+}
+
+fn library() -> String {
+    write_library("eptick_tt_025C_1v80", &conditions(), &[inverter(), flip_flop()]).expect("library")
+}
+
+fn scratch(test: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("eptick-{}-{test}", std::process::id()));
+    std::fs::create_dir_all(&folder).expect("scratch folder");
+    folder
+}
+
+/// The text of the first group opened by `head`, up to its closing brace.
+fn group<'a>(text: &'a str, head: &str) -> &'a str {
+    let start = text.find(head).unwrap_or_else(|| panic!("no {head} in the library"));
+    let mut depth = 0;
+    for (offset, c) in text[start..].char_indices() {
+        match c {
+            '{' => depth += 1,
+            '}' => {
+                depth -= 1;
+                if depth == 0 {
+                    return &text[start..start + offset + 1];
+                }
+            }
+            _ => {}
+        }
+    }
+    panic!("{head} is never closed");
+}
+
+fn numbers(list: &str) -> Vec<f64> {
+    list.split(',').map(|n| n.trim().parse().unwrap_or_else(|_| panic!("{n} is not a number"))).collect()
+}
+
+/// The rows of the values attribute in a table's text.
+fn value_rows(table: &str) -> Vec<Vec<f64>> {
+    table
+        .lines()
+        .map(str::trim_start)
+        .filter(|l| l.starts_with("values(") || l.starts_with('"'))
+        .map(|l| numbers(l.split('"').nth(1).expect("quoted row")))
+        .collect()
+}
+
+/// Counts from the first index_1 and index_2 lines in `text`.
+fn index_counts(text: &str) -> (usize, usize) {
+    let count = |which: &str| {
+        let line = text.lines().find(|l| l.trim_start().starts_with(which)).expect("index line");
+        let list = line.split('"').nth(1).expect("quoted index");
+        numbers(list).len()
+    };
+    (count("index_1("), count("index_2("))
+}
+
+// read checks
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn run(command: &mut Command) -> (bool, String) {
+    let output = command.output().unwrap_or_else(|e| panic!("cannot start {command:?}: {e}"));
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    (output.status.success(), text)
+}
+
+fn opensta(lib: &Path) -> (bool, String) {
+    run(Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(root().join("tcl/read_lib.tcl"))
+        .env("EPTICK_LIB", lib))
+}
+
+fn yosys(lib: &Path, before: &str) -> (bool, String) {
+    run(Command::new("yosys")
+        .arg("-q")
+        .arg("-s")
+        .arg(root().join("yosys/read_lib.ys"))
+        .arg("-p")
+        .arg(format!("{before}read_liberty -lib {}", lib.display())))
+}
+
+// tests
+
+#[test]
+fn units_are_converted() {
+    let text = library();
+
+    assert!(text.contains("time_unit : \"1ns\";"));
+    assert!(text.contains("capacitive_load_unit(1.0, \"pf\");"));
+    assert!(text.contains("default_max_transition : 1.5;"));
+    assert!(text.contains("voltage_map(\"VPWR\", 1.8);"));
+    assert!(text.contains("voltage_map(\"VNB\", 0.0);"));
+
+    let inverter = group(&text, "cell (\"sky130_fd_sc_hd__inv_1\")");
+    let rise = group(inverter, "cell_rise (");
+    assert!(rise.contains("index_1(\"0.01, 0.1, 1.0\");"), "{rise}");
+    assert!(rise.contains("index_2(\"0.0005, 0.002, 0.008\");"), "{rise}");
+
+    // 2e-11 + 0.3 * 1e-10 + 4e3 * 2e-15 seconds
+    let rows = value_rows(rise);
+    assert!((rows[1][1] - 0.058).abs() < 1e-9, "{rows:?}");
+
+    let pin = group(inverter, "pin (\"A\")");
+    assert!(pin.contains("capacitance : 0.0022;"), "{pin}");
+    assert!(pin.contains("rise_capacitance : 0.0023;"), "{pin}");
+    assert!(pin.contains("fall_capacitance : 0.0021;"), "{pin}");
+
+    let waveform = group(&text, "normalized_driver_waveform (");
+    assert!(waveform.contains("index_1(\"0.01, 0.1, 0.5, 1.5\");"), "{waveform}");
+    assert!(waveform.contains("\"0.0, 1.25, 2.5\");"), "{waveform}");
+}
+
+#[test]
+fn templates_match_index_sizes() {
+    let text = library();
+
+    for template in ["delay_3x3", "constraint_3x3"] {
+        let head = format!("lu_table_template (\"{template}\")");
+        assert_eq!(index_counts(group(&text, &head)), (3, 3), "{template}");
+        assert_eq!(text.matches(&head).count(), 1, "{template} written once");
+    }
+    assert!(text.contains("variable_1 : \"related_pin_transition\";"));
+    assert!(text.contains("variable_2 : \"constrained_pin_transition\";"));
+
+    // every table's own index against the sizes its template names
+    let tables = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"];
+    let mut checked = 0;
+    let mut offset = 0;
+    for line in text.split_inclusive('\n') {
+        let head = line.trim();
+        offset += line.len();
+        if !tables.iter().any(|t| head.starts_with(&format!("{t} ("))) {
+            continue;
+        }
+        let body = group(&text[offset - line.len()..], head);
+        let template = head.split('"').nth(1).expect("template name");
+        let (rows, columns) = template.rsplit('_').next().unwrap().split_once('x').expect("counts in name");
+        let expected: (usize, usize) = (rows.parse().unwrap(), columns.parse().unwrap());
+        assert_eq!(index_counts(body), expected, "{body}");
+
+        let values = value_rows(body);
+        assert_eq!(values.len(), expected.0, "{body}");
+        assert!(values.iter().all(|row| row.len() == expected.1), "{body}");
+        checked += 1;
+    }
+    assert_eq!(checked, 4 + 4 + 2 + 2);
+}
+
+#[test]
+fn cells_follow_the_kit_layout() {
+    let text = library();
+    let flop = group(&text, "cell (\"sky130_fd_sc_hd__dfxtp_1\")");
+
+    let ff = group(flop, "ff (\"IQ\",\"IQ_N\")");
+    assert!(ff.contains("clocked_on : \"CLK\";") && ff.contains("next_state : \"D\";"), "{ff}");
+
+    for (pin, kind) in [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")] {
+        let pg = group(flop, &format!("pg_pin (\"{pin}\")"));
+        assert!(pg.contains(&format!("pg_type : \"{kind}\";")), "{pg}");
+        assert!(pg.contains(&format!("voltage_name : \"{pin}\";")), "{pg}");
+    }
+
+    let clock = group(flop, "pin (\"CLK\")");
+    assert!(clock.contains("clock : true;"), "{clock}");
+    assert!(!clock.contains("timing ()"), "{clock}");
+
+    // constraints sit in the data pin, related to the clock
+    let data = group(flop, "pin (\"D\")");
+    assert_eq!(data.matches("timing ()").count(), 2, "{data}");
+    assert!(data.contains("timing_type : \"setup_rising\";") && data.contains("timing_type : \"hold_rising\";"));
+    assert!(data.contains("related_pin : \"CLK\";"));
+    assert!(data.contains("rise_constraint (\"constraint_3x3\")"));
+    assert!(!data.contains("timing_sense"));
+    assert!(!data.contains("cell_rise"));
+
+    let output = group(flop, "pin (\"Q\")");
+    assert!(output.contains("function : \"IQ\";"));
+    assert!(output.contains("timing_type : \"rising_edge\";"));
+    assert!(output.contains("timing_sense : \"non_unate\";"));
+    assert!(output.contains("cell_fall (\"delay_3x3\")"));
+    assert!(!output.contains("capacitance"));
+}
+
+#[test]
+fn output_is_deterministic() {
+    assert_eq!(library(), library());
+}
+
+#[test]
+fn opensta_and_yosys_read_it_clean() {
+    let folder = scratch("clean");
+    let lib = folder.join("eptick.lib");
+    std::fs::write(&lib, library()).expect("write library");
+
+    let (passed, output) = opensta(&lib);
+    assert!(passed, "OpenSTA:\n{output}");
+    assert!(!output.contains("Warning"), "OpenSTA:\n{output}");
+
+    let (passed, output) = yosys(&lib, "");
+    assert!(passed, "Yosys:\n{output}");
+    assert!(output.trim().is_empty(), "Yosys:\n{output}");
+
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn read_checks_fail_on_a_warning() {
+    let folder = scratch("warning");
+    let lib = folder.join("eptick.lib");
+
+    // a template OpenSTA cannot find is a warning, not an error
+    let text = library().replacen("cell_rise (\"delay_3x3\")", "cell_rise (\"delay_9x9\")", 1);
+    std::fs::write(&lib, text).expect("write library");
+    let (passed, output) = opensta(&lib);
+    assert!(!passed, "OpenSTA passed:\n{output}");
+    assert!(output.contains("Warning"), "OpenSTA:\n{output}");
+
+    // Yosys reads that file without complaint, so a warning is forced on its closing message
+    let (passed, output) = yosys(&lib, "logger -warn Imported; ");
+    assert!(!passed, "Yosys passed:\n{output}");
+
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn wrong_row_count_fails() {
+    let (desc, mut model) = inverter();
+    model.arcs[0].tables[0].values.pop();
+
+    let error = write_library("bad", &conditions(), &[(desc, model)]).expect_err("two rows for three slews");
+    let message = format!("{error:#}");
+    assert!(message.contains("2 rows of values for 3 index_1 points"), "{message}");
+    assert!(message.contains("sky130_fd_sc_hd__inv_1"), "{message}");
+}
+
+#[test]
+fn short_row_fails() {
+    let (desc, mut model) = flip_flop();
+    model.arcs[1].tables[1].values[2].pop();
+
+    let error = write_library("bad", &conditions(), &[(desc, model)]).expect_err("short row");
+    let message = format!("{error:#}");
+    assert!(message.contains("row 2 has 2 values for 3 index_2 points"), "{message}");
+    assert!(message.contains("setup_rising"), "{message}");
+}
+
+#[test]
+fn unknown_pin_fails() {
+    let (desc, mut model) = flip_flop();
+    model.arcs[0].pin = "Q_N".into();
+
+    let error = write_library("bad", &conditions(), &[(desc, model)]).expect_err("pin Q_N");
+    let message = format!("{error:#}");
+    assert!(message.contains("pin Q_N is not in the description"), "{message}");
+
+    let (desc, mut model) = inverter();
+    model.capacitances[0].pin = "B".into();
+    let error = write_library("bad", &conditions(), &[(desc, model)]).expect_err("pin B");
+    assert!(format!("{error:#}").contains("pin B, which the description lacks"));
+}
+
+#[test]
+fn a_model_without_arcs_is_still_written() {
+    let (desc, mut model) = flip_flop();
+    model.arcs.retain(|arc| arc.timing_type == "rising_edge");
+
+    let text = write_library("partial", &conditions(), &[(desc, model)]).expect("library");
+    assert!(!text.contains("constraint_3x3"));
+    assert!(!text.contains("setup_rising"));
+    assert!(text.contains("pin (\"D\")"));
+}

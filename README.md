@@ -1,0 +1,59 @@
+# Eptick
+
+Eptick characterises the sequencing cells of the SkyWater `sky130_fd_sc_hd` library in
+ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its library comes
+from its own ngspice runs of the kit's transistor netlists, with the kit's combined device
+models, at the conditions of the kit's `tt_025C_1v80` Liberty header. Flip-flop setup is
+measured as the D-to-clock time that gives the least D-to-Q delay (Sequential Circuit
+Design, section "Characterizing Sequencing Elements"), with hold measured against the
+clock-to-Q pushout found there.
+
+## Commands
+
+```
+cargo run --release -- run      # characterise the default job and write build/lib/tt/
+make check                      # the test command that CI runs
+```
+
+`cargo run --release -- run JOB` takes another job, such as `jobs/ci.toml`. The default job is
+compiled into the binary from `jobs/default.toml`. A run writes:
+
+| path | contents |
+|---|---|
+| `build/lib/tt/eptick_tt_025C_1v80.lib` | the library, with the kit's cell names |
+| `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
+| `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
+| `build/cache/` | deck results by the SHA-256 of the deck text (`EPTICK_CACHE` names another folder) |
+
+Every command prints its deck and transient counts at the end. `-j N` sets the number of
+ngspice workers (one per core by default) and `--build DIR` the output folder.
+
+## What the project needs on the machine
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every measurement |
+| the SkyWater PDK in `$PDK_ROOT` (default `/opt/pdk`) | `sky130A` netlists, models, Liberty header and LEF |
+| Rust (cargo) | the characteriser |
+| OpenSTA (`sta`) and Yosys | the read checks on the written library |
+| `signoff` | the project's sign-off |
+
+The sign-off is `signoff run signoff/eptick.toml`. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`,
+the list of the specification's rows, cells and faults that are not built yet, which CI
+prints. CI fails when an accuracy check stands on that list.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `src/` | the crate: `kit`, `netlist`, `spice`, `characterise`, `liberty`, `table`, `job`, `output` |
+| `templates/` | SPICE deck templates |
+| `cells/` | cell descriptions: function, pins and every arc in Liberty's names |
+| `jobs/` | what to characterise (`ci.toml` is the fixed CI sample) |
+| `tcl/`, `yosys/` | the OpenSTA and Yosys read checks |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `lib/` | the CI library as committed, which signoff holds to the one CI builds |
+| `tests/` | integration tests, `tests/cases/` (inputs we write) and `tests/faults/` (deliberate test bugs) |
+| `doc/` | the design review table |
+| `reports/` | short reports of CI runs |
