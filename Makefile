@@ -5,9 +5,9 @@ BUILD := build
 LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 JOBS ?= $(shell nproc)
 
-.PHONY: check build unit characterise readcheck signoff pending bench
+.PHONY: check build unit characterise second readcheck signoff pending bench
 
-check: build unit characterise readcheck signoff pending
+check: build unit characterise second readcheck signoff pending
 
 build:
 	cargo build --release --locked
@@ -20,6 +20,10 @@ characterise: build
 	rm -rf $(BUILD)/cache $(BUILD)/work $(BUILD)/models $(BUILD)/lib
 	$(EPTICK) -j $(JOBS) run $(JOB)
 
+# direct runs either side of hold and at one tccq point
+second: build
+	$(EPTICK) -j $(JOBS) second $(JOB)
+
 readcheck:
 	EPTICK_LIB=$(LIB) sta -no_init -exit tcl/read_lib.tcl
 	yosys -q -s yosys/read_lib.ys -p "read_liberty -lib $(LIB)"
@@ -30,7 +34,7 @@ signoff:
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "signoff did not pass"; exit 1; }
 
 pending:
-	sh signoff/pending_check.sh signoff/pending
+	sh signoff/pending_check.sh signoff/pending $(BUILD)/reports/misses.txt
 
 bench: build
 	rm -rf $(BUILD)/bench

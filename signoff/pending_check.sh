@@ -1,17 +1,40 @@
 #!/bin/sh
-# Prints the pending list and fails when an accuracy check stands on it.
+# Prints the pending list. Fails when an accuracy check stands on it, and when the listed
+# misses differ from the ones this build found.
 list=${1:-signoff/pending}
+found=${2:-build/reports/misses.txt}
 [ -f "$list" ] || { echo "pending list $list is missing"; exit 1; }
+[ -f "$found" ] || { echo "misses of this build, $found, are missing"; exit 1; }
+rows() { grep -v '^[[:space:]]*\(#\|$\)' "$1"; }
+
 echo "Pending rows ($list):"
-grep -v '^[[:space:]]*\(#\|$\)' "$list" | sed 's/^/  /'
-rows=$(grep -c -v '^[[:space:]]*\(#\|$\)' "$list")
-echo "$rows rows pending"
+rows "$list" | sed 's/^/  /'
+echo "$(rows "$list" | wc -l) rows pending"
+status=0
 
 # accuracy gates: signoff's arcs, reference and goals, and our own verify rows
-accuracy=$(grep -v '^[[:space:]]*\(#\|$\)' "$list" | awk '{print $1}' \
-  | grep -E '^[^:]+:(arcs|reference|goals)(:|$)|^verify:|kit_median' )
+accuracy=$(rows "$list" | awk '{print $1}' | grep -E '^[^:]+:(arcs|reference|goals)(:|$)|^verify:|kit_median')
 if [ -n "$accuracy" ]; then
   echo "an accuracy check stands on the pending list:"
   echo "$accuracy"
-  exit 1
+  status=1
 fi
+
+# listed misses against this build's
+scratch=$(mktemp -d)
+rows "$list" | awk '$1 ~ /^miss:/ {print $1}' | sort -u > "$scratch/listed"
+rows "$found" | awk '{print $1}' | sort -u > "$scratch/seen"
+new=$(comm -13 "$scratch/listed" "$scratch/seen")
+gone=$(comm -23 "$scratch/listed" "$scratch/seen")
+rm -rf "$scratch"
+if [ -n "$new" ]; then
+  echo "misses found by this build but not listed:"
+  echo "$new" | while read -r key; do grep -F "$key " "$found"; done
+  status=1
+fi
+if [ -n "$gone" ]; then
+  echo "listed misses that this build no longer shows (remove the rows):"
+  echo "$gone"
+  status=1
+fi
+exit $status

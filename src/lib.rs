@@ -6,5 +6,6 @@ pub mod liberty;
 pub mod model;
 pub mod netlist;
 pub mod output;
+pub mod second;
 pub mod spice;
 pub mod table;

@@ -8,7 +8,8 @@ const USAGE: &str = "usage: eptick [-j N] [--build DIR] COMMAND
 commands:
   run [JOB]            characterise (default: the job compiled in), write the library and reports
   characterise JOB     characterise only, writing build/models/
-  liberty [JOB]        write the library from build/models/ without running ngspice";
+  liberty [JOB]        write the library from build/models/ without running ngspice
+  second [JOB]         direct runs either side of hold and at one tccq point, against build/models/";
 
 struct Options {
     workers: usize,
@@ -66,6 +67,7 @@ fn real_main() -> Result<()> {
             let results = results?;
             eptick::output::write_models(&options.build, &results)?;
             eptick::output::write_characterise_report(&options.build, &job, &results, &summary)?;
+            eptick::output::write_misses(&options.build, &results)?;
             if command == "run" {
                 eptick::output::write_library(&options.build, &job)?;
             }
@@ -80,6 +82,24 @@ fn real_main() -> Result<()> {
             let job = load_job(rest.first())?;
             eptick::output::write_library(&options.build, &job)?;
             println!("decks: 0 (0 run, 0 cached, 0 failed), transients: 0");
+            Ok(())
+        }
+        "second" => {
+            let job = load_job(rest.first())?;
+            let paths = characterise::kit_paths(&job)?;
+            let runner = Runner::new(&options.build, options.workers, &paths.models)?;
+            let lines = eptick::second::run(&job, &options.build, &runner)?;
+            let summary = runner.summary();
+            let text = eptick::second::report(&lines, &summary)?;
+            let path = options.build.join("reports/second.md");
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            std::fs::write(&path, &text)?;
+            print!("{text}");
+            println!("{summary}");
+            let missed = lines.iter().filter(|l| !l.passed).count();
+            if missed > 0 {
+                bail!("{missed} second calculations miss");
+            }
             Ok(())
         }
         other => bail!("unknown command {other}\n{USAGE}"),

@@ -97,36 +97,11 @@ pub fn deck(
 ) -> Result<Deck> {
     let conditions = &setting.conditions;
     let layout = layout(conditions, clock_slew, data_slew)?;
-    let vdd = conditions.nom_voltage;
-    let instance = subckt.instance("x1", |port| {
-        supply_node(port).or_else(|| match port {
-            "CLK" => Some("clk".into()),
-            "D" => Some("d".into()),
-            "Q" => Some("q".into()),
-            _ => None,
-        })
-    })?;
     let (setup_bracket, hold_bracket) = brackets(&layout, widen);
 
     let mut searches = String::new();
     for &edge in edges {
-        let (v0, v1, threshold) = match edge {
-            Edge::Rise => (0.0, vdd, conditions.output_threshold_pct_rise),
-            Edge::Fall => (vdd, 0.0, conditions.output_threshold_pct_fall),
-        };
-        let mut measure_params = BTreeMap::new();
-        for (key, value) in [
-            ("q_mid", threshold / 100.0 * vdd),
-            ("t_from", layout.t_edge - layout.clock_ramp / 2.0),
-            ("t_stop", layout.t_stop),
-            ("t_edge", layout.t_edge),
-            ("q0", v0),
-            ("q1", v1),
-            ("band", 0.1 * vdd),
-        ] {
-            measure_params.insert(key.to_string(), num(value));
-        }
-        let measure = spice::render(spice::template("measure_q")?, &measure_params)?;
+        let (v0, v1, measure) = measure(conditions, &layout, edge)?;
         let mut params: BTreeMap<String, String> = BTreeMap::new();
         params.insert("measure".into(), measure);
         params.insert("edge".into(), edge.name().into());
@@ -156,19 +131,82 @@ pub fn deck(
         params.insert("floor_least".into(), num(limits.floor_least));
         searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
     }
+    let title = format!("{} setup and hold, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let text = bench(setting, subckt, &layout, &title, searches)?;
+    Ok(Deck { name: format!("{} setup/hold {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+}
 
+/// The levels D moves between and the outcome fragment for one D edge.
+fn measure(conditions: &Conditions, layout: &Layout, edge: Edge) -> Result<(f64, f64, String)> {
+    let vdd = conditions.nom_voltage;
+    let (v0, v1, threshold) = match edge {
+        Edge::Rise => (0.0, vdd, conditions.output_threshold_pct_rise),
+        Edge::Fall => (vdd, 0.0, conditions.output_threshold_pct_fall),
+    };
+    let mut params = BTreeMap::new();
+    for (key, value) in [
+        ("q_mid", threshold / 100.0 * vdd),
+        ("t_from", layout.t_edge - layout.clock_ramp / 2.0),
+        ("t_stop", layout.t_stop),
+        ("t_edge", layout.t_edge),
+        ("q0", v0),
+        ("q1", v1),
+        ("band", 0.1 * vdd),
+    ] {
+        params.insert(key.to_string(), num(value));
+    }
+    Ok((v0, v1, spice::render(spice::template("measure_q")?, &params)?))
+}
+
+/// Single transients at given (s, h) on the same bench, each echoing its outcome and
+/// clock-to-Q; a second calculation for what the searches found.
+pub fn direct_deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64, runs: &[(Edge, f64, f64)]) -> Result<Deck> {
+    let layout = layout(&setting.conditions, clock_slew, data_slew)?;
+    let mut body = String::new();
+    for (id, &(edge, s, h)) in runs.iter().enumerate() {
+        let (v0, v1, measure) = measure(&setting.conditions, &layout, edge)?;
+        let mut params: BTreeMap<String, String> = BTreeMap::new();
+        params.insert("id".into(), id.to_string());
+        params.insert("edge".into(), edge.name().into());
+        params.insert("measure".into(), measure);
+        for (key, value) in [
+            ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
+            ("v0", v0),
+            ("v1", v1),
+            ("s", s),
+            ("h", h),
+            ("t_step", layout.t_step),
+            ("t_stop", layout.t_stop),
+        ] {
+            params.insert(key.into(), num(value));
+        }
+        body.push_str(&spice::render(spice::template("flop_direct")?, &params)?);
+    }
+    let title = format!("{} direct runs, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let text = bench(setting, subckt, &layout, &title, body)?;
+    Ok(Deck { name: format!("{} direct {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+}
+
+fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body: String) -> Result<String> {
+    let conditions = &setting.conditions;
+    let vdd = conditions.nom_voltage;
+    let instance = subckt.instance("x1", |port| {
+        supply_node(port).or_else(|| match port {
+            "CLK" => Some("clk".into()),
+            "D" => Some("d".into()),
+            "Q" => Some("q".into()),
+            _ => None,
+        })
+    })?;
     let mut params: BTreeMap<String, String> = BTreeMap::new();
-    params.insert(
-        "title".into(),
-        format!("{} setup and hold, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew)),
-    );
+    params.insert("title".into(), title.to_string());
     params.insert("models".into(), setting.models.display().to_string());
     params.insert("section".into(), setting.section.clone());
     params.insert("subckt".into(), subckt.text.clone());
     params.insert("temp".into(), num(conditions.nom_temperature));
     params.insert("vdd".into(), num(vdd));
     params.insert("instance".into(), instance);
-    params.insert("searches".into(), searches);
+    params.insert("searches".into(), body);
     for (key, value) in [
         ("clock_ramp", layout.clock_ramp),
         ("t_init", layout.t_init),
@@ -180,8 +218,7 @@ pub fn deck(
     ] {
         params.insert(key.into(), num(value));
     }
-    let text = spice::render(spice::template("flop_constraint")?, &params)?;
-    Ok(Deck { name: format!("{} setup/hold {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+    spice::render(spice::template("flop_constraint")?, &params)
 }
 
 /// Why one edge's searches gave no result.

@@ -29,6 +29,19 @@ use anyhow::{anyhow, Context, Result};
 use ramp::Edge;
 use std::path::Path;
 
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn hold_tables_take_the_edge_after_the_clock() {
+        assert_eq!(search_edge(true, "rise_constraint"), "rise");
+        assert_eq!(search_edge(true, "fall_constraint"), "fall");
+        assert_eq!(search_edge(false, "rise_constraint"), "fall");
+        assert_eq!(search_edge(false, "fall_constraint"), "rise");
+    }
+}
+
 /// Setup found by search and by the pushout fit must agree this closely.
 pub const FIT_AGREEMENT: f64 = 2e-12;
 
@@ -58,6 +71,25 @@ pub struct CellResult {
     pub desc: CellDesc,
     pub model: CellModel,
     pub notes: Vec<String>,
+    /// refinement points of each delay arc, written to the build folder only
+    pub dumps: Vec<(String, serde_json::Value)>,
+    /// second calculations that disagree, by key, with what was measured
+    pub misses: Vec<(String, String)>,
+}
+
+/// Setup points whose pushout fit lies more than 2 ps from the search. The setup stays in
+/// the library, because signoff simulates it; the miss is listed by key.
+pub fn fit_misses(cell: &str, points: &[ConstraintPoint]) -> Vec<(String, String)> {
+    points
+        .iter()
+        .filter(|p| (p.setup - p.fit_setup).abs() > FIT_AGREEMENT)
+        .map(|p| {
+            (
+                format!("miss:setup_fit:{cell}:{}:{:.0}p:{:.0}p", p.edge, p.clock_slew * 1e12, p.data_slew * 1e12),
+                format!("search {:.2} ps, fit {:.2} ps", p.setup * 1e12, p.fit_setup * 1e12),
+            )
+        })
+        .collect()
 }
 
 /// Characterise every cell of a job. Arcs, constraint pairs and capacitance decks of all
@@ -97,6 +129,7 @@ fn characterise_cell(
 ) -> Result<CellResult> {
     let mut model = CellModel { name: desc.name.clone(), area, capacitances: vec![], arcs: vec![], constraints: vec![], excluded: vec![] };
     let mut notes = Vec::new();
+    let mut dumps = Vec::new();
     let grid = nldm::Grid {
         slews: nldm::geometric(job.tables.first_slew, setting.conditions.default_max_transition, job.tables.slews),
         loads: nldm::geometric(job.tables.first_load, max_load, job.tables.loads),
@@ -132,6 +165,7 @@ fn characterise_cell(
         for (arc, handle) in arc_handles {
             let result = handle.join().map_err(|_| anyhow!("an arc's thread panicked"))??;
             notes.push(format!("{} to {}: {} rounds, {} refinement points", arc.related_pin, arc.pin, result.rounds, result.points));
+            dumps.push((format!("{}.{}-{}", desc.name, arc.related_pin, arc.pin), serde_json::json!({"grid": result.grid, "points": result.measured.rows()})));
             match result.model {
                 Ok(arc_model) => model.arcs.push(arc_model),
                 Err(reason) => model.excluded.push(Exclusion { what: format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin), reason }),
@@ -148,7 +182,19 @@ fn characterise_cell(
         }
         Ok(())
     })?;
-    Ok(CellResult { desc: desc.clone(), model, notes })
+    let misses = fit_misses(&desc.name, &model.constraints);
+    Ok(CellResult { desc: desc.clone(), model, notes, dumps, misses })
+}
+
+/// Which search edge fills a constraint table. A search named by D's edge before the clock
+/// (rise: D rises, is captured high, and falls back after the clock) gives the setup of
+/// that edge, and the hold of the opposite one: Liberty files a hold under the edge that
+/// comes after the clock.
+pub fn search_edge(setup: bool, table: &str) -> &'static str {
+    match (setup, table) {
+        (true, "rise_constraint") | (false, "fall_constraint") => "rise",
+        _ => "fall",
+    }
 }
 
 type ConstraintOutcome = (Vec<ConstraintPoint>, Vec<ArcModel>, Vec<Exclusion>);
@@ -204,19 +250,9 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
             continue;
         }
         let setup = arc.timing_type.starts_with("setup");
-        if setup {
-            let missed: Vec<String> = points
-                .iter()
-                .filter(|p| (p.setup - p.fit_setup).abs() > FIT_AGREEMENT)
-                .map(|p| format!("D {} at ({:e}, {:e}): search {:.2} ps, fit {:.2} ps", p.edge, p.clock_slew, p.data_slew, p.setup * 1e12, p.fit_setup * 1e12))
-                .collect();
-            if !missed.is_empty() {
-                excluded.push(Exclusion { what, reason: format!("setup search and pushout fit differ by more than 2 ps: {}", missed.join("; ")) });
-                continue;
-            }
-        }
         let mut tables = Vec::new();
-        for (name, edge) in [("rise_constraint", "rise"), ("fall_constraint", "fall")] {
+        for name in ["rise_constraint", "fall_constraint"] {
+            let edge = search_edge(setup, name);
             let values = job
                 .constraints
                 .clock_slews

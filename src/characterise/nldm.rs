@@ -21,13 +21,13 @@ pub const MAX_VALUES: usize = 12;
 /// The four tables of a delay arc, in the order the deck reports them.
 pub const TABLES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
 
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, serde::Serialize)]
 pub struct Measured {
     /// cell_rise, rise_transition, cell_fall, fall_transition
     pub values: [f64; 4],
 }
 
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, serde::Serialize)]
 pub struct Grid {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
@@ -45,6 +45,14 @@ pub struct PointSet {
 }
 
 impl PointSet {
+    /// (slew, load, cell_rise, rise_transition, cell_fall, fall_transition) rows
+    pub fn rows(&self) -> Vec<[f64; 6]> {
+        self.measured
+            .iter()
+            .map(|((x, y), m)| [f64::from_bits(*x), f64::from_bits(*y), m.values[0], m.values[1], m.values[2], m.values[3]])
+            .collect()
+    }
+
     pub fn get(&self, slew: f64, load: f64) -> Option<&Measured> {
         self.measured.get(&(slew.to_bits(), load.to_bits()))
     }
@@ -100,7 +108,8 @@ pub struct Splits {
     /// the worst edge error, over the bound, behind each split
     pub slew_need: BTreeMap<usize, f64>,
     pub load_need: BTreeMap<usize, f64>,
-    pub worst_centre: Option<(String, f64)>,
+    /// the worst centre: table, error over half the bound, error and measured value
+    pub worst_centre: Option<(String, f64, f64, f64)>,
 }
 
 /// For each grid cell whose centre misses, split the axis whose edge midpoints miss; where
@@ -122,9 +131,9 @@ pub fn plan_splits(grid: &Grid, points: &PointSet) -> Result<Splits> {
                 let c = |k: usize| corners[k].values[t];
                 let predicted = (c(0) + c(1) + c(2) + c(3)) / 4.0;
                 let measured = centre.values[t];
-                let relative = (predicted - measured).abs() / measured.abs().max(1e-30);
-                if splits.worst_centre.as_ref().map_or(true, |(_, worst)| relative > *worst) {
-                    splits.worst_centre = Some((name.to_string(), relative));
+                let over = badness(predicted, measured);
+                if splits.worst_centre.as_ref().map_or(true, |worst| over > worst.1) {
+                    splits.worst_centre = Some((name.to_string(), over, predicted - measured, measured));
                 }
                 if misses(predicted, measured) {
                     cell_misses = true;
@@ -169,10 +178,12 @@ pub fn split_axis(values: &[f64], intervals: &BTreeSet<usize>) -> Vec<f64> {
     out
 }
 
-/// Where a round asks for more splits than an axis has room for, the intervals with the
-/// largest edge errors go first; the rest wait for the next round.
+/// Each round splits the one interval of an axis with the largest edge error and measures
+/// again, so the 12 values of an axis go where the misses are worst.
+pub const SPLITS_PER_ROUND: usize = 1;
+
 fn within_cap(length: usize, wanted: &BTreeSet<usize>, need: &BTreeMap<usize, f64>) -> BTreeSet<usize> {
-    let room = MAX_VALUES.saturating_sub(length);
+    let room = MAX_VALUES.saturating_sub(length).min(SPLITS_PER_ROUND);
     if wanted.len() <= room {
         return wanted.clone();
     }
@@ -189,12 +200,14 @@ pub fn next_grid(grid: &Grid, splits: &Splits) -> std::result::Result<Grid, Stri
     let slews = split_axis(&grid.slews, &slew_splits);
     let loads = split_axis(&grid.loads, &load_splits);
     if slews.len() == grid.slews.len() && loads.len() == grid.loads.len() {
-        let (table, error) = splits.worst_centre.clone().unwrap_or_default();
+        let (table, over, error, value) = splits.worst_centre.clone().unwrap_or_default();
         return Err(format!(
-            "a centre still misses with {} slews and {} loads, and the axis it needs has {MAX_VALUES} values; worst centre error {:.1} % in {table}",
+            "a centre still misses with {} slews and {} loads, and the axis it needs has {MAX_VALUES} values; the worst centre, in {table}, \
+             is {:.2} ps off a measured {:.2} ps, {over:.2} times half the bound",
             slews.len(),
             loads.len(),
-            error * 100.0
+            error * 1e12,
+            value * 1e12
         ));
     }
     Ok(Grid { slews, loads })
@@ -389,11 +402,43 @@ pub fn read_points(records: &[spice::Record], bench: &Bench, count: usize) -> Re
     Ok(out)
 }
 
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Extreme {
+    Slowest,
+    Fastest,
+}
+
+/// The slowest or fastest of several tables on one grid, point by point: side states for
+/// a delay table, edges for a contamination delay.
+pub fn pointwise(name: &str, tables: &[&Table], extreme: Extreme) -> Result<Table> {
+    let first = tables.first().ok_or_else(|| anyhow!("{name}: no tables to pick from"))?;
+    if tables.iter().any(|t| t.index_1 != first.index_1 || t.index_2 != first.index_2) {
+        bail!("{name}: the tables lie on different grids");
+    }
+    let values = (0..first.index_1.len())
+        .map(|i| {
+            (0..first.index_2.len())
+                .map(|j| {
+                    let column = tables.iter().map(|t| t.values[i][j]);
+                    match extreme {
+                        Extreme::Slowest => column.fold(f64::NEG_INFINITY, f64::max),
+                        Extreme::Fastest => column.fold(f64::INFINITY, f64::min),
+                    }
+                })
+                .collect()
+        })
+        .collect();
+    Ok(Table { name: name.to_string(), index_1: first.index_1.clone(), index_2: first.index_2.clone(), values })
+}
+
 /// Result of one arc: the tables, or the reason it is left out.
 pub struct ArcResult {
     pub model: std::result::Result<ArcModel, String>,
     pub rounds: usize,
     pub points: usize,
+    /// the final grid and every refinement point, for the build folder
+    pub grid: Grid,
+    pub measured: PointSet,
 }
 
 /// Refine and test one arc. Transition values are divided by the slew derate, as Liberty
@@ -432,7 +477,14 @@ pub fn characterise_arc(
         grid = match next_grid(&grid, &splits) {
             Ok(next) => next,
             Err(reason) => {
-                return Ok(ArcResult { model: Err(format!("{} to {}: {reason}", arc.related_pin, arc.pin)), rounds, points: points.measured.len() })
+                let points_measured = points.measured.len();
+                return Ok(ArcResult {
+                    model: Err(format!("{} to {}: {reason}", arc.related_pin, arc.pin)),
+                    rounds,
+                    points: points_measured,
+                    grid,
+                    measured: points,
+                });
             }
         };
     }
@@ -480,8 +532,7 @@ pub fn characterise_arc(
         let rise = tables.iter().find(|t| t.name == "cell_rise");
         let fall = tables.iter().find(|t| t.name == "cell_fall");
         if let (Some(rise), Some(fall)) = (rise, fall) {
-            let values = rise.values.iter().zip(&fall.values).map(|(r, f)| r.iter().zip(f).map(|(a, b)| a.min(*b)).collect()).collect();
-            min_tables.push(Table { name: "tccq".into(), index_1: rise.index_1.clone(), index_2: rise.index_2.clone(), values });
+            min_tables.push(pointwise("tccq", &[rise, fall], Extreme::Fastest)?);
         }
     }
 
@@ -498,6 +549,8 @@ pub fn characterise_arc(
         }),
         rounds,
         points: points.measured.len(),
+        grid,
+        measured: points,
     })
 }
 
@@ -591,29 +644,46 @@ mod tests {
     #[test]
     fn an_axis_just_past_the_cap_leaves_the_arc_out() {
         let eleven = Grid { slews: geometric(1e-12, 1e-9, 11), loads: geometric(1e-15, 1e-13, 11) };
-        let one = Splits { slew_intervals: BTreeSet::from([3]), worst_centre: Some(("cell_fall".into(), 0.03)), ..Default::default() };
+        let one = Splits { slew_intervals: BTreeSet::from([3]), worst_centre: Some(("cell_fall".into(), 1.5, 1.5e-12, 40e-12)), ..Default::default() };
         let twelve = next_grid(&eleven, &one).unwrap();
         assert_eq!(twelve.slews.len(), MAX_VALUES);
         let reason = next_grid(&twelve, &one).unwrap_err();
-        assert!(reason.contains("12 slews") && reason.contains("cell_fall") && reason.contains("3.0 %"), "{reason}");
+        assert!(reason.contains("12 slews") && reason.contains("cell_fall") && reason.contains("1.50 times"), "{reason}");
         let load_split = Splits { load_intervals: BTreeSet::from([0]), ..Default::default() };
         let twelve_loads = next_grid(&eleven, &load_split).unwrap();
         assert!(next_grid(&twelve_loads, &load_split).is_err());
     }
 
     #[test]
-    fn the_cap_takes_the_worst_intervals_first() {
+    fn a_round_splits_the_worst_interval_of_each_axis() {
         let ten = Grid { slews: geometric(1e-12, 1e-9, 10), loads: geometric(1e-15, 1e-13, 3) };
-        let wanted = Splits {
-            slew_intervals: BTreeSet::from([1, 4, 7]),
-            slew_need: BTreeMap::from([(1, 1.5), (4, 3.0), (7, 2.0)]),
-            ..Default::default()
-        };
-        let next = next_grid(&ten, &wanted).unwrap();
-        assert_eq!(next.slews.len(), 12);
-        assert!(next.slews.contains(&midpoint(ten.slews[4], ten.slews[5])));
-        assert!(next.slews.contains(&midpoint(ten.slews[7], ten.slews[8])));
-        assert!(!next.slews.contains(&midpoint(ten.slews[1], ten.slews[2])));
+        for need in [BTreeMap::from([(1, 1.5), (4, 3.0), (7, 2.0)]), BTreeMap::from([(1, 2.0), (4, 3.0), (7, 1.5)])] {
+            let wanted = Splits {
+                slew_intervals: BTreeSet::from([1, 4, 7]),
+                slew_need: need,
+                load_intervals: BTreeSet::from([0, 1]),
+                load_need: BTreeMap::from([(0, 1.2), (1, 4.0)]),
+                ..Default::default()
+            };
+            let next = next_grid(&ten, &wanted).unwrap();
+            assert_eq!(next.slews.len(), 11);
+            assert!(next.slews.contains(&midpoint(ten.slews[4], ten.slews[5])));
+            assert_eq!(next.loads.len(), 4);
+            assert!(next.loads.contains(&midpoint(ten.loads[1], ten.loads[2])));
+        }
+    }
+
+    #[test]
+    fn pointwise_picks_in_both_orders() {
+        let a = Table { name: "a".into(), index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0], values: vec![vec![10.0, 25.0], vec![31.0, 40.0]] };
+        let b = Table { name: "b".into(), index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0], values: vec![vec![12.0, 20.0], vec![30.0, 44.0]] };
+        for order in [[&a, &b], [&b, &a]] {
+            assert_eq!(pointwise("s", &order, Extreme::Slowest).unwrap().values, vec![vec![12.0, 25.0], vec![31.0, 44.0]]);
+            assert_eq!(pointwise("f", &order, Extreme::Fastest).unwrap().values, vec![vec![10.0, 20.0], vec![30.0, 40.0]]);
+        }
+        let other = Table { index_2: vec![1.0, 3.0], ..b.clone() };
+        assert!(pointwise("x", &[&a, &other], Extreme::Slowest).is_err());
+        assert!(pointwise("x", &[], Extreme::Slowest).is_err());
     }
 
     #[test]

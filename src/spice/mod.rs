@@ -37,6 +37,7 @@ pub fn template(name: &str) -> Result<&'static str> {
     Ok(match name {
         "flop_constraint" => include_str!("../../templates/flop_constraint.sp"),
         "flop_edge" => include_str!("../../templates/flop_edge.sp"),
+        "flop_direct" => include_str!("../../templates/flop_direct.sp"),
         "measure_q" => include_str!("../../templates/measure_q.sp"),
         "comb_table" => include_str!("../../templates/comb_table.sp"),
         "flop_table" => include_str!("../../templates/flop_table.sp"),
@@ -44,6 +45,31 @@ pub fn template(name: &str) -> Result<&'static str> {
         "pin_cap" => include_str!("../../templates/pin_cap.sp"),
         _ => bail!("no deck template named {name}"),
     })
+}
+
+/// ngspice's control language reads `<` and `>` as redirections, so `let ok = x < 0.3`
+/// leaves `ok` unset without an error. Comparisons must be written `lt`, `gt`, `le`, `ge`.
+/// A deck whose control block holds either character on a `let`, `if` or `while` line is
+/// refused before it runs.
+pub fn check_control(deck: &str) -> Result<()> {
+    let mut inside = false;
+    for (number, line) in deck.lines().enumerate() {
+        let trimmed = line.trim();
+        let lower = trimmed.to_ascii_lowercase();
+        if lower.starts_with(".control") {
+            inside = true;
+            continue;
+        }
+        if lower.starts_with(".endc") {
+            inside = false;
+            continue;
+        }
+        let command = lower.split_whitespace().next().unwrap_or("");
+        if inside && ["let", "if", "while", "else"].contains(&command) && (trimmed.contains('<') || trimmed.contains('>')) {
+            bail!("deck line {}: `{trimmed}` compares with < or >, which ngspice reads as a redirection", number + 1);
+        }
+    }
+    Ok(())
 }
 
 /// A number as the deck writes it.
@@ -205,6 +231,41 @@ mod tests {
         assert!(parse_output(&vector).is_err());
         let measure = deck_output("Error: measure  tq  when(WHEN) : out of interval\neptick ref edge=rise out=2 dly=-1E-10");
         assert_eq!(parse_output(&measure).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn a_redirection_in_a_comparison_is_refused() {
+        let bad = "* t\n.control\nlet ok = x < 0.3\necho ok\n.endc\n.end\n";
+        assert!(check_control(bad).is_err());
+        let also_bad = "* t\n.control\nif tq > 0\nend\n.endc\n";
+        assert!(check_control(also_bad).is_err());
+        let good = "* t\nv1 a 0 pwl(0 0 1n 1)\n.control\nlet ok = x lt 0.3\necho \"ok\"\n.endc\n";
+        assert!(check_control(good).is_ok());
+        // outside the control block the characters mean nothing to the shell
+        assert!(check_control("* a < b\n.control\n.endc\n").is_ok());
+    }
+
+    #[test]
+    fn every_template_keeps_to_the_comparison_words() {
+        for name in ["flop_constraint", "flop_edge", "flop_direct", "measure_q", "comb_table", "flop_table", "table_point", "pin_cap"] {
+            let text = template(name).unwrap();
+            let wrapped = if text.contains(".control") { text.to_string() } else { format!(".control\n{text}\n.endc\n") };
+            check_control(&wrapped).unwrap_or_else(|e| panic!("template {name}: {e}"));
+        }
+    }
+
+    /// ngspice itself: `<` in a `let` leaves the vector unset, `lt` sets it.
+    #[test]
+    fn ngspice_reads_less_than_as_a_redirection() {
+        let folder = std::env::temp_dir().join(format!("eptick-redirect-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let deck = "* comparison words\nv1 a 0 1\nr1 a 0 1k\n.control\nlet x = 0.1\nlet ok = x < 0.3\nlet good = x lt 0.3\necho \"eptick cmp good=$&good\"\necho \"eptick cmp ok=$&ok\"\n.endc\n.end\n";
+        std::fs::write(folder.join("deck.sp"), deck).unwrap();
+        let output = std::process::Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).output().expect("ngspice runs");
+        let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+        assert!(text.contains("eptick cmp good=1"), "{text}");
+        assert!(!text.contains("eptick cmp ok=1"), "{text}");
+        std::fs::remove_dir_all(&folder).ok();
     }
 
     #[test]

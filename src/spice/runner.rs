@@ -117,6 +117,7 @@ impl Runner {
     }
 
     fn run_one(&self, deck: &Deck) -> Result<DeckOutput> {
+        super::check_control(&deck.text).with_context(|| format!("deck {}", deck.name))?;
         if let Some(text) = self.cache.get(&deck.text) {
             if let Ok(records) = parse_output(&text) {
                 self.decks_cached.fetch_add(1, Ordering::SeqCst);
@@ -184,4 +185,54 @@ impl Runner {
 
 fn last_line<'a>(stderr: &'a str, stdout: &'a str) -> &'a str {
     stderr.lines().chain(stdout.lines()).filter(|l| !l.trim().is_empty()).last().unwrap_or("no output")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("eptick-{name}-{}", std::process::id()));
+        std::fs::remove_dir_all(&folder).ok();
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    const GOOD: &str = "* good\nv1 a 0 1\nr1 a 0 1k\n.control\ntran 1n 10n\nlet out = 1\necho \"eptick point id=0 out=$&out\"\necho \"eptick done\"\n.endc\n.end\n";
+    const BROKEN: &str = "* broken\nv1 a 0 1\nx1 a 0 nokit_cell\n.control\ntran 1n 10n\necho \"eptick done\"\n.endc\n.end\n";
+
+    #[test]
+    fn a_failed_deck_is_not_cached_and_a_good_one_is() {
+        let folder = scratch("cache");
+        let models = folder.join("models.lib");
+        std::fs::write(&models, "* stand-in model file for the cache stamp\n").unwrap();
+        std::env::remove_var("EPTICK_CACHE");
+        let runner = Runner::new(&folder, 2, &models).unwrap();
+        let decks = [Deck { name: "good".into(), text: GOOD.into() }, Deck { name: "broken".into(), text: BROKEN.into() }];
+        let results = runner.run(&decks);
+        assert!(results[0].as_ref().is_ok_and(|o| !o.cached && o.records.len() == 1));
+        assert!(results[1].is_err());
+        assert!(runner.cache.get(GOOD).is_some());
+        assert!(runner.cache.get(BROKEN).is_none());
+        let again = runner.run(&decks[..1]);
+        assert!(again[0].as_ref().is_ok_and(|o| o.cached));
+        assert_eq!(runner.decks_failed.load(Ordering::SeqCst), 1);
+        assert_eq!(runner.transients.load(Ordering::SeqCst), 2, "cached decks are counted too");
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
+    fn a_changed_netlist_changes_the_key() {
+        let folder = scratch("key");
+        let models = folder.join("models.lib");
+        std::fs::write(&models, "* stand-in\n").unwrap();
+        let cache = Cache::new(folder.join("cache"), "ngspice-45", &models).unwrap();
+        let netlist = ".subckt cell A Y\nX0 Y A VGND VNB nfet w=650000u l=150000u\n.ends\n";
+        let longer = netlist.replace("l=150000u", "l=300000u");
+        assert_ne!(cache.key(netlist), cache.key(&longer));
+        assert_eq!(cache.key(netlist), cache.key(netlist));
+        let other_version = Cache::new(folder.join("cache"), "ngspice-46", &models).unwrap();
+        assert_ne!(cache.key(netlist), other_version.key(netlist));
+        std::fs::remove_dir_all(&folder).ok();
+    }
 }

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was read by reviewers who each hunted one kind of failure: ordinary operation,
+limits and errors, and budgets. Each finding below was checked against the plan and the kit
+and the plan was changed. The table gives the failing case, its severity, the fix, and the
+test or run that now covers it. A finding whose part is not built yet says so, and that part
+stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``dfxtp_1`` setup at (10 ps, 10 ps): the failing end of a bracket does not capture,
+       its ``meas`` fails, and the runner dropped the whole cell. An ngspice abort read the
+       other way would have steered a search without notice.
+     - high
+     - Every transient echoes an outcome (captured, kept, unresolved, disturbed) computed
+       from measurements that always exist. Only an ngspice error, a missing line or an
+       unparsable value fails a deck.
+     - Unit tests ``each_outcome_is_read``, ``missing_outcome_line_fails``,
+       ``garbled_values_fail`` and ``ngspice_error_fails_but_empty_measure_does_not`` in
+       ``src/spice/mod.rs``. The CI run of ``jobs/ci.toml`` runs the search decks on
+       ``dfxtp_1`` at all nine slew pairs.
+   * - R2
+     - Contour of ``dfxtp_1``: near the setup end the tracer stepped ``s`` and bisected
+       ``h``, where ``tcq`` hardly depends on ``h``, so 0.1 ps of noise moved ``h`` by 5 ps.
+     - high
+     - Each branch bisects the variable that ``tcq`` is sensitive to, switching where
+       ``dh/ds`` passes -1.
+     - Not built yet. The contour tracer and ``eptick verify contour`` stand on the pending
+       list.
+   * - R3
+     - The CI flip-flop path has D slews of 13 to 24 ps while CI traced one contour at
+       (500 ps, 500 ps), so the contour pick would read a contour far from the path.
+     - high
+     - Contours and constraints are interpolated across traced slew pairs, lookups outside
+       them are named errors, the constraint grid gains slew points where interpolation
+       misses by more than 2.5 ps, and CI traces the pairs that bracket its paths' slews.
+     - Partly built. Table lookups outside the index are named errors
+       (``points_past_each_end_fail`` in ``src/table.rs``). The contours, the constraint
+       grid refinement and the path slews stand on the pending list.
+   * - R4
+     - Test points were the grid-cell centres that had driven refinement, so the check
+       could not fail.
+     - high
+     - Test points are drawn after the grid is final, one at a seeded position inside each
+       final grid cell, never at a refinement point.
+     - ``test_points_lie_inside_cells_and_off_every_refinement_point`` in
+       ``src/characterise/nldm.rs``. The CI run measures the test points and reports their
+       errors. ``eptick verify clock-to-q`` is not built yet and stands on the pending list.
+   * - R5
+     - The planted nonoverlap fault changes only the two-phase min-delay slack, which
+       ``eptick verify paths`` did not compare.
+     - medium
+     - The fault's catcher is its hand-worked unit test, and ``eptick verify paths`` gains
+       a two-phase min-delay row.
+     - Not built yet. The calculator, the paths and the fault stand on the pending list.
+   * - R6
+     - ``dlxtp_1`` setup: while GATE is high ``tcq`` falls with slope exactly -1, so a slope
+       test reads only noise.
+     - high
+     - Latches use the plateau ``tpdq`` as reference, with ``c`` = 10 % of ``tpdq``.
+     - Not built yet. ``dlxtp_1`` stands on the pending list.
+   * - R7
+     - Generic arc rules give ``dfrtp_4`` a ``cell_rise`` on its clear arc, a removal test
+       that needs a Q edge, and ``dlclkp_2`` a ``rising_edge`` CLK to GCLK arc.
+     - high
+     - Each cell description lists its arcs, types, senses, tables and pass tests, and a
+       unit test holds the list against the kit's Liberty for that cell.
+     - ``descriptions_match_kit_arcs``, ``wrong_sense_fails``, ``missing_table_fails``,
+       ``unlisted_kit_arc_fails`` and ``arc_absent_from_kit_fails`` in
+       ``tests/cell_arcs.rs``, and signoff's liberty and logic checks on each written cell.
+       The cells with the examples of the finding (``dfrtp_4``, ``dlclkp_2``) are not built
+       yet.
+   * - R8
+     - CI on 2 cores: with a slope bisection and 12-step searches the ngspice work alone
+       took 35 to 39 minutes.
+     - high
+     - Setup finds ``tm`` by bisection and then minimises ``tdq`` at one transient a step.
+       Every command prints its deck and transient counts.
+     - The counts printed by ``eptick run jobs/ci.toml`` in CI and in ``reports/ci.md``.
+       Predicted brackets are not built, so ``tm`` and hold take about 14 steps each, and
+       ``make bench`` has not been run on two cores.
+   * - R9
+     - The master-gate fault pointed the whole CI job at a new netlist, so every deck missed
+       the cache.
+     - high
+     - The fault's build characterises only what its check reads. Jobs take ``netlists``
+       and ``only`` for that.
+     - Not built yet. The fault needs ``eptick verify contour`` and stands on the pending
+       list.
+   * - R10
+     - The full library with every contour was about 13 CPU-hours.
+     - medium
+     - The release runs on the 8-core machine and resumes from the cache.
+     - Not built yet. ``jobs/release.toml`` does not exist.
+   * - R11
+     - NLDM refinement of ``inv_1`` ``cell_fall``: six centres of the last slew interval
+       missed and the rule split both axes, breaking the 12-value cap.
+     - medium
+     - Only the axis whose edge midpoint shows the miss is split, and an arc that reaches
+       12 values with a centre still missing is left out and listed with its error.
+     - ``a_miss_along_slew_splits_only_slew``, ``a_miss_along_load_splits_only_load``,
+       ``a_miss_just_past_half_the_bound_splits``,
+       ``an_axis_just_past_the_cap_leaves_the_arc_out`` and
+       ``the_cap_takes_the_worst_intervals_first`` in ``src/characterise/nldm.rs``.
+
+Second review
+-------------
+
+A second reading of the plan gave three more cases. Each holds for the plan, and none of
+the parts it touches is built yet, so each stands on the pending list with its rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - Case
+     - Failing case
+     - Rule for the part when it is built
+   * - S1
+     - A flip-flop captured at its setup launches ``c`` late, because its clock-to-Q there is
+       ``tcq0 + c``. The max-delay row adds setup to the ``tpcq`` table, which has no
+       pushout, so a chain of zero-slack stages drifts towards ``tm``. Our own setup decks
+       show the effect, with ``c`` between 1 ps and 21 ps on ``dfxtp_1``.
+     - The calculator, the Liberty and the SDF charge ``c`` once in every flip-flop
+       max-delay check, and a direct run of several zero-slack stages in series checks it.
+   * - S2
+     - Paths from flip-flops through the two-phase latch section to a flip-flop fit neither
+       row of the table of inequalities, and time borrowed at a latch is not carried to the
+       capturing flip-flop.
+     - Arrival times are propagated element by element. A latch launches at the later of
+       its opening plus ``tpcq`` and the data's arrival plus ``tpdq``, and a capturing
+       flip-flop is checked against its own edge less setup, with no borrowing.
+   * - S3
+     - ``dlclkp_2`` setup for GATE falling and hold for GATE rising: the right result is
+       that GCLK stays low, which the flip-flop rule counts as ``kept`` and so as a fail,
+       while a late GATE gives a short GCLK pulse that can count as ``captured``.
+     - Those two constraints pass on ``kept``, with GCLK within 10 % of vdd of ground for
+       the whole CLK high phase, and are found by bisection on that outcome without
+       pushout.
