@@ -29,9 +29,10 @@ readcheck:
 	yosys -q -s yosys/read_lib.ys -p "read_liberty -lib $(LIB)"
 	@echo "OpenSTA and Yosys read $(LIB) without a warning"
 
+# only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
 signoff:
-	signoff run signoff/eptick.toml | tee $(BUILD)/signoff.log
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "signoff did not pass"; exit 1; }
+	signoff run signoff/eptick.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
+	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "signoff did not pass (exit $$status)"; exit 1; }
 
 pending:
 	sh signoff/pending_check.sh signoff/pending $(BUILD)/reports/misses.txt

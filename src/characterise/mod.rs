@@ -6,8 +6,15 @@ pub mod constraint;
 pub mod nldm;
 pub mod ramp;
 
-use crate::model::Conditions;
-use std::path::PathBuf;
+use crate::cell::CellDesc;
+use crate::job::Job;
+use crate::kit::{self, KitPaths};
+use crate::model::{ArcModel, CellModel, Conditions, ConstraintPoint, Exclusion, Table};
+use crate::netlist::{self, Subckt};
+use crate::spice::Runner;
+use anyhow::{anyhow, Context, Result};
+use ramp::Edge;
+use std::path::{Path, PathBuf};
 
 /// What every deck of a job shares.
 #[derive(Debug, Clone)]
@@ -19,28 +26,7 @@ pub struct Setting {
     pub constraint_load: f64,
 }
 
-use crate::cell::CellDesc;
-use crate::job::Job;
-use crate::kit::{self, KitPaths};
-use crate::model::{ArcModel, CellModel, ConstraintPoint, Exclusion, Table};
-use crate::netlist::{self, Subckt};
-use crate::spice::Runner;
-use anyhow::{anyhow, Context, Result};
-use ramp::Edge;
-use std::path::Path;
 
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn hold_tables_take_the_edge_after_the_clock() {
-        assert_eq!(search_edge(true, "rise_constraint"), "rise");
-        assert_eq!(search_edge(true, "fall_constraint"), "fall");
-        assert_eq!(search_edge(false, "rise_constraint"), "fall");
-        assert_eq!(search_edge(false, "fall_constraint"), "rise");
-    }
-}
 
 /// Setup found by search and by the pushout fit must agree this closely.
 pub const FIT_AGREEMENT: f64 = 2e-12;
@@ -227,10 +213,7 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
             for &edge in edges {
                 match constraint::read_edge(&output.records, edge, *clock, *data, &limits)? {
                     Ok(point) => points.push(point),
-                    Err(constraint::EdgeFailure::EndsAgree(which)) if widen < 2 => {
-                        let _ = which;
-                        retry.push(edge);
-                    }
+                    Err(constraint::EdgeFailure::EndsAgree(_)) if widen < 2 => retry.push(edge),
                     Err(failure) => failures.push(format!("D {} at clock slew {clock:e}, data slew {data:e}: {failure:?}", edge.name())),
                 }
             }
@@ -287,4 +270,17 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
     }
     points.sort_by(|a, b| (a.edge.as_str(), a.clock_slew, a.data_slew).partial_cmp(&(b.edge.as_str(), b.clock_slew, b.data_slew)).unwrap());
     Ok((points, arcs, excluded))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn hold_tables_take_the_edge_after_the_clock() {
+        assert_eq!(search_edge(true, "rise_constraint"), "rise");
+        assert_eq!(search_edge(true, "fall_constraint"), "fall");
+        assert_eq!(search_edge(false, "rise_constraint"), "fall");
+        assert_eq!(search_edge(false, "fall_constraint"), "rise");
+    }
 }

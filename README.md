@@ -23,9 +23,13 @@ compiled into the binary from `jobs/default.toml`. A run writes:
 | `build/lib/tt/eptick_tt_025C_1v80.lib` | the library, with the kit's cell names |
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
+| `build/reports/misses.txt` | second calculations that disagree, which `signoff/pending` must list |
 | `build/cache/` | deck results by the SHA-256 of the deck text (`EPTICK_CACHE` names another folder) |
 
-Every command prints its deck and transient counts at the end. `-j N` sets the number of
+`eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
+direct runs just either side of each flip-flop hold at the first slew pair, and a direct run
+of tccq at one point off the grid, written to `build/reports/second.md`. Every command
+prints its deck and transient counts at the end. `-j N` sets the number of
 ngspice workers (one per core by default) and `--build DIR` the output folder.
 
 ## What the project needs on the machine
