@@ -3,11 +3,12 @@ EPTICK := target/release/eptick
 JOB := jobs/ci.toml
 BUILD := build
 LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
+CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
 
-.PHONY: check build unit characterise second readcheck signoff pending bench
+.PHONY: check build unit characterise second verify readcheck signoff pending bench
 
-check: build unit characterise second readcheck signoff pending
+check: build unit characterise second verify readcheck signoff pending
 
 build:
 	cargo build --release --locked
@@ -24,10 +25,17 @@ characterise: build
 second: build
 	$(EPTICK) -j $(JOBS) second $(JOB)
 
+# direct runs at points the characteriser never measured
+verify: build
+	$(EPTICK) -j $(JOBS) verify clock-to-q $(JOB)
+	$(EPTICK) -j $(JOBS) verify contour $(JOB)
+
 readcheck:
 	EPTICK_LIB=$(LIB) sta -no_init -exit tcl/read_lib.tcl
 	yosys -q -s yosys/read_lib.ys -p "read_liberty -lib $(LIB)"
-	@echo "OpenSTA and Yosys read $(LIB) without a warning"
+	EPTICK_LIB=$(CONTOUR_LIB) sta -no_init -exit tcl/read_lib.tcl
+	yosys -q -s yosys/read_lib.ys -p "read_liberty -lib $(CONTOUR_LIB)"
+	@echo "OpenSTA and Yosys read both libraries without a warning"
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
 signoff:
@@ -35,7 +43,7 @@ signoff:
 	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "signoff did not pass (exit $$status)"; exit 1; }
 
 pending:
-	sh signoff/pending_check.sh signoff/pending $(BUILD)/reports/misses.txt
+	sh signoff/pending_check.sh signoff/pending $(BUILD)/reports/misses.txt $(BUILD)/reports/misses_verify_contour.txt
 
 bench: build
 	rm -rf $(BUILD)/bench

@@ -34,8 +34,11 @@ stands on ``signoff/pending``.
      - high
      - Each branch bisects the variable that ``tcq`` is sensitive to, switching where
        ``dh/ds`` passes -1.
-     - Not built yet. The contour tracer and ``eptick verify contour`` stand on the pending
-       list.
+     - The tracer steps ``h`` and bisects ``s`` until the slope passes -1, then steps ``s``
+       and bisects ``h`` (``templates/flop_contour.sp``). ``eptick verify contour`` searches
+       every arc-length midpoint and two seeded points of each CI contour in the variable
+       that is sensitive there, on both branches; ``monotone_fix_only_asks_more`` covers the
+       monotone fix of the visited points.
    * - R3
      - The CI flip-flop path has D slews of 13 to 24 ps while CI traced one contour at
        (500 ps, 500 ps), so the contour pick would read a contour far from the path.
@@ -43,9 +46,14 @@ stands on ``signoff/pending``.
      - Contours and constraints are interpolated across traced slew pairs, lookups outside
        them are named errors, the constraint grid gains slew points where interpolation
        misses by more than 2.5 ps, and CI traces the pairs that bracket its paths' slews.
-     - Partly built. Table lookups outside the index are named errors
-       (``points_past_each_end_fail`` in ``src/table.rs``). The contours, the constraint
-       grid refinement and the path slews stand on the pending list.
+     - Partly built. Lookups outside the index or the traced slews are named errors
+       (``points_past_each_end_fail`` in ``src/table.rs``, ``lookups_past_each_end_fail`` in
+       ``src/contour/model.rs``), contours are interpolated across traced slew pairs
+       (``two_by_two_grid_off_both_axes``, ``three_by_three_grid_in_last_intervals``), and
+       ``eptick verify contour`` checks the contour interpolated at a data slew between the
+       traced ones. The constraint grid gains no slew points yet, and the constraint tables
+       miss by up to 21 ps at seeded slew pairs between grid values; that refinement and the
+       paths' own slews stand on the pending list.
    * - R4
      - Test points were the grid-cell centres that had driven refinement, so the check
        could not fail.
@@ -53,8 +61,8 @@ stands on ``signoff/pending``.
      - Test points are drawn after the grid is final, one at a seeded position inside each
        final grid cell, never at a refinement point.
      - ``test_points_lie_inside_cells_and_off_every_refinement_point`` in
-       ``src/characterise/nldm.rs``. The CI run measures the test points and reports their
-       errors. ``eptick verify clock-to-q`` is not built yet and stands on the pending list.
+       ``src/characterise/nldm.rs``, and ``eptick verify clock-to-q``, which runs the seeded
+       points of every clock-to-Q and latch D-to-Q arc on the kit netlist in CI.
    * - R5
      - The planted nonoverlap fault changes only the two-phase min-delay slack, which
        ``eptick verify paths`` did not compare.
@@ -67,7 +75,10 @@ stands on ``signoff/pending``.
        test reads only noise.
      - high
      - Latches use the plateau ``tpdq`` as reference, with ``c`` = 10 % of ``tpdq``.
-     - Not built yet. ``dlxtp_1`` stands on the pending list.
+     - ``src/characterise/latch.rs`` with ``templates/latch_edge.sp``, run on ``dlxtp_1`` at
+       the nine slew pairs in CI, and ``eptick second``, which runs the latch just either
+       side of its setup and its hold. The latch contour is not built yet and stands on the
+       pending list.
    * - R7
      - Generic arc rules give ``dfrtp_4`` a ``cell_rise`` on its clear arc, a removal test
        that needs a Q edge, and ``dlclkp_2`` a ``rising_edge`` CLK to GCLK arc.
@@ -94,8 +105,9 @@ stands on ``signoff/pending``.
      - high
      - The fault's build characterises only what its check reads. Jobs take ``netlists``
        and ``only`` for that.
-     - Not built yet. The fault needs ``eptick verify contour`` and stands on the pending
-       list.
+     - The ``long_master_gate`` fault: its build writes the long-gate copy, characterises
+       only the ``dfxtp_1`` contours at one slew pair from it, and ``eptick verify contour``
+       on the kit netlist must fail. Signoff's faults check plants it on every run.
    * - R10
      - The full library with every contour was about 13 CPU-hours.
      - medium

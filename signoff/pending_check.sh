@@ -1,11 +1,15 @@
 #!/bin/sh
 # Prints the pending list. Fails when an accuracy check stands on it, and when the listed
 # misses differ from the ones this build found.
+# Usage: pending_check.sh LIST MISSES...
 list=${1:-signoff/pending}
-found=${2:-build/reports/misses.txt}
+[ $# -ge 2 ] || { echo "usage: pending_check.sh LIST MISSES..."; exit 1; }
+shift
 [ -f "$list" ] || { echo "pending list $list is missing"; exit 1; }
-[ -f "$found" ] || { echo "misses of this build, $found, are missing"; exit 1; }
-rows() { grep -v '^[[:space:]]*\(#\|$\)' "$1"; }
+for found in "$@"; do
+  [ -f "$found" ] || { echo "misses of this build, $found, are missing"; exit 1; }
+done
+rows() { grep -v '^[[:space:]]*\(#\|$\)' "$@"; }
 
 echo "Pending rows ($list):"
 rows "$list" | sed 's/^/  /'
@@ -23,13 +27,13 @@ fi
 # listed misses against this build's
 scratch=$(mktemp -d)
 rows "$list" | awk '$1 ~ /^miss:/ {print $1}' | sort -u > "$scratch/listed"
-rows "$found" | awk '{print $1}' | sort -u > "$scratch/seen"
+cat "$@" | grep -v '^[[:space:]]*\(#\|$\)' | awk '{print $1}' | sort -u > "$scratch/seen"
 new=$(comm -13 "$scratch/listed" "$scratch/seen")
 gone=$(comm -23 "$scratch/listed" "$scratch/seen")
 rm -rf "$scratch"
 if [ -n "$new" ]; then
   echo "misses found by this build but not listed:"
-  echo "$new" | while read -r key; do grep -F "$key " "$found"; done
+  echo "$new" | while read -r key; do cat "$@" | grep -F "$key "; done
   status=1
 fi
 if [ -n "$gone" ]; then

@@ -16,6 +16,8 @@ pub struct CellDesc {
     pub pins: Vec<PinDesc>,
     #[serde(default)]
     pub ff: Option<StateDesc>,
+    #[serde(default)]
+    pub latch: Option<LatchDesc>,
     pub arcs: Vec<ArcDesc>,
     /// arcs the kit has that we do not characterise yet, with the reason
     #[serde(default)]
@@ -41,6 +43,15 @@ pub struct StateDesc {
     pub state: [String; 2],
     pub clocked_on: String,
     pub next_state: String,
+}
+
+/// The latch group: internal state names, enable and data.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LatchDesc {
+    pub state: [String; 2],
+    pub enable: String,
+    pub data_in: String,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -78,12 +89,24 @@ impl CellDesc {
         Ok(desc)
     }
 
-    /// Every arc names pins the cell has, and constraints state their pass test.
+    /// Every arc names pins the cell has, side states hold other inputs, constraints state
+    /// their pass test, and a latch and only a latch has a latch group.
     pub fn check(&self) -> Result<()> {
+        match (self.kind == "latch", &self.latch, &self.ff) {
+            (true, None, _) => bail!("{}: a latch needs a latch group", self.name),
+            (true, Some(_), Some(_)) => bail!("{}: a latch has no ff group", self.name),
+            (false, Some(_), _) => bail!("{}: a {} cell has no latch group", self.name, self.kind),
+            _ => {}
+        }
         for arc in &self.arcs {
             for pin in [&arc.related_pin, &arc.pin] {
                 if !self.pins.iter().any(|p| &p.name == pin) {
                     bail!("{}: arc names pin {pin}, which the cell does not have", self.name);
+                }
+            }
+            for pin in arc.side_states.iter().flat_map(|state| state.keys()) {
+                if pin == &arc.related_pin || self.pin(pin).is_none_or(|p| p.direction != "input") {
+                    bail!("{}: side state of arc {} to {} holds {pin}, which is not another input", self.name, arc.related_pin, arc.pin);
                 }
             }
             let constraint = arc.timing_type.starts_with("setup") || arc.timing_type.starts_with("hold")
@@ -100,5 +123,59 @@ impl CellDesc {
 
     pub fn pin(&self, name: &str) -> Option<&PinDesc> {
         self.pins.iter().find(|p| p.name == name)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const LATCH: &str = r#"
+        name = "cell_l"
+        kind = "latch"
+        latch = { state = ["IQ", "IQ_N"], enable = "GATE", data_in = "D" }
+        pins = [
+            { name = "D", direction = "input" },
+            { name = "GATE", direction = "input", clock = true },
+            { name = "Q", direction = "output", function = "IQ" },
+        ]
+        [[arcs]]
+        related_pin = "D"
+        pin = "Q"
+        timing_type = "combinational"
+        timing_sense = "positive_unate"
+        tables = ["cell_rise"]
+        side_states = [{ GATE = true }]
+    "#;
+
+    fn latch() -> CellDesc {
+        toml::from_str(LATCH).unwrap()
+    }
+
+    #[test]
+    fn a_latch_is_sound() {
+        let desc = latch();
+        desc.check().unwrap();
+        assert_eq!(desc.latch.as_ref().unwrap().enable, "GATE");
+    }
+
+    #[test]
+    fn latch_group_goes_with_a_latch() {
+        let mut bare = latch();
+        bare.latch = None;
+        assert!(bare.check().unwrap_err().to_string().contains("needs a latch group"));
+        let mut flop = latch();
+        flop.kind = "flip_flop".into();
+        assert!(flop.check().unwrap_err().to_string().contains("has no latch group"));
+    }
+
+    #[test]
+    fn side_states_hold_other_inputs() {
+        for pin in ["Q", "D", "EN"] {
+            let mut desc = latch();
+            desc.arcs[0].side_states = vec![BTreeMap::from([(pin.to_string(), true)])];
+            let message = desc.check().unwrap_err().to_string();
+            assert!(message.contains(&format!("holds {pin}")), "{message}");
+        }
     }
 }

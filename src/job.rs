@@ -19,6 +19,9 @@ pub struct Job {
     pub tables: TableGrid,
     pub constraints: ConstraintGrid,
     pub capacitance: CapacitanceSetting,
+    /// slew pairs at which setup-hold contours are traced
+    #[serde(default)]
+    pub contours: Option<ContourPairs>,
     /// netlist files that replace the kit's subcircuit, by cell
     #[serde(default)]
     pub netlists: BTreeMap<String, PathBuf>,
@@ -46,6 +49,18 @@ pub struct ConstraintGrid {
     pub data_slews: Vec<f64>,
     /// Q load during the searches, farads
     pub load: f64,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct ContourPairs {
+    /// seconds; every clock slew with every data slew
+    pub clock_slews: Vec<f64>,
+    pub data_slews: Vec<f64>,
+    /// (clock, data) slew pairs between the traced ones at which `eptick verify contour`
+    /// checks the interpolated contour
+    #[serde(default)]
+    pub verify_pairs: Vec<[f64; 2]>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -85,9 +100,16 @@ impl Job {
                 bail!("constraints.{name} must be positive and rising");
             }
         }
+        if let Some(pairs) = &self.contours {
+            for (name, axis) in [("clock_slews", &pairs.clock_slews), ("data_slews", &pairs.data_slews)] {
+                if axis.is_empty() || axis.windows(2).any(|w| !(w[1] > w[0])) || axis[0] <= 0.0 {
+                    bail!("contours.{name} must be positive and rising");
+                }
+            }
+        }
         for part in &self.only {
-            if !["tables", "capacitance", "constraints"].contains(&part.as_str()) {
-                bail!("only = {part:?} is not tables, capacitance or constraints");
+            if !["tables", "capacitance", "constraints", "contours"].contains(&part.as_str()) {
+                bail!("only = {part:?} is not tables, capacitance, constraints or contours");
             }
         }
         Ok(())

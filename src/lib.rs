@@ -1,5 +1,6 @@
 pub mod cell;
 pub mod characterise;
+pub mod contour;
 pub mod job;
 pub mod kit;
 pub mod liberty;
@@ -9,3 +10,4 @@ pub mod output;
 pub mod second;
 pub mod spice;
 pub mod table;
+pub mod verify;

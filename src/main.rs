@@ -9,7 +9,9 @@ commands:
   run [JOB]            characterise (default: the job compiled in), write the library and reports
   characterise JOB     characterise only, writing build/models/
   liberty [JOB]        write the library from build/models/ without running ngspice
-  second [JOB]         direct runs either side of hold and at one tccq point, against build/models/";
+  second [JOB]         direct runs either side of hold and at one tccq point, against build/models/
+  verify clock-to-q [JOB]  clock-to-Q and latch D-to-Q tables at the seeded points off the grid
+  verify contour [JOB]     contours and constraint tables at points the characteriser never measured";
 
 struct Options {
     workers: usize,
@@ -99,6 +101,50 @@ fn real_main() -> Result<()> {
             let missed = lines.iter().filter(|l| !l.passed).count();
             if missed > 0 {
                 bail!("{missed} second calculations miss");
+            }
+            Ok(())
+        }
+        "verify" => {
+            let what = rest.first().map(String::as_str).unwrap_or("");
+            let job = load_job(rest.get(1))?;
+            let paths = characterise::kit_paths(&job)?;
+            let runner = Runner::new(&options.build, options.workers, &paths.models)?;
+            let (title, rows, listed) = match what {
+                "clock-to-q" => {
+                    let rows = eptick::verify::clock_to_q::run(&job, &options.build, &runner)?;
+                    ("Clock-to-Q and latch D-to-Q at seeded points off the grid", rows, vec![])
+                }
+                "contour" => {
+                    let outcome = eptick::verify::contour::run(&job, &options.build, &runner)?;
+                    ("Contours and constraint tables at unseen points", outcome.contour_rows, outcome.table_rows)
+                }
+                other => bail!("eptick verify {other:?}: the verify commands are clock-to-q and contour"),
+            };
+            let summary = runner.summary();
+            let mut text = eptick::verify::report(title, &rows, &summary);
+            if !listed.is_empty() {
+                text.push_str("\n## Constraint tables between grid points\n\n");
+                text.push_str("These are reported and not gated: the constraint grid gains no slew points yet, and each miss stands in signoff/pending.\n\n");
+                text.push_str(&eptick::verify::report("Constraint tables at seeded slew pairs", &listed, &summary).replacen("# ", "### ", 1));
+            }
+            let stem = what.replace('-', "_");
+            let path = options.build.join(format!("reports/verify_{stem}.md"));
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            std::fs::write(&path, &text)?;
+            let misses: String = listed
+                .iter()
+                .filter(|r| !r.passed)
+                .map(|r| format!("miss:verify_{stem}:{}  predicted {:.2} ps, direct {:.2} ps\n", r.what.replace(' ', "_"), r.predicted * 1e12, r.measured * 1e12))
+                .collect();
+            std::fs::write(options.build.join(format!("reports/misses_verify_{stem}.txt")), misses)?;
+            println!("{}", text.lines().nth(2).unwrap_or(""));
+            println!("{summary}");
+            let missed = rows.iter().filter(|r| !r.passed).count();
+            if rows.is_empty() {
+                bail!("eptick verify {what}: nothing was compared");
+            }
+            if missed > 0 {
+                bail!("eptick verify {what}: {missed} figures beyond the bound; see {}", path.display());
             }
             Ok(())
         }

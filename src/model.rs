@@ -112,9 +112,11 @@ pub struct ArcModel {
     /// side state the tables were taken from, by pin
     pub side_state: BTreeMap<String, bool>,
     pub test_points: Vec<TestPoint>,
-    /// contamination tables (fastest side state and edge), for tccq and tcdq
+    /// the contamination delay this arc gives (tccq or tcdq): the lesser of cell_rise and
+    /// cell_fall, each interpolated on its own, because a table of minima cuts corners in
+    /// a grid cell where the two edges cross
     #[serde(default)]
-    pub min_tables: Vec<Table>,
+    pub contamination: Option<String>,
 }
 
 /// Setup and hold of one D edge at one slew pair, with what the searches found.
@@ -136,6 +138,10 @@ pub struct ConstraintPoint {
     pub fit_setup: f64,
     pub fit_tau: f64,
     pub transients: usize,
+    /// "flop" (least D-to-Q setup, pushout fit) or "latch" (plateau tpdq; tcq0 holds
+    /// tpdq, and tm and the fit repeat the setup)
+    #[serde(default)]
+    pub rule: String,
 }
 
 /// A part of a cell left out of the written library, with the reason and the error seen.
@@ -162,4 +168,28 @@ pub struct CellModel {
     pub arcs: Vec<ArcModel>,
     pub constraints: Vec<ConstraintPoint>,
     pub excluded: Vec<Exclusion>,
+    /// traced setup-hold contours
+    #[serde(default)]
+    pub contours: Vec<Contour>,
+}
+
+/// A setup-hold contour of one constraint arc at one slew pair: the pairs (setup, hold) at
+/// which clock-to-Q is tcq0 plus the criterion. Points run from the setup end (hold far
+/// away) to the hold end (setup far away), so setup rises and hold falls along the list.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Contour {
+    pub cell: String,
+    /// the clock pin (CLK, or GATE for the latch)
+    pub related_pin: String,
+    /// the data pin (D)
+    pub pin: String,
+    /// the search edge: D's edge before the clock, "rise" or "fall"
+    pub edge: String,
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub tcq0: f64,
+    /// pushout criterion c of the contour
+    pub criterion: f64,
+    /// visited points, (setup, hold), seconds
+    pub points: Vec<(f64, f64)>,
 }

@@ -25,10 +25,7 @@ pub fn hold_passes(outcome: Outcome, dly: f64, tcq0: f64, pushout: f64, limits: 
     outcome == Outcome::Captured && dly <= tcq0 + pushout.max(floor)
 }
 
-/// Within 5 % or 2 ps, the arc bound.
-pub fn within_arc_bound(predicted: f64, measured: f64) -> bool {
-    (predicted - measured).abs() <= (0.05 * measured.abs()).max(2e-12)
-}
+use crate::verify::within_arc_bound;
 
 pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
     let paths = characterise::kit_paths(job)?;
@@ -37,6 +34,10 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
     let mut lines = Vec::new();
     for name in &job.cells {
         let desc = CellDesc::load(&Path::new("cells").join(format!("{name}.toml")))?;
+        if desc.kind == "latch" {
+            lines.extend(latch_lines(job, build, &setting, &paths, &desc, runner)?);
+            continue;
+        }
         if desc.kind != "flip_flop" {
             continue;
         }
@@ -98,19 +99,92 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
         // tccq at one point off the grid: the geometric middle of the second grid cell
         let arc_desc = desc.arcs.iter().find(|a| a.timing_type == "rising_edge").ok_or_else(|| anyhow!("{name}: no clock-to-Q arc"))?;
         let arc = model.arcs.iter().find(|a| a.timing_type == "rising_edge").ok_or_else(|| anyhow!("{name}: the model has no clock-to-Q arc"))?;
-        let tccq = arc.min_tables.iter().find(|t| t.name == "tccq").ok_or_else(|| anyhow!("{name}: no tccq table"))?;
-        let x = (tccq.index_1[1] * tccq.index_1[2]).sqrt();
-        let y = (tccq.index_2[1] * tccq.index_2[2]).sqrt();
+        let grid = arc.tables.first().ok_or_else(|| anyhow!("{name}: the clock-to-Q arc has no tables"))?;
+        let x = (grid.index_1[1] * grid.index_1[2]).sqrt();
+        let y = (grid.index_2[1] * grid.index_2[2]).sqrt();
         let bench = nldm::bench_for(&desc, arc_desc, &Default::default())?;
         let deck = nldm::deck(&setting, &subckt, &desc, arc_desc, &bench, &[(x, y)], "tccq direct run")?;
         let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
         let measured = nldm::read_points(&output.records, &bench, 1)?;
         let direct = measured[0].values[0].min(measured[0].values[2]);
-        let predicted = crate::table::lookup(tccq, x, y)?;
+        let predicted = nldm::contamination_delay(arc, x, y)?;
         lines.push(Line {
             what: format!("{name} tccq at slew {:.1} ps, load {:.3} fF", x * 1e12, y * 1e15),
             passed: within_arc_bound(predicted, direct),
             detail: format!("table {:.2} ps, direct run {:.2} ps (the faster of Q rising and Q falling)", predicted * 1e12, direct * 1e12),
+        });
+    }
+    Ok(lines)
+}
+
+/// The latch: direct runs either side of setup and of hold at the first slew pair, each
+/// read by the latch rule against a reference run of its own.
+fn latch_lines(job: &Job, build: &Path, setting: &characterise::Setting, paths: &crate::kit::KitPaths, desc: &CellDesc, runner: &Runner) -> Result<Vec<Line>> {
+    use crate::characterise::latch::{self, Direct};
+    let name = &desc.name;
+    let path = build.join("models").join(format!("{name}.json"));
+    let model: CellModel = serde_json::from_str(&std::fs::read_to_string(&path).with_context(|| path.display().to_string())?)?;
+    let subckt = characterise::subckt(job, paths, name)?;
+    let (clock, data) = (job.constraints.clock_slews[0], job.constraints.data_slews[0]);
+    let layout = latch::layout(&setting.conditions, clock, data)?;
+    let mut runs = Vec::new();
+    let mut points = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let point = model
+            .constraints
+            .iter()
+            .find(|p| p.edge == edge.name() && p.clock_slew == clock && p.data_slew == data)
+            .ok_or_else(|| anyhow!("{name}: no D {} constraint point at the first slew pair", edge.name()))?;
+        runs.push((edge, Direct::Setup, layout.s_far, layout.h_far));
+        runs.push((edge, Direct::Setup, point.setup - HOLD_STEP, layout.h_far));
+        runs.push((edge, Direct::Setup, point.setup + HOLD_STEP, layout.h_far));
+        runs.push((edge, Direct::Hold, layout.s_far, point.hold - HOLD_STEP));
+        runs.push((edge, Direct::Hold, layout.s_far, point.hold + HOLD_STEP));
+        points.push(point.clone());
+    }
+    let deck = latch::direct_deck(setting, &subckt, clock, data, &runs)?;
+    let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
+    let direct: Vec<_> = output.records.iter().filter(|r| r.kind == "ldirect").collect();
+    if direct.len() != runs.len() {
+        bail!("{name}: the direct deck echoed {} runs of {}", direct.len(), runs.len());
+    }
+    let mut lines = Vec::new();
+    for (k, point) in points.iter().enumerate() {
+        let at = |i: usize| direct[5 * k + i];
+        if at(0).outcome()? != Outcome::Captured {
+            bail!("{name}: the direct reference run for D {} did not follow D", point.edge);
+        }
+        let limit = (1.0 + latch::PUSHOUT_SHARE) * at(0).value("dq")?;
+        let setup_pass = |i: usize| -> Result<bool> { Ok(at(i).outcome()? == Outcome::Captured && at(i).value("dq")? <= limit) };
+        let hold_pass = |i: usize| -> Result<bool> { Ok(at(i).outcome()? == Outcome::Kept) };
+        let (short, long) = (setup_pass(1)?, setup_pass(2)?);
+        lines.push(Line {
+            what: format!("{name} setup of D {} before GATE falls, at ({:.0} ps, {:.0} ps)", point.edge, clock * 1e12, data * 1e12),
+            passed: !short && long,
+            detail: format!(
+                "setup {:.2} ps; a run {:.1} ps short {}, a run {:.1} ps long {}; limit 1.1 tpdq = {:.2} ps",
+                point.setup * 1e12,
+                HOLD_STEP * 1e12,
+                if short { "passes" } else { "fails" },
+                HOLD_STEP * 1e12,
+                if long { "passes" } else { "fails" },
+                limit * 1e12
+            ),
+        });
+        let (short, long) = (hold_pass(3)?, hold_pass(4)?);
+        lines.push(Line {
+            what: format!("{name} hold after D {} before GATE falls, at ({:.0} ps, {:.0} ps)", point.edge, clock * 1e12, data * 1e12),
+            passed: !short && long,
+            detail: format!(
+                "hold {:.2} ps; a run {:.1} ps short {} ({}), a run {:.1} ps long {} ({})",
+                point.hold * 1e12,
+                HOLD_STEP * 1e12,
+                if short { "keeps Q" } else { "loses Q" },
+                at(3).outcome()?.name(),
+                HOLD_STEP * 1e12,
+                if long { "keeps Q" } else { "loses Q" },
+                at(4).outcome()?.name()
+            ),
         });
     }
     Ok(lines)
@@ -144,14 +218,5 @@ mod tests {
         for outcome in [Outcome::Kept, Outcome::Unresolved, Outcome::Disturbed] {
             assert!(!hold_passes(outcome, 150e-12, tcq0, 10e-12, &limits));
         }
-    }
-
-    #[test]
-    fn arc_bound_just_past_each_limit() {
-        assert!(within_arc_bound(104.99e-12, 100e-12));
-        assert!(!within_arc_bound(105.01e-12, 100e-12));
-        assert!(within_arc_bound(11.99e-12, 10e-12));
-        assert!(!within_arc_bound(12.01e-12, 10e-12));
-        assert!(!within_arc_bound(94.99e-12, 100e-12));
     }
 }

@@ -50,6 +50,30 @@ let q3 = 0
 let den = 0
 let pu = 0
 let floor = 0
+let hold = 0
+let cok = 0
+let npts = 0
+let branch = 0
+let step = 0
+let last = 0
+let vary = 0
+let fixed = 0
+let pred = 0
+let w = 0
+let tries = 0
+let j = 0
+let m = 0
+let sa = 0
+let ha = 0
+let sb = 0
+let hb = 0
+let send = 0
+let ds = 0
+let dh = 0
+let dsp = 0
+let dhp = 0
+let turn = 0
+let vok = 0
 {{searches}}
 echo "eptick done"
 .endc

@@ -1,9 +1,9 @@
 * outcome of one transient: 1 captured, 2 kept, 3 unresolved, 4 disturbed
 let tq = -1
 meas tran tq when v(q)={{q_mid}} cross=1 from={{t_from}}
-meas tran qend find v(q) at={{t_stop}}
-meas tran qmax max v(q) from={{t_from}} to={{t_stop}}
-meas tran qmin min v(q) from={{t_from}} to={{t_stop}}
+meas tran qend find v(q) at={{t_end}}
+meas tran qmax max v(q) from={{t_from}} to={{t_end}}
+meas tran qmin min v(q) from={{t_from}} to={{t_end}}
 let dly = tq - {{t_edge}}
 let out = 3
 if (abs(qend - {{q1}}) lt {{band}}) and (tq gt 0)

@@ -66,7 +66,7 @@ fn arc(related_pin: &str, pin: &str, timing_type: &str, sense: Option<&str>, tab
         tables,
         side_state: BTreeMap::new(),
         test_points: Vec::new(),
-        min_tables: Vec::new(),
+        contamination: None,
     }
 }
 
@@ -113,6 +113,7 @@ fn inverter() -> (CellDesc, CellModel) {
         arcs: vec![arc("A", "Y", "combinational", Some("negative_unate"), delay_tables(2e-11))],
         constraints: Vec::new(),
         excluded: Vec::new(),
+        contours: Vec::new(),
     };
     (desc, model)
 }
@@ -165,6 +166,7 @@ fn flip_flop() -> (CellDesc, CellModel) {
         ],
         constraints: Vec::new(),
         excluded: Vec::new(),
+        contours: Vec::new(),
     };
     (desc, model)
 }

@@ -15,28 +15,30 @@ fn check(list: &str, found: Option<&str>, name: &str) -> (bool, String) {
             std::fs::remove_file(&found_path).ok();
         }
     }
+    let other_path = folder.join("misses_other.txt");
+    std::fs::write(&other_path, "miss:other:x  listed elsewhere\n").unwrap();
     let script: PathBuf = [env!("CARGO_MANIFEST_DIR"), "signoff", "pending_check.sh"].iter().collect();
-    let output = Command::new("sh").arg(script).arg(&list_path).arg(&found_path).output().unwrap();
+    let output = Command::new("sh").arg(script).arg(&list_path).arg(&found_path).arg(&other_path).output().unwrap();
     std::fs::remove_dir_all(&folder).ok();
     (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string())
 }
 
 #[test]
 fn listed_misses_that_match_pass() {
-    let (ok, text) = check("# head\nplan:cell:x  not built\nmiss:setup_fit:c:fall:10p:10p  search 1 ps, fit 4 ps\n", Some("miss:setup_fit:c:fall:10p:10p  search 1 ps, fit 4 ps\n"), "clean");
+    let (ok, text) = check("# head\nplan:cell:x  not built\nmiss:setup_fit:c:fall:10p:10p  search 1 ps, fit 4 ps\nmiss:other:x  y\n", Some("miss:setup_fit:c:fall:10p:10p  search 1 ps, fit 4 ps\n"), "clean");
     assert!(ok, "{text}");
-    assert!(text.contains("2 rows pending"), "{text}");
+    assert!(text.contains("3 rows pending"), "{text}");
 }
 
 #[test]
 fn an_unlisted_miss_fails() {
-    let (ok, text) = check("plan:cell:x  not built\n", Some("miss:setup_fit:c:rise:10p:10p  search 1 ps, fit 4 ps\n"), "unlisted");
+    let (ok, text) = check("plan:cell:x  not built\nmiss:other:x  y\n", Some("miss:setup_fit:c:rise:10p:10p  search 1 ps, fit 4 ps\n"), "unlisted");
     assert!(!ok && text.contains("not listed"), "{text}");
 }
 
 #[test]
 fn a_stale_miss_row_fails() {
-    let (ok, text) = check("miss:setup_fit:c:rise:10p:10p  old\n", Some(""), "stale");
+    let (ok, text) = check("miss:setup_fit:c:rise:10p:10p  old\nmiss:other:x  y\n", Some(""), "stale");
     assert!(!ok && text.contains("no longer shows"), "{text}");
 }
 

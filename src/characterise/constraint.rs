@@ -95,6 +95,44 @@ pub fn deck(
     limits: &SearchLimits,
     widen: u32,
 ) -> Result<Deck> {
+    deck_with(setting, subckt, clock_slew, data_slew, edges, limits, widen, None)
+}
+
+/// Contour tracing after the searches of each edge, in the same deck.
+#[derive(Debug, Clone)]
+pub struct TraceLimits {
+    pub max_points: usize,
+    pub least_width: f64,
+    /// how far the ends lie from the independent values: ps plus a share of the two ramps
+    pub span_base: f64,
+    pub span_ramp_share: f64,
+    /// the first step in hold, as a share of the span
+    pub first_step_share: f64,
+}
+
+impl Default for TraceLimits {
+    fn default() -> Self {
+        TraceLimits { max_points: 12, least_width: 2e-12, span_base: 150e-12, span_ramp_share: 0.25, first_step_share: 1.0 / 6.0 }
+    }
+}
+
+impl TraceLimits {
+    pub fn span(&self, layout: &Layout) -> f64 {
+        self.span_base + self.span_ramp_share * (layout.clock_ramp + layout.data_ramp[0].max(layout.data_ramp[1]))
+    }
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn deck_with(
+    setting: &Setting,
+    subckt: &Subckt,
+    clock_slew: f64,
+    data_slew: f64,
+    edges: &[Edge],
+    limits: &SearchLimits,
+    widen: u32,
+    trace: Option<&TraceLimits>,
+) -> Result<Deck> {
     let conditions = &setting.conditions;
     let layout = layout(conditions, clock_slew, data_slew)?;
     let (setup_bracket, hold_bracket) = brackets(&layout, widen);
@@ -130,10 +168,30 @@ pub fn deck(
         params.insert("floor_share".into(), num(limits.floor_share));
         params.insert("floor_least".into(), num(limits.floor_least));
         searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
+        if let Some(trace) = trace {
+            let span = trace.span(&layout);
+            let mut contour: BTreeMap<String, String> = BTreeMap::new();
+            contour.insert("edge".into(), edge.name().into());
+            contour.insert("measure".into(), params["measure"].clone());
+            contour.insert("max_points".into(), trace.max_points.to_string());
+            contour.insert("max_steps".into(), limits.max_steps.to_string());
+            for (key, value) in [
+                ("span", span),
+                ("first_step", span * trace.first_step_share),
+                ("least_width", trace.least_width),
+                ("resolution", limits.resolution),
+                ("t_step", layout.t_step),
+                ("t_stop", layout.t_stop),
+            ] {
+                contour.insert(key.into(), num(value));
+            }
+            searches.push_str(&spice::render(spice::template("flop_contour")?, &contour)?);
+        }
     }
-    let title = format!("{} setup and hold, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let what = if trace.is_some() { "contours" } else { "setup and hold" };
+    let title = format!("{} {what}, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
     let text = bench(setting, subckt, &layout, &title, searches)?;
-    Ok(Deck { name: format!("{} setup/hold {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+    Ok(Deck { name: format!("{} {what} {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
 }
 
 /// The levels D moves between and the outcome fragment for one D edge.
@@ -147,7 +205,7 @@ fn measure(conditions: &Conditions, layout: &Layout, edge: Edge) -> Result<(f64,
     for (key, value) in [
         ("q_mid", threshold / 100.0 * vdd),
         ("t_from", layout.t_edge - layout.clock_ramp / 2.0),
-        ("t_stop", layout.t_stop),
+        ("t_end", layout.t_stop - 10.0 * layout.t_step),
         ("t_edge", layout.t_edge),
         ("q0", v0),
         ("q1", v1),
@@ -185,6 +243,80 @@ pub fn direct_deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_sle
     let title = format!("{} direct runs, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
     let text = bench(setting, subckt, &layout, &title, body)?;
     Ok(Deck { name: format!("{} direct {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+}
+
+/// A direct search at one unseen contour point: one coordinate held, the other bisected.
+#[derive(Debug, Clone)]
+pub struct PointSearch {
+    pub id: usize,
+    pub edge: Edge,
+    /// true: setup is bisected at a held hold; false: hold at a held setup
+    pub vary_setup: bool,
+    pub fixed: f64,
+    pub bracket: [f64; 2],
+    pub wide: [f64; 2],
+    pub criterion: f64,
+}
+
+/// A reference run for each edge and then the point searches, in one deck.
+pub fn point_search_deck(
+    setting: &Setting,
+    subckt: &Subckt,
+    clock_slew: f64,
+    data_slew: f64,
+    searches: &[PointSearch],
+    limits: &SearchLimits,
+) -> Result<Deck> {
+    let layout = layout(&setting.conditions, clock_slew, data_slew)?;
+    let mut body = String::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let mine: Vec<&PointSearch> = searches.iter().filter(|p| p.edge == edge).collect();
+        if mine.is_empty() {
+            continue;
+        }
+        let (v0, v1, measure) = measure(&setting.conditions, &layout, edge)?;
+        let mut params: BTreeMap<String, String> = BTreeMap::new();
+        params.insert("edge".into(), edge.name().into());
+        params.insert("measure".into(), measure.clone());
+        for (key, value) in [
+            ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
+            ("v0", v0),
+            ("v1", v1),
+            ("s_far", layout.s_far),
+            ("h_far", layout.h_far),
+            ("t_step", layout.t_step),
+            ("t_stop", layout.t_stop),
+        ] {
+            params.insert(key.into(), num(value));
+        }
+        body.push_str(&spice::render(spice::template("flop_reference")?, &params)?);
+        for search in mine {
+            let mut params: BTreeMap<String, String> = BTreeMap::new();
+            params.insert("id".into(), search.id.to_string());
+            params.insert("edge".into(), edge.name().into());
+            params.insert("measure".into(), measure.clone());
+            params.insert("what".into(), if search.vary_setup { "hold".into() } else { "setup".into() });
+            params.insert("vary".into(), if search.vary_setup { "1".into() } else { "2".into() });
+            params.insert("max_steps".into(), limits.max_steps.to_string());
+            for (key, value) in [
+                ("fixed", search.fixed),
+                ("lo", search.bracket[0]),
+                ("hi", search.bracket[1]),
+                ("wide_lo", search.wide[0]),
+                ("wide_hi", search.wide[1]),
+                ("criterion", search.criterion),
+                ("resolution", limits.resolution),
+                ("t_step", layout.t_step),
+                ("t_stop", layout.t_stop),
+            ] {
+                params.insert(key.into(), num(value));
+            }
+            body.push_str(&spice::render(spice::template("flop_point_search")?, &params)?);
+        }
+    }
+    let title = format!("{} contour points, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let text = bench(setting, subckt, &layout, &title, body)?;
+    Ok(Deck { name: format!("{} contour points {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
 }
 
 fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body: String) -> Result<String> {
@@ -308,6 +440,7 @@ pub fn read_edge(
         fit_setup: tm + fit_tau,
         fit_tau,
         transients,
+        rule: "flop".into(),
     }))
 }
 

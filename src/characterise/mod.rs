@@ -3,6 +3,7 @@
 
 pub mod capacitance;
 pub mod constraint;
+pub mod latch;
 pub mod nldm;
 pub mod ramp;
 
@@ -68,7 +69,7 @@ pub struct CellResult {
 pub fn fit_misses(cell: &str, points: &[ConstraintPoint]) -> Vec<(String, String)> {
     points
         .iter()
-        .filter(|p| (p.setup - p.fit_setup).abs() > FIT_AGREEMENT)
+        .filter(|p| p.rule == "flop" && (p.setup - p.fit_setup).abs() > FIT_AGREEMENT)
         .map(|p| {
             (
                 format!("miss:setup_fit:{cell}:{}:{:.0}p:{:.0}p", p.edge, p.clock_slew * 1e12, p.data_slew * 1e12),
@@ -113,7 +114,7 @@ fn characterise_cell(
     area: f64,
     max_load: f64,
 ) -> Result<CellResult> {
-    let mut model = CellModel { name: desc.name.clone(), area, capacitances: vec![], arcs: vec![], constraints: vec![], excluded: vec![] };
+    let mut model = CellModel { name: desc.name.clone(), area, capacitances: vec![], arcs: vec![], constraints: vec![], excluded: vec![], contours: vec![] };
     let mut notes = Vec::new();
     let mut dumps = Vec::new();
     let grid = nldm::Grid {
@@ -148,6 +149,12 @@ fn characterise_cell(
         let has_constraints = desc.arcs.iter().any(|a| a.pass.is_some());
         let constraints = (job.wants("constraints") && has_constraints).then(|| scope.spawn(move || constraints(job, setting, runner, desc, subckt)));
 
+        // setup-hold contours
+        let traced = (job.wants("contours") && has_constraints && desc.kind == "flip_flop")
+            .then(|| job.contours.as_ref())
+            .flatten()
+            .map(|pairs| scope.spawn(move || contours(pairs, setting, runner, desc, subckt)));
+
         for (arc, handle) in arc_handles {
             let result = handle.join().map_err(|_| anyhow!("an arc's thread panicked"))??;
             notes.push(format!("{} to {}: {} rounds, {} refinement points", arc.related_pin, arc.pin, result.rounds, result.points));
@@ -160,6 +167,12 @@ fn characterise_cell(
         if let Some(handle) = capacitance {
             model.capacitances = handle.join().map_err(|_| anyhow!("the capacitance thread panicked"))??;
         }
+        if let Some(handle) = traced {
+            let (contours, excluded, notes_of_contours) = handle.join().map_err(|_| anyhow!("the contour thread panicked"))??;
+            model.contours = contours;
+            model.excluded.extend(excluded);
+            notes.extend(notes_of_contours);
+        }
         if let Some(handle) = constraints {
             let (points, arcs, excluded) = handle.join().map_err(|_| anyhow!("the constraint thread panicked"))??;
             model.constraints = points;
@@ -170,6 +183,56 @@ fn characterise_cell(
     })?;
     let misses = fit_misses(&desc.name, &model.constraints);
     Ok(CellResult { desc: desc.clone(), model, notes, dumps, misses })
+}
+
+/// Contours at every job pair, both D edges in one deck a pair. A contour that fails is
+/// left out and named; the others stand.
+fn contours(
+    pairs: &crate::job::ContourPairs,
+    setting: &Setting,
+    runner: &Runner,
+    desc: &CellDesc,
+    subckt: &Subckt,
+) -> Result<(Vec<crate::model::Contour>, Vec<Exclusion>, Vec<String>)> {
+    let limits = constraint::SearchLimits::default();
+    let trace = constraint::TraceLimits::default();
+    let mut wanted = Vec::new();
+    for &clock in &pairs.clock_slews {
+        for &data in &pairs.data_slews {
+            wanted.push((clock, data));
+        }
+    }
+    let decks = wanted
+        .iter()
+        .map(|(clock, data)| constraint::deck_with(setting, subckt, *clock, *data, &[Edge::Rise, Edge::Fall], &limits, 0, Some(&trace)))
+        .collect::<Result<Vec<_>>>()?;
+    let outputs = runner.run(&decks);
+    let (mut contours, mut excluded, mut notes) = (Vec::new(), Vec::new(), Vec::new());
+    for ((clock, data), output) in wanted.iter().zip(outputs) {
+        let output = output?;
+        for edge in [Edge::Rise, Edge::Fall] {
+            match crate::contour::trace::read(&output.records, &desc.name, edge, *clock, *data, &limits, &trace) {
+                Ok(traced) => {
+                    notes.push(format!(
+                        "contour D {} at ({:.0} ps, {:.0} ps): {} points, {} transients, {} points moved to keep it monotone by up to {:.2} ps",
+                        edge.name(),
+                        clock * 1e12,
+                        data * 1e12,
+                        traced.contour.points.len(),
+                        traced.transients,
+                        traced.adjusted.0,
+                        traced.adjusted.1 * 1e12
+                    ));
+                    contours.push(traced.contour);
+                }
+                Err(error) => excluded.push(Exclusion {
+                    what: format!("contour D {} at ({:.0} ps, {:.0} ps)", edge.name(), clock * 1e12, data * 1e12),
+                    reason: format!("{error:#}"),
+                }),
+            }
+        }
+    }
+    Ok((contours, excluded, notes))
 }
 
 /// Which search edge fills a constraint table. A search named by D's edge before the clock
@@ -197,6 +260,25 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
     }
     let mut points: Vec<ConstraintPoint> = Vec::new();
     let mut failures: Vec<String> = Vec::new();
+
+    // the latch: one pass on fixed brackets
+    if desc.kind == "latch" {
+        let decks = pending
+            .iter()
+            .map(|(clock, data, edges)| latch::deck(setting, subckt, *clock, *data, edges, &limits))
+            .collect::<Result<Vec<_>>>()?;
+        for ((clock, data, edges), output) in pending.iter().zip(runner.run(&decks)) {
+            let output = output?;
+            for &edge in edges {
+                match latch::read_edge(&output.records, edge, *clock, *data, &limits)? {
+                    Ok(point) => points.push(point),
+                    Err(reason) => failures.push(format!("D {} at clock slew {clock:e}, data slew {data:e}: {reason}", edge.name())),
+                }
+            }
+        }
+        pending.clear();
+    }
+
     for widen in 0..3u32 {
         if pending.is_empty() {
             break;
@@ -265,7 +347,7 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
             tables,
             side_state: Default::default(),
             test_points: vec![],
-            min_tables: vec![],
+            contamination: None,
         });
     }
     points.sort_by(|a, b| (a.edge.as_str(), a.clock_slew, a.data_slew).partial_cmp(&(b.edge.as_str(), b.clock_slew, b.data_slew)).unwrap());

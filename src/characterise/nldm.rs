@@ -256,27 +256,81 @@ pub fn test_points(grid: &Grid, seed: u64) -> Vec<(f64, f64)> {
     points
 }
 
+/// What drives the related pin of a table deck.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Stimulus {
+    /// one edge at ta and the opposite one at tb, the other inputs held
+    Ramp,
+    /// a flip-flop clock: an initialising pulse, then rising edges at ta and tb
+    Clock,
+    /// a latch enable, driven as a flip-flop clock
+    Gate,
+}
+
 /// How one arc is stimulated and which deck edge feeds which table.
 #[derive(Debug, Clone)]
 pub struct Bench {
-    pub flop: bool,
+    pub stimulus: Stimulus,
     /// the output edge of the deck's first measured event
     pub first: Edge,
-    /// input edges: the related pin rises at ta, and at tb it falls (combinational) or
-    /// rises again (flip-flop clock)
+    /// input edges: the related pin rises at ta, and at tb it falls (ramp) or rises again
+    /// (clock and gate)
     pub input_at_a: Edge,
     pub input_at_b: Edge,
     pub side_nodes: BTreeMap<String, bool>,
+    /// the pin a clock or gate deck drives from its D source
+    pub data_pin: Option<String>,
+    /// the contamination table taken from the faster output edge, where the arc has one
+    pub contamination: Option<&'static str>,
 }
 
 pub fn bench_for(cell: &CellDesc, arc: &ArcDesc, side: &BTreeMap<String, bool>) -> Result<Bench> {
+    let what = format!("{}: {} arc {} to {}", cell.name, arc.timing_type, arc.related_pin, arc.pin);
+    let ramp = |first| Bench {
+        stimulus: Stimulus::Ramp,
+        first,
+        input_at_a: Edge::Rise,
+        input_at_b: Edge::Fall,
+        side_nodes: side.clone(),
+        data_pin: None,
+        contamination: None,
+    };
+    let edge = |stimulus, data_pin: &str, contamination| Bench {
+        stimulus,
+        first: Edge::Rise,
+        input_at_a: Edge::Rise,
+        input_at_b: Edge::Rise,
+        side_nodes: side.clone(),
+        data_pin: Some(data_pin.to_string()),
+        contamination: Some(contamination),
+    };
     match (cell.kind.as_str(), arc.timing_type.as_str(), arc.timing_sense.as_deref()) {
-        ("flip_flop", "rising_edge", _) => Ok(Bench { flop: true, first: Edge::Rise, input_at_a: Edge::Rise, input_at_b: Edge::Rise, side_nodes: side.clone() }),
-        ("combinational", "combinational", Some("negative_unate")) => {
-            Ok(Bench { flop: false, first: Edge::Fall, input_at_a: Edge::Rise, input_at_b: Edge::Fall, side_nodes: side.clone() })
+        ("combinational", "combinational", Some("negative_unate")) => Ok(ramp(Edge::Fall)),
+        ("combinational", "combinational", Some("positive_unate")) => Ok(ramp(Edge::Rise)),
+        ("flip_flop", "rising_edge", _) => {
+            let ff = cell.ff.as_ref().ok_or_else(|| anyhow!("{what}: the cell has no ff group"))?;
+            if !side.is_empty() {
+                bail!("{what}: the clock-to-Q deck ties no side inputs");
+            }
+            Ok(edge(Stimulus::Clock, &ff.next_state, "tccq"))
         }
-        ("combinational", "combinational", Some("positive_unate")) => {
-            Ok(Bench { flop: false, first: Edge::Rise, input_at_a: Edge::Rise, input_at_b: Edge::Fall, side_nodes: side.clone() })
+        ("latch", "combinational", Some(sense @ ("positive_unate" | "negative_unate"))) => {
+            let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{what}: the cell has no latch group"))?;
+            if side.get(&latch.enable) != Some(&true) {
+                bail!("{what}: the latch must be open, and the side state does not hold {} high", latch.enable);
+            }
+            let first = if sense == "positive_unate" { Edge::Rise } else { Edge::Fall };
+            Ok(Bench { contamination: Some("tcdq"), ..ramp(first) })
+        }
+        ("latch", "rising_edge", Some("non_unate")) => {
+            let latch = cell.latch.as_ref().ok_or_else(|| anyhow!("{what}: the cell has no latch group"))?;
+            if latch.enable != arc.related_pin {
+                bail!("{what}: the gate deck drives the enable, which is {}", latch.enable);
+            }
+            if cell.pin(&latch.data_in).is_none_or(|p| p.direction != "input") {
+                bail!("{what}: data_in {} is not an input pin", latch.data_in);
+            }
+            Ok(edge(Stimulus::Gate, &latch.data_in, "tccq"))
         }
         (kind, timing, sense) => bail!("{}: no table bench for a {kind} cell's {timing} arc with sense {sense:?}", cell.name),
     }
@@ -305,7 +359,7 @@ pub fn deck(setting: &Setting, subckt: &Subckt, cell: &CellDesc, arc: &ArcDesc, 
         if port == output {
             return Some("out".into());
         }
-        if bench.flop && cell.ff.as_ref().is_some_and(|ff| ff.next_state == port) {
+        if bench.data_pin.as_deref() == Some(port) {
             return Some("d".into());
         }
         bench.side_nodes.get(port).map(|_| format!("side_{}", port.to_lowercase()))
@@ -319,7 +373,7 @@ pub fn deck(setting: &Setting, subckt: &Subckt, cell: &CellDesc, arc: &ArcDesc, 
     for (id, &(slew, load)) in points.iter().enumerate() {
         let ramp = full_swing(c, slew, bench.input_at_a)?.max(full_swing(c, slew, bench.input_at_b)?);
         let settle = 0.5e-9 + ramp + 25e3 * load;
-        let (ta, tb, t_stop, extra) = if bench.flop {
+        let (ta, tb, t_stop, extra) = if bench.stimulus != Stimulus::Ramp {
             let tw = ramp + settle;
             let t0 = 0.1e-9 + ramp / 2.0;
             let ta = t0 + 2.0 * tw;
@@ -368,14 +422,24 @@ pub fn deck(setting: &Setting, subckt: &Subckt, cell: &CellDesc, arc: &ArcDesc, 
     params.insert("vdd".into(), num(vdd));
     params.insert("instance".into(), instance);
     params.insert("points".into(), body);
-    let template = if bench.flop {
-        "flop_table"
-    } else {
-        let (v0, v1) = if bench.input_at_a == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
-        params.insert("v0".into(), num(v0));
-        params.insert("v1".into(), num(v1));
-        params.insert("sides".into(), sides);
-        "comb_table"
+    let template = match bench.stimulus {
+        Stimulus::Ramp => {
+            let (v0, v1) = if bench.input_at_a == Edge::Rise { (0.0, vdd) } else { (vdd, 0.0) };
+            params.insert("v0".into(), num(v0));
+            params.insert("v1".into(), num(v1));
+            params.insert("sides".into(), sides);
+            "comb_table"
+        }
+        Stimulus::Clock => {
+            if !bench.side_nodes.is_empty() {
+                bail!("{}: flop_table has no side sources", cell.name);
+            }
+            "flop_table"
+        }
+        Stimulus::Gate => {
+            params.insert("sides".into(), sides);
+            "latch_table"
+        }
     };
     let text = spice::render(spice::template(template)?, &params)?;
     Ok(Deck { name: format!("{} {}->{} {label}", cell.name, arc.related_pin, arc.pin), text })
@@ -402,33 +466,11 @@ pub fn read_points(records: &[spice::Record], bench: &Bench, count: usize) -> Re
     Ok(out)
 }
 
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub enum Extreme {
-    Slowest,
-    Fastest,
-}
-
-/// The slowest or fastest of several tables on one grid, point by point: side states for
-/// a delay table, edges for a contamination delay.
-pub fn pointwise(name: &str, tables: &[&Table], extreme: Extreme) -> Result<Table> {
-    let first = tables.first().ok_or_else(|| anyhow!("{name}: no tables to pick from"))?;
-    if tables.iter().any(|t| t.index_1 != first.index_1 || t.index_2 != first.index_2) {
-        bail!("{name}: the tables lie on different grids");
-    }
-    let values = (0..first.index_1.len())
-        .map(|i| {
-            (0..first.index_2.len())
-                .map(|j| {
-                    let column = tables.iter().map(|t| t.values[i][j]);
-                    match extreme {
-                        Extreme::Slowest => column.fold(f64::NEG_INFINITY, f64::max),
-                        Extreme::Fastest => column.fold(f64::INFINITY, f64::min),
-                    }
-                })
-                .collect()
-        })
-        .collect();
-    Ok(Table { name: name.to_string(), index_1: first.index_1.clone(), index_2: first.index_2.clone(), values })
+/// The contamination delay of an arc at a point: the faster of Q rising and Q falling.
+pub fn contamination_delay(arc: &ArcModel, x: f64, y: f64) -> Result<f64> {
+    let rise = arc.tables.iter().find(|t| t.name == "cell_rise").ok_or_else(|| anyhow!("no cell_rise table"))?;
+    let fall = arc.tables.iter().find(|t| t.name == "cell_fall").ok_or_else(|| anyhow!("no cell_fall table"))?;
+    Ok(crate::table::lookup(rise, x, y)?.min(crate::table::lookup(fall, x, y)?))
 }
 
 /// Result of one arc: the tables, or the reason it is left out.
@@ -526,15 +568,6 @@ pub fn characterise_arc(
         }
     }
 
-    // contamination: the faster edge at each point
-    let mut min_tables = Vec::new();
-    if bench.flop {
-        let rise = tables.iter().find(|t| t.name == "cell_rise");
-        let fall = tables.iter().find(|t| t.name == "cell_fall");
-        if let (Some(rise), Some(fall)) = (rise, fall) {
-            min_tables.push(pointwise("tccq", &[rise, fall], Extreme::Fastest)?);
-        }
-    }
 
     Ok(ArcResult {
         model: Ok(ArcModel {
@@ -545,7 +578,7 @@ pub fn characterise_arc(
             tables,
             side_state: side,
             test_points,
-            min_tables,
+            contamination: bench.contamination.map(str::to_string),
         }),
         rounds,
         points: points.measured.len(),
@@ -674,16 +707,27 @@ mod tests {
     }
 
     #[test]
-    fn pointwise_picks_in_both_orders() {
-        let a = Table { name: "a".into(), index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0], values: vec![vec![10.0, 25.0], vec![31.0, 40.0]] };
-        let b = Table { name: "b".into(), index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0], values: vec![vec![12.0, 20.0], vec![30.0, 44.0]] };
-        for order in [[&a, &b], [&b, &a]] {
-            assert_eq!(pointwise("s", &order, Extreme::Slowest).unwrap().values, vec![vec![12.0, 25.0], vec![31.0, 44.0]]);
-            assert_eq!(pointwise("f", &order, Extreme::Fastest).unwrap().values, vec![vec![10.0, 20.0], vec![30.0, 40.0]]);
+    fn contamination_takes_the_faster_edge_in_both_orders() {
+        let table = |name: &str, values: Vec<Vec<f64>>| Table { name: name.into(), index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0], values };
+        // the edges cross inside the cell: rise is faster at the left, fall at the right
+        let rise = table("cell_rise", vec![vec![10.0, 30.0], vec![10.0, 30.0]]);
+        let fall = table("cell_fall", vec![vec![20.0, 20.0], vec![20.0, 20.0]]);
+        for tables in [vec![rise.clone(), fall.clone()], vec![fall.clone(), rise.clone()]] {
+            let arc = ArcModel {
+                related_pin: "CLK".into(),
+                pin: "Q".into(),
+                timing_type: "rising_edge".into(),
+                timing_sense: None,
+                tables,
+                side_state: BTreeMap::new(),
+                test_points: vec![],
+                contamination: Some("tccq".into()),
+            };
+            assert!((contamination_delay(&arc, 1.5, 1.25).unwrap() - 15.0).abs() < 1e-12);
+            assert!((contamination_delay(&arc, 1.5, 1.75).unwrap() - 20.0).abs() < 1e-12);
+            // a table of minima would give 17.5 at the middle; the edges give 20
+            assert!((contamination_delay(&arc, 1.5, 1.5).unwrap() - 20.0).abs() < 1e-12);
         }
-        let other = Table { index_2: vec![1.0, 3.0], ..b.clone() };
-        assert!(pointwise("x", &[&a, &other], Extreme::Slowest).is_err());
-        assert!(pointwise("x", &[], Extreme::Slowest).is_err());
     }
 
     #[test]
@@ -692,4 +736,160 @@ mod tests {
         // 9 grid points, 4 centres, 12 edge midpoints
         assert_eq!(refinement_points(&g).len(), 25);
     }
+
+    // benches
+
+    fn cell(name: &str) -> CellDesc {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"));
+        CellDesc::load(&path).unwrap()
+    }
+
+    fn arc<'a>(cell: &'a CellDesc, related_pin: &str, timing_type: &str) -> &'a ArcDesc {
+        cell.arcs.iter().find(|a| a.related_pin == related_pin && a.timing_type == timing_type).unwrap()
+    }
+
+    fn side_of(arc: &ArcDesc) -> BTreeMap<String, bool> {
+        arc.side_states.first().cloned().unwrap_or_default()
+    }
+
+    #[test]
+    fn bench_for_picks_each_bench() {
+        let inv = cell("sky130_fd_sc_hd__inv_1");
+        let bench = bench_for(&inv, &inv.arcs[0], &BTreeMap::new()).unwrap();
+        assert_eq!((bench.stimulus, bench.first, bench.contamination), (Stimulus::Ramp, Edge::Fall, None));
+
+        let nand = cell("sky130_fd_sc_hd__nand2_1");
+        for (related, other) in [("A", "B"), ("B", "A")] {
+            let switching = arc(&nand, related, "combinational");
+            let bench = bench_for(&nand, switching, &side_of(switching)).unwrap();
+            assert_eq!((bench.stimulus, bench.first), (Stimulus::Ramp, Edge::Fall));
+            assert_eq!(bench.side_nodes, BTreeMap::from([(other.to_string(), true)]));
+        }
+
+        let flop = cell("sky130_fd_sc_hd__dfxtp_1");
+        let bench = bench_for(&flop, arc(&flop, "CLK", "rising_edge"), &BTreeMap::new()).unwrap();
+        assert_eq!((bench.stimulus, bench.input_at_b, bench.contamination), (Stimulus::Clock, Edge::Rise, Some("tccq")));
+        assert_eq!(bench.data_pin.as_deref(), Some("D"));
+
+        let latch = cell("sky130_fd_sc_hd__dlxtp_1");
+        let through = arc(&latch, "D", "combinational");
+        let bench = bench_for(&latch, through, &side_of(through)).unwrap();
+        assert_eq!((bench.stimulus, bench.first, bench.input_at_b), (Stimulus::Ramp, Edge::Rise, Edge::Fall));
+        assert_eq!((bench.contamination, bench.data_pin.as_deref()), (Some("tcdq"), None));
+        assert_eq!(bench.side_nodes, BTreeMap::from([("GATE".to_string(), true)]));
+        let bench = bench_for(&latch, arc(&latch, "GATE", "rising_edge"), &BTreeMap::new()).unwrap();
+        assert_eq!((bench.stimulus, bench.first, bench.input_at_b), (Stimulus::Gate, Edge::Rise, Edge::Rise));
+        assert_eq!((bench.contamination, bench.data_pin.as_deref()), (Some("tccq"), Some("D")));
+    }
+
+    #[test]
+    fn bench_for_refuses_what_it_does_not_know() {
+        let latch = cell("sky130_fd_sc_hd__dlxtp_1");
+        let through = arc(&latch, "D", "combinational");
+        let closed = BTreeMap::from([("GATE".to_string(), false)]);
+        for side in [BTreeMap::new(), closed] {
+            let message = bench_for(&latch, through, &side).unwrap_err().to_string();
+            assert!(message.contains("GATE high"), "{message}");
+        }
+
+        let mut falling = arc(&latch, "GATE", "rising_edge").clone();
+        falling.timing_type = "falling_edge".into();
+        let message = bench_for(&latch, &falling, &BTreeMap::new()).unwrap_err().to_string();
+        assert!(message.contains("no table bench for a latch cell's falling_edge arc"), "{message}");
+
+        let setup = arc(&latch, "GATE", "setup_falling");
+        assert!(bench_for(&latch, setup, &BTreeMap::new()).is_err());
+
+        let mut other_data = latch.clone();
+        other_data.latch.as_mut().unwrap().data_in = "Q".into();
+        let message = bench_for(&other_data, arc(&latch, "GATE", "rising_edge"), &BTreeMap::new()).unwrap_err().to_string();
+        assert!(message.contains("data_in Q is not an input"), "{message}");
+
+        let nand = cell("sky130_fd_sc_hd__nand2_1");
+        let mut both_ways = arc(&nand, "A", "combinational").clone();
+        both_ways.timing_sense = Some("non_unate".into());
+        assert!(bench_for(&nand, &both_ways, &side_of(&both_ways)).is_err());
+
+        let flop = cell("sky130_fd_sc_hd__dfxtp_1");
+        let held = BTreeMap::from([("D".to_string(), true)]);
+        let message = bench_for(&flop, arc(&flop, "CLK", "rising_edge"), &held).unwrap_err().to_string();
+        assert!(message.contains("ties no side inputs"), "{message}");
+    }
+
+    // decks
+
+    fn setting() -> Setting {
+        let units = crate::model::Units {
+            time_unit: "1ns".into(),
+            time_s: 1e-9,
+            voltage_unit: "1V".into(),
+            voltage_v: 1.0,
+            current_unit: "1mA".into(),
+            current_a: 1e-3,
+            leakage_power_unit: "1nW".into(),
+            leakage_power_w: 1e-9,
+            pulling_resistance_unit: "1kohm".into(),
+            pulling_resistance_ohm: 1e3,
+            capacitive_load_unit: (1.0, "pf".into()),
+            capacitance_f: 1e-12,
+        };
+        // a straight ramp, the 10-90 slew spanning 0.8 of the swing
+        let waveform = crate::model::DriverWaveform { name: String::new(), slews: vec![1e-10], voltages: vec![0.0, 1.0], times: vec![vec![0.0, 1.25e-10]] };
+        let conditions = crate::model::Conditions {
+            library: "deck test".into(),
+            source: "made up for the deck tests".into(),
+            units,
+            nom_voltage: 1.5,
+            nom_temperature: 30.0,
+            nom_process: 1.0,
+            operating_conditions: "deck_test".into(),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 10.0,
+            slew_lower_threshold_pct_fall: 10.0,
+            slew_upper_threshold_pct_rise: 90.0,
+            slew_upper_threshold_pct_fall: 90.0,
+            slew_derate_from_library: 1.0,
+            driver_waveform: waveform,
+            default_max_transition: 1e-9,
+        };
+        Setting { conditions, models: "models.lib".into(), section: "tt".into(), constraint_load: 1e-15 }
+    }
+
+    fn subckt(name: &str, ports: &str) -> Subckt {
+        crate::netlist::find(&format!(".subckt {name} {ports}\n.ends\n"), name).unwrap()
+    }
+
+    fn deck_text(cell: &CellDesc, arc: &ArcDesc, ports: &str) -> String {
+        let bench = bench_for(cell, arc, &side_of(arc)).unwrap();
+        let text = deck(&setting(), &subckt(&cell.name, ports), cell, arc, &bench, &[(1e-10, 2e-15)], "test").unwrap().text;
+        spice::check_control(&text).unwrap();
+        text
+    }
+
+    #[test]
+    fn side_inputs_are_tied_in_the_deck() {
+        let nand = cell("sky130_fd_sc_hd__nand2_1");
+        let text = deck_text(&nand, arc(&nand, "B", "combinational"), "A B VGND VNB VPB VPWR Y");
+        assert!(text.contains("v_side_a side_a 0 1.500000e0"), "{text}");
+        assert!(text.contains("x1 side_a in 0 0 vpwr vpwr out sky130_fd_sc_hd__nand2_1"), "{text}");
+    }
+
+    #[test]
+    fn latch_decks_hold_the_gate_or_drive_it() {
+        let latch = cell("sky130_fd_sc_hd__dlxtp_1");
+        let ports = "D GATE VGND VNB VPB VPWR Q";
+
+        let text = deck_text(&latch, arc(&latch, "D", "combinational"), ports);
+        assert!(text.contains("v_side_gate side_gate 0 1.500000e0"), "{text}");
+        assert!(text.contains("x1 in side_gate 0 0 vpwr vpwr out sky130_fd_sc_hd__dlxtp_1"), "{text}");
+
+        let text = deck_text(&latch, arc(&latch, "GATE", "rising_edge"), ports);
+        assert!(text.contains("x1 d in 0 0 vpwr vpwr out sky130_fd_sc_hd__dlxtp_1"), "{text}");
+        assert!(text.contains("vd d 0 pwl(") && text.contains("alterparam tw ="), "{text}");
+        assert!(!text.contains("side_"), "{text}");
+    }
+
 }

@@ -41,7 +41,7 @@ enum Kind {
 
 /// A table's template: its kind and index counts.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
-struct Shape {
+pub(crate) struct Shape {
     kind: Kind,
     rows: usize,
     columns: usize,
@@ -79,7 +79,7 @@ fn is_constraint(timing_type: &str) -> bool {
 
 // checks
 
-fn check_conditions(conditions: &Conditions) -> Result<()> {
+pub(crate) fn check_conditions(conditions: &Conditions) -> Result<()> {
     let units = &conditions.units;
     for (unit, scale) in [
         ("time", units.time_s),
@@ -134,7 +134,7 @@ fn check_conditions(conditions: &Conditions) -> Result<()> {
     Ok(())
 }
 
-fn check_cell(desc: &CellDesc, model: &CellModel, shapes: &mut BTreeSet<Shape>) -> Result<()> {
+pub(crate) fn check_cell(desc: &CellDesc, model: &CellModel, shapes: &mut BTreeSet<Shape>) -> Result<()> {
     ensure!(model.name == desc.name, "the model is for cell {}", model.name);
     ensure!(model.area.is_finite(), "area {} is not a number", model.area);
 
@@ -178,7 +178,7 @@ fn check_arc(desc: &CellDesc, arc: &ArcModel, shapes: &mut BTreeSet<Shape>) -> R
     Ok(())
 }
 
-fn check_table(table: &Table) -> Result<()> {
+pub(crate) fn check_table(table: &Table) -> Result<()> {
     for (label, index) in [("index_1", &table.index_1), ("index_2", &table.index_2)] {
         ensure!(!index.is_empty(), "{label} is empty; only two-dimensional tables are written");
         ensure!(index.iter().all(|x| x.is_finite()), "{label} holds a value that is not a number");
@@ -205,9 +205,9 @@ fn check_table(table: &Table) -> Result<()> {
 
 // text
 
-struct Writer {
-    text: String,
-    depth: usize,
+pub(crate) struct Writer {
+    pub(crate) text: String,
+    pub(crate) depth: usize,
     time: f64,
     capacitance: f64,
     voltage: f64,
@@ -215,7 +215,7 @@ struct Writer {
 }
 
 impl Writer {
-    fn new(conditions: &Conditions) -> Writer {
+    pub(crate) fn new(conditions: &Conditions) -> Writer {
         let units = &conditions.units;
         Writer {
             text: String::new(),
@@ -235,11 +235,11 @@ impl Writer {
         self.text.push('\n');
     }
 
-    fn blank(&mut self) {
+    pub(crate) fn blank(&mut self) {
         self.text.push('\n');
     }
 
-    fn open(&mut self, group: &str, name: &str) {
+    pub(crate) fn open(&mut self, group: &str, name: &str) {
         if name.is_empty() {
             self.line(&format!("{group} () {{"));
         } else {
@@ -248,7 +248,7 @@ impl Writer {
         self.depth += 1;
     }
 
-    fn close(&mut self) {
+    pub(crate) fn close(&mut self) {
         self.depth -= 1;
         self.line("}");
     }
@@ -307,7 +307,7 @@ fn number(value: f64) -> String {
     text
 }
 
-fn write_header(out: &mut Writer, conditions: &Conditions) {
+pub(crate) fn write_header(out: &mut Writer, conditions: &Conditions) {
     let units = &conditions.units;
     let vdd = conditions.nom_voltage / out.voltage;
 
@@ -374,7 +374,7 @@ fn placeholders(count: usize) -> String {
     (1..=count).map(|i| i.to_string()).collect::<Vec<_>>().join(", ")
 }
 
-fn write_template(out: &mut Writer, shape: &Shape) {
+pub(crate) fn write_template(out: &mut Writer, shape: &Shape) {
     let [first, second] = shape.variables();
     out.open("lu_table_template", &shape.name());
     out.string("variable_1", first);
@@ -384,7 +384,7 @@ fn write_template(out: &mut Writer, shape: &Shape) {
     out.close();
 }
 
-fn write_cell(out: &mut Writer, desc: &CellDesc, model: &CellModel) {
+pub(crate) fn write_cell(out: &mut Writer, desc: &CellDesc, model: &CellModel) {
     out.open("cell", &desc.name);
     out.number("area", model.area);
 
@@ -400,6 +400,13 @@ fn write_cell(out: &mut Writer, desc: &CellDesc, model: &CellModel) {
         out.depth += 1;
         out.string("clocked_on", &ff.clocked_on);
         out.string("next_state", &ff.next_state);
+        out.close();
+    }
+    if let Some(latch) = &desc.latch {
+        out.line(&format!("latch (\"{}\",\"{}\") {{", latch.state[0], latch.state[1]));
+        out.depth += 1;
+        out.string("enable", &latch.enable);
+        out.string("data_in", &latch.data_in);
         out.close();
     }
 

@@ -38,9 +38,16 @@ pub fn template(name: &str) -> Result<&'static str> {
         "flop_constraint" => include_str!("../../templates/flop_constraint.sp"),
         "flop_edge" => include_str!("../../templates/flop_edge.sp"),
         "flop_direct" => include_str!("../../templates/flop_direct.sp"),
+        "flop_contour" => include_str!("../../templates/flop_contour.sp"),
+        "latch_constraint" => include_str!("../../templates/latch_constraint.sp"),
+        "latch_edge" => include_str!("../../templates/latch_edge.sp"),
+        "latch_direct" => include_str!("../../templates/latch_direct.sp"),
+        "flop_point_search" => include_str!("../../templates/flop_point_search.sp"),
+        "flop_reference" => include_str!("../../templates/flop_reference.sp"),
         "measure_q" => include_str!("../../templates/measure_q.sp"),
         "comb_table" => include_str!("../../templates/comb_table.sp"),
         "flop_table" => include_str!("../../templates/flop_table.sp"),
+        "latch_table" => include_str!("../../templates/latch_table.sp"),
         "table_point" => include_str!("../../templates/table_point.sp"),
         "pin_cap" => include_str!("../../templates/pin_cap.sp"),
         _ => bail!("no deck template named {name}"),
@@ -247,7 +254,7 @@ mod tests {
 
     #[test]
     fn every_template_keeps_to_the_comparison_words() {
-        for name in ["flop_constraint", "flop_edge", "flop_direct", "measure_q", "comb_table", "flop_table", "table_point", "pin_cap"] {
+        for name in ["latch_constraint", "latch_edge", "latch_direct", "flop_constraint", "flop_edge", "flop_direct", "flop_contour", "flop_point_search", "flop_reference", "measure_q", "comb_table", "flop_table", "table_point", "pin_cap"] {
             let text = template(name).unwrap();
             let wrapped = if text.contains(".control") { text.to_string() } else { format!(".control\n{text}\n.endc\n") };
             check_control(&wrapped).unwrap_or_else(|e| panic!("template {name}: {e}"));

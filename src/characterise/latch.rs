@@ -1,0 +1,225 @@
+//! Setup and hold of a latch against its closing edge. While GATE is high Q follows D
+//! after tpdq, so the reference is that plateau: setup is the least time D settles before
+//! GATE falls with D to Q still at most tpdq plus 10 %, and hold is the least time D
+//! stays after GATE falls with Q kept and no excursion over 10 % of vdd.
+
+use super::constraint::{search_verdict, SearchLimits, Verdict};
+use super::ramp::{full_swing, Edge};
+use super::Setting;
+use crate::model::{Conditions, ConstraintPoint};
+use crate::netlist::{supply_node, Subckt};
+use crate::spice::{self, num, Deck, Outcome, Record};
+use anyhow::{anyhow, Result};
+use std::collections::BTreeMap;
+
+/// c is this share of tpdq, so a setup search passes at up to 1.1 tpdq.
+pub const PUSHOUT_SHARE: f64 = 0.1;
+
+#[derive(Debug, Clone)]
+pub struct Layout {
+    pub gate_ramp: f64,
+    pub data_ramp: [f64; 2],
+    pub t_edge: f64,
+    pub t_stop: f64,
+    pub s_far: f64,
+    pub h_far: f64,
+    pub t_step: f64,
+}
+
+pub fn layout(conditions: &Conditions, clock_slew: f64, data_slew: f64) -> Result<Layout> {
+    let gate_ramp = full_swing(conditions, clock_slew, Edge::Fall)?;
+    let data_ramp = [full_swing(conditions, data_slew, Edge::Rise)?, full_swing(conditions, data_slew, Edge::Fall)?];
+    let rd = data_ramp[0].max(data_ramp[1]);
+    let s_far = rd + gate_ramp / 2.0 + 1e-9;
+    let t_edge = 0.2e-9 + s_far + rd / 2.0 + 0.5e-9;
+    let t_stop = t_edge + gate_ramp / 2.0 + 2e-9;
+    let h_far = t_stop - t_edge + rd;
+    Ok(Layout { gate_ramp, data_ramp, t_edge, t_stop, s_far, h_far, t_step: 2e-12 })
+}
+
+fn measure(conditions: &Conditions, layout: &Layout, q0: f64, q1: f64, edge_out: Edge, from: f64) -> Result<String> {
+    let vdd = conditions.nom_voltage;
+    let threshold = match edge_out {
+        Edge::Rise => conditions.output_threshold_pct_rise,
+        Edge::Fall => conditions.output_threshold_pct_fall,
+    };
+    let mut params = BTreeMap::new();
+    for (key, value) in [
+        ("q_mid", threshold / 100.0 * vdd),
+        ("t_from", from),
+        ("t_end", layout.t_stop - 10.0 * layout.t_step),
+        ("t_edge", layout.t_edge),
+        ("q0", q0),
+        ("q1", q1),
+        ("band", 0.1 * vdd),
+    ] {
+        params.insert(key.to_string(), num(value));
+    }
+    spice::render(spice::template("measure_q")?, &params)
+}
+
+pub fn deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64, edges: &[Edge], limits: &SearchLimits) -> Result<Deck> {
+    let conditions = &setting.conditions;
+    let vdd = conditions.nom_voltage;
+    let layout = layout(conditions, clock_slew, data_slew)?;
+    let rd = layout.data_ramp[0].max(layout.data_ramp[1]);
+    let span = (layout.gate_ramp + rd) / 2.0;
+    let setup = [-span - 100e-12, (span + 0.5e-9).min(layout.s_far - rd)];
+    // D may leave well before GATE falls and Q still keep it, once D has reached the
+    // storage node, so the hold bracket reaches further down than the setup one
+    let hold = [(-span - 400e-12).max(rd - layout.s_far + 50e-12), span + 0.5e-9];
+    let mut searches = String::new();
+    for &edge in edges {
+        let (v0, v1, out_edge, back) = match edge {
+            Edge::Rise => (0.0, vdd, Edge::Rise, Edge::Fall),
+            Edge::Fall => (vdd, 0.0, Edge::Fall, Edge::Rise),
+        };
+        let mut params: BTreeMap<String, String> = BTreeMap::new();
+        params.insert("edge".into(), edge.name().into());
+        params.insert("edge_name".into(), format!("D {}", if edge == Edge::Rise { "rising" } else { "falling" }));
+        params.insert("measure_setup".into(), measure(conditions, &layout, v0, v1, out_edge, 0.1e-9)?);
+        params.insert("measure_hold".into(), measure(conditions, &layout, v1, v0, back, layout.t_edge - layout.gate_ramp / 2.0)?);
+        params.insert("max_steps".into(), (limits.max_steps + 2).to_string());
+        for (key, value) in [
+            ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
+            ("v0", v0),
+            ("v1", v1),
+            ("s_far", layout.s_far),
+            ("h_far", layout.h_far),
+            ("t_step", layout.t_step),
+            ("t_stop", layout.t_stop),
+            ("s_lo", setup[0]),
+            ("s_hi", setup[1]),
+            ("h_lo", hold[0]),
+            ("h_hi", hold[1]),
+            ("resolution", limits.resolution),
+            ("limit_share", 1.0 + PUSHOUT_SHARE),
+        ] {
+            params.insert(key.into(), num(value));
+        }
+        searches.push_str(&spice::render(spice::template("latch_edge")?, &params)?);
+    }
+    let title = format!("{} setup and hold, gate slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let text = bench(setting, subckt, &layout, &title, searches)?;
+    Ok(Deck { name: format!("{} setup and hold {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+}
+
+/// What a direct run checks.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Direct {
+    /// D settles s before GATE falls: Q must follow within 1.1 tpdq
+    Setup,
+    /// D leaves h after GATE falls: Q must keep its value
+    Hold,
+}
+
+/// Single runs at given (s, h), each read by the rule of its kind.
+pub fn direct_deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64, runs: &[(Edge, Direct, f64, f64)]) -> Result<Deck> {
+    let conditions = &setting.conditions;
+    let vdd = conditions.nom_voltage;
+    let layout = layout(conditions, clock_slew, data_slew)?;
+    let mut body = String::new();
+    for (id, &(edge, kind, s, h)) in runs.iter().enumerate() {
+        let (v0, v1, out_edge, back) = match edge {
+            Edge::Rise => (0.0, vdd, Edge::Rise, Edge::Fall),
+            Edge::Fall => (vdd, 0.0, Edge::Fall, Edge::Rise),
+        };
+        let measure = match kind {
+            Direct::Setup => measure(conditions, &layout, v0, v1, out_edge, 0.1e-9)?,
+            Direct::Hold => measure(conditions, &layout, v1, v0, back, layout.t_edge - layout.gate_ramp / 2.0)?,
+        };
+        let mut params: BTreeMap<String, String> = BTreeMap::new();
+        params.insert("id".into(), id.to_string());
+        params.insert("edge".into(), edge.name().into());
+        params.insert("measure".into(), measure);
+        for (key, value) in [
+            ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
+            ("v0", v0),
+            ("v1", v1),
+            ("s", s),
+            ("h", h),
+            ("t_step", layout.t_step),
+            ("t_stop", layout.t_stop),
+        ] {
+            params.insert(key.into(), num(value));
+        }
+        body.push_str(&spice::render(spice::template("latch_direct")?, &params)?);
+    }
+    let title = format!("{} direct runs, gate slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let text = bench(setting, subckt, &layout, &title, body)?;
+    Ok(Deck { name: format!("{} direct {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+}
+
+fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, searches: String) -> Result<String> {
+    let conditions = &setting.conditions;
+    let vdd = conditions.nom_voltage;
+    let instance = subckt.instance("x1", |port| {
+        supply_node(port).or_else(|| match port {
+            "GATE" => Some("gate".into()),
+            "D" => Some("d".into()),
+            "Q" => Some("q".into()),
+            _ => None,
+        })
+    })?;
+    let mut params: BTreeMap<String, String> = BTreeMap::new();
+    params.insert("title".into(), title.to_string());
+    params.insert("models".into(), setting.models.display().to_string());
+    params.insert("section".into(), setting.section.clone());
+    params.insert("subckt".into(), subckt.text.clone());
+    params.insert("temp".into(), num(conditions.nom_temperature));
+    params.insert("vdd".into(), num(vdd));
+    params.insert("instance".into(), instance);
+    params.insert("searches".into(), searches);
+    for (key, value) in [
+        ("gate_ramp", layout.gate_ramp),
+        ("t_edge", layout.t_edge),
+        ("s_far", layout.s_far),
+        ("h_far", layout.h_far),
+        ("load", setting.constraint_load),
+    ] {
+        params.insert(key.into(), num(value));
+    }
+    spice::render(spice::template("latch_constraint")?, &params)
+}
+
+/// Read one edge's latch searches; None where a search failed, with the reason.
+pub fn read_edge(records: &[Record], edge: Edge, clock_slew: f64, data_slew: f64, limits: &SearchLimits) -> Result<std::result::Result<ConstraintPoint, String>> {
+    let mine: Vec<&Record> = records.iter().filter(|r| r.fields.get("edge").map(String::as_str) == Some(edge.name())).collect();
+    let reference = mine.iter().find(|r| r.kind == "lref").ok_or_else(|| anyhow!("no latch reference line for D {}", edge.name()))?;
+    if reference.outcome()? != Outcome::Captured {
+        return Ok(Err("the reference run did not follow D".into()));
+    }
+    let tpdq = reference.value("dq")?;
+    let limit = (1.0 + PUSHOUT_SHARE) * tpdq;
+    let setup_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "lsu").collect();
+    let setup = match search_verdict(&setup_steps, "s", |r| Ok(r.outcome()? == Outcome::Captured && r.value("dq")? <= limit), limits)? {
+        Verdict::Found(value) => value,
+        other => return Ok(Err(format!("setup search: {other:?}"))),
+    };
+    let hold_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "lho").collect();
+    let hold = match search_verdict(&hold_steps, "h", |r| Ok(r.outcome()? == Outcome::Kept), limits)? {
+        Verdict::Found(value) => value,
+        other => return Ok(Err(format!("hold search: {other:?}"))),
+    };
+    for (kind, value) in [("lsetup", setup), ("lhold", hold)] {
+        let line = mine.iter().find(|r| r.kind == kind).ok_or_else(|| anyhow!("no {kind} line for D {}", edge.name()))?;
+        if !line.flag("ok")? || (line.value("hi")? - value).abs() > 1e-5 * value.abs().max(1e-12) {
+            return Ok(Err(format!("the deck's {kind} result disagrees with its steps")));
+        }
+    }
+    let transients = mine.iter().filter(|r| r.is_transient()).count();
+    Ok(Ok(ConstraintPoint {
+        edge: edge.name().into(),
+        clock_slew,
+        data_slew,
+        tcq0: tpdq,
+        tm: setup,
+        setup,
+        pushout: PUSHOUT_SHARE * tpdq,
+        hold,
+        fit_setup: setup,
+        fit_tau: 0.0,
+        transients,
+        rule: "latch".into(),
+    }))
+}

@@ -1,0 +1,169 @@
+* contour of D {{edge}}: the setup end with hold far, then h stepped down with s
+* bisected until the slope dh/ds passes -1, then s stepped up with h bisected, and
+* last the hold end at s = setup end + span; every search passes on tcq within limit
+let const.hold = hi
+let const.cok = (ok ne 0) and (hok ne 0)
+let const.npts = 0
+let const.branch = 1
+let const.step = {{first_step}}
+let const.last = 0
+let const.send = bests + {{span}}
+while (cok ne 0) and (last eq 0)
+  * where the next point is sought, and a predicted bracket for it
+  let const.vary = 1
+  if npts eq 0
+    let const.fixed = hold + {{span}}
+    let const.lo = tm
+    let const.hi = bests + {{resolution}}
+  else
+    if branch eq 1
+      let const.fixed = hb - step
+      let const.pred = sb
+      if npts ge 2
+        let const.pred = sb + (sb - sa)*(fixed - hb)/(hb - ha)
+      end
+      let const.w = abs(pred - sb)
+      if w lt {{least_width}}
+        let const.w = {{least_width}}
+      end
+      let const.lo = pred - w
+      let const.hi = pred + w
+      if hb - step le hold + {{least_width}}
+        let const.branch = 2
+      end
+    end
+    if branch eq 2
+      let const.vary = 2
+      let const.fixed = sb + step
+      if (fixed ge send) or (npts ge {{max_points}} - 1)
+        let const.fixed = send
+        let const.last = 1
+      end
+      let const.pred = hb + (hb - ha)*(fixed - sb)/(sb - sa)
+      if pred lt hold
+        let const.pred = hold
+      end
+      let const.w = abs(pred - hb)
+      if w lt {{least_width}}
+        let const.w = {{least_width}}
+      end
+      let const.lo = pred - w
+      let const.hi = pred + w
+    end
+  end
+
+  * bisection: lo fails and hi passes; where the predicted ends agree, the wide bracket
+  let const.k = 0
+  let const.tries = 0
+  let const.ends = 0
+  while (ends lt 2) and (tries lt 2)
+    let const.ends = 0
+    let const.j = 0
+    while j lt 2
+      let const.st = lo
+      if j eq 1
+        let const.st = hi
+      end
+      if vary eq 1
+        alterparam s = $&st
+        alterparam h = $&fixed
+      else
+        alterparam s = $&fixed
+        alterparam h = $&st
+      end
+      reset
+      tran {{t_step}} {{t_stop}}
+      {{measure}}
+      let const.n = n + 1
+      let const.pass = (out eq 1) and (dly le limit)
+      echo "eptick ctr edge={{edge}} vary=$&vary fixed=$&fixed at=$&st out=$&out dly=$&dly"
+      if (j eq 0) and (pass eq 0)
+        let const.ends = ends + 1
+      end
+      if (j eq 1) and (pass ne 0)
+        let const.ends = ends + 1
+      end
+      let const.j = j + 1
+      let const.k = k + 1
+      destroy all
+    end
+    if ends lt 2
+      if vary eq 1
+        let const.lo = tm
+        let const.hi = send + {{span}}
+      else
+        let const.lo = hold - {{least_width}}
+        let const.hi = hold + {{span}}
+      end
+    end
+    let const.tries = tries + 1
+  end
+  if ends lt 2
+    let const.cok = 0
+  end
+  let const.m = 0
+  while (cok ne 0) and (hi - lo gt {{resolution}}) and (m lt {{max_steps}})
+    let const.st = (lo + hi)/2
+    if vary eq 1
+      alterparam s = $&st
+      alterparam h = $&fixed
+    else
+      alterparam s = $&fixed
+      alterparam h = $&st
+    end
+    reset
+    tran {{t_step}} {{t_stop}}
+    {{measure}}
+    let const.n = n + 1
+    let const.pass = (out eq 1) and (dly le limit)
+    echo "eptick ctr edge={{edge}} vary=$&vary fixed=$&fixed at=$&st out=$&out dly=$&dly"
+    if pass ne 0
+      let const.hi = st
+    else
+      let const.lo = st
+    end
+    let const.m = m + 1
+    let const.k = k + 1
+    destroy all
+  end
+  if hi - lo gt {{resolution}}
+    let const.cok = 0
+  end
+
+  * the point, then the branch switch and the step control
+  let const.sa = sb
+  let const.ha = hb
+  if vary eq 1
+    let const.sb = hi
+    let const.hb = fixed
+  else
+    let const.sb = fixed
+    let const.hb = hi
+  end
+  echo "eptick cpoint edge={{edge}} n=$&npts ok=$&cok s=$&sb h=$&hb branch=$&vary transients=$&k"
+  if npts eq 0
+    let const.send = sb + {{span}}
+  end
+  if npts ge 1
+    let const.ds = sb - sa
+    let const.dh = hb - ha
+    if (branch eq 1) and (abs(dh) lt abs(ds))
+      let const.branch = 2
+      let const.step = abs(ds)
+      if step lt {{least_width}}
+        let const.step = {{least_width}}
+      end
+    end
+    * cosine of the turn between the last two segments; below cos 15 degrees halves the step
+    if npts ge 2
+      let const.turn = (ds*dsp + dh*dhp)/sqrt((ds*ds + dh*dh)*(dsp*dsp + dhp*dhp))
+      if turn lt 0.9659
+        let const.step = step/2
+      end
+    end
+    let const.dsp = ds
+    let const.dhp = dh
+  end
+  let const.npts = npts + 1
+end
+echo "eptick contour edge={{edge}} ok=$&cok points=$&npts limit=$&limit tcq0=$&tcq0"

@@ -1,0 +1,34 @@
+* {{title}}
+.lib {{models}} {{section}}
+{{subckt}}
+.temp {{temp}}
+.param vdd={{vdd}} rg={{gate_ramp}} rd=1e-11 te={{t_edge}}
+.param s={{s_far}} h={{h_far}} v0=0 v1={{vdd}} cl={{load}}
+
+* GATE is high from the start, so Q follows D until GATE falls at te
+vdd vpwr 0 'vdd'
+vgate gate 0 pwl(0 'vdd' 'te-rg/2' 'vdd' 'te+rg/2' 0)
+vd d 0 pwl(0 'v0' 'te-s-rd/2' 'v0' 'te-s+rd/2' 'v1' 'te+h-rd/2' 'v1' 'te+h+rd/2' 'v0')
+{{instance}}
+cl q 0 'cl'
+
+.control
+set num_threads=1
+save v(q) v(gate) v(d)
+* search state lives in the const plot, so it outlasts each transient's own plot
+let n = 0
+let tpdq = 0
+let limit = 0
+let lo = 0
+let hi = 0
+let k = 0
+let ends = 0
+let ok = 0
+let hok = 0
+let st = 0
+let pass = 0
+let dq = 0
+{{searches}}
+echo "eptick done"
+.endc
+.end

@@ -1,12 +1,15 @@
 # Eptick
 
 Eptick characterises the sequencing cells of the SkyWater `sky130_fd_sc_hd` library in
-ngspice and writes Liberty that OpenSTA and Yosys read. Every number in its library comes
+ngspice and writes Liberty that OpenSTA and Yosys read, with the setup-hold contour of each
+flip-flop arc beside it. Every number in its library comes
 from its own ngspice runs of the kit's transistor netlists, with the kit's combined device
 models, at the conditions of the kit's `tt_025C_1v80` Liberty header. Flip-flop setup is
 measured as the D-to-clock time that gives the least D-to-Q delay (Sequential Circuit
 Design, section "Characterizing Sequencing Elements"), with hold measured against the
-clock-to-Q pushout found there.
+clock-to-Q pushout found there. A latch is timed against its closing edge, with the
+plateau D-to-Q delay as reference. The contour of a flip-flop arc is the set of setup and
+hold pairs at which clock-to-Q is pushed out by that same amount.
 
 ## Commands
 
@@ -21,6 +24,8 @@ compiled into the binary from `jobs/default.toml`. A run writes:
 | path | contents |
 |---|---|
 | `build/lib/tt/eptick_tt_025C_1v80.lib` | the library, with the kit's cell names |
+| `build/lib/tt/contours.csv` | the contours, visited and interpolated points |
+| `build/lib/contours/eptick_tt_025C_1v80_contours.lib` | the library with three contour points an arc, tied by `interdependence_id` (OpenSTA reads it but checks only id 1) |
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
 | `build/reports/misses.txt` | second calculations that disagree, which `signoff/pending` must list |
@@ -28,7 +33,12 @@ compiled into the binary from `jobs/default.toml`. A run writes:
 
 `eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
 direct runs just either side of each flip-flop hold at the first slew pair, and a direct run
-of tccq at one point off the grid, written to `build/reports/second.md`. Every command
+of tccq at one point off the grid (and for the latch, either side of setup and hold), written
+to `build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-to-Q and latch
+D-to-Q tables with direct runs at seeded points off the grid, and `eptick verify contour JOB`
+searches the contours at points the tracer never visited and the constraint tables at seeded
+slew pairs off the grid. Both run on the kit's netlists whatever the job names, and write
+`build/reports/verify_*.md`. Every command
 prints its deck and transient counts at the end. `-j N` sets the number of
 ngspice workers (one per core by default) and `--build DIR` the output folder.
 
