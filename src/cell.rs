@@ -70,6 +70,9 @@ pub struct ArcDesc {
     /// constraints: the outcome that passes (captured or kept)
     #[serde(default)]
     pub pass: Option<String>,
+    /// constraint tables that pass on another outcome than `pass`, by table name
+    #[serde(default)]
+    pub pass_by_table: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -117,6 +120,11 @@ impl CellDesc {
                 (Some(_), false) => bail!("{}: {} arc has a pass test", self.name, arc.timing_type),
                 _ => {}
             }
+            for (table, pass) in &arc.pass_by_table {
+                if !constraint || !arc.tables.contains(table) || (pass != "captured" && pass != "kept") {
+                    bail!("{}: {} arc {} to {} cannot pass {table} on {pass}", self.name, arc.timing_type, arc.related_pin, arc.pin);
+                }
+            }
         }
         Ok(())
     }
@@ -126,9 +134,44 @@ impl CellDesc {
     }
 }
 
+impl ArcDesc {
+    /// The outcome that passes a constraint table of this arc.
+    pub fn pass_for(&self, table: &str) -> Option<&str> {
+        self.pass_by_table.get(table).or(self.pass.as_ref()).map(String::as_str)
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_table_may_pass_on_its_own_outcome() {
+        let text = r#"
+            name = "cell_g"
+            kind = "clock_gate"
+            pins = [
+                { name = "CLK", direction = "input", clock = true },
+                { name = "GATE", direction = "input" },
+                { name = "GCLK", direction = "output" },
+            ]
+            [[arcs]]
+            related_pin = "CLK"
+            pin = "GATE"
+            timing_type = "setup_rising"
+            tables = ["rise_constraint", "fall_constraint"]
+            pass = "captured"
+            pass_by_table = { fall_constraint = "kept" }
+        "#;
+        let desc: CellDesc = toml::from_str(text).unwrap();
+        desc.check().unwrap();
+        assert_eq!(desc.arcs[0].pass_for("rise_constraint"), Some("captured"));
+        assert_eq!(desc.arcs[0].pass_for("fall_constraint"), Some("kept"));
+        for bad in ["{ fall_constraint = \"glitched\" }", "{ cell_rise = \"kept\" }"] {
+            let desc: CellDesc = toml::from_str(&text.replace("{ fall_constraint = \"kept\" }", bad)).unwrap();
+            assert!(desc.check().is_err(), "{bad}");
+        }
+    }
 
     const LATCH: &str = r#"
         name = "cell_l"

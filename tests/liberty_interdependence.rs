@@ -1,143 +1,13 @@
 // Interdependent setup and hold library on a synthetic flip-flop
 
-use eptick::cell::CellDesc;
+mod common;
+
+use common::*;
 use eptick::liberty::interdependence::{write_interdependent_library, InterdependentPoint};
-use eptick::model::{ArcModel, CellModel, Conditions, DriverWaveform, PinCapacitance, Table, Units};
-use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use eptick::model::Table;
 use std::process::Command;
 
-const SLEWS: [f64; 3] = [1e-11, 1e-10, 1e-9];
-const LOADS: [f64; 3] = [5e-16, 2e-15, 8e-15];
 const FLOP: &str = "sky130_fd_sc_hd__dfxtp_1";
-
-fn conditions() -> Conditions {
-    // straight ramp, the 20-80 slew spanning 0.6 of the swing
-    let slews = vec![1e-11, 1e-10, 5e-10, 1.5e-9];
-    let voltages = vec![0.0, 0.5, 1.0];
-    let times = slews.iter().map(|s| voltages.iter().map(|v| v * s / 0.6).collect()).collect();
-
-    Conditions {
-        library: "sky130_fd_sc_hd__tt_025C_1v80".into(),
-        source: "hand-built for the writer tests".into(),
-        units: Units {
-            time_unit: "1ns".into(),
-            time_s: 1e-9,
-            voltage_unit: "1V".into(),
-            voltage_v: 1.0,
-            current_unit: "1mA".into(),
-            current_a: 1e-3,
-            leakage_power_unit: "1nW".into(),
-            leakage_power_w: 1e-9,
-            pulling_resistance_unit: "1kohm".into(),
-            pulling_resistance_ohm: 1e3,
-            capacitive_load_unit: (1.0, "pf".into()),
-            capacitance_f: 1e-12,
-        },
-        nom_voltage: 1.8,
-        nom_temperature: 25.0,
-        nom_process: 1.0,
-        operating_conditions: "tt_025C_1v80".into(),
-        input_threshold_pct_rise: 50.0,
-        input_threshold_pct_fall: 50.0,
-        output_threshold_pct_rise: 50.0,
-        output_threshold_pct_fall: 50.0,
-        slew_lower_threshold_pct_rise: 20.0,
-        slew_lower_threshold_pct_fall: 20.0,
-        slew_upper_threshold_pct_rise: 80.0,
-        slew_upper_threshold_pct_fall: 80.0,
-        slew_derate_from_library: 1.0,
-        driver_waveform: DriverWaveform { name: "ramp".into(), slews, voltages, times },
-        default_max_transition: 1.5e-9,
-    }
-}
-
-fn table(name: &str, index_1: &[f64], index_2: &[f64], base: f64, per_1: f64, per_2: f64) -> Table {
-    let values = index_1.iter().map(|x| index_2.iter().map(|y| base + per_1 * x + per_2 * y).collect()).collect();
-    Table { name: name.into(), index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }
-}
-
-fn arc(related_pin: &str, pin: &str, timing_type: &str, sense: Option<&str>, tables: Vec<Table>) -> ArcModel {
-    ArcModel {
-        related_pin: related_pin.into(),
-        pin: pin.into(),
-        timing_type: timing_type.into(),
-        timing_sense: sense.map(String::from),
-        tables,
-        side_state: BTreeMap::new(),
-        test_points: Vec::new(),
-        contamination: None,
-    }
-}
-
-fn delay_tables(base: f64) -> Vec<Table> {
-    vec![
-        table("cell_rise", &SLEWS, &LOADS, base, 0.3, 4e3),
-        table("rise_transition", &SLEWS, &LOADS, base / 2.0, 0.1, 7e3),
-        table("cell_fall", &SLEWS, &LOADS, base * 0.8, 0.25, 3e3),
-        table("fall_transition", &SLEWS, &LOADS, base / 3.0, 0.08, 5e3),
-    ]
-}
-
-fn constraint_tables(base: f64) -> Vec<Table> {
-    vec![
-        table("rise_constraint", &SLEWS, &SLEWS, base, -0.2, 0.4),
-        table("fall_constraint", &SLEWS, &SLEWS, base * 1.3, -0.15, 0.35),
-    ]
-}
-
-fn flip_flop() -> (CellDesc, CellModel) {
-    let desc: CellDesc = toml::from_str(
-        r#"
-        name = "sky130_fd_sc_hd__dfxtp_1"
-        kind = "flip_flop"
-        pins = [
-            { name = "CLK", direction = "input", clock = true },
-            { name = "D", direction = "input" },
-            { name = "Q", direction = "output", function = "IQ" },
-        ]
-        ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }
-        [[arcs]]
-        related_pin = "CLK"
-        pin = "Q"
-        timing_type = "rising_edge"
-        timing_sense = "non_unate"
-        tables = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
-        [[arcs]]
-        related_pin = "CLK"
-        pin = "D"
-        timing_type = "setup_rising"
-        tables = ["rise_constraint", "fall_constraint"]
-        pass = "captured"
-        [[arcs]]
-        related_pin = "CLK"
-        pin = "D"
-        timing_type = "hold_rising"
-        tables = ["rise_constraint", "fall_constraint"]
-        pass = "kept"
-        "#,
-    )
-    .expect("flip-flop description");
-    desc.check().expect("flip-flop description is sound");
-
-    let model = CellModel {
-        name: desc.name.clone(),
-        area: 20.0,
-        capacitances: vec![
-            PinCapacitance { pin: "CLK".into(), rise: 1.9e-15, fall: 1.7e-15 },
-            PinCapacitance { pin: "D".into(), rise: 1.65e-15, fall: 1.7e-15 },
-        ],
-        arcs: vec![
-            arc("CLK", "Q", "rising_edge", Some("non_unate"), delay_tables(2.5e-10)),
-            arc("CLK", "D", "setup_rising", None, constraint_tables(1.1e-10)),
-            arc("CLK", "D", "hold_rising", None, constraint_tables(-4e-11)),
-        ],
-        constraints: Vec::new(),
-        excluded: Vec::new(),
-        contours: Vec::new(),
-    };
-    (desc, model)
-}
 
 /// A 1x2 table: one clock slew, two data slews.
 fn contour_table(name: &str, first: f64) -> Table {
@@ -181,35 +51,6 @@ fn error(points: &[InterdependentPoint]) -> String {
     format!("{error:#}")
 }
 
-fn scratch(test: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("eptick-{}-interdependence-{test}", std::process::id()));
-    std::fs::create_dir_all(&folder).expect("scratch folder");
-    folder
-}
-
-/// The text of the group opened at `start`, up to its closing brace.
-fn group_at(text: &str, start: usize) -> &str {
-    let mut depth = 0;
-    for (offset, c) in text[start..].char_indices() {
-        match c {
-            '{' => depth += 1,
-            '}' => {
-                depth -= 1;
-                if depth == 0 {
-                    return &text[start..start + offset + 1];
-                }
-            }
-            _ => {}
-        }
-    }
-    panic!("group at {start} is never closed");
-}
-
-fn group<'a>(text: &'a str, head: &str) -> &'a str {
-    let start = text.find(head).unwrap_or_else(|| panic!("no {head} in the library"));
-    group_at(text, start)
-}
-
 fn timing_groups(text: &str) -> Vec<&str> {
     text.match_indices("timing () {").map(|(start, _)| group_at(text, start)).collect()
 }
@@ -223,34 +64,6 @@ fn values(table: &str) -> Vec<f64> {
 
 fn close(written: &[f64], seconds: &[f64]) -> bool {
     written.len() == seconds.len() && written.iter().zip(seconds).all(|(ns, s)| (ns - s * 1e9).abs() < 1e-9)
-}
-
-// read checks
-
-fn root() -> &'static Path {
-    Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn run(command: &mut Command) -> (bool, String) {
-    let output = command.output().unwrap_or_else(|e| panic!("cannot start {command:?}: {e}"));
-    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    (output.status.success(), text)
-}
-
-fn opensta(lib: &Path) -> (bool, String) {
-    run(Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(root().join("tcl/read_lib.tcl"))
-        .env("EPTICK_LIB", lib))
-}
-
-fn yosys(lib: &Path) -> (bool, String) {
-    run(Command::new("yosys")
-        .arg("-q")
-        .arg("-s")
-        .arg(root().join("yosys/read_lib.ys"))
-        .arg("-p")
-        .arg(format!("read_liberty -lib {}", lib.display())))
 }
 
 // tests
@@ -327,7 +140,7 @@ fn the_rest_of_the_cell_is_as_the_main_writer_has_it() {
 
 #[test]
 fn opensta_and_yosys_read_it_clean() {
-    let folder = scratch("clean");
+    let folder = scratch("interdependence-clean");
     let lib = folder.join("eptick_interdependent.lib");
     std::fs::write(&lib, library()).expect("write library");
 
@@ -335,7 +148,7 @@ fn opensta_and_yosys_read_it_clean() {
     assert!(passed, "OpenSTA:\n{output}");
     assert!(!output.contains("Warning"), "OpenSTA:\n{output}");
 
-    let (passed, output) = yosys(&lib);
+    let (passed, output) = yosys(&lib, "");
     assert!(passed, "Yosys:\n{output}");
     assert!(output.trim().is_empty(), "Yosys:\n{output}");
 
@@ -344,7 +157,7 @@ fn opensta_and_yosys_read_it_clean() {
 
 #[test]
 fn opensta_checks_setup_and_hold_at_the_flop() {
-    let folder = scratch("checks");
+    let folder = scratch("interdependence-checks");
     let lib = folder.join("eptick_interdependent.lib");
     std::fs::write(&lib, library()).expect("write library");
 

@@ -250,8 +250,31 @@ type ConstraintOutcome = (Vec<ConstraintPoint>, Vec<ArcModel>, Vec<Exclusion>);
 
 /// Setup and hold on the job's slew grid. An edge whose bracket ends agree is searched
 /// again with a wider bracket, twice at most; a point still missing leaves its arc out.
+/// The pass test each constraint bench applies: the flip-flop's searches pass on captured,
+/// the latch's hold on kept. A description asking for another is refused, not run.
+pub fn bench_pass(kind: &str, timing_type: &str) -> Option<&'static str> {
+    match (kind, timing_type.starts_with("hold")) {
+        ("flip_flop", _) | ("latch", false) => Some("captured"),
+        ("latch", true) => Some("kept"),
+        _ => None,
+    }
+}
+
 fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, subckt: &Subckt) -> Result<ConstraintOutcome> {
     let limits = constraint::SearchLimits::default();
+    for arc in desc.arcs.iter().filter(|a| a.pass.is_some()) {
+        for table in &arc.tables {
+            let wanted = arc.pass_for(table);
+            if wanted != bench_pass(&desc.kind, &arc.timing_type) {
+                anyhow::bail!(
+                    "{}: {} {table} passes on {wanted:?}, and no bench of a {} cell tests that",
+                    desc.name,
+                    arc.timing_type,
+                    desc.kind
+                );
+            }
+        }
+    }
     let mut pending: Vec<(f64, f64, Vec<Edge>)> = Vec::new();
     for &clock in &job.constraints.clock_slews {
         for &data in &job.constraints.data_slews {
@@ -357,6 +380,15 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn each_bench_states_its_pass_test() {
+        assert_eq!(bench_pass("flip_flop", "setup_rising"), Some("captured"));
+        assert_eq!(bench_pass("flip_flop", "hold_rising"), Some("captured"));
+        assert_eq!(bench_pass("latch", "setup_falling"), Some("captured"));
+        assert_eq!(bench_pass("latch", "hold_falling"), Some("kept"));
+        assert_eq!(bench_pass("clock_gate", "setup_rising"), None);
+    }
 
     #[test]
     fn hold_tables_take_the_edge_after_the_clock() {
