@@ -37,8 +37,12 @@ stands on ``signoff/pending``.
      - The tracer steps ``h`` and bisects ``s`` until the slope passes -1, then steps ``s``
        and bisects ``h`` (``templates/flop_contour.sp``). ``eptick verify contour`` searches
        every arc-length midpoint and two seeded points of each CI contour in the variable
-       that is sensitive there, on both branches; ``monotone_fix_only_asks_more`` covers the
-       monotone fix of the visited points.
+       that is sensitive there, on both branches. The tracer's own logic is run in ngspice on
+       an analytic contour (``branches_switch_where_the_slope_passes_minus_one_in_both_orders``,
+       ``an_unpredictable_knee_falls_back_to_the_wide_bracket``,
+       ``the_tracer_stops_at_its_point_limit_with_the_hold_end``,
+       ``the_trace_ends_where_hold_meets_its_asymptote`` in ``src/contour/trace.rs``), and
+       ``monotone_fix_only_asks_more`` covers the monotone fix of the visited points.
    * - R3
      - The CI flip-flop path has D slews of 13 to 24 ps while CI traced one contour at
        (500 ps, 500 ps), so the contour pick would read a contour far from the path.
@@ -77,8 +81,9 @@ stands on ``signoff/pending``.
      - Latches use the plateau ``tpdq`` as reference, with ``c`` = 10 % of ``tpdq``.
      - ``src/characterise/latch.rs`` with ``templates/latch_edge.sp``, run on ``dlxtp_1`` at
        the nine slew pairs in CI, and ``eptick second``, which runs the latch just either
-       side of its setup and its hold. The latch contour is not built yet and stands on the
-       pending list.
+       side of its setup and its hold. The latch contour uses the same tracer with the
+       latch's pass test; ``setup_is_the_plateau_edge_whatever_the_noise`` in
+       ``src/characterise/latch.rs`` holds the rule on a plateau with ripple.
    * - R7
      - Generic arc rules give ``dfrtp_4`` a ``cell_rise`` on its clear arc, a removal test
        that needs a Q edge, and ``dlclkp_2`` a ``rising_edge`` CLK to GCLK arc.

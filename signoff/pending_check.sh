@@ -1,6 +1,6 @@
 #!/bin/sh
 # Prints the pending list. Fails when an accuracy check stands on it, and when the listed
-# misses differ from the ones this build found.
+# misses and left-out parts differ from the ones this build found.
 # Usage: pending_check.sh LIST MISSES...
 list=${1:-signoff/pending}
 [ $# -ge 2 ] || { echo "usage: pending_check.sh LIST MISSES..."; exit 1; }
@@ -26,7 +26,7 @@ fi
 
 # listed misses against this build's
 scratch=$(mktemp -d)
-rows "$list" | awk '$1 ~ /^miss:/ {print $1}' | sort -u > "$scratch/listed"
+rows "$list" | awk '$1 ~ /^(miss|left_out):/ {print $1}' | sort -u > "$scratch/listed"
 cat "$@" | grep -v '^[[:space:]]*\(#\|$\)' | awk '{print $1}' | sort -u > "$scratch/seen"
 new=$(comm -13 "$scratch/listed" "$scratch/seen")
 gone=$(comm -23 "$scratch/listed" "$scratch/seen")

@@ -61,6 +61,16 @@ pub struct ContourPairs {
     /// checks the interpolated contour
     #[serde(default)]
     pub verify_pairs: Vec<[f64; 2]>,
+    /// contours traced and checked but left out of contours.csv and the second Liberty,
+    /// as "CELL:EDGE", each with its row in signoff/pending
+    #[serde(default)]
+    pub left_out: Vec<String>,
+}
+
+impl ContourPairs {
+    pub fn leaves_out(&self, cell: &str, edge: &str) -> bool {
+        self.left_out.iter().any(|entry| *entry == format!("{cell}:{edge}"))
+    }
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

@@ -149,6 +149,9 @@ pub struct ConstraintPoint {
 pub struct Exclusion {
     pub what: String,
     pub reason: String,
+    /// the key of its row in signoff/pending
+    #[serde(default)]
+    pub key: String,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

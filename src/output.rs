@@ -54,17 +54,26 @@ pub fn write_library(build: &Path, job: &Job) -> Result<()> {
     // contours beside the library, and the library with three contour points an arc
     let mut rows = Vec::new();
     let mut points = Vec::new();
+    let left_out = |cell: &str, edge: &str| job.contours.as_ref().is_some_and(|c| c.leaves_out(cell, edge));
+    let mut cells = cells;
+    for (_, model) in cells.iter_mut() {
+        let name = model.name.clone();
+        model.contours.retain(|c| !left_out(&name, &c.edge));
+    }
     for (desc, model) in &cells {
         for contour in &model.contours {
             let shape = ContourModel::new(contour)?;
             rows.extend(contour_model::csv_rows(&shape, contour, 3));
         }
-        points.extend(interdependent_points(desc, model)?);
+        let both = ["rise", "fall"].iter().all(|edge| model.contours.iter().any(|c| c.edge == *edge));
+        if both {
+            points.extend(interdependent_points(desc, model)?);
+        }
     }
     let csv = build.join("lib/tt/contours.csv");
     std::fs::write(&csv, contour_model::write_csv(&rows)).with_context(|| csv.display().to_string())?;
     if !points.is_empty() {
-        let traced: Vec<(CellDesc, CellModel)> = cells.iter().filter(|(_, model)| !model.contours.is_empty()).cloned().collect();
+        let traced: Vec<(CellDesc, CellModel)> = cells.iter().filter(|(desc, _)| points.iter().any(|p| p.cell == desc.name)).cloned().collect();
         let body = crate::liberty::interdependence::write_interdependent_library(
             &format!("eptick_{}__{}_contours", job.library, job.corner),
             &conditions,
@@ -148,6 +157,9 @@ pub fn write_misses(build: &Path, results: &[CellResult]) -> Result<()> {
     for result in results {
         for (key, detail) in &result.misses {
             writeln!(out, "{key}  {detail}")?;
+        }
+        for excluded in &result.model.excluded {
+            writeln!(out, "{}  {}", excluded.key, excluded.reason)?;
         }
     }
     let path = build.join("reports/misses.txt");

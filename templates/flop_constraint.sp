@@ -74,6 +74,8 @@ let dsp = 0
 let dhp = 0
 let turn = 0
 let vok = 0
+let cs = 0
+let ch = 0
 {{searches}}
 echo "eptick done"
 .endc

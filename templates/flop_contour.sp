@@ -1,25 +1,31 @@
-* contour of D {{edge}}: the setup end with hold far, then h stepped down with s
-* bisected until the slope dh/ds passes -1, then s stepped up with h bisected, and
-* last the hold end at s = setup end + span; every search passes on tcq within limit
+* contour of D {{edge}}: the setup end a span above the hold (or above zero, where the
+* hold is negative), then h stepped halfway to the hold each time with s bisected until the
+* slope dh/ds passes -1,
+* then s stepped up with h bisected until h lies within the least width of the hold, or
+* three spans past the setup end; every search passes on the limit
 let const.hold = hi
 let const.cok = (ok ne 0) and (hok ne 0)
 let const.npts = 0
 let const.branch = 1
 let const.step = {{first_step}}
 let const.last = 0
-let const.send = bests + {{span}}
+let const.send = bests + 3*{{span}}
 while (cok ne 0) and (last eq 0)
   * where the next point is sought, and a predicted bracket for it
   let const.vary = 1
   if npts eq 0
     let const.fixed = hold + {{span}}
+    if hold lt 0
+      let const.fixed = {{span}}
+    end
     let const.lo = tm
     let const.hi = bests + {{resolution}}
   else
     if branch eq 1
-      let const.fixed = hb - step
+      * h halves its distance to the hold each step, so points gather at the knee
+      let const.fixed = hold + (hb - hold)/2
       let const.pred = sb
-      if npts ge 2
+      if (npts ge 2) and (abs(hb - ha) gt 1e-15)
         let const.pred = sb + (sb - sa)*(fixed - hb)/(hb - ha)
       end
       let const.w = abs(pred - sb)
@@ -28,7 +34,7 @@ while (cok ne 0) and (last eq 0)
       end
       let const.lo = pred - w
       let const.hi = pred + w
-      if hb - step le hold + {{least_width}}
+      if ((hb - hold)/2 le {{least_width}}) or (npts ge {{max_points}} - 1)
         let const.branch = 2
       end
     end
@@ -39,7 +45,11 @@ while (cok ne 0) and (last eq 0)
         let const.fixed = send
         let const.last = 1
       end
-      let const.pred = hb + (hb - ha)*(fixed - sb)/(sb - sa)
+      * extrapolate along the last segment, unless it was vertical
+      let const.pred = hb
+      if abs(sb - sa) gt 1e-15
+        let const.pred = hb + (hb - ha)*(fixed - sb)/(sb - sa)
+      end
       if pred lt hold
         let const.pred = hold
       end
@@ -65,17 +75,19 @@ while (cok ne 0) and (last eq 0)
         let const.st = hi
       end
       if vary eq 1
-        alterparam s = $&st
-        alterparam h = $&fixed
+        let const.cs = st
+        let const.ch = fixed
       else
-        alterparam s = $&fixed
-        alterparam h = $&st
+        let const.cs = fixed
+        let const.ch = st
       end
+      alterparam s = $&cs
+      alterparam h = $&ch
       reset
       tran {{t_step}} {{t_stop}}
       {{measure}}
       let const.n = n + 1
-      let const.pass = (out eq 1) and (dly le limit)
+      let const.pass = {{pass}}
       echo "eptick ctr edge={{edge}} vary=$&vary fixed=$&fixed at=$&st out=$&out dly=$&dly"
       if (j eq 0) and (pass eq 0)
         let const.ends = ends + 1
@@ -105,17 +117,19 @@ while (cok ne 0) and (last eq 0)
   while (cok ne 0) and (hi - lo gt {{resolution}}) and (m lt {{max_steps}})
     let const.st = (lo + hi)/2
     if vary eq 1
-      alterparam s = $&st
-      alterparam h = $&fixed
+      let const.cs = st
+      let const.ch = fixed
     else
-      alterparam s = $&fixed
-      alterparam h = $&st
+      let const.cs = fixed
+      let const.ch = st
     end
+    alterparam s = $&cs
+    alterparam h = $&ch
     reset
     tran {{t_step}} {{t_stop}}
     {{measure}}
     let const.n = n + 1
-    let const.pass = (out eq 1) and (dly le limit)
+    let const.pass = {{pass}}
     echo "eptick ctr edge={{edge}} vary=$&vary fixed=$&fixed at=$&st out=$&out dly=$&dly"
     if pass ne 0
       let const.hi = st
@@ -140,9 +154,9 @@ while (cok ne 0) and (last eq 0)
     let const.sb = fixed
     let const.hb = hi
   end
-  echo "eptick cpoint edge={{edge}} n=$&npts ok=$&cok s=$&sb h=$&hb branch=$&vary transients=$&k"
+  echo "eptick cpoint edge={{edge}} n=$&npts ok=$&cok s=$&sb h=$&hb branch=$&vary brackets=$&tries transients=$&k"
   if npts eq 0
-    let const.send = sb + {{span}}
+    let const.send = sb + 3*{{span}}
   end
   if npts ge 1
     let const.ds = sb - sa
@@ -155,7 +169,7 @@ while (cok ne 0) and (last eq 0)
       end
     end
     * cosine of the turn between the last two segments; below cos 15 degrees halves the step
-    if npts ge 2
+    if (npts ge 2) and ((ds*ds + dh*dh)*(dsp*dsp + dhp*dhp) gt 0)
       let const.turn = (ds*dsp + dh*dhp)/sqrt((ds*ds + dh*dh)*(dsp*dsp + dhp*dhp))
       if turn lt 0.9659
         let const.step = step/2
@@ -163,6 +177,9 @@ while (cok ne 0) and (last eq 0)
     end
     let const.dsp = ds
     let const.dhp = dh
+  end
+  if (vary eq 2) and (hb - hold le {{least_width}})
+    let const.last = 1
   end
   let const.npts = npts + 1
 end

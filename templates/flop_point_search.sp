@@ -4,6 +4,7 @@ let const.vary = {{vary}}
 let const.fixed = {{fixed}}
 let const.lo = {{lo}}
 let const.hi = {{hi}}
+let const.limit = tcq0 + {{criterion}}
 let const.tries = 0
 let const.ends = 0
 let const.k = 0
@@ -16,16 +17,18 @@ while (ends lt 2) and (tries lt 2)
       let const.st = hi
     end
     if vary eq 1
-      alterparam s = $&st
-      alterparam h = $&fixed
+      let const.cs = st
+      let const.ch = fixed
     else
-      alterparam s = $&fixed
-      alterparam h = $&st
+      let const.cs = fixed
+      let const.ch = st
     end
+    alterparam s = $&cs
+    alterparam h = $&ch
     reset
     tran {{t_step}} {{t_stop}}
     {{measure}}
-    let const.pass = (out eq 1) and (dly le tcq0 + {{criterion}})
+    let const.pass = {{pass}}
     echo "eptick vtr id={{id}} edge={{edge}} at=$&st out=$&out dly=$&dly"
     if (j eq 0) and (pass eq 0)
       let const.ends = ends + 1
@@ -48,16 +51,18 @@ let const.m = 0
 while (vok ne 0) and (hi - lo gt {{resolution}}) and (m lt {{max_steps}})
   let const.st = (lo + hi)/2
   if vary eq 1
-    alterparam s = $&st
-    alterparam h = $&fixed
+    let const.cs = st
+    let const.ch = fixed
   else
-    alterparam s = $&fixed
-    alterparam h = $&st
+    let const.cs = fixed
+    let const.ch = st
   end
+  alterparam s = $&cs
+  alterparam h = $&ch
   reset
   tran {{t_step}} {{t_stop}}
   {{measure}}
-  let const.pass = (out eq 1) and (dly le tcq0 + {{criterion}})
+  let const.pass = {{pass}}
   echo "eptick vtr id={{id}} edge={{edge}} at=$&st out=$&out dly=$&dly"
   if pass ne 0
     let const.hi = st

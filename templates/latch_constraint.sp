@@ -28,6 +28,38 @@ let hok = 0
 let st = 0
 let pass = 0
 let dq = 0
+let lsu = 0
+let lsulo = 0
+let lho = 0
+let tm = 0
+let bests = 0
+let hold = 0
+let cok = 0
+let npts = 0
+let branch = 0
+let step = 0
+let last = 0
+let vary = 0
+let fixed = 0
+let pred = 0
+let w = 0
+let tries = 0
+let j = 0
+let m = 0
+let sa = 0
+let ha = 0
+let sb = 0
+let hb = 0
+let send = 0
+let ds = 0
+let dh = 0
+let dsp = 0
+let dhp = 0
+let turn = 0
+let cs = 0
+let ch = 0
+let tcq0 = 0
+let vok = 0
 {{searches}}
 echo "eptick done"
 .endc

@@ -54,6 +54,8 @@ while k lt {{max_steps}}
   destroy all
 end
 let const.ok = (ends eq 2) and (hi - lo le {{resolution}})
+let const.lsu = hi
+let const.lsulo = lo
 echo "eptick lsetup edge={{edge}} ok=$&ok lo=$&lo hi=$&hi steps=$&k"
 alterparam s = {{s_far}}
 
@@ -97,5 +99,6 @@ while k lt {{max_steps}}
   destroy all
 end
 let const.hok = (ends eq 2) and (hi - lo le {{resolution}})
+let const.lho = hi
 echo "eptick lhold edge={{edge}} ok=$&hok lo=$&lo hi=$&hi steps=$&k"
 alterparam h = {{h_far}}

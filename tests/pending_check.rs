@@ -43,6 +43,14 @@ fn a_stale_miss_row_fails() {
 }
 
 #[test]
+fn left_out_parts_are_held_to_the_build_like_misses() {
+    let (ok, text) = check("left_out:arc:c:A-Y  left out\nmiss:other:x  y\n", Some(""), "left-out-stale");
+    assert!(!ok && text.contains("no longer shows"), "{text}");
+    let (ok, text) = check("miss:other:x  y\n", Some("left_out:arc:c:A-Y  left out\n"), "left-out-new");
+    assert!(!ok && text.contains("not listed"), "{text}");
+}
+
+#[test]
 fn an_accuracy_row_fails() {
     for row in ["eptick:arcs:sky130_fd_sc_hd__inv_1  off", "eptick:reference  off", "eptick:goals:kit_median_error_tt_constraints_pct  off", "verify:contour  off"] {
         let (ok, text) = check(&format!("{row}\n"), Some(""), "accuracy");

@@ -98,6 +98,9 @@ pub fn deck(
     deck_with(setting, subckt, clock_slew, data_slew, edges, limits, widen, None)
 }
 
+/// A flip-flop contour point passes where Q captures within the clock-to-Q limit.
+pub const FLOP_PASS: &str = "(out eq 1) and (dly le limit)";
+
 /// Contour tracing after the searches of each edge, in the same deck.
 #[derive(Debug, Clone)]
 pub struct TraceLimits {
@@ -175,6 +178,7 @@ pub fn deck_with(
             contour.insert("measure".into(), params["measure"].clone());
             contour.insert("max_points".into(), trace.max_points.to_string());
             contour.insert("max_steps".into(), limits.max_steps.to_string());
+            contour.insert("pass".into(), FLOP_PASS.into());
             for (key, value) in [
                 ("span", span),
                 ("first_step", span * trace.first_step_share),
@@ -298,6 +302,7 @@ pub fn point_search_deck(
             params.insert("what".into(), if search.vary_setup { "hold".into() } else { "setup".into() });
             params.insert("vary".into(), if search.vary_setup { "1".into() } else { "2".into() });
             params.insert("max_steps".into(), limits.max_steps.to_string());
+            params.insert("pass".into(), FLOP_PASS.into());
             for (key, value) in [
                 ("fixed", search.fixed),
                 ("lo", search.bracket[0]),

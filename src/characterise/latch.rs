@@ -59,6 +59,51 @@ fn measure(conditions: &Conditions, layout: &Layout, q0: f64, q1: f64, edge_out:
 }
 
 pub fn deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64, edges: &[Edge], limits: &SearchLimits) -> Result<Deck> {
+    deck_with(setting, subckt, clock_slew, data_slew, edges, limits, None)
+}
+
+/// A latch contour point passes where Q follows D within 1.1 tpdq and keeps the value
+/// after GATE falls.
+pub const LATCH_PASS: &str = "(out eq 1) and (dly + cs le limit)";
+
+/// Time after Q's crossing from which the latch must hold it within 10 % of vdd.
+pub const SETTLE: f64 = 100e-12;
+
+/// The outcome fragment of a latch contour point: capture, then no excursion after.
+pub fn measure_point(conditions: &Conditions, layout: &Layout, edge: Edge) -> Result<String> {
+    let vdd = conditions.nom_voltage;
+    let (q0, q1, threshold) = match edge {
+        Edge::Rise => (0.0, vdd, conditions.output_threshold_pct_rise),
+        Edge::Fall => (vdd, 0.0, conditions.output_threshold_pct_fall),
+    };
+    let mut params = BTreeMap::new();
+    for (key, value) in [
+        ("q_mid", threshold / 100.0 * vdd),
+        ("t_from", 0.1e-9),
+        ("t_end", layout.t_stop - 10.0 * layout.t_step),
+        ("t_edge", layout.t_edge),
+        ("q0", q0),
+        ("q1", q1),
+        ("band", 0.1 * vdd),
+        ("settle", SETTLE),
+    ] {
+        params.insert(key.to_string(), num(value));
+    }
+    spice::render(spice::template("measure_latch")?, &params)
+}
+
+/// The latch's searches and, where asked, its contours after them in the same deck. The
+/// tracer starts from the setup search's failing end, the setup and the hold, and uses
+/// tpdq as its reference.
+pub fn deck_with(
+    setting: &Setting,
+    subckt: &Subckt,
+    clock_slew: f64,
+    data_slew: f64,
+    edges: &[Edge],
+    limits: &SearchLimits,
+    trace: Option<&super::constraint::TraceLimits>,
+) -> Result<Deck> {
     let conditions = &setting.conditions;
     let vdd = conditions.nom_voltage;
     let layout = layout(conditions, clock_slew, data_slew)?;
@@ -98,10 +143,101 @@ pub fn deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64,
             params.insert(key.into(), num(value));
         }
         searches.push_str(&spice::render(spice::template("latch_edge")?, &params)?);
+        if let Some(trace) = trace {
+            searches.push_str("* the tracer's starting values from the latch searches\nlet const.tm = lsulo\nlet const.bests = lsu\nlet const.hi = lho\nlet const.tcq0 = tpdq\n");
+            let span = trace.span_base + trace.span_ramp_share * (layout.gate_ramp + rd);
+            let mut contour: BTreeMap<String, String> = BTreeMap::new();
+            contour.insert("edge".into(), edge.name().into());
+            contour.insert("measure".into(), measure_point(conditions, &layout, edge)?);
+            contour.insert("max_points".into(), trace.max_points.to_string());
+            contour.insert("max_steps".into(), limits.max_steps.to_string());
+            contour.insert("pass".into(), LATCH_PASS.into());
+            for (key, value) in [
+                ("span", span),
+                ("first_step", span * trace.first_step_share),
+                ("least_width", trace.least_width),
+                ("resolution", limits.resolution),
+                ("t_step", layout.t_step),
+                ("t_stop", layout.t_stop),
+            ] {
+                contour.insert(key.into(), num(value));
+            }
+            searches.push_str(&spice::render(spice::template("flop_contour")?, &contour)?);
+        }
     }
-    let title = format!("{} setup and hold, gate slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let what = if trace.is_some() { "contours" } else { "setup and hold" };
+    let title = format!("{} {what}, gate slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
     let text = bench(setting, subckt, &layout, &title, searches)?;
-    Ok(Deck { name: format!("{} setup and hold {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+    Ok(Deck { name: format!("{} {what} {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+}
+
+/// A plateau reference for each edge and then the point searches, in one deck; the
+/// latch's counterpart of the flip-flop's point search deck.
+pub fn point_search_deck(
+    setting: &Setting,
+    subckt: &Subckt,
+    clock_slew: f64,
+    data_slew: f64,
+    searches: &[super::constraint::PointSearch],
+    limits: &SearchLimits,
+) -> Result<Deck> {
+    let conditions = &setting.conditions;
+    let vdd = conditions.nom_voltage;
+    let layout = layout(conditions, clock_slew, data_slew)?;
+    let mut body = String::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let mine: Vec<_> = searches.iter().filter(|p| p.edge == edge).collect();
+        if mine.is_empty() {
+            continue;
+        }
+        let (v0, v1, out_edge) = match edge {
+            Edge::Rise => (0.0, vdd, Edge::Rise),
+            Edge::Fall => (vdd, 0.0, Edge::Fall),
+        };
+        let mut params: BTreeMap<String, String> = BTreeMap::new();
+        params.insert("edge".into(), edge.name().into());
+        params.insert("measure".into(), measure(conditions, &layout, v0, v1, out_edge, 0.1e-9)?);
+        for (key, value) in [
+            ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
+            ("v0", v0),
+            ("v1", v1),
+            ("s_far", layout.s_far),
+            ("h_far", layout.h_far),
+            ("t_step", layout.t_step),
+            ("t_stop", layout.t_stop),
+        ] {
+            params.insert(key.into(), num(value));
+        }
+        body.push_str(&spice::render(spice::template("latch_reference")?, &params)?);
+        let point_measure = measure_point(conditions, &layout, edge)?;
+        for search in mine {
+            let mut params: BTreeMap<String, String> = BTreeMap::new();
+            params.insert("id".into(), search.id.to_string());
+            params.insert("edge".into(), edge.name().into());
+            params.insert("measure".into(), point_measure.clone());
+            params.insert("what".into(), if search.vary_setup { "hold".into() } else { "setup".into() });
+            params.insert("vary".into(), if search.vary_setup { "1".into() } else { "2".into() });
+            params.insert("max_steps".into(), limits.max_steps.to_string());
+            params.insert("pass".into(), LATCH_PASS.into());
+            for (key, value) in [
+                ("fixed", search.fixed),
+                ("lo", search.bracket[0]),
+                ("hi", search.bracket[1]),
+                ("wide_lo", search.wide[0]),
+                ("wide_hi", search.wide[1]),
+                ("criterion", search.criterion),
+                ("resolution", limits.resolution),
+                ("t_step", layout.t_step),
+                ("t_stop", layout.t_stop),
+            ] {
+                params.insert(key.into(), num(value));
+            }
+            body.push_str(&spice::render(spice::template("flop_point_search")?, &params)?);
+        }
+    }
+    let title = format!("{} contour points, gate slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let text = bench(setting, subckt, &layout, &title, body)?;
+    Ok(Deck { name: format!("{} contour points {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
 }
 
 /// What a direct run checks.
@@ -222,4 +358,88 @@ pub fn read_edge(records: &[Record], edge: Edge, clock_slew: f64, data_slew: f64
         transients,
         rule: "latch".into(),
     }))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn record(kind: &str, fields: &[(&str, String)]) -> Record {
+        Record { kind: kind.into(), fields: fields.iter().map(|(k, v)| (k.to_string(), v.clone())).collect() }
+    }
+
+    /// A deck's lines for one edge, from a D-to-Q curve and a hold boundary, replayed the way
+    /// the deck's bisections run them.
+    fn lines(dq: impl Fn(f64) -> f64, hold_edge: f64, tpdq: f64) -> Vec<Record> {
+        let limit = (1.0 + PUSHOUT_SHARE) * tpdq;
+        let mut out = vec![record("lref", &[("edge", "rise".into()), ("out", "1".into()), ("dq", format!("{tpdq:e}"))])];
+        let (mut lo, mut hi) = (-200e-12, 400e-12);
+        let mut steps = vec![lo, hi];
+        let mut k = 0;
+        while k < 2 || (hi - lo > 0.25e-12 && k < 18) {
+            let s = if k < 2 { steps[k] } else { (lo + hi) / 2.0 };
+            let value = dq(s);
+            out.push(record("lsu", &[("edge", "rise".into()), ("s", format!("{s:e}")), ("out", "1".into()), ("dq", format!("{value:e}"))]));
+            if k >= 2 {
+                if value <= limit {
+                    hi = s
+                } else {
+                    lo = s
+                }
+                steps.push(s);
+            }
+            k += 1;
+        }
+        out.push(record("lsetup", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}"))]));
+        let (mut lo, mut hi) = (-300e-12, 300e-12);
+        for (k, h) in [lo, hi].into_iter().enumerate() {
+            let kept = if k == 1 { "2" } else { "1" };
+            out.push(record("lho", &[("edge", "rise".into()), ("h", format!("{h:e}")), ("out", kept.into())]));
+        }
+        while hi - lo > 0.25e-12 {
+            let h = (lo + hi) / 2.0;
+            let kept = h >= hold_edge;
+            out.push(record("lho", &[("edge", "rise".into()), ("h", format!("{h:e}")), ("out", if kept { "2" } else { "1" }.into())]));
+            if kept {
+                hi = h
+            } else {
+                lo = h
+            }
+        }
+        out.push(record("lhold", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}"))]));
+        out
+    }
+
+    #[test]
+    fn setup_is_the_plateau_edge_whatever_the_noise() {
+        // while GATE is high D to Q is tpdq flat (tcq falls with slope -1), with 3 % ripple;
+        // below 40 ps it climbs by tpdq every 5 ps, so it crosses 1.1 tpdq just under 40 ps
+        let tpdq = 150e-12;
+        let edge = 40e-12;
+        let expected = edge - 5e-12 * (0.1 - 0.5e-12 / tpdq);
+        for phase in [0.0, 1.3] {
+            let dq = |s: f64| {
+                if s >= edge {
+                    tpdq * (1.0 + 0.03 * ((s * 1e12 + phase) * 2.1).sin())
+                } else {
+                    tpdq * (1.0 + (edge - s) / 5e-12) + 0.5e-12
+                }
+            };
+            let records = lines(dq, -30e-12, tpdq);
+            let point = read_edge(&records, Edge::Rise, 10e-12, 10e-12, &SearchLimits::default()).unwrap().unwrap();
+            assert!(point.setup >= expected && point.setup - expected <= 0.25e-12, "setup {:e}, expected {expected:e}", point.setup);
+            assert!((point.hold - -30e-12).abs() <= 0.25e-12, "hold {:e}", point.hold);
+            assert_eq!(point.rule, "latch");
+        }
+    }
+
+    #[test]
+    fn a_reference_that_does_not_follow_d_fails() {
+        let mut records = lines(|s| if s >= 40e-12 { 150e-12 } else { 300e-12 }, -30e-12, 150e-12);
+        records[0].fields.insert("out".into(), "2".into());
+        assert!(read_edge(&records, Edge::Rise, 10e-12, 10e-12, &SearchLimits::default()).unwrap().is_err());
+        records[0].fields.insert("out".into(), "1".into());
+        let missing: Vec<Record> = records.into_iter().filter(|r| r.kind != "lsetup").collect();
+        assert!(read_edge(&missing, Edge::Rise, 10e-12, 10e-12, &SearchLimits::default()).is_err());
+    }
 }

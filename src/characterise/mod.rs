@@ -150,7 +150,7 @@ fn characterise_cell(
         let constraints = (job.wants("constraints") && has_constraints).then(|| scope.spawn(move || constraints(job, setting, runner, desc, subckt)));
 
         // setup-hold contours
-        let traced = (job.wants("contours") && has_constraints && desc.kind == "flip_flop")
+        let traced = (job.wants("contours") && has_constraints && (desc.kind == "flip_flop" || desc.kind == "latch"))
             .then(|| job.contours.as_ref())
             .flatten()
             .map(|pairs| scope.spawn(move || contours(pairs, setting, runner, desc, subckt)));
@@ -161,7 +161,11 @@ fn characterise_cell(
             dumps.push((format!("{}.{}-{}", desc.name, arc.related_pin, arc.pin), serde_json::json!({"grid": result.grid, "points": result.measured.rows()})));
             match result.model {
                 Ok(arc_model) => model.arcs.push(arc_model),
-                Err(reason) => model.excluded.push(Exclusion { what: format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin), reason }),
+                Err(reason) => model.excluded.push(Exclusion {
+                    what: format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin),
+                    reason,
+                    key: format!("left_out:arc:{}:{}-{}", desc.name, arc.related_pin, arc.pin),
+                }),
             }
         }
         if let Some(handle) = capacitance {
@@ -202,16 +206,24 @@ fn contours(
             wanted.push((clock, data));
         }
     }
+    let latch = desc.kind == "latch";
+    let related_pin = desc.arcs.iter().find(|a| a.pass.is_some()).map(|a| a.related_pin.clone()).unwrap_or_default();
     let decks = wanted
         .iter()
-        .map(|(clock, data)| constraint::deck_with(setting, subckt, *clock, *data, &[Edge::Rise, Edge::Fall], &limits, 0, Some(&trace)))
+        .map(|(clock, data)| {
+            if latch {
+                latch::deck_with(setting, subckt, *clock, *data, &[Edge::Rise, Edge::Fall], &limits, Some(&trace))
+            } else {
+                constraint::deck_with(setting, subckt, *clock, *data, &[Edge::Rise, Edge::Fall], &limits, 0, Some(&trace))
+            }
+        })
         .collect::<Result<Vec<_>>>()?;
     let outputs = runner.run(&decks);
     let (mut contours, mut excluded, mut notes) = (Vec::new(), Vec::new(), Vec::new());
     for ((clock, data), output) in wanted.iter().zip(outputs) {
         let output = output?;
         for edge in [Edge::Rise, Edge::Fall] {
-            match crate::contour::trace::read(&output.records, &desc.name, edge, *clock, *data, &limits, &trace) {
+            match crate::contour::trace::read(&output.records, &desc.name, &related_pin, latch, edge, *clock, *data, &limits, &trace) {
                 Ok(traced) => {
                     notes.push(format!(
                         "contour D {} at ({:.0} ps, {:.0} ps): {} points, {} transients, {} points moved to keep it monotone by up to {:.2} ps",
@@ -228,6 +240,7 @@ fn contours(
                 Err(error) => excluded.push(Exclusion {
                     what: format!("contour D {} at ({:.0} ps, {:.0} ps)", edge.name(), clock * 1e12, data * 1e12),
                     reason: format!("{error:#}"),
+                    key: format!("left_out:contour_trace:{}:{}:{:.0}p:{:.0}p", desc.name, edge.name(), clock * 1e12, data * 1e12),
                 }),
             }
         }
@@ -334,7 +347,11 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
     for arc in desc.arcs.iter().filter(|a| a.pass.is_some()) {
         let what = format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin);
         if !failures.is_empty() {
-            excluded.push(Exclusion { what, reason: format!("searches failed: {}", failures.join("; ")) });
+            excluded.push(Exclusion {
+                key: format!("left_out:arc:{}:{}", desc.name, arc.timing_type),
+                what,
+                reason: format!("searches failed: {}", failures.join("; ")),
+            });
             continue;
         }
         let setup = arc.timing_type.starts_with("setup");

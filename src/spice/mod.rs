@@ -42,6 +42,8 @@ pub fn template(name: &str) -> Result<&'static str> {
         "latch_constraint" => include_str!("../../templates/latch_constraint.sp"),
         "latch_edge" => include_str!("../../templates/latch_edge.sp"),
         "latch_direct" => include_str!("../../templates/latch_direct.sp"),
+        "measure_latch" => include_str!("../../templates/measure_latch.sp"),
+        "latch_reference" => include_str!("../../templates/latch_reference.sp"),
         "flop_point_search" => include_str!("../../templates/flop_point_search.sp"),
         "flop_reference" => include_str!("../../templates/flop_reference.sp"),
         "measure_q" => include_str!("../../templates/measure_q.sp"),
@@ -254,7 +256,7 @@ mod tests {
 
     #[test]
     fn every_template_keeps_to_the_comparison_words() {
-        for name in ["latch_constraint", "latch_edge", "latch_direct", "flop_constraint", "flop_edge", "flop_direct", "flop_contour", "flop_point_search", "flop_reference", "measure_q", "comb_table", "flop_table", "table_point", "pin_cap"] {
+        for name in ["latch_constraint", "latch_edge", "latch_direct", "measure_latch", "latch_reference", "flop_constraint", "flop_edge", "flop_direct", "flop_contour", "flop_point_search", "flop_reference", "measure_q", "comb_table", "flop_table", "table_point", "pin_cap"] {
             let text = template(name).unwrap();
             let wrapped = if text.contains(".control") { text.to_string() } else { format!(".control\n{text}\n.endc\n") };
             check_control(&wrapped).unwrap_or_else(|e| panic!("template {name}: {e}"));

@@ -121,6 +121,8 @@ pub fn seeded_pairs(seed: u64, clocks: &[f64], datas: &[f64]) -> Vec<(f64, f64)>
 pub struct Outcome {
     pub contour_rows: Vec<Row>,
     pub table_rows: Vec<Row>,
+    /// rows of contours the job leaves out, with the key of their pending row
+    pub left_out_rows: Vec<(String, Row)>,
 }
 
 pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
@@ -129,9 +131,11 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
     let limits = constraint::SearchLimits::default();
     let mut rows = Vec::new();
     let mut table_rows = Vec::new();
+    let mut left_out_rows = Vec::new();
     for name in &job.cells {
         let desc = CellDesc::load(&Path::new("cells").join(format!("{name}.toml")))?;
-        if desc.kind != "flip_flop" {
+        let latch = desc.kind == "latch";
+        if desc.kind != "flip_flop" && !latch {
             continue;
         }
         let path = build.join("models").join(format!("{name}.json"));
@@ -165,7 +169,11 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
                     }
                 })
                 .collect();
-            decks.push(constraint::point_search_deck(&setting, &subckt, clock, data, &searches, &limits)?);
+            decks.push(if latch {
+                crate::characterise::latch::point_search_deck(&setting, &subckt, clock, data, &searches, &limits)?
+            } else {
+                constraint::point_search_deck(&setting, &subckt, clock, data, &searches, &limits)?
+            });
             groups.push(mine);
         }
 
@@ -175,7 +183,11 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
         let has_tables = model.arcs.iter().any(|a| a.timing_type.starts_with("setup") || a.timing_type.starts_with("hold"));
         let off_grid = if has_tables { seeded_pairs(job.seed.wrapping_add(2000), clocks, datas) } else { vec![] };
         for &(clock, data) in &off_grid {
-            decks.push(constraint::deck(&setting, &subckt, clock, data, &[Edge::Rise, Edge::Fall], &limits, 0)?);
+            decks.push(if latch {
+                crate::characterise::latch::deck(&setting, &subckt, clock, data, &[Edge::Rise, Edge::Fall], &limits)?
+            } else {
+                constraint::deck(&setting, &subckt, clock, data, &[Edge::Rise, Edge::Fall], &limits, 0)?
+            });
         }
 
         let outputs = runner.run(&decks);
@@ -191,11 +203,21 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
                 let predicted = if point.vary_setup { point.setup } else { point.hold };
                 let what = format!("{}, {} by search", point.label, if point.vary_setup { "setup" } else { "hold" });
                 if !line.flag("ok")? {
-                    rows.push(Row { what: format!("{what} (search failed)"), predicted, measured: f64::NAN, passed: false });
+                    let row = Row { what: format!("{what} (search failed)"), predicted, measured: f64::NAN, passed: false };
+                    if job.contours.as_ref().is_some_and(|c| c.leaves_out(name, point.edge.name())) {
+                        left_out_rows.push((format!("left_out:contour:{name}:{}", point.edge.name()), row));
+                    } else {
+                        rows.push(row);
+                    }
                     continue;
                 }
                 let measured = line.value("value")?;
-                rows.push(Row { what, predicted, measured, passed: within_constraint_bound(predicted, measured) });
+                let row = Row { what, predicted, measured, passed: within_constraint_bound(predicted, measured) };
+                if job.contours.as_ref().is_some_and(|c| c.leaves_out(name, point.edge.name())) {
+                    left_out_rows.push((format!("left_out:contour:{name}:{}", point.edge.name()), row));
+                } else {
+                    rows.push(row);
+                }
             }
         }
         for &(clock, data) in &off_grid {
@@ -204,9 +226,16 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
                 let setup = arc.timing_type.starts_with("setup");
                 for table in &arc.tables {
                     let edge = if search_edge(setup, &table.name) == "rise" { Edge::Rise } else { Edge::Fall };
-                    let point = match constraint::read_edge(&output.records, edge, clock, data, &limits)? {
-                        Ok(point) => point,
-                        Err(failure) => bail!("{name}: search at ({clock:e}, {data:e}) failed: {failure:?}"),
+                    let point = if latch {
+                        match crate::characterise::latch::read_edge(&output.records, edge, clock, data, &limits)? {
+                            Ok(point) => point,
+                            Err(failure) => bail!("{name}: search at ({clock:e}, {data:e}) failed: {failure}"),
+                        }
+                    } else {
+                        match constraint::read_edge(&output.records, edge, clock, data, &limits)? {
+                            Ok(point) => point,
+                            Err(failure) => bail!("{name}: search at ({clock:e}, {data:e}) failed: {failure:?}"),
+                        }
                     };
                     let measured = if setup { point.setup } else { point.hold };
                     let predicted = crate::table::lookup(table, clock, data)?;
@@ -220,7 +249,7 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
             }
         }
     }
-    Ok(Outcome { contour_rows: rows, table_rows })
+    Ok(Outcome { contour_rows: rows, table_rows, left_out_rows })
 }
 
 #[cfg(test)]

@@ -8,8 +8,8 @@ models, at the conditions of the kit's `tt_025C_1v80` Liberty header. Flip-flop 
 measured as the D-to-clock time that gives the least D-to-Q delay (Sequential Circuit
 Design, section "Characterizing Sequencing Elements"), with hold measured against the
 clock-to-Q pushout found there. A latch is timed against its closing edge, with the
-plateau D-to-Q delay as reference. The contour of a flip-flop arc is the set of setup and
-hold pairs at which clock-to-Q is pushed out by that same amount.
+plateau D-to-Q delay as reference. The contour of a constraint arc is the set of setup and
+hold pairs at which clock-to-Q (for the latch, D-to-Q) is pushed out by that same amount.
 
 ## Commands
 
