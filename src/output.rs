@@ -14,6 +14,13 @@ pub fn library_path(build: &Path) -> PathBuf {
     build.join("lib/tt/eptick_tt_025C_1v80.lib")
 }
 
+/// A cell's model as the last characterisation wrote it.
+pub fn read_model(build: &Path, cell: &str) -> Result<CellModel> {
+    let path = build.join("models").join(format!("{cell}.json"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("model {}", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("model {}", path.display()))
+}
+
 pub fn write_models(build: &Path, results: &[CellResult]) -> Result<()> {
     let folder = build.join("models");
     std::fs::create_dir_all(&folder)?;
@@ -34,9 +41,7 @@ pub fn write_library(build: &Path, job: &Job) -> Result<()> {
     let mut cells = Vec::new();
     for name in &job.cells {
         let desc = CellDesc::load(&Path::new("cells").join(format!("{name}.toml")))?;
-        let path = build.join("models").join(format!("{name}.json"));
-        let text = std::fs::read_to_string(&path).with_context(|| format!("model {}", path.display()))?;
-        let model: CellModel = serde_json::from_str(&text).with_context(|| format!("model {}", path.display()))?;
+        let model = read_model(build, name)?;
         if model.arcs.is_empty() && model.capacitances.is_empty() {
             continue;
         }

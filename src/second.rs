@@ -4,9 +4,8 @@
 use crate::cell::CellDesc;
 use crate::characterise::{self, constraint, nldm, ramp::Edge};
 use crate::job::Job;
-use crate::model::CellModel;
 use crate::spice::{Outcome, Runner};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 
@@ -41,8 +40,7 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
         if desc.kind != "flip_flop" {
             continue;
         }
-        let path = build.join("models").join(format!("{name}.json"));
-        let model: CellModel = serde_json::from_str(&std::fs::read_to_string(&path).with_context(|| path.display().to_string())?)?;
+        let model = crate::output::read_model(build, name)?;
         let subckt = characterise::subckt(job, &paths, name)?;
 
         // hold, either side, at the first slew pair
@@ -122,8 +120,7 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
 fn latch_lines(job: &Job, build: &Path, setting: &characterise::Setting, paths: &crate::kit::KitPaths, desc: &CellDesc, runner: &Runner) -> Result<Vec<Line>> {
     use crate::characterise::latch::{self, Direct};
     let name = &desc.name;
-    let path = build.join("models").join(format!("{name}.json"));
-    let model: CellModel = serde_json::from_str(&std::fs::read_to_string(&path).with_context(|| path.display().to_string())?)?;
+    let model = crate::output::read_model(build, name)?;
     let subckt = characterise::subckt(job, paths, name)?;
     let (clock, data) = (job.constraints.clock_slews[0], job.constraints.data_slews[0]);
     let layout = latch::layout(&setting.conditions, clock, data)?;

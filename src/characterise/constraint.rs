@@ -294,34 +294,49 @@ pub fn point_search_deck(
             params.insert(key.into(), num(value));
         }
         body.push_str(&spice::render(spice::template("flop_reference")?, &params)?);
-        for search in mine {
-            let mut params: BTreeMap<String, String> = BTreeMap::new();
-            params.insert("id".into(), search.id.to_string());
-            params.insert("edge".into(), edge.name().into());
-            params.insert("measure".into(), measure.clone());
-            params.insert("what".into(), if search.vary_setup { "hold".into() } else { "setup".into() });
-            params.insert("vary".into(), if search.vary_setup { "1".into() } else { "2".into() });
-            params.insert("max_steps".into(), limits.max_steps.to_string());
-            params.insert("pass".into(), FLOP_PASS.into());
-            for (key, value) in [
-                ("fixed", search.fixed),
-                ("lo", search.bracket[0]),
-                ("hi", search.bracket[1]),
-                ("wide_lo", search.wide[0]),
-                ("wide_hi", search.wide[1]),
-                ("criterion", search.criterion),
-                ("resolution", limits.resolution),
-                ("t_step", layout.t_step),
-                ("t_stop", layout.t_stop),
-            ] {
-                params.insert(key.into(), num(value));
-            }
-            body.push_str(&spice::render(spice::template("flop_point_search")?, &params)?);
-        }
+        body.push_str(&point_searches(&mine, edge, &measure, FLOP_PASS, limits, layout.t_step, layout.t_stop)?);
     }
     let title = format!("{} contour points, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
     let text = bench(setting, subckt, &layout, &title, body)?;
     Ok(Deck { name: format!("{} contour points {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+}
+
+/// The point searches of one edge, which follow that edge's reference run in a deck.
+pub(crate) fn point_searches(
+    searches: &[&PointSearch],
+    edge: Edge,
+    measure: &str,
+    pass: &str,
+    limits: &SearchLimits,
+    t_step: f64,
+    t_stop: f64,
+) -> Result<String> {
+    let mut body = String::new();
+    for search in searches {
+        let mut params: BTreeMap<String, String> = BTreeMap::new();
+        params.insert("id".into(), search.id.to_string());
+        params.insert("edge".into(), edge.name().into());
+        params.insert("measure".into(), measure.to_string());
+        params.insert("what".into(), if search.vary_setup { "hold".into() } else { "setup".into() });
+        params.insert("vary".into(), if search.vary_setup { "1".into() } else { "2".into() });
+        params.insert("max_steps".into(), limits.max_steps.to_string());
+        params.insert("pass".into(), pass.to_string());
+        for (key, value) in [
+            ("fixed", search.fixed),
+            ("lo", search.bracket[0]),
+            ("hi", search.bracket[1]),
+            ("wide_lo", search.wide[0]),
+            ("wide_hi", search.wide[1]),
+            ("criterion", search.criterion),
+            ("resolution", limits.resolution),
+            ("t_step", t_step),
+            ("t_stop", t_stop),
+        ] {
+            params.insert(key.into(), num(value));
+        }
+        body.push_str(&spice::render(spice::template("flop_point_search")?, &params)?);
+    }
+    Ok(body)
 }
 
 fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body: String) -> Result<String> {

@@ -210,30 +210,7 @@ pub fn point_search_deck(
         }
         body.push_str(&spice::render(spice::template("latch_reference")?, &params)?);
         let point_measure = measure_point(conditions, &layout, edge)?;
-        for search in mine {
-            let mut params: BTreeMap<String, String> = BTreeMap::new();
-            params.insert("id".into(), search.id.to_string());
-            params.insert("edge".into(), edge.name().into());
-            params.insert("measure".into(), point_measure.clone());
-            params.insert("what".into(), if search.vary_setup { "hold".into() } else { "setup".into() });
-            params.insert("vary".into(), if search.vary_setup { "1".into() } else { "2".into() });
-            params.insert("max_steps".into(), limits.max_steps.to_string());
-            params.insert("pass".into(), LATCH_PASS.into());
-            for (key, value) in [
-                ("fixed", search.fixed),
-                ("lo", search.bracket[0]),
-                ("hi", search.bracket[1]),
-                ("wide_lo", search.wide[0]),
-                ("wide_hi", search.wide[1]),
-                ("criterion", search.criterion),
-                ("resolution", limits.resolution),
-                ("t_step", layout.t_step),
-                ("t_stop", layout.t_stop),
-            ] {
-                params.insert(key.into(), num(value));
-            }
-            body.push_str(&spice::render(spice::template("flop_point_search")?, &params)?);
-        }
+        body.push_str(&super::constraint::point_searches(&mine, edge, &point_measure, LATCH_PASS, limits, layout.t_step, layout.t_stop)?);
     }
     let title = format!("{} contour points, gate slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
     let text = bench(setting, subckt, &layout, &title, body)?;

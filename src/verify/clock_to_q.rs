@@ -5,9 +5,8 @@ use super::{within_arc_bound, Row};
 use crate::cell::CellDesc;
 use crate::characterise::{self, nldm};
 use crate::job::Job;
-use crate::model::CellModel;
 use crate::spice::Runner;
-use anyhow::{anyhow, Context, Result};
+use anyhow::{anyhow, Result};
 use std::path::Path;
 
 /// Timing types whose delays are clock-to-Q or latch D-to-Q figures.
@@ -21,8 +20,7 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Row>> {
     let mut rows = Vec::new();
     for name in &job.cells {
         let desc = CellDesc::load(&Path::new("cells").join(format!("{name}.toml")))?;
-        let path = build.join("models").join(format!("{name}.json"));
-        let model: CellModel = serde_json::from_str(&std::fs::read_to_string(&path).with_context(|| path.display().to_string())?)?;
+        let model = crate::output::read_model(build, name)?;
         let subckt = crate::netlist::read(&paths.spice, name)?;
         for (k, arc_desc) in desc.arcs.iter().enumerate() {
             if arc_desc.pass.is_some() || !sequential_arc(&desc, &arc_desc.timing_type) {

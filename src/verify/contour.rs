@@ -11,7 +11,7 @@ use crate::contour::model::{ContourModel, ContourSet};
 use crate::job::Job;
 use crate::model::CellModel;
 use crate::spice::Runner;
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{anyhow, bail, Result};
 use std::path::Path;
 
 /// Half-width of the predicted bracket; a miss of the 5 ps bound falls outside it and the
@@ -138,8 +138,7 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
         if desc.kind != "flip_flop" && !latch {
             continue;
         }
-        let path = build.join("models").join(format!("{name}.json"));
-        let model: CellModel = serde_json::from_str(&std::fs::read_to_string(&path).with_context(|| path.display().to_string())?)?;
+        let model = crate::output::read_model(build, name)?;
         let subckt = crate::netlist::read(&paths.spice, name)?;
 
         // contour points, one deck a slew pair
