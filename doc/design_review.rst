@@ -103,7 +103,9 @@ stands on ``signoff/pending``.
        Every command prints its deck and transient counts.
      - The counts printed by ``eptick run jobs/ci.toml`` in CI and in ``reports/ci.md``.
        Predicted brackets are not built, so ``tm`` and hold take about 14 steps each, and
-       ``make bench`` has not been run on two cores.
+       ``make bench`` has not been run on two cores. The CI sample takes 4517 transients
+       and 50 decks, over the 3,000 and 80 budgeted, mostly because the three
+       combinational arcs refine to 12 by 12 before they are left out.
    * - R9
      - The master-gate fault pointed the whole CI job at a new netlist, so every deck missed
        the cache.
@@ -127,7 +129,10 @@ stands on ``signoff/pending``.
      - ``a_miss_along_slew_splits_only_slew``, ``a_miss_along_load_splits_only_load``,
        ``a_miss_just_past_half_the_bound_splits``,
        ``an_axis_just_past_the_cap_leaves_the_arc_out`` and
-       ``the_cap_takes_the_worst_intervals_first`` in ``src/characterise/nldm.rs``.
+       ``a_round_splits_the_worst_interval_of_each_axis`` in ``src/characterise/nldm.rs``.
+       In CI the ``inv_1`` and ``nand2_1`` arcs reach 12 by 12 with a ``cell_fall`` centre
+       in the slowest slew interval still missing by 1.1 to 1.7 times half the bound, and
+       are left out and listed.
 
 Second review
 -------------
