@@ -1,5 +1,6 @@
-//! Second calculations for figures that signoff does not simulate in full: hold by direct
-//! runs just either side of it, and tccq by a direct run at one point off the grid.
+//! Second calculations for figures that signoff does not simulate in full: flip-flop hold
+//! and latch setup and hold by direct runs just either side of them, and tccq by a direct
+//! run at one point off the grid.
 
 use crate::cell::CellDesc;
 use crate::characterise::{self, constraint, nldm, ramp::Edge};

@@ -1,5 +1,5 @@
 //! Characterisation of one job: pin capacitances, NLDM tables with their refinement and
-//! test points, clock-to-Q, and flip-flop setup and hold.
+//! test points, flip-flop and latch setup and hold, and setup-hold contours.
 
 pub mod capacitance;
 pub mod constraint;

@@ -1,10 +1,10 @@
 # Eptick
 
 Eptick characterises the sequencing cells of the SkyWater `sky130_fd_sc_hd` library in
-ngspice and writes Liberty that OpenSTA and Yosys read, with the setup-hold contour of each
-flip-flop arc beside it. Every number in its library comes
-from its own ngspice runs of the kit's transistor netlists, with the kit's combined device
-models, at the conditions of the kit's `tt_025C_1v80` Liberty header. Flip-flop setup is
+ngspice and writes Liberty that OpenSTA and Yosys read, with the setup-hold contours of the
+constraint arcs beside it. Every number in its library comes from its own ngspice runs of
+the kit's transistor netlists, with the kit's combined device models, at the conditions of
+the kit's `tt_025C_1v80` Liberty header. Flip-flop setup is
 measured as the D-to-clock time that gives the least D-to-Q delay (Sequential Circuit
 Design, section "Characterizing Sequencing Elements"), with hold measured against the
 clock-to-Q pushout found there. A latch is timed against its closing edge, with the
@@ -28,7 +28,7 @@ compiled into the binary from `jobs/default.toml`. A run writes:
 | `build/lib/contours/eptick_tt_025C_1v80_contours.lib` | the library with three contour points an arc, tied by `interdependence_id` (OpenSTA reads it but checks only id 1) |
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
-| `build/reports/misses.txt` | second calculations that disagree, which `signoff/pending` must list |
+| `build/reports/misses.txt` | second calculations that disagree and parts left out, which `signoff/pending` must list |
 | `build/cache/` | deck results by the SHA-256 of the deck text (`EPTICK_CACHE` names another folder) |
 
 `eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
@@ -38,9 +38,9 @@ to `build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-
 D-to-Q tables with direct runs at seeded points off the grid, and `eptick verify contour JOB`
 searches the contours at points the tracer never visited and the constraint tables at seeded
 slew pairs off the grid. Both run on the kit's netlists whatever the job names, and write
-`build/reports/verify_*.md`. Every command
-prints its deck and transient counts at the end. `-j N` sets the number of
-ngspice workers (one per core by default) and `--build DIR` the output folder.
+`build/reports/verify_*.md`. Every command prints its deck and transient counts at the end.
+`-j N` sets the number of ngspice workers (one per core by default) and `--build DIR` the
+output folder.
 
 ## What the project needs on the machine
 
@@ -55,13 +55,15 @@ ngspice workers (one per core by default) and `--build DIR` the output folder.
 The sign-off is `signoff run signoff/eptick.toml`. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`,
 the list of the specification's rows, cells and faults that are not built yet, which CI
-prints. CI fails when an accuracy check stands on that list.
+prints together with the listed misses and the parts left out of the library. CI fails when
+one of signoff's accuracy checks (arcs, reference, goals) stands on that list, and when the
+listed misses and left-out parts differ from the ones the build finds.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: `kit`, `netlist`, `spice`, `characterise`, `liberty`, `table`, `job`, `output` |
+| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `verify`, `second`, `job`, `output` |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions: function, pins and every arc in Liberty's names |
 | `jobs/` | what to characterise (`ci.toml` is the fixed CI sample) |
