@@ -3,7 +3,7 @@
 use crate::cell::CellDesc;
 use crate::characterise::{self, CellResult, FIT_AGREEMENT};
 use crate::job::Job;
-use crate::contour::model::{self as contour_model, ContourModel, ContourSet};
+use crate::contour::model::{self as contour_model, ContourModel};
 use crate::liberty::interdependence::InterdependentPoint;
 use crate::model::{CellModel, Table};
 use anyhow::{Context, Result};
@@ -101,48 +101,104 @@ pub fn contour_library_path(build: &Path) -> PathBuf {
     build.join("lib/contours/eptick_tt_025C_1v80_contours.lib")
 }
 
-/// Three points of each contour, at the setup end, halfway along and at the hold end, as
-/// tables over the traced slews. A D-rising contour gives the setup rise_constraint and the
-/// hold fall_constraint, because its D falls back after the clock.
+/// How close to its least setup, or least hold, a contour point must come to stand for that
+/// end of the trade.
+pub const END_TOLERANCE: f64 = 1e-12;
+
+/// Three points of one contour: the knee, where the slope dh/ds passes -1 (id 1, the pair
+/// OpenSTA reads), the least hold that keeps setup within 1 ps of its least (id 2), and the
+/// least setup that keeps hold within 1 ps of its least (id 3). The traced ends lie on the
+/// contour's flat tails, a span away, so they are not used as pairs themselves.
+pub fn three_points(model: &ContourModel) -> Result<[(f64, f64); 3]> {
+    let samples: Vec<(f64, f64)> = (0..=2000).map(|k| model.at(k as f64 / 2000.0)).collect::<Result<_>>()?;
+    let least_setup = samples.iter().map(|p| p.0).fold(f64::INFINITY, f64::min);
+    let least_hold = samples.iter().map(|p| p.1).fold(f64::INFINITY, f64::min);
+    let setup_side = samples.iter().filter(|p| p.0 <= least_setup + END_TOLERANCE).fold(samples[0], |best, p| if p.1 < best.1 { *p } else { best });
+    let hold_side = samples.iter().filter(|p| p.1 <= least_hold + END_TOLERANCE).fold(*samples.last().unwrap(), |best, p| if p.0 < best.0 { *p } else { best });
+    let knee = samples
+        .windows(2)
+        .find(|w| (w[1].1 - w[0].1).abs() < (w[1].0 - w[0].0).abs())
+        .map(|w| w[0])
+        .unwrap_or(setup_side);
+    Ok([knee, setup_side, hold_side])
+}
+
+/// The three points of every contour as tables over the traced slews. A D-rising contour
+/// gives the setup rise_constraint and the hold fall_constraint, because its D falls back
+/// after the clock.
 pub fn interdependent_points(desc: &CellDesc, model: &CellModel) -> Result<Vec<InterdependentPoint>> {
     if model.contours.is_empty() {
         return Ok(vec![]);
     }
     let Some(setup_arc) = desc.arcs.iter().find(|a| a.timing_type.starts_with("setup")) else { return Ok(vec![]) };
     let Some(hold_arc) = desc.arcs.iter().find(|a| a.timing_type.starts_with("hold")) else { return Ok(vec![]) };
-    let sets: Vec<(String, ContourSet)> = ["rise", "fall"]
-        .iter()
-        .map(|edge| {
-            let mine: Vec<_> = model.contours.iter().filter(|c| c.edge == *edge).cloned().collect();
-            Ok((edge.to_string(), ContourSet::new(mine)?))
-        })
-        .collect::<Result<_>>()?;
     let clocks = distinct(model.contours.iter().map(|c| c.clock_slew));
     let datas = distinct(model.contours.iter().map(|c| c.data_slew));
-    let table = |name: &str, edge: &str, t: f64, hold: bool| -> Result<Table> {
-        let set = &sets.iter().find(|(e, _)| e == edge).unwrap().1;
+    let same = |a: f64, b: f64| (a - b).abs() <= 1e-9 * b.abs();
+    let point = |edge: &str, clock: f64, data: f64, id: usize| -> Result<(f64, f64)> {
+        let contour = model
+            .contours
+            .iter()
+            .find(|c| c.edge == edge && same(c.clock_slew, clock) && same(c.data_slew, data))
+            .ok_or_else(|| anyhow::anyhow!("{}: no D {edge} contour at ({clock:e}, {data:e})", desc.name))?;
+        Ok(three_points(&ContourModel::new(contour)?)?[id])
+    };
+    let table = |name: &str, edge: &str, id: usize, hold: bool| -> Result<Table> {
         let values = clocks
             .iter()
-            .map(|&c| datas.iter().map(|&d| set.lookup(c, d, t).map(|(s, h)| if hold { h } else { s })).collect::<Result<Vec<f64>>>())
+            .map(|&c| datas.iter().map(|&d| point(edge, c, d, id).map(|(s, h)| if hold { h } else { s })).collect::<Result<Vec<f64>>>())
             .collect::<Result<Vec<_>>>()?;
         Ok(Table { name: name.into(), index_1: clocks.clone(), index_2: datas.clone(), values })
     };
     let mut out = Vec::new();
-    for (id, t) in [(1u32, 0.0), (2, 0.5), (3, 1.0)] {
+    for id in 0..3 {
         out.push(InterdependentPoint {
             cell: desc.name.clone(),
             related_pin: setup_arc.related_pin.clone(),
             pin: setup_arc.pin.clone(),
             timing_type_setup: setup_arc.timing_type.clone(),
             timing_type_hold: hold_arc.timing_type.clone(),
-            id,
-            rise: table("rise_constraint", "rise", t, false)?,
-            fall: table("fall_constraint", "fall", t, false)?,
-            rise_hold: table("rise_constraint", "fall", t, true)?,
-            fall_hold: table("fall_constraint", "rise", t, true)?,
+            id: id as u32 + 1,
+            rise: table("rise_constraint", "rise", id, false)?,
+            fall: table("fall_constraint", "fall", id, false)?,
+            rise_hold: table("rise_constraint", "fall", id, true)?,
+            fall_hold: table("fall_constraint", "rise", id, true)?,
         });
     }
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::model::Contour;
+
+    fn contour(points: Vec<(f64, f64)>) -> ContourModel {
+        let contour = Contour {
+            cell: "c".into(),
+            related_pin: "CLK".into(),
+            pin: "D".into(),
+            edge: "rise".into(),
+            clock_slew: 1e-11,
+            data_slew: 1e-11,
+            tcq0: 2e-10,
+            criterion: 1e-11,
+            points,
+        };
+        ContourModel::new(&contour).unwrap()
+    }
+
+    #[test]
+    fn the_three_points_are_the_knee_and_the_two_useful_ends() {
+        // vertical tail at 40 ps, knee near (50, 0), flat tail at -30 ps
+        let model = contour(vec![(40e-12, 150e-12), (40e-12, 60e-12), (40.5e-12, 20e-12), (50e-12, 0.0), (70e-12, -20e-12), (120e-12, -29.5e-12), (400e-12, -30e-12)]);
+        let [knee, setup_side, hold_side] = three_points(&model).unwrap();
+        assert!(setup_side.0 <= 41e-12 && setup_side.1 < 60e-12 && setup_side.1 > 0.0, "{setup_side:?}");
+        assert!(hold_side.1 <= -29e-12 && hold_side.0 < 400e-12, "{hold_side:?}");
+        assert!(knee.0 > setup_side.0 && knee.0 < hold_side.0 && knee.1 < setup_side.1 && knee.1 > hold_side.1, "{knee:?}");
+        // the knee's neighbourhood turns from steep to flat
+        assert!(knee.0 >= 40.5e-12 && knee.0 <= 70e-12, "{knee:?}");
+    }
 }
 
 fn distinct(values: impl Iterator<Item = f64>) -> Vec<f64> {

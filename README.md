@@ -25,7 +25,7 @@ compiled into the binary from `jobs/default.toml`. A run writes:
 |---|---|
 | `build/lib/tt/eptick_tt_025C_1v80.lib` | the library, with the kit's cell names |
 | `build/lib/tt/contours.csv` | the contours, visited and interpolated points |
-| `build/lib/contours/eptick_tt_025C_1v80_contours.lib` | the library with three contour points an arc, tied by `interdependence_id` (OpenSTA reads it but checks only id 1) |
+| `build/lib/contours/eptick_tt_025C_1v80_contours.lib` | the library with three contour points an arc, tied by `interdependence_id`: the knee (id 1, the only one OpenSTA checks), the least hold at least setup (id 2) and the least setup at least hold (id 3) |
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
 | `build/reports/misses.txt` | second calculations that disagree and parts left out, which `signoff/pending` must list |
