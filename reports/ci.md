@@ -32,7 +32,9 @@ out of the library (below), and signoff compares only arcs with a shipped table.
 | `nand2_1` A to Y, B to Y | left out the same way: 1.63 ps at 44.65 ps and 1.64 ps at 57.55 ps; 529 points in 6 rounds each | same report |
 
 The CI sample's budget is 3,000 transients and 80 decks. It takes 4517 transients, and 1587
-of them go to the three combinational arcs that end left out.
+of them go to the three combinational arcs that end left out. `make bench` on commit de92ec9
+characterised the sample pinned to two cores in 1387.6 s (the same 50 decks and 4517
+transients), while a CI run used the machine's other six cores.
 
 ## Clock-to-Q and latch D-to-Q off the grid
 
