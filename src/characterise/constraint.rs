@@ -7,7 +7,7 @@
 use super::ramp::{full_swing, Edge};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
-use crate::netlist::{supply_node, Subckt};
+use crate::netlist::Subckt;
 use crate::spice::{self, num, Deck, Record};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
@@ -341,26 +341,7 @@ pub(crate) fn point_searches(
 }
 
 fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body: String) -> Result<String> {
-    let conditions = &setting.conditions;
-    let vdd = conditions.nom_voltage;
-    let instance = subckt.instance("x1", |port| {
-        supply_node(port).or_else(|| match port {
-            "CLK" => Some("clk".into()),
-            "D" => Some("d".into()),
-            "Q" => Some("q".into()),
-            _ => None,
-        })
-    })?;
-    let mut params: BTreeMap<String, String> = BTreeMap::new();
-    params.insert("title".into(), title.to_string());
-    params.insert("models".into(), setting.models.display().to_string());
-    params.insert("section".into(), setting.section.clone());
-    params.insert("subckt".into(), subckt.text.clone());
-    params.insert("temp".into(), num(conditions.nom_temperature));
-    params.insert("vdd".into(), num(vdd));
-    params.insert("instance".into(), instance);
-    params.insert("searches".into(), body);
-    for (key, value) in [
+    let values = [
         ("clock_ramp", layout.clock_ramp),
         ("t_init", layout.t_init),
         ("t_fall", layout.t_fall),
@@ -368,10 +349,8 @@ fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body:
         ("s_far", layout.s_far),
         ("h_far", layout.h_far),
         ("load", setting.constraint_load),
-    ] {
-        params.insert(key.into(), num(value));
-    }
-    spice::render(spice::template("flop_constraint")?, &params)
+    ];
+    super::bench_text(setting, subckt, "flop_constraint", title, &["CLK", "D", "Q"], body, &values)
 }
 
 /// Why one edge's searches gave no result.

@@ -7,7 +7,7 @@ use super::constraint::{search_verdict, SearchLimits, Verdict};
 use super::ramp::{full_swing, Edge};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
-use crate::netlist::{supply_node, Subckt};
+use crate::netlist::Subckt;
 use crate::spice::{self, num, Deck, Outcome, Record};
 use anyhow::{anyhow, Result};
 use std::collections::BTreeMap;
@@ -264,35 +264,14 @@ pub fn direct_deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_sle
 }
 
 fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, searches: String) -> Result<String> {
-    let conditions = &setting.conditions;
-    let vdd = conditions.nom_voltage;
-    let instance = subckt.instance("x1", |port| {
-        supply_node(port).or_else(|| match port {
-            "GATE" => Some("gate".into()),
-            "D" => Some("d".into()),
-            "Q" => Some("q".into()),
-            _ => None,
-        })
-    })?;
-    let mut params: BTreeMap<String, String> = BTreeMap::new();
-    params.insert("title".into(), title.to_string());
-    params.insert("models".into(), setting.models.display().to_string());
-    params.insert("section".into(), setting.section.clone());
-    params.insert("subckt".into(), subckt.text.clone());
-    params.insert("temp".into(), num(conditions.nom_temperature));
-    params.insert("vdd".into(), num(vdd));
-    params.insert("instance".into(), instance);
-    params.insert("searches".into(), searches);
-    for (key, value) in [
+    let values = [
         ("gate_ramp", layout.gate_ramp),
         ("t_edge", layout.t_edge),
         ("s_far", layout.s_far),
         ("h_far", layout.h_far),
         ("load", setting.constraint_load),
-    ] {
-        params.insert(key.into(), num(value));
-    }
-    spice::render(spice::template("latch_constraint")?, &params)
+    ];
+    super::bench_text(setting, subckt, "latch_constraint", title, &["GATE", "D", "Q"], searches, &values)
 }
 
 /// Read one edge's latch searches; None where a search failed, with the reason.

@@ -17,6 +17,36 @@ use anyhow::{anyhow, Context, Result};
 use ramp::Edge;
 use std::path::{Path, PathBuf};
 
+/// The text of a sequential bench deck: the header every deck shares, the instance with its
+/// pins on lower-case nodes, the searches, and the bench's own timing parameters.
+pub(crate) fn bench_text(
+    setting: &Setting,
+    subckt: &Subckt,
+    template: &str,
+    title: &str,
+    pins: &[&str],
+    searches: String,
+    values: &[(&str, f64)],
+) -> Result<String> {
+    let conditions = &setting.conditions;
+    let instance = subckt.instance("x1", |port| {
+        netlist::supply_node(port).or_else(|| pins.iter().find(|p| **p == port).map(|p| p.to_lowercase()))
+    })?;
+    let mut params: std::collections::BTreeMap<String, String> = std::collections::BTreeMap::new();
+    params.insert("title".into(), title.to_string());
+    params.insert("models".into(), setting.models.display().to_string());
+    params.insert("section".into(), setting.section.clone());
+    params.insert("subckt".into(), subckt.text.clone());
+    params.insert("temp".into(), crate::spice::num(conditions.nom_temperature));
+    params.insert("vdd".into(), crate::spice::num(conditions.nom_voltage));
+    params.insert("instance".into(), instance);
+    params.insert("searches".into(), searches);
+    for (key, value) in values {
+        params.insert(key.to_string(), crate::spice::num(*value));
+    }
+    crate::spice::render(crate::spice::template(template)?, &params)
+}
+
 /// What every deck of a job shares.
 #[derive(Debug, Clone)]
 pub struct Setting {
