@@ -164,7 +164,10 @@ mod tests {
             num(2e-10 + model.c)
         );
         spice::check_control(&deck).unwrap();
-        let folder = std::env::temp_dir().join(format!("eptick-tracer-{}-{}", std::process::id(), (model.a * 1e15) as u64 + max_points as u64));
+        // one folder a call: tests run in parallel and two may trace the same contour
+        static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let folder = std::env::temp_dir().join(format!("eptick-tracer-{}-{call}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         std::fs::write(folder.join("deck.sp"), deck).unwrap();
         let output = std::process::Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).output().expect("ngspice runs");
