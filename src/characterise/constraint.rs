@@ -122,8 +122,44 @@ impl Default for TraceLimits {
 
 impl TraceLimits {
     pub fn span(&self, layout: &Layout) -> f64 {
-        self.span_base + self.span_ramp_share * (layout.clock_ramp + layout.data_ramp[0].max(layout.data_ramp[1]))
+        self.span_of(layout.clock_ramp, layout.data_ramp[0].max(layout.data_ramp[1]))
     }
+
+    pub fn span_of(&self, clock_ramp: f64, data_ramp: f64) -> f64 {
+        self.span_base + self.span_ramp_share * (clock_ramp + data_ramp)
+    }
+}
+
+/// The tracer for one edge, run after that edge's searches in the same deck, for either
+/// bench: the bench gives the outcome fragment and the pass expression.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn contour_fragment(
+    edge: Edge,
+    measure: &str,
+    pass: &str,
+    span: f64,
+    trace: &TraceLimits,
+    limits: &SearchLimits,
+    t_step: f64,
+    t_stop: f64,
+) -> Result<String> {
+    let mut contour: BTreeMap<String, String> = BTreeMap::new();
+    contour.insert("edge".into(), edge.name().into());
+    contour.insert("measure".into(), measure.to_string());
+    contour.insert("max_points".into(), trace.max_points.to_string());
+    contour.insert("max_steps".into(), limits.max_steps.to_string());
+    contour.insert("pass".into(), pass.to_string());
+    for (key, value) in [
+        ("span", span),
+        ("first_step", span * trace.first_step_share),
+        ("least_width", trace.least_width),
+        ("resolution", limits.resolution),
+        ("t_step", t_step),
+        ("t_stop", t_stop),
+    ] {
+        contour.insert(key.into(), num(value));
+    }
+    spice::render(spice::template("flop_contour")?, &contour)
 }
 
 #[allow(clippy::too_many_arguments)]
@@ -173,24 +209,8 @@ pub fn deck_with(
         params.insert("floor_least".into(), num(limits.floor_least));
         searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
         if let Some(trace) = trace {
-            let span = trace.span(&layout);
-            let mut contour: BTreeMap<String, String> = BTreeMap::new();
-            contour.insert("edge".into(), edge.name().into());
-            contour.insert("measure".into(), params["measure"].clone());
-            contour.insert("max_points".into(), trace.max_points.to_string());
-            contour.insert("max_steps".into(), limits.max_steps.to_string());
-            contour.insert("pass".into(), FLOP_PASS.into());
-            for (key, value) in [
-                ("span", span),
-                ("first_step", span * trace.first_step_share),
-                ("least_width", trace.least_width),
-                ("resolution", limits.resolution),
-                ("t_step", layout.t_step),
-                ("t_stop", layout.t_stop),
-            ] {
-                contour.insert(key.into(), num(value));
-            }
-            searches.push_str(&spice::render(spice::template("flop_contour")?, &contour)?);
+            let fragment = contour_fragment(edge, &params["measure"], FLOP_PASS, trace.span(&layout), trace, limits, layout.t_step, layout.t_stop)?;
+            searches.push_str(&fragment);
         }
     }
     let what = if trace.is_some() { "contours" } else { "setup and hold" };

@@ -145,24 +145,10 @@ pub fn deck_with(
         searches.push_str(&spice::render(spice::template("latch_edge")?, &params)?);
         if let Some(trace) = trace {
             searches.push_str("* the tracer's starting values from the latch searches\nlet const.tm = lsulo\nlet const.bests = lsu\nlet const.hi = lho\nlet const.tcq0 = tpdq\n");
-            let span = trace.span_base + trace.span_ramp_share * (layout.gate_ramp + rd);
-            let mut contour: BTreeMap<String, String> = BTreeMap::new();
-            contour.insert("edge".into(), edge.name().into());
-            contour.insert("measure".into(), measure_point(conditions, &layout, edge)?);
-            contour.insert("max_points".into(), trace.max_points.to_string());
-            contour.insert("max_steps".into(), limits.max_steps.to_string());
-            contour.insert("pass".into(), LATCH_PASS.into());
-            for (key, value) in [
-                ("span", span),
-                ("first_step", span * trace.first_step_share),
-                ("least_width", trace.least_width),
-                ("resolution", limits.resolution),
-                ("t_step", layout.t_step),
-                ("t_stop", layout.t_stop),
-            ] {
-                contour.insert(key.into(), num(value));
-            }
-            searches.push_str(&spice::render(spice::template("flop_contour")?, &contour)?);
+            let span = trace.span_of(layout.gate_ramp, rd);
+            let measure = measure_point(conditions, &layout, edge)?;
+            let fragment = super::constraint::contour_fragment(edge, &measure, LATCH_PASS, span, trace, limits, layout.t_step, layout.t_stop)?;
+            searches.push_str(&fragment);
         }
     }
     let what = if trace.is_some() { "contours" } else { "setup and hold" };

@@ -34,7 +34,9 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Row>> {
             let drawn = nldm::test_points(&grid, job.seed.wrapping_add(k as u64));
             let side = arc_desc.side_states.first().cloned().unwrap_or_default();
             let bench = nldm::bench_for(&desc, arc_desc, &side)?;
-            let deck = nldm::deck(&setting, &subckt, &desc, arc_desc, &bench, &drawn, "verify clock-to-q")?;
+            // the same deck text as the characteriser's test points, so where the job ran the
+            // kit netlist the cache answers, and where it named another netlist this runs
+            let deck = nldm::deck(&setting, &subckt, &desc, arc_desc, &bench, &drawn, "test points")?;
             let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
             let measured = nldm::read_points(&output.records, &bench, drawn.len())?;
             let derate = setting.conditions.slew_derate_from_library;
