@@ -38,7 +38,8 @@ to `build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-
 D-to-Q tables with direct runs at seeded points off the grid, and `eptick verify contour JOB`
 searches the contours at points the tracer never visited and the constraint tables at seeded
 slew pairs off the grid. Both run on the kit's netlists whatever the job names, and write
-`build/reports/verify_*.md`. Every command prints its deck and transient counts at the end.
+`build/reports/verify_*.md`. Where the job too ran the kit's netlists, the clock-to-Q decks are
+the characteriser's own test-point decks, and the cache answers them. Every command prints its deck and transient counts at the end.
 `-j N` sets the number of ngspice workers (one per core by default) and `--build DIR` the
 output folder.
 
