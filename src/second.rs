@@ -3,7 +3,7 @@
 //! run at one point off the grid.
 
 use crate::cell::CellDesc;
-use crate::characterise::{self, constraint, nldm, ramp::Edge};
+use crate::characterise::{self, constraint, nldm, ramp::Edge, search};
 use crate::job::Job;
 use crate::spice::{Outcome, Runner};
 use anyhow::{anyhow, bail, Result};
@@ -20,7 +20,7 @@ pub struct Line {
 }
 
 /// Whether a direct hold run passes, by the rule of the hold search.
-pub fn hold_passes(outcome: Outcome, dly: f64, tcq0: f64, pushout: f64, limits: &constraint::SearchLimits) -> bool {
+pub fn hold_passes(outcome: Outcome, dly: f64, tcq0: f64, pushout: f64, limits: &search::SearchLimits) -> bool {
     let floor = (limits.floor_share * tcq0).max(limits.floor_least);
     outcome == Outcome::Captured && dly <= tcq0 + pushout.max(floor)
 }
@@ -30,7 +30,7 @@ use crate::verify::within_arc_bound;
 pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
     let paths = characterise::kit_paths(job)?;
     let setting = characterise::setting(job, &paths)?;
-    let limits = constraint::SearchLimits::default();
+    let limits = search::SearchLimits::default();
     let mut lines = Vec::new();
     for name in &job.cells {
         let desc = CellDesc::load(&Path::new("cells").join(format!("{name}.toml")))?;
@@ -205,7 +205,7 @@ mod tests {
 
     #[test]
     fn hold_pass_rule_at_its_limits() {
-        let limits = constraint::SearchLimits::default();
+        let limits = search::SearchLimits::default();
         let tcq0 = 200e-12;
         // pushout above the floor (5 ps) sets the limit
         assert!(hold_passes(Outcome::Captured, 209.99e-12, tcq0, 10e-12, &limits));

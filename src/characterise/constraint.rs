@@ -5,46 +5,13 @@
 //! and the same deck can go on to trace the edge's contour.
 
 use super::ramp::{full_swing, Edge};
+use super::search::{self, point_searches, search_verdict, PointSearch, SearchLimits, TraceLimits, Verdict};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
 use crate::netlist::Subckt;
 use crate::spice::{self, num, Deck, Record};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
-
-/// Search limits, all fixed by the job so the deck text fixes the result.
-#[derive(Debug, Clone)]
-pub struct SearchLimits {
-    pub resolution: f64,
-    pub max_steps: usize,
-    /// transients of the least D-to-Q search, and how many of them are golden-section steps
-    pub min_steps: usize,
-    pub golden_steps: usize,
-    pub golden_low: f64,
-    pub golden_high: f64,
-    /// least pushout allowed in the hold search, as a share of tcq0 and in seconds
-    pub floor_share: f64,
-    pub floor_least: f64,
-}
-
-/// The hold search compares each run's clock-to-Q with tcq0 plus the pushout found at
-/// setup. Where that pushout is below half the arc bound (2.5 % of tcq0, 1 ps at least),
-/// the floor takes its place, because D's return edge couples about a picosecond into Q
-/// and a smaller limit would read that as a failed hold.
-impl Default for SearchLimits {
-    fn default() -> Self {
-        SearchLimits {
-            resolution: 0.25e-12,
-            max_steps: 16,
-            min_steps: 8,
-            golden_steps: 5,
-            golden_low: 0.5e-12,
-            golden_high: 200e-12,
-            floor_share: 0.025,
-            floor_least: 1e-12,
-        }
-    }
-}
 
 /// Times of the stimulus for one slew pair.
 #[derive(Debug, Clone)]
@@ -102,66 +69,6 @@ pub fn deck(
 /// A flip-flop contour point passes where Q captures within the clock-to-Q limit.
 pub const FLOP_PASS: &str = "(out eq 1) and (dly le limit)";
 
-/// Contour tracing after the searches of each edge, in the same deck.
-#[derive(Debug, Clone)]
-pub struct TraceLimits {
-    pub max_points: usize,
-    pub least_width: f64,
-    /// how far the ends lie from the independent values: ps plus a share of the two ramps
-    pub span_base: f64,
-    pub span_ramp_share: f64,
-    /// the first step in hold, as a share of the span
-    pub first_step_share: f64,
-}
-
-impl Default for TraceLimits {
-    fn default() -> Self {
-        TraceLimits { max_points: 12, least_width: 2e-12, span_base: 150e-12, span_ramp_share: 0.25, first_step_share: 1.0 / 6.0 }
-    }
-}
-
-impl TraceLimits {
-    pub fn span(&self, layout: &Layout) -> f64 {
-        self.span_of(layout.clock_ramp, layout.data_ramp[0].max(layout.data_ramp[1]))
-    }
-
-    pub fn span_of(&self, clock_ramp: f64, data_ramp: f64) -> f64 {
-        self.span_base + self.span_ramp_share * (clock_ramp + data_ramp)
-    }
-}
-
-/// The tracer for one edge, run after that edge's searches in the same deck, for either
-/// bench: the bench gives the outcome fragment and the pass expression.
-#[allow(clippy::too_many_arguments)]
-pub(crate) fn contour_fragment(
-    edge: Edge,
-    measure: &str,
-    pass: &str,
-    span: f64,
-    trace: &TraceLimits,
-    limits: &SearchLimits,
-    t_step: f64,
-    t_stop: f64,
-) -> Result<String> {
-    let mut contour: BTreeMap<String, String> = BTreeMap::new();
-    contour.insert("edge".into(), edge.name().into());
-    contour.insert("measure".into(), measure.to_string());
-    contour.insert("max_points".into(), trace.max_points.to_string());
-    contour.insert("max_steps".into(), limits.max_steps.to_string());
-    contour.insert("pass".into(), pass.to_string());
-    for (key, value) in [
-        ("span", span),
-        ("first_step", span * trace.first_step_share),
-        ("least_width", trace.least_width),
-        ("resolution", limits.resolution),
-        ("t_step", t_step),
-        ("t_stop", t_stop),
-    ] {
-        contour.insert(key.into(), num(value));
-    }
-    spice::render(spice::template("flop_contour")?, &contour)
-}
-
 #[allow(clippy::too_many_arguments)]
 pub fn deck_with(
     setting: &Setting,
@@ -209,7 +116,7 @@ pub fn deck_with(
         params.insert("floor_least".into(), num(limits.floor_least));
         searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
         if let Some(trace) = trace {
-            let fragment = contour_fragment(edge, &params["measure"], FLOP_PASS, trace.span(&layout), trace, limits, layout.t_step, layout.t_stop)?;
+            let fragment = search::contour_fragment(edge, &params["measure"], FLOP_PASS, trace.span_of(layout.clock_ramp, layout.data_ramp[0].max(layout.data_ramp[1])), trace, limits, layout.t_step, layout.t_stop)?;
             searches.push_str(&fragment);
         }
     }
@@ -270,19 +177,6 @@ pub fn direct_deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_sle
     Ok(Deck { name: format!("{} direct {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
 }
 
-/// A direct search at one unseen contour point: one coordinate held, the other bisected.
-#[derive(Debug, Clone)]
-pub struct PointSearch {
-    pub id: usize,
-    pub edge: Edge,
-    /// true: setup is bisected at a held hold; false: hold at a held setup
-    pub vary_setup: bool,
-    pub fixed: f64,
-    pub bracket: [f64; 2],
-    pub wide: [f64; 2],
-    pub criterion: f64,
-}
-
 /// A reference run for each edge and then the point searches, in one deck.
 pub fn point_search_deck(
     setting: &Setting,
@@ -322,44 +216,6 @@ pub fn point_search_deck(
     Ok(Deck { name: format!("{} contour points {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
 }
 
-/// The point searches of one edge, which follow that edge's reference run in a deck.
-pub(crate) fn point_searches(
-    searches: &[&PointSearch],
-    edge: Edge,
-    measure: &str,
-    pass: &str,
-    limits: &SearchLimits,
-    t_step: f64,
-    t_stop: f64,
-) -> Result<String> {
-    let mut body = String::new();
-    for search in searches {
-        let mut params: BTreeMap<String, String> = BTreeMap::new();
-        params.insert("id".into(), search.id.to_string());
-        params.insert("edge".into(), edge.name().into());
-        params.insert("measure".into(), measure.to_string());
-        params.insert("what".into(), if search.vary_setup { "hold".into() } else { "setup".into() });
-        params.insert("vary".into(), if search.vary_setup { "1".into() } else { "2".into() });
-        params.insert("max_steps".into(), limits.max_steps.to_string());
-        params.insert("pass".into(), pass.to_string());
-        for (key, value) in [
-            ("fixed", search.fixed),
-            ("lo", search.bracket[0]),
-            ("hi", search.bracket[1]),
-            ("wide_lo", search.wide[0]),
-            ("wide_hi", search.wide[1]),
-            ("criterion", search.criterion),
-            ("resolution", limits.resolution),
-            ("t_step", t_step),
-            ("t_stop", t_stop),
-        ] {
-            params.insert(key.into(), num(value));
-        }
-        body.push_str(&spice::render(spice::template("flop_point_search")?, &params)?);
-    }
-    Ok(body)
-}
-
 fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body: String) -> Result<String> {
     let values = [
         ("clock_ramp", layout.clock_ramp),
@@ -370,7 +226,7 @@ fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body:
         ("h_far", layout.h_far),
         ("load", setting.constraint_load),
     ];
-    super::bench_text(setting, subckt, "flop_constraint", title, &["CLK", "D", "Q"], body, &values)
+    search::bench_text(setting, subckt, "flop_constraint", title, &["CLK", "D", "Q"], body, &values)
 }
 
 /// Why one edge's searches gave no result.
@@ -464,53 +320,6 @@ pub fn read_edge(
     }))
 }
 
-#[derive(Debug, Clone, PartialEq)]
-pub enum Verdict {
-    Found(f64),
-    EndsAgree,
-    OutOfSteps,
-}
-
-/// Replay a bisection from its steps: the first two are the failing and the passing end,
-/// the rest are midpoints. The result is the passing end of the final bracket, and only
-/// when the bracket closed within the step limit.
-pub fn search_verdict(
-    steps: &[&Record],
-    variable: &str,
-    pass: impl Fn(&Record) -> Result<bool>,
-    limits: &SearchLimits,
-) -> Result<Verdict> {
-    if steps.len() < 2 {
-        bail!("a search echoed {} steps, fewer than its two ends", steps.len());
-    }
-    let (low, high) = (steps[0], steps[1]);
-    if pass(low)? || !pass(high)? {
-        return Ok(Verdict::EndsAgree);
-    }
-    let mut lo = low.value(variable)?;
-    let mut hi = high.value(variable)?;
-    let midpoints = &steps[2..];
-    if midpoints.len() > limits.max_steps {
-        return Ok(Verdict::OutOfSteps);
-    }
-    for step in midpoints {
-        let value = step.value(variable)?;
-        // the deck echoes six significant digits
-        if (value - (lo + hi) / 2.0).abs() > 1e-5 * value.abs().max((hi - lo).abs()) + 1e-18 {
-            bail!("search step {variable}={value} is not the midpoint of [{lo}, {hi}]");
-        }
-        if pass(step)? {
-            hi = value;
-        } else {
-            lo = value;
-        }
-    }
-    if (hi - lo).abs() > limits.resolution {
-        return Ok(Verdict::OutOfSteps);
-    }
-    Ok(Verdict::Found(hi))
-}
-
 /// The visited point with the least D-to-Q delay s + tcq; of equal ones, the first.
 pub fn least_dq(points: &[(f64, f64)]) -> Option<(f64, f64)> {
     points.iter().copied().fold(None, |best: Option<(f64, f64)>, point| match best {
@@ -554,67 +363,6 @@ pub fn fit_pushout(points: &[(f64, f64)], tm: f64) -> Result<(f64, f64)> {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    fn step(s: f64, pass: bool) -> Record {
-        let mut fields = BTreeMap::new();
-        fields.insert("s".to_string(), format!("{s:e}"));
-        fields.insert("out".to_string(), if pass { "1" } else { "2" }.to_string());
-        Record { kind: "tm".into(), fields }
-    }
-
-    /// Steps of a true bisection on a boundary at `edge`.
-    fn bisection(lo: f64, hi: f64, edge: f64, count: usize) -> Vec<Record> {
-        let mut steps = vec![step(lo, lo >= edge), step(hi, hi >= edge)];
-        let (mut a, mut b) = (lo, hi);
-        for _ in 0..count {
-            let m = (a + b) / 2.0;
-            steps.push(step(m, m >= edge));
-            if m >= edge {
-                b = m
-            } else {
-                a = m
-            }
-        }
-        steps
-    }
-
-    fn verdict(steps: &[Record]) -> Verdict {
-        let refs: Vec<&Record> = steps.iter().collect();
-        search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).unwrap()
-    }
-
-    #[test]
-    fn a_closed_bisection_gives_its_passing_end() {
-        // 4 ps wide bracket, 0.25 ps resolution: 4 halvings close it
-        match verdict(&bisection(0.0, 4e-12, 1.3e-12, 4)) {
-            Verdict::Found(value) => assert!((value - 1.5e-12).abs() < 1e-18),
-            other => panic!("{other:?}"),
-        }
-    }
-
-    #[test]
-    fn ends_that_agree_fail() {
-        assert_eq!(verdict(&bisection(2e-12, 4e-12, 1e-12, 3)), Verdict::EndsAgree);
-        assert_eq!(verdict(&bisection(0.0, 4e-12, 5e-12, 3)), Verdict::EndsAgree);
-    }
-
-    #[test]
-    fn a_search_one_step_past_its_limit_fails() {
-        // 16 midpoints close a 16 ns bracket to 0.244 ps; a 17th step is past the count
-        let limit = SearchLimits::default().max_steps;
-        assert!(matches!(verdict(&bisection(0.0, 16e-9, 3.3e-9, limit)), Verdict::Found(_)));
-        assert_eq!(verdict(&bisection(0.0, 32e-9, 3.3e-9, limit + 1)), Verdict::OutOfSteps);
-        // and a bracket still open when the steps end
-        assert_eq!(verdict(&bisection(0.0, 32e-9, 3.3e-9, limit)), Verdict::OutOfSteps);
-    }
-
-    #[test]
-    fn a_step_off_the_midpoint_is_an_error() {
-        let mut steps = bisection(0.0, 4e-12, 1.3e-12, 4);
-        steps[3] = step(0.9e-12, false);
-        let refs: Vec<&Record> = steps.iter().collect();
-        assert!(search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).is_err());
-    }
 
     #[test]
     fn least_dq_in_both_orders() {

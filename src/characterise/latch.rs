@@ -3,7 +3,7 @@
 //! GATE falls with D to Q still at most tpdq plus 10 %, and hold is the least time D
 //! stays after GATE falls with Q kept and no excursion over 10 % of vdd.
 
-use super::constraint::{search_verdict, SearchLimits, Verdict};
+use super::search::{self, search_verdict, PointSearch, SearchLimits, TraceLimits, Verdict};
 use super::ramp::{full_swing, Edge};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
@@ -102,7 +102,7 @@ pub fn deck_with(
     data_slew: f64,
     edges: &[Edge],
     limits: &SearchLimits,
-    trace: Option<&super::constraint::TraceLimits>,
+    trace: Option<&TraceLimits>,
 ) -> Result<Deck> {
     let conditions = &setting.conditions;
     let vdd = conditions.nom_voltage;
@@ -147,7 +147,7 @@ pub fn deck_with(
             searches.push_str("* the tracer's starting values from the latch searches\nlet const.tm = lsulo\nlet const.bests = lsu\nlet const.hi = lho\nlet const.tcq0 = tpdq\n");
             let span = trace.span_of(layout.gate_ramp, rd);
             let measure = measure_point(conditions, &layout, edge)?;
-            let fragment = super::constraint::contour_fragment(edge, &measure, LATCH_PASS, span, trace, limits, layout.t_step, layout.t_stop)?;
+            let fragment = search::contour_fragment(edge, &measure, LATCH_PASS, span, trace, limits, layout.t_step, layout.t_stop)?;
             searches.push_str(&fragment);
         }
     }
@@ -164,7 +164,7 @@ pub fn point_search_deck(
     subckt: &Subckt,
     clock_slew: f64,
     data_slew: f64,
-    searches: &[super::constraint::PointSearch],
+    searches: &[PointSearch],
     limits: &SearchLimits,
 ) -> Result<Deck> {
     let conditions = &setting.conditions;
@@ -196,7 +196,7 @@ pub fn point_search_deck(
         }
         body.push_str(&spice::render(spice::template("latch_reference")?, &params)?);
         let point_measure = measure_point(conditions, &layout, edge)?;
-        body.push_str(&super::constraint::point_searches(&mine, edge, &point_measure, LATCH_PASS, limits, layout.t_step, layout.t_stop)?);
+        body.push_str(&search::point_searches(&mine, edge, &point_measure, LATCH_PASS, limits, layout.t_step, layout.t_stop)?);
     }
     let title = format!("{} contour points, gate slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
     let text = bench(setting, subckt, &layout, &title, body)?;
@@ -257,7 +257,7 @@ fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, searc
         ("h_far", layout.h_far),
         ("load", setting.constraint_load),
     ];
-    super::bench_text(setting, subckt, "latch_constraint", title, &["GATE", "D", "Q"], searches, &values)
+    search::bench_text(setting, subckt, "latch_constraint", title, &["GATE", "D", "Q"], searches, &values)
 }
 
 /// Read one edge's latch searches; None where a search failed, with the reason.

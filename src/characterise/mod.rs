@@ -6,46 +6,18 @@ pub mod constraint;
 pub mod latch;
 pub mod nldm;
 pub mod ramp;
+pub mod search;
+pub mod trace;
 
 use crate::cell::CellDesc;
 use crate::job::Job;
 use crate::kit::{self, KitPaths};
 use crate::model::{ArcModel, CellModel, Conditions, ConstraintPoint, Exclusion, Table};
-use crate::netlist::{self, Subckt};
+use crate::netlist::Subckt;
 use crate::spice::Runner;
 use anyhow::{anyhow, Context, Result};
 use ramp::Edge;
 use std::path::{Path, PathBuf};
-
-/// The text of a sequential bench deck: the header every deck shares, the instance with its
-/// pins on lower-case nodes, the searches, and the bench's own timing parameters.
-pub(crate) fn bench_text(
-    setting: &Setting,
-    subckt: &Subckt,
-    template: &str,
-    title: &str,
-    pins: &[&str],
-    searches: String,
-    values: &[(&str, f64)],
-) -> Result<String> {
-    let conditions = &setting.conditions;
-    let instance = subckt.instance("x1", |port| {
-        netlist::supply_node(port).or_else(|| pins.iter().find(|p| **p == port).map(|p| p.to_lowercase()))
-    })?;
-    let mut params: std::collections::BTreeMap<String, String> = std::collections::BTreeMap::new();
-    params.insert("title".into(), title.to_string());
-    params.insert("models".into(), setting.models.display().to_string());
-    params.insert("section".into(), setting.section.clone());
-    params.insert("subckt".into(), subckt.text.clone());
-    params.insert("temp".into(), crate::spice::num(conditions.nom_temperature));
-    params.insert("vdd".into(), crate::spice::num(conditions.nom_voltage));
-    params.insert("instance".into(), instance);
-    params.insert("searches".into(), searches);
-    for (key, value) in values {
-        params.insert(key.to_string(), crate::spice::num(*value));
-    }
-    crate::spice::render(crate::spice::template(template)?, &params)
-}
 
 /// What every deck of a job shares.
 #[derive(Debug, Clone)]
@@ -56,8 +28,6 @@ pub struct Setting {
     /// Q load of the constraint decks, farads
     pub constraint_load: f64,
 }
-
-
 
 /// Setup found by search and by the pushout fit must agree this closely.
 pub const FIT_AGREEMENT: f64 = 2e-12;
@@ -78,8 +48,8 @@ pub fn kit_paths(job: &Job) -> Result<KitPaths> {
 
 pub fn subckt(job: &Job, paths: &KitPaths, cell: &str) -> Result<Subckt> {
     match job.netlists.get(cell) {
-        Some(path) => netlist::read(path, cell),
-        None => netlist::read(&paths.spice, cell),
+        Some(path) => crate::netlist::read(path, cell),
+        None => crate::netlist::read(&paths.spice, cell),
     }
 }
 
@@ -228,8 +198,8 @@ fn contours(
     desc: &CellDesc,
     subckt: &Subckt,
 ) -> Result<(Vec<crate::model::Contour>, Vec<Exclusion>, Vec<String>)> {
-    let limits = constraint::SearchLimits::default();
-    let trace = constraint::TraceLimits::default();
+    let limits = search::SearchLimits::default();
+    let trace = search::TraceLimits::default();
     let mut wanted = Vec::new();
     for &clock in &pairs.clock_slews {
         for &data in &pairs.data_slews {
@@ -253,7 +223,7 @@ fn contours(
     for ((clock, data), output) in wanted.iter().zip(outputs) {
         let output = output?;
         for edge in [Edge::Rise, Edge::Fall] {
-            match crate::contour::trace::read(&output.records, &desc.name, &related_pin, latch, edge, *clock, *data, &limits, &trace) {
+            match trace::read(&output.records, &desc.name, &related_pin, latch, edge, *clock, *data, &limits, &trace) {
                 Ok(traced) => {
                     notes.push(format!(
                         "contour D {} at ({:.0} ps, {:.0} ps): {} points, {} transients, {} points moved to keep it monotone by up to {:.2} ps",
@@ -304,7 +274,7 @@ pub fn bench_pass(kind: &str, timing_type: &str) -> Option<&'static str> {
 }
 
 fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, subckt: &Subckt) -> Result<ConstraintOutcome> {
-    let limits = constraint::SearchLimits::default();
+    let limits = search::SearchLimits::default();
     for arc in desc.arcs.iter().filter(|a| a.pass.is_some()) {
         for table in &arc.tables {
             let wanted = arc.pass_for(table);

@@ -1,4 +1,3 @@
-//! Setup-hold contours: the tracer's decks, the contour model and its files.
+//! Setup-hold contours: the contour model, its interpolation across slew pairs and its files.
 
 pub mod model;
-pub mod trace;

@@ -6,7 +6,7 @@
 
 use super::{within_constraint_bound, Row};
 use crate::cell::CellDesc;
-use crate::characterise::{self, constraint, nldm::Seeded, ramp::Edge, search_edge};
+use crate::characterise::{self, constraint, nldm::Seeded, ramp::Edge, search, search_edge};
 use crate::contour::model::{ContourModel, ContourSet};
 use crate::job::Job;
 use crate::model::CellModel;
@@ -128,7 +128,7 @@ pub struct Outcome {
 pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
     let paths = characterise::kit_paths(job)?;
     let setting = characterise::setting(job, &paths)?;
-    let limits = constraint::SearchLimits::default();
+    let limits = search::SearchLimits::default();
     let mut rows = Vec::new();
     let mut table_rows = Vec::new();
     let mut left_out_rows = Vec::new();
@@ -153,11 +153,11 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
         let mut groups = Vec::new();
         for &(clock, data) in &pairs {
             let mine: Vec<(usize, &Unseen)> = unseen.iter().enumerate().filter(|(_, p)| (p.clock_slew, p.data_slew) == (clock, data)).collect();
-            let searches: Vec<constraint::PointSearch> = mine
+            let searches: Vec<search::PointSearch> = mine
                 .iter()
                 .map(|(id, p)| {
                     let (fixed, centre) = if p.vary_setup { (p.hold, p.setup) } else { (p.setup, p.hold) };
-                    constraint::PointSearch {
+                    search::PointSearch {
                         id: *id,
                         edge: p.edge,
                         vary_setup: p.vary_setup,

@@ -3,8 +3,9 @@
 //! run: the setup end, h stepped halfway to the hold each time with s bisected until the
 //! slope passes -1, then s stepped up with h bisected until h meets the hold.
 
-use crate::characterise::constraint::{self, SearchLimits, TraceLimits};
-use crate::characterise::ramp::Edge;
+use super::constraint;
+use super::ramp::Edge;
+use super::search::{SearchLimits, TraceLimits};
 use crate::model::{ConstraintPoint, Contour};
 use crate::spice::Record;
 use anyhow::{anyhow, bail, Result};
@@ -55,7 +56,7 @@ pub fn read(
     trace: &TraceLimits,
 ) -> Result<Traced> {
     let point = if latch {
-        match crate::characterise::latch::read_edge(records, edge, clock_slew, data_slew, limits)? {
+        match super::latch::read_edge(records, edge, clock_slew, data_slew, limits)? {
             Ok(point) => point,
             Err(failure) => bail!("{cell} D {}: the searches before the contour failed: {failure}", edge.name()),
         }
@@ -145,7 +146,7 @@ mod tests {
         params.insert("measure".into(), measure);
         params.insert("max_points".into(), max_points.to_string());
         params.insert("max_steps".into(), "16".into());
-        params.insert("pass".into(), crate::characterise::constraint::FLOP_PASS.into());
+        params.insert("pass".into(), constraint::FLOP_PASS.into());
         for (key, value) in [("span", 150e-12), ("first_step", 25e-12), ("least_width", 2e-12), ("resolution", 0.25e-12), ("t_step", 1e-9), ("t_stop", 4e-9)] {
             params.insert(key.into(), num(value));
         }

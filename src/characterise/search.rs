@@ -1,0 +1,295 @@
+//! Pieces the flip-flop and latch benches share: the text of a bench deck, the search
+//! limits, the replay of a bisection from its echoed steps, the contour tracer's fragment and
+//! the searches at single contour points.
+
+use super::ramp::Edge;
+use super::Setting;
+use crate::netlist::{self, Subckt};
+use crate::spice::{self, num, Record};
+use anyhow::{bail, Result};
+use std::collections::BTreeMap;
+
+/// The text of a sequential bench deck: the header every deck shares, the instance with its
+/// pins on lower-case nodes, the searches, and the bench's own timing parameters.
+pub(crate) fn bench_text(
+    setting: &Setting,
+    subckt: &Subckt,
+    template: &str,
+    title: &str,
+    pins: &[&str],
+    searches: String,
+    values: &[(&str, f64)],
+) -> Result<String> {
+    let conditions = &setting.conditions;
+    let instance = subckt.instance("x1", |port| {
+        netlist::supply_node(port).or_else(|| pins.iter().find(|p| **p == port).map(|p| p.to_lowercase()))
+    })?;
+    let mut params: std::collections::BTreeMap<String, String> = std::collections::BTreeMap::new();
+    params.insert("title".into(), title.to_string());
+    params.insert("models".into(), setting.models.display().to_string());
+    params.insert("section".into(), setting.section.clone());
+    params.insert("subckt".into(), subckt.text.clone());
+    params.insert("temp".into(), crate::spice::num(conditions.nom_temperature));
+    params.insert("vdd".into(), crate::spice::num(conditions.nom_voltage));
+    params.insert("instance".into(), instance);
+    params.insert("searches".into(), searches);
+    for (key, value) in values {
+        params.insert(key.to_string(), crate::spice::num(*value));
+    }
+    crate::spice::render(crate::spice::template(template)?, &params)
+}
+
+/// Search limits, all fixed by the job so the deck text fixes the result.
+#[derive(Debug, Clone)]
+pub struct SearchLimits {
+    pub resolution: f64,
+    pub max_steps: usize,
+    /// transients of the least D-to-Q search, and how many of them are golden-section steps
+    pub min_steps: usize,
+    pub golden_steps: usize,
+    pub golden_low: f64,
+    pub golden_high: f64,
+    /// least pushout allowed in the hold search, as a share of tcq0 and in seconds
+    pub floor_share: f64,
+    pub floor_least: f64,
+}
+
+/// The hold search compares each run's clock-to-Q with tcq0 plus the pushout found at
+/// setup. Where that pushout is below half the arc bound (2.5 % of tcq0, 1 ps at least),
+/// the floor takes its place, because D's return edge couples about a picosecond into Q
+/// and a smaller limit would read that as a failed hold.
+impl Default for SearchLimits {
+    fn default() -> Self {
+        SearchLimits {
+            resolution: 0.25e-12,
+            max_steps: 16,
+            min_steps: 8,
+            golden_steps: 5,
+            golden_low: 0.5e-12,
+            golden_high: 200e-12,
+            floor_share: 0.025,
+            floor_least: 1e-12,
+        }
+    }
+}
+
+/// Contour tracing after the searches of each edge, in the same deck.
+#[derive(Debug, Clone)]
+pub struct TraceLimits {
+    pub max_points: usize,
+    pub least_width: f64,
+    /// how far the ends lie from the independent values: ps plus a share of the two ramps
+    pub span_base: f64,
+    pub span_ramp_share: f64,
+    /// the first step in hold, as a share of the span
+    pub first_step_share: f64,
+}
+
+impl Default for TraceLimits {
+    fn default() -> Self {
+        TraceLimits { max_points: 12, least_width: 2e-12, span_base: 150e-12, span_ramp_share: 0.25, first_step_share: 1.0 / 6.0 }
+    }
+}
+
+impl TraceLimits {
+    pub fn span_of(&self, clock_ramp: f64, data_ramp: f64) -> f64 {
+        self.span_base + self.span_ramp_share * (clock_ramp + data_ramp)
+    }
+}
+
+/// The tracer for one edge, run after that edge's searches in the same deck, for either
+/// bench: the bench gives the outcome fragment and the pass expression.
+#[allow(clippy::too_many_arguments)]
+pub(crate) fn contour_fragment(
+    edge: Edge,
+    measure: &str,
+    pass: &str,
+    span: f64,
+    trace: &TraceLimits,
+    limits: &SearchLimits,
+    t_step: f64,
+    t_stop: f64,
+) -> Result<String> {
+    let mut contour: BTreeMap<String, String> = BTreeMap::new();
+    contour.insert("edge".into(), edge.name().into());
+    contour.insert("measure".into(), measure.to_string());
+    contour.insert("max_points".into(), trace.max_points.to_string());
+    contour.insert("max_steps".into(), limits.max_steps.to_string());
+    contour.insert("pass".into(), pass.to_string());
+    for (key, value) in [
+        ("span", span),
+        ("first_step", span * trace.first_step_share),
+        ("least_width", trace.least_width),
+        ("resolution", limits.resolution),
+        ("t_step", t_step),
+        ("t_stop", t_stop),
+    ] {
+        contour.insert(key.into(), num(value));
+    }
+    spice::render(spice::template("flop_contour")?, &contour)
+}
+
+/// A direct search at one unseen contour point: one coordinate held, the other bisected.
+#[derive(Debug, Clone)]
+pub struct PointSearch {
+    pub id: usize,
+    pub edge: Edge,
+    /// true: setup is bisected at a held hold; false: hold at a held setup
+    pub vary_setup: bool,
+    pub fixed: f64,
+    pub bracket: [f64; 2],
+    pub wide: [f64; 2],
+    pub criterion: f64,
+}
+
+/// The point searches of one edge, which follow that edge's reference run in a deck.
+pub(crate) fn point_searches(
+    searches: &[&PointSearch],
+    edge: Edge,
+    measure: &str,
+    pass: &str,
+    limits: &SearchLimits,
+    t_step: f64,
+    t_stop: f64,
+) -> Result<String> {
+    let mut body = String::new();
+    for search in searches {
+        let mut params: BTreeMap<String, String> = BTreeMap::new();
+        params.insert("id".into(), search.id.to_string());
+        params.insert("edge".into(), edge.name().into());
+        params.insert("measure".into(), measure.to_string());
+        params.insert("what".into(), if search.vary_setup { "hold".into() } else { "setup".into() });
+        params.insert("vary".into(), if search.vary_setup { "1".into() } else { "2".into() });
+        params.insert("max_steps".into(), limits.max_steps.to_string());
+        params.insert("pass".into(), pass.to_string());
+        for (key, value) in [
+            ("fixed", search.fixed),
+            ("lo", search.bracket[0]),
+            ("hi", search.bracket[1]),
+            ("wide_lo", search.wide[0]),
+            ("wide_hi", search.wide[1]),
+            ("criterion", search.criterion),
+            ("resolution", limits.resolution),
+            ("t_step", t_step),
+            ("t_stop", t_stop),
+        ] {
+            params.insert(key.into(), num(value));
+        }
+        body.push_str(&spice::render(spice::template("flop_point_search")?, &params)?);
+    }
+    Ok(body)
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Verdict {
+    Found(f64),
+    EndsAgree,
+    OutOfSteps,
+}
+
+/// Replay a bisection from its steps: the first two are the failing and the passing end,
+/// the rest are midpoints. The result is the passing end of the final bracket, and only
+/// when the bracket closed within the step limit.
+pub fn search_verdict(
+    steps: &[&Record],
+    variable: &str,
+    pass: impl Fn(&Record) -> Result<bool>,
+    limits: &SearchLimits,
+) -> Result<Verdict> {
+    if steps.len() < 2 {
+        bail!("a search echoed {} steps, fewer than its two ends", steps.len());
+    }
+    let (low, high) = (steps[0], steps[1]);
+    if pass(low)? || !pass(high)? {
+        return Ok(Verdict::EndsAgree);
+    }
+    let mut lo = low.value(variable)?;
+    let mut hi = high.value(variable)?;
+    let midpoints = &steps[2..];
+    if midpoints.len() > limits.max_steps {
+        return Ok(Verdict::OutOfSteps);
+    }
+    for step in midpoints {
+        let value = step.value(variable)?;
+        // the deck echoes six significant digits
+        if (value - (lo + hi) / 2.0).abs() > 1e-5 * value.abs().max((hi - lo).abs()) + 1e-18 {
+            bail!("search step {variable}={value} is not the midpoint of [{lo}, {hi}]");
+        }
+        if pass(step)? {
+            hi = value;
+        } else {
+            lo = value;
+        }
+    }
+    if (hi - lo).abs() > limits.resolution {
+        return Ok(Verdict::OutOfSteps);
+    }
+    Ok(Verdict::Found(hi))
+}
+
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn step(s: f64, pass: bool) -> Record {
+        let mut fields = BTreeMap::new();
+        fields.insert("s".to_string(), format!("{s:e}"));
+        fields.insert("out".to_string(), if pass { "1" } else { "2" }.to_string());
+        Record { kind: "tm".into(), fields }
+    }
+
+    /// Steps of a true bisection on a boundary at `edge`.
+    fn bisection(lo: f64, hi: f64, edge: f64, count: usize) -> Vec<Record> {
+        let mut steps = vec![step(lo, lo >= edge), step(hi, hi >= edge)];
+        let (mut a, mut b) = (lo, hi);
+        for _ in 0..count {
+            let m = (a + b) / 2.0;
+            steps.push(step(m, m >= edge));
+            if m >= edge {
+                b = m
+            } else {
+                a = m
+            }
+        }
+        steps
+    }
+
+    fn verdict(steps: &[Record]) -> Verdict {
+        let refs: Vec<&Record> = steps.iter().collect();
+        search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).unwrap()
+    }
+
+    #[test]
+    fn a_closed_bisection_gives_its_passing_end() {
+        // 4 ps wide bracket, 0.25 ps resolution: 4 halvings close it
+        match verdict(&bisection(0.0, 4e-12, 1.3e-12, 4)) {
+            Verdict::Found(value) => assert!((value - 1.5e-12).abs() < 1e-18),
+            other => panic!("{other:?}"),
+        }
+    }
+
+    #[test]
+    fn ends_that_agree_fail() {
+        assert_eq!(verdict(&bisection(2e-12, 4e-12, 1e-12, 3)), Verdict::EndsAgree);
+        assert_eq!(verdict(&bisection(0.0, 4e-12, 5e-12, 3)), Verdict::EndsAgree);
+    }
+
+    #[test]
+    fn a_search_one_step_past_its_limit_fails() {
+        // 16 midpoints close a 16 ns bracket to 0.244 ps; a 17th step is past the count
+        let limit = SearchLimits::default().max_steps;
+        assert!(matches!(verdict(&bisection(0.0, 16e-9, 3.3e-9, limit)), Verdict::Found(_)));
+        assert_eq!(verdict(&bisection(0.0, 32e-9, 3.3e-9, limit + 1)), Verdict::OutOfSteps);
+        // and a bracket still open when the steps end
+        assert_eq!(verdict(&bisection(0.0, 32e-9, 3.3e-9, limit)), Verdict::OutOfSteps);
+    }
+
+    #[test]
+    fn a_step_off_the_midpoint_is_an_error() {
+        let mut steps = bisection(0.0, 4e-12, 1.3e-12, 4);
+        steps[3] = step(0.9e-12, false);
+        let refs: Vec<&Record> = steps.iter().collect();
+        assert!(search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).is_err());
+    }
+}
