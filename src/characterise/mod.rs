@@ -187,7 +187,17 @@ fn characterise_cell(
 
         for (arc, handle) in arc_handles {
             let result = handle.join().map_err(|_| anyhow!("an arc's thread panicked"))??;
-            notes.push(format!("{} to {}: {} rounds, {} refinement points", arc.related_pin, arc.pin, result.rounds, result.points));
+            let mut note = format!("{} to {}: {} rounds, {} refinement points", arc.related_pin, arc.pin, result.rounds, result.points);
+            if let Some((table, over, error, value)) = &result.worst_centre {
+                note.push_str(&format!(
+                    ", {} slews by {} loads; worst centre in {table}, {:.2} ps off a measured {:.2} ps, {over:.2} times half the bound",
+                    result.grid.slews.len(),
+                    result.grid.loads.len(),
+                    error * 1e12,
+                    value * 1e12
+                ));
+            }
+            notes.push(note);
             dumps.push((format!("{}.{}-{}", desc.name, arc.related_pin, arc.pin), serde_json::json!({"grid": result.grid, "points": result.measured.rows()})));
             match result.model {
                 Ok(arc_model) => model.arcs.push(arc_model),

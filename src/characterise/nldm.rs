@@ -1,8 +1,9 @@
 //! NLDM tables of one delay arc. A round measures every grid point, the centre of every
 //! grid cell and the midpoints of its edges, in one deck. Where bilinear interpolation
 //! misses a centre by more than half the arc bound, the axis whose edge midpoint shows the
-//! miss is split and the round repeats, up to 12 values an axis. The test points are drawn
-//! after the grid is final, one at a seeded position inside each grid cell.
+//! miss calls for a split. Each round halves, in each axis, the one interval whose worst
+//! centre misses by the largest factor, and measures again, up to 16 values an axis. The test
+//! points are drawn after the grid is final, one at a seeded position inside each grid cell.
 
 use super::ramp::{full_swing, Edge};
 use super::Setting;
@@ -16,7 +17,7 @@ use std::collections::{BTreeMap, BTreeSet};
 /// Half the arc bound: 2.5 % or 1 ps, whichever is larger.
 pub const MISS_PCT: f64 = 2.5;
 pub const MISS_ABS: f64 = 1e-12;
-pub const MAX_VALUES: usize = 12;
+pub const MAX_VALUES: usize = 16;
 
 /// The four tables of a delay arc, in the order the deck reports them.
 pub const TABLES: [&str; 4] = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
@@ -105,7 +106,7 @@ fn badness(predicted: f64, measured: f64) -> f64 {
 pub struct Splits {
     pub slew_intervals: BTreeSet<usize>,
     pub load_intervals: BTreeSet<usize>,
-    /// the worst edge error, over the bound, behind each split
+    /// the worst centre error over half the bound, among the cells calling for each split
     pub slew_need: BTreeMap<usize, f64>,
     pub load_need: BTreeMap<usize, f64>,
     /// the worst centre: table, error over half the bound, error and measured value
@@ -125,6 +126,7 @@ pub fn plan_splits(grid: &Grid, points: &PointSet) -> Result<Splits> {
             let corners = [at(x0, y0)?, at(x1, y0)?, at(x0, y1)?, at(x1, y1)?];
             let centre = at(xm, ym)?;
             let mut cell_misses = false;
+            let mut centre_over = 0.0f64;
             let mut slew_edge = 0.0f64;
             let mut load_edge = 0.0f64;
             for (t, name) in TABLES.iter().enumerate() {
@@ -135,6 +137,7 @@ pub fn plan_splits(grid: &Grid, points: &PointSet) -> Result<Splits> {
                 if splits.worst_centre.as_ref().map_or(true, |worst| over > worst.1) {
                     splits.worst_centre = Some((name.to_string(), over, predicted - measured, measured));
                 }
+                centre_over = centre_over.max(over);
                 if misses(predicted, measured) {
                     cell_misses = true;
                 }
@@ -154,12 +157,12 @@ pub fn plan_splits(grid: &Grid, points: &PointSet) -> Result<Splits> {
             if slew_misses || (!load_misses && slew_edge >= load_edge) {
                 splits.slew_intervals.insert(i);
                 let need = splits.slew_need.entry(i).or_insert(0.0);
-                *need = need.max(slew_edge);
+                *need = need.max(centre_over);
             }
             if load_misses || (!slew_misses && load_edge > slew_edge) {
                 splits.load_intervals.insert(j);
                 let need = splits.load_need.entry(j).or_insert(0.0);
-                *need = need.max(load_edge);
+                *need = need.max(centre_over);
             }
         }
     }
@@ -178,8 +181,8 @@ pub fn split_axis(values: &[f64], intervals: &BTreeSet<usize>) -> Vec<f64> {
     out
 }
 
-/// Each round splits the one interval of an axis with the largest edge error and measures
-/// again, so the 12 values of an axis go where the misses are worst.
+/// Each round splits the one interval of an axis whose centre misses by the largest factor
+/// and measures again, so the values of an axis go to the worst centre first.
 pub const SPLITS_PER_ROUND: usize = 1;
 
 fn within_cap(length: usize, wanted: &BTreeSet<usize>, need: &BTreeMap<usize, f64>) -> BTreeSet<usize> {
@@ -188,12 +191,12 @@ fn within_cap(length: usize, wanted: &BTreeSet<usize>, need: &BTreeMap<usize, f6
         return wanted.clone();
     }
     let mut ranked: Vec<usize> = wanted.iter().copied().collect();
-    ranked.sort_by(|a, b| need.get(b).unwrap_or(&0.0).partial_cmp(need.get(a).unwrap_or(&0.0)).unwrap().then(a.cmp(b)));
+    ranked.sort_by(|a, b| need.get(b).unwrap_or(&0.0).total_cmp(need.get(a).unwrap_or(&0.0)).then(a.cmp(b)));
     ranked.into_iter().take(room).collect()
 }
 
 /// The grid after a round's splits, or why the arc is left out: a centre still misses and
-/// the axis it needs already has 12 values.
+/// the axis it needs is at the cap.
 pub fn next_grid(grid: &Grid, splits: &Splits) -> std::result::Result<Grid, String> {
     let slew_splits = within_cap(grid.slews.len(), &splits.slew_intervals, &splits.slew_need);
     let load_splits = within_cap(grid.loads.len(), &splits.load_intervals, &splits.load_need);
@@ -202,7 +205,7 @@ pub fn next_grid(grid: &Grid, splits: &Splits) -> std::result::Result<Grid, Stri
     if slews.len() == grid.slews.len() && loads.len() == grid.loads.len() {
         let (table, over, error, value) = splits.worst_centre.clone().unwrap_or_default();
         return Err(format!(
-            "a centre still misses with {} slews and {} loads, and the axis it needs has {MAX_VALUES} values; the worst centre, in {table}, \
+            "a centre still misses with {} slews and {} loads, and the axis it needs is at the cap of {MAX_VALUES} values; the worst centre, in {table}, \
              is {:.2} ps off a measured {:.2} ps, {over:.2} times half the bound",
             slews.len(),
             loads.len(),
@@ -478,6 +481,9 @@ pub struct ArcResult {
     pub model: std::result::Result<ArcModel, String>,
     pub rounds: usize,
     pub points: usize,
+    /// the worst centre of the last round: table, error over half the bound, error and
+    /// measured value
+    pub worst_centre: Option<(String, f64, f64, f64)>,
     /// the final grid and every refinement point, for the build folder
     pub grid: Grid,
     pub measured: PointSet,
@@ -503,6 +509,7 @@ pub fn characterise_arc(
     let mut grid = initial;
     let mut points = PointSet::default();
     let mut rounds = 0;
+    let mut worst_centre;
     loop {
         rounds += 1;
         let wanted: Vec<(f64, f64)> = refinement_points(&grid).into_iter().filter(|(x, y)| points.get(*x, *y).is_none()).collect();
@@ -513,6 +520,7 @@ pub fn characterise_arc(
             points.measured.insert((x.to_bits(), y.to_bits()), m);
         }
         let splits = plan_splits(&grid, &points)?;
+        worst_centre = splits.worst_centre.clone();
         if splits.slew_intervals.is_empty() && splits.load_intervals.is_empty() {
             break;
         }
@@ -524,6 +532,7 @@ pub fn characterise_arc(
                     model: Err(format!("{} to {}: {reason}", arc.related_pin, arc.pin)),
                     rounds,
                     points: points_measured,
+                    worst_centre,
                     grid,
                     measured: points,
                 });
@@ -582,6 +591,7 @@ pub fn characterise_arc(
         }),
         rounds,
         points: points.measured.len(),
+        worst_centre,
         grid,
         measured: points,
     })
@@ -676,15 +686,104 @@ mod tests {
 
     #[test]
     fn an_axis_just_past_the_cap_leaves_the_arc_out() {
-        let eleven = Grid { slews: geometric(1e-12, 1e-9, 11), loads: geometric(1e-15, 1e-13, 11) };
+        let fifteen = Grid { slews: geometric(1e-12, 1e-9, 15), loads: geometric(1e-15, 1e-13, 15) };
         let one = Splits { slew_intervals: BTreeSet::from([3]), worst_centre: Some(("cell_fall".into(), 1.5, 1.5e-12, 40e-12)), ..Default::default() };
-        let twelve = next_grid(&eleven, &one).unwrap();
-        assert_eq!(twelve.slews.len(), MAX_VALUES);
-        let reason = next_grid(&twelve, &one).unwrap_err();
-        assert!(reason.contains("12 slews") && reason.contains("cell_fall") && reason.contains("1.50 times"), "{reason}");
+        let sixteen = next_grid(&fifteen, &one).unwrap();
+        assert_eq!((sixteen.slews.len(), MAX_VALUES), (16, 16));
+        let reason = next_grid(&sixteen, &one).unwrap_err();
+        assert!(reason.contains("16 slews") && reason.contains("cap of 16") && reason.contains("cell_fall") && reason.contains("1.50 times"), "{reason}");
         let load_split = Splits { load_intervals: BTreeSet::from([0]), ..Default::default() };
-        let twelve_loads = next_grid(&eleven, &load_split).unwrap();
-        assert!(next_grid(&twelve_loads, &load_split).is_err());
+        let sixteen_loads = next_grid(&fifteen, &load_split).unwrap();
+        assert_eq!(sixteen_loads.loads.len(), 16);
+        assert!(next_grid(&sixteen_loads, &load_split).unwrap_err().contains("16 loads"));
+    }
+
+    /// A 12 by 12 grid like the one inv_1's cell_fall reached under the old cap.
+    fn twelve_by_twelve() -> Grid {
+        Grid { slews: geometric(10e-12, 1.5e-9, 12), loads: geometric(0.5e-15, 0.07e-12, 12) }
+    }
+
+    fn centre(g: &Grid, i: usize, j: usize) -> (f64, f64) {
+        (midpoint(g.slews[i], g.slews[i + 1]), midpoint(g.loads[j], g.loads[j + 1]))
+    }
+
+    /// the slew edge of cell (i, j) at its lower load
+    fn slew_edge(g: &Grid, i: usize, j: usize) -> (f64, f64) {
+        (midpoint(g.slews[i], g.slews[i + 1]), g.loads[j])
+    }
+
+    /// the load edge of cell (i, j) at its lower slew
+    fn load_edge(g: &Grid, i: usize, j: usize) -> (f64, f64) {
+        (g.slews[i], midpoint(g.loads[j], g.loads[j + 1]))
+    }
+
+    /// Bilinear data, which interpolation predicts exactly, with the named points moved so that
+    /// the prediction there misses by the given factor of half the bound. The data stay above
+    /// 40 ps, where the 2.5 % term of the bound is the larger.
+    fn bilinear_moved(g: &Grid, moved: &[((f64, f64), f64)]) -> PointSet {
+        let mut set = measured(g, |x, y| 100e-12 + 0.2 * x + 1e3 * y + 2e12 * x * y);
+        for &((x, y), factor) in moved {
+            let exact = set.get(x, y).unwrap().values[0];
+            let value = exact / (1.0 + MISS_PCT / 100.0 * factor);
+            set.measured.insert((x.to_bits(), y.to_bits()), Measured { values: [value; 4] });
+        }
+        set
+    }
+
+    #[test]
+    fn the_next_slew_split_goes_to_the_worst_centre_not_the_worst_edge() {
+        let g = twelve_by_twelve();
+        // the last slew interval holds the worst centre, behind a small edge miss; two other
+        // intervals have centres that barely miss and far larger edge misses
+        let set = bilinear_moved(
+            &g,
+            &[
+                (centre(&g, 10, 4), 1.7),
+                (slew_edge(&g, 10, 4), 1.2),
+                (centre(&g, 3, 6), 1.1),
+                (slew_edge(&g, 3, 6), 4.0),
+                (centre(&g, 6, 2), 1.05),
+                (slew_edge(&g, 6, 2), 3.0),
+            ],
+        );
+        let splits = plan_splits(&g, &set).unwrap();
+        assert_eq!(splits.slew_intervals, BTreeSet::from([3, 6, 10]), "{splits:?}");
+        assert!(splits.load_intervals.is_empty(), "{splits:?}");
+        let (table, over, ..) = splits.worst_centre.clone().unwrap();
+        assert!(table == "cell_rise" && (over - 1.7).abs() < 1e-6, "{splits:?}");
+        let next = next_grid(&g, &splits).unwrap();
+        assert_eq!(next.slews, split_axis(&g.slews, &BTreeSet::from([10])));
+        assert_eq!(next.loads, g.loads);
+    }
+
+    #[test]
+    fn of_two_missing_centres_the_worse_is_split_in_both_orders() {
+        let g = twelve_by_twelve();
+        // (slew factors of cells (10, 4) and (3, 6), load factors of cells (5, 9) and (8, 2),
+        // then the slew and load intervals expected to split)
+        for (slew_factors, load_factors, expected) in [
+            ((1.9, 1.3), (1.4, 2.2), (10, 2)),
+            ((1.3, 1.9), (2.2, 1.4), (3, 9)),
+        ] {
+            let set = bilinear_moved(
+                &g,
+                &[
+                    (centre(&g, 10, 4), slew_factors.0),
+                    (slew_edge(&g, 10, 4), 2.0),
+                    (centre(&g, 3, 6), slew_factors.1),
+                    (slew_edge(&g, 3, 6), 2.0),
+                    (centre(&g, 5, 9), load_factors.0),
+                    (load_edge(&g, 5, 9), 2.0),
+                    (centre(&g, 8, 2), load_factors.1),
+                    (load_edge(&g, 8, 2), 2.0),
+                ],
+            );
+            let splits = plan_splits(&g, &set).unwrap();
+            assert_eq!((&splits.slew_intervals, &splits.load_intervals), (&BTreeSet::from([3, 10]), &BTreeSet::from([2, 9])), "{splits:?}");
+            let next = next_grid(&g, &splits).unwrap();
+            assert_eq!(next.slews, split_axis(&g.slews, &BTreeSet::from([expected.0])), "{slew_factors:?}");
+            assert_eq!(next.loads, split_axis(&g.loads, &BTreeSet::from([expected.1])), "{load_factors:?}");
+        }
     }
 
     #[test]
@@ -704,6 +803,22 @@ mod tests {
             assert_eq!(next.loads.len(), 4);
             assert!(next.loads.contains(&midpoint(ten.loads[1], ten.loads[2])));
         }
+    }
+
+    #[test]
+    fn a_tie_splits_the_lower_interval() {
+        let g = twelve_by_twelve();
+        // factors set directly, since moved points rarely give exactly equal ones
+        let wanted = Splits {
+            slew_intervals: BTreeSet::from([3, 10]),
+            load_intervals: BTreeSet::from([2, 9]),
+            slew_need: BTreeMap::from([(3, 1.5), (10, 1.5)]),
+            load_need: BTreeMap::from([(2, 1.6), (9, 1.6)]),
+            ..Default::default()
+        };
+        let next = next_grid(&g, &wanted).unwrap();
+        assert_eq!(next.slews, split_axis(&g.slews, &BTreeSet::from([3])));
+        assert_eq!(next.loads, split_axis(&g.loads, &BTreeSet::from([2])));
     }
 
     #[test]
