@@ -49,6 +49,16 @@ pub struct ConstraintGrid {
     pub data_slews: Vec<f64>,
     /// Q load during the searches, farads
     pub load: f64,
+    /// seeded slew pairs drawn inside the refined grid to test its tables
+    #[serde(default = "default_test_pairs")]
+    pub test_pairs: usize,
+    /// (clock, data) slew pairs at which the tables are tested besides the seeded ones
+    #[serde(default)]
+    pub verify_pairs: Vec<[f64; 2]>,
+}
+
+fn default_test_pairs() -> usize {
+    4
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]

@@ -76,6 +76,28 @@ let turn = 0
 let vok = 0
 let cs = 0
 let ch = 0
+let gs = vector(32)*0
+let gg = vector(32)*0
+let fok = 0
+let np = 0
+let fx = 0
+let fx2 = 0
+let fx3 = 0
+let fx4 = 0
+let fy = 0
+let fxy = 0
+let fx2y = 0
+let xlo = 0
+let xhi = 0
+let fs = 0
+let fg = 0
+let x = 0
+let y = 0
+let c0 = 0
+let c1 = 0
+let c2 = 0
+let setup = 0
+let tcqv = 0
 {{searches}}
 echo "eptick done"
 .endc

@@ -60,6 +60,7 @@ let cs = 0
 let ch = 0
 let tcq0 = 0
 let vok = 0
+let sok = 0
 {{searches}}
 echo "eptick done"
 .endc

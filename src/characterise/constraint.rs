@@ -5,7 +5,7 @@
 //! and the same deck can go on to trace the edge's contour.
 
 use super::ramp::{full_swing, Edge};
-use super::search::{self, point_searches, search_verdict, PointSearch, SearchLimits, TraceLimits, Verdict};
+use super::search::{self, point_searches, search_verdict, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
 use crate::netlist::Subckt;
@@ -53,22 +53,16 @@ pub fn brackets(layout: &Layout, widen: u32) -> ([f64; 2], [f64; 2]) {
     let hold = [(-span - 100e-12 - extra).max(earliest), span + 0.5e-9 + extra];
     (setup, hold)
 }
-
-pub fn deck(
-    setting: &Setting,
-    subckt: &Subckt,
-    clock_slew: f64,
-    data_slew: f64,
-    edges: &[Edge],
-    limits: &SearchLimits,
-    widen: u32,
-) -> Result<Deck> {
-    deck_with(setting, subckt, clock_slew, data_slew, edges, limits, widen, None)
+/// Both D edges at one slew pair from the wide brackets, widened `widen` times.
+pub fn deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64, edges: &[Edge], limits: &SearchLimits, widen: u32) -> Result<Deck> {
+    let pair = Pair { clock_slew, data_slew, edges: edges.iter().map(|&e| (e, None)).collect() };
+    pairs_deck(setting, subckt, &[pair], limits, widen, None)
 }
 
 /// A flip-flop contour point passes where Q captures within the clock-to-Q limit.
 pub const FLOP_PASS: &str = "(out eq 1) and (dly le limit)";
 
+/// The searches of one slew pair and, where asked, its contours after them.
 #[allow(clippy::too_many_arguments)]
 pub fn deck_with(
     setting: &Setting,
@@ -80,50 +74,101 @@ pub fn deck_with(
     widen: u32,
     trace: Option<&TraceLimits>,
 ) -> Result<Deck> {
-    let conditions = &setting.conditions;
-    let layout = layout(conditions, clock_slew, data_slew)?;
-    let (setup_bracket, hold_bracket) = brackets(&layout, widen);
+    let pair = Pair { clock_slew, data_slew, edges: edges.iter().map(|&e| (e, None)).collect() };
+    pairs_deck(setting, subckt, &[pair], limits, widen, trace)
+}
 
+/// One deck for several slew pairs, each opened by a `pair` line and the bench's timing for
+/// its ramps, so one model load serves them all.
+pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &SearchLimits, widen: u32, trace: Option<&TraceLimits>) -> Result<Deck> {
+    let conditions = &setting.conditions;
+    let first = pairs.first().ok_or_else(|| anyhow!("a constraint deck needs a slew pair"))?;
+    if limits.min_steps > 32 {
+        bail!("the bench keeps 32 minimisation points, and {} were asked for", limits.min_steps);
+    }
     let mut searches = String::new();
-    for &edge in edges {
-        let (v0, v1, measure) = measure(conditions, &layout, edge)?;
-        let mut params: BTreeMap<String, String> = BTreeMap::new();
-        params.insert("measure".into(), measure);
-        params.insert("edge".into(), edge.name().into());
-        params.insert("edge_name".into(), format!("D {}", if edge == Edge::Rise { "rising" } else { "falling" }));
-        for (key, value) in [
-            ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
-            ("v0", v0),
-            ("v1", v1),
-            ("s_far", layout.s_far),
-            ("h_far", layout.h_far),
-            ("t_step", layout.t_step),
-            ("t_stop", layout.t_stop),
-            ("s_lo", setup_bracket[0]),
-            ("s_hi", setup_bracket[1]),
-            ("h_lo", hold_bracket[0]),
-            ("h_hi", hold_bracket[1]),
-            ("resolution", limits.resolution),
-            ("u_lo", (limits.golden_low / 1e-12).ln()),
-            ("u_hi", (limits.golden_high / 1e-12).ln()),
-        ] {
-            params.insert(key.into(), num(value));
+    for (id, pair) in pairs.iter().enumerate() {
+        let layout = layout(conditions, pair.clock_slew, pair.data_slew)?;
+        let (setup_bracket, hold_bracket) = brackets(&layout, widen);
+        searches.push_str(&format!(
+            "* slew pair {id}: clock slew {}, data slew {}\necho \"eptick pair id={id}\"\n",
+            num(pair.clock_slew),
+            num(pair.data_slew)
+        ));
+        for (key, value) in [("rc", layout.clock_ramp), ("t1", layout.t_init), ("t2", layout.t_fall), ("te", layout.t_edge)] {
+            searches.push_str(&format!("alterparam {key} = {}\n", num(value)));
         }
-        params.insert("max_steps".into(), (limits.max_steps + 2).to_string());
-        params.insert("golden_steps".into(), limits.golden_steps.to_string());
-        params.insert("min_steps".into(), limits.min_steps.to_string());
-        params.insert("floor_share".into(), num(limits.floor_share));
-        params.insert("floor_least".into(), num(limits.floor_least));
-        searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
-        if let Some(trace) = trace {
-            let fragment = search::contour_fragment(edge, &params["measure"], FLOP_PASS, trace.span_of(layout.clock_ramp, layout.data_ramp[0].max(layout.data_ramp[1])), trace, limits, layout.t_step, layout.t_stop)?;
-            searches.push_str(&fragment);
+        for &(edge, predicted) in &pair.edges {
+            let (v0, v1, measure) = measure(conditions, &layout, edge)?;
+            let bisect = |what: &str, kind: &str, var: &str, pass: &str, result: &str, guard: &str, predicted: Option<[f64; 2]>, wide: [f64; 2]| {
+                search::bisection(
+                    &Bisection {
+                        what,
+                        kind,
+                        edge,
+                        var,
+                        measure: &measure,
+                        after: "",
+                        pass,
+                        fields: "dly=$&dly",
+                        result,
+                        guard,
+                        predicted,
+                        wide,
+                        t_step: layout.t_step,
+                        t_stop: layout.t_stop,
+                    },
+                    limits,
+                )
+            };
+            let capture = bisect("capture boundary", "tm", "s", "out eq 1", "ok", "1", predicted.map(|p| p.setup), setup_bracket)?;
+            let hold = bisect("hold", "hold", "h", "(out eq 1) and (dly le limit)", "hok", "(ok ne 0) and (fok ne 0)", predicted.map(|p| p.hold), hold_bracket)?;
+            let mut params: BTreeMap<String, String> = BTreeMap::new();
+            params.insert("edge".into(), edge.name().into());
+            params.insert("edge_name".into(), format!("D {}", if edge == Edge::Rise { "rising" } else { "falling" }));
+            params.insert("capture_search".into(), capture);
+            params.insert("hold_search".into(), hold);
+            for (key, value) in [
+                ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
+                ("v0", v0),
+                ("v1", v1),
+                ("s_far", layout.s_far),
+                ("h_far", layout.h_far),
+                ("t_step", layout.t_step),
+                ("t_stop", layout.t_stop),
+                ("u_lo", (limits.golden_low / 1e-12).ln()),
+                ("u_hi", (limits.golden_high / 1e-12).ln()),
+            ] {
+                params.insert(key.into(), num(value));
+            }
+            params.insert("measure".into(), measure.clone());
+            params.insert("golden_steps".into(), limits.golden_steps.to_string());
+            params.insert("min_steps".into(), limits.min_steps.to_string());
+            params.insert("floor_share".into(), num(limits.floor_share));
+            params.insert("floor_least".into(), num(limits.floor_least));
+            params.insert("stencil".into(), num(limits.stencil));
+            searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
+            if let Some(trace) = trace {
+                let span = trace.span_of(layout.clock_ramp, layout.data_ramp[0].max(layout.data_ramp[1]));
+                searches.push_str(&search::contour_fragment(edge, &measure, FLOP_PASS, span, trace, limits, layout.t_step, layout.t_stop)?);
+            }
         }
     }
     let what = if trace.is_some() { "contours" } else { "setup and hold" };
-    let title = format!("{} {what}, clock slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let layout = layout(conditions, first.clock_slew, first.data_slew)?;
+    let (title, name) = if pairs.len() == 1 {
+        (
+            format!("{} {what}, clock slew {}, data slew {}", subckt.name, num(first.clock_slew), num(first.data_slew)),
+            format!("{} {what} {:.0}p/{:.0}p", subckt.name, first.clock_slew * 1e12, first.data_slew * 1e12),
+        )
+    } else {
+        (
+            format!("{} {what}, {} slew pairs from clock slew {}, data slew {}", subckt.name, pairs.len(), num(first.clock_slew), num(first.data_slew)),
+            format!("{} {what} {} pairs from {:.0}p/{:.0}p", subckt.name, pairs.len(), first.clock_slew * 1e12, first.data_slew * 1e12),
+        )
+    };
     let text = bench(setting, subckt, &layout, &title, searches)?;
-    Ok(Deck { name: format!("{} {what} {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+    Ok(Deck { name, text })
 }
 
 /// The levels D moves between and the outcome fragment for one D edge.
@@ -238,6 +283,8 @@ pub enum EdgeFailure {
     OutOfSteps(&'static str),
     /// the reference run did not capture
     Reference,
+    /// the final bracket's points give no least point
+    Vertex(String),
 }
 
 /// Read one edge's records into a constraint point.
@@ -272,26 +319,59 @@ pub fn read_edge(
     let tm = tm_result.value("hi")?;
 
     // least D-to-Q among the visited points
-    let visited: Vec<(f64, f64)> = mine
+    let steps: Vec<(f64, f64, bool)> = mine
         .iter()
         .filter(|r| r.kind == "min")
-        .map(|r| Ok((r.value("s")?, r.value("dly")?, r.outcome()?)))
+        .map(|r| Ok((r.value("s")?, r.value("dly")?, r.outcome()?, r.value("mode")? == 4.0)))
         .collect::<Result<Vec<_>>>()?
         .into_iter()
-        .filter(|(_, _, outcome)| *outcome == spice::Outcome::Captured)
-        .map(|(s, dly, _)| (s, dly))
+        .filter(|(_, _, outcome, _)| *outcome == spice::Outcome::Captured)
+        .map(|(s, dly, _, stencil)| (s, dly, stencil))
         .collect();
-    // the deck picks the least s + tcq in full precision; its pick must be a visited point
-    // and the least within the six digits echoed
+    let visited: Vec<(f64, f64)> = steps.iter().map(|&(s, dly, _)| (s, dly)).collect();
+    let searched: Vec<(f64, f64)> = steps.iter().filter(|p| !p.2).map(|&(s, dly, _)| (s, dly)).collect();
+    // the deck picks the least s + tcq of its search in full precision, before the stencil;
+    // its pick must be a visited point and the least within the six digits echoed
     let setup_line = find("setup")?;
-    let best = (setup_line.value("s")?, setup_line.value("dly")?);
-    let least = least_dq(&visited).ok_or_else(|| anyhow!("D {}: no minimisation step captured", edge.name()))?;
-    if !visited.iter().any(|p| *p == best) || (best.0 + best.1) - (least.0 + least.1) > 0.01e-12 {
+    let best = (setup_line.value("best")?, setup_line.value("bestd")?);
+    let least = least_dq(&searched).ok_or_else(|| anyhow!("D {}: no minimisation step captured", edge.name()))?;
+    if !searched.iter().any(|p| *p == best) || (best.0 + best.1) - (least.0 + least.1) > 0.01e-12 {
         bail!("D {}: the deck's least D-to-Q point differs from its steps", edge.name());
     }
-    let pushout = best.1 - tcq0;
-    let (fit_tau, _) = fit_pushout(&visited, tm).context(format!("D {} pushout fit", edge.name()))?;
-    let limit = best.1.max(tcq0 + (limits.floor_share * tcq0).max(limits.floor_least));
+
+    // setup at the vertex of the parabola through the final bracket's points, which the
+    // deck echoes in picoseconds from its least point so that six digits keep them exact
+    let fitted: Vec<(f64, f64, f64)> = mine.iter().filter(|r| r.kind == "fit").map(|r| Ok((r.value("s")?, r.value("x")?, r.value("y")?))).collect::<Result<_>>()?;
+    for &(s, x, _) in &fitted {
+        if !visited.iter().any(|&(vs, _)| vs == s) || ((s - best.0) * 1e12 - x).abs() > 1e-3 {
+            bail!("D {}: the deck fitted a point at s = {s:e} that it never visited", edge.name());
+        }
+    }
+    if fitted.len() as f64 != setup_line.value("points")? {
+        bail!("D {}: the deck fitted {} points and echoed {}", edge.name(), setup_line.text("points")?, fitted.len());
+    }
+    let xy: Vec<(f64, f64)> = fitted.iter().map(|&(_, x, y)| (x, y)).collect();
+    let vertex = match parabola_vertex(&xy) {
+        Ok(vertex) => vertex,
+        Err(reason) => {
+            if setup_line.flag("ok")? {
+                bail!("D {}: the deck found a vertex where its points give none ({reason:#})", edge.name());
+            }
+            return Ok(Err(EdgeFailure::Vertex(format!("{reason:#}"))));
+        }
+    };
+    if !setup_line.flag("ok")? {
+        bail!("D {}: the deck found no vertex where its points give one", edge.name());
+    }
+    let setup = setup_line.value("s")?;
+    let tcq_setup = setup_line.value("dly")?;
+    let (vertex_s, vertex_dq) = (best.0 + vertex.0 * 1e-12, setup_line.value("bestq")? + vertex.1 * 1e-12);
+    if (setup - vertex_s).abs() > 0.02e-12 || ((setup + tcq_setup) - vertex_dq).abs() > 0.02e-12 {
+        bail!("D {}: the deck's vertex ({setup:e}, {tcq_setup:e}) differs from its points' ({vertex_s:e}, {:e})", edge.name(), vertex_dq - vertex_s);
+    }
+    let pushout = tcq_setup - tcq0;
+    let (fit_tau, _) = fit_pushout(&searched, tm).context(format!("D {} pushout fit", edge.name()))?;
+    let limit = tcq_setup.max(tcq0 + (limits.floor_share * tcq0).max(limits.floor_least));
     if (setup_line.value("limit")? - limit).abs() > 1e-5 * limit {
         bail!("D {}: the deck's hold limit {} differs from {limit:e}", edge.name(), setup_line.text("limit")?);
     }
@@ -310,7 +390,7 @@ pub fn read_edge(
         data_slew,
         tcq0,
         tm,
-        setup: best.0,
+        setup,
         pushout,
         hold,
         fit_setup: tm + fit_tau,
@@ -318,6 +398,46 @@ pub fn read_edge(
         transients,
         rule: "flop".into(),
     }))
+}
+
+/// The vertex of the least-squares parabola through (x, y) points, as (x, y) at the vertex.
+/// It needs three points, a parabola that opens upward, and a vertex inside the points'
+/// span.
+pub fn parabola_vertex(points: &[(f64, f64)]) -> Result<(f64, f64)> {
+    if points.len() < 3 {
+        bail!("{} points in the final bracket, the parabola needs 3", points.len());
+    }
+    let sum = |f: &dyn Fn(f64, f64) -> f64| points.iter().map(|&(x, y)| f(x, y)).sum::<f64>();
+    let n = points.len() as f64;
+    let (sx, sx2, sx3, sx4) = (sum(&|x, _| x), sum(&|x, _| x * x), sum(&|x, _| x.powi(3)), sum(&|x, _| x.powi(4)));
+    let (sy, sxy, sx2y) = (sum(&|_, y| y), sum(&|x, y| x * y), sum(&|x, y| x * x * y));
+    let det = |m: [[f64; 3]; 3]| {
+        m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+            + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0])
+    };
+    let a = [[n, sx, sx2], [sx, sx2, sx3], [sx2, sx3, sx4]];
+    let b = [sy, sxy, sx2y];
+    let d = det(a);
+    if d == 0.0 || !d.is_finite() {
+        bail!("the bracket's points give a singular fit");
+    }
+    let with = |column: usize| {
+        let mut m = a;
+        for row in 0..3 {
+            m[row][column] = b[row];
+        }
+        det(m) / d
+    };
+    let (c0, c1, c2) = (with(0), with(1), with(2));
+    if !(c2 > 0.0) {
+        bail!("the parabola through the bracket's points opens downward");
+    }
+    let x = -c1 / (2.0 * c2);
+    let (low, high) = points.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(l, h), p| (l.min(p.0), h.max(p.0)));
+    if x < low || x > high {
+        bail!("the parabola's vertex lies outside the bracket's points");
+    }
+    Ok((x, c0 + c1 * x + c2 * x * x))
 }
 
 /// The visited point with the least D-to-Q delay s + tcq; of equal ones, the first.
@@ -404,5 +524,66 @@ mod tests {
             assert!(setup[1] <= layout.s_far - 2.5e-9 + 1e-18);
             assert!(hold[0] >= 2.5e-9 - layout.s_far);
         }
+    }
+
+    /// s + tcq of the log law tcq = 250 ps - tau ln((s - tm)/1 ps), least at tm + tau,
+    /// in picoseconds
+    fn log_law_dq(s: f64, tm: f64, tau: f64) -> f64 {
+        s + 250.0 - tau * (s - tm).ln()
+    }
+
+    /// Vertex errors, in ps, of seeded draws of the bench's points: three the search
+    /// gathered near its best point, which lies up to 0.5 ps off the least, and the stencil
+    /// either side, each with uniform noise of up to `noise` ps.
+    fn vertex_errors(tau: f64, noise: f64, draws: usize) -> Vec<f64> {
+        let tm = 30.0;
+        let stencil = SearchLimits::default().stencil / 1e-12;
+        let mut random = crate::characterise::nldm::Seeded::new(7);
+        (0..draws)
+            .map(|_| {
+                let best = tm + tau + (random.unit() - 0.5);
+                let points: Vec<(f64, f64)> = [-2.0 * stencil, -stencil, -0.1, 0.0, 0.05, stencil, 2.0 * stencil]
+                    .iter()
+                    .map(|d| (best + d, log_law_dq(best + d, tm, tau) + 2.0 * noise * (random.unit() - 0.5)))
+                    .collect();
+                (parabola_vertex(&points).unwrap().0 - (tm + tau)).abs()
+            })
+            .collect()
+    }
+
+    #[test]
+    fn the_vertex_of_a_noisy_bracket_lies_near_the_least_point() {
+        // with 0.1 ps of noise, 95 % of the vertices lie within 0.5 ps and all within 1 ps
+        let errors = vertex_errors(10.0, 0.1, 200);
+        let within = errors.iter().filter(|e| **e < 0.5).count();
+        assert!(within >= 190, "{within} of 200 within 0.5 ps");
+        assert!(errors.iter().all(|e| *e < 1.0), "{errors:?}");
+        // at the bench's repeatability of 0.02 ps every vertex lies within 0.5 ps, for a
+        // fast and a slow pushout
+        for tau in [5.0, 10.0, 15.0] {
+            let worst = vertex_errors(tau, 0.02, 200).into_iter().fold(0.0, f64::max);
+            assert!(worst < 0.5, "tau {tau} ps: worst vertex {worst} ps from the least point");
+        }
+    }
+
+    #[test]
+    fn the_vertex_of_exact_points_is_exact() {
+        let points = [(1.0, 4.0 + 0.5), (2.0, 4.0 + 0.0), (4.5, 4.0 + 0.5 * 6.25 / 1.0 * 0.32)];
+        // y = 4 + 0.5 (x - 2)^2 through the first two, and a third on the same curve
+        let curve = |x: f64| 4.0 + 0.5 * (x - 2.0) * (x - 2.0);
+        let exact: Vec<(f64, f64)> = [1.0, 2.5, 3.0, 4.5].iter().map(|&x| (x, curve(x))).collect();
+        let (x, y) = parabola_vertex(&exact).unwrap();
+        assert!((x - 2.0).abs() < 1e-9 && (y - 4.0).abs() < 1e-9, "{x} {y}");
+        assert!(parabola_vertex(&points[..2]).is_err(), "two points are too few");
+    }
+
+    #[test]
+    fn a_vertex_that_is_no_least_point_fails() {
+        // opens downward
+        assert!(parabola_vertex(&[(0.0, 0.0), (1.0, 1.0), (2.0, 0.0)]).is_err());
+        // least point outside the points' span
+        assert!(parabola_vertex(&[(3.0, 1.0), (4.0, 4.0), (5.0, 9.0)]).is_err());
+        // all at one place
+        assert!(parabola_vertex(&[(1.0, 1.0), (1.0, 1.0), (1.0, 1.0)]).is_err());
     }
 }

@@ -3,7 +3,7 @@
 //! GATE falls with D to Q still at most tpdq plus 10 %, and hold is the least time D
 //! stays after GATE falls with Q kept and no excursion over 10 % of vdd.
 
-use super::search::{self, search_verdict, PointSearch, SearchLimits, TraceLimits, Verdict};
+use super::search::{self, search_verdict, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
 use super::ramp::{full_swing, Edge};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
@@ -59,7 +59,8 @@ fn measure(conditions: &Conditions, layout: &Layout, q0: f64, q1: f64, edge_out:
 }
 
 pub fn deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64, edges: &[Edge], limits: &SearchLimits) -> Result<Deck> {
-    deck_with(setting, subckt, clock_slew, data_slew, edges, limits, None)
+    let pair = Pair { clock_slew, data_slew, edges: edges.iter().map(|&e| (e, None)).collect() };
+    pairs_deck(setting, subckt, &[pair], limits, None)
 }
 
 /// A latch contour point passes where Q follows D within 1.1 tpdq and keeps the value
@@ -92,9 +93,7 @@ pub fn measure_point(conditions: &Conditions, layout: &Layout, edge: Edge) -> Re
     spice::render(spice::template("measure_latch")?, &params)
 }
 
-/// The latch's searches and, where asked, its contours after them in the same deck. The
-/// tracer starts from the setup search's failing end, the setup and the hold, and uses
-/// tpdq as its reference.
+/// The latch's searches and, where asked, its contours after them in the same deck.
 pub fn deck_with(
     setting: &Setting,
     subckt: &Subckt,
@@ -104,57 +103,127 @@ pub fn deck_with(
     limits: &SearchLimits,
     trace: Option<&TraceLimits>,
 ) -> Result<Deck> {
-    let conditions = &setting.conditions;
-    let vdd = conditions.nom_voltage;
-    let layout = layout(conditions, clock_slew, data_slew)?;
+    let pair = Pair { clock_slew, data_slew, edges: edges.iter().map(|&e| (e, None)).collect() };
+    pairs_deck(setting, subckt, &[pair], limits, trace)
+}
+
+/// The wide brackets of the setup and hold searches at one slew pair.
+pub fn brackets(layout: &Layout) -> ([f64; 2], [f64; 2]) {
     let rd = layout.data_ramp[0].max(layout.data_ramp[1]);
     let span = (layout.gate_ramp + rd) / 2.0;
     let setup = [-span - 100e-12, (span + 0.5e-9).min(layout.s_far - rd)];
     // D may leave well before GATE falls and Q still keep it, once D has reached the
     // storage node, so the hold bracket reaches further down than the setup one
     let hold = [(-span - 400e-12).max(rd - layout.s_far + 50e-12), span + 0.5e-9];
+    (setup, hold)
+}
+
+/// One deck for several slew pairs, each opened by a `pair` line and its timing. The tracer
+/// starts from the setup search's failing end, the setup and the hold, and uses tpdq as its
+/// reference.
+pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &SearchLimits, trace: Option<&TraceLimits>) -> Result<Deck> {
+    let conditions = &setting.conditions;
+    let vdd = conditions.nom_voltage;
+    let first = pairs.first().ok_or_else(|| anyhow!("a constraint deck needs a slew pair"))?;
     let mut searches = String::new();
-    for &edge in edges {
-        let (v0, v1, out_edge, back) = match edge {
-            Edge::Rise => (0.0, vdd, Edge::Rise, Edge::Fall),
-            Edge::Fall => (vdd, 0.0, Edge::Fall, Edge::Rise),
-        };
-        let mut params: BTreeMap<String, String> = BTreeMap::new();
-        params.insert("edge".into(), edge.name().into());
-        params.insert("edge_name".into(), format!("D {}", if edge == Edge::Rise { "rising" } else { "falling" }));
-        params.insert("measure_setup".into(), measure(conditions, &layout, v0, v1, out_edge, 0.1e-9)?);
-        params.insert("measure_hold".into(), measure(conditions, &layout, v1, v0, back, layout.t_edge - layout.gate_ramp / 2.0)?);
-        params.insert("max_steps".into(), (limits.max_steps + 2).to_string());
-        for (key, value) in [
-            ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
-            ("v0", v0),
-            ("v1", v1),
-            ("s_far", layout.s_far),
-            ("h_far", layout.h_far),
-            ("t_step", layout.t_step),
-            ("t_stop", layout.t_stop),
-            ("s_lo", setup[0]),
-            ("s_hi", setup[1]),
-            ("h_lo", hold[0]),
-            ("h_hi", hold[1]),
-            ("resolution", limits.resolution),
-            ("limit_share", 1.0 + PUSHOUT_SHARE),
-        ] {
-            params.insert(key.into(), num(value));
-        }
-        searches.push_str(&spice::render(spice::template("latch_edge")?, &params)?);
-        if let Some(trace) = trace {
-            searches.push_str("* the tracer's starting values from the latch searches\nlet const.tm = lsulo\nlet const.bests = lsu\nlet const.hi = lho\nlet const.tcq0 = tpdq\n");
-            let span = trace.span_of(layout.gate_ramp, rd);
-            let measure = measure_point(conditions, &layout, edge)?;
-            let fragment = search::contour_fragment(edge, &measure, LATCH_PASS, span, trace, limits, layout.t_step, layout.t_stop)?;
-            searches.push_str(&fragment);
+    for (id, pair) in pairs.iter().enumerate() {
+        let layout = layout(conditions, pair.clock_slew, pair.data_slew)?;
+        let rd = layout.data_ramp[0].max(layout.data_ramp[1]);
+        let (setup, hold) = brackets(&layout);
+        searches.push_str(&format!(
+            "* slew pair {id}: gate slew {}, data slew {}\necho \"eptick pair id={id}\"\nalterparam rg = {}\nalterparam te = {}\n",
+            num(pair.clock_slew),
+            num(pair.data_slew),
+            num(layout.gate_ramp),
+            num(layout.t_edge)
+        ));
+        for &(edge, predicted) in &pair.edges {
+            let (v0, v1, out_edge, back) = match edge {
+                Edge::Rise => (0.0, vdd, Edge::Rise, Edge::Fall),
+                Edge::Fall => (vdd, 0.0, Edge::Fall, Edge::Rise),
+            };
+            let measure_setup = measure(conditions, &layout, v0, v1, out_edge, 0.1e-9)?;
+            let measure_hold = measure(conditions, &layout, v1, v0, back, layout.t_edge - layout.gate_ramp / 2.0)?;
+            let setup_search = search::bisection(
+                &Bisection {
+                    what: "setup, the least D-to-GATE time with D to Q at most the limit",
+                    kind: "lsu",
+                    edge,
+                    var: "s",
+                    measure: &measure_setup,
+                    after: "let const.dq = dly + st",
+                    pass: "(out eq 1) and (dq le limit)",
+                    fields: "dq=$&dq",
+                    result: "sok",
+                    guard: "1",
+                    predicted: predicted.map(|p| p.setup),
+                    wide: setup,
+                    t_step: layout.t_step,
+                    t_stop: layout.t_stop,
+                },
+                limits,
+            )?;
+            let hold_search = search::bisection(
+                &Bisection {
+                    what: "hold, the least time D stays after GATE falls with Q kept and no excursion",
+                    kind: "lho",
+                    edge,
+                    var: "h",
+                    measure: &measure_hold,
+                    after: "",
+                    pass: "out eq 2",
+                    fields: "",
+                    result: "hok",
+                    guard: "1",
+                    predicted: predicted.map(|p| p.hold),
+                    wide: hold,
+                    t_step: layout.t_step,
+                    t_stop: layout.t_stop,
+                },
+                limits,
+            )?;
+            let mut params: BTreeMap<String, String> = BTreeMap::new();
+            params.insert("edge".into(), edge.name().into());
+            params.insert("edge_name".into(), format!("D {}", if edge == Edge::Rise { "rising" } else { "falling" }));
+            params.insert("measure_setup".into(), measure_setup);
+            params.insert("setup_search".into(), setup_search);
+            params.insert("hold_search".into(), hold_search);
+            for (key, value) in [
+                ("data_ramp", layout.data_ramp[if edge == Edge::Rise { 0 } else { 1 }]),
+                ("v0", v0),
+                ("v1", v1),
+                ("s_far", layout.s_far),
+                ("h_far", layout.h_far),
+                ("t_step", layout.t_step),
+                ("t_stop", layout.t_stop),
+                ("limit_share", 1.0 + PUSHOUT_SHARE),
+            ] {
+                params.insert(key.into(), num(value));
+            }
+            searches.push_str(&spice::render(spice::template("latch_edge")?, &params)?);
+            if let Some(trace) = trace {
+                searches.push_str("* the tracer's starting values from the latch searches\nlet const.ok = sok\nlet const.tm = lsulo\nlet const.bests = lsu\nlet const.hi = lho\nlet const.tcq0 = tpdq\n");
+                let span = trace.span_of(layout.gate_ramp, rd);
+                let measure = measure_point(conditions, &layout, edge)?;
+                searches.push_str(&search::contour_fragment(edge, &measure, LATCH_PASS, span, trace, limits, layout.t_step, layout.t_stop)?);
+            }
         }
     }
     let what = if trace.is_some() { "contours" } else { "setup and hold" };
-    let title = format!("{} {what}, gate slew {}, data slew {}", subckt.name, num(clock_slew), num(data_slew));
+    let layout = layout(conditions, first.clock_slew, first.data_slew)?;
+    let (title, name) = if pairs.len() == 1 {
+        (
+            format!("{} {what}, gate slew {}, data slew {}", subckt.name, num(first.clock_slew), num(first.data_slew)),
+            format!("{} {what} {:.0}p/{:.0}p", subckt.name, first.clock_slew * 1e12, first.data_slew * 1e12),
+        )
+    } else {
+        (
+            format!("{} {what}, {} slew pairs from gate slew {}, data slew {}", subckt.name, pairs.len(), num(first.clock_slew), num(first.data_slew)),
+            format!("{} {what} {} pairs from {:.0}p/{:.0}p", subckt.name, pairs.len(), first.clock_slew * 1e12, first.data_slew * 1e12),
+        )
+    };
     let text = bench(setting, subckt, &layout, &title, searches)?;
-    Ok(Deck { name: format!("{} {what} {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
+    Ok(Deck { name, text })
 }
 
 /// A plateau reference for each edge and then the point searches, in one deck; the
@@ -279,7 +348,7 @@ pub fn read_edge(records: &[Record], edge: Edge, clock_slew: f64, data_slew: f64
         Verdict::Found(value) => value,
         other => return Ok(Err(format!("hold search: {other:?}"))),
     };
-    for (kind, value) in [("lsetup", setup), ("lhold", hold)] {
+    for (kind, value) in [("lsuresult", setup), ("lhoresult", hold)] {
         let line = mine.iter().find(|r| r.kind == kind).ok_or_else(|| anyhow!("no {kind} line for D {}", edge.name()))?;
         if !line.flag("ok")? || (line.value("hi")? - value).abs() > 1e-5 * value.abs().max(1e-12) {
             return Ok(Err(format!("the deck's {kind} result disagrees with its steps")));
@@ -332,7 +401,7 @@ mod tests {
             }
             k += 1;
         }
-        out.push(record("lsetup", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}"))]));
+        out.push(record("lsuresult", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}"))]));
         let (mut lo, mut hi) = (-300e-12, 300e-12);
         for (k, h) in [lo, hi].into_iter().enumerate() {
             let kept = if k == 1 { "2" } else { "1" };
@@ -348,7 +417,7 @@ mod tests {
                 lo = h
             }
         }
-        out.push(record("lhold", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}"))]));
+        out.push(record("lhoresult", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}"))]));
         out
     }
 
@@ -381,7 +450,7 @@ mod tests {
         records[0].fields.insert("out".into(), "2".into());
         assert!(read_edge(&records, Edge::Rise, 10e-12, 10e-12, &SearchLimits::default()).unwrap().is_err());
         records[0].fields.insert("out".into(), "1".into());
-        let missing: Vec<Record> = records.into_iter().filter(|r| r.kind != "lsetup").collect();
+        let missing: Vec<Record> = records.into_iter().filter(|r| r.kind != "lsuresult").collect();
         assert!(read_edge(&missing, Edge::Rise, 10e-12, 10e-12, &SearchLimits::default()).is_err());
     }
 }

@@ -3,19 +3,21 @@
 
 pub mod capacitance;
 pub mod constraint;
+pub mod constraint_grid;
 pub mod latch;
 pub mod nldm;
 pub mod ramp;
+pub mod refine;
 pub mod search;
 pub mod trace;
 
 use crate::cell::CellDesc;
 use crate::job::Job;
 use crate::kit::{self, KitPaths};
-use crate::model::{ArcModel, CellModel, Conditions, ConstraintPoint, Exclusion, Table};
+use crate::model::{ArcModel, CellModel, Conditions, ConstraintPoint, Exclusion};
 use crate::netlist::Subckt;
 use crate::spice::Runner;
-use anyhow::{anyhow, Context, Result};
+use anyhow::{anyhow, Result};
 use ramp::Edge;
 use std::path::{Path, PathBuf};
 
@@ -188,7 +190,8 @@ fn characterise_cell(
             notes.extend(notes_of_contours);
         }
         if let Some(handle) = constraints {
-            let (points, arcs, excluded) = handle.join().map_err(|_| anyhow!("the constraint thread panicked"))??;
+            let (points, arcs, excluded, constraint_notes) = handle.join().map_err(|_| anyhow!("the constraint thread panicked"))??;
+            notes.extend(constraint_notes);
             model.constraints = points;
             model.arcs.extend(arcs);
             model.excluded.extend(excluded);
@@ -269,7 +272,7 @@ pub fn search_edge(setup: bool, table: &str) -> &'static str {
     }
 }
 
-type ConstraintOutcome = (Vec<ConstraintPoint>, Vec<ArcModel>, Vec<Exclusion>);
+type ConstraintOutcome = (Vec<ConstraintPoint>, Vec<ArcModel>, Vec<Exclusion>, Vec<String>);
 
 /// Setup and hold on the job's slew grid. An edge whose bracket ends agree is searched
 /// again with a wider bracket, twice at most; a point still missing leaves its arc out.
@@ -298,110 +301,76 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
             }
         }
     }
-    let mut pending: Vec<(f64, f64, Vec<Edge>)> = Vec::new();
-    for &clock in &job.constraints.clock_slews {
-        for &data in &job.constraints.data_slews {
-            pending.push((clock, data, vec![Edge::Rise, Edge::Fall]));
-        }
-    }
-    let mut points: Vec<ConstraintPoint> = Vec::new();
-    let mut failures: Vec<String> = Vec::new();
-
-    // the latch: one pass on fixed brackets
-    if desc.kind == "latch" {
-        let decks = pending
-            .iter()
-            .map(|(clock, data, edges)| latch::deck(setting, subckt, *clock, *data, edges, &limits))
-            .collect::<Result<Vec<_>>>()?;
-        for ((clock, data, edges), output) in pending.iter().zip(runner.run(&decks)) {
-            let output = output?;
-            for &edge in edges {
-                match latch::read_edge(&output.records, edge, *clock, *data, &limits)? {
-                    Ok(point) => points.push(point),
-                    Err(reason) => failures.push(format!("D {} at clock slew {clock:e}, data slew {data:e}: {reason}", edge.name())),
-                }
-            }
-        }
-        pending.clear();
-    }
-
-    for widen in 0..3u32 {
-        if pending.is_empty() {
-            break;
-        }
-        let decks = pending
-            .iter()
-            .map(|(clock, data, edges)| constraint::deck(setting, subckt, *clock, *data, edges, &limits, widen))
-            .collect::<Result<Vec<_>>>()?;
-        let outputs = runner.run(&decks);
-        let mut again = Vec::new();
-        for ((clock, data, edges), output) in pending.iter().zip(outputs) {
-            let output = output?;
-            let mut retry = Vec::new();
-            for &edge in edges {
-                match constraint::read_edge(&output.records, edge, *clock, *data, &limits)? {
-                    Ok(point) => points.push(point),
-                    Err(constraint::EdgeFailure::EndsAgree(_)) if widen < 2 => retry.push(edge),
-                    Err(failure) => failures.push(format!("D {} at clock slew {clock:e}, data slew {data:e}: {failure:?}", edge.name())),
-                }
-            }
-            if !retry.is_empty() {
-                again.push((*clock, *data, retry));
-            }
-        }
-        pending = again;
+    let bench = constraint_grid::Bench::of(&desc.kind)?;
+    let grid = &job.constraints;
+    let refined = constraint_grid::refine(
+        bench,
+        setting,
+        subckt,
+        runner,
+        &grid.clock_slews,
+        &grid.data_slews,
+        job.seed.wrapping_add(3000),
+        grid.test_pairs,
+        &grid.verify_pairs,
+        &limits,
+    )?;
+    let mut points = refined.set.points();
+    points.sort_by(|a, b| (a.edge.as_str(), a.clock_slew, a.data_slew).partial_cmp(&(b.edge.as_str(), b.clock_slew, b.data_slew)).unwrap());
+    let transients: usize = points.iter().map(|p| p.transients).sum();
+    let mut notes = vec![format!(
+        "constraint grid: {} clock slews by {} data slews ({} ps; {} ps) after {} rounds, {} slew pairs searched in {} transients{}",
+        refined.clocks.len(),
+        refined.datas.len(),
+        refined.clocks.iter().map(|v| format!("{:.1}", v * 1e12)).collect::<Vec<_>>().join(", "),
+        refined.datas.iter().map(|v| format!("{:.1}", v * 1e12)).collect::<Vec<_>>().join(", "),
+        refined.rounds,
+        refined.set.measured.len(),
+        transients,
+        refined.worst.as_ref().map_or(String::new(), |w| format!(
+            "; the worst centre of the last round, {} {} at ({:.1} ps, {:.1} ps), is {:.2} ps off",
+            constraint_grid::TABLES[w.table].0,
+            constraint_grid::TABLES[w.table].1,
+            w.at.0 * 1e12,
+            w.at.1 * 1e12,
+            w.error * 1e12
+        ))
+    )];
+    if !refined.tests.is_empty() {
+        let worst = refined.tests.iter().map(|(_, t)| (t.predicted - t.measured).abs()).fold(0.0, f64::max);
+        notes.push(format!("constraint test pairs: {} figures at {} pairs, worst {:.2} ps (bound 5 ps)", refined.tests.len(), refined.tests.len() / 4, worst * 1e12));
     }
 
     let mut excluded = Vec::new();
     let mut arcs = Vec::new();
+    let tables = match &refined.failure {
+        None => Some(constraint_grid::tables(&refined)?),
+        Some(_) => None,
+    };
     for arc in desc.arcs.iter().filter(|a| a.pass.is_some()) {
         let what = format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin);
-        if !failures.is_empty() {
+        let (Some(tables), None) = (&tables, &refined.failure) else {
             excluded.push(Exclusion {
                 key: format!("left_out:arc:{}:{}", desc.name, arc.timing_type),
                 what,
-                reason: format!("searches failed: {}", failures.join("; ")),
+                reason: refined.failure.clone().unwrap_or_default(),
             });
             continue;
-        }
+        };
         let setup = arc.timing_type.starts_with("setup");
-        let mut tables = Vec::new();
-        for name in ["rise_constraint", "fall_constraint"] {
-            let edge = search_edge(setup, name);
-            let values = job
-                .constraints
-                .clock_slews
-                .iter()
-                .map(|&clock| {
-                    job.constraints
-                        .data_slews
-                        .iter()
-                        .map(|&data| {
-                            points
-                                .iter()
-                                .find(|p| p.edge == edge && p.clock_slew == clock && p.data_slew == data)
-                                .map(|p| if setup { p.setup } else { p.hold })
-                                .ok_or_else(|| anyhow!("no {edge} point at ({clock:e}, {data:e})"))
-                        })
-                        .collect::<Result<Vec<f64>>>()
-                })
-                .collect::<Result<Vec<Vec<f64>>>>()
-                .context(what.clone())?;
-            tables.push(Table { name: name.into(), index_1: job.constraints.clock_slews.clone(), index_2: job.constraints.data_slews.clone(), values });
-        }
+        let mine: Vec<usize> = (0..4).filter(|&k| (constraint_grid::TABLES[k].0 == "setup") == setup).collect();
         arcs.push(ArcModel {
             related_pin: arc.related_pin.clone(),
             pin: arc.pin.clone(),
             timing_type: arc.timing_type.clone(),
             timing_sense: arc.timing_sense.clone(),
-            tables,
+            tables: mine.iter().map(|&k| tables[k].clone()).filter(|t| arc.tables.contains(&t.name)).collect(),
             side_state: Default::default(),
-            test_points: vec![],
+            test_points: refined.tests.iter().filter(|(k, _)| mine.contains(k)).map(|(_, t)| t.clone()).collect(),
             contamination: None,
         });
     }
-    points.sort_by(|a, b| (a.edge.as_str(), a.clock_slew, a.data_slew).partial_cmp(&(b.edge.as_str(), b.clock_slew, b.data_slew)).unwrap());
-    Ok((points, arcs, excluded))
+    Ok((points, arcs, excluded, notes))
 }
 
 #[cfg(test)]

@@ -6,7 +6,7 @@ use super::ramp::Edge;
 use super::Setting;
 use crate::netlist::{self, Subckt};
 use crate::spice::{self, num, Record};
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 
 /// The text of a sequential bench deck: the header every deck shares, the instance with its
@@ -52,6 +52,8 @@ pub struct SearchLimits {
     /// least pushout allowed in the hold search, as a share of tcq0 and in seconds
     pub floor_share: f64,
     pub floor_least: f64,
+    /// step of the four points run either side of the least D-to-Q point for the parabola
+    pub stencil: f64,
 }
 
 /// The hold search compares each run's clock-to-Q with tcq0 plus the pushout found at
@@ -69,6 +71,7 @@ impl Default for SearchLimits {
             golden_high: 200e-12,
             floor_share: 0.025,
             floor_least: 1e-12,
+            stencil: 1.25e-12,
         }
     }
 }
@@ -187,25 +190,41 @@ pub enum Verdict {
     OutOfSteps,
 }
 
-/// Replay a bisection from its steps: the first two are the failing and the passing end,
-/// the rest are midpoints. The result is the passing end of the final bracket, and only
-/// when the bracket closed within the step limit.
+/// Replay a bisection from its steps. Its ends come first, marked `end=1` where the deck
+/// can fall back to a wide bracket: a predicted pair whose ends agree, then the wide pair.
+/// Unmarked, the first two steps are the ends. The rest are midpoints. The result is the
+/// passing end of the final bracket, and only when the bracket closed within the step limit.
 pub fn search_verdict(
     steps: &[&Record],
     variable: &str,
     pass: impl Fn(&Record) -> Result<bool>,
     limits: &SearchLimits,
 ) -> Result<Verdict> {
-    if steps.len() < 2 {
-        bail!("a search echoed {} steps, fewer than its two ends", steps.len());
+    let marked = steps.iter().any(|s| s.fields.contains_key("end"));
+    let is_end = |s: &Record| -> Result<bool> { Ok(s.fields.get("end").map(String::as_str) == Some("1")) };
+    let ends = if marked {
+        let count = steps.iter().take_while(|s| is_end(s).unwrap_or(false)).count();
+        if steps[count..].iter().any(|s| is_end(s).unwrap_or(false)) {
+            bail!("a search echoed a bracket end after its midpoints");
+        }
+        count
+    } else {
+        2.min(steps.len())
+    };
+    if ends < 2 || ends % 2 != 0 || ends > 4 {
+        bail!("a search echoed {ends} bracket ends, where 2 or 4 are expected");
     }
-    let (low, high) = (steps[0], steps[1]);
-    if pass(low)? || !pass(high)? {
+    let differ = |low: &Record, high: &Record| -> Result<bool> { Ok(!pass(low)? && pass(high)?) };
+    if ends == 4 && differ(steps[0], steps[1])? {
+        bail!("a search widened a bracket whose ends already differed");
+    }
+    let (low, high) = (steps[ends - 2], steps[ends - 1]);
+    if !differ(low, high)? {
         return Ok(Verdict::EndsAgree);
     }
     let mut lo = low.value(variable)?;
     let mut hi = high.value(variable)?;
-    let midpoints = &steps[2..];
+    let midpoints = &steps[ends..];
     if midpoints.len() > limits.max_steps {
         return Ok(Verdict::OutOfSteps);
     }
@@ -227,6 +246,100 @@ pub fn search_verdict(
     Ok(Verdict::Found(hi))
 }
 
+/// Brackets predicted for one D edge's searches at a slew pair from the pairs measured
+/// around it: the capture boundary (the latch: its setup) and the hold.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Predicted {
+    pub setup: [f64; 2],
+    pub hold: [f64; 2],
+}
+
+impl Predicted {
+    /// A bracket of half-width `margin` about each predicted value.
+    pub fn about(setup: f64, hold: f64, margin: f64) -> Predicted {
+        Predicted { setup: [setup - margin, setup + margin], hold: [hold - margin, hold + margin] }
+    }
+}
+
+/// One slew pair of a constraint deck, with the D edges it searches.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pair {
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub edges: Vec<(Edge, Option<Predicted>)>,
+}
+
+impl Pair {
+    /// Both D edges from the wide brackets.
+    pub fn wide(clock_slew: f64, data_slew: f64) -> Pair {
+        Pair { clock_slew, data_slew, edges: vec![(Edge::Rise, None), (Edge::Fall, None)] }
+    }
+}
+
+/// The lines of one slew pair in a deck of several: from its `pair` line to the next.
+pub fn pair_records(records: &[Record], id: usize) -> Result<Vec<Record>> {
+    let start = records
+        .iter()
+        .position(|r| r.kind == "pair" && r.fields.get("id").map(String::as_str) == Some(&id.to_string()))
+        .ok_or_else(|| anyhow!("no lines of slew pair {id} in the deck"))?;
+    Ok(records[start + 1..].iter().take_while(|r| r.kind != "pair").cloned().collect())
+}
+
+/// One bisection of a bench, rendered from templates/bisect.sp.
+pub(crate) struct Bisection<'a> {
+    pub what: &'a str,
+    pub kind: &'a str,
+    pub edge: Edge,
+    /// the parameter bisected, s or h
+    pub var: &'a str,
+    pub measure: &'a str,
+    /// control lines after each measurement, before the pass test
+    pub after: &'a str,
+    pub pass: &'a str,
+    /// further fields echoed with each step
+    pub fields: &'a str,
+    /// the variable that holds whether the search closed
+    pub result: &'a str,
+    /// the search runs only where this holds
+    pub guard: &'a str,
+    pub predicted: Option<[f64; 2]>,
+    pub wide: [f64; 2],
+    pub t_step: f64,
+    pub t_stop: f64,
+}
+
+pub(crate) fn bisection(b: &Bisection, limits: &SearchLimits) -> Result<String> {
+    let mut params: BTreeMap<String, String> = BTreeMap::new();
+    for (key, value) in [
+        ("what", b.what),
+        ("kind", b.kind),
+        ("edge", b.edge.name()),
+        ("var", b.var),
+        ("measure", b.measure),
+        ("after", b.after),
+        ("pass", b.pass),
+        ("fields", b.fields),
+        ("result", b.result),
+        ("guard", b.guard),
+    ] {
+        params.insert(key.into(), value.to_string());
+    }
+    let first = b.predicted.unwrap_or(b.wide);
+    params.insert("first_try".into(), if b.predicted.is_some() { "0" } else { "1" }.into());
+    params.insert("max_steps".into(), limits.max_steps.to_string());
+    for (key, value) in [
+        ("lo", first[0]),
+        ("hi", first[1]),
+        ("wide_lo", b.wide[0]),
+        ("wide_hi", b.wide[1]),
+        ("resolution", limits.resolution),
+        ("t_step", b.t_step),
+        ("t_stop", b.t_stop),
+    ] {
+        params.insert(key.into(), num(value));
+    }
+    spice::render(spice::template("bisect")?, &params)
+}
 
 #[cfg(test)]
 mod tests {
@@ -291,5 +404,54 @@ mod tests {
         steps[3] = step(0.9e-12, false);
         let refs: Vec<&Record> = steps.iter().collect();
         assert!(search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).is_err());
+    }
+
+    fn marked(s: f64, pass: bool, end: bool) -> Record {
+        let mut record = step(s, pass);
+        record.fields.insert("end".to_string(), if end { "1" } else { "0" }.to_string());
+        record
+    }
+
+    #[test]
+    fn a_predicted_bracket_that_agrees_falls_back_to_the_wide_one() {
+        // predicted [2, 3] ps both fail; the wide [0, 8] ps differs and is bisected
+        let steps = vec![
+            marked(2e-12, false, true),
+            marked(3e-12, false, true),
+            marked(0.0, false, true),
+            marked(8e-12, true, true),
+            marked(4e-12, true, false),
+            marked(2e-12, false, false),
+            marked(3e-12, true, false),
+            marked(2.5e-12, false, false),
+            marked(2.75e-12, false, false),
+        ];
+        assert_eq!(verdict(&steps), Verdict::Found(3e-12));
+        // a predicted bracket that differs needs no wide one
+        assert!(matches!(verdict(&[marked(2e-12, false, true), marked(3e-12, true, true), marked(2.5e-12, true, false), marked(2.25e-12, true, false)]), Verdict::Found(_)));
+        // the wide pair agreeing too is a failed search
+        assert_eq!(verdict(&steps[..4].iter().cloned().map(|mut r| { r.fields.insert("out".into(), "2".into()); r }).collect::<Vec<_>>()), Verdict::EndsAgree);
+    }
+
+    #[test]
+    fn marked_ends_out_of_place_are_errors() {
+        let refs = |steps: &[Record]| -> Result<Verdict> {
+            let refs: Vec<&Record> = steps.iter().collect();
+            search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default())
+        };
+        // a wide pair after a predicted pair that already differed
+        assert!(refs(&[marked(2e-12, false, true), marked(3e-12, true, true), marked(0.0, false, true), marked(8e-12, true, true)]).is_err());
+        // an end after a midpoint, and three ends
+        assert!(refs(&[marked(0.0, false, true), marked(8e-12, true, true), marked(4e-12, true, false), marked(0.0, false, true)]).is_err());
+        assert!(refs(&[marked(0.0, false, true), marked(8e-12, true, true), marked(8e-12, true, true)]).is_err());
+    }
+
+    #[test]
+    fn pair_records_take_the_lines_up_to_the_next_pair() {
+        let line = |kind: &str, id: &str| Record { kind: kind.into(), fields: [("id".to_string(), id.to_string())].into_iter().collect() };
+        let records = vec![line("pair", "0"), line("ref", "a"), line("pair", "1"), line("ref", "b"), line("tm", "c")];
+        assert_eq!(pair_records(&records, 0).unwrap().len(), 1);
+        assert_eq!(pair_records(&records, 1).unwrap().len(), 2);
+        assert!(pair_records(&records, 2).is_err());
     }
 }

@@ -37,6 +37,7 @@ pub fn template(name: &str) -> Result<&'static str> {
     Ok(match name {
         "flop_constraint" => include_str!("../../templates/flop_constraint.sp"),
         "flop_edge" => include_str!("../../templates/flop_edge.sp"),
+        "bisect" => include_str!("../../templates/bisect.sp"),
         "flop_direct" => include_str!("../../templates/flop_direct.sp"),
         "flop_contour" => include_str!("../../templates/flop_contour.sp"),
         "latch_constraint" => include_str!("../../templates/latch_constraint.sp"),
