@@ -248,12 +248,22 @@ fn unknown_pin_fails() {
 }
 
 #[test]
-fn a_model_without_arcs_is_still_written() {
+fn a_cell_short_of_an_arc_is_refused() {
+    // the flip-flop without its setup and hold
     let (desc, mut model) = flip_flop();
     model.arcs.retain(|arc| arc.timing_type == "rising_edge");
+    let error = write_library("partial", &conditions(), &[(desc, model)]).expect_err("a flip-flop without constraints");
+    let message = format!("{error:#}");
+    assert!(message.contains("sky130_fd_sc_hd__dfxtp_1") && message.contains("setup_rising arc CLK to D"), "{message}");
 
-    let text = write_library("partial", &conditions(), &[(desc, model)]).expect("library");
-    assert!(!text.contains("constraint_3x3"));
-    assert!(!text.contains("setup_rising"));
-    assert!(text.contains("pin (\"D\")"));
+    // the inverter with its function and no timing group, beside a whole flip-flop
+    let (desc, mut model) = inverter();
+    model.arcs.clear();
+    let error = write_library("partial", &conditions(), &[flip_flop(), (desc, model)]).expect_err("an inverter without arcs");
+    let message = format!("{error:#}");
+    assert!(message.contains("sky130_fd_sc_hd__inv_1") && message.contains("no timing arc"), "{message}");
+
+    // with every arc, both are written
+    let text = write_library("whole", &conditions(), &[inverter(), flip_flop()]).expect("library");
+    assert!(text.contains("cell (\"sky130_fd_sc_hd__inv_1\")") && text.contains("timing_type : \"setup_rising\";"));
 }

@@ -155,6 +155,20 @@ pub(crate) fn check_cell(desc: &CellDesc, model: &CellModel, shapes: &mut BTreeS
         check_arc(desc, arc, shapes)
             .with_context(|| format!("{} arc {} to {}", arc.timing_type, arc.related_pin, arc.pin))?;
     }
+
+    // A cell is written whole or not at all. A cell that keeps its function but loses an arc
+    // is mapped by Yosys, and OpenSTA drops every path through the missing arc unreported.
+    ensure!(!model.arcs.is_empty(), "the model has no timing arc, and a cell without one is not written");
+    for wanted in &desc.arcs {
+        ensure!(
+            model.arcs.iter().any(|arc| arc.related_pin == wanted.related_pin && arc.pin == wanted.pin && arc.timing_type == wanted.timing_type),
+            "the model lacks the {} arc {} to {} of the description, and a cell is not written in part",
+            wanted.timing_type,
+            wanted.related_pin,
+            wanted.pin
+        );
+    }
+
     Ok(())
 }
 
