@@ -42,8 +42,10 @@ signoff:
 	signoff run signoff/eptick.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
 	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "signoff did not pass (exit $$status)"; exit 1; }
 
-pending:
-	sh signoff/pending_check.sh signoff/pending $(BUILD)/reports/misses.txt $(BUILD)/reports/misses_verify_contour.txt
+# the pending list against the libraries, contours and misses this build wrote
+pending: build
+	$(EPTICK) pending signoff/pending --lib $(LIB) --lib $(CONTOUR_LIB) --contours $(BUILD)/lib/tt/contours.csv \
+	  $(BUILD)/reports/misses.txt $(BUILD)/reports/misses_verify_clock_to_q.txt $(BUILD)/reports/misses_verify_contour.txt
 
 bench: build
 	rm -rf $(BUILD)/bench

@@ -7,6 +7,7 @@ pub mod liberty;
 pub mod model;
 pub mod netlist;
 pub mod output;
+pub mod pending;
 pub mod second;
 pub mod spice;
 pub mod table;

@@ -11,7 +11,10 @@ commands:
   liberty [JOB]        write the library from build/models/ without running ngspice
   second [JOB]         direct runs either side of hold and at one tccq point, against build/models/
   verify clock-to-q [JOB]  clock-to-Q and latch D-to-Q tables at the seeded points off the grid
-  verify contour [JOB]     contours and constraint tables at points the characteriser never measured";
+  verify contour [JOB]     contours and constraint tables at points the characteriser never measured
+  pending LIST --lib FILE [--lib FILE...] --contours CSV MISSES...
+                       print the pending list and hold it to the libraries, contours.csv and misses
+                       this build wrote (a library named *_contours is taken as the contour library)";
 
 struct Options {
     workers: usize,
@@ -157,6 +160,14 @@ fn real_main() -> Result<()> {
             }
             if missed > 0 {
                 bail!("eptick verify {what}: {missed} figures beyond the bound; see {}", path.display());
+            }
+            Ok(())
+        }
+        "pending" => {
+            let report = eptick::pending::check(&eptick::pending::Arguments::parse(rest)?)?;
+            print!("{}", report.text());
+            if !report.problems.is_empty() {
+                bail!("the pending check fails on {} problems, listed above", report.problems.len());
             }
             Ok(())
         }

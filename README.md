@@ -28,7 +28,7 @@ compiled into the binary from `jobs/default.toml`. A run writes:
 | `build/lib/contours/eptick_tt_025C_1v80_contours.lib` | the library with three contour points an arc, tied by `interdependence_id`: the knee (id 1, the only one OpenSTA checks), the least hold at least setup (id 2) and the least setup at least hold (id 3) |
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
-| `build/reports/misses.txt` | second calculations that disagree and parts left out, which `signoff/pending` must list |
+| `build/reports/misses.txt` | second calculations that disagree and parts left out, which `signoff/pending` must list, with a `left_out:cell` row for each cell left out of the libraries |
 | `build/cache/` | deck results by the SHA-256 of the deck text (`EPTICK_CACHE` names another folder) |
 
 `eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
@@ -56,15 +56,30 @@ output folder.
 The sign-off is `signoff run signoff/eptick.toml`. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`,
 the list of the specification's rows, cells and faults that are not built yet, which CI
-prints together with the listed misses and the parts left out of the library. CI fails when
-one of signoff's accuracy checks (arcs, reference, goals) stands on that list, and when the
-listed misses and left-out parts differ from the ones the build finds.
+prints together with the listed misses and the parts left out of the library.
+
+A cell is written whole or not at all. When one of its arcs is left out, or was never
+characterised, the cell stays out of both Liberty files and `contours.csv`, and signoff's
+`liberty` item `CELL/tt/present` fails for it, so that item stands on the list beside the
+cell's `left_out:cell` row. The rows of misses and left-out parts name the cell in the third
+field of the key, as in `left_out:arc:sky130_fd_sc_hd__inv_1:A-Y` or
+`miss:setup_fit:sky130_fd_sc_hd__dfxtp_1:fall:10p:10p`.
+
+`make pending` runs `eptick pending`, which prints the list and fails when:
+
+- one of signoff's accuracy checks (arcs, reference, goals), a kit median or a `verify` row
+  stands on it
+- a row gives no reason, or a miss or left-out key is garbled
+- a listed miss or left-out part names a cell that a written library holds, or a left-out
+  contour is still in `contours.csv` or the contour library
+- signoff's `liberty` row of a cell names one that the main library holds
+- the listed misses and left-out parts differ from the ones in this build's misses files
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `verify`, `second`, `job`, `output` |
+| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `verify`, `second`, `job`, `output`, `pending` |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions: function, pins and every arc in Liberty's names |
 | `jobs/` | what to characterise (`ci.toml` is the fixed CI sample) |
