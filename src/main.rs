@@ -112,7 +112,7 @@ fn real_main() -> Result<()> {
             let job = load_job(rest.get(1))?;
             let paths = characterise::kit_paths(&job)?;
             let runner = Runner::new(&options.build, options.workers, &paths.models)?;
-            let (title, rows, listed, left_out) = match what {
+            let (title, rows, tables, left_out) = match what {
                 "clock-to-q" => {
                     let rows = eptick::verify::clock_to_q::run(&job, &options.build, &runner)?;
                     ("Clock-to-Q and latch D-to-Q at seeded points off the grid", rows, vec![], vec![])
@@ -124,15 +124,11 @@ fn real_main() -> Result<()> {
                 other => bail!("eptick verify {other:?}: the verify commands are clock-to-q and contour"),
             };
             let summary = runner.summary();
-            let mut text = eptick::verify::report(title, &rows, &summary);
-            if !listed.is_empty() {
-                text.push_str("\n## Constraint tables between grid points\n\n");
-                text.push_str("These are reported and not gated: the constraint grid gains no slew points yet, and each miss stands in signoff/pending.\n\n");
-                text.push_str(&eptick::verify::report("Constraint tables at seeded slew pairs", &listed, &summary).replacen("# ", "### ", 1));
-            }
+            let gated: Vec<_> = rows.iter().chain(tables.iter()).cloned().collect();
+            let mut text = eptick::verify::report(title, &gated, &summary);
             if !left_out.is_empty() {
                 text.push_str("\n## Contours the job leaves out\n\n");
-                text.push_str("These contours are traced and checked, and left out of contours.csv and the second Liberty.\n\n");
+                text.push_str("These contours are traced and checked, and left out of contours.csv and the contour library. They do not gate; each one that misses stands in signoff/pending.\n\n");
                 let rows: Vec<_> = left_out.iter().map(|(_, row)| row.clone()).collect();
                 text.push_str(&eptick::verify::report("Left-out contours at unseen points", &rows, &summary).replacen("# ", "### ", 1));
             }
@@ -140,22 +136,11 @@ fn real_main() -> Result<()> {
             let path = options.build.join(format!("reports/verify_{stem}.md"));
             std::fs::create_dir_all(path.parent().unwrap())?;
             std::fs::write(&path, &text)?;
-            let misses: String = listed
-                .iter()
-                .filter(|r| !r.passed)
-                .map(|r| format!("miss:verify_{stem}:{}  predicted {:.2} ps, direct {:.2} ps\n", r.what.replace(' ', "_"), r.predicted * 1e12, r.measured * 1e12))
-                .collect();
-            let mut misses = misses;
-            let keys: std::collections::BTreeSet<&String> = left_out.iter().map(|(key, _)| key).collect();
-            for key in keys {
-                let worst = left_out.iter().filter(|(k, _)| k == key).map(|(_, r)| (r.predicted - r.measured).abs()).fold(0.0, f64::max);
-                misses.push_str(&format!("{key}  worst unseen point {:.2} ps off\n", worst * 1e12));
-            }
-            std::fs::write(options.build.join(format!("reports/misses_verify_{stem}.txt")), misses)?;
+            std::fs::write(options.build.join(format!("reports/misses_verify_{stem}.txt")), eptick::verify::left_out_misses(&left_out))?;
             println!("{}", text.lines().nth(2).unwrap_or(""));
             println!("{summary}");
-            let missed = rows.iter().filter(|r| !r.passed).count();
-            if rows.is_empty() {
+            let missed = gated.iter().filter(|r| !r.passed).count();
+            if gated.is_empty() {
                 bail!("eptick verify {what}: nothing was compared");
             }
             if missed > 0 {

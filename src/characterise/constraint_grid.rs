@@ -329,13 +329,7 @@ pub fn refine(
     }
 
     // test pairs drawn after the grid is final, and the job's fixed ones
-    let mut pairs = refine::test_points(&refined.clocks, &refined.datas, seed, test_count);
-    for &[c, d] in fixed {
-        if interval(&refined.clocks, c).is_none() || interval(&refined.datas, d).is_none() {
-            bail!("the fixed test pair ({c:e}, {d:e}) lies outside the constraint grid");
-        }
-        pairs.push((c, d));
-    }
+    let pairs = test_pairs_of(&refined.clocks, &refined.datas, seed, test_count, fixed)?;
     let tables = tables(&refined)?;
     let results = search(bench, setting, subckt, runner, &refined.clocks, &refined.datas, &refined.set, &pairs, limits)?;
     if let Some(reason) = failed(&results) {
@@ -359,6 +353,28 @@ pub fn refine(
         refined.failure = Some(format!("test pairs miss the 5 ps bound: {}", misses.join("; ")));
     }
     Ok(refined)
+}
+
+/// The seeded test pairs inside a final grid and the fixed ones after them.
+pub fn test_pairs_of(clocks: &[f64], datas: &[f64], seed: u64, count: usize, fixed: &[[f64; 2]]) -> Result<Vec<(f64, f64)>> {
+    let mut pairs = refine::test_points(clocks, datas, seed, count);
+    for &[c, d] in fixed {
+        if interval(clocks, c).is_none() || interval(datas, d).is_none() {
+            bail!("the fixed test pair ({c:e}, {d:e}) lies outside the constraint grid");
+        }
+        pairs.push((c, d));
+    }
+    Ok(pairs)
+}
+
+/// A job's test pairs on a final grid, as the characteriser searched them.
+pub fn test_pairs(clocks: &[f64], datas: &[f64], job: &crate::job::Job) -> Result<Vec<(f64, f64)>> {
+    test_pairs_of(clocks, datas, seed_of(job), job.constraints.test_pairs, &job.constraints.verify_pairs)
+}
+
+/// The seed of a job's constraint test pairs.
+pub fn seed_of(job: &crate::job::Job) -> u64 {
+    job.seed.wrapping_add(3000)
 }
 
 /// The four tables on the final grid, in the order of TABLES.

@@ -310,7 +310,7 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
         runner,
         &grid.clock_slews,
         &grid.data_slews,
-        job.seed.wrapping_add(3000),
+        constraint_grid::seed_of(job),
         grid.test_pairs,
         &grid.verify_pairs,
         &limits,

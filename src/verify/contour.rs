@@ -1,17 +1,18 @@
 //! Contours and constraint tables at points the characteriser never measured: the
 //! arc-length midpoints between visited contour points, two points drawn with the job's
-//! seed, the contour interpolated at the job's verify pairs, and setup and hold at two
-//! seeded slew pairs off the constraint grid. Each contour point is searched in the
+//! seed, the contour interpolated at the job's verify pairs, and setup and hold at the
+//! constraint test pairs, drawn inside the refined grid after it was final, and the job's
+//! fixed pairs. Each contour point is searched in the
 //! variable tcq is sensitive to there, the other held at the model's value.
 
 use super::{within_constraint_bound, Row};
 use crate::cell::CellDesc;
-use crate::characterise::{self, constraint, nldm::Seeded, ramp::Edge, search, search_edge};
+use crate::characterise::{self, constraint, constraint_grid, nldm::Seeded, ramp::Edge, search};
 use crate::contour::model::{ContourModel, ContourSet};
 use crate::job::Job;
 use crate::model::CellModel;
 use crate::spice::Runner;
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, Result};
 use std::path::Path;
 
 /// Half-width of the predicted bracket; a miss of the 5 ps bound falls outside it and the
@@ -105,23 +106,11 @@ pub fn unseen_points(job: &Job, model: &CellModel) -> Result<Vec<Unseen>> {
     Ok(out)
 }
 
-/// Two slew pairs drawn inside the constraint grid, off its values on both axes.
-pub fn seeded_pairs(seed: u64, clocks: &[f64], datas: &[f64]) -> Vec<(f64, f64)> {
-    let mut random = Seeded::new(seed);
-    let mut inside = |axis: &[f64]| {
-        let i = (random.unit() * (axis.len() - 1) as f64) as usize;
-        let u = 0.1 + 0.8 * random.unit();
-        axis[i] + u * (axis[i + 1] - axis[i])
-    };
-    (0..2).map(|_| (inside(clocks), inside(datas))).collect()
-}
-
-/// Contour rows gate; the constraint tables between grid points are reported and listed
-/// as misses, because the constraint grid does not gain slew points yet.
+/// Contour rows and constraint-table rows, which both gate, and the rows of contours the
+/// job leaves out, which are reported with the key of their pending row.
 pub struct Outcome {
     pub contour_rows: Vec<Row>,
     pub table_rows: Vec<Row>,
-    /// rows of contours the job leaves out, with the key of their pending row
     pub left_out_rows: Vec<(String, Row)>,
 }
 
@@ -176,17 +165,20 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
             groups.push(mine);
         }
 
-        // setup and hold off the constraint grid
-        let clocks = &job.constraints.clock_slews;
-        let datas = &job.constraints.data_slews;
-        let has_tables = model.arcs.iter().any(|a| a.timing_type.starts_with("setup") || a.timing_type.starts_with("hold"));
-        let off_grid = if has_tables { seeded_pairs(job.seed.wrapping_add(2000), clocks, datas) } else { vec![] };
-        for &(clock, data) in &off_grid {
-            decks.push(if latch {
-                crate::characterise::latch::deck(&setting, &subckt, clock, data, &[Edge::Rise, Edge::Fall], &limits)?
-            } else {
-                constraint::deck(&setting, &subckt, clock, data, &[Edge::Rise, Edge::Fall], &limits, 0)?
-            });
+        // setup and hold at the test pairs the characteriser drew after its grid was final,
+        // in the same decks, so the cache answers them where the job ran the kit's netlist
+        let table_arcs: Vec<&crate::model::ArcModel> = model.arcs.iter().filter(|a| a.timing_type.starts_with("setup") || a.timing_type.starts_with("hold")).collect();
+        let bench = constraint_grid::Bench::of(&desc.kind)?;
+        let mut table_groups = Vec::new();
+        if let Some(arc) = table_arcs.first() {
+            let table = arc.tables.first().ok_or_else(|| anyhow!("{name}: {} has no table", arc.timing_type))?;
+            let (clocks, datas) = (table.index_1.clone(), table.index_2.clone());
+            let set = constraint_grid::PairSet::from_points(&model.constraints);
+            let pairs = constraint_grid::test_pairs(&clocks, &datas, job)?;
+            for (group, deck) in constraint_grid::decks(bench, &setting, &subckt, &clocks, &datas, &set, &pairs, &limits)? {
+                decks.push(deck);
+                table_groups.push(group);
+            }
         }
 
         let outputs = runner.run(&decks);
@@ -219,31 +211,27 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
                 }
             }
         }
-        for &(clock, data) in &off_grid {
+        for group in &table_groups {
             let output = outputs.next().unwrap()?;
-            for arc in model.arcs.iter().filter(|a| a.timing_type.starts_with("setup") || a.timing_type.starts_with("hold")) {
-                let setup = arc.timing_type.starts_with("setup");
-                for table in &arc.tables {
-                    let edge = if search_edge(setup, &table.name) == "rise" { Edge::Rise } else { Edge::Fall };
-                    let point = if latch {
-                        match crate::characterise::latch::read_edge(&output.records, edge, clock, data, &limits)? {
-                            Ok(point) => point,
-                            Err(failure) => bail!("{name}: search at ({clock:e}, {data:e}) failed: {failure}"),
-                        }
-                    } else {
-                        match constraint::read_edge(&output.records, edge, clock, data, &limits)? {
-                            Ok(point) => point,
-                            Err(failure) => bail!("{name}: search at ({clock:e}, {data:e}) failed: {failure:?}"),
-                        }
-                    };
-                    let measured = if setup { point.setup } else { point.hold };
-                    let predicted = crate::table::lookup(table, clock, data)?;
-                    table_rows.push(Row {
-                        what: format!("{name} {} {} at clock slew {:.1} ps, data slew {:.1} ps", arc.timing_type, table.name, clock * 1e12, data * 1e12),
-                        predicted,
-                        measured,
-                        passed: within_constraint_bound(predicted, measured),
-                    });
+            for (id, &(clock, data)) in group.iter().enumerate() {
+                let records = search::pair_records(&output.records, id)?;
+                let values = match (bench.read(&records, Edge::Rise, clock, data, &limits)?, bench.read(&records, Edge::Fall, clock, data, &limits)?) {
+                    (Ok(rise), Ok(fall)) => Some(constraint_grid::Measured { rise, fall }.values()),
+                    _ => None,
+                };
+                for arc in &table_arcs {
+                    for table in &arc.tables {
+                        let k = constraint_grid::TABLES
+                            .iter()
+                            .position(|(kind, name)| arc.timing_type.starts_with(kind) && *name == table.name)
+                            .ok_or_else(|| anyhow!("{name}: no search fills {} {}", arc.timing_type, table.name))?;
+                        let predicted = crate::table::lookup(table, clock, data)?;
+                        let what = format!("{name} {} {} at clock slew {:.1} ps, data slew {:.1} ps", arc.timing_type, table.name, clock * 1e12, data * 1e12);
+                        table_rows.push(match values {
+                            Some(values) => Row { what, predicted, measured: values[k], passed: within_constraint_bound(predicted, values[k]) },
+                            None => Row { what: format!("{what} (search failed)"), predicted, measured: f64::NAN, passed: false },
+                        });
+                    }
                 }
             }
         }
@@ -262,15 +250,5 @@ mod tests {
         assert_eq!(drawn.len(), 2);
         assert!(drawn.iter().all(|t| visited.iter().all(|v| (v - t).abs() > 1e-3) && *t > 0.0 && *t < 1.0));
         assert_eq!(seeded_t(7, &visited), drawn);
-    }
-
-    #[test]
-    fn seeded_pairs_lie_off_the_grid() {
-        let axis = [10e-12, 500e-12, 1500e-12];
-        for (c, d) in seeded_pairs(130, &axis, &axis) {
-            for v in [c, d] {
-                assert!(v > axis[0] && v < axis[2] && !axis.iter().any(|a| (a - v).abs() < 1e-15));
-            }
-        }
     }
 }
