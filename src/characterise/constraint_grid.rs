@@ -199,7 +199,14 @@ pub fn search(
     let outputs = runner.run(&groups.iter().map(|(_, deck)| deck.clone()).collect::<Vec<_>>());
     let mut results = Vec::new();
     for ((group, deck), output) in groups.iter().zip(outputs) {
-        let output = output?;
+        // a failed deck fails its pairs, and the cell is left out with the reason
+        let output = match output {
+            Ok(output) => output,
+            Err(error) => {
+                results.extend(group.iter().map(|&pair| (pair, Err(format!("deck failed: {error:#}")))));
+                continue;
+            }
+        };
         for (id, &(clock, data)) in group.iter().enumerate() {
             let records = pair_records(&output.records, id).map_err(|e| anyhow!("{}: {e}", deck.name))?;
             results.push(((clock, data), read_pair(bench, &records, clock, data, limits)?));
@@ -219,8 +226,14 @@ pub fn search(
             })
             .collect::<Result<Vec<_>>>()?;
         for (&k, output) in again.iter().zip(runner.run(&decks)) {
-            let output = output?;
             let (clock, data) = results[k].0;
+            let output = match output {
+                Ok(output) => output,
+                Err(error) => {
+                    results[k].1 = Err(format!("deck failed: {error:#}"));
+                    continue;
+                }
+            };
             let records = pair_records(&output.records, 0)?;
             results[k].1 = read_pair(bench, &records, clock, data, limits)?;
         }

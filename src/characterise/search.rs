@@ -324,8 +324,10 @@ pub(crate) fn bisection(b: &Bisection, limits: &SearchLimits) -> Result<String> 
     ] {
         params.insert(key.into(), value.to_string());
     }
-    let first = b.predicted.unwrap_or(b.wide);
-    params.insert("first_try".into(), if b.predicted.is_some() { "0" } else { "1" }.into());
+    // a predicted bracket stays inside the wide one, which keeps the stimulus in order
+    let predicted = b.predicted.map(|p| [p[0].max(b.wide[0]), p[1].min(b.wide[1])]).filter(|p| p[0] < p[1]);
+    let first = predicted.unwrap_or(b.wide);
+    params.insert("first_try".into(), if predicted.is_some() { "0" } else { "1" }.into());
     params.insert("max_steps".into(), limits.max_steps.to_string());
     for (key, value) in [
         ("lo", first[0]),
@@ -453,5 +455,35 @@ mod tests {
         assert_eq!(pair_records(&records, 0).unwrap().len(), 1);
         assert_eq!(pair_records(&records, 1).unwrap().len(), 2);
         assert!(pair_records(&records, 2).is_err());
+    }
+
+    fn rendered(predicted: Option<[f64; 2]>) -> String {
+        let b = Bisection {
+            what: "capture boundary",
+            kind: "tm",
+            edge: Edge::Rise,
+            var: "s",
+            measure: "* measure",
+            after: "",
+            pass: "out eq 1",
+            fields: "",
+            result: "ok",
+            guard: "1",
+            predicted,
+            wide: [-100e-12, 500e-12],
+            t_step: 1e-12,
+            t_stop: 1e-9,
+        };
+        super::bisection(&b, &SearchLimits::default()).unwrap()
+    }
+
+    #[test]
+    fn a_predicted_bracket_stays_inside_the_wide_one() {
+        let text = rendered(Some([400e-12, 600e-12]));
+        assert!(text.contains(&format!("let const.lo = {}", num(400e-12))) && text.contains(&format!("let const.hi = {}", num(500e-12))), "{text}");
+        assert!(text.contains("let const.tries = 0"));
+        let text = rendered(Some([-300e-12, -200e-12]));
+        assert!(text.contains(&format!("let const.lo = {}", num(-100e-12))) && text.contains("let const.tries = 1"), "{text}");
+        assert!(rendered(None).contains("let const.tries = 1"));
     }
 }
