@@ -16,6 +16,7 @@ set num_threads=1
 save v(q) v(clk) v(d)
 * search state lives in the const plot, so it outlasts each transient's own plot
 let n = 0
+let tend = 0
 let tcq0 = 0
 let lo = 0
 let hi = 0
@@ -98,6 +99,9 @@ let c1 = 0
 let c2 = 0
 let setup = 0
 let tcqv = 0
+let pm = 0
+let nf = 0
+let sc = 0
 {{searches}}
 echo "eptick done"
 .endc

@@ -17,6 +17,7 @@ set num_threads=1
 save v(q) v(gate) v(d)
 * search state lives in the const plot, so it outlasts each transient's own plot
 let n = 0
+let tend = 0
 let tpdq = 0
 let limit = 0
 let lo = 0

@@ -147,6 +147,27 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
             params.insert("floor_share".into(), num(limits.floor_share));
             params.insert("floor_least".into(), num(limits.floor_least));
             params.insert("stencil".into(), num(limits.stencil));
+            let least = predicted.and_then(|p| p.least);
+            params.insert("predicted".into(), if least.is_some() { "1" } else { "0" }.into());
+            params.insert("offset".into(), num(least.unwrap_or(0.0)));
+            let stencil = |what: &str, centre: &str, count: usize, first: usize, mode: usize| -> Result<String> {
+                let mut p: BTreeMap<String, String> = BTreeMap::new();
+                for (key, value) in [("what", what.to_string()), ("centre", centre.to_string()), ("count", count.to_string()), ("first", first.to_string()), ("mode", mode.to_string())] {
+                    p.insert(key.into(), value);
+                }
+                p.insert("stencil".into(), num(limits.stencil));
+                p.insert("t_step".into(), num(layout.t_step));
+                p.insert("t_stop".into(), num(layout.t_stop));
+                p.insert("measure".into(), measure.clone());
+                p.insert("edge".into(), edge.name().into());
+                spice::render(spice::template("flop_stencil")?, &p)
+            };
+            params.insert("predicted_stencil".into(), stencil("the predicted least point and the stencil about it", &format!("tm + {}", num(least.unwrap_or(0.0))), 5, 0, 5)?);
+            params.insert("searched_stencil".into(), stencil("the stencil about the least point searched", "bests", 4, limits.min_steps, 4)?);
+            let mut fit: BTreeMap<String, String> = BTreeMap::new();
+            fit.insert("edge".into(), edge.name().into());
+            fit.insert("stencil".into(), num(limits.stencil));
+            params.insert("fit".into(), spice::render(spice::template("flop_fit")?, &fit)?);
             searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
             if let Some(trace) = trace {
                 let span = trace.span_of(layout.clock_ramp, layout.data_ramp[0].max(layout.data_ramp[1]));
@@ -319,29 +340,57 @@ pub fn read_edge(
     let tm = tm_result.value("hi")?;
 
     // least D-to-Q among the visited points
-    let steps: Vec<(f64, f64, bool)> = mine
+    // modes 0 to 3 are the search's steps, 4 the stencil about its least point, 5 the
+    // stencil about a predicted least point
+    let all_steps: Vec<(f64, f64, spice::Outcome, u32)> = mine
         .iter()
         .filter(|r| r.kind == "min")
-        .map(|r| Ok((r.value("s")?, r.value("dly")?, r.outcome()?, r.value("mode")? == 4.0)))
-        .collect::<Result<Vec<_>>>()?
-        .into_iter()
-        .filter(|(_, _, outcome, _)| *outcome == spice::Outcome::Captured)
-        .map(|(s, dly, _, stencil)| (s, dly, stencil))
-        .collect();
-    let visited: Vec<(f64, f64)> = steps.iter().map(|&(s, dly, _)| (s, dly)).collect();
-    let searched: Vec<(f64, f64)> = steps.iter().filter(|p| !p.2).map(|&(s, dly, _)| (s, dly)).collect();
-    // the deck picks the least s + tcq of its search in full precision, before the stencil;
-    // its pick must be a visited point and the least within the six digits echoed
+        .map(|r| Ok((r.value("s")?, r.value("dly")?, r.outcome()?, r.value("mode")? as u32)))
+        .collect::<Result<Vec<_>>>()?;
+    let captured = |modes: &[u32]| -> Vec<(f64, f64)> {
+        all_steps.iter().filter(|p| p.2 == spice::Outcome::Captured && modes.contains(&p.3)).map(|p| (p.0, p.1)).collect()
+    };
+    let visited = captured(&[0, 1, 2, 3, 4, 5]);
+    let searched = captured(&[0, 1, 2, 3]);
     let setup_line = find("setup")?;
+    let predicted = setup_line.flag("path")?;
     let best = (setup_line.value("best")?, setup_line.value("bestd")?);
-    let least = least_dq(&searched).ok_or_else(|| anyhow!("D {}: no minimisation step captured", edge.name()))?;
-    if !searched.iter().any(|p| *p == best) || (best.0 + best.1) - (least.0 + least.1) > 0.01e-12 {
-        bail!("D {}: the deck's least D-to-Q point differs from its steps", edge.name());
+    if predicted {
+        // the fit's origin is the middle of the five points about the prediction
+        let centre = all_steps.iter().filter(|p| p.3 == 5).nth(2).ok_or_else(|| anyhow!("D {}: the predicted stencil has no middle point", edge.name()))?;
+        if centre.0 != best.0 || centre.2 != spice::Outcome::Captured {
+            bail!("D {}: the fit's origin is not the middle of the predicted stencil", edge.name());
+        }
+        if !searched.is_empty() {
+            bail!("D {}: the deck searched for the least point although the prediction held", edge.name());
+        }
+    } else {
+        // the deck picks the least s + tcq of its search in full precision, before the
+        // stencil; its pick must be a visited point and the least within the six digits echoed
+        let least = least_dq(&searched).ok_or_else(|| anyhow!("D {}: no minimisation step captured", edge.name()))?;
+        if !searched.iter().any(|p| *p == best) || (best.0 + best.1) - (least.0 + least.1) > 0.01e-12 {
+            bail!("D {}: the deck's least D-to-Q point differs from its steps", edge.name());
+        }
     }
 
-    // setup at the vertex of the parabola through the final bracket's points, which the
-    // deck echoes in picoseconds from its least point so that six digits keep them exact
-    let fitted: Vec<(f64, f64, f64)> = mine.iter().filter(|r| r.kind == "fit").map(|r| Ok((r.value("s")?, r.value("x")?, r.value("y")?))).collect::<Result<_>>()?;
+    // setup at the vertex of the parabola through the points about the least one, which the
+    // deck echoes in picoseconds from that point so that six digits keep them exact
+    let fit_lines = |path: f64| -> Result<Vec<(f64, f64, f64)>> {
+        mine.iter().filter(|r| r.kind == "fit" && r.value("path").ok() == Some(path)).map(|r| Ok((r.value("s")?, r.value("x")?, r.value("y")?))).collect()
+    };
+    if !predicted {
+        // a prediction tried first must have failed: no vertex, or one more than a step away
+        let tried = fit_lines(1.0)?;
+        if !tried.is_empty() {
+            let xy: Vec<(f64, f64)> = tried.iter().map(|&(_, x, y)| (x, y)).collect();
+            if let Ok((x, _)) = parabola_vertex(&xy) {
+                if x.abs() <= limits.stencil / 1e-12 - 1e-3 {
+                    bail!("D {}: the deck set aside a predicted vertex {x:.3} ps from its centre", edge.name());
+                }
+            }
+        }
+    }
+    let fitted = fit_lines(if predicted { 1.0 } else { 0.0 })?;
     for &(s, x, _) in &fitted {
         if !visited.iter().any(|&(vs, _)| vs == s) || ((s - best.0) * 1e12 - x).abs() > 1e-3 {
             bail!("D {}: the deck fitted a point at s = {s:e} that it never visited", edge.name());
@@ -370,7 +419,7 @@ pub fn read_edge(
         bail!("D {}: the deck's vertex ({setup:e}, {tcq_setup:e}) differs from its points' ({vertex_s:e}, {:e})", edge.name(), vertex_dq - vertex_s);
     }
     let pushout = tcq_setup - tcq0;
-    let (fit_tau, _) = fit_pushout(&searched, tm).context(format!("D {} pushout fit", edge.name()))?;
+    let (fit_tau, _) = fit_pushout(&visited, tm).context(format!("D {} pushout fit", edge.name()))?;
     let limit = tcq_setup.max(tcq0 + (limits.floor_share * tcq0).max(limits.floor_least));
     if (setup_line.value("limit")? - limit).abs() > 1e-5 * limit {
         bail!("D {}: the deck's hold limit {} differs from {limit:e}", edge.name(), setup_line.text("limit")?);

@@ -150,7 +150,11 @@ pub fn predict(bench: Bench, clocks: &[f64], datas: &[f64], set: &PairSet, clock
         let (setup, setup_spread) = blend(&|m| bench.bracketed(m.edge(edge)));
         let (hold, hold_spread) = blend(&|m| m.edge(edge).hold);
         let margin = LEAST_MARGIN.max(0.25 * setup_spread.max(hold_spread));
-        out[k] = Some(Predicted::about(setup, hold, margin));
+        let mut predicted = Predicted::about(setup, hold, margin);
+        if bench == Bench::Flop {
+            predicted.least = Some(blend(&|m| m.edge(edge).setup - m.edge(edge).tm).0);
+        }
+        out[k] = Some(predicted);
     }
     out
 }

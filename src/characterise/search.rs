@@ -36,7 +36,7 @@ pub(crate) fn bench_text(
     for (key, value) in values {
         params.insert(key.to_string(), crate::spice::num(*value));
     }
-    crate::spice::render(crate::spice::template(template)?, &params)
+    crate::spice::guard_tran(&crate::spice::render(crate::spice::template(template)?, &params)?)
 }
 
 /// Search limits, all fixed by the job so the deck text fixes the result.
@@ -252,12 +252,14 @@ pub fn search_verdict(
 pub struct Predicted {
     pub setup: [f64; 2],
     pub hold: [f64; 2],
+    /// a flip-flop's least D-to-Q point, as its distance above the capture boundary
+    pub least: Option<f64>,
 }
 
 impl Predicted {
     /// A bracket of half-width `margin` about each predicted value.
     pub fn about(setup: f64, hold: f64, margin: f64) -> Predicted {
-        Predicted { setup: [setup - margin, setup + margin], hold: [hold - margin, hold + margin] }
+        Predicted { setup: [setup - margin, setup + margin], hold: [hold - margin, hold + margin], least: None }
     }
 }
 

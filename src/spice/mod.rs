@@ -38,6 +38,8 @@ pub fn template(name: &str) -> Result<&'static str> {
         "flop_constraint" => include_str!("../../templates/flop_constraint.sp"),
         "flop_edge" => include_str!("../../templates/flop_edge.sp"),
         "bisect" => include_str!("../../templates/bisect.sp"),
+        "flop_stencil" => include_str!("../../templates/flop_stencil.sp"),
+        "flop_fit" => include_str!("../../templates/flop_fit.sp"),
         "flop_direct" => include_str!("../../templates/flop_direct.sp"),
         "flop_contour" => include_str!("../../templates/flop_contour.sp"),
         "latch_constraint" => include_str!("../../templates/latch_constraint.sp"),
@@ -152,6 +154,53 @@ impl Record {
     }
 }
 
+/// A transient that ngspice abandons with "Timestep too small" is run again at half the
+/// step, because the collapse comes from where the step grid falls against the stimulus's
+/// corners and a finer grid passes it. Each `tran STEP STOP` line of a control block gains
+/// that retry. A retry echoes `eptick retry`, and a transient that fails twice echoes
+/// `eptick aborted`, which fails the deck.
+pub fn guard_tran(deck: &str) -> Result<String> {
+    let mut out = String::with_capacity(deck.len() * 2);
+    let mut inside = false;
+    for line in deck.lines() {
+        let trimmed = line.trim();
+        let lower = trimmed.to_ascii_lowercase();
+        if lower.starts_with(".control") {
+            inside = true;
+        } else if lower.starts_with(".endc") {
+            inside = false;
+        }
+        let words: Vec<&str> = trimmed.split_whitespace().collect();
+        if !inside || words.len() != 3 || words[0] != "tran" {
+            out.push_str(line);
+            out.push('\n');
+            continue;
+        }
+        let step: f64 = words[1].parse().map_err(|_| anyhow!("tran step {} is not a number", words[1]))?;
+        let stop: f64 = words[2].parse().map_err(|_| anyhow!("tran stop {} is not a number", words[2]))?;
+        let indent = &line[..line.len() - line.trim_start().len()];
+        let end = num(stop - step);
+        for text in [
+            format!("tran {} {}", words[1], words[2]),
+            "let const.tend = time[length(time) - 1]".to_string(),
+            format!("if tend lt {end}"),
+            "  echo \"eptick retry at=$&tend\"".to_string(),
+            "  destroy all".to_string(),
+            format!("  tran {} {}", num(step / 2.0), words[2]),
+            "  let const.tend = time[length(time) - 1]".to_string(),
+            format!("  if tend lt {end}"),
+            "    echo \"eptick aborted at=$&tend\"".to_string(),
+            "  end".to_string(),
+            "end".to_string(),
+        ] {
+            out.push_str(indent);
+            out.push_str(&text);
+            out.push('\n');
+        }
+    }
+    Ok(out)
+}
+
 /// ngspice prints this when a `meas ... when` finds no crossing. The decks preset such
 /// values to -1 before measuring, so the message is expected and harmless.
 fn benign_error(line: &str) -> bool {
@@ -163,9 +212,21 @@ fn benign_error(line: &str) -> bool {
 pub fn parse_output(stdout: &str) -> Result<Vec<Record>> {
     let mut records = Vec::new();
     let mut done = false;
+    // transients abandoned and run again; ngspice writes the reason to stderr, which lands
+    // out of order with the echoed lines, so they are counted, not placed
+    let retries = stdout.lines().filter(|l| l.trim().starts_with("eptick retry ")).count();
+    let mut collapses = 0;
     for (number, line) in stdout.lines().enumerate() {
         let trimmed = line.trim();
         let lower = trimmed.to_ascii_lowercase();
+        if lower.contains("timestep too small") || lower == "tran simulation(s) aborted" {
+            if lower.contains("timestep too small") {
+                collapses += 1;
+            }
+            if collapses <= retries {
+                continue;
+            }
+        }
         if (lower.contains("error") || lower.starts_with("warning from checkvalid") || lower.contains("no such vector")
             || lower.contains("no such variable") || lower.contains("timestep too small") || lower.contains("aborted"))
             && !benign_error(trimmed)
@@ -286,5 +347,28 @@ mod tests {
         assert!(render("x {{a}} {{b}}", &params).is_err());
         assert!(render("x", &params).is_err(), "unused parameter");
         assert!(render("x {{a", &params).is_err());
+    }
+
+    #[test]
+    fn a_collapsed_transient_is_run_again_at_half_the_step() {
+        let deck = "* t\n.control\nlet n = 0\n  tran 2.000000e-12 1.000000e-8\n.endc\ntran 1 2\n";
+        let guarded = guard_tran(deck).unwrap();
+        assert!(guarded.contains("  tran 2.000000e-12 1.000000e-8\n  let const.tend"), "{guarded}");
+        assert!(guarded.contains("    tran 1.000000e-12 1.000000e-8"), "{guarded}");
+        assert!(guarded.contains("if tend lt 9.998000e-9"), "{guarded}");
+        // outside the control block nothing changes
+        assert!(guarded.ends_with(".endc\ntran 1 2\n"));
+        assert!(guard_tran(".control\ntran x 1e-9\n.endc\n").is_err());
+    }
+
+    #[test]
+    fn a_collapse_passes_only_with_its_retry() {
+        let collapse = "doAnalyses: TRAN:  Timestep too small; time = 7.40833e-09, timestep = 2.5e-24: trouble with node \"vd#branch\"\ntran simulation(s) aborted";
+        let retried = deck_output(&format!("{collapse}\neptick retry at=7.4E-09\neptick tm edge=rise s=1.5E-11 out=1 dly=1.8E-10"));
+        assert_eq!(parse_output(&retried).unwrap().len(), 2);
+        let unretried = deck_output(&format!("{collapse}\neptick tm edge=rise s=1.5E-11 out=1 dly=1.8E-10"));
+        assert!(parse_output(&unretried).is_err());
+        let twice = deck_output(&format!("{collapse}\n{collapse}\neptick retry at=7.4E-09\neptick tm edge=rise s=1.5E-11 out=1 dly=1.8E-10"));
+        assert!(parse_output(&twice).is_err());
     }
 }
