@@ -6,6 +6,7 @@ pub mod constraint;
 pub mod latch;
 pub mod nldm;
 pub mod ramp;
+pub mod repeat;
 
 use crate::cell::CellDesc;
 use crate::job::Job;

@@ -46,6 +46,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "latch_reference" => include_str!("../../templates/latch_reference.sp"),
         "flop_point_search" => include_str!("../../templates/flop_point_search.sp"),
         "flop_reference" => include_str!("../../templates/flop_reference.sp"),
+        "flop_repeat" => include_str!("../../templates/flop_repeat.sp"),
         "measure_q" => include_str!("../../templates/measure_q.sp"),
         "comb_table" => include_str!("../../templates/comb_table.sp"),
         "flop_table" => include_str!("../../templates/flop_table.sp"),
