@@ -193,7 +193,7 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
 }
 
 /// The levels D moves between and the outcome fragment for one D edge.
-fn measure(conditions: &Conditions, layout: &Layout, edge: Edge) -> Result<(f64, f64, String)> {
+pub(crate) fn measure(conditions: &Conditions, layout: &Layout, edge: Edge) -> Result<(f64, f64, String)> {
     let vdd = conditions.nom_voltage;
     let (v0, v1, threshold) = match edge {
         Edge::Rise => (0.0, vdd, conditions.output_threshold_pct_rise),
@@ -282,7 +282,7 @@ pub fn point_search_deck(
     Ok(Deck { name: format!("{} contour points {:.0}p/{:.0}p", subckt.name, clock_slew * 1e12, data_slew * 1e12), text })
 }
 
-fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body: String) -> Result<String> {
+pub(crate) fn bench(setting: &Setting, subckt: &Subckt, layout: &Layout, title: &str, body: String) -> Result<String> {
     let values = [
         ("clock_ramp", layout.clock_ramp),
         ("t_init", layout.t_init),

@@ -8,6 +8,7 @@ pub mod latch;
 pub mod nldm;
 pub mod ramp;
 pub mod refine;
+pub mod repeat;
 pub mod search;
 pub mod trace;
 
@@ -192,6 +193,10 @@ fn characterise_cell(
         if let Some(handle) = constraints {
             let (points, arcs, excluded, constraint_notes) = handle.join().map_err(|_| anyhow!("the constraint thread panicked"))??;
             notes.extend(constraint_notes);
+            if desc.kind == "flip_flop" && !points.is_empty() {
+                let (_, line) = repeat::run(setting, runner, subckt, &points)?;
+                notes.push(line);
+            }
             model.constraints = points;
             model.arcs.extend(arcs);
             model.excluded.extend(excluded);

@@ -169,6 +169,10 @@ pub fn test_points(xs: &[f64], ys: &[f64], seed: u64, count: usize) -> Vec<(f64,
             return u;
         }
     };
+    // a single value has no interval to draw in, and nothing is interpolated along it
+    if xs.len() < 2 || ys.len() < 2 {
+        return Vec::new();
+    }
     let (nx, ny) = (xs.len() - 1, ys.len() - 1);
     let mut points = Vec::new();
     for k in 0..count {
@@ -285,6 +289,7 @@ mod tests {
         assert!(points[0].0 > xs[2]);
         assert!(points[1].1 > ys[1]);
         assert_eq!(points, test_points(&xs, &ys, 130, 4));
+        assert!(test_points(&xs[..1], &ys, 130, 4).is_empty());
         assert_ne!(points, test_points(&xs, &ys, 131, 4));
     }
 }
