@@ -1,5 +1,5 @@
 //! Refinement of a two-axis grid, for the constraint tables. A round measures the centre of
-//! every grid cell and the midpoints of its edges; a centre that bilinear interpolation
+//! every grid cell and the midpoints of its edges, both geometric; a centre that bilinear interpolation
 //! misses by more than its target calls for a split of the axis whose edge midpoints show
 //! the miss. Each round halves, in each axis, the one interval whose centre misses by the
 //! largest factor, and an axis stops at its cap.
@@ -7,8 +7,12 @@
 use anyhow::{anyhow, Result};
 use std::collections::{BTreeMap, BTreeSet};
 
+/// The geometric midpoint of two slews. Setup and hold bend most at small slews, so halving
+/// each interval in the logarithm puts the values where the bend is, as the kit's own
+/// geometric delay indexes do; an arithmetic halving of 10 ps to 500 ps needs four rounds to
+/// come below 50 ps.
 pub fn midpoint(a: f64, b: f64) -> f64 {
-    (a + b) / 2.0
+    (a * b).sqrt()
 }
 
 /// Grid points, cell centres and edge midpoints of a grid.
@@ -263,15 +267,15 @@ mod tests {
 
     #[test]
     fn split_axis_halves_one_interval() {
-        assert_eq!(split_axis(&[0.0, 2.0, 6.0], Some(1)), vec![0.0, 2.0, 4.0, 6.0]);
-        assert_eq!(split_axis(&[0.0, 2.0, 6.0], None), vec![0.0, 2.0, 6.0]);
+        assert_eq!(split_axis(&[1.0, 2.0, 8.0], Some(1)), vec![1.0, 2.0, 4.0, 8.0]);
+        assert_eq!(split_axis(&[1.0, 2.0, 8.0], None), vec![1.0, 2.0, 8.0]);
     }
 
     #[test]
     fn refinement_points_of_a_grid() {
-        let points = refinement_points(&[0.0, 2.0], &[0.0, 4.0, 8.0]);
+        let points = refinement_points(&[1.0, 4.0], &[1.0, 9.0, 16.0]);
         assert_eq!(points.len(), 3 * 5);
-        assert!(points.contains(&(1.0, 6.0)) && points.contains(&(2.0, 2.0)) && points.contains(&(1.0, 8.0)));
+        assert!(points.contains(&(2.0, 12.0)) && points.contains(&(4.0, 3.0)) && points.contains(&(2.0, 16.0)));
     }
 
     #[test]

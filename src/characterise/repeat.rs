@@ -349,7 +349,7 @@ mod tests {
         let layout = layout(&setting.conditions, 10e-12, 20e-12).unwrap();
         let moved = shifted(&layout, 0.37 * layout.t_step);
         assert!(repeat.contains(&format!("alterparam te = {}", num(moved.t_edge))));
-        assert!(repeat.contains(&format!("let dly = tq - {}", num(moved.t_edge))));
+        assert!(repeat.contains(&format!("trig at={}", num(moved.t_edge))));
         assert!(repeat.contains(&format!("tran {} {}", num(layout.t_step), num(moved.t_stop))));
         assert!(repeat.contains(&format!("from={}", num(moved.t_edge - layout.clock_ramp / 2.0))));
         // and puts the bench back for the next point
