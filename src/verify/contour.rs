@@ -169,16 +169,15 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
         // in the same decks, so the cache answers them where the job ran the kit's netlist
         let table_arcs: Vec<&crate::model::ArcModel> = model.arcs.iter().filter(|a| a.timing_type.starts_with("setup") || a.timing_type.starts_with("hold")).collect();
         let bench = constraint_grid::Bench::of(&desc.kind)?;
-        let mut table_groups = Vec::new();
+
+        let mut tested = Vec::new();
         if let Some(arc) = table_arcs.first() {
             let table = arc.tables.first().ok_or_else(|| anyhow!("{name}: {} has no table", arc.timing_type))?;
             let (clocks, datas) = (table.index_1.clone(), table.index_2.clone());
             let set = constraint_grid::PairSet::from_points(&model.constraints);
-            let pairs = constraint_grid::test_pairs(&clocks, &datas, job)?;
-            for (group, deck) in constraint_grid::decks(bench, &setting, &subckt, &clocks, &datas, &set, &pairs, &limits)? {
-                decks.push(deck);
-                table_groups.push(group);
-            }
+            let table_pairs = constraint_grid::test_pairs(&clocks, &datas, job)?;
+            // the characteriser's own searches, with its retries from wider brackets
+            tested = constraint_grid::search(bench, &setting, &subckt, runner, &clocks, &datas, &set, &table_pairs, &limits)?;
         }
 
         let outputs = runner.run(&decks);
@@ -211,27 +210,20 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
                 }
             }
         }
-        for group in &table_groups {
-            let output = outputs.next().unwrap()?;
-            for (id, &(clock, data)) in group.iter().enumerate() {
-                let records = search::pair_records(&output.records, id)?;
-                let values = match (bench.read(&records, Edge::Rise, clock, data, &limits)?, bench.read(&records, Edge::Fall, clock, data, &limits)?) {
-                    (Ok(rise), Ok(fall)) => Some(constraint_grid::Measured { rise, fall }.values()),
-                    _ => None,
-                };
-                for arc in &table_arcs {
-                    for table in &arc.tables {
-                        let k = constraint_grid::TABLES
-                            .iter()
-                            .position(|(kind, name)| arc.timing_type.starts_with(kind) && *name == table.name)
-                            .ok_or_else(|| anyhow!("{name}: no search fills {} {}", arc.timing_type, table.name))?;
-                        let predicted = crate::table::lookup(table, clock, data)?;
-                        let what = format!("{name} {} {} at clock slew {:.1} ps, data slew {:.1} ps", arc.timing_type, table.name, clock * 1e12, data * 1e12);
-                        table_rows.push(match values {
-                            Some(values) => Row { what, predicted, measured: values[k], passed: within_constraint_bound(predicted, values[k]) },
-                            None => Row { what: format!("{what} (search failed)"), predicted, measured: f64::NAN, passed: false },
-                        });
-                    }
+        for ((clock, data), result) in tested {
+            let values = result.ok().map(|m| m.values());
+            for arc in &table_arcs {
+                for table in &arc.tables {
+                    let k = constraint_grid::TABLES
+                        .iter()
+                        .position(|(kind, name)| arc.timing_type.starts_with(kind) && *name == table.name)
+                        .ok_or_else(|| anyhow!("{name}: no search fills {} {}", arc.timing_type, table.name))?;
+                    let predicted = crate::table::lookup(table, clock, data)?;
+                    let what = format!("{name} {} {} at clock slew {:.1} ps, data slew {:.1} ps", arc.timing_type, table.name, clock * 1e12, data * 1e12);
+                    table_rows.push(match values {
+                        Some(values) => Row { what, predicted, measured: values[k], passed: within_constraint_bound(predicted, values[k]) },
+                        None => Row { what: format!("{what} (search failed)"), predicted, measured: f64::NAN, passed: false },
+                    });
                 }
             }
         }

@@ -31,15 +31,41 @@ compiled into the binary from `jobs/default.toml`. A run writes:
 | `build/reports/misses.txt` | second calculations that disagree and parts left out, which `signoff/pending` must list, with a `left_out:cell` row for each cell left out of the libraries |
 | `build/cache/` | deck results by the SHA-256 of the deck text (`EPTICK_CACHE` names another folder) |
 
+## Constraint tables
+
+Setup and hold tables start on the kit's constraint grid (10 ps, 500 ps and 1.5 ns for both
+the clock and the data slew), searched from wide brackets. Each round then searches the
+centre and the edge midpoints of every grid cell, from brackets that the measured corners
+around them predict, and halves the interval of each axis whose centre misses bilinear
+interpolation by the most, where it misses by more than 2.5 ps, up to 9 values an axis.
+Halving is geometric, because setup and hold bend most at small slews. When the grid is
+final, the tables are tested at seeded slew pairs drawn inside it and at the job's fixed
+`verify_pairs`, within 5 ps. A cell whose grid still misses at the cap, or whose test pairs
+miss, is left out of the library with the error.
+
+A flip-flop's setup is the vertex of a least-squares parabola of `s + tcq` through five
+points, 1.25 ps apart, about its least D-to-Q point: the search's least point, or, where
+the pairs around predict it, the capture boundary plus the predicted distance (the search
+runs where the prediction's vertex lands more than a step from its centre). A transient
+that ngspice abandons with "Timestep too small" is run again at half the step. The report
+gives each final grid, its cost, the worst centre of its last round, the test pairs, and the
+bench's repeatability (one point run again with the stimulus shifted by a fraction of the
+step).
+
+## Direct checks
+
 `eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
 direct runs just either side of each flip-flop hold at the first slew pair, and a direct run
 of tccq at one point off the grid (and for the latch, either side of setup and hold), written
 to `build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-to-Q and latch
 D-to-Q tables with direct runs at seeded points off the grid, and `eptick verify contour JOB`
-searches the contours at points the tracer never visited and the constraint tables at seeded
-slew pairs off the grid. Both run on the kit's netlists whatever the job names, and write
-`build/reports/verify_*.md`. Where the job too ran the kit's netlists, the clock-to-Q decks are
-the characteriser's own test-point decks, and the cache answers them. Every command prints its deck and transient counts at the end.
+searches the contours at points the tracer never visited and the constraint tables at the
+test pairs of the refined grid. Both run on the kit's netlists whatever the job names, and
+write `build/reports/verify_*.md`. Where the job too ran the kit's netlists, the decks are
+the characteriser's own test-point and test-pair decks, and the cache answers them instead of
+ngspice. Every figure of both commands gates, except those of contours the job leaves out,
+whose misses stand on `signoff/pending`. Every command prints its deck and transient counts
+at the end.
 `-j N` sets the number of ngspice workers (one per core by default) and `--build DIR` the
 output folder.
 
