@@ -25,10 +25,11 @@ characterise: build
 second: build
 	$(EPTICK) -j $(JOBS) second $(JOB)
 
-# direct runs at points the characteriser never measured
+# direct runs at points the characteriser never measured, and whole rings
 verify: build
 	$(EPTICK) -j $(JOBS) verify clock-to-q $(JOB)
 	$(EPTICK) -j $(JOBS) verify contour $(JOB)
+	$(EPTICK) -j $(JOBS) verify rings $(JOB) tests/cases/rings/*.toml
 
 readcheck:
 	EPTICK_LIB=$(LIB) sta -no_init -exit tcl/read_lib.tcl

@@ -1,8 +1,10 @@
 //! What the kit's own files say: the Liberty header's conditions, the shape and index ranges
-//! of one cell's tables, a cell's area from the LEF and where the kit keeps its files.
+//! of one cell's tables, a cell's area from the LEF and where the kit keeps its files. The
+//! shipped delay tables themselves are read only for the ring comparison, and never reach a
+//! library we write.
 
 use crate::liberty::parse::{self, parse_number, Group, Value};
-use crate::model::{ArcShape, Conditions, DriverWaveform, KitRanges, Units};
+use crate::model::{ArcShape, Conditions, DriverWaveform, KitRanges, PinCapacitance, Table, Units};
 use anyhow::{anyhow, bail, Context, Result};
 use std::fmt::Display;
 use std::path::{Path, PathBuf};
@@ -385,6 +387,102 @@ pub fn arc_shapes(lib: &Path, cell: &str) -> Result<Vec<ArcShape>> {
     }
     arcs.sort();
     Ok(arcs)
+}
+
+/// One combinational timing group of the kit's Liberty, with its tables in SI units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ShippedArc {
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_sense: Option<String>,
+    pub tables: Vec<Table>,
+}
+
+/// The input capacitances and combinational delay tables of one cell as the kit ships them.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ShippedCell {
+    pub name: String,
+    pub capacitances: Vec<PinCapacitance>,
+    pub arcs: Vec<ShippedArc>,
+}
+
+pub fn shipped_cell(lib: &Path, cell: &str) -> Result<ShippedCell> {
+    let (header, file) = library_header(lib)?;
+    let units = Header { group: &header, file: &file }.units()?;
+    let group = parse::read_cell(lib, cell)?;
+    let place = |line: usize| format!("{file}: cell {cell}, line {line}");
+
+    let mut capacitances = Vec::new();
+    let mut arcs = Vec::new();
+    for pin in cell_pins(&group, &file)? {
+        let name = pin.name().unwrap_or("");
+        if pin.simple("direction") == Some("input") {
+            let read = |attribute: &str| -> Result<Option<f64>> {
+                match pin.attr(attribute) {
+                    None => Ok(None),
+                    Some(_) => pin.number(attribute).map(|c| Some(si(c, units.capacitance_f))).map_err(|e| anyhow!("{}: {e:#}", place(pin.line))),
+                }
+            };
+            let plain = read("capacitance")?;
+            let edge = |attribute: &str| -> Result<f64> {
+                read(attribute)?.or(plain).ok_or_else(|| anyhow!("{}: input {name} has neither {attribute} nor capacitance", place(pin.line)))
+            };
+            capacitances.push(PinCapacitance { pin: name.to_string(), rise: edge("rise_capacitance")?, fall: edge("fall_capacitance")? });
+        }
+
+        for timing in pin.groups_of("timing") {
+            if timing.simple("timing_type").unwrap_or("combinational") != "combinational" {
+                continue;
+            }
+            // a state-dependent group holds only part of the arc, and the ring cannot choose
+            if timing.attr("when").is_some() {
+                bail!("{}: the timing group carries a when condition, which this reader does not choose between", place(timing.line));
+            }
+            let related = timing.simple("related_pin").ok_or_else(|| anyhow!("{}: the timing group has no related_pin", place(timing.line)))?;
+            let mut tables = Vec::new();
+            for table in timing.groups.iter().filter(|g| DELAY_TABLES.contains(&g.kind.as_str())) {
+                tables.push(shipped_table(table, &header, &units).map_err(|e| anyhow!("{}: {} {e:#}", place(table.line), table.kind))?);
+            }
+            for related_pin in related.split_whitespace() {
+                if arcs.iter().any(|a: &ShippedArc| a.related_pin == related_pin && a.pin == name) {
+                    bail!("{}: a second combinational group from {related_pin} to {name}", place(timing.line));
+                }
+                arcs.push(ShippedArc {
+                    related_pin: related_pin.to_string(),
+                    pin: name.to_string(),
+                    timing_sense: timing.simple("timing_sense").map(str::to_string),
+                    tables: tables.clone(),
+                });
+            }
+        }
+    }
+    Ok(ShippedCell { name: cell.to_string(), capacitances, arcs })
+}
+
+/// A delay or transition table with slew as index_1 and load as index_2, whichever way round
+/// its template has them.
+fn shipped_table(table: &Group, header: &Group, units: &Units) -> Result<Table> {
+    let axes = table_axes(table, header)?;
+    let [(first, index_1), (second, index_2)] = axes.as_slice() else {
+        bail!("has {} axes where a slew and a load were expected", axes.len());
+    };
+    let rows = table.float_rows("values")?;
+    if rows.len() != index_1.len() || rows.iter().any(|row| row.len() != index_2.len()) {
+        bail!("values do not fill {} rows of {}", index_1.len(), index_2.len());
+    }
+    let time = |values: &[f64]| values.iter().map(|&v| si(v, units.time_s)).collect::<Vec<f64>>();
+    let load = |values: &[f64]| values.iter().map(|&v| si(v, units.capacitance_f)).collect::<Vec<f64>>();
+    let values: Vec<Vec<f64>> = rows.iter().map(|row| time(row)).collect();
+    match (axis(first), axis(second)) {
+        (Some(Axis::Slew), Some(Axis::Load)) => Ok(Table { name: table.kind.clone(), index_1: time(index_1), index_2: load(index_2), values }),
+        (Some(Axis::Load), Some(Axis::Slew)) => Ok(Table {
+            name: table.kind.clone(),
+            index_1: time(index_2),
+            index_2: load(index_1),
+            values: (0..index_2.len()).map(|j| values.iter().map(|row| row[j]).collect()).collect(),
+        }),
+        _ => bail!("has axes {first} and {second}, where a slew and a load were expected"),
+    }
 }
 
 // LEF

@@ -8,6 +8,7 @@ pub mod model;
 pub mod netlist;
 pub mod output;
 pub mod pending;
+pub mod ring;
 pub mod second;
 pub mod spice;
 pub mod table;

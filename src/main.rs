@@ -12,6 +12,8 @@ commands:
   second [JOB]         direct runs either side of hold and at one tccq point, against build/models/
   verify clock-to-q [JOB]  clock-to-Q and latch D-to-Q tables at the seeded points off the grid
   verify contour [JOB]     contours and constraint tables at points the characteriser never measured
+  verify rings JOB RING... ring periods against direct runs of the whole rings
+  ring RING...         ring periods from build/models/, with the kit's shipped tables beside them
   pending LIST --lib FILE [--lib FILE...] --contours CSV MISSES...
                        print the pending list and hold it to the libraries, contours.csv and misses
                        this build wrote (a library named *_contours is taken as the contour library)";
@@ -107,12 +109,26 @@ fn real_main() -> Result<()> {
             }
             Ok(())
         }
+        "ring" => {
+            let (text, predicted) = eptick::ring::command(&load_job(None)?, &options.build, rest)?;
+            let path = options.build.join("reports/rings.md");
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            std::fs::write(&path, &text)?;
+            print!("{text}");
+            println!("decks: 0 (0 run, 0 cached, 0 failed), transients: 0");
+            let failed = predicted.iter().filter(|p| p.ours.is_err()).count();
+            if failed > 0 {
+                bail!("{failed} of {} rings have no period from our tables; see {}", predicted.len(), path.display());
+            }
+            Ok(())
+        }
         "verify" => {
             let what = rest.first().map(String::as_str).unwrap_or("");
             let job = load_job(rest.get(1))?;
             let paths = characterise::kit_paths(&job)?;
             let runner = Runner::new(&options.build, options.workers, &paths.models)?;
             let (title, rows, tables, left_out) = match what {
+                "rings" => return eptick::verify::rings::command(&job, &options.build, &runner, rest.get(2..).unwrap_or(&[])),
                 "clock-to-q" => {
                     let rows = eptick::verify::clock_to_q::run(&job, &options.build, &runner)?;
                     ("Clock-to-Q and latch D-to-Q at seeded points off the grid", rows, vec![], vec![])
@@ -121,7 +137,7 @@ fn real_main() -> Result<()> {
                     let outcome = eptick::verify::contour::run(&job, &options.build, &runner)?;
                     ("Contours and constraint tables at unseen points", outcome.contour_rows, outcome.table_rows, outcome.left_out_rows)
                 }
-                other => bail!("eptick verify {other:?}: the verify commands are clock-to-q and contour"),
+                other => bail!("eptick verify {other:?}: the verify commands are clock-to-q, contour and rings"),
             };
             let summary = runner.summary();
             let gated: Vec<_> = rows.iter().chain(tables.iter()).cloned().collect();

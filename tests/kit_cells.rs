@@ -1,4 +1,5 @@
-use eptick::kit::{arc_shapes, kit_paths, kit_ranges, lef_area, KitPaths};
+use eptick::kit::{arc_shapes, kit_paths, kit_ranges, lef_area, shipped_cell, KitPaths};
+use eptick::table::lookup;
 use eptick::model::ArcShape;
 use std::path::PathBuf;
 
@@ -88,4 +89,56 @@ fn unknown_cell_fails() {
     assert!(message.contains("no cell sky130_fd_sc_hd__nocell"), "{message}");
     let message = format!("{:#}", lef_area(&paths.lef, "sky130_fd_sc_hd__nocell").unwrap_err());
     assert!(message.contains("no MACRO sky130_fd_sc_hd__nocell"), "{message}");
+}
+
+#[test]
+fn shipped_tables_turn_a_load_first_template_round() {
+    let cell = shipped_cell(&case("shipped.lib"), "demo_inv").unwrap();
+    let pin = &cell.capacitances[0];
+    assert_eq!(pin.pin, "A");
+    assert!(near(pin.rise, 2.6e-15) && near(pin.fall, 2.4e-15));
+    let [arc] = cell.arcs.as_slice() else { panic!("{:?}", cell.arcs) };
+    assert_eq!((arc.related_pin.as_str(), arc.pin.as_str(), arc.timing_sense.as_deref()), ("A", "Y", Some("negative_unate")));
+    let rise = arc.tables.iter().find(|t| t.name == "cell_rise").unwrap();
+    assert!(near(rise.index_1[1], 700e-12) && near(rise.index_2[1], 4e-15), "{rise:?}");
+    // the file's row for 4 fF is 13, 14 ps at 10 and 700 ps
+    assert!(near(lookup(rise, 10e-12, 4e-15).unwrap(), 13e-12));
+    assert!(near(lookup(rise, 700e-12, 1e-15).unwrap(), 12e-12));
+    let fall_transition = arc.tables.iter().find(|t| t.name == "fall_transition").unwrap();
+    assert!(near(lookup(fall_transition, 700e-12, 4e-15).unwrap(), 44e-12));
+    assert_eq!(arc.tables.len(), 4);
+}
+
+#[test]
+fn shipped_capacitance_falls_back_to_the_plain_attribute() {
+    let cell = shipped_cell(&case("shipped.lib"), "demo_buf").unwrap();
+    assert!(near(cell.capacitances[0].rise, 1.5e-15) && near(cell.capacitances[0].fall, 1.5e-15));
+    assert_eq!(cell.arcs[0].timing_sense.as_deref(), Some("positive_unate"));
+}
+
+#[test]
+fn shipped_cells_that_cannot_be_read_fail() {
+    let lib = case("shipped.lib");
+    for (cell, expected) in [
+        ("demo_when", "when condition"),
+        ("demo_garbled", "`1.5x` is not a number"),
+        ("demo_short", "values do not fill 2 rows of 2"),
+        ("demo_none", "no cell demo_none"),
+    ] {
+        let message = format!("{:#}", shipped_cell(&lib, cell).unwrap_err());
+        assert!(message.contains(expected), "{cell}: {message}");
+    }
+}
+
+#[test]
+fn kit_inv_4_as_shipped() {
+    let cell = shipped_cell(&kit().lib, "sky130_fd_sc_hd__inv_4").unwrap();
+    assert!(near(cell.capacitances[0].rise, 9.408e-15) && near(cell.capacitances[0].fall, 8.6e-15));
+    let fall = cell.arcs[0].tables.iter().find(|t| t.name == "cell_fall").unwrap();
+    assert!(near(fall.values[0][0], 11.9441e-12) && near(fall.values[6][0], -53.7422e-12));
+    assert!(near(fall.index_1[6], 1.5e-9) && near(fall.index_2[6], 563.059e-15));
+    let nand = shipped_cell(&kit().lib, "sky130_fd_sc_hd__nand2_1").unwrap();
+    let mut arcs: Vec<&str> = nand.arcs.iter().map(|a| a.related_pin.as_str()).collect();
+    arcs.sort();
+    assert_eq!(arcs, ["A", "B"]);
 }

@@ -69,6 +69,45 @@ at the end.
 `-j N` sets the number of ngspice workers (one per core by default) and `--build DIR` the
 output folder.
 
+## Ring oscillators
+
+A ring description in `tests/cases/rings/` lists the stages in order. Each stage names its
+cell, the input pin in the loop, the level every other input is tied to, and the wire
+capacitance on its output net in farads. Stage k drives stage k + 1 and the last stage drives
+the first, so a ring needs at least three stages and an odd number of inverting ones.
+
+| ring | stages | wire on every net |
+|---|---|---|
+| `inv_1_x11` | 11 `inv_1` | none |
+| `nand2_enable_x11` | `nand2_1` with B (the enable) tied high, then 10 `inv_1` | 1 fF |
+| `inv_4_x7` | 7 `inv_4` | 4 fF |
+| `inv_1_inv_4_x9` | `inv_1` and `inv_4` by turns, 9 stages | 2 fF |
+
+`eptick ring RING...` predicts each period from the models in `build/models/`. A stage's rise
+and fall delays are looked up in its tables at its input slew and its load, which is the next
+stage's measured input capacitance (for the edge on the net) plus the wire. The input slews
+are the previous stage's transitions, so they are passed around the ring until no slew moves
+by more than 0.01 ps, in at most 50 rounds. An edge passes every stage once rising and once
+falling in a period, so the period is the sum of all the rise and fall delays. The command
+prints and writes to `build/reports/rings.md` each stage's slews, loads and delays, with the
+same prediction made from the kit's shipped tables and pin capacitances beside it. The shipped
+tables are read for that comparison only.
+
+A ring fails with the ring and the stage named when a cell is left out of the library, when
+a pin or a tie is not one the cell has, when a tie differs from the side state the tables were
+measured in (the `nand2_1` A arc is measured with B high), when a slew or load falls outside
+a table, and when the slews still move after 50 rounds.
+
+`eptick verify rings JOB RING...` runs each whole ring on the kit's plain netlists, one deck
+and one transient a ring. The run starts with net 0 low and every other net at the level its
+driver's input gives, so only the stage that closes the ring starts against its input. The
+period is the mean of the 8 periods of net 0 that follow its first 4 rising crossings. Those
+periods must agree within 0.5 %, and net 0 must still swing past 10 % and 90 % of vdd at the
+end of the run, or the ring has no direct figure and fails. A prediction passes within 10 %
+of the direct period. The report, `build/reports/verify_rings.md`, gives both predictions
+against the direct period and each stage's measured delays and slews beside the predicted
+ones.
+
 ## What the project needs on the machine
 
 | tool | used for |
@@ -105,13 +144,13 @@ field of the key, as in `left_out:arc:sky130_fd_sc_hd__inv_1:A-Y` or
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `verify`, `second`, `job`, `output`, `pending` |
+| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `ring`, `verify`, `second`, `job`, `output`, `pending` |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions: function, pins and every arc in Liberty's names |
 | `jobs/` | what to characterise (`ci.toml` is the fixed CI sample) |
 | `tcl/`, `yosys/` | the OpenSTA and Yosys read checks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the CI library as committed, which signoff holds to the one CI builds |
-| `tests/` | integration tests, `tests/cases/` (inputs we write) and `tests/faults/` (deliberate test bugs) |
+| `tests/` | integration tests, `tests/cases/` (inputs we write, the rings among them) and `tests/faults/` (deliberate test bugs) |
 | `doc/` | the design review table |
 | `reports/` | short reports of CI runs |
