@@ -160,7 +160,8 @@ impl Record {
 /// step, because the collapse comes from where the step grid falls against the stimulus's
 /// corners and a finer grid passes it. Each `tran STEP STOP` line of a control block gains
 /// that retry. A retry echoes `eptick retry`, and a transient that fails twice echoes
-/// `eptick aborted`, which fails the deck.
+/// `eptick aborted`, which fails the deck. The retry tests `tend` in the const plot, so the
+/// deck must create it (`let tend = 0`) before its first transient.
 pub fn guard_tran(deck: &str) -> Result<String> {
     let mut out = String::with_capacity(deck.len() * 2);
     let mut inside = false;
