@@ -5,7 +5,7 @@
 //! and the same deck can go on to trace the edge's contour.
 
 use super::ramp::{full_swing, Edge};
-use super::search::{self, point_searches, search_verdict, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
+use super::search::{self, point_searches, search_verdict, search_verdict_near, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
 use crate::netlist::Subckt;
@@ -427,7 +427,10 @@ pub fn read_edge(
 
     // hold
     let hold_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "hold").collect();
-    let hold = match search_verdict(&hold_steps, "h", |r| Ok(r.outcome()? == spice::Outcome::Captured && r.value("dly")? <= limit), limits)? {
+    let hold_end = find("holdresult")?.value("hi")?;
+    let near = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured && (r.value("dly")? - limit).abs() <= 1e-5 * limit);
+    let pass = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured && r.value("dly")? <= limit);
+    let hold = match search_verdict_near(&hold_steps, "h", pass, near, Some(hold_end), limits)? {
         Verdict::Found(value) => value,
         Verdict::EndsAgree => return Ok(Err(EdgeFailure::EndsAgree("hold"))),
         Verdict::OutOfSteps => return Ok(Err(EdgeFailure::OutOfSteps("hold"))),

@@ -213,7 +213,7 @@ pub fn search(
         };
         for (id, &(clock, data)) in group.iter().enumerate() {
             let records = pair_records(&output.records, id).map_err(|e| anyhow!("{}: {e}", deck.name))?;
-            results.push(((clock, data), read_pair(bench, &records, clock, data, limits)?));
+            results.push(((clock, data), read_checked(bench, &records, clock, data, limits)));
         }
     }
     // wider brackets for pairs whose ends agreed
@@ -239,10 +239,19 @@ pub fn search(
                 }
             };
             let records = pair_records(&output.records, 0)?;
-            results[k].1 = read_pair(bench, &records, clock, data, limits)?;
+            results[k].1 = read_checked(bench, &records, clock, data, limits);
         }
     }
     Ok(results)
+}
+
+/// A pair whose lines disagree with themselves fails like a failed search, with the reason,
+/// and the cell is left out; the job goes on.
+fn read_checked(bench: Bench, records: &[crate::spice::Record], clock: f64, data: f64, limits: &SearchLimits) -> std::result::Result<Measured, String> {
+    match read_pair(bench, records, clock, data, limits) {
+        Ok(result) => result,
+        Err(error) => Err(format!("the deck's lines disagree: {error:#}")),
+    }
 }
 
 fn read_pair(bench: Bench, records: &[crate::spice::Record], clock: f64, data: f64, limits: &SearchLimits) -> Result<std::result::Result<Measured, String>> {

@@ -3,7 +3,7 @@
 //! GATE falls with D to Q still at most tpdq plus 10 %, and hold is the least time D
 //! stays after GATE falls with Q kept and no excursion over 10 % of vdd.
 
-use super::search::{self, search_verdict, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
+use super::search::{self, search_verdict, search_verdict_near, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
 use super::ramp::{full_swing, Edge};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
@@ -339,7 +339,10 @@ pub fn read_edge(records: &[Record], edge: Edge, clock_slew: f64, data_slew: f64
     let tpdq = reference.value("dq")?;
     let limit = (1.0 + PUSHOUT_SHARE) * tpdq;
     let setup_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "lsu").collect();
-    let setup = match search_verdict(&setup_steps, "s", |r| Ok(r.outcome()? == Outcome::Captured && r.value("dq")? <= limit), limits)? {
+    let setup_end = mine.iter().find(|r| r.kind == "lsuresult").ok_or_else(|| anyhow!("no lsuresult line for D {}", edge.name()))?.value("hi")?;
+    let near = |r: &Record| Ok(r.outcome()? == Outcome::Captured && (r.value("dq")? - limit).abs() <= 1e-5 * limit);
+    let pass = |r: &Record| Ok(r.outcome()? == Outcome::Captured && r.value("dq")? <= limit);
+    let setup = match search_verdict_near(&setup_steps, "s", pass, near, Some(setup_end), limits)? {
         Verdict::Found(value) => value,
         other => return Ok(Err(format!("setup search: {other:?}"))),
     };

@@ -200,6 +200,21 @@ pub fn search_verdict(
     pass: impl Fn(&Record) -> Result<bool>,
     limits: &SearchLimits,
 ) -> Result<Verdict> {
+    search_verdict_near(steps, variable, pass, |_| Ok(false), None, limits)
+}
+
+/// A replay whose pass test compares an echoed value with a limit. The deck compares in full
+/// precision and echoes six digits, so a step within rounding of the limit is not judged
+/// again: the deck's own choice is read from the next midpoint, or for the last step from
+/// the passing end the deck reported.
+pub fn search_verdict_near(
+    steps: &[&Record],
+    variable: &str,
+    pass: impl Fn(&Record) -> Result<bool>,
+    near: impl Fn(&Record) -> Result<bool>,
+    final_hi: Option<f64>,
+    limits: &SearchLimits,
+) -> Result<Verdict> {
     let marked = steps.iter().any(|s| s.fields.contains_key("end"));
     let is_end = |s: &Record| -> Result<bool> { Ok(s.fields.get("end").map(String::as_str) == Some("1")) };
     let ends = if marked {
@@ -228,13 +243,21 @@ pub fn search_verdict(
     if midpoints.len() > limits.max_steps {
         return Ok(Verdict::OutOfSteps);
     }
-    for step in midpoints {
+    for (k, step) in midpoints.iter().enumerate() {
         let value = step.value(variable)?;
         // the deck echoes six significant digits
         if (value - (lo + hi) / 2.0).abs() > 1e-5 * value.abs().max((hi - lo).abs()) + 1e-18 {
             bail!("search step {variable}={value} is not the midpoint of [{lo}, {hi}]");
         }
-        if pass(step)? {
+        let mut passed = pass(step)?;
+        if near(step)? {
+            match (midpoints.get(k + 1), final_hi) {
+                (Some(next), _) => passed = next.value(variable)? < value,
+                (None, Some(end)) => passed = (end - value).abs() <= 1e-5 * value.abs() + 1e-18,
+                (None, None) => bail!("search step {variable}={value} lies within rounding of its limit and nothing shows the deck's choice"),
+            }
+        }
+        if passed {
             hi = value;
         } else {
             lo = value;
@@ -487,5 +510,21 @@ mod tests {
         let text = rendered(Some([-300e-12, -200e-12]));
         assert!(text.contains(&format!("let const.lo = {}", num(-100e-12))) && text.contains("let const.tries = 1"), "{text}");
         assert!(rendered(None).contains("let const.tries = 1"));
+    }
+
+    #[test]
+    fn a_step_within_rounding_of_its_limit_follows_the_deck() {
+        // 3 ps sits on the limit: its echoed digits read as a fail, while the deck, which
+        // compared in full precision, took it as a pass and went on to 2.5 ps
+        let steps = vec![step(0.0, false), step(8e-12, true), step(4e-12, true), step(2e-12, false), step(3e-12, false), step(2.5e-12, false), step(2.75e-12, true), step(2.625e-12, false)];
+        let refs: Vec<&Record> = steps.iter().collect();
+        let pass = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured);
+        let near = |r: &Record| Ok(r.value("s")? == 3e-12);
+        let limits = SearchLimits::default();
+        assert!(search_verdict(&refs, "s", pass, &limits).is_err(), "judged from its digits, the steps do not follow");
+        assert_eq!(search_verdict_near(&refs, "s", pass, near, None, &limits).unwrap(), Verdict::Found(2.75e-12));
+        // as the last step, its choice comes from the passing end the deck reported
+        assert!(search_verdict_near(&refs[..5], "s", pass, near, None, &limits).is_err());
+        assert_eq!(search_verdict_near(&refs[..5], "s", pass, near, Some(3e-12), &limits).unwrap(), Verdict::OutOfSteps);
     }
 }
