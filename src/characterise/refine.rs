@@ -101,16 +101,18 @@ pub fn plan_splits(
             let mut centre_factor = 0.0f64;
             let mut x_edge = 0.0f64;
             let mut y_edge = 0.0f64;
+            // the midpoints are geometric, so the interpolation weights are not one half
+            let (u, v) = ((xm - x0) / (x1 - x0), (ym - y0) / (y1 - y0));
             for t in 0..tables {
                 let c = |k: usize| corners[k][t];
-                let predicted = (c(0) + c(1) + c(2) + c(3)) / 4.0;
+                let predicted = (1.0 - u) * (1.0 - v) * c(0) + u * (1.0 - v) * c(1) + (1.0 - u) * v * c(2) + u * v * c(3);
                 let over = factor(t, predicted, centre[t]);
                 centre_factor = centre_factor.max(over);
                 if splits.worst.as_ref().map_or(true, |w| over > w.factor) {
                     splits.worst = Some(Worst { table: t, factor: over, error: predicted - centre[t], measured: centre[t], at: (xm, ym) });
                 }
-                x_edge = x_edge.max(factor(t, (c(0) + c(1)) / 2.0, edges[0][t])).max(factor(t, (c(2) + c(3)) / 2.0, edges[1][t]));
-                y_edge = y_edge.max(factor(t, (c(0) + c(2)) / 2.0, edges[2][t])).max(factor(t, (c(1) + c(3)) / 2.0, edges[3][t]));
+                x_edge = x_edge.max(factor(t, (1.0 - u) * c(0) + u * c(1), edges[0][t])).max(factor(t, (1.0 - u) * c(2) + u * c(3), edges[1][t]));
+                y_edge = y_edge.max(factor(t, (1.0 - v) * c(0) + v * c(2), edges[2][t])).max(factor(t, (1.0 - v) * c(1) + v * c(3), edges[3][t]));
             }
             if centre_factor <= 1.0 {
                 continue;
@@ -295,5 +297,15 @@ mod tests {
         assert_eq!(points, test_points(&xs, &ys, 130, 4));
         assert!(test_points(&xs[..1], &ys, 130, 4).is_empty());
         assert_ne!(points, test_points(&xs, &ys, 131, 4));
+    }
+
+    #[test]
+    fn bilinear_data_needs_no_split_on_geometric_midpoints() {
+        // a bilinear surface whose four corners all differ is predicted exactly at every
+        // centre and edge midpoint, though none of them lies halfway
+        let f = |x: f64, y: f64| 40e-12 + 0.3 * x - 0.2 * y + 0.5 * x * y / 1e-9;
+        let splits = plan(&AXIS, &AXIS, f);
+        assert!(splits.is_empty(), "{splits:?}");
+        assert!(splits.worst.unwrap().factor < 1e-3);
     }
 }

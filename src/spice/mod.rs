@@ -156,12 +156,17 @@ impl Record {
     }
 }
 
-/// A transient that ngspice abandons with "Timestep too small" is run again at half the
+/// A transient that ngspice abandons with "Timestep too small" is run again at a smaller
 /// step, because the collapse comes from where the step grid falls against the stimulus's
-/// corners and a finer grid passes it. Each `tran STEP STOP` line of a control block gains
-/// that retry. A retry echoes `eptick retry`, and a transient that fails twice echoes
-/// `eptick aborted`, which fails the deck. The retry tests `tend` in the const plot, so the
+/// corners and another grid passes it. Each `tran STEP STOP` line of a control block gains
+/// those retries. A retry echoes `eptick retry`, and a transient that fails every time
+/// echoes `eptick aborted`, which fails the deck. The retry tests `tend` in the const plot, so the
 /// deck must create it (`let tend = 0`) before its first transient.
+/// The steps of the retries, as shares of the deck's own step. A collapse at one step can
+/// come again at its half, as it does at 1 ps on the slowest flip-flop pairs, so the two
+/// retries take steps that are no simple fraction of each other.
+pub const RETRY_SHARES: [f64; 2] = [0.75, 0.6];
+
 pub fn guard_tran(deck: &str) -> Result<String> {
     let mut out = String::with_capacity(deck.len() * 2);
     let mut inside = false;
@@ -183,19 +188,23 @@ pub fn guard_tran(deck: &str) -> Result<String> {
         let stop: f64 = words[2].parse().map_err(|_| anyhow!("tran stop {} is not a number", words[2]))?;
         let indent = &line[..line.len() - line.trim_start().len()];
         let end = num(stop - step);
-        for text in [
-            format!("tran {} {}", words[1], words[2]),
-            "let const.tend = time[length(time) - 1]".to_string(),
-            format!("if tend lt {end}"),
-            "  echo \"eptick retry at=$&tend\"".to_string(),
-            "  destroy all".to_string(),
-            format!("  tran {} {}", num(step / 2.0), words[2]),
-            "  let const.tend = time[length(time) - 1]".to_string(),
-            format!("  if tend lt {end}"),
-            "    echo \"eptick aborted at=$&tend\"".to_string(),
-            "  end".to_string(),
-            "end".to_string(),
-        ] {
+        let mut lines = vec![format!("tran {} {}", words[1], words[2]), "let const.tend = time[length(time) - 1]".to_string()];
+        for (depth, share) in RETRY_SHARES.iter().enumerate() {
+            let pad = "  ".repeat(depth);
+            lines.push(format!("{pad}if tend lt {end}"));
+            lines.push(format!("{pad}  echo \"eptick retry at=$&tend\""));
+            lines.push(format!("{pad}  destroy all"));
+            lines.push(format!("{pad}  tran {} {}", num(step * share), words[2]));
+            lines.push(format!("{pad}  let const.tend = time[length(time) - 1]"));
+        }
+        let pad = "  ".repeat(RETRY_SHARES.len());
+        lines.push(format!("{pad}if tend lt {end}"));
+        lines.push(format!("{pad}  echo \"eptick aborted at=$&tend\""));
+        lines.push(format!("{pad}end"));
+        for depth in (0..RETRY_SHARES.len()).rev() {
+            lines.push(format!("{}end", "  ".repeat(depth)));
+        }
+        for text in lines {
             out.push_str(indent);
             out.push_str(&text);
             out.push('\n');
@@ -357,7 +366,9 @@ mod tests {
         let deck = "* t\n.control\nlet n = 0\n  tran 2.000000e-12 1.000000e-8\n.endc\ntran 1 2\n";
         let guarded = guard_tran(deck).unwrap();
         assert!(guarded.contains("  tran 2.000000e-12 1.000000e-8\n  let const.tend"), "{guarded}");
-        assert!(guarded.contains("    tran 1.000000e-12 1.000000e-8"), "{guarded}");
+        assert!(guarded.contains("    tran 1.500000e-12 1.000000e-8"), "{guarded}");
+        assert!(guarded.contains("      tran 1.200000e-12 1.000000e-8"), "{guarded}");
+        assert!(guarded.contains("        echo \"eptick aborted at=$&tend\""), "{guarded}");
         assert!(guarded.contains("if tend lt 9.998000e-9"), "{guarded}");
         // outside the control block nothing changes
         assert!(guarded.ends_with(".endc\ntran 1 2\n"));
