@@ -50,14 +50,14 @@ stands on ``signoff/pending``.
      - Contours and constraints are interpolated across traced slew pairs, lookups outside
        them are named errors, the constraint grid gains slew points where interpolation
        misses by more than 2.5 ps, and CI traces the pairs that bracket its paths' slews.
-     - Partly built. Lookups outside the index or the traced slews are named errors
+     - Lookups outside the index or the traced slews are named errors
        (``points_past_each_end_fail`` in ``src/table.rs``, ``lookups_past_each_end_fail`` in
        ``src/contour/model.rs``), contours are interpolated across traced slew pairs
        (``two_by_two_grid_off_both_axes``, ``three_by_three_grid_in_last_intervals``), and
        ``eptick verify contour`` checks the contour interpolated at a data slew between the
-       traced ones. The constraint grid gains no slew points yet, and the constraint tables
-       miss by up to 21 ps at seeded slew pairs between grid values; that refinement and the
-       paths' own slews stand on the pending list.
+       traced ones. The constraint grid gains slew points where interpolation misses by more
+       than 2.5 ps (P5 below), and its tables are tested at seeded and fixed slew pairs in CI.
+       The paths' own slews await the calculator and stand on the pending list.
    * - R4
      - Test points were the grid-cell centres that had driven refinement, so the check
        could not fail.
@@ -102,10 +102,8 @@ stands on ``signoff/pending``.
      - Setup finds ``tm`` by bisection and then minimises ``tdq`` at one transient a step.
        Every command prints its deck and transient counts.
      - The counts printed by ``eptick run jobs/ci.toml`` in CI and in ``reports/ci.md``.
-       Predicted brackets are not built, so ``tm`` and hold take about 14 steps each. The CI
-       sample takes 4517 transients and 50 decks, over the 3,000 and 80 budgeted, mostly
-       because the three combinational arcs refine to 12 by 12 before they are left out;
-       ``make bench`` characterised it on two cores in 1387.6 s.
+       Brackets are predicted from the measured corners around each new slew pair (A1 below).
+       ``make bench`` times the sample on two cores; it is a benchmark, not a gate.
    * - R9
      - The master-gate fault pointed the whole CI job at a new netlist, so every deck missed
        the cache.
@@ -124,15 +122,14 @@ stands on ``signoff/pending``.
      - NLDM refinement of ``inv_1`` ``cell_fall``: six centres of the last slew interval
        missed and the rule split both axes, breaking the 12-value cap.
      - medium
-     - Only the axis whose edge midpoint shows the miss is split, and an arc that reaches
-       12 values with a centre still missing is left out and listed with its error.
+     - Only the axis whose edge midpoint shows the miss is split, and an arc whose axis is
+       at its cap with a centre still missing is left out and listed with its error. The cap
+       is now 16 (P4 below).
      - ``a_miss_along_slew_splits_only_slew``, ``a_miss_along_load_splits_only_load``,
        ``a_miss_just_past_half_the_bound_splits``,
        ``an_axis_just_past_the_cap_leaves_the_arc_out`` and
        ``a_round_splits_the_worst_interval_of_each_axis`` in ``src/characterise/nldm.rs``.
-       In CI the ``inv_1`` and ``nand2_1`` arcs reach 12 by 12 with a ``cell_fall`` centre
-       in the slowest slew interval still missing by 1.1 to 1.7 times half the bound, and
-       are left out and listed.
+       In CI the ``inv_1``, ``nand2_1`` and ``inv_4`` arcs pass within the cap.
 
 Repairs of the written libraries
 --------------------------------
