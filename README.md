@@ -41,7 +41,9 @@ interpolation by the most, where it misses by more than 2.5 ps, up to 9 values a
 Halving is geometric, because setup and hold bend most at small slews. When the grid is
 final, the tables are tested at seeded slew pairs drawn inside it and at the job's fixed
 `verify_pairs`, within 5 ps. A cell whose grid still misses at the cap, or whose test pairs
-miss, is left out of the library with the error.
+miss, is left out of the library with the error. The CI job refines only the kit's first
+interval, 10 ps to 500 ps on both axes, because the whole grid of both sequential cells
+takes more than half an hour on eight cores; the default job refines the whole grid.
 
 A flip-flop's setup is the vertex of a least-squares parabola of `s + tcq` through five
 points, 1.25 ps apart, about its least D-to-Q point: the search's least point, or, where
