@@ -177,17 +177,7 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
     }
     let what = if trace.is_some() { "contours" } else { "setup and hold" };
     let layout = layout(conditions, first.clock_slew, first.data_slew)?;
-    let (title, name) = if pairs.len() == 1 {
-        (
-            format!("{} {what}, clock slew {}, data slew {}", subckt.name, num(first.clock_slew), num(first.data_slew)),
-            format!("{} {what} {:.0}p/{:.0}p", subckt.name, first.clock_slew * 1e12, first.data_slew * 1e12),
-        )
-    } else {
-        (
-            format!("{} {what}, {} slew pairs from clock slew {}, data slew {}", subckt.name, pairs.len(), num(first.clock_slew), num(first.data_slew)),
-            format!("{} {what} {} pairs from {:.0}p/{:.0}p", subckt.name, pairs.len(), first.clock_slew * 1e12, first.data_slew * 1e12),
-        )
-    };
+    let (title, name) = search::pair_deck_names(&subckt.name, what, "clock", pairs)?;
     let text = bench(setting, subckt, &layout, &title, searches)?;
     Ok(Deck { name, text })
 }

@@ -301,6 +301,22 @@ impl Pair {
     }
 }
 
+/// The title and the name of a deck of one slew pair or of several; `clock` names the
+/// clock pin's slew ("clock" or "gate").
+pub(crate) fn pair_deck_names(cell: &str, what: &str, clock: &str, pairs: &[Pair]) -> Result<(String, String)> {
+    let first = pairs.first().ok_or_else(|| anyhow!("a constraint deck needs a slew pair"))?;
+    let (c, d) = (first.clock_slew, first.data_slew);
+    Ok(if pairs.len() == 1 {
+        (format!("{cell} {what}, {clock} slew {}, data slew {}", num(c), num(d)), format!("{cell} {what} {:.0}p/{:.0}p", c * 1e12, d * 1e12))
+    } else {
+        let n = pairs.len();
+        (
+            format!("{cell} {what}, {n} slew pairs from {clock} slew {}, data slew {}", num(c), num(d)),
+            format!("{cell} {what} {n} pairs from {:.0}p/{:.0}p", c * 1e12, d * 1e12),
+        )
+    })
+}
+
 /// The lines of one slew pair in a deck of several: from its `pair` line to the next.
 pub fn pair_records(records: &[Record], id: usize) -> Result<Vec<Record>> {
     let start = records
