@@ -29,6 +29,7 @@ constraint median covers the refined `dfxtp_1` and `dlxtp_1` tables, which reach
 | `eptick verify clock-to-q jobs/ci.toml` | 3 decks, 108 transients, all answered by the cache from the characteriser's test-point decks | same run |
 | `eptick verify contour jobs/ci.toml` | 10 decks, 1334 transients, 4 of them answered by the cache (the constraint test pairs) | same run |
 | `eptick verify rings` | 4 decks, 4 transients | same run |
+| whole `.ci/run` | 1230 s on 8 cores | its own last line in the CI run |
 
 The CI sample exceeds the plan's budget of 12,000 transients (it stays within 150 decks).
 Most of it goes to the two constraint grids (10414 transients, from the characterisation
