@@ -69,6 +69,28 @@ setup, run again with the whole stimulus 0.37 of the 2 ps step later, gave the s
 clock-to-Q to 0.0000 ps (bound 0.02 ps). Setup by the parabola vertex and by the pushout fit
 agree within 1.67 ps at all 234 `dfxtp_1` points (bound 2 ps).
 
+## Contours
+
+Contours are traced at a clock slew of 10 ps and data slews of 10 ps and 30 ps, for both D
+edges of `dfxtp_1` and `dlxtp_1`. The figures below were read from `build/reports/` of a
+second CI run, on commit f08db84 (1143 s), whose decks and counts repeat the first run's.
+
+| contour | visited points | transients of the trace |
+|---|---|---|
+| `dfxtp_1` D rise, (10 ps, 10 ps) | 10 | 99 |
+| `dfxtp_1` D fall, (10 ps, 10 ps) | 11 | 103 |
+| `dfxtp_1` D rise, (10 ps, 30 ps) | 10 | 101 |
+| `dfxtp_1` D fall, (10 ps, 30 ps) | 11 | 103 |
+| `dlxtp_1` D rise, (10 ps, 10 ps) | 11 | 87 |
+| `dlxtp_1` D fall, (10 ps, 10 ps) | 8 | 83 |
+| `dlxtp_1` D rise, (10 ps, 30 ps) | 12 | 94 |
+| `dlxtp_1` D fall, (10 ps, 30 ps) | 8 | 84 |
+
+That is about 9.5 transients a visited point, after the searches that fix each contour's
+criterion. `eptick verify contour` searched 52 unseen points of the `dfxtp_1` contours
+directly (38 arc-length midpoints, 8 seeded points and 6 points of the contour interpolated
+at (10 ps, 20 ps)): the worst setup was 3.19 ps off and the worst hold 1.88 ps, bound 5 ps.
+
 ## Direct checks
 
 - `eptick verify clock-to-q`: 540 figures at the seeded off-grid points of the three
