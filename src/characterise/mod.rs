@@ -12,6 +12,52 @@ pub mod repeat;
 pub mod search;
 pub mod trace;
 
+/// A made-up setting for the deck tests of the benches.
+#[cfg(test)]
+pub(crate) mod testing {
+    use super::Setting;
+
+    pub(crate) fn setting(out_rise: f64, out_fall: f64) -> Setting {
+        let units = crate::model::Units {
+            time_unit: "1ns".into(),
+            time_s: 1e-9,
+            voltage_unit: "1V".into(),
+            voltage_v: 1.0,
+            current_unit: "1mA".into(),
+            current_a: 1e-3,
+            leakage_power_unit: "1nW".into(),
+            leakage_power_w: 1e-9,
+            pulling_resistance_unit: "1kohm".into(),
+            pulling_resistance_ohm: 1e3,
+            capacitive_load_unit: (1.0, "pf".into()),
+            capacitance_f: 1e-12,
+        };
+        // a straight ramp, the 10-90 slew spanning 0.8 of the swing
+        let waveform = crate::model::DriverWaveform { name: String::new(), slews: vec![1e-10], voltages: vec![0.0, 1.0], times: vec![vec![0.0, 1.25e-10]] };
+        let conditions = crate::model::Conditions {
+            library: "bench test".into(),
+            source: "made up for the bench tests".into(),
+            units,
+            nom_voltage: 1.5,
+            nom_temperature: 30.0,
+            nom_process: 1.0,
+            operating_conditions: "bench_test".into(),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: out_rise,
+            output_threshold_pct_fall: out_fall,
+            slew_lower_threshold_pct_rise: 10.0,
+            slew_lower_threshold_pct_fall: 10.0,
+            slew_upper_threshold_pct_rise: 90.0,
+            slew_upper_threshold_pct_fall: 90.0,
+            slew_derate_from_library: 1.0,
+            driver_waveform: waveform,
+            default_max_transition: 1e-9,
+        };
+        Setting { conditions, models: "models.lib".into(), section: "tt".into(), constraint_load: 1e-15 }
+    }
+}
+
 use crate::cell::CellDesc;
 use crate::job::Job;
 use crate::kit::{self, KitPaths};
