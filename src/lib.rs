@@ -1,3 +1,4 @@
+pub mod calc;
 pub mod cell;
 pub mod characterise;
 pub mod contour;

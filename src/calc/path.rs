@@ -1,0 +1,262 @@
+//! Path descriptions (tests/cases/paths/*.toml): the sequencing elements of a path, the cells
+//! between them with their wires, and the clocking scheme with its numbers.
+
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Scheme {
+    #[serde(rename = "flip-flops")]
+    FlipFlops,
+    #[serde(rename = "two-phase")]
+    TwoPhase,
+    #[serde(rename = "pulsed")]
+    Pulsed,
+}
+
+impl Scheme {
+    pub fn name(self) -> &'static str {
+        match self {
+            Scheme::FlipFlops => "flip-flops",
+            Scheme::TwoPhase => "two-phase",
+            Scheme::Pulsed => "pulsed",
+        }
+    }
+}
+
+/// One timed path. Times in seconds, capacitances in farads.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathDesc {
+    pub name: String,
+    pub scheme: Scheme,
+    /// the cycle time Tc
+    pub period: f64,
+    /// tskew, the clock uncertainty between launching and capturing elements (not negative)
+    pub skew: f64,
+    /// slew of the ideal clocks at every clock pin
+    pub clock_slew: f64,
+    /// two-phase only: the time both phases are low between one phase falling and the other
+    /// rising
+    #[serde(default)]
+    pub nonoverlap: Option<f64>,
+    /// pulsed only: the width of the clock pulse
+    #[serde(default)]
+    pub pulse_width: Option<f64>,
+    /// a flip-flop or pulsed-latch path has one segment; a two-phase loop has two, the
+    /// first launched on phase 1 and captured on phase 2, the second back again
+    pub segments: Vec<Segment>,
+}
+
+/// From one sequencing element's output, through the stages, to the next one's D.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Segment {
+    pub launch: Element,
+    #[serde(default)]
+    pub stages: Vec<Stage>,
+    pub capture: Element,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Element {
+    pub cell: String,
+    /// farads of wire on the element's Q net (a capturing element's own Q is not timed)
+    #[serde(default)]
+    pub wire: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Stage {
+    pub cell: String,
+    /// the input on the path
+    pub pin: String,
+    /// every other input, tied high (true) or low
+    #[serde(default)]
+    pub ties: BTreeMap<String, bool>,
+    /// farads of wire on the stage's output net
+    pub wire: f64,
+}
+
+impl PathDesc {
+    pub fn load(path: &Path) -> Result<PathDesc> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("path description {}: cannot read", path.display()))?;
+        PathDesc::parse(&text, &path.display().to_string())
+    }
+
+    pub fn parse(text: &str, origin: &str) -> Result<PathDesc> {
+        let path: PathDesc = toml::from_str(text).map_err(|e| anyhow!("path description {origin}: {e}"))?;
+        path.check().with_context(|| format!("path description {origin}"))?;
+        Ok(path)
+    }
+
+    fn check(&self) -> Result<()> {
+        let name = &self.name;
+        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("path name {name:?} must be letters, digits and underscores");
+        }
+        let time = |what: &str, value: f64, least: f64| -> Result<()> {
+            if !(value.is_finite() && value >= least) {
+                bail!("path {name}: {what} {value} is not a time of at least {least}");
+            }
+            Ok(())
+        };
+        time("period", self.period, f64::MIN_POSITIVE)?;
+        time("skew", self.skew, 0.0)?;
+        time("clock slew", self.clock_slew, f64::MIN_POSITIVE)?;
+        let segments = self.segments.len();
+        match self.scheme {
+            Scheme::FlipFlops | Scheme::Pulsed if segments != 1 => {
+                bail!("path {name}: a {} path has one segment, not {segments}", self.scheme.name())
+            }
+            Scheme::TwoPhase if segments != 2 => bail!("path {name}: a two-phase loop has two segments, not {segments}"),
+            _ => {}
+        }
+        match (self.scheme, self.nonoverlap, self.pulse_width) {
+            (Scheme::TwoPhase, Some(nonoverlap), None) => {
+                if !nonoverlap.is_finite() {
+                    bail!("path {name}: nonoverlap {nonoverlap} is not a time");
+                }
+                if 2.0 * nonoverlap >= self.period {
+                    bail!("path {name}: two nonoverlaps of {nonoverlap} leave no phase in a period of {}", self.period);
+                }
+            }
+            (Scheme::TwoPhase, _, _) => bail!("path {name}: a two-phase loop states its nonoverlap and no pulse width"),
+            (Scheme::Pulsed, None, Some(width)) => {
+                time("pulse width", width, f64::MIN_POSITIVE)?;
+                if width >= self.period {
+                    bail!("path {name}: pulse width {width} is not shorter than the period {}", self.period);
+                }
+            }
+            (Scheme::Pulsed, _, _) => bail!("path {name}: a pulsed-latch path states its pulse width and no nonoverlap"),
+            (Scheme::FlipFlops, None, None) => {}
+            (Scheme::FlipFlops, _, _) => bail!("path {name}: a flip-flop path has neither nonoverlap nor pulse width"),
+        }
+        if self.scheme == Scheme::TwoPhase {
+            let (first, second) = (&self.segments[0], &self.segments[1]);
+            if first.capture.cell != second.launch.cell || second.capture.cell != first.launch.cell {
+                bail!("path {name}: the second segment must start at the first one's capturing latch and end at its launching latch");
+            }
+        }
+        for (k, segment) in self.segments.iter().enumerate() {
+            let wire = |what: String, value: f64| -> Result<()> {
+                if !(value.is_finite() && value >= 0.0) {
+                    bail!("path {name}, segment {k}: {what} wire {value} is not a capacitance");
+                }
+                Ok(())
+            };
+            wire("launch".into(), segment.launch.wire)?;
+            wire("capture".into(), segment.capture.wire)?;
+            for (j, stage) in segment.stages.iter().enumerate() {
+                wire(format!("stage {j}"), stage.wire)?;
+                if stage.ties.contains_key(&stage.pin) {
+                    bail!("path {name}, segment {k}, stage {j}: pin {} is on the path and tied as well", stage.pin);
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// Every cell the path uses, sequencing elements included.
+    pub fn cells(&self) -> Vec<String> {
+        let mut cells: Vec<String> = Vec::new();
+        for segment in &self.segments {
+            let names = std::iter::once(&segment.launch.cell).chain(segment.stages.iter().map(|s| &s.cell)).chain(std::iter::once(&segment.capture.cell));
+            for cell in names {
+                if !cells.contains(cell) {
+                    cells.push(cell.clone());
+                }
+            }
+        }
+        cells
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const FLOP: &str = r#"
+name = "short"
+scheme = "flip-flops"
+period = 1.0e-9
+skew = 2.0e-11
+clock_slew = 1.0e-11
+[[segments]]
+launch = { cell = "sky130_fd_sc_hd__dfxtp_1", wire = 1.0e-15 }
+stages = [{ cell = "sky130_fd_sc_hd__inv_1", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "sky130_fd_sc_hd__dfxtp_1" }
+"#;
+
+    const LOOP: &str = r#"
+name = "loop"
+scheme = "two-phase"
+period = 2.0e-9
+skew = 0.0
+clock_slew = 1.0e-11
+nonoverlap = 5.0e-11
+[[segments]]
+launch = { cell = "sky130_fd_sc_hd__dlxtp_1" }
+stages = [{ cell = "sky130_fd_sc_hd__nand2_1", pin = "A", ties = { B = true }, wire = 1.0e-15 }]
+capture = { cell = "sky130_fd_sc_hd__dlxtp_1" }
+[[segments]]
+launch = { cell = "sky130_fd_sc_hd__dlxtp_1" }
+capture = { cell = "sky130_fd_sc_hd__dlxtp_1" }
+"#;
+
+    #[test]
+    fn descriptions_of_each_scheme_read() {
+        let path = PathDesc::parse(FLOP, "test").unwrap();
+        assert_eq!(path.scheme, Scheme::FlipFlops);
+        assert_eq!(path.cells(), vec!["sky130_fd_sc_hd__dfxtp_1".to_string(), "sky130_fd_sc_hd__inv_1".to_string()]);
+        let path = PathDesc::parse(LOOP, "test").unwrap();
+        assert_eq!(path.nonoverlap, Some(5e-11));
+        assert_eq!(path.segments[0].stages[0].ties["B"], true);
+        let pulsed = FLOP.replace("flip-flops", "pulsed").replace("dfxtp_1", "dlxtp_1").replace("skew =", "pulse_width = 1.5e-10\nskew =");
+        assert_eq!(PathDesc::parse(&pulsed, "test").unwrap().pulse_width, Some(1.5e-10));
+    }
+
+    #[test]
+    fn garbled_and_missing_fields_fail() {
+        for (text, says) in [
+            (FLOP.replace("period = 1.0e-9", ""), "missing field `period`"),
+            (FLOP.replace("period = 1.0e-9", "period = \"fast\""), "invalid type"),
+            (FLOP.replace("scheme = \"flip-flops\"", "scheme = \"three-phase\""), "unknown variant"),
+            (FLOP.replace("skew = 2.0e-11", "skew = -2.0e-11"), "skew"),
+            (FLOP.replace("skew = 2.0e-11", "skew = 2.0e-11\nslack = 1"), "unknown field `slack`"),
+            (FLOP.replace("skew = 2.0e-11", "skew = 2.0e-11\nnonoverlap = 5e-11"), "neither nonoverlap nor pulse width"),
+            (FLOP.replace("wire = 1.0e-15 }]", "wire = -1.0e-15 }]"), "not a capacitance"),
+            (FLOP.replace("pin = \"A\",", "pin = \"A\", ties = { A = true },"), "tied as well"),
+            (FLOP.replace("name = \"short\"", "name = \"short path\""), "letters, digits"),
+            (LOOP.replace("nonoverlap = 5.0e-11", ""), "states its nonoverlap"),
+            (LOOP.replace("nonoverlap = 5.0e-11", "nonoverlap = 1.0e-9"), "leave no phase"),
+            (LOOP.replacen("sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfxtp_1", 1), "second segment must start"),
+            (FLOP.replace("flip-flops", "two-phase"), "two segments"),
+            (FLOP.replace("flip-flops", "pulsed"), "pulse width"),
+            (String::from("name = "), "path description test"),
+        ] {
+            let error = format!("{:#}", PathDesc::parse(&text, "test").unwrap_err());
+            assert!(error.contains(says), "{says:?} not in {error}");
+        }
+    }
+
+    #[test]
+    fn the_committed_cases_read() {
+        let mut count = 0;
+        for entry in std::fs::read_dir("tests/cases/paths").unwrap() {
+            PathDesc::load(&entry.unwrap().path()).unwrap();
+            count += 1;
+        }
+        assert_eq!(count, 4);
+    }
+
+    #[test]
+    fn a_missing_file_fails() {
+        let error = format!("{:#}", PathDesc::load(Path::new("tests/cases/paths/nokit_missing.toml")).unwrap_err());
+        assert!(error.contains("cannot read"), "{error}");
+    }
+}
