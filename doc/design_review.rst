@@ -102,7 +102,10 @@ stands on ``signoff/pending``.
      - Setup finds ``tm`` by bisection and then minimises ``tdq`` at one transient a step.
        Every command prints its deck and transient counts.
      - The counts printed by ``eptick run jobs/ci.toml`` in CI and in ``reports/ci.md``.
-       Brackets are predicted from the measured corners around each new slew pair (A1 below).
+       Brackets are predicted from the measured corners around each new slew pair (A1 below),
+       and a bisection halves its bracket before it runs any end, so a predicted bracket that
+       holds the boundary costs its halvings alone (``a_predicted_bracket_that_holds_the_boundary_runs_no_end``
+       and the other bisection tests in ``src/characterise/search.rs``).
        ``make bench`` times the sample on two cores; it is a benchmark, not a gate.
    * - R9
      - The master-gate fault pointed the whole CI job at a new netlist, so every deck missed
@@ -215,9 +218,12 @@ for writing any constraint arc was read once more against the budgets and limits
        the 60-minute limit.
      - Brackets are predicted from the corners of the grid cell around each new pair, a deck
        carries three pairs, the cap is 9 values an axis, and CI prints its counts against
-       the restated budget of 12,000 transients and 150 decks. ``predictions_are_bilinear_in_the_corners_off_the_grid_and_in_the_last_interval``
+       the restated budget of 12,000 transients and 150 decks. A predicted bracket is 8 ps
+       wide at least, its ends are run only where the halving never reached their side, and
+       one that misses is widened four times each time. ``predictions_are_bilinear_in_the_corners_off_the_grid_and_in_the_last_interval``
        and ``a_wide_spread_widens_the_bracket`` in ``src/characterise/constraint_grid.rs``;
-       the counts of the CI run in ``reports/ci.md``.
+       the counts of the CI run in ``reports/ci.md``. A pair still costs more than the 24
+       transients of the budget table, and that row stands on the pending list.
    * - A2
      - The NLDM budget counted points, not transients.
      - Every command prints decks and transients; ``reports/ci.md`` gives them by part.

@@ -1,17 +1,46 @@
-* {{what}}: bisection in {{var}}, lo fails and hi passes, from the predicted bracket and,
-* where its ends agree, from the wide one
+* {{what}}: bisection in {{var}}, lo fails and hi passes. It halves the first bracket
+* without running its ends, because a predicted bracket nearly always holds the boundary and
+* the halving runs on both sides of it. An end is run only where no step fell on its side;
+* where that end agrees, the bracket is widened beyond it, four times as wide each time, up
+* to the wide bracket and at most {{max_widenings}} times; a wide end that agrees ends the
+* search unresolved. The step limit holds for each bracket.
 let const.lo = {{lo}}
 let const.hi = {{hi}}
-let const.tries = {{first_try}}
-let const.ends = 0
+let const.klo = 0
+let const.khi = 0
+let const.width = hi - lo
+let const.dead = 0
+let const.grown = 0
+let const.m = 0
 let const.k = 0
-while (ends lt 2) and (tries lt 2) and ({{guard}})
-  let const.ends = 0
-  let const.j = 0
-  while j lt 2
-    let const.st = lo
-    if j eq 1
-      let const.st = hi
+let const.busy = 1
+while (busy ne 0) and ({{guard}})
+  while (hi - lo gt {{resolution}}) and (m lt {{max_steps}})
+    let const.st = (lo + hi)/2
+    alterparam {{var}} = $&st
+    reset
+    tran {{t_step}} {{t_stop}}
+    {{measure}}
+    let const.n = n + 1
+    {{after}}
+    let const.pass = {{pass}}
+    echo "eptick {{kind}} edge={{edge}} {{var}}=$&st end=0 pass=$&pass out=$&out {{fields}}"
+    if pass ne 0
+      let const.hi = st
+      let const.khi = 1
+    else
+      let const.lo = st
+      let const.klo = 1
+    end
+    let const.m = m + 1
+    let const.k = k + 1
+    destroy all
+  end
+  let const.busy = 0
+  if (hi - lo le {{resolution}}) and ((klo eq 0) or (khi eq 0))
+    let const.st = hi
+    if klo eq 0
+      let const.st = lo
     end
     alterparam {{var}} = $&st
     reset
@@ -20,45 +49,50 @@ while (ends lt 2) and (tries lt 2) and ({{guard}})
     let const.n = n + 1
     {{after}}
     let const.pass = {{pass}}
-    echo "eptick {{kind}} edge={{edge}} {{var}}=$&st end=1 out=$&out {{fields}}"
-    if (j eq 0) and (pass eq 0)
-      let const.ends = ends + 1
-    end
-    if (j eq 1) and (pass ne 0)
-      let const.ends = ends + 1
-    end
-    let const.j = j + 1
+    echo "eptick {{kind}} edge={{edge}} {{var}}=$&st end=1 pass=$&pass out=$&out {{fields}}"
     let const.k = k + 1
     destroy all
+    if klo eq 0
+      if pass eq 0
+        let const.klo = 1
+      else
+        if (lo gt {{wide_lo}}) and (grown lt {{max_widenings}})
+          let const.hi = lo
+          let const.khi = 1
+          let const.width = 4*width
+          let const.m = 0
+          let const.grown = grown + 1
+          let const.lo = hi - width
+          if lo lt {{wide_lo}}
+            let const.lo = {{wide_lo}}
+          end
+        else
+          let const.dead = 1
+        end
+      end
+    else
+      if pass ne 0
+        let const.khi = 1
+      else
+        if (hi lt {{wide_hi}}) and (grown lt {{max_widenings}})
+          let const.lo = hi
+          let const.klo = 1
+          let const.width = 4*width
+          let const.m = 0
+          let const.grown = grown + 1
+          let const.hi = lo + width
+          if hi gt {{wide_hi}}
+            let const.hi = {{wide_hi}}
+          end
+        else
+          let const.dead = 1
+        end
+      end
+    end
+    if (dead eq 0) and ((klo eq 0) or (khi eq 0) or (hi - lo gt {{resolution}}))
+      let const.busy = 1
+    end
   end
-  if ends lt 2
-    let const.lo = {{wide_lo}}
-    let const.hi = {{wide_hi}}
-  end
-  let const.tries = tries + 1
 end
-let const.{{result}} = ends eq 2
-let const.m = 0
-while ({{result}} ne 0) and (hi - lo gt {{resolution}}) and (m lt {{max_steps}})
-  let const.st = (lo + hi)/2
-  alterparam {{var}} = $&st
-  reset
-  tran {{t_step}} {{t_stop}}
-  {{measure}}
-  let const.n = n + 1
-  {{after}}
-  let const.pass = {{pass}}
-  echo "eptick {{kind}} edge={{edge}} {{var}}=$&st end=0 out=$&out {{fields}}"
-  if pass ne 0
-    let const.hi = st
-  else
-    let const.lo = st
-  end
-  let const.m = m + 1
-  let const.k = k + 1
-  destroy all
-end
-if hi - lo gt {{resolution}}
-  let const.{{result}} = 0
-end
+let const.{{result}} = (klo ne 0) and (khi ne 0) and (hi - lo le {{resolution}})
 echo "eptick {{kind}}result edge={{edge}} ok=$&{{result}} lo=$&lo hi=$&hi steps=$&k"

@@ -47,6 +47,12 @@ let w = 0
 let tries = 0
 let j = 0
 let m = 0
+let klo = 0
+let khi = 0
+let width = 0
+let dead = 0
+let grown = 0
+let busy = 0
 let sa = 0
 let ha = 0
 let sb = 0

@@ -5,7 +5,7 @@
 //! and the same deck can go on to trace the edge's contour.
 
 use super::ramp::{full_swing, Edge};
-use super::search::{self, point_searches, search_verdict, search_verdict_near, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
+use super::search::{self, point_searches, search_verdict, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
 use crate::netlist::Subckt;
@@ -318,16 +318,11 @@ pub fn read_edge(
 
     // capture boundary
     let tm_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "tm").collect();
-    let tm_result = find("tmresult")?;
-    match search_verdict(&tm_steps, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), limits)? {
-        Verdict::Found(_) => {}
+    let tm = match search_verdict(&tm_steps, find("tmresult")?, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), |_| Ok(false), limits)? {
+        Verdict::Found(value) => value,
         Verdict::EndsAgree => return Ok(Err(EdgeFailure::EndsAgree("setup"))),
         Verdict::OutOfSteps => return Ok(Err(EdgeFailure::OutOfSteps("setup"))),
-    }
-    if !tm_result.flag("ok")? {
-        bail!("D {}: the deck's capture search disagrees with its own steps", edge.name());
-    }
-    let tm = tm_result.value("hi")?;
+    };
 
     // least D-to-Q among the visited points
     // modes 0 to 3 are the search's steps, 4 the stencil about its least point, 5 the
@@ -417,10 +412,9 @@ pub fn read_edge(
 
     // hold
     let hold_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "hold").collect();
-    let hold_end = find("holdresult")?.value("hi")?;
     let near = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured && (r.value("dly")? - limit).abs() <= 1e-5 * limit);
     let pass = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured && r.value("dly")? <= limit);
-    let hold = match search_verdict_near(&hold_steps, "h", pass, near, Some(hold_end), limits)? {
+    let hold = match search_verdict(&hold_steps, find("holdresult")?, "h", pass, near, limits)? {
         Verdict::Found(value) => value,
         Verdict::EndsAgree => return Ok(Err(EdgeFailure::EndsAgree("hold"))),
         Verdict::OutOfSteps => return Ok(Err(EdgeFailure::OutOfSteps("hold"))),

@@ -21,9 +21,11 @@ pub const BOUND: f64 = 5e-12;
 pub const CAP: usize = 9;
 /// Slew pairs a deck carries, so one model load serves several.
 pub const PAIRS_PER_DECK: usize = 3;
-/// Half-width of a predicted bracket: at least this, and a quarter of the spread of the
-/// corners it was predicted from.
+/// Half-width of a predicted bracket: at least this, and a twentieth of the spread of the
+/// corners it was predicted from. In the CI run of 34121c9 the searches ended within 3.5 ps
+/// of the predicted value nine times in ten, and a miss costs one end and a wider bracket.
 pub const LEAST_MARGIN: f64 = 4e-12;
+pub const SPREAD_SHARE: f64 = 0.05;
 
 /// The four constraint tables in the order `values` gives them.
 pub const TABLES: [(&str, &str); 4] =
@@ -149,7 +151,7 @@ pub fn predict(bench: Bench, clocks: &[f64], datas: &[f64], set: &PairSet, clock
     for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
         let (setup, setup_spread) = blend(&|m| bench.bracketed(m.edge(edge)));
         let (hold, hold_spread) = blend(&|m| m.edge(edge).hold);
-        let margin = LEAST_MARGIN.max(0.25 * setup_spread.max(hold_spread));
+        let margin = LEAST_MARGIN.max(SPREAD_SHARE * setup_spread.max(hold_spread));
         let mut predicted = Predicted::about(setup, hold, margin);
         if bench == Bench::Flop {
             predicted.least = Some(blend(&|m| m.edge(edge).setup - m.edge(edge).tm).0);
@@ -500,8 +502,13 @@ mod tests {
         let set = set_of(&clocks, &datas, |c, _| 0.2 * c);
         let [rise, _] = predict(Bench::Flop, &clocks, &datas, &set, 100e-12, 100e-12);
         let rise = rise.unwrap();
-        // corners 2 ps to 100 ps: a quarter of the 98 ps spread
-        assert!(((rise.setup[1] - rise.setup[0]) / 2.0 - 24.5e-12).abs() < 1e-18);
+        // corners 2 ps to 100 ps: a twentieth of the 98 ps spread, above the least margin
+        assert!(((rise.setup[1] - rise.setup[0]) / 2.0 - 4.9e-12).abs() < 1e-18);
+        // corners 2 ps to 60 ps: 2.9 ps, so the least margin holds
+        let set = set_of(&clocks, &datas, |c, _| 0.2 * c - 0.08 * (c - 10e-12));
+        let [rise, _] = predict(Bench::Flop, &clocks, &datas, &set, 100e-12, 100e-12);
+        let rise = rise.unwrap();
+        assert!(((rise.setup[1] - rise.setup[0]) / 2.0 - LEAST_MARGIN).abs() < 1e-18);
     }
 
     #[test]

@@ -3,7 +3,7 @@
 //! GATE falls with D to Q still at most tpdq plus 10 %, and hold is the least time D
 //! stays after GATE falls with Q kept and no excursion over 10 % of vdd.
 
-use super::search::{self, search_verdict, search_verdict_near, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
+use super::search::{self, search_verdict, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};
 use super::ramp::{full_swing, Edge};
 use super::Setting;
 use crate::model::{Conditions, ConstraintPoint};
@@ -328,25 +328,19 @@ pub fn read_edge(records: &[Record], edge: Edge, clock_slew: f64, data_slew: f64
     }
     let tpdq = reference.value("dq")?;
     let limit = (1.0 + PUSHOUT_SHARE) * tpdq;
+    let result = |kind: &str| mine.iter().copied().find(|r| r.kind == kind).ok_or_else(|| anyhow!("no {kind} line for D {}", edge.name()));
     let setup_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "lsu").collect();
-    let setup_end = mine.iter().find(|r| r.kind == "lsuresult").ok_or_else(|| anyhow!("no lsuresult line for D {}", edge.name()))?.value("hi")?;
     let near = |r: &Record| Ok(r.outcome()? == Outcome::Captured && (r.value("dq")? - limit).abs() <= 1e-5 * limit);
     let pass = |r: &Record| Ok(r.outcome()? == Outcome::Captured && r.value("dq")? <= limit);
-    let setup = match search_verdict_near(&setup_steps, "s", pass, near, Some(setup_end), limits)? {
+    let setup = match search_verdict(&setup_steps, result("lsuresult")?, "s", pass, near, limits)? {
         Verdict::Found(value) => value,
         other => return Ok(Err(format!("setup search: {other:?}"))),
     };
     let hold_steps: Vec<&Record> = mine.iter().copied().filter(|r| r.kind == "lho").collect();
-    let hold = match search_verdict(&hold_steps, "h", |r| Ok(r.outcome()? == Outcome::Kept), limits)? {
+    let hold = match search_verdict(&hold_steps, result("lhoresult")?, "h", |r| Ok(r.outcome()? == Outcome::Kept), |_| Ok(false), limits)? {
         Verdict::Found(value) => value,
         other => return Ok(Err(format!("hold search: {other:?}"))),
     };
-    for (kind, value) in [("lsuresult", setup), ("lhoresult", hold)] {
-        let line = mine.iter().find(|r| r.kind == kind).ok_or_else(|| anyhow!("no {kind} line for D {}", edge.name()))?;
-        if !line.flag("ok")? || (line.value("hi")? - value).abs() > 1e-5 * value.abs().max(1e-12) {
-            return Ok(Err(format!("the deck's {kind} result disagrees with its steps")));
-        }
-    }
     let transients = mine.iter().filter(|r| r.is_transient()).count();
     Ok(Ok(ConstraintPoint {
         edge: edge.name().into(),
@@ -383,7 +377,8 @@ mod tests {
         while k < 2 || (hi - lo > 0.25e-12 && k < 18) {
             let s = if k < 2 { steps[k] } else { (lo + hi) / 2.0 };
             let value = dq(s);
-            out.push(record("lsu", &[("edge", "rise".into()), ("s", format!("{s:e}")), ("out", "1".into()), ("dq", format!("{value:e}"))]));
+            let pass = if value <= limit { "1" } else { "0" };
+            out.push(record("lsu", &[("edge", "rise".into()), ("s", format!("{s:e}")), ("out", "1".into()), ("pass", pass.into()), ("dq", format!("{value:e}"))]));
             if k >= 2 {
                 if value <= limit {
                     hi = s
@@ -394,23 +389,24 @@ mod tests {
             }
             k += 1;
         }
-        out.push(record("lsuresult", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}"))]));
+        out.push(record("lsuresult", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}")), ("steps", k.to_string())]));
         let (mut lo, mut hi) = (-300e-12, 300e-12);
         for (k, h) in [lo, hi].into_iter().enumerate() {
             let kept = if k == 1 { "2" } else { "1" };
-            out.push(record("lho", &[("edge", "rise".into()), ("h", format!("{h:e}")), ("out", kept.into())]));
+            out.push(record("lho", &[("edge", "rise".into()), ("h", format!("{h:e}")), ("out", kept.into()), ("pass", if k == 1 { "1" } else { "0" }.into())]));
         }
         while hi - lo > 0.25e-12 {
             let h = (lo + hi) / 2.0;
             let kept = h >= hold_edge;
-            out.push(record("lho", &[("edge", "rise".into()), ("h", format!("{h:e}")), ("out", if kept { "2" } else { "1" }.into())]));
+            out.push(record("lho", &[("edge", "rise".into()), ("h", format!("{h:e}")), ("out", if kept { "2" } else { "1" }.into()), ("pass", if kept { "1" } else { "0" }.into())]));
             if kept {
                 hi = h
             } else {
                 lo = h
             }
         }
-        out.push(record("lhoresult", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}"))]));
+        let count = out.iter().filter(|r| r.kind == "lho").count();
+        out.push(record("lhoresult", &[("edge", "rise".into()), ("ok", "1".into()), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}")), ("steps", count.to_string())]));
         out
     }
 

@@ -183,6 +183,16 @@ pub(crate) fn point_searches(
     Ok(body)
 }
 
+/// Widenings of a bisection's bracket; four times each, they take an 8 ps bracket past 30 ns.
+pub const MAX_WIDENINGS: usize = 6;
+
+impl SearchLimits {
+    /// Every transient a bisection may run: its halvings and one end for each bracket.
+    pub fn max_transients(&self) -> usize {
+        (self.max_steps + 1) * (MAX_WIDENINGS + 1)
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub enum Verdict {
     Found(f64),
@@ -190,83 +200,57 @@ pub enum Verdict {
     OutOfSteps,
 }
 
-/// Replay a bisection from its steps. Its ends come first, marked `end=1` where the deck
-/// can fall back to a wide bracket: a predicted pair whose ends agree, then the wide pair.
-/// Unmarked, the first two steps are the ends. The rest are midpoints. The result is the
-/// passing end of the final bracket, and only when the bracket closed within the step limit.
+/// Check a bisection from its steps and its result line. Each step echoes the deck's own
+/// pass decision, which must agree with the replay's, except where the echoed value lies
+/// within rounding of its limit and the deck, which compared in full precision, decides.
+/// A search is found only where the deck says so and its final bracket is a failing step
+/// and a passing step no further apart than the resolution; the result is the passing end.
 pub fn search_verdict(
     steps: &[&Record],
-    variable: &str,
-    pass: impl Fn(&Record) -> Result<bool>,
-    limits: &SearchLimits,
-) -> Result<Verdict> {
-    search_verdict_near(steps, variable, pass, |_| Ok(false), None, limits)
-}
-
-/// A replay whose pass test compares an echoed value with a limit. The deck compares in full
-/// precision and echoes six digits, so a step within rounding of the limit is not judged
-/// again: the deck's own choice is read from the next midpoint, or for the last step from
-/// the passing end the deck reported.
-pub fn search_verdict_near(
-    steps: &[&Record],
+    result: &Record,
     variable: &str,
     pass: impl Fn(&Record) -> Result<bool>,
     near: impl Fn(&Record) -> Result<bool>,
-    final_hi: Option<f64>,
     limits: &SearchLimits,
 ) -> Result<Verdict> {
-    let marked = steps.iter().any(|s| s.fields.contains_key("end"));
-    let is_end = |s: &Record| -> Result<bool> { Ok(s.fields.get("end").map(String::as_str) == Some("1")) };
-    let ends = if marked {
-        let count = steps.iter().take_while(|s| is_end(s).unwrap_or(false)).count();
-        if steps[count..].iter().any(|s| is_end(s).unwrap_or(false)) {
-            bail!("a search echoed a bracket end after its midpoints");
-        }
-        count
-    } else {
-        2.min(steps.len())
-    };
-    if ends < 2 || ends % 2 != 0 || ends > 4 {
-        bail!("a search echoed {ends} bracket ends, where 2 or 4 are expected");
-    }
-    let differ = |low: &Record, high: &Record| -> Result<bool> { Ok(!pass(low)? && pass(high)?) };
-    if ends == 4 && differ(steps[0], steps[1])? {
-        bail!("a search widened a bracket whose ends already differed");
-    }
-    let (low, high) = (steps[ends - 2], steps[ends - 1]);
-    if !differ(low, high)? {
-        return Ok(Verdict::EndsAgree);
-    }
-    let mut lo = low.value(variable)?;
-    let mut hi = high.value(variable)?;
-    let midpoints = &steps[ends..];
-    if midpoints.len() > limits.max_steps {
-        return Ok(Verdict::OutOfSteps);
-    }
-    for (k, step) in midpoints.iter().enumerate() {
+    let mut judged = Vec::with_capacity(steps.len());
+    for step in steps {
         let value = step.value(variable)?;
-        // the deck echoes six significant digits
-        if (value - (lo + hi) / 2.0).abs() > 1e-5 * value.abs().max((hi - lo).abs()) + 1e-18 {
-            bail!("search step {variable}={value} is not the midpoint of [{lo}, {hi}]");
+        let deck = step.flag("pass")?;
+        let ours = pass(step)?;
+        if ours != deck && !near(step)? {
+            bail!("search step {variable}={value:e}: the deck took it as {} and its echoed values as {}", word(deck), word(ours));
         }
-        let mut passed = pass(step)?;
-        if near(step)? {
-            match (midpoints.get(k + 1), final_hi) {
-                (Some(next), _) => passed = next.value(variable)? < value,
-                (None, Some(end)) => passed = (end - value).abs() <= 1e-5 * value.abs() + 1e-18,
-                (None, None) => bail!("search step {variable}={value} lies within rounding of its limit and nothing shows the deck's choice"),
-            }
-        }
-        if passed {
-            hi = value;
-        } else {
-            lo = value;
-        }
+        judged.push((value, deck));
     }
-    if (hi - lo).abs() > limits.resolution {
-        return Ok(Verdict::OutOfSteps);
+    if steps.len() > limits.max_transients() {
+        bail!("a search ran {} transients, more than its limit of {}", steps.len(), limits.max_transients());
     }
-    Ok(Verdict::Found(hi))
+    if result.value("steps")? as usize != steps.len() {
+        bail!("a search result counts {} steps where {} were echoed", result.text("steps")?, steps.len());
+    }
+    let same = |a: f64, b: f64| (a - b).abs() <= 1e-5 * a.abs().max(b.abs()) + 1e-18;
+    if result.flag("ok")? {
+        let (lo, hi) = (result.value("lo")?, result.value("hi")?);
+        if !judged.iter().any(|&(v, p)| !p && same(v, lo)) || !judged.iter().any(|&(v, p)| p && same(v, hi)) {
+            bail!("a search result [{lo:e}, {hi:e}] is not a failing and a passing step of its own");
+        }
+        if hi - lo > limits.resolution * (1.0 + 1e-5) || hi < lo {
+            bail!("a search result [{lo:e}, {hi:e}] is wider than the resolution");
+        }
+        return Ok(Verdict::Found(hi));
+    }
+    let passed = judged.iter().any(|&(_, p)| p);
+    let failed = judged.iter().any(|&(_, p)| !p);
+    Ok(if passed && failed { Verdict::OutOfSteps } else { Verdict::EndsAgree })
+}
+
+fn word(pass: bool) -> &'static str {
+    if pass {
+        "a pass"
+    } else {
+        "a fail"
+    }
 }
 
 /// Brackets predicted for one D edge's searches at a slew pair from the pairs measured
@@ -368,8 +352,8 @@ pub(crate) fn bisection(b: &Bisection, limits: &SearchLimits) -> Result<String> 
     // a predicted bracket stays inside the wide one, which keeps the stimulus in order
     let predicted = b.predicted.map(|p| [p[0].max(b.wide[0]), p[1].min(b.wide[1])]).filter(|p| p[0] < p[1]);
     let first = predicted.unwrap_or(b.wide);
-    params.insert("first_try".into(), if predicted.is_some() { "0" } else { "1" }.into());
     params.insert("max_steps".into(), limits.max_steps.to_string());
+    params.insert("max_widenings".into(), MAX_WIDENINGS.to_string());
     for (key, value) in [
         ("lo", first[0]),
         ("hi", first[1]),
@@ -388,105 +372,180 @@ pub(crate) fn bisection(b: &Bisection, limits: &SearchLimits) -> Result<String> 
 mod tests {
     use super::*;
 
-    fn step(s: f64, pass: bool) -> Record {
+    fn step(s: f64, pass: bool, end: bool) -> Record {
         let mut fields = BTreeMap::new();
         fields.insert("s".to_string(), format!("{s:e}"));
         fields.insert("out".to_string(), if pass { "1" } else { "2" }.to_string());
+        fields.insert("pass".to_string(), if pass { "1" } else { "0" }.to_string());
+        fields.insert("end".to_string(), if end { "1" } else { "0" }.to_string());
         Record { kind: "tm".into(), fields }
     }
 
-    /// Steps of a true bisection on a boundary at `edge`.
-    fn bisection(lo: f64, hi: f64, edge: f64, count: usize) -> Vec<Record> {
-        let mut steps = vec![step(lo, lo >= edge), step(hi, hi >= edge)];
-        let (mut a, mut b) = (lo, hi);
-        for _ in 0..count {
-            let m = (a + b) / 2.0;
-            steps.push(step(m, m >= edge));
-            if m >= edge {
-                b = m
-            } else {
-                a = m
-            }
-        }
-        steps
+    fn result(ok: bool, lo: f64, hi: f64, steps: usize) -> Record {
+        let fields = [("ok", if ok { "1".to_string() } else { "0".to_string() }), ("lo", format!("{lo:e}")), ("hi", format!("{hi:e}")), ("steps", steps.to_string())];
+        Record { kind: "tmresult".into(), fields: fields.into_iter().map(|(k, v)| (k.to_string(), v)).collect() }
     }
 
-    fn verdict(steps: &[Record]) -> Verdict {
+    /// The steps templates/bisect.sp takes on a boundary at `edge`, with its result line.
+    fn bisection(first: [f64; 2], wide: [f64; 2], edge: f64, max_steps: usize) -> (Vec<Record>, Record) {
+        let resolution = SearchLimits::default().resolution;
+        let (mut lo, mut hi) = (first[0], first[1]);
+        let (mut klo, mut khi, mut dead) = (false, false, false);
+        let (mut width, mut widenings) = (hi - lo, 0);
+        let mut steps = Vec::new();
+        loop {
+            let mut m = 0;
+            while hi - lo > resolution && m < max_steps {
+                let st = (lo + hi) / 2.0;
+                steps.push(step(st, st >= edge, false));
+                if st >= edge {
+                    hi = st;
+                    khi = true;
+                } else {
+                    lo = st;
+                    klo = true;
+                }
+                m += 1;
+            }
+            if hi - lo > resolution || (klo && khi) {
+                break;
+            }
+            let st = if klo { hi } else { lo };
+            let pass = st >= edge;
+            steps.push(step(st, pass, true));
+            match (klo, pass) {
+                (false, false) => klo = true,
+                (true, true) => khi = true,
+                (false, true) if lo > wide[0] && widenings < MAX_WIDENINGS => {
+                    hi = lo;
+                    khi = true;
+                    width *= 4.0;
+                    lo = (hi - width).max(wide[0]);
+                    widenings += 1;
+                }
+                (true, false) if hi < wide[1] && widenings < MAX_WIDENINGS => {
+                    lo = hi;
+                    klo = true;
+                    width *= 4.0;
+                    hi = (lo + width).min(wide[1]);
+                    widenings += 1;
+                }
+                _ => dead = true,
+            }
+            if dead || (klo && khi && hi - lo <= resolution) {
+                break;
+            }
+        }
+        let ok = klo && khi && hi - lo <= resolution;
+        let count = steps.len();
+        (steps, result(ok, lo, hi, count))
+    }
+
+    fn verdict(steps: &[Record], result: &Record) -> Result<Verdict> {
         let refs: Vec<&Record> = steps.iter().collect();
-        search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).unwrap()
+        search_verdict(&refs, result, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), |_| Ok(false), &SearchLimits::default())
+    }
+
+    const WIDE: [f64; 2] = [-100e-12, 500e-12];
+
+    #[test]
+    fn a_predicted_bracket_that_holds_the_boundary_runs_no_end() {
+        // 8 ps bracket about 41.3 ps: 5 halvings to 0.25 ps, on both sides of it
+        let (steps, result) = bisection([37e-12, 45e-12], WIDE, 41.3e-12, 16);
+        assert_eq!(steps.len(), 5);
+        assert!(steps.iter().all(|s| s.fields["end"] == "0"));
+        assert_eq!(verdict(&steps, &result).unwrap(), Verdict::Found(41.5e-12));
     }
 
     #[test]
-    fn a_closed_bisection_gives_its_passing_end() {
-        // 4 ps wide bracket, 0.25 ps resolution: 4 halvings close it
-        match verdict(&bisection(0.0, 4e-12, 1.3e-12, 4)) {
-            Verdict::Found(value) => assert!((value - 1.5e-12).abs() < 1e-18),
+    fn a_boundary_outside_the_predicted_bracket_widens_it_on_its_own_side() {
+        // below: every halving passes, the low end passes too, and [5, 37] ps is halved
+        let (steps, result) = bisection([37e-12, 45e-12], WIDE, 20.1e-12, 16);
+        assert!(steps.iter().filter(|s| s.fields["end"] == "1").count() >= 1);
+        match verdict(&steps, &result).unwrap() {
+            Verdict::Found(value) => assert!(value >= 20.1e-12 && value - 20.1e-12 <= 0.25e-12, "{value:e}"),
+            other => panic!("{other:?}"),
+        }
+        // above
+        let (steps, result) = bisection([37e-12, 45e-12], WIDE, 61.7e-12, 16);
+        match verdict(&steps, &result).unwrap() {
+            Verdict::Found(value) => assert!(value >= 61.7e-12 && value - 61.7e-12 <= 0.25e-12, "{value:e}"),
             other => panic!("{other:?}"),
         }
     }
 
     #[test]
-    fn ends_that_agree_fail() {
-        assert_eq!(verdict(&bisection(2e-12, 4e-12, 1e-12, 3)), Verdict::EndsAgree);
-        assert_eq!(verdict(&bisection(0.0, 4e-12, 5e-12, 3)), Verdict::EndsAgree);
+    fn a_boundary_outside_the_wide_bracket_ends_unresolved() {
+        let (steps, result) = bisection([37e-12, 45e-12], WIDE, 600e-12, 16);
+        assert_eq!(verdict(&steps, &result).unwrap(), Verdict::EndsAgree);
+        let (steps, result) = bisection(WIDE, WIDE, -200e-12, 16);
+        assert_eq!(verdict(&steps, &result).unwrap(), Verdict::EndsAgree);
     }
 
     #[test]
-    fn a_search_one_step_past_its_limit_fails() {
-        // 16 midpoints close a 16 ns bracket to 0.244 ps; a 17th step is past the count
-        let limit = SearchLimits::default().max_steps;
-        assert!(matches!(verdict(&bisection(0.0, 16e-9, 3.3e-9, limit)), Verdict::Found(_)));
-        assert_eq!(verdict(&bisection(0.0, 32e-9, 3.3e-9, limit + 1)), Verdict::OutOfSteps);
-        // and a bracket still open when the steps end
-        assert_eq!(verdict(&bisection(0.0, 32e-9, 3.3e-9, limit)), Verdict::OutOfSteps);
+    fn a_search_one_step_short_of_closing_is_out_of_steps() {
+        // 600 ps needs 12 halvings to reach 0.25 ps; 11 leave it open
+        let (steps, result) = bisection(WIDE, WIDE, 123.4e-12, 12);
+        assert!(matches!(verdict(&steps, &result).unwrap(), Verdict::Found(_)));
+        let (steps, result) = bisection(WIDE, WIDE, 123.4e-12, 11);
+        assert_eq!(verdict(&steps, &result).unwrap(), Verdict::OutOfSteps);
     }
 
     #[test]
-    fn a_step_off_the_midpoint_is_an_error() {
-        let mut steps = bisection(0.0, 4e-12, 1.3e-12, 4);
-        steps[3] = step(0.9e-12, false);
+    fn a_search_past_its_transient_limit_is_an_error() {
+        let limit = SearchLimits::default().max_transients();
+        let steps: Vec<Record> = (0..=limit).map(|k| step(k as f64 * 1e-12, k > limit / 2, false)).collect();
+        let result = result(false, 0.0, 1e-12, limit + 1);
+        assert!(verdict(&steps, &result).unwrap_err().to_string().contains("more than its limit"));
+        assert!(verdict(&steps[..limit], &super::tests::result(false, 0.0, 1e-12, limit)).is_ok());
+    }
+
+    #[test]
+    fn a_deck_decision_against_its_echoed_values_is_an_error() {
+        let (mut steps, result) = bisection([37e-12, 45e-12], WIDE, 41.3e-12, 16);
+        let failing = steps.iter().position(|s| s.fields["pass"] == "0").unwrap();
+        steps[failing].fields.insert("pass".into(), "1".into());
+        assert!(verdict(&steps, &result).unwrap_err().to_string().contains("the deck took it as a pass"));
+    }
+
+    #[test]
+    fn a_step_within_rounding_of_its_limit_follows_the_deck() {
+        // the deck took 41 ps as a pass from its full-precision values; the echoed ones
+        // read as a fail
+        let (mut steps, result) = bisection([37e-12, 45e-12], WIDE, 41.0e-12, 16);
+        let at = steps.iter().position(|s| s.value("s").unwrap() == 41e-12).unwrap();
+        steps[at].fields.insert("out".into(), "2".into());
         let refs: Vec<&Record> = steps.iter().collect();
-        assert!(search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default()).is_err());
-    }
-
-    fn marked(s: f64, pass: bool, end: bool) -> Record {
-        let mut record = step(s, pass);
-        record.fields.insert("end".to_string(), if end { "1" } else { "0" }.to_string());
-        record
-    }
-
-    #[test]
-    fn a_predicted_bracket_that_agrees_falls_back_to_the_wide_one() {
-        // predicted [2, 3] ps both fail; the wide [0, 8] ps differs and is bisected
-        let steps = vec![
-            marked(2e-12, false, true),
-            marked(3e-12, false, true),
-            marked(0.0, false, true),
-            marked(8e-12, true, true),
-            marked(4e-12, true, false),
-            marked(2e-12, false, false),
-            marked(3e-12, true, false),
-            marked(2.5e-12, false, false),
-            marked(2.75e-12, false, false),
-        ];
-        assert_eq!(verdict(&steps), Verdict::Found(3e-12));
-        // a predicted bracket that differs needs no wide one
-        assert!(matches!(verdict(&[marked(2e-12, false, true), marked(3e-12, true, true), marked(2.5e-12, true, false), marked(2.25e-12, true, false)]), Verdict::Found(_)));
-        // the wide pair agreeing too is a failed search
-        assert_eq!(verdict(&steps[..4].iter().cloned().map(|mut r| { r.fields.insert("out".into(), "2".into()); r }).collect::<Vec<_>>()), Verdict::EndsAgree);
+        let pass = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured);
+        let limits = SearchLimits::default();
+        assert!(search_verdict(&refs, &result, "s", pass, |_| Ok(false), &limits).is_err());
+        let near = |r: &Record| Ok(r.value("s")? == 41e-12);
+        assert_eq!(search_verdict(&refs, &result, "s", pass, near, &limits).unwrap(), Verdict::Found(41e-12));
     }
 
     #[test]
-    fn marked_ends_out_of_place_are_errors() {
-        let refs = |steps: &[Record]| -> Result<Verdict> {
-            let refs: Vec<&Record> = steps.iter().collect();
-            search_verdict(&refs, "s", |r| Ok(r.outcome()? == spice::Outcome::Captured), &SearchLimits::default())
-        };
-        // a wide pair after a predicted pair that already differed
-        assert!(refs(&[marked(2e-12, false, true), marked(3e-12, true, true), marked(0.0, false, true), marked(8e-12, true, true)]).is_err());
-        // an end after a midpoint, and three ends
-        assert!(refs(&[marked(0.0, false, true), marked(8e-12, true, true), marked(4e-12, true, false), marked(0.0, false, true)]).is_err());
-        assert!(refs(&[marked(0.0, false, true), marked(8e-12, true, true), marked(8e-12, true, true)]).is_err());
+    fn a_result_that_is_not_its_own_closed_bracket_is_an_error() {
+        let (steps, good) = bisection([37e-12, 45e-12], WIDE, 41.3e-12, 16);
+        let lo = good.value("lo").unwrap();
+        let hi = good.value("hi").unwrap();
+        for (bad, says) in [
+            (result(true, lo - 0.1e-12, hi, steps.len()), "not a failing and a passing step"),
+            (result(true, lo, hi + 0.1e-12, steps.len()), "not a failing and a passing step"),
+            (result(true, hi, lo, steps.len()), "not a failing and a passing step"),
+            (result(true, lo, hi, steps.len() + 1), "counts"),
+        ] {
+            let error = verdict(&steps, &bad).unwrap_err().to_string();
+            assert!(error.contains(says), "{says:?} not in {error}");
+        }
+        // two steps 0.5 ps apart are no result at a 0.25 ps resolution
+        let wide = vec![step(40e-12, false, false), step(40.5e-12, true, false)];
+        assert!(verdict(&wide, &result(true, 40e-12, 40.5e-12, 2)).unwrap_err().to_string().contains("wider than the resolution"));
+        // a garbled pass field
+        let mut garbled = steps.clone();
+        garbled[0].fields.insert("pass".into(), "yes".into());
+        assert!(verdict(&garbled, &good).is_err());
+        garbled[0].fields.remove("pass");
+        assert!(verdict(&garbled, &good).is_err());
     }
 
     #[test]
@@ -522,25 +581,10 @@ mod tests {
     fn a_predicted_bracket_stays_inside_the_wide_one() {
         let text = rendered(Some([400e-12, 600e-12]));
         assert!(text.contains(&format!("let const.lo = {}", num(400e-12))) && text.contains(&format!("let const.hi = {}", num(500e-12))), "{text}");
-        assert!(text.contains("let const.tries = 0"));
+        // one wholly outside starts from the wide bracket
         let text = rendered(Some([-300e-12, -200e-12]));
-        assert!(text.contains(&format!("let const.lo = {}", num(-100e-12))) && text.contains("let const.tries = 1"), "{text}");
-        assert!(rendered(None).contains("let const.tries = 1"));
-    }
-
-    #[test]
-    fn a_step_within_rounding_of_its_limit_follows_the_deck() {
-        // 3 ps sits on the limit: its echoed digits read as a fail, while the deck, which
-        // compared in full precision, took it as a pass and went on to 2.5 ps
-        let steps = vec![step(0.0, false), step(8e-12, true), step(4e-12, true), step(2e-12, false), step(3e-12, false), step(2.5e-12, false), step(2.75e-12, true), step(2.625e-12, false)];
-        let refs: Vec<&Record> = steps.iter().collect();
-        let pass = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured);
-        let near = |r: &Record| Ok(r.value("s")? == 3e-12);
-        let limits = SearchLimits::default();
-        assert!(search_verdict(&refs, "s", pass, &limits).is_err(), "judged from its digits, the steps do not follow");
-        assert_eq!(search_verdict_near(&refs, "s", pass, near, None, &limits).unwrap(), Verdict::Found(2.75e-12));
-        // as the last step, its choice comes from the passing end the deck reported
-        assert!(search_verdict_near(&refs[..5], "s", pass, near, None, &limits).is_err());
-        assert_eq!(search_verdict_near(&refs[..5], "s", pass, near, Some(3e-12), &limits).unwrap(), Verdict::OutOfSteps);
+        assert!(text.contains(&format!("let const.lo = {}", num(-100e-12))) && text.contains(&format!("let const.hi = {}", num(500e-12))), "{text}");
+        assert_eq!(rendered(None), text);
+        assert!(text.contains(&format!("grown lt {MAX_WIDENINGS}")) && !text.contains("{{"));
     }
 }

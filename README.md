@@ -38,7 +38,12 @@ the clock and the data slew), searched from wide brackets. Each round then searc
 centre and the edge midpoints of every grid cell, from brackets that the measured corners
 around them predict, and halves the interval of each axis whose centre misses bilinear
 interpolation by the most, where it misses by more than 2.5 ps, up to 9 values an axis.
-Halving is geometric, because setup and hold bend most at small slews. When the grid is
+Halving is geometric, because setup and hold bend most at small slews. A bisection halves
+its bracket without running the ends first, because a predicted bracket nearly always holds
+the boundary and the halving then runs on both sides of it. An end is run only where no
+step fell on its side, and if that end agrees the bracket is widened beyond it, four times
+as wide each time, up to the wide bracket. The result is always a failing and a passing run
+no more than 0.25 ps apart. When the grid is
 final, the tables are tested at seeded slew pairs drawn inside it and at the job's fixed
 `verify_pairs`, within 5 ps. A cell whose grid still misses at the cap, or whose test pairs
 miss, is left out of the library with the error. The CI job refines only the kit's first
@@ -49,7 +54,8 @@ A flip-flop's setup is the vertex of a least-squares parabola of `s + tcq` throu
 points, 1.25 ps apart, about its least D-to-Q point: the search's least point, or, where
 the pairs around predict it, the capture boundary plus the predicted distance (the search
 runs where the prediction's vertex lands more than a step from its centre). A transient
-that ngspice abandons with "Timestep too small" is run again at half the step. The report
+that ngspice abandons with "Timestep too small" is run again at 0.75 and then 0.6 of the
+step. The report
 gives each final grid, its cost, the worst centre of its last round, the test pairs, and the
 bench's repeatability (one point run again with the stimulus shifted by a fraction of the
 step).
