@@ -14,6 +14,8 @@ commands:
   verify contour [JOB]     contours and constraint tables at points the characteriser never measured
   verify rings JOB RING... ring periods against direct runs of the whole rings
   ring RING...         ring periods from build/models/, with the kit's shipped tables beside them
+  time [--lib FILE] [--contours CSV] PATH...
+                       time paths against a written library (default build/lib/tt/) and its contours
   pending LIST --lib FILE [--lib FILE...] --contours CSV MISSES...
                        print the pending list and hold it to the libraries, contours.csv and misses
                        this build wrote (a library named *_contours is taken as the contour library)";
@@ -119,6 +121,21 @@ fn real_main() -> Result<()> {
             let failed = predicted.iter().filter(|p| p.ours.is_err()).count();
             if failed > 0 {
                 bail!("{failed} of {} rings have no period from our tables; see {}", predicted.len(), path.display());
+            }
+            Ok(())
+        }
+        "time" => {
+            let (text, results) = eptick::calc::time::command(&options.build, rest)?;
+            let path = options.build.join("reports/paths.md");
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            std::fs::write(&path, &text)?;
+            for (desc, result) in &results {
+                println!("{}", eptick::calc::time::summary_line(desc, result));
+            }
+            println!("report: {}", path.display());
+            let failed = results.iter().filter(|(_, r)| r.is_err()).count();
+            if failed > 0 {
+                bail!("{failed} of {} paths could not be timed; see {}", results.len(), path.display());
             }
             Ok(())
         }

@@ -1,4 +1,8 @@
 //! The delay calculator: stage delays from the written tables, the sequencing inequalities
 //! and the SDF of each timed path.
 
+pub mod dcalc;
+pub mod library;
 pub mod path;
+pub mod search;
+pub mod time;

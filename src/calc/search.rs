@@ -1,0 +1,668 @@
+//! The sequencing inequalities of flip-flops, two-phase latches and pulsed latches, each a
+//! slack from plain numbers, with time borrowing, the least working period and the
+//! contour pick. `time_path` gathers the numbers of one path from its timed segments and
+//! works every row.
+
+use super::dcalc::{arc_timing, constraint, sequencer, time_segment, Edges, SegmentTiming, Sequencer};
+use super::library::Library;
+use super::path::{PathDesc, Scheme};
+use anyhow::{bail, Context, Result};
+
+// flip-flops
+
+/// Max-delay: tpd <= Tc - (tpcq + tsetup + tskew).
+pub fn flip_flop_setup_slack(period: f64, tpcq: f64, tsetup: f64, tskew: f64, tpd: f64) -> f64 {
+    period - (tpcq + tsetup + tskew) - tpd
+}
+
+/// Min-delay: tcd >= thold - tccq + tskew.
+pub fn flip_flop_hold_slack(thold: f64, tccq: f64, tskew: f64, tcd: f64) -> f64 {
+    tcd - (thold - tccq + tskew)
+}
+
+// two-phase latches
+
+/// Max-delay: tpd1 + tpd2 <= Tc - 2 tpdq, with the two latches' own D-to-Q delays.
+pub fn two_phase_setup_slack(period: f64, tpdq_first: f64, tpdq_second: f64, tpd1: f64, tpd2: f64) -> f64 {
+    period - (tpdq_first + tpdq_second) - (tpd1 + tpd2)
+}
+
+/// Min-delay of one half-cycle: tcd >= thold - tccq - tnonoverlap + tskew.
+pub fn two_phase_hold_slack(thold: f64, tccq: f64, tnonoverlap: f64, tskew: f64, tcd: f64) -> f64 {
+    tcd - (thold - tccq - tnonoverlap + tskew)
+}
+
+/// tborrow <= Tc/2 - (tsetup + tnonoverlap + tskew).
+pub fn two_phase_borrow_bound(period: f64, tsetup: f64, tnonoverlap: f64, tskew: f64) -> f64 {
+    period / 2.0 - (tsetup + tnonoverlap + tskew)
+}
+
+/// The nonoverlap at which the two-phase min-delay row holds with no slack.
+pub fn least_nonoverlap(thold: f64, tccq: f64, tcd: f64, tskew: f64) -> f64 {
+    thold - tccq - tcd + tskew
+}
+
+// pulsed latches
+
+/// Max-delay: tpd <= Tc - max(tpdq, tpcq + tsetup - tpw + tskew).
+pub fn pulsed_setup_slack(period: f64, tpdq: f64, tpcq: f64, tsetup: f64, tpw: f64, tskew: f64, tpd: f64) -> f64 {
+    period - tpdq.max(tpcq + tsetup - tpw + tskew) - tpd
+}
+
+/// Min-delay: tcd >= thold - tccq + tpw + tskew.
+pub fn pulsed_hold_slack(thold: f64, tccq: f64, tpw: f64, tskew: f64, tcd: f64) -> f64 {
+    tcd - (thold - tccq + tpw + tskew)
+}
+
+/// tborrow <= tpw - (tsetup + tskew).
+pub fn pulsed_borrow_bound(tpw: f64, tsetup: f64, tskew: f64) -> f64 {
+    tpw - (tsetup + tskew)
+}
+
+// borrowing
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Borrow {
+    /// the data's arrival at the capturing D less the time that latch opens: negative when
+    /// the data wait for it, infinite when the loop is slower than the period and the
+    /// lateness grows every cycle
+    pub arrival: f64,
+    /// what the path needs to borrow: the arrival, or nothing when the data wait
+    pub need: f64,
+    pub bound: f64,
+    /// what is borrowed: the lesser of the need and the bound
+    pub taken: f64,
+    /// the bound less the arrival; a path that needs more than the bound fails, and so does
+    /// one whose data arrive later than a negative bound
+    pub slack: f64,
+}
+
+pub fn borrow(arrival: f64, bound: f64) -> Borrow {
+    let need = arrival.max(0.0);
+    Borrow { arrival, need, bound, taken: need.min(bound).max(0.0), slack: bound - arrival }
+}
+
+/// One segment as the borrowing walk sees it: its launching latch's clock-to-Q and D-to-Q by
+/// Q's edge, its stage delays by D's edge, and whether the stages invert.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Hop {
+    pub tcq: Edges,
+    pub tdq: Edges,
+    pub tpd: Edges,
+    pub inverting: bool,
+}
+
+/// Segments passed in the borrowing walk before a loop that has not settled is taken as
+/// one whose lateness grows without end.
+pub const BORROW_STEPS: usize = 400;
+
+/// The steady state of a ring of latch segments whose capturing latches open `spacing`
+/// after their launching ones. A latch sends data on at the later of its clock-to-Q after it
+/// opens and the data's arrival at D plus D-to-Q, each for the edge the data carry. The walk
+/// starts from either edge at the first latch with the data waiting for it, and goes round
+/// until the last two passes of twice the ring's length repeat exactly. Returns, for each
+/// segment, the latest arrival at its capturing D less the time that latch opens (negative
+/// when the data wait for it), or None when it has not settled in BORROW_STEPS segments.
+pub fn borrow_walk(spacing: f64, hops: &[Hop]) -> Option<Vec<f64>> {
+    let count = hops.len();
+    let cycle = 2 * count;
+    let mut worst = vec![f64::NEG_INFINITY; count];
+    for start in [true, false] {
+        let (mut into, mut edge) = (f64::NEG_INFINITY, start);
+        let mut states: Vec<(f64, bool)> = Vec::new();
+        let mut settled = false;
+        for step in 0..BORROW_STEPS {
+            let hop = &hops[step % count];
+            let depart = hop.tcq.get(edge).max(into + hop.tdq.get(edge));
+            edge = edge != hop.inverting;
+            into = depart + hop.tpd.get(edge) - spacing;
+            states.push((into, edge));
+            let n = states.len();
+            if n >= 2 * cycle && states[n - cycle..] == states[n - 2 * cycle..n - cycle] {
+                for (k, state) in states[n - cycle..].iter().enumerate() {
+                    let segment = (n - cycle + k) % count;
+                    worst[segment] = worst[segment].max(state.0);
+                }
+                settled = true;
+                break;
+            }
+        }
+        if !settled {
+            return None;
+        }
+    }
+    Some(worst)
+}
+
+// period
+
+/// Doublings of the starting period allowed while looking for one that works, and the
+/// bisection steps after it.
+const PERIOD_DOUBLINGS: usize = 40;
+const PERIOD_STEPS: usize = 80;
+
+/// The least period above `least` at which `works` holds, by bisection, given that it holds
+/// at every longer period.
+pub fn least_period(least: f64, start: f64, works: impl Fn(f64) -> bool) -> Result<f64> {
+    let mut high = start.max(least * 2.0).max(f64::MIN_POSITIVE);
+    let mut doublings = 0;
+    while !works(high) {
+        doublings += 1;
+        if doublings > PERIOD_DOUBLINGS {
+            bail!("no period up to {:.1} ns works", high * 1e9);
+        }
+        high *= 2.0;
+    }
+    let mut low = least;
+    for _ in 0..PERIOD_STEPS {
+        let middle = 0.5 * (low + high);
+        if works(middle) {
+            high = middle;
+        } else {
+            low = middle;
+        }
+    }
+    Ok(high)
+}
+
+// contour pick
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ContourPoint {
+    pub t: f64,
+    pub setup: f64,
+    pub hold: f64,
+}
+
+const PICK_STEPS: usize = 60;
+
+/// Of the points of a contour whose hold is no more than `available`, the one with the
+/// least setup. Along t the setup rises and the hold falls, so that is the first point in t
+/// whose hold is within reach. None when even the hold end asks for more.
+pub fn contour_pick(contour: impl Fn(f64) -> Result<(f64, f64)>, available: f64) -> Result<Option<ContourPoint>> {
+    let point = |t: f64| -> Result<ContourPoint> {
+        let (setup, hold) = contour(t)?;
+        Ok(ContourPoint { t, setup, hold })
+    };
+    let first = point(0.0)?;
+    if first.hold <= available {
+        return Ok(Some(first));
+    }
+    let mut high = point(1.0)?;
+    if high.hold > available {
+        return Ok(None);
+    }
+    let mut low = 0.0;
+    for _ in 0..PICK_STEPS {
+        let middle = point(0.5 * (low + high.t))?;
+        if middle.hold <= available {
+            high = middle;
+        } else {
+            low = middle.t;
+        }
+    }
+    Ok(Some(high))
+}
+
+// a whole path
+
+/// Setup and hold of the capturing element, by D's edge, at the path's clock slew and its
+/// own D slews.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Constraints {
+    pub setup: Edges,
+    pub hold: Edges,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct SegmentResult {
+    pub timing: SegmentTiming,
+    pub constraints: Constraints,
+    /// the launching element's clock-to-Q, the larger and the smaller of its two edges
+    pub tpcq: f64,
+    pub tccq: f64,
+    /// the stage delays of the slower and the faster chain
+    pub tpd: f64,
+    pub tcd: f64,
+    /// a launching latch's D to Q, by Q's edge, at the D slew the path gives it
+    pub data_to_q: Option<Edges>,
+    /// the max-delay row by D's edge (flip-flop and pulsed paths)
+    pub setup_slack: Option<Edges>,
+    /// the min-delay row by D's edge
+    pub hold_slack: Edges,
+    pub borrow: Option<Borrow>,
+    /// two-phase only
+    pub least_nonoverlap: Option<f64>,
+    /// by D's edge, from the launching clock edge's 50 % point with the launching element
+    /// sending on its clock: clock-to-Q and the stage delays along each chain of edges
+    pub arrival: Edges,
+}
+
+impl SegmentResult {
+    /// The clock-to-Q of the Q edge that becomes this D edge.
+    pub fn launch_for(&self, d_rising: bool) -> f64 {
+        self.timing.launch_delay.get(d_rising)
+    }
+
+    /// The launching latch's D to Q on the chain that ends in this D edge.
+    pub fn data_to_q_for(&self, d_rising: bool) -> Option<f64> {
+        self.data_to_q.map(|dq| dq.get(d_rising != self.timing.inverting))
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EdgePick {
+    pub rising: bool,
+    /// tccq + tcd - tskew on this edge's chain
+    pub available_hold: f64,
+    pub independent: (f64, f64),
+    pub chosen: ContourPoint,
+    pub setup_slack: f64,
+    pub period: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Pick {
+    pub edges: Vec<EdgePick>,
+    /// the worse edge
+    pub setup_slack: f64,
+    pub period: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum PickOutcome {
+    Picked(Pick),
+    /// why no pick was made, as a sentence
+    NotPicked(String),
+    /// not a flip-flop path
+    NotApplicable,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathTiming {
+    pub path: PathDesc,
+    pub segments: Vec<SegmentResult>,
+    /// two-phase only: the loop's max-delay row by the edge the first latch's Q starts with
+    pub loop_slack: Option<Edges>,
+    /// the worst max-delay row
+    pub setup_slack: f64,
+    /// the worst min-delay row
+    pub hold_slack: f64,
+    pub least_period: f64,
+    pub least_nonoverlap: Option<f64>,
+    pub pick: PickOutcome,
+}
+
+impl PathTiming {
+    pub fn borrow_slack(&self) -> Option<f64> {
+        self.segments.iter().filter_map(|s| s.borrow.map(|b| b.slack)).reduce(f64::min)
+    }
+
+    /// Every row holds.
+    pub fn passes(&self) -> bool {
+        self.setup_slack >= 0.0 && self.hold_slack >= 0.0 && self.borrow_slack().is_none_or(|s| s >= 0.0)
+    }
+}
+
+fn constraints(capture: &Sequencer, timing: &SegmentTiming, clock_slew: f64, label: &str) -> Result<Constraints> {
+    let slew = timing.data_slew;
+    let at = |arc, rising: bool| constraint(arc, rising, clock_slew, slew.get(rising), label);
+    Ok(Constraints {
+        setup: Edges::new(at(capture.setup, true)?, at(capture.setup, false)?),
+        hold: Edges::new(at(capture.hold, true)?, at(capture.hold, false)?),
+    })
+}
+
+/// A latch's D to Q, by Q's edge, for D slews by D's edge and Q's load.
+fn data_to_q(latch: &Sequencer, slew: Edges, load: Edges, label: &str) -> Result<Edges> {
+    let arc = latch.data_to_q.expect("checked as a latch");
+    if arc.timing_sense.as_deref() != Some("positive_unate") {
+        bail!("{label}: {} D to Q is {:?}, not positive_unate", latch.cell.name, arc.timing_sense);
+    }
+    Ok(arc_timing(arc, slew, load, &format!("{label}, {} {} to {}", latch.cell.name, latch.data_pin, latch.output))?.0)
+}
+
+fn base(timing: SegmentTiming, constraints: Constraints) -> SegmentResult {
+    SegmentResult {
+        tpcq: timing.launch.delay.max(),
+        tccq: timing.launch.delay.min(),
+        tpd: timing.stage_delay.max(),
+        tcd: timing.stage_delay.min(),
+        arrival: timing.arrival(),
+        timing,
+        constraints,
+        data_to_q: None,
+        setup_slack: None,
+        hold_slack: Edges::default(),
+        borrow: None,
+        least_nonoverlap: None,
+    }
+}
+
+fn by_edge(f: impl Fn(bool) -> f64) -> Edges {
+    Edges::new(f(true), f(false))
+}
+
+fn hop(segment: &SegmentResult) -> Hop {
+    Hop {
+        tcq: segment.timing.launch.delay,
+        tdq: segment.data_to_q.expect("a latch segment"),
+        tpd: segment.timing.stage_delay,
+        inverting: segment.timing.inverting,
+    }
+}
+
+/// Times a path and works every row. Each row is worked for each D edge with the numbers of
+/// the chain of edges that ends in it (the clock-to-Q of the Q edge that becomes that D
+/// edge, the stage delays along the chain, and the constraints of that D edge at its own
+/// slew), and the worse edge is the path's slack.
+pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
+    let label = format!("path {}", path.name);
+    let (period, skew, clock_slew) = (path.period, path.skew, path.clock_slew);
+    let mut timed = Vec::new();
+    let mut elements = Vec::new();
+    for (k, segment) in path.segments.iter().enumerate() {
+        let here = if path.segments.len() > 1 { format!("{label}, segment {k}") } else { label.clone() };
+        let timing = time_segment(library, segment, clock_slew, &here)?;
+        let launch = sequencer(library, &segment.launch.cell)?;
+        let capture = sequencer(library, &segment.capture.cell)?;
+        for element in [&launch, &capture] {
+            let fits = match path.scheme {
+                Scheme::FlipFlops => element.is_flip_flop(),
+                Scheme::TwoPhase | Scheme::Pulsed => element.is_high_latch(),
+            };
+            if !fits {
+                let wanted = if path.scheme == Scheme::FlipFlops { "a rising-edge flip-flop" } else { "a latch transparent while its clock is high" };
+                bail!("{here}: {} is not {wanted}, so it cannot sequence a {} path", element.cell.name, path.scheme.name());
+            }
+        }
+        let constraints = constraints(&capture, &timing, clock_slew, &here)?;
+        timed.push((here, timing, constraints));
+        elements.push((launch, capture));
+    }
+
+    match path.scheme {
+        Scheme::FlipFlops => {
+            let (here, timing, constraints) = timed.pop().expect("one segment");
+            let capture = &elements[0].1;
+            let mut segment = base(timing, constraints);
+            let setup = constraints.setup;
+            let hold = constraints.hold;
+            let tcq = segment.timing.launch_delay;
+            let tpd = segment.timing.stage_delay;
+            let setup_at = |tc: f64| by_edge(|d| flip_flop_setup_slack(tc, tcq.get(d), setup.get(d), skew, tpd.get(d)));
+            segment.setup_slack = Some(setup_at(period));
+            segment.hold_slack = by_edge(|d| flip_flop_hold_slack(hold.get(d), tcq.get(d), skew, tpd.get(d)));
+            let least = least_period(0.0, period, |tc| setup_at(tc).min() >= 0.0)?;
+
+            // contour pick
+            let hold_slack = segment.hold_slack.min();
+            let pick = if hold_slack <= 0.0 {
+                PickOutcome::NotPicked(format!("the path has no hold to spare (min-delay slack {:.2} ps)", hold_slack * 1e12))
+            } else {
+                let mut edges = Vec::new();
+                let mut missing = None;
+                for rising in [true, false] {
+                    let edge = if rising { "rise" } else { "fall" };
+                    let set = library.contour(&capture.cell.name, &capture.data_pin, edge).with_context(|| format!("{here}, contour pick"))?;
+                    let data_slew = segment.timing.data_slew.get(rising);
+                    let available = tcq.get(rising) + tpd.get(rising) - skew;
+                    let chosen = contour_pick(|t| set.lookup(clock_slew, data_slew, t), available)
+                        .with_context(|| format!("{here}, contour pick for D {edge}"))?;
+                    match chosen {
+                        Some(chosen) => edges.push(EdgePick {
+                            rising,
+                            available_hold: available,
+                            independent: (setup.get(rising), hold.get(rising)),
+                            chosen,
+                            setup_slack: flip_flop_setup_slack(period, tcq.get(rising), chosen.setup, skew, tpd.get(rising)),
+                            period: tcq.get(rising) + chosen.setup + skew + tpd.get(rising),
+                        }),
+                        None => missing = Some((edge, available)),
+                    }
+                }
+                match missing {
+                    Some((edge, available)) => PickOutcome::NotPicked(format!(
+                        "no point of the D {edge} contour has a hold within the {:.2} ps the path gives",
+                        available * 1e12
+                    )),
+                    None => {
+                        let setup_slack = edges.iter().map(|e| e.setup_slack).fold(f64::INFINITY, f64::min);
+                        let period = edges.iter().map(|e| e.period).fold(f64::NEG_INFINITY, f64::max);
+                        PickOutcome::Picked(Pick { edges, setup_slack, period })
+                    }
+                }
+            };
+            let setup_slack = segment.setup_slack.unwrap().min();
+            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick })
+        }
+
+        Scheme::TwoPhase => {
+            let nonoverlap = path.nonoverlap.expect("checked by the path reader");
+            let mut segments = Vec::new();
+            for (k, (here, timing, constraints)) in timed.iter().enumerate() {
+                // the launching latch's D is the other segment's capturing D
+                let feeding = &timed[1 - k].1;
+                let dq = data_to_q(&elements[k].0, feeding.data_slew, timing.launch_load(), here)?;
+                let mut segment = base(timing.clone(), *constraints);
+                segment.data_to_q = Some(dq);
+                let (hold, tcq, tcd) = (constraints.hold, timing.launch_delay, timing.stage_delay);
+                segment.hold_slack = by_edge(|d| two_phase_hold_slack(hold.get(d), tcq.get(d), nonoverlap, skew, tcd.get(d)));
+                segment.least_nonoverlap = Some(by_edge(|d| least_nonoverlap(hold.get(d), tcq.get(d), tcd.get(d), skew)).max());
+                segments.push(segment);
+            }
+
+            // the loop, from either edge at the first latch's Q
+            let (first, second) = (segments[0].clone(), segments[1].clone());
+            let loop_at = |tc: f64| {
+                by_edge(|q_rising| {
+                    let d_second = q_rising != first.timing.inverting;
+                    let d_first = d_second != second.timing.inverting;
+                    let dq_first = first.data_to_q.unwrap().get(q_rising);
+                    let dq_second = second.data_to_q.unwrap().get(d_second);
+                    two_phase_setup_slack(tc, dq_first, dq_second, first.timing.stage_delay.get(d_second), second.timing.stage_delay.get(d_first))
+                })
+            };
+            let hops = [hop(&first), hop(&second)];
+            let setups = [first.constraints.setup, second.constraints.setup];
+            let borrows = |tc: f64| -> Vec<Borrow> {
+                let arrivals = borrow_walk(tc / 2.0, &hops).unwrap_or_else(|| vec![f64::INFINITY; 2]);
+                // the bound of the later D edge's setup
+                arrivals.iter().zip(setups).map(|(&arrival, setup)| borrow(arrival, two_phase_borrow_bound(tc, setup.max(), nonoverlap, skew))).collect()
+            };
+            let loop_slack = loop_at(period);
+            for (segment, borrow) in segments.iter_mut().zip(borrows(period)) {
+                segment.borrow = Some(borrow);
+            }
+            let works = |tc: f64| tc > 2.0 * nonoverlap && loop_at(tc).min() >= 0.0 && borrows(tc).iter().all(|b| b.slack >= 0.0);
+            let least = least_period((2.0 * nonoverlap).max(0.0), period, works)?;
+            let hold_slack = segments.iter().map(|s| s.hold_slack.min()).fold(f64::INFINITY, f64::min);
+            let least_nonoverlap = segments.iter().filter_map(|s| s.least_nonoverlap).fold(f64::NEG_INFINITY, f64::max);
+            Ok(PathTiming {
+                path: path.clone(),
+                segments,
+                loop_slack: Some(loop_slack),
+                setup_slack: loop_slack.min(),
+                hold_slack,
+                least_period: least,
+                least_nonoverlap: Some(least_nonoverlap),
+                pick: PickOutcome::NotApplicable,
+            })
+        }
+
+        Scheme::Pulsed => {
+            let width = path.pulse_width.expect("checked by the path reader");
+            let (here, timing, constraints) = timed.pop().expect("one segment");
+            // In a pipeline of such segments the launching latch's D sees what this
+            // segment's capturing D sees, so its D-to-Q is taken at that slew.
+            let dq = data_to_q(&elements[0].0, timing.data_slew, timing.launch_load(), &here)?;
+            let mut segment = base(timing, constraints);
+            segment.data_to_q = Some(dq);
+            let (setup, hold) = (constraints.setup, constraints.hold);
+            let (tcq, tpd) = (segment.timing.launch_delay, segment.timing.stage_delay);
+            let tdq = by_edge(|d| segment.data_to_q_for(d).unwrap());
+            let setup_at = |tc: f64| by_edge(|d| pulsed_setup_slack(tc, tdq.get(d), tcq.get(d), setup.get(d), width, skew, tpd.get(d)));
+            segment.setup_slack = Some(setup_at(period));
+            segment.hold_slack = by_edge(|d| pulsed_hold_slack(hold.get(d), tcq.get(d), width, skew, tpd.get(d)));
+            let hops = [hop(&segment)];
+            let borrow_at = |tc: f64| {
+                let arrival = borrow_walk(tc, &hops).map_or(f64::INFINITY, |arrivals| arrivals[0]);
+                borrow(arrival, pulsed_borrow_bound(width, setup.max(), skew))
+            };
+            segment.borrow = Some(borrow_at(period));
+            let works = |tc: f64| tc > width && setup_at(tc).min() >= 0.0 && borrow_at(tc).slack >= 0.0;
+            let least = least_period(width, period, works)?;
+            let (setup_slack, hold_slack) = (segment.setup_slack.unwrap().min(), segment.hold_slack.min());
+            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick: PickOutcome::NotApplicable })
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PS: f64 = 1e-12;
+
+    fn near(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-6 * PS
+    }
+
+    #[test]
+    fn flip_flop_setup_row() {
+        // 750 - (160 + 40 + 20) - 400 = 130 ps
+        assert!(near(flip_flop_setup_slack(750.0 * PS, 160.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS), 130.0 * PS));
+        // a stage delay 0.1 ps past the 530 ps the row allows
+        assert!(near(flip_flop_setup_slack(750.0 * PS, 160.0 * PS, 40.0 * PS, 20.0 * PS, 530.1 * PS), -0.1 * PS));
+    }
+
+    #[test]
+    fn skew_in_the_flip_flop_hold_row() {
+        // skew below the hold: 10 - (30 - 100 + 20) = 60 ps; with its sign flipped it would be 100
+        assert!(near(flip_flop_hold_slack(30.0 * PS, 100.0 * PS, 20.0 * PS, 10.0 * PS), 60.0 * PS));
+        // skew above the hold, failing: 10 - (30 - 100 + 100) = -20 ps; flipped it would pass at 180
+        assert!(near(flip_flop_hold_slack(30.0 * PS, 100.0 * PS, 100.0 * PS, 10.0 * PS), -20.0 * PS));
+        // the two skews in the other order on a hold above both: 5 - (150 - 100 + 100) = -145 ps,
+        // then 5 - (150 - 100 + 20) = -65 ps; more skew must never give more slack
+        let large = flip_flop_hold_slack(150.0 * PS, 100.0 * PS, 100.0 * PS, 5.0 * PS);
+        let small = flip_flop_hold_slack(150.0 * PS, 100.0 * PS, 20.0 * PS, 5.0 * PS);
+        assert!(near(large, -145.0 * PS) && near(small, -65.0 * PS) && large < small);
+        // just past the limit: tcd 0.1 ps short of thold - tccq + tskew = 50 ps
+        assert!(near(flip_flop_hold_slack(30.0 * PS, 100.0 * PS, 120.0 * PS, 49.9 * PS), -0.1 * PS));
+    }
+
+    #[test]
+    fn two_phase_rows() {
+        // max-delay: 1000 - (210 + 200) - (450 + 140) = 0 ps exactly on the limit, then 0.1 ps past it
+        assert!(near(two_phase_setup_slack(1000.0 * PS, 210.0 * PS, 200.0 * PS, 450.0 * PS, 140.0 * PS), 0.0));
+        assert!(near(two_phase_setup_slack(1000.0 * PS, 210.0 * PS, 200.0 * PS, 450.1 * PS, 140.0 * PS), -0.1 * PS));
+        // borrow bound: 1000 / 2 - (180 + 50 + 10) = 260 ps
+        assert!(near(two_phase_borrow_bound(1000.0 * PS, 180.0 * PS, 50.0 * PS, 10.0 * PS), 260.0 * PS));
+    }
+
+    #[test]
+    fn nonoverlap_is_subtracted_in_the_two_phase_hold_row() {
+        // 5 - (40 - 100 - 50 + 10) = 105 ps; adding the nonoverlap instead would give 5 ps
+        assert!(near(two_phase_hold_slack(40.0 * PS, 100.0 * PS, 50.0 * PS, 10.0 * PS, 5.0 * PS), 105.0 * PS));
+        // a larger hold, failing: 30 - (250 - 100 - 20 + 10) = -110 ps; added, -150 ps
+        assert!(near(two_phase_hold_slack(250.0 * PS, 100.0 * PS, 20.0 * PS, 10.0 * PS, 30.0 * PS), -110.0 * PS));
+        // the least nonoverlap, 250 - 100 - 30 + 10 = 130 ps, leaves no slack, and 0.1 ps less fails
+        let least = least_nonoverlap(250.0 * PS, 100.0 * PS, 30.0 * PS, 10.0 * PS);
+        assert!(near(least, 130.0 * PS));
+        assert!(near(two_phase_hold_slack(250.0 * PS, 100.0 * PS, least, 10.0 * PS, 30.0 * PS), 0.0));
+        assert!(near(two_phase_hold_slack(250.0 * PS, 100.0 * PS, least - 0.1 * PS, 10.0 * PS, 30.0 * PS), -0.1 * PS));
+    }
+
+    #[test]
+    fn pulsed_rows() {
+        // overhead max(220, 190 + 60 - 150 + 10) = 220: 1000 - 220 - 700 = 80 ps
+        assert!(near(pulsed_setup_slack(1000.0 * PS, 220.0 * PS, 190.0 * PS, 60.0 * PS, 150.0 * PS, 10.0 * PS, 700.0 * PS), 80.0 * PS));
+        // a narrow pulse makes the second term the larger: max(220, 190 + 60 - 10 + 10 = 250), so 1000 - 250 - 750.1 = -0.1 ps
+        assert!(near(pulsed_setup_slack(1000.0 * PS, 220.0 * PS, 190.0 * PS, 60.0 * PS, 10.0 * PS, 10.0 * PS, 750.1 * PS), -0.1 * PS));
+        // min-delay: 250 - (-100 - 180 + 150 + 10) = 370 ps, and tcd 0.1 ps short of -120 ps fails
+        assert!(near(pulsed_hold_slack(-100.0 * PS, 180.0 * PS, 150.0 * PS, 10.0 * PS, 250.0 * PS), 370.0 * PS));
+        assert!(near(pulsed_hold_slack(-100.0 * PS, 180.0 * PS, 150.0 * PS, 10.0 * PS, -120.1 * PS), -0.1 * PS));
+        // borrow bound: 150 - (60 + 10) = 80 ps
+        assert!(near(pulsed_borrow_bound(150.0 * PS, 60.0 * PS, 10.0 * PS), 80.0 * PS));
+    }
+
+    #[test]
+    fn borrowing_takes_the_lesser_of_need_and_bound() {
+        // need 30 ps under a bound of 80 ps: 30 ps borrowed, 50 ps to spare
+        let below = borrow(30.0 * PS, 80.0 * PS);
+        assert!(near(below.taken, 30.0 * PS) && near(below.slack, 50.0 * PS));
+        // need 120 ps over a bound of 80 ps: 80 ps borrowed, and the path fails by 40 ps
+        let above = borrow(120.0 * PS, 80.0 * PS);
+        assert!(near(above.taken, 80.0 * PS) && near(above.slack, -40.0 * PS));
+        // just past the bound
+        assert!(near(borrow(80.1 * PS, 80.0 * PS).slack, -0.1 * PS));
+        // data that wait 25 ps for the latch borrow nothing, and could come 105 ps later
+        let early = borrow(-25.0 * PS, 80.0 * PS);
+        assert!(early.taken == 0.0 && early.need == 0.0 && near(early.slack, 105.0 * PS));
+        // a setup longer than the pulse: the bound is -15 ps, so data 20 ps before the
+        // opening edge pass by 5 ps and data 10 ps before it fail by 5 ps
+        assert!(near(borrow(-20.0 * PS, -15.0 * PS).slack, 5.0 * PS));
+        let late = borrow(-10.0 * PS, -15.0 * PS);
+        assert!(late.taken == 0.0 && near(late.slack, -5.0 * PS));
+    }
+
+    fn hop(tcq: (f64, f64), tdq: (f64, f64), tpd: (f64, f64), inverting: bool) -> Hop {
+        let ps = |(rise, fall): (f64, f64)| Edges::new(rise * PS, fall * PS);
+        Hop { tcq: ps(tcq), tdq: ps(tdq), tpd: ps(tpd), inverting }
+    }
+
+    #[test]
+    fn the_borrowing_walk() {
+        // half period 500 ps, the same delays on both edges. The first half leaves at 190 and
+        // arrives 190 + 400 - 500 = 90 ps into phase 2; the second leaves at max(190, 90 + 210)
+        // = 300 and arrives 300 + 100 - 500 = -100 ps, so the first latch sends on its clock again
+        let even = [hop((190.0, 190.0), (210.0, 210.0), (400.0, 400.0), false), hop((190.0, 190.0), (210.0, 210.0), (100.0, 100.0), true)];
+        let arrivals = borrow_walk(500.0 * PS, &even).unwrap();
+        assert!(near(arrivals[0], 90.0 * PS) && near(arrivals[1], -100.0 * PS), "{arrivals:?}");
+
+        // unequal edges; the loop inverts, so the edges take turns. Q rising: 200 + 400 - 500
+        // = 100, then max(200, 100 + 240) + 90 - 500 = -70 with D falling; Q falling: max(150,
+        // -70 + 150) + 420 - 500 = 70, then max(150, 70 + 150) + 100 - 500 = -180; then Q
+        // rising again at max(200, -180 + 240) = 200. The later arrivals are 100 and -70 ps.
+        let uneven = [hop((200.0, 150.0), (240.0, 150.0), (400.0, 420.0), false), hop((200.0, 150.0), (240.0, 150.0), (100.0, 90.0), true)];
+        let arrivals = borrow_walk(500.0 * PS, &uneven).unwrap();
+        assert!(near(arrivals[0], 100.0 * PS) && near(arrivals[1], -70.0 * PS), "{arrivals:?}");
+
+        // a loop of 210 + 400 + 210 + 300 = 1120 ps in a 1000 ps period grows every cycle
+        let slow = [even[0], hop((190.0, 190.0), (210.0, 210.0), (300.0, 300.0), true)];
+        assert!(borrow_walk(500.0 * PS, &slow).is_none());
+    }
+
+    #[test]
+    fn least_period_by_bisection() {
+        // a flip-flop path: 160 + 40 + 20 + 400 = 620 ps
+        let least = least_period(0.0, 750.0 * PS, |tc| flip_flop_setup_slack(tc, 160.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS) >= 0.0).unwrap();
+        assert!(near(least, 620.0 * PS), "{least:e}");
+        // starting below it
+        let least = least_period(0.0, 100.0 * PS, |tc| tc >= 620.0 * PS).unwrap();
+        assert!(near(least, 620.0 * PS));
+        assert!(least_period(0.0, 100.0 * PS, |_| false).is_err());
+    }
+
+    /// setup 40 + 80 t and hold 160 - 180 t, in ps
+    fn line(t: f64) -> Result<(f64, f64)> {
+        Ok(((40.0 + 80.0 * t) * PS, (160.0 - 180.0 * t) * PS))
+    }
+
+    #[test]
+    fn the_contour_pick_keeps_setup_and_hold_apart() {
+        // 70 ps of hold to give: hold 70 at t = 0.5, where setup is 80 ps (setup above hold)
+        let chosen = contour_pick(line, 70.0 * PS).unwrap().unwrap();
+        assert!(near(chosen.setup, 80.0 * PS) && near(chosen.hold, 70.0 * PS), "{chosen:?}");
+        // 115 ps: t = 0.25, setup 60 ps (setup below hold)
+        let chosen = contour_pick(line, 115.0 * PS).unwrap().unwrap();
+        assert!(near(chosen.setup, 60.0 * PS) && near(chosen.hold, 115.0 * PS), "{chosen:?}");
+        // more than the far end asks: the setup end itself
+        let chosen = contour_pick(line, 200.0 * PS).unwrap().unwrap();
+        assert_eq!((chosen.t, chosen.setup, chosen.hold), (0.0, 40.0 * PS, 160.0 * PS));
+        // 0.1 ps short of the hold end: no point
+        assert!(contour_pick(line, -20.1 * PS).unwrap().is_none());
+        // a contour that fails to answer fails the pick
+        assert!(contour_pick(|_| anyhow::bail!("outside the traced slews"), 70.0 * PS).is_err());
+    }
+}

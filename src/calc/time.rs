@@ -1,0 +1,664 @@
+//! `eptick time`: paths timed against a written library and its contours, the report of
+//! every stage and row, and the figures that direct runs and the SDF writer take.
+
+use super::dcalc::Edges;
+use super::library::{read_library, Library};
+use super::path::{PathDesc, Scheme};
+use super::search::{time_path, PathTiming, PickOutcome};
+use anyhow::{bail, Context, Result};
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+/// What a direct run of a whole path is compared with. Seconds.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathFigures {
+    pub name: String,
+    /// at the first segment's capturing D, from the launching clock edge's 50 % point, by D's edge
+    pub arrival_rise: f64,
+    pub arrival_fall: f64,
+    pub least_period: f64,
+    /// two-phase only
+    pub least_nonoverlap: Option<f64>,
+    /// flip-flop paths with hold to spare: the least period with the setup the contour pick chose
+    pub contour_period: Option<f64>,
+}
+
+impl PathTiming {
+    pub fn figures(&self) -> PathFigures {
+        let arrival = self.segments[0].arrival;
+        PathFigures {
+            name: self.path.name.clone(),
+            arrival_rise: arrival.rise,
+            arrival_fall: arrival.fall,
+            least_period: self.least_period,
+            least_nonoverlap: self.least_nonoverlap,
+            contour_period: match &self.pick {
+                PickOutcome::Picked(pick) => Some(pick.period),
+                _ => None,
+            },
+        }
+    }
+}
+
+pub fn path_figures(library: &Library, path: &PathDesc) -> Result<PathFigures> {
+    Ok(time_path(library, path)?.figures())
+}
+
+// timing for the SDF
+
+/// One IOPATH: (min, max) for the rising and the falling output. Seconds.
+#[derive(Debug, Clone, PartialEq)]
+pub struct IoPathTiming {
+    pub input: String,
+    pub output: String,
+    /// "posedge" for a clock input, None for a data input
+    pub input_edge: Option<&'static str>,
+    pub rise: (f64, f64),
+    pub fall: (f64, f64),
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum CheckKind {
+    Setup,
+    Hold,
+}
+
+/// A SETUP or HOLD check on one D edge against the clock edge that closes the element.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CheckTiming {
+    pub kind: CheckKind,
+    pub data_pin: String,
+    pub data_rising: bool,
+    pub clock_pin: String,
+    /// "posedge" (flip-flop) or "negedge" (latch closing on the falling clock)
+    pub clock_edge: &'static str,
+    pub value: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct InstanceTiming {
+    pub instance: String,
+    pub cell: String,
+    pub iopaths: Vec<IoPathTiming>,
+    pub checks: Vec<CheckTiming>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathSdfTiming {
+    pub path: String,
+    pub instances: Vec<InstanceTiming>,
+}
+
+/// Instance names of a path: `launch` and `capture` for a single segment, `latch1` (phase 1)
+/// and `latch2` (phase 2) for a two-phase loop, and `u{segment}_{stage}` for the stages.
+pub fn element_instance(path: &PathDesc, segment: usize, capture: bool) -> String {
+    match path.scheme {
+        Scheme::TwoPhase => format!("latch{}", 1 + (segment + capture as usize) % 2),
+        _ => if capture { "capture" } else { "launch" }.to_string(),
+    }
+}
+
+pub fn stage_instance(segment: usize, stage: usize) -> String {
+    format!("u{segment}_{stage}")
+}
+
+impl PathTiming {
+    /// Every instance's IOPATH values and the setup and hold the path is timed with: the
+    /// contour pick's pair where it was made, the independent pair otherwise. A clock-to-Q
+    /// IOPATH carries tccq as its minimum and each edge's own delay as its maximum; a stage
+    /// carries its one delay of each edge as both.
+    pub fn sdf_timing(&self) -> PathSdfTiming {
+        let path = &self.path;
+        let mut instances: Vec<InstanceTiming> = Vec::new();
+        for (k, segment) in self.segments.iter().enumerate() {
+            let timing = &segment.timing;
+            let launch_name = element_instance(path, k, false);
+            let mut iopaths = vec![IoPathTiming {
+                input: timing.launch.clock_pin.clone(),
+                output: timing.launch.output.clone(),
+                input_edge: Some("posedge"),
+                rise: (segment.tccq, timing.launch.delay.rise),
+                fall: (segment.tccq, timing.launch.delay.fall),
+            }];
+            if let Some(dq) = segment.data_to_q {
+                iopaths.push(IoPathTiming {
+                    input: "D".into(),
+                    output: timing.launch.output.clone(),
+                    input_edge: None,
+                    rise: (dq.min(), dq.rise),
+                    fall: (dq.min(), dq.fall),
+                });
+            }
+            instance_entry(&mut instances, &launch_name, &timing.launch.cell).iopaths.extend(iopaths);
+
+            for (j, stage) in timing.stages.iter().enumerate() {
+                instances.push(InstanceTiming {
+                    instance: stage_instance(k, j),
+                    cell: stage.cell.clone(),
+                    iopaths: vec![IoPathTiming {
+                        input: stage.pin.clone(),
+                        output: stage.output.clone(),
+                        input_edge: None,
+                        rise: (stage.delay.rise, stage.delay.rise),
+                        fall: (stage.delay.fall, stage.delay.fall),
+                    }],
+                    checks: vec![],
+                });
+            }
+
+            let (setup, hold) = self.chosen_pair(k);
+            let clock_edge = if path.scheme == Scheme::FlipFlops { "posedge" } else { "negedge" };
+            let capture_name = element_instance(path, k, true);
+            let clock_pin = if path.scheme == Scheme::FlipFlops { "CLK" } else { "GATE" };
+            let capture = instance_entry(&mut instances, &capture_name, &timing.capture_cell);
+            for (kind, values) in [(CheckKind::Setup, setup), (CheckKind::Hold, hold)] {
+                for rising in [true, false] {
+                    capture.checks.push(CheckTiming {
+                        kind,
+                        data_pin: timing.capture_pin.clone(),
+                        data_rising: rising,
+                        clock_pin: clock_pin.into(),
+                        clock_edge,
+                        value: values.get(rising),
+                    });
+                }
+            }
+        }
+        PathSdfTiming { path: path.name.clone(), instances }
+    }
+
+    /// Setup and hold by D's edge for segment k, as the path is timed.
+    pub fn chosen_pair(&self, k: usize) -> (Edges, Edges) {
+        let constraints = self.segments[k].constraints;
+        match &self.pick {
+            PickOutcome::Picked(pick) => {
+                let edge = |rising: bool| pick.edges.iter().find(|e| e.rising == rising).expect("both edges picked").chosen;
+                (Edges::new(edge(true).setup, edge(false).setup), Edges::new(edge(true).hold, edge(false).hold))
+            }
+            _ => (constraints.setup, constraints.hold),
+        }
+    }
+}
+
+fn instance_entry<'a>(instances: &'a mut Vec<InstanceTiming>, name: &str, cell: &str) -> &'a mut InstanceTiming {
+    match instances.iter().position(|i| i.instance == name) {
+        Some(at) => &mut instances[at],
+        None => {
+            instances.push(InstanceTiming { instance: name.into(), cell: cell.into(), iopaths: vec![], checks: vec![] });
+            instances.last_mut().expect("pushed")
+        }
+    }
+}
+
+// report
+
+fn ps(seconds: f64) -> String {
+    if seconds.is_infinite() {
+        return if seconds > 0.0 { "+inf".into() } else { "-inf".into() };
+    }
+    format!("{:.2}", seconds * 1e12)
+}
+
+fn pair(edges: Edges, scale: f64) -> String {
+    format!("{:.2} / {:.2}", edges.rise * scale, edges.fall * scale)
+}
+
+fn short(cell: &str) -> &str {
+    cell.strip_prefix(crate::pending::CELL_PREFIX).unwrap_or(cell)
+}
+
+fn edge_name(rising: bool) -> &'static str {
+    if rising {
+        "rise"
+    } else {
+        "fall"
+    }
+}
+
+fn write_path(out: &mut String, timed: &PathTiming) {
+    let path = &timed.path;
+    let _ = writeln!(out, "\n## {}\n", path.name);
+    let mut clocking = format!("{}, Tc {} ps, tskew {} ps, clock slew {} ps", path.scheme.name(), ps(path.period), ps(path.skew), ps(path.clock_slew));
+    if let Some(nonoverlap) = path.nonoverlap {
+        let _ = write!(clocking, ", tnonoverlap {} ps", ps(nonoverlap));
+    }
+    if let Some(width) = path.pulse_width {
+        let _ = write!(clocking, ", tpw {} ps", ps(width));
+    }
+    let _ = writeln!(out, "{clocking}.");
+
+    for (k, segment) in timed.segments.iter().enumerate() {
+        let timing = &segment.timing;
+        let _ = writeln!(
+            out,
+            "\n### Segment {k}: {} to {}\n",
+            short(&timing.launch.cell),
+            short(&timing.capture_cell)
+        );
+        let _ = writeln!(out, "| stage | cell and arc | input slew ps | load fF | delay ps | output slew ps |\n|---|---|---|---|---|---|");
+        let launch = &timing.launch;
+        let _ = writeln!(
+            out,
+            "| launch | {} {} to {} | {} | {} | {} | {} |",
+            short(&launch.cell),
+            launch.clock_pin,
+            launch.output,
+            pair(Edges::new(launch.clock_slew, launch.clock_slew), 1e12),
+            pair(launch.load, 1e15),
+            pair(launch.delay, 1e12),
+            pair(launch.slew, 1e12)
+        );
+        for (j, stage) in timing.stages.iter().enumerate() {
+            let _ = writeln!(
+                out,
+                "| {j} | {} {} to {} | {} | {} | {} | {} |",
+                short(&stage.cell),
+                stage.pin,
+                stage.output,
+                pair(stage.slew_in, 1e12),
+                pair(stage.load, 1e15),
+                pair(stage.delay, 1e12),
+                pair(stage.slew_out, 1e12)
+            );
+        }
+        let _ = writeln!(out, "\n| figure | rise / fall | value ps |\n|---|---|---|");
+        let (q_rise, q_fall) = (launch.delay.rise, launch.delay.fall);
+        let larger = if q_rise >= q_fall { "Q rise" } else { "Q fall" };
+        let smaller = if q_rise >= q_fall { "Q fall" } else { "Q rise" };
+        let _ = writeln!(out, "| tpcq, the larger clock-to-Q | {larger} | {} |", ps(segment.tpcq));
+        let _ = writeln!(out, "| tccq, the smaller clock-to-Q | {smaller} | {} |", ps(segment.tccq));
+        if let Some(dq) = segment.data_to_q {
+            let _ = writeln!(out, "| tpdq and tcdq, D to Q of the launching latch | {} | {} and {} |", pair(dq, 1e12), ps(dq.max()), ps(dq.min()));
+        }
+        let _ = writeln!(out, "| stage delays by D's edge: tpd and tcd | {} | {} and {} |", pair(timing.stage_delay, 1e12), ps(segment.tpd), ps(segment.tcd));
+        let _ = writeln!(out, "| D slew | {} | |", pair(timing.data_slew, 1e12));
+        let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
+        let _ = writeln!(out, "| clock-to-Q of the chain ending in each D edge | {} | |", pair(timing.launch_delay, 1e12));
+        let _ = writeln!(out, "| setup, independent | {} | |", pair(segment.constraints.setup, 1e12));
+        let _ = writeln!(out, "| hold, independent | {} | |", pair(segment.constraints.hold, 1e12));
+    }
+
+    let _ = writeln!(out, "\n### Rows\n\n| row | inequality | D rise slack ps | D fall slack ps |\n|---|---|---|---|");
+    let edges = |values: Edges| format!("{} | {}", ps(values.rise), ps(values.fall));
+    match path.scheme {
+        Scheme::FlipFlops => {
+            let segment = &timed.segments[0];
+            let _ = writeln!(out, "| max-delay | tpd <= Tc - (tpcq + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+            let _ = writeln!(out, "| min-delay | tcd >= thold - tccq + tskew | {} |", edges(segment.hold_slack));
+        }
+        Scheme::TwoPhase => {
+            let _ = writeln!(
+                out,
+                "| max-delay, the loop from Q rise / Q fall at the first latch | tpd1 + tpd2 <= Tc - (tpdq1 + tpdq2) | {} |",
+                edges(timed.loop_slack.unwrap_or_default())
+            );
+            for (k, segment) in timed.segments.iter().enumerate() {
+                let _ = writeln!(out, "| min-delay, segment {k} | tcd >= thold - tccq - tnonoverlap + tskew | {} |", edges(segment.hold_slack));
+            }
+        }
+        Scheme::Pulsed => {
+            let segment = &timed.segments[0];
+            let _ = writeln!(out, "| max-delay | tpd <= Tc - max(tpdq, tpcq + tsetup - tpw + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+            let _ = writeln!(out, "| min-delay | tcd >= thold - tccq + tpw + tskew | {} |", edges(segment.hold_slack));
+        }
+    }
+    for (k, segment) in timed.segments.iter().enumerate() {
+        if let Some(borrow) = segment.borrow {
+            let bound = if path.scheme == Scheme::TwoPhase { "Tc/2 - (tsetup + tnonoverlap + tskew)" } else { "tpw - (tsetup + tskew)" };
+            let _ = writeln!(
+                out,
+                "| borrow, segment {k} | arrival {} ps from the opening edge <= {bound} = {} ps; {} ps borrowed | {} | |",
+                ps(borrow.arrival),
+                ps(borrow.bound),
+                ps(borrow.taken),
+                ps(borrow.slack)
+            );
+        }
+    }
+    let count = timed.segments.len();
+    for (k, segment) in timed.segments.iter().enumerate() {
+        let (Some(dq), Some(into)) = (segment.data_to_q, timed.segments[(k + count - 1) % count].borrow.map(|b| b.arrival)) else { continue };
+        if into.is_infinite() {
+            let _ = writeln!(out, "\nThe loop is slower than the period, so the data come later every cycle and no borrow is bounded.");
+            break;
+        }
+        if into + dq.max() > segment.tccq {
+            let _ = writeln!(
+                out,
+                "\nSegment {k}'s launching latch receives its data {} ps after it opens and passes them on through D to Q, later than its clock-to-Q, so the clock-launched arrivals of that segment are early.",
+                ps(into)
+            );
+        }
+    }
+    let _ = writeln!(out, "\nThe least period that meets every row is {} ps.", ps(timed.least_period));
+    if let Some(nonoverlap) = timed.least_nonoverlap {
+        let _ = writeln!(out, "The least nonoverlap that meets both min-delay rows is {} ps (a negative value is an overlap).", ps(nonoverlap));
+    }
+
+    match &timed.pick {
+        PickOutcome::Picked(pick) => {
+            let _ = writeln!(
+                out,
+                "\n### Contour pick\n\n| D edge | hold the path gives, tccq + tcd - tskew, ps | independent setup / hold ps | chosen setup / hold ps | t on the contour | setup slack, independent / chosen, ps | least period, chosen, ps |\n|---|---|---|---|---|---|---|"
+            );
+            let independent = timed.segments[0].setup_slack.unwrap_or_default();
+            for edge in &pick.edges {
+                let _ = writeln!(
+                    out,
+                    "| {} | {} | {} / {} | {} / {} | {:.4} | {} / {} | {} |",
+                    edge_name(edge.rising),
+                    ps(edge.available_hold),
+                    ps(edge.independent.0),
+                    ps(edge.independent.1),
+                    ps(edge.chosen.setup),
+                    ps(edge.chosen.hold),
+                    edge.chosen.t,
+                    ps(independent.get(edge.rising)),
+                    ps(edge.setup_slack),
+                    ps(edge.period)
+                );
+            }
+            let _ = writeln!(
+                out,
+                "\nSetup slack with the independent setup {} ps, with the chosen setup {} ps. The chosen setup gives a least period of {} ps.",
+                ps(timed.setup_slack),
+                ps(pick.setup_slack),
+                ps(pick.period)
+            );
+        }
+        PickOutcome::NotPicked(reason) => {
+            let _ = writeln!(out, "\nNo contour pick: {reason}.");
+        }
+        PickOutcome::NotApplicable => {}
+    }
+}
+
+pub fn report(library: &Library, results: &[(PathDesc, Result<PathTiming>)]) -> String {
+    let mut out = String::from("# Path timing\n\n");
+    let _ = writeln!(
+        out,
+        "Tables from {}, contours from {}. Each stage lists rise / fall values: input slews by the input net's edge, \
+         loads, delays and output slews by the output's edge. Every row is worked for each D edge with the numbers of \
+         the chain of edges that ends in it: the clock-to-Q of the Q edge that becomes that D edge, the stage delays \
+         along the chain, and the constraints of that D edge at its own slew. tpcq and tccq are listed as the larger \
+         and the smaller of the two clock-to-Q edges, and tpd and tcd as the slower and the faster chain. The borrow \
+         bounds take the larger setup of the two D edges. Arrivals are from the launching clock edge's 50 % point \
+         with the launching element sending on its clock. A launching latch's output slew is taken from its \
+         clock-to-Q table in every case.\n",
+        library.source,
+        library.contour_source.as_deref().unwrap_or("nowhere")
+    );
+    let _ = writeln!(
+        out,
+        "| path | scheme | Tc ps | max-delay slack ps | min-delay slack ps | borrow slack ps | least period ps | least nonoverlap ps | contour setup slack ps | rows |\n|---|---|---|---|---|---|---|---|---|---|"
+    );
+    for (path, result) in results {
+        match result {
+            Ok(timed) => {
+                let contour = match &timed.pick {
+                    PickOutcome::Picked(pick) => ps(pick.setup_slack),
+                    _ => String::new(),
+                };
+                let _ = writeln!(
+                    out,
+                    "| {} | {} | {} | {} | {} | {} | {} | {} | {contour} | {} |",
+                    path.name,
+                    path.scheme.name(),
+                    ps(path.period),
+                    ps(timed.setup_slack),
+                    ps(timed.hold_slack),
+                    timed.borrow_slack().map_or(String::new(), ps),
+                    ps(timed.least_period),
+                    timed.least_nonoverlap.map_or(String::new(), ps),
+                    if timed.passes() { "met" } else { "violated" }
+                );
+            }
+            Err(_) => {
+                let _ = writeln!(out, "| {} | {} | {} | | | | | | | not timed |", path.name, path.scheme.name(), ps(path.period));
+            }
+        }
+    }
+    for (path, result) in results {
+        match result {
+            Ok(timed) => write_path(&mut out, timed),
+            Err(error) => {
+                let _ = writeln!(out, "\n## {}\n\nNot timed: {error:#}.", path.name);
+            }
+        }
+    }
+    out
+}
+
+pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
+    match result {
+        Ok(timed) => {
+            let mut line = format!(
+                "{}: max-delay slack {} ps, min-delay slack {} ps",
+                path.name,
+                ps(timed.setup_slack),
+                ps(timed.hold_slack)
+            );
+            if let Some(slack) = timed.borrow_slack() {
+                let _ = write!(line, ", borrow slack {} ps", ps(slack));
+            }
+            let _ = write!(line, ", least period {} ps", ps(timed.least_period));
+            if let Some(nonoverlap) = timed.least_nonoverlap {
+                let _ = write!(line, ", least nonoverlap {} ps", ps(nonoverlap));
+            }
+            if let PickOutcome::Picked(pick) = &timed.pick {
+                let _ = write!(line, ", contour setup slack {} ps (period {} ps)", ps(pick.setup_slack), ps(pick.period));
+            }
+            line.push_str(if timed.passes() { "; met" } else { "; violated" });
+            line
+        }
+        Err(error) => format!("{}: not timed: {error:#}", path.name),
+    }
+}
+
+pub struct Arguments {
+    pub lib: PathBuf,
+    pub contours: PathBuf,
+    pub paths: Vec<PathBuf>,
+}
+
+impl Arguments {
+    pub fn parse(build: &Path, args: &[String]) -> Result<Arguments> {
+        let mut lib = crate::output::library_path(build);
+        let mut contours = build.join("lib/tt/contours.csv");
+        let mut paths = Vec::new();
+        let mut args = args.iter();
+        while let Some(arg) = args.next() {
+            match arg.as_str() {
+                "--lib" => lib = args.next().context("--lib needs a file")?.into(),
+                "--contours" => contours = args.next().context("--contours needs a file")?.into(),
+                other if other.starts_with("--") => bail!("eptick time: unknown option {other}"),
+                other => paths.push(PathBuf::from(other)),
+            }
+        }
+        if paths.is_empty() {
+            bail!("eptick time: no path description is given");
+        }
+        Ok(Arguments { lib, contours, paths })
+    }
+}
+
+/// Reads the library and the path descriptions and times every path. The report covers
+/// every path; a path that cannot be timed is in it with its error.
+pub fn command(build: &Path, args: &[String]) -> Result<(String, Vec<(PathDesc, Result<PathTiming>)>)> {
+    let arguments = Arguments::parse(build, args)?;
+    let mut library = read_library(&arguments.lib)?;
+    library.read_contours(&arguments.contours)?;
+    let paths = arguments.paths.iter().map(|p| PathDesc::load(p)).collect::<Result<Vec<_>>>()?;
+    let results: Vec<(PathDesc, Result<PathTiming>)> = paths.into_iter().map(|p| {
+        let timed = time_path(&library, &p);
+        (p, timed)
+    }).collect();
+    Ok((report(&library, &results), results))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::super::library::{parse_library, tests::LIBRARY};
+    use super::*;
+
+    const PS: f64 = 1e-12;
+
+    const CSV: &str = "cell,pin,edge,clock_slew_ps,data_slew_ps,setup_ps,hold_ps,kind
+dff,D,rise,10.0000,10.0000,40.0000,160.0000,visited
+dff,D,rise,10.0000,10.0000,60.0000,40.0000,visited
+dff,D,rise,10.0000,10.0000,120.0000,-30.0000,visited
+dff,D,rise,10.0000,100.0000,60.0000,170.0000,visited
+dff,D,rise,10.0000,100.0000,80.0000,50.0000,visited
+dff,D,rise,10.0000,100.0000,140.0000,-20.0000,visited
+dff,D,fall,10.0000,10.0000,90.0000,150.0000,visited
+dff,D,fall,10.0000,10.0000,100.0000,30.0000,visited
+dff,D,fall,10.0000,10.0000,160.0000,-40.0000,visited
+dff,D,fall,10.0000,100.0000,100.0000,160.0000,visited
+dff,D,fall,10.0000,100.0000,110.0000,40.0000,visited
+dff,D,fall,10.0000,100.0000,170.0000,-30.0000,visited
+";
+
+    const PATH: &str = r#"
+name = "short"
+scheme = "flip-flops"
+period = 1.0e-9
+skew = 2.0e-11
+clock_slew = 1.0e-11
+[[segments]]
+launch = { cell = "dff", wire = 1.0e-15 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dff" }
+"#;
+
+    fn library() -> Library {
+        let mut library = parse_library(LIBRARY, "demo.lib").unwrap();
+        library.add_contours(CSV, "demo.csv").unwrap();
+        library
+    }
+
+    #[test]
+    fn a_flip_flop_path_end_to_end() {
+        let library = library();
+        let path = PathDesc::parse(PATH, "test").unwrap();
+        let timed = time_path(&library, &path).unwrap();
+        let segment = &timed.segments[0];
+        // the rows from the segment's own figures, edge by edge
+        let overhead = |d: bool| segment.launch_for(d) + segment.constraints.setup.get(d) + path.skew + segment.timing.stage_delay.get(d);
+        let expected = (path.period - overhead(true)).min(path.period - overhead(false));
+        assert!((timed.setup_slack - expected).abs() < 1e-6 * PS);
+        let least = overhead(true).max(overhead(false));
+        assert!((timed.least_period - least).abs() < 1e-6 * PS, "{:e} {least:e}", timed.least_period);
+        assert!(timed.hold_slack > 0.0);
+        let PickOutcome::Picked(pick) = &timed.pick else { panic!("{:?}", timed.pick) };
+        for edge in &pick.edges {
+            let d = edge.rising;
+            assert!((edge.available_hold - (segment.launch_for(d) + segment.timing.stage_delay.get(d) - path.skew)).abs() < 1e-6 * PS);
+            assert!(edge.chosen.hold <= edge.available_hold);
+        }
+        let figures = timed.figures();
+        assert_eq!(figures.contour_period, Some(pick.period));
+        assert_eq!((figures.arrival_rise, figures.arrival_fall), (segment.arrival.rise, segment.arrival.fall));
+
+        // the SDF values: launch, one stage, capture with four checks
+        let sdf = timed.sdf_timing();
+        let names: Vec<&str> = sdf.instances.iter().map(|i| i.instance.as_str()).collect();
+        assert_eq!(names, ["launch", "u0_0", "capture"]);
+        assert_eq!(sdf.instances[0].iopaths[0].rise, (segment.tccq, segment.timing.launch.delay.rise));
+        assert_eq!(sdf.instances[2].checks.len(), 4);
+
+        let text = report(&library, &[(path.clone(), Ok(timed))]);
+        assert!(text.contains("| short | flip-flops |") && text.contains("### Contour pick"), "{text}");
+    }
+
+    #[test]
+    fn a_path_the_library_cannot_time_fails() {
+        let library = library();
+        let path = PathDesc::parse(&PATH.replace("cell = \"inv\"", "cell = \"nokit_inv\""), "test").unwrap();
+        let error = format!("{:#}", time_path(&library, &path).unwrap_err());
+        assert!(error.contains("has no cell nokit_inv"), "{error}");
+        // a clock slew outside the contours' traced slews stops the pick
+        let mut slow = PathDesc::parse(PATH, "test").unwrap();
+        slow.clock_slew = 50.0 * PS;
+        let error = format!("{:#}", time_path(&library, &slow).unwrap_err());
+        assert!(error.contains("contour pick") && error.contains("not extrapolated"), "{error}");
+        // a latch scheme on flip-flops
+        let wrong = PathDesc::parse(&PATH.replace("flip-flops", "pulsed").replace("skew =", "pulse_width = 1.5e-10\nskew ="), "test").unwrap();
+        let error = format!("{:#}", time_path(&library, &wrong).unwrap_err());
+        assert!(error.contains("is not a latch"), "{error}");
+    }
+
+    const LOOP: &str = r#"
+name = "loop"
+scheme = "two-phase"
+period = 2.0e-9
+skew = 1.0e-11
+clock_slew = 1.0e-11
+nonoverlap = 5.0e-11
+[[segments]]
+launch = { cell = "dlat", wire = 1.0e-15 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }, { cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dlat" }
+[[segments]]
+launch = { cell = "dlat", wire = 1.0e-15 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dlat" }
+"#;
+
+    #[test]
+    fn a_two_phase_loop_end_to_end() {
+        let library = library();
+        let path = PathDesc::parse(LOOP, "test").unwrap();
+        let timed = time_path(&library, &path).unwrap();
+        assert_eq!(timed.setup_slack, timed.loop_slack.unwrap().min());
+        assert!(timed.loop_slack.unwrap().rise != timed.loop_slack.unwrap().fall);
+
+        // at the least nonoverlap the worse min-delay row has no slack left, and 0.1 ps less fails
+        let least = timed.least_nonoverlap.unwrap();
+        let mut tight = path.clone();
+        tight.nonoverlap = Some(least);
+        assert!(time_path(&library, &tight).unwrap().hold_slack.abs() < 1e-6 * PS);
+        tight.nonoverlap = Some(least - 0.1 * PS);
+        assert!((time_path(&library, &tight).unwrap().hold_slack + 0.1 * PS).abs() < 1e-6 * PS);
+
+        // at the least period some row has no slack left, and just under it one fails
+        let mut fast = path.clone();
+        fast.period = timed.least_period;
+        let at = time_path(&library, &fast).unwrap();
+        let tightest = at.setup_slack.min(at.borrow_slack().unwrap());
+        assert!(tightest >= 0.0 && tightest < 1e-3 * PS, "{tightest:e}");
+        fast.period = timed.least_period - 0.1 * PS;
+        assert!(!time_path(&library, &fast).unwrap().passes());
+
+        // both latches and both segments' stages appear in the SDF values
+        let names: Vec<String> = timed.sdf_timing().instances.iter().map(|i| i.instance.clone()).collect();
+        assert_eq!(names, ["latch1", "u0_0", "u0_1", "latch2", "u1_0"]);
+    }
+
+    #[test]
+    fn a_pulsed_path_end_to_end() {
+        let library = library();
+        let text = LOOP.replace("two-phase", "pulsed").replace("nonoverlap = 5.0e-11", "pulse_width = 1.5e-10");
+        let text = &text[..text.rfind("[[segments]]").unwrap()];
+        let path = PathDesc::parse(text, "test").unwrap();
+        let timed = time_path(&library, &path).unwrap();
+        let segment = &timed.segments[0];
+        // the max-delay row by hand from the segment's figures, edge by edge
+        let row = |d: bool| {
+            let overhead = segment.data_to_q_for(d).unwrap().max(segment.launch_for(d) + segment.constraints.setup.get(d) - 150.0 * PS + path.skew);
+            path.period - overhead - segment.timing.stage_delay.get(d)
+        };
+        assert!((timed.setup_slack - row(true).min(row(false))).abs() < 1e-6 * PS);
+        assert!(timed.least_period < path.period && timed.passes());
+    }
+
+    #[test]
+    fn options() {
+        let build = Path::new("b");
+        let args: Vec<String> = ["--lib", "x.lib", "p.toml"].iter().map(|s| s.to_string()).collect();
+        let parsed = Arguments::parse(build, &args).unwrap();
+        assert_eq!((parsed.lib, parsed.contours), (PathBuf::from("x.lib"), PathBuf::from("b/lib/tt/contours.csv")));
+        assert!(Arguments::parse(build, &[]).is_err());
+        assert!(Arguments::parse(build, &["--lib".to_string()]).is_err());
+        assert!(Arguments::parse(build, &["--slack".to_string(), "p.toml".to_string()]).is_err());
+    }
+}
