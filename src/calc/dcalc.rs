@@ -152,6 +152,7 @@ pub struct StageTiming {
 pub struct LaunchTiming {
     pub cell: String,
     pub clock_pin: String,
+    pub data_pin: String,
     pub output: String,
     pub clock_slew: f64,
     /// by Q's edge
@@ -166,6 +167,7 @@ pub struct SegmentTiming {
     pub stages: Vec<StageTiming>,
     pub capture_cell: String,
     pub capture_pin: String,
+    pub capture_clock: String,
     /// by D's edge
     pub data_slew: Edges,
     /// by D's edge: the clock-to-Q of the Q edge that becomes that D edge
@@ -260,6 +262,7 @@ pub fn time_segment(library: &Library, segment: &Segment, clock_slew: f64, label
     let launch_timing = LaunchTiming {
         cell: segment.launch.cell.clone(),
         clock_pin: launch.clock_pin.clone(),
+        data_pin: launch.data_pin.clone(),
         output: launch.output.clone(),
         clock_slew,
         load: loads[0],
@@ -298,6 +301,7 @@ pub fn time_segment(library: &Library, segment: &Segment, clock_slew: f64, label
         stages: timings,
         capture_cell: segment.capture.cell.clone(),
         capture_pin: capture.data_pin.clone(),
+        capture_clock: capture.clock_pin.clone(),
         data_slew: net_slew,
         launch_delay,
         stage_delay,

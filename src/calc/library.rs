@@ -266,6 +266,13 @@ impl Library {
         let text = std::fs::read_to_string(path).with_context(|| format!("contours {}: cannot read", path.display()))?;
         self.add_contours(&text, &path.display().to_string())
     }
+
+    /// A written library and the contours.csv that goes with it.
+    pub fn load(lib: &Path, contours: &Path) -> Result<Library> {
+        let mut library = read_library(lib)?;
+        library.read_contours(contours)?;
+        Ok(library)
+    }
 }
 
 #[cfg(test)]

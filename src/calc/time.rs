@@ -2,7 +2,7 @@
 //! every stage and row, and the figures that direct runs and the SDF writer take.
 
 use super::dcalc::Edges;
-use super::library::{read_library, Library};
+use super::library::Library;
 use super::path::{PathDesc, Scheme};
 use super::search::{time_path, PathTiming, PickOutcome};
 use anyhow::{bail, Context, Result};
@@ -42,6 +42,10 @@ impl PathTiming {
 
 pub fn path_figures(library: &Library, path: &PathDesc) -> Result<PathFigures> {
     Ok(time_path(library, path)?.figures())
+}
+
+pub fn path_sdf_timing(library: &Library, path: &PathDesc) -> Result<PathSdfTiming> {
+    Ok(time_path(library, path)?.sdf_timing())
 }
 
 // timing for the SDF
@@ -122,7 +126,7 @@ impl PathTiming {
             }];
             if let Some(dq) = segment.data_to_q {
                 iopaths.push(IoPathTiming {
-                    input: "D".into(),
+                    input: timing.launch.data_pin.clone(),
                     output: timing.launch.output.clone(),
                     input_edge: None,
                     rise: (dq.min(), dq.rise),
@@ -149,7 +153,6 @@ impl PathTiming {
             let (setup, hold) = self.chosen_pair(k);
             let clock_edge = if path.scheme == Scheme::FlipFlops { "posedge" } else { "negedge" };
             let capture_name = element_instance(path, k, true);
-            let clock_pin = if path.scheme == Scheme::FlipFlops { "CLK" } else { "GATE" };
             let capture = instance_entry(&mut instances, &capture_name, &timing.capture_cell);
             for (kind, values) in [(CheckKind::Setup, setup), (CheckKind::Hold, hold)] {
                 for rising in [true, false] {
@@ -157,7 +160,7 @@ impl PathTiming {
                         kind,
                         data_pin: timing.capture_pin.clone(),
                         data_rising: rising,
-                        clock_pin: clock_pin.into(),
+                        clock_pin: timing.capture_clock.clone(),
                         clock_edge,
                         value: values.get(rising),
                     });
@@ -373,7 +376,10 @@ fn write_path(out: &mut String, timed: &PathTiming) {
     }
 }
 
-pub fn report(library: &Library, results: &[(PathDesc, Result<PathTiming>)]) -> String {
+/// A path with its timing, or the reason it could not be timed.
+pub type Timed = (PathDesc, Result<PathTiming>);
+
+pub fn report(library: &Library, results: &[Timed]) -> String {
     let mut out = String::from("# Path timing\n\n");
     let _ = writeln!(
         out,
@@ -484,15 +490,17 @@ impl Arguments {
 
 /// Reads the library and the path descriptions and times every path. The report covers
 /// every path; a path that cannot be timed is in it with its error.
-pub fn command(build: &Path, args: &[String]) -> Result<(String, Vec<(PathDesc, Result<PathTiming>)>)> {
+pub fn command(build: &Path, args: &[String]) -> Result<(String, Vec<Timed>)> {
     let arguments = Arguments::parse(build, args)?;
-    let mut library = read_library(&arguments.lib)?;
-    library.read_contours(&arguments.contours)?;
+    let library = Library::load(&arguments.lib, &arguments.contours)?;
     let paths = arguments.paths.iter().map(|p| PathDesc::load(p)).collect::<Result<Vec<_>>>()?;
-    let results: Vec<(PathDesc, Result<PathTiming>)> = paths.into_iter().map(|p| {
-        let timed = time_path(&library, &p);
-        (p, timed)
-    }).collect();
+    let results: Vec<Timed> = paths
+        .into_iter()
+        .map(|p| {
+            let timed = time_path(&library, &p);
+            (p, timed)
+        })
+        .collect();
     Ok((report(&library, &results), results))
 }
 
@@ -649,6 +657,24 @@ capture = { cell = "dlat" }
         };
         assert!((timed.setup_slack - row(true).min(row(false))).abs() < 1e-6 * PS);
         assert!(timed.least_period < path.period && timed.passes());
+    }
+
+    #[test]
+    fn the_committed_cases_against_the_committed_library() {
+        let committed = Path::new("lib/eptick_tt_025C_1v80.lib");
+        let error = format!("{:#}", Library::load(committed, Path::new("tests/cases/paths/nokit_contours.csv")).unwrap_err());
+        assert!(error.contains("cannot read"), "{error}");
+
+        // no contours are committed, so the flip-flop paths stop at the contour pick
+        let library = super::super::library::read_library(committed).unwrap();
+        for name in ["ff_long", "ff_short", "pulsed", "two_phase_loop"] {
+            let path = PathDesc::load(Path::new(&format!("tests/cases/paths/{name}.toml"))).unwrap();
+            match (path.scheme, time_path(&library, &path)) {
+                (Scheme::FlipFlops, Err(error)) => assert!(format!("{error:#}").contains("no contours are read"), "{error:#}"),
+                (Scheme::FlipFlops, Ok(_)) => panic!("{name} was timed with no contours"),
+                (_, result) => assert!(result.is_ok(), "{name}: {:#}", result.unwrap_err()),
+            }
+        }
     }
 
     #[test]

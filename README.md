@@ -110,6 +110,35 @@ of the direct period. The report, `build/reports/verify_rings.md`, gives both pr
 against the direct period and each stage's measured delays and slews beside the predicted
 ones.
 
+## Path timing
+
+`eptick time PATH...` times the path descriptions in `tests/cases/paths/` against a written
+library and its contours, by default `build/lib/tt/eptick_tt_025C_1v80.lib` and
+`build/lib/tt/contours.csv` under `--build` (`--lib FILE` and `--contours CSV` name others).
+A description names the launching and capturing elements, the stages between them with the
+wire on each output net, and the clocking: flip-flops, a two-phase latch loop with its
+nonoverlap, or pulsed latches with the pulse width.
+
+The launching element's clock-to-Q is looked up at the clock slew, and each stage's delays and
+slews at its input slew and its load (the next pin's capacitance for the edge on the net, plus
+the wire). Rise and fall are carried apart, swapped by every inverting stage, and a slew or
+load outside a table stops the path with the stage named. Each row of the sequencing
+inequalities (Sequential Circuit Design, section "Summary") is then worked for each D edge
+with the numbers of the chain of edges that ends in it, and the worse edge gives the path's
+slack. Setup and hold are looked up at the clock slew and the D slew the path gives. For the
+latch schemes, the borrow is found by passing the data round the loop (or, for pulsed
+latches, along a pipeline of copies of the path) until it repeats, with each latch sending
+on at the later of its clock-to-Q and the arrival at D plus D-to-Q. A path that needs more
+than the bound fails.
+
+A flip-flop path with hold to spare takes, on the contour at its own slews, the point with the
+least setup whose hold is no more than the hold the path gives (`tccq + tcd - tskew`), and the
+report gives both setup slacks. The command writes `build/reports/paths.md` with every stage,
+every row, the borrow, the least working period and, for the two-phase loop, the least
+nonoverlap, and prints one line a path. A negative slack is reported, while a path that cannot
+be timed (a cell the library lacks, a slew outside a table or a contour) ends the command
+with an error.
+
 ## What the project needs on the machine
 
 | tool | used for |
@@ -146,7 +175,7 @@ field of the key, as in `left_out:arc:sky130_fd_sc_hd__inv_1:A-Y` or
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `ring`, `verify`, `second`, `job`, `output`, `pending` |
+| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `ring`, `calc`, `verify`, `second`, `job`, `output`, `pending` |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions: function, pins and every arc in Liberty's names |
 | `jobs/` | what to characterise (`ci.toml` is the fixed CI sample) |
