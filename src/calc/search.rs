@@ -96,32 +96,52 @@ pub struct Hop {
 /// one whose lateness grows without end.
 pub const BORROW_STEPS: usize = 400;
 
+/// The settled state of the borrowing walk. Arrivals are at each segment's capturing D, less
+/// the time that latch opens, and negative when the data wait for it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Walk {
+    /// the latest arrival of each segment
+    pub arrival: Vec<f64>,
+    /// the latest arrival of each segment by D's edge; -inf for an edge it never carries
+    pub by_edge: Vec<Edges>,
+    /// whether each segment's launching latch sends some edge on through D to Q, later than
+    /// its clock-to-Q
+    pub on_data: Vec<bool>,
+}
+
 /// The steady state of a ring of latch segments whose capturing latches open `spacing`
 /// after their launching ones. A latch sends data on at the later of its clock-to-Q after it
 /// opens and the data's arrival at D plus D-to-Q, each for the edge the data carry. The walk
 /// starts from either edge at the first latch with the data waiting for it, and goes round
-/// until the last two passes of twice the ring's length repeat exactly. Returns, for each
-/// segment, the latest arrival at its capturing D less the time that latch opens (negative
-/// when the data wait for it), or None when it has not settled in BORROW_STEPS segments.
-pub fn borrow_walk(spacing: f64, hops: &[Hop]) -> Option<Vec<f64>> {
+/// until the last two passes of twice the ring's length repeat exactly. None when it has
+/// not settled in BORROW_STEPS segments.
+pub fn borrow_walk(spacing: f64, hops: &[Hop]) -> Option<Walk> {
     let count = hops.len();
     let cycle = 2 * count;
-    let mut worst = vec![f64::NEG_INFINITY; count];
+    let mut walk = Walk {
+        arrival: vec![f64::NEG_INFINITY; count],
+        by_edge: vec![Edges::new(f64::NEG_INFINITY, f64::NEG_INFINITY); count],
+        on_data: vec![false; count],
+    };
     for start in [true, false] {
         let (mut into, mut edge) = (f64::NEG_INFINITY, start);
-        let mut states: Vec<(f64, bool)> = Vec::new();
+        let mut states: Vec<(f64, bool, bool)> = Vec::new();
         let mut settled = false;
         for step in 0..BORROW_STEPS {
             let hop = &hops[step % count];
+            let on_data = into + hop.tdq.get(edge) > hop.tcq.get(edge);
             let depart = hop.tcq.get(edge).max(into + hop.tdq.get(edge));
             edge = edge != hop.inverting;
             into = depart + hop.tpd.get(edge) - spacing;
-            states.push((into, edge));
+            states.push((into, edge, on_data));
             let n = states.len();
             if n >= 2 * cycle && states[n - cycle..] == states[n - 2 * cycle..n - cycle] {
-                for (k, state) in states[n - cycle..].iter().enumerate() {
+                for (k, &(arrival, rising, on_data)) in states[n - cycle..].iter().enumerate() {
                     let segment = (n - cycle + k) % count;
-                    worst[segment] = worst[segment].max(state.0);
+                    walk.arrival[segment] = walk.arrival[segment].max(arrival);
+                    let slot = if rising { &mut walk.by_edge[segment].rise } else { &mut walk.by_edge[segment].fall };
+                    *slot = slot.max(arrival);
+                    walk.on_data[segment] |= on_data;
                 }
                 settled = true;
                 break;
@@ -131,7 +151,7 @@ pub fn borrow_walk(spacing: f64, hops: &[Hop]) -> Option<Vec<f64>> {
             return None;
         }
     }
-    Some(worst)
+    Some(walk)
 }
 
 // period
@@ -233,8 +253,9 @@ pub struct SegmentResult {
     pub borrow: Option<Borrow>,
     /// two-phase only
     pub least_nonoverlap: Option<f64>,
-    /// by D's edge, from the launching clock edge's 50 % point with the launching element
-    /// sending on its clock: clock-to-Q and the stage delays along each chain of edges
+    /// by D's edge, from the launching clock edge's 50 % point: clock-to-Q and the stage
+    /// delays along each chain of edges, or in a two-phase loop that settles, the loop's
+    /// steady state at the path's period
     pub arrival: Edges,
 }
 
@@ -284,6 +305,8 @@ pub struct PathTiming {
     pub segments: Vec<SegmentResult>,
     /// two-phase only: the loop's max-delay row by the edge the first latch's Q starts with
     pub loop_slack: Option<Edges>,
+    /// two-phase only: the loop inverts, so its max-delay row is the mean of the two cycles
+    pub loop_inverts: bool,
     /// the worst max-delay row
     pub setup_slack: f64,
     /// the worst min-delay row
@@ -291,6 +314,8 @@ pub struct PathTiming {
     pub least_period: f64,
     pub least_nonoverlap: Option<f64>,
     pub pick: PickOutcome,
+    /// latch schemes: the borrowing walk at the path's period, None when it did not settle
+    pub walk: Option<Walk>,
 }
 
 impl PathTiming {
@@ -434,7 +459,7 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 }
             };
             let setup_slack = segment.setup_slack.unwrap().min();
-            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick })
+            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None })
         }
 
         Scheme::TwoPhase => {
@@ -466,15 +491,32 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
             let hops = [hop(&first), hop(&second)];
             let setups = [first.constraints.setup, second.constraints.setup];
             let borrows = |tc: f64| -> Vec<Borrow> {
-                let arrivals = borrow_walk(tc / 2.0, &hops).unwrap_or_else(|| vec![f64::INFINITY; 2]);
+                let arrivals = borrow_walk(tc / 2.0, &hops).map_or_else(|| vec![f64::INFINITY; 2], |w| w.arrival);
                 // the bound of the later D edge's setup
                 arrivals.iter().zip(setups).map(|(&arrival, setup)| borrow(arrival, two_phase_borrow_bound(tc, setup.max(), nonoverlap, skew))).collect()
+            };
+            // A loop that inverts carries each edge every other cycle, so lateness gained in
+            // one cycle is made up in the next, and the row holds for the mean of the two.
+            let inverts = first.timing.inverting != second.timing.inverting;
+            let row = |tc: f64| {
+                let slack = loop_at(tc);
+                if inverts {
+                    0.5 * (slack.rise + slack.fall)
+                } else {
+                    slack.min()
+                }
             };
             let loop_slack = loop_at(period);
             for (segment, borrow) in segments.iter_mut().zip(borrows(period)) {
                 segment.borrow = Some(borrow);
             }
-            let works = |tc: f64| tc > 2.0 * nonoverlap && loop_at(tc).min() >= 0.0 && borrows(tc).iter().all(|b| b.slack >= 0.0);
+            let walk = borrow_walk(period / 2.0, &hops);
+            if let Some(walk) = &walk {
+                for (segment, arrival) in segments.iter_mut().zip(&walk.by_edge) {
+                    segment.arrival = Edges::new(arrival.rise + period / 2.0, arrival.fall + period / 2.0);
+                }
+            }
+            let works = |tc: f64| tc > 2.0 * nonoverlap && row(tc) >= 0.0 && borrows(tc).iter().all(|b| b.slack >= 0.0);
             let least = least_period((2.0 * nonoverlap).max(0.0), period, works)?;
             let hold_slack = segments.iter().map(|s| s.hold_slack.min()).fold(f64::INFINITY, f64::min);
             let least_nonoverlap = segments.iter().filter_map(|s| s.least_nonoverlap).fold(f64::NEG_INFINITY, f64::max);
@@ -482,11 +524,13 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 path: path.clone(),
                 segments,
                 loop_slack: Some(loop_slack),
-                setup_slack: loop_slack.min(),
+                loop_inverts: inverts,
+                setup_slack: row(period),
                 hold_slack,
                 least_period: least,
                 least_nonoverlap: Some(least_nonoverlap),
                 pick: PickOutcome::NotApplicable,
+                walk,
             })
         }
 
@@ -506,14 +550,15 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
             segment.hold_slack = by_edge(|d| pulsed_hold_slack(hold.get(d), tcq.get(d), width, skew, tpd.get(d)));
             let hops = [hop(&segment)];
             let borrow_at = |tc: f64| {
-                let arrival = borrow_walk(tc, &hops).map_or(f64::INFINITY, |arrivals| arrivals[0]);
+                let arrival = borrow_walk(tc, &hops).map_or(f64::INFINITY, |walk| walk.arrival[0]);
                 borrow(arrival, pulsed_borrow_bound(width, setup.max(), skew))
             };
             segment.borrow = Some(borrow_at(period));
             let works = |tc: f64| tc > width && setup_at(tc).min() >= 0.0 && borrow_at(tc).slack >= 0.0;
             let least = least_period(width, period, works)?;
             let (setup_slack, hold_slack) = (segment.setup_slack.unwrap().min(), segment.hold_slack.min());
-            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick: PickOutcome::NotApplicable })
+            let walk = borrow_walk(period, &hops);
+            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick: PickOutcome::NotApplicable, walk })
         }
     }
 }
@@ -617,16 +662,20 @@ mod tests {
         // arrives 190 + 400 - 500 = 90 ps into phase 2; the second leaves at max(190, 90 + 210)
         // = 300 and arrives 300 + 100 - 500 = -100 ps, so the first latch sends on its clock again
         let even = [hop((190.0, 190.0), (210.0, 210.0), (400.0, 400.0), false), hop((190.0, 190.0), (210.0, 210.0), (100.0, 100.0), true)];
-        let arrivals = borrow_walk(500.0 * PS, &even).unwrap();
-        assert!(near(arrivals[0], 90.0 * PS) && near(arrivals[1], -100.0 * PS), "{arrivals:?}");
+        let walk = borrow_walk(500.0 * PS, &even).unwrap();
+        assert!(near(walk.arrival[0], 90.0 * PS) && near(walk.arrival[1], -100.0 * PS), "{walk:?}");
+        assert_eq!(walk.on_data, [false, true]);
 
         // unequal edges; the loop inverts, so the edges take turns. Q rising: 200 + 400 - 500
         // = 100, then max(200, 100 + 240) + 90 - 500 = -70 with D falling; Q falling: max(150,
         // -70 + 150) + 420 - 500 = 70, then max(150, 70 + 150) + 100 - 500 = -180; then Q
         // rising again at max(200, -180 + 240) = 200. The later arrivals are 100 and -70 ps.
         let uneven = [hop((200.0, 150.0), (240.0, 150.0), (400.0, 420.0), false), hop((200.0, 150.0), (240.0, 150.0), (100.0, 90.0), true)];
-        let arrivals = borrow_walk(500.0 * PS, &uneven).unwrap();
-        assert!(near(arrivals[0], 100.0 * PS) && near(arrivals[1], -70.0 * PS), "{arrivals:?}");
+        let walk = borrow_walk(500.0 * PS, &uneven).unwrap();
+        assert!(near(walk.arrival[0], 100.0 * PS) && near(walk.arrival[1], -70.0 * PS), "{walk:?}");
+        assert!(near(walk.by_edge[0].rise, 100.0 * PS) && near(walk.by_edge[0].fall, 70.0 * PS));
+        assert!(near(walk.by_edge[1].rise, -180.0 * PS) && near(walk.by_edge[1].fall, -70.0 * PS));
+        assert_eq!(walk.on_data, [false, true]);
 
         // a loop of 210 + 400 + 210 + 300 = 1120 ps in a 1000 ps period grows every cycle
         let slow = [even[0], hop((190.0, 190.0), (210.0, 210.0), (300.0, 300.0), true)];

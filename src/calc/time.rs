@@ -13,7 +13,8 @@ use std::path::{Path, PathBuf};
 #[derive(Debug, Clone, PartialEq)]
 pub struct PathFigures {
     pub name: String,
-    /// at the first segment's capturing D, from the launching clock edge's 50 % point, by D's edge
+    /// at the first segment's capturing D, from the launching clock edge's 50 % point, by D's
+    /// edge (in a two-phase loop, at the loop's steady state)
     pub arrival_rise: f64,
     pub arrival_fall: f64,
     pub least_period: f64,
@@ -292,9 +293,12 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         Scheme::TwoPhase => {
             let _ = writeln!(
                 out,
-                "| max-delay, the loop from Q rise / Q fall at the first latch | tpd1 + tpd2 <= Tc - (tpdq1 + tpdq2) | {} |",
+                "| max-delay, one cycle from Q rise / Q fall at the first latch | tpd1 + tpd2 <= Tc - (tpdq1 + tpdq2) | {} |",
                 edges(timed.loop_slack.unwrap_or_default())
             );
+            if timed.loop_inverts {
+                let _ = writeln!(out, "| max-delay, the mean of the two cycles, as the loop inverts | the same | {} | |", ps(timed.setup_slack));
+            }
             for (k, segment) in timed.segments.iter().enumerate() {
                 let _ = writeln!(out, "| min-delay, segment {k} | tcd >= thold - tccq - tnonoverlap + tskew | {} |", edges(segment.hold_slack));
             }
@@ -318,19 +322,21 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             );
         }
     }
-    let count = timed.segments.len();
-    for (k, segment) in timed.segments.iter().enumerate() {
-        let (Some(dq), Some(into)) = (segment.data_to_q, timed.segments[(k + count - 1) % count].borrow.map(|b| b.arrival)) else { continue };
-        if into.is_infinite() {
-            let _ = writeln!(out, "\nThe loop is slower than the period, so the data come later every cycle and no borrow is bounded.");
-            break;
-        }
-        if into + dq.max() > segment.tccq {
-            let _ = writeln!(
-                out,
-                "\nSegment {k}'s launching latch receives its data {} ps after it opens and passes them on through D to Q, later than its clock-to-Q, so the clock-launched arrivals of that segment are early.",
-                ps(into)
-            );
+    if timed.segments[0].data_to_q.is_some() {
+        match &timed.walk {
+            None => {
+                let _ = writeln!(out, "\nThe data come later every cycle, so no borrow is bounded.");
+            }
+            Some(walk) => {
+                for (k, on_data) in walk.on_data.iter().enumerate() {
+                    if *on_data {
+                        let _ = writeln!(
+                            out,
+                            "\nSegment {k}'s launching latch sends some data on through D to Q later than its clock-to-Q."
+                        );
+                    }
+                }
+            }
         }
     }
     let _ = writeln!(out, "\nThe least period that meets every row is {} ps.", ps(timed.least_period));
@@ -389,8 +395,9 @@ pub fn report(library: &Library, results: &[Timed]) -> String {
          along the chain, and the constraints of that D edge at its own slew. tpcq and tccq are listed as the larger \
          and the smaller of the two clock-to-Q edges, and tpd and tcd as the slower and the faster chain. The borrow \
          bounds take the larger setup of the two D edges. Arrivals are from the launching clock edge's 50 % point \
-         with the launching element sending on its clock. A launching latch's output slew is taken from its \
-         clock-to-Q table in every case.\n",
+         with the launching element sending on its clock, except in a two-phase loop, where they are those of the \
+         loop's steady state at the path's period. A launching latch's output slew is taken from its clock-to-Q \
+         table in every case.\n",
         library.source,
         library.contour_source.as_deref().unwrap_or("nowhere")
     );
@@ -617,8 +624,16 @@ capture = { cell = "dlat" }
         let library = library();
         let path = PathDesc::parse(LOOP, "test").unwrap();
         let timed = time_path(&library, &path).unwrap();
-        assert_eq!(timed.setup_slack, timed.loop_slack.unwrap().min());
-        assert!(timed.loop_slack.unwrap().rise != timed.loop_slack.unwrap().fall);
+        // three inverters: the loop inverts, so the row is the mean of the two cycles
+        let cycles = timed.loop_slack.unwrap();
+        assert!(timed.loop_inverts && (timed.setup_slack - 0.5 * (cycles.rise + cycles.fall)).abs() < 1e-6 * PS);
+        // at 2 ns both latches send on their clocks, so the steady state is the clock-launched chain
+        assert_eq!(timed.walk.as_ref().unwrap().on_data, [false, false]);
+        for segment in &timed.segments {
+            let chain = segment.timing.arrival();
+            assert!((segment.arrival.rise - chain.rise).abs() < 1e-6 * PS && (segment.arrival.fall - chain.fall).abs() < 1e-6 * PS);
+        }
+        assert!(cycles.rise != cycles.fall);
 
         // at the least nonoverlap the worse min-delay row has no slack left, and 0.1 ps less fails
         let least = timed.least_nonoverlap.unwrap();

@@ -129,7 +129,9 @@ slack. Setup and hold are looked up at the clock slew and the D slew the path gi
 latch schemes, the borrow is found by passing the data round the loop (or, for pulsed
 latches, along a pipeline of copies of the path) until it repeats, with each latch sending
 on at the later of its clock-to-Q and the arrival at D plus D-to-Q. A path that needs more
-than the bound fails.
+than the bound fails. A two-phase loop that inverts carries each edge every other cycle, so
+lateness gained in one cycle is made up in the next, and its max-delay row is held for the
+mean of the two cycles.
 
 A flip-flop path with hold to spare takes, on the contour at its own slews, the point with the
 least setup whose hold is no more than the hold the path gives (`tccq + tcd - tskew`), and the
