@@ -4,6 +4,7 @@
 //! of the net, the sum of the delays of the chain of edges that ends in it, so the arrival of
 //! either D edge comes out exactly.
 
+use super::function::evaluate;
 use super::library::{Arc, Cell, Library};
 use super::path::{Segment, Stage};
 use crate::model::Table;
@@ -229,6 +230,25 @@ fn resolve_stage<'a>(library: &'a Library, stage: &'a Stage, label: &str) -> Res
         Some("positive_unate") => false,
         other => bail!("{label}: arc {} to {} is {other:?}, so the edge it passes on is not fixed", arc.related_pin, arc.pin),
     };
+
+    // The written library records no side state, so the ties are held to the function: the
+    // path's input must steer the output, in the arc's sense.
+    let function = cell
+        .pins
+        .get(&arc.pin)
+        .and_then(|p| p.function.as_deref())
+        .ok_or_else(|| anyhow!("{label}: output {} of {} states no function, so its ties cannot be checked", arc.pin, stage.cell))?;
+    let mut levels = stage.ties.clone();
+    levels.insert(stage.pin.clone(), false);
+    let low = evaluate(function, &levels).with_context(|| label.to_string())?;
+    levels.insert(stage.pin.clone(), true);
+    let high = evaluate(function, &levels).with_context(|| label.to_string())?;
+    if low == high {
+        bail!("{label}: with these ties {} of {} stays {} whatever {} does", arc.pin, stage.cell, if low { "high" } else { "low" }, stage.pin);
+    }
+    if high == inverting {
+        bail!("{label}: with these ties {} follows {} the other way from its {} tables", arc.pin, stage.pin, arc.timing_sense.as_deref().unwrap_or(""));
+    }
     Ok(ResolvedStage { stage, arc, inverting, cell })
 }
 
@@ -412,6 +432,19 @@ mod tests {
         bad.stages[0].ties.insert("C".into(), true);
         let error = format!("{:#}", time_segment(&library, &bad, 10.0 * PS, "path p").unwrap_err());
         assert!(error.contains("ties C"), "{error}");
+        // a NAND2 passes A on only with B high
+        let mut nand = Stage { cell: "nand".into(), pin: "A".into(), ties: Default::default(), wire: 1.0 * FF };
+        nand.ties.insert("B".into(), true);
+        bad.stages[0] = nand.clone();
+        assert!(time_segment(&library, &bad, 10.0 * PS, "path p").is_ok());
+        nand.ties.insert("B".into(), false);
+        bad.stages[0] = nand.clone();
+        let error = format!("{:#}", time_segment(&library, &bad, 10.0 * PS, "path p").unwrap_err());
+        assert!(error.contains("Y of nand stays high whatever A does"), "{error}");
+        nand.ties.clear();
+        bad.stages[0] = nand;
+        let error = format!("{:#}", time_segment(&library, &bad, 10.0 * PS, "path p").unwrap_err());
+        assert!(error.contains("input B of nand is neither on the path nor tied"), "{error}");
         bad.stages[0] = stage("inv", 0.0);
         bad.launch.cell = "inv".into();
         let error = format!("{:#}", time_segment(&library, &bad, 10.0 * PS, "path p").unwrap_err());

@@ -14,6 +14,7 @@ use std::path::Path;
 pub struct Pin {
     pub name: String,
     pub direction: String,
+    pub function: Option<String>,
     pub capacitance: Option<f64>,
     pub rise_capacitance: Option<f64>,
     pub fall_capacitance: Option<f64>,
@@ -172,6 +173,7 @@ fn read_cell(cell: &Group, templates: &BTreeMap<String, Group>, time: f64, capac
             Pin {
                 name: pin_name.clone(),
                 direction,
+                function: pin.simple("function").map(str::to_string),
                 capacitance: optional("capacitance")?,
                 rise_capacitance: optional("rise_capacitance")?,
                 fall_capacitance: optional("fall_capacitance")?,
@@ -330,10 +332,28 @@ library (demo) {
         pin (A) { direction : input; capacitance : 0.001; }
         pin (X) {
             direction : output;
+            function : "A";
             timing () {
                 related_pin : "A";
                 timing_type : combinational;
                 timing_sense : positive_unate;
+                cell_rise (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.030, 0.050", "0.040, 0.066"); }
+                cell_fall (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.032, 0.048", "0.042, 0.062"); }
+                rise_transition (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.012, 0.044", "0.020, 0.060"); }
+                fall_transition (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.008, 0.028", "0.014, 0.040"); }
+            }
+        }
+    }
+    cell (nand) {
+        pin (A) { direction : input; capacitance : 0.0015; }
+        pin (B) { direction : input; capacitance : 0.0016; }
+        pin (Y) {
+            direction : output;
+            function : "!(A&B)";
+            timing () {
+                related_pin : "A";
+                timing_type : combinational;
+                timing_sense : negative_unate;
                 cell_rise (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.030, 0.050", "0.040, 0.066"); }
                 cell_fall (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.032, 0.048", "0.042, 0.062"); }
                 rise_transition (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.012, 0.044", "0.020, 0.060"); }

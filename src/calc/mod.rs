@@ -2,6 +2,7 @@
 //! and the SDF of each timed path.
 
 pub mod dcalc;
+pub mod function;
 pub mod library;
 pub mod path;
 pub mod search;

@@ -314,7 +314,7 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             let bound = if path.scheme == Scheme::TwoPhase { "Tc/2 - (tsetup + tnonoverlap + tskew)" } else { "tpw - (tsetup + tskew)" };
             let _ = writeln!(
                 out,
-                "| borrow, segment {k} | arrival {} ps from the opening edge <= {bound} = {} ps; {} ps borrowed | {} | |",
+                "| borrow, segment {k} | arrival {} ps from the opening edge <= {bound} = {} ps, with {} ps borrowed | {} | |",
                 ps(borrow.arrival),
                 ps(borrow.bound),
                 ps(borrow.taken),
@@ -376,7 +376,7 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             );
         }
         PickOutcome::NotPicked(reason) => {
-            let _ = writeln!(out, "\nNo contour pick: {reason}.");
+            let _ = writeln!(out, "\nNo contour pick was made, because {reason}.");
         }
         PickOutcome::NotApplicable => {}
     }
@@ -461,7 +461,7 @@ pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
             if let PickOutcome::Picked(pick) = &timed.pick {
                 let _ = write!(line, ", contour setup slack {} ps (period {} ps)", ps(pick.setup_slack), ps(pick.period));
             }
-            line.push_str(if timed.passes() { "; met" } else { "; violated" });
+            line.push_str(if timed.passes() { ", every row met" } else { ", rows violated" });
             line
         }
         Err(error) => format!("{}: not timed: {error:#}", path.name),

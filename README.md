@@ -138,8 +138,9 @@ least setup whose hold is no more than the hold the path gives (`tccq + tcd - ts
 report gives both setup slacks. The command writes `build/reports/paths.md` with every stage,
 every row, the borrow, the least working period and, for the two-phase loop, the least
 nonoverlap, and prints one line a path. A negative slack is reported, while a path that cannot
-be timed (a cell the library lacks, a slew outside a table or a contour) ends the command
-with an error.
+be timed ends the command with an error. That covers a cell the library lacks, a slew outside a
+table or a contour, and a tie that keeps the path's input from steering a stage's output. The
+written library records no side state, so ties are held to the cell's `function`.
 
 ## What the project needs on the machine
 
