@@ -6,7 +6,7 @@ LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
 
-.PHONY: check build unit characterise second verify readcheck signoff pending bench
+.PHONY: check build unit characterise second verify readcheck sdfcheck signoff pending bench
 
 check: build unit characterise second verify readcheck signoff pending
 
@@ -37,6 +37,18 @@ readcheck:
 	EPTICK_LIB=$(CONTOUR_LIB) sta -no_init -exit tcl/read_lib.tcl
 	yosys -q -s yosys/read_lib.ys -p "read_liberty -lib $(CONTOUR_LIB)"
 	@echo "OpenSTA and Yosys read both libraries without a warning"
+
+# OpenSTA times every path with its SDF; each NAME.sdf needs NAME.v, NAME.sdc and NAME.arrival
+# (the latest arrival at the capturing D in ns) beside it
+sdfcheck:
+	@ls $(BUILD)/sdf/*.sdf > /dev/null 2>&1 || { echo "no SDF in $(BUILD)/sdf"; exit 1; }
+	@failed=0; for sdf in $(BUILD)/sdf/*.sdf; do \
+	  base=$${sdf%.sdf}; \
+	  for part in v sdc arrival; do test -f $$base.$$part || { echo "$$sdf: no $$base.$$part"; failed=1; continue 2; }; done; \
+	  EPTICK_LIB=$(LIB) EPTICK_VERILOG=$$base.v EPTICK_SDC=$$base.sdc EPTICK_SDF=$$sdf EPTICK_ARRIVAL="$$(cat $$base.arrival)" \
+	    sta -no_init -no_splash -exit tcl/sdf_check.tcl || failed=1; \
+	done; \
+	test $$failed = 0 || { echo "sdfcheck failed"; exit 1; }
 
 # only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
 signoff:

@@ -2,3 +2,4 @@
 //! and the SDF of each timed path.
 
 pub mod path;
+pub mod sdf;
