@@ -5,5 +5,6 @@ pub mod dcalc;
 pub mod function;
 pub mod library;
 pub mod path;
+pub mod sdf;
 pub mod search;
 pub mod time;
