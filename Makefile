@@ -25,11 +25,12 @@ characterise: build
 second: build
 	$(EPTICK) -j $(JOBS) second $(JOB)
 
-# direct runs at points the characteriser never measured, and whole rings
+# direct runs at points the characteriser never measured, whole rings and whole paths
 verify: build
 	$(EPTICK) -j $(JOBS) verify clock-to-q $(JOB)
 	$(EPTICK) -j $(JOBS) verify contour $(JOB)
 	$(EPTICK) -j $(JOBS) verify rings $(JOB) tests/cases/rings/*.toml
+	$(EPTICK) -j $(JOBS) verify paths $(JOB) tests/cases/paths/*.toml
 
 readcheck:
 	EPTICK_LIB=$(LIB) sta -no_init -exit tcl/read_lib.tcl

@@ -13,6 +13,8 @@ commands:
   verify clock-to-q [JOB]  clock-to-Q and latch D-to-Q tables at the seeded points off the grid
   verify contour [JOB]     contours and constraint tables at points the characteriser never measured
   verify rings JOB RING... ring periods against direct runs of the whole rings
+  verify paths [JOB] PATH... [--predicted FILE]
+                       whole paths against direct runs; predictions from the calculator or FILE
   ring RING...         ring periods from build/models/, with the kit's shipped tables beside them
   pending LIST --lib FILE [--lib FILE...] --contours CSV MISSES...
                        print the pending list and hold it to the libraries, contours.csv and misses
@@ -122,6 +124,7 @@ fn real_main() -> Result<()> {
             }
             Ok(())
         }
+        "verify" if rest.first().map(String::as_str) == Some("paths") => eptick::verify::paths::command(&options.build, options.workers, &rest[1..]),
         "verify" => {
             let what = rest.first().map(String::as_str).unwrap_or("");
             let job = load_job(rest.get(1))?;
@@ -137,7 +140,7 @@ fn real_main() -> Result<()> {
                     let outcome = eptick::verify::contour::run(&job, &options.build, &runner)?;
                     ("Contours and constraint tables at unseen points", outcome.contour_rows, outcome.table_rows, outcome.left_out_rows)
                 }
-                other => bail!("eptick verify {other:?}: the verify commands are clock-to-q, contour and rings"),
+                other => bail!("eptick verify {other:?}: the verify commands are clock-to-q, contour, rings and paths"),
             };
             let summary = runner.summary();
             let gated: Vec<_> = rows.iter().chain(tables.iter()).cloned().collect();

@@ -57,6 +57,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "table_point" => include_str!("../../templates/table_point.sp"),
         "pin_cap" => include_str!("../../templates/pin_cap.sp"),
         "ring" => include_str!("../../templates/ring.sp"),
+        "path" => include_str!("../../templates/path.sp"),
         _ => bail!("no deck template named {name}"),
     })
 }
@@ -330,7 +331,7 @@ mod tests {
 
     #[test]
     fn every_template_keeps_to_the_comparison_words() {
-        for name in ["latch_constraint", "latch_edge", "latch_direct", "measure_latch", "latch_reference", "flop_constraint", "flop_edge", "flop_direct", "flop_contour", "flop_point_search", "flop_reference", "measure_q", "comb_table", "flop_table", "table_point", "pin_cap", "ring"] {
+        for name in ["latch_constraint", "latch_edge", "latch_direct", "measure_latch", "latch_reference", "flop_constraint", "flop_edge", "flop_direct", "flop_contour", "flop_point_search", "flop_reference", "measure_q", "comb_table", "flop_table", "table_point", "pin_cap", "ring", "path", "bisect"] {
             let text = template(name).unwrap();
             let wrapped = if text.contains(".control") { text.to_string() } else { format!(".control\n{text}\n.endc\n") };
             check_control(&wrapped).unwrap_or_else(|e| panic!("template {name}: {e}"));

@@ -4,6 +4,7 @@
 
 pub mod clock_to_q;
 pub mod contour;
+pub mod paths;
 pub mod rings;
 
 use std::fmt::Write as _;

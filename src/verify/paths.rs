@@ -1,0 +1,1565 @@
+//! Whole timed paths against a transistor-level run of each path on the kit's plain netlists.
+//! One deck a path holds every run: the arrivals at the path's own period, a bisection on the
+//! period, for a two-phase loop a bisection on the nonoverlap, and for a flip-flop path with a
+//! contour pick one run at the period that pick predicts. Every run lasts a fixed number of
+//! clock cycles and is judged on the same windows, in the deck for its bisection and again here
+//! from the echoed values, so the replay checks each step the deck took.
+
+use crate::calc::path::{PathDesc, Scheme};
+use crate::cell::CellDesc;
+use crate::characterise::ramp::{self, Edge};
+use crate::characterise::search::{search_verdict, SearchLimits, Verdict};
+use crate::characterise::{self, Setting};
+use crate::job::Job;
+use crate::model::Conditions;
+use crate::netlist::{self, supply_node};
+use crate::spice::{self, num, Deck, Outcome, Record, Runner};
+use anyhow::{anyhow, bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// Each direct figure must be within 10 % of its prediction.
+pub const BOUND: f64 = 0.10;
+/// Rising edges of the launching clock in every run.
+pub const EDGES: usize = 6;
+/// The windows judged, each one cycle long from a launching edge. Window 0 starts from the
+/// operating point and the last edge launches nothing that is captured, so neither is judged.
+pub const WINDOWS: std::ops::RangeInclusive<usize> = 1..=EDGES - 2;
+/// A two-phase loop works only if the arrival at each capturing D is no later, by more than
+/// this, than two cycles before; a loop slower than its period slips by the shortfall every
+/// cycle and may still capture for a few cycles on borrowed time.
+pub const DRIFT: f64 = 1e-12;
+/// First rising edge of the launching clock.
+const T0: f64 = 200e-12;
+/// Largest time step of every transient, as the characteriser's benches use.
+const T_STEP: f64 = 2e-12;
+/// A sampled output counts as a level within this share of vdd of its rail.
+const BAND: f64 = 0.1;
+/// The period bracket, as shares of the predicted least period.
+const PERIOD_BRACKET: [f64; 2] = [0.5, 1.6];
+/// The nonoverlap bracket reaches this share of the predicted nonoverlap either side of it,
+/// and at least this far.
+const NONOVERLAP_SHARE: f64 = 0.5;
+const NONOVERLAP_REACH: f64 = 100e-12;
+
+pub fn within_bound(predicted: f64, direct: f64) -> bool {
+    (predicted - direct).abs() <= BOUND * direct.abs()
+}
+
+// predictions
+
+/// Arrival at a capturing D from the launching clock edge's 50 % point, by D's edge.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Arrival {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+/// What the calculator predicts for one path. Times in seconds.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PathPrediction {
+    pub name: String,
+    /// one a segment, in the description's order
+    pub arrivals: Vec<Arrival>,
+    pub least_period: f64,
+    /// two-phase only: the least nonoverlap that meets the min-delay row
+    #[serde(default)]
+    pub least_nonoverlap: Option<f64>,
+    /// flip-flops only, where the contour pick applies: the period it predicts
+    #[serde(default)]
+    pub contour_period: Option<f64>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PredictionFile {
+    path: Vec<PathPrediction>,
+}
+
+pub fn read_predictions(file: &Path) -> Result<Vec<PathPrediction>> {
+    let text = std::fs::read_to_string(file).with_context(|| format!("path predictions {}: cannot read", file.display()))?;
+    parse_predictions(&text, &file.display().to_string())
+}
+
+pub fn parse_predictions(text: &str, origin: &str) -> Result<Vec<PathPrediction>> {
+    let file: PredictionFile = toml::from_str(text).map_err(|e| anyhow!("path predictions {origin}: {e}"))?;
+    let mut names = BTreeSet::new();
+    for p in &file.path {
+        if !names.insert(p.name.as_str()) {
+            bail!("path predictions {origin}: path {} is predicted twice", p.name);
+        }
+    }
+    Ok(file.path)
+}
+
+impl PathPrediction {
+    /// The prediction must fit the description it is compared against.
+    pub fn check(&self, path: &PathDesc) -> Result<()> {
+        let name = &path.name;
+        if self.name != *name {
+            bail!("prediction for {} compared with path {name}", self.name);
+        }
+        if self.arrivals.len() != path.segments.len() {
+            bail!("path {name}: {} predicted arrivals for {} segments", self.arrivals.len(), path.segments.len());
+        }
+        let positive = |what: &str, value: f64| -> Result<()> {
+            if !(value.is_finite() && value > 0.0) {
+                bail!("path {name}: predicted {what} {value} is not a positive time");
+            }
+            Ok(())
+        };
+        for a in &self.arrivals {
+            positive("arrival", a.rise)?;
+            positive("arrival", a.fall)?;
+        }
+        positive("least period", self.least_period)?;
+        match (path.scheme, self.least_nonoverlap) {
+            (Scheme::TwoPhase, Some(value)) if value.is_finite() => {}
+            (Scheme::TwoPhase, _) => bail!("path {name}: a two-phase loop needs its predicted least nonoverlap"),
+            (_, Some(_)) => bail!("path {name}: only a two-phase loop has a least nonoverlap"),
+            _ => {}
+        }
+        match (path.scheme, self.contour_period) {
+            (Scheme::FlipFlops, Some(value)) => positive("contour-pick period", value)?,
+            (_, Some(_)) => bail!("path {name}: only a flip-flop path has a contour-pick period"),
+            _ => {}
+        }
+        Ok(())
+    }
+}
+
+/// The calculator's prediction for one path.
+pub fn calculated(_job: &Job, _build: &Path, path: &PathDesc) -> Result<PathPrediction> {
+    bail!("path {}: the calculator gives no path prediction yet; name a prediction file with --predicted FILE", path.name)
+}
+
+// time expressions of the stimulus
+
+/// A time in a deck: `a + cycles*tc + tn*tn + sk*sk`, with tc, tn and sk the deck's
+/// parameters, so a run changes the period, the nonoverlap or the skew without a new deck.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct At {
+    pub a: f64,
+    pub cycles: f64,
+    pub tn: i8,
+    pub sk: i8,
+}
+
+/// Values of the deck's parameters in one run.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Values {
+    pub tc: f64,
+    pub tn: f64,
+    pub sk: f64,
+}
+
+impl At {
+    fn new(a: f64, cycles: f64) -> At {
+        At { a, cycles, tn: 0, sk: 0 }
+    }
+
+    fn plus(self, offset: f64) -> At {
+        At { a: self.a + offset, ..self }
+    }
+
+    pub fn text(&self) -> String {
+        let sign = |count: i8, name: &str| match count {
+            0 => String::new(),
+            1 => format!("+{name}"),
+            -1 => format!("-{name}"),
+            c => format!("{c:+}*{name}"),
+        };
+        format!("'{}+{}*tc{}{}'", num(self.a), self.cycles, sign(self.tn, "tn"), sign(self.sk, "sk"))
+    }
+
+    pub fn eval(&self, v: &Values) -> f64 {
+        self.a + self.cycles * v.tc + self.tn as f64 * v.tn + self.sk as f64 * v.sk
+    }
+}
+
+/// One ideal source: its breakpoints in order, each a time and a level in volts.
+#[derive(Debug, Clone)]
+pub struct Wave {
+    pub source: String,
+    pub node: String,
+    pub start: f64,
+    pub points: Vec<(At, f64)>,
+}
+
+impl Wave {
+    fn new(source: &str, node: &str, start: f64) -> Wave {
+        Wave { source: source.into(), node: node.into(), start, points: Vec::new() }
+    }
+
+    /// An edge whose ramp is centred on its 50 % point.
+    fn edge(&mut self, at: At, ramp: f64, to: f64) {
+        let from = self.points.last().map_or(self.start, |p| p.1);
+        self.points.push((at.plus(-ramp / 2.0), from));
+        self.points.push((at.plus(ramp / 2.0), to));
+    }
+
+    pub fn text(&self) -> String {
+        let mut out = format!("{} {} 0 pwl(0 {}", self.source, self.node, num(self.start));
+        for pair in self.points.chunks(2) {
+            out.push_str("\n+");
+            for (at, level) in pair {
+                let _ = write!(out, " {} {}", at.text(), num(*level));
+            }
+        }
+        out.push(')');
+        out
+    }
+
+    /// Every breakpoint after the one before, at the values of one run.
+    pub fn check_order(&self, v: &Values) -> Result<()> {
+        let mut last = 0.0;
+        for (at, _) in &self.points {
+            let t = at.eval(v);
+            if !(t > last) {
+                bail!(
+                    "source {} is out of order at tc {:.2} ps, tn {:.2} ps, sk {:.2} ps: a breakpoint at {:.3} ps follows one at {:.3} ps",
+                    self.source,
+                    v.tc * 1e12,
+                    v.tn * 1e12,
+                    v.sk * 1e12,
+                    t * 1e12,
+                    last * 1e12
+                );
+            }
+            last = t;
+        }
+        Ok(())
+    }
+}
+
+// the path as a circuit
+
+/// A max-delay run moves the capturing clock early by the skew, a min-delay run late.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    MaxDelay,
+    MinDelay,
+}
+
+impl Kind {
+    pub fn shift(self, skew: f64) -> f64 {
+        match self {
+            Kind::MaxDelay => -skew,
+            Kind::MinDelay => skew,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::MaxDelay => "max",
+            Kind::MinDelay => "min",
+        }
+    }
+}
+
+/// Pins of a sequencing element, from our own cell description.
+#[derive(Debug, Clone)]
+struct Element {
+    clock: String,
+    data: String,
+    output: String,
+}
+
+fn element(cells: &Path, name: &str) -> Result<Element> {
+    let desc = CellDesc::load(&cells.join(format!("{name}.toml")))?;
+    let (clock, data, state) = match (&desc.ff, &desc.latch) {
+        (Some(ff), None) => (ff.clocked_on.clone(), ff.next_state.clone(), ff.state[0].clone()),
+        (None, Some(latch)) => (latch.enable.clone(), latch.data_in.clone(), latch.state[0].clone()),
+        _ => bail!("{name} is neither a flip-flop nor a latch"),
+    };
+    for pin in [&clock, &data] {
+        if !desc.pins.iter().any(|p| p.name == *pin && p.direction == "input") {
+            bail!("{name}: {pin} is not a plain input pin, and the path decks drive only a clock and D that are");
+        }
+    }
+    let output = desc
+        .pins
+        .iter()
+        .find(|p| p.direction == "output" && p.function.as_deref() == Some(state.as_str()))
+        .ok_or_else(|| anyhow!("{name}: no output gives the state {state} itself"))?;
+    Ok(Element { clock, data, output: output.name.clone() })
+}
+
+/// Output pin and sense of a stage, from our own cell description.
+fn stage_arc(cells: &Path, cell: &str, pin: &str, ties: &BTreeMap<String, bool>) -> Result<(String, bool)> {
+    let desc = CellDesc::load(&cells.join(format!("{cell}.toml")))?;
+    let inputs: Vec<&str> = desc.pins.iter().filter(|p| p.direction == "input").map(|p| p.name.as_str()).collect();
+    if !inputs.contains(&pin) {
+        bail!("{cell} has no input {pin}");
+    }
+    for input in inputs.iter().filter(|p| **p != pin) {
+        if !ties.contains_key(*input) {
+            bail!("input {input} of {cell} is neither on the path nor tied");
+        }
+    }
+    for tied in ties.keys() {
+        if !inputs.contains(&tied.as_str()) {
+            bail!("{cell} has no input {tied} to tie");
+        }
+    }
+    let arcs: Vec<_> = desc.arcs.iter().filter(|a| a.related_pin == pin && a.timing_type == "combinational").collect();
+    let [arc] = arcs.as_slice() else {
+        bail!("{cell} has {} combinational arcs from {pin}, where a path stage needs one", arcs.len());
+    };
+    let inverting = match arc.timing_sense.as_deref() {
+        Some("negative_unate") => true,
+        Some("positive_unate") => false,
+        other => bail!("{cell} {pin} to {} is {other:?}, so the level it passes on is not fixed", arc.pin),
+    };
+    Ok((arc.pin.clone(), inverting))
+}
+
+/// Node of net `j` of segment `s`: net 0 is the launching element's output, the last one
+/// the capturing element's D.
+fn net(s: usize, j: usize) -> String {
+    format!("s{s}n{j}")
+}
+
+/// The circuit of one path and what the judge needs to know about it.
+#[derive(Debug, Clone)]
+pub struct Circuit {
+    pub scheme: Scheme,
+    pub subckts: String,
+    pub instances: String,
+    pub wires: String,
+    /// whether each segment inverts, launching output to capturing D
+    pub inverting: Vec<bool>,
+    /// levels of every net at the start, where the scheme sets them
+    pub initial: Vec<(String, bool)>,
+}
+
+impl Circuit {
+    pub fn capture_d(&self, s: usize, stages: usize) -> String {
+        net(s, stages)
+    }
+}
+
+pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circuit> {
+    let mut subckts = String::new();
+    let mut read = BTreeMap::new();
+    for name in path.cells() {
+        let subckt = netlist::read(spice_file, &name)?;
+        subckts.push_str(&subckt.text);
+        read.insert(name, subckt);
+    }
+    let mut instances = String::new();
+    let mut wires = String::new();
+    let mut inverting = Vec::new();
+    let wire = |node: &str, value: f64, wires: &mut String| {
+        if value > 0.0 {
+            let _ = writeln!(wires, "cw_{node} {node} 0 {}", num(value));
+        }
+    };
+
+    // stages of each segment
+    for (s, segment) in path.segments.iter().enumerate() {
+        let mut inverts = false;
+        for (j, stage) in segment.stages.iter().enumerate() {
+            let (output, inverting_stage) = stage_arc(cells, &stage.cell, &stage.pin, &stage.ties)
+                .with_context(|| format!("path {}, segment {s}, stage {j}", path.name))?;
+            inverts ^= inverting_stage;
+            let line = read[&stage.cell].instance(&format!("x{s}_{j}"), |port| {
+                if let Some(node) = supply_node(port) {
+                    return Some(node);
+                }
+                if port == stage.pin {
+                    return Some(net(s, j));
+                }
+                if port == output {
+                    return Some(net(s, j + 1));
+                }
+                stage.ties.get(port).map(|&high| if high { "vpwr".to_string() } else { "0".to_string() })
+            })?;
+            let _ = writeln!(instances, "{line}");
+            wire(&net(s, j + 1), stage.wire, &mut wires);
+        }
+        inverting.push(inverts);
+    }
+
+    // sequencing elements
+    let seq = |name: &str, label: &str, clock: &str, d: String, q: String| -> Result<String> {
+        let pins = element(cells, name).with_context(|| format!("path {}", path.name))?;
+        read[name].instance(label, |port| {
+            supply_node(port).or_else(|| {
+                if port == pins.clock {
+                    Some(clock.to_string())
+                } else if port == pins.data {
+                    Some(d.clone())
+                } else if port == pins.output {
+                    Some(q.clone())
+                } else {
+                    None
+                }
+            })
+        })
+    };
+    let last = |s: usize| path.segments[s].stages.len();
+    let mut initial = Vec::new();
+    match path.scheme {
+        Scheme::FlipFlops | Scheme::Pulsed => {
+            let segment = &path.segments[0];
+            let _ = writeln!(instances, "{}", seq(&segment.launch.cell, "xlaunch", "ckl", "dl".into(), net(0, 0))?);
+            let _ = writeln!(instances, "{}", seq(&segment.capture.cell, "xcapture", "ckc", net(0, last(0)), "qc".into())?);
+            wire(&net(0, 0), segment.launch.wire, &mut wires);
+            wire("qc", segment.capture.wire, &mut wires);
+            // the launching output starts at the level its first edge launches, so nothing
+            // moves on the path before the second edge and the first windows show the path's
+            // own delay even where it is longer than the period
+            let mut level = false;
+            for j in 0..=last(0) {
+                initial.push((net(0, j), level));
+                if j < last(0) {
+                    level ^= stage_arc(cells, &segment.stages[j].cell, &segment.stages[j].pin, &segment.stages[j].ties)?.1;
+                }
+            }
+        }
+        Scheme::TwoPhase => {
+            if inverting[0] == inverting[1] {
+                bail!("path {}: the loop does not invert, so it holds its level instead of toggling", path.name);
+            }
+            let (first, second) = (&path.segments[0], &path.segments[1]);
+            let _ = writeln!(instances, "{}", seq(&first.launch.cell, "xl1", "ph1", net(1, last(1)), net(0, 0))?);
+            let _ = writeln!(instances, "{}", seq(&second.launch.cell, "xl2", "ph2", net(0, last(0)), net(1, 0))?);
+            for (s, segment) in path.segments.iter().enumerate() {
+                let other = &path.segments[1 - s].capture;
+                if other.wire > 0.0 && segment.launch.wire > 0.0 && other.wire != segment.launch.wire {
+                    bail!("path {}: segment {s} launches with {} F on its output and the other segment captures it with {} F", path.name, segment.launch.wire, other.wire);
+                }
+                wire(&net(s, 0), segment.launch.wire.max(other.wire), &mut wires);
+            }
+            // L1's output starts low and L2's at the level that makes L1's D low too, so
+            // phase 1 first opens on the level L1 already holds and phase 2 starts the loop
+            let mut level = false;
+            for j in 0..=last(0) {
+                initial.push((net(0, j), level));
+                if j < last(0) {
+                    level ^= stage_arc(cells, &first.stages[j].cell, &first.stages[j].pin, &first.stages[j].ties)?.1;
+                }
+            }
+            let mut level = inverting[1];
+            for j in 0..=last(1) {
+                initial.push((net(1, j), level));
+                if j < last(1) {
+                    level ^= stage_arc(cells, &second.stages[j].cell, &second.stages[j].pin, &second.stages[j].ties)?.1;
+                }
+            }
+        }
+    }
+    Ok(Circuit { scheme: path.scheme, subckts, instances, wires, inverting, initial })
+}
+
+/// Level of segment `s`'s launching output over window `k`. The ideal D of a flip-flop or
+/// pulsed path alternates so that the launching output after edge `k` is `k` mod 2, and the
+/// loop starts so that L1's does the same; L2 passes L1's level on through segment 0.
+pub fn launch_level(circuit: &Circuit, s: usize, k: usize) -> bool {
+    (k % 2 == 1) ^ (s == 1 && circuit.inverting[0])
+}
+
+pub fn capture_level(circuit: &Circuit, s: usize, k: usize) -> bool {
+    launch_level(circuit, s, k) ^ circuit.inverting[s]
+}
+
+/// The clock ramps: full swing of the described 20-80 % slew, as the characteriser's own.
+#[derive(Debug, Clone, Copy)]
+pub struct Ramps {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+impl Ramps {
+    pub fn of(conditions: &Conditions, slew: f64) -> Result<Ramps> {
+        Ok(Ramps { rise: ramp::full_swing(conditions, slew, Edge::Rise)?, fall: ramp::full_swing(conditions, slew, Edge::Fall)? })
+    }
+
+    fn most(&self) -> f64 {
+        self.rise.max(self.fall)
+    }
+}
+
+/// The ideal sources of a path. Flip-flops: the launching clock, the capturing clock moved by
+/// sk, and the launching D, which changes mid-cycle. Pulsed: the same with pulses of the
+/// described width, D changing in the middle of the low time. Two-phase: phase 1 rises at
+/// each cycle's start and phase 2 half a cycle later; each falls tn before the other rises,
+/// moved by sk.
+pub fn waves(path: &PathDesc, ramps: Ramps, vdd: f64) -> Vec<Wave> {
+    let (r, f) = (ramps.rise, ramps.fall);
+    let clock = |source: &str, node: &str, width: Option<f64>, sk: i8| {
+        let mut wave = Wave::new(source, node, 0.0);
+        for k in 0..EDGES {
+            let rise = At { sk, ..At::new(T0, k as f64) };
+            let fall = match width {
+                Some(w) => rise.plus(w),
+                None => At { sk, ..At::new(T0, k as f64 + 0.5) },
+            };
+            wave.edge(rise, r, vdd);
+            wave.edge(fall, f, 0.0);
+        }
+        wave
+    };
+    let data = |offset: f64| {
+        let mut wave = Wave::new("vdl", "dl", 0.0);
+        for k in 0..EDGES - 1 {
+            let next = (k + 1) % 2 == 1;
+            wave.edge(At::new(T0 + offset, k as f64 + 0.5), if next { r } else { f }, if next { vdd } else { 0.0 });
+        }
+        wave
+    };
+    match path.scheme {
+        Scheme::FlipFlops => vec![clock("vckl", "ckl", None, 0), clock("vckc", "ckc", None, 1), data(0.0)],
+        Scheme::Pulsed => {
+            let w = path.pulse_width.unwrap_or(0.0);
+            vec![clock("vckl", "ckl", Some(w), 0), clock("vckc", "ckc", Some(w), 1), data(w / 2.0)]
+        }
+        Scheme::TwoPhase => {
+            let mut one = Wave::new("vph1", "ph1", 0.0);
+            let mut two = Wave::new("vph2", "ph2", 0.0);
+            for k in 0..EDGES {
+                let k = k as f64;
+                one.edge(At::new(T0, k), r, vdd);
+                one.edge(At { tn: -1, sk: 1, ..At::new(T0, k + 0.5) }, f, 0.0);
+                two.edge(At::new(T0, k + 0.5), r, vdd);
+                two.edge(At { tn: -1, sk: 1, ..At::new(T0, k + 1.0) }, f, 0.0);
+            }
+            vec![one, two]
+        }
+    }
+}
+
+// measurements and the judge
+
+/// How long after its rising edge a flip-flop or pulsed capture still takes D. A flip-flop or
+/// pulsed path works only where each arrival comes before that, so a path slower than the
+/// period never passes on data launched two cycles earlier, which has the same level.
+fn capture_close(path: &PathDesc) -> f64 {
+    match path.scheme {
+        Scheme::Pulsed => path.pulse_width.unwrap_or(0.0),
+        _ => 0.0,
+    }
+}
+
+/// Vectors measured after each transient, with the outcome `out`: 1 when every window
+/// works, 2 when one does not, 3 when a sampled level sits between 10 % and 90 % of vdd.
+/// Flip-flop and pulsed paths: each arrival must come before the capture closes, and the
+/// capturing output sampled just before the edge that follows its capture must be the
+/// launched level passed through the path. Two-phase: each
+/// latch output crosses mid-rail exactly once in each window of its own phase and ends it at
+/// the level the loop gives, and the arrival at each capturing D does not drift.
+/// Every window also gives the arrival at the capturing D, from the launching edge.
+pub fn measures(path: &PathDesc, circuit: &Circuit, conditions: &Conditions, ramps: Ramps) -> String {
+    let vdd = conditions.nom_voltage;
+    let band = BAND * vdd;
+    let mut out = String::from("let bad = 0\nlet mid = 0\n");
+    let segments = path.segments.len();
+    for s in 0..segments {
+        let d = circuit.capture_d(s, path.segments[s].stages.len());
+        for k in WINDOWS {
+            let tag = format!("{s}{k}");
+            let half = if s == 1 { 0.5 } else { 0.0 };
+            let _ = writeln!(out, "let w{tag} = {} + {}*tcv", num(T0), k as f64 + half);
+
+            // arrival at the capturing D
+            let rises = capture_level(circuit, s, k);
+            let (pct, word) = if rises { (conditions.input_threshold_pct_rise, "rise") } else { (conditions.input_threshold_pct_fall, "fall") };
+            let _ = writeln!(out, "let ra{tag} = -1\nmeas tran ra{tag} when v({d})={} {word}=1 from=$&w{tag}", num(pct / 100.0 * vdd));
+            let _ = writeln!(out, "let a{tag} = -1\nif ra{tag} gt 0\n  let a{tag} = ra{tag} - w{tag}\nend");
+            if path.scheme != Scheme::TwoPhase {
+                let _ = writeln!(out, "if (a{tag} le 0) or (a{tag} ge tcv + skv + {})\n  let bad = 1\nend", num(capture_close(path)));
+            }
+
+            // the sampled level
+            let (node, sample, level) = match path.scheme {
+                Scheme::TwoPhase => (net(s, 0), format!("w{tag} + tcv - {}", num(ramps.most())), launch_level(circuit, s, k)),
+                _ => ("qc".to_string(), format!("{} + {}*tcv + skv - {}", num(T0), k + 2, num(ramps.most())), capture_level(circuit, s, k)),
+            };
+            let expected = if level { vdd } else { 0.0 };
+            let _ = writeln!(out, "let u{tag} = {sample}\nlet q{tag} = -1\nmeas tran q{tag} find v({node}) at=$&u{tag}");
+            let _ = writeln!(out, "if abs(q{tag} - {}) gt {}\n  let bad = 1\nend", num(expected), num(band));
+            let _ = writeln!(out, "if (q{tag} gt {}) and (q{tag} lt {})\n  let mid = 1\nend", num(band), num(vdd - band));
+
+            if path.scheme == Scheme::TwoPhase {
+                for (name, cross) in [("x", 1), ("y", 2)] {
+                    let _ = writeln!(
+                        out,
+                        "let r{name}{tag} = -1\nmeas tran r{name}{tag} when v({})={} cross={cross} from=$&w{tag}\nlet {name}{tag} = -1\nif r{name}{tag} gt 0\n  let {name}{tag} = r{name}{tag} - w{tag}\nend",
+                        net(s, 0),
+                        num(vdd / 2.0)
+                    );
+                }
+                let _ = writeln!(out, "if (x{tag} le 0) or (x{tag} ge tcv)\n  let bad = 1\nend");
+                let _ = writeln!(out, "if (y{tag} ge 0) and (y{tag} lt tcv)\n  let bad = 1\nend");
+            }
+        }
+        if path.scheme == Scheme::TwoPhase {
+            let (late, early) = (format!("a{s}{}", WINDOWS.end()), format!("a{s}{}", WINDOWS.end() - 2));
+            let _ = writeln!(out, "if ({late} lt 0) or ({early} lt 0) or ({late} - {early} gt {})\n  let bad = 1\nend", num(DRIFT));
+        }
+    }
+    out.push_str("let out = 1\nif bad ne 0\n  let out = 2\nend\nif mid ne 0\n  let out = 3\nend\n");
+    out
+}
+
+/// The echoed fields of one run's measurements.
+pub fn fields(path: &PathDesc) -> String {
+    let mut names = Vec::new();
+    for s in 0..path.segments.len() {
+        for k in WINDOWS {
+            names.push(format!("a{s}{k}"));
+            names.push(format!("q{s}{k}"));
+            if path.scheme == Scheme::TwoPhase {
+                names.push(format!("x{s}{k}"));
+                names.push(format!("y{s}{k}"));
+            }
+        }
+    }
+    names.iter().map(|n| format!("{n}=$&{n}")).collect::<Vec<_>>().join(" ")
+}
+
+/// One run as echoed.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Run {
+    pub values: Values,
+    pub outcome: Outcome,
+    /// by segment and window: the arrival at the capturing D (negative where none came)
+    pub arrivals: Vec<Vec<f64>>,
+}
+
+/// Judge one echoed run as the deck did, and fail where the deck judged otherwise.
+pub fn judge(path: &PathDesc, circuit: &Circuit, vdd: f64, record: &Record) -> Result<(Run, bool)> {
+    let values = Values { tc: record.value("tc")?, tn: record.value("tn")?, sk: record.value("sk")? };
+    let outcome = record.outcome()?;
+    let band = BAND * vdd;
+    let (mut bad, mut mid) = (false, false);
+    let mut arrivals = Vec::new();
+    for s in 0..path.segments.len() {
+        let mut mine = Vec::new();
+        for k in WINDOWS {
+            let tag = format!("{s}{k}");
+            let arrival = record.value(&format!("a{tag}"))?;
+            if path.scheme != Scheme::TwoPhase {
+                bad |= arrival <= 0.0 || arrival >= values.tc + values.sk + capture_close(path);
+            }
+            mine.push(arrival);
+            let q = record.value(&format!("q{tag}"))?;
+            let level = if path.scheme == Scheme::TwoPhase { launch_level(circuit, s, k) } else { capture_level(circuit, s, k) };
+            let expected = if level { vdd } else { 0.0 };
+            bad |= (q - expected).abs() > band;
+            mid |= q > band && q < vdd - band;
+            if path.scheme == Scheme::TwoPhase {
+                let (x, y) = (record.value(&format!("x{tag}"))?, record.value(&format!("y{tag}"))?);
+                bad |= x <= 0.0 || x >= values.tc;
+                bad |= y >= 0.0 && y < values.tc;
+            }
+        }
+        if path.scheme == Scheme::TwoPhase {
+            let (late, early) = (mine[mine.len() - 1], mine[mine.len() - 3]);
+            bad |= late < 0.0 || early < 0.0 || late - early > DRIFT;
+        }
+        arrivals.push(mine);
+    }
+    let expected = if mid {
+        Outcome::Unresolved
+    } else if bad {
+        Outcome::Kept
+    } else {
+        Outcome::Captured
+    };
+    if expected != outcome {
+        bail!("the deck judged a run at tc {:.3} ps, tn {:.3} ps {}, where its echoed values give {}", values.tc * 1e12, values.tn * 1e12, outcome.name(), expected.name());
+    }
+    Ok((Run { values, outcome, arrivals }, !bad))
+}
+
+// the deck
+
+/// The runs of one path's deck, with the values each starts from.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Plan {
+    /// the arrivals, at the path's own period and nonoverlap, max-delay
+    pub own: Values,
+    /// bisection on the period, max-delay
+    pub period: [f64; 2],
+    pub period_values: Values,
+    /// bisection on the nonoverlap, min-delay, at a long period (two-phase only)
+    pub nonoverlap: Option<([f64; 2], Values)>,
+    /// one run at the period the contour pick predicts, max-delay
+    pub contour: Option<Values>,
+}
+
+/// The least period at which every source of the scheme stays in order at a nonoverlap tn.
+fn order_floor(path: &PathDesc, ramps: Ramps, tn: f64) -> f64 {
+    let r = ramps.most();
+    let margin = 2e-12;
+    match path.scheme {
+        Scheme::FlipFlops => 4.0 * r + 2.0 * path.skew + margin,
+        Scheme::Pulsed => path.pulse_width.unwrap_or(0.0) + 2.0 * r + 2.0 * path.skew + margin,
+        Scheme::TwoPhase => 2.0 * (tn.abs() + path.skew + r) + margin,
+    }
+}
+
+pub fn plan(path: &PathDesc, prediction: &PathPrediction, ramps: Ramps) -> Plan {
+    let tn = path.nonoverlap.unwrap_or(0.0);
+    let max = Kind::MaxDelay.shift(path.skew);
+    let own = Values { tc: path.period, tn, sk: max };
+    let low = (PERIOD_BRACKET[0] * prediction.least_period).max(order_floor(path, ramps, tn));
+    let high = (PERIOD_BRACKET[1] * prediction.least_period).max(path.period);
+    let nonoverlap = prediction.least_nonoverlap.map(|least| {
+        let reach = (NONOVERLAP_SHARE * least.abs()).max(NONOVERLAP_REACH);
+        let bracket = [least - reach, (least + reach).max(tn)];
+        let widest = bracket[0].abs().max(bracket[1].abs());
+        // twice the path's own period and room for either end, so max-delay never limits it
+        let tc = 2.0 * path.period + 4.0 * widest;
+        (bracket, Values { tc, tn: bracket[1], sk: Kind::MinDelay.shift(path.skew) })
+    });
+    let contour = prediction.contour_period.map(|tc| Values { tc, tn, sk: max });
+    Plan { own, period: [low, high], period_values: Values { tc: high, tn, sk: max }, nonoverlap, contour }
+}
+
+fn stop(values: &Values, ramps: Ramps) -> f64 {
+    T0 + (EDGES as f64 + 0.5) * values.tc + values.tn.abs() + values.sk.abs() + 4.0 * ramps.most()
+}
+
+fn set(values: &Values) -> String {
+    let mut out = String::new();
+    for (name, value) in [("tc", values.tc), ("tn", values.tn), ("sk", values.sk)] {
+        let _ = writeln!(out, "let const.{name}v = {}\nalterparam {name} = {}", num(value), num(value));
+    }
+    out
+}
+
+fn single(kind: &str, what: &str, values: &Values, measure: &str, fields: &str, ramps: Ramps) -> String {
+    format!(
+        "* {what}\n{}reset\ntran {} {}\n{measure}echo \"eptick {kind} tc=$&tcv tn=$&tnv sk=$&skv out=$&out {fields}\"\ndestroy all\n",
+        set(values),
+        num(T_STEP),
+        num(stop(values, ramps))
+    )
+}
+
+#[allow(clippy::too_many_arguments)]
+fn bisection(kind: &str, what: &str, var: &str, bracket: [f64; 2], start: &Values, run_kind: Kind, measure: &str, fields: &str, stop: f64, limits: &SearchLimits) -> Result<String> {
+    let mut params: BTreeMap<String, String> = BTreeMap::new();
+    let others: Vec<String> = ["tc", "tn", "sk"].iter().filter(|n| **n != var).map(|n| format!("{n}=$&{n}v")).collect();
+    for (key, value) in [
+        ("what", what.to_string()),
+        ("kind", kind.to_string()),
+        ("edge", run_kind.name().to_string()),
+        ("var", var.to_string()),
+        ("measure", format!("let const.{var}v = st\n{measure}")),
+        ("after", String::new()),
+        ("pass", "out eq 1".to_string()),
+        ("fields", format!("{} {fields}", others.join(" "))),
+        ("result", "found".to_string()),
+        ("guard", "1".to_string()),
+        ("first_try", "1".to_string()),
+        ("max_steps", limits.max_steps.to_string()),
+    ] {
+        params.insert(key.into(), value);
+    }
+    for (key, value) in [
+        ("lo", bracket[0]),
+        ("hi", bracket[1]),
+        ("wide_lo", bracket[0]),
+        ("wide_hi", bracket[1]),
+        ("resolution", limits.resolution),
+        ("t_step", T_STEP),
+        ("t_stop", stop),
+    ] {
+        params.insert(key.into(), num(value));
+    }
+    Ok(format!("* {what}\n{}{}", set(start), spice::render(spice::template("bisect")?, &params)?))
+}
+
+pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc, prediction: &PathPrediction, limits: &SearchLimits) -> Result<(Deck, Circuit, Plan)> {
+    prediction.check(path)?;
+    let c = &setting.conditions;
+    let vdd = c.nom_voltage;
+    let ramps = Ramps::of(c, path.clock_slew)?;
+    let circuit = circuit(spice_file, cells, path)?;
+    let plan = plan(path, prediction, ramps);
+    let waves = waves(path, ramps, vdd);
+
+    // every run's sources in order at the ends of its brackets
+    let mut corners = vec![plan.own, plan.period_values, Values { tc: plan.period[0], ..plan.period_values }];
+    if let Some((bracket, values)) = &plan.nonoverlap {
+        corners.push(Values { tn: bracket[0], ..*values });
+        corners.push(Values { tn: bracket[1], ..*values });
+    }
+    corners.extend(plan.contour);
+    for values in &corners {
+        for wave in &waves {
+            wave.check_order(values).with_context(|| format!("path {}", path.name))?;
+        }
+    }
+
+    let measure = measures(path, &circuit, c, ramps);
+    let fields = fields(path);
+    let mut runs = single("own", "arrivals at the path's own period, max-delay", &plan.own, &measure, &fields, ramps);
+    let period_stop = stop(&plan.period_values, ramps);
+    runs.push_str(&bisection("period", "least period, max-delay", "tc", plan.period, &plan.period_values, Kind::MaxDelay, &measure, &fields, period_stop, limits)?);
+    if let Some((bracket, values)) = &plan.nonoverlap {
+        let widest = Values { tn: bracket[0].abs().max(bracket[1].abs()), ..*values };
+        let text = bisection("nonoverlap", "least nonoverlap, min-delay", "tn", *bracket, values, Kind::MinDelay, &measure, &fields, stop(&widest, ramps), limits)?;
+        runs.push_str(&text);
+    }
+    if let Some(values) = &plan.contour {
+        runs.push_str(&single("contour", "the period of the contour pick, max-delay", values, &measure, &fields, ramps));
+    }
+
+    let mut sources = String::new();
+    for wave in &waves {
+        let _ = writeln!(sources, "{}", wave.text());
+    }
+    let levels: Vec<String> = circuit.initial.iter().map(|(node, high)| format!("v({node})={}", num(if *high { vdd } else { 0.0 }))).collect();
+    let initial = format!(".ic {}", levels.join(" "));
+    let mut saves: Vec<String> = waves.iter().map(|w| format!("v({})", w.node)).collect();
+    for (s, segment) in path.segments.iter().enumerate() {
+        saves.push(format!("v({})", net(s, 0)));
+        saves.push(format!("v({})", net(s, segment.stages.len())));
+    }
+    if path.scheme != Scheme::TwoPhase {
+        saves.push("v(qc)".into());
+    }
+
+    let mut params = BTreeMap::new();
+    params.insert("title".to_string(), format!("path {}, {}, direct runs", path.name, path.scheme.name()));
+    params.insert("models".into(), setting.models.display().to_string());
+    params.insert("section".into(), setting.section.clone());
+    params.insert("subckts".into(), circuit.subckts.clone());
+    params.insert("temp".into(), num(c.nom_temperature));
+    params.insert("vdd".into(), num(vdd));
+    params.insert("period".into(), num(path.period));
+    params.insert("nonoverlap".into(), num(path.nonoverlap.unwrap_or(0.0)));
+    params.insert("sources".into(), sources);
+    params.insert("instances".into(), circuit.instances.clone());
+    params.insert("wires".into(), circuit.wires.clone());
+    params.insert("initial".into(), initial);
+    params.insert("saves".into(), saves.join(" "));
+    params.insert("runs".into(), runs);
+    let text = spice::guard_tran(&spice::render(spice::template("path")?, &params)?)?;
+    Ok((Deck { name: format!("path {}", path.name), text }, circuit, plan))
+}
+
+// reading a deck's output
+
+/// A bisection replayed from its steps: the figure, and the steps it took.
+pub fn replay(path: &PathDesc, circuit: &Circuit, vdd: f64, records: &[Record], kind: &str, var: &str, limits: &SearchLimits) -> Result<(f64, usize)> {
+    let steps: Vec<&Record> = records.iter().filter(|r| r.kind == kind).collect();
+    if steps.is_empty() {
+        bail!("the deck echoed no {kind} steps");
+    }
+    let mut judged = BTreeMap::new();
+    for (k, step) in steps.iter().enumerate() {
+        judged.insert(k, judge(path, circuit, vdd, step)?.1);
+    }
+    let index = |r: &Record| steps.iter().position(|s| std::ptr::eq(*s, r)).expect("a step of this search");
+    let verdict = search_verdict(&steps, var, |r| Ok(judged[&index(r)]), limits)?;
+    let results: Vec<&Record> = records.iter().filter(|r| r.kind == format!("{kind}result")).collect();
+    let [result] = results.as_slice() else {
+        bail!("the deck echoed {} {kind} result lines where one was expected", results.len());
+    };
+    let closed = result.flag("ok")?;
+    match verdict {
+        Verdict::Found(value) => {
+            let reported = result.value("hi")?;
+            if !closed || (reported - value).abs() > 1e-5 * value.abs() + 1e-18 {
+                bail!("the deck reports {kind} ok={} at {reported:e}, where its steps give {value:e}", closed as u8);
+            }
+            Ok((value, steps.len()))
+        }
+        Verdict::EndsAgree => bail!("the {kind} search failed: both ends of [{:e}, {:e}] gave the same verdict", steps[0].value(var)?, steps[1].value(var)?),
+        Verdict::OutOfSteps => bail!("the {kind} search failed: it ran out of its {} steps before the bracket closed to {:e}", limits.max_steps, limits.resolution),
+    }
+}
+
+/// A single run by kind: its judged run and whether it worked.
+pub fn single_run(path: &PathDesc, circuit: &Circuit, vdd: f64, records: &[Record], kind: &str) -> Result<(Run, bool)> {
+    let found: Vec<&Record> = records.iter().filter(|r| r.kind == kind).collect();
+    let [record] = found.as_slice() else {
+        bail!("the deck echoed {} {kind} runs where one was expected", found.len());
+    };
+    judge(path, circuit, vdd, record)
+}
+
+/// The arrivals of a run, by segment, for D rising and D falling. A flip-flop or pulsed path
+/// takes the first window of each edge, where nothing launched earlier is still on the path; a
+/// two-phase loop takes the last, where its borrowing has settled.
+pub fn arrivals(path: &PathDesc, circuit: &Circuit, run: &Run) -> Result<Vec<Arrival>> {
+    let mut out = Vec::new();
+    for s in 0..path.segments.len() {
+        let pick = |rises: bool| -> Result<f64> {
+            let mut windows: Vec<usize> = WINDOWS.collect();
+            if path.scheme == Scheme::TwoPhase {
+                windows.reverse();
+            }
+            let k = windows.into_iter().find(|&k| capture_level(circuit, s, k) == rises).expect("both edges in the windows");
+            let value = run.arrivals[s][k - WINDOWS.start()];
+            if value <= 0.0 {
+                bail!("segment {s}: capturing D did not {} in window {k}", if rises { "rise" } else { "fall" });
+            }
+            Ok(value)
+        };
+        out.push(Arrival { rise: pick(true)?, fall: pick(false)? });
+    }
+    Ok(out)
+}
+
+// figures and the report
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Direct {
+    /// a measured time, held to the bound
+    Value(f64),
+    /// a single run worked
+    Works,
+    /// a single run did not work
+    Fails(String),
+    /// no figure: the deck or the search failed
+    Failed(String),
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Figure {
+    pub path: String,
+    /// short name, used in the misses key
+    pub key: String,
+    pub what: String,
+    pub predicted: f64,
+    /// for a single run, whether the prediction says it works at the period `predicted`
+    pub expect: Option<bool>,
+    pub direct: Direct,
+}
+
+impl Figure {
+    pub fn passed(&self) -> bool {
+        match &self.direct {
+            Direct::Value(v) => self.expect.is_none() && within_bound(self.predicted, *v),
+            Direct::Works => self.expect == Some(true),
+            Direct::Fails(_) => self.expect == Some(false),
+            Direct::Failed(_) => false,
+        }
+    }
+}
+
+/// One path's figures and what its deck cost.
+#[derive(Debug, Clone)]
+pub struct Checked {
+    pub path: String,
+    pub figures: Vec<Figure>,
+    pub transients: usize,
+    pub notes: Vec<String>,
+}
+
+pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, plan: &Plan, vdd: f64, output: &Result<Vec<Record>>, limits: &SearchLimits) -> Checked {
+    let name = &path.name;
+    let mut figures = Vec::new();
+    let mut notes = Vec::new();
+    let figure = |key: String, what: String, predicted: f64, direct: Direct| Figure { path: name.clone(), key, what, predicted, expect: None, direct };
+    let run_figure = |key: &str, what: &str, period: f64, expect: bool, direct: Direct| Figure {
+        path: name.clone(),
+        key: key.into(),
+        what: what.into(),
+        predicted: period,
+        expect: Some(expect),
+        direct,
+    };
+    // the own period works where the predicted least period is no longer
+    let own_expect = prediction.least_period <= plan.own.tc;
+    let failed = |e: &anyhow::Error| Direct::Failed(format!("{e:#}"));
+    let records = match output {
+        Ok(records) => records,
+        Err(e) => {
+            let direct = failed(e);
+            for (s, a) in prediction.arrivals.iter().enumerate() {
+                figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}"), a.rise, direct.clone()));
+                figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}"), a.fall, direct.clone()));
+            }
+            figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, direct.clone()));
+            figures.push(figure("least_period".into(), "least period".into(), prediction.least_period, direct.clone()));
+            if let Some(n) = prediction.least_nonoverlap {
+                figures.push(figure("least_nonoverlap".into(), "least nonoverlap".into(), n, direct.clone()));
+            }
+            if let Some(p) = prediction.contour_period {
+                figures.push(run_figure("contour_period", "at the contour-pick period", p, true, direct.clone()));
+            }
+            return Checked { path: name.clone(), figures, transients: 0, notes };
+        }
+    };
+    let transients = records.iter().filter(|r| r.is_transient()).count();
+
+    // own period: arrivals
+    match single_run(path, circuit, vdd, records, "own").and_then(|(run, works)| Ok((arrivals(path, circuit, &run)?, works))) {
+        Ok((found, works)) => {
+            for (s, (a, p)) in found.iter().zip(&prediction.arrivals).enumerate() {
+                figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}"), p.rise, Direct::Value(a.rise)));
+                figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}"), p.fall, Direct::Value(a.fall)));
+            }
+            let direct = if works { Direct::Works } else { Direct::Fails("a judged window fails".into()) };
+            figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, direct));
+        }
+        Err(e) => {
+            for (s, p) in prediction.arrivals.iter().enumerate() {
+                figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}"), p.rise, failed(&e)));
+                figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}"), p.fall, failed(&e)));
+            }
+            figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, failed(&e)));
+        }
+    }
+
+    // least period
+    let direct = match replay(path, circuit, vdd, records, "period", "tc", limits) {
+        Ok((value, steps)) => {
+            notes.push(format!("period search: {steps} transients in [{:.2}, {:.2}] ps", plan.period[0] * 1e12, plan.period[1] * 1e12));
+            Direct::Value(value)
+        }
+        Err(e) => failed(&e),
+    };
+    figures.push(figure("least_period".into(), "least period".into(), prediction.least_period, direct));
+
+    if let (Some(least), Some((bracket, values))) = (prediction.least_nonoverlap, &plan.nonoverlap) {
+        let direct = match replay(path, circuit, vdd, records, "nonoverlap", "tn", limits) {
+            Ok((value, steps)) => {
+                notes.push(format!(
+                    "nonoverlap search: {steps} transients in [{:.2}, {:.2}] ps at a period of {:.2} ps, skew {:+.2} ps on each falling phase",
+                    bracket[0] * 1e12,
+                    bracket[1] * 1e12,
+                    values.tc * 1e12,
+                    values.sk * 1e12
+                ));
+                Direct::Value(value)
+            }
+            Err(e) => failed(&e),
+        };
+        figures.push(figure("least_nonoverlap".into(), "least nonoverlap".into(), least, direct));
+    }
+    if let Some(period) = prediction.contour_period {
+        let direct = match single_run(path, circuit, vdd, records, "contour") {
+            Ok((_, true)) => Direct::Works,
+            Ok((run, false)) => Direct::Fails(format!("a judged window fails (outcome {})", run.outcome.name())),
+            Err(e) => failed(&e),
+        };
+        figures.push(run_figure("contour_period", "at the contour-pick period", period, true, direct));
+    }
+    Checked { path: name.clone(), figures, transients, notes }
+}
+
+fn ps(value: f64) -> String {
+    format!("{:.2}", value * 1e12)
+}
+
+pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str) -> String {
+    let all: Vec<&Figure> = checked.iter().flat_map(|c| &c.figures).collect();
+    let missed = all.iter().filter(|f| !f.passed()).count();
+    let mut out = String::from("# Whole paths against direct runs\n\n");
+    let _ = writeln!(
+        out,
+        "{} figures of {} paths compared, {missed} beyond the {:.0} % bound or without a figure. Predictions from {source}. {summary}, wall time {wall:.1} s.\n",
+        all.len(),
+        checked.len(),
+        BOUND * 100.0
+    );
+    let _ = writeln!(out, "| path | figure | predicted ps | direct ps | error | bound | pass |\n|---|---|---|---|---|---|---|");
+    for f in &all {
+        let works = |yes: bool| if yes { "works" } else { "fails" };
+        let predicted = match f.expect {
+            Some(expect) => format!("{} at {}", works(expect), ps(f.predicted)),
+            None => ps(f.predicted),
+        };
+        let (direct, error, bound) = match &f.direct {
+            Direct::Value(v) => (ps(*v), format!("{:+.2} %", (f.predicted - v) / v.abs() * 100.0), format!("{:.0} %", BOUND * 100.0)),
+            Direct::Works => ("works".into(), String::new(), "agree".into()),
+            Direct::Fails(why) => (format!("fails: {why}"), String::new(), "agree".into()),
+            Direct::Failed(why) => (format!("failed: {why}"), String::new(), if f.expect.is_some() { "agree".into() } else { format!("{:.0} %", BOUND * 100.0) }),
+        };
+        let pass = if f.passed() { "yes" } else { "MISSES" };
+        let _ = writeln!(out, "| {} | {} | {predicted} | {direct} | {error} | {bound} | {pass} |", f.path, f.what);
+    }
+    let _ = writeln!(out, "\n## Runs\n");
+    let _ = writeln!(
+        out,
+        "Each run lasts {EDGES} cycles from set levels on every path net and judges windows {} to {}, one cycle each from \
+         a launching edge. A flip-flop or pulsed path works when, in every window, the arrival at the capturing D comes \
+         before the capturing clock's edge (the pulse's falling edge for a pulsed latch), and the capturing output, \
+         sampled just before the edge after its capture, is within {:.0} % of vdd of the launched level passed through \
+         the path. A two-phase loop works when each latch output crosses mid-rail exactly once in each window of its phase \
+         and ends it at the level the loop gives, and the arrival at each capturing D in the last window is no more than \
+         {:.1} ps later than two cycles before. Flip-flop and pulsed arrivals come from the first window of each D edge, \
+         the loop's from the last. A run at a single period agrees when it works exactly where the predicted least period \
+         is no longer than that period.\n",
+        WINDOWS.start(),
+        WINDOWS.end(),
+        BAND * 100.0,
+        DRIFT * 1e12
+    );
+    let _ = writeln!(out, "| path | decks | transients | searches |\n|---|---|---|---|");
+    for c in checked {
+        let _ = writeln!(out, "| {} | 1 | {} | {} |", c.path, c.transients, c.notes.join("; "));
+    }
+    out
+}
+
+/// A row for each missed figure. The keys are verify rows, so none can stand on the pending list.
+pub fn misses(checked: &[Checked]) -> String {
+    let mut out = String::new();
+    for f in checked.iter().flat_map(|c| &c.figures).filter(|f| !f.passed()) {
+        let reason = match &f.direct {
+            Direct::Value(v) => format!("{} ps predicted, {} ps direct, {:+.2} % beyond the {:.0} % bound", ps(f.predicted), ps(*v), (f.predicted - v) / v.abs() * 100.0, BOUND * 100.0),
+            Direct::Fails(why) => format!("predicted to work at {} ps, and the run fails: {why}", ps(f.predicted)),
+            Direct::Works => format!("predicted to fail at {} ps, and the run works", ps(f.predicted)),
+            Direct::Failed(why) => format!("no direct figure: {}", why.replace('\n', " ")),
+        };
+        let _ = writeln!(out, "verify:paths:{}:{}  {reason}", f.path, f.key);
+    }
+    out
+}
+
+/// `eptick verify paths [JOB] PATH... [--predicted FILE]`.
+pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
+    let started = std::time::Instant::now();
+    let mut predicted = None;
+    let mut plain = Vec::new();
+    let mut rest = args.iter();
+    while let Some(arg) = rest.next() {
+        if arg == "--predicted" {
+            predicted = Some(rest.next().context("--predicted needs a file")?.clone());
+        } else {
+            plain.push(arg.clone());
+        }
+    }
+    // the job is the first argument unless that one is already a path description
+    let job = match plain.first() {
+        Some(first) if PathDesc::load(Path::new(first)).is_err() => Job::load(Path::new(&plain.remove(0)))?,
+        _ => Job::parse(crate::job::DEFAULT, "the default job")?,
+    };
+    if plain.is_empty() {
+        bail!("eptick verify paths: no path description is given");
+    }
+    let paths = plain.iter().map(|p| PathDesc::load(Path::new(p))).collect::<Result<Vec<_>>>()?;
+    let (predictions, source) = match &predicted {
+        Some(file) => {
+            let all = read_predictions(Path::new(file))?;
+            let mut mine = Vec::new();
+            for path in &paths {
+                let found = all.iter().find(|p| p.name == path.name).ok_or_else(|| anyhow!("{file} gives no prediction for path {}", path.name))?;
+                mine.push(found.clone());
+            }
+            (mine, format!("the file {file}"))
+        }
+        None => (paths.iter().map(|p| calculated(&job, build, p)).collect::<Result<Vec<_>>>()?, "the calculator".to_string()),
+    };
+
+    let kit = characterise::kit_paths(&job)?;
+    let setting = characterise::setting(&job, &kit)?;
+    let runner = Runner::new(build, workers, &kit.models)?;
+    let limits = SearchLimits::default();
+    let cells = Path::new("cells");
+    let mut built = Vec::new();
+    for (path, prediction) in paths.iter().zip(&predictions) {
+        built.push(deck(&setting, &kit.spice, cells, path, prediction, &limits)?);
+    }
+    let decks: Vec<Deck> = built.iter().map(|(d, _, _)| d.clone()).collect();
+    let outputs = runner.run(&decks);
+    let vdd = setting.conditions.nom_voltage;
+    let mut checked = Vec::new();
+    for (((path, prediction), (_, circuit, plan)), output) in paths.iter().zip(&predictions).zip(&built).zip(outputs) {
+        let records = output.map(|o| o.records).with_context(|| format!("path {}", path.name));
+        checked.push(figures(path, prediction, circuit, plan, vdd, &records, &limits));
+    }
+
+    let summary = runner.summary();
+    let wall = started.elapsed().as_secs_f64();
+    let text = report(&checked, &summary, wall, &source);
+    let folder = build.join("reports");
+    std::fs::create_dir_all(&folder)?;
+    let report_path = folder.join("verify_paths.md");
+    std::fs::write(&report_path, &text).with_context(|| report_path.display().to_string())?;
+    std::fs::write(folder.join("misses_verify_paths.txt"), misses(&checked))?;
+    print!("{text}");
+    println!("{summary}");
+    let missed: Vec<String> = checked.iter().flat_map(|c| &c.figures).filter(|f| !f.passed()).map(|f| format!("{} {}", f.path, f.key)).collect();
+    if !missed.is_empty() {
+        bail!("eptick verify paths: {} figures beyond the bound or without a figure ({}); see {}", missed.len(), missed.join(", "), report_path.display());
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn setting() -> Setting {
+        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        let kit = crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").expect("this test reads the kit, set PDK_ROOT");
+        Setting { conditions: crate::kit::read_conditions(&kit.lib).unwrap(), models: kit.models.clone(), section: "tt".into(), constraint_load: 0.0 }
+    }
+
+    fn spice_file() -> std::path::PathBuf {
+        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").unwrap().spice
+    }
+
+    fn committed(name: &str) -> (PathDesc, PathPrediction) {
+        let path = PathDesc::load(Path::new(&format!("tests/cases/paths/{name}.toml"))).unwrap();
+        let prediction = read_predictions(Path::new("tests/cases/path_predictions.toml")).unwrap().into_iter().find(|p| p.name == name).unwrap();
+        (path, prediction)
+    }
+
+    fn render(path: &PathDesc, prediction: &PathPrediction) -> (String, Circuit, Plan) {
+        let (deck, circuit, plan) = deck(&setting(), &spice_file(), Path::new("cells"), path, prediction, &SearchLimits::default()).unwrap();
+        (deck.text, circuit, plan)
+    }
+
+    /// The breakpoints of one source in a rendered deck, each expression worked out by hand
+    /// rules: a number, then terms `+B*tc`, `+tn`, `-tn`, `+sk`, `-sk`.
+    fn breakpoints(deck: &str, source: &str, v: &Values) -> Vec<(f64, f64)> {
+        let start = deck.find(&format!("\n{source} ")).unwrap_or_else(|| panic!("no source {source}"));
+        let text = &deck[start + 1..];
+        let end = text.find(')').unwrap();
+        let body = text[..end].split_once("pwl(").unwrap().1.replace("\n+", " ");
+        let words: Vec<&str> = body.split_whitespace().collect();
+        let value = |word: &str| -> f64 {
+            let word = word.trim_matches('\'');
+            let (first, rest) = word.split_once("+").map(|(a, b)| (a, format!("+{b}"))).unwrap_or((word, String::new()));
+            // the number may carry its own exponent sign, so the terms are split after it
+            let mut total: f64 = first.parse().unwrap_or_else(|_| panic!("{word}"));
+            let mut rest = rest.as_str();
+            while !rest.is_empty() {
+                let sign = if rest.starts_with('-') { -1.0 } else { 1.0 };
+                let body = &rest[1..];
+                let next = body.find(['+', '-']).unwrap_or(body.len());
+                let term = &body[..next];
+                total += sign
+                    * match term {
+                        "tn" => v.tn,
+                        "sk" => v.sk,
+                        t => {
+                            let (count, name) = t.split_once('*').unwrap();
+                            assert_eq!(name, "tc", "{word}");
+                            count.parse::<f64>().unwrap() * v.tc
+                        }
+                    };
+                rest = &body[next..];
+            }
+            total
+        };
+        words.chunks(2).skip(1).map(|pair| (value(pair[0]), value(pair[1]))).collect()
+    }
+
+    /// 50 % points of the edges of a source, rising ones marked true.
+    fn edges(points: &[(f64, f64)]) -> Vec<(f64, bool)> {
+        points.chunks(2).map(|pair| ((pair[0].0 + pair[1].0) / 2.0, pair[1].1 > pair[0].1)).collect()
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() < 1e-16
+    }
+
+    #[test]
+    fn every_committed_path_renders() {
+        for name in ["ff_short", "ff_long", "pulsed", "two_phase_loop"] {
+            let (path, prediction) = committed(name);
+            let (text, _, _) = render(&path, &prediction);
+            spice::check_control(&text).unwrap();
+            assert!(text.starts_with(&format!("* path {name}, ")), "{name}");
+            assert_eq!(text.matches(".lib ").count(), 1, "one model load a deck");
+            assert!(text.contains("\neptick done") || text.contains("echo \"eptick done\""));
+        }
+    }
+
+    #[test]
+    fn the_skew_moves_the_capturing_clock_by_run_kind() {
+        // unequal skews, each in both places, so a swapped sign or a swapped value shows
+        for (skew, other) in [(20e-12, 35e-12), (35e-12, 20e-12)] {
+            let (mut path, mut prediction) = committed("ff_short");
+            path.skew = skew;
+            prediction.contour_period = Some(4e-10);
+            let (text, _, plan) = render(&path, &prediction);
+            assert_eq!(plan.own.sk, -skew);
+            assert_eq!(plan.period_values.sk, -skew);
+            assert_eq!(plan.contour.unwrap().sk, -skew);
+            let set = format!("alterparam sk = {}", num(-skew));
+            assert_eq!(text.matches(&set).count(), 3, "own, period and contour runs are max-delay:\n{set}");
+            assert!(!text.contains(&format!("alterparam sk = {}", num(skew))));
+            assert!(!text.contains(&format!("alterparam sk = {}", num(-other))));
+
+            // the capturing clock rises skew early, the launching one on time
+            let v = Values { tc: 1e-9, tn: 0.0, sk: -skew };
+            let launch = edges(&breakpoints(&text, "vckl", &v));
+            let capture = edges(&breakpoints(&text, "vckc", &v));
+            assert!(close(launch[2].0, 200e-12 + 1e-9) && launch[2].1);
+            assert!(close(capture[2].0, 200e-12 + 1e-9 - skew) && capture[2].1);
+
+            // a loop: max-delay runs close each phase skew early, the min-delay search skew late
+            let (mut path, prediction) = committed("two_phase_loop");
+            path.skew = skew;
+            let (text, _, plan) = render(&path, &prediction);
+            assert_eq!(plan.own.sk, -skew);
+            assert_eq!(plan.nonoverlap.unwrap().1.sk, skew);
+            let min_part = &text[text.find("least nonoverlap, min-delay").unwrap()..];
+            let max_part = &text[..text.find("least nonoverlap, min-delay").unwrap()];
+            assert!(min_part.contains(&format!("alterparam sk = {}", num(skew))));
+            assert!(!min_part.contains(&format!("alterparam sk = {}", num(-skew))));
+            assert_eq!(max_part.matches(&format!("alterparam sk = {}", num(-skew))).count(), 2);
+            assert!(!max_part.contains(&format!("alterparam sk = {}", num(skew))));
+        }
+        assert_eq!(Kind::MaxDelay.shift(20e-12), -20e-12);
+        assert_eq!(Kind::MinDelay.shift(20e-12), 20e-12);
+    }
+
+    #[test]
+    fn the_nonoverlap_lands_between_the_phases() {
+        let (mut path, prediction) = committed("two_phase_loop");
+        path.skew = 20e-12;
+        let (text, _, _) = render(&path, &prediction);
+        // by hand: tc 1 ns, tn 50 ps; phase 1 rises at 200 ps and falls at 200 + 500 - 50 =
+        // 650 ps, phase 2 rises at 700 ps and falls at 1200 - 50 = 1150 ps
+        let v = Values { tc: 1e-9, tn: 50e-12, sk: 0.0 };
+        let one = edges(&breakpoints(&text, "vph1", &v));
+        let two = edges(&breakpoints(&text, "vph2", &v));
+        assert_eq!(one.len(), 2 * EDGES);
+        for (got, (at, rise)) in one[..4].iter().zip([(200e-12, true), (650e-12, false), (1200e-12, true), (1650e-12, false)]) {
+            assert!(close(got.0, at) && got.1 == rise, "phase 1 {got:?}, {at}");
+        }
+        for (got, (at, rise)) in two[..4].iter().zip([(700e-12, true), (1150e-12, false), (1700e-12, true), (2150e-12, false)]) {
+            assert!(close(got.0, at) && got.1 == rise, "phase 2 {got:?}, {at}");
+        }
+        // 10 ps of 20-80 % slew is a 16.667 ps ramp centred on each 50 % point
+        let points = breakpoints(&text, "vph1", &v);
+        assert!((points[0].0 - 191.6667e-12).abs() < 1e-16 && (points[1].0 - 208.3333e-12).abs() < 1e-16, "{points:?}");
+        // an overlap of 100 ps with the min-delay skew of 20 ps: phase 1 falls at 200 + 500 +
+        // 100 + 20 = 820 ps, after phase 2 rises at 700 ps
+        let v = Values { tc: 1e-9, tn: -100e-12, sk: 20e-12 };
+        let one = edges(&breakpoints(&text, "vph1", &v));
+        let two = edges(&breakpoints(&text, "vph2", &v));
+        assert!(close(one[1].0, 820e-12) && close(two[0].0, 700e-12) && close(two[1].0, 1320e-12));
+    }
+
+    #[test]
+    fn the_pulse_width_lands_on_the_falling_edges() {
+        let (mut path, prediction) = committed("pulsed");
+        path.skew = 15e-12;
+        let (text, _, _) = render(&path, &prediction);
+        // by hand: tc 1 ns, pulses 150 ps wide from 200 ps; the capturing pulse 15 ps early; D
+        // changes mid-way through the low time, at 200 + (1000 + 150) / 2 = 775 ps
+        let v = Values { tc: 1e-9, tn: 0.0, sk: -15e-12 };
+        let launch = edges(&breakpoints(&text, "vckl", &v));
+        let capture = edges(&breakpoints(&text, "vckc", &v));
+        let data = edges(&breakpoints(&text, "vdl", &v));
+        for (got, (at, rise)) in launch[..4].iter().zip([(200e-12, true), (350e-12, false), (1200e-12, true), (1350e-12, false)]) {
+            assert!(close(got.0, at) && got.1 == rise, "launching pulse {got:?}, {at}");
+        }
+        for (got, (at, rise)) in capture[..2].iter().zip([(185e-12, true), (335e-12, false)]) {
+            assert!(close(got.0, at) && got.1 == rise, "capturing pulse {got:?}, {at}");
+        }
+        assert!(close(data[0].0, 775e-12) && data[0].1 && close(data[1].0, 1775e-12) && !data[1].1, "{data:?}");
+        assert_eq!(data.len(), EDGES - 1);
+    }
+
+    #[test]
+    fn the_circuit_wires_the_loop_and_starts_it_as_described() {
+        let (path, prediction) = committed("two_phase_loop");
+        let (text, circuit, _) = render(&path, &prediction);
+        assert_eq!(circuit.inverting, vec![false, true]);
+        for line in [
+            "xl1 s1n3 ph1 0 0 vpwr vpwr s0n0 sky130_fd_sc_hd__dlxtp_1",
+            "xl2 s0n12 ph2 0 0 vpwr vpwr s1n0 sky130_fd_sc_hd__dlxtp_1",
+            "x0_0 s0n0 0 0 vpwr vpwr s0n1 sky130_fd_sc_hd__inv_1",
+            "x1_2 s1n2 0 0 vpwr vpwr s1n3 sky130_fd_sc_hd__inv_1",
+            "cw_s1n0 s1n0 0 1.000000e-15",
+        ] {
+            assert!(text.lines().any(|l| l.trim() == line), "{line} is not in the deck");
+        }
+        // L1 low, L2 high, and each net at the level its driver gives
+        let ic = text.lines().find(|l| l.starts_with(".ic ")).unwrap();
+        for part in ["v(s0n0)=0.000000e0", "v(s0n1)=1.800000e0", "v(s0n12)=0.000000e0", "v(s1n0)=1.800000e0", "v(s1n3)=0.000000e0"] {
+            assert!(ic.contains(part), "{part} not in {ic}");
+        }
+        // L1's output is k mod 2 in window k, L2's the same through a segment that does not invert
+        assert!(!launch_level(&circuit, 0, 2) && launch_level(&circuit, 0, 3) && launch_level(&circuit, 1, 3));
+        assert!(!capture_level(&circuit, 1, 3) && capture_level(&circuit, 0, 3));
+
+        let (path, prediction) = committed("ff_long");
+        let (text, circuit, _) = render(&path, &prediction);
+        assert_eq!(circuit.inverting, vec![false]);
+        assert!(text.contains("x0_0 s0n0 vpwr 0 0 vpwr vpwr s0n1 sky130_fd_sc_hd__nand2_1"));
+        assert!(text.contains("xcapture ckc s0n12 0 0 vpwr vpwr qc sky130_fd_sc_hd__dfxtp_1"));
+        assert!(text.contains("xlaunch ckl dl 0 0 vpwr vpwr s0n0 sky130_fd_sc_hd__dfxtp_1"));
+    }
+
+    #[test]
+    fn a_loop_that_does_not_invert_is_refused() {
+        let (mut path, prediction) = committed("two_phase_loop");
+        path.segments[1].stages.pop();
+        let error = format!("{:#}", deck(&setting(), &spice_file(), Path::new("cells"), &path, &prediction, &SearchLimits::default()).unwrap_err());
+        assert!(error.contains("does not invert"), "{error}");
+    }
+
+    // the judge and the replay on echoed lines made by hand
+
+    fn flop() -> (PathDesc, Circuit) {
+        let (path, _) = committed("ff_short");
+        let circuit = Circuit { scheme: Scheme::FlipFlops, subckts: String::new(), instances: String::new(), wires: String::new(), inverting: vec![true], initial: vec![] };
+        (path, circuit)
+    }
+
+    const VDD: f64 = 1.8;
+
+    /// An echoed run of the flip-flop path that works, or whose third capture keeps its level.
+    fn line(kind: &str, tc: f64, works: bool, extra: &str) -> String {
+        let (_, circuit) = flop();
+        let mut fields = vec![format!("tc={tc:e}"), "tn=0".into(), "sk=-2E-11".into()];
+        for k in WINDOWS {
+            let level = capture_level(&circuit, 0, k);
+            let high = level == (works || k != 3);
+            let q = if high { 1.79 } else { 0.01 };
+            fields.push(format!("a0{k}=1.1E-10 q0{k}={q}"));
+        }
+        format!("eptick {kind} {extra}out={} {}", if works { 1 } else { 2 }, fields.join(" "))
+    }
+
+    fn records(lines: &[String]) -> Result<Vec<Record>> {
+        spice::parse_output(&format!("{}\neptick done\n", lines.join("\n")))
+    }
+
+    /// A bisection on the period whose edge lies at `edge`, as the deck would echo it.
+    fn search(lo: f64, hi: f64, edge: f64, steps: usize) -> Vec<String> {
+        let mut lines = vec![line("period", lo, lo >= edge, "end=1 "), line("period", hi, hi >= edge, "end=1 ")];
+        let (mut a, mut b) = (lo, hi);
+        for _ in 0..steps {
+            let m = (a + b) / 2.0;
+            lines.push(line("period", m, m >= edge, "end=0 "));
+            if m >= edge {
+                b = m
+            } else {
+                a = m
+            }
+        }
+        let closed = (b - a) <= SearchLimits::default().resolution;
+        lines.push(format!("eptick periodresult edge=max ok={} lo={a:e} hi={b:e} steps={}", closed as u8, steps + 2));
+        lines
+    }
+
+    fn replayed(lines: &[String]) -> Result<(f64, usize)> {
+        let (path, circuit) = flop();
+        replay(&path, &circuit, VDD, &records(lines)?, "period", "tc", &SearchLimits::default())
+    }
+
+    #[test]
+    fn a_replay_finds_what_the_deck_found() {
+        let (value, steps) = replayed(&search(200e-12, 400e-12, 309.4e-12, 10)).unwrap();
+        assert!((value - 309.4e-12).abs() < 0.25e-12, "{value}");
+        assert_eq!(steps, 12);
+    }
+
+    #[test]
+    fn a_replay_off_the_midpoint_or_with_agreeing_ends_fails() {
+        let mut off = search(200e-12, 400e-12, 309.4e-12, 10);
+        off[4] = line("period", 330e-12, true, "end=0 ");
+        assert!(format!("{:#}", replayed(&off).unwrap_err()).contains("is not the midpoint"));
+
+        // both ends pass, and the deck says it failed
+        let mut agree = search(320e-12, 400e-12, 309.4e-12, 0);
+        agree.truncate(2);
+        agree.push("eptick periodresult edge=max ok=0 lo=3.2E-10 hi=4E-10 steps=2".into());
+        assert!(format!("{:#}", replayed(&agree).unwrap_err()).contains("both ends"));
+
+        // too few steps to close the bracket
+        let short = search(200e-12, 400e-12, 309.4e-12, 5);
+        assert!(format!("{:#}", replayed(&short).unwrap_err()).contains("ran out"));
+
+        // the deck claims a figure its steps do not give
+        let mut claimed = search(200e-12, 400e-12, 309.4e-12, 10);
+        let last = claimed.len() - 1;
+        claimed[last] = "eptick periodresult edge=max ok=1 lo=3.0E-10 hi=3.1E-10 steps=12".into();
+        assert!(format!("{:#}", replayed(&claimed).unwrap_err()).contains("where its steps give"));
+        claimed.pop();
+        assert!(format!("{:#}", replayed(&claimed).unwrap_err()).contains("0 period result lines"));
+    }
+
+    #[test]
+    fn a_garbled_or_missing_echoed_value_fails() {
+        let (path, circuit) = flop();
+        let good = line("own", 1e-9, true, "");
+        assert!(judge(&path, &circuit, VDD, &records(&[good.clone()]).unwrap()[0]).unwrap().1);
+        assert!(!judge(&path, &circuit, VDD, &records(&[line("own", 1e-9, false, "")]).unwrap()[0]).unwrap().1);
+        for bad in [good.replace(" q03=", " qq03="), good.replace("q03=0.01", "q03=0.0x1").replace("q03=1.79", "q03=1.7x9"), good.replace("tc=", "period=")] {
+            assert!(judge(&path, &circuit, VDD, &records(&[bad.clone()]).unwrap()[0]).is_err(), "{bad}");
+        }
+        // a level between the rails is unresolved, and the deck must say so
+        let mid = good.replace("q01=0.01", "q01=0.9").replace("q01=1.79", "q01=0.9");
+        let error = format!("{:#}", judge(&path, &circuit, VDD, &records(&[mid.clone()]).unwrap()[0]).unwrap_err());
+        assert!(error.contains("echoed values give unresolved"), "{error}");
+        let (_, works) = judge(&path, &circuit, VDD, &records(&[mid.replace("out=1", "out=3")]).unwrap()[0]).unwrap();
+        assert!(!works);
+        // an arrival after the capturing edge fails, though every level is right
+        let late = good.replace("a03=1.1E-10", "a03=9.9E-10");
+        assert!(judge(&path, &circuit, VDD, &records(&[late.clone()]).unwrap()[0]).is_err(), "the deck said it worked");
+        assert!(!judge(&path, &circuit, VDD, &records(&[late.replace("out=1", "out=2")]).unwrap()[0]).unwrap().1);
+        // no own run, or two
+        assert!(single_run(&path, &circuit, VDD, &records(&[]).unwrap(), "own").is_err());
+        assert!(single_run(&path, &circuit, VDD, &records(&[good.clone(), good.clone()]).unwrap(), "own").is_err());
+        // and an echoed line ngspice cut short fails the whole output
+        assert!(records(&[good.replace(" q04=", " q04")]).is_err());
+    }
+
+    #[test]
+    fn the_bound_just_past_each_side() {
+        assert!(within_bound(109.99e-12, 100e-12));
+        assert!(!within_bound(110.01e-12, 100e-12));
+        assert!(within_bound(90.01e-12, 100e-12));
+        assert!(!within_bound(89.99e-12, 100e-12));
+        // a nonoverlap is negative where the phases overlap
+        assert!(within_bound(-109.99e-12, -100e-12));
+        assert!(!within_bound(-110.01e-12, -100e-12));
+        assert!(!within_bound(-89.99e-12, -100e-12));
+    }
+
+    #[test]
+    fn a_single_run_agrees_only_where_the_prediction_says_so() {
+        let figure = |expect: Option<bool>, direct: Direct| Figure { path: "p".into(), key: "k".into(), what: "w".into(), predicted: 1e-9, expect, direct };
+        assert!(figure(Some(true), Direct::Works).passed());
+        assert!(!figure(Some(true), Direct::Fails("x".into())).passed());
+        assert!(figure(Some(false), Direct::Fails("x".into())).passed());
+        assert!(!figure(Some(false), Direct::Works).passed());
+        assert!(!figure(Some(false), Direct::Failed("x".into())).passed());
+        assert!(!figure(None, Direct::Failed("x".into())).passed());
+        assert!(figure(None, Direct::Value(1.05e-9)).passed());
+        let text = misses(&[Checked { path: "p".into(), figures: vec![figure(Some(true), Direct::Fails("late".into())), figure(None, Direct::Value(1.2e-9))], transients: 1, notes: vec![] }]);
+        assert_eq!(text.lines().count(), 2, "{text}");
+        assert!(text.starts_with("verify:paths:p:k  predicted to work at 1000.00 ps, and the run fails: late"), "{text}");
+        assert!(crate::pending::is_accuracy("verify:paths:p:k"));
+    }
+
+    #[test]
+    fn predictions_that_do_not_fit_fail() {
+        let (path, good) = committed("two_phase_loop");
+        good.check(&path).unwrap();
+        let mut none = good.clone();
+        none.least_nonoverlap = None;
+        assert!(none.check(&path).unwrap_err().to_string().contains("least nonoverlap"));
+        let mut one = good.clone();
+        one.arrivals.pop();
+        assert!(one.check(&path).unwrap_err().to_string().contains("1 predicted arrivals for 2 segments"));
+        let mut contour = good.clone();
+        contour.contour_period = Some(1e-9);
+        assert!(contour.check(&path).is_err());
+        let mut negative = good;
+        negative.least_period = -1e-9;
+        assert!(negative.check(&path).is_err());
+
+        let text = std::fs::read_to_string("tests/cases/path_predictions.toml").unwrap();
+        assert!(parse_predictions(&text.replace("least_period = 3.17e-10", ""), "t").unwrap_err().to_string().contains("least_period"));
+        assert!(parse_predictions(&text.replace("least_period = 3.17e-10", "least_period = \"soon\""), "t").is_err());
+        assert!(parse_predictions(&text.replace("contour_period", "contour_periods"), "t").is_err());
+        assert!(parse_predictions(&text.replace("\"ff_long\"", "\"ff_short\""), "t").unwrap_err().to_string().contains("twice"));
+        assert!(read_predictions(Path::new("tests/cases/nokit_predictions.toml")).unwrap_err().to_string().contains("cannot read"));
+    }
+}
