@@ -47,7 +47,8 @@ signoff:
 # the pending list against the libraries, contours and misses this build wrote
 pending: build
 	$(EPTICK) pending signoff/pending --lib $(LIB) --lib $(CONTOUR_LIB) --contours $(BUILD)/lib/tt/contours.csv \
-	  $(BUILD)/reports/misses.txt $(BUILD)/reports/misses_verify_clock_to_q.txt $(BUILD)/reports/misses_verify_contour.txt
+	  $(BUILD)/reports/misses.txt $(BUILD)/reports/misses_verify_clock_to_q.txt $(BUILD)/reports/misses_verify_contour.txt \
+	  $(BUILD)/reports/misses_verify_paths.txt
 
 bench: build
 	rm -rf $(BUILD)/bench

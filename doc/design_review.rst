@@ -73,7 +73,10 @@ stands on ``signoff/pending``.
      - medium
      - The fault's catcher is its hand-worked unit test, and ``eptick verify paths`` gains
        a two-phase min-delay row.
-     - Not built yet. The calculator, the paths and the fault stand on the pending list.
+     - The two-phase min-delay row of ``eptick verify paths`` is built: a bisection on the
+       nonoverlap of the whole loop at the transistor level. It compares with a prediction
+       file until the calculator is built; the calculator and the fault stand on the
+       pending list.
    * - R6
      - ``dlxtp_1`` setup: while GATE is high ``tcq`` falls with slope exactly -1, so a slope
        test reads only noise.

@@ -219,7 +219,7 @@ impl Wave {
         let mut last = 0.0;
         for (at, _) in &self.points {
             let t = at.eval(v);
-            if !(t > last) {
+            if t.is_nan() || t <= last {
                 bail!(
                     "source {} is out of order at tc {:.2} ps, tn {:.2} ps, sk {:.2} ps: a breakpoint at {:.3} ps follows one at {:.3} ps",
                     self.source,
@@ -354,6 +354,7 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
     let mut instances = String::new();
     let mut wires = String::new();
     let mut inverting = Vec::new();
+    let mut senses: Vec<Vec<bool>> = Vec::new();
     let wire = |node: &str, value: f64, wires: &mut String| {
         if value > 0.0 {
             let _ = writeln!(wires, "cw_{node} {node} 0 {}", num(value));
@@ -362,11 +363,11 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
 
     // stages of each segment
     for (s, segment) in path.segments.iter().enumerate() {
-        let mut inverts = false;
+        let mut mine = Vec::new();
         for (j, stage) in segment.stages.iter().enumerate() {
-            let (output, inverting_stage) = stage_arc(cells, &stage.cell, &stage.pin, &stage.ties)
+            let (output, inverts) = stage_arc(cells, &stage.cell, &stage.pin, &stage.ties)
                 .with_context(|| format!("path {}, segment {s}, stage {j}", path.name))?;
-            inverts ^= inverting_stage;
+            mine.push(inverts);
             let line = read[&stage.cell].instance(&format!("x{s}_{j}"), |port| {
                 if let Some(node) = supply_node(port) {
                     return Some(node);
@@ -382,7 +383,8 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
             let _ = writeln!(instances, "{line}");
             wire(&net(s, j + 1), stage.wire, &mut wires);
         }
-        inverting.push(inverts);
+        inverting.push(mine.iter().filter(|&&i| i).count() % 2 == 1);
+        senses.push(mine);
     }
 
     // sequencing elements
@@ -404,6 +406,15 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
     };
     let last = |s: usize| path.segments[s].stages.len();
     let mut initial = Vec::new();
+    // each net of a segment at the level its driver gives, from the segment's first net
+    let mut start = |s: usize, first: bool| {
+        let mut level = first;
+        initial.push((net(s, 0), level));
+        for (j, inverts) in senses[s].iter().enumerate() {
+            level ^= inverts;
+            initial.push((net(s, j + 1), level));
+        }
+    };
     match path.scheme {
         Scheme::FlipFlops | Scheme::Pulsed => {
             let segment = &path.segments[0];
@@ -414,13 +425,7 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
             // the launching output starts at the level its first edge launches, so nothing
             // moves on the path before the second edge and the first windows show the path's
             // own delay even where it is longer than the period
-            let mut level = false;
-            for j in 0..=last(0) {
-                initial.push((net(0, j), level));
-                if j < last(0) {
-                    level ^= stage_arc(cells, &segment.stages[j].cell, &segment.stages[j].pin, &segment.stages[j].ties)?.1;
-                }
-            }
+            start(0, false);
         }
         Scheme::TwoPhase => {
             if inverting[0] == inverting[1] {
@@ -438,20 +443,8 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
             }
             // L1's output starts low and L2's at the level that makes L1's D low too, so
             // phase 1 first opens on the level L1 already holds and phase 2 starts the loop
-            let mut level = false;
-            for j in 0..=last(0) {
-                initial.push((net(0, j), level));
-                if j < last(0) {
-                    level ^= stage_arc(cells, &first.stages[j].cell, &first.stages[j].pin, &first.stages[j].ties)?.1;
-                }
-            }
-            let mut level = inverting[1];
-            for j in 0..=last(1) {
-                initial.push((net(1, j), level));
-                if j < last(1) {
-                    level ^= stage_arc(cells, &second.stages[j].cell, &second.stages[j].pin, &second.stages[j].ties)?.1;
-                }
-            }
+            start(0, false);
+            start(1, inverting[1]);
         }
     }
     Ok(Circuit { scheme: path.scheme, subckts, instances, wires, inverting, initial })
@@ -996,13 +989,13 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     let transients = records.iter().filter(|r| r.is_transient()).count();
 
     // own period: arrivals
-    match single_run(path, circuit, vdd, records, "own").and_then(|(run, works)| Ok((arrivals(path, circuit, &run)?, works))) {
-        Ok((found, works)) => {
+    match single_run(path, circuit, vdd, records, "own").and_then(|(run, works)| Ok((arrivals(path, circuit, &run)?, works, run.outcome))) {
+        Ok((found, works, outcome)) => {
             for (s, (a, p)) in found.iter().zip(&prediction.arrivals).enumerate() {
                 figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}"), p.rise, Direct::Value(a.rise)));
                 figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}"), p.fall, Direct::Value(a.fall)));
             }
-            let direct = if works { Direct::Works } else { Direct::Fails("a judged window fails".into()) };
+            let direct = if works { Direct::Works } else { Direct::Fails(format!("a judged window fails (outcome {})", outcome.name())) };
             figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, direct));
         }
         Err(e) => {
@@ -1055,7 +1048,7 @@ fn ps(value: f64) -> String {
     format!("{:.2}", value * 1e12)
 }
 
-pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str) -> String {
+pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limits: &SearchLimits) -> String {
     let all: Vec<&Figure> = checked.iter().flat_map(|c| &c.figures).collect();
     let missed = all.iter().filter(|f| !f.passed()).count();
     let mut out = String::from("# Whole paths against direct runs\n\n");
@@ -1093,11 +1086,14 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str) -> St
          and ends it at the level the loop gives, and the arrival at each capturing D in the last window is no more than \
          {:.1} ps later than two cycles before. Flip-flop and pulsed arrivals come from the first window of each D edge, \
          the loop's from the last. A run at a single period agrees when it works exactly where the predicted least period \
-         is no longer than that period.\n",
+         is no longer than that period. Each bisection starts from one bracket and stops when it is narrower than {:.2} ps \
+         or after {} midpoints; a bracket whose ends agree, or that is still wider after the last step, gives no figure.\n",
         WINDOWS.start(),
         WINDOWS.end(),
         BAND * 100.0,
-        DRIFT * 1e12
+        DRIFT * 1e12,
+        limits.resolution * 1e12,
+        limits.max_steps
     );
     let _ = writeln!(out, "| path | decks | transients | searches |\n|---|---|---|---|");
     for c in checked {
@@ -1111,7 +1107,7 @@ pub fn misses(checked: &[Checked]) -> String {
     let mut out = String::new();
     for f in checked.iter().flat_map(|c| &c.figures).filter(|f| !f.passed()) {
         let reason = match &f.direct {
-            Direct::Value(v) => format!("{} ps predicted, {} ps direct, {:+.2} % beyond the {:.0} % bound", ps(f.predicted), ps(*v), (f.predicted - v) / v.abs() * 100.0, BOUND * 100.0),
+            Direct::Value(v) => format!("{} ps predicted, {} ps direct, an error of {:+.2} %, beyond the {:.0} % bound", ps(f.predicted), ps(*v), (f.predicted - v) / v.abs() * 100.0, BOUND * 100.0),
             Direct::Fails(why) => format!("predicted to work at {} ps, and the run fails: {why}", ps(f.predicted)),
             Direct::Works => format!("predicted to fail at {} ps, and the run works", ps(f.predicted)),
             Direct::Failed(why) => format!("no direct figure: {}", why.replace('\n', " ")),
@@ -1176,7 +1172,7 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
 
     let summary = runner.summary();
     let wall = started.elapsed().as_secs_f64();
-    let text = report(&checked, &summary, wall, &source);
+    let text = report(&checked, &summary, wall, &source, &limits);
     let folder = build.join("reports");
     std::fs::create_dir_all(&folder)?;
     let report_path = folder.join("verify_paths.md");

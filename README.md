@@ -110,6 +110,26 @@ of the direct period. The report, `build/reports/verify_rings.md`, gives both pr
 against the direct period and each stage's measured delays and slews beside the predicted
 ones.
 
+`eptick verify paths [JOB] PATH...` runs each whole path of `tests/cases/paths/` on the kit's
+plain netlists, one deck a path, and compares what the calculator predicts with what the path
+does. The clocks are ideal ramps of the described slew, the capturing clock moves early by the
+skew in max-delay runs and late in min-delay runs, and an ideal D makes the launching element
+toggle every cycle (the two-phase loop toggles by itself from set starting levels). The deck
+holds these runs, each over 6 cycles with windows 1 to 4 judged:
+
+| run | kind | figure |
+|---|---|---|
+| the path's own period | max-delay | arrival at each capturing D for D rising and falling, and whether the path works |
+| bisection on the period | max-delay | least period |
+| bisection on the nonoverlap, at a period long enough that max-delay never limits | min-delay | least nonoverlap (two-phase only) |
+| the period the contour pick predicts | max-delay | works, or misses (flip-flop paths with a contour pick) |
+
+A figure passes within 10 % of its direct value, and a single run passes when it works exactly
+where the predicted least period says it should. Until the calculator gives path predictions,
+the command takes them from a file (`--predicted FILE`, as `tests/cases/path_predictions.toml`)
+and fails without one. The report is `build/reports/verify_paths.md`, and every missed figure
+is a `verify:paths:PATH:FIGURE` row in `build/reports/misses_verify_paths.txt`.
+
 ## What the project needs on the machine
 
 | tool | used for |
