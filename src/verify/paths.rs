@@ -1507,6 +1507,25 @@ mod tests {
     }
 
     #[test]
+    fn arrivals_come_from_the_first_windows_of_a_flop_and_the_last_of_a_loop() {
+        let (path, circuit) = flop();
+        let values = Values { tc: 1e-9, tn: 0.0, sk: 0.0 };
+        // ff_short inverts, so D falls in window 1 and rises in window 2
+        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![101e-12, 102e-12, 103e-12, 104e-12]] };
+        assert_eq!(arrivals(&path, &circuit, &run).unwrap(), vec![Arrival { rise: 102e-12, fall: 101e-12 }]);
+        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![104e-12, 103e-12, 102e-12, 101e-12]] };
+        assert_eq!(arrivals(&path, &circuit, &run).unwrap(), vec![Arrival { rise: 103e-12, fall: 104e-12 }]);
+        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![101e-12, -1.0, 103e-12, 104e-12]] };
+        assert!(arrivals(&path, &circuit, &run).unwrap_err().to_string().contains("did not rise in window 2"));
+
+        // the loop: segment 0 does not invert and segment 1 does
+        let (path, _) = committed("two_phase_loop");
+        let circuit = Circuit { scheme: Scheme::TwoPhase, subckts: String::new(), instances: String::new(), wires: String::new(), inverting: vec![false, true], initial: vec![] };
+        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![1e-12, 2e-12, 3e-12, 4e-12], vec![5e-12, 6e-12, 7e-12, 8e-12]] };
+        assert_eq!(arrivals(&path, &circuit, &run).unwrap(), vec![Arrival { rise: 3e-12, fall: 4e-12 }, Arrival { rise: 8e-12, fall: 7e-12 }]);
+    }
+
+    #[test]
     fn the_bound_just_past_each_side() {
         assert!(within_bound(109.99e-12, 100e-12));
         assert!(!within_bound(110.01e-12, 100e-12));
