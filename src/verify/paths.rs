@@ -1526,6 +1526,25 @@ mod tests {
     }
 
     #[test]
+    fn a_failed_deck_gives_no_figure_and_fails() {
+        let (path, prediction) = committed("two_phase_loop");
+        let circuit = Circuit { scheme: Scheme::TwoPhase, subckts: String::new(), instances: String::new(), wires: String::new(), inverting: vec![false, true], initial: vec![] };
+        let plan = plan(&path, &prediction, Ramps { rise: 16.7e-12, fall: 16.7e-12 });
+        let output: Result<Vec<Record>> = Err(anyhow!("ngspice reported an error on output line 3"));
+        let checked = figures(&path, &prediction, &circuit, &plan, VDD, &output, &SearchLimits::default());
+        // four arrivals, the own period, the least period and the least nonoverlap
+        assert_eq!(checked.figures.len(), 7);
+        assert!(checked.figures.iter().all(|f| !f.passed() && matches!(f.direct, Direct::Failed(_))));
+        assert_eq!(misses(&[checked]).lines().count(), 7);
+
+        // a deck that finished without its own run still reports the searches it echoed
+        let checked = figures(&path, &prediction, &circuit, &plan, VDD, &Ok(vec![]), &SearchLimits::default());
+        assert!(checked.figures.iter().all(|f| !f.passed()));
+        let least = checked.figures.iter().find(|f| f.key == "least_period").unwrap();
+        assert!(matches!(&least.direct, Direct::Failed(why) if why.contains("no period steps")), "{:?}", least.direct);
+    }
+
+    #[test]
     fn the_bound_just_past_each_side() {
         assert!(within_bound(109.99e-12, 100e-12));
         assert!(!within_bound(110.01e-12, 100e-12));
