@@ -1484,20 +1484,20 @@ mod tests {
     fn a_garbled_or_missing_echoed_value_fails() {
         let (path, circuit) = flop();
         let good = line("own", 1e-9, true, "");
-        assert!(judge(&path, &circuit, VDD, &records(&[good.clone()]).unwrap()[0]).unwrap().1);
+        assert!(judge(&path, &circuit, VDD, &records(std::slice::from_ref(&good)).unwrap()[0]).unwrap().1);
         assert!(!judge(&path, &circuit, VDD, &records(&[line("own", 1e-9, false, "")]).unwrap()[0]).unwrap().1);
         for bad in [good.replace(" q03=", " qq03="), good.replace("q03=0.01", "q03=0.0x1").replace("q03=1.79", "q03=1.7x9"), good.replace("tc=", "period=")] {
-            assert!(judge(&path, &circuit, VDD, &records(&[bad.clone()]).unwrap()[0]).is_err(), "{bad}");
+            assert!(judge(&path, &circuit, VDD, &records(std::slice::from_ref(&bad)).unwrap()[0]).is_err(), "{bad}");
         }
         // a level between the rails is unresolved, and the deck must say so
         let mid = good.replace("q01=0.01", "q01=0.9").replace("q01=1.79", "q01=0.9");
-        let error = format!("{:#}", judge(&path, &circuit, VDD, &records(&[mid.clone()]).unwrap()[0]).unwrap_err());
+        let error = format!("{:#}", judge(&path, &circuit, VDD, &records(std::slice::from_ref(&mid)).unwrap()[0]).unwrap_err());
         assert!(error.contains("echoed values give unresolved"), "{error}");
         let (_, works) = judge(&path, &circuit, VDD, &records(&[mid.replace("out=1", "out=3")]).unwrap()[0]).unwrap();
         assert!(!works);
         // an arrival after the capturing edge fails, though every level is right
         let late = good.replace("a03=1.1E-10", "a03=9.9E-10");
-        assert!(judge(&path, &circuit, VDD, &records(&[late.clone()]).unwrap()[0]).is_err(), "the deck said it worked");
+        assert!(judge(&path, &circuit, VDD, &records(std::slice::from_ref(&late)).unwrap()[0]).is_err(), "the deck said it worked");
         assert!(!judge(&path, &circuit, VDD, &records(&[late.replace("out=1", "out=2")]).unwrap()[0]).unwrap().1);
         // no own run, or two
         assert!(single_run(&path, &circuit, VDD, &records(&[]).unwrap(), "own").is_err());
