@@ -25,11 +25,12 @@ characterise: build
 second: build
 	$(EPTICK) -j $(JOBS) second $(JOB)
 
-# direct runs at points the characteriser never measured, and whole rings
+# direct runs at points the characteriser never measured, whole rings and whole paths
 verify: build
 	$(EPTICK) -j $(JOBS) verify clock-to-q $(JOB)
 	$(EPTICK) -j $(JOBS) verify contour $(JOB)
 	$(EPTICK) -j $(JOBS) verify rings $(JOB) tests/cases/rings/*.toml
+	$(EPTICK) -j $(JOBS) verify paths $(JOB) tests/cases/paths/*.toml
 
 readcheck:
 	EPTICK_LIB=$(LIB) sta -no_init -exit tcl/read_lib.tcl
@@ -58,7 +59,8 @@ signoff:
 # the pending list against the libraries, contours and misses this build wrote
 pending: build
 	$(EPTICK) pending signoff/pending --lib $(LIB) --lib $(CONTOUR_LIB) --contours $(BUILD)/lib/tt/contours.csv \
-	  $(BUILD)/reports/misses.txt $(BUILD)/reports/misses_verify_clock_to_q.txt $(BUILD)/reports/misses_verify_contour.txt
+	  $(BUILD)/reports/misses.txt $(BUILD)/reports/misses_verify_clock_to_q.txt $(BUILD)/reports/misses_verify_contour.txt \
+	  $(BUILD)/reports/misses_verify_paths.txt
 
 bench: build
 	rm -rf $(BUILD)/bench
