@@ -6,9 +6,9 @@ LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
 
-.PHONY: check build unit characterise second verify readcheck sdfcheck signoff pending bench
+.PHONY: check build unit characterise second time verify readcheck sdfcheck signoff pending bench
 
-check: build unit characterise second verify readcheck signoff pending
+check: build unit characterise second time verify readcheck sdfcheck signoff pending
 
 build:
 	cargo build --release --locked
@@ -25,6 +25,10 @@ characterise: build
 second: build
 	$(EPTICK) -j $(JOBS) second $(JOB)
 
+# the test paths against the written library and contours, with an SDF each
+time: build
+	$(EPTICK) time tests/cases/paths/*.toml
+
 # direct runs at points the characteriser never measured, whole rings and whole paths
 verify: build
 	$(EPTICK) -j $(JOBS) verify clock-to-q $(JOB)
@@ -39,22 +43,22 @@ readcheck:
 	yosys -q -s yosys/read_lib.ys -p "read_liberty -lib $(CONTOUR_LIB)"
 	@echo "OpenSTA and Yosys read both libraries without a warning"
 
-# OpenSTA times every path with its SDF; each NAME.sdf needs NAME.v, NAME.sdc and NAME.arrival
-# (the latest arrival at the capturing D in ns) beside it
+# OpenSTA times every path with its SDF; each NAME.sdf needs NAME.v, NAME.sdc, NAME.offpath
+# (arcs the path never uses) and NAME.arrival (the latest arrival at the capturing D in ns)
 sdfcheck:
 	@ls $(BUILD)/sdf/*.sdf > /dev/null 2>&1 || { echo "no SDF in $(BUILD)/sdf"; exit 1; }
 	@failed=0; for sdf in $(BUILD)/sdf/*.sdf; do \
 	  base=$${sdf%.sdf}; \
-	  for part in v sdc arrival; do test -f $$base.$$part || { echo "$$sdf: no $$base.$$part"; failed=1; continue 2; }; done; \
-	  EPTICK_LIB=$(LIB) EPTICK_VERILOG=$$base.v EPTICK_SDC=$$base.sdc EPTICK_SDF=$$sdf EPTICK_ARRIVAL="$$(cat $$base.arrival)" \
+	  for part in v sdc offpath arrival; do test -f $$base.$$part || { echo "$$sdf: no $$base.$$part"; failed=1; continue 2; }; done; \
+	  EPTICK_LIB=$(LIB) EPTICK_VERILOG=$$base.v EPTICK_SDC=$$base.sdc EPTICK_SDF=$$sdf EPTICK_OFFPATH=$$base.offpath EPTICK_ARRIVAL="$$(cat $$base.arrival)" \
 	    sta -no_init -no_splash -exit tcl/sdf_check.tcl || failed=1; \
 	done; \
 	test $$failed = 0 || { echo "sdfcheck failed"; exit 1; }
 
-# only a last line of SIGNOFF PASS is signed off; OPEN means every failure is pending
+# only a last line of SIGNOFF PASS is signed off
 signoff:
 	signoff run signoff/eptick.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
-	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "signoff did not pass (exit $$status)"; exit 1; }
+	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF PASS' || { echo "signoff did not pass (exit $$status)"; exit 1; }
 
 # the pending list against the libraries, contours and misses this build wrote
 pending: build

@@ -28,6 +28,10 @@ pub struct Job {
     /// limit the job to these parts of each cell: tables, capacitance, constraints
     #[serde(default)]
     pub only: Vec<String>,
+    /// test paths' figures that miss their direct runs, as "PATH:FIGURE", each with its row
+    /// in signoff/pending; `eptick verify paths` reports them and does not fail on them
+    #[serde(default)]
+    pub path_misses: Vec<String>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -75,6 +79,10 @@ pub struct ContourPairs {
     /// as "CELL:EDGE", each with its row in signoff/pending
     #[serde(default)]
     pub left_out: Vec<String>,
+    /// path descriptions whose own clock and D slews, from the written library, are
+    /// further unseen pairs of the capturing cell's contours
+    #[serde(default)]
+    pub paths: Vec<PathBuf>,
 }
 
 impl ContourPairs {

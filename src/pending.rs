@@ -144,10 +144,12 @@ enum Part<'a> {
     Cell(&'a str),
     /// a contour of the cell, by D edge
     Contour(&'a str, &'a str),
+    /// a figure of a test path, which no library holds
+    Path,
 }
 
-/// Reads `miss:CHECK:CELL[:ITEM...]` or `left_out:WHAT:CELL[:ITEM...]`, holding the forms in
-/// use to their field counts.
+/// Reads `miss:CHECK:CELL[:ITEM...]`, `left_out:WHAT:CELL[:ITEM...]` or
+/// `miss:verify_paths:PATH:FIGURE`, holding the forms in use to their field counts.
 fn part(key: &str) -> std::result::Result<Part<'_>, String> {
     let fields: Vec<&str> = key.split(':').collect();
     if fields.len() < 3 {
@@ -155,6 +157,12 @@ fn part(key: &str) -> std::result::Result<Part<'_>, String> {
     }
     if fields.iter().any(|f| f.is_empty()) {
         return Err("a field is empty".into());
+    }
+    if (fields[0], fields[1]) == ("miss", "verify_paths") {
+        if fields.len() != 4 {
+            return Err(format!("{} fields where miss:verify_paths keys have 4", fields.len()));
+        }
+        return Ok(Part::Path);
     }
     let cell = fields[2];
     if !is_cell(cell) {
@@ -210,6 +218,7 @@ pub fn judge(rows: &[Row], built: &Built) -> Vec<Problem> {
                         problems.push(Problem::Written { key: row.key.clone(), what: cell.into(), place: library.path.clone() });
                     }
                 }
+                Ok(Part::Path) => {}
                 Ok(Part::Contour(cell, edge)) => {
                     if built.contours.contains(&(cell.to_string(), edge.to_string())) {
                         problems.push(Problem::Written { key: row.key.clone(), what: format!("the D {edge} contour of {cell}"), place: "contours.csv".into() });
@@ -402,6 +411,8 @@ mod tests {
             format!("left_out:contour:{INVERTER}:up  no edge"),
             format!("miss:verify_contour:{INVERTER}:setup_rising:rise_constraint:136.9ps  six fields"),
             format!("left_out:arc:{INVERTER}:A-Y"),
+            "miss:verify_paths:ff_long  three fields".to_string(),
+            "miss:verify_paths:ff_long:least_period:x  five fields".to_string(),
         ];
         for row in &cases {
             let key = row.split_whitespace().next().unwrap();
@@ -414,6 +425,8 @@ mod tests {
         assert_eq!(judged(&format!("{key}  7 fields\n"), &[&key]), vec![]);
         let key = format!("left_out:cell:{INVERTER}");
         assert_eq!(judged(&format!("{key}  3 fields\n"), &[&key]), vec![]);
+        let key = "miss:verify_paths:ff_long:least_period";
+        assert_eq!(judged(&format!("{key}  4 fields\n"), &[key]), vec![]);
     }
 
     #[test]

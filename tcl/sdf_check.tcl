@@ -1,8 +1,12 @@
 # Times one path in OpenSTA with the calculator's SDF and compares the latest arrival at the
 # capturing D with the calculator's, within 1 ps. Exits 1 on a missing file, any warning or
-# error from OpenSTA, an arc the SDF leaves unannotated, or an arrival off by more.
+# error from OpenSTA, an arc the SDF leaves unannotated that the off-path list does not name,
+# or an arrival off by more. The off-path list holds one arc a line as OpenSTA prints it
+# ("delay stage1_1/B -> stage1_1/Y"): arcs from a tied input, and arcs of the sequencing
+# elements that the timed path never uses.
 # Run as: EPTICK_LIB=lib EPTICK_VERILOG=path.v EPTICK_SDC=path.sdc EPTICK_SDF=path.sdf \
-#   EPTICK_ARRIVAL=ns [EPTICK_ARRIVAL_MIN=ns] [EPTICK_ENDPOINT=capture/D] sta -no_init -exit tcl/sdf_check.tcl
+#   EPTICK_OFFPATH=path.offpath EPTICK_ARRIVAL=ns [EPTICK_ARRIVAL_MIN=ns] \
+#   [EPTICK_ENDPOINT=capture/D] sta -no_init -exit tcl/sdf_check.tcl
 
 proc fail {message} {
     puts stderr "sdf_check: $message"
@@ -10,12 +14,12 @@ proc fail {message} {
 }
 
 # inputs
-foreach name {EPTICK_LIB EPTICK_VERILOG EPTICK_SDC EPTICK_SDF EPTICK_ARRIVAL} {
+foreach name {EPTICK_LIB EPTICK_VERILOG EPTICK_SDC EPTICK_SDF EPTICK_OFFPATH EPTICK_ARRIVAL} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set"
     }
 }
-foreach name {EPTICK_LIB EPTICK_VERILOG EPTICK_SDC EPTICK_SDF} {
+foreach name {EPTICK_LIB EPTICK_VERILOG EPTICK_SDC EPTICK_SDF EPTICK_OFFPATH} {
     if {![file isfile $env($name)] || ![file readable $env($name)]} {
         fail "$name: no readable file $env($name)"
     }
@@ -34,6 +38,22 @@ if {[info exists env(EPTICK_ENDPOINT)] && $env(EPTICK_ENDPOINT) ne ""} {
     set endpoint $env(EPTICK_ENDPOINT)
 }
 set tolerance_ns 0.001
+
+# arcs the path never uses
+set fd [open $env(EPTICK_OFFPATH) r]
+set offpath {}
+foreach line [split [read $fd] "\n"] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} {
+        continue
+    }
+    if {![regexp {^(delay|setup|hold) (\S+) -> (\S+)$} $line]} {
+        close $fd
+        fail "$env(EPTICK_OFFPATH): \"$line\" is not an arc"
+    }
+    lappend offpath $line
+}
+close $fd
 
 # the netlist's only module is the top, and the SDF must name it as its design
 set fd [open $env(EPTICK_VERILOG) r]
@@ -77,8 +97,8 @@ if {[catch {
     fail "reading: $message"
 }
 
-# OpenSTA falls back on the Liberty for any arc the SDF misses, without a word, so the
-# annotation summaries must show none missing.
+# OpenSTA falls back on the Liberty for any arc the SDF misses, without a word, so every
+# unannotated arc must be one the off-path list names.
 set problems {}
 if {[catch {
     sta::redirect_string_begin
@@ -88,9 +108,27 @@ if {[catch {
     foreach {label} {{cell arcs} {cell setup arcs} {cell hold arcs}} {
         if {![regexp -line "^$label\\s+(\\d+)\\s+(\\d+)\\s+(\\d+)\\s*$" $annotation -> total annotated missing]} {
             lappend problems "no \"$label\" line in the annotation report"
-        } elseif {$total == 0 || $missing != 0} {
-            lappend problems "$label: $annotated of $total annotated"
+        } elseif {$total == 0} {
+            lappend problems "$label: none in the design"
         }
+    }
+    set unannotated 0
+    foreach line [split $annotation "\n"] {
+        if {[regexp {^\s*(delay|setup|hold)\s+(\S+)\s+->\s+(\S+)\s*$} $line -> kind from to]} {
+            incr unannotated
+            if {[lsearch -exact $offpath "$kind $from -> $to"] < 0} {
+                lappend problems "unannotated $kind arc $from -> $to is on the path or not in the off-path list"
+            }
+        }
+    }
+    set missing_all 0
+    foreach {label} {{cell arcs} {cell setup arcs} {cell hold arcs}} {
+        if {[regexp -line "^$label\\s+(\\d+)\\s+(\\d+)\\s+(\\d+)\\s*$" $annotation -> total annotated missing]} {
+            incr missing_all $missing
+        }
+    }
+    if {$missing_all != $unannotated} {
+        lappend problems "the summaries count $missing_all unannotated arcs and the lists $unannotated"
     }
 
     # arrivals at the endpoint, both D edges, in ns
@@ -152,5 +190,5 @@ if {[llength $problems] > 0} {
     puts stderr $annotation
     exit 1
 }
-puts "$env(EPTICK_SDF): read clean, every arc annotated, arrival within $tolerance_ns ns"
+puts "$env(EPTICK_SDF): read clean, every arc on the path annotated ($unannotated off it), arrival within $tolerance_ns ns"
 exit 0

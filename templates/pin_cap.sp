@@ -3,7 +3,8 @@
 {{subckt}}
 .temp {{temp}}
 
-* each input rises and falls in its own window while the others stand still
+* each input rises and falls in a segment of its own, the others held where its arcs
+* switch the output
 vdd vpwr 0 {{vdd}}
 {{sources}}
 {{instance}}

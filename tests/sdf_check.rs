@@ -4,7 +4,7 @@ mod common;
 
 use common::*;
 use eptick::calc::path::PathDesc;
-use eptick::calc::sdf::{write_sdc, write_sdf, write_verilog, CheckKind, Edge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
+use eptick::calc::sdf::{write_offpath, write_sdc, write_sdf, write_verilog, CheckKind, Edge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
 use eptick::liberty::parse;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -47,6 +47,7 @@ struct Files {
     verilog: PathBuf,
     sdc: PathBuf,
     sdf: PathBuf,
+    offpath: PathBuf,
 }
 
 fn files(test: &str) -> Files {
@@ -56,7 +57,15 @@ fn files(test: &str) -> Files {
     let path = PathDesc::load(&root().join("tests/cases/paths/ff_short.toml")).unwrap();
 
     let folder = scratch(&format!("sdf-{test}"));
-    let files = Files { verilog: folder.join("ff_short.v"), sdc: folder.join("ff_short.sdc"), sdf: folder.join("ff_short.sdf"), folder, lib };
+    let files = Files {
+        verilog: folder.join("ff_short.v"),
+        sdc: folder.join("ff_short.sdc"),
+        sdf: folder.join("ff_short.sdf"),
+        offpath: folder.join("ff_short.offpath"),
+        folder,
+        lib,
+    };
+    std::fs::write(&files.offpath, write_offpath(&path, &library).unwrap()).unwrap();
     std::fs::write(&files.verilog, write_verilog(&path, &library).unwrap()).unwrap();
     std::fs::write(&files.sdc, write_sdc(&path, &timescale).unwrap()).unwrap();
     std::fs::write(&files.sdf, write_sdf(&ff_short_fixture(timescale)).unwrap()).unwrap();
@@ -72,6 +81,7 @@ fn check(files: &Files, sdf: &Path, arrival: f64, earliest: Option<f64>) -> (boo
         .env("EPTICK_VERILOG", &files.verilog)
         .env("EPTICK_SDC", &files.sdc)
         .env("EPTICK_SDF", sdf)
+        .env("EPTICK_OFFPATH", &files.offpath)
         .env("EPTICK_ARRIVAL", format!("{arrival:.6}"))
         .env_remove("EPTICK_ENDPOINT");
     match earliest {
@@ -126,7 +136,6 @@ fn a_garbled_or_partial_sdf_fails() {
         ("(IOPATH A Y (0.041000::0.044000)", "(IOPATH A Y (0.041000::0.04x4000)", "syntax error"),
         ("(INSTANCE stage1_1)", "(INSTANCE stage9_1)", "instance stage9_1 not found"),
         ("(IOPATH A Y", "(IOPATH B Y", "port B not found"),
-        ("      (SETUP (negedge D) (posedge CLK) (0.110000::0.110000))\n", "", "cell setup arcs: 1 of 2 annotated"),
         ("(DESIGN \"ff_short\")", "(DESIGN \"ff_long\")", "does not name design ff_short"),
     ] {
         assert!(text.contains(from), "{from} not in the fixture");
@@ -142,7 +151,26 @@ fn a_garbled_or_partial_sdf_fails() {
     std::fs::write(&garbled, format!("{}{}", &text[..start], &text[end..])).unwrap();
     let (passed, output) = check(&files, &garbled, LATEST, None);
     assert!(!passed, "{output}");
-    assert!(output.contains("cell arcs: 2 of 3 annotated"), "{output}");
+    assert!(output.contains("unannotated delay arc stage1_1/A -> stage1_1/Y is on the path"), "{output}");
+
+    // the launching flop's D check is off the path and may go unannotated; the capturing
+    // one's may not, until the list names it; a garbled off-path line fails
+    let setup = "      (SETUP (negedge D) (posedge CLK) (0.110000::0.110000))\n";
+    let without = text.replacen(setup, "", 1);
+    std::fs::write(&garbled, &without).unwrap();
+    let (passed, output) = check(&files, &garbled, LATEST, None);
+    assert!(passed, "{output}");
+    let without = without.replacen(setup, "", 1);
+    std::fs::write(&garbled, &without).unwrap();
+    let (passed, output) = check(&files, &garbled, LATEST, None);
+    assert!(!passed && output.contains("unannotated setup arc capture/CLK -> capture/D is on the path"), "{output}");
+    let listed = std::fs::read_to_string(&files.offpath).unwrap();
+    std::fs::write(&files.offpath, format!("{listed}setup capture/CLK -> capture/D\n")).unwrap();
+    let (passed, output) = check(&files, &garbled, LATEST, None);
+    assert!(passed, "{output}");
+    std::fs::write(&files.offpath, format!("{listed}setup capture/CLK capture/D\n")).unwrap();
+    let (passed, output) = check(&files, &files.sdf, LATEST, None);
+    assert!(!passed && output.contains("is not an arc"), "{output}");
     std::fs::remove_dir_all(&files.folder).ok();
 }
 
@@ -159,6 +187,7 @@ fn a_missing_file_or_arrival_fails() {
         .env("EPTICK_VERILOG", &files.verilog)
         .env("EPTICK_SDC", &files.sdc)
         .env("EPTICK_SDF", &files.sdf)
+        .env("EPTICK_OFFPATH", &files.offpath)
         .env("EPTICK_ARRIVAL", "0.345 ns"));
     assert!(!passed && output.contains("is not a number of ns"), "{output}");
 
@@ -169,6 +198,7 @@ fn a_missing_file_or_arrival_fails() {
         .env("EPTICK_VERILOG", &files.verilog)
         .env("EPTICK_SDC", &files.sdc)
         .env("EPTICK_SDF", &files.sdf)
+        .env("EPTICK_OFFPATH", &files.offpath)
         .env_remove("EPTICK_ARRIVAL"));
     assert!(!passed && output.contains("EPTICK_ARRIVAL is not set"), "{output}");
     std::fs::remove_dir_all(&files.folder).ok();

@@ -275,6 +275,11 @@ impl Library {
         library.read_contours(contours)?;
         Ok(library)
     }
+
+    /// The tables alone: a flip-flop path then has no contour to pick from.
+    pub fn load_without_contours(lib: &Path) -> Result<Library> {
+        read_library(lib)
+    }
 }
 
 #[cfg(test)]

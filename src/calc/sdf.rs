@@ -254,6 +254,70 @@ pub fn instance_names(path: &PathDesc) -> Vec<SegmentInstances> {
         .collect()
 }
 
+/// The SDF instance name of one the calculator names: its sequencing elements by role
+/// (`latch1` and `latch2` of a loop are `launch` and `capture`), its stages by segment and
+/// place, counted from 1.
+fn sdf_instance_name(path: &PathDesc, calculator: &str) -> Result<String> {
+    let names = instance_names(path);
+    for (s, segment) in path.segments.iter().enumerate() {
+        for (role, capture) in [(&names[s].launch, false), (&names[s].capture, true)] {
+            if super::time::element_instance(path, s, capture) == calculator {
+                return Ok(role.clone());
+            }
+        }
+        for k in 0..segment.stages.len() {
+            if super::time::stage_instance(s, k) == calculator {
+                return Ok(names[s].stages[k].clone());
+            }
+        }
+    }
+    bail!("path {}: the calculator's instance {calculator} is not in the path", path.name)
+}
+
+/// The SDF of a timed path, with the names `write_verilog` gives its instances.
+pub fn design(path: &PathDesc, timing: &super::time::PathSdfTiming, timescale: TimeScale) -> Result<SdfDesign> {
+    let edge = |word: &str| match word {
+        "posedge" => Ok(Edge::Posedge),
+        "negedge" => Ok(Edge::Negedge),
+        other => Err(anyhow!("clock edge {other:?} is neither posedge nor negedge")),
+    };
+    let mut instances = Vec::new();
+    for instance in &timing.instances {
+        let iopaths = instance
+            .iopaths
+            .iter()
+            .map(|io| {
+                Ok(IoPath {
+                    input: io.input.clone(),
+                    input_edge: io.input_edge.map(edge).transpose()?,
+                    output: io.output.clone(),
+                    rise: io.rise,
+                    fall: io.fall,
+                })
+            })
+            .collect::<Result<Vec<_>>>()?;
+        let checks = instance
+            .checks
+            .iter()
+            .map(|c| {
+                Ok(TimingCheck {
+                    kind: match c.kind {
+                        super::time::CheckKind::Setup => CheckKind::Setup,
+                        super::time::CheckKind::Hold => CheckKind::Hold,
+                    },
+                    data: c.data_pin.clone(),
+                    data_edge: Some(if c.data_rising { Edge::Posedge } else { Edge::Negedge }),
+                    clock: c.clock_pin.clone(),
+                    clock_edge: edge(c.clock_edge)?,
+                    value: c.value,
+                })
+            })
+            .collect::<Result<Vec<_>>>()?;
+        instances.push(SdfInstance { cell: instance.cell.clone(), name: sdf_instance_name(path, &instance.instance)?, iopaths, checks });
+    }
+    Ok(SdfDesign { design: path.name.clone(), timescale, instances })
+}
+
 /// The pins of one Liberty cell, in the library's order.
 struct CellPins {
     inputs: Vec<String>,
@@ -445,6 +509,44 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     out.push_str(&element_lines[1]);
     out.push('\n');
     out.push_str("endmodule\n");
+    Ok(out)
+}
+
+/// The arcs of the netlist that the timed path never uses, one a line as OpenSTA lists an
+/// unannotated arc: every arc from a tied input, and for a single segment the capturing
+/// element's own arcs to Q and the launching element's checks on its D, which the path's
+/// data input drives untimed. tcl/sdf_check.tcl allows these, and no other, to go
+/// unannotated.
+pub fn write_offpath(path: &PathDesc, library: &Group) -> Result<String> {
+    let names = instance_names(path);
+    let mut out = format!("# arcs of path {} that the timed path never uses, written by eptick\n", path.name);
+    for (s, segment) in path.segments.iter().enumerate() {
+        for (k, stage) in segment.stages.iter().enumerate() {
+            let pins = cell_pins(library, &stage.cell)?;
+            for tie in stage.ties.keys() {
+                for output in &pins.outputs {
+                    writeln!(out, "delay {name}/{tie} -> {name}/{output}", name = names[s].stages[k]).unwrap();
+                }
+            }
+        }
+    }
+    if path.segments.len() == 1 {
+        let first = &path.segments[0];
+        let capture = cell_pins(library, &first.capture.cell)?;
+        for input in capture.clocks.iter().chain(capture.inputs.iter().filter(|i| capture.sequential == Some("latch") && !capture.clocks.contains(*i))) {
+            for output in &capture.outputs {
+                writeln!(out, "delay {}/{input} -> {}/{output}", names[0].capture, names[0].capture).unwrap();
+            }
+        }
+        let launch = cell_pins(library, &first.launch.cell)?;
+        for clock in &launch.clocks {
+            for data in launch.inputs.iter().filter(|i| !launch.clocks.contains(*i)) {
+                for kind in ["setup", "hold"] {
+                    writeln!(out, "{kind} {}/{clock} -> {}/{data}", names[0].launch, names[0].launch).unwrap();
+                }
+            }
+        }
+    }
     Ok(out)
 }
 

@@ -37,9 +37,14 @@ pub fn two_phase_borrow_bound(period: f64, tsetup: f64, tnonoverlap: f64, tskew:
     period / 2.0 - (tsetup + tnonoverlap + tskew)
 }
 
-/// The nonoverlap at which the two-phase min-delay row holds with no slack.
+/// The nonoverlap at which the two-phase min-delay row holds with no slack. The row is
+/// linear in the nonoverlap, so it is solved from the row itself at two values, and the
+/// direct run's nonoverlap search checks the row and not a copy of it.
 pub fn least_nonoverlap(thold: f64, tccq: f64, tcd: f64, tskew: f64) -> f64 {
-    thold - tccq - tcd + tskew
+    let step = 1e-12;
+    let at_zero = two_phase_hold_slack(thold, tccq, 0.0, tskew, tcd);
+    let at_step = two_phase_hold_slack(thold, tccq, step, tskew, tcd);
+    -at_zero * step / (at_step - at_zero)
 }
 
 // pulsed latches

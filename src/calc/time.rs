@@ -508,7 +508,37 @@ pub fn command(build: &Path, args: &[String]) -> Result<(String, Vec<Timed>)> {
             (p, timed)
         })
         .collect();
+    write_sdf_files(build, &arguments.lib, &results)?;
     Ok((report(&library, &results), results))
+}
+
+/// For each timed path, `build/sdf/NAME.sdf` with the Verilog, the SDC and the arrival at the
+/// capturing D in the library's time unit (the later D edge) that tcl/sdf_check.tcl reads.
+/// A path that could not be timed gets none, and its error stands in the report.
+pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()> {
+    let folder = build.join("sdf");
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).with_context(|| format!("cannot empty {}", folder.display()))?;
+    }
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    let group = crate::liberty::parse::read(lib)?;
+    let unit = group.simple("time_unit").with_context(|| format!("{}: the library gives no time_unit", lib.display()))?;
+    let scale = super::sdf::TimeScale::from_liberty(unit)?;
+    for (path, timed) in results {
+        let Ok(timing) = timed else { continue };
+        let design = super::sdf::design(path, &timing.sdf_timing(), scale.clone())?;
+        let figures = timing.figures();
+        let write = |ext: &str, text: String| -> Result<()> {
+            let file = folder.join(format!("{}.{ext}", path.name));
+            std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
+        };
+        write("sdf", super::sdf::write_sdf(&design)?)?;
+        write("v", super::sdf::write_verilog(path, &group)?)?;
+        write("sdc", super::sdf::write_sdc(path, &scale)?)?;
+        write("offpath", super::sdf::write_offpath(path, &group)?)?;
+        write("arrival", format!("{}\n", scale.format(figures.arrival_rise.max(figures.arrival_fall))))?;
+    }
+    Ok(())
 }
 
 #[cfg(test)]

@@ -12,7 +12,7 @@ use crate::contour::model::{ContourModel, ContourSet};
 use crate::job::Job;
 use crate::model::CellModel;
 use crate::spice::Runner;
-use anyhow::{anyhow, Result};
+use anyhow::{anyhow, Context, Result};
 use std::path::Path;
 
 /// Half-width of the predicted bracket; a miss of the 5 ps bound falls outside it and the
@@ -55,7 +55,34 @@ pub fn seeded_t(seed: u64, visited: &[f64]) -> Vec<f64> {
     out
 }
 
-pub fn unseen_points(job: &Job, model: &CellModel) -> Result<Vec<Unseen>> {
+/// A slew pair a test path presents to a capturing cell's D, by D edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PathPair {
+    pub path: String,
+    pub cell: String,
+    pub edge: Edge,
+    pub clock_slew: f64,
+    pub data_slew: f64,
+}
+
+/// The clock and D slews of the job's test paths at their first capturing element, timed
+/// against the library and contours this build wrote.
+pub fn path_pairs(job: &Job, build: &Path) -> Result<Vec<PathPair>> {
+    let Some(paths) = job.contours.as_ref().map(|c| &c.paths).filter(|p| !p.is_empty()) else { return Ok(vec![]) };
+    let library = crate::calc::library::Library::load(&crate::output::library_path(build), &build.join("lib/tt/contours.csv"))?;
+    let mut out = Vec::new();
+    for file in paths {
+        let path = crate::calc::path::PathDesc::load(file)?;
+        let timing = crate::calc::search::time_path(&library, &path).with_context(|| format!("path {}: its slews come from the calculator, which cannot time it", path.name))?;
+        let segment = &timing.segments[0];
+        for (edge, slew) in [(Edge::Rise, segment.timing.data_slew.rise), (Edge::Fall, segment.timing.data_slew.fall)] {
+            out.push(PathPair { path: path.name.clone(), cell: path.segments[0].capture.cell.clone(), edge, clock_slew: path.clock_slew, data_slew: slew });
+        }
+    }
+    Ok(out)
+}
+
+pub fn unseen_points(job: &Job, model: &CellModel, path_pairs: &[PathPair]) -> Result<Vec<Unseen>> {
     let mut out = Vec::new();
     for (k, contour) in model.contours.iter().enumerate() {
         let shape = ContourModel::new(contour)?;
@@ -78,20 +105,24 @@ pub fn unseen_points(job: &Job, model: &CellModel) -> Result<Vec<Unseen>> {
         }
     }
 
-    // contours interpolated at the verify pairs
-    let pairs = job.contours.as_ref().map(|c| c.verify_pairs.clone()).unwrap_or_default();
+    // contours interpolated at the verify pairs, and at the pairs the test paths present
+    let fixed = job.contours.as_ref().map(|c| c.verify_pairs.clone()).unwrap_or_default();
     for edge in [Edge::Rise, Edge::Fall] {
+        let mut pairs: Vec<(String, f64, f64)> = fixed.iter().map(|&[clock, data]| (String::new(), clock, data)).collect();
+        for pair in path_pairs.iter().filter(|p| p.cell == model.name && p.edge == edge) {
+            pairs.push((format!(" (path {})", pair.path), pair.clock_slew, pair.data_slew));
+        }
         let mine: Vec<_> = model.contours.iter().filter(|c| c.edge == edge.name()).cloned().collect();
         if mine.is_empty() || pairs.is_empty() {
             continue;
         }
         let criterion = mine.iter().map(|c| c.criterion).fold(f64::NEG_INFINITY, f64::max);
         let set = ContourSet::new(mine)?;
-        for &[clock, data] in &pairs {
+        for (whose, clock, data) in pairs {
             for t in [0.25, 0.5, 0.75] {
-                let (setup, hold) = set.lookup(clock, data, t)?;
+                let (setup, hold) = set.lookup(clock, data, t).with_context(|| format!("{} D {} contour at ({:.2} ps, {:.2} ps){whose}", model.name, edge.name(), clock * 1e12, data * 1e12))?;
                 out.push(Unseen {
-                    label: format!("{} D {} contour interpolated at ({:.0} ps, {:.0} ps), t = {t:.2}", model.name, edge.name(), clock * 1e12, data * 1e12),
+                    label: format!("{} D {} contour interpolated at ({:.2} ps, {:.2} ps){whose}, t = {t:.2}", model.name, edge.name(), clock * 1e12, data * 1e12),
                     edge,
                     clock_slew: clock,
                     data_slew: data,
@@ -121,6 +152,7 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
     let mut rows = Vec::new();
     let mut table_rows = Vec::new();
     let mut left_out_rows = Vec::new();
+    let from_paths = path_pairs(job, build)?;
     for name in &job.cells {
         let desc = CellDesc::load(&Path::new("cells").join(format!("{name}.toml")))?;
         let latch = desc.kind == "latch";
@@ -131,7 +163,7 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Outcome> {
         let subckt = crate::netlist::read(&paths.spice, name)?;
 
         // contour points, one deck a slew pair
-        let unseen = unseen_points(job, &model)?;
+        let unseen = unseen_points(job, &model, &from_paths)?;
         let mut pairs: Vec<(f64, f64)> = Vec::new();
         for point in &unseen {
             if !pairs.iter().any(|p| *p == (point.clock_slew, point.data_slew)) {

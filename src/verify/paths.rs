@@ -18,7 +18,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// Each direct figure must be within 10 % of its prediction.
 pub const BOUND: f64 = 0.10;
@@ -132,9 +132,17 @@ impl PathPrediction {
     }
 }
 
-/// The calculator's prediction for one path.
-pub fn calculated(_job: &Job, _build: &Path, path: &PathDesc) -> Result<PathPrediction> {
-    bail!("path {}: the calculator gives no path prediction yet; name a prediction file with --predicted FILE", path.name)
+/// The calculator's prediction for one path, from the library and contours the build wrote.
+pub fn calculated(library: &crate::calc::library::Library, path: &PathDesc) -> Result<PathPrediction> {
+    let timing = crate::calc::search::time_path(library, path).with_context(|| format!("path {}: the calculator cannot time it", path.name))?;
+    let figures = timing.figures();
+    Ok(PathPrediction {
+        name: path.name.clone(),
+        arrivals: timing.segments.iter().map(|s| Arrival { rise: s.arrival.rise, fall: s.arrival.fall }).collect(),
+        least_period: figures.least_period,
+        least_nonoverlap: figures.least_nonoverlap,
+        contour_period: figures.contour_period,
+    })
 }
 
 // time expressions of the stimulus
@@ -1094,7 +1102,8 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
     out
 }
 
-/// A row for each missed figure. The keys are verify rows, so none can stand on the pending list.
+/// A row for each missed figure, listed in the job or not; the pending check holds the list
+/// to these rows.
 pub fn misses(checked: &[Checked]) -> String {
     let mut out = String::new();
     for f in checked.iter().flat_map(|c| &c.figures).filter(|f| !f.passed()) {
@@ -1104,23 +1113,30 @@ pub fn misses(checked: &[Checked]) -> String {
             Direct::Works => format!("predicted to fail at {} ps, and the run works", ps(f.predicted)),
             Direct::Failed(why) => format!("no direct figure: {}", why.replace('\n', " ")),
         };
-        let _ = writeln!(out, "verify:paths:{}:{}  {reason}", f.path, f.key);
+        let _ = writeln!(out, "miss:verify_paths:{}:{}  {reason}", f.path, f.key);
     }
     out
 }
 
-/// `eptick verify paths [JOB] PATH... [--predicted FILE]`.
+/// `eptick verify paths [JOB] PATH... [--predicted FILE | --lib FILE [--contours CSV]]`.
 pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     let started = std::time::Instant::now();
     let mut predicted = None;
+    let mut lib = None;
+    let mut contours = None;
     let mut plain = Vec::new();
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
-        if arg == "--predicted" {
-            predicted = Some(rest.next().context("--predicted needs a file")?.clone());
-        } else {
-            plain.push(arg.clone());
+        match arg.as_str() {
+            "--predicted" => predicted = Some(rest.next().context("--predicted needs a file")?.clone()),
+            "--lib" => lib = Some(PathBuf::from(rest.next().context("--lib needs a file")?)),
+            "--contours" => contours = Some(PathBuf::from(rest.next().context("--contours needs a file")?)),
+            other if other.starts_with("--") => bail!("eptick verify paths: unknown option {other}"),
+            _ => plain.push(arg.clone()),
         }
+    }
+    if contours.is_some() && lib.is_none() {
+        bail!("eptick verify paths: --contours needs --lib");
     }
     // the job is the first argument unless that one is already a path description
     let job = match plain.first() {
@@ -1141,7 +1157,14 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
             }
             (mine, format!("the file {file}"))
         }
-        None => (paths.iter().map(|p| calculated(&job, build, p)).collect::<Result<Vec<_>>>()?, "the calculator".to_string()),
+        None => {
+            let library = match (&lib, &contours) {
+                (Some(lib), Some(contours)) => crate::calc::library::Library::load(lib, contours)?,
+                (Some(lib), None) => crate::calc::library::Library::load_without_contours(lib)?,
+                _ => crate::calc::library::Library::load(&crate::output::library_path(build), &build.join("lib/tt/contours.csv"))?,
+            };
+            (paths.iter().map(|p| calculated(&library, p)).collect::<Result<Vec<_>>>()?, "the calculator".to_string())
+        }
     };
 
     let kit = characterise::kit_paths(&job)?;
@@ -1172,11 +1195,23 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     std::fs::write(folder.join("misses_verify_paths.txt"), misses(&checked))?;
     print!("{text}");
     println!("{summary}");
-    let missed: Vec<String> = checked.iter().flat_map(|c| &c.figures).filter(|f| !f.passed()).map(|f| format!("{} {}", f.path, f.key)).collect();
+    let (missed, stale) = unlisted(&checked, &job.path_misses);
+    if !stale.is_empty() {
+        bail!("eptick verify paths: the job lists {} as misses, and they pass or were not compared; take them off the job and signoff/pending", stale.join(", "));
+    }
     if !missed.is_empty() {
         bail!("eptick verify paths: {} figures beyond the bound or without a figure ({}); see {}", missed.len(), missed.join(", "), report_path.display());
     }
     Ok(())
+}
+
+/// The missed figures the job does not list, and the listed ones that did not miss.
+pub fn unlisted(checked: &[Checked], listed: &[String]) -> (Vec<String>, Vec<String>) {
+    let figures: Vec<&Figure> = checked.iter().flat_map(|c| &c.figures).collect();
+    let key = |f: &Figure| format!("{}:{}", f.path, f.key);
+    let missed = figures.iter().filter(|f| !f.passed() && !listed.contains(&key(f))).map(|f| key(f)).collect();
+    let stale = listed.iter().filter(|l| !figures.iter().any(|f| !f.passed() && key(f) == **l)).cloned().collect();
+    (missed, stale)
 }
 
 #[cfg(test)]
@@ -1562,8 +1597,8 @@ mod tests {
         assert!(figure(None, Direct::Value(1.05e-9)).passed());
         let text = misses(&[Checked { path: "p".into(), figures: vec![figure(Some(true), Direct::Fails("late".into())), figure(None, Direct::Value(1.2e-9))], transients: 1, notes: vec![] }]);
         assert_eq!(text.lines().count(), 2, "{text}");
-        assert!(text.starts_with("verify:paths:p:k  predicted to work at 1000.00 ps, and the run fails: late"), "{text}");
-        assert!(crate::pending::is_accuracy("verify:paths:p:k"));
+        assert!(text.starts_with("miss:verify_paths:p:k  predicted to work at 1000.00 ps, and the run fails: late"), "{text}");
+        assert!(!crate::pending::is_accuracy("miss:verify_paths:p:k"));
     }
 
     #[test]
@@ -1590,4 +1625,15 @@ mod tests {
         assert!(parse_predictions(&text.replace("\"ff_long\"", "\"ff_short\""), "t").unwrap_err().to_string().contains("twice"));
         assert!(read_predictions(Path::new("tests/cases/nokit_predictions.toml")).unwrap_err().to_string().contains("cannot read"));
     }
+
+    #[test]
+    fn listed_misses_do_not_fail_and_stale_listings_do() {
+        let figure = |key: &str, predicted: f64, direct: f64| Figure { path: "p".into(), key: key.into(), what: key.into(), predicted, expect: None, direct: Direct::Value(direct) };
+        // 12 % off misses, 1 % off passes
+        let checked = vec![Checked { path: "p".into(), figures: vec![figure("a", 112.0, 100.0), figure("b", 101.0, 100.0)], transients: 0, notes: vec![] }];
+        assert_eq!(unlisted(&checked, &[]), (vec!["p:a".to_string()], vec![]));
+        assert_eq!(unlisted(&checked, &["p:a".to_string()]), (vec![], vec![]));
+        assert_eq!(unlisted(&checked, &["p:a".to_string(), "p:b".to_string(), "q:a".to_string()]), (vec![], vec!["p:b".to_string(), "q:a".to_string()]));
+    }
+
 }
