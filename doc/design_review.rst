@@ -73,10 +73,12 @@ stands on ``signoff/pending``.
      - medium
      - The fault's catcher is its hand-worked unit test, and ``eptick verify paths`` gains
        a two-phase min-delay row.
-     - The two-phase min-delay row of ``eptick verify paths`` is built: a bisection on the
-       nonoverlap of the whole loop at the transistor level. It compares with a prediction
-       file until the calculator is built; the calculator and the fault stand on the
-       pending list.
+     - The two-phase min-delay row of ``eptick verify paths``: a bisection on the nonoverlap
+       of the whole loop at the transistor level, against the nonoverlap at which the
+       calculator's min-delay row has no slack, solved from that row itself. The
+       ``nonoverlap_sign`` fault is planted twice in signoff's faults check, once against
+       ``nonoverlap_is_subtracted_in_the_two_phase_hold_row`` in ``src/calc/search.rs`` and
+       once (``nonoverlap_sign_paths``) against the two-phase path's own run.
    * - R6
      - ``dlxtp_1`` setup: while GATE is high ``tcq`` falls with slope exactly -1, so a slope
        test reads only noise.

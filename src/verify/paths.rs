@@ -1205,12 +1205,15 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     Ok(())
 }
 
-/// The missed figures the job does not list, and the listed ones that did not miss.
+/// The missed figures the job does not list, and the listed ones of the paths run that did
+/// not miss.
 pub fn unlisted(checked: &[Checked], listed: &[String]) -> (Vec<String>, Vec<String>) {
     let figures: Vec<&Figure> = checked.iter().flat_map(|c| &c.figures).collect();
     let key = |f: &Figure| format!("{}:{}", f.path, f.key);
     let missed = figures.iter().filter(|f| !f.passed() && !listed.contains(&key(f))).map(|f| key(f)).collect();
-    let stale = listed.iter().filter(|l| !figures.iter().any(|f| !f.passed() && key(f) == **l)).cloned().collect();
+    // a listing of a path that was not run says nothing
+    let run = |l: &str| checked.iter().any(|c| l.split(':').next() == Some(c.path.as_str()));
+    let stale = listed.iter().filter(|l| run(l) && !figures.iter().any(|f| !f.passed() && key(f) == **l)).cloned().collect();
     (missed, stale)
 }
 
@@ -1633,7 +1636,7 @@ mod tests {
         let checked = vec![Checked { path: "p".into(), figures: vec![figure("a", 112.0, 100.0), figure("b", 101.0, 100.0)], transients: 0, notes: vec![] }];
         assert_eq!(unlisted(&checked, &[]), (vec!["p:a".to_string()], vec![]));
         assert_eq!(unlisted(&checked, &["p:a".to_string()]), (vec![], vec![]));
-        assert_eq!(unlisted(&checked, &["p:a".to_string(), "p:b".to_string(), "q:a".to_string()]), (vec![], vec!["p:b".to_string(), "q:a".to_string()]));
+        assert_eq!(unlisted(&checked, &["p:a".to_string(), "p:b".to_string(), "q:a".to_string()]), (vec![], vec!["p:b".to_string()]));
     }
 
 }

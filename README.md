@@ -165,10 +165,26 @@ holds these runs, each over 6 cycles with windows 1 to 4 judged:
 | the period the contour pick predicts | max-delay | works, or misses (flip-flop paths with a contour pick) |
 
 A figure passes within 10 % of its direct value, and a single run passes when it works exactly
-where the predicted least period says it should. Until the calculator gives path predictions,
-the command takes them from a file (`--predicted FILE`, as `tests/cases/path_predictions.toml`)
-and fails without one. The report is `build/reports/verify_paths.md`, and every missed figure
-is a `verify:paths:PATH:FIGURE` row in `build/reports/misses_verify_paths.txt`.
+where the predicted least period says it should. The predictions come from the calculator on
+the library and contours the build wrote, or on the library `--lib FILE` names (then with no
+contours unless `--contours CSV` is given too); `--predicted FILE` takes them from a file such
+as `tests/cases/path_predictions.toml`, for trials. The report is
+`build/reports/verify_paths.md`, and every missed figure is a `miss:verify_paths:PATH:FIGURE`
+row in `build/reports/misses_verify_paths.txt`. A job lists the figures known to miss
+(`path_misses`, each with its row in `signoff/pending`). The command fails on any other miss,
+and on a listed figure of a path it ran that no longer misses.
+
+## SDF
+
+`eptick time` also writes, for each path it timed, `build/sdf/NAME.sdf` (SDF 3.0, time scale
+from the Liberty's `time_unit`) with a gate-level netlist `NAME.v`, the clocks as `NAME.sdc`,
+the arcs the timed path never uses as `NAME.offpath`, and the calculator's latest arrival at
+the capturing D as `NAME.arrival`. Each `IOPATH` carries `(min::max)`, with `tccq` as the
+minimum of a clock-to-Q arc, and `TIMINGCHECK` gives `SETUP` and `HOLD` for each D edge at the
+pair the path is timed with (the contour pick's where it was made). `make sdfcheck` has
+OpenSTA read each set (`tcl/sdf_check.tcl`), and fails on any warning or error, on an arc of
+the path that the SDF leaves unannotated (OpenSTA would quietly take the Liberty's value), and
+on an arrival more than 1 ps from the calculator's.
 
 ## What the project needs on the machine
 
