@@ -57,7 +57,10 @@ stands on ``signoff/pending``.
        ``eptick verify contour`` checks the contour interpolated at a data slew between the
        traced ones. The constraint grid gains slew points where interpolation misses by more
        than 2.5 ps (P5 below), and its tables are tested at seeded and fixed slew pairs in CI.
-       The paths' own slews await the calculator and stand on the pending list.
+       ``eptick verify contour`` also times the CI flip-flop paths (``contours.paths`` of the
+       job) on the written library and checks each contour interpolated at the clock and D
+       slews the path presents to its capturing flop, which is where the contour pick reads
+       it.
    * - R4
      - Test points were the grid-cell centres that had driven refinement, so the check
        could not fail.

@@ -70,6 +70,8 @@ let width = 0
 let dead = 0
 let grown = 0
 let busy = 0
+let wlo = 0
+let whi = 0
 let sa = 0
 let ha = 0
 let sb = 0

@@ -118,6 +118,7 @@ pub(crate) fn contour_fragment(
     contour.insert("measure".into(), measure.to_string());
     contour.insert("max_points".into(), trace.max_points.to_string());
     contour.insert("max_steps".into(), limits.max_steps.to_string());
+    contour.insert("max_widenings".into(), MAX_WIDENINGS.to_string());
     contour.insert("pass".into(), pass.to_string());
     for (key, value) in [
         ("span", span),

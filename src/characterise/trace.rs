@@ -146,6 +146,7 @@ mod tests {
         params.insert("measure".into(), measure);
         params.insert("max_points".into(), max_points.to_string());
         params.insert("max_steps".into(), "16".into());
+        params.insert("max_widenings".into(), super::super::search::MAX_WIDENINGS.to_string());
         params.insert("pass".into(), constraint::FLOP_PASS.into());
         for (key, value) in [("span", 150e-12), ("first_step", 25e-12), ("least_width", 2e-12), ("resolution", 0.25e-12), ("t_step", 1e-9), ("t_stop", 4e-9)] {
             params.insert(key.into(), num(value));
@@ -153,7 +154,7 @@ mod tests {
         let fragment = spice::render(spice::template("flop_contour").unwrap(), &params).unwrap();
         let setup = model.s0 + model.a / model.k();
         let hold = model.h0 + model.b / model.k();
-        let state: String = ["n", "hold", "cok", "npts", "branch", "step", "last", "vary", "fixed", "pred", "w", "tries", "j", "m", "sa", "ha", "sb", "hb", "send", "ds", "dh", "dsp", "dhp", "turn", "cs", "ch", "k", "ends", "st", "pass", "lo"]
+        let state: String = ["n", "hold", "cok", "npts", "branch", "step", "last", "vary", "fixed", "pred", "w", "tries", "j", "m", "sa", "ha", "sb", "hb", "send", "ds", "dh", "dsp", "dhp", "turn", "cs", "ch", "k", "ends", "st", "pass", "lo", "klo", "khi", "busy", "wlo", "whi", "width"]
             .iter()
             .map(|v| format!("let {v} = 0\n"))
             .collect();
@@ -181,7 +182,7 @@ mod tests {
         records
             .iter()
             .filter(|r| r.kind == "cpoint")
-            .map(|r| (r.value("s").unwrap(), r.value("h").unwrap(), r.value("branch").unwrap() as u32, r.value("brackets").unwrap() as u32))
+            .map(|r| (r.value("s").unwrap(), r.value("h").unwrap(), r.value("branch").unwrap() as u32, r.value("widened").unwrap() as u32))
             .collect()
     }
 
@@ -222,7 +223,7 @@ mod tests {
     fn an_unpredictable_knee_falls_back_to_the_wide_bracket() {
         let model = Analytic { a: 0.3e-12, b: 0.3e-12, s0: 20e-12, h0: -40e-12, c0: 1e-12, c: 10e-12 };
         let found = points(&trace(&model, 12));
-        assert!(found.iter().any(|p| p.3 == 2), "{found:?}");
+        assert!(found.iter().any(|p| p.3 == 1), "{found:?}");
     }
 
     #[test]
