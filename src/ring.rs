@@ -32,7 +32,7 @@ pub struct Ring {
 #[serde(deny_unknown_fields)]
 pub struct Stage {
     pub cell: String,
-    /// the input in the loop
+    /// the input the signal passes through
     pub pin: String,
     /// every other input, tied high (true) or low
     #[serde(default)]

@@ -3,8 +3,10 @@
 
 use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
 use std::path::Path;
+
+/// A stage between sequencing elements is written as a ring's stage is.
+pub use crate::ring::Stage;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
 pub enum Scheme {
@@ -66,19 +68,6 @@ pub struct Element {
     pub cell: String,
     /// farads of wire on the element's Q net (a capturing element's own Q is not timed)
     #[serde(default)]
-    pub wire: f64,
-}
-
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct Stage {
-    pub cell: String,
-    /// the input on the path
-    pub pin: String,
-    /// every other input, tied high (true) or low
-    #[serde(default)]
-    pub ties: BTreeMap<String, bool>,
-    /// farads of wire on the stage's output net
     pub wire: f64,
 }
 
@@ -150,7 +139,9 @@ impl PathDesc {
                 Ok(())
             };
             wire("launch".into(), segment.launch.wire)?;
-            wire("capture".into(), segment.capture.wire)?;
+            if segment.capture.wire != 0.0 {
+                bail!("path {name}, segment {k}: a capturing element's Q is timed only as the next segment's launch, so its wire goes there");
+            }
             for (j, stage) in segment.stages.iter().enumerate() {
                 wire(format!("stage {j}"), stage.wire)?;
                 if stage.ties.contains_key(&stage.pin) {
@@ -230,6 +221,7 @@ capture = { cell = "sky130_fd_sc_hd__dlxtp_1" }
             (FLOP.replace("skew = 2.0e-11", "skew = 2.0e-11\nslack = 1"), "unknown field `slack`"),
             (FLOP.replace("skew = 2.0e-11", "skew = 2.0e-11\nnonoverlap = 5e-11"), "neither nonoverlap nor pulse width"),
             (FLOP.replace("wire = 1.0e-15 }]", "wire = -1.0e-15 }]"), "not a capacitance"),
+            (FLOP.replace("capture = { cell = \"sky130_fd_sc_hd__dfxtp_1\" }", "capture = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1e-15 }"), "its wire goes there"),
             (FLOP.replace("pin = \"A\",", "pin = \"A\", ties = { A = true },"), "tied as well"),
             (FLOP.replace("name = \"short\"", "name = \"short path\""), "letters, digits"),
             (LOOP.replace("nonoverlap = 5.0e-11", ""), "states its nonoverlap"),

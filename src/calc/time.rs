@@ -4,6 +4,7 @@
 use super::dcalc::Edges;
 use super::library::Library;
 use super::path::{PathDesc, Scheme};
+use super::sdf::{instance_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
 use super::search::{time_path, PathTiming, PickOutcome};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
@@ -45,105 +46,45 @@ pub fn path_figures(library: &Library, path: &PathDesc) -> Result<PathFigures> {
     Ok(time_path(library, path)?.figures())
 }
 
-pub fn path_sdf_timing(library: &Library, path: &PathDesc) -> Result<PathSdfTiming> {
-    Ok(time_path(library, path)?.sdf_timing())
-}
-
 // timing for the SDF
 
-/// One IOPATH: (min, max) for the rising and the falling output. Seconds.
-#[derive(Debug, Clone, PartialEq)]
-pub struct IoPathTiming {
-    pub input: String,
-    pub output: String,
-    /// "posedge" for a clock input, None for a data input
-    pub input_edge: Option<&'static str>,
-    pub rise: (f64, f64),
-    pub fall: (f64, f64),
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum CheckKind {
-    Setup,
-    Hold,
-}
-
-/// A SETUP or HOLD check on one D edge against the clock edge that closes the element.
-#[derive(Debug, Clone, PartialEq)]
-pub struct CheckTiming {
-    pub kind: CheckKind,
-    pub data_pin: String,
-    pub data_rising: bool,
-    pub clock_pin: String,
-    /// "posedge" (flip-flop) or "negedge" (latch closing on the falling clock)
-    pub clock_edge: &'static str,
-    pub value: f64,
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct InstanceTiming {
-    pub instance: String,
-    pub cell: String,
-    pub iopaths: Vec<IoPathTiming>,
-    pub checks: Vec<CheckTiming>,
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct PathSdfTiming {
-    pub path: String,
-    pub instances: Vec<InstanceTiming>,
-}
-
-/// Instance names of a path: `launch` and `capture` for a single segment, `latch1` (phase 1)
-/// and `latch2` (phase 2) for a two-phase loop, and `u{segment}_{stage}` for the stages.
-pub fn element_instance(path: &PathDesc, segment: usize, capture: bool) -> String {
-    match path.scheme {
-        Scheme::TwoPhase => format!("latch{}", 1 + (segment + capture as usize) % 2),
-        _ => if capture { "capture" } else { "launch" }.to_string(),
-    }
-}
-
-pub fn stage_instance(segment: usize, stage: usize) -> String {
-    format!("u{segment}_{stage}")
-}
-
 impl PathTiming {
-    /// Every instance's IOPATH values and the setup and hold the path is timed with: the
-    /// contour pick's pair where it was made, the independent pair otherwise. A clock-to-Q
-    /// IOPATH carries tccq as its minimum and each edge's own delay as its maximum; a stage
-    /// carries its one delay of each edge as both.
-    pub fn sdf_timing(&self) -> PathSdfTiming {
+    /// The path's SDF: every instance's IOPATH values, named as in its netlist, and the setup
+    /// and hold the path is timed with (the contour pick's pair where it was made, the
+    /// independent pair otherwise). A clock-to-Q IOPATH carries tccq as its minimum and each
+    /// edge's own delay as its maximum; a stage carries its one delay of each edge as both.
+    pub fn sdf_design(&self, timescale: TimeScale) -> SdfDesign {
         let path = &self.path;
-        let mut instances: Vec<InstanceTiming> = Vec::new();
+        let names = instance_names(path);
+        let mut instances: Vec<SdfInstance> = Vec::new();
         for (k, segment) in self.segments.iter().enumerate() {
             let timing = &segment.timing;
-            let launch_name = element_instance(path, k, false);
-            let mut iopaths = vec![IoPathTiming {
+            let mut iopaths = vec![IoPath {
                 input: timing.launch.clock_pin.clone(),
+                input_edge: Some(SdfEdge::Posedge),
                 output: timing.launch.output.clone(),
-                input_edge: Some("posedge"),
                 rise: (segment.tccq, timing.launch.delay.rise),
                 fall: (segment.tccq, timing.launch.delay.fall),
             }];
             if let Some(dq) = segment.data_to_q {
-                iopaths.push(IoPathTiming {
+                iopaths.push(IoPath {
                     input: timing.launch.data_pin.clone(),
-                    output: timing.launch.output.clone(),
                     input_edge: None,
+                    output: timing.launch.output.clone(),
                     rise: (dq.min(), dq.rise),
                     fall: (dq.min(), dq.fall),
                 });
             }
-            instance_entry(&mut instances, &launch_name, &timing.launch.cell).iopaths.extend(iopaths);
+            instance_entry(&mut instances, &names[k].launch, &timing.launch.cell).iopaths.extend(iopaths);
 
             for (j, stage) in timing.stages.iter().enumerate() {
-                instances.push(InstanceTiming {
-                    instance: stage_instance(k, j),
+                instances.push(SdfInstance {
                     cell: stage.cell.clone(),
-                    iopaths: vec![IoPathTiming {
+                    name: names[k].stages[j].clone(),
+                    iopaths: vec![IoPath {
                         input: stage.pin.clone(),
-                        output: stage.output.clone(),
                         input_edge: None,
+                        output: stage.output.clone(),
                         rise: (stage.delay.rise, stage.delay.rise),
                         fall: (stage.delay.fall, stage.delay.fall),
                     }],
@@ -152,23 +93,22 @@ impl PathTiming {
             }
 
             let (setup, hold) = self.chosen_pair(k);
-            let clock_edge = if path.scheme == Scheme::FlipFlops { "posedge" } else { "negedge" };
-            let capture_name = element_instance(path, k, true);
-            let capture = instance_entry(&mut instances, &capture_name, &timing.capture_cell);
+            let clock_edge = if path.scheme == Scheme::FlipFlops { SdfEdge::Posedge } else { SdfEdge::Negedge };
+            let capture = instance_entry(&mut instances, &names[k].capture, &timing.capture_cell);
             for (kind, values) in [(CheckKind::Setup, setup), (CheckKind::Hold, hold)] {
                 for rising in [true, false] {
-                    capture.checks.push(CheckTiming {
+                    capture.checks.push(TimingCheck {
                         kind,
-                        data_pin: timing.capture_pin.clone(),
-                        data_rising: rising,
-                        clock_pin: timing.capture_clock.clone(),
+                        data: timing.capture_pin.clone(),
+                        data_edge: Some(if rising { SdfEdge::Posedge } else { SdfEdge::Negedge }),
+                        clock: timing.capture_clock.clone(),
                         clock_edge,
                         value: values.get(rising),
                     });
                 }
             }
         }
-        PathSdfTiming { path: path.name.clone(), instances }
+        SdfDesign { design: path.name.clone(), timescale, instances }
     }
 
     /// Setup and hold by D's edge for segment k, as the path is timed.
@@ -184,11 +124,11 @@ impl PathTiming {
     }
 }
 
-fn instance_entry<'a>(instances: &'a mut Vec<InstanceTiming>, name: &str, cell: &str) -> &'a mut InstanceTiming {
-    match instances.iter().position(|i| i.instance == name) {
+fn instance_entry<'a>(instances: &'a mut Vec<SdfInstance>, name: &str, cell: &str) -> &'a mut SdfInstance {
+    match instances.iter().position(|i| i.name == name) {
         Some(at) => &mut instances[at],
         None => {
-            instances.push(InstanceTiming { instance: name.into(), cell: cell.into(), iopaths: vec![], checks: vec![] });
+            instances.push(SdfInstance { cell: cell.into(), name: name.into(), iopaths: vec![], checks: vec![] });
             instances.last_mut().expect("pushed")
         }
     }
@@ -526,7 +466,7 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
     let scale = super::sdf::TimeScale::from_liberty(unit)?;
     for (path, timed) in results {
         let Ok(timing) = timed else { continue };
-        let design = super::sdf::design(path, &timing.sdf_timing(), scale.clone())?;
+        let design = timing.sdf_design(scale.clone());
         let figures = timing.figures();
         let write = |ext: &str, text: String| -> Result<()> {
             let file = folder.join(format!("{}.{ext}", path.name));
@@ -605,9 +545,9 @@ capture = { cell = "dff" }
         assert_eq!((figures.arrival_rise, figures.arrival_fall), (segment.arrival.rise, segment.arrival.fall));
 
         // the SDF values: launch, one stage, capture with four checks
-        let sdf = timed.sdf_timing();
-        let names: Vec<&str> = sdf.instances.iter().map(|i| i.instance.as_str()).collect();
-        assert_eq!(names, ["launch", "u0_0", "capture"]);
+        let sdf = timed.sdf_design(TimeScale::from_liberty("1ns").unwrap());
+        let names: Vec<&str> = sdf.instances.iter().map(|i| i.name.as_str()).collect();
+        assert_eq!(names, ["launch", "stage1_1", "capture"]);
         assert_eq!(sdf.instances[0].iopaths[0].rise, (segment.tccq, segment.timing.launch.delay.rise));
         assert_eq!(sdf.instances[2].checks.len(), 4);
 
@@ -683,8 +623,8 @@ capture = { cell = "dlat" }
         assert!(!time_path(&library, &fast).unwrap().passes());
 
         // both latches and both segments' stages appear in the SDF values
-        let names: Vec<String> = timed.sdf_timing().instances.iter().map(|i| i.instance.clone()).collect();
-        assert_eq!(names, ["latch1", "u0_0", "u0_1", "latch2", "u1_0"]);
+        let names: Vec<String> = timed.sdf_design(TimeScale::from_liberty("1ns").unwrap()).instances.iter().map(|i| i.name.clone()).collect();
+        assert_eq!(names, ["launch", "stage1_1", "stage1_2", "capture", "stage2_1"]);
     }
 
     #[test]
