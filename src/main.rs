@@ -13,8 +13,9 @@ commands:
   verify clock-to-q [JOB]  clock-to-Q and latch D-to-Q tables at the seeded points off the grid
   verify contour [JOB]     contours and constraint tables at points the characteriser never measured
   verify rings JOB RING... ring periods against direct runs of the whole rings
-  verify paths [JOB] PATH... [--predicted FILE]
-                       whole paths against direct runs; predictions from the calculator or FILE
+  verify paths [JOB] PATH... [--predicted FILE | --lib FILE [--contours CSV]]
+                       whole paths against direct runs; predictions from the calculator on the
+                       build's library (or the one --lib names), or from FILE
   ring RING...         ring periods from build/models/, with the kit's shipped tables beside them
   time [--lib FILE] [--contours CSV] PATH...
                        time paths against a written library (default build/lib/tt/) and its contours

@@ -1,6 +1,6 @@
 # CI figures
 
-The figures below come from one run of `.ci/run` on a clean clone of commit @CI_COMMIT@ with
+The figures below come from one run of `.ci/run` on a clean clone of commit 9518c2e with
 an empty HOME, on the 8-core development machine, called "the CI run" below. Every ngspice deck
 of the characterisation was run afresh, because CI empties the deck cache first. The verify
 commands and `eptick second` then ran their own decks, except where the text says that the
@@ -11,10 +11,10 @@ the row names it.
 
 | figure | value | bound | source |
 |---|---|---|---|
-| verdict | @VERDICT@ | | last line of signoff in the CI run |
-| kit median error, delays and slews (plain netlists) | @PLAIN@ % | 25 % | `kit_median_error_tt_plain_pct` in signoff's report of the CI run |
-| kit median error, constraints | @CONS@ % | 40 % (locked goal) | `kit_median_error_tt_constraints_pct`, same report |
-| faults caught | @FAULTS@ | all | faults check of the same run |
+| verdict | SIGNOFF PASS (lock, rebuilt 2 of 2, liberty 19 of 19, logic 5 of 5, reference, arcs 72 of 72, goals, faults 7 of 7) | | last line of signoff in the CI run |
+| kit median error, delays and slews (plain netlists) | 8.55 % | 25 % | `kit_median_error_tt_plain_pct` in signoff's report of the CI run |
+| kit median error, constraints | 23.52 % | 40 % (locked goal) | `kit_median_error_tt_constraints_pct`, same report |
+| faults caught | 7 of 7 | all | faults check of the same run |
 
 The seven faults are `constraint_edges_swapped`, `long_master_gate`, the four calculator
 faults (`nonoverlap_sign`, `contour_pick_swap`, `skew_sign`, `borrow_max`, each against its
@@ -27,16 +27,19 @@ only 500 ps (below).
 
 | item | value | budget | source |
 |---|---|---|---|
-| `eptick run jobs/ci.toml` | @RUN_DECKS@ decks, @RUN_TR@ transients | 150 decks, 12,000 transients | last line of the command in the CI run |
-| `eptick second jobs/ci.toml` | @SECOND@ | | same run |
-| `eptick verify clock-to-q jobs/ci.toml` | @CTQ@ | | same run |
-| `eptick verify contour jobs/ci.toml` | @VC@ | | same run |
-| `eptick verify rings` | @VR@ | | same run |
-| `eptick verify paths` | @VP@ | | same run |
-| whole `.ci/run` | @CI_TIME@ s on 8 cores | 45 minutes | its own last line in the CI run |
+| `eptick run jobs/ci.toml` | 127 decks, 11695 transients | 150 decks, 12,000 transients | last line of the command in the CI run |
+| `eptick second jobs/ci.toml` | 3 decks, 17 transients | | same run |
+| `eptick verify clock-to-q jobs/ci.toml` | 3 decks, 108 transients, all answered by the cache from the characteriser's test-point decks | | same run |
+| `eptick verify contour jobs/ci.toml` | 14 decks, 1260 transients, 4 of the decks answered by the cache (the constraint test pairs) | | same run |
+| `eptick verify rings` | 4 decks, 4 transients | | same run |
+| `eptick verify paths` | 4 decks, 66 transients (100.8 s) | | same run |
+| whole `.ci/run` | 1100 s on 8 cores | 45 minutes | its own last line in the CI run |
 
-The characterisation fits the budget since a bisection halves its predicted bracket before it
-runs any end (the README, "Constraint tables"). Before that change the same sample took 133
+The budget row of the plan is read here as the characterisation of the CI sample, which is
+what `make bench` runs. The direct checks add 28 decks and 1,455 transients (108 of them
+answered by the cache), so all ngspice of the CI run together comes to 155 decks and 13,150
+transients. The characterisation fits the budget since a bisection halves its predicted
+bracket before it runs any end (the README, "Constraint tables"). Before that change the same sample took 133
 decks and 15722 transients (CI run of 34121c9). A constraint slew pair still costs more than
 the 24 transients of the budget table, and so does a contour point; both stand on the pending
 list.
@@ -53,7 +56,7 @@ list.
 
 Input capacitance is measured with the other inputs held where the pin's arcs switch the
 output, so `nand2_1` A is measured with B high. Its capacitance rose from 1.44 fF (B low, CI run
-of 04a696e) to @NAND_A@ fF, and B from 1.83 fF to @NAND_B@ fF.
+of 04a696e) to 2.05 fF, and B from 1.83 fF to 2.00 fF.
 
 ### Constraint grids
 
@@ -64,14 +67,14 @@ after 240 decks; that is why.
 
 | cell | clock slews (ps) | data slews (ps) | rounds | slew pairs | transients | median transients a predicted pair |
 |---|---|---|---|---|---|---|
-| `dfxtp_1` | 10, 70.7, 115.3, 188.0, 240.1, 306.6, 500 | 10, 70.7, 188.0, 306.6, 500 | 7 | 117 | @DF_TR@ | 34 |
-| `dlxtp_1` | 10, 70.7, 188.0, 306.6, 500 | 10, 70.7, 188.0, 306.6, 500 | 5 | 81 | @DL_TR@ | 26 |
+| `dfxtp_1` | 10, 70.7, 115.3, 188.0, 240.1, 306.6, 500 | 10, 70.7, 188.0, 306.6, 500 | 7 | 117 | 4384 | 34 |
+| `dlxtp_1` | 10, 70.7, 188.0, 306.6, 500 | 10, 70.7, 188.0, 306.6, 500 | 5 | 81 | 2332 | 26 |
 
 Each cell's tables were tested at four seeded slew pairs drawn after the grid was final and
 at the fixed pair (136.9 ps, 59.4 ps), where the old 3 by 3 tables missed a direct `dfxtp_1`
-hold search by 21 ps. The worst of the 20 figures was @DF_TEST@ for `dfxtp_1` and @DL_TEST@ for
+hold search by 21 ps. The worst of the 20 figures was 1.50 ps (`hold_rising` `fall_constraint` at 23.4 ps, 367.6 ps) for `dfxtp_1` and 2.00 ps (`hold_falling` `fall_constraint` at the fixed pair) for
 `dlxtp_1`, bound 5 ps. At the fixed pair the `dfxtp_1` `hold_rising` `fall_constraint` reads
-@FIXED_TABLE@ ps against a direct @FIXED_DIRECT@ ps. The two pairs of the review at 1240.7 ps and
+-7.18 ps against a direct -5.68 ps. The two pairs of the review at 1240.7 ps and
 704.6 ps lie outside the CI grid; they stand in the default job.
 
 The bench repeats: at (10 ps, 10 ps), each D edge of `dfxtp_1` far from the clock and at its
@@ -85,23 +88,30 @@ edges of `dfxtp_1` and `dlxtp_1`, from `build/reports/characterise.md` of the CI
 
 | contour | visited points | transients of the trace |
 |---|---|---|
-@CONTOURS@
+| `dfxtp_1` D rise, (10 ps, 10 ps) | 10 | 85 |
+| `dfxtp_1` D fall, (10 ps, 10 ps) | 11 | 78 |
+| `dfxtp_1` D rise, (10 ps, 30 ps) | 10 | 89 |
+| `dfxtp_1` D fall, (10 ps, 30 ps) | 11 | 85 |
+| `dlxtp_1` D rise, (10 ps, 10 ps) | 11 | 65 |
+| `dlxtp_1` D fall, (10 ps, 10 ps) | 8 | 80 |
+| `dlxtp_1` D rise, (10 ps, 30 ps) | 12 | 70 |
+| `dlxtp_1` D fall, (10 ps, 30 ps) | 8 | 79 |
 
-That is @PER_POINT@ transients a visited point, after the searches that fix each contour's
-criterion. `eptick verify contour` searched @VC_POINTS@ unseen points of the `dfxtp_1`
+That is 7.8 (631 transients for 81 points) transients a visited point, after the searches that fix each contour's
+criterion. `eptick verify contour` searched 64 unseen points of the `dfxtp_1`
 contours directly: arc-length midpoints, seeded points, the contour interpolated at
 (10 ps, 20 ps), and the contour at the clock and D slews each CI flip-flop path presents
 (`ff_short` 27.98 ps and 15.57 ps, `ff_long` 28.45 ps and 15.76 ps, rising and falling D, at a
-10 ps clock). The worst setup was @VC_WORST_S@ off and the worst hold @VC_WORST_H@, bound 5 ps.
+10 ps clock). The worst setup was 3.19 ps off and the worst hold 1.69 ps, bound 5 ps.
 
 ## Direct checks
 
 - `eptick verify clock-to-q`: 540 figures at the seeded off-grid points of the three
   sequential delay arcs, none beyond 5 % or 2 ps, worst 5.62 ps (2.0 %). The cache answered
   every deck, because they are the characteriser's own test-point decks on the same netlist.
-- `eptick verify contour`: @VC_FIGURES@ gated figures, the unseen points of the `dfxtp_1`
+- `eptick verify contour`: 104 gated figures, the unseen points of the `dfxtp_1`
   contours and the constraint tables at the test pairs, none beyond 5 ps, worst
-  @VC_WORST@. The `dlxtp_1` contours, which the job leaves out, miss as the pending list says.
+  3.19 ps. The `dlxtp_1` contours, which the job leaves out, miss as the pending list says.
 - `eptick second`: each `dfxtp_1` hold at (10 ps, 10 ps) fails 0.5 ps short and passes 0.5 ps
   long, and so do the `dlxtp_1` setups and holds.
 
@@ -113,10 +123,30 @@ at the path's own period.
 
 | path | figure | calculator ps | direct ps | error | result |
 |---|---|---|---|---|---|
-@PATHS@
+| `ff_long` | arrival at D rising (segment 0) | 699.20 | 715.85 | -2.33 % | within |
+| `ff_long` | arrival at D falling (segment 0) | 604.14 | 608.19 | -0.66 % | within |
+| `ff_long` | at its own period | fails at 750.00 | fails: a judged window fails (outcome kept) |  | agrees |
+| `ff_long` | least period | 764.17 | 775.70 | -1.49 % | within |
+| `ff_long` | at the contour-pick period | works at 764.82 | fails: a judged window fails (outcome kept) |  | misses |
+| `ff_short` | arrival at D rising (segment 0) | 199.16 | 196.84 | +1.18 % | within |
+| `ff_short` | arrival at D falling (segment 0) | 214.65 | 213.35 | +0.61 % | within |
+| `ff_short` | at its own period | works at 1000.00 | works |  | agrees |
+| `ff_short` | least period | 325.29 | 309.43 | +5.13 % | within |
+| `ff_short` | at the contour-pick period | works at 325.19 | works |  | agrees |
+| `pulsed` | arrival at D rising (segment 0) | 344.14 | 343.32 | +0.24 % | within |
+| `pulsed` | arrival at D falling (segment 0) | 299.27 | 298.67 | +0.20 % | within |
+| `pulsed` | at its own period | works at 1000.00 | works |  | agrees |
+| `pulsed` | least period | 374.11 | 325.59 | +14.90 % | misses |
+| `two_phase_loop` | arrival at D rising (segment 0) | 624.37 | 628.94 | -0.73 % | within |
+| `two_phase_loop` | arrival at D falling (segment 0) | 579.51 | 584.11 | -0.79 % | within |
+| `two_phase_loop` | arrival at D rising (segment 1) | 340.95 | 347.96 | -2.01 % | within |
+| `two_phase_loop` | arrival at D falling (segment 1) | 459.80 | 465.00 | -1.12 % | within |
+| `two_phase_loop` | at its own period | works at 1000.00 | works |  | agrees |
+| `two_phase_loop` | least period | 912.14 | 918.31 | -0.67 % | within |
+| `two_phase_loop` | least nonoverlap | -336.29 | -337.27 | +0.29 % | within |
 
 Two figures miss and stand on the pending list. `ff_long` at the least period its contour pick
-gives (764.80 ps) does not work, because the calculator's least period is 1.5 % short of the
+gives (764.82 ps) does not work, because the calculator's least period is 1.5 % short of the
 direct one. The `pulsed` least period follows the notes' pulsed row, whose `tpdq` term holds
 for data that pass through a transparent launching latch; the run's launching D settles
 before the pulse, so the path works down to 325.59 ps. `ff_long` is setup-critical by design
@@ -129,7 +159,7 @@ the chosen one, and the path runs at the 325.19 ps that the pick gives.
 
 `make sdfcheck`: OpenSTA read each of the four SDF files with its netlist, SDC and the library
 with no warning, every arc on the path annotated, and its latest arrival at the capturing D
-within 0.000004 ns of the calculator's (`ff_long`, the largest).
+within 0.000004 ns of the calculator's (`two_phase_loop`, the largest).
 
 ## Ring oscillators
 
@@ -139,8 +169,11 @@ comparison only.
 
 | ring | stages | ours ps | shipped ps | direct ps | ours less direct | shipped less direct |
 |---|---|---|---|---|---|---|
-@RINGS@
+| `inv_1_inv_4_x9` | 9 | 917.21 | 975.61 | 918.44 | -0.13 % | +6.23 % |
+| `inv_1_x11` | 11 | 582.43 | 680.94 | 582.51 | -0.01 % | +16.90 % |
+| `inv_4_x7` | 7 | 490.30 | 592.50 | 498.29 | -1.60 % | +18.91 % |
+| `nand2_enable_x11` | 11 | 790.51 | 864.37 | 805.03 | -1.80 % | +7.37 % |
 
 The shipped tables were made with layout parasitics, so they come out slower than the plain
 netlists, which silicon will not match either. The `nand2_enable_x11` ring moved from -3.09 %
-(CI run of 34121c9) to @NAND_RING@ when `nand2_1` A took its capacitance with B high.
+(CI run of 34121c9) to -1.80 % when `nand2_1` A took its capacitance with B high.
