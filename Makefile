@@ -6,9 +6,9 @@ LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
 
-.PHONY: check build unit characterise second time verify readcheck sdfcheck signoff pending bench
+.PHONY: check build unit characterise second verify readcheck sdfcheck signoff pending bench
 
-check: build unit characterise second time verify readcheck sdfcheck signoff pending
+check: build unit characterise second verify readcheck sdfcheck signoff pending
 
 build:
 	cargo build --release --locked
@@ -16,7 +16,8 @@ build:
 unit: build
 	cargo test --release --locked
 
-# the CI sample, afresh: the deck cache is emptied first
+# the CI sample, afresh (the deck cache is emptied first), with the example paths and rings
+# timed against the library it writes
 characterise: build
 	rm -rf $(BUILD)/cache $(BUILD)/work $(BUILD)/models $(BUILD)/lib
 	$(EPTICK) -j $(JOBS) run $(JOB)
@@ -24,10 +25,6 @@ characterise: build
 # direct runs either side of hold and at one tccq point
 second: build
 	$(EPTICK) -j $(JOBS) second $(JOB)
-
-# the test paths against the written library and contours, with an SDF each
-time: build
-	$(EPTICK) time tests/cases/paths/*.toml
 
 # direct runs at points the characteriser never measured, whole rings and whole paths
 verify: build

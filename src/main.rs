@@ -6,7 +6,8 @@ use std::path::{Path, PathBuf};
 
 const USAGE: &str = "usage: eptick [-j N] [--build DIR] COMMAND
 commands:
-  run [JOB]            characterise (default: the job compiled in), write the library and reports
+  run [JOB]            characterise (default: the job compiled in), write the library, time the
+                       example paths and rings, and write the reports
   characterise JOB     characterise only, writing build/models/
   liberty [JOB]        write the library from build/models/ without running ngspice
   second [JOB]         direct runs either side of hold and at one tccq point, against build/models/
@@ -58,6 +59,42 @@ fn load_job(argument: Option<&String>) -> Result<Job> {
     }
 }
 
+/// The example paths and rings against the library just written, as `eptick time` and
+/// `eptick ring` would time them.
+fn time_examples(job: &Job, build: &Path) -> Result<()> {
+    let listed = |folder: &str| -> Result<Vec<String>> {
+        let mut files: Vec<String> = std::fs::read_dir(folder)
+            .with_context(|| format!("{folder}: cannot read the examples"))?
+            .map(|entry| entry.map(|e| e.path().display().to_string()))
+            .collect::<std::io::Result<Vec<_>>>()?
+            .into_iter()
+            .filter(|name| name.ends_with(".toml"))
+            .collect();
+        files.sort();
+        if files.is_empty() {
+            bail!("{folder}: no examples");
+        }
+        Ok(files)
+    };
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+
+    let (text, timed) = eptick::calc::time::command(build, &listed("tests/cases/paths")?)?;
+    std::fs::write(reports.join("paths.md"), &text)?;
+    for (desc, result) in &timed {
+        println!("{}", eptick::calc::time::summary_line(desc, result));
+    }
+    let (text, rings) = eptick::ring::command(job, build, &listed("tests/cases/rings")?)?;
+    std::fs::write(reports.join("rings.md"), &text)?;
+    let failed_paths = timed.iter().filter(|(_, r)| r.is_err()).count();
+    let failed_rings = rings.iter().filter(|p| p.ours.is_err()).count();
+    if failed_paths + failed_rings > 0 {
+        bail!("{failed_paths} example paths and {failed_rings} rings could not be timed; see {}", reports.display());
+    }
+    println!("{} example paths timed, their SDF in {}; {} rings predicted", timed.len(), build.join("sdf").display(), rings.len());
+    Ok(())
+}
+
 fn main() {
     if let Err(error) = real_main() {
         eprintln!("eptick: {error:#}");
@@ -82,6 +119,7 @@ fn real_main() -> Result<()> {
             eptick::output::write_misses(&options.build, &results)?;
             if command == "run" {
                 eptick::output::write_library(&options.build, &job)?;
+                time_examples(&job, &options.build)?;
             }
             println!("{summary}");
             let excluded: usize = results.iter().map(|r: &CellResult| r.model.excluded.len()).sum();

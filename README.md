@@ -14,12 +14,14 @@ hold pairs at which clock-to-Q (for the latch, D-to-Q) is pushed out by that sam
 ## Commands
 
 ```
-cargo run --release -- run      # characterise the default job and write build/lib/tt/
+cargo run --release -- run      # characterise the default job, write build/lib/tt/, time the examples
 make check                      # the test command that CI runs
 ```
 
 `cargo run --release -- run JOB` takes another job, such as `jobs/ci.toml`. The default job is
-compiled into the binary from `jobs/default.toml`. A run writes:
+compiled into the binary from `jobs/default.toml`. A run then times the example paths of
+`tests/cases/paths/` and predicts the rings of `tests/cases/rings/` against the library it
+wrote, and fails if one of them cannot be timed. It writes:
 
 | path | contents |
 |---|---|
@@ -29,6 +31,8 @@ compiled into the binary from `jobs/default.toml`. A run writes:
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
 | `build/reports/misses.txt` | second calculations that disagree and parts left out, which `signoff/pending` must list, with a `left_out:cell` row for each cell left out of the libraries |
+| `build/reports/paths.md`, `build/sdf/` | the example paths, timed as `eptick time` times them, with an SDF each |
+| `build/reports/rings.md` | the example rings, predicted as `eptick ring` predicts them |
 | `build/cache/` | deck results by the SHA-256 of the deck text (`EPTICK_CACHE` names another folder) |
 
 ## Constraint tables
