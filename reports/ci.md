@@ -5,7 +5,8 @@ an empty HOME, on the 8-core development machine, called "the CI run" below. Eve
 of the characterisation was run afresh, because CI empties the deck cache first. The verify
 commands and `eptick second` then ran their own decks, except where the text says that the
 cache answered them with the characteriser's own decks. Where a figure comes from another run,
-the row names it.
+the row names it. A run on ba8676c, which followed (there `eptick run` also times the example
+paths and rings), printed the same counts and figures in 1146 s.
 
 ## Signoff
 
