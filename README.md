@@ -52,7 +52,8 @@ final, the tables are tested at seeded slew pairs drawn inside it and at the job
 `verify_pairs`, within 5 ps. A cell whose grid still misses at the cap, or whose test pairs
 miss, is left out of the library with the error. The CI job refines only the kit's first
 interval, 10 ps to 500 ps on both axes, because the whole grid of both sequential cells
-takes more than half an hour on eight cores; the default job refines the whole grid.
+takes 18255 transients (reports/ci.md), more than the CI sample's budget of 12,000; the
+default job refines the whole grid.
 
 A flip-flop's setup is the vertex of a least-squares parabola of `s + tcq` through five
 points, 1.25 ps apart, about its least D-to-Q point: the search's least point, or, where

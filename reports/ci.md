@@ -61,10 +61,13 @@ of 04a696e) to 2.05 fF, and B from 1.83 fF to 2.00 fF.
 
 ### Constraint grids
 
-The CI job refines the kit's first slew interval, 10 ps to 500 ps on both axes. Refining the
-whole kit grid to 1.5 ns (the default job) had not finished after 33 minutes on 8 cores in a
-run of `eptick run jobs/ci.toml` on commit 4a768f3 (then with the whole grid), outside CI,
-after 240 decks; that is why.
+The CI job refines the kit's first slew interval, 10 ps to 500 ps on both axes. The whole kit
+grid to 1.5 ns is beyond the CI budget. A run outside CI with the code of ba8676c (the CI job
+with the whole grid, constraints of `dfxtp_1` and `dlxtp_1` only, and the review's pairs at
+(1240.7 ps, 154.9 ps) and (704.6 ps, 831.0 ps) as fixed test pairs) took 190 decks and 18255
+transients. There `dlxtp_1` came to 9 by 8 values and passed all 7 test pairs, worst 2.00 ps,
+while `dfxtp_1` reached 9 by 9 with a `hold_rising` `fall_constraint` centre at (658.0 ps,
+754.9 ps) still 5.25 ps off, so its constraint arcs, and with them the cell, would be left out.
 
 | cell | clock slews (ps) | data slews (ps) | rounds | slew pairs | transients | median transients a predicted pair |
 |---|---|---|---|---|---|---|
