@@ -17,7 +17,7 @@ let const.busy = 1
 while (busy ne 0) and ({{guard}})
   while (hi - lo gt {{resolution}}) and (m lt {{max_steps}})
     let const.st = (lo + hi)/2
-    alterparam {{var}} = $&st
+    {{apply}}
     reset
     tran {{t_step}} {{t_stop}}
     {{measure}}
@@ -42,7 +42,7 @@ while (busy ne 0) and ({{guard}})
     if klo eq 0
       let const.st = lo
     end
-    alterparam {{var}} = $&st
+    {{apply}}
     reset
     tran {{t_step}} {{t_stop}}
     {{measure}}

@@ -62,9 +62,8 @@ while (cok ne 0) and (last eq 0)
     end
   end
 
-  * bisection: lo fails and hi passes. The predicted bracket is halved before any end is
-  * run; an end runs only where no step fell on its side, and one that agrees widens the
-  * bracket beyond it, four times as wide each time up to the wide bracket
+  * the point's bisection in the variable it varies, from the predicted bracket, widened
+  * where it must up to these ends
   if vary eq 1
     let const.wlo = tm
     let const.whi = send + {{span}}
@@ -72,101 +71,8 @@ while (cok ne 0) and (last eq 0)
     let const.wlo = hold - {{least_width}}
     let const.whi = hold + {{span}}
   end
-  let const.k = 0
-  let const.klo = 0
-  let const.khi = 0
-  let const.tries = 0
-  let const.width = hi - lo
-  let const.busy = 1
-  while (busy ne 0) and (cok ne 0)
-    let const.m = 0
-    while (hi - lo gt {{resolution}}) and (m lt {{max_steps}})
-      let const.st = (lo + hi)/2
-      if vary eq 1
-        let const.cs = st
-        let const.ch = fixed
-      else
-        let const.cs = fixed
-        let const.ch = st
-      end
-      alterparam s = $&cs
-      alterparam h = $&ch
-      reset
-      tran {{t_step}} {{t_stop}}
-      {{measure}}
-      let const.n = n + 1
-      let const.pass = {{pass}}
-      echo "eptick ctr edge={{edge}} vary=$&vary fixed=$&fixed at=$&st out=$&out dly=$&dly"
-      let const.k = k + 1
-      destroy all
-      if pass ne 0
-        let const.hi = st
-        let const.khi = 1
-      else
-        let const.lo = st
-        let const.klo = 1
-      end
-      let const.m = m + 1
-    end
-    let const.busy = 0
-    if (hi - lo le {{resolution}}) and ((klo eq 0) or (khi eq 0))
-      let const.st = hi
-      if klo eq 0
-        let const.st = lo
-      end
-      if vary eq 1
-        let const.cs = st
-        let const.ch = fixed
-      else
-        let const.cs = fixed
-        let const.ch = st
-      end
-      alterparam s = $&cs
-      alterparam h = $&ch
-      reset
-      tran {{t_step}} {{t_stop}}
-      {{measure}}
-      let const.n = n + 1
-      let const.pass = {{pass}}
-      echo "eptick ctr edge={{edge}} vary=$&vary fixed=$&fixed at=$&st out=$&out dly=$&dly"
-      let const.k = k + 1
-      destroy all
-      if klo eq 0
-        if pass eq 0
-          let const.klo = 1
-        else
-          if (tries lt {{max_widenings}}) and (lo gt wlo)
-            let const.width = 4*width
-            let const.hi = lo
-            let const.khi = 1
-            let const.lo = hi - width
-            if lo lt wlo
-              let const.lo = wlo
-            end
-            let const.tries = tries + 1
-            let const.busy = 1
-          end
-        end
-      else
-        if pass ne 0
-          let const.khi = 1
-        else
-          if (tries lt {{max_widenings}}) and (hi lt whi)
-            let const.width = 4*width
-            let const.lo = hi
-            let const.klo = 1
-            let const.hi = lo + width
-            if hi gt whi
-              let const.hi = whi
-            end
-            let const.tries = tries + 1
-            let const.busy = 1
-          end
-        end
-      end
-    end
-  end
-  if (klo eq 0) or (khi eq 0) or (hi - lo gt {{resolution}})
+{{point_search}}
+  if pok eq 0
     let const.cok = 0
   end
 
@@ -180,7 +86,7 @@ while (cok ne 0) and (last eq 0)
     let const.sb = fixed
     let const.hb = hi
   end
-  echo "eptick cpoint edge={{edge}} n=$&npts ok=$&cok s=$&sb h=$&hb branch=$&vary widened=$&tries transients=$&k"
+  echo "eptick cpoint edge={{edge}} n=$&npts ok=$&cok s=$&sb h=$&hb branch=$&vary widened=$&grown transients=$&k"
   if npts eq 0
     let const.send = sb + 3*{{span}}
   end

@@ -54,6 +54,7 @@ let dead = 0
 let grown = 0
 let busy = 0
 let wlo = 0
+let pok = 0
 let whi = 0
 let sa = 0
 let ha = 0

@@ -105,7 +105,7 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
                     &Bisection {
                         what,
                         kind,
-                        edge,
+                        edge: edge.name(),
                         var,
                         measure: &measure,
                         after: "",

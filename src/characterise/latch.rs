@@ -148,7 +148,7 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
                 &Bisection {
                     what: "setup, the least D-to-GATE time with D to Q at most the limit",
                     kind: "lsu",
-                    edge,
+                    edge: edge.name(),
                     var: "s",
                     measure: &measure_setup,
                     after: "let const.dq = dly + st",
@@ -167,7 +167,7 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
                 &Bisection {
                     what: "hold, the least time D stays after GATE falls with Q kept and no excursion",
                     kind: "lho",
-                    edge,
+                    edge: edge.name(),
                     var: "h",
                     measure: &measure_hold,
                     after: "",

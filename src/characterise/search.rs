@@ -115,18 +115,32 @@ pub(crate) fn contour_fragment(
 ) -> Result<String> {
     let mut contour: BTreeMap<String, String> = BTreeMap::new();
     contour.insert("edge".into(), edge.name().into());
-    contour.insert("measure".into(), measure.to_string());
     contour.insert("max_points".into(), trace.max_points.to_string());
-    contour.insert("max_steps".into(), limits.max_steps.to_string());
-    contour.insert("max_widenings".into(), MAX_WIDENINGS.to_string());
-    contour.insert("pass".into(), pass.to_string());
+    let point = Bisection {
+        what: "one contour point",
+        kind: "ctr",
+        edge: edge.name(),
+        var: "at",
+        measure,
+        after: "",
+        pass,
+        fields: "vary=$&vary fixed=$&fixed dly=$&dly",
+        result: "pok",
+        guard: "cok ne 0",
+        predicted: None,
+        wide: [0.0, 0.0],
+        t_step,
+        t_stop,
+    };
+    // the varied coordinate is s on the setup branch and h on the hold branch
+    let apply = "if vary eq 1\n  let const.cs = st\n  let const.ch = fixed\nelse\n  let const.cs = fixed\n  let const.ch = st\nend\nalterparam s = $&cs\nalterparam h = $&ch";
+    let brackets = ["lo", "hi", "wlo", "whi"].map(String::from);
+    contour.insert("point_search".into(), bisection_text(&point, apply, &brackets, limits)?);
     for (key, value) in [
         ("span", span),
         ("first_step", span * trace.first_step_share),
         ("least_width", trace.least_width),
         ("resolution", limits.resolution),
-        ("t_step", t_step),
-        ("t_stop", t_stop),
     ] {
         contour.insert(key.into(), num(value));
     }
@@ -315,8 +329,9 @@ pub fn pair_records(records: &[Record], id: usize) -> Result<Vec<Record>> {
 pub(crate) struct Bisection<'a> {
     pub what: &'a str,
     pub kind: &'a str,
-    pub edge: Edge,
-    /// the parameter bisected, s or h
+    /// echoed with each step: the D edge, or another label of the search
+    pub edge: &'a str,
+    /// the parameter bisected, s or h, or the name echoed for the bisected value
     pub var: &'a str,
     pub measure: &'a str,
     /// control lines after each measurement, before the pass test
@@ -335,12 +350,24 @@ pub(crate) struct Bisection<'a> {
 }
 
 pub(crate) fn bisection(b: &Bisection, limits: &SearchLimits) -> Result<String> {
+    // a predicted bracket stays inside the wide one, which keeps the stimulus in order
+    let predicted = b.predicted.map(|p| [p[0].max(b.wide[0]), p[1].min(b.wide[1])]).filter(|p| p[0] < p[1]);
+    let first = predicted.unwrap_or(b.wide);
+    let apply = format!("alterparam {} = $&st", b.var);
+    let brackets = [num(first[0]), num(first[1]), num(b.wide[0]), num(b.wide[1])];
+    bisection_text(b, &apply, &brackets, limits)
+}
+
+/// The bisection with its brackets as deck expressions (numbers, or variables the deck set
+/// before it) and `apply` as the lines that set the circuit to the step `st`.
+pub(crate) fn bisection_text(b: &Bisection, apply: &str, brackets: &[String; 4], limits: &SearchLimits) -> Result<String> {
     let mut params: BTreeMap<String, String> = BTreeMap::new();
     for (key, value) in [
         ("what", b.what),
         ("kind", b.kind),
-        ("edge", b.edge.name()),
+        ("edge", b.edge),
         ("var", b.var),
+        ("apply", apply),
         ("measure", b.measure),
         ("after", b.after),
         ("pass", b.pass),
@@ -350,20 +377,12 @@ pub(crate) fn bisection(b: &Bisection, limits: &SearchLimits) -> Result<String> 
     ] {
         params.insert(key.into(), value.to_string());
     }
-    // a predicted bracket stays inside the wide one, which keeps the stimulus in order
-    let predicted = b.predicted.map(|p| [p[0].max(b.wide[0]), p[1].min(b.wide[1])]).filter(|p| p[0] < p[1]);
-    let first = predicted.unwrap_or(b.wide);
     params.insert("max_steps".into(), limits.max_steps.to_string());
     params.insert("max_widenings".into(), MAX_WIDENINGS.to_string());
-    for (key, value) in [
-        ("lo", first[0]),
-        ("hi", first[1]),
-        ("wide_lo", b.wide[0]),
-        ("wide_hi", b.wide[1]),
-        ("resolution", limits.resolution),
-        ("t_step", b.t_step),
-        ("t_stop", b.t_stop),
-    ] {
+    for (key, value) in ["lo", "hi", "wide_lo", "wide_hi"].iter().zip(brackets) {
+        params.insert(key.to_string(), value.clone());
+    }
+    for (key, value) in [("resolution", limits.resolution), ("t_step", b.t_step), ("t_stop", b.t_stop)] {
         params.insert(key.into(), num(value));
     }
     spice::render(spice::template("bisect")?, &params)
@@ -562,7 +581,7 @@ mod tests {
         let b = Bisection {
             what: "capture boundary",
             kind: "tm",
-            edge: Edge::Rise,
+            edge: "rise",
             var: "s",
             measure: "* measure",
             after: "",

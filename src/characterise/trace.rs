@@ -106,7 +106,7 @@ pub fn read(
 mod tests {
     use super::*;
     use crate::spice::{self, num};
-    use std::collections::BTreeMap;
+    use super::super::search::contour_fragment;
 
     /// A stand-in cell for the tracer's own logic: clock-to-Q is tcq0 + c0 (a/(s - s0) +
     /// b/(h - h0)), so the contour at pushout c is a/(s - s0) + b/(h - h0) = c/c0, and no
@@ -141,20 +141,11 @@ mod tests {
             a = num(model.a),
             b = num(model.b)
         );
-        let mut params: BTreeMap<String, String> = BTreeMap::new();
-        params.insert("edge".into(), "rise".into());
-        params.insert("measure".into(), measure);
-        params.insert("max_points".into(), max_points.to_string());
-        params.insert("max_steps".into(), "16".into());
-        params.insert("max_widenings".into(), super::super::search::MAX_WIDENINGS.to_string());
-        params.insert("pass".into(), constraint::FLOP_PASS.into());
-        for (key, value) in [("span", 150e-12), ("first_step", 25e-12), ("least_width", 2e-12), ("resolution", 0.25e-12), ("t_step", 1e-9), ("t_stop", 4e-9)] {
-            params.insert(key.into(), num(value));
-        }
-        let fragment = spice::render(spice::template("flop_contour").unwrap(), &params).unwrap();
+        let trace = TraceLimits { max_points, ..TraceLimits::default() };
+        let fragment = contour_fragment(Edge::Rise, &measure, constraint::FLOP_PASS, 150e-12, &trace, &SearchLimits::default(), 1e-9, 4e-9).unwrap();
         let setup = model.s0 + model.a / model.k();
         let hold = model.h0 + model.b / model.k();
-        let state: String = ["n", "hold", "cok", "npts", "branch", "step", "last", "vary", "fixed", "pred", "w", "tries", "j", "m", "sa", "ha", "sb", "hb", "send", "ds", "dh", "dsp", "dhp", "turn", "cs", "ch", "k", "ends", "st", "pass", "lo", "klo", "khi", "busy", "wlo", "whi", "width"]
+        let state: String = ["n", "hold", "cok", "npts", "branch", "step", "last", "vary", "fixed", "pred", "w", "tries", "j", "m", "sa", "ha", "sb", "hb", "send", "ds", "dh", "dsp", "dhp", "turn", "cs", "ch", "k", "ends", "st", "pass", "lo", "klo", "khi", "busy", "wlo", "whi", "width", "pok", "grown", "dead"]
             .iter()
             .map(|v| format!("let {v} = 0\n"))
             .collect();

@@ -8,7 +8,7 @@
 use crate::calc::path::{PathDesc, Scheme};
 use crate::cell::CellDesc;
 use crate::characterise::ramp::{self, Edge};
-use crate::characterise::search::{search_verdict, SearchLimits, Verdict};
+use crate::characterise::search::{self, search_verdict, Bisection, SearchLimits, Verdict};
 use crate::characterise::{self, Setting};
 use crate::job::Job;
 use crate::model::Conditions;
@@ -747,36 +747,26 @@ fn single(kind: &str, what: &str, values: &Values, measure: &str, fields: &str, 
 
 #[allow(clippy::too_many_arguments)]
 fn bisection(kind: &str, what: &str, var: &str, bracket: [f64; 2], start: &Values, run_kind: Kind, measure: &str, fields: &str, stop: f64, limits: &SearchLimits) -> Result<String> {
-    let mut params: BTreeMap<String, String> = BTreeMap::new();
     let others: Vec<String> = ["tc", "tn", "sk"].iter().filter(|n| **n != var).map(|n| format!("{n}=$&{n}v")).collect();
-    for (key, value) in [
-        ("what", what.to_string()),
-        ("kind", kind.to_string()),
-        ("edge", run_kind.name().to_string()),
-        ("var", var.to_string()),
-        ("measure", format!("let const.{var}v = st\n{measure}")),
-        ("after", String::new()),
-        ("pass", "out eq 1".to_string()),
-        ("fields", format!("{} {fields}", others.join(" "))),
-        ("result", "found".to_string()),
-        ("guard", "1".to_string()),
-        ("max_steps", limits.max_steps.to_string()),
-        ("max_widenings", crate::characterise::search::MAX_WIDENINGS.to_string()),
-    ] {
-        params.insert(key.into(), value);
-    }
-    for (key, value) in [
-        ("lo", bracket[0]),
-        ("hi", bracket[1]),
-        ("wide_lo", bracket[0]),
-        ("wide_hi", bracket[1]),
-        ("resolution", limits.resolution),
-        ("t_step", T_STEP),
-        ("t_stop", stop),
-    ] {
-        params.insert(key.into(), num(value));
-    }
-    Ok(format!("* {what}\n{}{}", set(start), spice::render(spice::template("bisect")?, &params)?))
+    let measure = format!("let const.{var}v = st\n{measure}");
+    let fields = format!("{} {fields}", others.join(" "));
+    let search = Bisection {
+        what,
+        kind,
+        edge: run_kind.name(),
+        var,
+        measure: &measure,
+        after: "",
+        pass: "out eq 1",
+        fields: &fields,
+        result: "found",
+        guard: "1",
+        predicted: None,
+        wide: bracket,
+        t_step: T_STEP,
+        t_stop: stop,
+    };
+    Ok(format!("* {what}\n{}{}", set(start), search::bisection(&search, limits)?))
 }
 
 pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc, prediction: &PathPrediction, limits: &SearchLimits) -> Result<(Deck, Circuit, Plan)> {
