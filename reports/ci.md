@@ -5,8 +5,9 @@ an empty HOME, on the 8-core development machine, called "the CI run" below. Eve
 of the characterisation was run afresh, because CI empties the deck cache first. The verify
 commands and `eptick second` then ran their own decks, except where the text says that the
 cache answered them with the characteriser's own decks. Where a figure comes from another run,
-the row names it. A run on ba8676c, which followed (there `eptick run` also times the example
-paths and rings), printed the same counts and figures in 1146 s.
+the row names it. Runs on ba8676c (there `eptick run` also times the example paths and rings)
+and on d6dd6b8 (one bisection template for every search) printed the same counts and figures
+in 1146 s and 1132 s.
 
 ## Signoff
 
