@@ -49,9 +49,12 @@ pub fn least_nonoverlap(thold: f64, tccq: f64, tcd: f64, tskew: f64) -> f64 {
 
 // pulsed latches
 
-/// Max-delay: tpd <= Tc - max(tpdq, tpcq + tsetup - tpw + tskew).
-pub fn pulsed_setup_slack(period: f64, tpdq: f64, tpcq: f64, tsetup: f64, tpw: f64, tskew: f64, tpd: f64) -> f64 {
-    period - tpdq.max(tpcq + tsetup - tpw + tskew) - tpd
+/// Max-delay: tpd <= Tc - max(tpdq, tpcq + tsetup - tpw + tskew). The tpdq term stands for
+/// data that reach the launching latch while it is open and pass on through D; `tpdq` is
+/// None where no data do, as for a latch launching the path's settled input.
+pub fn pulsed_setup_slack(period: f64, tpdq: Option<f64>, tpcq: f64, tsetup: f64, tpw: f64, tskew: f64, tpd: f64) -> f64 {
+    let clocked = tpcq + tsetup - tpw + tskew;
+    period - tpdq.map_or(clocked, |tpdq| tpdq.max(clocked)) - tpd
 }
 
 /// Min-delay: tcd >= thold - tccq + tpw + tskew.
@@ -85,6 +88,11 @@ pub struct Borrow {
 pub fn borrow(arrival: f64, bound: f64) -> Borrow {
     let need = arrival.max(0.0);
     Borrow { arrival, need, bound, taken: need.min(bound).max(0.0), slack: bound - arrival }
+}
+
+/// The borrow with the least slack.
+pub fn worse_borrow(borrows: &[Borrow]) -> Option<Borrow> {
+    borrows.iter().copied().reduce(|a, b| if b.slack < a.slack { b } else { a })
 }
 
 /// One segment as the borrowing walk sees it: its launching latch's clock-to-Q and D-to-Q by
@@ -256,6 +264,8 @@ pub struct SegmentResult {
     /// the min-delay row by D's edge
     pub hold_slack: Edges,
     pub borrow: Option<Borrow>,
+    /// pulsed only: the borrow of D rise and of D fall, each against its own bound
+    pub borrows: Vec<Borrow>,
     /// two-phase only
     pub least_nonoverlap: Option<f64>,
     /// by D's edge, from the launching clock edge's 50 % point: clock-to-Q and the stage
@@ -319,8 +329,10 @@ pub struct PathTiming {
     pub least_period: f64,
     pub least_nonoverlap: Option<f64>,
     pub pick: PickOutcome,
-    /// latch schemes: the borrowing walk at the path's period, None when it did not settle
+    /// two-phase only: the borrowing walk at the path's period, None when it did not settle
     pub walk: Option<Walk>,
+    /// pulsed only: the least period of a pipeline of like segments, by the whole row
+    pub pipeline_period: Option<f64>,
 }
 
 impl PathTiming {
@@ -365,6 +377,7 @@ fn base(timing: SegmentTiming, constraints: Constraints) -> SegmentResult {
         setup_slack: None,
         hold_slack: Edges::default(),
         borrow: None,
+        borrows: Vec::new(),
         least_nonoverlap: None,
     }
 }
@@ -464,7 +477,7 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 }
             };
             let setup_slack = segment.setup_slack.unwrap().min();
-            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None })
+            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None, pipeline_period: None })
         }
 
         Scheme::TwoPhase => {
@@ -536,34 +549,58 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 least_nonoverlap: Some(least_nonoverlap),
                 pick: PickOutcome::NotApplicable,
                 walk,
+                pipeline_period: None,
             })
         }
 
         Scheme::Pulsed => {
             let width = path.pulse_width.expect("checked by the path reader");
             let (here, timing, constraints) = timed.pop().expect("one segment");
-            // In a pipeline of such segments the launching latch's D sees what this
-            // segment's capturing D sees, so its D-to-Q is taken at that slew.
             let dq = data_to_q(&elements[0].0, timing.data_slew, timing.launch_load(), &here)?;
             let mut segment = base(timing, constraints);
             segment.data_to_q = Some(dq);
             let (setup, hold) = (constraints.setup, constraints.hold);
             let (tcq, tpd) = (segment.timing.launch_delay, segment.timing.stage_delay);
-            let tdq = by_edge(|d| segment.data_to_q_for(d).unwrap());
-            let setup_at = |tc: f64| by_edge(|d| pulsed_setup_slack(tc, tdq.get(d), tcq.get(d), setup.get(d), width, skew, tpd.get(d)));
-            segment.setup_slack = Some(setup_at(period));
+            let bound = by_edge(|d| pulsed_borrow_bound(width, setup.get(d), skew));
+            let chain = segment.timing.arrival();
             segment.hold_slack = by_edge(|d| pulsed_hold_slack(hold.get(d), tcq.get(d), width, skew, tpd.get(d)));
-            let hops = [hop(&segment)];
-            let borrow_at = |tc: f64| {
-                let arrival = borrow_walk(tc, &hops).map_or(f64::INFINITY, |walk| walk.arrival[0]);
-                borrow(arrival, pulsed_borrow_bound(width, setup.max(), skew))
-            };
-            segment.borrow = Some(borrow_at(period));
-            let works = |tc: f64| tc > width && setup_at(tc).min() >= 0.0 && borrow_at(tc).slack >= 0.0;
+
+            // The path's input settles while the pulse is low, so the launching latch sends it
+            // on its clock and no data pass through it while it is open: the row's tpdq term
+            // does not apply, and each D edge arrives Tc after the launch less its chain.
+            let setup_at = |tc: f64| by_edge(|d| pulsed_setup_slack(tc, None, tcq.get(d), setup.get(d), width, skew, tpd.get(d)));
+            let borrows_at = |tc: f64| vec![borrow(chain.rise - tc, bound.rise), borrow(chain.fall - tc, bound.fall)];
+            segment.setup_slack = Some(setup_at(period));
+            segment.borrows = borrows_at(period);
+            segment.borrow = worse_borrow(&borrows_at(period));
+            let works = |tc: f64| tc > width && setup_at(tc).min() >= 0.0 && borrows_at(tc).iter().all(|b| b.slack >= 0.0);
             let least = least_period(width, period, works)?;
+
+            // In a pipeline of like segments each latch's D arrives as this capturing D does
+            // and may pass through while the latch is open: the whole row, with the launching
+            // latch's D-to-Q at this segment's D slews, and the borrowing walk round one segment.
+            let through = by_edge(|d| segment.data_to_q_for(d).unwrap());
+            let hops = [hop(&segment)];
+            let pipeline = |tc: f64| {
+                let row = by_edge(|d| pulsed_setup_slack(tc, Some(through.get(d)), tcq.get(d), setup.get(d), width, skew, tpd.get(d)));
+                let arrival = borrow_walk(tc, &hops).map_or(Edges::new(f64::INFINITY, f64::INFINITY), |walk| walk.by_edge[0]);
+                tc > width && row.min() >= 0.0 && borrow(arrival.rise, bound.rise).slack >= 0.0 && borrow(arrival.fall, bound.fall).slack >= 0.0
+            };
+            let pipeline_period = least_period(width, period, pipeline)?;
             let (setup_slack, hold_slack) = (segment.setup_slack.unwrap().min(), segment.hold_slack.min());
-            let walk = borrow_walk(period, &hops);
-            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick: PickOutcome::NotApplicable, walk })
+            Ok(PathTiming {
+                path: path.clone(),
+                segments: vec![segment],
+                loop_slack: None,
+                loop_inverts: false,
+                setup_slack,
+                hold_slack,
+                least_period: least,
+                least_nonoverlap: None,
+                pick: PickOutcome::NotApplicable,
+                walk: None,
+                pipeline_period: Some(pipeline_period),
+            })
         }
     }
 }
@@ -626,14 +663,26 @@ mod tests {
     #[test]
     fn pulsed_rows() {
         // overhead max(220, 190 + 60 - 150 + 10) = 220: 1000 - 220 - 700 = 80 ps
-        assert!(near(pulsed_setup_slack(1000.0 * PS, 220.0 * PS, 190.0 * PS, 60.0 * PS, 150.0 * PS, 10.0 * PS, 700.0 * PS), 80.0 * PS));
+        assert!(near(pulsed_setup_slack(1000.0 * PS, Some(220.0 * PS), 190.0 * PS, 60.0 * PS, 150.0 * PS, 10.0 * PS, 700.0 * PS), 80.0 * PS));
         // a narrow pulse makes the second term the larger: max(220, 190 + 60 - 10 + 10 = 250), so 1000 - 250 - 750.1 = -0.1 ps
-        assert!(near(pulsed_setup_slack(1000.0 * PS, 220.0 * PS, 190.0 * PS, 60.0 * PS, 10.0 * PS, 10.0 * PS, 750.1 * PS), -0.1 * PS));
+        assert!(near(pulsed_setup_slack(1000.0 * PS, Some(220.0 * PS), 190.0 * PS, 60.0 * PS, 10.0 * PS, 10.0 * PS, 750.1 * PS), -0.1 * PS));
+        // launched from a settled input there is no tpdq term: 1000 - 110 - 700 = 190 ps, and a
+        // tpd of 890.1 ps fails by 0.1 ps
+        assert!(near(pulsed_setup_slack(1000.0 * PS, None, 190.0 * PS, 60.0 * PS, 150.0 * PS, 10.0 * PS, 700.0 * PS), 190.0 * PS));
+        assert!(near(pulsed_setup_slack(1000.0 * PS, None, 190.0 * PS, 60.0 * PS, 150.0 * PS, 10.0 * PS, 890.1 * PS), -0.1 * PS));
         // min-delay: 250 - (-100 - 180 + 150 + 10) = 370 ps, and tcd 0.1 ps short of -120 ps fails
         assert!(near(pulsed_hold_slack(-100.0 * PS, 180.0 * PS, 150.0 * PS, 10.0 * PS, 250.0 * PS), 370.0 * PS));
         assert!(near(pulsed_hold_slack(-100.0 * PS, 180.0 * PS, 150.0 * PS, 10.0 * PS, -120.1 * PS), -0.1 * PS));
         // borrow bound: 150 - (60 + 10) = 80 ps
         assert!(near(pulsed_borrow_bound(150.0 * PS, 60.0 * PS, 10.0 * PS), 80.0 * PS));
+    }
+
+    #[test]
+    fn the_worse_borrow_has_the_least_slack() {
+        let (tight, loose) = (borrow(30.0 * PS, 40.0 * PS), borrow(-20.0 * PS, 80.0 * PS));
+        assert_eq!(worse_borrow(&[tight, loose]), Some(tight));
+        assert_eq!(worse_borrow(&[loose, tight]), Some(tight));
+        assert_eq!(worse_borrow(&[]), None);
     }
 
     #[test]

@@ -245,12 +245,29 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         }
         Scheme::Pulsed => {
             let segment = &timed.segments[0];
-            let _ = writeln!(out, "| max-delay | tpd <= Tc - max(tpdq, tpcq + tsetup - tpw + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+            let _ = writeln!(
+                out,
+                "| max-delay, launched from the settled input, so without tpdq | tpd <= Tc - max(tpdq, tpcq + tsetup - tpw + tskew) | {} |",
+                edges(segment.setup_slack.unwrap_or_default())
+            );
             let _ = writeln!(out, "| min-delay | tcd >= thold - tccq + tpw + tskew | {} |", edges(segment.hold_slack));
         }
     }
     for (k, segment) in timed.segments.iter().enumerate() {
-        if let Some(borrow) = segment.borrow {
+        if let [rise, fall] = segment.borrows[..] {
+            let _ = writeln!(
+                out,
+                "| borrow, segment {k} | arrival from the opening edge <= tpw - (tsetup + tskew): D rise {} <= {} ps, {} ps borrowed; D fall {} <= {} ps, {} ps borrowed | {} | {} |",
+                ps(rise.arrival),
+                ps(rise.bound),
+                ps(rise.taken),
+                ps(fall.arrival),
+                ps(fall.bound),
+                ps(fall.taken),
+                ps(rise.slack),
+                ps(fall.slack)
+            );
+        } else if let Some(borrow) = segment.borrow {
             let bound = if path.scheme == Scheme::TwoPhase { "Tc/2 - (tsetup + tnonoverlap + tskew)" } else { "tpw - (tsetup + tskew)" };
             let _ = writeln!(
                 out,
@@ -262,7 +279,7 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             );
         }
     }
-    if timed.segments[0].data_to_q.is_some() {
+    if path.scheme == Scheme::TwoPhase {
         match &timed.walk {
             None => {
                 let _ = writeln!(out, "\nThe data come later every cycle, so no borrow is bounded.");
@@ -280,6 +297,13 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         }
     }
     let _ = writeln!(out, "\nThe least period that meets every row is {} ps.", ps(timed.least_period));
+    if let Some(pipeline) = timed.pipeline_period {
+        let _ = writeln!(
+            out,
+            "In a pipeline of like segments, where each latch's D arrives as this capturing D does and may pass through while the latch is open, the whole row with tpdq and the borrowing walk ask for {} ps.",
+            ps(pipeline)
+        );
+    }
     if let Some(nonoverlap) = timed.least_nonoverlap {
         let _ = writeln!(out, "The least nonoverlap that meets both min-delay rows is {} ps (a negative value is an overlap).", ps(nonoverlap));
     }
@@ -635,13 +659,29 @@ capture = { cell = "dlat" }
         let path = PathDesc::parse(text, "test").unwrap();
         let timed = time_path(&library, &path).unwrap();
         let segment = &timed.segments[0];
-        // the max-delay row by hand from the segment's figures, edge by edge
-        let row = |d: bool| {
-            let overhead = segment.data_to_q_for(d).unwrap().max(segment.launch_for(d) + segment.constraints.setup.get(d) - 150.0 * PS + path.skew);
-            path.period - overhead - segment.timing.stage_delay.get(d)
-        };
+        // the max-delay row by hand from the segment's figures, edge by edge: the settled input
+        // is launched on the clock, so tpdq has no part in it
+        let row = |d: bool| path.period - (segment.launch_for(d) + segment.constraints.setup.get(d) - 150.0 * PS + path.skew) - segment.timing.stage_delay.get(d);
         assert!((timed.setup_slack - row(true).min(row(false))).abs() < 1e-6 * PS);
         assert!(timed.least_period < path.period && timed.passes());
+        // each edge's borrow: its arrival from the capturing latch's opening against its bound
+        let bound = |d: bool| 150.0 * PS - (segment.constraints.setup.get(d) + path.skew);
+        for (borrow, d) in segment.borrows.iter().zip([true, false]) {
+            assert!((borrow.arrival - (segment.arrival.get(d) - path.period)).abs() < 1e-6 * PS);
+            assert!((borrow.slack - (bound(d) - borrow.arrival)).abs() < 1e-6 * PS);
+        }
+        // at the least period the worse edge has no slack left, and 0.1 ps less fails
+        let mut fast = path.clone();
+        fast.period = timed.least_period;
+        let at = time_path(&library, &fast).unwrap();
+        assert!(at.setup_slack >= 0.0 && at.setup_slack < 1e-3 * PS, "{:e}", at.setup_slack);
+        fast.period -= 0.1 * PS;
+        assert!(!time_path(&library, &fast).unwrap().passes());
+        // a pipeline of like segments takes the whole row, so it needs no less
+        let pipeline = timed.pipeline_period.unwrap();
+        assert!(pipeline >= timed.least_period);
+        let whole = |d: bool| segment.data_to_q_for(d).unwrap().max(segment.launch_for(d) + segment.constraints.setup.get(d) - 150.0 * PS + path.skew) + segment.timing.stage_delay.get(d);
+        assert!(pipeline >= whole(true).max(whole(false)) - 1e-3 * PS);
     }
 
     #[test]

@@ -488,7 +488,8 @@ impl Ramps {
 
 /// The ideal sources of a path. Flip-flops: the launching clock, the capturing clock moved by
 /// sk, and the launching D, which changes mid-cycle. Pulsed: the same with pulses of the
-/// described width, D changing in the middle of the low time. Two-phase: phase 1 rises at
+/// described width, D changing in the middle of the low time, so that the launching latch
+/// takes it on its clock, as the calculator has it. Two-phase: phase 1 rises at
 /// each cycle's start and phase 2 half a cycle later; each falls tn before the other rises,
 /// moved by sk.
 pub fn waves(path: &PathDesc, ramps: Ramps, vdd: f64) -> Vec<Wave> {

@@ -1,4 +1,5 @@
-# dlxtp_1 to dlxtp_1 through four inv_1, both clocked by an ideal 150 ps pulse
+# dlxtp_1 to dlxtp_1 through four inv_1, both clocked by an ideal 150 ps pulse; the launching
+# latch's D is the path's input, which settles while the pulse is low
 name = "pulsed"
 scheme = "pulsed"
 period = 1.0e-9

@@ -137,10 +137,12 @@ load outside a table stops the path with the stage named. Each row of the sequen
 inequalities (Sequential Circuit Design, section "Summary") is then worked for each D edge
 with the numbers of the chain of edges that ends in it, and the worse edge gives the path's
 slack. Setup and hold are looked up at the clock slew and the D slew the path gives. For the
-latch schemes, the borrow is found by passing the data round the loop (or, for pulsed
-latches, along a pipeline of copies of the path) until it repeats, with each latch sending
-on at the later of its clock-to-Q and the arrival at D plus D-to-Q. A path that needs more
-than the bound fails. A two-phase loop that inverts carries each edge every other cycle, so
+two-phase loop, the borrow is found by passing the data round the loop until it repeats, with
+each latch sending on at the later of its clock-to-Q and the arrival at D plus D-to-Q. A
+pulsed-latch path is launched from its input, which settles while the pulse is low, so its
+launching latch sends on its clock and the row's `tpdq` term does not apply; the report also
+gives the least period of a pipeline of like segments, where data may pass through each latch
+while it is open and the whole row holds. A path that needs more than the bound fails. A two-phase loop that inverts carries each edge every other cycle, so
 lateness gained in one cycle is made up in the next, and its max-delay row is held for the
 mean of the two cycles.
 
