@@ -681,7 +681,7 @@ capture = { cell = "dlat" }
         let pipeline = timed.pipeline_period.unwrap();
         assert!(pipeline >= timed.least_period);
         let whole = |d: bool| segment.data_to_q_for(d).unwrap().max(segment.launch_for(d) + segment.constraints.setup.get(d) - 150.0 * PS + path.skew) + segment.timing.stage_delay.get(d);
-        assert!(pipeline >= whole(true).max(whole(false)) - 1e-3 * PS);
+        assert!((pipeline - whole(true).max(whole(false))).abs() < 1e-3 * PS, "{pipeline:e}");
     }
 
     #[test]
