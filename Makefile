@@ -6,9 +6,9 @@ LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
 
-.PHONY: check build unit characterise second verify readcheck sdfcheck signoff pending bench
+.PHONY: check build unit characterise second verify readcheck mapcheck sdfcheck signoff pending bench
 
-check: build unit characterise second verify readcheck sdfcheck signoff pending
+check: build unit characterise second verify readcheck mapcheck sdfcheck signoff pending
 
 build:
 	cargo build --release --locked
@@ -39,6 +39,10 @@ readcheck:
 	EPTICK_LIB=$(CONTOUR_LIB) sta -no_init -exit tcl/read_lib.tcl
 	yosys -q -s yosys/read_lib.ys -p "read_liberty -lib $(CONTOUR_LIB)"
 	@echo "OpenSTA and Yosys read both libraries without a warning"
+
+# Yosys maps tests/cases/pipeline/ onto the library
+mapcheck:
+	EPTICK_LIB=$(LIB) yosys -q -c yosys/map_pipeline.tcl
 
 # OpenSTA times every path with its SDF; each NAME.sdf needs NAME.v, NAME.sdc, NAME.offpath
 # (arcs the path never uses) and NAME.arrival (the latest arrival at the capturing D in ns)

@@ -35,6 +35,19 @@ wrote, and fails if one of them cannot be timed. It writes:
 | `build/reports/rings.md` | the example rings, predicted as `eptick ring` predicts them |
 | `build/cache/` | deck results by the SHA-256 of the deck text (`EPTICK_CACHE` names another folder) |
 
+`make check` runs these targets in order and stops at the first one that fails:
+
+| target | runs |
+|---|---|
+| `build`, `unit` | `cargo build` and `cargo test`, both with `--release --locked` |
+| `characterise` | `eptick run jobs/ci.toml`, with the deck cache emptied first |
+| `second`, `verify` | the direct checks, and the whole rings and paths on the kit's netlists |
+| `readcheck` | OpenSTA and Yosys read both libraries, and fail on any warning |
+| `mapcheck` | Yosys maps the pipeline of `tests/cases/pipeline/` onto the library (see "Mapping") |
+| `sdfcheck` | OpenSTA times each path with its SDF (see "SDF") |
+| `signoff` | `signoff run signoff/eptick.toml` |
+| `pending` | `eptick pending` on the list of what is not built yet |
+
 ## Constraint tables
 
 Setup and hold tables start on the kit's constraint grid (10 ps, 500 ps and 1.5 ns for both
@@ -193,6 +206,32 @@ OpenSTA read each set (`tcl/sdf_check.tcl`), and fails on any warning or error, 
 the path that the SDF leaves unannotated (OpenSTA would quietly take the Liberty's value), and
 on an arrival more than 1 ps from the calculator's.
 
+## Mapping
+
+`make mapcheck` has Yosys synthesise `tests/cases/pipeline/pipeline.sv` onto the written
+library with `yosys/map_pipeline.tcl`. The design has a register pipeline of rising-edge
+flip-flops with a little logic between the stages, and a two-phase latch section whose latches
+are open on `phi1`, `phi2` and `phi1` again. Nothing in it has a reset, because the CI library
+has no reset flip-flop. It is SystemVerilog, read by `read_slang` with every frontend warning
+turned on and made an error.
+
+`dfflibmap` maps the flip-flops and latches from the library's `ff` and `latch` groups, so
+`$_DFF_P_` becomes `dfxtp_1` and `$_DLATCH_P_` becomes `dlxtp_1`. ABC refuses a Liberty file
+with fewer than three classes of logic function, and the CI library has two (the inverters and
+`nand2_1`), so `abc -liberty` cannot map the logic. Instead `abc -g NAND` maps it onto NAND
+gates and inverters, and `cellmatch` picks the library cells with the same truth tables for
+them (`yosys/gates.v` describes the two gates). A library cell whose `function` is wrong is
+therefore never picked.
+
+The script prints the number of instances of each cell. It fails on any Yosys warning, on a
+cell that the library lacks or that Yosys left as one of its own internal cells, and on an
+instance whose pins its library cell does not have. It also fails when the numbers of
+flip-flops and latches differ from the ones the top module asks for in its `flip_flops` and
+`latches` attributes, which catches a flip-flop mapped to a latch and a latch that was lost.
+`EPTICK_DESIGN` names another design, whose top module must be named like its file.
+`tests/cases/pipeline/nokit_reset.sv`, a flip-flop with an asynchronous reset, must fail, and
+`tests/map_pipeline.rs` runs it together with planted faults in the design and the library.
+
 ## What the project needs on the machine
 
 | tool | used for |
@@ -200,7 +239,7 @@ on an arrival more than 1 ps from the calculator's.
 | ngspice 45 | every measurement |
 | the SkyWater PDK in `$PDK_ROOT` (default `/opt/pdk`) | `sky130A` netlists, models, Liberty header and LEF |
 | Rust (cargo) | the characteriser |
-| OpenSTA (`sta`) and Yosys | the read checks on the written library |
+| OpenSTA (`sta`) and Yosys | the read and mapping checks on the written library |
 | `signoff` | the project's sign-off |
 
 The sign-off is `signoff run signoff/eptick.toml`. Only a last line of `SIGNOFF PASS` is
@@ -233,9 +272,9 @@ field of the key, as in `left_out:arc:sky130_fd_sc_hd__inv_1:A-Y` or
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions: function, pins and every arc in Liberty's names |
 | `jobs/` | what to characterise (`ci.toml` is the fixed CI sample) |
-| `tcl/`, `yosys/` | the OpenSTA and Yosys read checks |
+| `tcl/`, `yosys/` | the OpenSTA and Yosys read checks, and the mapping check |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/` | the CI library as committed, which signoff holds to the one CI builds |
-| `tests/` | integration tests, `tests/cases/` (inputs we write, the rings among them) and `tests/faults/` (deliberate test bugs) |
+| `tests/` | integration tests, `tests/cases/` (inputs we write, the rings and the pipeline among them) and `tests/faults/` (deliberate test bugs) |
 | `doc/` | the design review table |
 | `reports/` | short reports of CI runs |
