@@ -6,9 +6,9 @@ LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
 
-.PHONY: check build unit characterise second verify readcheck sdfcheck signoff pending bench
+.PHONY: check build unit characterise second verify readcheck sdfcheck signoff report pending bench
 
-check: build unit characterise second verify readcheck sdfcheck signoff pending
+check: build unit characterise second verify readcheck sdfcheck signoff report pending
 
 build:
 	cargo build --release --locked
@@ -56,6 +56,10 @@ sdfcheck:
 signoff:
 	signoff run signoff/eptick.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
 	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF PASS' || { echo "signoff did not pass (exit $$status)"; exit 1; }
+
+# kit errors by arc class from signoff's reference table, and its two kit medians worked again
+report: build
+	$(EPTICK) report
 
 # the pending list against the libraries, contours and misses this build wrote
 pending: build

@@ -9,6 +9,7 @@ pub mod model;
 pub mod netlist;
 pub mod output;
 pub mod pending;
+pub mod report;
 pub mod ring;
 pub mod second;
 pub mod spice;

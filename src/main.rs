@@ -22,7 +22,11 @@ commands:
                        time paths against a written library (default build/lib/tt/) and its contours
   pending LIST --lib FILE [--lib FILE...] --contours CSV MISSES...
                        print the pending list and hold it to the libraries, contours.csv and misses
-                       this build wrote (a library named *_contours is taken as the contour library)";
+                       this build wrote (a library named *_contours is taken as the contour library)
+  report [--signoff DIR]
+                       kit errors by arc class from signoff's report.json and reference table
+                       (default DIR: signoff/eptick under the build folder), and signoff's two
+                       kit medians worked again from the table";
 
 struct Options {
     workers: usize,
@@ -228,6 +232,31 @@ fn real_main() -> Result<()> {
             print!("{}", report.text());
             if !report.problems.is_empty() {
                 bail!("the pending check fails on {} problems, listed above", report.problems.len());
+            }
+            Ok(())
+        }
+        "report" => {
+            let folder = eptick::report::signoff_folder(&options.build, rest)?;
+            let path = options.build.join("reports/kit_errors.md");
+            match std::fs::remove_file(&path) {
+                Err(error) if error.kind() != std::io::ErrorKind::NotFound => return Err(error).context(format!("{}: cannot remove the old report", path.display())),
+                _ => {}
+            }
+            let report = eptick::report::run(&folder, Path::new("cells"))?;
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            std::fs::write(&path, &report.text)?;
+            for line in &report.summary {
+                println!("{line}");
+            }
+            println!("report: {}", path.display());
+            let missed: Vec<String> = report
+                .agreements
+                .iter()
+                .filter(|a| !a.agrees())
+                .map(|a| format!("{} is {:.4} % in signoff's report and {:.4} % from the reference table", a.figure, a.signoff, a.ours))
+                .collect();
+            if !missed.is_empty() {
+                bail!("the kit medians disagree by more than {} percentage points: {}", eptick::report::FIGURE_TOLERANCE_PP, missed.join("; "));
             }
             Ok(())
         }

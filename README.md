@@ -193,6 +193,38 @@ OpenSTA read each set (`tcl/sdf_check.tcl`), and fails on any warning or error, 
 the path that the SDF leaves unannotated (OpenSTA would quietly take the Liberty's value), and
 on an arrival more than 1 ps from the calculator's.
 
+## Kit errors
+
+`eptick report` reads signoff's `report.json` and its reference table,
+`models/reference.tt.csv`, from `build/signoff/eptick/` (`--signoff DIR` names another folder)
+and writes `build/reports/kit_errors.md`. `make check` runs it after signoff. The reference
+table has a row for every entry of our tables that signoff compared with the kit's, with both
+values. We take the error of a row as signoff does, the difference over the kit's value, so a
+kit hold near zero can give an error of thousands of percent. Each row falls in one class:
+
+| class | rows |
+|---|---|
+| combinational delay | `cell_rise` and `cell_fall` of `combinational` arcs, but for a latch's D to Q |
+| clock-to-Q | `cell_rise` and `cell_fall` of `rising_edge` and `falling_edge` arcs, the latch's GATE to Q among them |
+| latch D-to-Q | `cell_rise` and `cell_fall` of a latch's `combinational` arc from its data input |
+| transition | `rise_transition` and `fall_transition` of every arc |
+| setup, hold, recovery, removal | `rise_constraint` and `fall_constraint` of the `setup_*`, `hold_*`, `recovery_*` and `removal_*` arcs |
+
+Whether a cell is a latch, and which input is its data, is read from its description in
+`cells/`, and the arc of a row must be one that the description lists with that table. For
+each class and cell the report gives the count, the median, the 90th percentile, the largest
+error with its arc, table and index, and a histogram in bins of 10 %. A class with no rows is
+written as such, which is the case for recovery and removal until `dfrtp_4` is characterised.
+
+The command then pools the rows as signoff does, every delay and slew for
+`kit_median_error_tt_plain_pct` and every constraint for `kit_median_error_tt_constraints_pct`,
+and fails when either median differs from the figure in `report.json` by more than 0.01
+percentage points. The table holds 6 significant figures, which moves a median by about
+0.0001 points. Signoff pools delays and slews by netlist kind, and the table does not give the
+kind, so a report with an extracted figure is refused. A missing file or figure, a row that does
+not parse, an unknown timing type or table and a cell without a description all fail the
+command. `reports/kit_errors.md` holds the report of a CI rehearsal.
+
 ## What the project needs on the machine
 
 | tool | used for |
@@ -229,7 +261,7 @@ field of the key, as in `left_out:arc:sky130_fd_sc_hd__inv_1:A-Y` or
 
 | folder | contents |
 |---|---|
-| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `ring`, `calc`, `verify`, `second`, `job`, `output`, `pending` |
+| `src/` | the crate: `kit`, `netlist`, `cell`, `spice`, `characterise`, `contour`, `liberty`, `table`, `ring`, `calc`, `verify`, `second`, `job`, `output`, `pending`, `report` |
 | `templates/` | SPICE deck templates |
 | `cells/` | cell descriptions: function, pins and every arc in Liberty's names |
 | `jobs/` | what to characterise (`ci.toml` is the fixed CI sample) |
