@@ -120,6 +120,15 @@ impl CellDesc {
                 (Some(_), false) => bail!("{}: {} arc has a pass test", self.name, arc.timing_type),
                 _ => {}
             }
+            if arc.timing_type == "min_pulse_width" {
+                let clock = self.pin(&arc.related_pin).is_some_and(|p| p.clock);
+                if arc.pin != arc.related_pin || !clock {
+                    bail!("{}: a min_pulse_width arc runs from a clock pin to itself, not {} to {}", self.name, arc.related_pin, arc.pin);
+                }
+                if arc.tables.is_empty() || arc.tables.iter().any(|t| t != "rise_constraint" && t != "fall_constraint") {
+                    bail!("{}: a min_pulse_width arc has rise_constraint and fall_constraint tables only", self.name);
+                }
+            }
             for (table, pass) in &arc.pass_by_table {
                 if !constraint || !arc.tables.contains(table) || (pass != "captured" && pass != "kept") {
                     bail!("{}: {} arc {} to {} cannot pass {table} on {pass}", self.name, arc.timing_type, arc.related_pin, arc.pin);
@@ -135,6 +144,10 @@ impl CellDesc {
 }
 
 impl ArcDesc {
+    pub fn is_pulse_width(&self) -> bool {
+        self.timing_type == "min_pulse_width"
+    }
+
     /// The outcome that passes a constraint table of this arc.
     pub fn pass_for(&self, table: &str) -> Option<&str> {
         self.pass_by_table.get(table).or(self.pass.as_ref()).map(String::as_str)
@@ -170,6 +183,39 @@ mod tests {
         for bad in ["{ fall_constraint = \"glitched\" }", "{ cell_rise = \"kept\" }"] {
             let desc: CellDesc = toml::from_str(&text.replace("{ fall_constraint = \"kept\" }", bad)).unwrap();
             assert!(desc.check().is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn a_pulse_width_runs_from_a_clock_to_itself() {
+        let text = r#"
+            name = "cell_f"
+            kind = "flip_flop"
+            ff = { state = ["IQ", "IQ_N"], clocked_on = "CLK", next_state = "D" }
+            pins = [
+                { name = "CLK", direction = "input", clock = true },
+                { name = "D", direction = "input" },
+                { name = "Q", direction = "output", function = "IQ" },
+            ]
+            [[arcs]]
+            related_pin = "CLK"
+            pin = "CLK"
+            timing_type = "min_pulse_width"
+            tables = ["rise_constraint", "fall_constraint"]
+        "#;
+        let desc: CellDesc = toml::from_str(text).unwrap();
+        desc.check().unwrap();
+        assert!(desc.arcs[0].is_pulse_width());
+        for (from, to, says) in [
+            ("pin = \"CLK\"", "pin = \"D\"", "from a clock pin to itself"),
+            ("related_pin = \"CLK\"\n            pin = \"CLK\"", "related_pin = \"D\"\n            pin = \"D\"", "from a clock pin to itself"),
+            ("[\"rise_constraint\", \"fall_constraint\"]", "[\"cell_rise\"]", "rise_constraint and fall_constraint tables only"),
+            ("[\"rise_constraint\", \"fall_constraint\"]", "[]", "rise_constraint and fall_constraint tables only"),
+            ("timing_type = \"min_pulse_width\"", "timing_type = \"min_pulse_width\"\n            pass = \"captured\"", "has a pass test"),
+        ] {
+            let desc: CellDesc = toml::from_str(&text.replacen(from, to, 1)).unwrap();
+            let error = format!("{:#}", desc.check().unwrap_err());
+            assert!(error.contains(says), "{to}: {error}");
         }
     }
 

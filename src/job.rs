@@ -136,8 +136,8 @@ impl Job {
             }
         }
         for part in &self.only {
-            if !["tables", "capacitance", "constraints", "contours"].contains(&part.as_str()) {
-                bail!("only = {part:?} is not tables, capacitance, constraints or contours");
+            if !["tables", "capacitance", "constraints", "contours", "pulse_width"].contains(&part.as_str()) {
+                bail!("only = {part:?} is not tables, capacitance, constraints, contours or pulse_width");
             }
         }
         Ok(())

@@ -449,6 +449,28 @@ pub fn write_characterise_report(build: &Path, job: &Job, results: &[CellResult]
                 writeln!(out, "  grid: {} clock slews by {} data slews\n", arc.tables[0].index_1.len(), arc.tables[0].index_2.len())?;
                 continue;
             }
+            if arc.timing_type == "min_pulse_width" {
+                // the table's one axis is the clock slew, and the bound is 5 ps
+                let worst = arc.test_points.iter().fold(None, |best: Option<&crate::model::TestPoint>, p| match best {
+                    Some(b) if (b.predicted - b.measured).abs() >= (p.predicted - p.measured).abs() => Some(b),
+                    _ => Some(p),
+                });
+                let worst = worst.expect("test points were checked to be there");
+                let beyond = arc.test_points.iter().filter(|p| (p.predicted - p.measured).abs() > 5e-12).count();
+                writeln!(
+                    out,
+                    "{} ({}): {} test figures, worst {} ps in {} at clock slew {} ps; {} beyond 5 ps",
+                    arc.related_pin,
+                    arc.timing_type,
+                    arc.test_points.len(),
+                    ps((worst.predicted - worst.measured).abs()),
+                    worst.table,
+                    ps(worst.x),
+                    beyond
+                )?;
+                writeln!(out, "  index: {} clock slews\n", arc.tables[0].index_1.len())?;
+                continue;
+            }
             let beyond = arc
                 .test_points
                 .iter()

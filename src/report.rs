@@ -46,10 +46,11 @@ pub enum Class {
     Hold,
     Recovery,
     Removal,
+    PulseWidth,
 }
 
 impl Class {
-    pub const ALL: [Class; 8] = [
+    pub const ALL: [Class; 9] = [
         Class::CombinationalDelay,
         Class::ClockToQ,
         Class::LatchDToQ,
@@ -58,6 +59,7 @@ impl Class {
         Class::Hold,
         Class::Recovery,
         Class::Removal,
+        Class::PulseWidth,
     ];
 
     pub fn title(self) -> &'static str {
@@ -70,6 +72,7 @@ impl Class {
             Class::Hold => "Hold",
             Class::Recovery => "Recovery",
             Class::Removal => "Removal",
+            Class::PulseWidth => "Minimum pulse width",
         }
     }
 }
@@ -183,6 +186,7 @@ pub fn class_of(row: &Row, desc: &CellDesc) -> Result<Class> {
         "hold_rising" | "hold_falling" => constraint(Class::Hold)?,
         "recovery_rising" | "recovery_falling" => constraint(Class::Recovery)?,
         "removal_rising" | "removal_falling" => constraint(Class::Removal)?,
+        "min_pulse_width" => constraint(Class::PulseWidth)?,
         other => bail!("unknown timing_type {other:?}"),
     };
 
@@ -615,6 +619,8 @@ mod tests {
             (&latch, "GATE-D", "hold_falling", "rise_constraint", Class::Hold),
             (&reset, "CLK-RESET_B", "recovery_rising", "rise_constraint", Class::Recovery),
             (&reset, "CLK-RESET_B", "removal_rising", "rise_constraint", Class::Removal),
+            (&flop, "CLK-CLK", "min_pulse_width", "fall_constraint", Class::PulseWidth),
+            (&latch, "GATE-GATE", "min_pulse_width", "rise_constraint", Class::PulseWidth),
         ];
         for (cell, arc, timing_type, table, expected) in cases {
             assert_eq!(class(cell, arc, timing_type, table).unwrap(), expected, "{} {arc} {timing_type} {table}", cell.name);
@@ -629,6 +635,8 @@ mod tests {
             (&flop, "CLK-Q", "rising_edge", "rise_power", "unknown table \"rise_power\""),
             (&flop, "CLK-Q", "rising_edge", "rise_constraint", "a rise_constraint table on a rising_edge arc"),
             (&flop, "CLK-D", "setup_rising", "cell_rise", "a cell_rise table on a setup_rising arc"),
+            (&flop, "CLK-CLK", "min_pulse_width", "cell_rise", "a cell_rise table on a min_pulse_width arc"),
+            (&latch, "GATE-GATE", "min_pulse_width", "fall_constraint", "has no min_pulse_width arc GATE-GATE with a fall_constraint table"),
             (&flop, "CLKQ", "rising_edge", "cell_rise", "is not named RELATED-PIN"),
             (&flop, "D-Q", "combinational", "cell_rise", "has no combinational arc D-Q"),
             (&latch, "GATE-Q", "falling_edge", "cell_rise", "has no falling_edge arc GATE-Q"),

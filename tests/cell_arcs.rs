@@ -138,7 +138,7 @@ fn missing_table_fails() {
 #[test]
 fn unlisted_kit_arc_fails() {
     let mut desc = load("sky130_fd_sc_hd__dfxtp_1");
-    desc.not_characterised.clear();
+    desc.arcs.retain(|a| a.timing_type != "min_pulse_width");
     let message = problems_of(&desc);
     assert!(message.contains("min_pulse_width CLK to CLK") && message.contains("neither in arcs"), "{message}");
 }

@@ -267,3 +267,69 @@ fn a_cell_short_of_an_arc_is_refused() {
     let text = write_library("whole", &conditions(), &[inverter(), flip_flop()]).expect("library");
     assert!(text.contains("cell (\"sky130_fd_sc_hd__inv_1\")") && text.contains("timing_type : \"setup_rising\";"));
 }
+
+/// The flip-flop with its clock's minimum pulse widths, one table over the clock slew each.
+fn flip_flop_with_pulse_widths() -> (CellDesc, CellModel) {
+    let (mut desc, mut model) = flip_flop();
+    desc.arcs.push(toml::from_str(r#"
+        related_pin = "CLK"
+        pin = "CLK"
+        timing_type = "min_pulse_width"
+        tables = ["rise_constraint", "fall_constraint"]
+    "#).expect("pulse width arc"));
+    desc.check().expect("flip-flop description is sound");
+    let pulse = |name: &str, values: &[f64]| eptick::model::Table {
+        name: name.into(),
+        index_1: vec![1e-11, 6e-11, 5e-10],
+        index_2: vec![],
+        values: values.iter().map(|&v| vec![v]).collect(),
+    };
+    model.arcs.push(arc("CLK", "CLK", "min_pulse_width", None, vec![
+        pulse("rise_constraint", &[9.9e-11, 1.003e-10, 8.34e-10]),
+        pulse("fall_constraint", &[1.28e-10, 1.43e-10, 8.35e-10]),
+    ]));
+    (desc, model)
+}
+
+#[test]
+fn pulse_widths_are_one_dimensional() {
+    let text = write_library("eptick_tt_025C_1v80", &conditions(), &[flip_flop_with_pulse_widths()]).expect("library");
+    let template = group(&text, "lu_table_template (\"pulse_width_3\")");
+    assert!(template.contains("variable_1 : \"related_pin_transition\";"), "{template}");
+    assert!(!template.contains("variable_2") && !template.contains("index_2"), "{template}");
+    let timing = group(&text, "timing_type : \"min_pulse_width\"");
+    let _ = timing;
+    let rise = group(&text, "rise_constraint (\"pulse_width_3\")");
+    assert_eq!(value_rows(rise), vec![vec![0.099, 0.1003, 0.834]]);
+    assert!(rise.contains("index_1(\"0.01, 0.06, 0.5\");") && !rise.contains("index_2"), "{rise}");
+
+    // OpenSTA and Yosys read it clean, and the calculator reads the widths back in seconds
+    let folder = scratch("pulse");
+    let lib = folder.join("eptick.lib");
+    std::fs::write(&lib, &text).expect("write library");
+    let (passed, output) = opensta(&lib);
+    assert!(passed && !output.contains("Warning"), "OpenSTA:\n{output}");
+    let (passed, output) = yosys(&lib, "");
+    assert!(passed && output.trim().is_empty(), "Yosys:\n{output}");
+    let library = eptick::calc::library::read_library(&lib).expect("read back");
+    let cell = library.cell("sky130_fd_sc_hd__dfxtp_1").expect("the flip-flop");
+    let widths = cell.arcs.iter().find(|a| a.timing_type == "min_pulse_width").expect("the pulse width arc");
+    let fall = widths.table("fall_constraint").expect("the low pulse");
+    assert!(fall.index_2.is_empty() && fall.values.len() == 3 && (fall.values[1][0] - 1.43e-10).abs() < 1e-18, "{fall:?}");
+    std::fs::remove_dir_all(&folder).ok();
+}
+
+#[test]
+fn a_pulse_width_table_that_is_not_a_row_of_widths_fails() {
+    for (row, says) in [(vec![1e-10, 2e-10], "one value a row"), (vec![0.0], "not a positive number")] {
+        let (desc, mut model) = flip_flop_with_pulse_widths();
+        model.arcs.last_mut().unwrap().tables[0].values[1] = row;
+        let error = format!("{:#}", write_library("eptick_tt_025C_1v80", &conditions(), &[(desc, model)]).unwrap_err());
+        assert!(error.contains(says), "{error}");
+    }
+    let (desc, mut model) = flip_flop_with_pulse_widths();
+    model.arcs.last_mut().unwrap().tables[0].index_1.truncate(1);
+    model.arcs.last_mut().unwrap().tables[0].values.truncate(1);
+    let error = format!("{:#}", write_library("eptick_tt_025C_1v80", &conditions(), &[(desc, model)]).unwrap_err());
+    assert!(error.contains("needs two index_1 points"), "{error}");
+}

@@ -133,6 +133,24 @@ fn read_table(group: &Group, templates: &BTreeMap<String, Group>, time: f64, cap
             template.floats(which).with_context(|| format!("{} at line {}", group.kind, group.line))
         }
     };
+    // a min_pulse_width table runs over the clock slew only
+    if template.simple("variable_2").is_none() {
+        if template.simple("variable_1") != Some("related_pin_transition") || !constraint {
+            bail!("{} at line {}: a one-dimensional table must be a constraint over related_pin_transition", group.kind, group.line);
+        }
+        let index_1 = index("index_1")?;
+        let rows = group.float_rows("values")?;
+        let [row] = rows.as_slice() else { bail!("{} at line {}: a one-dimensional table has one values row", group.kind, group.line) };
+        if row.len() != index_1.len() {
+            bail!("{} at line {}: {} values for {} index_1 points", group.kind, group.line, row.len(), index_1.len());
+        }
+        return Ok(Table {
+            name: group.kind.clone(),
+            index_1: index_1.iter().map(|v| v * time).collect(),
+            index_2: Vec::new(),
+            values: row.iter().map(|v| vec![v * time]).collect(),
+        });
+    }
     let (mut index_1, mut index_2) = (index("index_1")?, index("index_2")?);
     let mut values = group.float_rows("values")?;
 

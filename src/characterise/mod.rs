@@ -6,6 +6,7 @@ pub mod constraint;
 pub mod constraint_grid;
 pub mod latch;
 pub mod nldm;
+pub mod pulse;
 pub mod ramp;
 pub mod refine;
 pub mod repeat;
@@ -177,7 +178,7 @@ fn characterise_cell(
             .arcs
             .iter()
             .enumerate()
-            .filter(|(_, arc)| job.wants("tables") && arc.pass.is_none())
+            .filter(|(_, arc)| job.wants("tables") && arc.pass.is_none() && !arc.is_pulse_width())
             .map(|(k, arc)| {
                 let grid = grid.clone();
                 let seed = job.seed.wrapping_add(k as u64);
@@ -197,6 +198,19 @@ fn characterise_cell(
         // setup and hold
         let has_constraints = desc.arcs.iter().any(|a| a.pass.is_some());
         let constraints = (job.wants("constraints") && has_constraints).then(|| scope.spawn(move || constraints(job, setting, runner, desc, subckt)));
+
+        // minimum pulse width
+        let pulse_widths: Vec<_> = desc
+            .arcs
+            .iter()
+            .filter(|arc| job.wants("pulse_width") && arc.is_pulse_width())
+            .map(|arc| {
+                let slews = &job.constraints.clock_slews;
+                let data_slew = job.constraints.data_slews.first().copied().unwrap_or(job.capacitance.slew);
+                let seed = job.seed.wrapping_add(4000);
+                (arc, scope.spawn(move || pulse::characterise(setting, runner, subckt, desc, arc, slews, data_slew, seed)))
+            })
+            .collect();
 
         // setup-hold contours
         let traced = (job.wants("contours") && has_constraints && (desc.kind == "flip_flop" || desc.kind == "latch"))
@@ -224,6 +238,18 @@ fn characterise_cell(
                     what: format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin),
                     reason,
                     key: format!("left_out:arc:{}:{}-{}", desc.name, arc.related_pin, arc.pin),
+                }),
+            }
+        }
+        for (arc, handle) in pulse_widths {
+            let measured = handle.join().map_err(|_| anyhow!("a pulse width thread panicked"))??;
+            notes.extend(measured.notes);
+            match measured.arc {
+                Ok(arc_model) => model.arcs.push(arc_model),
+                Err(reason) => model.excluded.push(Exclusion {
+                    what: format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin),
+                    reason,
+                    key: format!("left_out:arc:{}:{}", desc.name, arc.timing_type),
                 }),
             }
         }

@@ -37,6 +37,8 @@ pub fn write_library(name: &str, conditions: &Conditions, cells: &[(CellDesc, Ce
 enum Kind {
     Delay,
     Constraint,
+    /// a min_pulse_width table, over the clock slew only
+    Pulse,
 }
 
 /// A table's template: its kind and index counts.
@@ -51,6 +53,7 @@ impl Shape {
     fn of(table: &Table) -> Result<Shape> {
         let kind = match table.name.as_str() {
             "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" => Kind::Delay,
+            "rise_constraint" | "fall_constraint" if table.index_2.is_empty() => Kind::Pulse,
             "rise_constraint" | "fall_constraint" => Kind::Constraint,
             other => bail!("table {other} is not a delay, transition or constraint table"),
         };
@@ -58,17 +61,18 @@ impl Shape {
     }
 
     fn name(&self) -> String {
-        let prefix = match self.kind {
-            Kind::Delay => "delay",
-            Kind::Constraint => "constraint",
-        };
-        format!("{prefix}_{}x{}", self.rows, self.columns)
+        match self.kind {
+            Kind::Delay => format!("delay_{}x{}", self.rows, self.columns),
+            Kind::Constraint => format!("constraint_{}x{}", self.rows, self.columns),
+            Kind::Pulse => format!("pulse_width_{}", self.rows),
+        }
     }
 
-    fn variables(&self) -> [&'static str; 2] {
+    fn variables(&self) -> &'static [&'static str] {
         match self.kind {
-            Kind::Delay => ["input_net_transition", "total_output_net_capacitance"],
-            Kind::Constraint => ["related_pin_transition", "constrained_pin_transition"],
+            Kind::Delay => &["input_net_transition", "total_output_net_capacitance"],
+            Kind::Constraint => &["related_pin_transition", "constrained_pin_transition"],
+            Kind::Pulse => &["related_pin_transition"],
         }
     }
 }
@@ -180,7 +184,13 @@ fn check_arc(desc: &CellDesc, arc: &ArcModel, shapes: &mut BTreeSet<Shape>) -> R
     // OpenSTA warns on a timing group without a table
     ensure!(!arc.tables.is_empty(), "the arc has no tables");
 
-    let wanted = if is_constraint(&arc.timing_type) { Kind::Constraint } else { Kind::Delay };
+    let wanted = if arc.timing_type == "min_pulse_width" {
+        Kind::Pulse
+    } else if is_constraint(&arc.timing_type) {
+        Kind::Constraint
+    } else {
+        Kind::Delay
+    };
     let mut seen = BTreeSet::new();
     for table in &arc.tables {
         ensure!(seen.insert(table.name.as_str()), "table {} is given twice", table.name);
@@ -193,6 +203,9 @@ fn check_arc(desc: &CellDesc, arc: &ArcModel, shapes: &mut BTreeSet<Shape>) -> R
 }
 
 pub(crate) fn check_table(table: &Table) -> Result<()> {
+    if table.index_2.is_empty() {
+        return check_pulse_table(table);
+    }
     for (label, index) in [("index_1", &table.index_1), ("index_2", &table.index_2)] {
         ensure!(!index.is_empty(), "{label} is empty; only two-dimensional tables are written");
         ensure!(index.iter().all(|x| x.is_finite()), "{label} holds a value that is not a number");
@@ -214,6 +227,17 @@ pub(crate) fn check_table(table: &Table) -> Result<()> {
         );
         ensure!(values.iter().all(|v| v.is_finite()), "row {row} holds a value that is not a number");
     }
+    Ok(())
+}
+
+/// A one-dimensional table holds one value a row, a row for each index_1 point.
+fn check_pulse_table(table: &Table) -> Result<()> {
+    ensure!(table.index_1.len() >= 2, "a one-dimensional table needs two index_1 points, not {}", table.index_1.len());
+    ensure!(table.index_1.iter().all(|x| x.is_finite()), "index_1 holds a value that is not a number");
+    ensure!(table.index_1.windows(2).all(|pair| pair[0] < pair[1]), "index_1 does not rise strictly");
+    ensure!(table.values.len() == table.index_1.len(), "{} rows of values for {} index_1 points", table.values.len(), table.index_1.len());
+    ensure!(table.values.iter().all(|row| row.len() == 1), "a one-dimensional table has one value a row");
+    ensure!(table.values.iter().all(|row| row[0].is_finite() && row[0] > 0.0), "a pulse width is not a positive number");
     Ok(())
 }
 
@@ -389,12 +413,14 @@ fn placeholders(count: usize) -> String {
 }
 
 pub(crate) fn write_template(out: &mut Writer, shape: &Shape) {
-    let [first, second] = shape.variables();
     out.open("lu_table_template", &shape.name());
-    out.string("variable_1", first);
-    out.string("variable_2", second);
+    for (k, variable) in shape.variables().iter().enumerate() {
+        out.string(&format!("variable_{}", k + 1), variable);
+    }
     out.line(&format!("index_1(\"{}\");", placeholders(shape.rows)));
-    out.line(&format!("index_2(\"{}\");", placeholders(shape.columns)));
+    if shape.kind != Kind::Pulse {
+        out.line(&format!("index_2(\"{}\");", placeholders(shape.columns)));
+    }
     out.close();
 }
 
@@ -477,14 +503,22 @@ fn write_arc(out: &mut Writer, arc: &ArcModel) {
     for table in &arc.tables {
         // checked before writing began
         let shape = Shape::of(table).expect("table kind");
-        let (first, second, values) = match shape.kind {
-            Kind::Delay => (out.time, out.capacitance, out.time),
-            Kind::Constraint => (out.time, out.time, out.time),
-        };
         out.open(&table.name, &shape.name());
-        out.index("index_1", &table.index_1, first);
-        out.index("index_2", &table.index_2, second);
-        out.values(&table.values, values);
+        match shape.kind {
+            Kind::Pulse => {
+                let time = out.time;
+                out.index("index_1", &table.index_1, time);
+                let row: Vec<f64> = table.values.iter().map(|v| v[0]).collect();
+                out.values(&[row], time);
+            }
+            Kind::Delay | Kind::Constraint => {
+                let second = if shape.kind == Kind::Delay { out.capacitance } else { out.time };
+                let time = out.time;
+                out.index("index_1", &table.index_1, time);
+                out.index("index_2", &table.index_2, second);
+                out.values(&table.values, time);
+            }
+        }
         out.close();
     }
     out.close();

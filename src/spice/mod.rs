@@ -58,6 +58,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "pin_cap" => include_str!("../../templates/pin_cap.sp"),
         "ring" => include_str!("../../templates/ring.sp"),
         "path" => include_str!("../../templates/path.sp"),
+        "pulse_width" => include_str!("../../templates/pulse_width.sp"),
         _ => bail!("no deck template named {name}"),
     })
 }

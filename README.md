@@ -79,6 +79,28 @@ gives each final grid, its cost, the worst centre of its last round, the test pa
 bench's repeatability (one point run again with the stimulus shifted by a fraction of the
 step).
 
+## Minimum pulse width
+
+Each clock pin gets a `min_pulse_width` timing group, `rise_constraint` for the shortest high
+pulse and `fall_constraint` for the shortest low one, indexed by the clock slew alone. The
+latch takes a high pulse only, since it is open while GATE is high. A pulse works when it
+stores the new D with Q no more than 10 % later than after a wide pulse, and Q then holds the
+level. Each run stores a rising and then a falling D with two pulses of the same width, so one
+bisection finds the worse of the two D edges. The width is measured between the 50 % points of
+the clock's edges and searched from the shortest pulse that reaches both rails, because a
+narrower one is a runt. A cell that works there takes that width, as the kit's tables do at
+their slower clock slews (0.833 ns at a 500 ps slew).
+
+Above some clock slew the ramp itself sets the width, so the width rises with a sharp knee. The
+table runs over the constraint grid's clock slews with points placed about that knee: the
+width at the first slew is found from wide brackets, the knee is where the shortest full-swing
+pulse grows past it, and a point halfway to the knee is measured too. A width that still grows
+at the knee moves it out once more, along the line through the two points below. Then one seeded
+slew inside each interval tests the table, within 5 ps, and an arc whose test misses is left
+out like any other. The searches start from brackets predicted by the first slew's width and
+stop at 0.25 ps, as every search does. `signoff run` simulates each width again at one point,
+and checks that the cell works there and is disturbed 30 % short of it.
+
 ## Direct checks
 
 `eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
