@@ -113,9 +113,46 @@ fn lerp(a: f64, b: f64, share: f64) -> f64 {
     a * (1.0 - share) + b * share
 }
 
+/// A one-dimensional table (index_2 empty, one value a row) at `x`.
+pub fn lookup_1d(table: &Table, x: f64) -> Result<f64> {
+    if !table.index_2.is_empty() || table.values.iter().any(|row| row.len() != 1) {
+        anyhow::bail!("{} is not a one-dimensional table", table.name);
+    }
+    let values: Vec<f64> = table.values.iter().map(|row| row[0]).collect();
+    anyhow::Context::with_context(interpolate_1d(&table.index_1, &values, x), || format!("{} at {:.3} ps", table.name, x * 1e12))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn interpolation_off_the_index() {
+        let index = [10.0, 30.0, 100.0, 500.0];
+        let values = [90.0, 95.0, 120.0, 800.0];
+        assert!((interpolate_1d(&index, &values, 20.0).unwrap() - 92.5).abs() < 1e-12);
+        // the last interval: 120 + (800 - 120) * 300 / 400 = 630
+        assert!((interpolate_1d(&index, &values, 400.0).unwrap() - 630.0).abs() < 1e-12);
+        assert_eq!(interpolate_1d(&index, &values, 500.0).unwrap(), 800.0);
+        assert_eq!(interpolate_1d(&index, &values, 10.0).unwrap(), 90.0);
+        assert!(interpolate_1d(&index, &values, 9.99).is_err());
+        assert!(interpolate_1d(&index, &values, 500.01).is_err());
+        assert!(interpolate_1d(&index, &values[..3], 20.0).is_err());
+    }
+
+    #[test]
+    fn a_one_dimensional_table_is_read_off_its_rows() {
+        let table = Table { name: "rise_constraint".into(), index_1: vec![1.0, 2.0, 4.0], index_2: vec![], values: vec![vec![10.0], vec![12.0], vec![20.0]] };
+        assert!((lookup_1d(&table, 3.0).unwrap() - 16.0).abs() < 1e-12);
+        assert!(lookup_1d(&table, 4.5).is_err());
+        let mut square = table.clone();
+        square.index_2 = vec![1.0];
+        assert!(lookup_1d(&square, 3.0).is_err());
+        let mut wide = table;
+        wide.values[1].push(13.0);
+        assert!(lookup_1d(&wide, 3.0).is_err());
+    }
+
 
     const PS: f64 = 1e-12;
     const FF: f64 = 1e-15;

@@ -68,6 +68,8 @@ pub struct Sequencer<'a> {
     pub data_to_q: Option<&'a Arc>,
     pub setup: &'a Arc,
     pub hold: &'a Arc,
+    /// the clock pin's min_pulse_width arc
+    pub pulse_width: &'a Arc,
 }
 
 impl Sequencer<'_> {
@@ -103,7 +105,11 @@ pub fn sequencer<'a>(library: &'a Library, name: &str) -> Result<Sequencer<'a>> 
     )?;
     let output = clock_to_q.pin.clone();
     let data_to_q = cell.arcs.iter().find(|a| a.related_pin == setup.pin && a.pin == output && a.timing_type == "combinational");
-    Ok(Sequencer { cell, clock_pin, data_pin: setup.pin.clone(), output, clock_to_q, data_to_q, setup, hold })
+    let pulse_width = one(
+        "min_pulse_width",
+        cell.arcs.iter().filter(|a| a.related_pin == clock_pin && a.pin == clock_pin && a.timing_type == "min_pulse_width").collect(),
+    )?;
+    Ok(Sequencer { cell, clock_pin, data_pin: setup.pin.clone(), output, clock_to_q, data_to_q, setup, hold, pulse_width })
 }
 
 fn table<'a>(arc: &'a Arc, name: &str, label: &str) -> Result<&'a Table> {
@@ -133,6 +139,16 @@ pub fn arc_timing(arc: &Arc, slew: Edges, load: Edges, label: &str) -> Result<(E
 pub fn constraint(arc: &Arc, rising: bool, clock_slew: f64, data_slew: f64, label: &str) -> Result<f64> {
     let name = if rising { "rise_constraint" } else { "fall_constraint" };
     look(table(arc, name, label)?, clock_slew, data_slew, &format!("{label}, {}", arc.timing_type), ("clock slew", "data slew"))
+}
+
+/// The least high (`rise_constraint`) or low (`fall_constraint`) pulse of a sequencing
+/// element's clock at the clock slew; None where the library gives no such table.
+pub fn min_pulse_width(element: &Sequencer, high: bool, clock_slew: f64, label: &str) -> Result<Option<f64>> {
+    let name = if high { "rise_constraint" } else { "fall_constraint" };
+    match element.pulse_width.table(name) {
+        None => Ok(None),
+        Some(table) => Ok(Some(crate::table::lookup_1d(table, clock_slew).with_context(|| format!("{label}, {} {} min_pulse_width", element.cell.name, element.clock_pin))?)),
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]

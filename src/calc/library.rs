@@ -329,6 +329,10 @@ library (demo) {
         index_1 ("1, 2");
         index_2 ("1, 2");
     }
+    lu_table_template (pulse_2) {
+        variable_1 : "related_pin_transition";
+        index_1 ("1, 2");
+    }
     lu_table_template (turned_2x2) {
         variable_1 : "constrained_pin_transition";
         variable_2 : "related_pin_transition";
@@ -386,7 +390,15 @@ library (demo) {
     }
     cell (dff) {
         ff (IQ, IQ_N) { clocked_on : "CLK"; next_state : "D"; }
-        pin (CLK) { direction : input; capacitance : 0.0013; clock : true; }
+        pin (CLK) {
+            direction : input; capacitance : 0.0013; clock : true;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint (pulse_2) { index_1 ("0.01, 0.1"); values ("0.100, 0.170"); }
+                fall_constraint (pulse_2) { index_1 ("0.01, 0.1"); values ("0.130, 0.180"); }
+            }
+        }
         pin (D) {
             direction : input;
             capacitance : 0.001; rise_capacitance : 0.0011; fall_capacitance : 0.0009;
@@ -435,7 +447,14 @@ library (demo) {
                 fall_constraint (constraint_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.01, 0.1"); values ("-0.030, -0.040", "-0.028, -0.036"); }
             }
         }
-        pin (GATE) { direction : input; capacitance : 0.0013; clock : true; }
+        pin (GATE) {
+            direction : input; capacitance : 0.0013; clock : true;
+            timing () {
+                related_pin : "GATE";
+                timing_type : min_pulse_width;
+                rise_constraint (pulse_2) { index_1 ("0.01, 0.1"); values ("0.120, 0.175"); }
+            }
+        }
         pin (Q) {
             direction : output;
             function : "IQ";

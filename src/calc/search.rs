@@ -3,7 +3,7 @@
 //! contour pick. `time_path` gathers the numbers of one path from its timed segments and
 //! works every row.
 
-use super::dcalc::{arc_timing, constraint, sequencer, time_segment, Edges, SegmentTiming, Sequencer};
+use super::dcalc::{arc_timing, constraint, min_pulse_width, sequencer, time_segment, Edges, SegmentTiming, Sequencer};
 use super::library::Library;
 use super::path::{PathDesc, Scheme};
 use anyhow::{bail, Context, Result};
@@ -333,6 +333,8 @@ pub struct PathTiming {
     pub walk: Option<Walk>,
     /// pulsed only: the least period of a pipeline of like segments, by the whole row
     pub pipeline_period: Option<f64>,
+    /// each element's clock against its min_pulse_width, high and low
+    pub pulse_rows: Vec<PulseRow>,
 }
 
 impl PathTiming {
@@ -342,7 +344,7 @@ impl PathTiming {
 
     /// Every row holds.
     pub fn passes(&self) -> bool {
-        self.setup_slack >= 0.0 && self.hold_slack >= 0.0 && self.borrow_slack().is_none_or(|s| s >= 0.0)
+        self.setup_slack >= 0.0 && self.hold_slack >= 0.0 && self.borrow_slack().is_none_or(|s| s >= 0.0) && self.pulse_rows.iter().all(|r| r.slack >= 0.0)
     }
 }
 
@@ -400,6 +402,62 @@ fn hop(segment: &SegmentResult) -> Hop {
 /// edge, the stage delays along the chain, and the constraints of that D edge at its own
 /// slew), and the worse edge is the path's slack.
 pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
+    let mut timed = time_rows(library, path)?;
+    let label = format!("path {}", path.name);
+    let mut cells: Vec<&str> = Vec::new();
+    for segment in &path.segments {
+        for cell in [&segment.launch.cell, &segment.capture.cell] {
+            if !cells.contains(&cell.as_str()) {
+                cells.push(cell);
+            }
+        }
+    }
+    for cell in cells {
+        let element = sequencer(library, cell)?;
+        for high in [true, false] {
+            if let Some(least) = min_pulse_width(&element, high, path.clock_slew, &label)? {
+                let (offset, per_period) = clock_width(path, high);
+                let width = offset + per_period * path.period;
+                timed.pulse_rows.push(PulseRow { cell: cell.to_string(), clock_pin: element.clock_pin.clone(), high, least, width, slack: width - least });
+                if per_period > 0.0 {
+                    let period = (least - offset) / per_period;
+                    timed.least_period = timed.least_period.max(period);
+                    if let PickOutcome::Picked(pick) = &mut timed.pick {
+                        pick.period = pick.period.max(period);
+                    }
+                }
+            }
+        }
+    }
+    Ok(timed)
+}
+
+/// The width of the clock's high or low phase at a sequencing element, as `offset +
+/// per_period * Tc`: half the period for flip-flops, less or more the nonoverlap for two-phase
+/// latches, the pulse and the rest of the period for pulsed latches.
+pub fn clock_width(path: &PathDesc, high: bool) -> (f64, f64) {
+    match (path.scheme, high) {
+        (Scheme::FlipFlops, _) => (0.0, 0.5),
+        (Scheme::TwoPhase, true) => (-path.nonoverlap.unwrap_or(0.0), 0.5),
+        (Scheme::TwoPhase, false) => (path.nonoverlap.unwrap_or(0.0), 0.5),
+        (Scheme::Pulsed, true) => (path.pulse_width.unwrap_or(0.0), 0.0),
+        (Scheme::Pulsed, false) => (-path.pulse_width.unwrap_or(0.0), 1.0),
+    }
+}
+
+/// The min_pulse_width check of one element's clock.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PulseRow {
+    pub cell: String,
+    pub clock_pin: String,
+    pub high: bool,
+    /// the library's least width at the path's clock slew, and the clock's own width
+    pub least: f64,
+    pub width: f64,
+    pub slack: f64,
+}
+
+fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
     let label = format!("path {}", path.name);
     let (period, skew, clock_slew) = (path.period, path.skew, path.clock_slew);
     let mut timed = Vec::new();
@@ -477,7 +535,7 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 }
             };
             let setup_slack = segment.setup_slack.unwrap().min();
-            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None, pipeline_period: None })
+            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None, pipeline_period: None, pulse_rows: Vec::new() })
         }
 
         Scheme::TwoPhase => {
@@ -550,6 +608,7 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 pick: PickOutcome::NotApplicable,
                 walk,
                 pipeline_period: None,
+                pulse_rows: Vec::new(),
             })
         }
 
@@ -600,6 +659,7 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 pick: PickOutcome::NotApplicable,
                 walk: None,
                 pipeline_period: Some(pipeline_period),
+                pulse_rows: Vec::new(),
             })
         }
     }

@@ -253,6 +253,25 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             let _ = writeln!(out, "| min-delay | tcd >= thold - tccq + tpw + tskew | {} |", edges(segment.hold_slack));
         }
     }
+    for row in &timed.pulse_rows {
+        let (phase, table) = if row.high { ("high", "rise_constraint") } else { ("low", "fall_constraint") };
+        let (offset, per_period) = super::search::clock_width(path, row.high);
+        let clock = match (offset == 0.0, per_period) {
+            (_, p) if p == 0.0 => "tpw".to_string(),
+            (true, p) => format!("{p} Tc"),
+            (false, p) if offset > 0.0 => format!("{p} Tc + {} ps", ps(offset)),
+            (false, p) => format!("{p} Tc - {} ps", ps(-offset)),
+        };
+        let _ = writeln!(
+            out,
+            "| minimum pulse width, {} {} {phase} | {clock} = {} ps >= {} ps, its {table} at the clock slew | {} | |",
+            short(&row.cell),
+            row.clock_pin,
+            ps(row.width),
+            ps(row.least),
+            ps(row.slack)
+        );
+    }
     for (k, segment) in timed.segments.iter().enumerate() {
         if let [rise, fall] = segment.borrows[..] {
             let _ = writeln!(
@@ -612,6 +631,63 @@ launch = { cell = "dlat", wire = 1.0e-15 }
 stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }]
 capture = { cell = "dlat" }
 "#;
+
+    fn library_with(from: &str, to: &str) -> Library {
+        assert!(LIBRARY.contains(from), "{from}");
+        let mut library = parse_library(&LIBRARY.replacen(from, to, 1), "demo.lib").unwrap();
+        library.add_contours(CSV, "demo.csv").unwrap();
+        library
+    }
+
+    #[test]
+    fn clock_pulses_against_their_minimum_widths() {
+        // flip-flops: each phase is Tc/2; at a 10 ps clock slew the dff asks 100 ps high and
+        // 130 ps low, so at 1 ns the slacks are 400 ps and 370 ps
+        let path = PathDesc::parse(PATH, "test").unwrap();
+        let timed = time_path(&library(), &path).unwrap();
+        let slacks: Vec<(bool, f64)> = timed.pulse_rows.iter().map(|r| (r.high, r.slack)).collect();
+        assert_eq!(slacks.len(), 2);
+        assert!(slacks.iter().any(|&(h, s)| h && (s - 400.0 * PS).abs() < 1e-6 * PS), "{slacks:?}");
+        assert!(slacks.iter().any(|&(h, s)| !h && (s - 370.0 * PS).abs() < 1e-6 * PS), "{slacks:?}");
+
+        // a low pulse of 200 ps sets the least period at 400 ps, past the rows' own, and 0.1 ps
+        // less fails on that row alone
+        let wide = library_with("values (\"0.130, 0.180\")", "values (\"0.200, 0.250\")");
+        let timed = time_path(&wide, &path).unwrap();
+        assert!((timed.least_period - 400.0 * PS).abs() < 1e-6 * PS, "{:e}", timed.least_period);
+        let mut fast = path.clone();
+        fast.period = timed.least_period;
+        assert!(time_path(&wide, &fast).unwrap().passes());
+        fast.period = 399.9 * PS;
+        let at = time_path(&wide, &fast).unwrap();
+        assert!(!at.passes() && at.setup_slack > 0.0 && at.pulse_rows.iter().any(|r| (r.slack + 0.05 * PS).abs() < 1e-6 * PS));
+
+        // pulsed: the high pulse is the pulse width itself, against dlat's 120 ps
+        let text = LOOP.replace("two-phase", "pulsed").replace("nonoverlap = 5.0e-11", "pulse_width = 1.5e-10");
+        let mut pulsed = PathDesc::parse(&text[..text.rfind("[[segments]]").unwrap()], "test").unwrap();
+        let timed = time_path(&library(), &pulsed).unwrap();
+        let [row] = &timed.pulse_rows[..] else { panic!("{:?}", timed.pulse_rows) };
+        assert!(row.high && (row.slack - 30.0 * PS).abs() < 1e-6 * PS && timed.passes());
+        pulsed.pulse_width = Some(119.9 * PS);
+        let timed = time_path(&library(), &pulsed).unwrap();
+        assert!(!timed.passes() && (timed.pulse_rows[0].slack + 0.1 * PS).abs() < 1e-6 * PS);
+
+        // two-phase: each phase is high for Tc/2 less the nonoverlap, so 600 ps asks 1.3 ns
+        let path = PathDesc::parse(LOOP, "test").unwrap();
+        let before = time_path(&library(), &path).unwrap().least_period;
+        let slow = library_with("values (\"0.120, 0.175\")", "values (\"0.600, 0.650\")");
+        let timed = time_path(&slow, &path).unwrap();
+        assert!((timed.least_period - before.max(1300.0 * PS)).abs() < 1e-6 * PS, "{:e} {before:e}", timed.least_period);
+        assert!(before < 1300.0 * PS);
+    }
+
+    #[test]
+    fn a_missing_minimum_pulse_width_fails() {
+        let text = LIBRARY.replacen("timing_type : min_pulse_width;", "timing_type : min_pulse_width_off;", 1);
+        let library = parse_library(&text, "demo.lib").unwrap();
+        let error = format!("{:#}", time_path(&library, &PathDesc::parse(PATH, "test").unwrap()).unwrap_err());
+        assert!(error.contains("no min_pulse_width arc"), "{error}");
+    }
 
     #[test]
     fn a_two_phase_loop_end_to_end() {

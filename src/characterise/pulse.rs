@@ -447,20 +447,6 @@ pub fn test_slews(index: &[f64], seed: u64) -> Vec<f64> {
     index.windows(2).map(|w| w[0] + (0.1 + 0.8 * random.unit()) * (w[1] - w[0])).collect()
 }
 
-/// Linear interpolation in a one-dimensional table; outside its index is an error.
-pub fn interpolate(index: &[f64], values: &[f64], x: f64) -> Result<f64> {
-    if index.len() != values.len() || index.len() < 2 {
-        bail!("a table of {} points for {} values", index.len(), values.len());
-    }
-    let (first, last) = (index[0], index[index.len() - 1]);
-    if !(x >= first && x <= last) {
-        bail!("{x:e} lies outside the table's {first:e} to {last:e}");
-    }
-    let k = index.windows(2).position(|w| x <= w[1]).expect("inside the index");
-    let u = (x - index[k]) / (index[k + 1] - index[k]);
-    Ok(values[k] + u * (values[k + 1] - values[k]))
-}
-
 /// Takes the widths of a deck's searches, or the first failure.
 fn keep(results: Vec<(Search, Result<Found>)>, widths: &mut BTreeMap<(u64, Pulse), f64>, transients: &mut usize) -> std::result::Result<(), String> {
     for (search, result) in results {
@@ -590,7 +576,7 @@ pub fn characterise(
         let index = &indices[&pulse];
         let values: Vec<f64> = index.iter().map(|&s| width_at(s, pulse)).collect();
         for &slew in &tests[&pulse] {
-            let predicted = interpolate(index, &values, slew)?;
+            let predicted = crate::table::interpolate_1d(index, &values, slew)?;
             let measured = width_at(slew, pulse);
             if (predicted - measured).abs() > BOUND {
                 beyond.push(format!("{} at clock slew {} ps: table {:.2} ps, search {:.2} ps", pulse.table(), clock_ps(slew), predicted * 1e12, measured * 1e12));
@@ -722,20 +708,6 @@ mod tests {
         assert_eq!(knee(10.0 * PS, 2.0 * 480.0 * PS + PS, 0.0, 10.0 * PS, 500.0 * PS, least).unwrap(), None);
         assert!(knee(10.0 * PS, 2.0 * 470.0 * PS + PS, 0.0, 10.0 * PS, 500.0 * PS, least).unwrap().is_some());
         assert_eq!(knee(10.0 * PS, 101.0 * PS, 2.0, 10.0 * PS, 500.0 * PS, least).unwrap(), None);
-    }
-
-    #[test]
-    fn interpolation_off_the_index() {
-        let index = [10.0, 30.0, 100.0, 500.0];
-        let values = [90.0, 95.0, 120.0, 800.0];
-        assert!((interpolate(&index, &values, 20.0).unwrap() - 92.5).abs() < 1e-12);
-        // the last interval: 120 + (800 - 120) * 300 / 400 = 630
-        assert!((interpolate(&index, &values, 400.0).unwrap() - 630.0).abs() < 1e-12);
-        assert_eq!(interpolate(&index, &values, 500.0).unwrap(), 800.0);
-        assert_eq!(interpolate(&index, &values, 10.0).unwrap(), 90.0);
-        assert!(interpolate(&index, &values, 9.99).is_err());
-        assert!(interpolate(&index, &values, 500.01).is_err());
-        assert!(interpolate(&index, &values[..3], 20.0).is_err());
     }
 
     #[test]

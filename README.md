@@ -182,6 +182,12 @@ while it is open and the whole row holds. A path that needs more than the bound 
 lateness gained in one cycle is made up in the next, and its max-delay row is held for the
 mean of the two cycles.
 
+Each sequencing element's clock is also held to its `min_pulse_width` at the path's clock
+slew: a flip-flop's clock is high and low for half the period, a two-phase latch's phase is
+high for half the period less the nonoverlap, and a pulsed latch's clock is high for the pulse
+width. Those rows raise the least period where they bind, and the calculator refuses a library
+that gives a sequencing element no `min_pulse_width` arc.
+
 A flip-flop path with hold to spare takes, on the contour at its own slews, the point with the
 least setup whose hold is no more than the hold the path gives (`tccq + tcd - tskew`), and the
 report gives both setup slacks. The command writes `build/reports/paths.md` with every stage,
