@@ -5,6 +5,7 @@ pub mod contour;
 pub mod job;
 pub mod kit;
 pub mod liberty;
+pub mod metastability;
 pub mod model;
 pub mod netlist;
 pub mod output;

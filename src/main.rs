@@ -8,9 +8,10 @@ const USAGE: &str = "usage: eptick [-j N] [--build DIR] COMMAND
 commands:
   run [JOB]            characterise (default: the job compiled in), write the library, time the
                        example paths and rings, and write the reports
-  characterise JOB     characterise only, writing build/models/
+  characterise JOB     characterise only, writing build/models/ and the reports on them
   liberty [JOB]        write the library from build/models/ without running ngspice
-  second [JOB]         direct runs either side of hold and at one tccq point, against build/models/
+  second [JOB]         direct runs either side of hold, inside the pushout fit and at one tccq
+                       point, against build/models/
   verify clock-to-q [JOB]  clock-to-Q and latch D-to-Q tables at the seeded points off the grid
   verify contour [JOB]     contours and constraint tables at points the characteriser never measured
   verify rings JOB RING... ring periods against direct runs of the whole rings
@@ -120,6 +121,7 @@ fn real_main() -> Result<()> {
             let results = results?;
             eptick::output::write_models(&options.build, &results)?;
             eptick::output::write_characterise_report(&options.build, &job, &results, &summary)?;
+            eptick::metastability::write_report(&options.build, &job, Path::new("cells"), &summary)?;
             eptick::output::write_misses(&options.build, &results)?;
             if command == "run" {
                 eptick::output::write_library(&options.build, &job)?;

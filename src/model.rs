@@ -137,6 +137,10 @@ pub struct ConstraintPoint {
     /// the small-signal fit's setup, tm + tau, and tau
     pub fit_setup: f64,
     pub fit_tau: f64,
+    /// the fit's a, its clock-to-Q at s = tm + 1 ps; none for the latch rule, and none in
+    /// models written before it was kept
+    #[serde(default)]
+    pub fit_a: Option<f64>,
     pub transients: usize,
     /// "flop" (least D-to-Q setup, pushout fit) or "latch" (plateau tpdq; tcq0 holds
     /// tpdq, and tm and the fit repeat the setup)

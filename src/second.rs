@@ -1,6 +1,6 @@
 //! Second calculations for figures that signoff does not simulate in full: flip-flop hold
-//! and latch setup and hold by direct runs just either side of them, and tccq by a direct
-//! run at one point off the grid.
+//! and latch setup and hold by direct runs just either side of them, the pushout fit by
+//! direct runs inside its span, and tccq by a direct run at one point off the grid.
 
 use crate::cell::CellDesc;
 use crate::characterise::{self, constraint, nldm, ramp::Edge, search};
@@ -95,6 +95,8 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
             });
         }
 
+        lines.extend(tau_lines(&setting, &subckt, name, &points, clock, data, runner)?);
+
         // tccq at one point off the grid: the geometric middle of the second grid cell
         let arc_desc = desc.arcs.iter().find(|a| a.timing_type == "rising_edge").ok_or_else(|| anyhow!("{name}: no clock-to-Q arc"))?;
         let arc = model.arcs.iter().find(|a| a.timing_type == "rising_edge").ok_or_else(|| anyhow!("{name}: the model has no clock-to-Q arc"))?;
@@ -111,6 +113,150 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
             what: format!("{name} tccq at slew {:.1} ps, load {:.3} fF", x * 1e12, y * 1e15),
             passed: within_arc_bound(predicted, direct),
             detail: format!("table {:.2} ps, direct run {:.2} ps (the faster of Q rising and Q falling)", predicted * 1e12, direct * 1e12),
+        });
+    }
+    Ok(lines)
+}
+
+/// Half-width, in ln(s - tm), of the two τ runs about the model's setup. It lies inside
+/// the fit's own FIT_SPAN, so both runs fall where the fit took its points.
+pub const TAU_SPAN: f64 = 0.25;
+
+/// How far the τ through two runs may lie from the fit's, as a share of the fit's. At the
+/// least D-to-Q point tcq falls with slope -1, so setup less tm is the curve's log slope
+/// there, and in the CI job's models the fit's τ differs from it by 11.9 % at most (README,
+/// section "Metastability"). Half or double, or the other D edge's τ (about twice or half
+/// at the first slew pair), lies far outside 15 %.
+pub const TAU_AGREEMENT: f64 = 0.15;
+
+/// How far a direct clock-to-Q at setup may lie from the fitted law there. In the CI job
+/// the two edges came within 0.15 ps of it, and a factor of 2 in a or in τ, or the other
+/// edge's law, moves it by more than 10 ps.
+pub const FIT_TCQ_AGREEMENT: f64 = 0.5e-12;
+
+/// The time constant through two clock-to-Q values (s, tcq) of the log law
+/// tcq = a - τ ln(s - tm).
+pub fn two_point_tau(tm: f64, first: (f64, f64), second: (f64, f64)) -> Result<f64> {
+    for (s, tcq) in [first, second] {
+        if !s.is_finite() || !tcq.is_finite() || !tm.is_finite() {
+            bail!("a τ run at s = {s:e} with tcq {tcq:e} and tm {tm:e} is no point");
+        }
+        if s <= tm {
+            bail!("a τ run at s = {s:e} lies at or below tm = {tm:e}");
+        }
+    }
+    if first.0 == second.0 {
+        bail!("both τ runs lie at s = {:e}", first.0);
+    }
+    Ok((first.1 - second.1) / ((second.0 - tm) / (first.0 - tm)).ln())
+}
+
+pub fn tau_agrees(hand: f64, fitted: f64) -> bool {
+    fitted > 0.0 && (hand / fitted - 1.0).abs() <= TAU_AGREEMENT
+}
+
+pub fn fitted_tcq_agrees(predicted: f64, direct: f64) -> bool {
+    (predicted - direct).abs() <= FIT_TCQ_AGREEMENT
+}
+
+/// The fitted law's clock-to-Q at s.
+pub fn fitted_tcq(a: f64, tau: f64, tm: f64, s: f64) -> Result<f64> {
+    if !(s > tm) {
+        bail!("the fitted law has no clock-to-Q at s = {s:e}, at or below tm = {tm:e}");
+    }
+    Ok(a - tau * ((s - tm) / 1e-12).ln())
+}
+
+/// Direct runs at each edge's setup and either side of it, inside the fit's span: the time
+/// constant through the outer two, and the fitted law at the middle one, against the model.
+fn tau_lines(
+    setting: &characterise::Setting,
+    subckt: &crate::netlist::Subckt,
+    name: &str,
+    points: &[crate::model::ConstraintPoint],
+    clock: f64,
+    data: f64,
+    runner: &Runner,
+) -> Result<Vec<Line>> {
+    let layout = constraint::layout(&setting.conditions, clock, data)?;
+    // the deck writes s to six digits, and the hand formula takes s as written
+    let written = |s: f64| -> Result<f64> { Ok(crate::spice::num(s).parse()?) };
+    let mut runs = Vec::new();
+    let mut places = Vec::new();
+    for point in points {
+        let edge = match point.edge.as_str() {
+            "rise" => Edge::Rise,
+            "fall" => Edge::Fall,
+            other => bail!("{name}: D edge {other:?} is neither rise nor fall"),
+        };
+        let centre = point.setup - point.tm;
+        if !(centre > 0.0) {
+            bail!("{name}: D {} setup {:e} lies at or below tm {:e}", point.edge, point.setup, point.tm);
+        }
+        let place = [written(point.tm + centre * (-TAU_SPAN).exp())?, written(point.setup)?, written(point.tm + centre * TAU_SPAN.exp())?];
+        for s in place {
+            runs.push((edge, s, layout.h_far));
+        }
+        places.push(place);
+    }
+    let deck = constraint::direct_deck(setting, subckt, clock, data, &runs)?;
+    let deck = crate::spice::Deck { name: format!("{} tau", deck.name), ..deck };
+    let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
+    let direct: Vec<_> = output.records.iter().filter(|r| r.kind == "direct").collect();
+    if direct.len() != runs.len() {
+        bail!("{name}: the τ deck echoed {} runs of {}", direct.len(), runs.len());
+    }
+    let mut lines = Vec::new();
+    for (k, point) in points.iter().enumerate() {
+        let at = |i: usize| direct[3 * k + i];
+        let slews = format!("at ({:.0} ps, {:.0} ps)", clock * 1e12, data * 1e12);
+        let tau_what = format!("{name} τ of the pushout fit, D {} before the clock, {slews}", point.edge);
+        let a_what = format!("{name} fitted clock-to-Q at setup, D {} before the clock, {slews}", point.edge);
+        let mut missed = Vec::new();
+        for i in 0..3 {
+            let outcome = at(i).outcome()?;
+            if outcome != Outcome::Captured {
+                missed.push(format!("the run at tm + {:.3} ps ended {}", (places[k][i] - point.tm) * 1e12, outcome.name()));
+            }
+        }
+        if !missed.is_empty() {
+            for what in [tau_what, a_what] {
+                lines.push(Line { what, passed: false, detail: missed.join(", ") });
+            }
+            continue;
+        }
+        let [near, middle, far] = places[k];
+        let (tcq_near, tcq_middle, tcq_far) = (at(0).value("dly")?, at(1).value("dly")?, at(2).value("dly")?);
+        let hand = two_point_tau(point.tm, (near, tcq_near), (far, tcq_far))?;
+        lines.push(Line {
+            what: tau_what,
+            passed: tau_agrees(hand, point.fit_tau),
+            detail: format!(
+                "fit {:.3} ps, two runs {:.3} ps ({:+.1} %, bound {:.0} %): tcq {:.3} ps at tm + {:.3} ps and {:.3} ps at tm + {:.3} ps, tm {:.2} ps",
+                point.fit_tau * 1e12,
+                hand * 1e12,
+                (hand / point.fit_tau - 1.0) * 100.0,
+                TAU_AGREEMENT * 100.0,
+                tcq_near * 1e12,
+                (near - point.tm) * 1e12,
+                tcq_far * 1e12,
+                (far - point.tm) * 1e12,
+                point.tm * 1e12
+            ),
+        });
+        let a = point.fit_a.ok_or_else(|| anyhow!("{name}: the model keeps no fitted a for D {}; characterise it again", point.edge))?;
+        let predicted = fitted_tcq(a, point.fit_tau, point.tm, middle)?;
+        lines.push(Line {
+            what: a_what,
+            passed: fitted_tcq_agrees(predicted, tcq_middle),
+            detail: format!(
+                "a {:.3} ps, so the law gives {:.3} ps at tm + {:.3} ps, and the direct run {:.3} ps (bound {:.1} ps)",
+                a * 1e12,
+                predicted * 1e12,
+                (middle - point.tm) * 1e12,
+                tcq_middle * 1e12,
+                FIT_TCQ_AGREEMENT * 1e12
+            ),
         });
     }
     Ok(lines)
@@ -216,5 +362,63 @@ mod tests {
         for outcome in [Outcome::Kept, Outcome::Unresolved, Outcome::Disturbed] {
             assert!(!hold_passes(outcome, 150e-12, tcq0, 10e-12, &limits));
         }
+    }
+
+    #[test]
+    fn two_runs_give_the_log_law_time_constant() {
+        // tcq = 213 ps - 9 ps ln((s - tm)/1 ps)
+        let (tm, tau) = (30e-12, 9e-12);
+        let run = |d: f64| (tm + d, 213e-12 - tau * (d / 1e-12).ln());
+        let (near, far) = (run(7e-12), run(12e-12));
+        assert!((two_point_tau(tm, near, far).unwrap() - tau).abs() < 1e-18);
+        assert!((two_point_tau(tm, far, near).unwrap() - tau).abs() < 1e-18);
+        // the fitted law through the same numbers
+        assert!((fitted_tcq(213e-12, tau, tm, tm + 9e-12).unwrap() - run(9e-12).1).abs() < 1e-18);
+        // a tm taken 2 ps early reads the same clock-to-Q values as a slower curve
+        assert!(two_point_tau(tm - 2e-12, near, far).unwrap() > 1.1 * tau);
+    }
+
+    #[test]
+    fn garbled_tau_runs_fail() {
+        let tm = 30e-12;
+        assert!(two_point_tau(tm, (tm, 200e-12), (tm + 10e-12, 190e-12)).is_err());
+        assert!(two_point_tau(tm, (tm - 1e-12, 200e-12), (tm + 10e-12, 190e-12)).is_err());
+        assert!(two_point_tau(tm, (tm + 5e-12, 200e-12), (tm + 5e-12, 190e-12)).is_err());
+        assert!(two_point_tau(tm, (tm + 5e-12, f64::NAN), (tm + 10e-12, 190e-12)).is_err());
+        assert!(two_point_tau(f64::NAN, (tm + 5e-12, 200e-12), (tm + 10e-12, 190e-12)).is_err());
+        assert!(fitted_tcq(213e-12, 9e-12, tm, tm).is_err());
+    }
+
+    #[test]
+    fn tau_bound_at_its_limits() {
+        let fitted = 10e-12;
+        assert!(tau_agrees(11.49e-12, fitted));
+        assert!(!tau_agrees(11.51e-12, fitted));
+        assert!(tau_agrees(8.51e-12, fitted));
+        assert!(!tau_agrees(8.49e-12, fitted));
+        // half, double, and the other edge's τ at the first slew pair, either way round
+        assert!(!tau_agrees(5e-12, fitted));
+        assert!(!tau_agrees(20e-12, fitted));
+        assert!(!tau_agrees(16.4e-12, 8.7e-12));
+        assert!(!tau_agrees(8.7e-12, 16.4e-12));
+        // no fit, or a curve that falls the wrong way
+        assert!(!tau_agrees(10e-12, 0.0));
+        assert!(!tau_agrees(-10e-12, fitted));
+    }
+
+    #[test]
+    fn fitted_tcq_bound_at_its_limits() {
+        assert!(fitted_tcq_agrees(194.49e-12, 194e-12));
+        assert!(!fitted_tcq_agrees(194.51e-12, 194e-12));
+        assert!(fitted_tcq_agrees(193.51e-12, 194e-12));
+        assert!(!fitted_tcq_agrees(193.49e-12, 194e-12));
+        // the D fall law (a 213.5 ps, τ 16.4 ps) read at the D rise setup, 9.2 ps above tm
+        let swapped = fitted_tcq(213.5e-12, 16.4e-12, 30e-12, 39.2e-12).unwrap();
+        assert!(!fitted_tcq_agrees(swapped, 193.9e-12), "{swapped:e}");
+    }
+
+    #[test]
+    fn the_tau_runs_lie_inside_the_fit_span() {
+        assert!(TAU_SPAN < constraint::FIT_SPAN);
     }
 }

@@ -404,7 +404,7 @@ pub fn read_edge(
         bail!("D {}: the deck's vertex ({setup:e}, {tcq_setup:e}) differs from its points' ({vertex_s:e}, {:e})", edge.name(), vertex_dq - vertex_s);
     }
     let pushout = tcq_setup - tcq0;
-    let (fit_tau, _) = fit_pushout(&visited, tm).context(format!("D {} pushout fit", edge.name()))?;
+    let (fit_tau, fit_a) = fit_pushout(&visited, tm).context(format!("D {} pushout fit", edge.name()))?;
     let limit = tcq_setup.max(tcq0 + (limits.floor_share * tcq0).max(limits.floor_least));
     if (setup_line.value("limit")? - limit).abs() > 1e-5 * limit {
         bail!("D {}: the deck's hold limit {} differs from {limit:e}", edge.name(), setup_line.text("limit")?);
@@ -431,6 +431,7 @@ pub fn read_edge(
         hold,
         fit_setup: tm + fit_tau,
         fit_tau,
+        fit_a: Some(fit_a),
         transients,
         rule: "flop".into(),
     }))
@@ -484,19 +485,24 @@ pub fn least_dq(points: &[(f64, f64)]) -> Option<(f64, f64)> {
     })
 }
 
-/// Least-squares fit of tcq = a - tau ln(s - tm), which puts the least D-to-Q delay at
-/// s = tm + tau. The log law holds only near tm, and with slow clocks tcq even dips below
-/// tcq0 further out, so the fit takes the visited points within 0.3 of the best one in
-/// ln(s - tm), or the three nearest where fewer lie that close. Returns (tau, a).
+/// Half-width, in ln(s - tm), of the points the pushout fit takes about the best one.
+pub const FIT_SPAN: f64 = 0.3;
+
+/// Least-squares fit of tcq = a - tau ln((s - tm)/1 ps), which puts the least D-to-Q delay
+/// at s = tm + tau. The log law holds only near tm, and with slow clocks tcq even dips below
+/// tcq0 further out, so the fit takes the visited points within FIT_SPAN of the best one in
+/// ln(s - tm), or the three nearest where fewer lie that close. Returns (tau, a), where a is
+/// the fit's clock-to-Q at s = tm + 1 ps.
 pub fn fit_pushout(points: &[(f64, f64)], tm: f64) -> Result<(f64, f64)> {
     let best = least_dq(points).ok_or_else(|| anyhow!("no points to fit"))?;
     if best.0 <= tm {
         bail!("the least D-to-Q point lies at or below tm");
     }
-    let centre = (best.0 - tm).ln();
-    let mut usable: Vec<(f64, f64)> = points.iter().filter(|(s, _)| *s > tm).map(|(s, tcq)| ((s - tm).ln(), *tcq)).collect();
+    let log = |s: f64| ((s - tm) / 1e-12).ln();
+    let centre = log(best.0);
+    let mut usable: Vec<(f64, f64)> = points.iter().filter(|(s, _)| *s > tm).map(|(s, tcq)| (log(*s), *tcq)).collect();
     usable.sort_by(|a, b| (a.0 - centre).abs().partial_cmp(&(b.0 - centre).abs()).unwrap());
-    let near = usable.iter().filter(|p| (p.0 - centre).abs() <= 0.3).count();
+    let near = usable.iter().filter(|p| (p.0 - centre).abs() <= FIT_SPAN).count();
     usable.truncate(near.max(3));
     if usable.len() < 3 {
         bail!("{} points above tm, the fit needs 3", usable.len());
@@ -536,8 +542,9 @@ mod tests {
         let tau = 10e-12;
         let points: Vec<(f64, f64)> =
             [4.0, 7.0, 9.0, 10.5, 12.0, 16.0, 25.0].iter().map(|d| (tm + d * 1e-12, 250e-12 - tau * (d * 1e-12 / 1e-12f64).ln())).collect();
-        let (fitted, _) = fit_pushout(&points, tm).unwrap();
+        let (fitted, a) = fit_pushout(&points, tm).unwrap();
         assert!((fitted - tau).abs() < 1e-15, "{fitted:e}");
+        assert!((a - 250e-12).abs() < 1e-15, "{a:e}");
         assert!(fit_pushout(&points[..2], tm).is_err());
     }
 

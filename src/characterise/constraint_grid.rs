@@ -441,6 +441,7 @@ mod tests {
             hold,
             fit_setup: setup,
             fit_tau: 10e-12,
+            fit_a: None,
             transients: 0,
             rule: "flop".into(),
         }

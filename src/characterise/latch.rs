@@ -353,6 +353,7 @@ pub fn read_edge(records: &[Record], edge: Edge, clock_slew: f64, data_slew: f64
         hold,
         fit_setup: setup,
         fit_tau: 0.0,
+        fit_a: None,
         transients,
         rule: "latch".into(),
     }))
