@@ -118,7 +118,7 @@ pub fn report(build: &Path, job: &Job, cells: &Path, summary: &str) -> Result<St
         out,
         "Note what τ measures. At the least D-to-Q point tcq falls with slope exactly -1, so the log slope there \
          equals setup less tm, and the fit returns nearly that distance (the last column). Its points lie within \
-         a factor e^{FIT_SPAN} of that distance from tm, where Q is pushed out only by the setup criterion, and \
+         a factor e^{FIT_SPAN} of that distance from tm, where Q is pushed out by about the setup criterion, and \
          not in the metastable region a synchroniser settles from, where the curve is steeper in ln(s - tm). \
          This τ is therefore not the resolution time constant of the master latch, and it must not be used to \
          size a synchroniser (see the pending row plan:metastability_tau). For the same reason no window Tw of \

@@ -124,9 +124,9 @@ pub const TAU_SPAN: f64 = 0.25;
 
 /// How far the τ through two runs may lie from the fit's, as a share of the fit's. At the
 /// least D-to-Q point tcq falls with slope -1, so setup less tm is the curve's log slope
-/// there, and in the CI job's models the fit's τ differs from it by 11.9 % at most (README,
-/// section "Metastability"). Half or double, or the other D edge's τ (about twice or half
-/// at the first slew pair), lies far outside 15 %.
+/// there, and in the CI job's models it differs from the fit's τ by 11.9 % of τ at most
+/// (README, section "Metastability"). Half or double, or the other D edge's τ (about twice
+/// or half at the first slew pair), lies far outside 15 %.
 pub const TAU_AGREEMENT: f64 = 0.15;
 
 /// How far a direct clock-to-Q at setup may lie from the fitted law there. In the CI job

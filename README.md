@@ -30,6 +30,7 @@ wrote, and fails if one of them cannot be timed. It writes:
 | `build/lib/contours/eptick_tt_025C_1v80_contours.lib` | the library with three contour points an arc, tied by `interdependence_id`: the knee (id 1, the only one OpenSTA checks), the least hold at least setup (id 2) and the least setup at least hold (id 3) |
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
+| `build/reports/metastability.md` | the pushout fit of every flip-flop setup search (see "Metastability") |
 | `build/reports/misses.txt` | second calculations that disagree and parts left out, which `signoff/pending` must list, with a `left_out:cell` row for each cell left out of the libraries |
 | `build/reports/paths.md`, `build/sdf/` | the example paths, timed as `eptick time` times them, with an SDF each |
 | `build/reports/rings.md` | the example rings, predicted as `eptick ring` predicts them |
@@ -104,9 +105,10 @@ and checks that the cell works there and is disturbed 30 % short of it.
 ## Direct checks
 
 `eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
-direct runs just either side of each flip-flop hold at the first slew pair, and a direct run
-of tccq at one point off the grid (and for the latch, either side of setup and hold), written
-to `build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-to-Q and latch
+direct runs just either side of each flip-flop hold at the first slew pair, direct runs
+inside the pushout fit there (see "Metastability"), and a direct run of tccq at one point off
+the grid (and for the latch, either side of setup and hold), written to
+`build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-to-Q and latch
 D-to-Q tables with direct runs at seeded points off the grid, and `eptick verify contour JOB`
 searches the contours at points the tracer never visited and the constraint tables at the
 test pairs of the refined grid. Both run on the kit's netlists whatever the job names, and
@@ -117,6 +119,38 @@ whose misses stand on `signoff/pending`. Every command prints its deck and trans
 at the end.
 `-j N` sets the number of ngspice workers (one per core by default) and `--build DIR` the
 output folder.
+
+## Metastability
+
+Every setup search of a flip-flop also fits the small-signal law of Sequential Circuit
+Design, section "Latch Design", `tcq = a - τ ln((s - tm)/1 ps)`, to the points it visited
+within 0.3 of its least D-to-Q point in `ln(s - tm)`. The model keeps `τ` and `a` (the fitted
+clock-to-Q at `s = tm + 1 ps`). `eptick run` and `eptick characterise` write them, with `tm`,
+for every constraint slew pair to `build/reports/metastability.md`, together with the least,
+median and largest `τ` of each D edge. A latch has no such fit, because its setup comes from
+the plateau rule, and the report says so.
+
+`eptick second` checks the fit at the first slew pair. For each D edge it runs the bench at
+setup and at `tm + (setup - tm) e^(∓0.25)`, inside the fit's span. The time constant through
+the outer two runs, `τ = (tcq1 - tcq2) / ln((s2 - tm)/(s1 - tm))`, must lie within 15 % of the
+fit's, and the fitted law must give the middle run's clock-to-Q within 0.5 ps.
+
+| D edge | fit τ | τ of two runs | fitted tcq at setup | direct tcq at setup |
+|---|---|---|---|---|
+| rise | 8.699 ps | 8.910 ps | 193.893 ps | 193.862 ps |
+| fall | 16.366 ps | 16.834 ps | 167.131 ps | 166.988 ps |
+
+These figures come from `eptick characterise jobs/ci.toml` and `eptick second jobs/ci.toml`
+on the code of f1ab0fa, with every characterisation deck answered by the deck cache. Over the
+234 setup searches of the same models `τ` runs from 8.04 ps to 13.21 ps for D rising and from
+13.87 ps to 18.18 ps for D falling. Setup less `tm`, which is the curve's log slope at the
+least D-to-Q point (there `tcq` falls with slope -1), differs from `τ` by 11.9 % of `τ` at most.
+
+Note that this `τ` describes the pushout curve only where Q is pushed out by about the setup
+criterion. It is not the resolution time constant of the master latch. Closer to `tm` the
+curve is far steeper (the pending row `plan:metastability_tau` gives the figures), so the
+fitted `τ` must not be used to size a synchroniser, and the report gives no window of D
+times for one.
 
 ## Ring oscillators
 
