@@ -22,7 +22,8 @@ characterise: build
 	rm -rf $(BUILD)/cache $(BUILD)/work $(BUILD)/models $(BUILD)/lib
 	$(EPTICK) -j $(JOBS) run $(JOB)
 
-# direct runs either side of hold, inside the pushout fit and at one tccq point
+# direct runs either side of hold, inside the pushout fit, near the capture boundary and at
+# one tccq point
 second: build
 	$(EPTICK) -j $(JOBS) second $(JOB)
 

@@ -10,8 +10,8 @@ commands:
                        example paths and rings, and write the reports
   characterise JOB     characterise only, writing build/models/ and the reports on them
   liberty [JOB]        write the library from build/models/ without running ngspice
-  second [JOB]         direct runs either side of hold, inside the pushout fit and at one tccq
-                       point, against build/models/
+  second [JOB]         direct runs either side of hold, inside the pushout fit, near the capture
+                       boundary and at one tccq point, against build/models/
   verify clock-to-q [JOB]  clock-to-Q and latch D-to-Q tables at the seeded points off the grid
   verify contour [JOB]     contours and constraint tables at points the characteriser never measured
   verify rings JOB RING... ring periods against direct runs of the whole rings

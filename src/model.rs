@@ -178,6 +178,37 @@ pub struct CellModel {
     /// traced setup-hold contours
     #[serde(default)]
     pub contours: Vec<Contour>,
+    /// the resolution time constant of a flip-flop, each D edge at the first slew pair
+    #[serde(default)]
+    pub resolution: Vec<Resolution>,
+}
+
+/// The resolution time constant of one D edge at one slew pair, or why it was not measured.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct Resolution {
+    /// "rise" or "fall", the D edge
+    pub edge: String,
+    pub clock_slew: f64,
+    pub data_slew: f64,
+    pub measured: Result<ResolutionFit, String>,
+}
+
+/// The law tcq = a - tau ln((s - tm)/1 ps) fitted to runs just past the capture boundary.
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct ResolutionFit {
+    /// the passing end of the boundary search, and the width of its final bracket
+    pub tm: f64,
+    pub tm_width: f64,
+    pub tau: f64,
+    /// the law's clock-to-Q at s = tm + 1 ps
+    pub a: f64,
+    /// (s - tm, clock-to-Q) of every run the fit took
+    pub points: Vec<(f64, f64)>,
+    /// the largest distance of a run from the fitted law, either way
+    pub worst_residual: f64,
+    /// clock-to-Q with D far from the edge, from the setup search at the same pair
+    pub tcq0: f64,
+    pub transients: usize,
 }
 
 /// A setup-hold contour of one constraint arc at one slew pair: the pairs (setup, hold) at

@@ -284,6 +284,7 @@ mod tests {
             constraints: vec![],
             excluded: vec![],
             contours: vec![],
+            resolution: vec![],
         };
         (desc, model)
     }

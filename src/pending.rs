@@ -174,6 +174,7 @@ fn part(key: &str) -> std::result::Result<Part<'_>, String> {
         ("left_out", "contour") => Some((4, Some(3))),
         ("left_out", "contour_trace") => Some((6, Some(3))),
         ("miss", "setup_fit") => Some((6, Some(3))),
+        ("miss", "metastability_tau") => Some((4, Some(3))),
         ("miss", "verify_contour") => Some((7, None)),
         _ => None,
     };
@@ -374,6 +375,12 @@ mod tests {
 
         let key = format!("left_out:arc:{INVERTER}:A-Y");
         assert_eq!(judged(&format!("{key}  left out\n"), &[&key]), vec![]);
+
+        // a failed resolution measurement of a flip-flop that stays in the library
+        let key = format!("miss:metastability_tau:{FLOP}:rise");
+        let problems = judged(&format!("{key}  a run did not capture\n"), &[&key]);
+        assert_eq!(problems.len(), 2, "{problems:?}");
+        assert!(problems.iter().all(|p| matches!(p, Problem::Written { .. })), "{problems:?}");
     }
 
     #[test]
@@ -413,6 +420,9 @@ mod tests {
             format!("left_out:arc:{INVERTER}:A-Y"),
             "miss:verify_paths:ff_long  three fields".to_string(),
             "miss:verify_paths:ff_long:least_period:x  five fields".to_string(),
+            format!("miss:metastability_tau:{FLOP}  three fields"),
+            format!("miss:metastability_tau:{FLOP}:rise:10p  five fields"),
+            format!("miss:metastability_tau:{FLOP}:up  no edge"),
         ];
         for row in &cases {
             let key = row.split_whitespace().next().unwrap();
@@ -427,6 +437,8 @@ mod tests {
         assert_eq!(judged(&format!("{key}  3 fields\n"), &[&key]), vec![]);
         let key = "miss:verify_paths:ff_long:least_period";
         assert_eq!(judged(&format!("{key}  4 fields\n"), &[key]), vec![]);
+        let key = format!("miss:metastability_tau:{INVERTER}:fall");
+        assert_eq!(judged(&format!("{key}  4 fields\n"), &[&key]), vec![]);
     }
 
     #[test]

@@ -736,6 +736,7 @@ mod tests {
             constraints: vec![],
             excluded: vec![],
             contours: vec![],
+            resolution: vec![],
         };
         std::fs::write(build.join("models/sky130_fd_sc_hd__inv_1.json"), serde_json::to_string(&empty).unwrap()).unwrap();
         let names = BTreeSet::from(["sky130_fd_sc_hd__inv_1".to_string(), "sky130_fd_sc_hd__inv_4".to_string(), "nokit_inv".to_string()]);

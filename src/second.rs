@@ -1,6 +1,7 @@
 //! Second calculations for figures that signoff does not simulate in full: flip-flop hold
 //! and latch setup and hold by direct runs just either side of them, the pushout fit by
-//! direct runs inside its span, and tccq by a direct run at one point off the grid.
+//! direct runs inside its span, the resolution time constant by direct runs near the
+//! capture boundary, and tccq by a direct run at one point off the grid.
 
 use crate::cell::CellDesc;
 use crate::characterise::{self, constraint, nldm, ramp::Edge, search};
@@ -96,6 +97,7 @@ pub fn run(job: &Job, build: &Path, runner: &Runner) -> Result<Vec<Line>> {
         }
 
         lines.extend(tau_lines(&setting, &subckt, name, &points, clock, data, runner)?);
+        lines.extend(resolution_lines(&setting, &subckt, &model, clock, data, runner)?);
 
         // tccq at one point off the grid: the geometric middle of the second grid cell
         let arc_desc = desc.arcs.iter().find(|a| a.timing_type == "rising_edge").ok_or_else(|| anyhow!("{name}: no clock-to-Q arc"))?;
@@ -262,6 +264,140 @@ fn tau_lines(
     Ok(lines)
 }
 
+/// Distances past the measured boundary of the two direct runs for τs: a decade apart, and
+/// neither at a distance the measurement ran.
+pub const HAND_DISTANCES: [f64; 2] = [0.007e-12, 0.07e-12];
+
+/// A direct run this far before the measured boundary must leave Q as it was.
+pub const BEFORE_BOUNDARY: f64 = 0.001e-12;
+
+/// How far τs through two direct runs may lie from the measurement's, as a share of it.
+/// Half or double lies far outside, and so does the other D edge's τs at the first slew
+/// pair, which differs by about 8 % in the CI job (README, section "Metastability").
+pub const RESOLUTION_AGREEMENT: f64 = 0.05;
+
+pub fn resolution_agrees(hand: f64, measured: f64) -> bool {
+    measured > 0.0 && (hand / measured - 1.0).abs() <= RESOLUTION_AGREEMENT
+}
+
+/// The law's clock-to-Q may lie from a direct run as far as from the measurement's own runs.
+pub fn law_agrees(law: f64, direct: f64) -> bool {
+    (law - direct).abs() <= crate::characterise::resolution::RESIDUAL_BOUND
+}
+
+/// Direct runs near the measured capture boundary of each D edge: one just before it, which
+/// must not capture, and two past it, whose clock-to-Q give τs by the two-point formula and
+/// test the fitted law. A failed measurement gives failing lines and no runs.
+fn resolution_lines(
+    setting: &characterise::Setting,
+    subckt: &crate::netlist::Subckt,
+    model: &crate::model::CellModel,
+    clock: f64,
+    data: f64,
+    runner: &Runner,
+) -> Result<Vec<Line>> {
+    let name = &model.name;
+    let layout = constraint::layout(&setting.conditions, clock, data)?;
+    let written = |s: f64| -> Result<f64> { Ok(crate::spice::num(s).parse()?) };
+    let slews = format!("at ({:.0} ps, {:.0} ps)", clock * 1e12, data * 1e12);
+    let mut lines: Vec<Vec<Line>> = Vec::new();
+    let mut runs = Vec::new();
+    let mut measured = Vec::new();
+    for resolution in crate::metastability::resolutions(model)? {
+        if resolution.clock_slew != clock || resolution.data_slew != data {
+            bail!("{name}: the resolution time constant of D {} was measured at another slew pair", resolution.edge);
+        }
+        let edge = if resolution.edge == "rise" { Edge::Rise } else { Edge::Fall };
+        let what = [
+            format!("{name} τs, D {} before the clock, {slews}", resolution.edge),
+            format!("{name} resolution law at two direct runs, D {} before the clock, {slews}", resolution.edge),
+            format!("{name} capture boundary of the τs measurement, D {} before the clock, {slews}", resolution.edge),
+        ];
+        match &resolution.measured {
+            Ok(fit) => {
+                let place = [written(fit.tm - BEFORE_BOUNDARY)?, written(fit.tm + HAND_DISTANCES[0])?, written(fit.tm + HAND_DISTANCES[1])?];
+                for s in place {
+                    runs.push((edge, s, layout.h_far));
+                }
+                measured.push((lines.len(), what, fit.clone(), place));
+                lines.push(Vec::new());
+            }
+            Err(reason) => lines.push(what.into_iter().map(|what| Line { what, passed: false, detail: format!("the measurement failed: {reason}") }).collect()),
+        }
+    }
+    if runs.is_empty() {
+        return Ok(lines.into_iter().flatten().collect());
+    }
+    let deck = constraint::direct_deck(setting, subckt, clock, data, &runs)?;
+    let deck = crate::spice::Deck { name: format!("{} resolution", deck.name), ..deck };
+    let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
+    let direct: Vec<_> = output.records.iter().filter(|r| r.kind == "direct").collect();
+    if direct.len() != runs.len() {
+        bail!("{name}: the resolution deck echoed {} runs of {}", direct.len(), runs.len());
+    }
+    for (k, (slot, what, fit, place)) in measured.into_iter().enumerate() {
+        let lines = &mut lines[slot];
+        let at = |i: usize| direct[3 * k + i];
+        let [tau_what, law_what, boundary_what] = what;
+        let before = at(0).outcome()?;
+        let past: Vec<Outcome> = vec![at(1).outcome()?, at(2).outcome()?];
+        lines.push(Line {
+            what: boundary_what,
+            passed: before != Outcome::Captured && past.iter().all(|o| *o == Outcome::Captured),
+            detail: format!(
+                "tm {:.5} ps; a run {:.3} ps before it ended {}, runs {:.3} ps and {:.3} ps past it ended {} and {}",
+                fit.tm * 1e12,
+                (fit.tm - place[0]) * 1e12,
+                before.name(),
+                (place[1] - fit.tm) * 1e12,
+                (place[2] - fit.tm) * 1e12,
+                past[0].name(),
+                past[1].name()
+            ),
+        });
+        if past.iter().any(|o| *o != Outcome::Captured) {
+            for what in [tau_what, law_what] {
+                lines.push(Line { what, passed: false, detail: "a direct run past the boundary did not capture".into() });
+            }
+            continue;
+        }
+        let (near, far) = ((place[1], at(1).value("dly")?), (place[2], at(2).value("dly")?));
+        let hand = two_point_tau(fit.tm, near, far)?;
+        lines.push(Line {
+            what: tau_what,
+            passed: resolution_agrees(hand, fit.tau),
+            detail: format!(
+                "measured {:.3} ps, two runs {:.3} ps ({:+.1} %, bound {:.0} %): tcq {:.3} ps at tm + {:.4} ps and {:.3} ps at tm + {:.4} ps",
+                fit.tau * 1e12,
+                hand * 1e12,
+                (hand / fit.tau - 1.0) * 100.0,
+                RESOLUTION_AGREEMENT * 100.0,
+                near.1 * 1e12,
+                (near.0 - fit.tm) * 1e12,
+                far.1 * 1e12,
+                (far.0 - fit.tm) * 1e12
+            ),
+        });
+        let law = |s: f64| fitted_tcq(fit.a, fit.tau, fit.tm, s);
+        let (law_near, law_far) = (law(near.0)?, law(far.0)?);
+        lines.push(Line {
+            what: law_what,
+            passed: law_agrees(law_near, near.1) && law_agrees(law_far, far.1),
+            detail: format!(
+                "a {:.3} ps, τs {:.3} ps: the law gives {:.3} ps and {:.3} ps, the runs {:.3} ps and {:.3} ps (bound {:.1} ps)",
+                fit.a * 1e12,
+                fit.tau * 1e12,
+                law_near * 1e12,
+                law_far * 1e12,
+                near.1 * 1e12,
+                far.1 * 1e12,
+                crate::characterise::resolution::RESIDUAL_BOUND * 1e12
+            ),
+        });
+    }
+    Ok(lines.into_iter().flatten().collect())
+}
+
 /// The latch: direct runs either side of setup and of hold at the first slew pair, each
 /// read by the latch rule against a reference run of its own.
 fn latch_lines(job: &Job, build: &Path, setting: &characterise::Setting, paths: &crate::kit::KitPaths, desc: &CellDesc, runner: &Runner) -> Result<Vec<Line>> {
@@ -420,5 +556,47 @@ mod tests {
     #[test]
     fn the_tau_runs_lie_inside_the_fit_span() {
         assert!(TAU_SPAN < constraint::FIT_SPAN);
+    }
+    #[test]
+    fn resolution_bound_at_its_limits() {
+        let measured = 44.4e-12;
+        assert!(resolution_agrees(measured * 1.0499, measured));
+        assert!(!resolution_agrees(measured * 1.0501, measured));
+        assert!(resolution_agrees(measured * 0.9501, measured));
+        assert!(!resolution_agrees(measured * 0.9499, measured));
+        // half, double, and the other D edge's τs at the first slew pair, either way round
+        assert!(!resolution_agrees(measured / 2.0, measured));
+        assert!(!resolution_agrees(measured * 2.0, measured));
+        assert!(!resolution_agrees(40.95e-12, 44.4e-12));
+        assert!(!resolution_agrees(44.4e-12, 40.95e-12));
+        assert!(!resolution_agrees(44.4e-12, 0.0));
+        assert!(!resolution_agrees(-44.4e-12, measured));
+    }
+
+    #[test]
+    fn the_resolution_law_bound_at_its_limits() {
+        assert!(law_agrees(460.99e-12, 460e-12));
+        assert!(!law_agrees(461.01e-12, 460e-12));
+        assert!(law_agrees(459.01e-12, 460e-12));
+        assert!(!law_agrees(458.99e-12, 460e-12));
+        // the D fall law (a 244.9 ps, τs 40.95 ps) against a D rise run 0.007 ps past tm
+        let tm = 29.612e-12;
+        let rise = fitted_tcq(240.16e-12, 44.4e-12, tm, tm + 0.007e-12).unwrap();
+        let fall = fitted_tcq(244.91e-12, 40.95e-12, tm, tm + 0.007e-12).unwrap();
+        assert!(!law_agrees(fall, rise), "{fall:e} {rise:e}");
+        // a doubled a or τs
+        assert!(!law_agrees(fitted_tcq(2.0 * 240.16e-12, 44.4e-12, tm, tm + 0.007e-12).unwrap(), rise));
+        assert!(!law_agrees(fitted_tcq(240.16e-12, 2.0 * 44.4e-12, tm, tm + 0.007e-12).unwrap(), rise));
+    }
+
+    #[test]
+    fn the_hand_runs_lie_among_the_measured_ones_and_apart_from_them() {
+        use crate::characterise::resolution::DISTANCES;
+        let (first, last) = (DISTANCES[0], DISTANCES[DISTANCES.len() - 1]);
+        for d in HAND_DISTANCES {
+            assert!(d > first && d < last);
+            assert!(DISTANCES.iter().all(|m| (m - d).abs() > 1e-16));
+        }
+        assert!(BEFORE_BOUNDARY > 10.0 * crate::characterise::resolution::RESOLUTION);
     }
 }

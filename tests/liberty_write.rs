@@ -35,6 +35,7 @@ fn inverter() -> (CellDesc, CellModel) {
         constraints: Vec::new(),
         excluded: Vec::new(),
         contours: Vec::new(),
+        resolution: Vec::new(),
     };
     (desc, model)
 }

@@ -1,5 +1,6 @@
 //! Characterisation of one job: pin capacitances, NLDM tables with their refinement and
-//! test points, flip-flop and latch setup and hold, and setup-hold contours.
+//! test points, flip-flop and latch setup and hold, the flip-flop's resolution time
+//! constant, and setup-hold contours.
 
 pub mod capacitance;
 pub mod constraint;
@@ -10,6 +11,7 @@ pub mod pulse;
 pub mod ramp;
 pub mod refine;
 pub mod repeat;
+pub mod resolution;
 pub mod search;
 pub mod trace;
 
@@ -164,7 +166,7 @@ fn characterise_cell(
     area: f64,
     max_load: f64,
 ) -> Result<CellResult> {
-    let mut model = CellModel { name: desc.name.clone(), area, capacitances: vec![], arcs: vec![], constraints: vec![], excluded: vec![], contours: vec![] };
+    let mut model = CellModel { name: desc.name.clone(), area, capacitances: vec![], arcs: vec![], constraints: vec![], excluded: vec![], contours: vec![], resolution: vec![] };
     let mut notes = Vec::new();
     let mut dumps = Vec::new();
     let grid = nldm::Grid {
@@ -266,8 +268,14 @@ fn characterise_cell(
             let (points, arcs, excluded, constraint_notes) = handle.join().map_err(|_| anyhow!("the constraint thread panicked"))??;
             notes.extend(constraint_notes);
             if desc.kind == "flip_flop" && !points.is_empty() {
-                let (_, line) = repeat::run(setting, runner, subckt, &points)?;
+                let (repeated, resolved) = std::thread::scope(|inner| {
+                    let resolved = inner.spawn(|| resolution::run(setting, runner, subckt, &points));
+                    (repeat::run(setting, runner, subckt, &points), resolved.join())
+                });
+                notes.push(repeated?.1);
+                let (resolutions, line) = resolved.map_err(|_| anyhow!("the resolution thread panicked"))??;
                 notes.push(line);
+                model.resolution = resolutions;
             }
             model.constraints = points;
             model.arcs.extend(arcs);
@@ -275,7 +283,8 @@ fn characterise_cell(
         }
         Ok(())
     })?;
-    let misses = fit_misses(&desc.name, &model.constraints);
+    let mut misses = fit_misses(&desc.name, &model.constraints);
+    misses.extend(resolution::misses(&desc.name, &model.resolution));
     Ok(CellResult { desc: desc.clone(), model, notes, dumps, misses })
 }
 

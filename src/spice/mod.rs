@@ -50,6 +50,7 @@ pub fn template(name: &str) -> Result<&'static str> {
         "flop_point_search" => include_str!("../../templates/flop_point_search.sp"),
         "flop_reference" => include_str!("../../templates/flop_reference.sp"),
         "flop_repeat" => include_str!("../../templates/flop_repeat.sp"),
+        "flop_resolution" => include_str!("../../templates/flop_resolution.sp"),
         "measure_q" => include_str!("../../templates/measure_q.sp"),
         "comb_table" => include_str!("../../templates/comb_table.sp"),
         "flop_table" => include_str!("../../templates/flop_table.sp"),

@@ -136,6 +136,7 @@ pub fn flip_flop() -> (CellDesc, CellModel) {
         constraints: Vec::new(),
         excluded: Vec::new(),
         contours: Vec::new(),
+        resolution: Vec::new(),
     };
     (desc, model)
 }
