@@ -30,7 +30,7 @@ wrote, and fails if one of them cannot be timed. It writes:
 | `build/lib/contours/eptick_tt_025C_1v80_contours.lib` | the library with three contour points an arc, tied by `interdependence_id`: the knee (id 1, the only one OpenSTA checks), the least hold at least setup (id 2) and the least setup at least hold (id 3) |
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
-| `build/reports/metastability.md` | the pushout fit of every flip-flop setup search (see "Metastability") |
+| `build/reports/metastability.md` | the resolution time constant of each flip-flop and the pushout fit of every setup search (see "Metastability") |
 | `build/reports/misses.txt` | second calculations that disagree and parts left out, which `signoff/pending` must list, with a `left_out:cell` row for each cell left out of the libraries |
 | `build/reports/paths.md`, `build/sdf/` | the example paths, timed as `eptick time` times them, with an SDF each |
 | `build/reports/rings.md` | the example rings, predicted as `eptick ring` predicts them |
@@ -106,9 +106,9 @@ and checks that the cell works there and is disturbed 30 % short of it.
 
 `eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
 direct runs just either side of each flip-flop hold at the first slew pair, direct runs
-inside the pushout fit there (see "Metastability"), and a direct run of tccq at one point off
-the grid (and for the latch, either side of setup and hold), written to
-`build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-to-Q and latch
+inside the pushout fit and near the capture boundary there (see "Metastability"), and a
+direct run of tccq at one point off the grid (and for the latch, either side of setup and
+hold), written to `build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-to-Q and latch
 D-to-Q tables with direct runs at seeded points off the grid, and `eptick verify contour JOB`
 searches the contours at points the tracer never visited and the constraint tables at the
 test pairs of the refined grid. Both run on the kit's netlists whatever the job names, and
@@ -122,35 +122,88 @@ output folder.
 
 ## Metastability
 
-Every setup search of a flip-flop also fits the small-signal law of Sequential Circuit
-Design, section "Latch Design", `tcq = a - τ ln((s - tm)/1 ps)`, to the points it visited
-within 0.3 of its least D-to-Q point in `ln(s - tm)`. The model keeps `τ` and `a` (the fitted
-clock-to-Q at `s = tm + 1 ps`). `eptick run` and `eptick characterise` write them, with `tm`,
-for every constraint slew pair to `build/reports/metastability.md`, together with the least,
-median and largest `τ` of each D edge. A latch has no such fit, because its setup comes from
-the plateau rule, and the report says so.
+Close to the capture boundary `tm`, clock-to-Q follows the small-signal law of Sequential
+Circuit Design, section "Latch Design", `tDQ = τs [ln ΔV - ln a(0)]`, where the offset `a(0)`
+the master latch starts from grows in proportion to `s - tm` near `tm`. We write it
+`tcq = a - τs ln((s - tm)/1 ps)`. `τs` is the resolution time constant of the master latch,
+the figure a synchroniser is sized with.
+
+`eptick run` and `eptick characterise` measure it for each D edge of a flip-flop at the
+first slew pair of the constraint grid, in one deck of their own on the constraint bench. A
+bisection on the outcome finds `tm` to 0.00002 ps, starting from the setup search's boundary,
+which lies at most 0.25 ps past it. D's time is written as that boundary plus an offset,
+because the control language prints six digits and the offset spends them on the distance
+from `tm`. Clock-to-Q is then run 0.005, 0.01, 0.02, 0.05 and 0.1 ps past `tm`, and `τs` and
+`a` are fitted to those five runs by least squares. The measurement fails where the search
+does not close, a run does not capture, a run lies more than 1 ps from the fitted law, or a
+run is pushed out less than 2 `τs` past `tcq0`. A failed edge stands in the report with its
+reason, and in `build/reports/misses.txt` as `miss:metastability_tau:CELL:EDGE`. The results
+go to `build/reports/metastability.md` with every run beside the law, and the model keeps
+them.
+
+| D edge | `τs` | `a` | `tm` | worst residual | `tcq0` | transients |
+|---|---|---|---|---|---|---|
+| rise | 44.40 ps | 240.16 ps | 29.61208 ps | 0.13 ps | 181.17 ps | 19 |
+| fall | 40.95 ps | 244.91 ps | 71.15741 ps | 0.38 ps | 159.37 ps | 19 |
+
+These are `dfxtp_1` at clock and data slews of 10 ps, from `eptick characterise jobs/ci.toml`
+on the code of d6a31b0. We have not traced why the two edges differ by 8 %. One difference
+between them is that D holds its new level while the latch resolves.
+
+The runs 0.005 ps to 0.1 ps past `tm` lie where the law holds. In scratch runs outside the
+project on the same bench, with `tm` found to 0.0002 ps, the log slope of `tcq` stayed between
+43.9 ps and 44.8 ps from 0.002 ps to 1 ps past `tm` for D rising. For D falling it was 40.5 ps
+to 41.1 ps out to 0.05 ps and 40.0 ps from 0.05 ps to 0.1 ps, and it fell to 35.7 ps between
+0.5 ps and 1 ps. That is why the runs stop at 0.1 ps, and why the D fall residuals bow (up to
+0.38 ps). The bench's 2 ps step is fine enough. The deck of d6a31b0, run by hand with every
+step at 1 ps and at 0.5 ps, moved `tm` by up to 0.030 ps, and the same fit gave `τs` of
+44.47 ps and 44.44 ps for D rising and 41.00 ps and 40.90 ps for D falling. The deck costs 38
+transients, and the CI job now comes to 134 decks and 11,897 transients.
+
+No window `Tw` of D times is given. The law gives only its capture half, the D times from `tm`
+to `tm + 1 ps e^((a - t)/τs)` whose Q crosses later than `t` after the clock. D settling just
+before `tm` leaves Q at its old value, and the bench measures no settling time there.
+
+`eptick second` checks the measurement at one point for each D edge, with a run 0.001 ps
+before `tm`, which must not capture, and runs 0.007 ps and 0.07 ps past it. Through the last
+two, `τs = (tcq1 - tcq2) / ln((s2 - tm)/(s1 - tm))` must lie within 5 % of the measured
+`τs`, which half or double, or the other edge's `τs` (8 % apart), would miss. The fitted law
+must give both runs' clock-to-Q within 1 ps, the bound the measurement holds its own runs to.
+
+| D edge | measured `τs` | `τs` of two runs | law at 0.007 ps | run at 0.007 ps | law at 0.07 ps | run at 0.07 ps | run 0.001 ps before `tm` |
+|---|---|---|---|---|---|---|---|
+| rise | 44.397 ps | 44.487 ps | 460.442 ps | 460.465 ps | 358.225 ps | 358.041 ps | kept |
+| fall | 40.950 ps | 40.992 ps | 448.093 ps | 448.191 ps | 353.809 ps | 353.810 ps | kept |
+
+These come from `eptick second jobs/ci.toml` on the code of d6a31b0.
+
+### Pushout fit of the setup searches
+
+Every setup search of a flip-flop also fits the same law, as `tcq = a - τ ln((s - tm)/1 ps)`,
+to the points it visited within 0.3 of its least D-to-Q point in `ln(s - tm)`, with `tm` its
+own boundary. The model keeps `τ` and `a`, and the report gives them with `tm` for every
+constraint slew pair, with the least, median and largest `τ` of each D edge. This `τ` is not
+`τs`. At the least D-to-Q point `tcq` falls with slope -1, so the log slope there equals
+setup less `tm`, and the fit returns nearly that distance. Its points lie several picoseconds
+past `tm`, where Q is pushed out by about the setup criterion and the curve is far flatter in
+`ln(s - tm)`. It serves as the second calculation of the setup, which lies at `tm + τ` by the
+law, and must not be used to size a synchroniser. A latch has no such fit, because its setup
+comes from the plateau rule, and no `τs` is measured for it.
 
 `eptick second` checks the fit at the first slew pair. For each D edge it runs the bench at
 setup and at `tm + (setup - tm) e^(∓0.25)`, inside the fit's span. The time constant through
-the outer two runs, `τ = (tcq1 - tcq2) / ln((s2 - tm)/(s1 - tm))`, must lie within 15 % of the
-fit's, and the fitted law must give the middle run's clock-to-Q within 0.5 ps.
+the outer two runs must lie within 15 % of the fit's, and the fitted law must give the middle
+run's clock-to-Q within 0.5 ps.
 
-| D edge | fit τ | τ of two runs | fitted tcq at setup | direct tcq at setup |
+| D edge | fit `τ` | `τ` of two runs | fitted tcq at setup | direct tcq at setup |
 |---|---|---|---|---|
 | rise | 8.699 ps | 8.910 ps | 193.893 ps | 193.862 ps |
 | fall | 16.366 ps | 16.834 ps | 167.131 ps | 166.988 ps |
 
-These figures come from `eptick characterise jobs/ci.toml` and `eptick second jobs/ci.toml`
-on the code of f1ab0fa, with every characterisation deck answered by the deck cache. Over the
-234 setup searches of the same models `τ` runs from 8.04 ps to 13.21 ps for D rising and from
-13.87 ps to 18.18 ps for D falling. Setup less `tm`, which is the curve's log slope at the
-least D-to-Q point (there `tcq` falls with slope -1), differs from `τ` by 11.9 % of `τ` at most.
-
-Note that this `τ` describes the pushout curve only where Q is pushed out by about the setup
-criterion. It is not the resolution time constant of the master latch. Closer to `tm` the
-curve is far steeper (the pending row `plan:metastability_tau` gives the figures), so the
-fitted `τ` must not be used to size a synchroniser, and the report gives no window of D
-times for one.
+These figures come from the same two commands on the code of d6a31b0, with every deck of the
+fit answered by the deck cache. Over the 234 setup searches of the same models `τ` runs from
+8.04 ps to 13.21 ps for D rising and from 13.87 ps to 18.18 ps for D falling, and setup less
+`tm` differs from `τ` by 11.9 % of `τ` at most.
 
 ## Ring oscillators
 
