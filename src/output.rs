@@ -426,14 +426,18 @@ pub fn write_characterise_report(build: &Path, job: &Job, results: &[CellResult]
                     _ => Some(item),
                 })
                 .unwrap();
-            if ["setup", "hold"].iter().any(|kind| arc.timing_type.starts_with(kind)) {
-                // constraint tables: the bound is 5 ps, and the axes are the two slews
+            // constraint and pulse width tables: the bound is 5 ps
+            let worst_ps = || {
                 let worst = arc.test_points.iter().fold(None, |best: Option<&crate::model::TestPoint>, p| match best {
                     Some(b) if (b.predicted - b.measured).abs() >= (p.predicted - p.measured).abs() => Some(b),
                     _ => Some(p),
                 });
-                let worst = worst.expect("test points were checked to be there");
                 let beyond = arc.test_points.iter().filter(|p| (p.predicted - p.measured).abs() > 5e-12).count();
+                (worst.expect("test points were checked to be there"), beyond)
+            };
+            if ["setup", "hold"].iter().any(|kind| arc.timing_type.starts_with(kind)) {
+                // the axes are the two slews
+                let (worst, beyond) = worst_ps();
                 writeln!(
                     out,
                     "{} to {} ({}): {} test figures, worst {} ps in {} at clock slew {} ps, data slew {} ps; {} beyond 5 ps",
@@ -451,13 +455,8 @@ pub fn write_characterise_report(build: &Path, job: &Job, results: &[CellResult]
                 continue;
             }
             if arc.timing_type == "min_pulse_width" {
-                // the table's one axis is the clock slew, and the bound is 5 ps
-                let worst = arc.test_points.iter().fold(None, |best: Option<&crate::model::TestPoint>, p| match best {
-                    Some(b) if (b.predicted - b.measured).abs() >= (p.predicted - p.measured).abs() => Some(b),
-                    _ => Some(p),
-                });
-                let worst = worst.expect("test points were checked to be there");
-                let beyond = arc.test_points.iter().filter(|p| (p.predicted - p.measured).abs() > 5e-12).count();
+                // the table's one axis is the clock slew
+                let (worst, beyond) = worst_ps();
                 writeln!(
                     out,
                     "{} ({}): {} test figures, worst {} ps in {} at clock slew {} ps; {} beyond 5 ps",
