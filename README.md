@@ -378,7 +378,7 @@ percentage points. The table holds 6 significant figures, which moves a median b
 0.0001 points. Signoff pools delays and slews by netlist kind, and the table does not give the
 kind, so a report with an extracted figure is refused. A missing file or figure, a row that does
 not parse, an unknown timing type or table and a cell without a description all fail the
-command. `reports/kit_errors.md` holds the report of a CI rehearsal.
+command. `reports/kit_errors.md` holds the report of the CI run that reports/ci.md names.
 
 ## What the project needs on the machine
 

@@ -1,21 +1,21 @@
 # CI figures
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 9518c2e with
+The figures below come from one run of `.ci/run` on a clean clone of commit d2aec35 with
 an empty HOME, on the 8-core development machine, called "the CI run" below. Every ngspice deck
 of the characterisation was run afresh, because CI empties the deck cache first. The verify
 commands and `eptick second` then ran their own decks, except where the text says that the
 cache answered them with the characteriser's own decks. Where a figure comes from another run,
-the row names it. Runs on ba8676c (there `eptick run` also times the example paths and rings)
-and on d6dd6b8 (one bisection template for every search) printed the same counts and figures
-in 1146 s and 1132 s.
+the row names it. The runs on c8c596a (the pulsed path launched from its settled input) and
+9497b61 (minimum pulse widths) printed the same figures where they share them, in 1724 s and
+1578 s.
 
 ## Signoff
 
 | figure | value | bound | source |
 |---|---|---|---|
-| verdict | SIGNOFF PASS (lock, rebuilt 2 of 2, liberty 19 of 19, logic 5 of 5, reference, arcs 72 of 72, goals, faults 7 of 7) | | last line of signoff in the CI run |
+| verdict | SIGNOFF PASS (lock, rebuilt 2 of 2, liberty 19 of 19, logic 5 of 5, reference, arcs 75 of 75, goals, faults 7 of 7) | | last line of signoff in the CI run |
 | kit median error, delays and slews (plain netlists) | 8.55 % | 25 % | `kit_median_error_tt_plain_pct` in signoff's report of the CI run |
-| kit median error, constraints | 23.52 % | 40 % (locked goal) | `kit_median_error_tt_constraints_pct`, same report |
+| kit median error, constraints | 25.09 % | 40 % (locked goal) | `kit_median_error_tt_constraints_pct`, same report |
 | faults caught | 7 of 7 | all | faults check of the same run |
 
 The seven faults are `constraint_edges_swapped`, `long_master_gate`, the four calculator
@@ -23,24 +23,27 @@ faults (`nonoverlap_sign`, `contour_pick_swap`, `skew_sign`, `borrow_max`, each 
 unit test) and `nonoverlap_sign_paths`, the nonoverlap patch once more against the two-phase
 loop's own run. The library holds `inv_1`, `nand2_1`, `inv_4`, `dfxtp_1` and `dlxtp_1`, each
 whole. The constraint median covers the refined `dfxtp_1` and `dlxtp_1` tables, which reach
-only 500 ps (below).
+only 500 ps (below), and the 13 entries of their minimum pulse widths, which moved it from
+23.52 % (CI run of 9518c2e). `eptick report` writes the errors by arc class, and
+reports/kit_errors.md is its output in the CI run.
 
 ## Characterisation
 
 | item | value | budget | source |
 |---|---|---|---|
-| `eptick run jobs/ci.toml` | 127 decks, 11695 transients | 150 decks, 12,000 transients | last line of the command in the CI run |
-| `eptick second jobs/ci.toml` | 3 decks, 17 transients | | same run |
+| `eptick run jobs/ci.toml` | 134 decks, 11897 transients | 150 decks, 12,000 transients | last line of the command in the CI run |
+| `eptick second jobs/ci.toml` | 5 decks, 29 transients | | same run |
 | `eptick verify clock-to-q jobs/ci.toml` | 3 decks, 108 transients, all answered by the cache from the characteriser's test-point decks | | same run |
 | `eptick verify contour jobs/ci.toml` | 14 decks, 1260 transients, 4 of the decks answered by the cache (the constraint test pairs) | | same run |
 | `eptick verify rings` | 4 decks, 4 transients | | same run |
-| `eptick verify paths` | 4 decks, 66 transients (100.8 s) | | same run |
-| whole `.ci/run` | 1100 s on 8 cores | 45 minutes | its own last line in the CI run |
+| `eptick verify paths` | 4 decks, 66 transients (111.6 s) | | same run |
+| whole `.ci/run` | 1513 s on 8 cores | 45 minutes | its own last line in the CI run |
 
 The budget row of the plan is read here as the characterisation of the CI sample, which is
-what `make bench` runs. The direct checks add 28 decks and 1,455 transients (108 of them
-answered by the cache), so all ngspice of the CI run together comes to 155 decks and 13,150
-transients. The characterisation fits the budget since a bisection halves its predicted
+what `make bench` runs. The direct checks add 30 decks and 1,467 transients (108 of them
+answered by the cache), so all ngspice of the CI run together comes to 164 decks and 13,364
+transients. Of the sample, the minimum pulse widths take 6 decks and 164 transients and the
+resolution time constant 1 deck and 38. The characterisation fits the budget since a bisection halves its predicted
 bracket before it runs any end (the README, "Constraint tables"). Before that change the same sample took 133
 decks and 15722 transients (CI run of 34121c9). A constraint slew pair still costs more than
 the 24 transients of the budget table, and so does a contour point; both stand on the pending
@@ -86,6 +89,27 @@ The bench repeats: at (10 ps, 10 ps), each D edge of `dfxtp_1` far from the cloc
 setup, run again with the whole stimulus 0.37 of the 2 ps step later, gave the same
 clock-to-Q to 0.0000 ps (bound 0.02 ps).
 
+### Minimum pulse width
+
+From `build/reports/characterise.md` of the CI run. Each width stores a rising and a falling D
+with Q no more than 10 % later than after a wide pulse (README, "Minimum pulse width").
+
+| clock pin, pulse | clock slews (ps) | widths (ps) | test slews, worst | source |
+|---|---|---|---|---|
+| `dfxtp_1` CLK high (`rise_constraint`) | 10, 24.2, 58.6, 500 | 98.68, 98.68, 100.32, 834.33 | 7 figures for the cell, worst 1.29 ps | the CI run |
+| `dfxtp_1` CLK low (`fall_constraint`) | 10, 27.6, 76.0, 86.8, 500 | 127.65, 128.12, 142.42, 148.64, 834.33 | (with the above) | same |
+| `dlxtp_1` GATE high (`rise_constraint`) | 10, 26.9, 72.5, 500 | 121.76, 120.12, 121.76, 834.33 | 3 figures, worst 3.58 ps (bound 5 ps) | same |
+
+Signoff simulated each width again at one point (arcs 75 of 75). Against the kit's tables the
+widths are a median 41.5 % lower, as the plain netlist's clock-to-Q is (reports/kit_errors.md).
+
+### Resolution time constant
+
+From `build/reports/metastability.md` and `build/reports/second.md` of the CI run, `dfxtp_1`
+at (10 ps, 10 ps): τs 44.40 ps for D rise and 40.95 ps for D fall, fitted to clock-to-Q
+0.005 ps to 0.1 ps past a boundary found to 0.00002 ps. `eptick second` worked τs again by hand
+from two direct runs: 44.487 ps (+0.2 %) and 40.992 ps (+0.1 %), bound 5 %.
+
 ## Contours
 
 Contours are traced at a clock slew of 10 ps and data slews of 10 ps and 30 ps, for both D
@@ -118,7 +142,7 @@ contours directly: arc-length midpoints, seeded points, the contour interpolated
   contours and the constraint tables at the test pairs, none beyond 5 ps, worst
   3.19 ps. The `dlxtp_1` contours, which the job leaves out, miss as the pending list says.
 - `eptick second`: each `dfxtp_1` hold at (10 ps, 10 ps) fails 0.5 ps short and passes 0.5 ps
-  long, and so do the `dlxtp_1` setups and holds.
+  long, and so do the `dlxtp_1` setups and holds; τs as above.
 
 ## Paths
 
@@ -141,7 +165,7 @@ at the path's own period.
 | `pulsed` | arrival at D rising (segment 0) | 344.14 | 343.32 | +0.24 % | within |
 | `pulsed` | arrival at D falling (segment 0) | 299.27 | 298.67 | +0.20 % | within |
 | `pulsed` | at its own period | works at 1000.00 | works |  | agrees |
-| `pulsed` | least period | 374.11 | 325.59 | +14.90 % | misses |
+| `pulsed` | least period | 344.25 | 325.55 | +5.74 % | within |
 | `two_phase_loop` | arrival at D rising (segment 0) | 624.37 | 628.94 | -0.73 % | within |
 | `two_phase_loop` | arrival at D falling (segment 0) | 579.51 | 584.11 | -0.79 % | within |
 | `two_phase_loop` | arrival at D rising (segment 1) | 340.95 | 347.96 | -2.01 % | within |
@@ -150,17 +174,23 @@ at the path's own period.
 | `two_phase_loop` | least period | 912.14 | 918.31 | -0.67 % | within |
 | `two_phase_loop` | least nonoverlap | -336.29 | -337.27 | +0.29 % | within |
 
-Two figures miss and stand on the pending list. `ff_long` at the least period its contour pick
-gives (764.82 ps) does not work, because the calculator's least period is 1.5 % short of the
-direct one. The `pulsed` least period follows the notes' pulsed row, whose `tpdq` term holds
-for data that pass through a transparent launching latch; the run's launching D settles
-before the pulse, so the path works down to 325.59 ps. `ff_long` is setup-critical by design
-and fails at its own 750 ps, as the calculator predicts (slack -14.17 ps).
+One figure misses and stands on the pending list. `ff_long` at the least period its contour
+pick gives (764.82 ps) does not work, because the calculator's least period is 1.5 % short of
+the direct one; the pending row gives the cause found outside CI, the ramp input of NLDM.
+`ff_long` is setup-critical by design and fails at its own 750 ps, as the calculator predicts
+(slack -14.17 ps). The `pulsed` path launches its settled input on the clock, so its least
+period takes the row without `tpdq` (374.11 ps with it, CI run of d6dd6b8, which the report
+now gives as the least period of a pipeline of like segments). Every element's clock also
+meets its minimum pulse width on the four paths, the least slack 28.24 ps (the `pulsed`
+path's 150 ps pulse against `dlxtp_1`'s 121.76 ps).
 
 For `ff_short`, the hold the path can give (`tccq + tcd - tskew`) is 179.16 ps for D rising
 and 194.65 ps for D falling, more than the hold at the setup end of each contour, so the pick
 takes the setup end. The setup slack is 674.71 ps with the independent pair and 674.81 ps with
 the chosen one, and the path runs at the 325.19 ps that the pick gives.
+
+`make mapcheck`: Yosys mapped `tests/cases/pipeline/pipeline.sv` onto the written library with
+18 `dfxtp_1`, 12 `dlxtp_1`, 35 `inv_1` and 59 `nand2_1` and no warning.
 
 `make sdfcheck`: OpenSTA read each of the four SDF files with its netlist, SDC and the library
 with no warning, every arc on the path annotated, and its latest arrival at the capturing D
