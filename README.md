@@ -67,7 +67,7 @@ final, the tables are tested at seeded slew pairs drawn inside it and at the job
 `verify_pairs`, within 5 ps. A cell whose grid still misses at the cap, or whose test pairs
 miss, is left out of the library with the error. The CI job refines only the kit's first
 interval, 10 ps to 500 ps on both axes, because the whole grid of both sequential cells
-takes 18255 transients (reports/ci.md), more than the CI sample's budget of 12,000; the
+takes 18255 transients (CI figures, section "Constraint grids"), more than the CI sample's budget of 12,000; the
 default job refines the whole grid.
 
 A flip-flop's setup is the vertex of a least-squares parabola of `s + tcq` through five
@@ -378,7 +378,7 @@ percentage points. The table holds 6 significant figures, which moves a median b
 0.0001 points. Signoff pools delays and slews by netlist kind, and the table does not give the
 kind, so a report with an extracted figure is refused. A missing file or figure, a row that does
 not parse, an unknown timing type or table and a cell without a description all fail the
-command. `reports/kit_errors.md` holds the report of the CI run that reports/ci.md names.
+command. The committed "Kit errors by arc class" is its report in the CI run that "CI figures" names.
 
 ## What the project needs on the machine
 

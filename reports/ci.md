@@ -25,7 +25,7 @@ loop's own run. The library holds `inv_1`, `nand2_1`, `inv_4`, `dfxtp_1` and `dl
 whole. The constraint median covers the refined `dfxtp_1` and `dlxtp_1` tables, which reach
 only 500 ps (below), and the 13 entries of their minimum pulse widths, which moved it from
 23.52 % (CI run of 9518c2e). `eptick report` writes the errors by arc class, and
-reports/kit_errors.md is its output in the CI run.
+"Kit errors by arc class" beside this report is its output in the CI run.
 
 ## Characterisation
 
@@ -101,7 +101,7 @@ with Q no more than 10 % later than after a wide pulse (README, "Minimum pulse w
 | `dlxtp_1` GATE high (`rise_constraint`) | 10, 26.9, 72.5, 500 | 121.76, 120.12, 121.76, 834.33 | 3 figures, worst 3.58 ps (bound 5 ps) | same |
 
 Signoff simulated each width again at one point (arcs 75 of 75). Against the kit's tables the
-widths are a median 41.5 % lower, as the plain netlist's clock-to-Q is (reports/kit_errors.md).
+widths are a median 41.5 % lower, as the plain netlist's clock-to-Q is (Kit errors by arc class, section "Minimum pulse width").
 
 ### Resolution time constant
 
