@@ -498,28 +498,14 @@ pub fn fit_pushout(points: &[(f64, f64)], tm: f64) -> Result<(f64, f64)> {
     if best.0 <= tm {
         bail!("the least D-to-Q point lies at or below tm");
     }
-    let log = |s: f64| ((s - tm) / 1e-12).ln();
-    let centre = log(best.0);
-    let mut usable: Vec<(f64, f64)> = points.iter().filter(|(s, _)| *s > tm).map(|(s, tcq)| (log(*s), *tcq)).collect();
-    usable.sort_by(|a, b| (a.0 - centre).abs().partial_cmp(&(b.0 - centre).abs()).unwrap());
-    let near = usable.iter().filter(|p| (p.0 - centre).abs() <= FIT_SPAN).count();
+    let log = |d: f64| (d / 1e-12).ln();
+    let centre = log(best.0 - tm);
+    let mut usable: Vec<(f64, f64)> = points.iter().filter(|(s, _)| *s > tm).map(|(s, tcq)| (*s - tm, *tcq)).collect();
+    usable.sort_by(|a, b| (log(a.0) - centre).abs().partial_cmp(&(log(b.0) - centre).abs()).unwrap());
+    let near = usable.iter().filter(|p| (log(p.0) - centre).abs() <= FIT_SPAN).count();
     usable.truncate(near.max(3));
-    if usable.len() < 3 {
-        bail!("{} points above tm, the fit needs 3", usable.len());
-    }
-    let n = usable.len() as f64;
-    let mean_x = usable.iter().map(|p| p.0).sum::<f64>() / n;
-    let mean_y = usable.iter().map(|p| p.1).sum::<f64>() / n;
-    let sxx: f64 = usable.iter().map(|p| (p.0 - mean_x).powi(2)).sum();
-    let sxy: f64 = usable.iter().map(|p| (p.0 - mean_x) * (p.1 - mean_y)).sum();
-    if sxx <= 0.0 {
-        bail!("the visited points all lie at one distance from tm");
-    }
-    let tau = -sxy / sxx;
-    if !(tau > 0.0) {
-        bail!("the fitted time constant {tau} is not positive");
-    }
-    Ok((tau, mean_y + tau * mean_x))
+    let law = super::resolution::fit(&usable)?;
+    Ok((law.tau, law.a))
 }
 
 #[cfg(test)]
