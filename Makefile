@@ -5,6 +5,7 @@ BUILD := build
 LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
+SIGNOFF ?= signoff
 
 .PHONY: check build unit characterise second verify readcheck mapcheck sdfcheck signoff report pending bench
 
@@ -57,10 +58,16 @@ sdfcheck:
 	done; \
 	test $$failed = 0 || { echo "sdfcheck failed"; exit 1; }
 
-# only a last line of SIGNOFF PASS is signed off
+# signed off only when signoff exits 0 and the first two words of its last line are SIGNOFF PASS
 signoff:
-	signoff run signoff/eptick.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
-	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF PASS' || { echo "signoff did not pass (exit $$status)"; exit 1; }
+	@mkdir -p $(BUILD)
+	$(SIGNOFF) run signoff/eptick.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
+	  last=$$(tail -n 1 $(BUILD)/signoff.log); \
+	  if [ $$status -ne 0 ]; then why="it exited with status $$status"; \
+	  elif [ ! -s $(BUILD)/signoff.log ]; then why="it printed nothing (exit status 0)"; \
+	  elif printf '%s\n' "$$last" | awk '{ exit !($$1 == "SIGNOFF" && $$2 == "PASS") }'; then exit 0; \
+	  else why="its last line, \"$$last\", is not SIGNOFF PASS (exit status 0)"; fi; \
+	  printf 'signoff did not pass: %s\n' "$$why"; exit 1
 
 # kit errors by arc class from signoff's reference table, and its two kit medians worked again
 report: build

@@ -46,7 +46,7 @@ wrote, and fails if one of them cannot be timed. It writes:
 | `readcheck` | OpenSTA and Yosys read both libraries, and fail on any warning |
 | `mapcheck` | Yosys maps the pipeline of `tests/cases/pipeline/` onto the library (see "Mapping") |
 | `sdfcheck` | OpenSTA times each path with its SDF (see "SDF") |
-| `signoff` | `signoff run signoff/eptick.toml` |
+| `signoff` | `signoff run signoff/eptick.toml`, with its output kept in `build/signoff.log` |
 | `report` | `eptick report`, the kit errors by arc class from signoff's reference table (see "Kit errors") |
 | `pending` | `eptick pending` on the list of what is not built yet |
 
@@ -390,10 +390,12 @@ command. The committed "Kit errors by arc class" is its report in the CI run tha
 | OpenSTA (`sta`) and Yosys | the read and mapping checks on the written library |
 | `signoff` | the project's sign-off |
 
-The sign-off is `signoff run signoff/eptick.toml`. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`,
-the list of the specification's rows, cells and faults that are not built yet, which CI
-prints together with the listed misses and the parts left out of the library.
+The sign-off is `signoff run signoff/eptick.toml`. `make signoff` passes only when signoff
+exits with status 0 and the first two words of its last line are `SIGNOFF PASS`, and
+otherwise prints the reason with the exit status. `SIGNOFF OPEN` means that everything that
+failed stands on `signoff/pending`, the list of the specification's rows, cells and faults
+that are not built yet, which CI prints together with the listed misses and the parts left
+out of the library.
 
 A cell is written whole or not at all. When one of its arcs is left out, or was never
 characterised, the cell stays out of both Liberty files and `contours.csv`, and signoff's
