@@ -41,8 +41,9 @@ stands on ``signoff/pending``.
        an analytic contour (``branches_switch_where_the_slope_passes_minus_one_in_both_orders``,
        ``an_unpredictable_knee_falls_back_to_the_wide_bracket``,
        ``the_tracer_stops_at_its_point_limit_with_the_hold_end``,
-       ``the_trace_ends_where_hold_meets_its_asymptote`` in ``src/contour/trace.rs``), and
-       ``monotone_fix_only_asks_more`` covers the monotone fix of the visited points.
+       ``the_trace_ends_where_hold_meets_its_asymptote`` in ``src/characterise/trace.rs``),
+       and ``monotone_fix_only_asks_more`` in the same file covers the monotone fix of the
+       visited points.
    * - R3
      - The CI flip-flop path has D slews of 13 to 24 ps while CI traced one contour at
        (500 ps, 500 ps), so the contour pick would read a contour far from the path.
@@ -284,3 +285,68 @@ the parts it touches is built yet, so each stands on the pending list with its r
      - Those two constraints pass on ``kept``, with GCLK within 10 % of vdd of ground for
        the whole CLK high phase, and are found by bisection on that outcome without
        pushout.
+
+Second amendment review
+-----------------------
+
+After the second review the plan gave the default job the kit's whole grid with its own cap,
+fitted the CI sample to two cores, gave each of the four remaining cells its pass tests, and
+took the two calculator cases of that review (S1 and S2) into the design. The amended plan
+was read once more against operation, limits and budgets, which gave five cases. Each held and
+the plan was changed. Where the part is not built yet, the row names the open issue that will
+build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 60
+
+   * - Id
+     - Failing case
+     - Fix and what covers it
+   * - B1
+     - The CI sample stood at 11,897 of its 12,000 transients and could not take the four
+       remaining cells. Their eight constrained pins and five delay arcs bring it to about
+       12,900 transients at the budget's rates (24 a constraint pair, 4 a contour point) and
+       to about 15,400 at the 34 a pair we measure today, and nothing in CI would stop it.
+     - The whole CI run took 61 minutes pinned to two cores on a clean clone of 4c9a7c4,
+       against a CI limit of 120 minutes. The budget is restated from that run as 16,000
+       transients and 200 decks for the sample, 3,000 transients for the direct checks and
+       100 minutes for the whole run on two cores, and the four cells will enter the sample
+       on a narrow domain (10 ps to 100 ps on both slew axes). CI fails when the sample
+       passes its count budget, which the ``budget`` tests in ``src/job.rs`` and
+       ``src/budget.rs`` show. The count check is built by "Repairs: kit errors in our own
+       terms, signoff's verdict read whole, and a CI sample that fits two cores".
+   * - B2
+     - The DE falling hold of ``edfxtp_1`` and the GATE falling hold of ``dlclkp_2`` pass on
+       ``captured``, but their own setups pass on ``kept``, so no least ``tdq`` point gives
+       them a ``c``. The holds of the SCE pin of ``sdfxtp_1`` took ``c`` from a setup that
+       stores the other input.
+     - ``c`` belongs to a pulse, that is to a stored value. It is found on the captured setup
+       of the pulse's leading edge and used for the hold of its trailing edge and for its
+       contour. Not built yet. The cells' constraint searches and ``eptick verify contour``
+       at unseen points will cover it, built by "edfxtp_1 and sdfxtp_1" and "dlclkp_2: the
+       clock gate".
+   * - B3
+     - The element-by-element walk charged a latch launched by its D with ``tpdq``, while a
+       latch at its borrow bound takes ``tpdq + c`` by its own setup rule. A mixed path at
+       its least period was therefore reported passing 0.1 ``tpdq`` short.
+     - The walk charges ``tpdq + c`` past the plateau. Not built yet. The mixed path's
+       direct run at a period where its latch borrows up to its bound will cover it, built
+       by "The die's own paths".
+   * - B4
+     - The released library was never put through signoff. The CI sample's signoff sees no
+       slew beyond the CI domain, and at a 1.5 ns clock slew the kit's setup and ngspice's
+       differ in sign.
+     - The default job ends with ``signoff run`` on its own library, and the verdict and kit
+       medians go into the committed report of that run. Not built yet, because
+       ``signoff/default.toml`` does not exist. It and the default job's report will be
+       built by "The default job over the kit's whole grid".
+   * - B5
+     - ``eptick collect`` would store a remote node's log under the local cache key, so a
+       node with another ngspice or another copy of the kit could put its results into the
+       released library without notice.
+     - Each deck echoes the ngspice version and the size and checksum of the model library it
+       loaded, and ``collect`` refuses a log whose echo differs from its key. Not built yet,
+       because ``eptick collect`` does not exist. A unit test of ``collect`` with a
+       mismatched echo will cover it, built by "The released library: every contour on the
+       slew grid, decks handed to an existing batch engine".
