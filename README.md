@@ -390,9 +390,10 @@ command. The committed "Kit errors by arc class" is its report in the CI run tha
 | OpenSTA (`sta`) and Yosys | the read and mapping checks on the written library |
 | `signoff` | the project's sign-off |
 
-The sign-off is `signoff run signoff/eptick.toml`. `make signoff` passes only when signoff
-exits with status 0 and the first two words of its last line are `SIGNOFF PASS`, and
-otherwise prints the reason with the exit status. `SIGNOFF OPEN` means that everything that
+The sign-off is `signoff run signoff/eptick.toml`. Only a last line of `SIGNOFF PASS` is
+signed off, so `make signoff` passes only when signoff exits with status 0 and the first two
+words of its last line are `SIGNOFF PASS`, and otherwise prints the reason with the exit
+status. `SIGNOFF OPEN` means that everything that
 failed stands on `signoff/pending`, the list of the specification's rows, cells and faults
 that are not built yet, which CI prints together with the listed misses and the parts left
 out of the library.
