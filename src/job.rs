@@ -32,6 +32,9 @@ pub struct Job {
     /// in signoff/pending; `eptick verify paths` reports them and does not fail on them
     #[serde(default)]
     pub path_misses: Vec<String>,
+    /// counts the run and the direct checks are held to; a job without one is not held
+    #[serde(default)]
+    pub budget: Option<Budget>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
@@ -88,6 +91,36 @@ pub struct ContourPairs {
 impl ContourPairs {
     pub fn leaves_out(&self, cell: &str, edge: &str) -> bool {
         self.left_out.iter().any(|entry| *entry == format!("{cell}:{edge}"))
+    }
+}
+
+/// Every deck is counted, whether ngspice ran it or the cache answered it.
+#[derive(Debug, Clone, Copy, Serialize, Deserialize, PartialEq)]
+#[serde(try_from = "toml::Table")]
+pub struct Budget {
+    /// decks and transients of `eptick run` or `eptick characterise`
+    pub decks: u64,
+    pub transients: u64,
+    /// transients of `eptick second` and the four verify commands together
+    pub direct_transients: u64,
+}
+
+const BUDGET_KEYS: [&str; 3] = ["decks", "transients", "direct_transients"];
+
+// The table is read by hand so that an error names the key, which serde's own messages do not.
+impl TryFrom<toml::Table> for Budget {
+    type Error = String;
+
+    fn try_from(table: toml::Table) -> std::result::Result<Budget, String> {
+        if let Some(key) = table.keys().find(|key| !BUDGET_KEYS.contains(&key.as_str())) {
+            return Err(format!("budget.{key} is not a budget key ({})", BUDGET_KEYS.join(", ")));
+        }
+        let count = |key: &str| match table.get(key) {
+            Some(toml::Value::Integer(value)) if *value >= 0 => Ok(*value as u64),
+            Some(value) => Err(format!("budget.{key} = {value} is not a count (a whole number, zero or more)")),
+            None => Err(format!("budget.{key} is missing")),
+        };
+        Ok(Budget { decks: count("decks")?, transients: count("transients")?, direct_transients: count("direct_transients")? })
     }
 }
 
@@ -166,5 +199,32 @@ mod tests {
         let falling = DEFAULT.replace("clock_slews = [1.0e-11, 5.0e-10, 1.5e-9]", "clock_slews = [1.0e-11, 1.5e-9, 5.0e-10]");
         assert_ne!(falling, DEFAULT, "the default job's clock slews changed; update this test");
         assert!(Job::parse(&falling, "falling").is_err());
+    }
+
+    const BUDGET: &str = "\n[budget]\ndecks = 200\ntransients = 16000\ndirect_transients = 3000\n";
+
+    #[test]
+    fn the_budget_is_optional() {
+        assert_eq!(Job::parse(DEFAULT, "default").unwrap().budget, None);
+        let held = Job::parse(&format!("{DEFAULT}{BUDGET}"), "held").unwrap();
+        assert_eq!(held.budget, Some(Budget { decks: 200, transients: 16000, direct_transients: 3000 }));
+        let ci = Job::load(Path::new("jobs/ci.toml")).unwrap();
+        assert_eq!(ci.budget, Some(Budget { decks: 200, transients: 16000, direct_transients: 3000 }));
+    }
+
+    #[test]
+    fn a_bad_budget_names_the_file_and_key() {
+        for (key, from, to) in [
+            ("decks", "decks = 200", "decks = -1"),
+            ("transients", "transients = 16000", "transients = \"16k\""),
+            ("direct_transients", "direct_transients = 3000", "direct_transients = 3000.5"),
+            ("transients", "transients = 16000\n", ""),
+            ("decks_cached", "decks = 200", "decks = 200\ndecks_cached = 10"),
+        ] {
+            let text = format!("{DEFAULT}{}", BUDGET.replacen(from, to, 1));
+            let error = format!("{:#}", Job::parse(&text, "jobs/nokit.toml").unwrap_err());
+            assert!(error.starts_with("jobs/nokit.toml: "), "{error}");
+            assert!(error.contains(&format!("budget.{key} ")), "budget.{key} is not named in {error}");
+        }
     }
 }

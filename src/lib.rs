@@ -1,3 +1,4 @@
+pub mod budget;
 pub mod calc;
 pub mod cell;
 pub mod characterise;

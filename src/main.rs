@@ -1,4 +1,5 @@
 use anyhow::{bail, Context, Result};
+use eptick::budget::{self, Counts};
 use eptick::characterise::{self, CellResult};
 use eptick::job::{self, Job};
 use eptick::spice::Runner;
@@ -7,8 +8,10 @@ use std::path::{Path, PathBuf};
 const USAGE: &str = "usage: eptick [-j N] [--build DIR] COMMAND
 commands:
   run [JOB]            characterise (default: the job compiled in), write the library, time the
-                       example paths and rings, and write the reports
-  characterise JOB     characterise only, writing build/models/ and the reports on them
+                       example paths and rings, and write the reports; fails when the decks or
+                       transients pass the job's [budget]
+  characterise JOB     characterise only, writing build/models/ and the reports on them, and held
+                       to the budget as run is
   liberty [JOB]        write the library from build/models/ without running ngspice
   second [JOB]         direct runs either side of hold, inside the pushout fit, near the capture
                        boundary and at one tccq point, against build/models/
@@ -18,6 +21,9 @@ commands:
   verify paths [JOB] PATH... [--predicted FILE | --lib FILE [--contours CSV]]
                        whole paths against direct runs; predictions from the calculator on the
                        build's library (or the one --lib names), or from FILE
+  budget [JOB]         the decks and transients that run or characterise, second and the four
+                       verify commands wrote to build/counts/ once their decks had run, with the
+                       direct checks' transients added up and held to the job's direct_transients
   ring RING...         ring periods from build/models/, with the kit's shipped tables beside them
   time [--lib FILE] [--contours CSV] PATH...
                        time paths against a written library (default build/lib/tt/) and its contours
@@ -113,6 +119,7 @@ fn real_main() -> Result<()> {
     let rest = &options.command[1..];
     match command {
         "run" | "characterise" => {
+            budget::remove(&options.build, budget::CHARACTERISE)?;
             let job = load_job(rest.first())?;
             let paths = characterise::kit_paths(&job)?;
             let runner = Runner::new(&options.build, options.workers, &paths.models)?;
@@ -123,16 +130,30 @@ fn real_main() -> Result<()> {
             eptick::output::write_characterise_report(&options.build, &job, &results, &summary)?;
             eptick::metastability::write_report(&options.build, &job, Path::new("cells"), &summary)?;
             eptick::output::write_misses(&options.build, &results)?;
-            if command == "run" {
-                eptick::output::write_library(&options.build, &job)?;
-                time_examples(&job, &options.build)?;
-            }
+            let examples = match command {
+                "run" => {
+                    eptick::output::write_library(&options.build, &job)?;
+                    time_examples(&job, &options.build)
+                }
+                _ => Ok(()),
+            };
             println!("{summary}");
             let excluded: usize = results.iter().map(|r: &CellResult| r.model.excluded.len()).sum();
             if excluded > 0 {
                 println!("{excluded} parts left out of the library; see {}", options.build.join("reports/characterise.md").display());
             }
-            Ok(())
+
+            // counts, held even when an example could not be timed
+            let counts = Counts::of(&runner);
+            budget::write(&options.build, budget::CHARACTERISE, &counts)?;
+            let held = budget::hold_characterisation(&counts, job.budget.as_ref());
+            match &held {
+                Ok(line) => println!("{line}"),
+                Err(past) if examples.is_err() => eprintln!("eptick: {past}"),
+                Err(_) => {}
+            }
+            examples?;
+            held.map(|_| ())
         }
         "liberty" => {
             let job = load_job(rest.first())?;
@@ -141,6 +162,7 @@ fn real_main() -> Result<()> {
             Ok(())
         }
         "second" => {
+            budget::remove(&options.build, "second")?;
             let job = load_job(rest.first())?;
             let paths = characterise::kit_paths(&job)?;
             let runner = Runner::new(&options.build, options.workers, &paths.models)?;
@@ -152,6 +174,7 @@ fn real_main() -> Result<()> {
             std::fs::write(&path, &text)?;
             print!("{text}");
             println!("{summary}");
+            budget::write(&options.build, "second", &Counts::of(&runner))?;
             let missed = lines.iter().filter(|l| !l.passed).count();
             if missed > 0 {
                 bail!("{missed} second calculations miss");
@@ -186,14 +209,40 @@ fn real_main() -> Result<()> {
             }
             Ok(())
         }
-        "verify" if rest.first().map(String::as_str) == Some("paths") => eptick::verify::paths::command(&options.build, options.workers, &rest[1..]),
+        "verify" if rest.first().map(String::as_str) == Some("paths") => {
+            // The paths command keeps its runner to itself, so its counts are read back from
+            // the summary in its report, which it writes only once its decks have run.
+            budget::remove(&options.build, "verify_paths")?;
+            let report = options.build.join("reports/verify_paths.md");
+            budget::remove_stale(&report)?;
+            let outcome = eptick::verify::paths::command(&options.build, options.workers, &rest[1..]);
+            if report.exists() {
+                let text = std::fs::read_to_string(&report).with_context(|| report.display().to_string())?;
+                let counts = Counts::from_summary(text.lines().nth(2).unwrap_or("")).with_context(|| format!("{}: no counts", report.display()))?;
+                budget::write(&options.build, "verify_paths", &counts)?;
+            }
+            outcome
+        }
         "verify" => {
             let what = rest.first().map(String::as_str).unwrap_or("");
+            let counted = format!("verify_{}", what.replace('-', "_"));
+            if budget::DIRECT.contains(&counted.as_str()) {
+                budget::remove(&options.build, &counted)?;
+            }
             let job = load_job(rest.get(1))?;
             let paths = characterise::kit_paths(&job)?;
             let runner = Runner::new(&options.build, options.workers, &paths.models)?;
             let (title, rows, tables, left_out) = match what {
-                "rings" => return eptick::verify::rings::command(&job, &options.build, &runner, rest.get(2..).unwrap_or(&[])),
+                "rings" => {
+                    // the report is written only once the decks have run
+                    let report = options.build.join("reports/verify_rings.md");
+                    budget::remove_stale(&report)?;
+                    let outcome = eptick::verify::rings::command(&job, &options.build, &runner, rest.get(2..).unwrap_or(&[]));
+                    if report.exists() {
+                        budget::write(&options.build, &counted, &Counts::of(&runner))?;
+                    }
+                    return outcome;
+                }
                 "clock-to-q" => {
                     let rows = eptick::verify::clock_to_q::run(&job, &options.build, &runner)?;
                     ("Clock-to-Q and latch D-to-Q at seeded points off the grid", rows, vec![], vec![])
@@ -220,12 +269,24 @@ fn real_main() -> Result<()> {
             std::fs::write(options.build.join(format!("reports/misses_verify_{stem}.txt")), eptick::verify::left_out_misses(&left_out))?;
             println!("{}", text.lines().nth(2).unwrap_or(""));
             println!("{summary}");
+            budget::write(&options.build, &counted, &Counts::of(&runner))?;
             let missed = gated.iter().filter(|r| !r.passed).count();
             if gated.is_empty() {
                 bail!("eptick verify {what}: nothing was compared");
             }
             if missed > 0 {
                 bail!("eptick verify {what}: {missed} figures beyond the bound; see {}", path.display());
+            }
+            Ok(())
+        }
+        "budget" => {
+            let job = load_job(rest.first())?;
+            let sheet = budget::sheet(&options.build, job.budget.as_ref());
+            for line in sheet.lines.iter().chain(&sheet.problems) {
+                println!("{line}");
+            }
+            if !sheet.problems.is_empty() {
+                bail!("the budget check fails on what is listed above");
             }
             Ok(())
         }
