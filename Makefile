@@ -6,9 +6,9 @@ LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
 
-.PHONY: check build unit characterise second verify readcheck mapcheck sdfcheck signoff report pending bench
+.PHONY: check build unit characterise second verify budget readcheck mapcheck sdfcheck signoff report pending bench
 
-check: build unit characterise second verify readcheck mapcheck sdfcheck signoff report pending
+check: build unit characterise second verify budget readcheck mapcheck sdfcheck signoff report pending
 
 build:
 	cargo build --release --locked
@@ -19,7 +19,7 @@ unit: build
 # the CI sample, afresh (the deck cache is emptied first), with the example paths and rings
 # timed against the library it writes
 characterise: build
-	rm -rf $(BUILD)/cache $(BUILD)/work $(BUILD)/models $(BUILD)/lib
+	rm -rf $(BUILD)/cache $(BUILD)/work $(BUILD)/models $(BUILD)/lib $(BUILD)/counts
 	$(EPTICK) -j $(JOBS) run $(JOB)
 
 # direct runs either side of hold, inside the pushout fit, near the capture boundary and at
@@ -33,6 +33,11 @@ verify: build
 	$(EPTICK) -j $(JOBS) verify contour $(JOB)
 	$(EPTICK) -j $(JOBS) verify rings $(JOB) tests/cases/rings/*.toml
 	$(EPTICK) -j $(JOBS) verify paths $(JOB) tests/cases/paths/*.toml
+
+# the counts the characterisation and the direct checks left in build/counts/, against the
+# job's budget
+budget: build
+	$(EPTICK) budget $(JOB)
 
 readcheck:
 	EPTICK_LIB=$(LIB) sta -no_init -exit tcl/read_lib.tcl

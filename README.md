@@ -43,6 +43,7 @@ wrote, and fails if one of them cannot be timed. It writes:
 | `build`, `unit` | `cargo build` and `cargo test`, both with `--release --locked` |
 | `characterise` | `eptick run jobs/ci.toml`, with the deck cache emptied first |
 | `second`, `verify` | the direct checks, and the whole rings and paths on the kit's netlists |
+| `budget` | `eptick budget jobs/ci.toml`, the deck and transient counts against the job's budget (see "Direct checks") |
 | `readcheck` | OpenSTA and Yosys read both libraries, and fail on any warning |
 | `mapcheck` | Yosys maps the pipeline of `tests/cases/pipeline/` onto the library (see "Mapping") |
 | `sdfcheck` | OpenSTA times each path with its SDF (see "SDF") |
@@ -119,6 +120,17 @@ whose misses stand on `signoff/pending`. Every command prints its deck and trans
 at the end.
 `-j N` sets the number of ngspice workers (one per core by default) and `--build DIR` the
 output folder.
+
+The CI sample is held to a budget of decks and transients, which the job gives in its
+`[budget]` table (in `jobs/ci.toml`, 200 decks and 16,000 transients for the characterisation
+and 3,000 transients for the direct checks together). The budget is a count, never a time, and
+a deck the cache answers counts as much as one that ngspice runs. `eptick run` and
+`eptick characterise` fail when their own decks or transients pass the job's figures. Each
+direct check writes its counts to `build/counts/NAME.toml` once its decks have run, and
+`eptick budget` adds up the five and fails when their transients pass `direct_transients`, or
+when a count file is missing or garbled. `make check` removes `build/counts/` with the cache
+before `characterise`, so a count left by an earlier run cannot stand in. A job without the
+table, such as the default one, is not held, and the commands print that instead.
 
 ## Metastability
 
