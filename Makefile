@@ -62,7 +62,7 @@ signoff:
 	signoff run signoff/eptick.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
 	  tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF PASS' || { echo "signoff did not pass (exit $$status)"; exit 1; }
 
-# kit errors by arc class from signoff's reference table, and its two kit medians worked again
+# kit errors by arc class from signoff's reference table, with its two kit medians as report.json gives them
 report: build
 	$(EPTICK) report
 

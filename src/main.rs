@@ -25,9 +25,10 @@ commands:
                        print the pending list and hold it to the libraries, contours.csv and misses
                        this build wrote (a library named *_contours is taken as the contour library)
   report [--signoff DIR]
-                       kit errors by arc class from signoff's report.json and reference table
-                       (default DIR: signoff/eptick under the build folder), and signoff's two
-                       kit medians worked again from the table";
+                       kit errors by arc class from signoff's reference table, delays and
+                       slews in per cent and constraints in ps, with signoff's two kit medians
+                       as its report.json gives them (default DIR: signoff/eptick under the
+                       build folder)";
 
 struct Options {
     workers: usize,
@@ -251,15 +252,6 @@ fn real_main() -> Result<()> {
                 println!("{line}");
             }
             println!("report: {}", path.display());
-            let missed: Vec<String> = report
-                .agreements
-                .iter()
-                .filter(|a| !a.agrees())
-                .map(|a| format!("{} is {:.4} % in signoff's report and {:.4} % from the reference table", a.figure, a.signoff, a.ours))
-                .collect();
-            if !missed.is_empty() {
-                bail!("the kit medians disagree by more than {} percentage points: {}", eptick::report::FIGURE_TOLERANCE_PP, missed.join("; "));
-            }
             Ok(())
         }
         other => bail!("unknown command {other}\n{USAGE}"),

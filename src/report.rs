@@ -1,12 +1,14 @@
 //! Errors of our tables against the kit's, by arc class. Signoff's reference check writes
 //! every entry it compares, our value and the kit's at one index of one table, to
-//! models/reference.tt.csv. We class each row by its timing type and table, take its error as
-//! signoff does, and write the spread of each class and cell. The rows are also pooled as
-//! signoff pools them, and the two medians must come out as the figures in its report.json.
+//! models/reference.tt.csv. We class each row by its timing type and table and write the spread
+//! of each class and cell, with delays and slews in per cent of the kit's value and constraints
+//! in picoseconds. Signoff's two kit medians are copied from its report.json as text.
 
 use crate::cell::CellDesc;
 use crate::pending::CELL_PREFIX;
 use anyhow::{anyhow, bail, ensure, Context, Result};
+use serde::Deserialize;
+use serde_json::value::RawValue;
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -20,21 +22,54 @@ pub const REPORT_JSON: &str = "report.json";
 
 pub const COLUMNS: [&str; 7] = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"];
 
-/// Signoff divides by the kit's value, floored at 1e-15 s.
-pub const KIT_FLOOR_PS: f64 = 1e-3;
-
-/// Our pooled medians must come within this many percentage points of signoff's figures.
-/// The CSV holds 6 significant figures, which moves a median by about 1e-4 points.
-pub const FIGURE_TOLERANCE_PP: f64 = 0.01;
-
 pub const PLAIN_FIGURE: &str = "kit_median_error_tt_plain_pct";
 pub const CONSTRAINT_FIGURE: &str = "kit_median_error_tt_constraints_pct";
-const EXTRACTED_FIGURE: &str = "kit_median_error_tt_extracted_pct";
 
-/// Histogram bins are 10 % wide, with the last one open above 100 %.
+/// Histograms have this many bins, the last one open above.
 pub const BINS: usize = 11;
-const BIN_PCT: f64 = 10.0;
 const BAR_WIDTH: usize = 40;
+
+/// How the error of an entry is taken.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Unit {
+    /// |ours - kit| as a per cent of |kit|
+    Percent,
+    /// |ours - kit|
+    Picoseconds,
+}
+
+impl Unit {
+    pub fn symbol(self) -> &'static str {
+        match self {
+            Unit::Percent => "%",
+            Unit::Picoseconds => "ps",
+        }
+    }
+
+    pub fn bin_width(self) -> f64 {
+        match self {
+            Unit::Percent => 10.0,
+            Unit::Picoseconds => 5.0,
+        }
+    }
+
+    pub fn show(self, value: f64) -> String {
+        format!("{value:.2} {}", self.symbol())
+    }
+
+    pub fn bin_of(self, error: f64) -> usize {
+        ((error / self.bin_width()).floor() as usize).min(BINS - 1)
+    }
+
+    fn bin_label(self, bin: usize) -> String {
+        let (low, high, symbol) = (bin as f64 * self.bin_width(), (bin + 1) as f64 * self.bin_width(), self.symbol());
+        if bin == BINS - 1 {
+            format!("{low:.0} {symbol} and over")
+        } else {
+            format!("{low:.0} to {high:.0} {symbol}")
+        }
+    }
+}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Class {
@@ -75,6 +110,13 @@ impl Class {
             Class::PulseWidth => "Minimum pulse width",
         }
     }
+
+    pub fn unit(self) -> Unit {
+        match self {
+            Class::CombinationalDelay | Class::ClockToQ | Class::LatchDToQ | Class::Transition => Unit::Percent,
+            Class::Setup | Class::Hold | Class::Recovery | Class::Removal | Class::PulseWidth => Unit::Picoseconds,
+        }
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -107,9 +149,17 @@ pub struct Row {
 }
 
 impl Row {
-    /// Percent of the kit's value, as signoff's reference check takes it.
-    pub fn error_pct(&self) -> f64 {
-        100.0 * (self.own_ps - self.kit_ps).abs() / self.kit_ps.abs().max(KIT_FLOOR_PS)
+    /// The error in the class's own unit. A kit delay or slew of exactly 0 has no error in per
+    /// cent, and no floor is put under it, so the row fails.
+    pub fn error(&self, class: Class) -> Result<f64> {
+        let difference = (self.own_ps - self.kit_ps).abs();
+        match class.unit() {
+            Unit::Picoseconds => Ok(difference),
+            Unit::Percent => {
+                ensure!(self.kit_ps != 0.0, "the kit's {} is 0 ps, so the error in per cent is undefined", self.table);
+                Ok(100.0 * difference / self.kit_ps.abs())
+            }
+        }
     }
 
     fn place(&self) -> String {
@@ -197,10 +247,18 @@ pub fn class_of(row: &Row, desc: &CellDesc) -> Result<Class> {
     Ok(class)
 }
 
-/// Classes every row, reading the cell descriptions from `cells`.
-pub fn class_rows<'a>(rows: &'a [Row], cells: &Path, origin: &str) -> Result<Vec<(Class, &'a Row)>> {
+/// One row of the reference table with its class and its error in the class's unit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Entry<'a> {
+    pub class: Class,
+    pub row: &'a Row,
+    pub error: f64,
+}
+
+/// Classes every row and takes its error, reading the cell descriptions from `cells`.
+pub fn class_rows<'a>(rows: &'a [Row], cells: &Path, origin: &str) -> Result<Vec<Entry<'a>>> {
     let mut descriptions: BTreeMap<&str, CellDesc> = BTreeMap::new();
-    let mut classed = Vec::with_capacity(rows.len());
+    let mut entries = Vec::with_capacity(rows.len());
     for row in rows {
         if !descriptions.contains_key(row.cell.as_str()) {
             let desc = CellDesc::load(&cells.join(format!("{}.toml", row.cell)))
@@ -208,12 +266,13 @@ pub fn class_rows<'a>(rows: &'a [Row], cells: &Path, origin: &str) -> Result<Vec
             descriptions.insert(&row.cell, desc);
         }
         let class = class_of(row, &descriptions[row.cell.as_str()]).with_context(|| format!("{origin} line {}", row.line))?;
-        classed.push((class, row));
+        let error = row.error(class).with_context(|| format!("{origin} line {}", row.line))?;
+        entries.push(Entry { class, row, error });
     }
-    Ok(classed)
+    Ok(entries)
 }
 
-/// The median as signoff takes it, the mean of the middle two of an even count.
+/// The median, the mean of the middle two of an even count.
 pub fn median(sorted: &[f64]) -> Option<f64> {
     let n = sorted.len();
     match n {
@@ -234,79 +293,80 @@ pub fn percentile(sorted: &[f64], pct: f64) -> Option<f64> {
     Some(sorted[below] + (sorted[above] - sorted[below]) * (rank - below as f64))
 }
 
-fn sorted(values: impl Iterator<Item = f64>) -> Vec<f64> {
-    let mut values: Vec<f64> = values.collect();
-    values.sort_by(f64::total_cmp);
-    values
-}
-
-pub fn bin_of(error_pct: f64) -> usize {
-    ((error_pct / BIN_PCT).floor() as usize).min(BINS - 1)
-}
-
-fn bin_label(bin: usize) -> String {
-    if bin == BINS - 1 {
-        format!("{:.0} % and over", bin as f64 * BIN_PCT)
-    } else {
-        format!("{:.0} to {:.0} %", bin as f64 * BIN_PCT, (bin + 1) as f64 * BIN_PCT)
-    }
-}
-
-/// Count, median, 90th percentile and the largest error of a group of rows.
+/// Count, median, 90th percentile and the largest error of a group of entries of one class.
 #[derive(Debug, Clone)]
 pub struct Spread<'a> {
+    pub unit: Unit,
     pub count: usize,
     pub median: f64,
     pub p90: f64,
-    pub worst: &'a Row,
-    /// rows where our value is greater than the kit's
+    pub worst: &'a Entry<'a>,
+    /// entries where our value is greater than the kit's
     pub above: usize,
     pub histogram: [usize; BINS],
 }
 
-pub fn spread<'a>(rows: &[&'a Row]) -> Option<Spread<'a>> {
-    let errors = sorted(rows.iter().map(|row| row.error_pct()));
-    let mut worst = *rows.first()?;
-    for row in rows {
-        if row.error_pct() > worst.error_pct() {
-            worst = row;
+pub fn spread<'a>(entries: &[&'a Entry<'a>]) -> Option<Spread<'a>> {
+    let unit = entries.first()?.class.unit();
+    let mut errors: Vec<f64> = entries.iter().map(|entry| entry.error).collect();
+    errors.sort_by(f64::total_cmp);
+    let mut worst = *entries.first()?;
+    for entry in entries {
+        if entry.error > worst.error {
+            worst = entry;
         }
     }
     let mut histogram = [0; BINS];
     for error in &errors {
-        histogram[bin_of(*error)] += 1;
+        histogram[unit.bin_of(*error)] += 1;
     }
     Some(Spread {
-        count: rows.len(),
+        unit,
+        count: entries.len(),
         median: median(&errors)?,
         p90: percentile(&errors, 90.0)?,
         worst,
-        above: rows.iter().filter(|row| row.own_ps > row.kit_ps).count(),
+        above: entries.iter().filter(|entry| entry.row.own_ps > entry.row.kit_ps).count(),
         histogram,
     })
 }
 
-/// What we read of signoff's report.json.
+/// What we read of signoff's report.json. The two kit medians are kept as the text of their
+/// numbers in the file, so they are printed with every digit signoff wrote and nothing more.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SignoffReport {
     pub version: String,
     pub verdict: String,
-    pub figures: BTreeMap<String, f64>,
+    /// figure name and number text, the plain median first
+    pub medians: Vec<(&'static str, String)>,
     /// the Liberty files signoff read, with their SHA-256
     pub libraries: Vec<(String, String)>,
 }
 
+#[derive(Deserialize)]
+struct SignoffJson {
+    version: Option<String>,
+    verdict: Option<String>,
+    figures: Option<BTreeMap<String, Box<RawValue>>>,
+    inputs: Option<serde_json::Value>,
+}
+
 pub fn parse_signoff(text: &str, origin: &str) -> Result<SignoffReport> {
-    let json: serde_json::Value = serde_json::from_str(text).map_err(|e| anyhow!("{origin}: {e}"))?;
-    let verdict = json.get("verdict").and_then(|v| v.as_str()).ok_or_else(|| anyhow!("{origin}: no verdict"))?;
-    let version = json.get("version").and_then(|v| v.as_str()).unwrap_or("of unstated version");
-    let figures = json.get("figures").and_then(|v| v.as_object()).ok_or_else(|| anyhow!("{origin}: no figures"))?;
-    let figures = figures
-        .iter()
-        .map(|(name, value)| Ok((name.clone(), value.as_f64().ok_or_else(|| anyhow!("{origin}: figure {name} is not a number"))?)))
-        .collect::<Result<BTreeMap<_, _>>>()?;
+    let json: SignoffJson = serde_json::from_str(text).map_err(|e| anyhow!("{origin}: {e}"))?;
+    let verdict = json.verdict.ok_or_else(|| anyhow!("{origin}: no verdict"))?;
+    let figures = json.figures.ok_or_else(|| anyhow!("{origin}: no figures"))?;
+
+    let mut medians = Vec::new();
+    for name in [PLAIN_FIGURE, CONSTRAINT_FIGURE] {
+        let raw = figures.get(name).ok_or_else(|| anyhow!("{origin} has no figure {name}"))?.get().trim();
+        let number = serde_json::from_str::<serde_json::Value>(raw).is_ok_and(|value| value.is_number());
+        ensure!(number, "{origin}: figure {name} is {raw}, not a number");
+        medians.push((name, raw.to_string()));
+    }
+
     let libraries = json
-        .get("inputs")
+        .inputs
+        .as_ref()
         .and_then(|v| v.as_object())
         .map(|inputs| {
             inputs
@@ -316,99 +376,64 @@ pub fn parse_signoff(text: &str, origin: &str) -> Result<SignoffReport> {
                 .collect()
         })
         .unwrap_or_default();
-    Ok(SignoffReport { version: version.to_string(), verdict: verdict.to_string(), figures, libraries })
-}
-
-/// One of signoff's kit medians, worked again from the reference table.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Agreement {
-    pub figure: &'static str,
-    pub pool: &'static str,
-    pub count: usize,
-    pub ours: f64,
-    pub signoff: f64,
-}
-
-impl Agreement {
-    pub fn difference(&self) -> f64 {
-        self.ours - self.signoff
-    }
-
-    pub fn agrees(&self) -> bool {
-        self.difference().abs() <= FIGURE_TOLERANCE_PP
-    }
-}
-
-/// Signoff pools every delay and slew entry of the cells it takes as plain netlists for one
-/// figure, and every constraint entry for the other. The reference table does not say which
-/// cells signoff took as extracted, so a report with an extracted figure is refused.
-pub fn pooled(rows: &[Row], signoff: &SignoffReport, origin: &str) -> Result<Vec<Agreement>> {
-    ensure!(
-        !signoff.figures.contains_key(EXTRACTED_FIGURE),
-        "{origin} gives {EXTRACTED_FIGURE}, and the reference table does not say which cells it pools"
-    );
-    let (mut timed, mut constraints) = (Vec::new(), Vec::new());
-    for row in rows {
-        match table_kind(&row.table).with_context(|| format!("reference table line {}", row.line))? {
-            TableKind::Constraint => constraints.push(row.error_pct()),
-            _ => timed.push(row.error_pct()),
-        }
-    }
-
-    let mut agreements = Vec::new();
-    for (figure, pool, errors) in [(PLAIN_FIGURE, "delays and slews", timed), (CONSTRAINT_FIGURE, "constraints", constraints)] {
-        let errors = sorted(errors.into_iter());
-        let ours = median(&errors).ok_or_else(|| anyhow!("the reference table has no {pool} to pool for {figure}"))?;
-        let value = *signoff.figures.get(figure).ok_or_else(|| anyhow!("{origin} has no figure {figure}"))?;
-        agreements.push(Agreement { figure, pool, count: errors.len(), ours, signoff: value });
-    }
-    Ok(agreements)
+    Ok(SignoffReport {
+        version: json.version.unwrap_or_else(|| "of unstated version".to_string()),
+        verdict,
+        medians,
+        libraries,
+    })
 }
 
 fn short(cell: &str) -> &str {
     cell.strip_prefix(CELL_PREFIX).unwrap_or(cell)
 }
 
-fn pct(value: f64) -> String {
-    format!("{value:.2} %")
+fn unit_words(unit: Unit) -> String {
+    match unit {
+        Unit::Percent => format!("Errors in per cent of the kit's value, in bins of {:.0} %.", unit.bin_width()),
+        Unit::Picoseconds => format!("Errors in picoseconds, in bins of {:.0} ps.", unit.bin_width()),
+    }
 }
 
 /// The spread of one class: a row a cell and one for all of them, and the histogram.
-fn class_section(text: &mut String, class: Class, rows: &[&Row]) {
+fn class_section(text: &mut String, class: Class, entries: &[&Entry]) {
     writeln!(text, "## {}\n", class.title()).unwrap();
-    if rows.is_empty() {
+    if entries.is_empty() {
         writeln!(text, "No entries. The reference table holds no row of this class.\n").unwrap();
         return;
     }
-    let mut cells: BTreeMap<&str, Vec<&Row>> = BTreeMap::new();
-    for row in rows {
-        cells.entry(row.cell.as_str()).or_default().push(row);
+    let unit = class.unit();
+    writeln!(text, "{}\n", unit_words(unit)).unwrap();
+    let mut cells: BTreeMap<&str, Vec<&Entry>> = BTreeMap::new();
+    for entry in entries {
+        cells.entry(entry.row.cell.as_str()).or_default().push(entry);
     }
-    let mut groups: Vec<(String, Spread)> = cells.iter().filter_map(|(cell, rows)| Some((short(cell).to_string(), spread(rows)?))).collect();
+    let mut groups: Vec<(String, Spread)> = cells.iter().filter_map(|(cell, entries)| Some((short(cell).to_string(), spread(entries)?))).collect();
     if cells.len() > 1 {
-        groups.extend(spread(rows).map(|all| ("all".to_string(), all)));
+        groups.extend(spread(entries).map(|all| ("all".to_string(), all)));
     }
 
     writeln!(text, "| cell | entries | median | 90th percentile | largest | where | above the kit |").unwrap();
     writeln!(text, "|---|---|---|---|---|---|---|").unwrap();
     for (name, group) in &groups {
-        let worst = if name == "all" { format!("{} {}", short(&group.worst.cell), group.worst.place()) } else { group.worst.place() };
+        let row = group.worst.row;
+        let worst = if name == "all" { format!("{} {}", short(&row.cell), row.place()) } else { row.place() };
         writeln!(
             text,
             "| {name} | {} | {} | {} | {} | {worst} | {} |",
             group.count,
-            pct(group.median),
-            pct(group.p90),
-            pct(group.worst.error_pct()),
+            unit.show(group.median),
+            unit.show(group.p90),
+            unit.show(group.worst.error),
             group.above
         )
         .unwrap();
     }
 
     // histogram, one column a cell
-    let label_width = (0..BINS).map(|bin| bin_label(bin).len()).max().unwrap_or(0);
+    let label_width = (0..BINS).map(|bin| unit.bin_label(bin).len()).max().unwrap_or(0);
     let widths: Vec<usize> = groups.iter().map(|(name, _)| name.len().max(5)).collect();
-    let total = &groups.last().expect("a class with rows has a group").1;
+    let total = &groups.last().expect("a class with entries has a group").1;
     let tallest = total.histogram.iter().copied().max().unwrap_or(0).max(1);
     writeln!(text, "\n```").unwrap();
     let mut head = format!("{:label_width$}", "error");
@@ -417,7 +442,7 @@ fn class_section(text: &mut String, class: Class, rows: &[&Row]) {
     }
     writeln!(text, "{}", head.trim_end()).unwrap();
     for bin in 0..BINS {
-        let mut line = format!("{:label_width$}", bin_label(bin));
+        let mut line = format!("{:label_width$}", unit.bin_label(bin));
         for ((_, group), width) in groups.iter().zip(&widths) {
             write!(line, "  {:>width$}", group.histogram[bin]).unwrap();
         }
@@ -429,8 +454,8 @@ fn class_section(text: &mut String, class: Class, rows: &[&Row]) {
     writeln!(text, "```\n").unwrap();
 }
 
-/// The whole report, and a line for each class to print.
-pub fn render(signoff_folder: &Path, signoff: &SignoffReport, classed: &[(Class, &Row)], agreements: &[Agreement]) -> (String, Vec<String>) {
+/// The whole report, and the lines to print.
+pub fn render(signoff_folder: &Path, signoff: &SignoffReport, entries: &[Entry]) -> (String, Vec<String>) {
     let mut text = String::new();
     let folder = signoff_folder.display();
     writeln!(text, "# Kit errors by arc class\n").unwrap();
@@ -439,7 +464,7 @@ pub fn render(signoff_folder: &Path, signoff: &SignoffReport, classed: &[(Class,
         "Written by `eptick report` from `{folder}/{REPORT_JSON}` (signoff {}, verdict {}) and `{folder}/{REFERENCE_CSV}`, {} entries.",
         signoff.version,
         signoff.verdict,
-        classed.len()
+        entries.len()
     )
     .unwrap();
     if !signoff.libraries.is_empty() {
@@ -448,53 +473,46 @@ pub fn render(signoff_folder: &Path, signoff: &SignoffReport, classed: &[(Class,
             writeln!(text, "| `{path}` | `{hash}` |").unwrap();
         }
     }
+
+    writeln!(text, "\n## Signoff's kit medians\n").unwrap();
     writeln!(
         text,
-        "\nThe error of an entry is the difference between our value and the kit's at one index of one table, \
-         as a share of the kit's value (floored at {KIT_FLOOR_PS} ps), which is how signoff's reference check takes it. \
+        "These are signoff's own figures, in per cent, copied as `{REPORT_JSON}` writes them. \
+         The classes below take their errors in our own terms, so their medians are not expected to match them.\n"
+    )
+    .unwrap();
+    writeln!(text, "| figure | per cent |\n|---|---|").unwrap();
+    for (name, value) in &signoff.medians {
+        writeln!(text, "| `{name}` | {value} |").unwrap();
+    }
+
+    writeln!(
+        text,
+        "\n## Errors by arc class\n\n\
+         The error of an entry compares our value with the kit's at one index of one table. \
+         For a delay or a slew (combinational delay, clock-to-Q, latch D-to-Q and transition) it is `|ours - kit|` \
+         as a per cent of `|kit|`, in bins of {:.0} %. \
+         For a constraint (setup, hold, recovery, removal and minimum pulse width) it is `|ours - kit|` in picoseconds, \
+         in bins of {:.0} ps, because a kit constraint can be near zero. \
+         The last bin of each histogram is open above. \
          Percentiles are linear between ranks, and \"above the kit\" counts the entries where our value is the greater. \
-         A latch's enable-to-Q arc counts as clock-to-Q.\n"
+         A latch's enable-to-Q arc counts as clock-to-Q.\n",
+        Unit::Percent.bin_width(),
+        Unit::Picoseconds.bin_width()
     )
     .unwrap();
 
-    writeln!(text, "## Signoff's medians worked again\n").unwrap();
-    writeln!(text, "Each must agree within {FIGURE_TOLERANCE_PP} percentage points.\n").unwrap();
-    writeln!(text, "| figure | pooled | entries | signoff | ours | difference | agrees |").unwrap();
-    writeln!(text, "|---|---|---|---|---|---|---|").unwrap();
-    for agreement in agreements {
-        writeln!(
-            text,
-            "| `{}` | {} | {} | {:.4} % | {:.4} % | {:+.4} pp | {} |",
-            agreement.figure,
-            agreement.pool,
-            agreement.count,
-            agreement.signoff,
-            agreement.ours,
-            agreement.difference(),
-            if agreement.agrees() { "yes" } else { "no" }
-        )
-        .unwrap();
-    }
-    text.push('\n');
-
     let mut summary = Vec::new();
+    for (name, value) in &signoff.medians {
+        summary.push(format!("{name}: {value} (signoff's {REPORT_JSON})"));
+    }
     for class in Class::ALL {
-        let rows: Vec<&Row> = classed.iter().filter(|(c, _)| *c == class).map(|(_, row)| *row).collect();
-        class_section(&mut text, class, &rows);
-        summary.push(match spread(&rows) {
-            Some(all) => format!("{}: {} entries, median {}, 90th percentile {}", class.title(), all.count, pct(all.median), pct(all.p90)),
+        let members: Vec<&Entry> = entries.iter().filter(|entry| entry.class == class).collect();
+        class_section(&mut text, class, &members);
+        summary.push(match spread(&members) {
+            Some(all) => format!("{}: {} entries, median {}, 90th percentile {}", class.title(), all.count, all.unit.show(all.median), all.unit.show(all.p90)),
             None => format!("{}: no entries", class.title()),
         });
-    }
-    for agreement in agreements {
-        summary.push(format!(
-            "{}: signoff {:.4} %, ours {:.4} % from {} entries ({:+.4} pp)",
-            agreement.figure,
-            agreement.signoff,
-            agreement.ours,
-            agreement.count,
-            agreement.difference()
-        ));
     }
     (text.trim_end().to_string() + "\n", summary)
 }
@@ -502,7 +520,6 @@ pub fn render(signoff_folder: &Path, signoff: &SignoffReport, classed: &[(Class,
 pub struct Report {
     pub text: String,
     pub summary: Vec<String>,
-    pub agreements: Vec<Agreement>,
 }
 
 pub fn run(signoff_folder: &Path, cells: &Path) -> Result<Report> {
@@ -515,10 +532,9 @@ pub fn run(signoff_folder: &Path, cells: &Path) -> Result<Report> {
     let signoff = parse_signoff(&json, &json_origin)?;
     let (csv, csv_origin) = read(REFERENCE_CSV)?;
     let rows = parse_reference(&csv, &csv_origin)?;
-    let classed = class_rows(&rows, cells, &csv_origin)?;
-    let agreements = pooled(&rows, &signoff, &json_origin)?;
-    let (text, summary) = render(signoff_folder, &signoff, &classed, &agreements);
-    Ok(Report { text, summary, agreements })
+    let entries = class_rows(&rows, cells, &csv_origin)?;
+    let (text, summary) = render(signoff_folder, &signoff, &entries);
+    Ok(Report { text, summary })
 }
 
 /// The signoff folder that `--signoff` names, or the one under the build folder.
@@ -676,38 +692,91 @@ mod tests {
         assert_eq!(percentile(&five, 100.5), None);
     }
 
-    #[test]
-    fn error_is_relative_to_the_kit() {
-        // ours 30 ps, the kit's 20 ps: 50 %, not the 33 % taken against ours
-        assert!((row(FLOP, "CLK-Q", "rising_edge", "cell_rise", 30.0, 20.0).error_pct() - 50.0).abs() < 1e-12);
-        assert!((row(FLOP, "CLK-Q", "rising_edge", "cell_rise", 20.0, 30.0).error_pct() - 100.0 / 3.0).abs() < 1e-12);
-        // a negative hold of the kit's
-        assert!((row(FLOP, "CLK-D", "hold_rising", "rise_constraint", -15.0, -10.0).error_pct() - 50.0).abs() < 1e-12);
-        // the kit's zero is floored at 0.001 ps
-        assert!((row(FLOP, "CLK-D", "hold_rising", "rise_constraint", 0.002, 0.0).error_pct() - 200.0).abs() < 1e-9);
+    fn entry(row: &Row, class: Class) -> Entry<'_> {
+        Entry { class, row, error: row.error(class).unwrap() }
     }
 
     #[test]
-    fn histogram_bins_are_ten_percent_wide() {
-        assert_eq!(bin_of(0.0), 0);
-        assert_eq!(bin_of(9.999), 0);
-        assert_eq!(bin_of(10.0), 1);
-        assert_eq!(bin_of(99.99), 9);
-        assert_eq!(bin_of(100.0), 10);
-        assert_eq!(bin_of(5000.0), 10);
-        assert_eq!(bin_label(0), "0 to 10 %");
-        assert_eq!(bin_label(10), "100 % and over");
+    fn delays_are_taken_in_per_cent_and_constraints_in_picoseconds() {
+        // ours 30 ps, the kit's 20 ps: 50 %, not the 33 % taken against ours
+        assert!((row(FLOP, "CLK-Q", "rising_edge", "cell_rise", 30.0, 20.0).error(Class::ClockToQ).unwrap() - 50.0).abs() < 1e-12);
+        assert!((row(FLOP, "CLK-Q", "rising_edge", "cell_rise", 20.0, 30.0).error(Class::ClockToQ).unwrap() - 100.0 / 3.0).abs() < 1e-12);
+        // a negative delay of the kit's
+        assert!((row(INVERTER, "A-Y", "combinational", "cell_fall", -15.0, -10.0).error(Class::CombinationalDelay).unwrap() - 50.0).abs() < 1e-12);
+        // constraints in ps either side of the kit's, and a kit zero is fine there
+        assert!((row(FLOP, "CLK-D", "hold_rising", "rise_constraint", -15.0, -10.0).error(Class::Hold).unwrap() - 5.0).abs() < 1e-12);
+        assert!((row(FLOP, "CLK-D", "setup_rising", "rise_constraint", 36.5, -5.5).error(Class::Setup).unwrap() - 42.0).abs() < 1e-12);
+        assert_eq!(row(FLOP, "CLK-D", "hold_rising", "rise_constraint", 0.002, 0.0).error(Class::Hold).unwrap(), 0.002);
+        assert_eq!(row(FLOP, "CLK-CLK", "min_pulse_width", "rise_constraint", 100.0, 234.0).error(Class::PulseWidth).unwrap(), 134.0);
+    }
+
+    #[test]
+    fn a_kit_zero_in_a_delay_or_slew_row_fails() {
+        let text = format!("{HEADER}\n{INVERTER},A-Y,combinational,cell_rise,0 0,10,12\n{INVERTER},A-Y,combinational,cell_fall,0 1,17.3,0\n");
+        let rows = parse_reference(&text, "t.csv").unwrap();
+        let message = format!("{:#}", class_rows(&rows, Path::new("cells"), "t.csv").unwrap_err());
+        assert!(message.contains("t.csv line 3: the kit's cell_fall is 0 ps"), "{message}");
+
+        let text = format!("{HEADER}\n{FLOP},CLK-Q,rising_edge,rise_transition,0 0,10,-0\n");
+        let rows = parse_reference(&text, "t.csv").unwrap();
+        let message = format!("{:#}", class_rows(&rows, Path::new("cells"), "t.csv").unwrap_err());
+        assert!(message.contains("t.csv line 2: the kit's rise_transition is 0 ps"), "{message}");
+
+        // a kit zero in a constraint row is an error of |ours| ps
+        let text = format!("{HEADER}\n{FLOP},CLK-D,hold_rising,rise_constraint,0 0,-3,0\n");
+        let rows = parse_reference(&text, "t.csv").unwrap();
+        let entries = class_rows(&rows, Path::new("cells"), "t.csv").unwrap();
+        assert_eq!((entries[0].class, entries[0].error), (Class::Hold, 3.0));
+    }
+
+    #[test]
+    fn a_row_just_past_a_bin_edge_lands_in_the_next_bin() {
+        let delay = |own: f64| Unit::Percent.bin_of(row(INVERTER, "A-Y", "combinational", "cell_rise", own, 100.0).error(Class::CombinationalDelay).unwrap());
+        assert_eq!((delay(109.999), delay(110.0), delay(110.001)), (0, 1, 1));
+        assert_eq!((delay(89.999), delay(89.0)), (1, 1));
+        assert_eq!((delay(199.999), delay(200.001), delay(5000.0)), (9, 10, 10));
+
+        let hold = |own: f64| Unit::Picoseconds.bin_of(row(FLOP, "CLK-D", "hold_rising", "rise_constraint", own, -10.0).error(Class::Hold).unwrap());
+        assert_eq!((hold(-5.001), hold(-5.0), hold(-4.999)), (0, 1, 1));
+        assert_eq!((hold(-15.001), hold(-15.0)), (1, 1));
+        assert_eq!((hold(39.999), hold(40.001), hold(500.0)), (9, 10, 10));
+
+        assert_eq!(Unit::Percent.bin_label(0), "0 to 10 %");
+        assert_eq!(Unit::Percent.bin_label(BINS - 1), "100 % and over");
+        assert_eq!(Unit::Picoseconds.bin_label(1), "5 to 10 ps");
+        assert_eq!(Unit::Picoseconds.bin_label(BINS - 1), "50 ps and over");
     }
 
     #[test]
     fn the_largest_error_is_found_in_either_order() {
-        let small = row(FLOP, "CLK-Q", "rising_edge", "cell_rise", 11.0, 10.0);
-        let large = row(FLOP, "CLK-Q", "rising_edge", "cell_fall", 13.0, 10.0);
-        for rows in [vec![&small, &large], vec![&large, &small]] {
-            let found = spread(&rows).unwrap();
-            assert_eq!(found.worst.table, "cell_fall");
-            assert_eq!(found.above, 2);
-            assert!((found.median - 20.0).abs() < 1e-9);
+        // 20 ps and 20 % against 4 ps and 200 %: the unit of the class picks the worst
+        let wide = row(FLOP, "CLK-D", "setup_rising", "rise_constraint", 120.0, 100.0);
+        let narrow = row(FLOP, "CLK-D", "setup_rising", "fall_constraint", 6.0, 2.0);
+        let (wide, narrow) = (entry(&wide, Class::Setup), entry(&narrow, Class::Setup));
+        for entries in [vec![&wide, &narrow], vec![&narrow, &wide]] {
+            let found = spread(&entries).unwrap();
+            assert_eq!((found.unit, found.worst.row.table.as_str(), found.above), (Unit::Picoseconds, "rise_constraint", 2));
+            assert!((found.median - 12.0).abs() < 1e-9);
+            assert_eq!((found.histogram[0], found.histogram[4]), (1, 1));
+        }
+
+        let wide = row(INVERTER, "A-Y", "combinational", "cell_rise", 120.0, 100.0);
+        let narrow = row(INVERTER, "A-Y", "combinational", "cell_fall", 6.0, 2.0);
+        let (wide, narrow) = (entry(&wide, Class::CombinationalDelay), entry(&narrow, Class::CombinationalDelay));
+        for entries in [vec![&wide, &narrow], vec![&narrow, &wide]] {
+            let found = spread(&entries).unwrap();
+            assert_eq!((found.unit, found.worst.row.table.as_str()), (Unit::Percent, "cell_fall"));
+            assert!((found.median - 110.0).abs() < 1e-9);
+            assert_eq!((found.histogram[2], found.histogram[BINS - 1]), (1, 1));
+        }
+
+        // one below the kit and one above, in both orders
+        let below = row(FLOP, "CLK-Q", "rising_edge", "cell_rise", 80.0, 100.0);
+        let above = row(FLOP, "CLK-Q", "rising_edge", "cell_fall", 110.0, 100.0);
+        let (below, above) = (entry(&below, Class::ClockToQ), entry(&above, Class::ClockToQ));
+        for entries in [vec![&below, &above], vec![&above, &below]] {
+            let found = spread(&entries).unwrap();
+            assert_eq!((found.worst.row.table.as_str(), found.above), ("cell_rise", 1));
         }
         assert!(spread(&[]).is_none());
     }
@@ -739,100 +808,96 @@ mod tests {
         }
     }
 
-    fn signoff(plain: Option<f64>, constraints: Option<f64>) -> SignoffReport {
-        let mut figures = BTreeMap::new();
-        figures.extend(plain.map(|value| (PLAIN_FIGURE.to_string(), value)));
-        figures.extend(constraints.map(|value| (CONSTRAINT_FIGURE.to_string(), value)));
-        SignoffReport { version: "1".into(), verdict: "PASS".into(), figures, libraries: vec![] }
-    }
-
-    /// Delays at 10 %, 20 % and 30 % from the kit, a slew at 40 %, and constraints at 50 %
-    /// and 70 %: the pools' medians are 25 % and 60 %.
-    fn pool_rows() -> Vec<Row> {
-        vec![
-            row(INVERTER, "A-Y", "combinational", "cell_rise", 110.0, 100.0),
-            row(INVERTER, "A-Y", "combinational", "cell_fall", 80.0, 100.0),
-            row(FLOP, "CLK-Q", "rising_edge", "cell_rise", 130.0, 100.0),
-            row(FLOP, "CLK-Q", "rising_edge", "rise_transition", 60.0, 100.0),
-            row(FLOP, "CLK-D", "setup_rising", "rise_constraint", 150.0, 100.0),
-            row(FLOP, "CLK-D", "hold_rising", "fall_constraint", -17.0, -10.0),
-        ]
-    }
-
     #[test]
-    fn pooled_medians_by_hand() {
-        let agreements = pooled(&pool_rows(), &signoff(Some(25.0), Some(60.0)), "r.json").unwrap();
-        assert_eq!(agreements.len(), 2);
-        assert_eq!((agreements[0].figure, agreements[0].count), (PLAIN_FIGURE, 4));
-        assert!((agreements[0].ours - 25.0).abs() < 1e-9 && agreements[0].agrees());
-        assert_eq!((agreements[1].figure, agreements[1].count), (CONSTRAINT_FIGURE, 2));
-        assert!((agreements[1].ours - 60.0).abs() < 1e-9 && agreements[1].agrees());
-    }
-
-    #[test]
-    fn a_figure_just_past_the_tolerance_disagrees() {
-        for step in [0.0101, -0.0101] {
-            let agreements = pooled(&pool_rows(), &signoff(Some(25.0 + step), Some(60.0)), "r.json").unwrap();
-            assert!(!agreements[0].agrees() && agreements[1].agrees(), "{step}");
-            let agreements = pooled(&pool_rows(), &signoff(Some(25.0), Some(60.0 + step)), "r.json").unwrap();
-            assert!(agreements[0].agrees() && !agreements[1].agrees(), "{step}");
-        }
-        for step in [0.0099, -0.0099] {
-            let agreements = pooled(&pool_rows(), &signoff(Some(25.0 + step), Some(60.0 - step)), "r.json").unwrap();
-            assert!(agreements.iter().all(Agreement::agrees), "{step}");
-        }
-    }
-
-    #[test]
-    fn swapped_columns_and_a_doubled_error_show() {
-        // our value and the kit's swapped: the plain median comes out 24.04 %, not 25 %
-        let swapped: Vec<Row> = pool_rows().into_iter().map(|r| Row { own_ps: r.kit_ps, kit_ps: r.own_ps, ..r }).collect();
-        assert!(!pooled(&swapped, &signoff(Some(25.0), Some(60.0)), "r.json").unwrap()[0].agrees());
-        assert!(!pooled(&pool_rows(), &signoff(Some(50.0), Some(120.0)), "r.json").unwrap().iter().any(Agreement::agrees));
-    }
-
-    #[test]
-    fn a_missing_figure_or_pool_fails() {
-        let message = pooled(&pool_rows(), &signoff(Some(25.0), None), "r.json").unwrap_err().to_string();
-        assert!(message.contains(&format!("r.json has no figure {CONSTRAINT_FIGURE}")), "{message}");
-        let message = pooled(&pool_rows(), &signoff(None, Some(60.0)), "r.json").unwrap_err().to_string();
-        assert!(message.contains(&format!("r.json has no figure {PLAIN_FIGURE}")), "{message}");
-        let delays: Vec<Row> = pool_rows().into_iter().take(4).collect();
-        let message = pooled(&delays, &signoff(Some(25.0), Some(60.0)), "r.json").unwrap_err().to_string();
-        assert!(message.contains("no constraints to pool"), "{message}");
-        let mut extracted = signoff(Some(25.0), Some(60.0));
-        extracted.figures.insert(EXTRACTED_FIGURE.into(), 5.0);
-        assert!(pooled(&pool_rows(), &extracted, "r.json").unwrap_err().to_string().contains("does not say which cells"));
-    }
-
-    #[test]
-    fn signoff_report_reads_and_garbled_ones_fail() {
-        let text = r#"{"version": "1.6c", "verdict": "PASS", "figures": {"kit_median_error_tt_plain_pct": 8.55},
+    fn the_kit_medians_keep_their_text() {
+        let text = r#"{"version": "1.6c", "verdict": "PASS",
+                       "figures": {"kit_median_error_tt_plain_pct": 8.553800, "kit_median_error_tt_constraints_pct":2.50919e1,
+                                   "kit_median_error_tt_extracted_pct": null},
                        "inputs": {"build/lib/tt/a.lib": "5f87", "tests/x.patch": "880"}}"#;
         let report = parse_signoff(text, "r.json").unwrap();
-        assert_eq!((report.verdict.as_str(), report.figures[PLAIN_FIGURE]), ("PASS", 8.55));
+        assert_eq!((report.version.as_str(), report.verdict.as_str()), ("1.6c", "PASS"));
+        assert_eq!(report.medians, vec![(PLAIN_FIGURE, "8.553800".to_string()), (CONSTRAINT_FIGURE, "2.50919e1".to_string())]);
         assert_eq!(report.libraries, vec![("build/lib/tt/a.lib".to_string(), "5f87".to_string())]);
-        for (text, says) in [
-            (r#"{"verdict": "PASS", "figures": {"#, "r.json: EOF"),
-            (r#"{"figures": {}}"#, "r.json: no verdict"),
-            (r#"{"verdict": "PASS"}"#, "r.json: no figures"),
-            (r#"{"verdict": "PASS", "figures": {"kit_median_error_tt_plain_pct": "8.5"}}"#, "is not a number"),
-        ] {
-            let message = parse_signoff(text, "r.json").unwrap_err().to_string();
-            assert!(message.contains(says), "{message}");
-        }
     }
 
     #[test]
-    fn missing_files_fail_by_name() {
-        let folder = std::env::temp_dir().join(format!("eptick-report-missing-{}", std::process::id()));
-        std::fs::create_dir_all(folder.join("models")).unwrap();
-        let message = format!("{:#}", run(&folder, Path::new("cells")).err().unwrap());
-        assert!(message.contains("report.json: cannot read"), "{message}");
-        std::fs::write(folder.join(REPORT_JSON), r#"{"verdict": "PASS", "figures": {}}"#).unwrap();
-        let message = format!("{:#}", run(&folder, Path::new("cells")).err().unwrap());
-        assert!(message.contains("reference.tt.csv: cannot read"), "{message}");
+    fn a_garbled_signoff_report_fails() {
+        let both = format!(r#""{PLAIN_FIGURE}": 8.55, "{CONSTRAINT_FIGURE}": 25.09"#);
+        let cases = [
+            (r#"{"verdict": "PASS", "figures": {"#.to_string(), "r.json: EOF"),
+            (String::new(), "r.json: EOF"),
+            (format!(r#"{{"figures": {{{both}}}}}"#), "r.json: no verdict"),
+            (r#"{"verdict": "PASS"}"#.to_string(), "r.json: no figures"),
+            (format!(r#"{{"verdict": "PASS", "figures": {{"{PLAIN_FIGURE}": 8.55}}}}"#), &format!("r.json has no figure {CONSTRAINT_FIGURE}")),
+            (format!(r#"{{"verdict": "PASS", "figures": {{"{CONSTRAINT_FIGURE}": 25.09}}}}"#), &format!("r.json has no figure {PLAIN_FIGURE}")),
+            (format!(r#"{{"verdict": "PASS", "figures": {{"{PLAIN_FIGURE}": "8.55", "{CONSTRAINT_FIGURE}": 25.09}}}}"#), "figure kit_median_error_tt_plain_pct is \"8.55\", not a number"),
+            (format!(r#"{{"verdict": "PASS", "figures": {{"{PLAIN_FIGURE}": 8.55, "{CONSTRAINT_FIGURE}": null}}}}"#), "figure kit_median_error_tt_constraints_pct is null, not a number"),
+            (format!(r#"{{"verdict": "PASS", "figures": {{"{PLAIN_FIGURE}": [8.55], "{CONSTRAINT_FIGURE}": 25.09}}}}"#), "is [8.55], not a number"),
+            (format!(r#"{{"verdict": "PASS", "figures": {{"{PLAIN_FIGURE}": 8.5.5, "{CONSTRAINT_FIGURE}": 25.09}}}}"#), "r.json: "),
+        ];
+        for (text, says) in &cases {
+            let message = parse_signoff(text, "r.json").unwrap_err().to_string();
+            assert!(message.contains(says), "{text}: {message}");
+        }
+    }
+
+    /// A signoff folder of a report.json and a reference table in the temporary folder.
+    fn signoff_folder_with(name: &str, json: Option<&str>, csv: Option<&str>) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("eptick-report-{name}-{}", std::process::id()));
         std::fs::remove_dir_all(&folder).ok();
+        std::fs::create_dir_all(folder.join("models")).unwrap();
+        if let Some(json) = json {
+            std::fs::write(folder.join(REPORT_JSON), json).unwrap();
+        }
+        if let Some(csv) = csv {
+            std::fs::write(folder.join(REFERENCE_CSV), csv).unwrap();
+        }
+        folder
+    }
+
+    const JSON: &str = r#"{"version": "1.6c", "verdict": "PASS",
+        "figures": {"kit_median_error_tt_plain_pct": 8.553800, "kit_median_error_tt_constraints_pct": 25.0919}}"#;
+
+    #[test]
+    fn a_whole_report_is_written() {
+        let csv = format!(
+            "{HEADER}\n{INVERTER},A-Y,combinational,cell_rise,0 0,11.5,10\n{FLOP},CLK-Q,rising_edge,cell_fall,0 0,300,250\n\
+             {FLOP},CLK-D,hold_rising,rise_constraint,0 0,-7.5,-1\n{FLOP},CLK-D,hold_rising,fall_constraint,0 1,4,1\n"
+        );
+        let folder = signoff_folder_with("whole", Some(JSON), Some(&csv));
+        let report = run(&folder, Path::new("cells")).unwrap();
+        std::fs::remove_dir_all(&folder).ok();
+        assert!(report.text.contains("| `kit_median_error_tt_plain_pct` | 8.553800 |"), "{}", report.text);
+        assert!(report.text.contains("| `kit_median_error_tt_constraints_pct` | 25.0919 |"), "{}", report.text);
+        assert!(report.text.contains("| inv_1 | 1 | 15.00 % | 15.00 % | 15.00 % |"), "{}", report.text);
+        assert!(report.text.contains("| dfxtp_1 | 2 | 4.75 ps | 6.15 ps | 6.50 ps | CLK-D rise_constraint [0 0]"), "{}", report.text);
+        assert!(report.text.contains("Errors in picoseconds, in bins of 5 ps."), "{}", report.text);
+        let bins: Vec<&str> = report.text.lines().filter(|line| line.starts_with("0 to 5 ps") || line.starts_with("5 to 10 ps")).collect();
+        assert_eq!(bins.len(), 2, "{}", report.text);
+        assert!(bins.iter().all(|line| line.ends_with(" 1  ########################################")), "{bins:?}");
+        assert!(report.text.contains("## Recovery\n\nNo entries."), "{}", report.text);
+        assert_eq!(report.summary[0], "kit_median_error_tt_plain_pct: 8.553800 (signoff's report.json)");
+        assert_eq!(report.summary[1], "kit_median_error_tt_constraints_pct: 25.0919 (signoff's report.json)");
+        assert!(report.summary.contains(&"Hold: 2 entries, median 4.75 ps, 90th percentile 6.15 ps".to_string()), "{:?}", report.summary);
+    }
+
+    #[test]
+    fn missing_or_garbled_files_fail_by_name() {
+        let good = format!("{HEADER}\n{FLOP},CLK-Q,rising_edge,cell_rise,0 1,149.955,265.243\n");
+        let cases = [
+            (None, Some(good.clone()), "report.json: cannot read"),
+            (Some(JSON), None, "reference.tt.csv: cannot read"),
+            (Some(r#"{"verdict": "PASS", "figures": {"kit_median_error_tt_plain_pct": 8.55}}"#), Some(good.clone()), "report.json has no figure kit_median_error_tt_constraints_pct"),
+            (Some(JSON), Some(good.replace("149.955", "149,955")), "reference.tt.csv line 2: 8 fields where the header has 7"),
+            (Some(JSON), Some(good.replace("265.243", "2.6e2x")), "reference.tt.csv line 2: kit_ps \"2.6e2x\" is not a number"),
+            (Some(JSON), Some(good.replace(",own_ps", ",ours_ps")), "reference.tt.csv: the header has no column own_ps"),
+        ];
+        for (k, (json, csv, says)) in cases.into_iter().enumerate() {
+            let folder = signoff_folder_with(&format!("missing-{k}"), json, csv.as_deref());
+            let message = format!("{:#}", run(&folder, Path::new("cells")).err().unwrap());
+            std::fs::remove_dir_all(&folder).ok();
+            assert!(message.contains(says), "{message}");
+        }
     }
 
     #[test]

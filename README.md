@@ -47,7 +47,7 @@ wrote, and fails if one of them cannot be timed. It writes:
 | `mapcheck` | Yosys maps the pipeline of `tests/cases/pipeline/` onto the library (see "Mapping") |
 | `sdfcheck` | OpenSTA times each path with its SDF (see "SDF") |
 | `signoff` | `signoff run signoff/eptick.toml` |
-| `report` | `eptick report`, the kit errors by arc class from signoff's reference table (see "Kit errors") |
+| `report` | `eptick report`, signoff's two kit medians as `report.json` gives them and our kit errors by arc class from its reference table (see "Kit errors") |
 | `pending` | `eptick pending` on the list of what is not built yet |
 
 ## Constraint tables
@@ -352,33 +352,41 @@ flip-flops and latches differ from the ones the top module asks for in its `flip
 
 `eptick report` reads signoff's `report.json` and its reference table,
 `models/reference.tt.csv`, from `build/signoff/eptick/` (`--signoff DIR` names another folder)
-and writes `build/reports/kit_errors.md`. `make check` runs it after signoff. The reference
-table has a row for every entry of our tables that signoff compared with the kit's, with both
-values. We take the error of a row as signoff does, the difference over the kit's value, so a
-kit hold near zero can give an error of thousands of percent. Each row falls in one class:
+and writes `build/reports/kit_errors.md`. `make check` runs it after signoff. The report opens
+with signoff's two kit medians, `kit_median_error_tt_plain_pct` and
+`kit_median_error_tt_constraints_pct`, printed as the text of the numbers in `report.json`.
+They are signoff's own figures, and nothing in the project works them out again.
 
-| class | rows |
-|---|---|
-| combinational delay | `cell_rise` and `cell_fall` of `combinational` arcs, but for a latch's D to Q |
-| clock-to-Q | `cell_rise` and `cell_fall` of `rising_edge` and `falling_edge` arcs, the latch's GATE to Q among them |
-| latch D-to-Q | `cell_rise` and `cell_fall` of a latch's `combinational` arc from its data input |
-| transition | `rise_transition` and `fall_transition` of every arc |
-| setup, hold, recovery, removal | `rise_constraint` and `fall_constraint` of the `setup_*`, `hold_*`, `recovery_*` and `removal_*` arcs |
+The rest of the report is in our own terms. The reference table has a row for every entry of
+our tables that signoff compared with the kit's, with both values. Each row falls in one
+class, and the class sets how its error is taken:
+
+| class | rows | error | bin |
+|---|---|---|---|
+| combinational delay | `cell_rise` and `cell_fall` of `combinational` arcs, but for a latch's D to Q | per cent | 10 % |
+| clock-to-Q | `cell_rise` and `cell_fall` of `rising_edge` and `falling_edge` arcs, the latch's GATE to Q among them | per cent | 10 % |
+| latch D-to-Q | `cell_rise` and `cell_fall` of a latch's `combinational` arc from its data input | per cent | 10 % |
+| transition | `rise_transition` and `fall_transition` of every arc | per cent | 10 % |
+| setup, hold, recovery, removal | `rise_constraint` and `fall_constraint` of the `setup_*`, `hold_*`, `recovery_*` and `removal_*` arcs | ps | 5 ps |
+| minimum pulse width | `rise_constraint` and `fall_constraint` of the `min_pulse_width` arcs | ps | 5 ps |
+
+A delay or slew error is `|ours - kit|` as a per cent of `|kit|`. A constraint error is
+`|ours - kit|` in picoseconds, because a kit hold near zero would turn a few picoseconds into
+thousands of per cent. No floor is put under the kit's value, so a kit delay or slew of 0
+fails the command.
 
 Whether a cell is a latch, and which input is its data, is read from its description in
 `cells/`, and the arc of a row must be one that the description lists with that table. For
 each class and cell the report gives the count, the median, the 90th percentile, the largest
-error with its arc, table and index, and a histogram in bins of 10 %. A class with no rows is
-written as such, which is the case for recovery and removal until `dfrtp_4` is characterised.
+error with its arc, table and index, the number of entries where we are above the kit, and a
+histogram of 11 bins whose last one is open (100 % and over, or 50 ps and over). A class with
+no rows is written as such, which is the case for recovery and removal until `dfrtp_4` is
+characterised.
 
-The command then pools the rows as signoff does, every delay and slew for
-`kit_median_error_tt_plain_pct` and every constraint for `kit_median_error_tt_constraints_pct`,
-and fails when either median differs from the figure in `report.json` by more than 0.01
-percentage points. The table holds 6 significant figures, which moves a median by about
-0.0001 points. Signoff pools delays and slews by netlist kind, and the table does not give the
-kind, so a report with an extracted figure is refused. A missing file or figure, a row that does
-not parse, an unknown timing type or table and a cell without a description all fail the
-command. The committed "Kit errors by arc class" is its report in the CI run that "CI figures" names.
+A missing file, a missing figure or one that is not a number, a row that does not parse, an
+unknown timing type or table, a kit zero in a delay or slew row and a cell without a
+description all fail the command. The committed "Kit errors by arc class" is its report in
+the CI run that "CI figures" names.
 
 ## What the project needs on the machine
 
