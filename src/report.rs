@@ -49,7 +49,7 @@ impl Unit {
     pub fn bin_width(self) -> f64 {
         match self {
             Unit::Percent => 10.0,
-            Unit::Picoseconds => 5.0,
+            Unit::Picoseconds => 10.0,
         }
     }
 
@@ -737,14 +737,14 @@ mod tests {
         assert_eq!((delay(199.999), delay(200.001), delay(5000.0)), (9, 10, 10));
 
         let hold = |own: f64| Unit::Picoseconds.bin_of(row(FLOP, "CLK-D", "hold_rising", "rise_constraint", own, -10.0).error(Class::Hold).unwrap());
-        assert_eq!((hold(-5.001), hold(-5.0), hold(-4.999)), (0, 1, 1));
-        assert_eq!((hold(-15.001), hold(-15.0)), (1, 1));
-        assert_eq!((hold(39.999), hold(40.001), hold(500.0)), (9, 10, 10));
+        assert_eq!((hold(-0.001), hold(0.0), hold(0.001)), (0, 1, 1));
+        assert_eq!((hold(-19.999), hold(-20.0), hold(-20.001)), (0, 1, 1));
+        assert_eq!((hold(89.999), hold(90.001), hold(500.0)), (9, 10, 10));
 
         assert_eq!(Unit::Percent.bin_label(0), "0 to 10 %");
         assert_eq!(Unit::Percent.bin_label(BINS - 1), "100 % and over");
-        assert_eq!(Unit::Picoseconds.bin_label(1), "5 to 10 ps");
-        assert_eq!(Unit::Picoseconds.bin_label(BINS - 1), "50 ps and over");
+        assert_eq!(Unit::Picoseconds.bin_label(1), "10 to 20 ps");
+        assert_eq!(Unit::Picoseconds.bin_label(BINS - 1), "100 ps and over");
     }
 
     #[test]
@@ -757,7 +757,7 @@ mod tests {
             let found = spread(&entries).unwrap();
             assert_eq!((found.unit, found.worst.row.table.as_str(), found.above), (Unit::Picoseconds, "rise_constraint", 2));
             assert!((found.median - 12.0).abs() < 1e-9);
-            assert_eq!((found.histogram[0], found.histogram[4]), (1, 1));
+            assert_eq!((found.histogram[0], found.histogram[2]), (1, 1));
         }
 
         let wide = row(INVERTER, "A-Y", "combinational", "cell_rise", 120.0, 100.0);
@@ -862,7 +862,7 @@ mod tests {
     fn a_whole_report_is_written() {
         let csv = format!(
             "{HEADER}\n{INVERTER},A-Y,combinational,cell_rise,0 0,11.5,10\n{FLOP},CLK-Q,rising_edge,cell_fall,0 0,300,250\n\
-             {FLOP},CLK-D,hold_rising,rise_constraint,0 0,-7.5,-1\n{FLOP},CLK-D,hold_rising,fall_constraint,0 1,4,1\n"
+             {FLOP},CLK-D,hold_rising,rise_constraint,0 0,-17,-1\n{FLOP},CLK-D,hold_rising,fall_constraint,0 1,4,1\n"
         );
         let folder = signoff_folder_with("whole", Some(JSON), Some(&csv));
         let report = run(&folder, Path::new("cells")).unwrap();
@@ -870,15 +870,15 @@ mod tests {
         assert!(report.text.contains("| `kit_median_error_tt_plain_pct` | 8.553800 |"), "{}", report.text);
         assert!(report.text.contains("| `kit_median_error_tt_constraints_pct` | 25.0919 |"), "{}", report.text);
         assert!(report.text.contains("| inv_1 | 1 | 15.00 % | 15.00 % | 15.00 % |"), "{}", report.text);
-        assert!(report.text.contains("| dfxtp_1 | 2 | 4.75 ps | 6.15 ps | 6.50 ps | CLK-D rise_constraint [0 0]"), "{}", report.text);
-        assert!(report.text.contains("Errors in picoseconds, in bins of 5 ps."), "{}", report.text);
-        let bins: Vec<&str> = report.text.lines().filter(|line| line.starts_with("0 to 5 ps") || line.starts_with("5 to 10 ps")).collect();
+        assert!(report.text.contains("| dfxtp_1 | 2 | 9.50 ps | 14.70 ps | 16.00 ps | CLK-D rise_constraint [0 0]"), "{}", report.text);
+        assert!(report.text.contains("Errors in picoseconds, in bins of 10 ps."), "{}", report.text);
+        let bins: Vec<&str> = report.text.lines().filter(|line| line.starts_with("0 to 10 ps") || line.starts_with("10 to 20 ps")).collect();
         assert_eq!(bins.len(), 2, "{}", report.text);
         assert!(bins.iter().all(|line| line.ends_with(" 1  ########################################")), "{bins:?}");
         assert!(report.text.contains("## Recovery\n\nNo entries."), "{}", report.text);
         assert_eq!(report.summary[0], "kit_median_error_tt_plain_pct: 8.553800 (signoff's report.json)");
         assert_eq!(report.summary[1], "kit_median_error_tt_constraints_pct: 25.0919 (signoff's report.json)");
-        assert!(report.summary.contains(&"Hold: 2 entries, median 4.75 ps, 90th percentile 6.15 ps".to_string()), "{:?}", report.summary);
+        assert!(report.summary.contains(&"Hold: 2 entries, median 9.50 ps, 90th percentile 14.70 ps".to_string()), "{:?}", report.summary);
     }
 
     #[test]

@@ -367,8 +367,8 @@ class, and the class sets how its error is taken:
 | clock-to-Q | `cell_rise` and `cell_fall` of `rising_edge` and `falling_edge` arcs, the latch's GATE to Q among them | per cent | 10 % |
 | latch D-to-Q | `cell_rise` and `cell_fall` of a latch's `combinational` arc from its data input | per cent | 10 % |
 | transition | `rise_transition` and `fall_transition` of every arc | per cent | 10 % |
-| setup, hold, recovery, removal | `rise_constraint` and `fall_constraint` of the `setup_*`, `hold_*`, `recovery_*` and `removal_*` arcs | ps | 5 ps |
-| minimum pulse width | `rise_constraint` and `fall_constraint` of the `min_pulse_width` arcs | ps | 5 ps |
+| setup, hold, recovery, removal | `rise_constraint` and `fall_constraint` of the `setup_*`, `hold_*`, `recovery_*` and `removal_*` arcs | ps | 10 ps |
+| minimum pulse width | `rise_constraint` and `fall_constraint` of the `min_pulse_width` arcs | ps | 10 ps |
 
 A delay or slew error is `|ours - kit|` as a per cent of `|kit|`. A constraint error is
 `|ours - kit|` in picoseconds, because a kit hold near zero would turn a few picoseconds into
@@ -379,7 +379,7 @@ Whether a cell is a latch, and which input is its data, is read from its descrip
 `cells/`, and the arc of a row must be one that the description lists with that table. For
 each class and cell the report gives the count, the median, the 90th percentile, the largest
 error with its arc, table and index, the number of entries where we are above the kit, and a
-histogram of 11 bins whose last one is open (100 % and over, or 50 ps and over). A class with
+histogram of 11 bins whose last one is open (100 % and over, or 100 ps and over). A class with
 no rows is written as such, which is the case for recovery and removal until `dfrtp_4` is
 characterised.
 
