@@ -74,7 +74,7 @@ signoff:
 	  else why="its last line, \"$$last\", is not SIGNOFF PASS (exit status 0)"; fi; \
 	  printf 'signoff did not pass: %s\n' "$$why"; exit 1
 
-# kit errors by arc class from signoff's reference table, and its two kit medians worked again
+# kit errors by arc class from signoff's reference table, with its two kit medians as report.json gives them
 report: build
 	$(EPTICK) report
 

@@ -5,8 +5,8 @@ use std::process::Command;
 const FLOP: &str = "sky130_fd_sc_hd__dfxtp_1";
 const INVERTER: &str = "sky130_fd_sc_hd__inv_1";
 
-/// Delays 10 %, 20 % and 40 % from the kit (median 20 %), and constraints 50 % and 70 %
-/// (median 60 %), the hold one against a negative kit value.
+/// Delays and slews 10 %, 20 % and 40 % from the kit, a setup 50 ps from it and a hold 7 ps
+/// from a negative kit value.
 fn reference_csv() -> String {
     format!(
         "cell,arc,timing_type,table,index,own_ps,kit_ps\r\n\
@@ -18,7 +18,7 @@ fn reference_csv() -> String {
     )
 }
 
-fn report_json(plain: f64, constraints: f64) -> String {
+fn report_json(plain: &str, constraints: &str) -> String {
     format!(
         r#"{{"version": "1.6c", "verdict": "PASS", "figures": {{"kit_median_error_tt_constraints_pct": {constraints}, "kit_median_error_tt_plain_pct": {plain}}}, "checks": {{}}, "inputs": {{}}}}"#
     )
@@ -54,25 +54,19 @@ fn report(name: &str, json: Option<String>, csv: Option<String>) -> (bool, Strin
 
 #[test]
 fn a_small_signoff_run_is_reported() {
-    let (passed, text, written) = report("small", Some(report_json(20.0, 60.0)), Some(reference_csv()));
+    let (passed, text, written) = report("small", Some(report_json("20.000", "6.0e1")), Some(reference_csv()));
     assert!(passed, "{text}");
     assert!(text.contains("Combinational delay: 1 entries, median 10.00 %"), "{text}");
     assert!(text.contains("Clock-to-Q: 1 entries, median 40.00 %"), "{text}");
     assert!(text.contains("Transition: 1 entries, median 20.00 %"), "{text}");
-    assert!(text.contains("Hold: 1 entries, median 70.00 %"), "{text}");
+    assert!(text.contains("Setup: 1 entries, median 50.00 ps"), "{text}");
+    assert!(text.contains("Hold: 1 entries, median 7.00 ps"), "{text}");
     assert!(text.contains("Latch D-to-Q: no entries"), "{text}");
+    assert!(text.contains("kit_median_error_tt_plain_pct: 20.000 (signoff's report.json)"), "{text}");
     let written = written.unwrap();
     assert!(written.contains("## Recovery\n\nNo entries."), "{written}");
-    assert!(written.contains("| `kit_median_error_tt_plain_pct` | delays and slews | 3 | 20.0000 % | 20.0000 % | +0.0000 pp | yes |"), "{written}");
-    assert!(written.contains("| `kit_median_error_tt_constraints_pct` | constraints | 2 | 60.0000 % | 60.0000 % | +0.0000 pp | yes |"), "{written}");
-}
-
-#[test]
-fn a_figure_past_the_tolerance_fails_after_writing_the_report() {
-    let (passed, text, written) = report("off", Some(report_json(20.0, 60.0101)), Some(reference_csv()));
-    assert!(!passed, "{text}");
-    assert!(text.contains("kit_median_error_tt_constraints_pct is 60.0101 % in signoff's report and 60.0000 % from the reference table"), "{text}");
-    assert!(written.unwrap().contains("| 60.0101 % | 60.0000 % | -0.0101 pp | no |"));
+    assert!(written.contains("| `kit_median_error_tt_plain_pct` | 20.000 |"), "{written}");
+    assert!(written.contains("| `kit_median_error_tt_constraints_pct` | 6.0e1 |"), "{written}");
 }
 
 #[test]
@@ -80,10 +74,12 @@ fn missing_and_garbled_inputs_fail_with_no_report() {
     let garbled = reference_csv().replace("1 2,140,100", "1 2,140");
     let cases = [
         ("nojson", None, Some(reference_csv()), "report.json: cannot read"),
-        ("nocsv", Some(report_json(20.0, 60.0)), None, "reference.tt.csv: cannot read"),
-        ("garbled", Some(report_json(20.0, 60.0)), Some(garbled), "reference.tt.csv line 4: 6 fields where the header has 7"),
-        ("nofigure", Some(r#"{"verdict": "PASS", "figures": {}}"#.to_string()), Some(reference_csv()), "has no figure kit_median_error_tt_plain_pct"),
-        ("unknown", Some(report_json(20.0, 60.0)), Some(reference_csv().replace("rising_edge", "clear")), "line 4: unknown timing_type \"clear\""),
+        ("nocsv", Some(report_json("20.000", "6.0e1")), None, "reference.tt.csv: cannot read"),
+        ("garbled", Some(report_json("20.000", "6.0e1")), Some(garbled), "reference.tt.csv line 4: 6 fields where the header has 7"),
+        ("nofigure", Some(r#"{"verdict": "PASS", "figures": {}}"#.to_string()), Some(reference_csv()), "report.json has no figure kit_median_error_tt_plain_pct"),
+        ("notnumber", Some(report_json("20.0", "\"60\"")), Some(reference_csv()), "figure kit_median_error_tt_constraints_pct is \"60\", not a number"),
+        ("kitzero", Some(report_json("20.0", "60.0")), Some(reference_csv().replace("cell_fall,1 2,140,100", "cell_fall,1 2,140,0")), "line 4: the kit's cell_fall is 0 ps"),
+        ("unknown", Some(report_json("20.000", "6.0e1")), Some(reference_csv().replace("rising_edge", "clear")), "line 4: unknown timing_type \"clear\""),
     ];
     for (name, json, csv, says) in cases {
         let (passed, text, written) = report(name, json, csv);
