@@ -110,7 +110,7 @@ stands on ``signoff/pending``.
      - high
      - Setup finds ``tm`` by bisection and then minimises ``tdq`` at one transient a step.
        Every command prints its deck and transient counts.
-     - The counts printed by ``eptick run jobs/ci.toml`` in CI and in ``reports/ci.md``.
+     - The counts printed by ``eptick run jobs/ci.toml`` in CI and in "CI figures".
        Brackets are predicted from the measured corners around each new slew pair (A1 below),
        and a bisection halves its bracket before it runs any end, so a predicted bracket that
        holds the boundary costs its halvings alone (``a_predicted_bracket_that_holds_the_boundary_runs_no_end``
@@ -207,7 +207,7 @@ or run that now covers it.
      - Wording: pending rows called a whole difference "over the bound", the contour
        library's header described its ids unlike the code, and the CI report said the
        clock-to-Q verify ran points that the cache answered.
-     - Reworded in ``signoff/pending``, ``src/output.rs`` and ``reports/ci.md``.
+     - Reworded in ``signoff/pending``, ``src/output.rs`` and "CI figures".
 
 Amendment review
 ----------------
@@ -226,16 +226,19 @@ for writing any constraint arc was read once more against the budgets and limits
      - Refining both constraint grids in CI breaks a 3,000-transient budget and could reach
        the 60-minute limit.
      - Brackets are predicted from the corners of the grid cell around each new pair, a deck
-       carries three pairs, the cap is 9 values an axis, and CI prints its counts against
-       the restated budget of 12,000 transients and 150 decks. A predicted bracket is 8 ps
+       carries three pairs, and the cap is 9 values an axis. A predicted bracket is 8 ps
        wide at least, its ends are run only where the halving never reached their side, and
-       one that misses is widened four times each time. ``predictions_are_bilinear_in_the_corners_off_the_grid_and_in_the_last_interval``
-       and ``a_wide_spread_widens_the_bracket`` in ``src/characterise/constraint_grid.rs``;
-       the counts of the CI run in ``reports/ci.md``. A pair still costs more than the 24
-       transients of the budget table, and that row stands on the pending list.
+       one that misses is widened four times each time. The hold search steps by false
+       position, the vertex stencil about a predicted least point has three points, and pairs
+       of one clock slew share their reference runs. CI now holds the sample to the budget
+       of the second amendment by count (B1). ``predictions_are_bilinear_in_the_corners_off_the_grid_and_in_the_last_interval``,
+       ``a_wide_spread_widens_the_bracket`` and ``pairs_of_one_clock_slew_share_the_reference_run``
+       in ``src/characterise/``; the counts of the CI run in "CI figures". A ``dfxtp_1`` pair
+       still costs more than the 24 transients of the budget table, and that row stands on
+       the pending list.
    * - A2
      - The NLDM budget counted points, not transients.
-     - Every command prints decks and transients; ``reports/ci.md`` gives them by part.
+     - Every command prints decks and transients; "CI figures" gives them by part.
    * - A3
      - The flat least D-to-Q point let scatter move the setup.
      - The vertex fit of P5, and the repeatability line of the report (one point run again
@@ -313,9 +316,12 @@ build it.
        transients and 200 decks for the sample, 3,000 transients for the direct checks and
        100 minutes for the whole run on two cores, and the four cells will enter the sample
        on a narrow domain (10 ps to 100 ps on both slew axes). CI fails when the sample
-       passes its count budget, which the ``budget`` tests in ``src/job.rs`` and
-       ``src/budget.rs`` show. The count check is built by "Repairs: kit errors in our own
-       terms, signoff's verdict read whole, and a CI sample that fits two cores".
+       passes its count budget: ``eptick run`` holds its own decks and transients to the
+       job's ``[budget]``, and ``eptick budget`` the direct checks' transients. The unit
+       tests ``the_characterisation_at_and_just_past_its_budget`` and
+       ``the_direct_sum_at_and_just_past_its_budget`` in ``src/budget.rs``, and
+       ``a_bad_budget_names_the_file_and_key`` in ``src/job.rs``, show it. The two-core time
+       of the whole run is in "CI figures", section "Characterisation".
    * - B2
      - The DE falling hold of ``edfxtp_1`` and the GATE falling hold of ``dlclkp_2`` pass on
        ``captured``, but their own setups pass on ``kept``, so no least ``tdq`` point gives

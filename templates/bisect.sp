@@ -3,7 +3,7 @@
 * the halving runs on both sides of it. An end is run only where no step fell on its side;
 * where that end agrees, the bracket is widened beyond it, four times as wide each time, up
 * to the wide bracket and at most {{max_widenings}} times; a wide end that agrees ends the
-* search unresolved. The step limit holds for each bracket.
+* search unresolved. The step limit holds for each bracket.{{interpolation_note}}
 let const.lo = {{lo}}
 let const.hi = {{hi}}
 let const.klo = 0
@@ -14,9 +14,11 @@ let const.grown = 0
 let const.m = 0
 let const.k = 0
 let const.busy = 1
+{{start}}
 while (busy ne 0) and ({{guard}})
   while (hi - lo gt {{resolution}}) and (m lt {{max_steps}})
     let const.st = (lo + hi)/2
+{{choose}}
     {{apply}}
     reset
     tran {{t_step}} {{t_stop}}
@@ -24,14 +26,18 @@ while (busy ne 0) and ({{guard}})
     let const.n = n + 1
     {{after}}
     let const.pass = {{pass}}
+{{value}}
     echo "eptick {{kind}} edge={{edge}} {{var}}=$&st end=0 pass=$&pass out=$&out {{fields}}"
     if pass ne 0
       let const.hi = st
       let const.khi = 1
+{{keep_pass}}
     else
       let const.lo = st
       let const.klo = 1
+{{keep_fail}}
     end
+{{judge}}
     let const.m = m + 1
     let const.k = k + 1
     destroy all
@@ -49,16 +55,20 @@ while (busy ne 0) and ({{guard}})
     let const.n = n + 1
     {{after}}
     let const.pass = {{pass}}
+{{value}}
     echo "eptick {{kind}} edge={{edge}} {{var}}=$&st end=1 pass=$&pass out=$&out {{fields}}"
     let const.k = k + 1
     destroy all
     if klo eq 0
       if pass eq 0
         let const.klo = 1
+{{keep_fail}}
       else
         if (lo gt {{wide_lo}}) and (grown lt {{max_widenings}})
           let const.hi = lo
           let const.khi = 1
+{{keep_pass}}
+{{forget_fail}}
           let const.width = 4*width
           let const.m = 0
           let const.grown = grown + 1
@@ -73,10 +83,13 @@ while (busy ne 0) and ({{guard}})
     else
       if pass ne 0
         let const.khi = 1
+{{keep_pass}}
       else
         if (hi lt {{wide_hi}}) and (grown lt {{max_widenings}})
           let const.lo = hi
           let const.klo = 1
+{{keep_fail}}
+{{forget_pass}}
           let const.width = 4*width
           let const.m = 0
           let const.grown = grown + 1

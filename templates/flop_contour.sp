@@ -2,7 +2,8 @@
 * hold is negative), then h stepped halfway to the hold each time with s bisected until the
 * slope dh/ds passes -1,
 * then s stepped up with h bisected until h lies within the least width of the hold, or
-* three spans past the setup end; every search passes on the limit
+* three spans past the setup end; every search passes on the limit. The bench sets the
+* first point's bracket (clo, chi) before this fragment.
 let const.hold = hi
 let const.cok = (ok ne 0) and (hok ne 0)
 let const.npts = 0
@@ -18,8 +19,8 @@ while (cok ne 0) and (last eq 0)
     if hold lt 0
       let const.fixed = {{span}}
     end
-    let const.lo = tm
-    let const.hi = bests + {{resolution}}
+    let const.lo = clo
+    let const.hi = chi
   else
     if branch eq 1
       * h halves its distance to the hold each step, so points gather at the knee

@@ -4,20 +4,14 @@ alterparam v0 = {{v0}}
 alterparam v1 = {{v1}}
 alterparam s = {{s_far}}
 alterparam h = {{h_far}}
-reset
-tran {{t_step}} {{t_stop}}
-{{measure}}
-let const.tcq0 = dly
-let const.n = n + 1
-echo "eptick ref edge={{edge}} out=$&out dly=$&dly"
-destroy all
+{{reference}}
 
 {{capture_search}}
 
 let const.tm = hi
 let const.fok = 0
-* five points about the least D-to-Q point predicted from the pairs around (tm plus the
-* distance predicted for it) may do; the search below runs where they do not
+* {{predicted_points}} points about the least D-to-Q point predicted from the pairs around (tm plus
+* the distance predicted for it) may do; the search below runs where they do not
 let const.pm = {{predicted}}
 let const.best = 1
 let const.bests = 0
@@ -25,9 +19,9 @@ let const.bestd = 0
 if (ok ne 0) and (pm ne 0)
 {{predicted_stencil}}
   let const.bests = tm + {{offset}}
-  let const.best = gg[2]
+  let const.best = gg[{{predicted_middle}}]
   let const.bestd = best - bests
-  let const.nf = 5
+  let const.nf = {{predicted_points}}
   if best lt 1
 {{fit}}
   end

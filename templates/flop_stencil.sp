@@ -2,7 +2,7 @@
 let const.j = 0
 let const.sc = {{centre}}
 while j lt {{count}}
-  let const.x = (j - 2)*{{stencil}}
+  let const.x = (j - {{half}})*{{stencil}}
   if ({{count}} eq 4) and (j ge 2)
     let const.x = x + {{stencil}}
   end

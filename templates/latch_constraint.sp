@@ -71,6 +71,21 @@ let ch = 0
 let tcq0 = 0
 let vok = 0
 let sok = 0
+* false-position state of the bisections
+let flo = 0
+let fhi = 0
+let vlo = 0
+let vhi = 0
+let fv = 0
+let fval = 0
+let wb = 0
+let sx = 0
+let bis = 0
+let lastp = 0
+let ip = 0
+let want = 0
+let clo = 0
+let chi = 0
 {{searches}}
 echo "eptick done"
 .endc

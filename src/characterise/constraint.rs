@@ -59,8 +59,14 @@ pub fn deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64,
     pairs_deck(setting, subckt, &[pair], limits, widen, None)
 }
 
+/// Points run about a predicted least D-to-Q point, one stencil step apart. Three fix the
+/// parabola, and the bench repeats clock-to-Q to 0.02 ps or better, so two more points a
+/// stencil step further out would add two transients an edge and little else.
+pub const PREDICTED_POINTS: usize = 3;
+
 /// A flip-flop contour point passes where Q captures within the clock-to-Q limit.
 pub const FLOP_PASS: &str = "(out eq 1) and (dly le limit)";
+pub const FLOP_SIGNED: &str = "dly - limit";
 
 /// The searches of one slew pair and, where asked, its contours after them.
 #[allow(clippy::too_many_arguments)]
@@ -86,6 +92,8 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
     if limits.min_steps > 32 {
         bail!("the bench keeps 32 minimisation points, and {} were asked for", limits.min_steps);
     }
+    // the references this deck runs, one slot for each D edge and clock slew
+    let mut slots: Vec<(Edge, u64)> = Vec::new();
     let mut searches = String::new();
     for (id, pair) in pairs.iter().enumerate() {
         let layout = layout(conditions, pair.clock_slew, pair.data_slew)?;
@@ -100,7 +108,7 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
         }
         for &(edge, predicted) in &pair.edges {
             let (v0, v1, measure) = measure(conditions, &layout, edge)?;
-            let bisect = |what: &str, kind: &str, var: &str, pass: &str, result: &str, guard: &str, predicted: Option<[f64; 2]>, wide: [f64; 2]| {
+            let bisect = |what: &str, kind: &str, var: &str, pass: &str, result: &str, guard: &str, predicted: Option<[f64; 2]>, wide: [f64; 2], signed: Option<(&str, &str)>| {
                 search::bisection(
                     &Bisection {
                         what,
@@ -117,12 +125,13 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
                         wide,
                         t_step: layout.t_step,
                         t_stop: layout.t_stop,
+                        signed,
                     },
                     limits,
                 )
             };
-            let capture = bisect("capture boundary", "tm", "s", "out eq 1", "ok", "1", predicted.map(|p| p.setup), setup_bracket)?;
-            let hold = bisect("hold", "hold", "h", "(out eq 1) and (dly le limit)", "hok", "(ok ne 0) and (fok ne 0)", predicted.map(|p| p.hold), hold_bracket)?;
+            let capture = bisect("capture boundary", "tm", "s", "out eq 1", "ok", "1", predicted.map(|p| p.setup), setup_bracket, None)?;
+            let hold = bisect("hold", "hold", "h", "(out eq 1) and (dly le limit)", "hok", "(ok ne 0) and (fok ne 0)", predicted.map(|p| p.hold), hold_bracket, Some(("out eq 1", FLOP_SIGNED)))?;
             let mut params: BTreeMap<String, String> = BTreeMap::new();
             params.insert("edge".into(), edge.name().into());
             params.insert("edge_name".into(), format!("D {}", if edge == Edge::Rise { "rising" } else { "falling" }));
@@ -142,6 +151,16 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
                 params.insert(key.into(), num(value));
             }
             params.insert("measure".into(), measure.clone());
+            let key = (edge, pair.clock_slew.to_bits());
+            let reference = match (predicted.and_then(|p| p.reference), slots.iter().position(|s| *s == key)) {
+                (Some(tcq0), _) => Reference::Measured(tcq0),
+                (None, Some(slot)) => Reference::Earlier(slot),
+                (None, None) => {
+                    slots.push(key);
+                    Reference::Run(slots.len() - 1)
+                }
+            };
+            params.insert("reference".into(), reference_run(edge, &measure, &layout, reference));
             params.insert("golden_steps".into(), limits.golden_steps.to_string());
             params.insert("min_steps".into(), limits.min_steps.to_string());
             params.insert("floor_share".into(), num(limits.floor_share));
@@ -152,7 +171,8 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
             params.insert("offset".into(), num(least.unwrap_or(0.0)));
             let stencil = |what: &str, centre: &str, count: usize, first: usize, mode: usize| -> Result<String> {
                 let mut p: BTreeMap<String, String> = BTreeMap::new();
-                for (key, value) in [("what", what.to_string()), ("centre", centre.to_string()), ("count", count.to_string()), ("first", first.to_string()), ("mode", mode.to_string())] {
+                let half = if count == PREDICTED_POINTS { PREDICTED_POINTS / 2 } else { 2 };
+                for (key, value) in [("what", what.to_string()), ("centre", centre.to_string()), ("count", count.to_string()), ("first", first.to_string()), ("mode", mode.to_string()), ("half", half.to_string())] {
                     p.insert(key.into(), value);
                 }
                 p.insert("stencil".into(), num(limits.stencil));
@@ -162,7 +182,9 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
                 p.insert("edge".into(), edge.name().into());
                 spice::render(spice::template("flop_stencil")?, &p)
             };
-            params.insert("predicted_stencil".into(), stencil("the predicted least point and the stencil about it", &format!("tm + {}", num(least.unwrap_or(0.0))), 5, 0, 5)?);
+            params.insert("predicted_stencil".into(), stencil("the predicted least point and the stencil about it", &format!("tm + {}", num(least.unwrap_or(0.0))), PREDICTED_POINTS, 0, 5)?);
+            params.insert("predicted_points".into(), PREDICTED_POINTS.to_string());
+            params.insert("predicted_middle".into(), (PREDICTED_POINTS / 2).to_string());
             params.insert("searched_stencil".into(), stencil("the stencil about the least point searched", "bests", 4, limits.min_steps, 4)?);
             let mut fit: BTreeMap<String, String> = BTreeMap::new();
             fit.insert("edge".into(), edge.name().into());
@@ -171,15 +193,50 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
             searches.push_str(&spice::render(spice::template("flop_edge")?, &params)?);
             if let Some(trace) = trace {
                 let span = trace.span_of(layout.clock_ramp, layout.data_ramp[0].max(layout.data_ramp[1]));
-                searches.push_str(&search::contour_fragment(edge, &measure, FLOP_PASS, span, trace, limits, layout.t_step, layout.t_stop)?);
+                // the setup end lies where clock-to-Q meets the limit with hold a span away,
+                // which is at the setup the searches found, give or take the floor
+                searches.push_str(&format!(
+                    "* the bracket of the contour's first point\nlet const.clo = setup - {w}\nlet const.chi = setup + {w}\n",
+                    w = num(trace.least_width)
+                ));
+                searches.push_str(&search::contour_fragment(edge, &measure, FLOP_PASS, FLOP_SIGNED, span, trace, limits, layout.t_step, layout.t_stop)?);
             }
         }
     }
+    let declared: String = (0..slots.len()).map(|slot| format!("let rq{slot} = 0\nlet ro{slot} = 0\n")).collect();
+    let searches = format!("* references kept for later pairs of the same clock slew\n{declared}{searches}");
     let what = if trace.is_some() { "contours" } else { "setup and hold" };
     let layout = layout(conditions, first.clock_slew, first.data_slew)?;
     let (title, name) = search::pair_deck_names(&subckt.name, what, "clock", pairs)?;
     let text = bench(setting, subckt, &layout, &title, searches)?;
     Ok(Deck { name, text })
+}
+
+/// Where a D edge's reference clock-to-Q comes from.
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Reference {
+    /// run here, and kept under this deck's name for later pairs of the same clock slew
+    Run(usize),
+    /// run by an earlier pair of this deck, kept under that name with its outcome
+    Earlier(usize),
+    /// measured at a pair of the same clock slew in an earlier deck
+    Measured(f64),
+}
+
+/// The reference clock-to-Q of one D edge, with setup and hold far. A reference taken from
+/// elsewhere runs nothing and is echoed as shared; one from this deck carries the outcome
+/// of the run it came from.
+fn reference_run(edge: Edge, measure: &str, layout: &Layout, reference: Reference) -> String {
+    match reference {
+        Reference::Measured(tcq0) => format!("let const.tcq0 = {}\necho \"eptick ref edge={} shared=1 dly=$&tcq0\"", num(tcq0), edge.name()),
+        Reference::Earlier(slot) => format!("let const.tcq0 = rq{slot}\necho \"eptick ref edge={} shared=1 was=$&ro{slot} dly=$&tcq0\"", edge.name()),
+        Reference::Run(slot) => format!(
+            "reset\ntran {} {}\n{measure}\nlet const.tcq0 = dly\nlet const.rq{slot} = dly\nlet const.ro{slot} = out\nlet const.n = n + 1\necho \"eptick ref edge={} out=$&out dly=$&dly\"\ndestroy all",
+            num(layout.t_step),
+            num(layout.t_stop),
+            edge.name()
+        ),
+    }
 }
 
 /// The levels D moves between and the outcome fragment for one D edge.
@@ -310,8 +367,15 @@ pub fn read_edge(
     let find = |kind: &str| -> Result<&Record> {
         mine.iter().copied().find(|r| r.kind == kind).ok_or_else(|| anyhow!("no `eptick {kind}` line for D {}", edge.name()))
     };
+    // a shared reference from an earlier deck comes from a measured pair, whose own run
+    // captured; one from this deck carries the outcome of its run
     let reference = find("ref")?;
-    if reference.outcome()? != spice::Outcome::Captured {
+    let outcome = match (reference.fields.get("shared"), reference.fields.get("was")) {
+        (Some(_), Some(was)) => spice::Outcome::from_code(was)?,
+        (Some(_), None) => spice::Outcome::Captured,
+        (None, _) => reference.outcome()?,
+    };
+    if outcome != spice::Outcome::Captured {
         return Ok(Err(EdgeFailure::Reference));
     }
     let tcq0 = reference.value("dly")?;
@@ -341,8 +405,8 @@ pub fn read_edge(
     let predicted = setup_line.flag("path")?;
     let best = (setup_line.value("best")?, setup_line.value("bestd")?);
     if predicted {
-        // the fit's origin is the middle of the five points about the prediction
-        let centre = all_steps.iter().filter(|p| p.3 == 5).nth(2).ok_or_else(|| anyhow!("D {}: the predicted stencil has no middle point", edge.name()))?;
+        // the fit's origin is the middle of the points about the prediction
+        let centre = all_steps.iter().filter(|p| p.3 == 5).nth(PREDICTED_POINTS / 2).ok_or_else(|| anyhow!("D {}: the predicted stencil has no middle point", edge.name()))?;
         if centre.0 != best.0 || centre.2 != spice::Outcome::Captured {
             bail!("D {}: the fit's origin is not the middle of the predicted stencil", edge.name());
         }
@@ -614,5 +678,52 @@ mod tests {
         assert!(parabola_vertex(&[(3.0, 1.0), (4.0, 4.0), (5.0, 9.0)]).is_err());
         // all at one place
         assert!(parabola_vertex(&[(1.0, 1.0), (1.0, 1.0), (1.0, 1.0)]).is_err());
+    }
+
+    fn flop() -> Subckt {
+        Subckt {
+            name: "sky130_fd_sc_hd__dfxtp_1".into(),
+            ports: ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|p| p.to_string()).collect(),
+            text: ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n.ends\n".into(),
+        }
+    }
+
+    #[test]
+    fn pairs_of_one_clock_slew_share_the_reference_run() {
+        let setting = crate::characterise::testing::setting(50.0, 50.0);
+        let limits = SearchLimits::default();
+        let mut measured = super::search::Predicted::about(40e-12, -20e-12, 4e-12);
+        measured.reference = Some(201.5e-12);
+        let pairs = [
+            Pair::wide(10e-12, 10e-12),
+            Pair::wide(10e-12, 30e-12),
+            Pair::wide(70e-12, 10e-12),
+            Pair { clock_slew: 70e-12, data_slew: 30e-12, edges: vec![(Edge::Rise, Some(measured)), (Edge::Fall, None)] },
+        ];
+        let text = pairs_deck(&setting, &flop(), &pairs, &limits, 0, None).unwrap().text;
+        // one run for each D edge at each clock slew: both edges of the first and third pair
+        assert_eq!(text.matches("let const.rq").count(), 4, "{text}");
+        for slot in 0..4 {
+            assert!(text.contains(&format!("let rq{slot} = 0")) && text.contains(&format!("let const.rq{slot} = dly")), "slot {slot}");
+        }
+        // the second pair takes both from the first, the fourth its rise from the measured
+        // pair and its fall from the third
+        assert!(text.contains("let const.tcq0 = rq0\necho \"eptick ref edge=rise shared=1 was=$&ro0"), "{text}");
+        assert!(text.contains("let const.tcq0 = rq1\necho \"eptick ref edge=fall shared=1 was=$&ro1"), "{text}");
+        assert!(text.contains(&format!("let const.tcq0 = {}\necho \"eptick ref edge=rise shared=1 dly", num(201.5e-12))), "{text}");
+        assert!(text.contains("let const.tcq0 = rq3\necho \"eptick ref edge=fall shared=1 was=$&ro3"), "{text}");
+    }
+
+    #[test]
+    fn a_shared_reference_that_did_not_capture_fails_the_edge() {
+        let record = |line: &str| crate::spice::parse_output(&format!("{line}\neptick done\n")).unwrap().into_iter().next().unwrap();
+        for (line, fails) in [("eptick ref edge=rise shared=1 was=2 dly=-1", true), ("eptick ref edge=rise out=3 dly=-1", true)] {
+            let records = vec![record(line)];
+            let result = read_edge(&records, Edge::Rise, 10e-12, 10e-12, &SearchLimits::default()).unwrap();
+            assert_eq!(result.is_err_and(|f| f == EdgeFailure::Reference), fails, "{line}");
+        }
+        // a garbled outcome is an error of the deck, not a failed search
+        let records = vec![record("eptick ref edge=rise shared=1 was=x dly=2e-10")];
+        assert!(read_edge(&records, Edge::Rise, 10e-12, 10e-12, &SearchLimits::default()).is_err());
     }
 }

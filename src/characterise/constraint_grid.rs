@@ -120,6 +120,19 @@ impl PairSet {
         set
     }
 
+    /// The reference clock-to-Q of a D edge at this clock slew, from the measured pair of
+    /// the nearest data slew (the lower of two as near). With D settled a nanosecond before
+    /// the clock, the data slew moves it by 0.04 ps at most over the CI grid, so a pair
+    /// need not run its own.
+    pub fn reference(&self, edge: Edge, clock: f64, data: f64) -> Option<f64> {
+        self.measured
+            .iter()
+            .filter(|((c, _), _)| *c == clock.to_bits())
+            .map(|((_, d), m)| (f64::from_bits(*d), m.edge(edge).tcq0))
+            .min_by(|a, b| (a.0 - data).abs().total_cmp(&(b.0 - data).abs()).then(a.0.total_cmp(&b.0)))
+            .map(|(_, tcq0)| tcq0)
+    }
+
     pub fn points(&self) -> Vec<ConstraintPoint> {
         self.measured.values().flat_map(|m| [m.rise.clone(), m.fall.clone()]).collect()
     }
@@ -155,6 +168,32 @@ pub fn predict(bench: Bench, clocks: &[f64], datas: &[f64], set: &PairSet, clock
         let mut predicted = Predicted::about(setup, hold, margin);
         if bench == Bench::Flop {
             predicted.least = Some(blend(&|m| m.edge(edge).setup - m.edge(edge).tm).0);
+            predicted.reference = set.reference(edge, clock, data);
+        }
+        out[k] = Some(predicted);
+    }
+    out
+}
+
+/// Brackets for both edges at (clock, data) from the measured pairs at the same clock slew:
+/// the pair itself where it was measured, or a straight line between the nearest data slews
+/// either side of it. None where the clock slew has no pairs on both sides.
+pub fn predict_at_clock(bench: Bench, set: &PairSet, clock: f64, data: f64) -> [Option<Predicted>; 2] {
+    let row: Vec<(f64, &Measured)> = set.measured.iter().filter(|((c, _), _)| *c == clock.to_bits()).map(|((_, d), m)| (f64::from_bits(*d), m)).collect();
+    let below = row.iter().filter(|(d, _)| *d <= data).max_by(|a, b| a.0.total_cmp(&b.0));
+    let above = row.iter().filter(|(d, _)| *d >= data).min_by(|a, b| a.0.total_cmp(&b.0));
+    let (Some(&(d0, m0)), Some(&(d1, m1))) = (below, above) else { return [None, None] };
+    let v = if d1 > d0 { (data - d0) / (d1 - d0) } else { 0.0 };
+    let line = |f: &dyn Fn(&Measured) -> f64| ((1.0 - v) * f(m0) + v * f(m1), (f(m1) - f(m0)).abs());
+    let mut out = [None, None];
+    for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+        let (setup, setup_spread) = line(&|m| bench.bracketed(m.edge(edge)));
+        let (hold, hold_spread) = line(&|m| m.edge(edge).hold);
+        let margin = LEAST_MARGIN.max(SPREAD_SHARE * setup_spread.max(hold_spread));
+        let mut predicted = Predicted::about(setup, hold, margin);
+        if bench == Bench::Flop {
+            predicted.least = Some(line(&|m| m.edge(edge).setup - m.edge(edge).tm).0);
+            predicted.reference = set.reference(edge, clock, data);
         }
         out[k] = Some(predicted);
     }
@@ -172,6 +211,9 @@ pub fn decks(
     wanted: &[(f64, f64)],
     limits: &SearchLimits,
 ) -> Result<Vec<(Vec<(f64, f64)>, Deck)>> {
+    // pairs of one clock slew share a deck where they can, and with it their reference runs
+    let mut wanted = wanted.to_vec();
+    wanted.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.total_cmp(&b.1)));
     wanted
         .chunks(PAIRS_PER_DECK)
         .map(|group| {
@@ -483,6 +525,66 @@ mod tests {
         // a latch centres its setup bracket on the setup itself
         let [rise, _] = predict(Bench::Latch, &clocks, &datas, &set, 300e-12, 200e-12);
         assert!(((rise.unwrap().setup[0] + rise.unwrap().setup[1]) / 2.0 - f(300e-12, 200e-12)).abs() < 1e-18);
+    }
+
+    #[test]
+    fn contour_brackets_follow_the_measured_row_of_their_clock_slew() {
+        let clocks = [10e-12, 500e-12];
+        let datas = [10e-12, 26.6e-12, 70.7e-12, 500e-12];
+        let f = |c: f64, d: f64| 40e-12 + 0.1 * c + 0.2 * d;
+        let set = set_of(&clocks, &datas, f);
+        // on a measured pair, off it between two data slews, and in the last interval
+        for d in [26.6e-12, 30e-12, 499e-12] {
+            let [rise, fall] = predict_at_clock(Bench::Flop, &set, 10e-12, d);
+            let (rise, fall) = (rise.unwrap(), fall.unwrap());
+            assert!(((rise.setup[0] + rise.setup[1]) / 2.0 - (f(10e-12, d) - 10e-12)).abs() < 1e-18, "{d:e}");
+            assert!(((fall.hold[0] + fall.hold[1]) / 2.0 - 3.0 * f(10e-12, d)).abs() < 1e-18, "{d:e}");
+            assert!((rise.least.unwrap() - 10e-12).abs() < 1e-18);
+            assert!(rise.setup[1] - rise.setup[0] >= 2.0 * LEAST_MARGIN - 1e-18);
+        }
+        // beyond the row's ends, or at a clock slew with no pairs, there is none
+        assert_eq!(predict_at_clock(Bench::Flop, &set, 10e-12, 600e-12), [None, None]);
+        assert_eq!(predict_at_clock(Bench::Flop, &set, 10e-12, 5e-12), [None, None]);
+        assert_eq!(predict_at_clock(Bench::Flop, &set, 20e-12, 30e-12), [None, None]);
+        // the spread of two unequal neighbours widens the bracket, whichever is larger
+        let mut steep = PairSet::default();
+        for (d, value) in [(10e-12, 40e-12), (70.7e-12, 240e-12)] {
+            steep.insert(10e-12, d, Measured { rise: point("rise", 10e-12, d, value, 0.0), fall: point("fall", 10e-12, d, value, 0.0) });
+        }
+        let [rise, _] = predict_at_clock(Bench::Flop, &steep, 10e-12, 30e-12);
+        let width = rise.unwrap().setup[1] - rise.unwrap().setup[0];
+        assert!((width - 2.0 * SPREAD_SHARE * 200e-12).abs() < 1e-18, "{width:e}");
+    }
+
+    #[test]
+    fn a_shared_reference_comes_from_the_nearest_data_slew_at_the_same_clock() {
+        let mut set = PairSet::default();
+        for (data, tcq0) in [(10e-12, 159.37e-12), (70.7e-12, 159.40e-12), (500e-12, 159.41e-12)] {
+            let mut rise = point("rise", 10e-12, data, 90e-12, -20e-12);
+            let mut fall = point("fall", 10e-12, data, 90e-12, -20e-12);
+            rise.tcq0 = tcq0;
+            fall.tcq0 = tcq0 + 20e-12;
+            set.insert(10e-12, data, Measured { rise, fall });
+        }
+        assert_eq!(set.reference(Edge::Rise, 10e-12, 30e-12), Some(159.37e-12));
+        assert_eq!(set.reference(Edge::Rise, 10e-12, 60e-12), Some(159.40e-12));
+        assert_eq!(set.reference(Edge::Fall, 10e-12, 600e-12), Some(179.41e-12));
+        // halfway between two data slews the lower one is taken, in either order of insertion
+        for order in [[0.25, 0.75], [0.75, 0.25]] {
+            let mut even = PairSet::default();
+            for data in order {
+                let mut rise = point("rise", 1.0, data, 90e-12, -20e-12);
+                rise.tcq0 = data;
+                even.insert(1.0, data, Measured { rise: rise.clone(), fall: rise });
+            }
+            assert_eq!(even.reference(Edge::Rise, 1.0, 0.5), Some(0.25));
+        }
+        assert_eq!(set.reference(Edge::Rise, 20e-12, 30e-12), None);
+        // and the predictions carry it
+        let [rise, _] = predict_at_clock(Bench::Flop, &set, 10e-12, 30e-12);
+        assert_eq!(rise.unwrap().reference, Some(159.37e-12));
+        let [rise, _] = predict_at_clock(Bench::Latch, &set, 10e-12, 30e-12);
+        assert_eq!(rise.unwrap().reference, None);
     }
 
     #[test]

@@ -66,6 +66,7 @@ pub fn deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64,
 /// A latch contour point passes where Q follows D within 1.1 tpdq and keeps the value
 /// after GATE falls.
 pub const LATCH_PASS: &str = "(out eq 1) and (dly + cs le limit)";
+pub const LATCH_SIGNED: &str = "dly + cs - limit";
 
 /// Time after Q's crossing from which the latch must hold it within 10 % of vdd.
 pub const SETTLE: f64 = 100e-12;
@@ -160,6 +161,7 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
                     wide: setup,
                     t_step: layout.t_step,
                     t_stop: layout.t_stop,
+                    signed: Some(("out eq 1", "dq - limit")),
                 },
                 limits,
             )?;
@@ -179,6 +181,7 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
                     wide: hold,
                     t_step: layout.t_step,
                     t_stop: layout.t_stop,
+                    signed: None,
                 },
                 limits,
             )?;
@@ -202,10 +205,10 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
             }
             searches.push_str(&spice::render(spice::template("latch_edge")?, &params)?);
             if let Some(trace) = trace {
-                searches.push_str("* the tracer's starting values from the latch searches\nlet const.ok = sok\nlet const.tm = lsulo\nlet const.bests = lsu\nlet const.hi = lho\nlet const.tcq0 = tpdq\n");
+                searches.push_str(&format!("* the tracer's starting values from the latch searches\nlet const.ok = sok\nlet const.tm = lsulo\nlet const.bests = lsu\nlet const.hi = lho\nlet const.tcq0 = tpdq\nlet const.clo = lsulo\nlet const.chi = lsu + {}\n", num(limits.resolution)));
                 let span = trace.span_of(layout.gate_ramp, rd);
                 let measure = measure_point(conditions, &layout, edge)?;
-                searches.push_str(&search::contour_fragment(edge, &measure, LATCH_PASS, span, trace, limits, layout.t_step, layout.t_stop)?);
+                searches.push_str(&search::contour_fragment(edge, &measure, LATCH_PASS, LATCH_SIGNED, span, trace, limits, layout.t_step, layout.t_stop)?);
             }
         }
     }

@@ -214,11 +214,10 @@ fn characterise_cell(
             })
             .collect();
 
-        // setup-hold contours
-        let traced = (job.wants("contours") && has_constraints && (desc.kind == "flip_flop" || desc.kind == "latch"))
+        // setup-hold contours, once the constraint grid can predict their searches' brackets
+        let contour_pairs = (job.wants("contours") && has_constraints && (desc.kind == "flip_flop" || desc.kind == "latch"))
             .then(|| job.contours.as_ref())
-            .flatten()
-            .map(|pairs| scope.spawn(move || contours(pairs, setting, runner, desc, subckt)));
+            .flatten();
 
         for (arc, handle) in arc_handles {
             let result = handle.join().map_err(|_| anyhow!("an arc's thread panicked"))??;
@@ -258,15 +257,11 @@ fn characterise_cell(
         if let Some(handle) = capacitance {
             model.capacitances = handle.join().map_err(|_| anyhow!("the capacitance thread panicked"))??;
         }
-        if let Some(handle) = traced {
-            let (contours, excluded, notes_of_contours) = handle.join().map_err(|_| anyhow!("the contour thread panicked"))??;
-            model.contours = contours;
-            model.excluded.extend(excluded);
-            notes.extend(notes_of_contours);
-        }
         if let Some(handle) = constraints {
             let (points, arcs, excluded, constraint_notes) = handle.join().map_err(|_| anyhow!("the constraint thread panicked"))??;
             notes.extend(constraint_notes);
+            let measured = constraint_grid::PairSet::from_points(&points);
+            let traced = contour_pairs.map(|pairs| scope.spawn(move || contours(pairs, setting, runner, desc, subckt, &measured)));
             if desc.kind == "flip_flop" && !points.is_empty() {
                 let (repeated, resolved) = std::thread::scope(|inner| {
                     let resolved = inner.spawn(|| resolution::run(setting, runner, subckt, &points));
@@ -280,6 +275,18 @@ fn characterise_cell(
             model.constraints = points;
             model.arcs.extend(arcs);
             model.excluded.extend(excluded);
+            if let Some(handle) = traced {
+                let (contours, excluded, notes_of_contours) = handle.join().map_err(|_| anyhow!("the contour thread panicked"))??;
+                model.contours = contours;
+                model.excluded.extend(excluded);
+                notes.extend(notes_of_contours);
+            }
+        } else if let Some(pairs) = contour_pairs {
+            // a job that asks for contours alone searches their criteria from wide brackets
+            let (contours, excluded, notes_of_contours) = contours(pairs, setting, runner, desc, subckt, &constraint_grid::PairSet::default())?;
+            model.contours = contours;
+            model.excluded.extend(excluded);
+            notes.extend(notes_of_contours);
         }
         Ok(())
     })?;
@@ -288,14 +295,16 @@ fn characterise_cell(
     Ok(CellResult { desc: desc.clone(), model, notes, dumps, misses })
 }
 
-/// Contours at every job pair, both D edges in one deck a pair. A contour that fails is
-/// left out and named; the others stand.
+/// Contours at every job pair, both D edges in one deck a pair, with the brackets of the
+/// searches that fix each criterion predicted from the constraint grid's pairs at the same
+/// clock slew. A contour that fails is left out and named; the others stand.
 fn contours(
     pairs: &crate::job::ContourPairs,
     setting: &Setting,
     runner: &Runner,
     desc: &CellDesc,
     subckt: &Subckt,
+    measured: &constraint_grid::PairSet,
 ) -> Result<(Vec<crate::model::Contour>, Vec<Exclusion>, Vec<String>)> {
     let limits = search::SearchLimits::default();
     let trace = search::TraceLimits::default();
@@ -307,13 +316,16 @@ fn contours(
     }
     let latch = desc.kind == "latch";
     let related_pin = desc.arcs.iter().find(|a| a.pass.is_some()).map(|a| a.related_pin.clone()).unwrap_or_default();
+    let bench = constraint_grid::Bench::of(&desc.kind)?;
     let decks = wanted
         .iter()
-        .map(|(clock, data)| {
+        .map(|&(clock, data)| {
+            let [rise, fall] = constraint_grid::predict_at_clock(bench, measured, clock, data);
+            let pair = search::Pair { clock_slew: clock, data_slew: data, edges: vec![(Edge::Rise, rise), (Edge::Fall, fall)] };
             if latch {
-                latch::deck_with(setting, subckt, *clock, *data, &[Edge::Rise, Edge::Fall], &limits, Some(&trace))
+                latch::pairs_deck(setting, subckt, &[pair], &limits, Some(&trace))
             } else {
-                constraint::deck_with(setting, subckt, *clock, *data, &[Edge::Rise, Edge::Fall], &limits, 0, Some(&trace))
+                constraint::pairs_deck(setting, subckt, &[pair], &limits, 0, Some(&trace))
             }
         })
         .collect::<Result<Vec<_>>>()?;

@@ -285,6 +285,7 @@ pub fn deck(setting: &Setting, subckt: &Subckt, pins: &Pins, data_slew: f64, sea
             wide: [layout.least, layout.wide],
             t_step: T_STEP,
             t_stop: layout.t_stop,
+            signed: None,
         };
         let brackets = [num(first[0]), num(first[1]), num(layout.least), num(layout.wide)];
         text.push_str(&bisection_text(&bisection, &at, &brackets, limits)?);

@@ -82,6 +82,7 @@ pub fn deck(setting: &Setting, subckt: &Subckt, clock_slew: f64, data_slew: f64,
             wide: WIDE,
             t_step: layout.t_step,
             t_stop: layout.t_stop,
+            signed: None,
         };
         let brackets = [num(BRACKET[0]), num(BRACKET[1]), num(WIDE[0]), num(WIDE[1])];
         let distances: Vec<String> = DISTANCES.iter().enumerate().map(|(k, d)| format!("let const.gs[{k}] = {}", num(*d))).collect();

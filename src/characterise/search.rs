@@ -101,12 +101,14 @@ impl TraceLimits {
 }
 
 /// The tracer for one edge, run after that edge's searches in the same deck, for either
-/// bench: the bench gives the outcome fragment and the pass expression.
+/// bench: the bench gives the outcome fragment, the pass expression and the figure that
+/// expression holds against its limit, as its distance above the limit.
 #[allow(clippy::too_many_arguments)]
 pub(crate) fn contour_fragment(
     edge: Edge,
     measure: &str,
     pass: &str,
+    signed: &str,
     span: f64,
     trace: &TraceLimits,
     limits: &SearchLimits,
@@ -131,6 +133,7 @@ pub(crate) fn contour_fragment(
         wide: [0.0, 0.0],
         t_step,
         t_stop,
+        signed: Some(("out eq 1", signed)),
     };
     // the varied coordinate is s on the setup branch and h on the hold branch
     let apply = "if vary eq 1\n  let const.cs = st\n  let const.ch = fixed\nelse\n  let const.cs = fixed\n  let const.ch = st\nend\nalterparam s = $&cs\nalterparam h = $&ch";
@@ -140,7 +143,6 @@ pub(crate) fn contour_fragment(
         ("span", span),
         ("first_step", span * trace.first_step_share),
         ("least_width", trace.least_width),
-        ("resolution", limits.resolution),
     ] {
         contour.insert(key.into(), num(value));
     }
@@ -276,12 +278,14 @@ pub struct Predicted {
     pub hold: [f64; 2],
     /// a flip-flop's least D-to-Q point, as its distance above the capture boundary
     pub least: Option<f64>,
+    /// a flip-flop's reference clock-to-Q, measured at a pair of the same clock slew
+    pub reference: Option<f64>,
 }
 
 impl Predicted {
     /// A bracket of half-width `margin` about each predicted value.
     pub fn about(setup: f64, hold: f64, margin: f64) -> Predicted {
-        Predicted { setup: [setup - margin, setup + margin], hold: [hold - margin, hold + margin], least: None }
+        Predicted { setup: [setup - margin, setup + margin], hold: [hold - margin, hold + margin], least: None, reference: None }
     }
 }
 
@@ -347,7 +351,56 @@ pub(crate) struct Bisection<'a> {
     pub wide: [f64; 2],
     pub t_step: f64,
     pub t_stop: f64,
+    /// where the pass test is a continuous figure against a limit: the condition under which
+    /// a step gives that figure, and its distance from the limit (above zero fails, at or
+    /// below zero passes), so that steps inside a bracket can be placed by false position
+    pub signed: Option<(&'a str, &'a str)>,
 }
+
+/// Steps by false position, for searches whose pass test is a continuous figure against a
+/// limit, such as clock-to-Q against the hold limit. Near the boundary that figure is
+/// smooth in the searched time, so a secant step lands within a fraction of the
+/// resolution where a halving would take two or three more transients.
+fn false_position(valid: &str, signed: &str, resolution: f64) -> BTreeMap<&'static str, String> {
+    let (near, off) = (num(0.95 * resolution), num(0.45 * resolution));
+    let mut parts = BTreeMap::new();
+    parts.insert(
+        "interpolation_note",
+        "\n* Inside a bracket whose two ends give the figure the pass test limits, each step goes to\n\
+         * the secant root, moved 0.45 of the resolution away from the last step's side, or to\n\
+         * 0.95 of the resolution from an end where the root lies that close to it, which closes\n\
+         * the bracket. An end kept twice running has its figure halved (the Illinois rule), and\n\
+         * a step that lands on the side it was not aimed at without halving the bracket is\n\
+         * followed by a plain halving."
+            .to_string(),
+    );
+    parts.insert("start", "let const.vlo = 0\nlet const.vhi = 0\nlet const.bis = 0\nlet const.lastp = 0\nlet const.ip = 0".into());
+    parts.insert(
+        "choose",
+        format!(
+            "    let const.ip = 0\n    let const.wb = hi - lo\n    if (vlo ne 0) and (vhi ne 0) and (bis eq 0) and (flo gt fhi)\n      let const.ip = 1\n      \
+             let const.sx = lo + flo*(hi - lo)/(flo - fhi)\n      let const.want = 1 - lastp\n      let const.st = sx + {off}\n      if lastp ne 0\n        \
+             let const.st = sx - {off}\n      end\n      if hi - sx le {near}\n        let const.want = 0\n        let const.st = hi - {near}\n      end\n      \
+             if sx - lo le {near}\n        let const.want = 1\n        let const.st = lo + {near}\n      end\n    end"
+        ),
+    );
+    parts.insert("value", format!("    let const.fv = {signed}\n    let const.fval = {valid}"));
+    parts.insert("keep_pass", "      let const.fhi = fv\n      let const.vhi = fval".into());
+    parts.insert("keep_fail", "      let const.flo = fv\n      let const.vlo = fval".into());
+    parts.insert("forget_pass", "      let const.vhi = 0".into());
+    parts.insert("forget_fail", "      let const.vlo = 0".into());
+    parts.insert(
+        "judge",
+        "    let const.bis = 0\n    if (ip ne 0) and (pass ne want) and (hi - lo gt 0.5*wb)\n      let const.bis = 1\n    end\n    \
+         if (ip ne 0) and (pass eq lastp)\n      if pass ne 0\n        let const.flo = flo/2\n      else\n        let const.fhi = fhi/2\n      end\n    end\n    \
+         let const.lastp = pass"
+            .into(),
+    );
+    parts
+}
+
+/// The false-position lines' names, empty for a plain bisection.
+const FALSE_POSITION_PARTS: [&str; 9] = ["interpolation_note", "start", "choose", "value", "keep_pass", "keep_fail", "forget_pass", "forget_fail", "judge"];
 
 pub(crate) fn bisection(b: &Bisection, limits: &SearchLimits) -> Result<String> {
     // a predicted bracket stays inside the wide one, which keeps the stimulus in order
@@ -385,7 +438,13 @@ pub(crate) fn bisection_text(b: &Bisection, apply: &str, brackets: &[String; 4],
     for (key, value) in [("resolution", limits.resolution), ("t_step", b.t_step), ("t_stop", b.t_stop)] {
         params.insert(key.into(), num(value));
     }
-    spice::render(spice::template("bisect")?, &params)
+    let parts = b.signed.map(|(valid, signed)| false_position(valid, signed, limits.resolution)).unwrap_or_default();
+    for key in FALSE_POSITION_PARTS {
+        params.insert(key.into(), parts.get(key).cloned().unwrap_or_default());
+    }
+    let text = spice::render(spice::template("bisect")?, &params)?;
+    // a plain bisection leaves its false-position lines empty
+    Ok(text.lines().filter(|line| !line.trim().is_empty()).collect::<Vec<_>>().join("\n") + "\n")
 }
 
 #[cfg(test)]
@@ -593,6 +652,7 @@ mod tests {
             wide: [-100e-12, 500e-12],
             t_step: 1e-12,
             t_stop: 1e-9,
+            signed: None,
         };
         super::bisection(&b, &SearchLimits::default()).unwrap()
     }
@@ -606,5 +666,81 @@ mod tests {
         assert!(text.contains(&format!("let const.lo = {}", num(-100e-12))) && text.contains(&format!("let const.hi = {}", num(500e-12))), "{text}");
         assert_eq!(rendered(None), text);
         assert!(text.contains(&format!("grown lt {MAX_WIDENINGS}")) && !text.contains("{{"));
+    }
+
+    /// A search on a stand-in figure with no circuit behind it: clock-to-Q pushed out as
+    /// a / (st - s0) above tcq0, and no capture at or below s0. The limit is tcq0 + c, so
+    /// the boundary lies at s0 + a / c.
+    fn stand_in_search(first: [f64; 2], s0: f64, a: f64, c: f64, signed: bool) -> (Vec<Record>, Record) {
+        let measure = format!("let out = 2\nlet dly = -1\nif st gt {s0}\n  let out = 1\n  let dly = tcq0 + {a}/(st - {s0})\nend", s0 = num(s0), a = num(a * 1e-24));
+        let b = Bisection {
+            what: "stand-in",
+            kind: "hold",
+            edge: "rise",
+            var: "h",
+            measure: &measure,
+            after: "",
+            pass: "(out eq 1) and (dly le limit)",
+            fields: "dly=$&dly",
+            result: "hok",
+            guard: "1",
+            predicted: Some(first),
+            wide: [-300e-12, 300e-12],
+            t_step: 1e-11,
+            t_stop: 1e-10,
+            signed: signed.then_some(("out eq 1", "dly - limit")),
+        };
+        let search = super::bisection(&b, &SearchLimits::default()).unwrap();
+        let state: String = ["n", "st", "pass", "lo", "hi", "klo", "khi", "width", "dead", "grown", "m", "k", "busy", "hok", "flo", "fhi", "vlo", "vhi", "fv", "fval", "wb", "sx", "bis", "lastp", "ip", "want"]
+            .iter()
+            .map(|v| format!("let {v} = 0\n"))
+            .collect();
+        let deck = format!(
+            "* false position on a stand-in figure\nv1 a 0 1\nr1 a 0 1k\n.param h=0\n.control\n{state}let tcq0 = 2e-10\nlet limit = {}\n{search}echo \"eptick done\"\n.endc\n.end\n",
+            num(2e-10 + c)
+        );
+        spice::check_control(&deck).unwrap();
+        static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let folder = std::env::temp_dir().join(format!("eptick-false-position-{}-{call}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("deck.sp"), deck).unwrap();
+        let output = std::process::Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).output().expect("ngspice runs");
+        let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+        std::fs::remove_dir_all(&folder).ok();
+        let records = spice::parse_output(&text).unwrap_or_else(|e| panic!("{e}\n{text}"));
+        let steps: Vec<Record> = records.iter().filter(|r| r.kind == "hold").cloned().collect();
+        let result = records.iter().find(|r| r.kind == "holdresult").cloned().unwrap_or_else(|| panic!("no result\n{text}"));
+        (steps, result)
+    }
+
+    #[test]
+    fn false_position_closes_on_the_same_boundary_in_fewer_steps() {
+        let limits = SearchLimits::default();
+        // boundaries near the middle, near each end, outside each end of the first bracket,
+        // and one where the failing end does not capture
+        let cases = [(0.0, 40.0, 10.0), (0.0, 40.0, 6.0), (-6.5, 40.0, 10.0), (-20.0, 40.0, 10.0), (0.0, 100.0, 10.0), (-10.0, 40.0, 10.0)];
+        let (mut plain_steps, mut false_steps) = (0, 0);
+        for (s0, a, c) in cases {
+            let (s0, c) = (s0 * 1e-12, c * 1e-12);
+            let boundary = s0 + a * 1e-24 / c;
+            let first = [-4e-12, 4e-12];
+            for signed in [false, true] {
+                let (steps, result) = stand_in_search(first, s0, a, c, signed);
+                eprintln!("{signed} {boundary:e}: {:?}", steps.iter().map(|r| (r.value("h").unwrap() * 1e12, r.flag("pass").unwrap())).collect::<Vec<_>>());
+                let refs: Vec<&Record> = steps.iter().collect();
+                let pass = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured && r.value("dly")? <= 2e-10 + c);
+                let found = search_verdict(&refs, &result, "h", pass, |_| Ok(false), &limits).unwrap();
+                let Verdict::Found(hi) = found else { panic!("{found:?} for boundary {boundary:e}") };
+                assert!(hi >= boundary - 1e-16 && hi - boundary <= limits.resolution * 1.001, "{hi:e} against {boundary:e}, false position {signed}");
+                if signed {
+                    false_steps += steps.len();
+                } else {
+                    plain_steps += steps.len();
+                }
+            }
+        }
+        assert!(false_steps < plain_steps, "false position {false_steps} steps, bisection {plain_steps}");
+        println!("false position {false_steps} steps, bisection {plain_steps}");
     }
 }

@@ -142,19 +142,20 @@ mod tests {
             b = num(model.b)
         );
         let trace = TraceLimits { max_points, ..TraceLimits::default() };
-        let fragment = contour_fragment(Edge::Rise, &measure, constraint::FLOP_PASS, 150e-12, &trace, &SearchLimits::default(), 1e-9, 4e-9).unwrap();
+        let fragment = contour_fragment(Edge::Rise, &measure, constraint::FLOP_PASS, constraint::FLOP_SIGNED, 150e-12, &trace, &SearchLimits::default(), 1e-9, 4e-9).unwrap();
         let setup = model.s0 + model.a / model.k();
         let hold = model.h0 + model.b / model.k();
-        let state: String = ["n", "hold", "cok", "npts", "branch", "step", "last", "vary", "fixed", "pred", "w", "tries", "j", "m", "sa", "ha", "sb", "hb", "send", "ds", "dh", "dsp", "dhp", "turn", "cs", "ch", "k", "ends", "st", "pass", "lo", "klo", "khi", "busy", "wlo", "whi", "width", "pok", "grown", "dead"]
+        let state: String = ["n", "hold", "cok", "npts", "branch", "step", "last", "vary", "fixed", "pred", "w", "tries", "j", "m", "sa", "ha", "sb", "hb", "send", "ds", "dh", "dsp", "dhp", "turn", "cs", "ch", "k", "ends", "st", "pass", "lo", "klo", "khi", "busy", "wlo", "whi", "width", "pok", "grown", "dead", "flo", "fhi", "vlo", "vhi", "fv", "fval", "wb", "sx", "bis", "lastp", "ip", "want", "clo", "chi"]
             .iter()
             .map(|v| format!("let {v} = 0\n"))
             .collect();
         let deck = format!(
-            "* tracer logic on an analytic contour\nv1 a 0 1\nr1 a 0 1k\n.param s=0 h=0\n.control\n{state}let tm = {}\nlet bests = {}\nlet hi = {}\nlet ok = 1\nlet hok = 1\nlet tcq0 = 2e-10\nlet limit = {}\n{fragment}echo \"eptick done\"\n.endc\n.end\n",
+            "* tracer logic on an analytic contour\nv1 a 0 1\nr1 a 0 1k\n.param s=0 h=0\n.control\n{state}let tm = {}\nlet bests = {}\nlet hi = {}\nlet ok = 1\nlet hok = 1\nlet tcq0 = 2e-10\nlet limit = {}\nlet clo = tm\nlet chi = bests + {}\n{fragment}echo \"eptick done\"\n.endc\n.end\n",
             num(model.s0 + 0.01e-12),
             num(setup),
             num(hold),
-            num(2e-10 + model.c)
+            num(2e-10 + model.c),
+            num(SearchLimits::default().resolution)
         );
         spice::check_control(&deck).unwrap();
         // one folder a call: tests run in parallel and two may trace the same contour

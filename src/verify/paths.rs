@@ -766,6 +766,7 @@ fn bisection(kind: &str, what: &str, var: &str, bracket: [f64; 2], start: &Value
         wide: bracket,
         t_step: T_STEP,
         t_stop: stop,
+        signed: None,
     };
     Ok(format!("* {what}\n{}{}", set(start), search::bisection(&search, limits)?))
 }
@@ -1177,6 +1178,7 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     }
 
     let summary = runner.summary();
+    crate::budget::write(build, "verify_paths", &crate::budget::Counts::of(&runner))?;
     let wall = started.elapsed().as_secs_f64();
     let text = report(&checked, &summary, wall, &source, &limits);
     let folder = build.join("reports");

@@ -62,24 +62,42 @@ Halving is geometric, because setup and hold bend most at small slews. A bisecti
 its bracket without running the ends first, because a predicted bracket nearly always holds
 the boundary and the halving then runs on both sides of it. An end is run only where no
 step fell on its side, and if that end agrees the bracket is widened beyond it, four times
-as wide each time, up to the wide bracket. The result is always a failing and a passing run
+as wide each time, up to the wide bracket. Where the pass test holds a continuous figure
+against a limit (clock-to-Q against the hold limit, the latch's D-to-Q against its setup
+limit, and every contour point), a step inside a bracket whose two ends gave that figure goes
+to the secant root instead of the middle, moved 0.45 of the resolution away from the last
+step's side, or to 0.95 of the resolution from an end where the root lies that close. Two
+such steps usually close the bracket. An end kept twice running has its figure halved, and a
+step that lands on the side it was not aimed at without halving the bracket is followed by
+a plain halving. The capture boundary has no such figure on its failing side, so it is
+halved. The result is always a failing and a passing run
 no more than 0.25 ps apart. When the grid is
 final, the tables are tested at seeded slew pairs drawn inside it and at the job's fixed
 `verify_pairs`, within 5 ps. A cell whose grid still misses at the cap, or whose test pairs
 miss, is left out of the library with the error. The CI job refines only the kit's first
 interval, 10 ps to 500 ps on both axes, because the whole grid of both sequential cells
-takes 18255 transients (CI figures, section "Constraint grids"), more than the CI sample's budget of 12,000; the
-default job refines the whole grid.
+took 18255 transients (CI figures, section "Constraint grids"), more than the CI sample's
+budget of 16,000 for everything; the default job refines the whole grid.
 
-A flip-flop's setup is the vertex of a least-squares parabola of `s + tcq` through five
-points, 1.25 ps apart, about its least D-to-Q point: the search's least point, or, where
-the pairs around predict it, the capture boundary plus the predicted distance (the search
-runs where the prediction's vertex lands more than a step from its centre). A transient
+A flip-flop's setup is the vertex of a least-squares parabola of `s + tcq` through the
+points about its least D-to-Q point. Where the pairs around predict that point (the capture
+boundary plus the predicted distance), three points 1.25 ps apart about it fix the parabola,
+and the golden-section search runs only where the vertex lands more than a step from the
+middle one. After a search, its best point, four stencil points 1.25 ps and 2.5 ps either
+side of it, and the search's own points within 2.5 ps of it are fitted. A transient
 that ngspice abandons with "Timestep too small" is run again at 0.75 and then 0.6 of the
 step. The report
 gives each final grid, its cost, the worst centre of its last round, the test pairs, and the
 bench's repeatability (one point run again with the stimulus shifted by a fraction of the
 step).
+
+The contours of a cell are traced at the job's `[contours]` pairs once its constraint grid is
+final. Each contour deck first runs the setup and hold searches that fix its criterion, from
+brackets predicted by the grid's pairs at the same clock slew (the pair itself, or a straight
+line between the nearest data slews either side), and a job that asks for contours alone
+runs them from the wide brackets. The contour's first point, with hold a span away from its
+own, is searched within 2 ps of that setup, and each later point from a bracket predicted by
+the last two points.
 
 ## Minimum pulse width
 
