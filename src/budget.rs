@@ -31,17 +31,6 @@ impl Counts {
         Counts { decks: (run + cached) as u64, transients: runner.transients.load(Ordering::SeqCst) as u64 }
     }
 
-    /// The counts of a line that holds `Runner::summary`, for a command whose runner is its
-    /// own and whose report is all that is left of it.
-    pub fn from_summary(line: &str) -> Result<Counts> {
-        let number = |after: &str, to: &[char]| -> Result<u64> {
-            let start = line.find(after).ok_or_else(|| anyhow!("no {after:?} in {line:?}"))? + after.len();
-            let digits: String = line[start..].chars().take_while(|c| !to.contains(c)).collect();
-            digits.trim().parse().with_context(|| format!("{after:?} is followed by {digits:?}, not a count, in {line:?}"))
-        };
-        Ok(Counts { decks: number("decks: ", &['('])?, transients: number("transients: ", &[',', '.', ' '])? })
-    }
-
     pub fn line(&self) -> String {
         format!("{} decks, {} transients", self.decks, self.transients)
     }
@@ -252,14 +241,5 @@ mod tests {
             assert!(sheet.problems[0].contains("second.toml"), "{:?}", sheet.problems);
         }
         std::fs::remove_dir_all(&build).ok();
-    }
-
-    #[test]
-    fn counts_from_a_summary_line() {
-        let line = "7 figures of 2 paths compared, 1 beyond the 10 % bound or without a figure. Predictions from the calculator. decks: 2 (0 run, 2 cached, 0 failed), transients: 118, wall time 0.3 s.";
-        assert_eq!(Counts::from_summary(line).unwrap(), counts(2, 118));
-        assert_eq!(Counts::from_summary("decks: 134 (134 run, 0 cached, 0 failed), transients: 11897").unwrap(), counts(134, 11897));
-        assert!(Counts::from_summary("7 figures of 2 paths compared").is_err());
-        assert!(Counts::from_summary("decks: many (0 run), transients: 118").is_err());
     }
 }

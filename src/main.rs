@@ -211,18 +211,8 @@ fn real_main() -> Result<()> {
             Ok(())
         }
         "verify" if rest.first().map(String::as_str) == Some("paths") => {
-            // The paths command keeps its runner to itself, so its counts are read back from
-            // the summary in its report, which it writes only once its decks have run.
             budget::remove(&options.build, "verify_paths")?;
-            let report = options.build.join("reports/verify_paths.md");
-            budget::remove_stale(&report)?;
-            let outcome = eptick::verify::paths::command(&options.build, options.workers, &rest[1..]);
-            if report.exists() {
-                let text = std::fs::read_to_string(&report).with_context(|| report.display().to_string())?;
-                let counts = Counts::from_summary(text.lines().nth(2).unwrap_or("")).with_context(|| format!("{}: no counts", report.display()))?;
-                budget::write(&options.build, "verify_paths", &counts)?;
-            }
-            outcome
+            eptick::verify::paths::command(&options.build, options.workers, &rest[1..])
         }
         "verify" => {
             let what = rest.first().map(String::as_str).unwrap_or("");
@@ -235,13 +225,8 @@ fn real_main() -> Result<()> {
             let runner = Runner::new(&options.build, options.workers, &paths.models)?;
             let (title, rows, tables, left_out) = match what {
                 "rings" => {
-                    // the report is written only once the decks have run
-                    let report = options.build.join("reports/verify_rings.md");
-                    budget::remove_stale(&report)?;
                     let outcome = eptick::verify::rings::command(&job, &options.build, &runner, rest.get(2..).unwrap_or(&[]));
-                    if report.exists() {
-                        budget::write(&options.build, &counted, &Counts::of(&runner))?;
-                    }
+                    budget::write(&options.build, &counted, &Counts::of(&runner))?;
                     return outcome;
                 }
                 "clock-to-q" => {
