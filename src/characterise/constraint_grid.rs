@@ -160,19 +160,7 @@ pub fn predict(bench: Bench, clocks: &[f64], datas: &[f64], set: &PairSet, clock
         let spread = c.iter().copied().fold(f64::NEG_INFINITY, f64::max) - c.iter().copied().fold(f64::INFINITY, f64::min);
         (value, spread)
     };
-    let mut out = [None, None];
-    for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
-        let (setup, setup_spread) = blend(&|m| bench.bracketed(m.edge(edge)));
-        let (hold, hold_spread) = blend(&|m| m.edge(edge).hold);
-        let margin = LEAST_MARGIN.max(SPREAD_SHARE * setup_spread.max(hold_spread));
-        let mut predicted = Predicted::about(setup, hold, margin);
-        if bench == Bench::Flop {
-            predicted.least = Some(blend(&|m| m.edge(edge).setup - m.edge(edge).tm).0);
-            predicted.reference = set.reference(edge, clock, data);
-        }
-        out[k] = Some(predicted);
-    }
-    out
+    about(bench, set, clock, data, &blend)
 }
 
 /// Brackets for both edges at (clock, data) from the measured pairs at the same clock slew:
@@ -185,14 +173,20 @@ pub fn predict_at_clock(bench: Bench, set: &PairSet, clock: f64, data: f64) -> [
     let (Some(&(d0, m0)), Some(&(d1, m1))) = (below, above) else { return [None, None] };
     let v = if d1 > d0 { (data - d0) / (d1 - d0) } else { 0.0 };
     let line = |f: &dyn Fn(&Measured) -> f64| ((1.0 - v) * f(m0) + v * f(m1), (f(m1) - f(m0)).abs());
+    about(bench, set, clock, data, &line)
+}
+
+/// Brackets for both edges about the values `estimate` gives from measured pairs, each
+/// with the spread of the pairs it drew on.
+fn about(bench: Bench, set: &PairSet, clock: f64, data: f64, estimate: &dyn Fn(&dyn Fn(&Measured) -> f64) -> (f64, f64)) -> [Option<Predicted>; 2] {
     let mut out = [None, None];
     for (k, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
-        let (setup, setup_spread) = line(&|m| bench.bracketed(m.edge(edge)));
-        let (hold, hold_spread) = line(&|m| m.edge(edge).hold);
+        let (setup, setup_spread) = estimate(&|m| bench.bracketed(m.edge(edge)));
+        let (hold, hold_spread) = estimate(&|m| m.edge(edge).hold);
         let margin = LEAST_MARGIN.max(SPREAD_SHARE * setup_spread.max(hold_spread));
         let mut predicted = Predicted::about(setup, hold, margin);
         if bench == Bench::Flop {
-            predicted.least = Some(line(&|m| m.edge(edge).setup - m.edge(edge).tm).0);
+            predicted.least = Some(estimate(&|m| m.edge(edge).setup - m.edge(edge).tm).0);
             predicted.reference = set.reference(edge, clock, data);
         }
         out[k] = Some(predicted);

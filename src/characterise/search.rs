@@ -699,18 +699,9 @@ mod tests {
             "* false position on a stand-in figure\nv1 a 0 1\nr1 a 0 1k\n.param h=0\n.control\n{state}let tcq0 = 2e-10\nlet limit = {}\n{search}echo \"eptick done\"\n.endc\n.end\n",
             num(2e-10 + c)
         );
-        spice::check_control(&deck).unwrap();
-        static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
-        let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-        let folder = std::env::temp_dir().join(format!("eptick-false-position-{}-{call}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        std::fs::write(folder.join("deck.sp"), deck).unwrap();
-        let output = std::process::Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).output().expect("ngspice runs");
-        let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-        std::fs::remove_dir_all(&folder).ok();
-        let records = spice::parse_output(&text).unwrap_or_else(|e| panic!("{e}\n{text}"));
+        let records = spice::run_stand_in(&deck, "false-position");
         let steps: Vec<Record> = records.iter().filter(|r| r.kind == "hold").cloned().collect();
-        let result = records.iter().find(|r| r.kind == "holdresult").cloned().unwrap_or_else(|| panic!("no result\n{text}"));
+        let result = records.iter().find(|r| r.kind == "holdresult").cloned().expect("the search echoes its result");
         (steps, result)
     }
 
@@ -727,7 +718,6 @@ mod tests {
             let first = [-4e-12, 4e-12];
             for signed in [false, true] {
                 let (steps, result) = stand_in_search(first, s0, a, c, signed);
-                eprintln!("{signed} {boundary:e}: {:?}", steps.iter().map(|r| (r.value("h").unwrap() * 1e12, r.flag("pass").unwrap())).collect::<Vec<_>>());
                 let refs: Vec<&Record> = steps.iter().collect();
                 let pass = |r: &Record| Ok(r.outcome()? == spice::Outcome::Captured && r.value("dly")? <= 2e-10 + c);
                 let found = search_verdict(&refs, &result, "h", pass, |_| Ok(false), &limits).unwrap();
@@ -741,6 +731,5 @@ mod tests {
             }
         }
         assert!(false_steps < plain_steps, "false position {false_steps} steps, bisection {plain_steps}");
-        println!("false position {false_steps} steps, bisection {plain_steps}");
     }
 }

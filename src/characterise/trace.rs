@@ -157,17 +157,7 @@ mod tests {
             num(2e-10 + model.c),
             num(SearchLimits::default().resolution)
         );
-        spice::check_control(&deck).unwrap();
-        // one folder a call: tests run in parallel and two may trace the same contour
-        static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
-        let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-        let folder = std::env::temp_dir().join(format!("eptick-tracer-{}-{call}", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        std::fs::write(folder.join("deck.sp"), deck).unwrap();
-        let output = std::process::Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).output().expect("ngspice runs");
-        let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-        std::fs::remove_dir_all(&folder).ok();
-        spice::parse_output(&text).unwrap_or_else(|e| panic!("{e}\n{text}"))
+        spice::run_stand_in(&deck, "tracer")
     }
 
     fn points(records: &[Record]) -> Vec<(f64, f64, u32, u32)> {

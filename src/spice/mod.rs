@@ -89,6 +89,23 @@ pub fn check_control(deck: &str) -> Result<()> {
     Ok(())
 }
 
+/// Runs a control-language deck with no device models in a folder of its own, for the tests
+/// of search and tracer logic on stand-in figures, and parses its lines.
+#[cfg(test)]
+pub(crate) fn run_stand_in(deck: &str, label: &str) -> Vec<Record> {
+    check_control(deck).unwrap();
+    // one folder a call: tests run in parallel and two may run the same deck
+    static CALLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let call = CALLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+    let folder = std::env::temp_dir().join(format!("eptick-{label}-{}-{call}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = std::process::Command::new("ngspice").arg("-b").arg("deck.sp").current_dir(&folder).output().expect("ngspice runs");
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    std::fs::remove_dir_all(&folder).ok();
+    parse_output(&text).unwrap_or_else(|e| panic!("{e}\n{text}"))
+}
+
 /// A number as the deck writes it.
 pub fn num(value: f64) -> String {
     format!("{value:.6e}")
