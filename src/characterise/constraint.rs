@@ -212,6 +212,15 @@ pub fn pairs_deck(setting: &Setting, subckt: &Subckt, pairs: &[Pair], limits: &S
     Ok(Deck { name, text })
 }
 
+/// Whether a fit line's offset `x` (ps, from the deck's full-precision arithmetic) is the
+/// distance from the least point `best` to the point `s`, both as echoed. The echo keeps six
+/// significant digits, so each time carries up to half a unit of its sixth digit, which is
+/// 0.0005 ps at 100 ps and 0.005 ps at 1 ns.
+fn offset_agrees(s: f64, best: f64, x: f64) -> bool {
+    let rounding = |value: f64| if value == 0.0 { 0.0 } else { 0.5 * 10f64.powf(value.abs().log10().floor() - 5.0) };
+    ((s - best) * 1e12 - x).abs() <= 1e-3 + (rounding(s) + rounding(best)) * 1e12
+}
+
 /// Where a D edge's reference clock-to-Q comes from.
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Reference {
@@ -441,7 +450,7 @@ pub fn read_edge(
     }
     let fitted = fit_lines(if predicted { 1.0 } else { 0.0 })?;
     for &(s, x, _) in &fitted {
-        if !visited.iter().any(|&(vs, _)| vs == s) || ((s - best.0) * 1e12 - x).abs() > 1e-3 {
+        if !visited.iter().any(|&(vs, _)| vs == s) || !offset_agrees(s, best.0, x) {
             bail!("D {}: the deck fitted a point at s = {s:e} that it never visited", edge.name());
         }
     }
@@ -725,5 +734,19 @@ mod tests {
         // a garbled outcome is an error of the deck, not a failed search
         let records = vec![record("eptick ref edge=rise shared=1 was=x dly=2e-10")];
         assert!(read_edge(&records, Edge::Rise, 10e-12, 10e-12, &SearchLimits::default()).is_err());
+    }
+
+    #[test]
+    fn a_fit_offset_is_held_to_the_echo_precision() {
+        // the default job's pair at (306.6 ps, 573.6 ps): 262.415 ps less 261.164 ps is
+        // 1.251 ps as echoed, where the deck stepped exactly 1.25 ps
+        assert!(offset_agrees(2.62415e-10, 2.61164e-10, 1.25));
+        assert!(offset_agrees(2.61164e-10, 2.62415e-10, -1.25));
+        // a point a hundredth of a picosecond off is not the stencil's, in either direction
+        assert!(!offset_agrees(2.62425e-10, 2.61164e-10, 1.25));
+        assert!(!offset_agrees(2.62405e-10, 2.61164e-10, 1.25));
+        // below 100 ps the echo keeps 0.0001 ps, and the bound tightens with it
+        assert!(offset_agrees(4.5783e-11, 4.4533e-11, 1.25));
+        assert!(!offset_agrees(4.5788e-11, 4.4533e-11, 1.25));
     }
 }
