@@ -188,7 +188,7 @@ to 41.1 ps out to 0.05 ps and 40.0 ps from 0.05 ps to 0.1 ps, and it fell to 35.
 0.38 ps). The bench's 2 ps step is fine enough. The deck of d6a31b0, run by hand with every
 step at 1 ps and at 0.5 ps, moved `tm` by up to 0.030 ps, and the same fit gave `τs` of
 44.47 ps and 44.44 ps for D rising and 41.00 ps and 40.90 ps for D falling. The deck costs 38
-transients, and the CI job now comes to 134 decks and 11,897 transients.
+transients, and the CI job comes to 134 decks and 10,479 transients (CI run of 237be42).
 
 No window `Tw` of D times is given. The law gives only its capture half, the D times from `tm`
 to `tm + 1 ps e^((a - t)/τs)` whose Q crosses later than `t` after the clock. D settling just

@@ -1,21 +1,20 @@
 # CI figures
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d2aec35 with
-an empty HOME, on the 8-core development machine, called "the CI run" below. Every ngspice deck
+The figures below come from one run of `.ci/run` on a clean clone of commit 237be42 with an
+empty HOME, on the 8-core development machine, called "the CI run" below. Every ngspice deck
 of the characterisation was run afresh, because CI empties the deck cache first. The verify
 commands and `eptick second` then ran their own decks, except where the text says that the
 cache answered them with the characteriser's own decks. Where a figure comes from another run,
-the row names it. The runs on c8c596a (the pulsed path launched from its settled input) and
-9497b61 (minimum pulse widths) printed the same figures where they share them, in 1724 s and
-1578 s.
+the row names it. The two-core run (section "Time on two and eight cores") was made on
+9d0bc3e, which changes only the shape of the code after 237be42 and writes the same decks.
 
 ## Signoff
 
 | figure | value | bound | source |
 |---|---|---|---|
-| verdict | SIGNOFF PASS (lock, rebuilt 2 of 2, liberty 19 of 19, logic 5 of 5, reference, arcs 75 of 75, goals, faults 7 of 7) | | last line of signoff in the CI run |
-| kit median error, delays and slews (plain netlists) | 8.55 % | 25 % | `kit_median_error_tt_plain_pct` in signoff's report of the CI run |
-| kit median error, constraints | 25.09 % | 40 % (locked goal) | `kit_median_error_tt_constraints_pct`, same report |
+| verdict | SIGNOFF PASS (lock 2 of 2, rebuilt 2 of 2, liberty 19 of 19, logic 5 of 5, reference, arcs 75 of 75, goals, faults 7 of 7) | | last line of signoff in the CI run |
+| kit median error, delays and slews (plain netlists) | 8.5537575265281 % | 25 % | `kit_median_error_tt_plain_pct` in signoff's report of the CI run |
+| kit median error, constraints | 25.069695243264995 % | 40 % (locked goal) | `kit_median_error_tt_constraints_pct`, same report |
 | faults caught | 7 of 7 | all | faults check of the same run |
 
 The seven faults are `constraint_edges_swapped`, `long_master_gate`, the four calculator
@@ -23,31 +22,89 @@ faults (`nonoverlap_sign`, `contour_pick_swap`, `skew_sign`, `borrow_max`, each 
 unit test) and `nonoverlap_sign_paths`, the nonoverlap patch once more against the two-phase
 loop's own run. The library holds `inv_1`, `nand2_1`, `inv_4`, `dfxtp_1` and `dlxtp_1`, each
 whole. The constraint median covers the refined `dfxtp_1` and `dlxtp_1` tables, which reach
-only 500 ps (below), and the 13 entries of their minimum pulse widths, which moved it from
-23.52 % (CI run of 9518c2e). `eptick report` writes the errors by arc class, and
-"Kit errors by arc class" beside this report is its output in the CI run.
+only 500 ps (below), and the 13 entries of their minimum pulse widths. It stood at
+25.09 % in the clean-clone run of 4c9a7c4 before the search changes below. "Kit errors by
+arc class" beside this report is the output of `eptick report` in the CI run: signoff's two
+medians as signoff wrote them, and our own errors by arc class.
 
 ## Characterisation
 
 | item | value | budget | source |
 |---|---|---|---|
-| `eptick run jobs/ci.toml` | 134 decks, 11897 transients | 150 decks, 12,000 transients | last line of the command in the CI run |
+| `eptick run jobs/ci.toml` | 134 decks, 10479 transients | 200 decks, 16,000 transients | last lines of the command in the CI run, where it holds its counts to the job's `[budget]` |
 | `eptick second jobs/ci.toml` | 5 decks, 29 transients | | same run |
 | `eptick verify clock-to-q jobs/ci.toml` | 3 decks, 108 transients, all answered by the cache from the characteriser's test-point decks | | same run |
-| `eptick verify contour jobs/ci.toml` | 14 decks, 1260 transients, 4 of the decks answered by the cache (the constraint test pairs) | | same run |
+| `eptick verify contour jobs/ci.toml` | 14 decks, 1212 transients, 4 of the decks answered by the cache (the constraint test pairs) | | same run |
 | `eptick verify rings` | 4 decks, 4 transients | | same run |
-| `eptick verify paths` | 4 decks, 66 transients (111.6 s) | | same run |
-| whole `.ci/run` | 1513 s on 8 cores | 45 minutes | its own last line in the CI run |
+| `eptick verify paths` | 4 decks, 66 transients (119.4 s) | | same run |
+| the direct checks together | 30 decks, 1419 transients | 3,000 transients | `eptick budget jobs/ci.toml` in the same run |
+| whole `.ci/run` on 8 cores | 1799 s | about 25 minutes | its own last line in the CI run |
+| whole `.ci/run` on 2 cores | see "Time on two and eight cores" | 100 minutes | |
 
-The budget row of the plan is read here as the characterisation of the CI sample, which is
-what `make bench` runs. The direct checks add 30 decks and 1,467 transients (108 of them
-answered by the cache), so all ngspice of the CI run together comes to 164 decks and 13,364
-transients. Of the sample, the minimum pulse widths take 6 decks and 164 transients and the
-resolution time constant 1 deck and 38. The characterisation fits the budget since a bisection halves its predicted
-bracket before it runs any end (the README, "Constraint tables"). Before that change the same sample took 133
-decks and 15722 transients (CI run of 34121c9). A constraint slew pair still costs more than
-the 24 transients of the budget table, and so does a contour point; both stand on the pending
-list.
+A deck the cache answers counts as much as one that ngspice runs, so the counts do not hang
+on what an earlier command left in the cache. All ngspice of the CI run together comes to
+164 decks and 11,898 transients. Of the sample, the minimum pulse widths take 6 decks and 164
+transients and the resolution time constant 1 deck and 38.
+
+### Search costs before and after
+
+The same CI job was run on a clean clone of 4c9a7c4 on this machine before the changes (8
+cores, 1603 s, while other builds and tests ran beside it), called "the run before" here.
+Between the two, the hold searches, the latch's setup searches and every contour point came
+to step by false position on the figure their pass test limits, the vertex stencil about a
+predicted least D-to-Q point went from five points to three, pairs of one clock slew came to
+share their reference clock-to-Q runs, and the searches that fix a contour's criterion came to
+start from brackets the constraint grid predicts (README, "Constraint tables"). The cost of a
+pair counts both D edges, over the pairs searched from predicted brackets, the kit's four
+corner pairs left out.
+
+| figure | run before | CI run | budget |
+|---|---|---|---|
+| characterisation of the sample | 134 decks, 11897 transients | 134 decks, 10479 transients | 200 decks, 16,000 transients |
+| direct checks | 30 decks, 1467 transients | 30 decks, 1419 transients | 3,000 transients |
+| `dfxtp_1` constraint pair, median (mean) | 34 (36.0) transients | 26 (27.6) transients | 24 |
+| `dlxtp_1` constraint pair, median (mean) | 26 (27.5) transients | 22 (25.5) transients | 24 |
+| `dfxtp_1` grid, 117 pairs | 4384 transients | 3420 transients | |
+| `dlxtp_1` grid, 81 pairs | 2332 transients | 2170 transients | |
+| contour point, mean over 81 visited points | 7.8 (631 transients) | 6.8 (551 transients) | 4 on average, 8 at most |
+| `dfxtp_1` worst test figure, setup / hold | 1.35 ps / 1.50 ps | 1.34 ps / 1.47 ps | 5 ps |
+| `dlxtp_1` worst test figure, setup / hold | 1.87 ps / 2.00 ps | 2.00 ps / 2.00 ps | 5 ps |
+| `dfxtp_1` contours at unseen points, worst setup / hold | 3.19 ps / 1.69 ps | 3.19 ps / 1.69 ps | 5 ps |
+| constraint grids | 7 by 5 and 5 by 5 | the same | |
+
+The grids came out the same and no test figure moved by more than 0.13 ps, half the
+searches' 0.25 ps resolution. The setups moved by up to 0.25 ps, because three points fix a
+slightly different vertex than five do on the same flat curve. In the CI run a `dfxtp_1`
+edge searched from a predicted bracket spends 5.8 transients on average on its capture
+boundary, 3 on the stencil, 4.5 on its hold and one on its reference where no earlier pair of
+its clock slew has one. The capture boundary is the largest part and the one the changes
+leave alone: its failing side keeps Q at its old value, so it gives no figure to step by,
+and a halving from a predicted bracket at least 8 ps wide down to 0.25 ps takes five steps.
+That keeps a `dfxtp_1` pair at 26 against the budget's 24, and the row stands on the pending
+list. A contour point costs 5.0 on average on the hold branch and 2 to 3 at the setup end,
+while the points of the setup branch at the knee take 9 to 22. There the straight-line
+prediction from the last two points misses where the contour turns, and the bracket is
+widened once or twice, so that row stands too. These per-search figures come from the echoed
+steps of a rehearsal of the CI job on the code of 2260659, whose decks equal the CI
+run's (the same 134 decks and 10479 transients).
+
+### Time on two and eight cores
+
+| run | commit | cores | whole `.ci/run` | how it was run |
+|---|---|---|---|---|
+| at review | 4c9a7c4 | 2 | 3662 s (61 minutes) | a clean clone pinned with `taskset -c 0,1`, as the review reported it; not run again here |
+| the run before | 4c9a7c4 | 8 | 1603 s | a clean clone on this machine, while helpers built and tested beside it |
+| the CI run | 237be42 | 8 | 1799 s | a clean clone, with a few cargo builds and unit test runs beside it |
+| two cores, loaded | 9d0bc3e | 2 | 4504 s (75 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the README's main command on another clone for its first 43 minutes |
+
+The plan's bound is 100 minutes on two cores, under CI's 120. In the loaded two-core run the
+build, the unit tests and the characterisation took 53 minutes, the direct checks 11 (verify
+contour 5.4 of them) and signoff 11, of which its faults took 663 s. The 8-core CI run is slower
+than the run before, although it runs fewer transients, because a cell's contours now wait
+for its constraint grid, so on eight cores they no longer fill the workers that the grid's
+last rounds leave idle. On two cores both workers stay busy and only the transients count.
+The two-core run on 9d0bc3e wrote the same decks as the CI run (134 decks and 10479
+transients for the sample, 1419 transients for the direct checks), and signoff passed.
 
 ### Delay tables
 
@@ -75,15 +132,20 @@ while `dfxtp_1` reached 9 by 9 with a `hold_rising` `fall_constraint` centre at 
 
 | cell | clock slews (ps) | data slews (ps) | rounds | slew pairs | transients | median transients a predicted pair |
 |---|---|---|---|---|---|---|
-| `dfxtp_1` | 10, 70.7, 115.3, 188.0, 240.1, 306.6, 500 | 10, 70.7, 188.0, 306.6, 500 | 7 | 117 | 4384 | 34 |
-| `dlxtp_1` | 10, 70.7, 188.0, 306.6, 500 | 10, 70.7, 188.0, 306.6, 500 | 5 | 81 | 2332 | 26 |
+| `dfxtp_1` | 10, 70.7, 115.3, 188.0, 240.1, 306.6, 500 | 10, 70.7, 188.0, 306.6, 500 | 7 | 117 | 3420 | 26 |
+| `dlxtp_1` | 10, 70.7, 188.0, 306.6, 500 | 10, 70.7, 188.0, 306.6, 500 | 5 | 81 | 2170 | 22 |
 
 Each cell's tables were tested at four seeded slew pairs drawn after the grid was final and
 at the fixed pair (136.9 ps, 59.4 ps), where the old 3 by 3 tables missed a direct `dfxtp_1`
-hold search by 21 ps. The worst of the 20 figures was 1.50 ps (`hold_rising` `fall_constraint` at 23.4 ps, 367.6 ps) for `dfxtp_1` and 2.00 ps (`hold_falling` `fall_constraint` at the fixed pair) for
-`dlxtp_1`, bound 5 ps. At the fixed pair the `dfxtp_1` `hold_rising` `fall_constraint` reads
--7.18 ps against a direct -5.68 ps. The two pairs of the review at 1240.7 ps and
-704.6 ps lie outside the CI grid; they stand in the default job.
+hold search by 21 ps. The worst of the 20 figures was 1.47 ps (`hold_rising`
+`fall_constraint` at 23.4 ps, 367.6 ps) for `dfxtp_1` and 2.00 ps (`setup_falling` and
+`hold_falling` `fall_constraint` at the fixed pair) for `dlxtp_1`, bound 5 ps. At the fixed
+pair the `dfxtp_1` `hold_rising` `fall_constraint` reads -7.45 ps against a direct -6.13 ps
+(-7.18 ps and -5.68 ps in the run before). Both moved by about 0.3 ps and 0.45 ps, more than
+the resolution, because the hold is measured against clock-to-Q at the setup vertex, and the
+three-point vertex gives that limit a few hundredths of a picosecond apart where clock-to-Q
+hardly moves with hold. The two pairs of the review at 1240.7 ps and 704.6 ps lie outside the
+CI grid; they stand in the default job.
 
 The bench repeats: at (10 ps, 10 ps), each D edge of `dfxtp_1` far from the clock and at its
 setup, run again with the whole stimulus 0.37 of the 2 ps step later, gave the same
@@ -117,17 +179,17 @@ edges of `dfxtp_1` and `dlxtp_1`, from `build/reports/characterise.md` of the CI
 
 | contour | visited points | transients of the trace |
 |---|---|---|
-| `dfxtp_1` D rise, (10 ps, 10 ps) | 10 | 85 |
-| `dfxtp_1` D fall, (10 ps, 10 ps) | 11 | 78 |
-| `dfxtp_1` D rise, (10 ps, 30 ps) | 10 | 89 |
-| `dfxtp_1` D fall, (10 ps, 30 ps) | 11 | 85 |
-| `dlxtp_1` D rise, (10 ps, 10 ps) | 11 | 65 |
-| `dlxtp_1` D fall, (10 ps, 10 ps) | 8 | 80 |
-| `dlxtp_1` D rise, (10 ps, 30 ps) | 12 | 70 |
-| `dlxtp_1` D fall, (10 ps, 30 ps) | 8 | 79 |
+| `dfxtp_1` D rise, (10 ps, 10 ps) | 10 | 64 |
+| `dfxtp_1` D fall, (10 ps, 10 ps) | 11 | 65 |
+| `dfxtp_1` D rise, (10 ps, 30 ps) | 10 | 66 |
+| `dfxtp_1` D fall, (10 ps, 30 ps) | 11 | 68 |
+| `dlxtp_1` D rise, (10 ps, 10 ps) | 11 | 61 |
+| `dlxtp_1` D fall, (10 ps, 10 ps) | 8 | 78 |
+| `dlxtp_1` D rise, (10 ps, 30 ps) | 12 | 69 |
+| `dlxtp_1` D fall, (10 ps, 30 ps) | 8 | 80 |
 
-That is 7.8 (631 transients for 81 points) transients a visited point, after the searches that fix each contour's
-criterion. `eptick verify contour` searched 64 unseen points of the `dfxtp_1`
+That is 6.8 transients a visited point (551 transients for 81 points), after the searches
+that fix each contour's criterion, against 7.8 in the run before. `eptick verify contour` searched 64 unseen points of the `dfxtp_1`
 contours directly: arc-length midpoints, seeded points, the contour interpolated at
 (10 ps, 20 ps), and the contour at the clock and D slews each CI flip-flop path presents
 (`ff_short` 27.98 ps and 15.57 ps, `ff_long` 28.45 ps and 15.76 ps, rising and falling D, at a
@@ -155,17 +217,17 @@ at the path's own period.
 | `ff_long` | arrival at D rising (segment 0) | 699.20 | 715.85 | -2.33 % | within |
 | `ff_long` | arrival at D falling (segment 0) | 604.14 | 608.19 | -0.66 % | within |
 | `ff_long` | at its own period | fails at 750.00 | fails: a judged window fails (outcome kept) |  | agrees |
-| `ff_long` | least period | 764.17 | 775.70 | -1.49 % | within |
-| `ff_long` | at the contour-pick period | works at 764.82 | fails: a judged window fails (outcome kept) |  | misses |
+| `ff_long` | least period | 764.12 | 775.64 | -1.49 % | within |
+| `ff_long` | at the contour-pick period | works at 764.76 | fails: a judged window fails (outcome kept) |  | misses |
 | `ff_short` | arrival at D rising (segment 0) | 199.16 | 196.84 | +1.18 % | within |
 | `ff_short` | arrival at D falling (segment 0) | 214.65 | 213.35 | +0.61 % | within |
 | `ff_short` | at its own period | works at 1000.00 | works |  | agrees |
-| `ff_short` | least period | 325.29 | 309.43 | +5.13 % | within |
-| `ff_short` | at the contour-pick period | works at 325.19 | works |  | agrees |
+| `ff_short` | least period | 325.28 | 309.63 | +5.06 % | within |
+| `ff_short` | at the contour-pick period | works at 325.26 | works |  | agrees |
 | `pulsed` | arrival at D rising (segment 0) | 344.14 | 343.32 | +0.24 % | within |
 | `pulsed` | arrival at D falling (segment 0) | 299.27 | 298.67 | +0.20 % | within |
 | `pulsed` | at its own period | works at 1000.00 | works |  | agrees |
-| `pulsed` | least period | 344.25 | 325.55 | +5.74 % | within |
+| `pulsed` | least period | 344.13 | 325.55 | +5.71 % | within |
 | `two_phase_loop` | arrival at D rising (segment 0) | 624.37 | 628.94 | -0.73 % | within |
 | `two_phase_loop` | arrival at D falling (segment 0) | 579.51 | 584.11 | -0.79 % | within |
 | `two_phase_loop` | arrival at D rising (segment 1) | 340.95 | 347.96 | -2.01 % | within |
@@ -175,10 +237,10 @@ at the path's own period.
 | `two_phase_loop` | least nonoverlap | -336.29 | -337.27 | +0.29 % | within |
 
 One figure misses and stands on the pending list. `ff_long` at the least period its contour
-pick gives (764.82 ps) does not work, because the calculator's least period is 1.5 % short of
+pick gives (764.76 ps) does not work, because the calculator's least period is 1.5 % short of
 the direct one; the pending row gives the cause found outside CI, the ramp input of NLDM.
 `ff_long` is setup-critical by design and fails at its own 750 ps, as the calculator predicts
-(slack -14.17 ps). The `pulsed` path launches its settled input on the clock, so its least
+(slack -14.12 ps). The `pulsed` path launches its settled input on the clock, so its least
 period takes the row without `tpdq` (374.11 ps with it, CI run of d6dd6b8, which the report
 now gives as the least period of a pipeline of like segments). Every element's clock also
 meets its minimum pulse width on the four paths, the least slack 28.24 ps (the `pulsed`
@@ -186,15 +248,16 @@ path's 150 ps pulse against `dlxtp_1`'s 121.76 ps).
 
 For `ff_short`, the hold the path can give (`tccq + tcd - tskew`) is 179.16 ps for D rising
 and 194.65 ps for D falling, more than the hold at the setup end of each contour, so the pick
-takes the setup end. The setup slack is 674.71 ps with the independent pair and 674.81 ps with
-the chosen one, and the path runs at the 325.19 ps that the pick gives.
+takes the setup end. For D falling, the edge that sets the period, the setup slack is
+674.72 ps with the independent pair and 674.74 ps with the chosen one, and the path runs at
+the 325.26 ps that the pick gives.
 
 `make mapcheck`: Yosys mapped `tests/cases/pipeline/pipeline.sv` onto the written library with
 18 `dfxtp_1`, 12 `dlxtp_1`, 35 `inv_1` and 59 `nand2_1` and no warning.
 
 `make sdfcheck`: OpenSTA read each of the four SDF files with its netlist, SDC and the library
 with no warning, every arc on the path annotated, and its latest arrival at the capturing D
-within 0.000004 ns of the calculator's (`two_phase_loop`, the largest).
+within 0.001 ns of the calculator's, the tolerance the check prints.
 
 ## Ring oscillators
 
