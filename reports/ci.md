@@ -5,8 +5,9 @@ empty HOME, on the 8-core development machine, called "the CI run" below. Every 
 of the characterisation was run afresh, because CI empties the deck cache first. The verify
 commands and `eptick second` then ran their own decks, except where the text says that the
 cache answered them with the characteriser's own decks. Where a figure comes from another run,
-the row names it. The two-core run (section "Time on two and eight cores") was made on
-9d0bc3e, which changes only the shape of the code after 237be42 and writes the same decks.
+the row names it. The two-core runs (section "Time on two and eight cores") were made on
+9d0bc3e and acf4058, which change only the shape of the code and one check of a deck's echoed
+lines after 237be42, and write the same decks.
 
 ## Signoff
 
@@ -96,6 +97,7 @@ run's (the same 134 decks and 10479 transients).
 | the run before | 4c9a7c4 | 8 | 1603 s | a clean clone on this machine, while helpers built and tested beside it |
 | the CI run | 237be42 | 8 | 1799 s | a clean clone, with a few cargo builds and unit test runs beside it |
 | two cores, loaded | 9d0bc3e | 2 | 4504 s (75 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the README's main command on another clone for its first 43 minutes |
+| two cores, idle | acf4058 | 2 | 4895 s (82 minutes) | a clean clone pinned with `taskset -c 0,1`, with the other six cores idle |
 
 The plan's bound is 100 minutes on two cores, under CI's 120. In the loaded two-core run the
 build, the unit tests and the characterisation took 53 minutes, the direct checks 11 (verify
@@ -103,8 +105,9 @@ contour 5.4 of them) and signoff 11, of which its faults took 663 s. The 8-core 
 than the run before, although it runs fewer transients, because a cell's contours now wait
 for its constraint grid, so on eight cores they no longer fill the workers that the grid's
 last rounds leave idle. On two cores both workers stay busy and only the transients count.
-The two-core run on 9d0bc3e wrote the same decks as the CI run (134 decks and 10479
-transients for the sample, 1419 transients for the direct checks), and signoff passed.
+The two-core runs on 9d0bc3e and acf4058 wrote the same decks as the CI run (134 decks and
+10479 transients for the sample, 1419 transients for the direct checks), and signoff passed
+in both.
 
 ### Delay tables
 
