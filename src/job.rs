@@ -62,6 +62,13 @@ pub struct ConstraintGrid {
     /// (clock, data) slew pairs at which the tables are tested besides the seeded ones
     #[serde(default)]
     pub verify_pairs: Vec<[f64; 2]>,
+    /// values an axis at most: refinement stops there, and an arc whose centres still miss
+    /// is left out
+    pub cap: usize,
+    /// (clock, data) slew pairs whose surrounding grid cells the report follows round by
+    /// round, with the centre errors of the cells that hold each pair
+    #[serde(default)]
+    pub followed: Vec<[f64; 2]>,
 }
 
 fn default_test_pairs() -> usize {
@@ -161,6 +168,10 @@ impl Job {
                 bail!("constraints.{name} must be positive and rising");
             }
         }
+        let longest = self.constraints.clock_slews.len().max(self.constraints.data_slews.len());
+        if self.constraints.cap < 2 || self.constraints.cap < longest {
+            bail!("constraints.cap = {} is fewer values than an axis starts with ({longest}), or fewer than 2", self.constraints.cap);
+        }
         if let Some(pairs) = &self.contours {
             for (name, axis) in [("clock_slews", &pairs.clock_slews), ("data_slews", &pairs.data_slews)] {
                 if axis.is_empty() || axis.windows(2).any(|w| !(w[1] > w[0])) || axis[0] <= 0.0 {
@@ -199,6 +210,20 @@ mod tests {
         let falling = DEFAULT.replace("clock_slews = [1.0e-11, 5.0e-10, 1.5e-9]", "clock_slews = [1.0e-11, 1.5e-9, 5.0e-10]");
         assert_ne!(falling, DEFAULT, "the default job's clock slews changed; update this test");
         assert!(Job::parse(&falling, "falling").is_err());
+    }
+
+    #[test]
+    fn the_cap_is_at_least_the_starting_axis() {
+        let job = Job::parse(DEFAULT, "default").unwrap();
+        assert_eq!(job.constraints.cap, 13);
+        assert_eq!(Job::load(Path::new("jobs/ci.toml")).unwrap().constraints.cap, 9);
+        // three values an axis: a cap of 3 holds them, one of 2 does not
+        let three = DEFAULT.replace("cap = 13", "cap = 3");
+        assert_ne!(three, DEFAULT, "the default job's cap changed; update this test");
+        assert!(Job::parse(&three, "three").is_ok());
+        assert!(Job::parse(&DEFAULT.replace("cap = 13", "cap = 2"), "two").is_err());
+        assert!(Job::parse(&DEFAULT.replace("cap = 13\n", ""), "missing").is_err());
+        assert!(Job::parse(&DEFAULT.replace("cap = 13", "cap = \"13\""), "garbled").is_err());
     }
 
     const BUDGET: &str = "\n[budget]\ndecks = 200\ntransients = 16000\ndirect_transients = 3000\n";

@@ -1,7 +1,7 @@
 //! The constraint grid of one flip-flop or latch. The kit's 3 by 3 slew grid is searched
 //! first, from wide brackets. Each round then searches the centres and edge midpoints of the
 //! grid cells, from brackets predicted by the corners around them, and halves the interval
-//! whose centre misses bilinear interpolation by the most, up to 9 values an axis. Seeded
+//! whose centre misses bilinear interpolation by the most, up to the job's cap. Seeded
 //! pairs drawn inside the final grid, and the job's fixed pairs, then test the tables.
 
 use super::refine;
@@ -17,8 +17,6 @@ use std::collections::BTreeMap;
 pub const TARGET: f64 = 2.5e-12;
 /// The bound at the test pairs.
 pub const BOUND: f64 = 5e-12;
-/// Values an axis at most: two halvings of each of the kit's two intervals.
-pub const CAP: usize = 9;
 /// Slew pairs a deck carries, so one model load serves several.
 pub const PAIRS_PER_DECK: usize = 3;
 /// Half-width of a predicted bracket: at least this, and a twentieth of the spread of the
@@ -307,6 +305,49 @@ pub fn factor(predicted: f64, measured: f64) -> f64 {
     (predicted - measured).abs() / TARGET
 }
 
+/// One round of refinement: the values of each axis it measured, its worst centre and every
+/// cell's centre errors.
+#[derive(Debug, Clone)]
+pub struct Round {
+    pub clocks: usize,
+    pub datas: usize,
+    pub worst: Option<refine::Worst>,
+    pub centres: Vec<refine::Centre>,
+}
+
+/// The cells that hold a followed slew pair, round by round: a line for each round in which
+/// they changed, with each cell's largest centre error over the four tables and its table.
+pub fn followed_lines(log: &[Round], clock: f64, data: f64) -> Vec<String> {
+    let mut lines = Vec::new();
+    let mut last: Vec<((f64, f64), (f64, f64))> = Vec::new();
+    for (k, round) in log.iter().enumerate() {
+        let holding: Vec<&refine::Centre> = round.centres.iter().filter(|c| c.holds(clock, data)).collect();
+        let bounds: Vec<((f64, f64), (f64, f64))> = holding.iter().map(|c| (c.x, c.y)).collect();
+        if bounds.is_empty() || bounds == last {
+            continue;
+        }
+        let cells: Vec<String> = holding
+            .iter()
+            .map(|c| {
+                let (t, e) = c.errors.iter().enumerate().fold((0, 0.0f64), |(bt, be), (t, &e)| if e.abs() > be.abs() { (t, e) } else { (bt, be) });
+                format!(
+                    "[{:.1}, {:.1}] by [{:.1}, {:.1}] ps, {:+.2} ps in {} {}",
+                    c.x.0 * 1e12,
+                    c.x.1 * 1e12,
+                    c.y.0 * 1e12,
+                    c.y.1 * 1e12,
+                    e * 1e12,
+                    TABLES.get(t).map_or("table", |t| t.0),
+                    TABLES.get(t).map_or("?", |t| t.1)
+                )
+            })
+            .collect();
+        lines.push(format!("round {} ({} by {} values): {}", k + 2, round.clocks, round.datas, cells.join("; ")));
+        last = bounds;
+    }
+    lines
+}
+
 /// The refined grid of one cell and what it cost.
 #[derive(Debug, Clone)]
 pub struct Refined {
@@ -316,6 +357,8 @@ pub struct Refined {
     pub rounds: usize,
     /// the worst centre of the last round: table, error and where
     pub worst: Option<refine::Worst>,
+    /// from the second round on, the grid each round measured and its cells' centre errors
+    pub log: Vec<Round>,
     /// test pairs: each table's prediction against the search there
     pub tests: Vec<(usize, TestPoint)>,
     /// why the tables are left out, where they are
@@ -334,9 +377,10 @@ pub fn refine(
     seed: u64,
     test_count: usize,
     fixed: &[[f64; 2]],
+    cap: usize,
     limits: &SearchLimits,
 ) -> Result<Refined> {
-    let mut refined = Refined { clocks: clocks.to_vec(), datas: datas.to_vec(), set: PairSet::default(), rounds: 0, worst: None, tests: vec![], failure: None };
+    let mut refined = Refined { clocks: clocks.to_vec(), datas: datas.to_vec(), set: PairSet::default(), rounds: 0, worst: None, log: vec![], tests: vec![], failure: None };
     let failed = |results: &[((f64, f64), std::result::Result<Measured, String>)]| -> Option<String> {
         let reasons: Vec<String> = results
             .iter()
@@ -366,10 +410,11 @@ pub fn refine(
         }
         let splits = refine::plan_splits(&refined.clocks, &refined.datas, 4, |c, d| refined.set.get(c, d).map(|m| m.values().to_vec()), |_, p, m| factor(p, m))?;
         refined.worst = splits.worst.clone();
+        refined.log.push(Round { clocks: refined.clocks.len(), datas: refined.datas.len(), worst: splits.worst.clone(), centres: splits.centres.clone() });
         if splits.is_empty() {
             break;
         }
-        match refine::next_axes(&refined.clocks, &refined.datas, &splits, CAP) {
+        match refine::next_axes(&refined.clocks, &refined.datas, &splits, cap) {
             Some((c, d)) => {
                 refined.clocks = c;
                 refined.datas = d;
@@ -622,12 +667,39 @@ mod tests {
         let clocks = vec![10e-12, 500e-12];
         let datas = vec![10e-12, 500e-12, 1500e-12];
         let set = set_of(&clocks, &datas, |c, d| c + 2.0 * d);
-        let mut refined = Refined { clocks: clocks.clone(), datas: datas.clone(), set, rounds: 1, worst: None, tests: vec![], failure: None };
+        let mut refined = Refined { clocks: clocks.clone(), datas: datas.clone(), set, rounds: 1, worst: None, log: vec![], tests: vec![], failure: None };
         let tables = tables(&refined).unwrap();
         assert_eq!(tables[0].name, "rise_constraint");
         assert_eq!(tables[3].name, "fall_constraint");
         assert_eq!(tables[1].values[1][2], 2.0 * (500e-12 + 3000e-12));
         refined.datas.push(2000e-12);
         assert!(super::tables(&refined).is_err());
+    }
+
+    fn cell(x: (f64, f64), y: (f64, f64), errors: [f64; 4]) -> refine::Centre {
+        refine::Centre { x, y, errors: errors.to_vec() }
+    }
+
+    #[test]
+    fn a_followed_pair_gives_its_cells_when_they_change() {
+        let big = cell((500e-12, 866e-12), (500e-12, 1140e-12), [1e-12, -2e-12, 0.5e-12, -5.25e-12]);
+        let other = cell((10e-12, 500e-12), (10e-12, 500e-12), [9e-12, 9e-12, 9e-12, 9e-12]);
+        // after the halving the pair lies on the corner the four cells share
+        let quarters: Vec<refine::Centre> = [(500e-12, 658e-12), (658e-12, 866e-12)]
+            .iter()
+            .flat_map(|&x| [(500e-12, 755e-12), (755e-12, 1140e-12)].map(|y| cell(x, y, [0.1e-12, 1.3e-12, -0.2e-12, 0.0])))
+            .collect();
+        let round = |centres: Vec<refine::Centre>| Round { clocks: 9, datas: 9, worst: None, centres };
+        let log = vec![round(vec![other.clone(), big.clone()]), round(vec![big.clone(), other.clone()]), round(quarters)];
+        let lines = followed_lines(&log, 658e-12, 755e-12);
+        assert_eq!(lines.len(), 2, "{lines:?}");
+        assert!(lines[0].starts_with("round 2 (9 by 9 values): [500.0, 866.0] by [500.0, 1140.0] ps, -5.25 ps in hold fall_constraint"), "{}", lines[0]);
+        assert_eq!(lines[1].matches("+1.30 ps in setup fall_constraint").count(), 4, "{}", lines[1]);
+        // a pair no cell holds gives nothing
+        assert!(followed_lines(&log, 1600e-12, 755e-12).is_empty());
+        // the larger error is taken in either order
+        let flipped = cell((500e-12, 866e-12), (500e-12, 1140e-12), [-5.25e-12, 0.0, 0.0, 1e-12]);
+        let lines = followed_lines(&[round(vec![flipped])], 658e-12, 755e-12);
+        assert!(lines[0].contains("-5.25 ps in setup rise_constraint"), "{}", lines[0]);
     }
 }

@@ -411,6 +411,7 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
         constraint_grid::seed_of(job),
         grid.test_pairs,
         &grid.verify_pairs,
+        grid.cap,
         &limits,
     )?;
     let mut points = refined.set.points();
@@ -434,6 +435,27 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
             w.error * 1e12
         ))
     )];
+    for (k, round) in refined.log.iter().enumerate() {
+        notes.push(format!(
+            "constraint grid round {}: {} clock slews by {} data slews{}",
+            k + 2,
+            round.clocks,
+            round.datas,
+            round.worst.as_ref().map_or(String::new(), |w| format!(
+                ", the worst centre {} {} at ({:.1} ps, {:.1} ps), {:+.2} ps off",
+                constraint_grid::TABLES[w.table].0,
+                constraint_grid::TABLES[w.table].1,
+                w.at.0 * 1e12,
+                w.at.1 * 1e12,
+                w.error * 1e12
+            ))
+        ));
+    }
+    for &[clock, data] in &grid.followed {
+        for line in constraint_grid::followed_lines(&refined.log, clock, data) {
+            notes.push(format!("followed pair ({:.1} ps, {:.1} ps), cells that hold it, {line}", clock * 1e12, data * 1e12));
+        }
+    }
     if !refined.tests.is_empty() {
         let worst = refined.tests.iter().map(|(_, t)| (t.predicted - t.measured).abs()).fold(0.0, f64::max);
         notes.push(format!("constraint test pairs: {} figures at {} pairs, worst {:.2} ps (bound 5 ps)", refined.tests.len(), refined.tests.len() / 4, worst * 1e12));

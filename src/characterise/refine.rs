@@ -57,13 +57,32 @@ pub struct Worst {
     pub at: (f64, f64),
 }
 
+/// One grid cell of a round: its bounds and, by table, interpolation at its centre less the
+/// value measured there.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Centre {
+    pub x: (f64, f64),
+    pub y: (f64, f64),
+    pub errors: Vec<f64>,
+}
+
+impl Centre {
+    /// Whether the cell holds a point, its edges included to a part in 10^4 of the value, so
+    /// that a point written to five digits on a grid line belongs to the cells either side.
+    pub fn holds(&self, x: f64, y: f64) -> bool {
+        let within = |v: f64, (a, b): (f64, f64)| v >= a * (1.0 - 1e-4) && v <= b * (1.0 + 1e-4);
+        within(x, self.x) && within(y, self.y)
+    }
+}
+
 /// The intervals of each axis that a missing centre asks to halve, each with the largest
-/// factor by which such a centre misses its target.
+/// factor by which such a centre misses its target, and every cell's centre errors.
 #[derive(Debug, Clone, Default, PartialEq)]
 pub struct Splits {
     pub x: BTreeMap<usize, f64>,
     pub y: BTreeMap<usize, f64>,
     pub worst: Option<Worst>,
+    pub centres: Vec<Centre>,
 }
 
 impl Splits {
@@ -99,6 +118,7 @@ pub fn plan_splits(
             let centre = at(xm, ym)?;
             let edges = [at(xm, y0)?, at(xm, y1)?, at(x0, ym)?, at(x1, ym)?];
             let mut centre_factor = 0.0f64;
+            let mut errors = Vec::with_capacity(tables);
             let mut x_edge = 0.0f64;
             let mut y_edge = 0.0f64;
             // the midpoints are geometric, so the interpolation weights are not one half
@@ -107,6 +127,7 @@ pub fn plan_splits(
                 let c = |k: usize| corners[k][t];
                 let predicted = (1.0 - u) * (1.0 - v) * c(0) + u * (1.0 - v) * c(1) + (1.0 - u) * v * c(2) + u * v * c(3);
                 let over = factor(t, predicted, centre[t]);
+                errors.push(predicted - centre[t]);
                 centre_factor = centre_factor.max(over);
                 if splits.worst.as_ref().map_or(true, |w| over > w.factor) {
                     splits.worst = Some(Worst { table: t, factor: over, error: predicted - centre[t], measured: centre[t], at: (xm, ym) });
@@ -114,6 +135,7 @@ pub fn plan_splits(
                 x_edge = x_edge.max(factor(t, (1.0 - u) * c(0) + u * c(1), edges[0][t])).max(factor(t, (1.0 - u) * c(2) + u * c(3), edges[1][t]));
                 y_edge = y_edge.max(factor(t, (1.0 - v) * c(0) + v * c(2), edges[2][t])).max(factor(t, (1.0 - v) * c(1) + v * c(3), edges[3][t]));
             }
+            splits.centres.push(Centre { x: (x0, x1), y: (y0, y1), errors });
             if centre_factor <= 1.0 {
                 continue;
             }
@@ -255,10 +277,30 @@ mod tests {
         wanted.insert(0, 3.0);
         assert_eq!(pick(9, &wanted, 9), None);
         assert_eq!(pick(8, &wanted, 9), Some(0));
-        let splits = Splits { x: wanted.clone(), y: BTreeMap::new(), worst: None };
+        let splits = Splits { x: wanted.clone(), y: BTreeMap::new(), worst: None, centres: vec![] };
         let xs: Vec<f64> = (0..9).map(|k| k as f64).collect();
         assert!(next_axes(&xs, &AXIS, &splits, 9).is_none());
         assert_eq!(next_axes(&xs[..8], &AXIS, &splits, 9).unwrap().0.len(), 9);
+    }
+
+    #[test]
+    fn each_cell_gives_its_centre_error_and_holds_its_edges() {
+        // a bump of 3 ps at the first cell's centre only: that cell's error is -3 ps, the
+        // other three cells' nothing
+        let centre = (midpoint(AXIS[0], AXIS[1]), midpoint(AXIS[0], AXIS[1]));
+        let splits = plan(&AXIS, &AXIS, move |x, y| if (x, y) == centre { 3e-12 } else { 0.0 });
+        assert_eq!(splits.centres.len(), 4);
+        assert_eq!(splits.centres[0].x, (AXIS[0], AXIS[1]));
+        assert_eq!(splits.centres[0].y, (AXIS[0], AXIS[1]));
+        assert!((splits.centres[0].errors[0] + 3e-12).abs() < 1e-18);
+        assert!(splits.centres[1..].iter().all(|c| c.errors[0] == 0.0));
+        // a point on the line between two cells, written a part in 10^5 off it, lies in both;
+        // one a part in 10^3 past an edge lies only in its own cell
+        let on_line = AXIS[1] * (1.0 - 1e-5);
+        assert_eq!(splits.centres.iter().filter(|c| c.holds(on_line, 100e-12)).count(), 2);
+        let past = AXIS[1] * (1.0 + 1e-3);
+        assert_eq!(splits.centres.iter().filter(|c| c.holds(past, 100e-12)).count(), 1);
+        assert!(!splits.centres.iter().any(|c| c.holds(AXIS[2] * 1.001, 100e-12)));
     }
 
     #[test]

@@ -57,7 +57,7 @@ Setup and hold tables start on the kit's constraint grid (10 ps, 500 ps and 1.5 
 the clock and the data slew), searched from wide brackets. Each round then searches the
 centre and the edge midpoints of every grid cell, from brackets that the measured corners
 around them predict, and halves the interval of each axis whose centre misses bilinear
-interpolation by the most, where it misses by more than 2.5 ps, up to 9 values an axis.
+interpolation by the most, where it misses by more than 2.5 ps, up to the job's cap (9 values an axis in CI, 13 in the default job).
 Halving is geometric, because setup and hold bend most at small slews. A bisection halves
 its bracket without running the ends first, because a predicted bracket nearly always holds
 the boundary and the halving then runs on both sides of it. An end is run only where no
