@@ -6,8 +6,10 @@ LIB := $(BUILD)/lib/tt/eptick_tt_025C_1v80.lib
 CONTOUR_LIB := $(BUILD)/lib/contours/eptick_tt_025C_1v80_contours.lib
 JOBS ?= $(shell nproc)
 SIGNOFF ?= signoff
+SIGNOFF_CONFIG ?= signoff/eptick.toml
+DEFAULT_JOB := jobs/default.toml
 
-.PHONY: check build unit characterise second verify budget readcheck mapcheck sdfcheck signoff report pending bench
+.PHONY: check build unit characterise second verify budget readcheck mapcheck sdfcheck signoff report pending bench default
 
 check: build unit characterise second verify budget readcheck mapcheck sdfcheck signoff report pending
 
@@ -66,7 +68,7 @@ sdfcheck:
 # signed off only when signoff exits 0 and the first two words of its last line are SIGNOFF PASS
 signoff:
 	@mkdir -p $(BUILD)
-	$(SIGNOFF) run signoff/eptick.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
+	$(SIGNOFF) run $(SIGNOFF_CONFIG) > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
 	  last=$$(tail -n 1 $(BUILD)/signoff.log); \
 	  if [ $$status -ne 0 ]; then why="it exited with status $$status"; \
 	  elif [ ! -s $(BUILD)/signoff.log ]; then why="it printed nothing (exit status 0)"; \
@@ -76,13 +78,23 @@ signoff:
 
 # kit errors by arc class from signoff's reference table, with its two kit medians as report.json gives them
 report: build
-	$(EPTICK) report
+	$(EPTICK) report --signoff $(BUILD)/signoff/$(notdir $(basename $(SIGNOFF_CONFIG)))
 
-# the pending list against the libraries, contours and misses this build wrote
+# the pending list against the libraries, contours and misses this build wrote; JOB_ROWS
+# names the job whose rows it is held to, where that is not the CI job
 pending: build
-	$(EPTICK) pending signoff/pending --lib $(LIB) --lib $(CONTOUR_LIB) --contours $(BUILD)/lib/tt/contours.csv \
+	$(EPTICK) pending signoff/pending $(if $(JOB_ROWS),--job $(JOB_ROWS)) --lib $(LIB) --lib $(CONTOUR_LIB) --contours $(BUILD)/lib/tt/contours.csv \
 	  $(BUILD)/reports/misses.txt $(BUILD)/reports/misses_verify_clock_to_q.txt $(BUILD)/reports/misses_verify_contour.txt \
 	  $(BUILD)/reports/misses_verify_paths.txt
+
+# the default job's checks, after the README's main command: the run resumes from the cache
+# (so a stopped one is finished), then the direct checks, the readers, signoff on the default
+# library and the pending rows of the default job
+default: build
+	$(EPTICK) -j $(JOBS) run
+	$(MAKE) second verify readcheck mapcheck sdfcheck JOB=$(DEFAULT_JOB)
+	$(MAKE) signoff report SIGNOFF_CONFIG=signoff/default.toml
+	$(MAKE) pending JOB_ROWS=default
 
 bench: build
 	rm -rf $(BUILD)/bench

@@ -3,6 +3,10 @@
 //! on it, when a row is garbled, when a listed miss or left-out part names a cell or contour
 //! that a written library or contours.csv still holds, and when the listed misses and
 //! left-out parts differ from the ones this build wrote.
+//!
+//! Rows of a miss or left-out part belong to the CI job's build unless their key starts with
+//! `JOB_job:`, as `default_job:miss:setup_fit:...` for the default job's. A build is held to
+//! its own job's rows only; the other jobs' rows are read for their form alone.
 
 use crate::contour::model as contour_model;
 use crate::liberty::parse;
@@ -11,7 +15,10 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt;
 use std::path::{Path, PathBuf};
 
-pub const USAGE: &str = "eptick pending LIST --lib FILE [--lib FILE...] --contours CSV MISSES...";
+pub const USAGE: &str = "eptick pending LIST [--job NAME] --lib FILE [--lib FILE...] --contours CSV MISSES...";
+
+/// The first field of a row that belongs to another job than CI's ends so.
+pub const JOB_SUFFIX: &str = "_job";
 
 /// Every cell name in a key starts so.
 pub const CELL_PREFIX: &str = "sky130_fd_sc_hd__";
@@ -25,12 +32,15 @@ pub struct Arguments {
     pub libraries: Vec<PathBuf>,
     pub contours: PathBuf,
     pub misses: Vec<PathBuf>,
+    /// the job whose build this is, where it is not the CI job
+    pub job: Option<String>,
 }
 
 impl Arguments {
     pub fn parse(args: &[String]) -> Result<Arguments> {
         let mut libraries = Vec::new();
         let mut contours = None;
+        let mut job = None;
         let mut plain = Vec::new();
         let mut args = args.iter();
         while let Some(arg) = args.next() {
@@ -39,6 +49,11 @@ impl Arguments {
                 "--contours" => {
                     let path = args.next().with_context(|| format!("--contours needs a file\nusage: {USAGE}"))?;
                     ensure!(contours.replace(PathBuf::from(path)).is_none(), "--contours is given twice\nusage: {USAGE}");
+                }
+                "--job" => {
+                    let name = args.next().with_context(|| format!("--job needs a job name\nusage: {USAGE}"))?;
+                    ensure!(!name.is_empty() && !name.starts_with('-') && !name.contains(':'), "--job {name:?} is not a job name\nusage: {USAGE}");
+                    ensure!(job.replace(name.clone()).is_none(), "--job is given twice\nusage: {USAGE}");
                 }
                 other if other.starts_with("--") => bail!("unknown option {other}\nusage: {USAGE}"),
                 other => plain.push(PathBuf::from(other)),
@@ -49,7 +64,7 @@ impl Arguments {
         ensure!(!libraries.is_empty(), "no library is given\nusage: {USAGE}");
         let contours = contours.with_context(|| format!("no contours.csv is given\nusage: {USAGE}"))?;
         ensure!(!plain.is_empty(), "no misses file of this build is given\nusage: {USAGE}");
-        Ok(Arguments { list, libraries, contours, misses: plain })
+        Ok(Arguments { list, libraries, contours, misses: plain, job })
     }
 }
 
@@ -194,10 +209,19 @@ fn part(key: &str) -> std::result::Result<Part<'_>, String> {
     Ok(Part::Cell(cell))
 }
 
-/// Every problem of the list against what this build wrote.
-pub fn judge(rows: &[Row], built: &Built) -> Vec<Problem> {
+/// The job a key belongs to, where it is not CI's, and the key without that field.
+pub fn scope(key: &str) -> (Option<&str>, &str) {
+    match key.split_once(':') {
+        Some((first, rest)) if first.len() > JOB_SUFFIX.len() && first.ends_with(JOB_SUFFIX) => (Some(&first[..first.len() - JOB_SUFFIX.len()]), rest),
+        _ => (None, key),
+    }
+}
+
+/// Every problem of the list against what this build of `job` (None: the CI job) wrote.
+pub fn judge(rows: &[Row], built: &Built, job: Option<&str>) -> Vec<Problem> {
     let mut problems = Vec::new();
     let mut seen = BTreeSet::new();
+    let mut listed = BTreeSet::new();
     for row in rows {
         let garbled = |why: &str| Problem::Garbled { line: row.line, key: row.key.clone(), why: why.into() };
         if !seen.insert(row.key.as_str()) {
@@ -206,14 +230,24 @@ pub fn judge(rows: &[Row], built: &Built) -> Vec<Problem> {
         if row.reason.is_empty() {
             problems.push(garbled("the row gives no reason"));
         }
-        if is_accuracy(&row.key) {
+        let (owner, key) = scope(&row.key);
+        if is_accuracy(key) {
             problems.push(Problem::Accuracy { key: row.key.clone() });
         }
 
-        let fields: Vec<&str> = row.key.split(':').collect();
+        let mine = owner == job;
+        let fields: Vec<&str> = key.split(':').collect();
+        if owner.is_some() && fields[0] != "miss" && fields[0] != "left_out" {
+            problems.push(garbled("only a miss or a left-out part belongs to a job"));
+            continue;
+        }
         if fields[0] == "miss" || fields[0] == "left_out" {
-            match part(&row.key) {
+            if mine {
+                listed.insert(key);
+            }
+            match part(key) {
                 Err(why) => problems.push(garbled(&why)),
+                Ok(_) if !mine => {}
                 Ok(Part::Cell(cell)) => {
                     for library in built.libraries.iter().filter(|l| l.cells.contains(cell)) {
                         problems.push(Problem::Written { key: row.key.clone(), what: cell.into(), place: library.path.clone() });
@@ -229,7 +263,7 @@ pub fn judge(rows: &[Row], built: &Built) -> Vec<Problem> {
                     }
                 }
             }
-        } else if fields.len() >= 3 && fields[1] == "liberty" {
+        } else if job.is_none() && fields.len() >= 3 && fields[1] == "liberty" {
             // signoff's item CELL/CORNER/...
             let cell = fields[2].split('/').next().unwrap_or("");
             if fields[2].contains('/') && is_cell(cell) {
@@ -241,7 +275,6 @@ pub fn judge(rows: &[Row], built: &Built) -> Vec<Problem> {
     }
 
     // listed misses against this build's
-    let listed: BTreeSet<&str> = rows.iter().map(|r| r.key.as_str()).filter(|k| k.starts_with("miss:") || k.starts_with("left_out:")).collect();
     for (key, found) in &built.misses {
         if !listed.contains(key.as_str()) {
             problems.push(Problem::Unlisted { found: found.clone() });
@@ -320,7 +353,7 @@ pub fn check(arguments: &Arguments) -> Result<Report> {
     let text = std::fs::read_to_string(list).with_context(|| format!("pending list {} is missing", list.display()))?;
     let rows = rows(&text);
     let built = read_built(arguments)?;
-    let problems = judge(&rows, &built);
+    let problems = judge(&rows, &built, arguments.job.as_deref());
     Ok(Report { list: list.display().to_string(), rows, problems })
 }
 
@@ -346,7 +379,38 @@ mod tests {
     }
 
     fn judged(list: &str, misses: &[&str]) -> Vec<Problem> {
-        judge(&rows(list), &built(misses))
+        judge(&rows(list), &built(misses), None)
+    }
+
+    #[test]
+    fn each_build_is_held_to_its_own_jobs_rows() {
+        let theirs = format!("default_job:miss:setup_fit:{FLOP}:rise:71p:1500p");
+        let ours = format!("miss:setup_fit:{LATCH}:rise:10p:10p");
+        let list = format!("{theirs}  search 532.00 ps, fit 529.79 ps\n{ours}  off\n");
+        // the CI build: the default job's row is read for its form only, and the flip-flop it
+        // names stands in the CI library without a problem
+        let problems = judge(&rows(&list), &built(&[&ours]), None);
+        assert_eq!(problems.len(), 1, "{problems:?}");
+        assert!(matches!(&problems[0], Problem::Written { key, .. } if *key == ours), "{problems:?}");
+        // the default build: its row is held both ways, and CI's is not
+        let stripped = format!("miss:setup_fit:{FLOP}:rise:71p:1500p");
+        let problems = judge(&rows(&list), &built(&[&stripped]), Some("default"));
+        assert_eq!(problems.len(), 2, "{problems:?}");
+        assert!(problems.iter().all(|p| matches!(p, Problem::Written { key, .. } if *key == theirs)), "{problems:?}");
+        let problems = judge(&rows(&list), &built(&[]), Some("default"));
+        assert!(problems.contains(&Problem::Gone { key: stripped.clone() }), "{problems:?}");
+        let problems = judge(&rows(&format!("{ours}  off\n")), &built(&[&stripped]), Some("default"));
+        assert_eq!(problems, vec![Problem::Unlisted { found: format!("{stripped}  seen") }]);
+        // a job's row is garbled like any other, and only misses and left-out parts have a job
+        let problems = judge(&rows(&format!("default_job:miss:setup_fit:{FLOP}  short\n")), &built(&[]), None);
+        assert!(matches!(problems.as_slice(), [Problem::Garbled { .. }]), "{problems:?}");
+        let problems = judge(&rows("default_job:plan:x  not built\n"), &built(&[]), None);
+        assert!(matches!(problems.as_slice(), [Problem::Garbled { .. }]), "{problems:?}");
+        let problems = judge(&rows("default_job:verify:contour  off\n"), &built(&[]), Some("default"));
+        assert!(problems.contains(&Problem::Accuracy { key: "default_job:verify:contour".into() }), "{problems:?}");
+        // a bare suffix names no job
+        assert_eq!(scope("_job:miss:a:b"), (None, "_job:miss:a:b"));
+        assert_eq!(scope("default_job:miss:a:b"), (Some("default"), "miss:a:b"));
     }
 
     #[test]
@@ -502,7 +566,9 @@ mod tests {
         assert_eq!(parsed.libraries, vec![PathBuf::from("a.lib"), PathBuf::from("b.lib")]);
         assert_eq!(parsed.contours, PathBuf::from("c.csv"));
         assert_eq!(parsed.misses, vec![PathBuf::from("m1"), PathBuf::from("m2")]);
-        for bad in ["list --contours c.csv m1", "list --lib a.lib m1", "list --lib a.lib --contours c.csv", "--lib a.lib --contours c.csv", "list --lib a.lib --contours c.csv --contours d.csv m1", "list --lib a.lib --contours c.csv --libs m1", "list --lib"] {
+        assert_eq!(parsed.job, None);
+        assert_eq!(Arguments::parse(&args("list --job default --lib a.lib --contours c.csv m1")).unwrap().job.as_deref(), Some("default"));
+        for bad in ["list --contours c.csv m1", "list --lib a.lib m1", "list --lib a.lib --contours c.csv", "--lib a.lib --contours c.csv", "list --lib a.lib --contours c.csv --contours d.csv m1", "list --lib a.lib --contours c.csv --libs m1", "list --lib", "list --job", "list --job a --job b --lib a.lib --contours c.csv m1", "list --job x:y --lib a.lib --contours c.csv m1"] {
             assert!(Arguments::parse(&args(bad)).is_err(), "{bad}");
         }
     }

@@ -21,6 +21,10 @@ struct Outcome {
 /// Runs `make -s signoff` with a stand-in that prints `lines` and exits with `status`, or
 /// with a program that does not exist when `lines` is None.
 fn signoff_target(name: &str, lines: Option<&[&str]>, status: i32) -> Outcome {
+    signoff_target_with(name, lines, status, &[])
+}
+
+fn signoff_target_with(name: &str, lines: Option<&[&str]>, status: i32, variables: &[&str]) -> Outcome {
     let _turn = ONE_AT_A_TIME.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let folder = scratch(&format!("signoff-{name}"));
     let program = folder.join("signoff");
@@ -43,9 +47,10 @@ fn signoff_target(name: &str, lines: Option<&[&str]>, status: i32) -> Outcome {
         .current_dir(root())
         .args(["-s", "signoff"])
         .arg(format!("SIGNOFF={}", program.display()))
-        .arg(format!("BUILD={}", build.display()));
+        .arg(format!("BUILD={}", build.display()))
+        .args(variables);
     // under make check the outer make's flags, variables and jobserver would reach this one
-    for variable in ["MAKEFLAGS", "MFLAGS", "MAKELEVEL", "SIGNOFF", "BUILD"] {
+    for variable in ["MAKEFLAGS", "MFLAGS", "MAKELEVEL", "SIGNOFF", "BUILD", "SIGNOFF_CONFIG"] {
         command.env_remove(variable);
     }
     let (passed, printed) = run(&mut command);
@@ -74,6 +79,26 @@ fn signoff_pass_with_exit_0_passes() {
     assert_eq!(outcome.printed, "checking\nSIGNOFF PASS\n");
     assert_eq!(outcome.log.as_deref(), Some("checking\nSIGNOFF PASS\n"));
     assert_eq!(outcome.arguments.as_deref(), Some("run signoff/eptick.toml\n"));
+}
+
+#[test]
+fn the_default_job_is_signed_off_on_its_own_configuration() {
+    let outcome = signoff_target_with("default", Some(&["SIGNOFF PASS"]), 0, &["SIGNOFF_CONFIG=signoff/default.toml"]);
+    assert!(outcome.passed, "{}", outcome.printed);
+    assert_eq!(outcome.arguments.as_deref(), Some("run signoff/default.toml\n"));
+    let outcome = signoff_target_with("default-open", Some(&["SIGNOFF OPEN"]), 0, &["SIGNOFF_CONFIG=signoff/default.toml"]);
+    assert!(!outcome.passed, "{}", outcome.printed);
+}
+
+/// Each configuration judges exactly the cells of its job, in the job's order.
+#[test]
+fn each_configuration_names_its_jobs_cells() {
+    for (config, job) in [("signoff/eptick.toml", "jobs/ci.toml"), ("signoff/default.toml", "jobs/default.toml")] {
+        let read = |path: &str| -> toml::Table { std::fs::read_to_string(root().join(path)).unwrap().parse().unwrap() };
+        let judged = read(config)["library"]["cells"].clone();
+        let built = read(job)["cells"].clone();
+        assert_eq!(judged, built, "{config} and {job}");
+    }
 }
 
 #[test]
