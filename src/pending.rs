@@ -161,6 +161,8 @@ enum Part<'a> {
     Contour(&'a str, &'a str),
     /// a figure of a test path, which no library holds
     Path,
+    /// a second calculation that direct runs showed wrong where the cell's table stands
+    Law,
 }
 
 /// Reads `miss:CHECK:CELL[:ITEM...]`, `left_out:WHAT:CELL[:ITEM...]` or
@@ -189,6 +191,7 @@ fn part(key: &str) -> std::result::Result<Part<'_>, String> {
         ("left_out", "contour") => Some((4, Some(3))),
         ("left_out", "contour_trace") => Some((6, Some(3))),
         ("miss", "setup_fit") => Some((6, Some(3))),
+        ("miss", "pushout_law") => Some((6, Some(3))),
         ("miss", "metastability_tau") => Some((4, Some(3))),
         ("miss", "verify_contour") => Some((7, None)),
         _ => None,
@@ -205,6 +208,9 @@ fn part(key: &str) -> std::result::Result<Part<'_>, String> {
     }
     if fields[0] == "left_out" && fields[1].starts_with("contour") {
         return Ok(Part::Contour(cell, fields[3]));
+    }
+    if (fields[0], fields[1]) == ("miss", "pushout_law") {
+        return Ok(Part::Law);
     }
     Ok(Part::Cell(cell))
 }
@@ -253,7 +259,7 @@ pub fn judge(rows: &[Row], built: &Built, job: Option<&str>) -> Vec<Problem> {
                         problems.push(Problem::Written { key: row.key.clone(), what: cell.into(), place: library.path.clone() });
                     }
                 }
-                Ok(Part::Path) => {}
+                Ok(Part::Path) | Ok(Part::Law) => {}
                 Ok(Part::Contour(cell, edge)) => {
                     if built.contours.contains(&(cell.to_string(), edge.to_string())) {
                         problems.push(Problem::Written { key: row.key.clone(), what: format!("the D {edge} contour of {cell}"), place: "contours.csv".into() });
@@ -440,6 +446,10 @@ mod tests {
         let key = format!("left_out:arc:{INVERTER}:A-Y");
         assert_eq!(judged(&format!("{key}  left out\n"), &[&key]), vec![]);
 
+        // the pushout law's miss, where direct runs kept the searched setup, stays with the cell
+        let key = format!("miss:pushout_law:{FLOP}:fall:188p:866p");
+        assert_eq!(judged(&format!("{key}  the law misses\n"), &[&key]), vec![]);
+
         // a failed resolution measurement of a flip-flop that stays in the library
         let key = format!("miss:metastability_tau:{FLOP}:rise");
         let problems = judged(&format!("{key}  a run did not capture\n"), &[&key]);
@@ -487,6 +497,9 @@ mod tests {
             format!("miss:metastability_tau:{FLOP}  three fields"),
             format!("miss:metastability_tau:{FLOP}:rise:10p  five fields"),
             format!("miss:metastability_tau:{FLOP}:up  no edge"),
+            format!("miss:pushout_law:{FLOP}:fall:188p  five fields"),
+            format!("miss:pushout_law:{FLOP}:down:188p:866p  no edge"),
+            "miss:pushout_law:nokit__dfxtp_1:fall:188p:866p  wrong kit".to_string(),
         ];
         for row in &cases {
             let key = row.split_whitespace().next().unwrap();

@@ -66,8 +66,8 @@ use crate::job::Job;
 use crate::kit::{self, KitPaths};
 use crate::model::{ArcModel, CellModel, Conditions, ConstraintPoint, Exclusion};
 use crate::netlist::Subckt;
-use crate::spice::Runner;
-use anyhow::{anyhow, Result};
+use crate::spice::{self, Deck, Runner};
+use anyhow::{anyhow, bail, Result};
 use ramp::Edge;
 use std::path::{Path, PathBuf};
 
@@ -116,19 +116,78 @@ pub struct CellResult {
     pub misses: Vec<(String, String)>,
 }
 
-/// Setup points whose pushout fit lies more than 2 ps from the search. The setup stays in
-/// the library, because signoff simulates it; the miss is listed by key.
-pub fn fit_misses(cell: &str, points: &[ConstraintPoint]) -> Vec<(String, String)> {
-    points
-        .iter()
-        .filter(|p| p.rule == "flop" && (p.setup - p.fit_setup).abs() > FIT_AGREEMENT)
-        .map(|p| {
-            (
-                format!("miss:setup_fit:{cell}:{}:{:.0}p:{:.0}p", p.edge, p.clock_slew * 1e12, p.data_slew * 1e12),
-                format!("search {:.2} ps, fit {:.2} ps", p.setup * 1e12, p.fit_setup * 1e12),
-            )
-        })
-        .collect()
+/// Setup points whose pushout fit lies more than 2 ps from the search.
+pub fn fit_disagrees(point: &ConstraintPoint) -> bool {
+    point.rule == "flop" && (point.setup - point.fit_setup).abs() > FIT_AGREEMENT
+}
+
+/// D-to-Q delays of the direct runs that settle a disagreement of search and fit, at the
+/// searched setup, one stencil step before and after it, and the fit's setup.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Settled {
+    pub at_search: f64,
+    pub before: f64,
+    pub after: f64,
+    pub at_fit: f64,
+}
+
+impl Settled {
+    /// The searched setup stands when its D-to-Q delay is below each of the other three.
+    pub fn search_stands(&self) -> bool {
+        self.at_search < self.before && self.at_search < self.after && self.at_search < self.at_fit
+    }
+}
+
+/// Where search and fit disagree, direct runs decide. When the searched setup gives the least
+/// D-to-Q delay of the four runs, the table stands and the miss is the pushout law's, which
+/// does not hold there; otherwise the search misses, and its setup and hold arcs are left out
+/// (so the cell is). Each miss is listed by key with the four runs.
+pub fn settle_fit_misses(setting: &Setting, runner: &Runner, subckt: &Subckt, cell: &str, points: &[ConstraintPoint]) -> Result<(Vec<(String, String)>, Vec<String>)> {
+    let step = search::SearchLimits::default().stencil;
+    let mut misses = Vec::new();
+    let mut unsettled = Vec::new();
+    for point in points.iter().filter(|p| fit_disagrees(p)) {
+        let edge = match point.edge.as_str() {
+            "rise" => Edge::Rise,
+            "fall" => Edge::Fall,
+            other => bail!("{cell}: D edge {other:?} is neither rise nor fall"),
+        };
+        let layout = constraint::layout(&setting.conditions, point.clock_slew, point.data_slew)?;
+        let places = [point.setup, point.setup - step, point.setup + step, point.fit_setup];
+        let runs: Vec<(Edge, f64, f64)> = places.iter().map(|&s| (edge, s, layout.h_far)).collect();
+        let deck = constraint::direct_deck(setting, subckt, point.clock_slew, point.data_slew, &runs)?;
+        let deck = Deck { name: format!("{} fit settle", deck.name), ..deck };
+        let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
+        let direct: Vec<_> = output.records.iter().filter(|r| r.kind == "direct").collect();
+        if direct.len() != runs.len() {
+            bail!("{cell}: the fit-settling deck echoed {} runs of {}", direct.len(), runs.len());
+        }
+        let mut tdq = [0.0; 4];
+        for (k, record) in direct.iter().enumerate() {
+            if record.outcome()? != spice::Outcome::Captured {
+                bail!("{cell}: D {} at ({:e}, {:e}), the direct run at s = {:e} ended {}", point.edge, point.clock_slew, point.data_slew, places[k], record.outcome()?.name());
+            }
+            tdq[k] = places[k] + record.value("dly")?;
+        }
+        let settled = Settled { at_search: tdq[0], before: tdq[1], after: tdq[2], at_fit: tdq[3] };
+        let at = format!("{}:{:.0}p:{:.0}p", point.edge, point.clock_slew * 1e12, point.data_slew * 1e12);
+        let detail = format!(
+            "search {:.2} ps, fit {:.2} ps; direct D-to-Q {:.3} ps at the search, {:.3} ps and {:.3} ps a step before and after it, {:.3} ps at the fit",
+            point.setup * 1e12,
+            point.fit_setup * 1e12,
+            settled.at_search * 1e12,
+            settled.before * 1e12,
+            settled.after * 1e12,
+            settled.at_fit * 1e12
+        );
+        if settled.search_stands() {
+            misses.push((format!("miss:pushout_law:{cell}:{at}"), format!("{detail}: the search's setup is the least, so the table stands and the law misses")));
+        } else {
+            misses.push((format!("miss:setup_fit:{cell}:{at}"), format!("{detail}: the search's setup is not the least")));
+            unsettled.push(detail);
+        }
+    }
+    Ok((misses, unsettled))
 }
 
 /// Characterise every cell of a job. Arcs, constraint pairs and capacitance decks of all
@@ -290,7 +349,18 @@ fn characterise_cell(
         }
         Ok(())
     })?;
-    let mut misses = fit_misses(&desc.name, &model.constraints);
+    let (mut misses, unsettled) = settle_fit_misses(setting, runner, subckt, &desc.name, &model.constraints)?;
+    if !unsettled.is_empty() {
+        let (left, kept): (Vec<ArcModel>, Vec<ArcModel>) = model.arcs.drain(..).partition(|a| a.timing_type.starts_with("setup") || a.timing_type.starts_with("hold"));
+        model.arcs = kept;
+        for arc in left {
+            model.excluded.push(Exclusion {
+                what: format!("{} {} to {}", arc.timing_type, arc.related_pin, arc.pin),
+                reason: format!("direct runs put the least D-to-Q delay away from the searched setup: {}", unsettled.join("; ")),
+                key: format!("left_out:arc:{}:{}", desc.name, arc.timing_type),
+            });
+        }
+    }
     misses.extend(resolution::misses(&desc.name, &model.resolution));
     Ok(CellResult { desc: desc.clone(), model, notes, dumps, misses })
 }
@@ -496,6 +566,47 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_search_stands_only_below_each_other_run() {
+        let least = Settled { at_search: 574.98e-12, before: 575.05e-12, after: 575.02e-12, at_fit: 575.39e-12 };
+        assert!(least.search_stands());
+        // each other run just below the search's, in turn
+        for k in 0..3 {
+            let mut runs = [least.before, least.after, least.at_fit];
+            runs[k] = least.at_search - 0.001e-12;
+            let case = Settled { at_search: least.at_search, before: runs[0], after: runs[1], at_fit: runs[2] };
+            assert!(!case.search_stands(), "{case:?}");
+        }
+        // the fit's setup and the search's in both orders, and a tie, which does not stand
+        assert!(!Settled { at_fit: 574.97e-12, ..least }.search_stands());
+        assert!(Settled { at_search: 574.97e-12, at_fit: 574.98e-12, ..least }.search_stands());
+        assert!(!Settled { at_fit: least.at_search, ..least }.search_stands());
+    }
+
+    #[test]
+    fn only_a_flop_setup_past_2_ps_from_its_fit_disagrees() {
+        let point = |setup: f64, fit: f64, rule: &str| ConstraintPoint {
+            edge: "fall".into(),
+            clock_slew: 188e-12,
+            data_slew: 866e-12,
+            tcq0: 207e-12,
+            tm: 342e-12,
+            setup,
+            pushout: 7e-12,
+            hold: -68e-12,
+            fit_setup: fit,
+            fit_tau: 20e-12,
+            fit_a: None,
+            transients: 20,
+            rule: rule.into(),
+        };
+        assert!(fit_disagrees(&point(360.54e-12, 362.55e-12, "flop")));
+        assert!(fit_disagrees(&point(362.55e-12, 360.54e-12, "flop")));
+        assert!(!fit_disagrees(&point(360.54e-12, 362.53e-12, "flop")));
+        assert!(!fit_disagrees(&point(362.53e-12, 360.54e-12, "flop")));
+        assert!(!fit_disagrees(&point(360.54e-12, 370e-12, "latch")));
+    }
 
     #[test]
     fn each_bench_states_its_pass_test() {

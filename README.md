@@ -15,8 +15,19 @@ hold pairs at which clock-to-Q (for the latch, D-to-Q) is pushed out by that sam
 
 ```
 cargo run --release -- run      # characterise the default job, write build/lib/tt/, time the examples
+make default                    # then the default job's direct checks and signoff on its library
 make check                      # the test command that CI runs
 ```
+
+The main command is the released library, so it is a long run. On a clean clone of 818ed23,
+with an empty deck cache on the 8-core development machine, it took 3276 s (55 minutes) for
+314 decks and 24,415 transients. For its first 20 minutes a test of two ngspice processes ran
+beside it. "Default job" in `reports/` gives that run's figures, its direct checks and
+signoff's verdict on its library. A run that is stopped loses no finished deck, because every
+deck is cached under the SHA-256 of its text as it finishes, and the same command then goes on
+from the cache (`tests/resume.rs` stops a small job part way and resumes it to the same
+models). `make check` empties the deck cache in `build/` before its own run, so keep the
+default job's build in a clone of its own.
 
 `cargo run --release -- run JOB` takes another job, such as `jobs/ci.toml`. The default job is
 compiled into the binary from `jobs/default.toml`. A run then times the example paths of
@@ -51,14 +62,22 @@ wrote, and fails if one of them cannot be timed. It writes:
 | `report` | `eptick report`, signoff's two kit medians as `report.json` gives them and our kit errors by arc class from its reference table (see "Kit errors") |
 | `pending` | `eptick pending` on the list of what is not built yet |
 
+`make default` runs the default job's checks on what the main command wrote into `build/`.
+It runs the main command once more, which the cache answers where the run was finished, and
+then `second`, `verify`, `readcheck`, `mapcheck` and `sdfcheck` with `JOB=jobs/default.toml`,
+`signoff run signoff/default.toml` with the same signoff rule, `eptick report` on that
+signoff's folder, and the pending check held to the default job's rows. Those rows start with
+`default_job:`, and CI's build reads them for their form only, because CI never builds the
+default job.
+
 ## Constraint tables
 
 Setup and hold tables start on the kit's constraint grid (10 ps, 500 ps and 1.5 ns for both
 the clock and the data slew), searched from wide brackets. Each round then searches the
 centre and the edge midpoints of every grid cell, from brackets that the measured corners
 around them predict, and halves the interval of each axis whose centre misses bilinear
-interpolation by the most, where it misses by more than 2.5 ps, up to the job's cap (9 values an axis in CI, 13 in the default job).
-Halving is geometric, because setup and hold bend most at small slews. A bisection halves
+interpolation by the most, where it misses by more than 2.5 ps, up to the job's cap (9 values
+an axis in CI, 13 in the default job). Halving is geometric, because setup and hold bend most at small slews. A bisection halves
 its bracket without running the ends first, because a predicted bracket nearly always holds
 the boundary and the halving then runs on both sides of it. An end is run only where no
 step fell on its side, and if that end agrees the bracket is widened beyond it, four times
