@@ -196,8 +196,9 @@ or run that now covers it.
    * - P5
      - The least D-to-Q point is flat, so scatter of clock-to-Q moves the setup, and the
        constraint grid had no refinement and no cap.
-     - Setup is the vertex of a least-squares parabola through five points about the least
-       point, and the grid is refined to at most 9 values an axis with predicted brackets
+     - Setup is the vertex of a least-squares parabola through the points about the least
+       point (three about a predicted one), and the grid is refined to at most the job's cap
+       (9 values an axis in CI, 13 in the default job) with predicted brackets
        and tested at seeded pairs drawn after it is final. Unit tests in
        ``src/characterise/constraint.rs`` (``the_vertex_of_a_noisy_bracket_lies_near_the_least_point``,
        ``a_vertex_that_is_no_least_point_fails``), ``src/characterise/refine.rs``,
@@ -226,7 +227,7 @@ for writing any constraint arc was read once more against the budgets and limits
      - Refining both constraint grids in CI breaks a 3,000-transient budget and could reach
        the 60-minute limit.
      - Brackets are predicted from the corners of the grid cell around each new pair, a deck
-       carries three pairs, and the cap is 9 values an axis. A predicted bracket is 8 ps
+       carries three pairs, and the CI job's cap is 9 values an axis. A predicted bracket is 8 ps
        wide at least, its ends are run only where the halving never reached their side, and
        one that misses is widened four times each time. The hold search steps by false
        position, the vertex stencil about a predicted least point has three points, and pairs

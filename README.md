@@ -239,6 +239,16 @@ past `tm`, where Q is pushed out by about the setup criterion and the curve is f
 law, and must not be used to size a synchroniser. A latch has no such fit, because its setup
 comes from the plateau rule, and no `τs` is measured for it.
 
+Where the fit's `tm + τ` lies more than 2 ps from the searched setup, the characteriser runs
+the bench four more times at that slew pair, with D at the searched setup, one stencil step
+(1.25 ps) before and after it, and at the fit's setup. If the searched setup gives the least
+D-to-Q delay of the four, the table stands, and the disagreement is listed as the law's
+(`miss:pushout_law:CELL:EDGE:CLOCKp:DATAp`), which stays with the cell in the library.
+Otherwise the search misses, and it is listed as `miss:setup_fit:...` with the cell's setup
+and hold arcs left out, so the cell is too. The default job has one such pair, `dfxtp_1` with
+D falling at (188 ps, 866 ps), where the curve bends about three times faster than the law
+(see "Default job" in `reports/`).
+
 `eptick second` checks the fit at the first slew pair. For each D edge it runs the bench at
 setup and at `tm + (setup - tm) e^(∓0.25)`, inside the fit's span. The time constant through
 the outer two runs must lie within 15 % of the fit's, and the fitted law must give the middle
@@ -468,7 +478,8 @@ field of the key, as in `left_out:arc:sky130_fd_sc_hd__inv_1:A-Y` or
   stands on it
 - a row gives no reason, or a miss or left-out key is garbled
 - a listed miss or left-out part names a cell that a written library holds, or a left-out
-  contour is still in `contours.csv` or the contour library
+  contour is still in `contours.csv` or the contour library (a `miss:pushout_law` row is the
+  one miss that stays with its cell, see "Pushout fit of the setup searches")
 - signoff's `liberty` row of a cell names one that the main library holds
 - the listed misses and left-out parts differ from the ones in this build's misses files
 
