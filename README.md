@@ -72,31 +72,31 @@ default job.
 
 ## Constraint tables
 
-Setup and hold tables start on the kit's constraint grid (10 ps, 500 ps and 1.5 ns for both
-the clock and the data slew), searched from wide brackets. Each round then searches the
-centre and the edge midpoints of every grid cell, from brackets that the measured corners
-around them predict, and halves the interval of each axis whose centre misses bilinear
-interpolation by the most, where it misses by more than 2.5 ps, up to the job's cap (9 values
-an axis in CI, 13 in the default job). Halving is geometric, because setup and hold bend most at small slews. A bisection halves
-its bracket without running the ends first, because a predicted bracket nearly always holds
-the boundary and the halving then runs on both sides of it. An end is run only where no
-step fell on its side, and if that end agrees the bracket is widened beyond it, four times
-as wide each time, up to the wide bracket. Where the pass test holds a continuous figure
-against a limit (clock-to-Q against the hold limit, the latch's D-to-Q against its setup
-limit, and every contour point), a step inside a bracket whose two ends gave that figure goes
-to the secant root instead of the middle, moved 0.45 of the resolution away from the last
-step's side, or to 0.95 of the resolution from an end where the root lies that close. Two
-such steps usually close the bracket. An end kept twice running has its figure halved, and a
-step that lands on the side it was not aimed at without halving the bracket is followed by
-a plain halving. The capture boundary has no such figure on its failing side, so it is
-halved. The result is always a failing and a passing run
-no more than 0.25 ps apart. When the grid is
-final, the tables are tested at seeded slew pairs drawn inside it and at the job's fixed
-`verify_pairs`, within 5 ps. A cell whose grid still misses at the cap, or whose test pairs
-miss, is left out of the library with the error. The CI job refines only the kit's first
-interval, 10 ps to 500 ps on both axes, because the whole grid of both sequential cells
-took 18255 transients (CI figures, section "Constraint grids"), more than the CI sample's
-budget of 16,000 for everything; the default job refines the whole grid.
+Setup and hold tables start on the kit's constraint grid (10 ps, 500 ps and 1.5 ns for both the
+clock and the data slew), searched from wide brackets. Each round then searches the centre and
+the edge midpoints of every grid cell, from brackets that the measured corners around them
+predict, and halves the interval of each axis whose centre misses bilinear interpolation by the
+most, where it misses by more than 2.5 ps, up to the job's cap (9 values an axis in CI, 13 in
+the default job). Halving is geometric, because setup and hold bend most at small slews. A
+bisection halves its bracket without running the ends first, because a predicted bracket nearly
+always holds the boundary and the halving then runs on both sides of it. An end is run only
+where no step fell on its side, and if that end agrees the bracket is widened beyond it, four
+times as wide each time, up to the wide bracket. Where the pass test holds a continuous figure
+against a limit (clock-to-Q against the hold limit, the latch's D-to-Q against its setup limit,
+and every contour point), a step inside a bracket whose two ends gave that figure goes to the
+secant root instead of the middle, moved 0.45 of the resolution away from the last step's side,
+or to 0.95 of the resolution from an end where the root lies that close. Two such steps usually
+close the bracket. An end kept twice running has its figure halved, and a step that lands on
+the side it was not aimed at without halving the bracket is followed by a plain halving. The
+capture boundary has no such figure on its failing side, so it is halved. The result is always
+a failing and a passing run no more than 0.25 ps apart. When the grid is final, the tables are
+tested at seeded slew pairs drawn inside it and at the job's fixed `verify_pairs`, within 5 ps.
+A cell whose grid still misses at the cap, or whose test pairs miss, is left out of the library
+with the error. The CI job refines only the kit's first interval, 10 ps to 500 ps on both axes,
+because the whole grid of both sequential cells took 18255 transients (CI figures, section
+"Constraint grids"), more than the CI sample's budget of 16,000 for everything. The default job
+refines the whole grid, where `dfxtp_1` came to 13 clock slews by 10 data slews and `dlxtp_1`
+to 9 by 8 ("Default job" in `reports/`).
 
 A flip-flop's setup is the vertex of a least-squares parabola of `s + tcq` through the
 points about its least D-to-Q point. Where the pairs around predict that point (the capture

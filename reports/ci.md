@@ -148,7 +148,7 @@ pair the `dfxtp_1` `hold_rising` `fall_constraint` reads -7.45 ps against a dire
 the resolution, because the hold is measured against clock-to-Q at the setup vertex, and the
 three-point vertex gives that limit a few hundredths of a picosecond apart where clock-to-Q
 hardly moves with hold. The two pairs of the review at 1240.7 ps and 704.6 ps lie outside the
-CI grid; they stand in the default job.
+CI grid. The default job tests them ("Default job", beside this report).
 
 The bench repeats: at (10 ps, 10 ps), each D edge of `dfxtp_1` far from the clock and at its
 setup, run again with the whole stimulus 0.37 of the 2 ps step later, gave the same
