@@ -67,7 +67,7 @@ use crate::kit::{self, KitPaths};
 use crate::model::{ArcModel, CellModel, Conditions, ConstraintPoint, Exclusion};
 use crate::netlist::Subckt;
 use crate::spice::{self, Deck, Runner};
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use ramp::Edge;
 use std::path::{Path, PathBuf};
 
@@ -138,6 +138,26 @@ impl Settled {
     }
 }
 
+/// The four settling runs' D-to-Q delays, in the order of `places`. Each run must capture D.
+pub fn read_settled(records: &[spice::Record], places: &[f64; 4]) -> Result<Settled> {
+    let direct: Vec<_> = records.iter().filter(|r| r.kind == "direct").collect();
+    if direct.len() != places.len() {
+        bail!("the fit-settling deck echoed {} runs of {}", direct.len(), places.len());
+    }
+    let mut tdq = [0.0; 4];
+    for (k, record) in direct.iter().enumerate() {
+        if record.text("id")? != k.to_string() {
+            bail!("the fit-settling deck echoed run {} where run {k} is due", record.text("id")?);
+        }
+        let outcome = record.outcome()?;
+        if outcome != spice::Outcome::Captured {
+            bail!("the direct run at s = {:e} ended {}", places[k], outcome.name());
+        }
+        tdq[k] = places[k] + record.value("dly")?;
+    }
+    Ok(Settled { at_search: tdq[0], before: tdq[1], after: tdq[2], at_fit: tdq[3] })
+}
+
 /// Where search and fit disagree, direct runs decide. When the searched setup gives the least
 /// D-to-Q delay of the four runs, the table stands and the miss is the pushout law's, which
 /// does not hold there; otherwise the search misses, and its setup and hold arcs are left out
@@ -158,18 +178,7 @@ pub fn settle_fit_misses(setting: &Setting, runner: &Runner, subckt: &Subckt, ce
         let deck = constraint::direct_deck(setting, subckt, point.clock_slew, point.data_slew, &runs)?;
         let deck = Deck { name: format!("{} fit settle", deck.name), ..deck };
         let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
-        let direct: Vec<_> = output.records.iter().filter(|r| r.kind == "direct").collect();
-        if direct.len() != runs.len() {
-            bail!("{cell}: the fit-settling deck echoed {} runs of {}", direct.len(), runs.len());
-        }
-        let mut tdq = [0.0; 4];
-        for (k, record) in direct.iter().enumerate() {
-            if record.outcome()? != spice::Outcome::Captured {
-                bail!("{cell}: D {} at ({:e}, {:e}), the direct run at s = {:e} ended {}", point.edge, point.clock_slew, point.data_slew, places[k], record.outcome()?.name());
-            }
-            tdq[k] = places[k] + record.value("dly")?;
-        }
-        let settled = Settled { at_search: tdq[0], before: tdq[1], after: tdq[2], at_fit: tdq[3] };
+        let settled = read_settled(&output.records, &places).with_context(|| format!("{cell}: D {} at ({:e}, {:e})", point.edge, point.clock_slew, point.data_slew))?;
         let at = format!("{}:{:.0}p:{:.0}p", point.edge, point.clock_slew * 1e12, point.data_slew * 1e12);
         let detail = format!(
             "search {:.2} ps, fit {:.2} ps; direct D-to-Q {:.3} ps at the search, {:.3} ps and {:.3} ps a step before and after it, {:.3} ps at the fit",
@@ -582,6 +591,37 @@ mod tests {
         assert!(!Settled { at_fit: 574.97e-12, ..least }.search_stands());
         assert!(Settled { at_search: 574.97e-12, at_fit: 574.98e-12, ..least }.search_stands());
         assert!(!Settled { at_fit: least.at_search, ..least }.search_stands());
+    }
+
+    fn settling_output(lines: &[&str]) -> Vec<spice::Record> {
+        spice::parse_output(&format!("{}\neptick done\n", lines.join("\n"))).unwrap()
+    }
+
+    #[test]
+    fn the_settling_runs_are_read_in_order_and_each_must_capture() {
+        let places = [360.54e-12, 359.29e-12, 361.79e-12, 362.88e-12];
+        let good = [
+            "eptick direct id=0 edge=fall out=1 dly=2.14439E-10",
+            "eptick direct id=1 edge=fall out=1 dly=2.15865E-10",
+            "eptick direct id=2 edge=fall out=1 dly=2.13317E-10",
+            "eptick direct id=3 edge=fall out=1 dly=2.12508E-10",
+        ];
+        let settled = read_settled(&settling_output(&good), &places).unwrap();
+        assert!((settled.at_search - 574.979e-12).abs() < 1e-17, "{settled:?}");
+        assert!((settled.at_fit - 575.388e-12).abs() < 1e-17, "{settled:?}");
+        assert!(settled.search_stands());
+
+        // a run short, a run out of order, a run that kept Q and a garbled delay all fail
+        assert!(read_settled(&settling_output(&good[..3]), &places).is_err());
+        let mut swapped = good;
+        swapped.swap(1, 2);
+        assert!(read_settled(&settling_output(&swapped), &places).is_err());
+        let mut kept = good;
+        kept[3] = "eptick direct id=3 edge=fall out=2 dly=-1";
+        assert!(read_settled(&settling_output(&kept), &places).is_err());
+        let mut garbled = good;
+        garbled[0] = "eptick direct id=0 edge=fall out=1 dly=2.1443x-10";
+        assert!(read_settled(&settling_output(&garbled), &places).is_err());
     }
 
     #[test]
