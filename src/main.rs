@@ -18,15 +18,16 @@ commands:
   verify clock-to-q [JOB]  clock-to-Q and latch D-to-Q tables at the seeded points off the grid
   verify contour [JOB]     contours and constraint tables at points the characteriser never measured
   verify rings JOB RING... ring periods against direct runs of the whole rings
-  verify paths [JOB] PATH... [--predicted FILE | --lib FILE [--contours CSV]]
+  verify paths [JOB] PATH... [--predicted FILE | --lib FILE [--contours CSV] [--pushouts CSV]]
                        whole paths against direct runs; predictions from the calculator on the
                        build's library (or the one --lib names), or from FILE
   budget [JOB]         the decks and transients that run or characterise, second and the four
                        verify commands wrote to build/counts/ once their decks had run, with the
                        direct checks' transients added up and held to the job's direct_transients
   ring RING...         ring periods from build/models/, with the kit's shipped tables beside them
-  time [--lib FILE] [--contours CSV] PATH...
-                       time paths against a written library (default build/lib/tt/) and its contours
+  time [--lib FILE] [--contours CSV] [--pushouts CSV] PATH...
+                       time paths against a written library (default build/lib/tt/), its contours
+                       and the flip-flops' pushouts (default: pushouts.csv beside the contours)
   pending LIST --lib FILE [--lib FILE...] --contours CSV MISSES...
                        print the pending list and hold it to the libraries, contours.csv and misses
                        this build wrote (a library named *_contours is taken as the contour library)

@@ -14,6 +14,17 @@ pub fn library_path(build: &Path) -> PathBuf {
     build.join("lib/tt/eptick_tt_025C_1v80.lib")
 }
 
+pub fn contours_path(build: &Path) -> PathBuf {
+    build.join("lib/tt/contours.csv")
+}
+
+pub fn pushouts_path(build: &Path) -> PathBuf {
+    build.join("lib/tt/pushouts.csv")
+}
+
+/// pushouts.csv opens with this line; slews and pushouts are in picoseconds with 4 decimals.
+pub const PUSHOUTS_HEADER: &str = "cell,pin,edge,clock_slew_ps,data_slew_ps,pushout_ps";
+
 /// A cell's model as the last characterisation wrote it.
 pub fn read_model(build: &Path, cell: &str) -> Result<CellModel> {
     let path = build.join("models").join(format!("{cell}.json"));
@@ -72,8 +83,16 @@ pub fn write_library(build: &Path, job: &Job) -> Result<()> {
             points.extend(interdependent_points(desc, model)?);
         }
     }
-    let csv = build.join("lib/tt/contours.csv");
+    let csv = contours_path(build);
     std::fs::write(&csv, contour_model::write_csv(&rows)).with_context(|| csv.display().to_string())?;
+
+    // the flip-flops' pushouts at setup, which the calculator charges a launching flip-flop
+    let mut pushouts = format!("{PUSHOUTS_HEADER}\n");
+    for (desc, model) in &cells {
+        pushouts.push_str(&pushout_rows(desc, model)?);
+    }
+    let csv = pushouts_path(build);
+    std::fs::write(&csv, pushouts).with_context(|| csv.display().to_string())?;
 
     // Written even when no cell has points, so a library left from an earlier run never
     // stands in for this one.
@@ -94,6 +113,40 @@ pub fn write_library(build: &Path, job: &Job) -> Result<()> {
     std::fs::create_dir_all(path.parent().unwrap())?;
     std::fs::write(&path, text).with_context(|| path.display().to_string())?;
     Ok(())
+}
+
+/// The pushout rows of one written cell, one for each D edge and slew pair of its setup
+/// tables' grid, and none unless it is a flip-flop.
+pub fn pushout_rows(desc: &CellDesc, model: &CellModel) -> Result<String> {
+    if desc.kind != "flip_flop" {
+        return Ok(String::new());
+    }
+    let setup = model
+        .arcs
+        .iter()
+        .find(|a| a.timing_type.starts_with("setup"))
+        .ok_or_else(|| anyhow::anyhow!("{}: a flip-flop with no setup arc has no pushouts to write", desc.name))?;
+    let grid = setup.tables.first().ok_or_else(|| anyhow::anyhow!("{}: the setup arc has no table", desc.name))?;
+    let mut out = String::new();
+    for edge in ["rise", "fall"] {
+        for &clock in &grid.index_1 {
+            for &data in &grid.index_2 {
+                let point = model
+                    .constraints
+                    .iter()
+                    .find(|p| p.rule == "flop" && p.edge == edge && same_slew(p.clock_slew, clock) && same_slew(p.data_slew, data))
+                    .ok_or_else(|| {
+                        anyhow::anyhow!("{}: no flip-flop setup search of D {edge} at ({} ps, {} ps), so its pushout grid is incomplete", desc.name, ps(clock), ps(data))
+                    })?;
+                writeln!(out, "{},{},{edge},{:.4},{:.4},{:.4}", desc.name, setup.pin, clock * 1e12, data * 1e12, point.pushout * 1e12)?;
+            }
+        }
+    }
+    Ok(out)
+}
+
+fn same_slew(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs()
 }
 
 /// Why a cell stays out of both libraries and contours.csv, or None when it is written.
@@ -287,6 +340,83 @@ mod tests {
             resolution: vec![],
         };
         (desc, model)
+    }
+
+    fn flip_flop() -> (CellDesc, CellModel) {
+        let (mut desc, mut model) = nand();
+        desc.name = "sky130_fd_sc_hd__dfxtp_1".into();
+        desc.kind = "flip_flop".into();
+        model.name = desc.name.clone();
+        let grid = Table { name: "rise_constraint".into(), index_1: vec![1e-11, 1e-10], index_2: vec![1e-11, 6e-11], values: vec![vec![4e-11, 5e-11], vec![6e-11, 7e-11]] };
+        model.arcs = vec![crate::model::ArcModel {
+            related_pin: "CLK".into(),
+            pin: "D".into(),
+            timing_type: "setup_rising".into(),
+            timing_sense: None,
+            tables: vec![grid],
+            side_state: Default::default(),
+            test_points: vec![],
+            contamination: None,
+        }];
+        // the grid's four pairs for each edge, and a centre of the last round, which is not written
+        let point = |edge: &str, clock: f64, data: f64, pushout: f64| crate::model::ConstraintPoint {
+            edge: edge.into(),
+            clock_slew: clock,
+            data_slew: data,
+            tcq0: 2e-10,
+            tm: 3e-11,
+            setup: 4e-11,
+            pushout,
+            hold: -2e-11,
+            fit_setup: 4e-11,
+            fit_tau: 9e-12,
+            fit_a: None,
+            transients: 20,
+            rule: "flop".into(),
+        };
+        for (edge, base) in [("rise", 7.0e-12), ("fall", 6.0e-12)] {
+            for (k, (clock, data)) in [(1e-11, 1e-11), (1e-11, 6e-11), (1e-10, 1e-11), (1e-10, 6e-11), (5.5e-11, 3.5e-11)].into_iter().enumerate() {
+                model.constraints.push(point(edge, clock, data, base + k as f64 * 0.25e-12));
+            }
+        }
+        (desc, model)
+    }
+
+    #[test]
+    fn pushouts_are_written_on_the_setup_grid() {
+        let (desc, model) = flip_flop();
+        assert_eq!(
+            pushout_rows(&desc, &model).unwrap(),
+            "sky130_fd_sc_hd__dfxtp_1,D,rise,10.0000,10.0000,7.0000\n\
+             sky130_fd_sc_hd__dfxtp_1,D,rise,10.0000,60.0000,7.2500\n\
+             sky130_fd_sc_hd__dfxtp_1,D,rise,100.0000,10.0000,7.5000\n\
+             sky130_fd_sc_hd__dfxtp_1,D,rise,100.0000,60.0000,7.7500\n\
+             sky130_fd_sc_hd__dfxtp_1,D,fall,10.0000,10.0000,6.0000\n\
+             sky130_fd_sc_hd__dfxtp_1,D,fall,10.0000,60.0000,6.2500\n\
+             sky130_fd_sc_hd__dfxtp_1,D,fall,100.0000,10.0000,6.5000\n\
+             sky130_fd_sc_hd__dfxtp_1,D,fall,100.0000,60.0000,6.7500\n"
+        );
+
+        // a cell that is no flip-flop has none
+        let (mut latch, model) = flip_flop();
+        latch.kind = "latch".into();
+        assert_eq!(pushout_rows(&latch, &model).unwrap(), "");
+        assert_eq!(pushout_rows(&nand().0, &nand().1).unwrap(), "");
+    }
+
+    #[test]
+    fn a_pushout_grid_short_of_a_pair_fails() {
+        let (desc, mut model) = flip_flop();
+        model.constraints.retain(|p| !(p.edge == "fall" && p.clock_slew == 1e-10 && p.data_slew == 6e-11));
+        let error = format!("{:#}", pushout_rows(&desc, &model).unwrap_err());
+        assert!(error.contains("no flip-flop setup search of D fall at (100.00 ps, 60.00 ps)"), "{error}");
+
+        // a latch-rule point does not stand in for a flip-flop one
+        let (desc, mut model) = flip_flop();
+        model.constraints[0].rule = "latch".into();
+        assert!(pushout_rows(&desc, &model).is_err());
+        model.arcs.clear();
+        assert!(pushout_rows(&desc, &model).is_err());
     }
 
     fn exclusion(key: &str, what: &str, reason: &str) -> crate::model::Exclusion {

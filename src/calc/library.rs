@@ -1,11 +1,12 @@
 //! The cells the calculator times with, read back from a written Liberty file and the
-//! contours.csv beside it. Everything is held in seconds and farads; the tables are turned
-//! so that a delay table has the input slew on index_1 and the load on index_2, and a
-//! constraint table the clock slew on index_1 and the data slew on index_2.
+//! contours.csv and pushouts.csv beside it. Everything is held in seconds and farads; the
+//! tables are turned so that a delay table has the input slew on index_1 and the load on
+//! index_2, and a constraint table the clock slew on index_1 and the data slew on index_2.
 
 use crate::contour::model::{read_csv, ContourSet, PointKind};
 use crate::liberty::parse::{self, Group};
 use crate::model::{Contour, Table};
+use crate::output::PUSHOUTS_HEADER;
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -58,6 +59,19 @@ pub struct Library {
     /// by (cell, data pin, D edge)
     pub contours: BTreeMap<(String, String, String), ContourSet>,
     pub contour_source: Option<String>,
+    /// each flip-flop's pushout at setup by (cell, data pin, D edge), over the clock slew
+    /// (index_1) and the data slew (index_2)
+    pub pushouts: BTreeMap<(String, String, String), Table>,
+    pub pushout_source: PushoutSource,
+}
+
+/// Where the pushouts came from. A file that cannot be read fails only the paths that a
+/// flip-flop launches, because no other path is charged.
+#[derive(Debug, Clone, PartialEq)]
+pub enum PushoutSource {
+    None,
+    Read(String),
+    Unreadable { file: String, error: String },
 }
 
 impl Library {
@@ -71,6 +85,20 @@ impl Library {
             Some(source) => anyhow!("{source} holds no contour of {cell} {pin} for D {edge}"),
             None => anyhow!("no contours are read, so {cell} {pin} has no contour for D {edge}"),
         })
+    }
+
+    /// The pushout c of a flip-flop's D edge at setup, bilinear in the clock and data slews
+    /// on the grid of pushouts.csv and never extrapolated.
+    pub fn pushout(&self, cell: &str, pin: &str, edge: &str, clock_slew: f64, data_slew: f64) -> Result<f64> {
+        let source = match &self.pushout_source {
+            PushoutSource::Read(file) => file,
+            PushoutSource::None => bail!("no pushouts.csv is read, so launching flip-flop {cell} has no pushout to charge"),
+            PushoutSource::Unreadable { file, error } => bail!("pushouts {file} cannot be read ({error}), so launching flip-flop {cell} has no pushout to charge"),
+        };
+        let key = (cell.to_string(), pin.to_string(), edge.to_string());
+        let table = self.pushouts.get(&key).ok_or_else(|| anyhow!("{source} holds no pushout of {cell} {pin} for D {edge}"))?;
+        crate::table::lookup(table, clock_slew, data_slew)
+            .with_context(|| format!("{source}: pushout of {cell} {pin} for D {edge} at clock slew {:.3} ps and data slew {:.3} ps", clock_slew * 1e12, data_slew * 1e12))
     }
 }
 
@@ -231,7 +259,14 @@ pub fn parse_library(text: &str, file: &str) -> Result<Library> {
         let cell = read_cell(group, &templates, time, capacitance).with_context(|| file.to_string())?;
         cells.insert(cell.name.clone(), cell);
     }
-    Ok(Library { source: file.to_string(), cells, contours: BTreeMap::new(), contour_source: None })
+    Ok(Library {
+        source: file.to_string(),
+        cells,
+        contours: BTreeMap::new(),
+        contour_source: None,
+        pushouts: BTreeMap::new(),
+        pushout_source: PushoutSource::None,
+    })
 }
 
 pub fn read_library(path: &Path) -> Result<Library> {
@@ -287,14 +322,114 @@ impl Library {
         self.add_contours(&text, &path.display().to_string())
     }
 
-    /// A written library and the contours.csv that goes with it.
-    pub fn load(lib: &Path, contours: &Path) -> Result<Library> {
+    /// Pushouts from the text of pushouts.csv, one full grid of clock and data slews for each
+    /// D edge of every flip-flop in it.
+    pub fn add_pushouts(&mut self, text: &str, source: &str) -> Result<()> {
+        let mut lines = text.lines().enumerate().map(|(index, line)| (index + 1, line));
+        match lines.next() {
+            Some((_, header)) if header == PUSHOUTS_HEADER => {}
+            Some((_, header)) => bail!("{source}: line 1: the header reads {header:?}, not {PUSHOUTS_HEADER:?}"),
+            None => bail!("{source}: the file is empty"),
+        }
+
+        // rows, by cell, pin and edge
+        let columns: Vec<&str> = PUSHOUTS_HEADER.split(',').collect();
+        let mut grouped: BTreeMap<(String, String, String), Vec<(f64, f64, f64)>> = BTreeMap::new();
+        for (line, row) in lines {
+            let fields: Vec<&str> = row.split(',').collect();
+            if fields.len() != columns.len() {
+                bail!("{source}: line {line}: has {} fields, not {}", fields.len(), columns.len());
+            }
+            let (cell, pin, edge) = (fields[0], fields[1], fields[2]);
+            if edge != "rise" && edge != "fall" {
+                bail!("{source}: line {line}: edge {edge:?} is neither rise nor fall");
+            }
+            let number = |column: usize| -> Result<f64> {
+                match fields[column].trim().parse::<f64>() {
+                    Ok(value) if value.is_finite() => Ok(value * 1e-12),
+                    _ => bail!("{source}: line {line}: {} is {:?}, not a number", columns[column], fields[column]),
+                }
+            };
+            let (clock, data, pushout) = (number(3)?, number(4)?, number(5)?);
+            if clock <= 0.0 || data <= 0.0 {
+                bail!("{source}: line {line}: a slew must be positive");
+            }
+            if pushout < 0.0 {
+                bail!("{source}: line {line}: pushout {} ps is negative, and clock-to-Q at setup is never earlier than tcq0", fields[5]);
+            }
+            let found = self.cells.get(cell).ok_or_else(|| anyhow!("{source}: line {line}: pushouts of {cell}, which the library {} lacks", self.source))?;
+            if !found.arcs.iter().any(|a| a.pin == pin && a.timing_type == "setup_rising") {
+                bail!("{source}: line {line}: pushouts of {cell} {pin}, which has no setup_rising arc in {}", self.source);
+            }
+            grouped.entry((cell.to_string(), pin.to_string(), edge.to_string())).or_default().push((clock, data, pushout));
+        }
+
+        // each edge a full grid
+        for ((cell, pin, _), _) in grouped.iter() {
+            for edge in ["rise", "fall"] {
+                if !grouped.contains_key(&(cell.clone(), pin.clone(), edge.to_string())) {
+                    bail!("{source}: {cell} {pin} has pushouts for one D edge and none for D {edge}");
+                }
+            }
+        }
+        for ((cell, pin, edge), rows) in grouped {
+            let distinct = |values: Vec<f64>| {
+                let mut values = values;
+                values.sort_by(f64::total_cmp);
+                values.dedup();
+                values
+            };
+            let clocks = distinct(rows.iter().map(|r| r.0).collect());
+            let datas = distinct(rows.iter().map(|r| r.1).collect());
+            let mut values = vec![vec![None; datas.len()]; clocks.len()];
+            for &(clock, data, pushout) in &rows {
+                let i = clocks.iter().position(|&c| c == clock).expect("taken from the rows");
+                let j = datas.iter().position(|&d| d == data).expect("taken from the rows");
+                if values[i][j].replace(pushout).is_some() {
+                    bail!("{source}: {cell} {pin} D {edge} has two rows at ({:.4} ps, {:.4} ps)", clock * 1e12, data * 1e12);
+                }
+            }
+            let mut grid = Vec::with_capacity(clocks.len());
+            for (i, row) in values.into_iter().enumerate() {
+                let mut full = Vec::with_capacity(datas.len());
+                for (j, value) in row.into_iter().enumerate() {
+                    let value = value.ok_or_else(|| {
+                        anyhow!("{source}: {cell} {pin} D {edge} has an incomplete grid, with no row at ({:.4} ps, {:.4} ps)", clocks[i] * 1e12, datas[j] * 1e12)
+                    })?;
+                    full.push(value);
+                }
+                grid.push(full);
+            }
+            let table = Table { name: "pushout".into(), index_1: clocks, index_2: datas, values: grid };
+            self.pushouts.insert((cell, pin, edge), table);
+        }
+        self.pushout_source = PushoutSource::Read(source.to_string());
+        Ok(())
+    }
+
+    /// Pushouts from a file. A file that cannot be read is kept as such, and fails a path only
+    /// when a flip-flop launches it; a garbled one fails here.
+    pub fn read_pushouts(&mut self, path: &Path) -> Result<()> {
+        let file = path.display().to_string();
+        match std::fs::read_to_string(path) {
+            Ok(text) => self.add_pushouts(&text, &file),
+            Err(error) => {
+                self.pushout_source = PushoutSource::Unreadable { file, error: error.to_string() };
+                Ok(())
+            }
+        }
+    }
+
+    /// A written library with the contours.csv and pushouts.csv that go with it.
+    pub fn load(lib: &Path, contours: &Path, pushouts: &Path) -> Result<Library> {
         let mut library = read_library(lib)?;
         library.read_contours(contours)?;
+        library.read_pushouts(pushouts)?;
         Ok(library)
     }
 
-    /// The tables alone: a flip-flop path then has no contour to pick from.
+    /// The tables alone: a flip-flop path then has neither a contour to pick from nor a
+    /// pushout to charge.
     pub fn load_without_contours(lib: &Path) -> Result<Library> {
         read_library(lib)
     }
@@ -525,6 +660,100 @@ library (demo) {
         }
         let error = format!("{:#}", read_library(Path::new("tests/cases/paths/nokit.lib")).unwrap_err());
         assert!(error.contains("cannot read"), "{error}");
+    }
+
+    /// Pushouts of dff D over clock slews 10, 100, 400 ps and data slews 10, 50, 200 ps, with
+    /// no two values alike.
+    pub const PUSHOUTS: &str = "cell,pin,edge,clock_slew_ps,data_slew_ps,pushout_ps
+dff,D,rise,10.0000,10.0000,7.0000
+dff,D,rise,10.0000,50.0000,7.5000
+dff,D,rise,10.0000,200.0000,9.0000
+dff,D,rise,100.0000,10.0000,8.0000
+dff,D,rise,100.0000,50.0000,8.8000
+dff,D,rise,100.0000,200.0000,10.4000
+dff,D,rise,400.0000,10.0000,11.0000
+dff,D,rise,400.0000,50.0000,12.0000
+dff,D,rise,400.0000,200.0000,15.0000
+dff,D,fall,10.0000,10.0000,6.0000
+dff,D,fall,10.0000,50.0000,6.2000
+dff,D,fall,10.0000,200.0000,6.9000
+dff,D,fall,100.0000,10.0000,6.5000
+dff,D,fall,100.0000,50.0000,7.1000
+dff,D,fall,100.0000,200.0000,7.7000
+dff,D,fall,400.0000,10.0000,9.1000
+dff,D,fall,400.0000,50.0000,9.4000
+dff,D,fall,400.0000,200.0000,10.6000
+";
+
+    fn with_pushouts(text: &str) -> Result<Library> {
+        let mut library = parse_library(LIBRARY, "demo.lib").unwrap();
+        library.add_pushouts(text, "pushouts.csv")?;
+        Ok(library)
+    }
+
+    #[test]
+    fn pushouts_interpolate_on_their_grid() {
+        let library = with_pushouts(PUSHOUTS).unwrap();
+        let rise = |clock: f64, data: f64| library.pushout("dff", "D", "rise", clock * PS, data * PS).unwrap();
+        // first intervals, clock 55 ps (0.5) and data 30 ps (0.5): rows 7.25 and 8.4, so 7.825 ps
+        assert!(near(rise(55.0, 30.0), 7.825 * PS), "{:e}", rise(55.0, 30.0));
+        // last intervals, clock 325 ps (0.75) and data 162.5 ps (0.75): rows 10.0 and 14.25, so 13.1875 ps
+        assert!(near(rise(325.0, 162.5), 13.1875 * PS), "{:e}", rise(325.0, 162.5));
+        // on grid points, unchanged
+        assert!(near(rise(400.0, 200.0), 15.0 * PS) && near(rise(10.0, 10.0), 7.0 * PS));
+        assert!(near(library.pushout("dff", "D", "fall", 100.0 * PS, 50.0 * PS).unwrap(), 7.1 * PS));
+        // the fall grid, off both axes: clock 250 ps (0.5), data 20 ps (0.25): rows 6.65 and 9.175, so 7.9125 ps
+        assert!(near(library.pushout("dff", "D", "fall", 250.0 * PS, 20.0 * PS).unwrap(), 7.9125 * PS));
+    }
+
+    #[test]
+    fn a_slew_just_off_the_pushout_grid_fails() {
+        let library = with_pushouts(PUSHOUTS).unwrap();
+        for (clock, data, says) in [
+            (400.0 * (1.0 + 1e-6), 50.0, "index_1"),
+            (100.0, 200.0 * (1.0 + 1e-6), "index_2"),
+            (10.0 * (1.0 - 1e-6), 50.0, "index_1"),
+            (100.0, 10.0 * (1.0 - 1e-6), "index_2"),
+        ] {
+            let error = format!("{:#}", library.pushout("dff", "D", "rise", clock * PS, data * PS).unwrap_err());
+            assert!(error.contains(says) && error.contains("not extrapolated") && error.contains("pushout of dff D for D rise"), "{error}");
+        }
+        let error = format!("{:#}", library.pushout("dff", "Q", "rise", 10.0 * PS, 10.0 * PS).unwrap_err());
+        assert!(error.contains("holds no pushout of dff Q"), "{error}");
+    }
+
+    #[test]
+    fn garbled_pushouts_fail() {
+        let last_rise = "dff,D,rise,400.0000,200.0000,15.0000\n";
+        for (text, says) in [
+            (String::new(), "empty"),
+            (PUSHOUTS.replace("pushout_ps", "c_ps"), "the header reads"),
+            (PUSHOUTS.replace("7.5000", "7.5x"), "pushout_ps is \"7.5x\", not a number"),
+            (PUSHOUTS.replace("dff,D,rise,100.0000,50", "dff,D,rise,1e0x,50"), "clock_slew_ps is"),
+            (PUSHOUTS.replace("dff,D,rise,100.0000,50.0000,8.8000", "dff,D,rise,100.0000,50.0000"), "has 5 fields, not 6"),
+            (PUSHOUTS.replace("7.5000", "NaN"), "not a number"),
+            (PUSHOUTS.replace("7.5000", "-0.0001"), "is negative"),
+            (PUSHOUTS.replace("dff,D,rise,10.0000,50.0000", "dff,D,rose,10.0000,50.0000"), "neither rise nor fall"),
+            (PUSHOUTS.replace("dff,D,rise,10.0000,10.0000", "dff,D,rise,0.0000,10.0000"), "positive"),
+            (PUSHOUTS.replace(last_rise, ""), "incomplete grid, with no row at (400.0000 ps, 200.0000 ps)"),
+            (PUSHOUTS.replace(last_rise, &format!("{last_rise}{last_rise}")), "two rows at (400.0000 ps, 200.0000 ps)"),
+            (PUSHOUTS.lines().filter(|l| !l.contains(",fall,")).map(|l| format!("{l}\n")).collect(), "none for D fall"),
+            (format!("{PUSHOUTS}nokit_dff,D,rise,10.0000,10.0000,7.0000\n"), "nokit_dff, which the library"),
+            (format!("{PUSHOUTS}dlat,D,rise,10.0000,10.0000,7.0000\n"), "no setup_rising arc"),
+        ] {
+            let error = format!("{:#}", with_pushouts(&text).unwrap_err());
+            assert!(error.contains(says) && error.starts_with("pushouts.csv"), "{says:?} not in {error}");
+        }
+    }
+
+    #[test]
+    fn missing_pushouts_fail_only_a_flip_flop_launch() {
+        let mut library = parse_library(LIBRARY, "demo.lib").unwrap();
+        let error = format!("{:#}", library.pushout("dff", "D", "rise", 10.0 * PS, 10.0 * PS).unwrap_err());
+        assert!(error.contains("no pushouts.csv is read"), "{error}");
+        library.read_pushouts(Path::new("tests/cases/paths/nokit_pushouts.csv")).unwrap();
+        let error = format!("{:#}", library.pushout("dff", "D", "rise", 10.0 * PS, 10.0 * PS).unwrap_err());
+        assert!(error.contains("nokit_pushouts.csv cannot be read"), "{error}");
     }
 
     const CSV: &str = "cell,pin,edge,clock_slew_ps,data_slew_ps,setup_ps,hold_ps,kind

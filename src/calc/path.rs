@@ -69,6 +69,10 @@ pub struct Element {
     /// farads of wire on the element's Q net (a capturing element's own Q is not timed)
     #[serde(default)]
     pub wire: f64,
+    /// a launching flip-flop's own D slew in seconds, at which its pushout is charged; without
+    /// it the capturing D slew of the same edge stands in, as in a pipeline of like segments
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub d_slew: Option<f64>,
 }
 
 impl PathDesc {
@@ -142,6 +146,15 @@ impl PathDesc {
             if segment.capture.wire != 0.0 {
                 bail!("path {name}, segment {k}: a capturing element's Q is timed only as the next segment's launch, so its wire goes there");
             }
+            if segment.capture.d_slew.is_some() {
+                bail!("path {name}, segment {k}: a capturing element's D slew comes from the stages, so it takes no d_slew");
+            }
+            if let Some(slew) = segment.launch.d_slew {
+                if self.scheme != Scheme::FlipFlops {
+                    bail!("path {name}, segment {k}: d_slew sets the pushout charged to a launching flip-flop, and a latch launch is not charged");
+                }
+                time("launching D slew", slew, f64::MIN_POSITIVE)?;
+            }
             for (j, stage) in segment.stages.iter().enumerate() {
                 wire(format!("stage {j}"), stage.wire)?;
                 if stage.ties.contains_key(&stage.pin) {
@@ -209,6 +222,9 @@ capture = { cell = "sky130_fd_sc_hd__dlxtp_1" }
         assert_eq!(path.segments[0].stages[0].ties["B"], true);
         let pulsed = FLOP.replace("flip-flops", "pulsed").replace("dfxtp_1", "dlxtp_1").replace("skew =", "pulse_width = 1.5e-10\nskew =");
         assert_eq!(PathDesc::parse(&pulsed, "test").unwrap().pulse_width, Some(1.5e-10));
+        let given = FLOP.replace("wire = 1.0e-15 }\n", "wire = 1.0e-15, d_slew = 3.0e-11 }\n");
+        assert_eq!(PathDesc::parse(FLOP, "test").unwrap().segments[0].launch.d_slew, None);
+        assert_eq!(PathDesc::parse(&given, "test").unwrap().segments[0].launch.d_slew, Some(3.0e-11));
     }
 
     #[test]
@@ -223,6 +239,13 @@ capture = { cell = "sky130_fd_sc_hd__dlxtp_1" }
             (FLOP.replace("wire = 1.0e-15 }]", "wire = -1.0e-15 }]"), "not a capacitance"),
             (FLOP.replace("capture = { cell = \"sky130_fd_sc_hd__dfxtp_1\" }", "capture = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1e-15 }"), "its wire goes there"),
             (FLOP.replace("pin = \"A\",", "pin = \"A\", ties = { A = true },"), "tied as well"),
+            (FLOP.replace("wire = 1.0e-15 }\n", "wire = 1.0e-15, d_slew = 0.0 }\n"), "launching D slew 0"),
+            (FLOP.replace("wire = 1.0e-15 }\n", "wire = 1.0e-15, d_slew = \"slow\" }\n"), "invalid type"),
+            (FLOP.replace("capture = { cell = \"sky130_fd_sc_hd__dfxtp_1\" }", "capture = { cell = \"sky130_fd_sc_hd__dfxtp_1\", d_slew = 3e-11 }"), "takes no d_slew"),
+            (
+                FLOP.replace("flip-flops", "pulsed").replace("skew =", "pulse_width = 1.5e-10\nskew =").replace("wire = 1.0e-15 }\n", "wire = 1.0e-15, d_slew = 3e-11 }\n"),
+                "a latch launch is not charged",
+            ),
             (FLOP.replace("name = \"short\"", "name = \"short path\""), "letters, digits"),
             (LOOP.replace("nonoverlap = 5.0e-11", ""), "states its nonoverlap"),
             (LOOP.replace("nonoverlap = 5.0e-11", "nonoverlap = 1.0e-9"), "leave no phase"),

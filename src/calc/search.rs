@@ -1,7 +1,8 @@
 //! The sequencing inequalities of flip-flops, two-phase latches and pulsed latches, each a
 //! slack from plain numbers, with time borrowing, the least working period and the
 //! contour pick. `time_path` gathers the numbers of one path from its timed segments and
-//! works every row.
+//! works every row. A launching flip-flop is charged its clock-to-Q at setup, tpcq plus its
+//! pushout c, because in a pipeline at zero slack it captured its own D at setup.
 
 use super::dcalc::{arc_timing, constraint, min_pulse_width, sequencer, time_segment, Edges, SegmentTiming, Sequencer};
 use super::library::Library;
@@ -10,9 +11,9 @@ use anyhow::{bail, Context, Result};
 
 // flip-flops
 
-/// Max-delay: tpd <= Tc - (tpcq + tsetup + tskew).
-pub fn flip_flop_setup_slack(period: f64, tpcq: f64, tsetup: f64, tskew: f64, tpd: f64) -> f64 {
-    period - (tpcq + tsetup + tskew) - tpd
+/// Max-delay: tpd <= Tc - (tpcq + c + tsetup + tskew), c the launching flip-flop's pushout.
+pub fn flip_flop_setup_slack(period: f64, tpcq: f64, pushout: f64, tsetup: f64, tskew: f64, tpd: f64) -> f64 {
+    period - (tpcq + pushout + tsetup + tskew) - tpd
 }
 
 /// Min-delay: tcd >= thold - tccq + tskew.
@@ -239,6 +240,22 @@ pub fn contour_pick(contour: impl Fn(f64) -> Result<(f64, f64)>, available: f64)
 
 // a whole path
 
+/// The pushout charged to a launching flip-flop.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Charge {
+    /// c by Q's edge, which is the launching flip-flop's D edge captured at setup
+    pub pushout: Edges,
+    /// the launching flip-flop's D slew by its D edge, at which c is looked up
+    pub d_slew: Edges,
+    /// whether the path gives that D slew (`d_slew`), rather than taking the capturing D slews
+    pub given: bool,
+}
+
+/// The pushout of the worse edge, the one with the least max-delay slack (D rise on a tie).
+pub fn charge_taken(slack: Edges, charge: Edges) -> f64 {
+    charge.get(slack.rise <= slack.fall)
+}
+
 /// Setup and hold of the capturing element, by D's edge, at the path's clock slew and its
 /// own D slews.
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -259,6 +276,8 @@ pub struct SegmentResult {
     pub tcd: f64,
     /// a launching latch's D to Q, by Q's edge, at the D slew the path gives it
     pub data_to_q: Option<Edges>,
+    /// a launching flip-flop's pushout, charged in the max-delay rows
+    pub charge: Option<Charge>,
     /// the max-delay row by D's edge (flip-flop and pulsed paths)
     pub setup_slack: Option<Edges>,
     /// the min-delay row by D's edge
@@ -283,6 +302,17 @@ impl SegmentResult {
     /// The launching latch's D to Q on the chain that ends in this D edge.
     pub fn data_to_q_for(&self, d_rising: bool) -> Option<f64> {
         self.data_to_q.map(|dq| dq.get(d_rising != self.timing.inverting))
+    }
+
+    /// The pushout charged on the chain that ends in this D edge; none for a latch launch.
+    pub fn charge_for(&self, d_rising: bool) -> f64 {
+        self.charge.map_or(0.0, |c| c.pushout.get(d_rising != self.timing.inverting))
+    }
+
+    /// The arrival at D with the launching flip-flop's pushout, as the SDF's IOPATH maximum
+    /// gives it, by D's edge.
+    pub fn charged_arrival(&self) -> Edges {
+        by_edge(|d| self.arrival.get(d) + self.charge_for(d))
     }
 }
 
@@ -342,6 +372,14 @@ impl PathTiming {
         self.segments.iter().filter_map(|s| s.borrow.map(|b| b.slack)).reduce(f64::min)
     }
 
+    /// The max-delay slack that the launching flip-flop's pushout takes: c of the worse edge.
+    /// None where no flip-flop launches.
+    pub fn charge_taken(&self) -> Option<f64> {
+        let segment = &self.segments[0];
+        segment.charge?;
+        Some(charge_taken(segment.setup_slack?, by_edge(|d| segment.charge_for(d))))
+    }
+
     /// Every row holds.
     pub fn passes(&self) -> bool {
         self.setup_slack >= 0.0 && self.hold_slack >= 0.0 && self.borrow_slack().is_none_or(|s| s >= 0.0) && self.pulse_rows.iter().all(|r| r.slack >= 0.0)
@@ -376,12 +414,26 @@ fn base(timing: SegmentTiming, constraints: Constraints) -> SegmentResult {
         timing,
         constraints,
         data_to_q: None,
+        charge: None,
         setup_slack: None,
         hold_slack: Edges::default(),
         borrow: None,
         borrows: Vec::new(),
         least_nonoverlap: None,
     }
+}
+
+/// The pushout of the launching flip-flop by Q's edge, at the path's clock slew and the D slew
+/// the path gives it, or else the capturing D slew of the same edge.
+fn launch_charge(library: &Library, launch: &Sequencer, given: Option<f64>, timing: &SegmentTiming, clock_slew: f64, label: &str) -> Result<Charge> {
+    let d_slew = given.map_or(timing.data_slew, |slew| Edges::new(slew, slew));
+    let at = |rising: bool| {
+        let edge = if rising { "rise" } else { "fall" };
+        library
+            .pushout(&launch.cell.name, &launch.data_pin, edge, clock_slew, d_slew.get(rising))
+            .with_context(|| format!("{label}, launching flip-flop's charge for Q {edge}"))
+    };
+    Ok(Charge { pushout: Edges::new(at(true)?, at(false)?), d_slew, given: given.is_some() })
 }
 
 fn by_edge(f: impl Fn(bool) -> f64) -> Edges {
@@ -485,13 +537,16 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
     match path.scheme {
         Scheme::FlipFlops => {
             let (here, timing, constraints) = timed.pop().expect("one segment");
-            let capture = &elements[0].1;
+            let (launch, capture) = &elements[0];
+            let charge = launch_charge(library, launch, path.segments[0].launch.d_slew, &timing, clock_slew, &here)?;
             let mut segment = base(timing, constraints);
+            segment.charge = Some(charge);
             let setup = constraints.setup;
             let hold = constraints.hold;
             let tcq = segment.timing.launch_delay;
             let tpd = segment.timing.stage_delay;
-            let setup_at = |tc: f64| by_edge(|d| flip_flop_setup_slack(tc, tcq.get(d), setup.get(d), skew, tpd.get(d)));
+            let c = by_edge(|d| segment.charge_for(d));
+            let setup_at = |tc: f64| by_edge(|d| flip_flop_setup_slack(tc, tcq.get(d), c.get(d), setup.get(d), skew, tpd.get(d)));
             segment.setup_slack = Some(setup_at(period));
             segment.hold_slack = by_edge(|d| flip_flop_hold_slack(hold.get(d), tcq.get(d), skew, tpd.get(d)));
             let least = least_period(0.0, period, |tc| setup_at(tc).min() >= 0.0)?;
@@ -516,8 +571,8 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                             available_hold: available,
                             independent: (setup.get(rising), hold.get(rising)),
                             chosen,
-                            setup_slack: flip_flop_setup_slack(period, tcq.get(rising), chosen.setup, skew, tpd.get(rising)),
-                            period: tcq.get(rising) + chosen.setup + skew + tpd.get(rising),
+                            setup_slack: flip_flop_setup_slack(period, tcq.get(rising), c.get(rising), chosen.setup, skew, tpd.get(rising)),
+                            period: tcq.get(rising) + c.get(rising) + chosen.setup + skew + tpd.get(rising),
                         }),
                         None => missing = Some((edge, available)),
                     }
@@ -678,9 +733,39 @@ mod tests {
     #[test]
     fn flip_flop_setup_row() {
         // 750 - (160 + 40 + 20) - 400 = 130 ps
-        assert!(near(flip_flop_setup_slack(750.0 * PS, 160.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS), 130.0 * PS));
+        assert!(near(flip_flop_setup_slack(750.0 * PS, 160.0 * PS, 0.0, 40.0 * PS, 20.0 * PS, 400.0 * PS), 130.0 * PS));
         // a stage delay 0.1 ps past the 530 ps the row allows
-        assert!(near(flip_flop_setup_slack(750.0 * PS, 160.0 * PS, 40.0 * PS, 20.0 * PS, 530.1 * PS), -0.1 * PS));
+        assert!(near(flip_flop_setup_slack(750.0 * PS, 160.0 * PS, 0.0, 40.0 * PS, 20.0 * PS, 530.1 * PS), -0.1 * PS));
+    }
+
+    #[test]
+    fn a_chain_of_like_stages_charges_the_pushout() {
+        // Three like stages, Tc 1000, tpcq 300, tsetup 100, tskew 0, tpd 600 ps: with the
+        // Liberty's clock-to-Q each row is exactly met.
+        let (tc, tpcq, c, tsetup, tpd) = (1000.0 * PS, 300.0 * PS, 8.0 * PS, 100.0 * PS, 600.0 * PS);
+        assert!(near(flip_flop_setup_slack(tc, tpcq, 0.0, tsetup, 0.0, tpd), 0.0));
+        // The first flip-flop's D settled early, so it launches at tpcq. Its data reach the
+        // second at its setup exactly, so the second launches c late, and the third captures
+        // 8 ps after its setup. The charged row gives each stage that -8 ps.
+        let launches = [tpcq, tpcq + c, tpcq + c];
+        let at_capture: Vec<f64> = launches.iter().map(|launch| launch + tpd - (tc - tsetup)).collect();
+        assert!(near(at_capture[0], 0.0) && near(at_capture[1], 8.0 * PS) && near(at_capture[2], 8.0 * PS));
+        assert!(near(flip_flop_setup_slack(tc, tpcq, c, tsetup, 0.0, tpd), -8.0 * PS));
+        // the least period grows by c, and 0.1 ps less fails
+        let least = least_period(0.0, tc, |period| flip_flop_setup_slack(period, tpcq, c, tsetup, 0.0, tpd) >= 0.0).unwrap();
+        assert!(near(least, 1008.0 * PS), "{least:e}");
+        assert!(flip_flop_setup_slack(least - 0.1 * PS, tpcq, c, tsetup, 0.0, tpd) < 0.0);
+    }
+
+    #[test]
+    fn the_charge_taken_is_that_of_the_worse_edge() {
+        let charge = Edges::new(8.0 * PS, 6.0 * PS);
+        assert_eq!(charge_taken(Edges::new(-5.0 * PS, 20.0 * PS), charge), 8.0 * PS);
+        assert_eq!(charge_taken(Edges::new(20.0 * PS, -5.0 * PS), charge), 6.0 * PS);
+        // the same slacks against the other charge order
+        let swapped = Edges::new(6.0 * PS, 8.0 * PS);
+        assert_eq!(charge_taken(Edges::new(-5.0 * PS, 20.0 * PS), swapped), 6.0 * PS);
+        assert_eq!(charge_taken(Edges::new(20.0 * PS, -5.0 * PS), swapped), 8.0 * PS);
     }
 
     #[test]
@@ -799,7 +884,7 @@ mod tests {
     #[test]
     fn least_period_by_bisection() {
         // a flip-flop path: 160 + 40 + 20 + 400 = 620 ps
-        let least = least_period(0.0, 750.0 * PS, |tc| flip_flop_setup_slack(tc, 160.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS) >= 0.0).unwrap();
+        let least = least_period(0.0, 750.0 * PS, |tc| flip_flop_setup_slack(tc, 160.0 * PS, 0.0, 40.0 * PS, 20.0 * PS, 400.0 * PS) >= 0.0).unwrap();
         assert!(near(least, 620.0 * PS), "{least:e}");
         // starting below it
         let least = least_period(0.0, 100.0 * PS, |tc| tc >= 620.0 * PS).unwrap();

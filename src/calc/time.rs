@@ -2,7 +2,7 @@
 //! every stage and row, and the figures that direct runs and the SDF writer take.
 
 use super::dcalc::Edges;
-use super::library::Library;
+use super::library::{Library, PushoutSource};
 use super::path::{PathDesc, Scheme};
 use super::sdf::{instance_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
 use super::search::{time_path, PathTiming, PickOutcome};
@@ -15,7 +15,9 @@ use std::path::{Path, PathBuf};
 pub struct PathFigures {
     pub name: String,
     /// at the first segment's capturing D, from the launching clock edge's 50 % point, by D's
-    /// edge (in a two-phase loop, at the loop's steady state)
+    /// edge (in a two-phase loop, at the loop's steady state). A launching flip-flop sends at
+    /// its Liberty clock-to-Q here, without the pushout, as it does in a direct run whose D
+    /// settles long before the clock.
     pub arrival_rise: f64,
     pub arrival_fall: f64,
     pub least_period: f64,
@@ -52,19 +54,21 @@ impl PathTiming {
     /// The path's SDF: every instance's IOPATH values, named as in its netlist, and the setup
     /// and hold the path is timed with (the contour pick's pair where it was made, the
     /// independent pair otherwise). A clock-to-Q IOPATH carries tccq as its minimum and each
-    /// edge's own delay as its maximum; a stage carries its one delay of each edge as both.
+    /// edge's own delay as its maximum, with a launching flip-flop's pushout added to the
+    /// maximum; a stage carries its one delay of each edge as both.
     pub fn sdf_design(&self, timescale: TimeScale) -> SdfDesign {
         let path = &self.path;
         let names = instance_names(path);
         let mut instances: Vec<SdfInstance> = Vec::new();
         for (k, segment) in self.segments.iter().enumerate() {
             let timing = &segment.timing;
+            let charge = segment.charge.map_or(Edges::default(), |c| c.pushout);
             let mut iopaths = vec![IoPath {
                 input: timing.launch.clock_pin.clone(),
                 input_edge: Some(SdfEdge::Posedge),
                 output: timing.launch.output.clone(),
-                rise: (segment.tccq, timing.launch.delay.rise),
-                fall: (segment.tccq, timing.launch.delay.fall),
+                rise: (segment.tccq, timing.launch.delay.rise + charge.rise),
+                fall: (segment.tccq, timing.launch.delay.fall + charge.fall),
             }];
             if let Some(dq) = segment.data_to_q {
                 iopaths.push(IoPath {
@@ -211,12 +215,20 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         let smaller = if q_rise >= q_fall { "Q fall" } else { "Q rise" };
         let _ = writeln!(out, "| tpcq, the larger clock-to-Q | {larger} | {} |", ps(segment.tpcq));
         let _ = writeln!(out, "| tccq, the smaller clock-to-Q | {smaller} | {} |", ps(segment.tccq));
+        if let Some(charge) = segment.charge {
+            let slew = if charge.given { "the d_slew the path gives" } else { "the capturing D slews, as in a pipeline of like segments" };
+            let _ = writeln!(out, "| D slew of the launching flip-flop, from {slew} | {} | |", pair(charge.d_slew, 1e12));
+            let _ = writeln!(out, "| c, the launching flip-flop's pushout at setup, by its D edge (Q's edge) | {} | |", pair(charge.pushout, 1e12));
+        }
         if let Some(dq) = segment.data_to_q {
             let _ = writeln!(out, "| tpdq and tcdq, D to Q of the launching latch | {} | {} and {} |", pair(dq, 1e12), ps(dq.max()), ps(dq.min()));
         }
         let _ = writeln!(out, "| stage delays by D's edge: tpd and tcd | {} | {} and {} |", pair(timing.stage_delay, 1e12), ps(segment.tpd), ps(segment.tcd));
         let _ = writeln!(out, "| D slew | {} | |", pair(timing.data_slew, 1e12));
         let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
+        if segment.charge.is_some() {
+            let _ = writeln!(out, "| arrival at D with the launch charged c, as in the SDF | {} | |", pair(segment.charged_arrival(), 1e12));
+        }
         let _ = writeln!(out, "| clock-to-Q of the chain ending in each D edge | {} | |", pair(timing.launch_delay, 1e12));
         let _ = writeln!(out, "| setup, independent | {} | |", pair(segment.constraints.setup, 1e12));
         let _ = writeln!(out, "| hold, independent | {} | |", pair(segment.constraints.hold, 1e12));
@@ -227,7 +239,7 @@ fn write_path(out: &mut String, timed: &PathTiming) {
     match path.scheme {
         Scheme::FlipFlops => {
             let segment = &timed.segments[0];
-            let _ = writeln!(out, "| max-delay | tpd <= Tc - (tpcq + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+            let _ = writeln!(out, "| max-delay | tpd <= Tc - (tpcq + c + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
             let _ = writeln!(out, "| min-delay | tcd >= thold - tccq + tskew | {} |", edges(segment.hold_slack));
         }
         Scheme::TwoPhase => {
@@ -315,6 +327,13 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             }
         }
     }
+    if let Some(taken) = timed.charge_taken() {
+        let _ = writeln!(
+            out,
+            "\nThe launching flip-flop's pushout takes {} ps of the max-delay slack (c of the worse edge). OpenSTA reading the Liberty alone, whose clock-to-Q is tcq0, reports that much more slack.",
+            ps(taken)
+        );
+    }
     let _ = writeln!(out, "\nThe least period that meets every row is {} ps.", ps(timed.least_period));
     if let Some(pipeline) = timed.pipeline_period {
         let _ = writeln!(
@@ -380,13 +399,20 @@ pub fn report(library: &Library, results: &[Timed]) -> String {
          bounds take the larger setup of the two D edges. Arrivals are from the launching clock edge's 50 % point \
          with the launching element sending on its clock, except in a two-phase loop, where they are those of the \
          loop's steady state at the path's period. A launching latch's output slew is taken from its clock-to-Q \
-         table in every case.\n",
+         table in every case. A launching flip-flop is charged its clock-to-Q at setup in the max-delay rows and the \
+         least period, tpcq + c, with c its pushout from {} at the clock slew and its own D slew. Latch launches \
+         are not charged.\n",
         library.source,
-        library.contour_source.as_deref().unwrap_or("nowhere")
+        library.contour_source.as_deref().unwrap_or("nowhere"),
+        match &library.pushout_source {
+            PushoutSource::Read(file) => file.as_str(),
+            PushoutSource::Unreadable { file, .. } => file.as_str(),
+            PushoutSource::None => "nowhere",
+        }
     );
     let _ = writeln!(
         out,
-        "| path | scheme | Tc ps | max-delay slack ps | min-delay slack ps | borrow slack ps | least period ps | least nonoverlap ps | contour setup slack ps | rows |\n|---|---|---|---|---|---|---|---|---|---|"
+        "| path | scheme | Tc ps | max-delay slack ps | of it taken by the launch pushout ps | min-delay slack ps | borrow slack ps | least period ps | least nonoverlap ps | contour setup slack ps | rows |\n|---|---|---|---|---|---|---|---|---|---|---|"
     );
     for (path, result) in results {
         match result {
@@ -397,11 +423,12 @@ pub fn report(library: &Library, results: &[Timed]) -> String {
                 };
                 let _ = writeln!(
                     out,
-                    "| {} | {} | {} | {} | {} | {} | {} | {} | {contour} | {} |",
+                    "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {contour} | {} |",
                     path.name,
                     path.scheme.name(),
                     ps(path.period),
                     ps(timed.setup_slack),
+                    timed.charge_taken().map_or(String::new(), ps),
                     ps(timed.hold_slack),
                     timed.borrow_slack().map_or(String::new(), ps),
                     ps(timed.least_period),
@@ -410,7 +437,7 @@ pub fn report(library: &Library, results: &[Timed]) -> String {
                 );
             }
             Err(_) => {
-                let _ = writeln!(out, "| {} | {} | {} | | | | | | | not timed |", path.name, path.scheme.name(), ps(path.period));
+                let _ = writeln!(out, "| {} | {} | {} | | | | | | | | not timed |", path.name, path.scheme.name(), ps(path.period));
             }
         }
     }
@@ -428,12 +455,11 @@ pub fn report(library: &Library, results: &[Timed]) -> String {
 pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
     match result {
         Ok(timed) => {
-            let mut line = format!(
-                "{}: max-delay slack {} ps, min-delay slack {} ps",
-                path.name,
-                ps(timed.setup_slack),
-                ps(timed.hold_slack)
-            );
+            let mut line = format!("{}: max-delay slack {} ps", path.name, ps(timed.setup_slack));
+            if let (Some(taken), Some(charge)) = (timed.charge_taken(), timed.segments[0].charge) {
+                let _ = write!(line, " (launch pushout c {} ps for Q rise / fall, {} ps of it taken)", pair(charge.pushout, 1e12), ps(taken));
+            }
+            let _ = write!(line, ", min-delay slack {} ps", ps(timed.hold_slack));
             if let Some(slack) = timed.borrow_slack() {
                 let _ = write!(line, ", borrow slack {} ps", ps(slack));
             }
@@ -454,19 +480,23 @@ pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
 pub struct Arguments {
     pub lib: PathBuf,
     pub contours: PathBuf,
+    /// pushouts.csv beside the contours unless `--pushouts` names another
+    pub pushouts: PathBuf,
     pub paths: Vec<PathBuf>,
 }
 
 impl Arguments {
     pub fn parse(build: &Path, args: &[String]) -> Result<Arguments> {
         let mut lib = crate::output::library_path(build);
-        let mut contours = build.join("lib/tt/contours.csv");
+        let mut contours = crate::output::contours_path(build);
+        let mut pushouts = None;
         let mut paths = Vec::new();
         let mut args = args.iter();
         while let Some(arg) = args.next() {
             match arg.as_str() {
                 "--lib" => lib = args.next().context("--lib needs a file")?.into(),
                 "--contours" => contours = args.next().context("--contours needs a file")?.into(),
+                "--pushouts" => pushouts = Some(PathBuf::from(args.next().context("--pushouts needs a file")?)),
                 other if other.starts_with("--") => bail!("eptick time: unknown option {other}"),
                 other => paths.push(PathBuf::from(other)),
             }
@@ -474,15 +504,21 @@ impl Arguments {
         if paths.is_empty() {
             bail!("eptick time: no path description is given");
         }
-        Ok(Arguments { lib, contours, paths })
+        let pushouts = pushouts.unwrap_or_else(|| pushouts_beside(&contours));
+        Ok(Arguments { lib, contours, pushouts, paths })
     }
+}
+
+/// The pushouts.csv in the folder of a contours.csv, where the library writer puts both.
+pub fn pushouts_beside(contours: &Path) -> PathBuf {
+    contours.with_file_name("pushouts.csv")
 }
 
 /// Reads the library and the path descriptions and times every path. The report covers
 /// every path; a path that cannot be timed is in it with its error.
 pub fn command(build: &Path, args: &[String]) -> Result<(String, Vec<Timed>)> {
     let arguments = Arguments::parse(build, args)?;
-    let library = Library::load(&arguments.lib, &arguments.contours)?;
+    let library = Library::load(&arguments.lib, &arguments.contours, &arguments.pushouts)?;
     let paths = arguments.paths.iter().map(|p| PathDesc::load(p)).collect::<Result<Vec<_>>>()?;
     let results: Vec<Timed> = paths
         .into_iter()
@@ -497,6 +533,7 @@ pub fn command(build: &Path, args: &[String]) -> Result<(String, Vec<Timed>)> {
 
 /// For each timed path, `build/sdf/NAME.sdf` with the Verilog, the SDC and the arrival at the
 /// capturing D in the library's time unit (the later D edge) that tcl/sdf_check.tcl reads.
+/// The arrival carries the launching flip-flop's pushout, as the IOPATH maximum does.
 /// A path that could not be timed gets none, and its error stands in the report.
 pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()> {
     let folder = build.join("sdf");
@@ -510,7 +547,7 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
     for (path, timed) in results {
         let Ok(timing) = timed else { continue };
         let design = timing.sdf_design(scale.clone());
-        let figures = timing.figures();
+        let arrival = timing.segments[0].charged_arrival().max();
         let write = |ext: &str, text: String| -> Result<()> {
             let file = folder.join(format!("{}.{ext}", path.name));
             std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
@@ -519,17 +556,21 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
         write("v", super::sdf::write_verilog(path, &group)?)?;
         write("sdc", super::sdf::write_sdc(path, &scale)?)?;
         write("offpath", super::sdf::write_offpath(path, &group)?)?;
-        write("arrival", format!("{}\n", scale.format(figures.arrival_rise.max(figures.arrival_fall))))?;
+        write("arrival", format!("{}\n", scale.format(arrival)))?;
     }
     Ok(())
 }
 
 #[cfg(test)]
 mod tests {
-    use super::super::library::{parse_library, tests::LIBRARY};
+    use super::super::library::{parse_library, tests::LIBRARY, tests::PUSHOUTS};
     use super::*;
 
     const PS: f64 = 1e-12;
+
+    fn near(a: f64, b: f64) -> bool {
+        (a - b).abs() < 1e-6 * PS
+    }
 
     const CSV: &str = "cell,pin,edge,clock_slew_ps,data_slew_ps,setup_ps,hold_ps,kind
 dff,D,rise,10.0000,10.0000,40.0000,160.0000,visited
@@ -561,6 +602,7 @@ capture = { cell = "dff" }
     fn library() -> Library {
         let mut library = parse_library(LIBRARY, "demo.lib").unwrap();
         library.add_contours(CSV, "demo.csv").unwrap();
+        library.add_pushouts(PUSHOUTS, "demo_pushouts.csv").unwrap();
         library
     }
 
@@ -570,32 +612,116 @@ capture = { cell = "dff" }
         let path = PathDesc::parse(PATH, "test").unwrap();
         let timed = time_path(&library, &path).unwrap();
         let segment = &timed.segments[0];
-        // the rows from the segment's own figures, edge by edge
-        let overhead = |d: bool| segment.launch_for(d) + segment.constraints.setup.get(d) + path.skew + segment.timing.stage_delay.get(d);
+
+        // c by hand, on the 10 ps clock slew's own row of the pushouts, between the data
+        // slews of 10 and 50 ps. The launching flip-flop takes the capturing D slews.
+        let slew = segment.timing.data_slew;
+        assert!([slew.rise, slew.fall].iter().all(|s| *s > 10.0 * PS && *s < 50.0 * PS), "{slew:?}");
+        let c_rise = 7.0 * PS + (slew.rise - 10.0 * PS) / 4.0 * 0.05;
+        let c_fall = 6.0 * PS + (slew.fall - 10.0 * PS) / 4.0 * 0.02;
+        let charge = segment.charge.unwrap();
+        assert!(near(charge.pushout.rise, c_rise) && near(charge.pushout.fall, c_fall) && !charge.given, "{charge:?}");
+
+        // The inverter makes D rise of Q fall, so D rise is charged the launching flip-flop's
+        // D fall pushout, and D fall its D rise pushout.
+        assert!(segment.timing.inverting);
+        let c = Edges::new(c_fall, c_rise);
+        let overhead = |d: bool| segment.launch_for(d) + c.get(d) + segment.constraints.setup.get(d) + path.skew + segment.timing.stage_delay.get(d);
         let expected = (path.period - overhead(true)).min(path.period - overhead(false));
-        assert!((timed.setup_slack - expected).abs() < 1e-6 * PS);
+        assert!(near(timed.setup_slack, expected), "{:e} {expected:e}", timed.setup_slack);
         let least = overhead(true).max(overhead(false));
-        assert!((timed.least_period - least).abs() < 1e-6 * PS, "{:e} {least:e}", timed.least_period);
+        assert!(near(timed.least_period, least), "{:e} {least:e}", timed.least_period);
+        let worse = if path.period - overhead(true) <= path.period - overhead(false) { c.rise } else { c.fall };
+        assert!(near(timed.charge_taken().unwrap(), worse));
         assert!(timed.hold_slack > 0.0);
         let PickOutcome::Picked(pick) = &timed.pick else { panic!("{:?}", timed.pick) };
         for edge in &pick.edges {
             let d = edge.rising;
-            assert!((edge.available_hold - (segment.launch_for(d) + segment.timing.stage_delay.get(d) - path.skew)).abs() < 1e-6 * PS);
+            assert!(near(edge.available_hold, segment.launch_for(d) + segment.timing.stage_delay.get(d) - path.skew));
             assert!(edge.chosen.hold <= edge.available_hold);
+            assert!(near(edge.period, segment.launch_for(d) + c.get(d) + edge.chosen.setup + path.skew + segment.timing.stage_delay.get(d)));
         }
         let figures = timed.figures();
         assert_eq!(figures.contour_period, Some(pick.period));
         assert_eq!((figures.arrival_rise, figures.arrival_fall), (segment.arrival.rise, segment.arrival.fall));
+        let charged = segment.charged_arrival();
+        assert!(near(charged.rise, segment.arrival.rise + c_fall) && near(charged.fall, segment.arrival.fall + c_rise));
 
-        // the SDF values: launch, one stage, capture with four checks
+        // the SDF values: launch, one stage, capture with four checks; the clock-to-Q maximum
+        // carries c of Q's own edge and the minimum stays tccq
         let sdf = timed.sdf_design(TimeScale::from_liberty("1ns").unwrap());
         let names: Vec<&str> = sdf.instances.iter().map(|i| i.name.as_str()).collect();
         assert_eq!(names, ["launch", "stage1_1", "capture"]);
-        assert_eq!(sdf.instances[0].iopaths[0].rise, (segment.tccq, segment.timing.launch.delay.rise));
+        let clock_to_q = &sdf.instances[0].iopaths[0];
+        let delay = segment.timing.launch.delay;
+        assert!(clock_to_q.rise.0 == segment.tccq && near(clock_to_q.rise.1, delay.rise + c_rise), "{clock_to_q:?}");
+        assert!(clock_to_q.fall.0 == segment.tccq && near(clock_to_q.fall.1, delay.fall + c_fall), "{clock_to_q:?}");
         assert_eq!(sdf.instances[2].checks.len(), 4);
 
-        let text = report(&library, &[(path.clone(), Ok(timed))]);
+        let text = report(&library, &[(path.clone(), Ok(timed.clone()))]);
         assert!(text.contains("| short | flip-flops |") && text.contains("### Contour pick"), "{text}");
+        assert!(text.contains("tpd <= Tc - (tpcq + c + tsetup + tskew)") && text.contains("from the capturing D slews"), "{text}");
+        assert!(text.contains(&format!("pushout takes {} ps", ps(worse))), "{text}");
+        let line = summary_line(&path, &Ok(timed));
+        assert!(line.contains(&format!("{} ps of it taken", ps(worse))), "{line}");
+    }
+
+    #[test]
+    fn a_given_launching_d_slew_sets_the_charge() {
+        // 100 ps is a third of the way from 50 to 200 ps: 8.0 ps for D rise, 6.4333 ps for D fall
+        let given = PATH.replace("wire = 1.0e-15 }\n", "wire = 1.0e-15, d_slew = 1.0e-10 }\n");
+        let path = PathDesc::parse(&given, "test").unwrap();
+        let timed = time_path(&library(), &path).unwrap();
+        let charge = timed.segments[0].charge.unwrap();
+        assert!(charge.given && near(charge.pushout.rise, 8.0 * PS) && near(charge.pushout.fall, (6.2 + 0.7 / 3.0) * PS), "{charge:?}");
+        let text = report(&library(), &[(path, Ok(timed))]);
+        assert!(text.contains("from the d_slew the path gives | 100.00 / 100.00 |"), "{text}");
+
+        // past the grid's last data slew
+        let path = PathDesc::parse(&PATH.replace("wire = 1.0e-15 }\n", "wire = 1.0e-15, d_slew = 2.0001e-10 }\n"), "test").unwrap();
+        let error = format!("{:#}", time_path(&library(), &path).unwrap_err());
+        assert!(error.contains("charge for Q rise") && error.contains("not extrapolated"), "{error}");
+    }
+
+    #[test]
+    fn a_flip_flop_launch_without_pushouts_fails_and_a_latch_launch_is_not_charged() {
+        let mut bare = parse_library(LIBRARY, "demo.lib").unwrap();
+        bare.add_contours(CSV, "demo.csv").unwrap();
+        let path = PathDesc::parse(PATH, "test").unwrap();
+        let error = format!("{:#}", time_path(&bare, &path).unwrap_err());
+        assert!(error.contains("no pushouts.csv is read") && error.contains("charge for Q rise"), "{error}");
+        bare.read_pushouts(Path::new("tests/cases/paths/nokit_pushouts.csv")).unwrap();
+        let error = format!("{:#}", time_path(&bare, &path).unwrap_err());
+        assert!(error.contains("nokit_pushouts.csv cannot be read"), "{error}");
+
+        // a pulsed latch launch needs none, and its SDF maximum is its own clock-to-Q
+        let text = LOOP.replace("two-phase", "pulsed").replace("nonoverlap = 5.0e-11", "pulse_width = 1.5e-10");
+        let pulsed = PathDesc::parse(&text[..text.rfind("[[segments]]").unwrap()], "test").unwrap();
+        let timed = time_path(&bare, &pulsed).unwrap();
+        let segment = &timed.segments[0];
+        assert!(segment.charge.is_none() && timed.charge_taken().is_none());
+        assert_eq!(segment.charged_arrival(), segment.arrival);
+        let sdf = timed.sdf_design(TimeScale::from_liberty("1ns").unwrap());
+        let clock_to_q = &sdf.instances[0].iopaths[0];
+        assert_eq!((clock_to_q.rise.1, clock_to_q.fall.1), (segment.timing.launch.delay.rise, segment.timing.launch.delay.fall));
+        assert!(!summary_line(&pulsed, &Ok(timed)).contains("pushout"));
+    }
+
+    #[test]
+    fn the_arrival_file_carries_the_charge() {
+        let folder = std::env::temp_dir().join(format!("eptick-arrival-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let lib = folder.join("demo.lib");
+        std::fs::write(&lib, LIBRARY).unwrap();
+        let path = PathDesc::parse(PATH, "test").unwrap();
+        let timed = time_path(&library(), &path).unwrap();
+        let charged = timed.segments[0].charged_arrival().max();
+        let plain = timed.segments[0].arrival.max();
+        write_sdf_files(&folder, &lib, &[(path, Ok(timed))]).unwrap();
+        let written = std::fs::read_to_string(folder.join("sdf/short.arrival")).unwrap();
+        std::fs::remove_dir_all(&folder).ok();
+        let written: f64 = written.trim().parse().unwrap();
+        assert!((written * 1e-9 - charged).abs() < 1e-6 * 1e-9 && charged - plain > 5.0 * PS, "{written} {charged:e} {plain:e}");
     }
 
     #[test]
@@ -636,6 +762,7 @@ capture = { cell = "dlat" }
         assert!(LIBRARY.contains(from), "{from}");
         let mut library = parse_library(&LIBRARY.replacen(from, to, 1), "demo.lib").unwrap();
         library.add_contours(CSV, "demo.csv").unwrap();
+        library.add_pushouts(PUSHOUTS, "demo_pushouts.csv").unwrap();
         library
     }
 
@@ -763,15 +890,15 @@ capture = { cell = "dlat" }
     #[test]
     fn the_committed_cases_against_the_committed_library() {
         let committed = Path::new("lib/eptick_tt_025C_1v80.lib");
-        let error = format!("{:#}", Library::load(committed, Path::new("tests/cases/paths/nokit_contours.csv")).unwrap_err());
+        let error = format!("{:#}", Library::load(committed, Path::new("tests/cases/paths/nokit_contours.csv"), Path::new("tests/cases/paths/nokit_pushouts.csv")).unwrap_err());
         assert!(error.contains("cannot read"), "{error}");
 
-        // no contours are committed, so the flip-flop paths stop at the contour pick
+        // no contours or pushouts are committed, so the flip-flop paths stop at the charge
         let library = super::super::library::read_library(committed).unwrap();
         for name in ["ff_long", "ff_short", "pulsed", "two_phase_loop"] {
             let path = PathDesc::load(Path::new(&format!("tests/cases/paths/{name}.toml"))).unwrap();
             match (path.scheme, time_path(&library, &path)) {
-                (Scheme::FlipFlops, Err(error)) => assert!(format!("{error:#}").contains("no contours are read"), "{error:#}"),
+                (Scheme::FlipFlops, Err(error)) => assert!(format!("{error:#}").contains("no pushouts.csv is read"), "{error:#}"),
                 (Scheme::FlipFlops, Ok(_)) => panic!("{name} was timed with no contours"),
                 (_, result) => assert!(result.is_ok(), "{name}: {:#}", result.unwrap_err()),
             }
@@ -784,6 +911,13 @@ capture = { cell = "dlat" }
         let args: Vec<String> = ["--lib", "x.lib", "p.toml"].iter().map(|s| s.to_string()).collect();
         let parsed = Arguments::parse(build, &args).unwrap();
         assert_eq!((parsed.lib, parsed.contours), (PathBuf::from("x.lib"), PathBuf::from("b/lib/tt/contours.csv")));
+        assert_eq!(parsed.pushouts, PathBuf::from("b/lib/tt/pushouts.csv"));
+        let strings = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+        let parsed = Arguments::parse(build, &strings(&["--contours", "other/c.csv", "p.toml"])).unwrap();
+        assert_eq!(parsed.pushouts, PathBuf::from("other/pushouts.csv"));
+        let parsed = Arguments::parse(build, &strings(&["--contours", "other/c.csv", "--pushouts", "mine.csv", "p.toml"])).unwrap();
+        assert_eq!(parsed.pushouts, PathBuf::from("mine.csv"));
+        assert!(Arguments::parse(build, &strings(&["p.toml", "--pushouts"])).is_err());
         assert!(Arguments::parse(build, &[]).is_err());
         assert!(Arguments::parse(build, &["--lib".to_string()]).is_err());
         assert!(Arguments::parse(build, &["--slack".to_string(), "p.toml".to_string()]).is_err());

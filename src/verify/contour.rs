@@ -69,7 +69,7 @@ pub struct PathPair {
 /// against the library and contours this build wrote.
 pub fn path_pairs(job: &Job, build: &Path) -> Result<Vec<PathPair>> {
     let Some(paths) = job.contours.as_ref().map(|c| &c.paths).filter(|p| !p.is_empty()) else { return Ok(vec![]) };
-    let library = crate::calc::library::Library::load(&crate::output::library_path(build), &build.join("lib/tt/contours.csv"))?;
+    let library = crate::calc::library::Library::load(&crate::output::library_path(build), &crate::output::contours_path(build), &crate::output::pushouts_path(build))?;
     let mut out = Vec::new();
     for file in paths {
         let path = crate::calc::path::PathDesc::load(file)?;

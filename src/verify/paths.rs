@@ -1110,12 +1110,13 @@ pub fn misses(checked: &[Checked]) -> String {
     out
 }
 
-/// `eptick verify paths [JOB] PATH... [--predicted FILE | --lib FILE [--contours CSV]]`.
+/// `eptick verify paths [JOB] PATH... [--predicted FILE | --lib FILE [--contours CSV] [--pushouts CSV]]`.
 pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     let started = std::time::Instant::now();
     let mut predicted = None;
     let mut lib = None;
     let mut contours = None;
+    let mut pushouts = None;
     let mut plain = Vec::new();
     let mut rest = args.iter();
     while let Some(arg) = rest.next() {
@@ -1123,12 +1124,16 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
             "--predicted" => predicted = Some(rest.next().context("--predicted needs a file")?.clone()),
             "--lib" => lib = Some(PathBuf::from(rest.next().context("--lib needs a file")?)),
             "--contours" => contours = Some(PathBuf::from(rest.next().context("--contours needs a file")?)),
+            "--pushouts" => pushouts = Some(PathBuf::from(rest.next().context("--pushouts needs a file")?)),
             other if other.starts_with("--") => bail!("eptick verify paths: unknown option {other}"),
             _ => plain.push(arg.clone()),
         }
     }
     if contours.is_some() && lib.is_none() {
         bail!("eptick verify paths: --contours needs --lib");
+    }
+    if pushouts.is_some() && lib.is_none() {
+        bail!("eptick verify paths: --pushouts needs --lib");
     }
     // the job is the first argument unless that one is already a path description
     let job = match plain.first() {
@@ -1150,10 +1155,20 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
             (mine, format!("the file {file}"))
         }
         None => {
+            use crate::calc::library::Library;
             let library = match (&lib, &contours) {
-                (Some(lib), Some(contours)) => crate::calc::library::Library::load(lib, contours)?,
-                (Some(lib), None) => crate::calc::library::Library::load_without_contours(lib)?,
-                _ => crate::calc::library::Library::load(&crate::output::library_path(build), &build.join("lib/tt/contours.csv"))?,
+                (Some(lib), Some(contours)) => {
+                    let pushouts = pushouts.clone().unwrap_or_else(|| crate::calc::time::pushouts_beside(contours));
+                    Library::load(lib, contours, &pushouts)?
+                }
+                (Some(lib), None) => {
+                    let mut library = Library::load_without_contours(lib)?;
+                    if let Some(pushouts) = &pushouts {
+                        library.read_pushouts(pushouts)?;
+                    }
+                    library
+                }
+                _ => Library::load(&crate::output::library_path(build), &crate::output::contours_path(build), &crate::output::pushouts_path(build))?,
             };
             (paths.iter().map(|p| calculated(&library, p)).collect::<Result<Vec<_>>>()?, "the calculator".to_string())
         }

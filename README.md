@@ -38,6 +38,7 @@ wrote, and fails if one of them cannot be timed. It writes:
 |---|---|
 | `build/lib/tt/eptick_tt_025C_1v80.lib` | the library, with the kit's cell names |
 | `build/lib/tt/contours.csv` | the contours, visited and interpolated points |
+| `build/lib/tt/pushouts.csv` | each flip-flop's pushout `c` at setup on its setup table's grid, which the calculator charges a launching flip-flop (see "Path timing") |
 | `build/lib/contours/eptick_tt_025C_1v80_contours.lib` | the library with three contour points an arc, tied by `interdependence_id`: the knee (id 1, the only one OpenSTA checks), the least hold at least setup (id 2) and the least setup at least hold (id 3) |
 | `build/models/CELL.json` | each cell's measured model, from which `eptick liberty` rewrites the library without ngspice |
 | `build/reports/characterise.md` | test-point errors, setup by search and by the pushout fit, hold, counts |
@@ -306,8 +307,10 @@ ones.
 ## Path timing
 
 `eptick time PATH...` times the path descriptions in `tests/cases/paths/` against a written
-library and its contours, by default `build/lib/tt/eptick_tt_025C_1v80.lib` and
-`build/lib/tt/contours.csv` under `--build` (`--lib FILE` and `--contours CSV` name others).
+library, its contours and its pushouts, by default `build/lib/tt/eptick_tt_025C_1v80.lib`,
+`build/lib/tt/contours.csv` and `build/lib/tt/pushouts.csv` under `--build`. `--lib FILE`,
+`--contours CSV` and `--pushouts CSV` name others, and without `--pushouts` the
+`pushouts.csv` beside the contours is read.
 A description names the launching and capturing elements, the stages between them with the
 wire on each output net, and the clocking: flip-flops, a two-phase latch loop with its
 nonoverlap, or pulsed latches with the pulse width.
@@ -327,6 +330,32 @@ gives the least period of a pipeline of like segments, where data may pass throu
 while it is open and the whole row holds. A path that needs more than the bound fails. A two-phase loop that inverts carries each edge every other cycle, so
 lateness gained in one cycle is made up in the next, and its max-delay row is held for the
 mean of the two cycles.
+
+A flip-flop's setup is its point of least D-to-Q delay, where clock-to-Q is pushed out by `c`
+past the `tcq0` of the Liberty tables. In a pipeline whose stages all sit at zero slack, each
+flip-flop captures at its setup, so it launches `c` late and the next stage loses `c` of its
+margin. The calculator therefore charges each launching flip-flop its clock-to-Q at setup
+in the max-delay row, `tpd <= Tc - (tpcq + c + tsetup + tskew)`, and so in the least period
+and the contour pick's setup slack and period. The min-delay row keeps `tccq`. The Liberty
+keeps `tcq0`, because that is the clock-to-Q signoff simulates, so OpenSTA with the Liberty
+alone misses the charge. The report gives `c` of both edges and the slack the charge takes,
+which is `c` of the worse edge, and so does the line printed for each path.
+
+`c` comes from `pushouts.csv`, which the library writer puts beside `contours.csv` from the
+models of the cells it writes whole. It has one row for each flip-flop, D pin, D edge and
+slew pair of the setup table's grid, with `c` in picoseconds as the model's
+`ConstraintPoint.pushout` gives it. The calculator interpolates `c` bilinearly in the path's
+clock slew and the launching flip-flop's D slew, for the D edge that becomes the launched
+Q edge (a D flip-flop does not invert, so Q rising is D rising captured). A path description
+may give that D slew as `d_slew` on its launch element, in seconds. Without it we take the
+segment's capturing D slew of the same edge, as in a pipeline of like segments, and the
+report says which it used. For example, in the CI job run from the deck cache of the CI run
+of 237be42, `ff_long` launches Q rising with `c` = 12.72 ps at a D slew of 28.45 ps, which
+takes its max-delay slack from -14.12 ps to -26.84 ps. A slew outside the grid stops the
+path, as it does for the tables. A garbled file, a missing or repeated row and a grid short of
+a pair fail when the library is read, and a file that cannot be read fails each path that a
+flip-flop launches. Latch launches, in the two-phase loop and the pulsed latches, are not
+charged.
 
 Each sequencing element's clock is also held to its `min_pulse_width` at the path's clock
 slew: a flip-flop's clock is high and low for half the period, a two-phase latch's phase is
@@ -360,10 +389,14 @@ holds these runs, each over 6 cycles with windows 1 to 4 judged:
 | the period the contour pick predicts | max-delay | works, or misses (flip-flop paths with a contour pick) |
 
 A figure passes within 10 % of its direct value, and a single run passes when it works exactly
-where the predicted least period says it should. The predictions come from the calculator on
-the library and contours the build wrote, or on the library `--lib FILE` names (then with no
-contours unless `--contours CSV` is given too); `--predicted FILE` takes them from a file such
-as `tests/cases/path_predictions.toml`, for trials. The report is
+where the predicted least period says it should. The launching flip-flop's D settles long
+before its clock in these runs, so it launches at `tcq0`. The predicted arrivals leave the
+charge out for that reason, while the predicted periods of a flip-flop path carry it (see
+"Path timing"), so they are about `c` longer than the runs alone would give. The predictions
+come from the calculator on the library, contours and pushouts the build wrote, or on the
+library `--lib FILE` names (then with no contours unless `--contours CSV` is given too, and
+with the pushouts beside them or those `--pushouts CSV` names); `--predicted FILE` takes them
+from a file such as `tests/cases/path_predictions.toml`, for trials. The report is
 `build/reports/verify_paths.md`, and every missed figure is a `miss:verify_paths:PATH:FIGURE`
 row in `build/reports/misses_verify_paths.txt`. A job lists the figures known to miss
 (`path_misses`, each with its row in `signoff/pending`). The command fails on any other miss,
@@ -375,11 +408,13 @@ and on a listed figure of a path it ran that no longer misses.
 from the Liberty's `time_unit`) with a gate-level netlist `NAME.v`, the clocks as `NAME.sdc`,
 the arcs the timed path never uses as `NAME.offpath`, and the calculator's latest arrival at
 the capturing D as `NAME.arrival`. Each `IOPATH` carries `(min::max)`, with `tccq` as the
-minimum of a clock-to-Q arc, and `TIMINGCHECK` gives `SETUP` and `HOLD` for each D edge at the
-pair the path is timed with (the contour pick's where it was made). `make sdfcheck` has
-OpenSTA read each set (`tcl/sdf_check.tcl`), and fails on any warning or error, on an arc of
-the path that the SDF leaves unannotated (OpenSTA would quietly take the Liberty's value), and
-on an arrival more than 1 ps from the calculator's.
+minimum of a clock-to-Q arc. A launching flip-flop's clock-to-Q maximum is its charged
+clock-to-Q at setup, the table's delay of that Q edge plus its `c`, so OpenSTA's latest
+arrival carries the charge, and `NAME.arrival` carries it too. `TIMINGCHECK` gives `SETUP`
+and `HOLD` for each D edge at the pair the path is timed with (the contour pick's where it
+was made). `make sdfcheck` has OpenSTA read each set (`tcl/sdf_check.tcl`), and fails on any
+warning or error, on an arc of the path that the SDF leaves unannotated (OpenSTA would quietly
+take the Liberty's value), and on an arrival more than 1 ps from the calculator's.
 
 ## Mapping
 
