@@ -47,8 +47,9 @@ pub struct PathDesc {
     /// pulsed only: the width of the clock pulse
     #[serde(default)]
     pub pulse_width: Option<f64>,
-    /// a flip-flop or pulsed-latch path has one segment; a two-phase loop has two, the
-    /// first launched on phase 1 and captured on phase 2, the second back again
+    /// a pulsed-latch path has one segment; a flip-flop path has one, or a chain of several
+    /// in which each capturing flip-flop launches the next segment; a two-phase loop has two,
+    /// the first launched on phase 1 and captured on phase 2, the second back again
     pub segments: Vec<Segment>,
 }
 
@@ -69,8 +70,9 @@ pub struct Element {
     /// farads of wire on the element's Q net (a capturing element's own Q is not timed)
     #[serde(default)]
     pub wire: f64,
-    /// a launching flip-flop's own D slew in seconds, at which its pushout is charged; without
-    /// it the capturing D slew of the same edge stands in, as in a pipeline of like segments
+    /// the first launching flip-flop's own D slew in seconds, at which its pushout is charged;
+    /// without it the capturing D slew of the same edge stands in, as in a pipeline of like
+    /// segments. A later flip-flop of a chain takes the D slew of the segment before.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub d_slew: Option<f64>,
 }
@@ -103,9 +105,8 @@ impl PathDesc {
         time("clock slew", self.clock_slew, f64::MIN_POSITIVE)?;
         let segments = self.segments.len();
         match self.scheme {
-            Scheme::FlipFlops | Scheme::Pulsed if segments != 1 => {
-                bail!("path {name}: a {} path has one segment, not {segments}", self.scheme.name())
-            }
+            Scheme::FlipFlops if segments == 0 => bail!("path {name}: a flip-flop path has at least one segment"),
+            Scheme::Pulsed if segments != 1 => bail!("path {name}: a pulsed path has one segment, not {segments}"),
             Scheme::TwoPhase if segments != 2 => bail!("path {name}: a two-phase loop has two segments, not {segments}"),
             _ => {}
         }
@@ -133,6 +134,16 @@ impl PathDesc {
             let (first, second) = (&self.segments[0], &self.segments[1]);
             if first.capture.cell != second.launch.cell || second.capture.cell != first.launch.cell {
                 bail!("path {name}: the second segment must start at the first one's capturing latch and end at its launching latch");
+            }
+        }
+        if self.scheme == Scheme::FlipFlops {
+            for (k, pair) in self.segments.windows(2).enumerate() {
+                if pair[1].launch.cell != pair[0].capture.cell {
+                    bail!("path {name}: segment {} must start at the flip-flop that captures segment {k}", k + 1);
+                }
+                if pair[1].launch.d_slew.is_some() {
+                    bail!("path {name}: segment {} takes its launching D slew from segment {k}, so it takes no d_slew", k + 1);
+                }
             }
         }
         for (k, segment) in self.segments.iter().enumerate() {
@@ -227,6 +238,37 @@ capture = { cell = "sky130_fd_sc_hd__dlxtp_1" }
         assert_eq!(PathDesc::parse(&given, "test").unwrap().segments[0].launch.d_slew, Some(3.0e-11));
     }
 
+    const CHAIN: &str = r#"
+name = "chain"
+scheme = "flip-flops"
+period = 1.0e-9
+skew = 2.0e-11
+clock_slew = 1.0e-11
+[[segments]]
+launch = { cell = "sky130_fd_sc_hd__dfxtp_1", wire = 1.0e-15, d_slew = 3.0e-11 }
+stages = [{ cell = "sky130_fd_sc_hd__inv_1", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "sky130_fd_sc_hd__dfxtp_1" }
+[[segments]]
+launch = { cell = "sky130_fd_sc_hd__dfxtp_1", wire = 1.0e-15 }
+stages = [{ cell = "sky130_fd_sc_hd__inv_1", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "sky130_fd_sc_hd__dfxtp_1" }
+"#;
+
+    #[test]
+    fn a_chain_of_flip_flops_reads_and_a_broken_one_fails() {
+        let path = PathDesc::parse(CHAIN, "test").unwrap();
+        assert_eq!(path.segments.len(), 2);
+        for (text, says) in [
+            (CHAIN.replacen("launch = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1.0e-15 }", "launch = { cell = \"sky130_fd_sc_hd__dfrtp_1\", wire = 1.0e-15 }", 1), "segment 1 must start at the flip-flop that captures segment 0"),
+            (CHAIN.replacen("launch = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1.0e-15 }", "launch = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1.0e-15, d_slew = 3.0e-11 }", 1), "segment 1 takes its launching D slew from segment 0"),
+            (CHAIN.replace("flip-flops", "pulsed").replace("skew =", "pulse_width = 1.5e-10\nskew =").replace(", d_slew = 3.0e-11", ""), "a pulsed path has one segment, not 2"),
+            (format!("segments = []\n{}", &FLOP[..FLOP.find("[[segments]]").unwrap()]), "at least one segment"),
+        ] {
+            let error = format!("{:#}", PathDesc::parse(&text, "test").unwrap_err());
+            assert!(error.contains(says), "{says:?} not in {error}");
+        }
+    }
+
     #[test]
     fn garbled_and_missing_fields_fail() {
         for (text, says) in [
@@ -266,7 +308,7 @@ capture = { cell = "sky130_fd_sc_hd__dlxtp_1" }
             PathDesc::load(&entry.unwrap().path()).unwrap();
             count += 1;
         }
-        assert_eq!(count, 4);
+        assert_eq!(count, 5);
     }
 
     #[test]

@@ -238,20 +238,48 @@ pub struct SegmentInstances {
 
 /// Names shared by the netlist and the SDF. The first segment runs from `launch` to
 /// `capture`; the second segment of a two-phase loop runs from `capture` back to `launch`.
+/// A chain of flip-flops runs from `launch` through `flop2`, `flop3` and so on to `capture`.
 /// Stage k of segment s is `stage{s}_{k}`, both counted from 1.
 pub fn instance_names(path: &PathDesc) -> Vec<SegmentInstances> {
+    let elements = element_names(path);
     path.segments
         .iter()
         .enumerate()
         .map(|(s, segment)| {
-            let (launch, capture) = if s == 0 { ("launch", "capture") } else { ("capture", "launch") };
+            let (launch, capture) = match path.scheme {
+                Scheme::TwoPhase if s == 1 => (&elements[1], &elements[0]),
+                _ => (&elements[s], &elements[s + 1]),
+            };
             SegmentInstances {
-                launch: launch.to_string(),
+                launch: launch.clone(),
                 stages: (1..=segment.stages.len()).map(|k| format!("stage{}_{k}", s + 1)).collect(),
-                capture: capture.to_string(),
+                capture: capture.clone(),
             }
         })
         .collect()
+}
+
+/// The sequencing elements in the order the data first reach them.
+fn element_names(path: &PathDesc) -> Vec<String> {
+    let count = match path.scheme {
+        Scheme::TwoPhase => 2,
+        Scheme::FlipFlops | Scheme::Pulsed => path.segments.len() + 1,
+    };
+    (0..count)
+        .map(|i| match i {
+            0 => "launch".to_string(),
+            i if i == count - 1 => "capture".to_string(),
+            i => format!("flop{}", i + 1),
+        })
+        .collect()
+}
+
+/// The net on an element's Q: `q` is the netlist's output.
+fn output_net(element: &str) -> String {
+    match element {
+        "capture" => "q".to_string(),
+        other => format!("{other}_q"),
+    }
 }
 
 /// The pins of one Liberty cell, in the library's order.
@@ -329,7 +357,8 @@ fn instance_line(cell: &str, name: &str, pins: &CellPins, signals: &[(String, St
 /// that holds the path's cells. Flip-flops and pulsed latches share one clock input `clk`,
 /// a two-phase loop has `phi1` on `launch` and `phi2` on `capture`. Data input `d` drives the
 /// launching element's D (a two-phase loop has none, because its second segment feeds
-/// `launch`), and output `q` is the Q of `capture`.
+/// `launch`), and output `q` is the Q of `capture`. The Q of any other element is the wire
+/// `NAME_q`.
 pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     let context = || format!("Verilog of path {}", path.name);
     let names = instance_names(path);
@@ -339,12 +368,17 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     };
 
     // sequencing elements
-    let first = &path.segments[0];
+    let element_cells: Vec<&String> = std::iter::once(&path.segments[0].launch.cell)
+        .chain(path.segments.iter().map(|segment| &segment.capture.cell))
+        .take(element_names(path).len())
+        .collect();
     let mut elements = Vec::new();
-    for (name, cell, clock) in [
-        ("launch", &first.launch.cell, if path.scheme == Scheme::TwoPhase { "phi1" } else { "clk" }),
-        ("capture", &first.capture.cell, if path.scheme == Scheme::TwoPhase { "phi2" } else { "clk" }),
-    ] {
+    for (i, (name, cell)) in element_names(path).into_iter().zip(element_cells).enumerate() {
+        let clock = match (path.scheme, i) {
+            (Scheme::TwoPhase, 0) => "phi1",
+            (Scheme::TwoPhase, _) => "phi2",
+            _ => "clk",
+        };
         let pins = cell_pins(library, cell).with_context(context)?;
         if pins.sequential != Some(kind) {
             bail!("{}: {name} cell {cell} is not a {kind_name}, as a {} path needs", context(), path.scheme.name());
@@ -367,8 +401,8 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     let mut lines: Vec<String> = Vec::new();
     let mut segment_ends: Vec<String> = Vec::new();
     for (s, segment) in path.segments.iter().enumerate() {
-        let mut net = if names[s].launch == "capture" { "q".to_string() } else { "launch_q".to_string() };
-        if s == 0 {
+        let mut net = output_net(&names[s].launch);
+        if net != "q" && !wires.contains(&net) {
             wires.push(net.clone());
         }
         for (stage, name) in segment.stages.iter().zip(&names[s].stages) {
@@ -408,16 +442,14 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         segment_ends.push(net);
     }
 
-    // element connections
+    // element connections: each D is the end of the segment that element captures
     let mut element_lines = Vec::new();
     for (name, cell, clock, clock_pin, pins) in &elements {
-        let (data, output) = if *name == "launch" {
-            let data = if path.scheme == Scheme::TwoPhase { segment_ends[1].clone() } else { "d".to_string() };
-            (data, "launch_q".to_string())
-        } else {
-            (segment_ends[0].clone(), "q".to_string())
+        let data = match names.iter().position(|n| n.capture == *name) {
+            Some(s) => segment_ends[s].clone(),
+            None => "d".to_string(),
         };
-        let signals = vec![(clock_pin.clone(), clock.to_string()), ("D".to_string(), data), ("Q".to_string(), output)];
+        let signals = vec![(clock_pin.clone(), clock.to_string()), ("D".to_string(), data), ("Q".to_string(), output_net(name))];
         element_lines.push(instance_line(cell, name, pins, &signals));
     }
 
@@ -442,17 +474,19 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         out.push_str(line);
         out.push('\n');
     }
-    out.push_str(&element_lines[1]);
-    out.push('\n');
+    for line in &element_lines[1..] {
+        out.push_str(line);
+        out.push('\n');
+    }
     out.push_str("endmodule\n");
     Ok(out)
 }
 
 /// The arcs of the netlist that the timed path never uses, one a line as OpenSTA lists an
-/// unannotated arc: every arc from a tied input, and for a single segment the capturing
-/// element's own arcs to Q and the launching element's checks on its D, which the path's
-/// data input drives untimed. tcl/sdf_check.tcl allows these, and no other, to go
-/// unannotated.
+/// unannotated arc: every arc from a tied input, and where the path does not close on itself
+/// the last capturing element's own arcs to Q and the first launching element's checks on its
+/// D, which the path's data input drives untimed. tcl/sdf_check.tcl allows these, and no
+/// other, to go unannotated.
 pub fn write_offpath(path: &PathDesc, library: &Group) -> Result<String> {
     let names = instance_names(path);
     let mut out = format!("# arcs of path {} that the timed path never uses, written by eptick\n", path.name);
@@ -466,12 +500,12 @@ pub fn write_offpath(path: &PathDesc, library: &Group) -> Result<String> {
             }
         }
     }
-    if path.segments.len() == 1 {
-        let first = &path.segments[0];
-        let capture = cell_pins(library, &first.capture.cell)?;
+    if path.scheme != Scheme::TwoPhase {
+        let (first, last) = (&path.segments[0], names.len() - 1);
+        let capture = cell_pins(library, &path.segments[last].capture.cell)?;
         for input in capture.clocks.iter().chain(capture.inputs.iter().filter(|i| capture.sequential == Some("latch") && !capture.clocks.contains(*i))) {
             for output in &capture.outputs {
-                writeln!(out, "delay {}/{input} -> {}/{output}", names[0].capture, names[0].capture).unwrap();
+                writeln!(out, "delay {}/{input} -> {}/{output}", names[last].capture, names[last].capture).unwrap();
             }
         }
         let launch = cell_pins(library, &first.launch.cell)?;
@@ -746,6 +780,42 @@ module short (clk, d, q);
 endmodule
 ";
         assert_eq!(text, expected);
+    }
+
+    #[test]
+    fn a_chain_of_flip_flops_passes_through_each_one() {
+        let second = "[[segments]]\nlaunch = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1.0e-15 }\nstages = [{ cell = \"sky130_fd_sc_hd__inv_1\", pin = \"A\", wire = 1.0e-15 }]\ncapture = { cell = \"sky130_fd_sc_hd__dfxtp_1\" }\n";
+        let path = PathDesc::parse(&format!("{FLOP_PATH}{second}"), "test").unwrap();
+        let names = instance_names(&path);
+        assert_eq!(names[0], SegmentInstances { launch: "launch".into(), stages: vec!["stage1_1".into(), "stage1_2".into()], capture: "flop2".into() });
+        assert_eq!(names[1], SegmentInstances { launch: "flop2".into(), stages: vec!["stage2_1".into()], capture: "capture".into() });
+
+        let text = write_verilog(&path, &library()).unwrap();
+        let expected = "// path short (flip-flops), written by eptick
+module short (clk, d, q);
+  input clk;
+  input d;
+  output q;
+  wire launch_q;
+  wire stage1_1_y;
+  wire stage1_2_y;
+  wire flop2_q;
+  wire stage2_1_y;
+
+  sky130_fd_sc_hd__dfxtp_1 launch (.CLK(clk), .D(d), .Q(launch_q), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__inv_1 stage1_1 (.A(launch_q), .Y(stage1_1_y), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1));
+  sky130_fd_sc_hd__nand2_1 stage1_2 (.A(1'b1), .B(stage1_1_y), .Y(stage1_2_y), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__inv_1 stage2_1 (.A(flop2_q), .Y(stage2_1_y), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1));
+  sky130_fd_sc_hd__dfxtp_1 flop2 (.CLK(clk), .D(stage1_2_y), .Q(flop2_q), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__dfxtp_1 capture (.CLK(clk), .D(stage2_1_y), .Q(q), .VGND(1'b0), .VPWR(1'b1));
+endmodule
+";
+        assert_eq!(text, expected);
+
+        // flop2 is timed on both sides, so only the ends of the chain and the tie are off the path
+        let offpath = write_offpath(&path, &library()).unwrap();
+        let lines: Vec<&str> = offpath.lines().skip(1).collect();
+        assert_eq!(lines, ["delay stage1_2/A -> stage1_2/Y", "delay capture/CLK -> capture/Q", "setup launch/CLK -> launch/D", "hold launch/CLK -> launch/D"]);
     }
 
     #[test]

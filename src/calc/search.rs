@@ -2,7 +2,8 @@
 //! slack from plain numbers, with time borrowing, the least working period and the
 //! contour pick. `time_path` gathers the numbers of one path from its timed segments and
 //! works every row. A launching flip-flop is charged its clock-to-Q at setup, tpcq plus its
-//! pushout c, because in a pipeline at zero slack it captured its own D at setup.
+//! pushout c, because in a pipeline at zero slack it captured its own D at setup. A chain of
+//! flip-flop segments is worked segment by segment, and its worst row is the path's.
 
 use super::dcalc::{arc_timing, constraint, min_pulse_width, sequencer, time_segment, Edges, SegmentTiming, Sequencer};
 use super::library::Library;
@@ -14,6 +15,45 @@ use anyhow::{bail, Context, Result};
 /// Max-delay: tpd <= Tc - (tpcq + c + tsetup + tskew), c the launching flip-flop's pushout.
 pub fn flip_flop_setup_slack(period: f64, tpcq: f64, pushout: f64, tsetup: f64, tskew: f64, tpd: f64) -> f64 {
     period - (tpcq + pushout + tsetup + tskew) - tpd
+}
+
+/// One segment of a flip-flop chain in plain numbers, each by D's edge at its capturing
+/// flip-flop: the clock-to-Q and pushout of the chain of edges that ends there, the setup, and
+/// the stage delays.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct FlopStage {
+    pub tcq: Edges,
+    pub pushout: Edges,
+    pub setup: Edges,
+    pub tpd: Edges,
+}
+
+/// The charged max-delay row of every segment of a chain, by D's edge.
+pub fn chain_setup_slacks(period: f64, skew: f64, stages: &[FlopStage]) -> Vec<Edges> {
+    stages
+        .iter()
+        .map(|s| by_edge(|d| flip_flop_setup_slack(period, s.tcq.get(d), s.pushout.get(d), s.setup.get(d), skew, s.tpd.get(d))))
+        .collect()
+}
+
+/// The worst row of a chain as (segment, D rising, slack); the earlier segment and D rise on
+/// a tie.
+pub fn worst_row(slacks: &[Edges]) -> Option<(usize, bool, f64)> {
+    let mut worst: Option<(usize, bool, f64)> = None;
+    for (k, slack) in slacks.iter().enumerate() {
+        for rising in [true, false] {
+            let value = slack.get(rising);
+            if worst.is_none_or(|w| value < w.2) {
+                worst = Some((k, rising, value));
+            }
+        }
+    }
+    worst
+}
+
+/// The least period at which every segment's charged max-delay row holds.
+pub fn chain_least_period(skew: f64, start: f64, stages: &[FlopStage]) -> Result<f64> {
+    least_period(0.0, start, |tc| chain_setup_slacks(tc, skew, stages).iter().all(|s| s.min() >= 0.0))
 }
 
 /// Min-delay: tcd >= thold - tccq + tskew.
@@ -240,6 +280,17 @@ pub fn contour_pick(contour: impl Fn(f64) -> Result<(f64, f64)>, available: f64)
 
 // a whole path
 
+/// Where a launching flip-flop's D slew comes from.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum SlewSource {
+    /// the path's `d_slew`
+    Given,
+    /// the segment's own capturing D slews, as in a pipeline of like segments
+    Capturing,
+    /// the capturing D slews of the segment before, in a chain
+    SegmentBefore,
+}
+
 /// The pushout charged to a launching flip-flop.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Charge {
@@ -247,8 +298,9 @@ pub struct Charge {
     pub pushout: Edges,
     /// the launching flip-flop's D slew by its D edge, at which c is looked up
     pub d_slew: Edges,
-    /// whether the path gives that D slew (`d_slew`), rather than taking the capturing D slews
-    pub given: bool,
+    pub from: SlewSource,
+    /// the launching flip-flop's own setup by its D edge, at the clock slew and that D slew
+    pub setup: Edges,
 }
 
 /// The pushout of the worse edge, the one with the least max-delay slack (D rise on a tie).
@@ -372,12 +424,31 @@ impl PathTiming {
         self.segments.iter().filter_map(|s| s.borrow.map(|b| b.slack)).reduce(f64::min)
     }
 
-    /// The max-delay slack that the launching flip-flop's pushout takes: c of the worse edge.
-    /// None where no flip-flop launches.
+    /// The segment and D edge of the worst max-delay row of a flip-flop path.
+    pub fn worst_flop_row(&self) -> Option<(usize, bool)> {
+        if self.path.scheme != Scheme::FlipFlops {
+            return None;
+        }
+        let slacks: Option<Vec<Edges>> = self.segments.iter().map(|s| s.setup_slack).collect();
+        worst_row(&slacks?).map(|(k, rising, _)| (k, rising))
+    }
+
+    /// The max-delay slack that a launching flip-flop's pushout takes: c of the worst row's
+    /// chain. None where no flip-flop launches.
     pub fn charge_taken(&self) -> Option<f64> {
-        let segment = &self.segments[0];
+        let (k, _) = self.worst_flop_row()?;
+        let segment = &self.segments[k];
         segment.charge?;
         Some(charge_taken(segment.setup_slack?, by_edge(|d| segment.charge_for(d))))
+    }
+
+    /// The segment that ends at the netlist's `capture` instance: the last of a flip-flop
+    /// chain, the first otherwise.
+    pub fn endpoint_segment(&self) -> usize {
+        match self.path.scheme {
+            Scheme::FlipFlops => self.segments.len() - 1,
+            _ => 0,
+        }
     }
 
     /// Every row holds.
@@ -423,17 +494,19 @@ fn base(timing: SegmentTiming, constraints: Constraints) -> SegmentResult {
     }
 }
 
-/// The pushout of the launching flip-flop by Q's edge, at the path's clock slew and the D slew
-/// the path gives it, or else the capturing D slew of the same edge.
-fn launch_charge(library: &Library, launch: &Sequencer, given: Option<f64>, timing: &SegmentTiming, clock_slew: f64, label: &str) -> Result<Charge> {
-    let d_slew = given.map_or(timing.data_slew, |slew| Edges::new(slew, slew));
+/// The pushout of the launching flip-flop by Q's edge, at the path's clock slew and its D
+/// slews by D's edge.
+fn launch_charge(library: &Library, launch: &Sequencer, d_slew: Edges, from: SlewSource, clock_slew: f64, label: &str) -> Result<Charge> {
     let at = |rising: bool| {
         let edge = if rising { "rise" } else { "fall" };
         library
             .pushout(&launch.cell.name, &launch.data_pin, edge, clock_slew, d_slew.get(rising))
             .with_context(|| format!("{label}, launching flip-flop's charge for Q {edge}"))
     };
-    Ok(Charge { pushout: Edges::new(at(true)?, at(false)?), d_slew, given: given.is_some() })
+    let pushout = Edges::new(at(true)?, at(false)?);
+    let here = format!("{label}, launching flip-flop {}", launch.cell.name);
+    let setup = Edges::new(constraint(launch.setup, true, clock_slew, d_slew.rise, &here)?, constraint(launch.setup, false, clock_slew, d_slew.fall, &here)?);
+    Ok(Charge { pushout, d_slew, from, setup })
 }
 
 fn by_edge(f: impl Fn(bool) -> f64) -> Edges {
@@ -536,26 +609,40 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
 
     match path.scheme {
         Scheme::FlipFlops => {
-            let (here, timing, constraints) = timed.pop().expect("one segment");
-            let (launch, capture) = &elements[0];
-            let charge = launch_charge(library, launch, path.segments[0].launch.d_slew, &timing, clock_slew, &here)?;
-            let mut segment = base(timing, constraints);
-            segment.charge = Some(charge);
-            let setup = constraints.setup;
-            let hold = constraints.hold;
-            let tcq = segment.timing.launch_delay;
-            let tpd = segment.timing.stage_delay;
-            let c = by_edge(|d| segment.charge_for(d));
-            let setup_at = |tc: f64| by_edge(|d| flip_flop_setup_slack(tc, tcq.get(d), c.get(d), setup.get(d), skew, tpd.get(d)));
-            segment.setup_slack = Some(setup_at(period));
-            segment.hold_slack = by_edge(|d| flip_flop_hold_slack(hold.get(d), tcq.get(d), skew, tpd.get(d)));
-            let least = least_period(0.0, period, |tc| setup_at(tc).min() >= 0.0)?;
+            // each segment's launching flip-flop charged at its own D slew
+            let mut segments: Vec<SegmentResult> = Vec::new();
+            for (k, (here, timing, constraints)) in timed.iter().enumerate() {
+                let (d_slew, from) = match (k, path.segments[k].launch.d_slew) {
+                    (0, Some(slew)) => (Edges::new(slew, slew), SlewSource::Given),
+                    (0, None) => (timing.data_slew, SlewSource::Capturing),
+                    _ => (segments[k - 1].timing.data_slew, SlewSource::SegmentBefore),
+                };
+                let charge = launch_charge(library, &elements[k].0, d_slew, from, clock_slew, here)?;
+                let mut segment = base(timing.clone(), *constraints);
+                segment.charge = Some(charge);
+                let (hold, tcq, tpd) = (constraints.hold, timing.launch_delay, timing.stage_delay);
+                segment.hold_slack = by_edge(|d| flip_flop_hold_slack(hold.get(d), tcq.get(d), skew, tpd.get(d)));
+                segments.push(segment);
+            }
+            let stages: Vec<FlopStage> = segments
+                .iter()
+                .map(|s| FlopStage { tcq: s.timing.launch_delay, pushout: by_edge(|d| s.charge_for(d)), setup: s.constraints.setup, tpd: s.timing.stage_delay })
+                .collect();
+            for (segment, slack) in segments.iter_mut().zip(chain_setup_slacks(period, skew, &stages)) {
+                segment.setup_slack = Some(slack);
+            }
+            let least = chain_least_period(skew, period, &stages)?;
+            let setup_slack = worst_row(&segments.iter().map(|s| s.setup_slack.unwrap()).collect::<Vec<_>>()).expect("at least one segment").2;
+            let hold_slack = segments.iter().map(|s| s.hold_slack.min()).fold(f64::INFINITY, f64::min);
 
             // contour pick
-            let hold_slack = segment.hold_slack.min();
-            let pick = if hold_slack <= 0.0 {
+            let pick = if segments.len() > 1 {
+                PickOutcome::NotPicked("a chain of flip-flops is timed with the independent setup and hold".to_string())
+            } else if hold_slack <= 0.0 {
                 PickOutcome::NotPicked(format!("the path has no hold to spare (min-delay slack {:.2} ps)", hold_slack * 1e12))
             } else {
+                let (here, capture, segment, stage) = (&timed[0].0, &elements[0].1, &segments[0], &stages[0]);
+                let (setup, tcq, c, tpd) = (stage.setup, stage.tcq, stage.pushout, stage.tpd);
                 let mut edges = Vec::new();
                 let mut missing = None;
                 for rising in [true, false] {
@@ -569,7 +656,7 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                         Some(chosen) => edges.push(EdgePick {
                             rising,
                             available_hold: available,
-                            independent: (setup.get(rising), hold.get(rising)),
+                            independent: (setup.get(rising), segment.constraints.hold.get(rising)),
                             chosen,
                             setup_slack: flip_flop_setup_slack(period, tcq.get(rising), c.get(rising), chosen.setup, skew, tpd.get(rising)),
                             period: tcq.get(rising) + c.get(rising) + chosen.setup + skew + tpd.get(rising),
@@ -589,8 +676,7 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                     }
                 }
             };
-            let setup_slack = segment.setup_slack.unwrap().min();
-            Ok(PathTiming { path: path.clone(), segments: vec![segment], loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None, pipeline_period: None, pulse_rows: Vec::new() })
+            Ok(PathTiming { path: path.clone(), segments, loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None, pipeline_period: None, pulse_rows: Vec::new() })
         }
 
         Scheme::TwoPhase => {
@@ -755,6 +841,42 @@ mod tests {
         let least = least_period(0.0, tc, |period| flip_flop_setup_slack(period, tpcq, c, tsetup, 0.0, tpd) >= 0.0).unwrap();
         assert!(near(least, 1008.0 * PS), "{least:e}");
         assert!(flip_flop_setup_slack(least - 0.1 * PS, tpcq, c, tsetup, 0.0, tpd) < 0.0);
+    }
+
+    #[test]
+    fn a_chain_is_held_to_its_worst_segment() {
+        // Tc 400 ps, tskew 20 ps; by D edge tcq 180 / 160, c 10 / 8, setup 50 / 90 ps, so the
+        // overhead before the stages is 260 / 278 ps. Stage delays: A 100 / 40, B 130 / 60,
+        // C 110 / 95 ps, giving slacks A 40 / 82, B 10 / 62, C 30 / 27 ps.
+        let ps = |rise: f64, fall: f64| Edges::new(rise * PS, fall * PS);
+        let stage = |tpd: Edges| FlopStage { tcq: ps(180.0, 160.0), pushout: ps(10.0, 8.0), setup: ps(50.0, 90.0), tpd };
+        let (a, b, c) = (stage(ps(100.0, 40.0)), stage(ps(130.0, 60.0)), stage(ps(110.0, 95.0)));
+        let slacks = chain_setup_slacks(400.0 * PS, 20.0 * PS, &[a, b, c]);
+        for (got, (rise, fall)) in slacks.iter().zip([(40.0, 82.0), (10.0, 62.0), (30.0, 27.0)]) {
+            assert!(near(got.rise, rise * PS) && near(got.fall, fall * PS), "{got:?}");
+        }
+
+        // B's D rise is the worst row wherever B stands
+        for (order, at) in [([b, c, a], 0), ([a, c, b], 2)] {
+            let (k, rising, slack) = worst_row(&chain_setup_slacks(400.0 * PS, 20.0 * PS, &order)).unwrap();
+            assert!(k == at && rising && near(slack, 10.0 * PS), "{k} {rising} {slack:e}");
+            // B's overhead sets the least period, 390 ps, and 0.1 ps less fails its row
+            let least = chain_least_period(20.0 * PS, 400.0 * PS, &order).unwrap();
+            assert!(near(least, 390.0 * PS), "{least:e}");
+            assert!(chain_setup_slacks(least - 0.1 * PS, 20.0 * PS, &order)[at].rise < 0.0);
+        }
+
+        // without B, C's D fall is the worst row, 27 ps, in either order, and the least period is 373 ps
+        for (order, at) in [([a, c], 1), ([c, a], 0)] {
+            let slacks = chain_setup_slacks(400.0 * PS, 20.0 * PS, &order);
+            let (k, rising, slack) = worst_row(&slacks).unwrap();
+            assert!(k == at && !rising && near(slack, 27.0 * PS), "{k} {rising} {slack:e}");
+            assert!(near(chain_least_period(20.0 * PS, 400.0 * PS, &order).unwrap(), 373.0 * PS));
+        }
+
+        // ties go to the earlier segment and to D rise; no segment, no row
+        assert_eq!(worst_row(&[ps(5.0, 5.0), ps(5.0, 9.0)]).map(|w| (w.0, w.1)), Some((0, true)));
+        assert_eq!(worst_row(&[]), None);
     }
 
     #[test]

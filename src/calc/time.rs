@@ -5,7 +5,7 @@ use super::dcalc::Edges;
 use super::library::{Library, PushoutSource};
 use super::path::{PathDesc, Scheme};
 use super::sdf::{instance_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
-use super::search::{time_path, PathTiming, PickOutcome};
+use super::search::{time_path, PathTiming, PickOutcome, SlewSource};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -16,8 +16,8 @@ pub struct PathFigures {
     pub name: String,
     /// at the first segment's capturing D, from the launching clock edge's 50 % point, by D's
     /// edge (in a two-phase loop, at the loop's steady state). A launching flip-flop sends at
-    /// its Liberty clock-to-Q here, without the pushout, as it does in a direct run whose D
-    /// settles long before the clock.
+    /// its clock-to-Q at setup here, tpcq + c, as it does in a direct run whose D changes at
+    /// its setup.
     pub arrival_rise: f64,
     pub arrival_fall: f64,
     pub least_period: f64,
@@ -29,7 +29,7 @@ pub struct PathFigures {
 
 impl PathTiming {
     pub fn figures(&self) -> PathFigures {
-        let arrival = self.segments[0].arrival;
+        let arrival = self.segments[0].charged_arrival();
         PathFigures {
             name: self.path.name.clone(),
             arrival_rise: arrival.rise,
@@ -216,8 +216,13 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         let _ = writeln!(out, "| tpcq, the larger clock-to-Q | {larger} | {} |", ps(segment.tpcq));
         let _ = writeln!(out, "| tccq, the smaller clock-to-Q | {smaller} | {} |", ps(segment.tccq));
         if let Some(charge) = segment.charge {
-            let slew = if charge.given { "the d_slew the path gives" } else { "the capturing D slews, as in a pipeline of like segments" };
+            let slew = match charge.from {
+                SlewSource::Given => "the d_slew the path gives",
+                SlewSource::Capturing => "the capturing D slews, as in a pipeline of like segments",
+                SlewSource::SegmentBefore => "the capturing D slews of the segment before",
+            };
             let _ = writeln!(out, "| D slew of the launching flip-flop, from {slew} | {} | |", pair(charge.d_slew, 1e12));
+            let _ = writeln!(out, "| setup of the launching flip-flop at that D slew | {} | |", pair(charge.setup, 1e12));
             let _ = writeln!(out, "| c, the launching flip-flop's pushout at setup, by its D edge (Q's edge) | {} | |", pair(charge.pushout, 1e12));
         }
         if let Some(dq) = segment.data_to_q {
@@ -238,9 +243,15 @@ fn write_path(out: &mut String, timed: &PathTiming) {
     let edges = |values: Edges| format!("{} | {}", ps(values.rise), ps(values.fall));
     match path.scheme {
         Scheme::FlipFlops => {
-            let segment = &timed.segments[0];
-            let _ = writeln!(out, "| max-delay | tpd <= Tc - (tpcq + c + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
-            let _ = writeln!(out, "| min-delay | tcd >= thold - tccq + tskew | {} |", edges(segment.hold_slack));
+            let chain = timed.segments.len() > 1;
+            for (k, segment) in timed.segments.iter().enumerate() {
+                let which = if chain { format!(", segment {k}") } else { String::new() };
+                let _ = writeln!(out, "| max-delay{which} | tpd <= Tc - (tpcq + c + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+            }
+            for (k, segment) in timed.segments.iter().enumerate() {
+                let which = if chain { format!(", segment {k}") } else { String::new() };
+                let _ = writeln!(out, "| min-delay{which} | tcd >= thold - tccq + tskew | {} |", edges(segment.hold_slack));
+            }
         }
         Scheme::TwoPhase => {
             let _ = writeln!(
@@ -327,10 +338,11 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             }
         }
     }
-    if let Some(taken) = timed.charge_taken() {
+    if let (Some(taken), Some((k, _))) = (timed.charge_taken(), timed.worst_flop_row()) {
+        let whose = if timed.segments.len() > 1 { format!("Segment {k}'s launching flip-flop") } else { "The launching flip-flop".to_string() };
         let _ = writeln!(
             out,
-            "\nThe launching flip-flop's pushout takes {} ps of the max-delay slack (c of the worse edge). OpenSTA reading the Liberty alone, whose clock-to-Q is tcq0, reports that much more slack.",
+            "\n{whose}'s pushout takes {} ps of the max-delay slack (c of the worse edge). OpenSTA reading the Liberty alone, whose clock-to-Q is tcq0, reports that much more slack.",
             ps(taken)
         );
     }
@@ -401,7 +413,9 @@ pub fn report(library: &Library, results: &[Timed]) -> String {
          loop's steady state at the path's period. A launching latch's output slew is taken from its clock-to-Q \
          table in every case. A launching flip-flop is charged its clock-to-Q at setup in the max-delay rows and the \
          least period, tpcq + c, with c its pushout from {} at the clock slew and its own D slew. Latch launches \
-         are not charged.\n",
+         are not charged. In a chain of flip-flop segments each capturing flip-flop launches the next segment, \
+         charged at the D slews of the segment before, each segment's rows are worked on their own, and the worst \
+         row is the path's.\n",
         library.source,
         library.contour_source.as_deref().unwrap_or("nowhere"),
         match &library.pushout_source {
@@ -456,7 +470,8 @@ pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
     match result {
         Ok(timed) => {
             let mut line = format!("{}: max-delay slack {} ps", path.name, ps(timed.setup_slack));
-            if let (Some(taken), Some(charge)) = (timed.charge_taken(), timed.segments[0].charge) {
+            let charge = timed.worst_flop_row().and_then(|(k, _)| timed.segments[k].charge);
+            if let (Some(taken), Some(charge)) = (timed.charge_taken(), charge) {
                 let _ = write!(line, " (launch pushout c {} ps for Q rise / fall, {} ps of it taken)", pair(charge.pushout, 1e12), ps(taken));
             }
             let _ = write!(line, ", min-delay slack {} ps", ps(timed.hold_slack));
@@ -532,7 +547,8 @@ pub fn command(build: &Path, args: &[String]) -> Result<(String, Vec<Timed>)> {
 }
 
 /// For each timed path, `build/sdf/NAME.sdf` with the Verilog, the SDC and the arrival at the
-/// capturing D in the library's time unit (the later D edge) that tcl/sdf_check.tcl reads.
+/// D of the netlist's `capture` instance in the library's time unit (the later D edge) that
+/// tcl/sdf_check.tcl reads.
 /// The arrival carries the launching flip-flop's pushout, as the IOPATH maximum does.
 /// A path that could not be timed gets none, and its error stands in the report.
 pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()> {
@@ -547,7 +563,7 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
     for (path, timed) in results {
         let Ok(timing) = timed else { continue };
         let design = timing.sdf_design(scale.clone());
-        let arrival = timing.segments[0].charged_arrival().max();
+        let arrival = timing.segments[timing.endpoint_segment()].charged_arrival().max();
         let write = |ext: &str, text: String| -> Result<()> {
             let file = folder.join(format!("{}.{ext}", path.name));
             std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
@@ -620,7 +636,9 @@ capture = { cell = "dff" }
         let c_rise = 7.0 * PS + (slew.rise - 10.0 * PS) / 4.0 * 0.05;
         let c_fall = 6.0 * PS + (slew.fall - 10.0 * PS) / 4.0 * 0.02;
         let charge = segment.charge.unwrap();
-        assert!(near(charge.pushout.rise, c_rise) && near(charge.pushout.fall, c_fall) && !charge.given, "{charge:?}");
+        assert!(near(charge.pushout.rise, c_rise) && near(charge.pushout.fall, c_fall) && charge.from == SlewSource::Capturing, "{charge:?}");
+        // the launching flip-flop is the capturing cell at the same D slews, so its setup is the capture's
+        assert_eq!(charge.setup, segment.constraints.setup);
 
         // The inverter makes D rise of Q fall, so D rise is charged the launching flip-flop's
         // D fall pushout, and D fall its D rise pushout.
@@ -643,8 +661,8 @@ capture = { cell = "dff" }
         }
         let figures = timed.figures();
         assert_eq!(figures.contour_period, Some(pick.period));
-        assert_eq!((figures.arrival_rise, figures.arrival_fall), (segment.arrival.rise, segment.arrival.fall));
         let charged = segment.charged_arrival();
+        assert_eq!((figures.arrival_rise, figures.arrival_fall), (charged.rise, charged.fall));
         assert!(near(charged.rise, segment.arrival.rise + c_fall) && near(charged.fall, segment.arrival.fall + c_rise));
 
         // the SDF values: launch, one stage, capture with four checks; the clock-to-Q maximum
@@ -673,7 +691,7 @@ capture = { cell = "dff" }
         let path = PathDesc::parse(&given, "test").unwrap();
         let timed = time_path(&library(), &path).unwrap();
         let charge = timed.segments[0].charge.unwrap();
-        assert!(charge.given && near(charge.pushout.rise, 8.0 * PS) && near(charge.pushout.fall, (6.2 + 0.7 / 3.0) * PS), "{charge:?}");
+        assert!(charge.from == SlewSource::Given && near(charge.pushout.rise, 8.0 * PS) && near(charge.pushout.fall, (6.2 + 0.7 / 3.0) * PS), "{charge:?}");
         let text = report(&library(), &[(path, Ok(timed))]);
         assert!(text.contains("from the d_slew the path gives | 100.00 / 100.00 |"), "{text}");
 
@@ -681,6 +699,77 @@ capture = { cell = "dff" }
         let path = PathDesc::parse(&PATH.replace("wire = 1.0e-15 }\n", "wire = 1.0e-15, d_slew = 2.0001e-10 }\n"), "test").unwrap();
         let error = format!("{:#}", time_path(&library(), &path).unwrap_err());
         assert!(error.contains("charge for Q rise") && error.contains("not extrapolated"), "{error}");
+    }
+
+    const CHAIN: &str = r#"
+name = "chain"
+scheme = "flip-flops"
+period = 1.0e-9
+skew = 2.0e-11
+clock_slew = 1.0e-11
+[[segments]]
+launch = { cell = "dff", wire = 1.0e-15 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dff" }
+[[segments]]
+launch = { cell = "dff", wire = 2.0e-15 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }, { cell = "inv", pin = "A", wire = 1.0e-15 }, { cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dff" }
+[[segments]]
+launch = { cell = "dff", wire = 1.0e-15 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }, { cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dff" }
+"#;
+
+    #[test]
+    fn a_chain_is_worked_segment_by_segment() {
+        let path = PathDesc::parse(CHAIN, "test").unwrap();
+        let timed = time_path(&library(), &path).unwrap();
+        assert_eq!(timed.segments.len(), 3);
+
+        // each segment's own row, each later launch charged at the D slews of the one before
+        let mut least: f64 = 0.0;
+        for (k, segment) in timed.segments.iter().enumerate() {
+            let charge = segment.charge.unwrap();
+            if k == 0 {
+                assert_eq!((charge.from, charge.d_slew), (SlewSource::Capturing, segment.timing.data_slew));
+            } else {
+                assert_eq!((charge.from, charge.d_slew), (SlewSource::SegmentBefore, timed.segments[k - 1].timing.data_slew));
+            }
+            let overhead = |d: bool| segment.launch_for(d) + segment.charge_for(d) + segment.constraints.setup.get(d) + path.skew + segment.timing.stage_delay.get(d);
+            let slack = segment.setup_slack.unwrap();
+            assert!(near(slack.rise, path.period - overhead(true)) && near(slack.fall, path.period - overhead(false)), "segment {k}: {slack:?}");
+            least = least.max(overhead(true)).max(overhead(false));
+        }
+
+        // three stages make segment 1 the worst, and its row sets the least period
+        let worst = timed.segments.iter().map(|s| s.setup_slack.unwrap().min()).fold(f64::INFINITY, f64::min);
+        assert!(near(timed.setup_slack, worst) && near(timed.setup_slack, timed.segments[1].setup_slack.unwrap().min()));
+        assert!(near(timed.least_period, least), "{:e} {least:e}", timed.least_period);
+        let (k, rising) = timed.worst_flop_row().unwrap();
+        assert_eq!(k, 1);
+        assert!(near(timed.charge_taken().unwrap(), timed.segments[1].charge_for(rising)));
+        assert!(matches!(&timed.pick, PickOutcome::NotPicked(why) if why.contains("chain")), "{:?}", timed.pick);
+        let text = report(&library(), &[(path.clone(), Ok(timed.clone()))]);
+        for line in ["| max-delay, segment 2 |", "| min-delay, segment 0 |", "from the capturing D slews of the segment before", "Segment 1's launching flip-flop's pushout takes"] {
+            assert!(text.contains(line), "{line:?} not in {text}");
+        }
+
+        // the SDF runs launch, flop2, flop3, capture, and the arrival file is at capture's D
+        let sdf = timed.sdf_design(TimeScale::from_liberty("1ns").unwrap());
+        let names: Vec<&str> = sdf.instances.iter().map(|i| i.name.as_str()).collect();
+        assert_eq!(names, ["launch", "stage1_1", "flop2", "stage2_1", "stage2_2", "stage2_3", "flop3", "stage3_1", "stage3_2", "capture"]);
+        assert!(sdf.instances[2].iopaths.len() == 1 && sdf.instances[2].checks.len() == 4);
+        let folder = std::env::temp_dir().join(format!("eptick-chain-arrival-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let lib = folder.join("demo.lib");
+        std::fs::write(&lib, LIBRARY).unwrap();
+        let last = timed.segments[2].charged_arrival().max();
+        assert!((last - timed.segments[0].charged_arrival().max()).abs() > 1.0 * PS);
+        write_sdf_files(&folder, &lib, &[(path, Ok(timed))]).unwrap();
+        let written = std::fs::read_to_string(folder.join("sdf/chain.arrival")).unwrap();
+        std::fs::remove_dir_all(&folder).ok();
+        assert!((written.trim().parse::<f64>().unwrap() * 1e-9 - last).abs() < 1e-6 * 1e-9, "{written} {last:e}");
     }
 
     #[test]
@@ -895,7 +984,7 @@ capture = { cell = "dlat" }
 
         // no contours or pushouts are committed, so the flip-flop paths stop at the charge
         let library = super::super::library::read_library(committed).unwrap();
-        for name in ["ff_long", "ff_short", "pulsed", "two_phase_loop"] {
+        for name in ["ff_chain", "ff_long", "ff_short", "pulsed", "two_phase_loop"] {
             let path = PathDesc::load(Path::new(&format!("tests/cases/paths/{name}.toml"))).unwrap();
             match (path.scheme, time_path(&library, &path)) {
                 (Scheme::FlipFlops, Err(error)) => assert!(format!("{error:#}").contains("no pushouts.csv is read"), "{error:#}"),
