@@ -1,9 +1,10 @@
 //! Whole timed paths against a transistor-level run of each path on the kit's plain netlists.
 //! One deck a path holds every run: the arrivals at the path's own period, a bisection on the
-//! period, for a two-phase loop a bisection on the nonoverlap, and for a flip-flop path with a
-//! contour pick one run at the period that pick predicts. Every run lasts a fixed number of
-//! clock cycles and is judged on the same windows, in the deck for its bisection and again here
-//! from the echoed values, so the replay checks each step the deck took.
+//! period, for a two-phase loop a bisection on the nonoverlap, for a flip-flop path with a
+//! contour pick one run at the period that pick predicts, and for a chain of flip-flops one run
+//! at the predicted least period. Every run lasts a fixed number of clock cycles and is judged
+//! on the same windows, in the deck for its bisection and again here from the echoed values,
+//! so the replay checks each step the deck took.
 
 use crate::calc::path::{PathDesc, Scheme};
 use crate::cell::CellDesc;
@@ -22,11 +23,13 @@ use std::path::{Path, PathBuf};
 
 /// Each direct figure must be within 10 % of its prediction.
 pub const BOUND: f64 = 0.10;
-/// Rising edges of the launching clock in every run.
+/// Rising edges of the launching clock in every run of a single segment or a loop.
 pub const EDGES: usize = 6;
 /// The windows judged, each one cycle long from a launching edge. Window 0 starts from the
 /// operating point and the last edge launches nothing that is captured, so neither is judged.
 pub const WINDOWS: std::ops::RangeInclusive<usize> = 1..=EDGES - 2;
+/// Window numbers are single digits in the deck's vector names.
+const LAST_WINDOW: usize = 9;
 /// A two-phase loop works only if the arrival at each capturing D is no later, by more than
 /// this, than two cycles before; a loop slower than its period slips by the shortfall every
 /// cycle and may still capture for a few cycles on borrowed time.
@@ -44,18 +47,76 @@ const PERIOD_BRACKET: [f64; 2] = [0.5, 1.6];
 const NONOVERLAP_SHARE: f64 = 0.5;
 const NONOVERLAP_REACH: f64 = 100e-12;
 
+/// The bound of each clock-to-Q of a chain's later flip-flops.
+pub const CLOCK_TO_Q_BOUND: Bound = Bound::ShareOrTime(0.05, 2e-12);
+
+/// How far a direct figure may be from its prediction.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Bound {
+    /// this share of the direct figure
+    Share(f64),
+    /// the larger of this share of the direct figure and this time
+    ShareOrTime(f64, f64),
+}
+
+impl Bound {
+    pub fn holds(self, predicted: f64, direct: f64) -> bool {
+        let allowed = match self {
+            Bound::Share(share) => share * direct.abs(),
+            Bound::ShareOrTime(share, time) => (share * direct.abs()).max(time),
+        };
+        (predicted - direct).abs() <= allowed
+    }
+
+    pub fn text(self) -> String {
+        match self {
+            Bound::Share(share) => format!("{:.0} %", share * 100.0),
+            Bound::ShareOrTime(share, time) => format!("{:.0} % or {:.0} ps", share * 100.0, time * 1e12),
+        }
+    }
+}
+
 pub fn within_bound(predicted: f64, direct: f64) -> bool {
-    (predicted - direct).abs() <= BOUND * direct.abs()
+    Bound::Share(BOUND).holds(predicted, direct)
+}
+
+/// Rising edges of each clock in a run. The data of a chain reach segment s first in window
+/// s + 1, so a chain takes one edge more for each segment after the first and its last
+/// segment is judged on as many windows as a single one.
+pub fn edge_count(path: &PathDesc) -> usize {
+    match path.scheme {
+        Scheme::FlipFlops => EDGES + path.segments.len() - 1,
+        Scheme::TwoPhase | Scheme::Pulsed => EDGES,
+    }
+}
+
+/// The windows judged on segment s: those in which its launching output moves.
+pub fn windows(path: &PathDesc, s: usize) -> std::ops::RangeInclusive<usize> {
+    match path.scheme {
+        Scheme::FlipFlops => 1 + s..=edge_count(path) - 2,
+        Scheme::TwoPhase | Scheme::Pulsed => WINDOWS,
+    }
 }
 
 // predictions
 
-/// Arrival at a capturing D from the launching clock edge's 50 % point, by D's edge.
+/// Arrival at a capturing D from the launching clock edge's 50 % point, by D's edge, or
+/// another time by the edge its name gives.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Arrival {
     pub rise: f64,
     pub fall: f64,
+}
+
+/// The ideal D of a flip-flop path's first launching flip-flop, by its D edge: the slew at
+/// which the calculator charged that flip-flop, and its setup at that slew and the clock slew.
+/// Each D edge comes exactly its setup before the clock edge that launches it.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LaunchD {
+    pub slew: Arrival,
+    pub setup: Arrival,
 }
 
 /// What the calculator predicts for one path. Times in seconds.
@@ -72,6 +133,13 @@ pub struct PathPrediction {
     /// flip-flops only, where the contour pick applies: the period it predicts
     #[serde(default)]
     pub contour_period: Option<f64>,
+    /// flip-flops only
+    #[serde(default)]
+    pub launch_d: Option<LaunchD>,
+    /// chains of flip-flops only: tpcq + c by Q's edge of each launching flip-flop after the
+    /// first, in the segments' order
+    #[serde(default)]
+    pub clock_to_q: Vec<Arrival>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -128,6 +196,26 @@ impl PathPrediction {
             (_, Some(_)) => bail!("path {name}: only a flip-flop path has a contour-pick period"),
             _ => {}
         }
+        match (path.scheme, &self.launch_d) {
+            (Scheme::FlipFlops, Some(launch)) => {
+                positive("launching D slew", launch.slew.rise)?;
+                positive("launching D slew", launch.slew.fall)?;
+                if !(launch.setup.rise.is_finite() && launch.setup.fall.is_finite()) {
+                    bail!("path {name}: predicted launching setup {:?} is not a time", launch.setup);
+                }
+            }
+            (Scheme::FlipFlops, None) => bail!("path {name}: a flip-flop path needs the slew and setup of its launching D"),
+            (_, Some(_)) => bail!("path {name}: only a flip-flop path has a launching D slew and setup"),
+            _ => {}
+        }
+        let later = if path.scheme == Scheme::FlipFlops { path.segments.len() - 1 } else { 0 };
+        if self.clock_to_q.len() != later {
+            bail!("path {name}: {} predicted clock-to-Q pairs, where the path has {later} launching flip-flops after the first", self.clock_to_q.len());
+        }
+        for pair in &self.clock_to_q {
+            positive("clock-to-Q", pair.rise)?;
+            positive("clock-to-Q", pair.fall)?;
+        }
         Ok(())
     }
 }
@@ -136,12 +224,29 @@ impl PathPrediction {
 pub fn calculated(library: &crate::calc::library::Library, path: &PathDesc) -> Result<PathPrediction> {
     let timing = crate::calc::search::time_path(library, path).with_context(|| format!("path {}: the calculator cannot time it", path.name))?;
     let figures = timing.figures();
+    let pair = |edges: crate::calc::dcalc::Edges| Arrival { rise: edges.rise, fall: edges.fall };
+    let launch_d = match path.scheme {
+        Scheme::FlipFlops => {
+            let charge = timing.segments[0].charge.ok_or_else(|| anyhow!("path {}: the launching flip-flop is not charged", path.name))?;
+            Some(LaunchD { slew: pair(charge.d_slew), setup: pair(charge.setup) })
+        }
+        _ => None,
+    };
+    let mut clock_to_q = Vec::new();
+    if path.scheme == Scheme::FlipFlops {
+        for segment in &timing.segments[1..] {
+            let charge = segment.charge.ok_or_else(|| anyhow!("path {}: a launching flip-flop is not charged", path.name))?;
+            clock_to_q.push(pair(segment.timing.launch.delay + charge.pushout));
+        }
+    }
     Ok(PathPrediction {
         name: path.name.clone(),
-        arrivals: timing.segments.iter().map(|s| Arrival { rise: s.arrival.rise, fall: s.arrival.fall }).collect(),
+        arrivals: timing.segments.iter().map(|s| pair(s.charged_arrival())).collect(),
         least_period: figures.least_period,
         least_nonoverlap: figures.least_nonoverlap,
         contour_period: figures.contour_period,
+        launch_d,
+        clock_to_q,
     })
 }
 
@@ -425,15 +530,24 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
     };
     match path.scheme {
         Scheme::FlipFlops | Scheme::Pulsed => {
-            let segment = &path.segments[0];
-            let _ = writeln!(instances, "{}", seq(&segment.launch.cell, "xlaunch", "ckl", "dl".into(), net(0, 0))?);
-            let _ = writeln!(instances, "{}", seq(&segment.capture.cell, "xcapture", "ckc", net(0, last(0)), "qc".into())?);
-            wire(&net(0, 0), segment.launch.wire, &mut wires);
-            wire("qc", segment.capture.wire, &mut wires);
-            // the launching output starts at the level its first edge launches, so nothing
+            let count = path.segments.len();
+            let _ = writeln!(instances, "{}", seq(&path.segments[0].launch.cell, "xlaunch", "ckl", "dl".into(), net(0, 0))?);
+            for s in 1..count {
+                let line = seq(&path.segments[s].launch.cell, &format!("xflop{}", s + 1), &clock_node(s, count), net(s - 1, last(s - 1)), net(s, 0))?;
+                let _ = writeln!(instances, "{line}");
+            }
+            let _ = writeln!(instances, "{}", seq(&path.segments[count - 1].capture.cell, "xcapture", "ckc", net(count - 1, last(count - 1)), "qc".into())?);
+            for (s, segment) in path.segments.iter().enumerate() {
+                wire(&net(s, 0), segment.launch.wire, &mut wires);
+            }
+            wire("qc", path.segments[count - 1].capture.wire, &mut wires);
+            // The launching output starts at the level its first edge launches, so nothing
             // moves on the path before the second edge and the first windows show the path's
-            // own delay even where it is longer than the period
-            start(0, false);
+            // own delay even where it is longer than the period. Each later flip-flop of a
+            // chain starts at the level it holds until the data first reach it.
+            for s in 0..count {
+                start(s, inverting[..s].iter().fold(false, |level, inverts| level ^ inverts));
+            }
         }
         Scheme::TwoPhase => {
             if inverting[0] == inverting[1] {
@@ -459,10 +573,32 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
 }
 
 /// Level of segment `s`'s launching output over window `k`. The ideal D of a flip-flop or
-/// pulsed path alternates so that the launching output after edge `k` is `k` mod 2, and the
-/// loop starts so that L1's does the same; L2 passes L1's level on through segment 0.
+/// pulsed path alternates so that the launching output after edge `k` is `k` mod 2, and each
+/// later flip-flop of a chain passes on what the one before held a cycle earlier. The loop
+/// starts so that L1's output does the same; L2 passes L1's level on through segment 0.
 pub fn launch_level(circuit: &Circuit, s: usize, k: usize) -> bool {
-    (k % 2 == 1) ^ (s == 1 && circuit.inverting[0])
+    match circuit.scheme {
+        Scheme::TwoPhase => (k % 2 == 1) ^ (s == 1 && circuit.inverting[0]),
+        Scheme::FlipFlops | Scheme::Pulsed => ((k + s) % 2 == 1) ^ circuit.inverting[..s].iter().fold(false, |level, inverts| level ^ inverts),
+    }
+}
+
+/// The clock node of sequencing element i of a chain of `count` segments.
+fn clock_node(i: usize, count: usize) -> String {
+    match i {
+        0 => "ckl".to_string(),
+        i if i == count => "ckc".to_string(),
+        i => format!("ck{i}"),
+    }
+}
+
+/// The output of the element that captures segment s of a flip-flop or pulsed path.
+fn capture_output(path: &PathDesc, s: usize) -> String {
+    if s + 1 == path.segments.len() {
+        "qc".to_string()
+    } else {
+        net(s + 1, 0)
+    }
 }
 
 pub fn capture_level(circuit: &Circuit, s: usize, k: usize) -> bool {
@@ -486,17 +622,20 @@ impl Ramps {
     }
 }
 
-/// The ideal sources of a path. Flip-flops: the launching clock, the capturing clock moved by
-/// sk, and the launching D, which changes mid-cycle. Pulsed: the same with pulses of the
-/// described width, D changing in the middle of the low time, so that the launching latch
-/// takes it on its clock, as the calculator has it. Two-phase: phase 1 rises at
-/// each cycle's start and phase 2 half a cycle later; each falls tn before the other rises,
-/// moved by sk.
-pub fn waves(path: &PathDesc, ramps: Ramps, vdd: f64) -> Vec<Wave> {
+/// The ideal sources of a path. Flip-flops: a clock for each flip-flop, each moved by sk from
+/// the one before, so that every capturing clock is sk from its launching one, and the
+/// launching D, each of whose edges comes exactly the launching flip-flop's setup before the
+/// clock edge that launches it. That flip-flop then launches at its clock-to-Q at setup, as
+/// the calculator charges it. Pulsed: the same with pulses of the described width, D changing
+/// in the middle of the low time, so that the launching latch takes it on its clock, as the
+/// calculator has it. Two-phase: phase 1 rises at each cycle's start and phase 2 half a cycle
+/// later; each falls tn before the other rises, moved by sk.
+pub fn waves(path: &PathDesc, ramps: Ramps, launch: Option<&LaunchRamps>, vdd: f64) -> Result<Vec<Wave>> {
     let (r, f) = (ramps.rise, ramps.fall);
+    let edges = edge_count(path);
     let clock = |source: &str, node: &str, width: Option<f64>, sk: i8| {
         let mut wave = Wave::new(source, node, 0.0);
-        for k in 0..EDGES {
+        for k in 0..edges {
             let rise = At { sk, ..At::new(T0, k as f64) };
             let fall = match width {
                 Some(w) => rise.plus(w),
@@ -507,32 +646,60 @@ pub fn waves(path: &PathDesc, ramps: Ramps, vdd: f64) -> Vec<Wave> {
         }
         wave
     };
-    let data = |offset: f64| {
+    let data = |at: &dyn Fn(usize, bool) -> At, ramps: Ramps| {
         let mut wave = Wave::new("vdl", "dl", 0.0);
-        for k in 0..EDGES - 1 {
+        for k in 0..edges - 1 {
             let next = (k + 1) % 2 == 1;
-            wave.edge(At::new(T0 + offset, k as f64 + 0.5), if next { r } else { f }, if next { vdd } else { 0.0 });
+            wave.edge(at(k, next), if next { ramps.rise } else { ramps.fall }, if next { vdd } else { 0.0 });
         }
         wave
     };
     match path.scheme {
-        Scheme::FlipFlops => vec![clock("vckl", "ckl", None, 0), clock("vckc", "ckc", None, 1), data(0.0)],
+        Scheme::FlipFlops => {
+            let launch = launch.ok_or_else(|| anyhow!("path {}: a flip-flop path's launching D needs its slew and setup", path.name))?;
+            let count = path.segments.len();
+            let mut out: Vec<Wave> = (0..=count)
+                .map(|i| {
+                    let node = clock_node(i, count);
+                    clock(&format!("v{node}"), &node, None, i as i8)
+                })
+                .collect();
+            let setup = launch.setup;
+            out.push(data(&|k, rising| At::new(T0 - if rising { setup.rise } else { setup.fall }, (k + 1) as f64), launch.ramps));
+            Ok(out)
+        }
         Scheme::Pulsed => {
             let w = path.pulse_width.unwrap_or(0.0);
-            vec![clock("vckl", "ckl", Some(w), 0), clock("vckc", "ckc", Some(w), 1), data(w / 2.0)]
+            Ok(vec![clock("vckl", "ckl", Some(w), 0), clock("vckc", "ckc", Some(w), 1), data(&|k, _| At::new(T0 + w / 2.0, k as f64 + 0.5), ramps)])
         }
         Scheme::TwoPhase => {
             let mut one = Wave::new("vph1", "ph1", 0.0);
             let mut two = Wave::new("vph2", "ph2", 0.0);
-            for k in 0..EDGES {
+            for k in 0..edges {
                 let k = k as f64;
                 one.edge(At::new(T0, k), r, vdd);
                 one.edge(At { tn: -1, sk: 1, ..At::new(T0, k + 0.5) }, f, 0.0);
                 two.edge(At::new(T0, k + 0.5), r, vdd);
                 two.edge(At { tn: -1, sk: 1, ..At::new(T0, k + 1.0) }, f, 0.0);
             }
-            vec![one, two]
+            Ok(vec![one, two])
         }
+    }
+}
+
+/// The launching D of a flip-flop path: its ramps, and the setup of each D edge.
+#[derive(Debug, Clone, Copy)]
+pub struct LaunchRamps {
+    pub ramps: Ramps,
+    pub setup: Arrival,
+}
+
+impl LaunchRamps {
+    pub fn of(conditions: &Conditions, launch: &LaunchD) -> Result<LaunchRamps> {
+        Ok(LaunchRamps {
+            ramps: Ramps { rise: ramp::full_swing(conditions, launch.slew.rise, Edge::Rise)?, fall: ramp::full_swing(conditions, launch.slew.fall, Edge::Fall)? },
+            setup: launch.setup,
+        })
     }
 }
 
@@ -555,18 +722,25 @@ fn capture_close(path: &PathDesc) -> f64 {
 /// launched level passed through the path. Two-phase: each
 /// latch output crosses mid-rail exactly once in each window of its own phase and ends it at
 /// the level the loop gives, and the arrival at each capturing D does not drift.
-/// Every window also gives the arrival at the capturing D, from the launching edge.
+/// Every window also gives the arrival at the capturing D, from the launching edge, and in a
+/// chain the clock-to-Q of each later launching flip-flop, which is not judged here.
 pub fn measures(path: &PathDesc, circuit: &Circuit, conditions: &Conditions, ramps: Ramps) -> String {
     let vdd = conditions.nom_voltage;
     let band = BAND * vdd;
     let mut out = String::from("let bad = 0\nlet mid = 0\n");
     let segments = path.segments.len();
+    let skews = |count: usize| match count {
+        0 => String::new(),
+        1 => " + skv".to_string(),
+        n => format!(" + {n}*skv"),
+    };
     for s in 0..segments {
         let d = circuit.capture_d(s, path.segments[s].stages.len());
-        for k in WINDOWS {
+        let shift = if path.scheme == Scheme::FlipFlops { s } else { 0 };
+        for k in windows(path, s) {
             let tag = format!("{s}{k}");
-            let half = if s == 1 { 0.5 } else { 0.0 };
-            let _ = writeln!(out, "let w{tag} = {} + {}*tcv", num(T0), k as f64 + half);
+            let half = if path.scheme == Scheme::TwoPhase && s == 1 { 0.5 } else { 0.0 };
+            let _ = writeln!(out, "let w{tag} = {} + {}*tcv{}", num(T0), k as f64 + half, skews(shift));
 
             // arrival at the capturing D
             let rises = capture_level(circuit, s, k);
@@ -577,10 +751,18 @@ pub fn measures(path: &PathDesc, circuit: &Circuit, conditions: &Conditions, ram
                 let _ = writeln!(out, "if (a{tag} le 0) or (a{tag} ge tcv + skv + {})\n  let bad = 1\nend", num(capture_close(path)));
             }
 
+            // clock-to-Q of a later flip-flop of a chain
+            if path.scheme == Scheme::FlipFlops && s > 0 {
+                let rises = launch_level(circuit, s, k);
+                let (pct, word) = if rises { (conditions.output_threshold_pct_rise, "rise") } else { (conditions.output_threshold_pct_fall, "fall") };
+                let _ = writeln!(out, "let rc{tag} = -1\nmeas tran rc{tag} when v({})={} {word}=1 from=$&w{tag}", net(s, 0), num(pct / 100.0 * vdd));
+                let _ = writeln!(out, "let c{tag} = -1\nif rc{tag} gt 0\n  let c{tag} = rc{tag} - w{tag}\nend");
+            }
+
             // the sampled level
             let (node, sample, level) = match path.scheme {
                 Scheme::TwoPhase => (net(s, 0), format!("w{tag} + tcv - {}", num(ramps.most())), launch_level(circuit, s, k)),
-                _ => ("qc".to_string(), format!("{} + {}*tcv + skv - {}", num(T0), k + 2, num(ramps.most())), capture_level(circuit, s, k)),
+                _ => (capture_output(path, s), format!("{} + {}*tcv{} - {}", num(T0), k + 2, skews(shift + 1), num(ramps.most())), capture_level(circuit, s, k)),
             };
             let expected = if level { vdd } else { 0.0 };
             let _ = writeln!(out, "let u{tag} = {sample}\nlet q{tag} = -1\nmeas tran q{tag} find v({node}) at=$&u{tag}");
@@ -613,12 +795,15 @@ pub fn measures(path: &PathDesc, circuit: &Circuit, conditions: &Conditions, ram
 pub fn fields(path: &PathDesc) -> String {
     let mut names = Vec::new();
     for s in 0..path.segments.len() {
-        for k in WINDOWS {
+        for k in windows(path, s) {
             names.push(format!("a{s}{k}"));
             names.push(format!("q{s}{k}"));
             if path.scheme == Scheme::TwoPhase {
                 names.push(format!("x{s}{k}"));
                 names.push(format!("y{s}{k}"));
+            }
+            if path.scheme == Scheme::FlipFlops && s > 0 {
+                names.push(format!("c{s}{k}"));
             }
         }
     }
@@ -630,8 +815,11 @@ pub fn fields(path: &PathDesc) -> String {
 pub struct Run {
     pub values: Values,
     pub outcome: Outcome,
-    /// by segment and window: the arrival at the capturing D (negative where none came)
+    /// by segment and judged window: the arrival at the capturing D (negative where none came)
     pub arrivals: Vec<Vec<f64>>,
+    /// by segment and judged window: the clock-to-Q of a later flip-flop of a chain (negative
+    /// where Q did not move), and nothing for other segments
+    pub clock_to_q: Vec<Vec<f64>>,
 }
 
 /// Judge one echoed run as the deck did, and fail where the deck judged otherwise.
@@ -641,10 +829,15 @@ pub fn judge(path: &PathDesc, circuit: &Circuit, vdd: f64, record: &Record) -> R
     let band = BAND * vdd;
     let (mut bad, mut mid) = (false, false);
     let mut arrivals = Vec::new();
+    let mut clock_to_q = Vec::new();
     for s in 0..path.segments.len() {
         let mut mine = Vec::new();
-        for k in WINDOWS {
+        let mut launches = Vec::new();
+        for k in windows(path, s) {
             let tag = format!("{s}{k}");
+            if path.scheme == Scheme::FlipFlops && s > 0 {
+                launches.push(record.value(&format!("c{tag}"))?);
+            }
             let arrival = record.value(&format!("a{tag}"))?;
             if path.scheme != Scheme::TwoPhase {
                 bad |= arrival <= 0.0 || arrival >= values.tc + values.sk + capture_close(path);
@@ -666,6 +859,7 @@ pub fn judge(path: &PathDesc, circuit: &Circuit, vdd: f64, record: &Record) -> R
             bad |= late < 0.0 || early < 0.0 || late - early > DRIFT;
         }
         arrivals.push(mine);
+        clock_to_q.push(launches);
     }
     let expected = if mid {
         Outcome::Unresolved
@@ -677,7 +871,7 @@ pub fn judge(path: &PathDesc, circuit: &Circuit, vdd: f64, record: &Record) -> R
     if expected != outcome {
         bail!("the deck judged a run at tc {:.3} ps, tn {:.3} ps {}, where its echoed values give {}", values.tc * 1e12, values.tn * 1e12, outcome.name(), expected.name());
     }
-    Ok((Run { values, outcome, arrivals }, !bad))
+    Ok((Run { values, outcome, arrivals, clock_to_q }, !bad))
 }
 
 // the deck
@@ -694,24 +888,29 @@ pub struct Plan {
     pub nonoverlap: Option<([f64; 2], Values)>,
     /// one run at the period the contour pick predicts, max-delay
     pub contour: Option<Values>,
+    /// one run of a chain at the predicted least period, max-delay
+    pub least: Option<Values>,
 }
 
 /// The least period at which every source of the scheme stays in order at a nonoverlap tn.
-fn order_floor(path: &PathDesc, ramps: Ramps, tn: f64) -> f64 {
+fn order_floor(path: &PathDesc, ramps: Ramps, launch: Option<&LaunchRamps>, tn: f64) -> f64 {
     let r = ramps.most();
     let margin = 2e-12;
     match path.scheme {
-        Scheme::FlipFlops => 4.0 * r + 2.0 * path.skew + margin,
+        Scheme::FlipFlops => {
+            let data = launch.map_or(0.0, |l| (l.setup.rise - l.setup.fall).abs() + l.ramps.most());
+            (4.0 * r + 2.0 * path.skew).max(data) + margin
+        }
         Scheme::Pulsed => path.pulse_width.unwrap_or(0.0) + 2.0 * r + 2.0 * path.skew + margin,
         Scheme::TwoPhase => 2.0 * (tn.abs() + path.skew + r) + margin,
     }
 }
 
-pub fn plan(path: &PathDesc, prediction: &PathPrediction, ramps: Ramps) -> Plan {
+pub fn plan(path: &PathDesc, prediction: &PathPrediction, ramps: Ramps, launch: Option<&LaunchRamps>) -> Plan {
     let tn = path.nonoverlap.unwrap_or(0.0);
     let max = Kind::MaxDelay.shift(path.skew);
     let own = Values { tc: path.period, tn, sk: max };
-    let low = (PERIOD_BRACKET[0] * prediction.least_period).max(order_floor(path, ramps, tn));
+    let low = (PERIOD_BRACKET[0] * prediction.least_period).max(order_floor(path, ramps, launch, tn));
     let high = (PERIOD_BRACKET[1] * prediction.least_period).max(path.period);
     let nonoverlap = prediction.least_nonoverlap.map(|least| {
         let reach = (NONOVERLAP_SHARE * least.abs()).max(NONOVERLAP_REACH);
@@ -722,11 +921,14 @@ pub fn plan(path: &PathDesc, prediction: &PathPrediction, ramps: Ramps) -> Plan 
         (bracket, Values { tc, tn: bracket[1], sk: Kind::MinDelay.shift(path.skew) })
     });
     let contour = prediction.contour_period.map(|tc| Values { tc, tn, sk: max });
-    Plan { own, period: [low, high], period_values: Values { tc: high, tn, sk: max }, nonoverlap, contour }
+    let least = (path.scheme == Scheme::FlipFlops && path.segments.len() > 1).then_some(Values { tc: prediction.least_period, tn, sk: max });
+    Plan { own, period: [low, high], period_values: Values { tc: high, tn, sk: max }, nonoverlap, contour, least }
 }
 
-fn stop(values: &Values, ramps: Ramps) -> f64 {
-    T0 + (EDGES as f64 + 0.5) * values.tc + values.tn.abs() + values.sk.abs() + 4.0 * ramps.most()
+/// The end of a run, past the last clock edge of every element.
+fn stop(path: &PathDesc, values: &Values, ramps: Ramps) -> f64 {
+    let shifts = if path.scheme == Scheme::FlipFlops { path.segments.len() } else { 1 };
+    T0 + (edge_count(path) as f64 + 0.5) * values.tc + values.tn.abs() + shifts as f64 * values.sk.abs() + 4.0 * ramps.most()
 }
 
 fn set(values: &Values) -> String {
@@ -737,12 +939,12 @@ fn set(values: &Values) -> String {
     out
 }
 
-fn single(kind: &str, what: &str, values: &Values, measure: &str, fields: &str, ramps: Ramps) -> String {
+fn single(path: &PathDesc, kind: &str, what: &str, values: &Values, measure: &str, fields: &str, ramps: Ramps) -> String {
     format!(
         "* {what}\n{}reset\ntran {} {}\n{measure}echo \"eptick {kind} tc=$&tcv tn=$&tnv sk=$&skv out=$&out {fields}\"\ndestroy all\n",
         set(values),
         num(T_STEP),
-        num(stop(values, ramps))
+        num(stop(path, values, ramps))
     )
 }
 
@@ -776,9 +978,13 @@ pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc,
     let c = &setting.conditions;
     let vdd = c.nom_voltage;
     let ramps = Ramps::of(c, path.clock_slew)?;
+    if windows(path, path.segments.len() - 1).end() > &LAST_WINDOW {
+        bail!("path {}: a chain of {} segments needs windows past {LAST_WINDOW}, and the deck names them by one digit", path.name, path.segments.len());
+    }
     let circuit = circuit(spice_file, cells, path)?;
-    let plan = plan(path, prediction, ramps);
-    let waves = waves(path, ramps, vdd);
+    let launch = prediction.launch_d.as_ref().map(|l| LaunchRamps::of(c, l)).transpose().with_context(|| format!("path {}, launching D", path.name))?;
+    let plan = plan(path, prediction, ramps, launch.as_ref());
+    let waves = waves(path, ramps, launch.as_ref(), vdd)?;
 
     // every run's sources in order at the ends of its brackets
     let mut corners = vec![plan.own, plan.period_values, Values { tc: plan.period[0], ..plan.period_values }];
@@ -787,6 +993,7 @@ pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc,
         corners.push(Values { tn: bracket[1], ..*values });
     }
     corners.extend(plan.contour);
+    corners.extend(plan.least);
     for values in &corners {
         for wave in &waves {
             wave.check_order(values).with_context(|| format!("path {}", path.name))?;
@@ -795,16 +1002,19 @@ pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc,
 
     let measure = measures(path, &circuit, c, ramps);
     let fields = fields(path);
-    let mut runs = single("own", "arrivals at the path's own period, max-delay", &plan.own, &measure, &fields, ramps);
-    let period_stop = stop(&plan.period_values, ramps);
+    let mut runs = single(path, "own", "arrivals at the path's own period, max-delay", &plan.own, &measure, &fields, ramps);
+    let period_stop = stop(path, &plan.period_values, ramps);
     runs.push_str(&bisection("period", "least period, max-delay", "tc", plan.period, &plan.period_values, Kind::MaxDelay, &measure, &fields, period_stop, limits)?);
     if let Some((bracket, values)) = &plan.nonoverlap {
         let widest = Values { tn: bracket[0].abs().max(bracket[1].abs()), ..*values };
-        let text = bisection("nonoverlap", "least nonoverlap, min-delay", "tn", *bracket, values, Kind::MinDelay, &measure, &fields, stop(&widest, ramps), limits)?;
+        let text = bisection("nonoverlap", "least nonoverlap, min-delay", "tn", *bracket, values, Kind::MinDelay, &measure, &fields, stop(path, &widest, ramps), limits)?;
         runs.push_str(&text);
     }
     if let Some(values) = &plan.contour {
-        runs.push_str(&single("contour", "the period of the contour pick, max-delay", values, &measure, &fields, ramps));
+        runs.push_str(&single(path, "contour", "the period of the contour pick, max-delay", values, &measure, &fields, ramps));
+    }
+    if let Some(values) = &plan.least {
+        runs.push_str(&single(path, "least", "the chain at the predicted least period, max-delay", values, &measure, &fields, ramps));
     }
 
     let mut sources = String::new();
@@ -875,22 +1085,40 @@ pub fn single_run(path: &PathDesc, circuit: &Circuit, vdd: f64, records: &[Recor
 }
 
 /// The arrivals of a run, by segment, for D rising and D falling. A flip-flop or pulsed path
-/// takes the first window of each edge, where nothing launched earlier is still on the path; a
-/// two-phase loop takes the last, where its borrowing has settled.
+/// takes the first judged window of each edge, where nothing launched earlier is still on the
+/// path; a two-phase loop takes the last, where its borrowing has settled.
 pub fn arrivals(path: &PathDesc, circuit: &Circuit, run: &Run) -> Result<Vec<Arrival>> {
     let mut out = Vec::new();
     for s in 0..path.segments.len() {
         let pick = |rises: bool| -> Result<f64> {
-            let mut windows: Vec<usize> = WINDOWS.collect();
+            let mut judged: Vec<usize> = windows(path, s).collect();
             if path.scheme == Scheme::TwoPhase {
-                windows.reverse();
+                judged.reverse();
             }
-            let k = windows.into_iter().find(|&k| capture_level(circuit, s, k) == rises).expect("both edges in the windows");
-            let value = run.arrivals[s][k - WINDOWS.start()];
+            let k = judged.into_iter().find(|&k| capture_level(circuit, s, k) == rises).expect("both edges in the windows");
+            let value = run.arrivals[s][k - windows(path, s).start()];
             if value <= 0.0 {
                 bail!("segment {s}: capturing D did not {} in window {k}", if rises { "rise" } else { "fall" });
             }
             Ok(value)
+        };
+        out.push(Arrival { rise: pick(true)?, fall: pick(false)? });
+    }
+    Ok(out)
+}
+
+/// The clock-to-Q of each later flip-flop of a chain by Q's edge, one pair for each segment
+/// after the first, from the first judged window of each edge.
+pub fn clocks_to_q(path: &PathDesc, circuit: &Circuit, run: &Run) -> Result<Vec<Arrival>> {
+    let mut out = Vec::new();
+    for s in 1..path.segments.len() {
+        let pick = |rises: bool| -> Result<f64> {
+            let k = windows(path, s).find(|&k| launch_level(circuit, s, k) == rises).expect("both edges in the windows");
+            let value = run.clock_to_q.get(s).and_then(|c| c.get(k - windows(path, s).start())).copied();
+            match value {
+                Some(value) if value > 0.0 => Ok(value),
+                _ => bail!("segment {s}: the launching flip-flop's Q did not {} in window {k}", if rises { "rise" } else { "fall" }),
+            }
         };
         out.push(Arrival { rise: pick(true)?, fall: pick(false)? });
     }
@@ -921,12 +1149,13 @@ pub struct Figure {
     /// for a single run, whether the prediction says it works at the period `predicted`
     pub expect: Option<bool>,
     pub direct: Direct,
+    pub bound: Bound,
 }
 
 impl Figure {
     pub fn passed(&self) -> bool {
         match &self.direct {
-            Direct::Value(v) => self.expect.is_none() && within_bound(self.predicted, *v),
+            Direct::Value(v) => self.expect.is_none() && self.bound.holds(self.predicted, *v),
             Direct::Works => self.expect == Some(true),
             Direct::Fails(_) => self.expect == Some(false),
             Direct::Failed(_) => false,
@@ -947,7 +1176,7 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     let name = &path.name;
     let mut figures = Vec::new();
     let mut notes = Vec::new();
-    let figure = |key: String, what: String, predicted: f64, direct: Direct| Figure { path: name.clone(), key, what, predicted, expect: None, direct };
+    let figure = |key: String, what: String, predicted: f64, direct: Direct| Figure { path: name.clone(), key, what, predicted, expect: None, direct, bound: Bound::Share(BOUND) };
     let run_figure = |key: &str, what: &str, period: f64, expect: bool, direct: Direct| Figure {
         path: name.clone(),
         key: key.into(),
@@ -955,18 +1184,44 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
         predicted: period,
         expect: Some(expect),
         direct,
+        bound: Bound::Share(BOUND),
+    };
+    let clock_figures = |figures: &mut Vec<Figure>, direct: &dyn Fn(usize, bool) -> Direct| {
+        for (k, p) in prediction.clock_to_q.iter().enumerate() {
+            let s = k + 1;
+            for (rising, value) in [(true, p.rise), (false, p.fall)] {
+                let (edge, word) = if rising { ("rise", "rising") } else { ("fall", "falling") };
+                figures.push(Figure {
+                    path: name.clone(),
+                    key: format!("clock_to_q_{edge}_{s}"),
+                    what: format!("clock-to-Q at setup, Q {word}, segment {s}'s launch"),
+                    predicted: value,
+                    expect: None,
+                    direct: direct(k, rising),
+                    bound: CLOCK_TO_Q_BOUND,
+                });
+            }
+        }
+    };
+    let arrival_figures = |figures: &mut Vec<Figure>, direct: &dyn Fn(usize, bool) -> Direct| {
+        for (s, p) in prediction.arrivals.iter().enumerate() {
+            figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}"), p.rise, direct(s, true)));
+            figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}"), p.fall, direct(s, false)));
+        }
     };
     // the own period works where the predicted least period is no longer
     let own_expect = prediction.least_period <= plan.own.tc;
     let failed = |e: &anyhow::Error| Direct::Failed(format!("{e:#}"));
+    let single_direct = |run: &Result<(Run, bool)>| match run {
+        Ok((_, true)) => Direct::Works,
+        Ok((run, false)) => Direct::Fails(format!("a judged window fails (outcome {})", run.outcome.name())),
+        Err(e) => failed(e),
+    };
     let records = match output {
         Ok(records) => records,
         Err(e) => {
             let direct = failed(e);
-            for (s, a) in prediction.arrivals.iter().enumerate() {
-                figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}"), a.rise, direct.clone()));
-                figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}"), a.fall, direct.clone()));
-            }
+            arrival_figures(&mut figures, &|_, _| direct.clone());
             figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, direct.clone()));
             figures.push(figure("least_period".into(), "least period".into(), prediction.least_period, direct.clone()));
             if let Some(n) = prediction.least_nonoverlap {
@@ -975,29 +1230,25 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
             if let Some(p) = prediction.contour_period {
                 figures.push(run_figure("contour_period", "at the contour-pick period", p, true, direct.clone()));
             }
+            if let Some(values) = &plan.least {
+                figures.push(run_figure("least_period_run", "at the predicted least period", values.tc, true, direct.clone()));
+                clock_figures(&mut figures, &|_, _| direct.clone());
+            }
             return Checked { path: name.clone(), figures, transients: 0, notes };
         }
     };
     let transients = records.iter().filter(|r| r.is_transient()).count();
 
-    // own period: arrivals
-    match single_run(path, circuit, vdd, records, "own").and_then(|(run, works)| Ok((arrivals(path, circuit, &run)?, works, run.outcome))) {
-        Ok((found, works, outcome)) => {
-            for (s, (a, p)) in found.iter().zip(&prediction.arrivals).enumerate() {
-                figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}"), p.rise, Direct::Value(a.rise)));
-                figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}"), p.fall, Direct::Value(a.fall)));
-            }
-            let direct = if works { Direct::Works } else { Direct::Fails(format!("a judged window fails (outcome {})", outcome.name())) };
-            figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, direct));
-        }
-        Err(e) => {
-            for (s, p) in prediction.arrivals.iter().enumerate() {
-                figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}"), p.rise, failed(&e)));
-                figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}"), p.fall, failed(&e)));
-            }
-            figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, failed(&e)));
-        }
+    // A chain's arrivals come from its run at the predicted least period, where each later
+    // flip-flop takes its D near its setup and launches late by its pushout, as charged.
+    let own = single_run(path, circuit, vdd, records, "own");
+    let least = plan.least.map(|_| single_run(path, circuit, vdd, records, "least"));
+    let source = least.as_ref().unwrap_or(&own);
+    match source.as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|(run, _)| arrivals(path, circuit, run)) {
+        Ok(found) => arrival_figures(&mut figures, &|s, rising| Direct::Value(if rising { found[s].rise } else { found[s].fall })),
+        Err(e) => arrival_figures(&mut figures, &|_, _| failed(&e)),
     }
+    figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, single_direct(&own)));
 
     // least period
     let direct = match replay(path, circuit, vdd, records, "period", "tc", limits) {
@@ -1026,12 +1277,17 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
         figures.push(figure("least_nonoverlap".into(), "least nonoverlap".into(), least, direct));
     }
     if let Some(period) = prediction.contour_period {
-        let direct = match single_run(path, circuit, vdd, records, "contour") {
-            Ok((_, true)) => Direct::Works,
-            Ok((run, false)) => Direct::Fails(format!("a judged window fails (outcome {})", run.outcome.name())),
-            Err(e) => failed(&e),
-        };
-        figures.push(run_figure("contour_period", "at the contour-pick period", period, true, direct));
+        figures.push(run_figure("contour_period", "at the contour-pick period", period, true, single_direct(&single_run(path, circuit, vdd, records, "contour"))));
+    }
+
+    // the chain at the predicted least period, and its later clock-to-Q
+    if let (Some(values), Some(run)) = (&plan.least, &least) {
+        figures.push(run_figure("least_period_run", "at the predicted least period", values.tc, true, single_direct(run)));
+        notes.push(format!("one run at the predicted least period, {:.2} ps, gives the arrivals and the clock-to-Q", values.tc * 1e12));
+        match run.as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|(run, _)| clocks_to_q(path, circuit, run)) {
+            Ok(found) => clock_figures(&mut figures, &|k, rising| Direct::Value(if rising { found[k].rise } else { found[k].fall })),
+            Err(e) => clock_figures(&mut figures, &|_, _| failed(&e)),
+        }
     }
     Checked { path: name.clone(), figures, transients, notes }
 }
@@ -1046,10 +1302,9 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
     let mut out = String::from("# Whole paths against direct runs\n\n");
     let _ = writeln!(
         out,
-        "{} figures of {} paths compared, {missed} beyond the {:.0} % bound or without a figure. Predictions from {source}. {summary}, wall time {wall:.1} s.\n",
+        "{} figures of {} paths compared, {missed} beyond their bound or without a figure. Predictions from {source}. {summary}, wall time {wall:.1} s.\n",
         all.len(),
-        checked.len(),
-        BOUND * 100.0
+        checked.len()
     );
     let _ = writeln!(out, "| path | figure | predicted ps | direct ps | error | bound | pass |\n|---|---|---|---|---|---|---|");
     for f in &all {
@@ -1059,10 +1314,10 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
             None => ps(f.predicted),
         };
         let (direct, error, bound) = match &f.direct {
-            Direct::Value(v) => (ps(*v), format!("{:+.2} %", (f.predicted - v) / v.abs() * 100.0), format!("{:.0} %", BOUND * 100.0)),
+            Direct::Value(v) => (ps(*v), format!("{:+.2} %", (f.predicted - v) / v.abs() * 100.0), f.bound.text()),
             Direct::Works => ("works".into(), String::new(), "agree".into()),
             Direct::Fails(why) => (format!("fails: {why}"), String::new(), "agree".into()),
-            Direct::Failed(why) => (format!("failed: {why}"), String::new(), if f.expect.is_some() { "agree".into() } else { format!("{:.0} %", BOUND * 100.0) }),
+            Direct::Failed(why) => (format!("failed: {why}"), String::new(), if f.expect.is_some() { "agree".into() } else { f.bound.text() }),
         };
         let pass = if f.passed() { "yes" } else { "MISSES" };
         let _ = writeln!(out, "| {} | {} | {predicted} | {direct} | {error} | {bound} | {pass} |", f.path, f.what);
@@ -1071,15 +1326,21 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
     let _ = writeln!(
         out,
         "Each run lasts {EDGES} cycles from set levels on every path net and judges windows {} to {}, one cycle each from \
-         a launching edge. A flip-flop or pulsed path works when, in every window, the arrival at the capturing D comes \
-         before the capturing clock's edge (the pulse's falling edge for a pulsed latch), and the capturing output, \
-         sampled just before the edge after its capture, is within {:.0} % of vdd of the launched level passed through \
-         the path. A two-phase loop works when each latch output crosses mid-rail exactly once in each window of its phase \
-         and ends it at the level the loop gives, and the arrival at each capturing D in the last window is no more than \
-         {:.1} ps later than two cycles before. Flip-flop and pulsed arrivals come from the first window of each D edge, \
-         the loop's from the last. A run at a single period agrees when it works exactly where the predicted least period \
-         is no longer than that period. Each bisection starts from one bracket and stops when it is narrower than {:.2} ps \
-         or after {} midpoints; a bracket whose ends agree, or that is still wider after the last step, gives no figure.\n",
+         a launching edge. A chain of flip-flops runs one cycle more for each segment after the first, and each of its \
+         segments is judged from the window its data first reach to the same last window. A flip-flop or pulsed path works \
+         when, in every window, the arrival at the capturing D comes before the capturing clock's edge (the pulse's falling \
+         edge for a pulsed latch), and the capturing output, sampled just before the edge after its capture, is within \
+         {:.0} % of vdd of the launched level passed through the path. A two-phase loop works when each latch output \
+         crosses mid-rail exactly once in each window of its phase and ends it at the level the loop gives, and the arrival \
+         at each capturing D in the last window is no more than {:.1} ps later than two cycles before. The ideal D of a \
+         flip-flop path changes exactly the launching flip-flop's setup before each launching clock edge, at the D slew \
+         the calculator charged it at, so that it launches late by its pushout. Flip-flop and pulsed arrivals come from \
+         the first window of each D edge, the loop's from the last, and a chain's from its run at the predicted least \
+         period, which also gives the clock-to-Q of each later flip-flop, from its clock's 50 % point to its Q's output \
+         threshold, in the first window of each Q edge. A run at a single period agrees when it works exactly where the \
+         predicted least period is no longer than that period. Each bisection starts from one bracket and stops when it \
+         is narrower than {:.2} ps or after {} midpoints; a bracket whose ends agree, or that is still wider after the last \
+         step, gives no figure.\n",
         WINDOWS.start(),
         WINDOWS.end(),
         BAND * 100.0,
@@ -1100,7 +1361,7 @@ pub fn misses(checked: &[Checked]) -> String {
     let mut out = String::new();
     for f in checked.iter().flat_map(|c| &c.figures).filter(|f| !f.passed()) {
         let reason = match &f.direct {
-            Direct::Value(v) => format!("{} ps predicted, {} ps direct, an error of {:+.2} %, beyond the {:.0} % bound", ps(f.predicted), ps(*v), (f.predicted - v) / v.abs() * 100.0, BOUND * 100.0),
+            Direct::Value(v) => format!("{} ps predicted, {} ps direct, an error of {:+.2} %, beyond the {} bound", ps(f.predicted), ps(*v), (f.predicted - v) / v.abs() * 100.0, f.bound.text()),
             Direct::Fails(why) => format!("predicted to work at {} ps, and the run fails: {why}", ps(f.predicted)),
             Direct::Works => format!("predicted to fail at {} ps, and the run works", ps(f.predicted)),
             Direct::Failed(why) => format!("no direct figure: {}", why.replace('\n', " ")),
@@ -1240,9 +1501,15 @@ mod tests {
         crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").unwrap().spice
     }
 
+    /// A committed path with its hand prediction. A flip-flop path's launching D is given
+    /// dfxtp_1's D slews and setups, rounded from the CI library, which the prediction file
+    /// does not hold.
     fn committed(name: &str) -> (PathDesc, PathPrediction) {
         let path = PathDesc::load(Path::new(&format!("tests/cases/paths/{name}.toml"))).unwrap();
-        let prediction = read_predictions(Path::new("tests/cases/path_predictions.toml")).unwrap().into_iter().find(|p| p.name == name).unwrap();
+        let mut prediction = read_predictions(Path::new("tests/cases/path_predictions.toml")).unwrap().into_iter().find(|p| p.name == name).unwrap();
+        if path.scheme == Scheme::FlipFlops {
+            prediction.launch_d = Some(LaunchD { slew: Arrival { rise: 28e-12, fall: 16e-12 }, setup: Arrival { rise: 45e-12, fall: 91e-12 } });
+        }
         (path, prediction)
     }
 
@@ -1276,8 +1543,12 @@ mod tests {
                         "sk" => v.sk,
                         t => {
                             let (count, name) = t.split_once('*').unwrap();
-                            assert_eq!(name, "tc", "{word}");
-                            count.parse::<f64>().unwrap() * v.tc
+                            let value = match name {
+                                "tc" => v.tc,
+                                "sk" => v.sk,
+                                other => panic!("{other} in {word}"),
+                            };
+                            count.parse::<f64>().unwrap() * value
                         }
                     };
                 rest = &body[next..];
@@ -1395,6 +1666,168 @@ mod tests {
         }
         assert!(close(data[0].0, 775e-12) && data[0].1 && close(data[1].0, 1775e-12) && !data[1].1, "{data:?}");
         assert_eq!(data.len(), EDGES - 1);
+    }
+
+    #[test]
+    fn the_launching_d_comes_its_setup_before_each_launching_edge() {
+        let (path, prediction) = committed("ff_short");
+        let (text, _, _) = render(&path, &prediction);
+        // by hand: setup 45 ps for D rise and 91 ps for D fall. D rises before edge 1 and falls
+        // before edge 2: at tc 1 ns, 200 + 1000 - 45 = 1155 ps and 200 + 2000 - 91 = 2109 ps;
+        // at tc 400 ps, 200 + 400 - 45 = 555 ps and 200 + 800 - 91 = 909 ps
+        for (tc, rise, fall) in [(1e-9, 1155e-12, 2109e-12), (400e-12, 555e-12, 909e-12)] {
+            let v = Values { tc, tn: 0.0, sk: -20e-12 };
+            let data = edges(&breakpoints(&text, "vdl", &v));
+            assert!(close(data[0].0, rise) && data[0].1 && close(data[1].0, fall) && !data[1].1, "{data:?}");
+            assert!(close(data[2].0, rise + 2.0 * tc) && close(data[3].0, fall + 2.0 * tc), "{data:?}");
+            assert_eq!(data.len(), EDGES - 1);
+        }
+        // D slews of 28 and 16 ps between 20 % and 80 % are ramps of 46.667 and 26.667 ps
+        let points = breakpoints(&text, "vdl", &Values { tc: 1e-9, tn: 0.0, sk: 0.0 });
+        assert!((points[1].0 - points[0].0 - 46.6667e-12).abs() < 1e-15 && (points[3].0 - points[2].0 - 26.6667e-12).abs() < 1e-15, "{points:?}");
+
+        // no launching D, or a setup that is not a time, fails
+        let (path, mut prediction) = committed("ff_short");
+        prediction.launch_d = None;
+        let error = format!("{:#}", deck(&setting(), &spice_file(), Path::new("cells"), &path, &prediction, &SearchLimits::default()).unwrap_err());
+        assert!(error.contains("needs the slew and setup of its launching D"), "{error}");
+        let (path, mut prediction) = committed("ff_short");
+        prediction.launch_d.as_mut().unwrap().setup.fall = f64::NAN;
+        assert!(prediction.check(&path).is_err());
+        let (path, mut prediction) = committed("pulsed");
+        prediction.launch_d = committed("ff_short").1.launch_d;
+        assert!(prediction.check(&path).unwrap_err().to_string().contains("only a flip-flop path"));
+    }
+
+    /// ff_chain with a hand prediction: arrivals as ff_short's, least period 338 ps, clock-to-Q
+    /// at setup 202 / 172 ps.
+    fn chain() -> (PathDesc, PathPrediction) {
+        let path = PathDesc::load(Path::new("tests/cases/paths/ff_chain.toml")).unwrap();
+        let (_, short) = committed("ff_short");
+        let prediction = PathPrediction {
+            name: "ff_chain".into(),
+            arrivals: vec![short.arrivals[0]; 3],
+            least_period: 338e-12,
+            least_nonoverlap: None,
+            contour_period: None,
+            launch_d: short.launch_d,
+            clock_to_q: vec![Arrival { rise: 202e-12, fall: 172e-12 }; 2],
+        };
+        (path, prediction)
+    }
+
+    #[test]
+    fn a_chain_runs_through_every_flip_flop() {
+        let (path, prediction) = chain();
+        prediction.check(&path).unwrap();
+        let (text, circuit, plan) = render(&path, &prediction);
+        spice::check_control(&text).unwrap();
+        assert_eq!(circuit.inverting, vec![true, true, true]);
+        for line in [
+            "xlaunch ckl dl 0 0 vpwr vpwr s0n0 sky130_fd_sc_hd__dfxtp_1",
+            "xflop2 ck1 s0n1 0 0 vpwr vpwr s1n0 sky130_fd_sc_hd__dfxtp_1",
+            "xflop3 ck2 s1n1 0 0 vpwr vpwr s2n0 sky130_fd_sc_hd__dfxtp_1",
+            "xcapture ckc s2n1 0 0 vpwr vpwr qc sky130_fd_sc_hd__dfxtp_1",
+        ] {
+            assert!(text.lines().any(|l| l.trim() == line), "{line} is not in the deck");
+        }
+        // each flip-flop starts at the level it holds until the data reach it: low, high, low
+        let ic = text.lines().find(|l| l.starts_with(".ic ")).unwrap();
+        for part in ["v(s0n0)=0.000000e0", "v(s0n1)=1.800000e0", "v(s1n0)=1.800000e0", "v(s1n1)=0.000000e0", "v(s2n0)=0.000000e0"] {
+            assert!(ic.contains(part), "{part} not in {ic}");
+        }
+        // segment s moves first in window s + 1, and every segment is judged to window 6
+        assert_eq!(edge_count(&path), 8);
+        assert_eq!((windows(&path, 0), windows(&path, 2)), (1..=6, 3..=6));
+        // F2 holds high through window 1, falls in window 2 and rises in window 3; F3 rises in window 3
+        assert!(launch_level(&circuit, 1, 1) && !launch_level(&circuit, 1, 2) && launch_level(&circuit, 1, 3) && launch_level(&circuit, 2, 3));
+
+        // every clock sk after the one before, so each capture is sk from its launch
+        let v = Values { tc: 1e-9, tn: 0.0, sk: -20e-12 };
+        for (source, shift) in [("vckl", 0.0), ("vck1", 1.0), ("vck2", 2.0), ("vckc", 3.0)] {
+            let clock = edges(&breakpoints(&text, source, &v));
+            assert_eq!(clock.len(), 2 * 8, "{source}");
+            assert!(close(clock[2].0, 200e-12 + 1e-9 - shift * 20e-12) && clock[2].1, "{source} {clock:?}");
+        }
+
+        // one more run, at the predicted least period, and the later clock-to-Q echoed
+        assert_eq!(plan.least, Some(Values { tc: 338e-12, tn: 0.0, sk: -20e-12 }));
+        assert!(text.contains("* the chain at the predicted least period, max-delay"));
+        assert!(text.contains("meas tran rc13 when v(s1n0)=9.000000e-1 rise=1 from=$&w13"), "F2's Q rises in window 3");
+        assert!(text.contains("c26=$&c26") && !text.contains("c06="));
+        assert!(text.contains("let w23 = 2.000000e-10 + 3*tcv + 2*skv"));
+        assert!(text.contains("let u23 = 2.000000e-10 + 5*tcv + 3*skv"));
+        assert!(text.contains("meas tran q13 find v(s2n0) at=$&u13"));
+    }
+
+    /// An echoed run of the chain: every segment right in every window, its arrivals 110 ps,
+    /// and each later flip-flop's clock-to-Q 200 ps when Q rises and 170 ps when it falls.
+    fn chain_line(kind: &str, tc: f64, extra: &str) -> String {
+        let (path, prediction) = chain();
+        let (_, circuit, _) = render(&path, &prediction);
+        let mut fields = vec![format!("tc={tc:e}"), "tn=0".into(), "sk=-2E-11".into()];
+        for s in 0..3 {
+            for k in windows(&path, s) {
+                let q = if capture_level(&circuit, s, k) { 1.79 } else { 0.01 };
+                fields.push(format!("a{s}{k}=1.1E-10 q{s}{k}={q}"));
+                if s > 0 {
+                    let c = if launch_level(&circuit, s, k) { 2.0e-10 } else { 1.7e-10 };
+                    fields.push(format!("c{s}{k}={c:e}"));
+                }
+            }
+        }
+        format!("eptick {kind} {extra}pass=1 out=1 {}", fields.join(" "))
+    }
+
+    #[test]
+    fn a_chain_gives_its_later_clocks_to_q_from_the_least_period_run() {
+        let (path, prediction) = chain();
+        let (_, circuit, plan) = render(&path, &prediction);
+        let (run, works) = judge(&path, &circuit, VDD, &records(&[chain_line("least", 338e-12, "")]).unwrap()[0]).unwrap();
+        assert!(works);
+        assert_eq!(run.clock_to_q[0], Vec::<f64>::new());
+        assert_eq!(run.clock_to_q[2].len(), 4);
+        // F2's Q falls first, in window 2, and rises in window 3
+        let found = clocks_to_q(&path, &circuit, &run).unwrap();
+        assert_eq!(found, vec![Arrival { rise: 2.0e-10, fall: 1.7e-10 }; 2]);
+
+        // a missing clock-to-Q fails the judge; a Q that never moved gives no figure
+        let line = chain_line("least", 338e-12, "");
+        assert!(judge(&path, &circuit, VDD, &records(&[line.replace(" c13=", " cc13=")]).unwrap()[0]).is_err());
+        let (stuck, _) = judge(&path, &circuit, VDD, &records(&[line.replace("c24=1.7e-10", "c24=-1")]).unwrap()[0]).unwrap();
+        assert!(clocks_to_q(&path, &circuit, &stuck).unwrap_err().to_string().contains("segment 2: the launching flip-flop's Q did not fall in window 4"));
+
+        // the figures: 202 / 172 ps predicted against 200 / 170 ps direct are within 5 %
+        let lines = vec![chain_line("own", 1e-9, ""), chain_line("least", 338e-12, "")];
+        let checked = figures(&path, &prediction, &circuit, &plan, VDD, &records(&lines), &SearchLimits::default());
+        let clocks: Vec<&Figure> = checked.figures.iter().filter(|f| f.key.starts_with("clock_to_q")).collect();
+        assert_eq!(clocks.iter().map(|f| f.key.as_str()).collect::<Vec<_>>(), ["clock_to_q_rise_1", "clock_to_q_fall_1", "clock_to_q_rise_2", "clock_to_q_fall_2"]);
+        assert!(clocks.iter().all(|f| f.passed() && f.bound == CLOCK_TO_Q_BOUND), "{clocks:?}");
+        let run = checked.figures.iter().find(|f| f.key == "least_period_run").unwrap();
+        assert!(run.passed() && run.predicted == 338e-12);
+        let arrival = checked.figures.iter().find(|f| f.key == "arrival_rise_2").unwrap();
+        assert_eq!(arrival.direct, Direct::Value(1.1e-10));
+
+        // a chain whose least-period run fails keeps its measured figures and misses
+        let right = chain_line("least", 338e-12, "");
+        let wrong = if right.contains("q26=1.79") { right.replace("q26=1.79", "q26=0.01") } else { right.replace("q26=0.01", "q26=1.79") };
+        let lines = vec![chain_line("own", 1e-9, ""), wrong.replace("out=1", "out=2")];
+        let checked = figures(&path, &prediction, &circuit, &plan, VDD, &records(&lines), &SearchLimits::default());
+        let run = checked.figures.iter().find(|f| f.key == "least_period_run").unwrap();
+        assert!(!run.passed() && matches!(run.direct, Direct::Fails(_)), "{run:?}");
+        assert!(checked.figures.iter().filter(|f| f.key.starts_with("clock_to_q")).all(|f| f.passed()));
+    }
+
+    #[test]
+    fn the_clock_to_q_bound_just_past_each_side() {
+        // 5 % of 200 ps is 10 ps, more than 2 ps
+        assert!(CLOCK_TO_Q_BOUND.holds(209.99e-12, 200e-12) && !CLOCK_TO_Q_BOUND.holds(210.01e-12, 200e-12));
+        assert!(CLOCK_TO_Q_BOUND.holds(190.01e-12, 200e-12) && !CLOCK_TO_Q_BOUND.holds(189.99e-12, 200e-12));
+        // 5 % of 20 ps is 1 ps, less than 2 ps
+        assert!(CLOCK_TO_Q_BOUND.holds(21.99e-12, 20e-12) && !CLOCK_TO_Q_BOUND.holds(22.01e-12, 20e-12));
+        assert!(CLOCK_TO_Q_BOUND.holds(18.01e-12, 20e-12) && !CLOCK_TO_Q_BOUND.holds(17.99e-12, 20e-12));
+        assert_eq!(CLOCK_TO_Q_BOUND.text(), "5 % or 2 ps");
+        assert_eq!(Bound::Share(BOUND).text(), "10 %");
     }
 
     #[test]
@@ -1551,17 +1984,17 @@ mod tests {
         let (path, circuit) = flop();
         let values = Values { tc: 1e-9, tn: 0.0, sk: 0.0 };
         // ff_short inverts, so D falls in window 1 and rises in window 2
-        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![101e-12, 102e-12, 103e-12, 104e-12]] };
+        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![101e-12, 102e-12, 103e-12, 104e-12]], clock_to_q: vec![] };
         assert_eq!(arrivals(&path, &circuit, &run).unwrap(), vec![Arrival { rise: 102e-12, fall: 101e-12 }]);
-        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![104e-12, 103e-12, 102e-12, 101e-12]] };
+        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![104e-12, 103e-12, 102e-12, 101e-12]], clock_to_q: vec![] };
         assert_eq!(arrivals(&path, &circuit, &run).unwrap(), vec![Arrival { rise: 103e-12, fall: 104e-12 }]);
-        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![101e-12, -1.0, 103e-12, 104e-12]] };
+        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![101e-12, -1.0, 103e-12, 104e-12]], clock_to_q: vec![] };
         assert!(arrivals(&path, &circuit, &run).unwrap_err().to_string().contains("did not rise in window 2"));
 
         // the loop: segment 0 does not invert and segment 1 does
         let (path, _) = committed("two_phase_loop");
         let circuit = Circuit { scheme: Scheme::TwoPhase, subckts: String::new(), instances: String::new(), wires: String::new(), inverting: vec![false, true], initial: vec![] };
-        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![1e-12, 2e-12, 3e-12, 4e-12], vec![5e-12, 6e-12, 7e-12, 8e-12]] };
+        let run = Run { values, outcome: Outcome::Captured, arrivals: vec![vec![1e-12, 2e-12, 3e-12, 4e-12], vec![5e-12, 6e-12, 7e-12, 8e-12]], clock_to_q: vec![] };
         assert_eq!(arrivals(&path, &circuit, &run).unwrap(), vec![Arrival { rise: 3e-12, fall: 4e-12 }, Arrival { rise: 8e-12, fall: 7e-12 }]);
     }
 
@@ -1569,7 +2002,7 @@ mod tests {
     fn a_failed_deck_gives_no_figure_and_fails() {
         let (path, prediction) = committed("two_phase_loop");
         let circuit = Circuit { scheme: Scheme::TwoPhase, subckts: String::new(), instances: String::new(), wires: String::new(), inverting: vec![false, true], initial: vec![] };
-        let plan = plan(&path, &prediction, Ramps { rise: 16.7e-12, fall: 16.7e-12 });
+        let plan = plan(&path, &prediction, Ramps { rise: 16.7e-12, fall: 16.7e-12 }, None);
         let output: Result<Vec<Record>> = Err(anyhow!("ngspice reported an error on output line 3"));
         let checked = figures(&path, &prediction, &circuit, &plan, VDD, &output, &SearchLimits::default());
         // four arrivals, the own period, the least period and the least nonoverlap
@@ -1598,7 +2031,7 @@ mod tests {
 
     #[test]
     fn a_single_run_agrees_only_where_the_prediction_says_so() {
-        let figure = |expect: Option<bool>, direct: Direct| Figure { path: "p".into(), key: "k".into(), what: "w".into(), predicted: 1e-9, expect, direct };
+        let figure = |expect: Option<bool>, direct: Direct| Figure { path: "p".into(), key: "k".into(), what: "w".into(), predicted: 1e-9, expect, direct, bound: Bound::Share(BOUND) };
         assert!(figure(Some(true), Direct::Works).passed());
         assert!(!figure(Some(true), Direct::Fails("x".into())).passed());
         assert!(figure(Some(false), Direct::Fails("x".into())).passed());
@@ -1639,7 +2072,7 @@ mod tests {
 
     #[test]
     fn listed_misses_do_not_fail_and_stale_listings_do() {
-        let figure = |key: &str, predicted: f64, direct: f64| Figure { path: "p".into(), key: key.into(), what: key.into(), predicted, expect: None, direct: Direct::Value(direct) };
+        let figure = |key: &str, predicted: f64, direct: f64| Figure { path: "p".into(), key: key.into(), what: key.into(), predicted, expect: None, direct: Direct::Value(direct), bound: Bound::Share(BOUND) };
         // 12 % off misses, 1 % off passes
         let checked = vec![Checked { path: "p".into(), figures: vec![figure("a", 112.0, 100.0), figure("b", 101.0, 100.0)], transients: 0, notes: vec![] }];
         assert_eq!(unlisted(&checked, &[]), (vec!["p:a".to_string()], vec![]));
