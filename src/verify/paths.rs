@@ -1239,8 +1239,9 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     };
     let transients = records.iter().filter(|r| r.is_transient()).count();
 
-    // A chain's arrivals come from its run at the predicted least period, where each later
-    // flip-flop takes its D near its setup and launches late by its pushout, as charged.
+    // A chain's arrivals come from its run at the predicted least period, because at its own
+    // period every later flip-flop takes its D long before setup and launches without its
+    // pushout.
     let own = single_run(path, circuit, vdd, records, "own");
     let least = plan.least.map(|_| single_run(path, circuit, vdd, records, "least"));
     let source = least.as_ref().unwrap_or(&own);

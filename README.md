@@ -313,7 +313,8 @@ library, its contours and its pushouts, by default `build/lib/tt/eptick_tt_025C_
 `pushouts.csv` beside the contours is read.
 A description names the launching and capturing elements, the stages between them with the
 wire on each output net, and the clocking: flip-flops, a two-phase latch loop with its
-nonoverlap, or pulsed latches with the pulse width.
+nonoverlap, or pulsed latches with the pulse width. A flip-flop path may also be a chain of
+several segments (see below).
 
 The launching element's clock-to-Q is looked up at the clock slew, and each stage's delays and
 slews at its input slew and its load (the next pin's capacitance for the edge on the net, plus
@@ -342,20 +343,32 @@ alone misses the charge. The report gives `c` of both edges and the slack the ch
 which is `c` of the worse edge, and so does the line printed for each path.
 
 `c` comes from `pushouts.csv`, which the library writer puts beside `contours.csv` from the
-models of the cells it writes whole. It has one row for each flip-flop, D pin, D edge and
-slew pair of the setup table's grid, with `c` in picoseconds as the model's
+models of the cells it writes whole. It has one row for each flip-flop, D pin, D edge and slew
+pair of the setup table's grid, with `c` in picoseconds as the model's
 `ConstraintPoint.pushout` gives it. The calculator interpolates `c` bilinearly in the path's
-clock slew and the launching flip-flop's D slew, for the D edge that becomes the launched
-Q edge (a D flip-flop does not invert, so Q rising is D rising captured). A path description
-may give that D slew as `d_slew` on its launch element, in seconds. Without it we take the
-segment's capturing D slew of the same edge, as in a pipeline of like segments, and the
-report says which it used. For example, in the CI job run from the deck cache of the CI run
-of 237be42, `ff_long` launches Q rising with `c` = 12.72 ps at a D slew of 28.45 ps, which
-takes its max-delay slack from -14.12 ps to -26.84 ps. A slew outside the grid stops the
-path, as it does for the tables. A garbled file, a missing or repeated row and a grid short of
-a pair fail when the library is read, and a file that cannot be read fails each path that a
-flip-flop launches. Latch launches, in the two-phase loop and the pulsed latches, are not
-charged.
+clock slew and the launching flip-flop's D slew, for the D edge that becomes the launched Q
+edge (a D flip-flop does not invert, so Q rising is D rising captured). A path description may
+give that D slew as `d_slew` on its first launch element, in seconds. Without it we take the
+segment's capturing D slew of the same edge, as in a pipeline of like segments, and the report
+says which it used, with the launching flip-flop's own setup at that slew. For example, in the
+CI job run from the deck cache of the CI run of 237be42, `ff_long` launches Q rising with `c` =
+12.72 ps at a D slew of 28.45 ps, which takes its max-delay slack from -14.12 ps to -26.84 ps.
+A slew outside the grid stops the path, as it does for the tables. A garbled file, a missing or
+repeated row and a grid short of a pair fail when the library is read, and a file that cannot
+be read fails each path that a flip-flop launches. Latch launches, in the two-phase loop and
+the pulsed latches, are not charged.
+
+A chain of flip-flop segments, such as `ff_chain` (three `dfxtp_1` stages on one clock, each
+through one `inv_1`), is timed segment by segment. Each segment starts at the flip-flop that
+captures the segment before, so the description names that cell again as the next launch, with
+the wire on its Q. Each later launching flip-flop is charged `c` at the D slews of the segment
+before, which are its own, so only the first launch may take a `d_slew`. Every segment's rows
+are worked on their own numbers, the worst row is the path's slack, and the least period is
+the least at which every segment's charged max-delay row holds. The report lists each
+segment's rows, and the charge it names is that of the worst row. Each later flip-flop is
+charged `c` on both Q edges, though at the least period only the D edge on the critical chain
+of edges reaches it at its setup (see "Path runs"). A chain takes no contour pick, so it is
+timed with the independent setup and hold.
 
 Each sequencing element's clock is also held to its `min_pulse_width` at the path's clock
 slew: a flip-flop's clock is high and low for half the period, a two-phase latch's phase is
@@ -387,16 +400,49 @@ holds these runs, each over 6 cycles with windows 1 to 4 judged:
 | bisection on the period | max-delay | least period |
 | bisection on the nonoverlap, at a period long enough that max-delay never limits | min-delay | least nonoverlap (two-phase only) |
 | the period the contour pick predicts | max-delay | works, or misses (flip-flop paths with a contour pick) |
+| the predicted least period | max-delay | works, or misses, with a chain's arrivals and the clock-to-Q of each later flip-flop (chains only) |
 
-A figure passes within 10 % of its direct value, and a single run passes when it works exactly
-where the predicted least period says it should. The launching flip-flop's D settles long
-before its clock in these runs, so it launches at `tcq0`. The predicted arrivals leave the
-charge out for that reason, while the predicted periods of a flip-flop path carry it (see
-"Path timing"), so they are about `c` longer than the runs alone would give. The predictions
-come from the calculator on the library, contours and pushouts the build wrote, or on the
-library `--lib FILE` names (then with no contours unless `--contours CSV` is given too, and
-with the pushouts beside them or those `--pushouts CSV` names); `--predicted FILE` takes them
-from a file such as `tests/cases/path_predictions.toml`, for trials. The report is
+A figure passes within 10 % of its direct value, a clock-to-Q within 5 % or 2 ps, whichever
+is larger, and a single run passes when it works exactly where the predicted least period says
+it should.
+
+The ideal D of a flip-flop path changes exactly the launching flip-flop's setup before each
+launching clock edge. The setup is the library's table for that D edge at the path's clock
+slew and the D slew at which the calculator charged the flip-flop, and the D ramps have that
+slew too. The flip-flop then captures at its point of least D-to-Q delay and launches `c`
+late, as the calculator charges it, so the predicted arrivals and least period both carry the
+charge (see "Path timing"). The prediction carries those D slews and setups, so the run and
+the calculator agree on the slew whether the description gives a `d_slew` or the default
+stands. The committed descriptions give none. A pulsed path's D still changes in the middle of
+the low time.
+
+A chain has a clock for each flip-flop, each moved by the skew from the one before, so every
+segment's capture sees the skew from its own launch. Its data reach segment s first in window
+s + 1, so a chain runs one cycle more for each segment after the first, and each segment is
+judged from that window to the same last window (1 to 6, 2 to 6 and 3 to 6 for `ff_chain`).
+At the path's own period the later flip-flops take their D long before their setup and launch
+about `c` early, so a chain's arrivals come from its run at the predicted least period, where
+each takes its D near its setup. That run also gives the clock-to-Q of each later flip-flop,
+from its clock edge's 50 % point to its Q's output threshold, in the first judged window of
+each Q edge, which is held to `tpcq + c` of that edge.
+
+Only the D edge on the critical chain of edges reaches a later flip-flop at its setup, though,
+and the other edge comes with slack and launches at about `tcq0`. `ff_chain` inverts in every
+segment, so its critical chain alternates: the first flip-flop's Q rise becomes the second's D
+fall, which arrives at setup, and the second's Q rise comes from a D rise with about 70 ps to
+spare. In a run of the CI job's paths at 0213b73, from a copy of the CI deck cache, the second
+and third flip-flops' Q rise came out at 187.74 and 187.76 ps against 202.18 ps predicted, and
+the third's Q fall at 163.36 ps against 171.77 ps. The second's Q fall, whose D fall came at
+setup, was 170.01 ps against 171.77 ps. Those three figures miss their bound, because the
+calculator charges `c` on both Q edges of every launching flip-flop, which is pessimistic by up
+to `c` on the edge that is not critical.
+
+The predictions come from the calculator on the library, contours and pushouts the build
+wrote, or on the library `--lib FILE` names (then with no contours unless `--contours CSV` is
+given too, and with the pushouts beside them or those `--pushouts CSV` names); `--predicted
+FILE` takes them from a file, for trials. A flip-flop path's prediction there must give
+`launch_d` (the D slews and setups), and a chain's also `clock_to_q`, which
+`tests/cases/path_predictions.toml` does not yet hold. The report is
 `build/reports/verify_paths.md`, and every missed figure is a `miss:verify_paths:PATH:FIGURE`
 row in `build/reports/misses_verify_paths.txt`. A job lists the figures known to miss
 (`path_misses`, each with its row in `signoff/pending`). The command fails on any other miss,
@@ -407,14 +453,16 @@ and on a listed figure of a path it ran that no longer misses.
 `eptick time` also writes, for each path it timed, `build/sdf/NAME.sdf` (SDF 3.0, time scale
 from the Liberty's `time_unit`) with a gate-level netlist `NAME.v`, the clocks as `NAME.sdc`,
 the arcs the timed path never uses as `NAME.offpath`, and the calculator's latest arrival at
-the capturing D as `NAME.arrival`. Each `IOPATH` carries `(min::max)`, with `tccq` as the
-minimum of a clock-to-Q arc. A launching flip-flop's clock-to-Q maximum is its charged
-clock-to-Q at setup, the table's delay of that Q edge plus its `c`, so OpenSTA's latest
-arrival carries the charge, and `NAME.arrival` carries it too. `TIMINGCHECK` gives `SETUP`
-and `HOLD` for each D edge at the pair the path is timed with (the contour pick's where it
-was made). `make sdfcheck` has OpenSTA read each set (`tcl/sdf_check.tcl`), and fails on any
-warning or error, on an arc of the path that the SDF leaves unannotated (OpenSTA would quietly
-take the Liberty's value), and on an arrival more than 1 ps from the calculator's.
+the D of the `capture` instance as `NAME.arrival`. A chain names its flip-flops `launch`,
+`flop2`, `flop3` and so on to `capture`, so its arrival file is that of the last segment. Each
+`IOPATH` carries `(min::max)`, with `tccq` as the minimum of a clock-to-Q arc. A launching
+flip-flop's clock-to-Q maximum is its charged clock-to-Q at setup, the table's delay of that Q
+edge plus its `c`, so OpenSTA's latest arrival carries the charge, and `NAME.arrival` carries
+it too. `TIMINGCHECK` gives `SETUP` and `HOLD` for each D edge at the pair the path is timed
+with (the contour pick's where it was made). `make sdfcheck` has OpenSTA read each set
+(`tcl/sdf_check.tcl`), and fails on any warning or error, on an arc of the path that the SDF
+leaves unannotated (OpenSTA would quietly take the Liberty's value), and on an arrival more
+than 1 ps from the calculator's.
 
 ## Mapping
 
