@@ -1,34 +1,41 @@
 # Default job
 
-The default job is the released library and the README's main command. The figures below come
-from `cargo run --release -- run`, run as a new user would on a clean clone of 818ed23 with an
-empty deck cache on the 8-core development machine ("the run"). `make default` was then run in
-the same folder on fc5fe61 ("the checks"). Its own `eptick run` found all 314 decks of the run
-in the cache and ran one more deck, the four direct runs that fc5fe61 adds where a setup search
-and its pushout fit disagree. Between 818ed23 and fc5fe61 no deck text changed. The verify
-commands, `eptick second`, the readers, signoff on the default library and the pending check
-all ran in the checks.
+The default job is the released library and the README's main command. Its figures come from
+three runs on the 8-core development machine, each on a clean clone with an empty deck cache:
+
+| name | what was run | commit |
+|---|---|---|
+| the run | `cargo run --release -- run`, as a new user would | 818ed23 |
+| the second run | `eptick -j 6 run`, the same job with six workers, while CI's own test ran pinned to two cores beside it | fc5fe61 |
+| the checks | `make default` in the second run's folder, after its run | ad5fbcd |
+
+Between 818ed23 and fc5fe61 no deck text changed, and fc5fe61 adds one deck: the four direct
+runs that settle a setup search against its pushout fit where the two disagree. Both runs wrote
+byte for byte the same models and library. The checks ran the main command once more, which the
+cache answered whole (315 decks, none run), then `eptick second`, the four verify commands, the
+readers, signoff on the default library, `eptick report` and the pending check held to the
+default job's rows. `make default` exited with status 0.
 
 ## Time and counts
 
 | item | value | source |
 |---|---|---|
 | the main command, from an empty cache | 3276 s (55 minutes) wall time, 314 decks, 24,415 transients, exit status 0 | the run; for its first 20 minutes a test of two ngspice processes ran beside it |
-| the main command again, on fc5fe61 | 315 decks (1 run, 314 cached), 24,419 transients | the checks |
+| the same job, from an empty cache | 3703 s with six workers and a loaded machine, 315 decks, 24,419 transients, exit status 0 | the second run |
+| `make default` | 481 s, exit status 0 | the checks |
 | `eptick second` | 5 decks, 29 transients | the checks |
 | `eptick verify clock-to-q` | 3 decks, 108 transients, answered by the cache from the test-point decks | the checks |
 | `eptick verify contour` | 10 decks, 1,167 transients, 4 of them answered by the cache (the constraint test pairs) | the checks |
 | `eptick verify rings` | 4 decks, 4 transients | the checks |
 | `eptick verify paths` | 4 decks, 66 transients | the checks |
-| `make default` up to the pending check | 480 s | the first pass of the checks, on 5980ec9, whose pending list did not hold the default job's rows yet, so that its last step failed; 5980ec9 differs from fc5fe61 in the settling runs, the pending list and the docs only |
 
 Both cells with constraint arcs take most of the run. `dfxtp_1`'s grid took 475 slew pairs and
 12,907 transients, `dlxtp_1`'s 255 pairs and 6,564.
 
 ## Signoff on the default library
 
-`signoff run signoff/default.toml` judges the library the run wrote, with the same locked
-limits as CI's configuration and the job's five cells.
+`signoff run signoff/default.toml` judges the library of the second run, the same bytes as the
+run's, with the same locked limits as CI's configuration and the job's five cells.
 
 | figure | value | bound |
 |---|---|---|
@@ -95,7 +102,7 @@ three searches at the slowest slews missed so, among them 532.00 ps against 529.
 ps, 1500 ps). In the run that pair gives 532.15 ps against 531.26 ps, and no search at a 1.5 ns
 data slew lies more than 1.7 ps from its fit. At (188.0 ps, 866.0 ps) the minimum is flat (the
 fit's τ is 20.1 ps), so the two setups differ by only 0.15 ps in D-to-Q delay by the fitted
-law. The four direct runs that fc5fe61 adds settle it:
+law. The four direct runs of the second run settle it:
 
 | D before the clock | D-to-Q delay |
 |---|---|
