@@ -98,6 +98,7 @@ run's (the same 134 decks and 10479 transients).
 | the CI run | 237be42 | 8 | 1799 s | a clean clone, with a few cargo builds and unit test runs beside it |
 | two cores, loaded | 9d0bc3e | 2 | 4504 s (75 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the README's main command on another clone for its first 43 minutes |
 | two cores, idle | acf4058 | 2 | 4895 s (82 minutes) | a clean clone pinned with `taskset -c 0,1`, with the other six cores idle |
+| two cores, with the resume test | fc5fe61 | 2 | 4867 s (81 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the default job from an empty cache on another clone and a helper's builds and tests |
 
 The plan's bound is 100 minutes on two cores, under CI's 120. In the loaded two-core run the
 build, the unit tests and the characterisation took 53 minutes, the direct checks 11 (verify
@@ -105,9 +106,11 @@ contour 5.4 of them) and signoff 11, of which its faults took 663 s. The 8-core 
 than the run before, although it runs fewer transients, because a cell's contours now wait
 for its constraint grid, so on eight cores they no longer fill the workers that the grid's
 last rounds leave idle. On two cores both workers stay busy and only the transients count.
-The two-core runs on 9d0bc3e and acf4058 wrote the same decks as the CI run (134 decks and
-10479 transients for the sample, 1419 transients for the direct checks), and signoff passed
-in both.
+The two-core runs on 9d0bc3e, acf4058 and fc5fe61 wrote the same decks as the CI run (134
+decks and 10479 transients for the sample, 1419 transients for the direct checks), and
+signoff passed in all three. fc5fe61 adds the resume test (`tests/resume.rs`), which runs a
+small job of 4 decks and 42 transients three times with two workers and took 59 s of that
+run's unit tests.
 
 ### Delay tables
 
