@@ -315,6 +315,11 @@ pub struct Round {
     pub centres: Vec<refine::Centre>,
 }
 
+/// A worst centre's table and place, as the report names them.
+pub fn where_worst(worst: &refine::Worst) -> String {
+    format!("{} {} at ({:.1} ps, {:.1} ps)", TABLES[worst.table].0, TABLES[worst.table].1, worst.at.0 * 1e12, worst.at.1 * 1e12)
+}
+
 /// The cells that hold a followed slew pair, round by round: a line for each round in which
 /// they changed, with each cell's largest centre error over the four tables and its table.
 pub fn followed_lines(log: &[Round], clock: f64, data: f64) -> Vec<String> {
@@ -422,13 +427,10 @@ pub fn refine(
             None => {
                 let worst = splits.worst.clone().ok_or_else(|| anyhow!("a split without a worst centre"))?;
                 refined.failure = Some(format!(
-                    "a centre still misses with {} clock slews and {} data slews, the cap; the worst, {} {} at ({:.1} ps, {:.1} ps), is {:.2} ps off a searched {:.2} ps",
+                    "a centre still misses with {} clock slews and {} data slews, the cap; the worst, {}, is {:.2} ps off a searched {:.2} ps",
                     refined.clocks.len(),
                     refined.datas.len(),
-                    TABLES[worst.table].0,
-                    TABLES[worst.table].1,
-                    worst.at.0 * 1e12,
-                    worst.at.1 * 1e12,
+                    where_worst(&worst),
                     worst.error * 1e12,
                     worst.measured * 1e12
                 ));

@@ -505,14 +505,7 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
         refined.rounds,
         refined.set.measured.len(),
         transients,
-        refined.worst.as_ref().map_or(String::new(), |w| format!(
-            "; the worst centre of the last round, {} {} at ({:.1} ps, {:.1} ps), is {:.2} ps off",
-            constraint_grid::TABLES[w.table].0,
-            constraint_grid::TABLES[w.table].1,
-            w.at.0 * 1e12,
-            w.at.1 * 1e12,
-            w.error * 1e12
-        ))
+        refined.worst.as_ref().map_or(String::new(), |w| format!("; the worst centre of the last round, {}, is {:.2} ps off", constraint_grid::where_worst(w), w.error * 1e12))
     )];
     for (k, round) in refined.log.iter().enumerate() {
         notes.push(format!(
@@ -520,14 +513,7 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
             k + 2,
             round.clocks,
             round.datas,
-            round.worst.as_ref().map_or(String::new(), |w| format!(
-                ", the worst centre {} {} at ({:.1} ps, {:.1} ps), {:+.2} ps off",
-                constraint_grid::TABLES[w.table].0,
-                constraint_grid::TABLES[w.table].1,
-                w.at.0 * 1e12,
-                w.at.1 * 1e12,
-                w.error * 1e12
-            ))
+            round.worst.as_ref().map_or(String::new(), |w| format!(", the worst centre {}, {:+.2} ps off", constraint_grid::where_worst(w), w.error * 1e12))
         ));
     }
     for &[clock, data] in &grid.followed {
