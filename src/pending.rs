@@ -17,6 +17,9 @@ use std::path::{Path, PathBuf};
 
 pub const USAGE: &str = "eptick pending LIST [--job NAME] --lib FILE [--lib FILE...] --contours CSV MISSES...";
 
+/// The name of the CI job's signoff configuration; another job's is the job's own name.
+pub const CI_SIGNOFF: &str = "eptick";
+
 /// The first field of a row that belongs to another job than CI's ends so.
 pub const JOB_SUFFIX: &str = "_job";
 
@@ -269,8 +272,8 @@ pub fn judge(rows: &[Row], built: &Built, job: Option<&str>) -> Vec<Problem> {
                     }
                 }
             }
-        } else if job.is_none() && fields.len() >= 3 && fields[1] == "liberty" {
-            // signoff's item CELL/CORNER/...
+        } else if fields[0] == job.unwrap_or(CI_SIGNOFF) && fields.len() >= 3 && fields[1] == "liberty" {
+            // signoff's item CELL/CORNER/... of this build's own configuration
             let cell = fields[2].split('/').next().unwrap_or("");
             if fields[2].contains('/') && is_cell(cell) {
                 for library in built.libraries.iter().filter(|l| !l.contours && l.cells.contains(cell)) {
@@ -557,6 +560,13 @@ mod tests {
         // the contour library is not the one signoff reads
         let key = format!("eptick:liberty:{FLOP}/tt/present");
         assert_eq!(judged(&format!("{key}  left out\n"), &[]).len(), 1);
+        // each build judges the rows of its own signoff configuration only
+        let key = format!("default:liberty:{LATCH}/tt/present");
+        assert_eq!(judged(&format!("{key}  left out\n"), &[]), vec![]);
+        let problems = judge(&rows(&format!("{key}  left out\n")), &built(&[]), Some("default"));
+        assert_eq!(problems, vec![Problem::Stale { key: key.clone(), cell: LATCH.into(), place: "main.lib".into() }]);
+        let key = format!("eptick:liberty:{LATCH}/tt/present");
+        assert_eq!(judge(&rows(&format!("{key}  left out\n")), &built(&[]), Some("default")), vec![]);
     }
 
     #[test]
