@@ -480,7 +480,7 @@ field of the key, as in `left_out:arc:sky130_fd_sc_hd__inv_1:A-Y` or
 - a listed miss or left-out part names a cell that a written library holds, or a left-out
   contour is still in `contours.csv` or the contour library (a `miss:pushout_law` row is the
   one miss that stays with its cell, see "Pushout fit of the setup searches")
-- signoff's `liberty` row of a cell names one that the main library holds
+- a `liberty` row of this build's own signoff configuration (`eptick:` for CI's, `default:` for the default job's) names a cell that the main library holds
 - the listed misses and left-out parts differ from the ones in this build's misses files
 
 ## Layout
