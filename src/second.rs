@@ -7,7 +7,7 @@ use crate::cell::CellDesc;
 use crate::characterise::{self, constraint, nldm, ramp::Edge, search};
 use crate::job::Job;
 use crate::spice::{Outcome, Runner};
-use anyhow::{anyhow, bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 
@@ -186,11 +186,7 @@ fn tau_lines(
     let mut runs = Vec::new();
     let mut places = Vec::new();
     for point in points {
-        let edge = match point.edge.as_str() {
-            "rise" => Edge::Rise,
-            "fall" => Edge::Fall,
-            other => bail!("{name}: D edge {other:?} is neither rise nor fall"),
-        };
+        let edge = Edge::from_name(&point.edge).with_context(|| name.to_string())?;
         let centre = point.setup - point.tm;
         if !(centre > 0.0) {
             bail!("{name}: D {} setup {:e} lies at or below tm {:e}", point.edge, point.setup, point.tm);

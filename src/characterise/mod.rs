@@ -164,21 +164,24 @@ pub fn read_settled(records: &[spice::Record], places: &[f64; 4]) -> Result<Sett
 /// (so the cell is). Each miss is listed by key with the four runs.
 pub fn settle_fit_misses(setting: &Setting, runner: &Runner, subckt: &Subckt, cell: &str, points: &[ConstraintPoint]) -> Result<(Vec<(String, String)>, Vec<String>)> {
     let step = search::SearchLimits::default().stencil;
+    let disagreeing: Vec<&ConstraintPoint> = points.iter().filter(|p| fit_disagrees(p)).collect();
+    let mut decks = Vec::new();
+    let mut places = Vec::new();
+    for point in &disagreeing {
+        let edge = Edge::from_name(&point.edge).with_context(|| cell.to_string())?;
+        let layout = constraint::layout(&setting.conditions, point.clock_slew, point.data_slew)?;
+        let place = [point.setup, point.setup - step, point.setup + step, point.fit_setup];
+        let runs: Vec<(Edge, f64, f64)> = place.iter().map(|&s| (edge, s, layout.h_far)).collect();
+        let deck = constraint::direct_deck(setting, subckt, point.clock_slew, point.data_slew, &runs)?;
+        decks.push(Deck { name: format!("{} fit settle", deck.name), ..deck });
+        places.push(place);
+    }
+
+    // every pair's runs side by side
     let mut misses = Vec::new();
     let mut unsettled = Vec::new();
-    for point in points.iter().filter(|p| fit_disagrees(p)) {
-        let edge = match point.edge.as_str() {
-            "rise" => Edge::Rise,
-            "fall" => Edge::Fall,
-            other => bail!("{cell}: D edge {other:?} is neither rise nor fall"),
-        };
-        let layout = constraint::layout(&setting.conditions, point.clock_slew, point.data_slew)?;
-        let places = [point.setup, point.setup - step, point.setup + step, point.fit_setup];
-        let runs: Vec<(Edge, f64, f64)> = places.iter().map(|&s| (edge, s, layout.h_far)).collect();
-        let deck = constraint::direct_deck(setting, subckt, point.clock_slew, point.data_slew, &runs)?;
-        let deck = Deck { name: format!("{} fit settle", deck.name), ..deck };
-        let output = runner.run(std::slice::from_ref(&deck)).pop().unwrap()?;
-        let settled = read_settled(&output.records, &places).with_context(|| format!("{cell}: D {} at ({:e}, {:e})", point.edge, point.clock_slew, point.data_slew))?;
+    for ((point, place), output) in disagreeing.iter().zip(&places).zip(runner.run(&decks)) {
+        let settled = read_settled(&output?.records, place).with_context(|| format!("{cell}: D {} at ({:e}, {:e})", point.edge, point.clock_slew, point.data_slew))?;
         let at = format!("{}:{:.0}p:{:.0}p", point.edge, point.clock_slew * 1e12, point.data_slew * 1e12);
         let detail = format!(
             "search {:.2} ps, fit {:.2} ps; direct D-to-Q {:.3} ps at the search, {:.3} ps and {:.3} ps a step before and after it, {:.3} ps at the fit",

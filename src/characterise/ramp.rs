@@ -16,6 +16,15 @@ impl Edge {
             Edge::Fall => "fall",
         }
     }
+
+    /// The edge a model names, "rise" or "fall".
+    pub fn from_name(name: &str) -> Result<Edge> {
+        match name {
+            "rise" => Ok(Edge::Rise),
+            "fall" => Ok(Edge::Fall),
+            other => bail!("D edge {other:?} is neither rise nor fall"),
+        }
+    }
 }
 
 /// Full-swing time of the input ramp for a table slew. A table slew counts between the slew
@@ -51,4 +60,19 @@ pub fn straight_ramp(conditions: &Conditions) -> Result<()> {
         }
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn an_edge_is_read_by_its_own_name_only() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            assert_eq!(Edge::from_name(edge.name()).unwrap(), edge);
+        }
+        for bad in ["", "Rise", "up", "rise "] {
+            assert!(Edge::from_name(bad).is_err(), "{bad:?}");
+        }
+    }
 }
