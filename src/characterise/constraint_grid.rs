@@ -342,8 +342,8 @@ pub fn followed_lines(log: &[Round], clock: f64, data: f64) -> Vec<String> {
                     c.y.0 * 1e12,
                     c.y.1 * 1e12,
                     e * 1e12,
-                    TABLES.get(t).map_or("table", |t| t.0),
-                    TABLES.get(t).map_or("?", |t| t.1)
+                    TABLES[t].0,
+                    TABLES[t].1
                 )
             })
             .collect();
@@ -353,6 +353,13 @@ pub fn followed_lines(log: &[Round], clock: f64, data: f64) -> Vec<String> {
     lines
 }
 
+impl Refined {
+    /// The worst centre of the last round: table, error and where.
+    pub fn worst(&self) -> Option<&refine::Worst> {
+        self.log.last().and_then(|round| round.worst.as_ref())
+    }
+}
+
 /// The refined grid of one cell and what it cost.
 #[derive(Debug, Clone)]
 pub struct Refined {
@@ -360,8 +367,6 @@ pub struct Refined {
     pub datas: Vec<f64>,
     pub set: PairSet,
     pub rounds: usize,
-    /// the worst centre of the last round: table, error and where
-    pub worst: Option<refine::Worst>,
     /// from the second round on, the grid each round measured and its cells' centre errors
     pub log: Vec<Round>,
     /// test pairs: each table's prediction against the search there
@@ -385,7 +390,7 @@ pub fn refine(
     cap: usize,
     limits: &SearchLimits,
 ) -> Result<Refined> {
-    let mut refined = Refined { clocks: clocks.to_vec(), datas: datas.to_vec(), set: PairSet::default(), rounds: 0, worst: None, log: vec![], tests: vec![], failure: None };
+    let mut refined = Refined { clocks: clocks.to_vec(), datas: datas.to_vec(), set: PairSet::default(), rounds: 0, log: vec![], tests: vec![], failure: None };
     let failed = |results: &[((f64, f64), std::result::Result<Measured, String>)]| -> Option<String> {
         let reasons: Vec<String> = results
             .iter()
@@ -414,7 +419,6 @@ pub fn refine(
             continue;
         }
         let splits = refine::plan_splits(&refined.clocks, &refined.datas, 4, |c, d| refined.set.get(c, d).map(|m| m.values().to_vec()), |_, p, m| factor(p, m))?;
-        refined.worst = splits.worst.clone();
         refined.log.push(Round { clocks: refined.clocks.len(), datas: refined.datas.len(), worst: splits.worst.clone(), centres: splits.centres.clone() });
         if splits.is_empty() {
             break;
@@ -669,7 +673,7 @@ mod tests {
         let clocks = vec![10e-12, 500e-12];
         let datas = vec![10e-12, 500e-12, 1500e-12];
         let set = set_of(&clocks, &datas, |c, d| c + 2.0 * d);
-        let mut refined = Refined { clocks: clocks.clone(), datas: datas.clone(), set, rounds: 1, worst: None, log: vec![], tests: vec![], failure: None };
+        let mut refined = Refined { clocks: clocks.clone(), datas: datas.clone(), set, rounds: 1, log: vec![], tests: vec![], failure: None };
         let tables = tables(&refined).unwrap();
         assert_eq!(tables[0].name, "rise_constraint");
         assert_eq!(tables[3].name, "fall_constraint");

@@ -508,7 +508,7 @@ fn constraints(job: &Job, setting: &Setting, runner: &Runner, desc: &CellDesc, s
         refined.rounds,
         refined.set.measured.len(),
         transients,
-        refined.worst.as_ref().map_or(String::new(), |w| format!("; the worst centre of the last round, {}, is {:.2} ps off", constraint_grid::where_worst(w), w.error * 1e12))
+        refined.worst().map_or(String::new(), |w| format!("; the worst centre of the last round, {}, is {:.2} ps off", constraint_grid::where_worst(w), w.error * 1e12))
     )];
     for (k, round) in refined.log.iter().enumerate() {
         notes.push(format!(
