@@ -56,6 +56,17 @@ pub fn chain_least_period(skew: f64, start: f64, stages: &[FlopStage]) -> Result
     least_period(0.0, start, |tc| chain_setup_slacks(tc, skew, stages).iter().all(|s| s.min() >= 0.0))
 }
 
+/// A D edge whose charged max-delay row has no more slack than this at the least period
+/// reaches its capturing flip-flop at setup there. A D 1 ps early takes about 1 ps off the
+/// pushout, well inside the bound the clock-to-Q is held to.
+pub const AT_SETUP: f64 = 1e-12;
+
+/// Whether each D edge of a chain's segment reaches its capturing flip-flop at setup, given
+/// that segment's rows at the least period; (D rising, D falling).
+pub fn at_setup(slack: Edges) -> (bool, bool) {
+    (slack.rise <= AT_SETUP, slack.fall <= AT_SETUP)
+}
+
 /// Min-delay: tcd >= thold - tccq + tskew.
 pub fn flip_flop_hold_slack(thold: f64, tccq: f64, tskew: f64, tcd: f64) -> f64 {
     tcd - (thold - tccq + tskew)
@@ -440,6 +451,25 @@ impl PathTiming {
         let segment = &self.segments[k];
         segment.charge?;
         Some(charge_taken(segment.setup_slack?, by_edge(|d| segment.charge_for(d))))
+    }
+
+    /// The charged max-delay rows of a flip-flop path at its least period, by segment. Every
+    /// row falls by exactly the period taken off, so each is its slack at the path's period
+    /// less the difference.
+    pub fn setup_slacks_at_least_period(&self) -> Option<Vec<Edges>> {
+        if self.path.scheme != Scheme::FlipFlops {
+            return None;
+        }
+        let shift = self.path.period - self.least_period;
+        self.segments.iter().map(|s| s.setup_slack.map(|slack| by_edge(|d| slack.get(d) - shift))).collect()
+    }
+
+    /// For each flip-flop of a chain after the first, whether its D rises and falls at its
+    /// setup at the least period, as (D rising, D falling). A flip-flop does not invert, so
+    /// that D edge launches the same Q edge at tcq0 + c, and the other Q edge comes earlier.
+    pub fn later_flops_at_setup(&self) -> Vec<(bool, bool)> {
+        let Some(slacks) = self.setup_slacks_at_least_period() else { return Vec::new() };
+        slacks[..slacks.len().saturating_sub(1)].iter().map(|slack| at_setup(*slack)).collect()
     }
 
     /// The segment that ends at the netlist's `capture` instance: the last of a flip-flop
@@ -877,6 +907,61 @@ mod tests {
         // ties go to the earlier segment and to D rise; no segment, no row
         assert_eq!(worst_row(&[ps(5.0, 5.0), ps(5.0, 9.0)]).map(|w| (w.0, w.1)), Some((0, true)));
         assert_eq!(worst_row(&[]), None);
+    }
+
+    #[test]
+    fn zero_slack_stages_captured_at_setup_launch_c_late_and_drift_towards_tm() {
+        // dfxtp-like stages: tm 50 ps, setup 60 ps (so tau 10 ps), c 5 ps, tcq0 160 ps,
+        // tpd 250 ps, tskew 20 ps. By the uncharged row each stage is exactly met at 490 ps.
+        let (tm, tau, c, tcq0, tpd, skew) = (50.0 * PS, 10.0 * PS, 5.0 * PS, 160.0 * PS, 250.0 * PS, 20.0 * PS);
+        let setup = tm + tau;
+        let same = |rise: f64| Edges::new(rise, rise);
+        let stage = |pushout: f64| FlopStage { tcq: same(tcq0), pushout: same(pushout), setup: same(setup), tpd: same(tpd) };
+        let (uncharged, charged) = ([stage(0.0); 3], [stage(c); 3]);
+        let tc = 490.0 * PS;
+        for slack in chain_setup_slacks(tc, skew, &uncharged) {
+            assert!(near(slack.rise, 0.0) && near(slack.fall, 0.0), "{slack:?}");
+        }
+        for slack in chain_setup_slacks(tc, skew, &charged) {
+            assert!(near(slack.rise, -5.0 * PS) && near(slack.fall, -5.0 * PS), "{slack:?}");
+        }
+        let (plain, least) = (chain_least_period(skew, 1e-9, &uncharged).unwrap(), chain_least_period(skew, 1e-9, &charged).unwrap());
+        assert!(near(plain, 490.0 * PS) && near(least, 495.0 * PS), "{plain:e} {least:e}");
+
+        // The stages by the law tcq = tcq0 + c + tau ln(tau / (s - tm)), s the time D settles
+        // before its capturing edge, from a first flip-flop that took its own D at setup. At
+        // 495 ps every D comes at setup. At 490 ps the second flip-flop's D comes 5 ps past
+        // setup, so it launches 6.93 ps after tcq0 + c, and the third's D comes 11.93 ps past
+        // setup, beyond tm, and is not stored.
+        let walk = |tc: f64| -> Vec<f64> {
+            let mut launch = tcq0 + c;
+            let mut settled = Vec::new();
+            for _ in 0..3 {
+                let s = tc - skew - launch - tpd;
+                settled.push(s);
+                if s <= tm {
+                    break;
+                }
+                launch = tcq0 + c + tau * (tau / (s - tm)).ln();
+            }
+            settled
+        };
+        let at_least = walk(least);
+        assert!(at_least.len() == 3 && at_least.iter().all(|&s| (s - setup).abs() < 1e-3 * PS), "{at_least:?}");
+        let at_plain = walk(plain);
+        assert_eq!(at_plain.len(), 2, "{at_plain:?}");
+        assert!(near(at_plain[0], setup - c));
+        assert!((at_plain[1] - (setup - c - tau * 2f64.ln())).abs() < 1e-3 * PS && at_plain[1] < tm, "{at_plain:?}");
+    }
+
+    #[test]
+    fn a_chain_names_the_d_edges_at_setup_at_its_least_period() {
+        // just inside and just past the 1 ps, each edge in turn
+        assert_eq!(at_setup(Edges::new(0.99 * PS, 20.0 * PS)), (true, false));
+        assert_eq!(at_setup(Edges::new(1.01 * PS, 20.0 * PS)), (false, false));
+        assert_eq!(at_setup(Edges::new(20.0 * PS, 0.99 * PS)), (false, true));
+        assert_eq!(at_setup(Edges::new(20.0 * PS, 1.01 * PS)), (false, false));
+        assert_eq!(at_setup(Edges::new(0.0, 0.0)), (true, true));
     }
 
     #[test]
