@@ -50,6 +50,12 @@ const NONOVERLAP_REACH: f64 = 100e-12;
 /// The bound of each clock-to-Q of a chain's later flip-flops.
 pub const CLOCK_TO_Q_BOUND: Bound = Bound::ShareOrTime(0.05, 2e-12);
 
+/// The band of a later flip-flop's clock-to-Q whose D came with slack: from tcq0 to the
+/// predicted tcq0 + c, each end widened as `CLOCK_TO_Q_BOUND` allows.
+pub fn clock_to_q_band(tcq0: f64) -> Bound {
+    Bound::Band { low: tcq0, share: 0.05, time: 2e-12 }
+}
+
 /// How far a direct figure may be from its prediction.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Bound {
@@ -57,22 +63,41 @@ pub enum Bound {
     Share(f64),
     /// the larger of this share of the direct figure and this time
     ShareOrTime(f64, f64),
+    /// from `low` to the predicted figure, each end widened by the larger of this share of
+    /// the direct figure and this time
+    Band { low: f64, share: f64, time: f64 },
 }
 
 impl Bound {
     pub fn holds(self, predicted: f64, direct: f64) -> bool {
-        let allowed = match self {
-            Bound::Share(share) => share * direct.abs(),
-            Bound::ShareOrTime(share, time) => (share * direct.abs()).max(time),
-        };
-        (predicted - direct).abs() <= allowed
+        match self {
+            Bound::Share(share) => (predicted - direct).abs() <= share * direct.abs(),
+            Bound::ShareOrTime(share, time) => (predicted - direct).abs() <= (share * direct.abs()).max(time),
+            Bound::Band { low, share, time } => {
+                let allowed = (share * direct.abs()).max(time);
+                direct >= low - allowed && direct <= predicted + allowed
+            }
+        }
     }
 
     pub fn text(self) -> String {
         match self {
             Bound::Share(share) => format!("{:.0} %", share * 100.0),
             Bound::ShareOrTime(share, time) => format!("{:.0} % or {:.0} ps", share * 100.0, time * 1e12),
+            Bound::Band { share, time, .. } => format!("band, {:.0} % or {:.0} ps past either end", share * 100.0, time * 1e12),
         }
+    }
+
+    /// How far a direct figure lies from the prediction, or for a band from its nearer end,
+    /// as a share of the direct figure; zero inside a band.
+    pub fn error(self, predicted: f64, direct: f64) -> f64 {
+        let off = match self {
+            Bound::Band { low, .. } if direct < low => low - direct,
+            Bound::Band { .. } if direct > predicted => predicted - direct,
+            Bound::Band { .. } => 0.0,
+            _ => predicted - direct,
+        };
+        off / direct.abs()
     }
 }
 
@@ -136,10 +161,57 @@ pub struct PathPrediction {
     /// flip-flops only
     #[serde(default)]
     pub launch_d: Option<LaunchD>,
-    /// chains of flip-flops only: tpcq + c by Q's edge of each launching flip-flop after the
-    /// first, in the segments' order
+    /// chains of flip-flops only: the clock-to-Q of each launching flip-flop after the first,
+    /// in the segments' order
     #[serde(default)]
-    pub clock_to_q: Vec<Arrival>,
+    pub clock_to_q: Vec<LaunchClock>,
+}
+
+/// Whether each D edge of a later flip-flop of a chain comes at its setup at the least
+/// period.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct AtSetup {
+    pub rise: bool,
+    pub fall: bool,
+}
+
+/// A later flip-flop of a chain by Q's edge: the tables' clock-to-Q, its pushout c, and
+/// which Q edges come from a D at setup. Those are held to tcq0 + c, and the others, whose D
+/// came with slack, to the band from tcq0 to tcq0 + c.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LaunchClock {
+    pub tcq0: Arrival,
+    pub pushout: Arrival,
+    pub at_setup: AtSetup,
+}
+
+impl LaunchClock {
+    /// tcq0 + c of one Q edge
+    pub fn at_setup_value(&self, rising: bool) -> f64 {
+        if rising {
+            self.tcq0.rise + self.pushout.rise
+        } else {
+            self.tcq0.fall + self.pushout.fall
+        }
+    }
+
+    pub fn tcq0_of(&self, rising: bool) -> f64 {
+        if rising {
+            self.tcq0.rise
+        } else {
+            self.tcq0.fall
+        }
+    }
+
+    pub fn is_at_setup(&self, rising: bool) -> bool {
+        if rising {
+            self.at_setup.rise
+        } else {
+            self.at_setup.fall
+        }
+    }
 }
 
 #[derive(Debug, Deserialize)]
@@ -212,9 +284,14 @@ impl PathPrediction {
         if self.clock_to_q.len() != later {
             bail!("path {name}: {} predicted clock-to-Q pairs, where the path has {later} launching flip-flops after the first", self.clock_to_q.len());
         }
-        for pair in &self.clock_to_q {
-            positive("clock-to-Q", pair.rise)?;
-            positive("clock-to-Q", pair.fall)?;
+        for launch in &self.clock_to_q {
+            positive("tcq0", launch.tcq0.rise)?;
+            positive("tcq0", launch.tcq0.fall)?;
+            for c in [launch.pushout.rise, launch.pushout.fall] {
+                if !(c.is_finite() && c >= 0.0) {
+                    bail!("path {name}: predicted pushout {c} is not a time of zero or more");
+                }
+            }
         }
         Ok(())
     }
@@ -234,9 +311,9 @@ pub fn calculated(library: &crate::calc::library::Library, path: &PathDesc) -> R
     };
     let mut clock_to_q = Vec::new();
     if path.scheme == Scheme::FlipFlops {
-        for segment in &timing.segments[1..] {
+        for (segment, (rise, fall)) in timing.segments[1..].iter().zip(timing.later_flops_at_setup()) {
             let charge = segment.charge.ok_or_else(|| anyhow!("path {}: a launching flip-flop is not charged", path.name))?;
-            clock_to_q.push(pair(segment.timing.launch.delay + charge.pushout));
+            clock_to_q.push(LaunchClock { tcq0: pair(segment.timing.launch.delay), pushout: pair(charge.pushout), at_setup: AtSetup { rise, fall } });
         }
     }
     Ok(PathPrediction {
@@ -1153,6 +1230,14 @@ pub struct Figure {
 }
 
 impl Figure {
+    /// The prediction in picoseconds, or a band's two ends.
+    pub fn predicted_text(&self) -> String {
+        match self.bound {
+            Bound::Band { low, .. } => format!("{} to {}", ps(low), ps(self.predicted)),
+            _ => ps(self.predicted),
+        }
+    }
+
     pub fn passed(&self) -> bool {
         match &self.direct {
             Direct::Value(v) => self.expect.is_none() && self.bound.holds(self.predicted, *v),
@@ -1189,16 +1274,21 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     let clock_figures = |figures: &mut Vec<Figure>, direct: &dyn Fn(usize, bool) -> Direct| {
         for (k, p) in prediction.clock_to_q.iter().enumerate() {
             let s = k + 1;
-            for (rising, value) in [(true, p.rise), (false, p.fall)] {
+            for rising in [true, false] {
                 let (edge, word) = if rising { ("rise", "rising") } else { ("fall", "falling") };
+                let (what, bound) = if p.is_at_setup(rising) {
+                    (format!("clock-to-Q at setup, Q {word}, segment {s}'s launch"), CLOCK_TO_Q_BOUND)
+                } else {
+                    (format!("clock-to-Q band check, tcq0 to tcq0 + c, Q {word}, segment {s}'s launch, D with slack"), clock_to_q_band(p.tcq0_of(rising)))
+                };
                 figures.push(Figure {
                     path: name.clone(),
                     key: format!("clock_to_q_{edge}_{s}"),
-                    what: format!("clock-to-Q at setup, Q {word}, segment {s}'s launch"),
-                    predicted: value,
+                    what,
+                    predicted: p.at_setup_value(rising),
                     expect: None,
                     direct: direct(k, rising),
-                    bound: CLOCK_TO_Q_BOUND,
+                    bound,
                 });
             }
         }
@@ -1312,10 +1402,10 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
         let works = |yes: bool| if yes { "works" } else { "fails" };
         let predicted = match f.expect {
             Some(expect) => format!("{} at {}", works(expect), ps(f.predicted)),
-            None => ps(f.predicted),
+            None => f.predicted_text(),
         };
         let (direct, error, bound) = match &f.direct {
-            Direct::Value(v) => (ps(*v), format!("{:+.2} %", (f.predicted - v) / v.abs() * 100.0), f.bound.text()),
+            Direct::Value(v) => (ps(*v), format!("{:+.2} %", f.bound.error(f.predicted, *v) * 100.0), f.bound.text()),
             Direct::Works => ("works".into(), String::new(), "agree".into()),
             Direct::Fails(why) => (format!("fails: {why}"), String::new(), "agree".into()),
             Direct::Failed(why) => (format!("failed: {why}"), String::new(), if f.expect.is_some() { "agree".into() } else { f.bound.text() }),
@@ -1338,7 +1428,9 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
          the calculator charged it at, so that it launches late by its pushout. Flip-flop and pulsed arrivals come from \
          the first window of each D edge, the loop's from the last, and a chain's from its run at the predicted least \
          period, which also gives the clock-to-Q of each later flip-flop, from its clock's 50 % point to its Q's output \
-         threshold, in the first window of each Q edge. A run at a single period agrees when it works exactly where the \
+         threshold, in the first window of each Q edge. A Q edge whose D came at setup at the least period is held to \
+         tcq0 + c, and one whose D came with slack to the band from tcq0 to tcq0 + c, each end widened by the same \
+         bound. A run at a single period agrees when it works exactly where the \
          predicted least period is no longer than that period. Each bisection starts from one bracket and stops when it \
          is narrower than {:.2} ps or after {} midpoints; a bracket whose ends agree, or that is still wider after the last \
          step, gives no figure.\n",
@@ -1362,7 +1454,7 @@ pub fn misses(checked: &[Checked]) -> String {
     let mut out = String::new();
     for f in checked.iter().flat_map(|c| &c.figures).filter(|f| !f.passed()) {
         let reason = match &f.direct {
-            Direct::Value(v) => format!("{} ps predicted, {} ps direct, an error of {:+.2} %, beyond the {} bound", ps(f.predicted), ps(*v), (f.predicted - v) / v.abs() * 100.0, f.bound.text()),
+            Direct::Value(v) => format!("{} ps predicted, {} ps direct, an error of {:+.2} %, beyond the {} bound", f.predicted_text(), ps(*v), f.bound.error(f.predicted, *v) * 100.0, f.bound.text()),
             Direct::Fails(why) => format!("predicted to work at {} ps, and the run fails: {why}", ps(f.predicted)),
             Direct::Works => format!("predicted to fail at {} ps, and the run works", ps(f.predicted)),
             Direct::Failed(why) => format!("no direct figure: {}", why.replace('\n', " ")),
@@ -1502,15 +1594,11 @@ mod tests {
         crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").unwrap().spice
     }
 
-    /// A committed path with its hand prediction. A flip-flop path's launching D is given
-    /// dfxtp_1's D slews and setups, rounded from the CI library, which the prediction file
-    /// does not hold.
+    /// A committed path with its hand prediction.
     fn committed(name: &str) -> (PathDesc, PathPrediction) {
         let path = PathDesc::load(Path::new(&format!("tests/cases/paths/{name}.toml"))).unwrap();
-        let mut prediction = read_predictions(Path::new("tests/cases/path_predictions.toml")).unwrap().into_iter().find(|p| p.name == name).unwrap();
-        if path.scheme == Scheme::FlipFlops {
-            prediction.launch_d = Some(LaunchD { slew: Arrival { rise: 28e-12, fall: 16e-12 }, setup: Arrival { rise: 45e-12, fall: 91e-12 } });
-        }
+        let prediction = read_predictions(Path::new("tests/cases/path_predictions.toml")).unwrap().into_iter().find(|p| p.name == name).unwrap();
+        prediction.check(&path).unwrap();
         (path, prediction)
     }
 
@@ -1570,7 +1658,7 @@ mod tests {
 
     #[test]
     fn every_committed_path_renders() {
-        for name in ["ff_short", "ff_long", "pulsed", "two_phase_loop"] {
+        for name in ["ff_short", "ff_long", "ff_chain", "pulsed", "two_phase_loop"] {
             let (path, prediction) = committed(name);
             let (text, _, _) = render(&path, &prediction);
             spice::check_control(&text).unwrap();
@@ -1700,21 +1788,10 @@ mod tests {
         assert!(prediction.check(&path).unwrap_err().to_string().contains("only a flip-flop path"));
     }
 
-    /// ff_chain with a hand prediction: arrivals as ff_short's, least period 338 ps, clock-to-Q
-    /// at setup 202 / 172 ps.
+    /// ff_chain with its hand prediction: least period 331 ps, each later flip-flop's Q fall
+    /// at setup at 160 + 8 ps and its Q rise in the band from 185 to 185 + 13 ps.
     fn chain() -> (PathDesc, PathPrediction) {
-        let path = PathDesc::load(Path::new("tests/cases/paths/ff_chain.toml")).unwrap();
-        let (_, short) = committed("ff_short");
-        let prediction = PathPrediction {
-            name: "ff_chain".into(),
-            arrivals: vec![short.arrivals[0]; 3],
-            least_period: 338e-12,
-            least_nonoverlap: None,
-            contour_period: None,
-            launch_d: short.launch_d,
-            clock_to_q: vec![Arrival { rise: 202e-12, fall: 172e-12 }; 2],
-        };
-        (path, prediction)
+        committed("ff_chain")
     }
 
     #[test]
@@ -1723,25 +1800,25 @@ mod tests {
         prediction.check(&path).unwrap();
         let (text, circuit, plan) = render(&path, &prediction);
         spice::check_control(&text).unwrap();
-        assert_eq!(circuit.inverting, vec![true, true, true]);
+        assert_eq!(circuit.inverting, vec![false, false, false]);
         for line in [
             "xlaunch ckl dl 0 0 vpwr vpwr s0n0 sky130_fd_sc_hd__dfxtp_1",
-            "xflop2 ck1 s0n1 0 0 vpwr vpwr s1n0 sky130_fd_sc_hd__dfxtp_1",
-            "xflop3 ck2 s1n1 0 0 vpwr vpwr s2n0 sky130_fd_sc_hd__dfxtp_1",
-            "xcapture ckc s2n1 0 0 vpwr vpwr qc sky130_fd_sc_hd__dfxtp_1",
+            "xflop2 ck1 s0n2 0 0 vpwr vpwr s1n0 sky130_fd_sc_hd__dfxtp_1",
+            "xflop3 ck2 s1n2 0 0 vpwr vpwr s2n0 sky130_fd_sc_hd__dfxtp_1",
+            "xcapture ckc s2n2 0 0 vpwr vpwr qc sky130_fd_sc_hd__dfxtp_1",
         ] {
             assert!(text.lines().any(|l| l.trim() == line), "{line} is not in the deck");
         }
-        // each flip-flop starts at the level it holds until the data reach it: low, high, low
+        // every flip-flop starts low, with each segment's middle net high, until the data reach it
         let ic = text.lines().find(|l| l.starts_with(".ic ")).unwrap();
-        for part in ["v(s0n0)=0.000000e0", "v(s0n1)=1.800000e0", "v(s1n0)=1.800000e0", "v(s1n1)=0.000000e0", "v(s2n0)=0.000000e0"] {
+        for part in ["v(s0n0)=0.000000e0", "v(s0n1)=1.800000e0", "v(s0n2)=0.000000e0", "v(s1n0)=0.000000e0", "v(s1n2)=0.000000e0", "v(s2n0)=0.000000e0", "v(s2n1)=1.800000e0"] {
             assert!(ic.contains(part), "{part} not in {ic}");
         }
         // segment s moves first in window s + 1, and every segment is judged to window 6
         assert_eq!(edge_count(&path), 8);
         assert_eq!((windows(&path, 0), windows(&path, 2)), (1..=6, 3..=6));
-        // F2 holds high through window 1, falls in window 2 and rises in window 3; F3 rises in window 3
-        assert!(launch_level(&circuit, 1, 1) && !launch_level(&circuit, 1, 2) && launch_level(&circuit, 1, 3) && launch_level(&circuit, 2, 3));
+        // F2 holds low through window 1, rises in window 2 and falls in window 3; F3 rises in window 3
+        assert!(!launch_level(&circuit, 1, 1) && launch_level(&circuit, 1, 2) && !launch_level(&circuit, 1, 3) && launch_level(&circuit, 2, 3));
 
         // every clock sk after the one before, so each capture is sk from its launch
         let v = Values { tc: 1e-9, tn: 0.0, sk: -20e-12 };
@@ -1752,9 +1829,10 @@ mod tests {
         }
 
         // one more run, at the predicted least period, and the later clock-to-Q echoed
-        assert_eq!(plan.least, Some(Values { tc: 338e-12, tn: 0.0, sk: -20e-12 }));
+        assert_eq!(plan.least, Some(Values { tc: 331e-12, tn: 0.0, sk: -20e-12 }));
         assert!(text.contains("* the chain at the predicted least period, max-delay"));
-        assert!(text.contains("meas tran rc13 when v(s1n0)=9.000000e-1 rise=1 from=$&w13"), "F2's Q rises in window 3");
+        assert!(text.contains("meas tran rc12 when v(s1n0)=9.000000e-1 rise=1 from=$&w12"), "F2's Q rises in window 2");
+        assert!(text.contains("meas tran rc13 when v(s1n0)=9.000000e-1 fall=1 from=$&w13"), "F2's Q falls in window 3");
         assert!(text.contains("c26=$&c26") && !text.contains("c06="));
         assert!(text.contains("let w23 = 2.000000e-10 + 3*tcv + 2*skv"));
         assert!(text.contains("let u23 = 2.000000e-10 + 5*tcv + 3*skv"));
@@ -1784,33 +1862,44 @@ mod tests {
     fn a_chain_gives_its_later_clocks_to_q_from_the_least_period_run() {
         let (path, prediction) = chain();
         let (_, circuit, plan) = render(&path, &prediction);
-        let (run, works) = judge(&path, &circuit, VDD, &records(&[chain_line("least", 338e-12, "")]).unwrap()[0]).unwrap();
+        let (run, works) = judge(&path, &circuit, VDD, &records(&[chain_line("least", 331e-12, "")]).unwrap()[0]).unwrap();
         assert!(works);
         assert_eq!(run.clock_to_q[0], Vec::<f64>::new());
         assert_eq!(run.clock_to_q[2].len(), 4);
-        // F2's Q falls first, in window 2, and rises in window 3
+        // F2's Q rises first, in window 2, and falls in window 3
         let found = clocks_to_q(&path, &circuit, &run).unwrap();
         assert_eq!(found, vec![Arrival { rise: 2.0e-10, fall: 1.7e-10 }; 2]);
 
         // a missing clock-to-Q fails the judge; a Q that never moved gives no figure
-        let line = chain_line("least", 338e-12, "");
+        let line = chain_line("least", 331e-12, "");
         assert!(judge(&path, &circuit, VDD, &records(&[line.replace(" c13=", " cc13=")]).unwrap()[0]).is_err());
         let (stuck, _) = judge(&path, &circuit, VDD, &records(&[line.replace("c24=1.7e-10", "c24=-1")]).unwrap()[0]).unwrap();
         assert!(clocks_to_q(&path, &circuit, &stuck).unwrap_err().to_string().contains("segment 2: the launching flip-flop's Q did not fall in window 4"));
 
-        // the figures: 202 / 172 ps predicted against 200 / 170 ps direct are within 5 %
-        let lines = vec![chain_line("own", 1e-9, ""), chain_line("least", 338e-12, "")];
+        // Q fall at setup, 168 ps predicted against 170 ps direct, is within 5 %; Q rise, 200 ps
+        // direct, lies 2 ps past the band from 185 to 198 ps, inside the 10 ps it may be widened
+        let lines = vec![chain_line("own", 1e-9, ""), chain_line("least", 331e-12, "")];
         let checked = figures(&path, &prediction, &circuit, &plan, VDD, &records(&lines), &SearchLimits::default());
         let clocks: Vec<&Figure> = checked.figures.iter().filter(|f| f.key.starts_with("clock_to_q")).collect();
         assert_eq!(clocks.iter().map(|f| f.key.as_str()).collect::<Vec<_>>(), ["clock_to_q_rise_1", "clock_to_q_fall_1", "clock_to_q_rise_2", "clock_to_q_fall_2"]);
-        assert!(clocks.iter().all(|f| f.passed() && f.bound == CLOCK_TO_Q_BOUND), "{clocks:?}");
+        assert!(clocks.iter().all(|f| f.passed()), "{clocks:?}");
+        for f in &clocks {
+            let rising = f.key.contains("rise");
+            assert_eq!(f.bound, if rising { clock_to_q_band(185e-12) } else { CLOCK_TO_Q_BOUND }, "{f:?}");
+            assert!(close(f.predicted, if rising { 198e-12 } else { 168e-12 }), "{f:?}");
+            assert_eq!(f.what.contains("band check"), rising);
+        }
+        // and the report names the band and gives both its ends
+        let text = report(std::slice::from_ref(&checked), "", 0.0, "t", &SearchLimits::default());
+        assert!(text.contains("| ff_chain | clock-to-Q band check, tcq0 to tcq0 + c, Q rising, segment 1's launch, D with slack | 185.00 to 198.00 | 200.00 | -1.00 % | band, 5 % or 2 ps past either end | yes |"), "{text}");
+        assert!(text.contains("| ff_chain | clock-to-Q at setup, Q falling, segment 1's launch | 168.00 | 170.00 | -1.18 % | 5 % or 2 ps | yes |"), "{text}");
         let run = checked.figures.iter().find(|f| f.key == "least_period_run").unwrap();
-        assert!(run.passed() && run.predicted == 338e-12);
+        assert!(run.passed() && run.predicted == 331e-12);
         let arrival = checked.figures.iter().find(|f| f.key == "arrival_rise_2").unwrap();
         assert_eq!(arrival.direct, Direct::Value(1.1e-10));
 
         // a chain whose least-period run fails keeps its measured figures and misses
-        let right = chain_line("least", 338e-12, "");
+        let right = chain_line("least", 331e-12, "");
         let wrong = if right.contains("q26=1.79") { right.replace("q26=1.79", "q26=0.01") } else { right.replace("q26=0.01", "q26=1.79") };
         let lines = vec![chain_line("own", 1e-9, ""), wrong.replace("out=1", "out=2")];
         let checked = figures(&path, &prediction, &circuit, &plan, VDD, &records(&lines), &SearchLimits::default());
@@ -1828,6 +1917,19 @@ mod tests {
         assert!(CLOCK_TO_Q_BOUND.holds(21.99e-12, 20e-12) && !CLOCK_TO_Q_BOUND.holds(22.01e-12, 20e-12));
         assert!(CLOCK_TO_Q_BOUND.holds(18.01e-12, 20e-12) && !CLOCK_TO_Q_BOUND.holds(17.99e-12, 20e-12));
         assert_eq!(CLOCK_TO_Q_BOUND.text(), "5 % or 2 ps");
+
+        // a band from 160 to 170 ps: 170 / 0.95 = 178.947 ps above it, 160 / 1.05 = 152.381 ps below
+        let band = clock_to_q_band(160e-12);
+        assert!(band.holds(170e-12, 178.94e-12) && !band.holds(170e-12, 178.96e-12));
+        assert!(band.holds(170e-12, 152.39e-12) && !band.holds(170e-12, 152.37e-12));
+        assert!(band.holds(170e-12, 160e-12) && band.holds(170e-12, 170e-12) && band.holds(170e-12, 165e-12));
+        assert_eq!(band.error(170e-12, 165e-12), 0.0);
+        assert!(band.error(170e-12, 180e-12) < 0.0 && band.error(170e-12, 150e-12) > 0.0);
+        // a band from 20 to 25 ps, where 2 ps is more than 5 %
+        let small = clock_to_q_band(20e-12);
+        assert!(small.holds(25e-12, 26.99e-12) && !small.holds(25e-12, 27.01e-12));
+        assert!(small.holds(25e-12, 18.01e-12) && !small.holds(25e-12, 17.99e-12));
+        assert_eq!(small.text(), "band, 5 % or 2 ps past either end");
         assert_eq!(Bound::Share(BOUND).text(), "10 %");
     }
 
@@ -2069,6 +2171,31 @@ mod tests {
         assert!(parse_predictions(&text.replace("contour_period", "contour_periods"), "t").is_err());
         assert!(parse_predictions(&text.replace("\"ff_long\"", "\"ff_short\""), "t").unwrap_err().to_string().contains("twice"));
         assert!(read_predictions(Path::new("tests/cases/nokit_predictions.toml")).unwrap_err().to_string().contains("cannot read"));
+
+        // a chain's clock-to-Q says which Q edge comes from a D at setup, and nothing may be
+        // missing or garbled
+        let at = ", at_setup = { rise = false, fall = true }";
+        assert!(text.contains(at));
+        assert!(parse_predictions(&text.replace(at, ""), "t").unwrap_err().to_string().contains("at_setup"));
+        assert!(parse_predictions(&text.replace("rise = false, fall = true", "rise = false"), "t").unwrap_err().to_string().contains("fall"));
+        assert!(parse_predictions(&text.replace("rise = false, fall = true", "rise = false, fall = \"yes\""), "t").is_err());
+        assert!(parse_predictions(&text.replace("rise = false, fall = true", "rise = false, fall = true, both = false"), "t").is_err());
+        assert!(parse_predictions(&text.replace("pushout = {", "c = {"), "t").is_err());
+        assert!(parse_predictions(&text.replace("tcq0 = { rise = 1.85e-10, fall = 1.60e-10 }, ", ""), "t").unwrap_err().to_string().contains("tcq0"));
+        let (chain, good) = committed("ff_chain");
+        assert_eq!(good.clock_to_q[1].at_setup, AtSetup { rise: false, fall: true });
+        let mut negative = good.clone();
+        negative.clock_to_q[0].pushout.rise = -1e-12;
+        assert!(negative.check(&chain).unwrap_err().to_string().contains("pushout"));
+        let mut zero = good.clone();
+        zero.clock_to_q[1].tcq0.fall = 0.0;
+        assert!(zero.check(&chain).unwrap_err().to_string().contains("tcq0"));
+        let mut short = good;
+        short.clock_to_q.pop();
+        assert!(short.check(&chain).unwrap_err().to_string().contains("1 predicted clock-to-Q pairs"));
+        let (flop, mut none) = committed("ff_short");
+        none.launch_d = None;
+        assert!(none.check(&flop).unwrap_err().to_string().contains("launching D"));
     }
 
     #[test]
