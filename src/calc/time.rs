@@ -347,6 +347,23 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         );
     }
     let _ = writeln!(out, "\nThe least period that meets every row is {} ps.", ps(timed.least_period));
+    if timed.segments.len() > 1 {
+        if let Some(slacks) = timed.setup_slacks_at_least_period() {
+            // chain rows at the least period
+            let _ = writeln!(out, "\n| row at the least period | D rise slack ps | D fall slack ps | later flip-flop it reaches |\n|---|---|---|---|");
+            let count = slacks.len();
+            for (k, slack) in slacks.iter().enumerate() {
+                let reaches = if k + 1 < count {
+                    let at = |yes: bool| if yes { "at setup, launches at tcq0 + c" } else { "with slack, launches from tcq0 to tcq0 + c" };
+                    let (rise, fall) = super::search::at_setup(*slack);
+                    format!("flip-flop {}: D rise {}; D fall {}", k + 2, at(rise), at(fall))
+                } else {
+                    format!("flip-flop {}, which launches nothing", k + 2)
+                };
+                let _ = writeln!(out, "| max-delay, segment {k} | {} | {} | {reaches} |", ps(slack.rise), ps(slack.fall));
+            }
+        }
+    }
     if let Some(pipeline) = timed.pipeline_period {
         let _ = writeln!(
             out,
@@ -750,7 +767,17 @@ capture = { cell = "dff" }
         assert_eq!(k, 1);
         assert!(near(timed.charge_taken().unwrap(), timed.segments[1].charge_for(rising)));
         assert!(matches!(&timed.pick, PickOutcome::NotPicked(why) if why.contains("chain")), "{:?}", timed.pick);
+
+        // at the least period only segment 1's worse D edge sits at setup, at flip-flop 3
+        let at_least = timed.setup_slacks_at_least_period().unwrap();
+        assert!(near(at_least[1].get(rising), 0.0) && at_least[1].get(!rising) > 1.0 * PS, "{at_least:?}");
+        assert!(at_least[0].min() > 1.0 * PS && at_least[2].min() > 1.0 * PS, "{at_least:?}");
+        assert_eq!(timed.later_flops_at_setup(), vec![(false, false), (rising, !rising)]);
         let text = report(&library(), &[(path.clone(), Ok(timed.clone()))]);
+        let at = |yes: bool| if yes { "at setup, launches at tcq0 + c" } else { "with slack, launches from tcq0 to tcq0 + c" };
+        let line = format!("flip-flop 3: D rise {}; D fall {} |", at(rising), at(!rising));
+        assert!(text.contains(&line), "{line:?} not in {text}");
+        assert!(text.contains("| max-delay, segment 2 |") && text.contains("flip-flop 4, which launches nothing |"), "{text}");
         for line in ["| max-delay, segment 2 |", "| min-delay, segment 0 |", "from the capturing D slews of the segment before", "Segment 1's launching flip-flop's pushout takes"] {
             assert!(text.contains(line), "{line:?} not in {text}");
         }
