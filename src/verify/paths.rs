@@ -1238,6 +1238,15 @@ impl Figure {
         }
     }
 
+    /// The error as a share of the direct figure; a band's from its nearer end, or that the
+    /// figure lies inside it.
+    pub fn error_text(&self, direct: f64) -> String {
+        match self.bound {
+            Bound::Band { low, .. } if direct >= low && direct <= self.predicted => "inside".to_string(),
+            bound => format!("{:+.2} %", bound.error(self.predicted, direct) * 100.0),
+        }
+    }
+
     pub fn passed(&self) -> bool {
         match &self.direct {
             Direct::Value(v) => self.expect.is_none() && self.bound.holds(self.predicted, *v),
@@ -1405,7 +1414,7 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
             None => f.predicted_text(),
         };
         let (direct, error, bound) = match &f.direct {
-            Direct::Value(v) => (ps(*v), format!("{:+.2} %", f.bound.error(f.predicted, *v) * 100.0), f.bound.text()),
+            Direct::Value(v) => (ps(*v), f.error_text(*v), f.bound.text()),
             Direct::Works => ("works".into(), String::new(), "agree".into()),
             Direct::Fails(why) => (format!("fails: {why}"), String::new(), "agree".into()),
             Direct::Failed(why) => (format!("failed: {why}"), String::new(), if f.expect.is_some() { "agree".into() } else { f.bound.text() }),
@@ -1454,7 +1463,7 @@ pub fn misses(checked: &[Checked]) -> String {
     let mut out = String::new();
     for f in checked.iter().flat_map(|c| &c.figures).filter(|f| !f.passed()) {
         let reason = match &f.direct {
-            Direct::Value(v) => format!("{} ps predicted, {} ps direct, an error of {:+.2} %, beyond the {} bound", f.predicted_text(), ps(*v), f.bound.error(f.predicted, *v) * 100.0, f.bound.text()),
+            Direct::Value(v) => format!("{} ps predicted, {} ps direct, an error of {}, beyond the {} bound", f.predicted_text(), ps(*v), f.error_text(*v), f.bound.text()),
             Direct::Fails(why) => format!("predicted to work at {} ps, and the run fails: {why}", ps(f.predicted)),
             Direct::Works => format!("predicted to fail at {} ps, and the run works", ps(f.predicted)),
             Direct::Failed(why) => format!("no direct figure: {}", why.replace('\n', " ")),
@@ -1924,6 +1933,9 @@ mod tests {
         assert!(band.holds(170e-12, 152.39e-12) && !band.holds(170e-12, 152.37e-12));
         assert!(band.holds(170e-12, 160e-12) && band.holds(170e-12, 170e-12) && band.holds(170e-12, 165e-12));
         assert_eq!(band.error(170e-12, 165e-12), 0.0);
+        let figure = Figure { path: "p".into(), key: "k".into(), what: "w".into(), predicted: 170e-12, expect: None, direct: Direct::Value(165e-12), bound: band };
+        assert_eq!((figure.predicted_text().as_str(), figure.error_text(165e-12).as_str()), ("160.00 to 170.00", "inside"));
+        assert_eq!((figure.error_text(150e-12).as_str(), figure.error_text(180e-12).as_str()), ("+6.67 %", "-5.56 %"));
         assert!(band.error(170e-12, 180e-12) < 0.0 && band.error(170e-12, 150e-12) > 0.0);
         // a band from 20 to 25 ps, where 2 ps is more than 5 %
         let small = clock_to_q_band(20e-12);
