@@ -311,7 +311,11 @@ pub fn calculated(library: &crate::calc::library::Library, path: &PathDesc) -> R
     };
     let mut clock_to_q = Vec::new();
     if path.scheme == Scheme::FlipFlops {
-        for (segment, (rise, fall)) in timing.segments[1..].iter().zip(timing.later_flops_at_setup()) {
+        let at_setup = timing.later_flops_at_setup();
+        if at_setup.len() + 1 != timing.segments.len() {
+            bail!("path {}: the calculator gives no max-delay row at the least period for every segment", path.name);
+        }
+        for (segment, (rise, fall)) in timing.segments[1..].iter().zip(at_setup) {
             let charge = segment.charge.ok_or_else(|| anyhow!("path {}: a launching flip-flop is not charged", path.name))?;
             clock_to_q.push(LaunchClock { tcq0: pair(segment.timing.launch.delay), pushout: pair(charge.pushout), at_setup: AtSetup { rise, fall } });
         }
@@ -1865,6 +1869,46 @@ mod tests {
             }
         }
         format!("eptick {kind} {extra}pass=1 out=1 {}", fields.join(" "))
+    }
+
+    /// A chain on the demo library of the calculator's tests, with two inverters in each
+    /// segment but the first, which has `first` of them.
+    fn demo_chain(first: usize) -> (crate::calc::library::Library, PathDesc) {
+        use crate::calc::library::{parse_library, tests::{LIBRARY, PUSHOUTS}};
+        let mut library = parse_library(LIBRARY, "demo.lib").unwrap();
+        library.add_pushouts(PUSHOUTS, "demo_pushouts.csv").unwrap();
+        let stages = |n: usize| vec![r#"{ cell = "inv", pin = "A", wire = 1.0e-15 }"#; n].join(", ");
+        let segment = |n: usize| format!("[[segments]]\nlaunch = {{ cell = \"dff\", wire = 1.0e-15 }}\nstages = [{}]\ncapture = {{ cell = \"dff\" }}\n", stages(n));
+        let text = format!("name = \"chain\"\nscheme = \"flip-flops\"\nperiod = 1.0e-9\nskew = 2.0e-11\nclock_slew = 1.0e-11\n{}{}{}", segment(first), segment(2), segment(2));
+        (library, PathDesc::parse(&text, "test").unwrap())
+    }
+
+    #[test]
+    fn the_calculator_names_the_q_edges_launched_from_a_d_at_setup() {
+        // like segments: the worse D edge sits at setup at both later flip-flops
+        let (library, path) = demo_chain(2);
+        let timing = crate::calc::search::time_path(&library, &path).unwrap();
+        let prediction = calculated(&library, &path).unwrap();
+        prediction.check(&path).unwrap();
+        let slack = timing.segments[0].setup_slack.unwrap();
+        assert!((slack.rise - slack.fall).abs() > 1e-12, "{slack:?}");
+        let worse = slack.rise < slack.fall;
+        assert_eq!(prediction.clock_to_q.len(), 2);
+        for (launch, segment) in prediction.clock_to_q.iter().zip(&timing.segments[1..]) {
+            assert_eq!(launch.at_setup, AtSetup { rise: worse, fall: !worse });
+            let charge = segment.charge.unwrap().pushout;
+            assert_eq!((launch.tcq0.rise, launch.tcq0.fall), (segment.timing.launch.delay.rise, segment.timing.launch.delay.fall));
+            assert_eq!((launch.pushout.rise, launch.pushout.fall), (charge.rise, charge.fall));
+        }
+
+        // four inverters in the first segment: it sets the least period, so the second
+        // flip-flop takes its worse edge at setup, and both D edges of the third come with slack
+        let (library, path) = demo_chain(4);
+        let prediction = calculated(&library, &path).unwrap();
+        let timing = crate::calc::search::time_path(&library, &path).unwrap();
+        let worse = timing.segments[0].setup_slack.map(|s| s.rise < s.fall).unwrap();
+        assert_eq!(prediction.clock_to_q[0].at_setup, AtSetup { rise: worse, fall: !worse });
+        assert_eq!(prediction.clock_to_q[1].at_setup, AtSetup { rise: false, fall: false }, "{:?}", timing.setup_slacks_at_least_period());
     }
 
     #[test]
