@@ -3,7 +3,7 @@
 # about 160 ps (Q falling) and 185 ps (Q rising) into 3 fF, setup about 90 ps; dlxtp_1 clock-to-Q
 # and D-to-Q about 200 ps, hold about -30 ps; inv_1 with 1 fF of wire 31 ps rising and 22 ps
 # falling, nand2_1 about 35 ps. A flip-flop path's launching D (its slews and dfxtp_1's setups
-# at them) and a chain's pushouts c are the exception: they are rounded from the CI library and
+# at them) and a chain's pushouts c are the exception. They are rounded from the CI library and
 # its pushouts, because no paper figure stands in for them.
 
 [[path]]
@@ -24,9 +24,9 @@ launch_d = { slew = { rise = 2.8e-11, fall = 1.6e-11 }, setup = { rise = 4.5e-11
 
 [[path]]
 name = "ff_chain"
-# each segment 185 + 22 + 31 rising and 160 + 31 + 22 falling; c about 13 ps (Q rise) and
-# 8 ps (Q fall), so D fall sets the period at 160 + 8 + 53 + 90 + 20 and comes at setup at
-# every later flip-flop, while D rise has 15 ps to spare
+# each segment 185 + 22 + 31 rising and 160 + 31 + 22 falling, with c about 13 ps (Q rise) and
+# 8 ps (Q fall); D fall sets the period at 160 + 8 + 53 + 90 + 20 and comes at setup at every
+# later flip-flop, while D rise has 15 ps to spare
 arrivals = [{ rise = 2.38e-10, fall = 2.13e-10 }, { rise = 2.38e-10, fall = 2.13e-10 }, { rise = 2.38e-10, fall = 2.13e-10 }]
 least_period = 3.31e-10
 launch_d = { slew = { rise = 2.8e-11, fall = 1.5e-11 }, setup = { rise = 4.5e-11, fall = 9.0e-11 } }
