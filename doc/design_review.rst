@@ -258,8 +258,9 @@ for writing any constraint arc was read once more against the budgets and limits
 Second review
 -------------
 
-A second reading of the plan gave three more cases. Each holds for the plan, and none of
-the parts it touches is built yet, so each stands on the pending list with its rule.
+A second reading of the plan gave three more cases. Each holds for the plan. S1 and S2 are
+built, with what covers them in the last column, and S3 waits for its cell on the pending list
+with its rule.
 
 .. list-table::
    :header-rows: 1
@@ -267,14 +268,22 @@ the parts it touches is built yet, so each stands on the pending list with its r
 
    * - Case
      - Failing case
-     - Rule for the part when it is built
+     - Rule, and what covers it
    * - S1
      - A flip-flop captured at its setup launches ``c`` late, because its clock-to-Q there is
        ``tcq0 + c``. The max-delay row adds setup to the ``tpcq`` table, which has no
        pushout, so a chain of zero-slack stages drifts towards ``tm``. Our own setup decks
        show the effect, with ``c`` between 1 ps and 21 ps on ``dfxtp_1``.
-     - The calculator, the Liberty and the SDF charge ``c`` once in every flip-flop
-       max-delay check, and a direct run of several zero-slack stages in series checks it.
+     - The calculator charges each launching flip-flop ``tpcq + c`` in every flip-flop
+       max-delay row and in the SDF's ``IOPATH`` maximum, and the Liberty keeps ``tcq0``.
+       The review's own numbers (tau = 10 ps, c = 5 ps, three stages at zero slack by the
+       uncharged row) are the unit test
+       ``zero_slack_stages_captured_at_setup_launch_c_late_and_drift_towards_tm``: each
+       charged row shows -5 ps and the least period rises by 5 ps. ``ff_chain``, three
+       ``dfxtp_1`` stages whose worse D edge reaches every later flip-flop at setup, is run
+       whole at the predicted least period, where every stage must store its value and
+       each later clock-to-Q must match ``tpcq + c``. The ``drop_charge`` fault in
+       signoff's faults check removes the charge, and that run catches it.
    * - S2
      - Paths from flip-flops through the two-phase latch section to a flip-flop fit neither
        row of the table of inequalities, and time borrowed at a latch is not carried to the

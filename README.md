@@ -359,16 +359,19 @@ be read fails each path that a flip-flop launches. Latch launches, in the two-ph
 the pulsed latches, are not charged.
 
 A chain of flip-flop segments, such as `ff_chain` (three `dfxtp_1` stages on one clock, each
-through one `inv_1`), is timed segment by segment. Each segment starts at the flip-flop that
+through two `inv_1`), is timed segment by segment. Each segment starts at the flip-flop that
 captures the segment before, so the description names that cell again as the next launch, with
 the wire on its Q. Each later launching flip-flop is charged `c` at the D slews of the segment
 before, which are its own, so only the first launch may take a `d_slew`. Every segment's rows
 are worked on their own numbers, the worst row is the path's slack, and the least period is
-the least at which every segment's charged max-delay row holds. The report lists each
-segment's rows, and the charge it names is that of the worst row. Each later flip-flop is
-charged `c` on both Q edges, though at the least period only the D edge on the critical chain
-of edges reaches it at its setup (see "Path runs"). A chain takes no contour pick, so it is
-timed with the independent setup and hold.
+the least at which every segment's charged max-delay row holds. The stages of `ff_chain` do not
+invert, so the worse D edge is the same at every flip-flop, and at the least period it reaches
+each later flip-flop at its setup. That is the pipeline the charge is for. The report lists
+each segment's rows at the path's period and at the least period, and names the D edges that
+reach each later flip-flop at setup there (a charged row with 1 ps of slack or less). Each
+later flip-flop is still charged `c` on both Q edges, which is pessimistic by up to `c` on the
+edge with slack. A chain takes no contour pick, so it is timed with the independent setup and
+hold.
 
 Each sequencing element's clock is also held to its `min_pulse_width` at the path's clock
 slew: a flip-flop's clock is high and low for half the period, a two-phase latch's phase is
@@ -426,23 +429,22 @@ each takes its D near its setup. That run also gives the clock-to-Q of each late
 from its clock edge's 50 % point to its Q's output threshold, in the first judged window of
 each Q edge, which is held to `tpcq + c` of that edge.
 
-Only the D edge on the critical chain of edges reaches a later flip-flop at its setup, though,
-and the other edge comes with slack and launches at about `tcq0`. `ff_chain` inverts in every
-segment, so its critical chain alternates: the first flip-flop's Q rise becomes the second's D
-fall, which arrives at setup, and the second's Q rise comes from a D rise with about 70 ps to
-spare. In a run of the CI job's paths at 0213b73, from a copy of the CI deck cache, the second
-and third flip-flops' Q rise came out at 187.74 and 187.76 ps against 202.18 ps predicted, and
-the third's Q fall at 163.36 ps against 171.77 ps. The second's Q fall, whose D fall came at
-setup, was 170.01 ps against 171.77 ps. Those three figures miss their bound, because the
-calculator charges `c` on both Q edges of every launching flip-flop, which is pessimistic by up
-to `c` on the edge that is not critical.
+The clock-to-Q of a later flip-flop is held to `tpcq + c` of its Q edge only where the D
+edge that becomes it comes at setup. The other edge comes with slack and launches somewhere
+between `tcq0` and `tcq0 + c`, so it is held to that band, widened at each end by the same 5 %
+or 2 ps, and the report calls it a band check. In the CI job's paths run from a copy of the CI
+deck cache at fd7f3f0, `ff_chain` has D fall at setup at every later flip-flop. Its least period
+came out at 344.98 ps against 349.46 ps predicted (+1.30 %), every stage stored its value at
+the predicted least period, the second and third flip-flops' Q fall took 168.24 ps and
+168.18 ps against 171.77 ps (`tcq0 + c`), and their Q rise 192.37 ps and 190.58 ps, inside the
+band from 189.46 ps to 202.18 ps.
 
 The predictions come from the calculator on the library, contours and pushouts the build
 wrote, or on the library `--lib FILE` names (then with no contours unless `--contours CSV` is
 given too, and with the pushouts beside them or those `--pushouts CSV` names); `--predicted
 FILE` takes them from a file, for trials. A flip-flop path's prediction there must give
-`launch_d` (the D slews and setups), and a chain's also `clock_to_q`, which
-`tests/cases/path_predictions.toml` does not yet hold. The report is
+`launch_d` (the D slews and setups), and a chain's also `clock_to_q` (each later flip-flop's
+`tcq0`, `c` and which Q edges come from a D at setup). The report is
 `build/reports/verify_paths.md`, and every missed figure is a `miss:verify_paths:PATH:FIGURE`
 row in `build/reports/misses_verify_paths.txt`. A job lists the figures known to miss
 (`path_misses`, each with its row in `signoff/pending`). The command fails on any other miss,
