@@ -6,5 +6,6 @@ pub mod function;
 pub mod library;
 pub mod path;
 pub mod sdf;
+pub mod side;
 pub mod search;
 pub mod time;

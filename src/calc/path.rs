@@ -40,6 +40,10 @@ pub struct PathDesc {
     pub skew: f64,
     /// slew of the ideal clocks at every clock pin
     pub clock_slew: f64,
+    /// flip-flops only: how late the capturing clock is on the launching one, a fixed delay
+    /// taken in both rows with its sign, unlike the skew
+    #[serde(default, skip_serializing_if = "is_zero")]
+    pub capture_delay: f64,
     /// two-phase only: the time both phases are low between one phase falling and the other
     /// rising
     #[serde(default)]
@@ -61,6 +65,26 @@ pub struct Segment {
     #[serde(default)]
     pub stages: Vec<Stage>,
     pub capture: Element,
+    /// flip-flops only: other launching flip-flops whose stages end on another input of this
+    /// segment's last stage
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub side: Vec<Side>,
+}
+
+/// A second launching flip-flop and its stages, ending on input `pin` of stage `stage` of
+/// the segment, which must be the segment's last stage.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Side {
+    pub launch: Element,
+    #[serde(default)]
+    pub stages: Vec<Stage>,
+    pub stage: usize,
+    pub pin: String,
+}
+
+fn is_zero(value: &f64) -> bool {
+    *value == 0.0
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -103,6 +127,7 @@ impl PathDesc {
         time("period", self.period, f64::MIN_POSITIVE)?;
         time("skew", self.skew, 0.0)?;
         time("clock slew", self.clock_slew, f64::MIN_POSITIVE)?;
+        time("capture delay", self.capture_delay, 0.0)?;
         let segments = self.segments.len();
         match self.scheme {
             Scheme::FlipFlops if segments == 0 => bail!("path {name}: a flip-flop path has at least one segment"),
@@ -146,6 +171,10 @@ impl PathDesc {
                 }
             }
         }
+        if self.capture_delay != 0.0 && (self.scheme != Scheme::FlipFlops || segments > 1) {
+            bail!("path {name}: a capture delay is taken on a flip-flop path of one segment only");
+        }
+        self.check_sides()?;
         for (k, segment) in self.segments.iter().enumerate() {
             let wire = |what: String, value: f64| -> Result<()> {
                 if !(value.is_finite() && value >= 0.0) {
@@ -176,11 +205,64 @@ impl PathDesc {
         Ok(())
     }
 
+    fn check_sides(&self) -> Result<()> {
+        let name = &self.name;
+        for (k, segment) in self.segments.iter().enumerate() {
+            if segment.side.is_empty() {
+                continue;
+            }
+            if self.scheme != Scheme::FlipFlops || self.segments.len() > 1 {
+                bail!("path {name}, segment {k}: a side launch is taken on a flip-flop path of one segment only");
+            }
+            let Some(last) = segment.stages.len().checked_sub(1) else {
+                bail!("path {name}, segment {k}: a side launch needs a stage to end on, and the segment has none");
+            };
+            let joined = &segment.stages[last];
+            let mut driven = vec![joined.pin.as_str()];
+            for (j, side) in segment.side.iter().enumerate() {
+                let here = format!("path {name}, segment {k}, side {j}");
+                if side.stage != last {
+                    bail!("{here}: it ends on stage {}, and a side launch must reach the segment's last stage, {last}", side.stage);
+                }
+                if driven.contains(&side.pin.as_str()) {
+                    bail!("{here}: pin {} of stage {last} is already on the path", side.pin);
+                }
+                if joined.ties.contains_key(&side.pin) {
+                    bail!("{here}: pin {} of stage {last} is tied, so no side launch can drive it", side.pin);
+                }
+                driven.push(&side.pin);
+                if !(side.launch.wire.is_finite() && side.launch.wire >= 0.0) {
+                    bail!("{here}: launch wire {} is not a capacitance", side.launch.wire);
+                }
+                if let Some(slew) = side.launch.d_slew {
+                    if !(slew.is_finite() && slew > 0.0) {
+                        bail!("{here}: launching D slew {slew} is not a time of at least {}", f64::MIN_POSITIVE);
+                    }
+                }
+                for (i, stage) in side.stages.iter().enumerate() {
+                    if !(stage.wire.is_finite() && stage.wire >= 0.0) {
+                        bail!("{here}, stage {i}: wire {} is not a capacitance", stage.wire);
+                    }
+                    if stage.ties.contains_key(&stage.pin) {
+                        bail!("{here}, stage {i}: pin {} is on the path and tied as well", stage.pin);
+                    }
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// The side launches of the path, which only a one-segment flip-flop path has.
+    pub fn sides(&self) -> &[Side] {
+        self.segments.first().map_or(&[], |s| s.side.as_slice())
+    }
+
     /// Every cell the path uses, sequencing elements included.
     pub fn cells(&self) -> Vec<String> {
         let mut cells: Vec<String> = Vec::new();
         for segment in &self.segments {
-            let names = std::iter::once(&segment.launch.cell).chain(segment.stages.iter().map(|s| &s.cell)).chain(std::iter::once(&segment.capture.cell));
+            let sides = segment.side.iter().flat_map(|side| std::iter::once(&side.launch.cell).chain(side.stages.iter().map(|s| &s.cell)));
+            let names = std::iter::once(&segment.launch.cell).chain(segment.stages.iter().map(|s| &s.cell)).chain(std::iter::once(&segment.capture.cell)).chain(sides);
             for cell in names {
                 if !cells.contains(cell) {
                     cells.push(cell.clone());
@@ -301,6 +383,76 @@ capture = { cell = "sky130_fd_sc_hd__dfxtp_1" }
         }
     }
 
+    const KNEE: &str = r#"
+name = "knee"
+scheme = "flip-flops"
+period = 1.0e-9
+skew = 0.0
+clock_slew = 1.0e-11
+capture_delay = 3.0e-10
+[[segments]]
+launch = { cell = "sky130_fd_sc_hd__dfxtp_1", wire = 1.0e-15 }
+stages = [
+    { cell = "sky130_fd_sc_hd__inv_1", pin = "A", wire = 1.0e-15 },
+    { cell = "sky130_fd_sc_hd__nand2_1", pin = "A", wire = 1.0e-15 },
+]
+capture = { cell = "sky130_fd_sc_hd__dfxtp_1" }
+[[segments.side]]
+launch = { cell = "sky130_fd_sc_hd__dfxtp_1", wire = 1.0e-15 }
+stage = 1
+pin = "B"
+"#;
+
+    #[test]
+    fn a_side_launch_and_a_capture_delay_read() {
+        let path = PathDesc::parse(KNEE, "test").unwrap();
+        assert_eq!(path.capture_delay, 3.0e-10);
+        assert_eq!(path.sides().len(), 1);
+        assert_eq!((path.sides()[0].stage, path.sides()[0].pin.as_str()), (1, "B"));
+        assert!(path.sides()[0].stages.is_empty());
+        assert_eq!(path.cells().len(), 3);
+        // a side launch with its own stages, and no capture delay
+        let staged = KNEE.replace("stage = 1\n", "stages = [{ cell = \"sky130_fd_sc_hd__inv_4\", pin = \"A\", wire = 0.0 }]\nstage = 1\n").replace("capture_delay = 3.0e-10\n", "");
+        let path = PathDesc::parse(&staged, "test").unwrap();
+        assert_eq!(path.capture_delay, 0.0);
+        assert_eq!(path.sides()[0].stages[0].cell, "sky130_fd_sc_hd__inv_4");
+        assert_eq!(path.cells().len(), 4);
+        // none on the committed single paths
+        assert!(PathDesc::parse(FLOP, "test").unwrap().sides().is_empty());
+    }
+
+    #[test]
+    fn a_broken_side_launch_or_capture_delay_fails() {
+        for (text, says) in [
+            (KNEE.replace("stage = 1\n", "stage = 0\n"), "must reach the segment's last stage, 1"),
+            (KNEE.replace("stage = 1\n", "stage = 2\n"), "must reach the segment's last stage, 1"),
+            (KNEE.replace("pin = \"B\"", "pin = \"A\""), "pin A of stage 1 is already on the path"),
+            (KNEE.replace("{ cell = \"sky130_fd_sc_hd__nand2_1\", pin = \"A\",", "{ cell = \"sky130_fd_sc_hd__nand2_1\", pin = \"A\", ties = { B = true },"), "pin B of stage 1 is tied"),
+            (format!("{KNEE}[[segments.side]]\nlaunch = {{ cell = \"sky130_fd_sc_hd__dfxtp_1\" }}\nstage = 1\npin = \"B\"\n"), "pin B of stage 1 is already on the path"),
+            (KNEE.replace("flip-flops", "pulsed").replace("skew =", "pulse_width = 1.5e-10\nskew =").replace("capture_delay = 3.0e-10\n", ""), "flip-flop path of one segment only"),
+            (KNEE.replace("capture_delay = 3.0e-10", "capture_delay = -1.0e-12"), "capture delay -0.000000000001 is not a time"),
+            (KNEE.replace("capture_delay = 3.0e-10", "capture_delay = \"late\""), "invalid type"),
+            (KNEE.replace("stage = 1\n", ""), "missing field `stage`"),
+            (KNEE.replace("pin = \"B\"\n", ""), "missing field `pin`"),
+            (KNEE.replace("stage = 1\n", "stage = 1\nties = {}\n"), "unknown field `ties`"),
+            (KNEE.replace("stage = 1\n", "stage = 1\nstages = [{ cell = \"sky130_fd_sc_hd__inv_1\", pin = \"A\", wire = -1.0e-15 }]\n"), "side 0, stage 0: wire"),
+            (KNEE.replace("launch = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1.0e-15 }\nstage", "launch = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1.0e-15, d_slew = 0.0 }\nstage"), "side 0: launching D slew 0"),
+            (FLOP.replace("period = 1.0e-9", "period = 1.0e-9\ncapture_delay = 1.0e-10").replace("flip-flops", "pulsed").replace("skew =", "pulse_width = 1.5e-10\nskew ="), "capture delay is taken on a flip-flop path of one segment only"),
+            (CHAIN.replace("period = 1.0e-9", "period = 1.0e-9\ncapture_delay = 1.0e-10"), "capture delay is taken on a flip-flop path of one segment only"),
+        ] {
+            let error = format!("{:#}", PathDesc::parse(&text, "test").unwrap_err());
+            assert!(error.contains(says), "{says:?} not in {error}");
+        }
+        // a side launch on a segment with no stages
+        let bare = KNEE.replace("stages = [\n    { cell = \"sky130_fd_sc_hd__inv_1\", pin = \"A\", wire = 1.0e-15 },\n    { cell = \"sky130_fd_sc_hd__nand2_1\", pin = \"A\", wire = 1.0e-15 },\n]\n", "");
+        let error = format!("{:#}", PathDesc::parse(&bare, "test").unwrap_err());
+        assert!(error.contains("the segment has none"), "{error}");
+        // a side launch on a chain
+        let chained = format!("{CHAIN}[[segments.side]]\nlaunch = {{ cell = \"sky130_fd_sc_hd__dfxtp_1\" }}\nstage = 0\npin = \"B\"\n");
+        let error = format!("{:#}", PathDesc::parse(&chained, "test").unwrap_err());
+        assert!(error.contains("side launch is taken on a flip-flop path of one segment only"), "{error}");
+    }
+
     #[test]
     fn the_committed_cases_read() {
         let mut count = 0;
@@ -308,7 +460,7 @@ capture = { cell = "sky130_fd_sc_hd__dfxtp_1" }
             PathDesc::load(&entry.unwrap().path()).unwrap();
             count += 1;
         }
-        assert_eq!(count, 5);
+        assert_eq!(count, 6);
     }
 
     #[test]

@@ -3,10 +3,10 @@
 //! SDC with its clocks. The SDF is written from an `SdfDesign`, which the calculator fills in
 //! with the instance names `instance_names` gives, so the three files agree.
 
-use crate::calc::path::{PathDesc, Scheme};
+use crate::calc::path::{PathDesc, Scheme, Stage};
 use crate::liberty::parse::Group;
 use anyhow::{anyhow, bail, Context, Result};
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 /// The SDF time scale, taken from the Liberty `time_unit`.
@@ -259,6 +259,27 @@ pub fn instance_names(path: &PathDesc) -> Vec<SegmentInstances> {
         .collect()
 }
 
+/// The names of each side launch of a flip-flop path: its flip-flop `side{j}` and its
+/// stages `side{j}_{k}`, both counted from 1, ending on the main segment's last stage, which
+/// stands as its capture here.
+pub fn side_names(path: &PathDesc) -> Vec<SegmentInstances> {
+    let last = path.segments[0].stages.len();
+    path.sides()
+        .iter()
+        .enumerate()
+        .map(|(j, side)| SegmentInstances {
+            launch: format!("side{}", j + 1),
+            stages: (1..=side.stages.len()).map(|k| format!("side{}_{k}", j + 1)).collect(),
+            capture: format!("stage1_{last}"),
+        })
+        .collect()
+}
+
+/// The data input of a side launch's flip-flop.
+fn side_input(name: &str) -> String {
+    format!("{name}_d")
+}
+
 /// The sequencing elements in the order the data first reach them.
 fn element_names(path: &PathDesc) -> Vec<String> {
     let count = match path.scheme {
@@ -353,6 +374,49 @@ fn instance_line(cell: &str, name: &str, pins: &CellPins, signals: &[(String, St
     format!("  {cell} {name} ({});", connections.join(", "))
 }
 
+/// One stage's instance line, its input `pin` on `net` and each other input tied or on the
+/// net a side launch gives it in `joined`; the net on its output.
+fn stage_line(library: &Group, stage: &Stage, name: &str, net: &str, joined: &BTreeMap<String, String>, wires: &mut Vec<String>, lines: &mut Vec<String>) -> Result<String> {
+    let cell = &stage.cell;
+    let pins = cell_pins(library, cell)?;
+    if pins.sequential.is_some() || !pins.clocks.is_empty() {
+        bail!("stage {name} cell {cell} is sequential or clocked");
+    }
+    if !pins.inputs.contains(&stage.pin) {
+        bail!("stage {name} cell {cell} has no input {}", stage.pin);
+    }
+    if let Some(tied) = stage.ties.keys().find(|t| !pins.inputs.contains(t)) {
+        bail!("stage {name} cell {cell} has no input {tied} to tie");
+    }
+    if let Some(pin) = joined.keys().find(|p| !pins.inputs.contains(p)) {
+        bail!("stage {name} cell {cell} has no input {pin} for a side launch to drive");
+    }
+    let [output] = pins.outputs.as_slice() else {
+        bail!("stage {name} cell {cell} has outputs {:?}, not exactly one", pins.outputs);
+    };
+
+    let mut signals = Vec::new();
+    for input in &pins.inputs {
+        let level = if *input == stage.pin {
+            net.to_string()
+        } else {
+            match (stage.ties.get(input), joined.get(input)) {
+                (Some(true), None) => "1'b1".to_string(),
+                (Some(false), None) => "1'b0".to_string(),
+                (None, Some(side)) => side.clone(),
+                (Some(_), Some(_)) => bail!("stage {name} input {input} is tied and driven by a side launch"),
+                (None, None) => bail!("stage {name} input {input} is neither on the path nor tied"),
+            }
+        };
+        signals.push((input.clone(), level));
+    }
+    let out = format!("{name}_{}", output.to_lowercase());
+    signals.push((output.clone(), out.clone()));
+    wires.push(out.clone());
+    lines.push(instance_line(cell, name, &pins, &signals));
+    Ok(out)
+}
+
 /// A gate-level netlist of the path, every cell pin connected, for OpenSTA with the library
 /// that holds the path's cells. Flip-flops and pulsed latches share one clock input `clk`,
 /// a two-phase loop has `phi1` on `launch` and `phi2` on `capture`. Data input `d` drives the
@@ -396,8 +460,30 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         elements.push((name, cell, clock, clock_pin, pins));
     }
 
-    // stages, and the net that ends each segment
+    // side launches, each ending on a pin of the main segment's last stage
     let mut wires: Vec<String> = Vec::new();
+    let mut side_lines: Vec<String> = Vec::new();
+    let mut side_ends: BTreeMap<String, String> = BTreeMap::new();
+    for (side, names) in path.sides().iter().zip(side_names(path)) {
+        let cell = &side.launch.cell;
+        let pins = cell_pins(library, cell).with_context(context)?;
+        let [clock_pin] = pins.clocks.as_slice() else {
+            bail!("{}: side launch {} cell {cell} has clock pins {:?}, not exactly one", context(), names.launch, pins.clocks);
+        };
+        if pins.sequential != Some("ff") || pins.inputs.len() != 2 || !pins.inputs.iter().any(|p| p == "D") || pins.outputs != ["Q"] {
+            bail!("{}: side launch {} cell {cell} is not a flip-flop with a clock, D and Q alone", context(), names.launch);
+        }
+        let mut net = output_net(&names.launch);
+        let signals = vec![(clock_pin.clone(), "clk".to_string()), ("D".to_string(), side_input(&names.launch)), ("Q".to_string(), net.clone())];
+        side_lines.push(instance_line(cell, &names.launch, &pins, &signals));
+        wires.push(net.clone());
+        for (stage, name) in side.stages.iter().zip(&names.stages) {
+            net = stage_line(library, stage, name, &net, &BTreeMap::new(), &mut wires, &mut side_lines).with_context(context)?;
+        }
+        side_ends.insert(side.pin.clone(), net);
+    }
+
+    // stages, and the net that ends each segment
     let mut lines: Vec<String> = Vec::new();
     let mut segment_ends: Vec<String> = Vec::new();
     for (s, segment) in path.segments.iter().enumerate() {
@@ -405,39 +491,10 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         if net != "q" && !wires.contains(&net) {
             wires.push(net.clone());
         }
-        for (stage, name) in segment.stages.iter().zip(&names[s].stages) {
-            let cell = &stage.cell;
-            let pins = cell_pins(library, cell).with_context(context)?;
-            if pins.sequential.is_some() || !pins.clocks.is_empty() {
-                bail!("{}: stage {name} cell {cell} is sequential or clocked", context());
-            }
-            if !pins.inputs.contains(&stage.pin) {
-                bail!("{}: stage {name} cell {cell} has no input {}", context(), stage.pin);
-            }
-            if let Some(tied) = stage.ties.keys().find(|t| !pins.inputs.contains(t)) {
-                bail!("{}: stage {name} cell {cell} has no input {tied} to tie", context());
-            }
-            let [output] = pins.outputs.as_slice() else {
-                bail!("{}: stage {name} cell {cell} has outputs {:?}, not exactly one", context(), pins.outputs);
-            };
-
-            let mut signals = Vec::new();
-            for input in &pins.inputs {
-                let level = if *input == stage.pin {
-                    net.clone()
-                } else {
-                    match stage.ties.get(input) {
-                        Some(true) => "1'b1".to_string(),
-                        Some(false) => "1'b0".to_string(),
-                        None => bail!("{}: stage {name} input {input} is neither on the path nor tied", context()),
-                    }
-                };
-                signals.push((input.clone(), level));
-            }
-            net = format!("{name}_{}", output.to_lowercase());
-            signals.push((output.clone(), net.clone()));
-            wires.push(net.clone());
-            lines.push(instance_line(cell, name, &pins, &signals));
+        let last = segment.stages.len();
+        for (j, (stage, name)) in segment.stages.iter().zip(&names[s].stages).enumerate() {
+            let joined = if s == 0 && j + 1 == last { side_ends.clone() } else { BTreeMap::new() };
+            net = stage_line(library, stage, name, &net, &joined, &mut wires, &mut lines).with_context(context)?;
         }
         segment_ends.push(net);
     }
@@ -453,10 +510,12 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         element_lines.push(instance_line(cell, name, pins, &signals));
     }
 
-    let inputs: Vec<&str> = match path.scheme {
+    let side_inputs: Vec<String> = side_names(path).iter().map(|n| side_input(&n.launch)).collect();
+    let mut inputs: Vec<&str> = match path.scheme {
         Scheme::TwoPhase => vec!["phi1", "phi2"],
         Scheme::FlipFlops | Scheme::Pulsed => vec!["clk", "d"],
     };
+    inputs.extend(side_inputs.iter().map(String::as_str));
     let mut out = String::new();
     writeln!(out, "// path {} ({}), written by eptick", path.name, path.scheme.name()).unwrap();
     writeln!(out, "module {} ({}, q);", path.name, inputs.join(", ")).unwrap();
@@ -470,7 +529,7 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     out.push('\n');
     out.push_str(&element_lines[0]);
     out.push('\n');
-    for line in &lines {
+    for line in lines.iter().chain(&side_lines) {
         out.push_str(line);
         out.push('\n');
     }
@@ -508,11 +567,15 @@ pub fn write_offpath(path: &PathDesc, library: &Group) -> Result<String> {
                 writeln!(out, "delay {}/{input} -> {}/{output}", names[last].capture, names[last].capture).unwrap();
             }
         }
-        let launch = cell_pins(library, &first.launch.cell)?;
-        for clock in &launch.clocks {
-            for data in launch.inputs.iter().filter(|i| !launch.clocks.contains(*i)) {
-                for kind in ["setup", "hold"] {
-                    writeln!(out, "{kind} {}/{clock} -> {}/{data}", names[0].launch, names[0].launch).unwrap();
+        let mut launches = vec![(first.launch.cell.clone(), names[0].launch.clone())];
+        launches.extend(path.sides().iter().zip(side_names(path)).map(|(side, n)| (side.launch.cell.clone(), n.launch)));
+        for (cell, name) in launches {
+            let launch = cell_pins(library, &cell)?;
+            for clock in &launch.clocks {
+                for data in launch.inputs.iter().filter(|i| !launch.clocks.contains(*i)) {
+                    for kind in ["setup", "hold"] {
+                        writeln!(out, "{kind} {name}/{clock} -> {name}/{data}").unwrap();
+                    }
                 }
             }
         }
@@ -545,6 +608,9 @@ pub fn write_sdc(path: &PathDesc, scale: &TimeScale) -> Result<String> {
         _ => bail!("SDC of path {}: a {} path without its nonoverlap or pulse width", path.name, path.scheme.name()),
     }
     writeln!(out, "set_clock_transition {} [all_clocks]", time(path.clock_slew)).unwrap();
+    if path.capture_delay > 0.0 {
+        writeln!(out, "set_clock_latency {} [get_pins capture/CLK]", time(path.capture_delay)).unwrap();
+    }
     writeln!(out, "set_clock_uncertainty {} [all_clocks]", time(path.skew)).unwrap();
     Ok(out)
 }

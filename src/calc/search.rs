@@ -61,6 +61,24 @@ pub fn flip_flop_hold_slack(thold: f64, tccq: f64, tskew: f64, tcd: f64) -> f64 
     tcd - (thold - tccq + tskew)
 }
 
+/// The max-delay row with the capturing clock `delay` late on the launching one:
+/// tpd <= Tc + delay - (tpcq + c + tsetup + tskew).
+pub fn delayed_setup_slack(period: f64, delay: f64, tpcq: f64, pushout: f64, tsetup: f64, tskew: f64, tpd: f64) -> f64 {
+    flip_flop_setup_slack(period + delay, tpcq, pushout, tsetup, tskew, tpd)
+}
+
+/// The min-delay row with the capturing clock `delay` late: tcd >= thold - tccq + tskew +
+/// delay, so the hold the path gives is tccq + tcd - tskew - delay.
+pub fn delayed_hold_slack(thold: f64, tccq: f64, tskew: f64, delay: f64, tcd: f64) -> f64 {
+    flip_flop_hold_slack(thold, tccq, tskew + delay, tcd)
+}
+
+/// The least period of the max-delay rows of `stages` with the capturing clock `delay` late,
+/// never below zero; the pulse-width rows raise it where they bind.
+pub fn delayed_least_period(skew: f64, delay: f64, start: f64, stages: &[FlopStage]) -> Result<f64> {
+    Ok((chain_least_period(skew, start + delay, stages)? - delay).max(0.0))
+}
+
 // two-phase latches
 
 /// Max-delay: tpd1 + tpd2 <= Tc - 2 tpdq, with the two latches' own D-to-Q delays.
@@ -332,6 +350,8 @@ pub struct SegmentResult {
     pub charge: Option<Charge>,
     /// the max-delay row by D's edge (flip-flop and pulsed paths)
     pub setup_slack: Option<Edges>,
+    /// flip-flops only: each side launch of the segment, timed through to the same D
+    pub sides: Vec<SegmentResult>,
     /// the min-delay row by D's edge
     pub hold_slack: Edges,
     pub borrow: Option<Borrow>,
@@ -436,10 +456,18 @@ impl PathTiming {
     /// The max-delay slack that a launching flip-flop's pushout takes: c of the worst row's
     /// chain. None where no flip-flop launches.
     pub fn charge_taken(&self) -> Option<f64> {
+        let launch = self.worst_launch()?;
+        launch.charge?;
+        Some(charge_taken(launch.setup_slack?, by_edge(|d| launch.charge_for(d))))
+    }
+
+    /// The segment, or side launch of it, whose max-delay row is the path's worst; the
+    /// segment itself on a tie.
+    pub fn worst_launch(&self) -> Option<&SegmentResult> {
         let (k, _) = self.worst_flop_row()?;
         let segment = &self.segments[k];
-        segment.charge?;
-        Some(charge_taken(segment.setup_slack?, by_edge(|d| segment.charge_for(d))))
+        let slack = |s: &SegmentResult| s.setup_slack.map_or(f64::INFINITY, |e| e.min());
+        std::iter::once(segment).chain(&segment.sides).reduce(|worst, next| if slack(next) < slack(worst) { next } else { worst })
     }
 
     /// The segment that ends at the netlist's `capture` instance: the last of a flip-flop
@@ -487,6 +515,7 @@ fn base(timing: SegmentTiming, constraints: Constraints) -> SegmentResult {
         data_to_q: None,
         charge: None,
         setup_slack: None,
+        sides: Vec::new(),
         hold_slack: Edges::default(),
         borrow: None,
         borrows: Vec::new(),
@@ -557,6 +586,35 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
     Ok(timed)
 }
 
+/// Times each side launch of a one-segment flip-flop path through to the segment's capturing
+/// D, with its own charge, constraints and min-delay row.
+fn side_launches(library: &Library, path: &PathDesc, segment: &mut SegmentResult, label: &str) -> Result<()> {
+    let (skew, delay, clock_slew) = (path.skew, path.capture_delay, path.clock_slew);
+    let description = &path.segments[0];
+    for (j, side) in description.side.iter().enumerate() {
+        let here = format!("{label}, side {j}");
+        let plain = super::side::side_segment(library, description, j, &here)?;
+        let timing = time_segment(library, &plain, clock_slew, &here)?;
+        let launch = sequencer(library, &side.launch.cell)?;
+        if !launch.is_flip_flop() {
+            bail!("{here}: {} is not a rising-edge flip-flop, so it cannot launch a side of a flip-flop path", launch.cell.name);
+        }
+        let capture = sequencer(library, &description.capture.cell)?;
+        let constraints = constraints(&capture, &timing, clock_slew, &here)?;
+        let (d_slew, from) = match side.launch.d_slew {
+            Some(slew) => (Edges::new(slew, slew), SlewSource::Given),
+            None => (timing.data_slew, SlewSource::Capturing),
+        };
+        let charge = launch_charge(library, &launch, d_slew, from, clock_slew, &here)?;
+        let mut result = base(timing, constraints);
+        result.charge = Some(charge);
+        let (hold, tcq, tpd) = (constraints.hold, result.timing.launch_delay, result.timing.stage_delay);
+        result.hold_slack = by_edge(|d| delayed_hold_slack(hold.get(d), tcq.get(d), skew, delay, tpd.get(d)));
+        segment.sides.push(result);
+    }
+    Ok(())
+}
+
 /// The width of the clock's high or low phase at a sequencing element, as `offset +
 /// per_period * Tc`: half the period for flip-flops, less or more the nonoverlap for two-phase
 /// latches, the pulse and the rest of the period for pulsed latches.
@@ -589,7 +647,8 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
     let mut elements = Vec::new();
     for (k, segment) in path.segments.iter().enumerate() {
         let here = if path.segments.len() > 1 { format!("{label}, segment {k}") } else { label.clone() };
-        let timing = time_segment(library, segment, clock_slew, &here)?;
+        let plain = super::side::main_segment(library, segment, &here)?;
+        let timing = time_segment(library, &plain, clock_slew, &here)?;
         let launch = sequencer(library, &segment.launch.cell)?;
         let capture = sequencer(library, &segment.capture.cell)?;
         for element in [&launch, &capture] {
@@ -609,6 +668,7 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
 
     match path.scheme {
         Scheme::FlipFlops => {
+            let delay = path.capture_delay;
             // each segment's launching flip-flop charged at its own D slew
             let mut segments: Vec<SegmentResult> = Vec::new();
             for (k, (here, timing, constraints)) in timed.iter().enumerate() {
@@ -621,19 +681,24 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 let mut segment = base(timing.clone(), *constraints);
                 segment.charge = Some(charge);
                 let (hold, tcq, tpd) = (constraints.hold, timing.launch_delay, timing.stage_delay);
-                segment.hold_slack = by_edge(|d| flip_flop_hold_slack(hold.get(d), tcq.get(d), skew, tpd.get(d)));
+                segment.hold_slack = by_edge(|d| delayed_hold_slack(hold.get(d), tcq.get(d), skew, delay, tpd.get(d)));
                 segments.push(segment);
             }
-            let stages: Vec<FlopStage> = segments
-                .iter()
-                .map(|s| FlopStage { tcq: s.timing.launch_delay, pushout: by_edge(|d| s.charge_for(d)), setup: s.constraints.setup, tpd: s.timing.stage_delay })
-                .collect();
-            for (segment, slack) in segments.iter_mut().zip(chain_setup_slacks(period, skew, &stages)) {
+            side_launches(library, path, &mut segments[0], &label)?;
+            let flop_stage = |s: &SegmentResult| FlopStage { tcq: s.timing.launch_delay, pushout: by_edge(|d| s.charge_for(d)), setup: s.constraints.setup, tpd: s.timing.stage_delay };
+            let stages: Vec<FlopStage> = segments.iter().map(flop_stage).collect();
+            for (segment, slack) in segments.iter_mut().zip(chain_setup_slacks(period + delay, skew, &stages)) {
                 segment.setup_slack = Some(slack);
             }
-            let least = chain_least_period(skew, period, &stages)?;
-            let setup_slack = worst_row(&segments.iter().map(|s| s.setup_slack.unwrap()).collect::<Vec<_>>()).expect("at least one segment").2;
-            let hold_slack = segments.iter().map(|s| s.hold_slack.min()).fold(f64::INFINITY, f64::min);
+            let side_stages: Vec<FlopStage> = segments[0].sides.iter().map(flop_stage).collect();
+            for (side, slack) in segments[0].sides.iter_mut().zip(chain_setup_slacks(period + delay, skew, &side_stages)) {
+                side.setup_slack = Some(slack);
+            }
+            let every: Vec<FlopStage> = stages.iter().chain(&side_stages).copied().collect();
+            let least = delayed_least_period(skew, delay, period, &every)?;
+            let launches = || segments.iter().chain(&segments[0].sides);
+            let setup_slack = worst_row(&launches().map(|s| s.setup_slack.unwrap()).collect::<Vec<_>>()).expect("at least one segment").2;
+            let hold_slack = launches().map(|s| s.hold_slack.min()).fold(f64::INFINITY, f64::min);
 
             // contour pick
             let pick = if segments.len() > 1 {
@@ -641,25 +706,40 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
             } else if hold_slack <= 0.0 {
                 PickOutcome::NotPicked(format!("the path has no hold to spare (min-delay slack {:.2} ps)", hold_slack * 1e12))
             } else {
-                let (here, capture, segment, stage) = (&timed[0].0, &elements[0].1, &segments[0], &stages[0]);
-                let (setup, tcq, c, tpd) = (stage.setup, stage.tcq, stage.pushout, stage.tpd);
+                // The slowest launch of each D edge gives the pulse's leading edge, so its D slew
+                // and setup; the fastest gives the hold, so the hold the path gives.
+                let (here, capture) = (&timed[0].0, &elements[0].1);
+                let launches: Vec<(&SegmentResult, FlopStage)> = std::iter::once(&segments[0]).chain(&segments[0].sides).map(|s| (s, flop_stage(s))).collect();
+                // The contour of a D edge is that of a pulse whose other edge comes after the
+                // clock, so with side launches the hold is given by the other D edge of the
+                // fastest launch and, as Liberty files a hold, looked up under that edge. A
+                // single launch keeps pairing each D edge with its own hold.
+                let trailing = |rising: bool| if launches.len() > 1 { !rising } else { rising };
                 let mut edges = Vec::new();
                 let mut missing = None;
                 for rising in [true, false] {
                     let edge = if rising { "rise" } else { "fall" };
                     let set = library.contour(&capture.cell.name, &capture.data_pin, edge).with_context(|| format!("{here}, contour pick"))?;
-                    let data_slew = segment.timing.data_slew.get(rising);
-                    let available = tcq.get(rising) + tpd.get(rising) - skew;
+                    let row = |s: &FlopStage, setup: f64| delayed_setup_slack(period, delay, s.tcq.get(rising), s.pushout.get(rising), setup, skew, s.tpd.get(rising));
+                    let slow = launches.iter().reduce(|a, b| if row(&b.1, b.1.setup.get(rising)) < row(&a.1, a.1.setup.get(rising)) { b } else { a }).expect("the segment itself");
+                    let after = trailing(rising);
+                    let hold_of = |s: &FlopStage| s.tcq.get(after) + s.tpd.get(after) - skew - delay;
+                    let fast = launches.iter().reduce(|a, b| if hold_of(&b.1) < hold_of(&a.1) { b } else { a }).expect("the segment itself");
+                    let data_slew = slow.0.timing.data_slew.get(rising);
+                    let available = hold_of(&fast.1);
                     let chosen = contour_pick(|t| set.lookup(clock_slew, data_slew, t), available)
                         .with_context(|| format!("{here}, contour pick for D {edge}"))?;
                     match chosen {
                         Some(chosen) => edges.push(EdgePick {
                             rising,
                             available_hold: available,
-                            independent: (setup.get(rising), segment.constraints.hold.get(rising)),
+                            independent: (slow.1.setup.get(rising), fast.0.constraints.hold.get(after)),
                             chosen,
-                            setup_slack: flip_flop_setup_slack(period, tcq.get(rising), c.get(rising), chosen.setup, skew, tpd.get(rising)),
-                            period: tcq.get(rising) + c.get(rising) + chosen.setup + skew + tpd.get(rising),
+                            setup_slack: launches.iter().map(|l| row(&l.1, chosen.setup)).fold(f64::INFINITY, f64::min),
+                            period: launches
+                                .iter()
+                                .map(|(_, s)| s.tcq.get(rising) + s.pushout.get(rising) + chosen.setup + skew + s.tpd.get(rising) - delay)
+                                .fold(f64::NEG_INFINITY, f64::max),
                         }),
                         None => missing = Some((edge, available)),
                     }

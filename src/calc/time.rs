@@ -4,8 +4,8 @@
 use super::dcalc::Edges;
 use super::library::{Library, PushoutSource};
 use super::path::{PathDesc, Scheme};
-use super::sdf::{instance_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
-use super::search::{time_path, PathTiming, PickOutcome, SlewSource};
+use super::sdf::{instance_names, side_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
+use super::search::{time_path, PathTiming, PickOutcome, SegmentResult, SlewSource};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -96,6 +96,29 @@ impl PathTiming {
                 });
             }
 
+            // side launches, each ending on an input of the segment's last stage
+            for (side, names) in segment.sides.iter().zip(side_names(path)) {
+                let timing = &side.timing;
+                let charge = side.charge.map_or(Edges::default(), |c| c.pushout);
+                instance_entry(&mut instances, &names.launch, &timing.launch.cell).iopaths.push(IoPath {
+                    input: timing.launch.clock_pin.clone(),
+                    input_edge: Some(SdfEdge::Posedge),
+                    output: timing.launch.output.clone(),
+                    rise: (side.tccq, timing.launch.delay.rise + charge.rise),
+                    fall: (side.tccq, timing.launch.delay.fall + charge.fall),
+                });
+                let named = names.stages.iter().chain(std::iter::once(&names.capture));
+                for (stage, name) in timing.stages.iter().zip(named) {
+                    instance_entry(&mut instances, name, &stage.cell).iopaths.push(IoPath {
+                        input: stage.pin.clone(),
+                        input_edge: None,
+                        output: stage.output.clone(),
+                        rise: (stage.delay.rise, stage.delay.rise),
+                        fall: (stage.delay.fall, stage.delay.fall),
+                    });
+                }
+            }
+
             let (setup, hold) = self.chosen_pair(k);
             let clock_edge = if path.scheme == Scheme::FlipFlops { SdfEdge::Posedge } else { SdfEdge::Negedge };
             let capture = instance_entry(&mut instances, &names[k].capture, &timing.capture_cell);
@@ -163,6 +186,66 @@ fn edge_name(rising: bool) -> &'static str {
     }
 }
 
+/// The stage table and the figures of one segment or side launch.
+fn write_segment(out: &mut String, heading: &str, segment: &SegmentResult) {
+    let timing = &segment.timing;
+    let _ = writeln!(out, "\n### {heading}\n");
+        let _ = writeln!(out, "| stage | cell and arc | input slew ps | load fF | delay ps | output slew ps |\n|---|---|---|---|---|---|");
+    let launch = &timing.launch;
+    let _ = writeln!(
+        out,
+        "| launch | {} {} to {} | {} | {} | {} | {} |",
+        short(&launch.cell),
+        launch.clock_pin,
+        launch.output,
+        pair(Edges::new(launch.clock_slew, launch.clock_slew), 1e12),
+        pair(launch.load, 1e15),
+        pair(launch.delay, 1e12),
+        pair(launch.slew, 1e12)
+    );
+    for (j, stage) in timing.stages.iter().enumerate() {
+        let _ = writeln!(
+            out,
+            "| {j} | {} {} to {} | {} | {} | {} | {} |",
+            short(&stage.cell),
+            stage.pin,
+            stage.output,
+            pair(stage.slew_in, 1e12),
+            pair(stage.load, 1e15),
+            pair(stage.delay, 1e12),
+            pair(stage.slew_out, 1e12)
+        );
+    }
+    let _ = writeln!(out, "\n| figure | rise / fall | value ps |\n|---|---|---|");
+    let (q_rise, q_fall) = (launch.delay.rise, launch.delay.fall);
+    let larger = if q_rise >= q_fall { "Q rise" } else { "Q fall" };
+    let smaller = if q_rise >= q_fall { "Q fall" } else { "Q rise" };
+    let _ = writeln!(out, "| tpcq, the larger clock-to-Q | {larger} | {} |", ps(segment.tpcq));
+    let _ = writeln!(out, "| tccq, the smaller clock-to-Q | {smaller} | {} |", ps(segment.tccq));
+    if let Some(charge) = segment.charge {
+        let slew = match charge.from {
+            SlewSource::Given => "the d_slew the path gives",
+            SlewSource::Capturing => "the capturing D slews, as in a pipeline of like segments",
+            SlewSource::SegmentBefore => "the capturing D slews of the segment before",
+        };
+        let _ = writeln!(out, "| D slew of the launching flip-flop, from {slew} | {} | |", pair(charge.d_slew, 1e12));
+        let _ = writeln!(out, "| setup of the launching flip-flop at that D slew | {} | |", pair(charge.setup, 1e12));
+        let _ = writeln!(out, "| c, the launching flip-flop's pushout at setup, by its D edge (Q's edge) | {} | |", pair(charge.pushout, 1e12));
+    }
+    if let Some(dq) = segment.data_to_q {
+        let _ = writeln!(out, "| tpdq and tcdq, D to Q of the launching latch | {} | {} and {} |", pair(dq, 1e12), ps(dq.max()), ps(dq.min()));
+    }
+    let _ = writeln!(out, "| stage delays by D's edge: tpd and tcd | {} | {} and {} |", pair(timing.stage_delay, 1e12), ps(segment.tpd), ps(segment.tcd));
+    let _ = writeln!(out, "| D slew | {} | |", pair(timing.data_slew, 1e12));
+    let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
+    if segment.charge.is_some() {
+        let _ = writeln!(out, "| arrival at D with the launch charged c, as in the SDF | {} | |", pair(segment.charged_arrival(), 1e12));
+    }
+    let _ = writeln!(out, "| clock-to-Q of the chain ending in each D edge | {} | |", pair(timing.launch_delay, 1e12));
+    let _ = writeln!(out, "| setup, independent | {} | |", pair(segment.constraints.setup, 1e12));
+    let _ = writeln!(out, "| hold, independent | {} | |", pair(segment.constraints.hold, 1e12));
+}
+
 fn write_path(out: &mut String, timed: &PathTiming) {
     let path = &timed.path;
     let _ = writeln!(out, "\n## {}\n", path.name);
@@ -173,70 +256,19 @@ fn write_path(out: &mut String, timed: &PathTiming) {
     if let Some(width) = path.pulse_width {
         let _ = write!(clocking, ", tpw {} ps", ps(width));
     }
+    if path.capture_delay != 0.0 {
+        let _ = write!(clocking, ", the capturing clock {} ps late on the launching one (tdelay)", ps(path.capture_delay));
+    }
     let _ = writeln!(out, "{clocking}.");
 
     for (k, segment) in timed.segments.iter().enumerate() {
         let timing = &segment.timing;
-        let _ = writeln!(
-            out,
-            "\n### Segment {k}: {} to {}\n",
-            short(&timing.launch.cell),
-            short(&timing.capture_cell)
-        );
-        let _ = writeln!(out, "| stage | cell and arc | input slew ps | load fF | delay ps | output slew ps |\n|---|---|---|---|---|---|");
-        let launch = &timing.launch;
-        let _ = writeln!(
-            out,
-            "| launch | {} {} to {} | {} | {} | {} | {} |",
-            short(&launch.cell),
-            launch.clock_pin,
-            launch.output,
-            pair(Edges::new(launch.clock_slew, launch.clock_slew), 1e12),
-            pair(launch.load, 1e15),
-            pair(launch.delay, 1e12),
-            pair(launch.slew, 1e12)
-        );
-        for (j, stage) in timing.stages.iter().enumerate() {
-            let _ = writeln!(
-                out,
-                "| {j} | {} {} to {} | {} | {} | {} | {} |",
-                short(&stage.cell),
-                stage.pin,
-                stage.output,
-                pair(stage.slew_in, 1e12),
-                pair(stage.load, 1e15),
-                pair(stage.delay, 1e12),
-                pair(stage.slew_out, 1e12)
-            );
+        write_segment(out, &format!("Segment {k}: {} to {}", short(&timing.launch.cell), short(&timing.capture_cell)), segment);
+        for (j, side) in segment.sides.iter().enumerate() {
+            let description = &path.segments[k].side[j];
+            let heading = format!("Side launch {j}: {} to pin {} of stage {}, then to {}", short(&side.timing.launch.cell), description.pin, description.stage, short(&side.timing.capture_cell));
+            write_segment(out, &heading, side);
         }
-        let _ = writeln!(out, "\n| figure | rise / fall | value ps |\n|---|---|---|");
-        let (q_rise, q_fall) = (launch.delay.rise, launch.delay.fall);
-        let larger = if q_rise >= q_fall { "Q rise" } else { "Q fall" };
-        let smaller = if q_rise >= q_fall { "Q fall" } else { "Q rise" };
-        let _ = writeln!(out, "| tpcq, the larger clock-to-Q | {larger} | {} |", ps(segment.tpcq));
-        let _ = writeln!(out, "| tccq, the smaller clock-to-Q | {smaller} | {} |", ps(segment.tccq));
-        if let Some(charge) = segment.charge {
-            let slew = match charge.from {
-                SlewSource::Given => "the d_slew the path gives",
-                SlewSource::Capturing => "the capturing D slews, as in a pipeline of like segments",
-                SlewSource::SegmentBefore => "the capturing D slews of the segment before",
-            };
-            let _ = writeln!(out, "| D slew of the launching flip-flop, from {slew} | {} | |", pair(charge.d_slew, 1e12));
-            let _ = writeln!(out, "| setup of the launching flip-flop at that D slew | {} | |", pair(charge.setup, 1e12));
-            let _ = writeln!(out, "| c, the launching flip-flop's pushout at setup, by its D edge (Q's edge) | {} | |", pair(charge.pushout, 1e12));
-        }
-        if let Some(dq) = segment.data_to_q {
-            let _ = writeln!(out, "| tpdq and tcdq, D to Q of the launching latch | {} | {} and {} |", pair(dq, 1e12), ps(dq.max()), ps(dq.min()));
-        }
-        let _ = writeln!(out, "| stage delays by D's edge: tpd and tcd | {} | {} and {} |", pair(timing.stage_delay, 1e12), ps(segment.tpd), ps(segment.tcd));
-        let _ = writeln!(out, "| D slew | {} | |", pair(timing.data_slew, 1e12));
-        let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
-        if segment.charge.is_some() {
-            let _ = writeln!(out, "| arrival at D with the launch charged c, as in the SDF | {} | |", pair(segment.charged_arrival(), 1e12));
-        }
-        let _ = writeln!(out, "| clock-to-Q of the chain ending in each D edge | {} | |", pair(timing.launch_delay, 1e12));
-        let _ = writeln!(out, "| setup, independent | {} | |", pair(segment.constraints.setup, 1e12));
-        let _ = writeln!(out, "| hold, independent | {} | |", pair(segment.constraints.hold, 1e12));
     }
 
     let _ = writeln!(out, "\n### Rows\n\n| row | inequality | D rise slack ps | D fall slack ps |\n|---|---|---|---|");
@@ -244,13 +276,20 @@ fn write_path(out: &mut String, timed: &PathTiming) {
     match path.scheme {
         Scheme::FlipFlops => {
             let chain = timed.segments.len() > 1;
+            let (late, delay) = if path.capture_delay != 0.0 { ("Tc + tdelay", " + tdelay") } else { ("Tc", "") };
             for (k, segment) in timed.segments.iter().enumerate() {
                 let which = if chain { format!(", segment {k}") } else { String::new() };
-                let _ = writeln!(out, "| max-delay{which} | tpd <= Tc - (tpcq + c + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+                let _ = writeln!(out, "| max-delay{which} | tpd <= {late} - (tpcq + c + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+                for (j, side) in segment.sides.iter().enumerate() {
+                    let _ = writeln!(out, "| max-delay, side launch {j} | the same | {} |", edges(side.setup_slack.unwrap_or_default()));
+                }
             }
             for (k, segment) in timed.segments.iter().enumerate() {
                 let which = if chain { format!(", segment {k}") } else { String::new() };
-                let _ = writeln!(out, "| min-delay{which} | tcd >= thold - tccq + tskew | {} |", edges(segment.hold_slack));
+                let _ = writeln!(out, "| min-delay{which} | tcd >= thold - tccq + tskew{delay} | {} |", edges(segment.hold_slack));
+                for (j, side) in segment.sides.iter().enumerate() {
+                    let _ = writeln!(out, "| min-delay, side launch {j} | the same | {} |", edges(side.hold_slack));
+                }
             }
         }
         Scheme::TwoPhase => {
@@ -362,9 +401,12 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         PickOutcome::Picked(pick) => {
             let _ = writeln!(
                 out,
-                "\n### Contour pick\n\n| D edge | hold the path gives, tccq + tcd - tskew, ps | independent setup / hold ps | chosen setup / hold ps | t on the contour | setup slack, independent / chosen, ps | least period, chosen, ps |\n|---|---|---|---|---|---|---|"
+                "\n### Contour pick\n\n| D edge | hold the path gives, tccq + tcd - tskew{}, ps | independent setup / hold ps | chosen setup / hold ps | t on the contour | setup slack, independent / chosen, ps | least period, chosen, ps |\n|---|---|---|---|---|---|---|",
+                if path.capture_delay != 0.0 { " - tdelay" } else { "" }
             );
-            let independent = timed.segments[0].setup_slack.unwrap_or_default();
+            // the worst launch's row on each edge, the side launches included
+            let launches = || std::iter::once(&timed.segments[0]).chain(&timed.segments[0].sides);
+            let independent = |rising: bool| launches().map(|s| s.setup_slack.unwrap_or_default().get(rising)).fold(f64::INFINITY, f64::min);
             for edge in &pick.edges {
                 let _ = writeln!(
                     out,
@@ -376,7 +418,7 @@ fn write_path(out: &mut String, timed: &PathTiming) {
                     ps(edge.chosen.setup),
                     ps(edge.chosen.hold),
                     edge.chosen.t,
-                    ps(independent.get(edge.rising)),
+                    ps(independent(edge.rising)),
                     ps(edge.setup_slack),
                     ps(edge.period)
                 );
@@ -470,7 +512,7 @@ pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
     match result {
         Ok(timed) => {
             let mut line = format!("{}: max-delay slack {} ps", path.name, ps(timed.setup_slack));
-            let charge = timed.worst_flop_row().and_then(|(k, _)| timed.segments[k].charge);
+            let charge = timed.worst_launch().and_then(|launch| launch.charge);
             if let (Some(taken), Some(charge)) = (timed.charge_taken(), charge) {
                 let _ = write!(line, " (launch pushout c {} ps for Q rise / fall, {} ps of it taken)", pair(charge.pushout, 1e12), ps(taken));
             }
@@ -563,7 +605,8 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
     for (path, timed) in results {
         let Ok(timing) = timed else { continue };
         let design = timing.sdf_design(scale.clone());
-        let arrival = timing.segments[timing.endpoint_segment()].charged_arrival().max();
+        let end = &timing.segments[timing.endpoint_segment()];
+        let arrival = std::iter::once(end).chain(&end.sides).map(|s| s.charged_arrival().max()).fold(f64::NEG_INFINITY, f64::max);
         let write = |ext: &str, text: String| -> Result<()> {
             let file = folder.join(format!("{}.{ext}", path.name));
             std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
