@@ -986,6 +986,35 @@ mod tests {
     }
 
     #[test]
+    fn the_capture_delay_in_both_flip_flop_rows() {
+        // max-delay: 750 + 100 - (160 + 8 + 40 + 20) - 400 = 222 ps; with the delay's sign
+        // flipped it would be 22 ps
+        assert!(near(delayed_setup_slack(750.0 * PS, 100.0 * PS, 160.0 * PS, 8.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS), 222.0 * PS));
+        assert!(near(delayed_setup_slack(750.0 * PS, 0.0, 160.0 * PS, 8.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS), 122.0 * PS));
+        // a stage delay 0.1 ps past the 622 ps the delayed row allows
+        assert!(near(delayed_setup_slack(750.0 * PS, 100.0 * PS, 160.0 * PS, 8.0 * PS, 40.0 * PS, 20.0 * PS, 622.1 * PS), -0.1 * PS));
+
+        // min-delay: the path gives 100 + 60 - 20 - 100 = 40 ps of hold, so a hold of 30 ps
+        // leaves 10 ps; with the delay's sign flipped it would leave 210 ps
+        assert!(near(delayed_hold_slack(30.0 * PS, 100.0 * PS, 20.0 * PS, 100.0 * PS, 60.0 * PS), 10.0 * PS));
+        assert!(near(delayed_hold_slack(30.0 * PS, 100.0 * PS, 20.0 * PS, 0.0, 60.0 * PS), 110.0 * PS));
+        // a negative hold, as in the knee: 100 + 60 - 0 - 170 = -10 ps given against -25 ps asked
+        assert!(near(delayed_hold_slack(-25.0 * PS, 100.0 * PS, 0.0, 170.0 * PS, 60.0 * PS), 15.0 * PS));
+        // tcd 0.1 ps short of the 50 ps the delayed row asks for
+        assert!(near(delayed_hold_slack(30.0 * PS, 100.0 * PS, 20.0 * PS, 100.0 * PS, 49.9 * PS), -0.1 * PS));
+
+        // The least period: 160 + 8 + 40 + 20 + 400 = 628 ps without the delay, 528 ps with
+        // 100 ps of it, and 0.1 ps less fails the row. A delay longer than the whole row
+        // leaves no period to the row, so zero stands and the pulse-width rows set it.
+        let stage = FlopStage { tcq: Edges::new(160.0 * PS, 160.0 * PS), pushout: Edges::new(8.0 * PS, 8.0 * PS), setup: Edges::new(40.0 * PS, 40.0 * PS), tpd: Edges::new(400.0 * PS, 400.0 * PS) };
+        assert!(near(delayed_least_period(20.0 * PS, 0.0, 750.0 * PS, &[stage]).unwrap(), 628.0 * PS));
+        let least = delayed_least_period(20.0 * PS, 100.0 * PS, 750.0 * PS, &[stage]).unwrap();
+        assert!(near(least, 528.0 * PS), "{least:e}");
+        assert!(delayed_setup_slack(least - 0.1 * PS, 100.0 * PS, 160.0 * PS, 8.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS) < 0.0);
+        assert_eq!(delayed_least_period(20.0 * PS, 700.0 * PS, 750.0 * PS, &[stage]).unwrap(), 0.0);
+    }
+
+    #[test]
     fn two_phase_rows() {
         // max-delay: 1000 - (210 + 200) - (450 + 140) = 0 ps exactly on the limit, then 0.1 ps past it
         assert!(near(two_phase_setup_slack(1000.0 * PS, 210.0 * PS, 200.0 * PS, 450.0 * PS, 140.0 * PS), 0.0));

@@ -856,6 +856,135 @@ capture = { cell = "dff" }
         assert!((written * 1e-9 - charged).abs() < 1e-6 * 1e-9 && charged - plain > 5.0 * PS, "{written} {charged:e} {plain:e}");
     }
 
+    /// The demo nand with an arc from B as well, a little faster than the one from A.
+    fn library_with_nand_b() -> Library {
+        let arc_b = r#"function : "!(A&B)";
+            timing () {
+                related_pin : "B";
+                timing_type : combinational;
+                timing_sense : negative_unate;
+                cell_rise (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.025, 0.045", "0.035, 0.060"); }
+                cell_fall (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.027, 0.043", "0.037, 0.057"); }
+                rise_transition (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.012, 0.044", "0.020, 0.060"); }
+                fall_transition (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.008, 0.028", "0.014, 0.040"); }
+            }"#;
+        library_with("function : \"!(A&B)\";", arc_b)
+    }
+
+    /// dff through `main` inverters into nand A, dff through `side` inverters into nand B,
+    /// the nand's Y the capturing dff's D.
+    fn knee(main: usize, side: usize, delay: f64) -> PathDesc {
+        let inverters = |count: usize| "{ cell = \"inv\", pin = \"A\", wire = 1.0e-15 }, ".repeat(count);
+        let text = format!(
+            "name = \"knee\"\nscheme = \"flip-flops\"\nperiod = 1.0e-9\nskew = 1.0e-11\nclock_slew = 1.0e-11\ncapture_delay = {delay:e}\n\
+             [[segments]]\nlaunch = {{ cell = \"dff\", wire = 1.0e-15 }}\nstages = [{}{{ cell = \"nand\", pin = \"A\", wire = 1.0e-15 }}]\ncapture = {{ cell = \"dff\" }}\n\
+             [[segments.side]]\nlaunch = {{ cell = \"dff\", wire = 2.0e-15 }}\nstages = [{}]\nstage = {main}\npin = \"B\"\n",
+            inverters(main),
+            inverters(side).trim_end_matches(", ")
+        );
+        PathDesc::parse(&text, "test").unwrap()
+    }
+
+    #[test]
+    fn a_side_launch_gives_the_hold_when_faster_and_the_setup_when_slower() {
+        let library = library_with_nand_b();
+        let delay = 40.0 * PS;
+        // the side faster (no inverter against two), then slower (three against none)
+        for (main, side, side_slower) in [(2, 0, false), (0, 3, true)] {
+            let path = knee(main, side, delay);
+            let timed = time_path(&library, &path).unwrap();
+            let segment = &timed.segments[0];
+            let [side_launch] = segment.sides.as_slice() else { panic!("{:?}", segment.sides) };
+            assert_eq!(side_launch.timing.stages.len(), side + 1);
+            assert_eq!(side_launch.timing.stages[side].pin, "B");
+            let slow_arrival = |s: &SegmentResult| s.arrival.max();
+            assert_eq!(slow_arrival(side_launch) > slow_arrival(segment), side_slower);
+
+            // each launch's rows by hand, with the delay taken in both
+            for launch in [segment, side_launch] {
+                let t = &launch.timing;
+                let c = |d: bool| launch.charge_for(d);
+                let setup = launch.setup_slack.unwrap();
+                let hold = launch.hold_slack;
+                for d in [true, false] {
+                    let row = path.period + delay - (t.launch_delay.get(d) + c(d) + launch.constraints.setup.get(d) + path.skew) - t.stage_delay.get(d);
+                    assert!(near(setup.get(d), row), "{:e} {row:e}", setup.get(d));
+                    let min = t.launch_delay.get(d) + t.stage_delay.get(d) - (launch.constraints.hold.get(d) + path.skew + delay);
+                    assert!(near(hold.get(d), min), "{:e} {min:e}", hold.get(d));
+                }
+            }
+
+            // the worst of both launches is the path's, the slower one's setup and the faster one's hold
+            let (slow, fast) = if side_slower { (side_launch, segment) } else { (segment, side_launch) };
+            assert!(near(timed.setup_slack, slow.setup_slack.unwrap().min()) && timed.setup_slack < fast.setup_slack.unwrap().min());
+            assert!(near(timed.hold_slack, fast.hold_slack.min()) && timed.hold_slack < slow.hold_slack.min());
+            assert!(std::ptr::eq(timed.worst_launch().unwrap(), slow));
+            let taken = charge_taken_by_hand(slow);
+            assert!(near(timed.charge_taken().unwrap(), taken));
+
+            // the least period: the slower launch's row less the delay, or the pulse widths
+            let row = by_hand_period(slow, path.skew) - delay;
+            let pulses = timed.pulse_rows.iter().map(|r| r.least / 0.5).fold(0.0, f64::max);
+            assert!(near(timed.least_period, row.max(pulses)), "{:e} {row:e} {pulses:e}", timed.least_period);
+
+            // The pick: the pulse's leading edge from the slower launch at its D slew, the
+            // other D edge of the faster one ending it after the clock.
+            let PickOutcome::Picked(pick) = &timed.pick else { panic!("{:?}", timed.pick) };
+            for edge in &pick.edges {
+                let (d, after) = (edge.rising, !edge.rising);
+                let available = fast.timing.launch_delay.get(after) + fast.timing.stage_delay.get(after) - path.skew - delay;
+                assert!(near(edge.available_hold, available), "{:e} {available:e}", edge.available_hold);
+                assert!(edge.chosen.hold <= edge.available_hold + 1e-6 * PS);
+                assert_eq!(edge.independent, (slow.constraints.setup.get(d), fast.constraints.hold.get(after)));
+                let set = library.contour("dff", "D", if d { "rise" } else { "fall" }).unwrap();
+                let (setup, _) = set.lookup(path.clock_slew, slow.timing.data_slew.get(d), edge.chosen.t).unwrap();
+                assert!(near(edge.chosen.setup, setup));
+                let period = slow.timing.launch_delay.get(d) + slow.charge_for(d) + edge.chosen.setup + path.skew + slow.timing.stage_delay.get(d) - delay;
+                assert!(near(edge.period, period), "{:e} {period:e}", edge.period);
+            }
+
+            // the report names the side launch, the delay and both rows
+            let text = report(&library, &[(path.clone(), Ok(timed.clone()))]);
+            for words in ["Side launch 0: dff to pin B of stage", "40.00 ps late on the launching one", "tpd <= Tc + tdelay - (tpcq", "max-delay, side launch 0", "min-delay, side launch 0", "tccq + tcd - tskew - tdelay"] {
+                assert!(text.contains(words), "{words:?} not in {text}");
+            }
+
+            // the SDF carries the side flip-flop and the nand's arc from B
+            let sdf = timed.sdf_design(TimeScale::from_liberty("1ns").unwrap());
+            assert!(sdf.instances.iter().any(|i| i.name == "side1"));
+            let nand = sdf.instances.iter().find(|i| i.name == format!("stage1_{}", main + 1)).unwrap();
+            let inputs: Vec<&str> = nand.iopaths.iter().map(|p| p.input.as_str()).collect();
+            assert_eq!(inputs, ["A", "B"]);
+        }
+
+        // the delay in both signs: 40 ps more setup slack and 40 ps less hold slack than none
+        let late = time_path(&library, &knee(2, 0, delay)).unwrap();
+        let none = time_path(&library, &knee(2, 0, 0.0)).unwrap();
+        assert!(near(late.setup_slack - none.setup_slack, delay) && near(none.hold_slack - late.hold_slack, delay));
+    }
+
+    fn charge_taken_by_hand(launch: &SegmentResult) -> f64 {
+        let slack = launch.setup_slack.unwrap();
+        launch.charge_for(slack.rise <= slack.fall)
+    }
+
+    fn by_hand_period(launch: &SegmentResult, skew: f64) -> f64 {
+        let t = &launch.timing;
+        [true, false].iter().map(|&d| t.launch_delay.get(d) + launch.charge_for(d) + launch.constraints.setup.get(d) + skew + t.stage_delay.get(d)).fold(f64::NEG_INFINITY, f64::max)
+    }
+
+    #[test]
+    fn a_side_launch_the_library_cannot_time_fails() {
+        // the demo nand has no arc from B
+        let error = format!("{:#}", time_path(&library(), &knee(2, 0, 0.0)).unwrap_err());
+        assert!(error.contains("side 0") && error.contains("no combinational arc from B"), "{error}");
+        // a latch as the side launch
+        let mut path = knee(2, 0, 0.0);
+        path.segments[0].side[0].launch.cell = "dlat".into();
+        let error = format!("{:#}", time_path(&library_with_nand_b(), &path).unwrap_err());
+        assert!(error.contains("is not a rising-edge flip-flop"), "{error}");
+    }
+
     #[test]
     fn a_path_the_library_cannot_time_fails() {
         let library = library();
