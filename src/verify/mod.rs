@@ -4,6 +4,7 @@
 
 pub mod clock_to_q;
 pub mod contour;
+pub mod knee;
 pub mod paths;
 pub mod rings;
 

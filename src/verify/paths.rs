@@ -35,13 +35,13 @@ const LAST_WINDOW: usize = 9;
 /// cycle and may still capture for a few cycles on borrowed time.
 pub const DRIFT: f64 = 1e-12;
 /// First rising edge of the launching clock.
-const T0: f64 = 200e-12;
+pub(crate) const T0: f64 = 200e-12;
 /// Largest time step of every transient, as the characteriser's benches use.
-const T_STEP: f64 = 2e-12;
+pub(crate) const T_STEP: f64 = 2e-12;
 /// A sampled output counts as a level within this share of vdd of its rail.
-const BAND: f64 = 0.1;
+pub(crate) const BAND: f64 = 0.1;
 /// The period bracket, as shares of the predicted least period.
-const PERIOD_BRACKET: [f64; 2] = [0.5, 1.6];
+pub(crate) const PERIOD_BRACKET: [f64; 2] = [0.5, 1.6];
 /// The nonoverlap bracket reaches this share of the predicted nonoverlap either side of it,
 /// and at least this far.
 const NONOVERLAP_SHARE: f64 = 0.5;
@@ -57,6 +57,9 @@ pub enum Bound {
     Share(f64),
     /// the larger of this share of the direct figure and this time
     ShareOrTime(f64, f64),
+    /// none: the figure is shown against the direct one, and misses only where there is no
+    /// direct figure
+    Shown,
 }
 
 impl Bound {
@@ -64,6 +67,7 @@ impl Bound {
         let allowed = match self {
             Bound::Share(share) => share * direct.abs(),
             Bound::ShareOrTime(share, time) => (share * direct.abs()).max(time),
+            Bound::Shown => return true,
         };
         (predicted - direct).abs() <= allowed
     }
@@ -72,6 +76,7 @@ impl Bound {
         match self {
             Bound::Share(share) => format!("{:.0} %", share * 100.0),
             Bound::ShareOrTime(share, time) => format!("{:.0} % or {:.0} ps", share * 100.0, time * 1e12),
+            Bound::Shown => "shown".to_string(),
         }
     }
 }
@@ -304,12 +309,12 @@ pub struct Wave {
 }
 
 impl Wave {
-    fn new(source: &str, node: &str, start: f64) -> Wave {
+    pub(crate) fn new(source: &str, node: &str, start: f64) -> Wave {
         Wave { source: source.into(), node: node.into(), start, points: Vec::new() }
     }
 
     /// An edge whose ramp is centred on its 50 % point.
-    fn edge(&mut self, at: At, ramp: f64, to: f64) {
+    pub(crate) fn edge(&mut self, at: At, ramp: f64, to: f64) {
         let from = self.points.last().map_or(self.start, |p| p.1);
         self.points.push((at.plus(-ramp / 2.0), from));
         self.points.push((at.plus(ramp / 2.0), to));
@@ -376,13 +381,13 @@ impl Kind {
 
 /// Pins of a sequencing element, from our own cell description.
 #[derive(Debug, Clone)]
-struct Element {
-    clock: String,
-    data: String,
-    output: String,
+pub(crate) struct Element {
+    pub(crate) clock: String,
+    pub(crate) data: String,
+    pub(crate) output: String,
 }
 
-fn element(cells: &Path, name: &str) -> Result<Element> {
+pub(crate) fn element(cells: &Path, name: &str) -> Result<Element> {
     let desc = CellDesc::load(&cells.join(format!("{name}.toml")))?;
     let (clock, data, state) = match (&desc.ff, &desc.latch) {
         (Some(ff), None) => (ff.clocked_on.clone(), ff.next_state.clone(), ff.state[0].clone()),
@@ -403,7 +408,7 @@ fn element(cells: &Path, name: &str) -> Result<Element> {
 }
 
 /// Output pin and sense of a stage, from our own cell description.
-fn stage_arc(cells: &Path, cell: &str, pin: &str, ties: &BTreeMap<String, bool>) -> Result<(String, bool)> {
+pub(crate) fn stage_arc(cells: &Path, cell: &str, pin: &str, ties: &BTreeMap<String, bool>) -> Result<(String, bool)> {
     let desc = CellDesc::load(&cells.join(format!("{cell}.toml")))?;
     let inputs: Vec<&str> = desc.pins.iter().filter(|p| p.direction == "input").map(|p| p.name.as_str()).collect();
     if !inputs.contains(&pin) {
@@ -931,7 +936,7 @@ fn stop(path: &PathDesc, values: &Values, ramps: Ramps) -> f64 {
     T0 + (edge_count(path) as f64 + 0.5) * values.tc + values.tn.abs() + shifts as f64 * values.sk.abs() + 4.0 * ramps.most()
 }
 
-fn set(values: &Values) -> String {
+pub(crate) fn set(values: &Values) -> String {
     let mut out = String::new();
     for (name, value) in [("tc", values.tc), ("tn", values.tn), ("sk", values.sk)] {
         let _ = writeln!(out, "let const.{name}v = {}\nalterparam {name} = {}", num(value), num(value));
@@ -949,7 +954,7 @@ fn single(path: &PathDesc, kind: &str, what: &str, values: &Values, measure: &st
 }
 
 #[allow(clippy::too_many_arguments)]
-fn bisection(kind: &str, what: &str, var: &str, bracket: [f64; 2], start: &Values, run_kind: Kind, measure: &str, fields: &str, stop: f64, limits: &SearchLimits) -> Result<String> {
+pub(crate) fn bisection(kind: &str, what: &str, var: &str, bracket: [f64; 2], start: &Values, run_kind: Kind, measure: &str, fields: &str, stop: f64, limits: &SearchLimits) -> Result<String> {
     let others: Vec<String> = ["tc", "tn", "sk"].iter().filter(|n| **n != var).map(|n| format!("{n}=$&{n}v")).collect();
     let measure = format!("let const.{var}v = st\n{measure}");
     let fields = format!("{} {fields}", others.join(" "));
@@ -1154,6 +1159,9 @@ pub struct Figure {
 
 impl Figure {
     pub fn passed(&self) -> bool {
+        if self.bound == Bound::Shown {
+            return !matches!(self.direct, Direct::Failed(_));
+        }
         match &self.direct {
             Direct::Value(v) => self.expect.is_none() && self.bound.holds(self.predicted, *v),
             Direct::Works => self.expect == Some(true),
@@ -1405,7 +1413,13 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     if plain.is_empty() {
         bail!("eptick verify paths: no path description is given");
     }
-    let paths = plain.iter().map(|p| PathDesc::load(Path::new(p))).collect::<Result<Vec<_>>>()?;
+    let every = plain.iter().map(|p| PathDesc::load(Path::new(p))).collect::<Result<Vec<_>>>()?;
+    // paths with a side launch run on decks of their own
+    let (knees, paths): (Vec<PathDesc>, Vec<PathDesc>) = every.into_iter().partition(|p| !p.sides().is_empty());
+    if let (Some(file), Some(knee)) = (&predicted, knees.first()) {
+        bail!("eptick verify paths: path {} has a side launch, whose prediction comes from the calculator and not from {file}", knee.name);
+    }
+    let mut library_read = None;
     let (predictions, source) = match &predicted {
         Some(file) => {
             let all = read_predictions(Path::new(file))?;
@@ -1432,7 +1446,9 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
                 }
                 _ => Library::load(&crate::output::library_path(build), &crate::output::contours_path(build), &crate::output::pushouts_path(build))?,
             };
-            (paths.iter().map(|p| calculated(&library, p)).collect::<Result<Vec<_>>>()?, "the calculator".to_string())
+            let predictions = paths.iter().map(|p| calculated(&library, p)).collect::<Result<Vec<_>>>()?;
+            library_read = Some(library);
+            (predictions, "the calculator".to_string())
         }
     };
 
@@ -1445,13 +1461,27 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     for (path, prediction) in paths.iter().zip(&predictions) {
         built.push(deck(&setting, &kit.spice, cells, path, prediction, &limits)?);
     }
-    let decks: Vec<Deck> = built.iter().map(|(d, _, _)| d.clone()).collect();
-    let outputs = runner.run(&decks);
+    let mut knee_built = Vec::new();
+    for path in &knees {
+        let library = library_read.as_ref().expect("read for the calculator's predictions");
+        let pulse = super::knee::circuit(&kit.spice, cells, path)?.pulse;
+        let prediction = super::knee::predicted(library, path, &pulse)?;
+        let (deck, circuit, plan) = super::knee::deck(&setting, &kit.spice, cells, path, &prediction, &limits)?;
+        knee_built.push((deck, circuit, plan, prediction));
+    }
+    let mut decks: Vec<Deck> = built.iter().map(|(d, _, _)| d.clone()).collect();
+    decks.extend(knee_built.iter().map(|(d, _, _, _)| d.clone()));
+    let mut outputs = runner.run(&decks);
+    let knee_outputs = outputs.split_off(built.len());
     let vdd = setting.conditions.nom_voltage;
     let mut checked = Vec::new();
     for (((path, prediction), (_, circuit, plan)), output) in paths.iter().zip(&predictions).zip(&built).zip(outputs) {
         let records = output.map(|o| o.records).with_context(|| format!("path {}", path.name));
         checked.push(figures(path, prediction, circuit, plan, vdd, &records, &limits));
+    }
+    for ((path, (_, circuit, plan, prediction)), output) in knees.iter().zip(&knee_built).zip(knee_outputs) {
+        let records = output.map(|o| o.records).with_context(|| format!("path {}", path.name));
+        checked.push(super::knee::figures(path, prediction, circuit, plan, vdd, &records, &limits));
     }
 
     let summary = runner.summary();
