@@ -461,7 +461,7 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     }
 
     // side launches, each ending on a pin of the main segment's last stage
-    let mut wires: Vec<String> = Vec::new();
+    let mut side_wires: Vec<String> = Vec::new();
     let mut side_lines: Vec<String> = Vec::new();
     let mut side_ends: BTreeMap<String, String> = BTreeMap::new();
     for (side, names) in path.sides().iter().zip(side_names(path)) {
@@ -476,14 +476,15 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         let mut net = output_net(&names.launch);
         let signals = vec![(clock_pin.clone(), "clk".to_string()), ("D".to_string(), side_input(&names.launch)), ("Q".to_string(), net.clone())];
         side_lines.push(instance_line(cell, &names.launch, &pins, &signals));
-        wires.push(net.clone());
+        side_wires.push(net.clone());
         for (stage, name) in side.stages.iter().zip(&names.stages) {
-            net = stage_line(library, stage, name, &net, &BTreeMap::new(), &mut wires, &mut side_lines).with_context(context)?;
+            net = stage_line(library, stage, name, &net, &BTreeMap::new(), &mut side_wires, &mut side_lines).with_context(context)?;
         }
         side_ends.insert(side.pin.clone(), net);
     }
 
     // stages, and the net that ends each segment
+    let mut wires: Vec<String> = Vec::new();
     let mut lines: Vec<String> = Vec::new();
     let mut segment_ends: Vec<String> = Vec::new();
     for (s, segment) in path.segments.iter().enumerate() {
@@ -498,6 +499,7 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         }
         segment_ends.push(net);
     }
+    wires.extend(side_wires);
 
     // element connections: each D is the end of the segment that element captures
     let mut element_lines = Vec::new();
@@ -933,6 +935,71 @@ endmodule
         let path = PathDesc::parse(FLOP_PATH, "test").unwrap();
         let error = format!("{:#}", write_verilog(&path, &library).unwrap_err());
         assert!(error.contains("pg_type Some(\"deepnwell\")"), "{error}");
+    }
+
+    /// FLOP_PATH with its nand's A driven by a side launch through one inverter, and the
+    /// capturing clock 200 ps late.
+    fn side_path() -> String {
+        let side = "[[segments.side]]\nlaunch = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1.0e-15 }\nstages = [{ cell = \"sky130_fd_sc_hd__inv_1\", pin = \"A\", wire = 1.0e-15 }]\nstage = 1\npin = \"A\"\n";
+        format!("{}{side}", FLOP_PATH.replace(", ties = { A = true }", "").replace("clock_slew = 1.0e-11", "clock_slew = 1.0e-11\ncapture_delay = 2.0e-10"))
+    }
+
+    #[test]
+    fn a_side_launch_drives_the_other_input_of_the_last_stage() {
+        let path = PathDesc::parse(&side_path(), "test").unwrap();
+        assert_eq!(side_names(&path), [SegmentInstances { launch: "side1".into(), stages: vec!["side1_1".into()], capture: "stage1_2".into() }]);
+        let text = write_verilog(&path, &library()).unwrap();
+        let expected = "// path short (flip-flops), written by eptick
+module short (clk, d, side1_d, q);
+  input clk;
+  input d;
+  input side1_d;
+  output q;
+  wire launch_q;
+  wire stage1_1_y;
+  wire stage1_2_y;
+  wire side1_q;
+  wire side1_1_y;
+
+  sky130_fd_sc_hd__dfxtp_1 launch (.CLK(clk), .D(d), .Q(launch_q), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__inv_1 stage1_1 (.A(launch_q), .Y(stage1_1_y), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1));
+  sky130_fd_sc_hd__nand2_1 stage1_2 (.A(side1_1_y), .B(stage1_1_y), .Y(stage1_2_y), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__dfxtp_1 side1 (.CLK(clk), .D(side1_d), .Q(side1_q), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__inv_1 side1_1 (.A(side1_q), .Y(side1_1_y), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1));
+  sky130_fd_sc_hd__dfxtp_1 capture (.CLK(clk), .D(stage1_2_y), .Q(q), .VGND(1'b0), .VPWR(1'b1));
+endmodule
+";
+        assert_eq!(text, expected);
+
+        // no tie is left off the path now, and the side flip-flop's D is driven untimed
+        let offpath = write_offpath(&path, &library()).unwrap();
+        let lines: Vec<&str> = offpath.lines().skip(1).collect();
+        assert_eq!(lines, ["delay capture/CLK -> capture/Q", "setup launch/CLK -> launch/D", "hold launch/CLK -> launch/D", "setup side1/CLK -> side1/D", "hold side1/CLK -> side1/D"]);
+
+        // the capturing clock's pin is late by the capture delay
+        let sdc = write_sdc(&path, &ns()).unwrap();
+        assert!(sdc.contains("set_clock_latency 0.200000 [get_pins capture/CLK]\n"), "{sdc}");
+        assert!(!write_sdc(&PathDesc::parse(FLOP_PATH, "test").unwrap(), &ns()).unwrap().contains("latency"));
+    }
+
+    #[test]
+    fn a_side_launch_on_a_missing_or_tied_pin_fails() {
+        let path = PathDesc::parse(&side_path(), "test").unwrap();
+        // a pin the stage's cell does not have
+        let mut wrong = path.clone();
+        wrong.segments[0].side[0].pin = "C".into();
+        let error = format!("{:#}", write_verilog(&wrong, &library()).unwrap_err());
+        assert!(error.contains("has no input C for a side launch to drive"), "{error}");
+        // a pin tied as well, which the reader refuses, fails the writer too
+        let mut both = path.clone();
+        both.segments[0].stages[1].ties.insert("A".into(), true);
+        let error = format!("{:#}", write_verilog(&both, &library()).unwrap_err());
+        assert!(error.contains("input A is tied and driven by a side launch"), "{error}");
+        // a latch as the side launch
+        let mut latch = path;
+        latch.segments[0].side[0].launch.cell = "sky130_fd_sc_hd__dlxtp_1".into();
+        let error = format!("{:#}", write_verilog(&latch, &library()).unwrap_err());
+        assert!(error.contains("side launch side1 cell sky130_fd_sc_hd__dlxtp_1 is not a flip-flop"), "{error}");
     }
 
     #[test]

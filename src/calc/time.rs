@@ -138,13 +138,17 @@ impl PathTiming {
         SdfDesign { design: path.name.clone(), timescale, instances }
     }
 
-    /// Setup and hold by D's edge for segment k, as the path is timed.
+    /// Setup and hold by D's edge for segment k, as the path is timed. With side launches
+    /// the pick's hold of each D edge's pulse is that of the other D edge after the clock, so
+    /// it is filed under that edge, as Liberty files a hold.
     pub fn chosen_pair(&self, k: usize) -> (Edges, Edges) {
         let constraints = self.segments[k].constraints;
         match &self.pick {
             PickOutcome::Picked(pick) => {
                 let edge = |rising: bool| pick.edges.iter().find(|e| e.rising == rising).expect("both edges picked").chosen;
-                (Edges::new(edge(true).setup, edge(false).setup), Edges::new(edge(true).hold, edge(false).hold))
+                let hold = Edges::new(edge(true).hold, edge(false).hold);
+                let hold = if self.segments[k].sides.is_empty() { hold } else { Edges::new(hold.fall, hold.rise) };
+                (Edges::new(edge(true).setup, edge(false).setup), hold)
             }
             _ => (constraints.setup, constraints.hold),
         }
@@ -955,6 +959,10 @@ capture = { cell = "dff" }
             let nand = sdf.instances.iter().find(|i| i.name == format!("stage1_{}", main + 1)).unwrap();
             let inputs: Vec<&str> = nand.iopaths.iter().map(|p| p.input.as_str()).collect();
             assert_eq!(inputs, ["A", "B"]);
+            let (setup, hold) = timed.chosen_pair(0);
+            let chosen = |rising: bool| pick.edges.iter().find(|e| e.rising == rising).unwrap().chosen;
+            assert_eq!((setup.rise, setup.fall), (chosen(true).setup, chosen(false).setup));
+            assert_eq!((hold.rise, hold.fall), (chosen(false).hold, chosen(true).hold));
         }
 
         // the delay in both signs: 40 ps more setup slack and 40 ps less hold slack than none
