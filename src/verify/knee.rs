@@ -724,6 +724,120 @@ mod tests {
         record(&pairs, out)
     }
 
+    fn setting() -> Setting {
+        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        let kit = crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").expect("this test reads the kit, set PDK_ROOT");
+        Setting { conditions: crate::kit::read_conditions(&kit.lib).unwrap(), models: kit.models.clone(), section: "tt".into(), constraint_load: 0.0 }
+    }
+
+    fn spice_file() -> std::path::PathBuf {
+        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").unwrap().spice
+    }
+
+    /// A prediction for ff_knee rounded from the CI library: D slews and setups of both
+    /// launching flip-flops, and the pick of the D fall pulse.
+    fn prediction() -> KneePrediction {
+        let launch = |rise: f64, fall: f64| LaunchD { slew: Arrival { rise: 20e-12, fall: 18e-12 }, setup: Arrival { rise, fall } };
+        KneePrediction {
+            name: "ff_knee".into(),
+            leading_rises: false,
+            pick_period: 424e-12,
+            independent_period: 402e-12,
+            available_hold: 1.6e-12,
+            chosen: (113e-12, 1.6e-12),
+            independent: (92e-12, -24e-12),
+            launch: launch(42e-12, 92e-12),
+            side: launch(44e-12, 91e-12),
+        }
+    }
+
+    /// The 50 % times and levels of a source's edges at period tc.
+    fn edges(wave: &Wave, tc: f64) -> Vec<(f64, f64)> {
+        let v = Values { tc, tn: 0.0, sk: 0.0 };
+        wave.points.chunks(2).map(|pair| (0.5 * (pair[0].0.eval(&v) + pair[1].0.eval(&v)), pair[1].1)).collect()
+    }
+
+    #[test]
+    fn the_knee_deck_carries_the_pulse_every_other_cycle() {
+        let (setting, path) = (setting(), knee_path());
+        let limits = SearchLimits::default();
+        let (deck, circuit, plan) = deck(&setting, &spice_file(), Path::new("cells"), &path, &prediction(), &limits).unwrap();
+        assert_eq!(circuit.pulse, Pulse { main: (false, true), side: (true, false), d: true });
+        // eight inverters keep A's sense, and the side has no stage
+        assert!(!circuit.main_inverts && !circuit.side_inverts);
+        assert_eq!(circuit.capture_d, "s0n9");
+        let level = |node: &str| circuit.initial.iter().find(|(n, _)| n == node).map(|(_, l)| *l);
+        assert_eq!((level("s0n0"), level("s0n8"), level("t0n0"), level("s0n9")), (Some(false), Some(false), Some(false), Some(true)));
+        assert!(deck.text.contains("xside ") && deck.text.contains("xcapture ") && deck.text.contains("x0_8 s0n8 t0n0"), "{}", deck.text);
+        for kind in ["eptick own", "eptick pick", "eptick independent", "eptick period"] {
+            assert!(deck.text.contains(kind), "{kind}");
+        }
+        assert_eq!((plan.own, plan.pick, plan.independent), (1e-9, 424e-12, 402e-12));
+        assert!((plan.bracket[0] - 201e-12).abs() < 1e-18 && plan.bracket[1] == 1e-9, "{:?}", plan.bracket);
+
+        // the capturing clock is the launching one moved by the capture delay
+        let c = &setting.conditions;
+        let ramps = Ramps::of(c, path.clock_slew).unwrap();
+        let prediction = prediction();
+        let (main, side) = (LaunchRamps::of(c, &prediction.launch).unwrap(), LaunchRamps::of(c, &prediction.side).unwrap());
+        let waves = waves(&path, &circuit, ramps, &main, &side, c.nom_voltage);
+        let tc = 500e-12;
+        let (launching, capturing) = (edges(&waves[0], tc), edges(&waves[1], tc));
+        for (l, k) in launching.iter().zip(&capturing) {
+            assert!((k.0 - l.0 - 200e-12).abs() < 1e-18 && k.1 == l.1);
+        }
+        // Each launching D toggles every cycle, its setup before the launching edge: both
+        // rise before edges 1, 3 and 5 and fall before 2 and 4.
+        for (wave, launch) in [(&waves[2], &prediction.launch), (&waves[3], &prediction.side)] {
+            let found = edges(wave, tc);
+            assert_eq!(found.len(), EDGES - 1);
+            for (k, (at, to)) in found.iter().enumerate() {
+                let edge = k + 1;
+                let rises = edge % 2 == 1;
+                let setup = if rises { launch.setup.rise } else { launch.setup.fall };
+                assert!((at - (T0 + edge as f64 * tc - setup)).abs() < 1e-18, "{at:e}");
+                assert_eq!(*to > 0.0, rises);
+            }
+        }
+    }
+
+    #[test]
+    fn a_knee_deck_with_skew_or_the_other_edge_fails() {
+        let (setting, limits) = (setting(), SearchLimits::default());
+        let mut skewed = knee_path();
+        skewed.skew = 1e-11;
+        let error = format!("{:#}", deck(&setting, &spice_file(), Path::new("cells"), &skewed, &prediction(), &limits).unwrap_err());
+        assert!(error.contains("with no skew"), "{error}");
+        let other = KneePrediction { leading_rises: true, ..prediction() };
+        let error = format!("{:#}", deck(&setting, &spice_file(), Path::new("cells"), &knee_path(), &other, &limits).unwrap_err());
+        assert!(error.contains("other D edge's pulse"), "{error}");
+    }
+
+    #[test]
+    fn a_side_launch_takes_no_prediction_file() {
+        let args: Vec<String> = ["tests/cases/paths/ff_knee.toml", "--predicted", "tests/cases/path_predictions.toml"].iter().map(|s| s.to_string()).collect();
+        let error = format!("{:#}", paths::command(Path::new("/tmp/nokit_build"), 1, &args).unwrap_err());
+        assert!(error.contains("ff_knee has a side launch"), "{error}");
+    }
+
+    #[test]
+    fn a_shown_figure_misses_only_without_a_direct_figure() {
+        let figure = |direct: Direct, expect: Option<bool>| Figure { path: "p".into(), key: "k".into(), what: "w".into(), predicted: 400e-12, expect, direct, bound: Bound::Shown };
+        // far off, or a single run that fails where the prediction says it works: shown, not missed
+        assert!(figure(Direct::Value(800e-12), None).passed());
+        assert!(figure(Direct::Fails("wrong level".into()), Some(true)).passed());
+        assert!(figure(Direct::Works, Some(false)).passed());
+        // no direct figure is a miss
+        assert!(!figure(Direct::Failed("no deck".into()), None).passed());
+        assert!(!figure(Direct::Failed("no deck".into()), Some(true)).passed());
+        // the gate itself: 10 % either way, just past it missing
+        let gated = |direct: f64| Figure { bound: Bound::Share(BOUND), ..figure(Direct::Value(direct), None) };
+        assert!(gated(400e-12 / 1.099).passed() && gated(400e-12 / 0.901).passed());
+        assert!(!gated(400e-12 / 1.101).passed() && !gated(400e-12 / 0.899).passed());
+        assert_eq!(Bound::Shown.text(), "shown");
+    }
+
     #[test]
     fn a_run_is_judged_as_the_deck_judged_it() {
         let (path, nand) = (knee_path(), pulse("!(A&B)", "A", "B").unwrap());
