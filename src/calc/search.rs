@@ -56,11 +56,6 @@ pub fn chain_least_period(skew: f64, start: f64, stages: &[FlopStage]) -> Result
     least_period(0.0, start, |tc| chain_setup_slacks(tc, skew, stages).iter().all(|s| s.min() >= 0.0))
 }
 
-/// Min-delay: tcd >= thold - tccq + tskew.
-pub fn flip_flop_hold_slack(thold: f64, tccq: f64, tskew: f64, tcd: f64) -> f64 {
-    tcd - (thold - tccq + tskew)
-}
-
 /// The max-delay row with the capturing clock `delay` late on the launching one:
 /// tpd <= Tc + delay - (tpcq + c + tsetup + tskew).
 pub fn delayed_setup_slack(period: f64, delay: f64, tpcq: f64, pushout: f64, tsetup: f64, tskew: f64, tpd: f64) -> f64 {
@@ -77,6 +72,11 @@ pub fn delayed_hold_slack(thold: f64, tccq: f64, tskew: f64, delay: f64, tcd: f6
 /// never below zero; the pulse-width rows raise it where they bind.
 pub fn delayed_least_period(skew: f64, delay: f64, start: f64, stages: &[FlopStage]) -> Result<f64> {
     Ok((chain_least_period(skew, start + delay, stages)? - delay).max(0.0))
+}
+
+/// Min-delay: tcd >= thold - tccq + tskew.
+pub fn flip_flop_hold_slack(thold: f64, tccq: f64, tskew: f64, tcd: f64) -> f64 {
+    tcd - (thold - tccq + tskew)
 }
 
 // two-phase latches
