@@ -560,7 +560,8 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
     let label = format!("path {}", path.name);
     let mut cells: Vec<&str> = Vec::new();
     for segment in &path.segments {
-        for cell in [&segment.launch.cell, &segment.capture.cell] {
+        let sides = segment.side.iter().map(|s| &s.launch.cell);
+        for cell in [&segment.launch.cell, &segment.capture.cell].into_iter().chain(sides) {
             if !cells.contains(&cell.as_str()) {
                 cells.push(cell);
             }

@@ -971,6 +971,32 @@ capture = { cell = "dff" }
         assert!(near(late.setup_slack - none.setup_slack, delay) && near(none.hold_slack - late.hold_slack, delay));
     }
 
+    #[test]
+    fn a_side_launch_is_held_to_its_own_pulse_width() {
+        // a copy of dff whose clock must stay high 300 ps at a 10 ps slew, as the side launch
+        let start = LIBRARY.find("    cell (dff) {").unwrap();
+        let end = start + LIBRARY[start..].find("\n    }\n").unwrap() + 7;
+        let copy = LIBRARY[start..end].replace("cell (dff)", "cell (dff2)").replace("values (\"0.100, 0.170\")", "values (\"0.300, 0.370\")");
+        let text = format!("{}{copy}{}", &LIBRARY[..end], &LIBRARY[end..]);
+        let arc_b = library_with_nand_b().cells["nand"].clone();
+        let mut library = parse_library(&text, "demo.lib").unwrap();
+        library.cells.insert("nand".into(), arc_b);
+        library.add_contours(CSV, "demo.csv").unwrap();
+        let body: String = PUSHOUTS.lines().skip(1).map(|line| format!("{}\n", line.replacen("dff,", "dff2,", 1))).collect();
+        library.add_pushouts(&format!("{PUSHOUTS}{body}"), "demo_pushouts.csv").unwrap();
+
+        let mut path = knee(2, 0, 0.0);
+        let plain = time_path(&library, &path).unwrap();
+        assert!(plain.pulse_rows.iter().all(|r| r.cell == "dff"));
+        path.segments[0].side[0].launch.cell = "dff2".into();
+        let timed = time_path(&library, &path).unwrap();
+        let high = timed.pulse_rows.iter().find(|r| r.cell == "dff2" && r.high).unwrap();
+        assert!(near(high.least, 300.0 * PS) && near(high.slack, 200.0 * PS), "{high:?}");
+        assert!(near(timed.least_period, 600.0 * PS), "{:e}", timed.least_period);
+        let PickOutcome::Picked(pick) = &timed.pick else { panic!("{:?}", timed.pick) };
+        assert!(near(pick.period, 600.0 * PS));
+    }
+
     fn charge_taken_by_hand(launch: &SegmentResult) -> f64 {
         let slack = launch.setup_slack.unwrap();
         launch.charge_for(slack.rise <= slack.fall)

@@ -65,8 +65,8 @@ pub fn pulse(function: &str, main_pin: &str, side_pin: &str) -> Result<Pulse> {
     for a in [false, true] {
         for b in [false, true] {
             let (before, lead, after) = (at(a, !b)?, at(!a, !b)?, at(!a, b)?);
-            // the main input's return late in the next cycle, then the side input's early in the one after
-            let quiet = at(a, b)? == before && at(a, !b)? == before;
+            // the main input's return late in the next cycle
+            let quiet = at(a, b)? == before;
             if lead != before && after == before && quiet {
                 found.push(Pulse { main: (a, !a), side: (!b, b), d: before });
             }
@@ -582,29 +582,28 @@ pub fn figures(path: &PathDesc, prediction: &KneePrediction, circuit: &KneeCircu
         Err(e) => failed(e),
     };
     let edge = if prediction.leading_rises { "rise" } else { "fall" };
-    let labels = [
-        ("least_period_pick", format!("least period at the capture delay, contour pick (D {edge} pulse)")),
-        ("least_period_independent", "least period at the capture delay, independent setup and hold".to_string()),
-        ("own_period", "at its own period".to_string()),
-        ("pick_period_run", "at the contour pick's period".to_string()),
-        ("independent_period_run", "at the independent pair's period".to_string()),
-        ("pulse_hold", "hold of the D pulse at its own period".to_string()),
-        ("pulse_setup_pick", "setup of the D pulse at the contour pick's period".to_string()),
-    ];
     let own_expect = prediction.pick_period <= plan.own;
+    // key, what, predicted, expected outcome of a single run, bound
+    let labels = [
+        ("least_period_pick", format!("least period at the capture delay, contour pick (D {edge} pulse)"), prediction.pick_period, None, Bound::Share(BOUND)),
+        ("least_period_independent", "least period at the capture delay, independent setup and hold".to_string(), prediction.independent_period, None, Bound::Shown),
+        ("own_period", "at its own period".to_string(), plan.own, Some(own_expect), Bound::Share(BOUND)),
+        ("pick_period_run", "at the contour pick's period".to_string(), plan.pick, Some(true), Bound::Shown),
+        ("independent_period_run", "at the independent pair's period".to_string(), plan.independent, Some(true), Bound::Shown),
+        ("pulse_hold", "hold of the D pulse at its own period".to_string(), prediction.available_hold, None, Bound::Shown),
+        ("pulse_setup_pick", "setup of the D pulse at the contour pick's period".to_string(), prediction.chosen.0, None, Bound::Shown),
+    ];
     let records = match output {
         Ok(records) => records,
         Err(e) => {
             let direct = failed(e);
-            let figures = labels
-                .iter()
-                .map(|(key, what)| {
-                    let bound = if *key == "least_period_pick" || *key == "own_period" { Bound::Share(BOUND) } else { Bound::Shown };
-                    figure(key, what, 0.0, None, direct.clone(), bound)
-                })
-                .collect();
+            let figures = labels.iter().map(|(key, what, predicted, expect, bound)| figure(key, what, *predicted, *expect, direct.clone(), *bound)).collect();
             return Checked { path: name.clone(), figures, transients: 0, notes };
         }
+    };
+    let at = |i: usize, direct: Direct| {
+        let (key, what, predicted, expect, bound) = &labels[i];
+        figure(key, what, *predicted, *expect, direct, *bound)
     };
     let transients = records.iter().filter(|r| r.is_transient()).count();
     let mut figures = Vec::new();
@@ -617,15 +616,15 @@ pub fn figures(path: &PathDesc, prediction: &KneePrediction, circuit: &KneeCircu
         }
         Err(e) => failed(e),
     };
-    figures.push(figure(labels[0].0, &labels[0].1, prediction.pick_period, None, least_direct.clone(), Bound::Share(BOUND)));
-    figures.push(figure(labels[1].0, &labels[1].1, prediction.independent_period, None, least_direct, Bound::Shown));
+    figures.push(at(0, least_direct.clone()));
+    figures.push(at(1, least_direct));
 
     let own = single_run(path, pulse, vdd, records, "own");
-    figures.push(figure(labels[2].0, &labels[2].1, plan.own, Some(own_expect), run_direct(&own), Bound::Share(BOUND)));
+    figures.push(at(2, run_direct(&own)));
     let pick = single_run(path, pulse, vdd, records, "pick");
-    figures.push(figure(labels[3].0, &labels[3].1, plan.pick, Some(true), run_direct(&pick), Bound::Shown));
+    figures.push(at(3, run_direct(&pick)));
     let independent = single_run(path, pulse, vdd, records, "independent");
-    figures.push(figure(labels[4].0, &labels[4].1, plan.independent, Some(true), run_direct(&independent), Bound::Shown));
+    figures.push(at(4, run_direct(&independent)));
 
     let pulse_figure = |run: &Result<KneeRun>, pick: fn(&PulseTimes) -> Option<f64>, what: &str| match run {
         Ok(run) => match run.pulses.first().and_then(pick) {
@@ -634,8 +633,8 @@ pub fn figures(path: &PathDesc, prediction: &KneePrediction, circuit: &KneeCircu
         },
         Err(e) => failed(e),
     };
-    figures.push(figure(labels[5].0, &labels[5].1, prediction.available_hold, None, pulse_figure(&own, |p| p.hold, "hold"), Bound::Shown));
-    figures.push(figure(labels[6].0, &labels[6].1, prediction.chosen.0, None, pulse_figure(&pick, |p| p.setup, "setup"), Bound::Shown));
+    figures.push(at(5, pulse_figure(&own, |p| p.hold, "hold")));
+    figures.push(at(6, pulse_figure(&pick, |p| p.setup, "setup")));
 
     notes.push(format!(
         "D {edge} pulse: hold given {} ps, chosen setup / hold {} / {} ps, independent {} / {} ps",
