@@ -988,17 +988,19 @@ mod tests {
 
     #[test]
     fn the_capture_delay_in_both_flip_flop_rows() {
-        // max-delay: 750 + 100 - (160 + 8 + 40 + 20) - 400 = 222 ps; with the delay's sign
-        // flipped it would be 22 ps
+        // max-delay: 750 + 100 - (160 + 8 + 40 + 20) - 400 = 222 ps, 122 ps without the delay
+        // and 22 ps with its sign flipped
         assert!(near(delayed_setup_slack(750.0 * PS, 100.0 * PS, 160.0 * PS, 8.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS), 222.0 * PS));
         assert!(near(delayed_setup_slack(750.0 * PS, 0.0, 160.0 * PS, 8.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS), 122.0 * PS));
+        assert!(near(delayed_setup_slack(750.0 * PS, -100.0 * PS, 160.0 * PS, 8.0 * PS, 40.0 * PS, 20.0 * PS, 400.0 * PS), 22.0 * PS));
         // a stage delay 0.1 ps past the 622 ps the delayed row allows
         assert!(near(delayed_setup_slack(750.0 * PS, 100.0 * PS, 160.0 * PS, 8.0 * PS, 40.0 * PS, 20.0 * PS, 622.1 * PS), -0.1 * PS));
 
         // min-delay: the path gives 100 + 60 - 20 - 100 = 40 ps of hold, so a hold of 30 ps
-        // leaves 10 ps; with the delay's sign flipped it would leave 210 ps
+        // leaves 10 ps, 110 ps without the delay and 210 ps with its sign flipped
         assert!(near(delayed_hold_slack(30.0 * PS, 100.0 * PS, 20.0 * PS, 100.0 * PS, 60.0 * PS), 10.0 * PS));
         assert!(near(delayed_hold_slack(30.0 * PS, 100.0 * PS, 20.0 * PS, 0.0, 60.0 * PS), 110.0 * PS));
+        assert!(near(delayed_hold_slack(30.0 * PS, 100.0 * PS, 20.0 * PS, -100.0 * PS, 60.0 * PS), 210.0 * PS));
         // a negative hold, as in the knee: 100 + 60 - 0 - 170 = -10 ps given against -25 ps asked
         assert!(near(delayed_hold_slack(-25.0 * PS, 100.0 * PS, 0.0, 170.0 * PS, 60.0 * PS), 15.0 * PS));
         // tcd 0.1 ps short of the 50 ps the delayed row asks for

@@ -194,7 +194,7 @@ fn edge_name(rising: bool) -> &'static str {
 fn write_segment(out: &mut String, heading: &str, segment: &SegmentResult) {
     let timing = &segment.timing;
     let _ = writeln!(out, "\n### {heading}\n");
-        let _ = writeln!(out, "| stage | cell and arc | input slew ps | load fF | delay ps | output slew ps |\n|---|---|---|---|---|---|");
+    let _ = writeln!(out, "| stage | cell and arc | input slew ps | load fF | delay ps | output slew ps |\n|---|---|---|---|---|---|");
     let launch = &timing.launch;
     let _ = writeln!(
         out,
