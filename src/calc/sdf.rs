@@ -3,10 +3,10 @@
 //! SDC with its clocks. The SDF is written from an `SdfDesign`, which the calculator fills in
 //! with the instance names `instance_names` gives, so the three files agree.
 
-use crate::calc::path::{PathDesc, Scheme};
+use crate::calc::path::{PathDesc, Scheme, Stage};
 use crate::liberty::parse::Group;
 use anyhow::{anyhow, bail, Context, Result};
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 /// The SDF time scale, taken from the Liberty `time_unit`.
@@ -259,6 +259,27 @@ pub fn instance_names(path: &PathDesc) -> Vec<SegmentInstances> {
         .collect()
 }
 
+/// The names of each side launch of a flip-flop path: its flip-flop `side{j}` and its
+/// stages `side{j}_{k}`, both counted from 1, ending on the main segment's last stage, which
+/// stands as its capture here.
+pub fn side_names(path: &PathDesc) -> Vec<SegmentInstances> {
+    let last = path.segments[0].stages.len();
+    path.sides()
+        .iter()
+        .enumerate()
+        .map(|(j, side)| SegmentInstances {
+            launch: format!("side{}", j + 1),
+            stages: (1..=side.stages.len()).map(|k| format!("side{}_{k}", j + 1)).collect(),
+            capture: format!("stage1_{last}"),
+        })
+        .collect()
+}
+
+/// The data input of a side launch's flip-flop.
+fn side_input(name: &str) -> String {
+    format!("{name}_d")
+}
+
 /// The sequencing elements in the order the data first reach them.
 fn element_names(path: &PathDesc) -> Vec<String> {
     let count = match path.scheme {
@@ -353,6 +374,49 @@ fn instance_line(cell: &str, name: &str, pins: &CellPins, signals: &[(String, St
     format!("  {cell} {name} ({});", connections.join(", "))
 }
 
+/// One stage's instance line, its input `pin` on `net` and each other input tied or on the
+/// net a side launch gives it in `joined`; the net on its output.
+fn stage_line(library: &Group, stage: &Stage, name: &str, net: &str, joined: &BTreeMap<String, String>, wires: &mut Vec<String>, lines: &mut Vec<String>) -> Result<String> {
+    let cell = &stage.cell;
+    let pins = cell_pins(library, cell)?;
+    if pins.sequential.is_some() || !pins.clocks.is_empty() {
+        bail!("stage {name} cell {cell} is sequential or clocked");
+    }
+    if !pins.inputs.contains(&stage.pin) {
+        bail!("stage {name} cell {cell} has no input {}", stage.pin);
+    }
+    if let Some(tied) = stage.ties.keys().find(|t| !pins.inputs.contains(t)) {
+        bail!("stage {name} cell {cell} has no input {tied} to tie");
+    }
+    if let Some(pin) = joined.keys().find(|p| !pins.inputs.contains(p)) {
+        bail!("stage {name} cell {cell} has no input {pin} for a side launch to drive");
+    }
+    let [output] = pins.outputs.as_slice() else {
+        bail!("stage {name} cell {cell} has outputs {:?}, not exactly one", pins.outputs);
+    };
+
+    let mut signals = Vec::new();
+    for input in &pins.inputs {
+        let level = if *input == stage.pin {
+            net.to_string()
+        } else {
+            match (stage.ties.get(input), joined.get(input)) {
+                (Some(true), None) => "1'b1".to_string(),
+                (Some(false), None) => "1'b0".to_string(),
+                (None, Some(side)) => side.clone(),
+                (Some(_), Some(_)) => bail!("stage {name} input {input} is tied and driven by a side launch"),
+                (None, None) => bail!("stage {name} input {input} is neither on the path nor tied"),
+            }
+        };
+        signals.push((input.clone(), level));
+    }
+    let out = format!("{name}_{}", output.to_lowercase());
+    signals.push((output.clone(), out.clone()));
+    wires.push(out.clone());
+    lines.push(instance_line(cell, name, &pins, &signals));
+    Ok(out)
+}
+
 /// A gate-level netlist of the path, every cell pin connected, for OpenSTA with the library
 /// that holds the path's cells. Flip-flops and pulsed latches share one clock input `clk`,
 /// a two-phase loop has `phi1` on `launch` and `phi2` on `capture`. Data input `d` drives the
@@ -396,6 +460,29 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         elements.push((name, cell, clock, clock_pin, pins));
     }
 
+    // side launches, each ending on a pin of the main segment's last stage
+    let mut side_wires: Vec<String> = Vec::new();
+    let mut side_lines: Vec<String> = Vec::new();
+    let mut side_ends: BTreeMap<String, String> = BTreeMap::new();
+    for (side, names) in path.sides().iter().zip(side_names(path)) {
+        let cell = &side.launch.cell;
+        let pins = cell_pins(library, cell).with_context(context)?;
+        let [clock_pin] = pins.clocks.as_slice() else {
+            bail!("{}: side launch {} cell {cell} has clock pins {:?}, not exactly one", context(), names.launch, pins.clocks);
+        };
+        if pins.sequential != Some("ff") || pins.inputs.len() != 2 || !pins.inputs.iter().any(|p| p == "D") || pins.outputs != ["Q"] {
+            bail!("{}: side launch {} cell {cell} is not a flip-flop with a clock, D and Q alone", context(), names.launch);
+        }
+        let mut net = output_net(&names.launch);
+        let signals = vec![(clock_pin.clone(), "clk".to_string()), ("D".to_string(), side_input(&names.launch)), ("Q".to_string(), net.clone())];
+        side_lines.push(instance_line(cell, &names.launch, &pins, &signals));
+        side_wires.push(net.clone());
+        for (stage, name) in side.stages.iter().zip(&names.stages) {
+            net = stage_line(library, stage, name, &net, &BTreeMap::new(), &mut side_wires, &mut side_lines).with_context(context)?;
+        }
+        side_ends.insert(side.pin.clone(), net);
+    }
+
     // stages, and the net that ends each segment
     let mut wires: Vec<String> = Vec::new();
     let mut lines: Vec<String> = Vec::new();
@@ -405,42 +492,14 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         if net != "q" && !wires.contains(&net) {
             wires.push(net.clone());
         }
-        for (stage, name) in segment.stages.iter().zip(&names[s].stages) {
-            let cell = &stage.cell;
-            let pins = cell_pins(library, cell).with_context(context)?;
-            if pins.sequential.is_some() || !pins.clocks.is_empty() {
-                bail!("{}: stage {name} cell {cell} is sequential or clocked", context());
-            }
-            if !pins.inputs.contains(&stage.pin) {
-                bail!("{}: stage {name} cell {cell} has no input {}", context(), stage.pin);
-            }
-            if let Some(tied) = stage.ties.keys().find(|t| !pins.inputs.contains(t)) {
-                bail!("{}: stage {name} cell {cell} has no input {tied} to tie", context());
-            }
-            let [output] = pins.outputs.as_slice() else {
-                bail!("{}: stage {name} cell {cell} has outputs {:?}, not exactly one", context(), pins.outputs);
-            };
-
-            let mut signals = Vec::new();
-            for input in &pins.inputs {
-                let level = if *input == stage.pin {
-                    net.clone()
-                } else {
-                    match stage.ties.get(input) {
-                        Some(true) => "1'b1".to_string(),
-                        Some(false) => "1'b0".to_string(),
-                        None => bail!("{}: stage {name} input {input} is neither on the path nor tied", context()),
-                    }
-                };
-                signals.push((input.clone(), level));
-            }
-            net = format!("{name}_{}", output.to_lowercase());
-            signals.push((output.clone(), net.clone()));
-            wires.push(net.clone());
-            lines.push(instance_line(cell, name, &pins, &signals));
+        let last = segment.stages.len();
+        for (j, (stage, name)) in segment.stages.iter().zip(&names[s].stages).enumerate() {
+            let joined = if s == 0 && j + 1 == last { side_ends.clone() } else { BTreeMap::new() };
+            net = stage_line(library, stage, name, &net, &joined, &mut wires, &mut lines).with_context(context)?;
         }
         segment_ends.push(net);
     }
+    wires.extend(side_wires);
 
     // element connections: each D is the end of the segment that element captures
     let mut element_lines = Vec::new();
@@ -453,10 +512,12 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         element_lines.push(instance_line(cell, name, pins, &signals));
     }
 
-    let inputs: Vec<&str> = match path.scheme {
+    let side_inputs: Vec<String> = side_names(path).iter().map(|n| side_input(&n.launch)).collect();
+    let mut inputs: Vec<&str> = match path.scheme {
         Scheme::TwoPhase => vec!["phi1", "phi2"],
         Scheme::FlipFlops | Scheme::Pulsed => vec!["clk", "d"],
     };
+    inputs.extend(side_inputs.iter().map(String::as_str));
     let mut out = String::new();
     writeln!(out, "// path {} ({}), written by eptick", path.name, path.scheme.name()).unwrap();
     writeln!(out, "module {} ({}, q);", path.name, inputs.join(", ")).unwrap();
@@ -470,7 +531,7 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     out.push('\n');
     out.push_str(&element_lines[0]);
     out.push('\n');
-    for line in &lines {
+    for line in lines.iter().chain(&side_lines) {
         out.push_str(line);
         out.push('\n');
     }
@@ -508,11 +569,15 @@ pub fn write_offpath(path: &PathDesc, library: &Group) -> Result<String> {
                 writeln!(out, "delay {}/{input} -> {}/{output}", names[last].capture, names[last].capture).unwrap();
             }
         }
-        let launch = cell_pins(library, &first.launch.cell)?;
-        for clock in &launch.clocks {
-            for data in launch.inputs.iter().filter(|i| !launch.clocks.contains(*i)) {
-                for kind in ["setup", "hold"] {
-                    writeln!(out, "{kind} {}/{clock} -> {}/{data}", names[0].launch, names[0].launch).unwrap();
+        let mut launches = vec![(first.launch.cell.clone(), names[0].launch.clone())];
+        launches.extend(path.sides().iter().zip(side_names(path)).map(|(side, n)| (side.launch.cell.clone(), n.launch)));
+        for (cell, name) in launches {
+            let launch = cell_pins(library, &cell)?;
+            for clock in &launch.clocks {
+                for data in launch.inputs.iter().filter(|i| !launch.clocks.contains(*i)) {
+                    for kind in ["setup", "hold"] {
+                        writeln!(out, "{kind} {name}/{clock} -> {name}/{data}").unwrap();
+                    }
                 }
             }
         }
@@ -545,6 +610,9 @@ pub fn write_sdc(path: &PathDesc, scale: &TimeScale) -> Result<String> {
         _ => bail!("SDC of path {}: a {} path without its nonoverlap or pulse width", path.name, path.scheme.name()),
     }
     writeln!(out, "set_clock_transition {} [all_clocks]", time(path.clock_slew)).unwrap();
+    if path.capture_delay > 0.0 {
+        writeln!(out, "set_clock_latency {} [get_pins capture/CLK]", time(path.capture_delay)).unwrap();
+    }
     writeln!(out, "set_clock_uncertainty {} [all_clocks]", time(path.skew)).unwrap();
     Ok(out)
 }
@@ -867,6 +935,71 @@ endmodule
         let path = PathDesc::parse(FLOP_PATH, "test").unwrap();
         let error = format!("{:#}", write_verilog(&path, &library).unwrap_err());
         assert!(error.contains("pg_type Some(\"deepnwell\")"), "{error}");
+    }
+
+    /// FLOP_PATH with its nand's A driven by a side launch through one inverter, and the
+    /// capturing clock 200 ps late.
+    fn side_path() -> String {
+        let side = "[[segments.side]]\nlaunch = { cell = \"sky130_fd_sc_hd__dfxtp_1\", wire = 1.0e-15 }\nstages = [{ cell = \"sky130_fd_sc_hd__inv_1\", pin = \"A\", wire = 1.0e-15 }]\nstage = 1\npin = \"A\"\n";
+        format!("{}{side}", FLOP_PATH.replace(", ties = { A = true }", "").replace("clock_slew = 1.0e-11", "clock_slew = 1.0e-11\ncapture_delay = 2.0e-10"))
+    }
+
+    #[test]
+    fn a_side_launch_drives_the_other_input_of_the_last_stage() {
+        let path = PathDesc::parse(&side_path(), "test").unwrap();
+        assert_eq!(side_names(&path), [SegmentInstances { launch: "side1".into(), stages: vec!["side1_1".into()], capture: "stage1_2".into() }]);
+        let text = write_verilog(&path, &library()).unwrap();
+        let expected = "// path short (flip-flops), written by eptick
+module short (clk, d, side1_d, q);
+  input clk;
+  input d;
+  input side1_d;
+  output q;
+  wire launch_q;
+  wire stage1_1_y;
+  wire stage1_2_y;
+  wire side1_q;
+  wire side1_1_y;
+
+  sky130_fd_sc_hd__dfxtp_1 launch (.CLK(clk), .D(d), .Q(launch_q), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__inv_1 stage1_1 (.A(launch_q), .Y(stage1_1_y), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1));
+  sky130_fd_sc_hd__nand2_1 stage1_2 (.A(side1_1_y), .B(stage1_1_y), .Y(stage1_2_y), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__dfxtp_1 side1 (.CLK(clk), .D(side1_d), .Q(side1_q), .VGND(1'b0), .VPWR(1'b1));
+  sky130_fd_sc_hd__inv_1 side1_1 (.A(side1_q), .Y(side1_1_y), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1));
+  sky130_fd_sc_hd__dfxtp_1 capture (.CLK(clk), .D(stage1_2_y), .Q(q), .VGND(1'b0), .VPWR(1'b1));
+endmodule
+";
+        assert_eq!(text, expected);
+
+        // no tie is left off the path now, and the side flip-flop's D is driven untimed
+        let offpath = write_offpath(&path, &library()).unwrap();
+        let lines: Vec<&str> = offpath.lines().skip(1).collect();
+        assert_eq!(lines, ["delay capture/CLK -> capture/Q", "setup launch/CLK -> launch/D", "hold launch/CLK -> launch/D", "setup side1/CLK -> side1/D", "hold side1/CLK -> side1/D"]);
+
+        // the capturing clock's pin is late by the capture delay
+        let sdc = write_sdc(&path, &ns()).unwrap();
+        assert!(sdc.contains("set_clock_latency 0.200000 [get_pins capture/CLK]\n"), "{sdc}");
+        assert!(!write_sdc(&PathDesc::parse(FLOP_PATH, "test").unwrap(), &ns()).unwrap().contains("latency"));
+    }
+
+    #[test]
+    fn a_side_launch_on_a_missing_or_tied_pin_fails() {
+        let path = PathDesc::parse(&side_path(), "test").unwrap();
+        // a pin the stage's cell does not have
+        let mut wrong = path.clone();
+        wrong.segments[0].side[0].pin = "C".into();
+        let error = format!("{:#}", write_verilog(&wrong, &library()).unwrap_err());
+        assert!(error.contains("has no input C for a side launch to drive"), "{error}");
+        // a pin tied as well, which the reader refuses, fails the writer too
+        let mut both = path.clone();
+        both.segments[0].stages[1].ties.insert("A".into(), true);
+        let error = format!("{:#}", write_verilog(&both, &library()).unwrap_err());
+        assert!(error.contains("input A is tied and driven by a side launch"), "{error}");
+        // a latch as the side launch
+        let mut latch = path;
+        latch.segments[0].side[0].launch.cell = "sky130_fd_sc_hd__dlxtp_1".into();
+        let error = format!("{:#}", write_verilog(&latch, &library()).unwrap_err());
+        assert!(error.contains("side launch side1 cell sky130_fd_sc_hd__dlxtp_1 is not a flip-flop"), "{error}");
     }
 
     #[test]

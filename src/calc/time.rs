@@ -4,8 +4,8 @@
 use super::dcalc::Edges;
 use super::library::{Library, PushoutSource};
 use super::path::{PathDesc, Scheme};
-use super::sdf::{instance_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
-use super::search::{time_path, PathTiming, PickOutcome, SlewSource};
+use super::sdf::{instance_names, side_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
+use super::search::{time_path, PathTiming, PickOutcome, SegmentResult, SlewSource};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -96,6 +96,29 @@ impl PathTiming {
                 });
             }
 
+            // side launches, each ending on an input of the segment's last stage
+            for (side, names) in segment.sides.iter().zip(side_names(path)) {
+                let timing = &side.timing;
+                let charge = side.charge.map_or(Edges::default(), |c| c.pushout);
+                instance_entry(&mut instances, &names.launch, &timing.launch.cell).iopaths.push(IoPath {
+                    input: timing.launch.clock_pin.clone(),
+                    input_edge: Some(SdfEdge::Posedge),
+                    output: timing.launch.output.clone(),
+                    rise: (side.tccq, timing.launch.delay.rise + charge.rise),
+                    fall: (side.tccq, timing.launch.delay.fall + charge.fall),
+                });
+                let named = names.stages.iter().chain(std::iter::once(&names.capture));
+                for (stage, name) in timing.stages.iter().zip(named) {
+                    instance_entry(&mut instances, name, &stage.cell).iopaths.push(IoPath {
+                        input: stage.pin.clone(),
+                        input_edge: None,
+                        output: stage.output.clone(),
+                        rise: (stage.delay.rise, stage.delay.rise),
+                        fall: (stage.delay.fall, stage.delay.fall),
+                    });
+                }
+            }
+
             let (setup, hold) = self.chosen_pair(k);
             let clock_edge = if path.scheme == Scheme::FlipFlops { SdfEdge::Posedge } else { SdfEdge::Negedge };
             let capture = instance_entry(&mut instances, &names[k].capture, &timing.capture_cell);
@@ -115,13 +138,17 @@ impl PathTiming {
         SdfDesign { design: path.name.clone(), timescale, instances }
     }
 
-    /// Setup and hold by D's edge for segment k, as the path is timed.
+    /// Setup and hold by D's edge for segment k, as the path is timed. With side launches
+    /// the pick's hold of each D edge's pulse is that of the other D edge after the clock, so
+    /// it is filed under that edge, as Liberty files a hold.
     pub fn chosen_pair(&self, k: usize) -> (Edges, Edges) {
         let constraints = self.segments[k].constraints;
         match &self.pick {
             PickOutcome::Picked(pick) => {
                 let edge = |rising: bool| pick.edges.iter().find(|e| e.rising == rising).expect("both edges picked").chosen;
-                (Edges::new(edge(true).setup, edge(false).setup), Edges::new(edge(true).hold, edge(false).hold))
+                let hold = Edges::new(edge(true).hold, edge(false).hold);
+                let hold = if self.segments[k].sides.is_empty() { hold } else { Edges::new(hold.fall, hold.rise) };
+                (Edges::new(edge(true).setup, edge(false).setup), hold)
             }
             _ => (constraints.setup, constraints.hold),
         }
@@ -163,6 +190,66 @@ fn edge_name(rising: bool) -> &'static str {
     }
 }
 
+/// The stage table and the figures of one segment or side launch.
+fn write_segment(out: &mut String, heading: &str, segment: &SegmentResult) {
+    let timing = &segment.timing;
+    let _ = writeln!(out, "\n### {heading}\n");
+    let _ = writeln!(out, "| stage | cell and arc | input slew ps | load fF | delay ps | output slew ps |\n|---|---|---|---|---|---|");
+    let launch = &timing.launch;
+    let _ = writeln!(
+        out,
+        "| launch | {} {} to {} | {} | {} | {} | {} |",
+        short(&launch.cell),
+        launch.clock_pin,
+        launch.output,
+        pair(Edges::new(launch.clock_slew, launch.clock_slew), 1e12),
+        pair(launch.load, 1e15),
+        pair(launch.delay, 1e12),
+        pair(launch.slew, 1e12)
+    );
+    for (j, stage) in timing.stages.iter().enumerate() {
+        let _ = writeln!(
+            out,
+            "| {j} | {} {} to {} | {} | {} | {} | {} |",
+            short(&stage.cell),
+            stage.pin,
+            stage.output,
+            pair(stage.slew_in, 1e12),
+            pair(stage.load, 1e15),
+            pair(stage.delay, 1e12),
+            pair(stage.slew_out, 1e12)
+        );
+    }
+    let _ = writeln!(out, "\n| figure | rise / fall | value ps |\n|---|---|---|");
+    let (q_rise, q_fall) = (launch.delay.rise, launch.delay.fall);
+    let larger = if q_rise >= q_fall { "Q rise" } else { "Q fall" };
+    let smaller = if q_rise >= q_fall { "Q fall" } else { "Q rise" };
+    let _ = writeln!(out, "| tpcq, the larger clock-to-Q | {larger} | {} |", ps(segment.tpcq));
+    let _ = writeln!(out, "| tccq, the smaller clock-to-Q | {smaller} | {} |", ps(segment.tccq));
+    if let Some(charge) = segment.charge {
+        let slew = match charge.from {
+            SlewSource::Given => "the d_slew the path gives",
+            SlewSource::Capturing => "the capturing D slews, as in a pipeline of like segments",
+            SlewSource::SegmentBefore => "the capturing D slews of the segment before",
+        };
+        let _ = writeln!(out, "| D slew of the launching flip-flop, from {slew} | {} | |", pair(charge.d_slew, 1e12));
+        let _ = writeln!(out, "| setup of the launching flip-flop at that D slew | {} | |", pair(charge.setup, 1e12));
+        let _ = writeln!(out, "| c, the launching flip-flop's pushout at setup, by its D edge (Q's edge) | {} | |", pair(charge.pushout, 1e12));
+    }
+    if let Some(dq) = segment.data_to_q {
+        let _ = writeln!(out, "| tpdq and tcdq, D to Q of the launching latch | {} | {} and {} |", pair(dq, 1e12), ps(dq.max()), ps(dq.min()));
+    }
+    let _ = writeln!(out, "| stage delays by D's edge: tpd and tcd | {} | {} and {} |", pair(timing.stage_delay, 1e12), ps(segment.tpd), ps(segment.tcd));
+    let _ = writeln!(out, "| D slew | {} | |", pair(timing.data_slew, 1e12));
+    let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
+    if segment.charge.is_some() {
+        let _ = writeln!(out, "| arrival at D with the launch charged c, as in the SDF | {} | |", pair(segment.charged_arrival(), 1e12));
+    }
+    let _ = writeln!(out, "| clock-to-Q of the chain ending in each D edge | {} | |", pair(timing.launch_delay, 1e12));
+    let _ = writeln!(out, "| setup, independent | {} | |", pair(segment.constraints.setup, 1e12));
+    let _ = writeln!(out, "| hold, independent | {} | |", pair(segment.constraints.hold, 1e12));
+}
+
 fn write_path(out: &mut String, timed: &PathTiming) {
     let path = &timed.path;
     let _ = writeln!(out, "\n## {}\n", path.name);
@@ -173,70 +260,19 @@ fn write_path(out: &mut String, timed: &PathTiming) {
     if let Some(width) = path.pulse_width {
         let _ = write!(clocking, ", tpw {} ps", ps(width));
     }
+    if path.capture_delay != 0.0 {
+        let _ = write!(clocking, ", the capturing clock {} ps late on the launching one (tdelay)", ps(path.capture_delay));
+    }
     let _ = writeln!(out, "{clocking}.");
 
     for (k, segment) in timed.segments.iter().enumerate() {
         let timing = &segment.timing;
-        let _ = writeln!(
-            out,
-            "\n### Segment {k}: {} to {}\n",
-            short(&timing.launch.cell),
-            short(&timing.capture_cell)
-        );
-        let _ = writeln!(out, "| stage | cell and arc | input slew ps | load fF | delay ps | output slew ps |\n|---|---|---|---|---|---|");
-        let launch = &timing.launch;
-        let _ = writeln!(
-            out,
-            "| launch | {} {} to {} | {} | {} | {} | {} |",
-            short(&launch.cell),
-            launch.clock_pin,
-            launch.output,
-            pair(Edges::new(launch.clock_slew, launch.clock_slew), 1e12),
-            pair(launch.load, 1e15),
-            pair(launch.delay, 1e12),
-            pair(launch.slew, 1e12)
-        );
-        for (j, stage) in timing.stages.iter().enumerate() {
-            let _ = writeln!(
-                out,
-                "| {j} | {} {} to {} | {} | {} | {} | {} |",
-                short(&stage.cell),
-                stage.pin,
-                stage.output,
-                pair(stage.slew_in, 1e12),
-                pair(stage.load, 1e15),
-                pair(stage.delay, 1e12),
-                pair(stage.slew_out, 1e12)
-            );
+        write_segment(out, &format!("Segment {k}: {} to {}", short(&timing.launch.cell), short(&timing.capture_cell)), segment);
+        for (j, side) in segment.sides.iter().enumerate() {
+            let description = &path.segments[k].side[j];
+            let heading = format!("Side launch {j}: {} to pin {} of stage {}, then to {}", short(&side.timing.launch.cell), description.pin, description.stage, short(&side.timing.capture_cell));
+            write_segment(out, &heading, side);
         }
-        let _ = writeln!(out, "\n| figure | rise / fall | value ps |\n|---|---|---|");
-        let (q_rise, q_fall) = (launch.delay.rise, launch.delay.fall);
-        let larger = if q_rise >= q_fall { "Q rise" } else { "Q fall" };
-        let smaller = if q_rise >= q_fall { "Q fall" } else { "Q rise" };
-        let _ = writeln!(out, "| tpcq, the larger clock-to-Q | {larger} | {} |", ps(segment.tpcq));
-        let _ = writeln!(out, "| tccq, the smaller clock-to-Q | {smaller} | {} |", ps(segment.tccq));
-        if let Some(charge) = segment.charge {
-            let slew = match charge.from {
-                SlewSource::Given => "the d_slew the path gives",
-                SlewSource::Capturing => "the capturing D slews, as in a pipeline of like segments",
-                SlewSource::SegmentBefore => "the capturing D slews of the segment before",
-            };
-            let _ = writeln!(out, "| D slew of the launching flip-flop, from {slew} | {} | |", pair(charge.d_slew, 1e12));
-            let _ = writeln!(out, "| setup of the launching flip-flop at that D slew | {} | |", pair(charge.setup, 1e12));
-            let _ = writeln!(out, "| c, the launching flip-flop's pushout at setup, by its D edge (Q's edge) | {} | |", pair(charge.pushout, 1e12));
-        }
-        if let Some(dq) = segment.data_to_q {
-            let _ = writeln!(out, "| tpdq and tcdq, D to Q of the launching latch | {} | {} and {} |", pair(dq, 1e12), ps(dq.max()), ps(dq.min()));
-        }
-        let _ = writeln!(out, "| stage delays by D's edge: tpd and tcd | {} | {} and {} |", pair(timing.stage_delay, 1e12), ps(segment.tpd), ps(segment.tcd));
-        let _ = writeln!(out, "| D slew | {} | |", pair(timing.data_slew, 1e12));
-        let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
-        if segment.charge.is_some() {
-            let _ = writeln!(out, "| arrival at D with the launch charged c, as in the SDF | {} | |", pair(segment.charged_arrival(), 1e12));
-        }
-        let _ = writeln!(out, "| clock-to-Q of the chain ending in each D edge | {} | |", pair(timing.launch_delay, 1e12));
-        let _ = writeln!(out, "| setup, independent | {} | |", pair(segment.constraints.setup, 1e12));
-        let _ = writeln!(out, "| hold, independent | {} | |", pair(segment.constraints.hold, 1e12));
     }
 
     let _ = writeln!(out, "\n### Rows\n\n| row | inequality | D rise slack ps | D fall slack ps |\n|---|---|---|---|");
@@ -244,13 +280,20 @@ fn write_path(out: &mut String, timed: &PathTiming) {
     match path.scheme {
         Scheme::FlipFlops => {
             let chain = timed.segments.len() > 1;
+            let (late, delay) = if path.capture_delay != 0.0 { ("Tc + tdelay", " + tdelay") } else { ("Tc", "") };
             for (k, segment) in timed.segments.iter().enumerate() {
                 let which = if chain { format!(", segment {k}") } else { String::new() };
-                let _ = writeln!(out, "| max-delay{which} | tpd <= Tc - (tpcq + c + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+                let _ = writeln!(out, "| max-delay{which} | tpd <= {late} - (tpcq + c + tsetup + tskew) | {} |", edges(segment.setup_slack.unwrap_or_default()));
+                for (j, side) in segment.sides.iter().enumerate() {
+                    let _ = writeln!(out, "| max-delay, side launch {j} | the same | {} |", edges(side.setup_slack.unwrap_or_default()));
+                }
             }
             for (k, segment) in timed.segments.iter().enumerate() {
                 let which = if chain { format!(", segment {k}") } else { String::new() };
-                let _ = writeln!(out, "| min-delay{which} | tcd >= thold - tccq + tskew | {} |", edges(segment.hold_slack));
+                let _ = writeln!(out, "| min-delay{which} | tcd >= thold - tccq + tskew{delay} | {} |", edges(segment.hold_slack));
+                for (j, side) in segment.sides.iter().enumerate() {
+                    let _ = writeln!(out, "| min-delay, side launch {j} | the same | {} |", edges(side.hold_slack));
+                }
             }
         }
         Scheme::TwoPhase => {
@@ -379,9 +422,12 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         PickOutcome::Picked(pick) => {
             let _ = writeln!(
                 out,
-                "\n### Contour pick\n\n| D edge | hold the path gives, tccq + tcd - tskew, ps | independent setup / hold ps | chosen setup / hold ps | t on the contour | setup slack, independent / chosen, ps | least period, chosen, ps |\n|---|---|---|---|---|---|---|"
+                "\n### Contour pick\n\n| D edge | hold the path gives, tccq + tcd - tskew{}, ps | independent setup / hold ps | chosen setup / hold ps | t on the contour | setup slack, independent / chosen, ps | least period, chosen, ps |\n|---|---|---|---|---|---|---|",
+                if path.capture_delay != 0.0 { " - tdelay" } else { "" }
             );
-            let independent = timed.segments[0].setup_slack.unwrap_or_default();
+            // the worst launch's row on each edge, the side launches included
+            let launches = || std::iter::once(&timed.segments[0]).chain(&timed.segments[0].sides);
+            let independent = |rising: bool| launches().map(|s| s.setup_slack.unwrap_or_default().get(rising)).fold(f64::INFINITY, f64::min);
             for edge in &pick.edges {
                 let _ = writeln!(
                     out,
@@ -393,7 +439,7 @@ fn write_path(out: &mut String, timed: &PathTiming) {
                     ps(edge.chosen.setup),
                     ps(edge.chosen.hold),
                     edge.chosen.t,
-                    ps(independent.get(edge.rising)),
+                    ps(independent(edge.rising)),
                     ps(edge.setup_slack),
                     ps(edge.period)
                 );
@@ -487,7 +533,7 @@ pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
     match result {
         Ok(timed) => {
             let mut line = format!("{}: max-delay slack {} ps", path.name, ps(timed.setup_slack));
-            let charge = timed.worst_flop_row().and_then(|(k, _)| timed.segments[k].charge);
+            let charge = timed.worst_launch().and_then(|launch| launch.charge);
             if let (Some(taken), Some(charge)) = (timed.charge_taken(), charge) {
                 let _ = write!(line, " (launch pushout c {} ps for Q rise / fall, {} ps of it taken)", pair(charge.pushout, 1e12), ps(taken));
             }
@@ -580,7 +626,8 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
     for (path, timed) in results {
         let Ok(timing) = timed else { continue };
         let design = timing.sdf_design(scale.clone());
-        let arrival = timing.segments[timing.endpoint_segment()].charged_arrival().max();
+        let end = &timing.segments[timing.endpoint_segment()];
+        let arrival = std::iter::once(end).chain(&end.sides).map(|s| s.charged_arrival().max()).fold(f64::NEG_INFINITY, f64::max);
         let write = |ext: &str, text: String| -> Result<()> {
             let file = folder.join(format!("{}.{ext}", path.name));
             std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
@@ -838,6 +885,165 @@ capture = { cell = "dff" }
         std::fs::remove_dir_all(&folder).ok();
         let written: f64 = written.trim().parse().unwrap();
         assert!((written * 1e-9 - charged).abs() < 1e-6 * 1e-9 && charged - plain > 5.0 * PS, "{written} {charged:e} {plain:e}");
+    }
+
+    /// The demo nand with an arc from B as well, a little faster than the one from A.
+    fn library_with_nand_b() -> Library {
+        let arc_b = r#"function : "!(A&B)";
+            timing () {
+                related_pin : "B";
+                timing_type : combinational;
+                timing_sense : negative_unate;
+                cell_rise (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.025, 0.045", "0.035, 0.060"); }
+                cell_fall (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.027, 0.043", "0.037, 0.057"); }
+                rise_transition (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.012, 0.044", "0.020, 0.060"); }
+                fall_transition (delay_2x2) { index_1 ("0.01, 0.1"); index_2 ("0.001, 0.005"); values ("0.008, 0.028", "0.014, 0.040"); }
+            }"#;
+        library_with("function : \"!(A&B)\";", arc_b)
+    }
+
+    /// dff through `main` inverters into nand A, dff through `side` inverters into nand B,
+    /// the nand's Y the capturing dff's D.
+    fn knee(main: usize, side: usize, delay: f64) -> PathDesc {
+        let inverters = |count: usize| "{ cell = \"inv\", pin = \"A\", wire = 1.0e-15 }, ".repeat(count);
+        let text = format!(
+            "name = \"knee\"\nscheme = \"flip-flops\"\nperiod = 1.0e-9\nskew = 1.0e-11\nclock_slew = 1.0e-11\ncapture_delay = {delay:e}\n\
+             [[segments]]\nlaunch = {{ cell = \"dff\", wire = 1.0e-15 }}\nstages = [{}{{ cell = \"nand\", pin = \"A\", wire = 1.0e-15 }}]\ncapture = {{ cell = \"dff\" }}\n\
+             [[segments.side]]\nlaunch = {{ cell = \"dff\", wire = 2.0e-15 }}\nstages = [{}]\nstage = {main}\npin = \"B\"\n",
+            inverters(main),
+            inverters(side).trim_end_matches(", ")
+        );
+        PathDesc::parse(&text, "test").unwrap()
+    }
+
+    #[test]
+    fn a_side_launch_gives_the_hold_when_faster_and_the_setup_when_slower() {
+        let library = library_with_nand_b();
+        let delay = 40.0 * PS;
+        // the side faster (no inverter against two), then slower (three against none)
+        for (main, side, side_slower) in [(2, 0, false), (0, 3, true)] {
+            let path = knee(main, side, delay);
+            let timed = time_path(&library, &path).unwrap();
+            let segment = &timed.segments[0];
+            let [side_launch] = segment.sides.as_slice() else { panic!("{:?}", segment.sides) };
+            assert_eq!(side_launch.timing.stages.len(), side + 1);
+            assert_eq!(side_launch.timing.stages[side].pin, "B");
+            let slow_arrival = |s: &SegmentResult| s.arrival.max();
+            assert_eq!(slow_arrival(side_launch) > slow_arrival(segment), side_slower);
+
+            // each launch's rows by hand, with the delay taken in both
+            for launch in [segment, side_launch] {
+                let t = &launch.timing;
+                let c = |d: bool| launch.charge_for(d);
+                let setup = launch.setup_slack.unwrap();
+                let hold = launch.hold_slack;
+                for d in [true, false] {
+                    let row = path.period + delay - (t.launch_delay.get(d) + c(d) + launch.constraints.setup.get(d) + path.skew) - t.stage_delay.get(d);
+                    assert!(near(setup.get(d), row), "{:e} {row:e}", setup.get(d));
+                    let min = t.launch_delay.get(d) + t.stage_delay.get(d) - (launch.constraints.hold.get(d) + path.skew + delay);
+                    assert!(near(hold.get(d), min), "{:e} {min:e}", hold.get(d));
+                }
+            }
+
+            // the worst of both launches is the path's, the slower one's setup and the faster one's hold
+            let (slow, fast) = if side_slower { (side_launch, segment) } else { (segment, side_launch) };
+            assert!(near(timed.setup_slack, slow.setup_slack.unwrap().min()) && timed.setup_slack < fast.setup_slack.unwrap().min());
+            assert!(near(timed.hold_slack, fast.hold_slack.min()) && timed.hold_slack < slow.hold_slack.min());
+            assert!(std::ptr::eq(timed.worst_launch().unwrap(), slow));
+            let taken = charge_taken_by_hand(slow);
+            assert!(near(timed.charge_taken().unwrap(), taken));
+
+            // the least period: the slower launch's row less the delay, or the pulse widths
+            let row = by_hand_period(slow, path.skew) - delay;
+            let pulses = timed.pulse_rows.iter().map(|r| r.least / 0.5).fold(0.0, f64::max);
+            assert!(near(timed.least_period, row.max(pulses)), "{:e} {row:e} {pulses:e}", timed.least_period);
+
+            // The pick: the pulse's leading edge from the slower launch at its D slew, the
+            // other D edge of the faster one ending it after the clock.
+            let PickOutcome::Picked(pick) = &timed.pick else { panic!("{:?}", timed.pick) };
+            for edge in &pick.edges {
+                let (d, after) = (edge.rising, !edge.rising);
+                let available = fast.timing.launch_delay.get(after) + fast.timing.stage_delay.get(after) - path.skew - delay;
+                assert!(near(edge.available_hold, available), "{:e} {available:e}", edge.available_hold);
+                assert!(edge.chosen.hold <= edge.available_hold + 1e-6 * PS);
+                assert_eq!(edge.independent, (slow.constraints.setup.get(d), fast.constraints.hold.get(after)));
+                let set = library.contour("dff", "D", if d { "rise" } else { "fall" }).unwrap();
+                let (setup, _) = set.lookup(path.clock_slew, slow.timing.data_slew.get(d), edge.chosen.t).unwrap();
+                assert!(near(edge.chosen.setup, setup));
+                let period = slow.timing.launch_delay.get(d) + slow.charge_for(d) + edge.chosen.setup + path.skew + slow.timing.stage_delay.get(d) - delay;
+                assert!(near(edge.period, period), "{:e} {period:e}", edge.period);
+            }
+
+            // the report names the side launch, the delay and both rows
+            let text = report(&library, &[(path.clone(), Ok(timed.clone()))]);
+            for words in ["Side launch 0: dff to pin B of stage", "40.00 ps late on the launching one", "tpd <= Tc + tdelay - (tpcq", "max-delay, side launch 0", "min-delay, side launch 0", "tccq + tcd - tskew - tdelay"] {
+                assert!(text.contains(words), "{words:?} not in {text}");
+            }
+
+            // the SDF carries the side flip-flop and the nand's arc from B
+            let sdf = timed.sdf_design(TimeScale::from_liberty("1ns").unwrap());
+            assert!(sdf.instances.iter().any(|i| i.name == "side1"));
+            let nand = sdf.instances.iter().find(|i| i.name == format!("stage1_{}", main + 1)).unwrap();
+            let inputs: Vec<&str> = nand.iopaths.iter().map(|p| p.input.as_str()).collect();
+            assert_eq!(inputs, ["A", "B"]);
+            let (setup, hold) = timed.chosen_pair(0);
+            let chosen = |rising: bool| pick.edges.iter().find(|e| e.rising == rising).unwrap().chosen;
+            assert_eq!((setup.rise, setup.fall), (chosen(true).setup, chosen(false).setup));
+            assert_eq!((hold.rise, hold.fall), (chosen(false).hold, chosen(true).hold));
+        }
+
+        // the delay in both signs: 40 ps more setup slack and 40 ps less hold slack than none
+        let late = time_path(&library, &knee(2, 0, delay)).unwrap();
+        let none = time_path(&library, &knee(2, 0, 0.0)).unwrap();
+        assert!(near(late.setup_slack - none.setup_slack, delay) && near(none.hold_slack - late.hold_slack, delay));
+    }
+
+    #[test]
+    fn a_side_launch_is_held_to_its_own_pulse_width() {
+        // a copy of dff whose clock must stay high 300 ps at a 10 ps slew, as the side launch
+        let start = LIBRARY.find("    cell (dff) {").unwrap();
+        let end = start + LIBRARY[start..].find("\n    }\n").unwrap() + 7;
+        let copy = LIBRARY[start..end].replace("cell (dff)", "cell (dff2)").replace("values (\"0.100, 0.170\")", "values (\"0.300, 0.370\")");
+        let text = format!("{}{copy}{}", &LIBRARY[..end], &LIBRARY[end..]);
+        let arc_b = library_with_nand_b().cells["nand"].clone();
+        let mut library = parse_library(&text, "demo.lib").unwrap();
+        library.cells.insert("nand".into(), arc_b);
+        library.add_contours(CSV, "demo.csv").unwrap();
+        let body: String = PUSHOUTS.lines().skip(1).map(|line| format!("{}\n", line.replacen("dff,", "dff2,", 1))).collect();
+        library.add_pushouts(&format!("{PUSHOUTS}{body}"), "demo_pushouts.csv").unwrap();
+
+        let mut path = knee(2, 0, 0.0);
+        let plain = time_path(&library, &path).unwrap();
+        assert!(plain.pulse_rows.iter().all(|r| r.cell == "dff"));
+        path.segments[0].side[0].launch.cell = "dff2".into();
+        let timed = time_path(&library, &path).unwrap();
+        let high = timed.pulse_rows.iter().find(|r| r.cell == "dff2" && r.high).unwrap();
+        assert!(near(high.least, 300.0 * PS) && near(high.slack, 200.0 * PS), "{high:?}");
+        assert!(near(timed.least_period, 600.0 * PS), "{:e}", timed.least_period);
+        let PickOutcome::Picked(pick) = &timed.pick else { panic!("{:?}", timed.pick) };
+        assert!(near(pick.period, 600.0 * PS));
+    }
+
+    fn charge_taken_by_hand(launch: &SegmentResult) -> f64 {
+        let slack = launch.setup_slack.unwrap();
+        launch.charge_for(slack.rise <= slack.fall)
+    }
+
+    fn by_hand_period(launch: &SegmentResult, skew: f64) -> f64 {
+        let t = &launch.timing;
+        [true, false].iter().map(|&d| t.launch_delay.get(d) + launch.charge_for(d) + launch.constraints.setup.get(d) + skew + t.stage_delay.get(d)).fold(f64::NEG_INFINITY, f64::max)
+    }
+
+    #[test]
+    fn a_side_launch_the_library_cannot_time_fails() {
+        // the demo nand has no arc from B
+        let error = format!("{:#}", time_path(&library(), &knee(2, 0, 0.0)).unwrap_err());
+        assert!(error.contains("side 0") && error.contains("no combinational arc from B"), "{error}");
+        // a latch as the side launch
+        let mut path = knee(2, 0, 0.0);
+        path.segments[0].side[0].launch.cell = "dlat".into();
+        let error = format!("{:#}", time_path(&library_with_nand_b(), &path).unwrap_err());
+        assert!(error.contains("is not a rising-edge flip-flop"), "{error}");
     }
 
     #[test]
