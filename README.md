@@ -144,20 +144,19 @@ and checks that the cell works there and is disturbed 30 % short of it.
 ## Direct checks
 
 `eptick second JOB` reads `build/models/` and checks what signoff simulates only roughly:
-direct runs just either side of each flip-flop hold at the first slew pair, direct runs
-inside the pushout fit and near the capture boundary there (see "Metastability"), and a
-direct run of tccq at one point off the grid (and for the latch, either side of setup and
-hold), written to `build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-to-Q and latch
+direct runs just either side of each flip-flop hold at the first slew pair, direct runs inside
+the pushout fit and near the capture boundary there (see "Metastability"), and a direct run of
+tccq at one point off the grid (and for the latch, either side of setup and hold), written to
+`build/reports/second.md`. `eptick verify clock-to-q JOB` compares the clock-to-Q and latch
 D-to-Q tables with direct runs at seeded points off the grid, and `eptick verify contour JOB`
-searches the contours at points the tracer never visited and the constraint tables at the
-test pairs of the refined grid. Both run on the kit's netlists whatever the job names, and
-write `build/reports/verify_*.md`. Where the job too ran the kit's netlists, the decks are
-the characteriser's own test-point and test-pair decks, and the cache answers them instead of
+searches the contours at points the tracer never visited and the constraint tables at the test
+pairs of the refined grid. Both run on the kit's netlists whatever the job names, and write
+`build/reports/verify_*.md`. Where the job too ran the kit's netlists, the decks are the
+characteriser's own test-point and test-pair decks, and the cache answers them instead of
 ngspice. Every figure of both commands gates, except those of contours the job leaves out,
-whose misses stand on `signoff/pending`. Every command prints its deck and transient counts
-at the end.
-`-j N` sets the number of ngspice workers (one per core by default) and `--build DIR` the
-output folder.
+whose misses stand on `signoff/pending`. Every command prints its deck and transient counts at
+the end. `-j N` sets the number of ngspice workers (one per core by default) and `--build DIR`
+the output folder.
 
 The CI sample is held to a budget of decks and transients, which the job gives in its
 `[budget]` table (in `jobs/ci.toml`, 200 decks and 16,000 transients for the characterisation
@@ -320,17 +319,17 @@ The launching element's clock-to-Q is looked up at the clock slew, and each stag
 slews at its input slew and its load (the next pin's capacitance for the edge on the net, plus
 the wire). Rise and fall are carried apart, swapped by every inverting stage, and a slew or
 load outside a table stops the path with the stage named. Each row of the sequencing
-inequalities (Sequential Circuit Design, section "Summary") is then worked for each D edge
-with the numbers of the chain of edges that ends in it, and the worse edge gives the path's
-slack. Setup and hold are looked up at the clock slew and the D slew the path gives. For the
-two-phase loop, the borrow is found by passing the data round the loop until it repeats, with
-each latch sending on at the later of its clock-to-Q and the arrival at D plus D-to-Q. A
-pulsed-latch path is launched from its input, which settles while the pulse is low, so its
-launching latch sends on its clock and the row's `tpdq` term does not apply; the report also
-gives the least period of a pipeline of like segments, where data may pass through each latch
-while it is open and the whole row holds. A path that needs more than the bound fails. A two-phase loop that inverts carries each edge every other cycle, so
-lateness gained in one cycle is made up in the next, and its max-delay row is held for the
-mean of the two cycles.
+inequalities (Sequential Circuit Design, section "Summary") is then worked for each D edge with
+the numbers of the chain of edges that ends in it, and the worse edge gives the path's slack.
+Setup and hold are looked up at the clock slew and the D slew the path gives. For the two-phase
+loop, the borrow is found by passing the data round the loop until it repeats, with each latch
+sending on at the later of its clock-to-Q and the arrival at D plus D-to-Q. A pulsed-latch path
+is launched from its input, which settles while the pulse is low, so its launching latch sends
+on its clock and the row's `tpdq` term does not apply; the report also gives the least period
+of a pipeline of like segments, where data may pass through each latch while it is open and the
+whole row holds. A path that needs more than the bound fails. A two-phase loop that inverts
+carries each edge every other cycle, so lateness gained in one cycle is made up in the next,
+and its max-delay row is held for the mean of the two cycles.
 
 A flip-flop's setup is its point of least D-to-Q delay, where clock-to-Q is pushed out by `c`
 past the `tcq0` of the Liberty tables. In a pipeline whose stages all sit at zero slack, each
@@ -388,6 +387,28 @@ be timed ends the command with an error. That covers a cell the library lacks, a
 table or a contour, and a tie that keeps the path's input from steering a stage's output. The
 written library records no side state, so ties are held to the cell's `function`.
 
+A flip-flop path may have a second launching flip-flop (`[[segments.side]]`, with its own
+launch and stages, naming the stage of the main segment and the free input pin it drives) and
+a fixed `capture_delay`, the time the capturing clock comes after the launching ones. The delay
+enters both rows with its sign: `tpd <= Tc + tdelay - (tpcq + c + tsetup + tskew)` and
+`tcd >= thold - tccq + tskew + tdelay`, unlike `skew`, which is an uncertainty and hurts both.
+Each launch is timed through to the same D and charged its own `c`. The worst max-delay row
+and the least min-delay slack are the path's. The contour describes a D pulse, so the pick
+takes the pulse's leading edge (its setup and slew) from the slowest launch and the hold of
+its trailing edge, which is the other D edge, from the fastest launch.
+
+That is what puts a path into the knee of its capturing flip-flop's contour, where setup is
+traded for hold. A path from one startpoint cannot get there, because its max and min delays
+are nearly equal. `ff_knee` has `dfxtp_1` through eight `inv_1` into `nand2_1` A (the slow
+launch), another `dfxtp_1` straight into B (the fast one), and the capturing clock 200 ps late.
+The nand2 gives D a low pulse, its leading D fall from the slow launch before the capturing
+edge and its trailing D rise from the fast launch just after it. The hold it gives is 1.59 ps,
+inside the knee of the D fall contour, which runs from about 25 ps down to -10 ps there. With
+the CI job's library, the independent pair (91.59 ps setup, -24.40 ps hold) gives a least
+period of 402.21 ps and the pick (113.21 ps setup at 1.59 ps hold) 423.82 ps. The direct
+run's least period is 414.87 ps, and a run at 402.21 ps captures the wrong level, so the
+independent pair passes a period the path cannot run at (see "Path runs").
+
 ## Path runs
 
 `eptick verify paths [JOB] PATH...` runs each whole path of `tests/cases/paths/` on the kit's
@@ -404,6 +425,7 @@ holds these runs, each over 6 cycles with windows 1 to 4 judged:
 | bisection on the nonoverlap, at a period long enough that max-delay never limits | min-delay | least nonoverlap (two-phase only) |
 | the period the contour pick predicts | max-delay | works, or misses (flip-flop paths with a contour pick) |
 | the predicted least period | max-delay | works, or misses, with a chain's arrivals and the clock-to-Q of each later flip-flop (chains only) |
+| the least periods of the contour pick and of the independent pair | max-delay | works or not, shown beside the bisection (paths with a side launch) |
 
 A figure passes within 10 % of its direct value, a clock-to-Q within 5 % or 2 ps, whichever
 is larger, and a single run passes when it works exactly where the predicted least period says
@@ -439,6 +461,19 @@ the predicted least period, the second and third flip-flops' Q fall took 168.24 
 168.18 ps against 171.77 ps (`tcq0 + c`), and their Q rise 192.37 ps and 190.58 ps, inside the
 band from 189.46 ps to 202.18 ps.
 
+A path with a side launch runs on a deck of its own. Both launching flip-flops' D change
+exactly their setup before their launching edges, and the capturing clock is late by the
+capture delay, in every run. Every judged capture of the D pulse must take the pulse's level.
+The deck runs the path's own period, a bisection on the period, and single runs at the pick's
+and at the independent pair's least periods. The least period from the pick is held to 10 %
+of the direct one, like every other least period, and the run at the path's own period must
+work. The independent pair's period, the single runs at both periods, and the setup and hold
+of the pulse the run measured are shown beside it and cannot fail the command, because they
+are there to show how wrong the independent pair is. In the CI job's paths run from a copy of
+the CI deck cache at 9c2efd6, `ff_knee` took 1 deck and 15 transients. Its direct least period
+came out at 414.87 ps, against 423.82 ps from the pick (+2.16 %) and 402.21 ps from the
+independent pair (-3.05 %), and the run at 402.21 ps captured the wrong level.
+
 The predictions come from the calculator on the library, contours and pushouts the build
 wrote, or on the library `--lib FILE` names (then with no contours unless `--contours CSV` is
 given too, and with the pushouts beside them or those `--pushouts CSV` names); `--predicted
@@ -461,7 +496,10 @@ the D of the `capture` instance as `NAME.arrival`. A chain names its flip-flops 
 flip-flop's clock-to-Q maximum is its charged clock-to-Q at setup, the table's delay of that Q
 edge plus its `c`, so OpenSTA's latest arrival carries the charge, and `NAME.arrival` carries
 it too. `TIMINGCHECK` gives `SETUP` and `HOLD` for each D edge at the pair the path is timed
-with (the contour pick's where it was made). `make sdfcheck` has OpenSTA read each set
+with (the contour pick's where it was made). A side launch is a flip-flop `side1` with its own
+input `side1_d`, driving the named pin, and a capture delay is the capturing clock pin's
+latency in the `.sdc` (`set_clock_latency` on `capture/CLK`). Where the pick trades, its hold
+is filed under the D edge that ends the pulse. `make sdfcheck` has OpenSTA read each set
 (`tcl/sdf_check.tcl`), and fails on any warning or error, on an arc of the path that the SDF
 leaves unannotated (OpenSTA would quietly take the Liberty's value), and on an arrival more
 than 1 ps from the calculator's.
