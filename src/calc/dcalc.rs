@@ -363,7 +363,7 @@ mod tests {
     }
 
     fn segment(stages: Vec<Stage>, wire: f64) -> Segment {
-        Segment { launch: Element { cell: "dff".into(), wire, d_slew: None }, stages, capture: Element { cell: "dff".into(), wire: 0.0, d_slew: None } }
+        Segment { launch: Element { cell: "dff".into(), wire, d_slew: None, phase: None }, stages, capture: Element { cell: "dff".into(), wire: 0.0, d_slew: None, phase: None } }
     }
 
     #[test]

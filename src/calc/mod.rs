@@ -8,3 +8,4 @@ pub mod path;
 pub mod sdf;
 pub mod search;
 pub mod time;
+pub mod walk;

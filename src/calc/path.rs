@@ -16,6 +16,9 @@ pub enum Scheme {
     TwoPhase,
     #[serde(rename = "pulsed")]
     Pulsed,
+    /// flip-flops and two-phase latches in one chain
+    #[serde(rename = "mixed")]
+    Mixed,
 }
 
 impl Scheme {
@@ -24,6 +27,7 @@ impl Scheme {
             Scheme::FlipFlops => "flip-flops",
             Scheme::TwoPhase => "two-phase",
             Scheme::Pulsed => "pulsed",
+            Scheme::Mixed => "mixed",
         }
     }
 }
@@ -40,7 +44,7 @@ pub struct PathDesc {
     pub skew: f64,
     /// slew of the ideal clocks at every clock pin
     pub clock_slew: f64,
-    /// two-phase only: the time both phases are low between one phase falling and the other
+    /// two-phase and mixed: the time both phases are low between one phase falling and the other
     /// rising
     #[serde(default)]
     pub nonoverlap: Option<f64>,
@@ -75,6 +79,11 @@ pub struct Element {
     /// segments. A later flip-flop of a chain takes the D slew of the segment before.
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub d_slew: Option<f64>,
+    /// mixed paths only: the phase of the two-phase clock the element is on, 1 or 2. A latch
+    /// is open while its phase is high, and a flip-flop takes phase 1's rising edge, so it
+    /// states phase 1.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub phase: Option<u8>,
 }
 
 impl PathDesc {
@@ -108,10 +117,11 @@ impl PathDesc {
             Scheme::FlipFlops if segments == 0 => bail!("path {name}: a flip-flop path has at least one segment"),
             Scheme::Pulsed if segments != 1 => bail!("path {name}: a pulsed path has one segment, not {segments}"),
             Scheme::TwoPhase if segments != 2 => bail!("path {name}: a two-phase loop has two segments, not {segments}"),
+            Scheme::Mixed if segments == 0 => bail!("path {name}: a mixed path has at least one segment"),
             _ => {}
         }
         match (self.scheme, self.nonoverlap, self.pulse_width) {
-            (Scheme::TwoPhase, Some(nonoverlap), None) => {
+            (Scheme::TwoPhase | Scheme::Mixed, Some(nonoverlap), None) => {
                 if !nonoverlap.is_finite() {
                     bail!("path {name}: nonoverlap {nonoverlap} is not a time");
                 }
@@ -120,6 +130,7 @@ impl PathDesc {
                 }
             }
             (Scheme::TwoPhase, _, _) => bail!("path {name}: a two-phase loop states its nonoverlap and no pulse width"),
+            (Scheme::Mixed, _, _) => bail!("path {name}: a mixed path states the nonoverlap of its two phases and no pulse width"),
             (Scheme::Pulsed, None, Some(width)) => {
                 time("pulse width", width, f64::MIN_POSITIVE)?;
                 if width >= self.period {
@@ -136,10 +147,14 @@ impl PathDesc {
                 bail!("path {name}: the second segment must start at the first one's capturing latch and end at its launching latch");
             }
         }
-        if self.scheme == Scheme::FlipFlops {
+        if self.scheme == Scheme::Mixed {
+            self.check_phases()?;
+        }
+        if matches!(self.scheme, Scheme::FlipFlops | Scheme::Mixed) {
             for (k, pair) in self.segments.windows(2).enumerate() {
                 if pair[1].launch.cell != pair[0].capture.cell {
-                    bail!("path {name}: segment {} must start at the flip-flop that captures segment {k}", k + 1);
+                    let element = if self.scheme == Scheme::Mixed { "element" } else { "flip-flop" };
+                    bail!("path {name}: segment {} must start at the {element} that captures segment {k}", k + 1);
                 }
                 if pair[1].launch.d_slew.is_some() {
                     bail!("path {name}: segment {} takes its launching D slew from segment {k}, so it takes no d_slew", k + 1);
@@ -153,6 +168,9 @@ impl PathDesc {
                 }
                 Ok(())
             };
+            if self.scheme != Scheme::Mixed && (segment.launch.phase.is_some() || segment.capture.phase.is_some()) {
+                bail!("path {name}, segment {k}: only the elements of a mixed path state a phase");
+            }
             wire("launch".into(), segment.launch.wire)?;
             if segment.capture.wire != 0.0 {
                 bail!("path {name}, segment {k}: a capturing element's Q is timed only as the next segment's launch, so its wire goes there");
@@ -161,7 +179,7 @@ impl PathDesc {
                 bail!("path {name}, segment {k}: a capturing element's D slew comes from the stages, so it takes no d_slew");
             }
             if let Some(slew) = segment.launch.d_slew {
-                if self.scheme != Scheme::FlipFlops {
+                if !matches!(self.scheme, Scheme::FlipFlops | Scheme::Mixed) {
                     bail!("path {name}, segment {k}: d_slew sets the pushout charged to a launching flip-flop, and a latch launch is not charged");
                 }
                 time("launching D slew", slew, f64::MIN_POSITIVE)?;
@@ -174,6 +192,32 @@ impl PathDesc {
             }
         }
         Ok(())
+    }
+
+    /// Every element of a mixed path states phase 1 or 2, and each segment after the first
+    /// starts on the phase of the element that captures the segment before.
+    fn check_phases(&self) -> Result<()> {
+        let name = &self.name;
+        for (k, segment) in self.segments.iter().enumerate() {
+            for (role, element) in [("launching", &segment.launch), ("capturing", &segment.capture)] {
+                match element.phase {
+                    Some(1 | 2) => {}
+                    Some(other) => bail!("path {name}, segment {k}: the {role} element's phase is {other}, where a two-phase clock has phases 1 and 2"),
+                    None => bail!("path {name}, segment {k}: the {role} element states no phase (1 or 2; a flip-flop takes phase 1)"),
+                }
+            }
+        }
+        for (k, pair) in self.segments.windows(2).enumerate() {
+            if pair[1].launch.phase != pair[0].capture.phase {
+                bail!("path {name}: segment {} starts on phase {:?}, but the element that captures segment {k} is on phase {:?}", k + 1, pair[1].launch.phase, pair[0].capture.phase);
+            }
+        }
+        Ok(())
+    }
+
+    /// Every element of a mixed path in order: the first launch, then each capture.
+    pub fn elements(&self) -> Vec<&Element> {
+        std::iter::once(&self.segments[0].launch).chain(self.segments.iter().map(|s| &s.capture)).collect()
     }
 
     /// Every cell the path uses, sequencing elements included.
@@ -301,6 +345,47 @@ capture = { cell = "sky130_fd_sc_hd__dfxtp_1" }
         }
     }
 
+    const MIXED: &str = r#"
+name = "mixed"
+scheme = "mixed"
+period = 2.0e-9
+skew = 0.0
+clock_slew = 1.0e-11
+nonoverlap = 1.0e-10
+[[segments]]
+launch = { cell = "sky130_fd_sc_hd__dfxtp_1", wire = 1.0e-15, phase = 1 }
+stages = [{ cell = "sky130_fd_sc_hd__inv_1", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "sky130_fd_sc_hd__dlxtp_1", phase = 2 }
+[[segments]]
+launch = { cell = "sky130_fd_sc_hd__dlxtp_1", wire = 1.0e-15, phase = 2 }
+capture = { cell = "sky130_fd_sc_hd__dfxtp_1", phase = 1 }
+"#;
+
+    #[test]
+    fn a_mixed_path_reads_and_a_broken_one_fails() {
+        let path = PathDesc::parse(MIXED, "test").unwrap();
+        let phases: Vec<Option<u8>> = path.elements().iter().map(|e| e.phase).collect();
+        assert_eq!(phases, [Some(1), Some(2), Some(1)]);
+        for (text, says) in [
+            (MIXED.replacen(", phase = 2 }", " }", 1), "capturing element states no phase"),
+            (MIXED.replacen(", phase = 1 }", " }", 1), "launching element states no phase"),
+            (MIXED.replacen("phase = 2 }", "phase = 3 }", 1), "phase is 3"),
+            (MIXED.replacen("phase = 2 }", "phase = \"two\" }", 1), "invalid type"),
+            (MIXED.replacen("phase = 2 }", "phase = -1 }", 1), "invalid value"),
+            (MIXED.replacen("wire = 1.0e-15, phase = 2 }", "wire = 1.0e-15, phase = 1 }", 1), "segment 1 starts on phase Some(1)"),
+            (MIXED.replacen("launch = { cell = \"sky130_fd_sc_hd__dlxtp_1\"", "launch = { cell = \"sky130_fd_sc_hd__dfxtp_1\"", 1), "segment 1 must start at the element that captures segment 0"),
+            (MIXED.replace("nonoverlap = 1.0e-10", ""), "states the nonoverlap"),
+            (MIXED.replace("nonoverlap = 1.0e-10", "nonoverlap = 1.0e-10\npulse_width = 1.0e-10"), "states the nonoverlap"),
+            (MIXED.replace("nonoverlap = 1.0e-10", "nonoverlap = 1.0e-9"), "leave no phase"),
+            (format!("{}segments = []\n", &MIXED[..MIXED.find("[[segments]]").unwrap()]), "at least one segment"),
+            (MIXED.replacen("wire = 1.0e-15, phase = 2 }", "wire = 1.0e-15, phase = 2, d_slew = 3e-11 }", 1), "takes no d_slew"),
+            (FLOP.replacen("wire = 1.0e-15 }\n", "wire = 1.0e-15, phase = 1 }\n", 1), "only the elements of a mixed path state a phase"),
+        ] {
+            let error = format!("{:#}", PathDesc::parse(&text, "test").unwrap_err());
+            assert!(error.contains(says), "{says:?} not in {error}");
+        }
+    }
+
     #[test]
     fn the_committed_cases_read() {
         let mut count = 0;
@@ -308,7 +393,7 @@ capture = { cell = "sky130_fd_sc_hd__dfxtp_1" }
             PathDesc::load(&entry.unwrap().path()).unwrap();
             count += 1;
         }
-        assert_eq!(count, 5);
+        assert_eq!(count, 7);
     }
 
     #[test]

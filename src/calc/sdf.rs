@@ -263,7 +263,7 @@ pub fn instance_names(path: &PathDesc) -> Vec<SegmentInstances> {
 fn element_names(path: &PathDesc) -> Vec<String> {
     let count = match path.scheme {
         Scheme::TwoPhase => 2,
-        Scheme::FlipFlops | Scheme::Pulsed => path.segments.len() + 1,
+        Scheme::FlipFlops | Scheme::Pulsed | Scheme::Mixed => path.segments.len() + 1,
     };
     (0..count)
         .map(|i| match i {
@@ -365,6 +365,7 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     let (kind, kind_name) = match path.scheme {
         Scheme::FlipFlops => ("ff", "flip-flop"),
         Scheme::TwoPhase | Scheme::Pulsed => ("latch", "latch"),
+        Scheme::Mixed => bail!("{}: the netlist of a mixed path is not written", context()),
     };
 
     // sequencing elements
@@ -456,6 +457,7 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     let inputs: Vec<&str> = match path.scheme {
         Scheme::TwoPhase => vec!["phi1", "phi2"],
         Scheme::FlipFlops | Scheme::Pulsed => vec!["clk", "d"],
+        Scheme::Mixed => unreachable!("refused above"),
     };
     let mut out = String::new();
     writeln!(out, "// path {} ({}), written by eptick", path.name, path.scheme.name()).unwrap();

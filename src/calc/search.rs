@@ -417,6 +417,8 @@ pub struct PathTiming {
     pub pipeline_period: Option<f64>,
     /// each element's clock against its min_pulse_width, high and low
     pub pulse_rows: Vec<PulseRow>,
+    /// mixed only: the walk, element by element
+    pub mixed: Option<super::walk::Mixed>,
 }
 
 impl PathTiming {
@@ -446,7 +448,7 @@ impl PathTiming {
     /// chain, the first otherwise.
     pub fn endpoint_segment(&self) -> usize {
         match self.path.scheme {
-            Scheme::FlipFlops => self.segments.len() - 1,
+            Scheme::FlipFlops | Scheme::Mixed => self.segments.len() - 1,
             _ => 0,
         }
     }
@@ -457,7 +459,7 @@ impl PathTiming {
     }
 }
 
-fn constraints(capture: &Sequencer, timing: &SegmentTiming, clock_slew: f64, label: &str) -> Result<Constraints> {
+pub(super) fn constraints(capture: &Sequencer, timing: &SegmentTiming, clock_slew: f64, label: &str) -> Result<Constraints> {
     let slew = timing.data_slew;
     let at = |arc, rising: bool| constraint(arc, rising, clock_slew, slew.get(rising), label);
     Ok(Constraints {
@@ -467,7 +469,7 @@ fn constraints(capture: &Sequencer, timing: &SegmentTiming, clock_slew: f64, lab
 }
 
 /// A latch's D to Q, by Q's edge, for D slews by D's edge and Q's load.
-fn data_to_q(latch: &Sequencer, slew: Edges, load: Edges, label: &str) -> Result<Edges> {
+pub(super) fn data_to_q(latch: &Sequencer, slew: Edges, load: Edges, label: &str) -> Result<Edges> {
     let arc = latch.data_to_q.expect("checked as a latch");
     if arc.timing_sense.as_deref() != Some("positive_unate") {
         bail!("{label}: {} D to Q is {:?}, not positive_unate", latch.cell.name, arc.timing_sense);
@@ -475,7 +477,7 @@ fn data_to_q(latch: &Sequencer, slew: Edges, load: Edges, label: &str) -> Result
     Ok(arc_timing(arc, slew, load, &format!("{label}, {} {} to {}", latch.cell.name, latch.data_pin, latch.output))?.0)
 }
 
-fn base(timing: SegmentTiming, constraints: Constraints) -> SegmentResult {
+pub(super) fn base(timing: SegmentTiming, constraints: Constraints) -> SegmentResult {
     SegmentResult {
         tpcq: timing.launch.delay.max(),
         tccq: timing.launch.delay.min(),
@@ -496,7 +498,7 @@ fn base(timing: SegmentTiming, constraints: Constraints) -> SegmentResult {
 
 /// The pushout of the launching flip-flop by Q's edge, at the path's clock slew and its D
 /// slews by D's edge.
-fn launch_charge(library: &Library, launch: &Sequencer, d_slew: Edges, from: SlewSource, clock_slew: f64, label: &str) -> Result<Charge> {
+pub(super) fn launch_charge(library: &Library, launch: &Sequencer, d_slew: Edges, from: SlewSource, clock_slew: f64, label: &str) -> Result<Charge> {
     let at = |rising: bool| {
         let edge = if rising { "rise" } else { "fall" };
         library
@@ -563,8 +565,8 @@ pub fn time_path(library: &Library, path: &PathDesc) -> Result<PathTiming> {
 pub fn clock_width(path: &PathDesc, high: bool) -> (f64, f64) {
     match (path.scheme, high) {
         (Scheme::FlipFlops, _) => (0.0, 0.5),
-        (Scheme::TwoPhase, true) => (-path.nonoverlap.unwrap_or(0.0), 0.5),
-        (Scheme::TwoPhase, false) => (path.nonoverlap.unwrap_or(0.0), 0.5),
+        (Scheme::TwoPhase | Scheme::Mixed, true) => (-path.nonoverlap.unwrap_or(0.0), 0.5),
+        (Scheme::TwoPhase | Scheme::Mixed, false) => (path.nonoverlap.unwrap_or(0.0), 0.5),
         (Scheme::Pulsed, true) => (path.pulse_width.unwrap_or(0.0), 0.0),
         (Scheme::Pulsed, false) => (-path.pulse_width.unwrap_or(0.0), 1.0),
     }
@@ -583,6 +585,9 @@ pub struct PulseRow {
 }
 
 fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
+    if path.scheme == Scheme::Mixed {
+        return super::walk::time_mixed(library, path);
+    }
     let label = format!("path {}", path.name);
     let (period, skew, clock_slew) = (path.period, path.skew, path.clock_slew);
     let mut timed = Vec::new();
@@ -596,6 +601,7 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
             let fits = match path.scheme {
                 Scheme::FlipFlops => element.is_flip_flop(),
                 Scheme::TwoPhase | Scheme::Pulsed => element.is_high_latch(),
+                Scheme::Mixed => unreachable!("a mixed path is walked apart"),
             };
             if !fits {
                 let wanted = if path.scheme == Scheme::FlipFlops { "a rising-edge flip-flop" } else { "a latch transparent while its clock is high" };
@@ -676,7 +682,7 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                     }
                 }
             };
-            Ok(PathTiming { path: path.clone(), segments, loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None, pipeline_period: None, pulse_rows: Vec::new() })
+            Ok(PathTiming { path: path.clone(), segments, loop_slack: None, loop_inverts: false, setup_slack, hold_slack, least_period: least, least_nonoverlap: None, pick, walk: None, pipeline_period: None, pulse_rows: Vec::new(), mixed: None })
         }
 
         Scheme::TwoPhase => {
@@ -750,6 +756,7 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 walk,
                 pipeline_period: None,
                 pulse_rows: Vec::new(),
+                mixed: None,
             })
         }
 
@@ -801,8 +808,11 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 walk: None,
                 pipeline_period: Some(pipeline_period),
                 pulse_rows: Vec::new(),
+                mixed: None,
             })
         }
+
+        Scheme::Mixed => unreachable!("a mixed path is walked apart"),
     }
 }
 

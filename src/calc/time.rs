@@ -6,6 +6,7 @@ use super::library::{Library, PushoutSource};
 use super::path::{PathDesc, Scheme};
 use super::sdf::{instance_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
 use super::search::{time_path, PathTiming, PickOutcome, SlewSource};
+use super::walk::{Kind, Mixed, LATCH_SHARE};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -230,8 +231,12 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         }
         let _ = writeln!(out, "| stage delays by D's edge: tpd and tcd | {} | {} and {} |", pair(timing.stage_delay, 1e12), ps(segment.tpd), ps(segment.tcd));
         let _ = writeln!(out, "| D slew | {} | |", pair(timing.data_slew, 1e12));
-        let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
-        if segment.charge.is_some() {
+        if path.scheme == Scheme::Mixed {
+            let _ = writeln!(out, "| latest arrival at D from the first element's edge, every launch charged | {} | |", pair(segment.charged_arrival(), 1e12));
+        } else {
+            let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
+        }
+        if segment.charge.is_some() && path.scheme != Scheme::Mixed {
             let _ = writeln!(out, "| arrival at D with the launch charged c, as in the SDF | {} | |", pair(segment.charged_arrival(), 1e12));
         }
         let _ = writeln!(out, "| clock-to-Q of the chain ending in each D edge | {} | |", pair(timing.launch_delay, 1e12));
@@ -275,6 +280,11 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             );
             let _ = writeln!(out, "| min-delay | tcd >= thold - tccq + tpw + tskew | {} |", edges(segment.hold_slack));
         }
+        Scheme::Mixed => {
+            if let Some(mixed) = &timed.mixed {
+                write_mixed_rows(out, timed, mixed);
+            }
+        }
     }
     for row in &timed.pulse_rows {
         let (phase, table) = if row.high { ("high", "rise_constraint") } else { ("low", "fall_constraint") };
@@ -295,7 +305,7 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             ps(row.slack)
         );
     }
-    for (k, segment) in timed.segments.iter().enumerate() {
+    for (k, segment) in timed.segments.iter().enumerate().filter(|_| path.scheme != Scheme::Mixed) {
         if let [rise, fall] = segment.borrows[..] {
             let _ = writeln!(
                 out,
@@ -347,6 +357,9 @@ fn write_path(out: &mut String, timed: &PathTiming) {
         );
     }
     let _ = writeln!(out, "\nThe least period that meets every row is {} ps.", ps(timed.least_period));
+    if let Some(mixed) = &timed.mixed {
+        write_mixed_walk(out, timed, mixed);
+    }
     if let Some(pipeline) = timed.pipeline_period {
         let _ = writeln!(
             out,
@@ -393,6 +406,97 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             let _ = writeln!(out, "\nNo contour pick was made, because {reason}.");
         }
         PickOutcome::NotApplicable => {}
+    }
+}
+
+fn element_name(path: &PathDesc, i: usize) -> String {
+    let element = path.elements()[i];
+    format!("element {i} ({}, phase {})", short(&element.cell), element.phase.unwrap_or(0))
+}
+
+/// The rows of a mixed path, one for each element's max-delay figure and its hold.
+fn write_mixed_rows(out: &mut String, timed: &PathTiming, mixed: &Mixed) {
+    let path = &timed.path;
+    let edges = |values: Edges| format!("{} | {}", ps(values.rise), ps(values.fall));
+    for (i, visit) in mixed.visits.iter().enumerate().skip(1) {
+        let name = element_name(path, i);
+        if let Some(slack) = visit.setup_slack {
+            let _ = writeln!(out, "| setup, {name} | arrival <= edge - (tsetup + tskew), no borrowing | {} |", edges(slack));
+        }
+        if let Some([rise, fall]) = visit.borrows {
+            let _ = writeln!(
+                out,
+                "| borrow, {name} | arrival from the opening edge <= Tc/2 - (tsetup + tnonoverlap + tskew), D rise {} <= {} ps, D fall {} <= {} ps | {} | {} |",
+                ps(rise.arrival),
+                ps(rise.bound),
+                ps(fall.arrival),
+                ps(fall.bound),
+                ps(rise.slack),
+                ps(fall.slack)
+            );
+        }
+    }
+    for (i, visit) in mixed.visits.iter().enumerate().skip(1) {
+        let name = element_name(path, i);
+        let back = if mixed.elements[i].kind == Kind::Latch { "the closing edge one period back" } else { "the rising edge one period back" };
+        if let Some(slack) = visit.hold_slack {
+            let _ = writeln!(out, "| min-delay, {name} | earliest arrival >= {back} + thold + tskew | {} |", edges(slack));
+        }
+    }
+}
+
+/// The walk of a mixed path element by element, its least periods and the charge on each
+/// pass through a latch.
+fn write_mixed_walk(out: &mut String, timed: &PathTiming, mixed: &Mixed) {
+    let path = &timed.path;
+    let _ = writeln!(
+        out,
+        "\n### Walk\n\nTimes are from the first element's edge. Each element captures on the first opening (latch) or rising \
+         (flip-flop) edge of its phase after the edge of the element before it. The charged pushout is what each Q edge's \
+         latest departure carries beyond tcq0 or tpdq.\n"
+    );
+    let _ = writeln!(
+        out,
+        "| element | edge ps | closes ps | latest arrival D rise / fall ps | earliest arrival D rise / fall ps | borrow D rise / fall ps | charged pushout Q rise / fall ps | departure Q rise / fall ps | max-delay slack ps | min-delay slack ps |\n|---|---|---|---|---|---|---|---|---|---|"
+    );
+    let last = mixed.visits.len() - 1;
+    for (i, visit) in mixed.visits.iter().enumerate() {
+        let kind = mixed.elements[i].kind;
+        let (charged, depart) = if i == last { (String::new(), String::new()) } else { (pair(visit.charged, 1e12), pair(visit.depart, 1e12)) };
+        let slack = match (visit.setup_slack, visit.borrows) {
+            (Some(setup), _) => ps(setup.min()),
+            (None, Some([rise, fall])) => ps(rise.slack.min(fall.slack)),
+            _ => String::new(),
+        };
+        let _ = writeln!(
+            out,
+            "| {} {} | {} | {} | {} | {} | {} | {charged} | {depart} | {slack} | {} |",
+            element_name(path, i),
+            kind.name(),
+            ps(visit.edge),
+            visit.close.map_or(String::new(), ps),
+            visit.late.map_or(String::new(), |e| pair(e, 1e12)),
+            visit.early.map_or(String::new(), |e| pair(e, 1e12)),
+            visit.borrows.map_or(String::new(), |[rise, fall]| format!("{} / {}", ps(rise.taken), ps(fall.taken))),
+            visit.hold_slack.map_or(String::new(), |h| ps(h.min()))
+        );
+    }
+    let _ = writeln!(
+        out,
+        "\nThe plateau's end, the latest D arrival at which a latch's D-to-Q is still within 2 ps of tpdq, is not measured, so every \
+         pass through a latch's D is charged tpdq + c, with c {:.0} % of tpdq. That is an upper bound. With tpdq alone the least \
+         period would be {} ps, so the bound costs {} ps of it.",
+        LATCH_SHARE * 100.0,
+        ps(mixed.plain_period),
+        ps(timed.least_period - mixed.plain_period)
+    );
+    match mixed.bound_period {
+        Some(period) => {
+            let _ = writeln!(out, "The first capturing latch borrows exactly up to its bound at a period of {} ps.", ps(period));
+        }
+        None => {
+            let _ = writeln!(out, "No latch captures on this path, so none borrows.");
+        }
     }
 }
 
@@ -485,6 +589,12 @@ pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
             if let PickOutcome::Picked(pick) = &timed.pick {
                 let _ = write!(line, ", contour setup slack {} ps (period {} ps)", ps(pick.setup_slack), ps(pick.period));
             }
+            if let Some(mixed) = &timed.mixed {
+                let _ = write!(line, " (tpdq + c on every pass through a latch adds {} ps to it)", ps(timed.least_period - mixed.plain_period));
+                if let Some(period) = mixed.bound_period {
+                    let _ = write!(line, ", first latch at its bound at {} ps", ps(period));
+                }
+            }
             line.push_str(if timed.passes() { ", every row met" } else { ", rows violated" });
             line
         }
@@ -562,6 +672,10 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
     let scale = super::sdf::TimeScale::from_liberty(unit)?;
     for (path, timed) in results {
         let Ok(timing) = timed else { continue };
+        // a mixed path's netlist and SDF are not written yet, and its report says so
+        if path.scheme == Scheme::Mixed {
+            continue;
+        }
         let design = timing.sdf_design(scale.clone());
         let arrival = timing.segments[timing.endpoint_segment()].charged_arrival().max();
         let write = |ext: &str, text: String| -> Result<()> {
@@ -976,6 +1090,86 @@ capture = { cell = "dlat" }
         assert!((pipeline - whole(true).max(whole(false))).abs() < 1e-3 * PS, "{pipeline:e}");
     }
 
+    const MIXED: &str = r#"
+name = "mixed"
+scheme = "mixed"
+period = 2.0e-9
+skew = 1.0e-11
+clock_slew = 1.0e-11
+nonoverlap = 5.0e-11
+[[segments]]
+launch = { cell = "dff", wire = 1.0e-15, phase = 1 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dlat", phase = 2 }
+[[segments]]
+launch = { cell = "dlat", wire = 1.0e-15, phase = 2 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dff", phase = 1 }
+"#;
+
+    #[test]
+    fn a_mixed_path_end_to_end() {
+        let library = library();
+        let path = PathDesc::parse(MIXED, "test").unwrap();
+        let timed = time_path(&library, &path).unwrap();
+        let mixed = timed.mixed.as_ref().unwrap();
+        assert_eq!(mixed.visits.len(), 3);
+        // the latch opens half a period after the flip-flop's edge and the flip-flop a period
+        assert!(near(mixed.visits[1].edge, 1000.0 * PS) && near(mixed.visits[2].edge, 2000.0 * PS));
+        // each segment's charged arrival is the walk's latest arrival, from the first edge
+        for (k, segment) in timed.segments.iter().enumerate() {
+            let late = mixed.visits[k + 1].late.unwrap();
+            let charged = segment.charged_arrival();
+            assert!(near(charged.rise, late.rise) && near(charged.fall, late.fall), "{k}: {charged:?} {late:?}");
+        }
+        // the first segment carries the launching flip-flop's c on the Q edge behind each D edge
+        let first = &timed.segments[0];
+        let c = first.charge.unwrap().pushout;
+        assert!(near(mixed.visits[1].late.unwrap().fall - first.timing.arrival().fall, c.rise));
+        assert!(timed.passes() && timed.least_period < path.period && timed.least_period >= mixed.plain_period);
+        assert_eq!(timed.endpoint_segment(), 1);
+
+        // the report gives every element with its arrival, borrow, charge and slack
+        let text = report(&library, &[(path.clone(), Ok(timed.clone()))]);
+        for says in ["### Walk", "element 1 (dlat, phase 2) latch", "borrow, element 1 (dlat, phase 2)", "setup, element 2 (dff, phase 1)", "min-delay, element 2", "is not measured, so every pass", "borrows exactly up to its bound"] {
+            assert!(text.contains(says), "{says:?} not in the report");
+        }
+
+        // at the least period some row is used up, and 0.1 ps less fails one
+        let mut fast = path.clone();
+        fast.period = timed.least_period;
+        assert!(time_path(&library, &fast).unwrap().passes());
+        fast.period -= 0.1 * PS;
+        let failing = time_path(&library, &fast);
+        assert!(failing.as_ref().map_or(true, |t| !t.passes()));
+    }
+
+    #[test]
+    fn a_mixed_path_the_walk_cannot_time_fails_with_its_element() {
+        let library = library();
+        let path = PathDesc::parse(&MIXED.replacen("phase = 1 }", "phase = 2 }", 1), "test");
+        // the launching flip-flop on phase 2 (the capture's phase is 2 as well, so the chain joins)
+        let error = format!("{:#}", time_path(&library, &path.unwrap()).unwrap_err());
+        assert!(error.contains("element 0 (dff, phase 2): a flip-flop takes phase 1's rising edge"), "{error}");
+        let first = PathDesc::parse(&MIXED.replacen("cell = \"dff\", wire = 1.0e-15, phase = 1", "cell = \"dlat\", wire = 1.0e-15, phase = 1, d_slew = 3e-11", 1), "test").unwrap();
+        let error = format!("{:#}", time_path(&library, &first).unwrap_err());
+        assert!(error.contains("element 0 (dlat, phase 1)") && error.contains("launches its settled D on its clock"), "{error}");
+        // a latch past its bound at the path's period
+        let mut short = PathDesc::parse(MIXED, "test").unwrap();
+        short.period = 0.3e-9;
+        let error = format!("{:#}", time_path(&library, &short).unwrap_err());
+        assert!(error.contains("element 1 (dlat, phase 2): element 1: D") && error.contains("past its borrow bound"), "{error}");
+        // a clock slew outside the clock-to-Q table
+        let mut slow = PathDesc::parse(MIXED, "test").unwrap();
+        slow.clock_slew = 5.0 * PS;
+        let error = format!("{:#}", time_path(&library, &slow).unwrap_err());
+        assert!(error.contains("segment 0") && error.contains("not extrapolated"), "{error}");
+        // no pushouts for the launching flip-flop
+        let bare = parse_library(LIBRARY, "demo.lib").unwrap();
+        let error = format!("{:#}", time_path(&bare, &PathDesc::parse(MIXED, "test").unwrap()).unwrap_err());
+        assert!(error.contains("element 0 (dff, phase 1)") && error.contains("no pushouts.csv is read"), "{error}");
+    }
+
     #[test]
     fn the_committed_cases_against_the_committed_library() {
         let committed = Path::new("lib/eptick_tt_025C_1v80.lib");
@@ -984,11 +1178,11 @@ capture = { cell = "dlat" }
 
         // no contours or pushouts are committed, so the flip-flop paths stop at the charge
         let library = super::super::library::read_library(committed).unwrap();
-        for name in ["ff_chain", "ff_long", "ff_short", "pulsed", "two_phase_loop"] {
+        for name in ["ff_chain", "ff_long", "ff_short", "mixed_phase2", "mixed_section", "pulsed", "two_phase_loop"] {
             let path = PathDesc::load(Path::new(&format!("tests/cases/paths/{name}.toml"))).unwrap();
             match (path.scheme, time_path(&library, &path)) {
-                (Scheme::FlipFlops, Err(error)) => assert!(format!("{error:#}").contains("no pushouts.csv is read"), "{error:#}"),
-                (Scheme::FlipFlops, Ok(_)) => panic!("{name} was timed with no contours"),
+                (Scheme::FlipFlops | Scheme::Mixed, Err(error)) => assert!(format!("{error:#}").contains("no pushouts.csv is read"), "{error:#}"),
+                (Scheme::FlipFlops | Scheme::Mixed, Ok(_)) => panic!("{name} was timed with no pushouts"),
                 (_, result) => assert!(result.is_ok(), "{name}: {:#}", result.unwrap_err()),
             }
         }

@@ -4,6 +4,7 @@
 
 pub mod clock_to_q;
 pub mod contour;
+pub mod mixed;
 pub mod paths;
 pub mod rings;
 

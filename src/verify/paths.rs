@@ -35,13 +35,13 @@ const LAST_WINDOW: usize = 9;
 /// cycle and may still capture for a few cycles on borrowed time.
 pub const DRIFT: f64 = 1e-12;
 /// First rising edge of the launching clock.
-const T0: f64 = 200e-12;
+pub(crate) const T0: f64 = 200e-12;
 /// Largest time step of every transient, as the characteriser's benches use.
-const T_STEP: f64 = 2e-12;
+pub(crate) const T_STEP: f64 = 2e-12;
 /// A sampled output counts as a level within this share of vdd of its rail.
-const BAND: f64 = 0.1;
+pub(crate) const BAND: f64 = 0.1;
 /// The period bracket, as shares of the predicted least period.
-const PERIOD_BRACKET: [f64; 2] = [0.5, 1.6];
+pub(crate) const PERIOD_BRACKET: [f64; 2] = [0.5, 1.6];
 /// The nonoverlap bracket reaches this share of the predicted nonoverlap either side of it,
 /// and at least this far.
 const NONOVERLAP_SHARE: f64 = 0.5;
@@ -87,6 +87,7 @@ pub fn edge_count(path: &PathDesc) -> usize {
     match path.scheme {
         Scheme::FlipFlops => EDGES + path.segments.len() - 1,
         Scheme::TwoPhase | Scheme::Pulsed => EDGES,
+        Scheme::Mixed => super::mixed::edge_count(path),
     }
 }
 
@@ -94,7 +95,7 @@ pub fn edge_count(path: &PathDesc) -> usize {
 pub fn windows(path: &PathDesc, s: usize) -> std::ops::RangeInclusive<usize> {
     match path.scheme {
         Scheme::FlipFlops => 1 + s..=edge_count(path) - 2,
-        Scheme::TwoPhase | Scheme::Pulsed => WINDOWS,
+        Scheme::TwoPhase | Scheme::Pulsed | Scheme::Mixed => WINDOWS,
     }
 }
 
@@ -140,6 +141,10 @@ pub struct PathPrediction {
     /// first, in the segments' order
     #[serde(default)]
     pub clock_to_q: Vec<Arrival>,
+    /// mixed only: the period at which the first capturing latch borrows exactly up to its
+    /// bound
+    #[serde(default)]
+    pub bound_period: Option<f64>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -196,8 +201,13 @@ impl PathPrediction {
             (_, Some(_)) => bail!("path {name}: only a flip-flop path has a contour-pick period"),
             _ => {}
         }
+        match (path.scheme, self.bound_period) {
+            (Scheme::Mixed, Some(value)) => positive("bound period", value)?,
+            (_, Some(_)) => bail!("path {name}: only a mixed path has a bound period"),
+            _ => {}
+        }
         match (path.scheme, &self.launch_d) {
-            (Scheme::FlipFlops, Some(launch)) => {
+            (Scheme::FlipFlops | Scheme::Mixed, Some(launch)) => {
                 positive("launching D slew", launch.slew.rise)?;
                 positive("launching D slew", launch.slew.fall)?;
                 if !(launch.setup.rise.is_finite() && launch.setup.fall.is_finite()) {
@@ -230,6 +240,7 @@ pub fn calculated(library: &crate::calc::library::Library, path: &PathDesc) -> R
             let charge = timing.segments[0].charge.ok_or_else(|| anyhow!("path {}: the launching flip-flop is not charged", path.name))?;
             Some(LaunchD { slew: pair(charge.d_slew), setup: pair(charge.setup) })
         }
+        Scheme::Mixed => timing.segments[0].charge.map(|charge| LaunchD { slew: pair(charge.d_slew), setup: pair(charge.setup) }),
         _ => None,
     };
     let mut clock_to_q = Vec::new();
@@ -247,6 +258,7 @@ pub fn calculated(library: &crate::calc::library::Library, path: &PathDesc) -> R
         contour_period: figures.contour_period,
         launch_d,
         clock_to_q,
+        bound_period: timing.mixed.as_ref().and_then(|m| m.bound_period),
     })
 }
 
@@ -304,12 +316,12 @@ pub struct Wave {
 }
 
 impl Wave {
-    fn new(source: &str, node: &str, start: f64) -> Wave {
+    pub(crate) fn new(source: &str, node: &str, start: f64) -> Wave {
         Wave { source: source.into(), node: node.into(), start, points: Vec::new() }
     }
 
     /// An edge whose ramp is centred on its 50 % point.
-    fn edge(&mut self, at: At, ramp: f64, to: f64) {
+    pub(crate) fn edge(&mut self, at: At, ramp: f64, to: f64) {
         let from = self.points.last().map_or(self.start, |p| p.1);
         self.points.push((at.plus(-ramp / 2.0), from));
         self.points.push((at.plus(ramp / 2.0), to));
@@ -433,7 +445,7 @@ fn stage_arc(cells: &Path, cell: &str, pin: &str, ties: &BTreeMap<String, bool>)
 
 /// Node of net `j` of segment `s`: net 0 is the launching element's output, the last one
 /// the capturing element's D.
-fn net(s: usize, j: usize) -> String {
+pub(crate) fn net(s: usize, j: usize) -> String {
     format!("s{s}n{j}")
 }
 
@@ -529,7 +541,8 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
         }
     };
     match path.scheme {
-        Scheme::FlipFlops | Scheme::Pulsed => {
+        // a mixed path is wired as a chain, each element on a clock of its own
+        Scheme::FlipFlops | Scheme::Pulsed | Scheme::Mixed => {
             let count = path.segments.len();
             let _ = writeln!(instances, "{}", seq(&path.segments[0].launch.cell, "xlaunch", "ckl", "dl".into(), net(0, 0))?);
             for s in 1..count {
@@ -580,11 +593,12 @@ pub fn launch_level(circuit: &Circuit, s: usize, k: usize) -> bool {
     match circuit.scheme {
         Scheme::TwoPhase => (k % 2 == 1) ^ (s == 1 && circuit.inverting[0]),
         Scheme::FlipFlops | Scheme::Pulsed => ((k + s) % 2 == 1) ^ circuit.inverting[..s].iter().fold(false, |level, inverts| level ^ inverts),
+        Scheme::Mixed => (k % 2 == 1) ^ circuit.inverting[..s].iter().fold(false, |level, inverts| level ^ inverts),
     }
 }
 
 /// The clock node of sequencing element i of a chain of `count` segments.
-fn clock_node(i: usize, count: usize) -> String {
+pub(crate) fn clock_node(i: usize, count: usize) -> String {
     match i {
         0 => "ckl".to_string(),
         i if i == count => "ckc".to_string(),
@@ -617,7 +631,7 @@ impl Ramps {
         Ok(Ramps { rise: ramp::full_swing(conditions, slew, Edge::Rise)?, fall: ramp::full_swing(conditions, slew, Edge::Fall)? })
     }
 
-    fn most(&self) -> f64 {
+    pub(crate) fn most(&self) -> f64 {
         self.rise.max(self.fall)
     }
 }
@@ -684,6 +698,7 @@ pub fn waves(path: &PathDesc, ramps: Ramps, launch: Option<&LaunchRamps>, vdd: f
             }
             Ok(vec![one, two])
         }
+        Scheme::Mixed => super::mixed::waves(path, ramps, launch, vdd),
     }
 }
 
@@ -903,6 +918,7 @@ fn order_floor(path: &PathDesc, ramps: Ramps, launch: Option<&LaunchRamps>, tn: 
         }
         Scheme::Pulsed => path.pulse_width.unwrap_or(0.0) + 2.0 * r + 2.0 * path.skew + margin,
         Scheme::TwoPhase => 2.0 * (tn.abs() + path.skew + r) + margin,
+        Scheme::Mixed => super::mixed::order_floor(ramps, launch, tn),
     }
 }
 
@@ -926,8 +942,8 @@ pub fn plan(path: &PathDesc, prediction: &PathPrediction, ramps: Ramps, launch: 
 }
 
 /// The end of a run, past the last clock edge of every element.
-fn stop(path: &PathDesc, values: &Values, ramps: Ramps) -> f64 {
-    let shifts = if path.scheme == Scheme::FlipFlops { path.segments.len() } else { 1 };
+pub(crate) fn stop(path: &PathDesc, values: &Values, ramps: Ramps) -> f64 {
+    let shifts = if matches!(path.scheme, Scheme::FlipFlops | Scheme::Mixed) { path.segments.len() } else { 1 };
     T0 + (edge_count(path) as f64 + 0.5) * values.tc + values.tn.abs() + shifts as f64 * values.sk.abs() + 4.0 * ramps.most()
 }
 
@@ -939,7 +955,7 @@ fn set(values: &Values) -> String {
     out
 }
 
-fn single(path: &PathDesc, kind: &str, what: &str, values: &Values, measure: &str, fields: &str, ramps: Ramps) -> String {
+pub(crate) fn single(path: &PathDesc, kind: &str, what: &str, values: &Values, measure: &str, fields: &str, ramps: Ramps) -> String {
     format!(
         "* {what}\n{}reset\ntran {} {}\n{measure}echo \"eptick {kind} tc=$&tcv tn=$&tnv sk=$&skv out=$&out {fields}\"\ndestroy all\n",
         set(values),
@@ -949,7 +965,7 @@ fn single(path: &PathDesc, kind: &str, what: &str, values: &Values, measure: &st
 }
 
 #[allow(clippy::too_many_arguments)]
-fn bisection(kind: &str, what: &str, var: &str, bracket: [f64; 2], start: &Values, run_kind: Kind, measure: &str, fields: &str, stop: f64, limits: &SearchLimits) -> Result<String> {
+pub(crate) fn bisection(kind: &str, what: &str, var: &str, bracket: [f64; 2], start: &Values, run_kind: Kind, measure: &str, fields: &str, stop: f64, limits: &SearchLimits) -> Result<String> {
     let others: Vec<String> = ["tc", "tn", "sk"].iter().filter(|n| **n != var).map(|n| format!("{n}=$&{n}v")).collect();
     let measure = format!("let const.{var}v = st\n{measure}");
     let fields = format!("{} {fields}", others.join(" "));
@@ -1293,7 +1309,7 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     Checked { path: name.clone(), figures, transients, notes }
 }
 
-fn ps(value: f64) -> String {
+pub(crate) fn ps(value: f64) -> String {
     format!("{:.2}", value * 1e12)
 }
 
@@ -1443,7 +1459,11 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     let cells = Path::new("cells");
     let mut built = Vec::new();
     for (path, prediction) in paths.iter().zip(&predictions) {
-        built.push(deck(&setting, &kit.spice, cells, path, prediction, &limits)?);
+        let built_deck = match path.scheme {
+            Scheme::Mixed => super::mixed::deck(&setting, &kit.spice, cells, path, prediction, &limits)?,
+            _ => deck(&setting, &kit.spice, cells, path, prediction, &limits)?,
+        };
+        built.push(built_deck);
     }
     let decks: Vec<Deck> = built.iter().map(|(d, _, _)| d.clone()).collect();
     let outputs = runner.run(&decks);
@@ -1451,7 +1471,10 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     let mut checked = Vec::new();
     for (((path, prediction), (_, circuit, plan)), output) in paths.iter().zip(&predictions).zip(&built).zip(outputs) {
         let records = output.map(|o| o.records).with_context(|| format!("path {}", path.name));
-        checked.push(figures(path, prediction, circuit, plan, vdd, &records, &limits));
+        checked.push(match path.scheme {
+            Scheme::Mixed => super::mixed::figures(path, prediction, circuit, plan, vdd, &records, &limits),
+            _ => figures(path, prediction, circuit, plan, vdd, &records, &limits),
+        });
     }
 
     let summary = runner.summary();
@@ -1713,6 +1736,7 @@ mod tests {
             contour_period: None,
             launch_d: short.launch_d,
             clock_to_q: vec![Arrival { rise: 202e-12, fall: 172e-12 }; 2],
+            bound_period: None,
         };
         (path, prediction)
     }

@@ -1,0 +1,435 @@
+//! Direct runs of a mixed path of flip-flops and two-phase latches. The path is wired as a
+//! chain, and each element has a clock of its own with the waveform of its phase, moved by
+//! the skew from the element before, so every capture sees the skew from its own launch. One
+//! deck holds a run at the path's own period for the arrivals, a bisection on the period and
+//! a run at the period where the first capturing latch borrows exactly up to its bound.
+
+use super::paths::{
+    bisection, circuit, launch_level, net, ps, single, stop, At, Arrival, Bound, Checked, Circuit, Direct, Figure, Kind, LaunchRamps, PathPrediction, Plan, Ramps, Run, Values, Wave,
+    BAND, BOUND, EDGES, PERIOD_BRACKET, T0, WINDOWS,
+};
+use crate::calc::path::PathDesc;
+use crate::calc::walk::half_periods;
+use crate::characterise::search::SearchLimits;
+use crate::characterise::Setting;
+use crate::model::Conditions;
+use crate::spice::{self, num, Deck, Outcome, Record};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// Half periods from the first element's edge to each element's capturing edge, as the
+/// calculator's walk takes them.
+pub fn offsets(path: &PathDesc) -> Vec<u32> {
+    let phases: Vec<u8> = path.elements().iter().map(|e| e.phase.unwrap_or(1)).collect();
+    half_periods(&phases)
+}
+
+/// Rising edges of each clock in a run: enough for the data of the last judged window to
+/// reach the last element and be held there for a cycle.
+pub fn edge_count(path: &PathDesc) -> usize {
+    let last = *offsets(path).last().expect("at least one element") as usize;
+    EDGES + last.div_ceil(2)
+}
+
+/// Phase 2 rises half a period after phase 1.
+fn phase_shift(phase: Option<u8>) -> f64 {
+    if phase == Some(2) {
+        0.5
+    } else {
+        0.0
+    }
+}
+
+fn is_latch(cells: &Path, cell: &str) -> Result<bool> {
+    let desc = crate::cell::CellDesc::load(&cells.join(format!("{cell}.toml")))?;
+    match (&desc.ff, &desc.latch) {
+        (Some(_), None) => Ok(false),
+        (None, Some(_)) => Ok(true),
+        _ => bail!("{cell} is neither a flip-flop nor a latch"),
+    }
+}
+
+/// The clock of each element, and the first element's D. Phase 1 rises at each cycle's
+/// start and phase 2 half a cycle later, and each falls tn before the other rises. A
+/// flip-flop that launches the path takes each D edge exactly its setup before its clock
+/// edge, so it launches at tpcq + c as the calculator charges it; a latch that launches the
+/// path takes its D in the middle of its low time, so it sends on its clock.
+pub fn waves(path: &PathDesc, ramps: Ramps, launch: Option<&LaunchRamps>, vdd: f64) -> Result<Vec<Wave>> {
+    let edges = edge_count(path);
+    let elements = path.elements();
+    let count = path.segments.len();
+    let mut out = Vec::new();
+    for (i, element) in elements.iter().enumerate() {
+        let node = super::paths::clock_node(i, count);
+        let mut wave = Wave::new(&format!("v{node}"), &node, 0.0);
+        let shift = phase_shift(element.phase);
+        for m in 0..edges {
+            let rise = At { a: T0, cycles: m as f64 + shift, tn: 0, sk: i as i8 };
+            let fall = At { a: T0, cycles: m as f64 + shift + 0.5, tn: -1, sk: i as i8 };
+            wave.edge(rise, ramps.rise, vdd);
+            wave.edge(fall, ramps.fall, 0.0);
+        }
+        out.push(wave);
+    }
+
+    let first = elements[0];
+    let shift = phase_shift(first.phase);
+    let mut data = Wave::new("vdl", "dl", 0.0);
+    for m in 0..edges - 1 {
+        let next = (m + 1) % 2 == 1;
+        let at = match launch {
+            Some(launch) => At { a: T0 - if next { launch.setup.rise } else { launch.setup.fall }, cycles: (m + 1) as f64 + shift, tn: 0, sk: 0 },
+            None => At { a: T0, cycles: m as f64 + shift + 0.75, tn: 0, sk: 0 },
+        };
+        let ramp = match launch {
+            Some(launch) => if next { launch.ramps.rise } else { launch.ramps.fall },
+            None => if next { ramps.rise } else { ramps.fall },
+        };
+        data.edge(at, ramp, if next { vdd } else { 0.0 });
+    }
+    out.push(data);
+    Ok(out)
+}
+
+/// The least period at which every source stays in order at a nonoverlap tn.
+pub fn order_floor(ramps: Ramps, launch: Option<&LaunchRamps>, tn: f64) -> f64 {
+    let r = ramps.most();
+    let data = launch.map_or(0.0, |l| (l.setup.rise - l.setup.fall).abs() + l.ramps.most());
+    (2.0 * (tn.abs() + r)).max(data) + 2e-12
+}
+
+/// Level of segment s's capturing D for the data launched in window k.
+fn capture_level(circuit: &Circuit, s: usize, k: usize) -> bool {
+    launch_level(circuit, s, k) ^ circuit.inverting[s]
+}
+
+/// The element that captures segment s: its output node, and its edge and closing edge in
+/// cycles from the window's start, before the skew.
+struct Capture {
+    output: String,
+    edge: f64,
+    close: f64,
+    latch: bool,
+}
+
+fn captures(path: &PathDesc, cells: &Path) -> Result<Vec<Capture>> {
+    let offsets = offsets(path);
+    let count = path.segments.len();
+    let mut out = Vec::new();
+    for (s, segment) in path.segments.iter().enumerate() {
+        let latch = is_latch(cells, &segment.capture.cell).with_context(|| format!("path {}, segment {s}", path.name))?;
+        let edge = f64::from(offsets[s + 1]) / 2.0;
+        let output = if s + 1 == count { "qc".to_string() } else { net(s + 1, 0) };
+        out.push(Capture { output, edge, close: if latch { edge + 0.5 } else { edge }, latch });
+    }
+    Ok(out)
+}
+
+/// Vectors measured after each transient, with the outcome `out` as the other schemes have
+/// it. For the data launched in each judged window, each segment's arrival at its capturing D
+/// is measured from the window's start, after the segment's launching edge, and must come
+/// before the capturing element closes (a latch) or samples (a flip-flop). Each capturing
+/// output, sampled just before its clock's next rising edge, must hold the launched level.
+fn measures(path: &PathDesc, circuit: &Circuit, cells: &Path, conditions: &Conditions, ramps: Ramps) -> Result<String> {
+    let vdd = conditions.nom_voltage;
+    let band = BAND * vdd;
+    let captures = captures(path, cells)?;
+    let offsets = offsets(path);
+    let start = phase_shift(path.segments[0].launch.phase);
+    let mut out = String::from("let bad = 0\nlet mid = 0\n");
+    for (s, capture) in captures.iter().enumerate() {
+        let d = circuit.capture_d(s, path.segments[s].stages.len());
+        let launch = f64::from(offsets[s]) / 2.0;
+        for k in WINDOWS {
+            let tag = format!("{s}{k}");
+            let _ = writeln!(out, "let w{tag} = {} + {}*tcv", num(T0), k as f64 + start);
+            let _ = writeln!(out, "let l{tag} = w{tag} + {launch}*tcv + {s}*skv");
+
+            // arrival at the capturing D
+            let rises = capture_level(circuit, s, k);
+            let (pct, word) = if rises { (conditions.input_threshold_pct_rise, "rise") } else { (conditions.input_threshold_pct_fall, "fall") };
+            let _ = writeln!(out, "let ra{tag} = -1\nmeas tran ra{tag} when v({d})={} {word}=1 from=$&l{tag}", num(pct / 100.0 * vdd));
+            let _ = writeln!(out, "let a{tag} = -1\nif ra{tag} gt 0\n  let a{tag} = ra{tag} - w{tag}\nend");
+            let tn = if capture.latch { " - tnv" } else { "" };
+            let _ = writeln!(out, "let e{tag} = w{tag} + {}*tcv{tn} + {}*skv", capture.close, s + 1);
+            let _ = writeln!(out, "if (ra{tag} le 0) or (ra{tag} ge e{tag})\n  let bad = 1\nend");
+
+            // the stored level
+            let sample = format!("w{tag} + {}*tcv + {}*skv - {}", capture.edge + 1.0, s + 1, num(ramps.most()));
+            let expected = if rises { vdd } else { 0.0 };
+            let _ = writeln!(out, "let u{tag} = {sample}\nlet q{tag} = -1\nmeas tran q{tag} find v({}) at=$&u{tag}", capture.output);
+            let _ = writeln!(out, "if abs(q{tag} - {}) gt {}\n  let bad = 1\nend", num(expected), num(band));
+            let _ = writeln!(out, "if (q{tag} gt {}) and (q{tag} lt {})\n  let mid = 1\nend", num(band), num(vdd - band));
+        }
+    }
+    out.push_str("let out = 1\nif bad ne 0\n  let out = 2\nend\nif mid ne 0\n  let out = 3\nend\n");
+    Ok(out)
+}
+
+fn fields(path: &PathDesc) -> String {
+    let mut names = Vec::new();
+    for s in 0..path.segments.len() {
+        for k in WINDOWS {
+            names.push(format!("a{s}{k}"));
+            names.push(format!("q{s}{k}"));
+        }
+    }
+    names.iter().map(|n| format!("{n}=$&{n}")).collect::<Vec<_>>().join(" ")
+}
+
+/// Judge one echoed run as the deck did, and fail where the deck judged otherwise.
+fn judge(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, record: &Record) -> Result<(Run, bool)> {
+    let values = Values { tc: record.value("tc")?, tn: record.value("tn")?, sk: record.value("sk")? };
+    let outcome = record.outcome()?;
+    let band = BAND * vdd;
+    let captures = captures(path, cells)?;
+    let offsets = offsets(path);
+    let (mut bad, mut mid) = (false, false);
+    let mut arrivals = Vec::new();
+    for (s, capture) in captures.iter().enumerate() {
+        let launch = f64::from(offsets[s]) / 2.0 * values.tc + s as f64 * values.sk;
+        let close = capture.close * values.tc - if capture.latch { values.tn } else { 0.0 } + (s + 1) as f64 * values.sk;
+        let mut mine = Vec::new();
+        for k in WINDOWS {
+            let tag = format!("{s}{k}");
+            let arrival = record.value(&format!("a{tag}"))?;
+            bad |= arrival < launch || arrival >= close;
+            mine.push(arrival);
+            let q = record.value(&format!("q{tag}"))?;
+            let expected = if capture_level(circuit, s, k) { vdd } else { 0.0 };
+            bad |= (q - expected).abs() > band;
+            mid |= q > band && q < vdd - band;
+        }
+        arrivals.push(mine);
+    }
+    let expected = if mid {
+        Outcome::Unresolved
+    } else if bad {
+        Outcome::Kept
+    } else {
+        Outcome::Captured
+    };
+    if expected != outcome {
+        bail!("the deck judged a run at tc {:.3} ps {}, where its echoed values give {}", values.tc * 1e12, outcome.name(), expected.name());
+    }
+    Ok((Run { values, outcome, arrivals, clock_to_q: Vec::new() }, !bad))
+}
+
+/// The values of the run at the bound period, kept as the plan's `least` run.
+pub fn plan(path: &PathDesc, prediction: &PathPrediction, ramps: Ramps, launch: Option<&LaunchRamps>) -> Plan {
+    let tn = path.nonoverlap.unwrap_or(0.0);
+    let max = Kind::MaxDelay.shift(path.skew);
+    let own = Values { tc: path.period, tn, sk: max };
+    let low = (PERIOD_BRACKET[0] * prediction.least_period).max(order_floor(ramps, launch, tn));
+    let high = (PERIOD_BRACKET[1] * prediction.least_period).max(path.period);
+    let least = prediction.bound_period.map(|tc| Values { tc, tn, sk: max });
+    Plan { own, period: [low, high], period_values: Values { tc: high, tn, sk: max }, nonoverlap: None, contour: None, least }
+}
+
+pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc, prediction: &PathPrediction, limits: &SearchLimits) -> Result<(Deck, Circuit, Plan)> {
+    prediction.check(path)?;
+    let c = &setting.conditions;
+    let vdd = c.nom_voltage;
+    let ramps = Ramps::of(c, path.clock_slew)?;
+    let circuit = circuit(spice_file, cells, path)?;
+    let first_latch = is_latch(cells, &path.segments[0].launch.cell)?;
+    let launch = match (&prediction.launch_d, first_latch) {
+        (Some(launch), false) => Some(LaunchRamps::of(c, launch).with_context(|| format!("path {}, launching D", path.name))?),
+        (None, false) => bail!("path {}: a launching flip-flop needs the slew and setup of its D", path.name),
+        (Some(_), true) => bail!("path {}: a launching latch takes its D on its clock, so it has no launching D slew and setup", path.name),
+        (None, true) => None,
+    };
+    let plan = plan(path, prediction, ramps, launch.as_ref());
+    let waves = waves(path, ramps, launch.as_ref(), vdd)?;
+    for values in [plan.own, plan.period_values, Values { tc: plan.period[0], ..plan.period_values }].iter().chain(plan.least.iter()) {
+        for wave in &waves {
+            wave.check_order(values).with_context(|| format!("path {}", path.name))?;
+        }
+    }
+
+    let measure = measures(path, &circuit, cells, c, ramps)?;
+    let fields = fields(path);
+    let mut runs = single(path, "own", "arrivals at the path's own period, max-delay", &plan.own, &measure, &fields, ramps);
+    let period_stop = stop(path, &plan.period_values, ramps);
+    runs.push_str(&bisection("period", "least period, max-delay", "tc", plan.period, &plan.period_values, Kind::MaxDelay, &measure, &fields, period_stop, limits)?);
+    if let Some(values) = &plan.least {
+        runs.push_str(&single(path, "bound", "the first latch borrowing up to its bound, max-delay", values, &measure, &fields, ramps));
+    }
+
+    let mut sources = String::new();
+    for wave in &waves {
+        let _ = writeln!(sources, "{}", wave.text());
+    }
+    let levels: Vec<String> = circuit.initial.iter().map(|(node, high)| format!("v({node})={}", num(if *high { vdd } else { 0.0 }))).collect();
+    let mut saves: Vec<String> = waves.iter().map(|w| format!("v({})", w.node)).collect();
+    for (s, segment) in path.segments.iter().enumerate() {
+        saves.push(format!("v({})", net(s, 0)));
+        saves.push(format!("v({})", net(s, segment.stages.len())));
+    }
+    saves.push("v(qc)".into());
+
+    let mut params = BTreeMap::new();
+    params.insert("title".to_string(), format!("path {}, {}, direct runs", path.name, path.scheme.name()));
+    params.insert("models".into(), setting.models.display().to_string());
+    params.insert("section".into(), setting.section.clone());
+    params.insert("subckts".into(), circuit.subckts.clone());
+    params.insert("temp".into(), num(c.nom_temperature));
+    params.insert("vdd".into(), num(vdd));
+    params.insert("period".into(), num(path.period));
+    params.insert("nonoverlap".into(), num(path.nonoverlap.unwrap_or(0.0)));
+    params.insert("sources".into(), sources);
+    params.insert("instances".into(), circuit.instances.clone());
+    params.insert("wires".into(), circuit.wires.clone());
+    params.insert("initial".into(), format!(".ic {}", levels.join(" ")));
+    params.insert("saves".into(), saves.join(" "));
+    params.insert("runs".into(), runs);
+    let text = spice::guard_tran(&spice::render(spice::template("path")?, &params)?)?;
+    Ok((Deck { name: format!("path {}", path.name), text }, circuit, plan))
+}
+
+/// The arrivals of a run by segment, from the first judged window of each D edge.
+fn arrivals(path: &PathDesc, circuit: &Circuit, run: &Run) -> Result<Vec<Arrival>> {
+    let mut out = Vec::new();
+    for s in 0..path.segments.len() {
+        let pick = |rises: bool| -> Result<f64> {
+            let k = WINDOWS.clone().find(|&k| capture_level(circuit, s, k) == rises).expect("both edges in the windows");
+            let value = run.arrivals[s][k - WINDOWS.start()];
+            if value <= 0.0 {
+                bail!("segment {s}: capturing D did not {} in window {k}", if rises { "rise" } else { "fall" });
+            }
+            Ok(value)
+        };
+        out.push(Arrival { rise: pick(true)?, fall: pick(false)? });
+    }
+    Ok(out)
+}
+
+/// Replays the period bisection with the mixed judge.
+fn replay(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, records: &[Record], limits: &SearchLimits) -> Result<(f64, usize)> {
+    use crate::characterise::search::{search_verdict, Verdict};
+    let steps: Vec<&Record> = records.iter().filter(|r| r.kind == "period").collect();
+    if steps.is_empty() {
+        bail!("the deck echoed no period steps");
+    }
+    let judged: Vec<bool> = steps.iter().map(|step| judge(path, circuit, cells, vdd, step).map(|j| j.1)).collect::<Result<_>>()?;
+    let index = |r: &Record| steps.iter().position(|s| std::ptr::eq(*s, r)).expect("a step of this search");
+    let results: Vec<&Record> = records.iter().filter(|r| r.kind == "periodresult").collect();
+    let [result] = results.as_slice() else {
+        bail!("the deck echoed {} period result lines where one was expected", results.len());
+    };
+    match search_verdict(&steps, result, "tc", |r| Ok(judged[index(r)]), |_| Ok(false), limits)? {
+        Verdict::Found(value) => Ok((value, steps.len())),
+        Verdict::EndsAgree => bail!("the period search failed: every run from {:e} gave the same verdict", steps[0].value("tc")?),
+        Verdict::OutOfSteps => bail!("the period search failed: it ran out of its {} steps", limits.max_steps),
+    }
+}
+
+fn one_run(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, records: &[Record], kind: &str) -> Result<(Run, bool)> {
+    let found: Vec<&Record> = records.iter().filter(|r| r.kind == kind).collect();
+    let [record] = found.as_slice() else {
+        bail!("the deck echoed {} {kind} runs where one was expected", found.len());
+    };
+    judge(path, circuit, cells, vdd, record)
+}
+
+/// What went wrong in a run that does not work: the first segment whose arrival or stored
+/// level misses, with its figures.
+fn cause(path: &PathDesc, cells: &Path, run: &Run) -> String {
+    let Ok(captures) = captures(path, cells) else { return "the cell descriptions cannot be read".into() };
+    let offsets = offsets(path);
+    let v = run.values;
+    for (s, capture) in captures.iter().enumerate() {
+        let close = capture.close * v.tc - if capture.latch { v.tn } else { 0.0 } + (s + 1) as f64 * v.sk;
+        let launch = f64::from(offsets[s]) / 2.0 * v.tc + s as f64 * v.sk;
+        for (j, &arrival) in run.arrivals[s].iter().enumerate() {
+            let k = WINDOWS.start() + j;
+            let what = if capture.latch { "closes" } else { "samples" };
+            if arrival < launch {
+                return format!("segment {s}, window {k}: no arrival at D after its launching edge at {} ps", ps(launch));
+            }
+            if arrival >= close {
+                return format!("segment {s}, window {k}: D arrives at {} ps, and the capturing element {what} at {} ps", ps(arrival), ps(close));
+            }
+        }
+    }
+    format!("a capturing output holds the wrong level (outcome {})", run.outcome.name())
+}
+
+/// Every element stores its value at the bound period when the predicted least period is no
+/// longer. Where the first latch's bound sets the least period the two come out of separate
+/// bisections on the same boundary, so they are taken as one within a femtosecond.
+pub fn bound_expect(prediction: &PathPrediction, bound: f64) -> bool {
+    prediction.least_period <= bound + 1e-15
+}
+
+pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, plan: &Plan, vdd: f64, output: &Result<Vec<Record>>, limits: &SearchLimits) -> Checked {
+    let cells = Path::new("cells");
+    let name = &path.name;
+    let mut figures = Vec::new();
+    let mut notes = Vec::new();
+    let figure = |key: String, what: String, predicted: f64, direct: Direct| Figure { path: name.clone(), key, what, predicted, expect: None, direct, bound: Bound::Share(BOUND) };
+    let run_figure = |key: &str, what: &str, period: f64, expect: bool, direct: Direct| Figure {
+        path: name.clone(),
+        key: key.into(),
+        what: what.into(),
+        predicted: period,
+        expect: Some(expect),
+        direct,
+        bound: Bound::Share(BOUND),
+    };
+    let arrival_figures = |figures: &mut Vec<Figure>, direct: &dyn Fn(usize, bool) -> Direct| {
+        for (s, p) in prediction.arrivals.iter().enumerate() {
+            figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}, from the first launching edge"), p.rise, direct(s, true)));
+            figures.push(figure(format!("arrival_fall_{s}"), format!("arrival at D falling, segment {s}, from the first launching edge"), p.fall, direct(s, false)));
+        }
+    };
+    let own_expect = prediction.least_period <= plan.own.tc;
+    let failed = |e: &anyhow::Error| Direct::Failed(format!("{e:#}"));
+    let records = match output {
+        Ok(records) => records,
+        Err(e) => {
+            let direct = failed(e);
+            arrival_figures(&mut figures, &|_, _| direct.clone());
+            figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, direct.clone()));
+            figures.push(figure("least_period".into(), "least period".into(), prediction.least_period, direct.clone()));
+            if let Some(values) = &plan.least {
+                figures.push(run_figure("bound_period_run", "with the first latch borrowing up to its bound", values.tc, bound_expect(prediction, values.tc), direct.clone()));
+            }
+            return Checked { path: name.clone(), figures, transients: 0, notes };
+        }
+    };
+    let transients = records.iter().filter(|r| r.is_transient()).count();
+    let single_direct = |run: &Result<(Run, bool)>| match run {
+        Ok((_, true)) => Direct::Works,
+        Ok((run, false)) => Direct::Fails(cause(path, cells, run)),
+        Err(e) => failed(e),
+    };
+
+    let own = one_run(path, circuit, cells, vdd, records, "own");
+    match own.as_ref().map_err(|e| anyhow!("{e:#}")).and_then(|(run, _)| arrivals(path, circuit, run)) {
+        Ok(found) => arrival_figures(&mut figures, &|s, rising| Direct::Value(if rising { found[s].rise } else { found[s].fall })),
+        Err(e) => arrival_figures(&mut figures, &|_, _| failed(&e)),
+    }
+    figures.push(run_figure("own_period", "at its own period", plan.own.tc, own_expect, single_direct(&own)));
+
+    let direct = match replay(path, circuit, cells, vdd, records, limits) {
+        Ok((value, steps)) => {
+            notes.push(format!("period search: {steps} transients in [{:.2}, {:.2}] ps", plan.period[0] * 1e12, plan.period[1] * 1e12));
+            Direct::Value(value)
+        }
+        Err(e) => failed(&e),
+    };
+    figures.push(figure("least_period".into(), "least period".into(), prediction.least_period, direct));
+
+    if let Some(values) = &plan.least {
+        let run = one_run(path, circuit, cells, vdd, records, "bound");
+        if let Ok((run, _)) = &run {
+            let found: Vec<String> = run.arrivals.iter().enumerate().map(|(s, a)| format!("segment {s} {}", a.iter().map(|v| ps(*v)).collect::<Vec<_>>().join(", "))).collect();
+            notes.push(format!("one run at the bound period, {:.2} ps, arrivals by window from the first launching edge: {}", values.tc * 1e12, found.join("; ")));
+        }
+        figures.push(run_figure("bound_period_run", "with the first latch borrowing up to its bound", values.tc, bound_expect(prediction, values.tc), single_direct(&run)));
+    }
+    Checked { path: name.clone(), figures, transients, notes }
+}
