@@ -179,28 +179,37 @@ fn fields(path: &PathDesc) -> String {
     names.iter().map(|n| format!("{n}=$&{n}")).collect::<Vec<_>>().join(" ")
 }
 
-/// Judge one echoed run as the deck did, and fail where the deck judged otherwise.
-fn judge(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, record: &Record) -> Result<(Run, bool)> {
+/// Judge one echoed run as the deck did, and fail where the deck judged otherwise. A run
+/// that does not work comes with the first thing that went wrong, element by element.
+fn judge(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, record: &Record) -> Result<(Run, Option<String>)> {
     let values = Values { tc: record.value("tc")?, tn: record.value("tn")?, sk: record.value("sk")? };
     let outcome = record.outcome()?;
     let band = BAND * vdd;
     let captures = captures(path, cells)?;
     let offsets = offsets(path);
     let (mut bad, mut mid) = (false, false);
+    let mut cause: Option<String> = None;
     let mut arrivals = Vec::new();
     for (s, capture) in captures.iter().enumerate() {
         let launch = f64::from(offsets[s]) / 2.0 * values.tc + s as f64 * values.sk;
         let close = capture.close * values.tc - if capture.latch { values.tn } else { 0.0 } + (s + 1) as f64 * values.sk;
+        let (element, shuts) = if capture.latch { ("latch", "closes") } else { ("flip-flop", "samples") };
         let mut mine = Vec::new();
         for k in WINDOWS {
             let tag = format!("{s}{k}");
             let arrival = record.value(&format!("a{tag}"))?;
-            bad |= arrival < launch || arrival >= close;
-            mine.push(arrival);
             let q = record.value(&format!("q{tag}"))?;
             let expected = if capture_level(circuit, s, k) { vdd } else { 0.0 };
-            bad |= (q - expected).abs() > band;
+            let late = arrival < launch || arrival >= close;
+            let wrong = (q - expected).abs() > band;
+            if (late || wrong) && cause.is_none() {
+                let at = if arrival < launch { format!("no D edge came after the launching edge at {} ps", ps(launch)) } else { format!("D came at {} ps, {} ps before the {element} {shuts} at {} ps", ps(arrival), ps(close - arrival), ps(close)) };
+                let held = if q.abs() < 0.005 { 0.0 } else { q };
+                cause = Some(format!("segment {s}, window {k}: {at}, and its output held {held:.2} V where {expected:.2} V was launched"));
+            }
+            bad |= late || wrong;
             mid |= q > band && q < vdd - band;
+            mine.push(arrival);
         }
         arrivals.push(mine);
     }
@@ -214,7 +223,7 @@ fn judge(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, record: &Re
     if expected != outcome {
         bail!("the deck judged a run at tc {:.3} ps {}, where its echoed values give {}", values.tc * 1e12, outcome.name(), expected.name());
     }
-    Ok((Run { values, outcome, arrivals, clock_to_q: Vec::new() }, !bad))
+    Ok((Run { values, outcome, arrivals, clock_to_q: Vec::new() }, if bad { cause } else { None }))
 }
 
 /// The values of the run at the bound period, kept as the plan's `least` run.
@@ -313,7 +322,7 @@ fn replay(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, records: &
     if steps.is_empty() {
         bail!("the deck echoed no period steps");
     }
-    let judged: Vec<bool> = steps.iter().map(|step| judge(path, circuit, cells, vdd, step).map(|j| j.1)).collect::<Result<_>>()?;
+    let judged: Vec<bool> = steps.iter().map(|step| judge(path, circuit, cells, vdd, step).map(|j| j.1.is_none())).collect::<Result<_>>()?;
     let index = |r: &Record| steps.iter().position(|s| std::ptr::eq(*s, r)).expect("a step of this search");
     let results: Vec<&Record> = records.iter().filter(|r| r.kind == "periodresult").collect();
     let [result] = results.as_slice() else {
@@ -326,35 +335,12 @@ fn replay(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, records: &
     }
 }
 
-fn one_run(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, records: &[Record], kind: &str) -> Result<(Run, bool)> {
+fn one_run(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, records: &[Record], kind: &str) -> Result<(Run, Option<String>)> {
     let found: Vec<&Record> = records.iter().filter(|r| r.kind == kind).collect();
     let [record] = found.as_slice() else {
         bail!("the deck echoed {} {kind} runs where one was expected", found.len());
     };
     judge(path, circuit, cells, vdd, record)
-}
-
-/// What went wrong in a run that does not work: the first segment whose arrival or stored
-/// level misses, with its figures.
-fn cause(path: &PathDesc, cells: &Path, run: &Run) -> String {
-    let Ok(captures) = captures(path, cells) else { return "the cell descriptions cannot be read".into() };
-    let offsets = offsets(path);
-    let v = run.values;
-    for (s, capture) in captures.iter().enumerate() {
-        let close = capture.close * v.tc - if capture.latch { v.tn } else { 0.0 } + (s + 1) as f64 * v.sk;
-        let launch = f64::from(offsets[s]) / 2.0 * v.tc + s as f64 * v.sk;
-        for (j, &arrival) in run.arrivals[s].iter().enumerate() {
-            let k = WINDOWS.start() + j;
-            let what = if capture.latch { "closes" } else { "samples" };
-            if arrival < launch {
-                return format!("segment {s}, window {k}: no arrival at D after its launching edge at {} ps", ps(launch));
-            }
-            if arrival >= close {
-                return format!("segment {s}, window {k}: D arrives at {} ps, and the capturing element {what} at {} ps", ps(arrival), ps(close));
-            }
-        }
-    }
-    format!("a capturing output holds the wrong level (outcome {})", run.outcome.name())
 }
 
 /// Every element stores its value at the bound period when the predicted least period is no
@@ -401,9 +387,9 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
         }
     };
     let transients = records.iter().filter(|r| r.is_transient()).count();
-    let single_direct = |run: &Result<(Run, bool)>| match run {
-        Ok((_, true)) => Direct::Works,
-        Ok((run, false)) => Direct::Fails(cause(path, cells, run)),
+    let single_direct = |run: &Result<(Run, Option<String>)>| match run {
+        Ok((_, None)) => Direct::Works,
+        Ok((_, Some(cause))) => Direct::Fails(cause.clone()),
         Err(e) => failed(e),
     };
 
@@ -426,10 +412,137 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     if let Some(values) = &plan.least {
         let run = one_run(path, circuit, cells, vdd, records, "bound");
         if let Ok((run, _)) = &run {
-            let found: Vec<String> = run.arrivals.iter().enumerate().map(|(s, a)| format!("segment {s} {}", a.iter().map(|v| ps(*v)).collect::<Vec<_>>().join(", "))).collect();
+            let time = |v: f64| if v > 0.0 { ps(v) } else { "none".to_string() };
+            let found: Vec<String> = run.arrivals.iter().enumerate().map(|(s, a)| format!("segment {s} {}", a.iter().map(|v| time(*v)).collect::<Vec<_>>().join(", "))).collect();
             notes.push(format!("one run at the bound period, {:.2} ps, arrivals by window from the first launching edge: {}", values.tc * 1e12, found.join("; ")));
         }
         figures.push(run_figure("bound_period_run", "with the first latch borrowing up to its bound", values.tc, bound_expect(prediction, values.tc), single_direct(&run)));
     }
     Checked { path: name.clone(), figures, transients, notes }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::calc::path::Scheme;
+    use crate::verify::paths::LaunchD;
+
+    fn setting() -> Setting {
+        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        let kit = crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").expect("this test reads the kit, set PDK_ROOT");
+        Setting { conditions: crate::kit::read_conditions(&kit.lib).unwrap(), models: kit.models.clone(), section: "tt".into(), constraint_load: 0.0 }
+    }
+
+    fn spice_file() -> std::path::PathBuf {
+        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").unwrap().spice
+    }
+
+    /// mixed_phase2 with figures rounded from the CI library.
+    fn phase2() -> (PathDesc, PathPrediction) {
+        let path = PathDesc::load(Path::new("tests/cases/paths/mixed_phase2.toml")).unwrap();
+        let prediction = PathPrediction {
+            name: "mixed_phase2".into(),
+            arrivals: vec![Arrival { rise: 548e-12, fall: 520e-12 }, Arrival { rise: 874e-12, fall: 757e-12 }],
+            least_period: 918e-12,
+            least_nonoverlap: None,
+            contour_period: None,
+            launch_d: Some(LaunchD { slew: Arrival { rise: 30e-12, fall: 16e-12 }, setup: Arrival { rise: 46e-12, fall: 91e-12 } }),
+            clock_to_q: Vec::new(),
+            bound_period: Some(748e-12),
+        };
+        (path, prediction)
+    }
+
+    #[test]
+    fn each_element_runs_on_its_own_phase() {
+        let section = PathDesc::load(Path::new("tests/cases/paths/mixed_section.toml")).unwrap();
+        assert_eq!(offsets(&section), [0, 2, 3, 4]);
+        assert_eq!(edge_count(&section), EDGES + 2);
+        let (path, prediction) = phase2();
+        assert_eq!(offsets(&path), [0, 1, 2]);
+        assert_eq!(edge_count(&path), EDGES + 1);
+        let ramps = Ramps { rise: 12e-12, fall: 12e-12 };
+        let launch = LaunchRamps { ramps, setup: prediction.launch_d.unwrap().setup };
+        let waves = waves(&path, ramps, Some(&launch), 1.8).unwrap();
+        assert_eq!(waves.iter().map(|w| w.node.as_str()).collect::<Vec<_>>(), ["ckl", "ck1", "ckc", "dl"]);
+        // the latch's clock rises half a period in and falls tn before the next period, both
+        // moved by the skew once; the capturing flip-flop's by twice
+        let (rise, fall) = (waves[1].points[1].0, waves[1].points[2].0);
+        assert_eq!((rise.cycles, rise.tn, rise.sk), (0.5, 0, 1));
+        assert_eq!((fall.cycles, fall.tn, fall.sk), (1.0, -1, 1));
+        assert_eq!(waves[2].points[1].0.sk, 2);
+        // the launching D rises its setup before the second edge of the launching clock
+        let v = Values { tc: 1e-9, tn: 50e-12, sk: 0.0 };
+        let d_rise = 0.5 * (waves[3].points[0].0.eval(&v) + waves[3].points[1].0.eval(&v));
+        assert!((d_rise - (T0 + 1e-9 - 46e-12)).abs() < 1e-18, "{d_rise:e}");
+    }
+
+    #[test]
+    fn the_deck_renders_and_refuses_a_launching_d_that_does_not_fit() {
+        let (path, prediction) = phase2();
+        let (deck, circuit, plan) = deck(&setting(), &spice_file(), Path::new("cells"), &path, &prediction, &SearchLimits::default()).unwrap();
+        spice::check_control(&deck.text).unwrap();
+        assert!(deck.text.starts_with("* path mixed_phase2, mixed, direct runs"));
+        assert!(deck.text.contains("eptick own ") && deck.text.contains("eptick bound ") && deck.text.contains("eptick period "));
+        assert_eq!(circuit.scheme, Scheme::Mixed);
+        assert_eq!(plan.least.map(|v| v.tc), Some(748e-12));
+        let mut without = prediction.clone();
+        without.launch_d = None;
+        let error = format!("{:#}", super::deck(&setting(), &spice_file(), Path::new("cells"), &path, &without, &SearchLimits::default()).unwrap_err());
+        assert!(error.contains("needs the slew and setup of its D"), "{error}");
+        let mut wrong = prediction;
+        wrong.bound_period = Some(-1.0);
+        assert!(super::deck(&setting(), &spice_file(), Path::new("cells"), &path, &wrong, &SearchLimits::default()).is_err());
+    }
+
+    /// A run of mixed_phase2 at 1 ns as the deck echoes it, with one arrival moved.
+    fn echoed(out: u8, a01: f64, q01: f64) -> Result<Vec<Record>> {
+        let mut fields = format!("a01={a01:e} q01={q01}");
+        for (tag, a, q) in [("02", 523e-12, 0.0), ("03", 552e-12, 1.8), ("04", 523e-12, 0.0), ("11", 851e-12, 1.8), ("12", 747e-12, 0.0), ("13", 851e-12, 1.8), ("14", 747e-12, 0.0)] {
+            fields.push_str(&format!(" a{tag}={a:e} q{tag}={q}"));
+        }
+        spice::parse_output(&format!("eptick own tc=1E-09 tn=5E-11 sk=-0 out={out} {fields}\neptick done\n"))
+    }
+
+    #[test]
+    fn a_run_works_only_with_every_arrival_before_its_element_closes() {
+        let (path, _) = phase2();
+        let circuit = circuit(&spice_file(), Path::new("cells"), &path).unwrap();
+        let cells = Path::new("cells");
+        let judged = |records: Result<Vec<Record>>| judge(&path, &circuit, cells, 1.8, &records.unwrap()[0]);
+        let (run, cause) = judged(echoed(1, 552e-12, 1.8)).unwrap();
+        assert!(cause.is_none() && run.arrivals[0][0] == 552e-12);
+        // the phase 2 latch closes at 950 ps: 0.1 ps before works, at it does not
+        assert!(judged(echoed(1, 949.9e-12, 1.8)).unwrap().1.is_none());
+        let (_, cause) = judged(echoed(2, 950e-12, 1.8)).unwrap();
+        assert!(cause.unwrap().contains("segment 0, window 1: D came at 950.00 ps, 0.00 ps before the latch closes at 950.00 ps"));
+        // before its launching edge, or never
+        assert!(judged(echoed(2, -1.0, 1.8)).unwrap().1.unwrap().contains("no D edge came"));
+        // the stored level wrong, or between the rails
+        assert!(judged(echoed(2, 552e-12, 0.0)).unwrap().1.unwrap().contains("held 0.00 V where 1.80 V was launched"));
+        assert!(judged(echoed(3, 552e-12, 0.9)).is_ok());
+        // a run the deck judged otherwise, and a missing or garbled field
+        assert!(judged(echoed(1, 950e-12, 1.8)).is_err());
+        let missing = spice::parse_output("eptick own tc=1E-09 tn=5E-11 sk=-0 out=1 a01=5E-10\neptick done\n").unwrap();
+        assert!(judge(&path, &circuit, cells, 1.8, &missing[0]).is_err());
+        let garbled = echoed(1, 552e-12, 1.8).unwrap()[0].clone();
+        let mut garbled = garbled;
+        garbled.fields.insert("q13".into(), "high".into());
+        assert!(judge(&path, &circuit, cells, 1.8, &garbled).is_err());
+    }
+
+    #[test]
+    fn the_bound_run_is_expected_to_work_where_the_least_period_allows() {
+        let (_, mut prediction) = phase2();
+        // least 918 ps above a bound period of 748 ps: the run must fail
+        assert!(!bound_expect(&prediction, 748e-12));
+        // the other way round it must work, and on the same boundary within a femtosecond
+        prediction.least_period = 700e-12;
+        assert!(bound_expect(&prediction, 748e-12));
+        prediction.least_period = 748e-12 + 0.9e-15;
+        assert!(bound_expect(&prediction, 748e-12));
+        prediction.least_period = 748e-12 + 1.1e-15;
+        assert!(!bound_expect(&prediction, 748e-12));
+    }
 }

@@ -1355,7 +1355,12 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
          the first window of each D edge, the loop's from the last, and a chain's from its run at the predicted least \
          period, which also gives the clock-to-Q of each later flip-flop, from its clock's 50 % point to its Q's output \
          threshold, in the first window of each Q edge. A run at a single period agrees when it works exactly where the \
-         predicted least period is no longer than that period. Each bisection starts from one bracket and stops when it \
+         predicted least period is no longer than that period. A mixed path runs one cycle more for each period its data \
+         take to reach the last element, with each element on a clock of its own phase. It works when, for the data of \
+         every judged window, each segment's arrival comes after its launching element's edge and before its capturing \
+         element closes (a latch) or samples (a flip-flop), and each capturing output, sampled just before its clock's \
+         next rising edge, holds the launched level. Its arrivals come from its own period, in the first window of each \
+         D edge, from the first element's edge. Each bisection starts from one bracket and stops when it \
          is narrower than {:.2} ps or after {} midpoints; a bracket whose ends agree, or that is still wider after the last \
          step, gives no figure.\n",
         WINDOWS.start(),
