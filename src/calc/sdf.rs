@@ -365,7 +365,7 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     let (kind, kind_name) = match path.scheme {
         Scheme::FlipFlops => ("ff", "flip-flop"),
         Scheme::TwoPhase | Scheme::Pulsed => ("latch", "latch"),
-        Scheme::Mixed => bail!("{}: the netlist of a mixed path is not written", context()),
+        Scheme::Mixed => ("", "flip-flop or latch"),
     };
 
     // sequencing elements
@@ -378,10 +378,16 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
         let clock = match (path.scheme, i) {
             (Scheme::TwoPhase, 0) => "phi1",
             (Scheme::TwoPhase, _) => "phi2",
+            (Scheme::Mixed, i) if path.elements()[i].phase == Some(2) => "phi2",
+            (Scheme::Mixed, _) => "phi1",
             _ => "clk",
         };
         let pins = cell_pins(library, cell).with_context(context)?;
-        if pins.sequential != Some(kind) {
+        let fits = match path.scheme {
+            Scheme::Mixed => matches!(pins.sequential, Some("ff" | "latch")),
+            _ => pins.sequential == Some(kind),
+        };
+        if !fits {
             bail!("{}: {name} cell {cell} is not a {kind_name}, as a {} path needs", context(), path.scheme.name());
         }
         let [clock_pin] = pins.clocks.as_slice() else {
@@ -457,7 +463,7 @@ pub fn write_verilog(path: &PathDesc, library: &Group) -> Result<String> {
     let inputs: Vec<&str> = match path.scheme {
         Scheme::TwoPhase => vec!["phi1", "phi2"],
         Scheme::FlipFlops | Scheme::Pulsed => vec!["clk", "d"],
-        Scheme::Mixed => unreachable!("refused above"),
+        Scheme::Mixed => vec!["phi1", "phi2", "d"],
     };
     let mut out = String::new();
     writeln!(out, "// path {} ({}), written by eptick", path.name, path.scheme.name()).unwrap();
@@ -539,7 +545,7 @@ pub fn write_sdc(path: &PathDesc, scale: &TimeScale) -> Result<String> {
         (Scheme::Pulsed, _, Some(width)) => {
             writeln!(out, "create_clock -name clk -period {} -waveform {{0 {}}} [get_ports clk]", time(period), time(width)).unwrap();
         }
-        (Scheme::TwoPhase, Some(nonoverlap), _) => {
+        (Scheme::TwoPhase | Scheme::Mixed, Some(nonoverlap), _) => {
             let half = period / 2.0;
             writeln!(out, "create_clock -name phi1 -period {} -waveform {{0 {}}} [get_ports phi1]", time(period), time(half - nonoverlap)).unwrap();
             writeln!(out, "create_clock -name phi2 -period {} -waveform {{{} {}}} [get_ports phi2]", time(period), time(half), time(period - nonoverlap)).unwrap();

@@ -6,7 +6,7 @@ use super::library::{Library, PushoutSource};
 use super::path::{PathDesc, Scheme};
 use super::sdf::{instance_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
 use super::search::{time_path, PathTiming, PickOutcome, SlewSource};
-use super::walk::{Kind, Mixed, LATCH_SHARE};
+use super::walk::{opened_alike, Kind, Mixed, LATCH_SHARE};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -71,13 +71,15 @@ impl PathTiming {
                 rise: (segment.tccq, timing.launch.delay.rise + charge.rise),
                 fall: (segment.tccq, timing.launch.delay.fall + charge.fall),
             }];
+            // a latch that passes D on is charged tpdq + c in a mixed path
+            let share = if path.scheme == Scheme::Mixed { 1.0 + LATCH_SHARE } else { 1.0 };
             if let Some(dq) = segment.data_to_q {
                 iopaths.push(IoPath {
                     input: timing.launch.data_pin.clone(),
                     input_edge: None,
                     output: timing.launch.output.clone(),
-                    rise: (dq.min(), dq.rise),
-                    fall: (dq.min(), dq.fall),
+                    rise: (dq.min(), share * dq.rise),
+                    fall: (dq.min(), share * dq.fall),
                 });
             }
             instance_entry(&mut instances, &names[k].launch, &timing.launch.cell).iopaths.extend(iopaths);
@@ -98,7 +100,11 @@ impl PathTiming {
             }
 
             let (setup, hold) = self.chosen_pair(k);
-            let clock_edge = if path.scheme == Scheme::FlipFlops { SdfEdge::Posedge } else { SdfEdge::Negedge };
+            let capture_flop = match &self.mixed {
+                Some(mixed) => mixed.elements[k + 1].kind == Kind::FlipFlop,
+                None => path.scheme == Scheme::FlipFlops,
+            };
+            let clock_edge = if capture_flop { SdfEdge::Posedge } else { SdfEdge::Negedge };
             let capture = instance_entry(&mut instances, &names[k].capture, &timing.capture_cell);
             for (kind, values) in [(CheckKind::Setup, setup), (CheckKind::Hold, hold)] {
                 for rising in [true, false] {
@@ -490,6 +496,12 @@ fn write_mixed_walk(out: &mut String, timed: &PathTiming, mixed: &Mixed) {
         ps(mixed.plain_period),
         ps(timed.least_period - mixed.plain_period)
     );
+    if !opened_alike(&mixed.elements) {
+        let _ = writeln!(
+            out,
+            "A latch on this path is on the same phase as the element before it. OpenSTA would open it on that element's own edge, where the walk takes its next opening a period later, and a multicycle setup on that segment would move every later latch of the path as well, so no SDF is written for this path."
+        );
+    }
     match mixed.bound_period {
         Some(period) => {
             let _ = writeln!(out, "The first capturing latch borrows exactly up to its bound at a period of {} ps.", ps(period));
@@ -519,7 +531,8 @@ pub fn report(library: &Library, results: &[Timed]) -> String {
          least period, tpcq + c, with c its pushout from {} at the clock slew and its own D slew. Latch launches \
          are not charged. In a chain of flip-flop segments each capturing flip-flop launches the next segment, \
          charged at the D slews of the segment before, each segment's rows are worked on their own, and the worst \
-         row is the path's.\n",
+         row is the path's. A mixed path of flip-flops and two-phase latches is walked element by element from the \
+         first element's edge, and there a latch that passes its D on is charged tpdq + c.\n",
         library.source,
         library.contour_source.as_deref().unwrap_or("nowhere"),
         match &library.pushout_source {
@@ -672,12 +685,14 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
     let scale = super::sdf::TimeScale::from_liberty(unit)?;
     for (path, timed) in results {
         let Ok(timing) = timed else { continue };
-        // a mixed path's netlist and SDF are not written yet, and its report says so
-        if path.scheme == Scheme::Mixed {
+        if timing.mixed.as_ref().is_some_and(|m| !super::walk::opened_alike(&m.elements)) {
             continue;
         }
         let design = timing.sdf_design(scale.clone());
-        let arrival = timing.segments[timing.endpoint_segment()].charged_arrival().max();
+        let arrival = match &timing.mixed {
+            Some(m) => super::walk::sta_arrival(&m.clocking, &m.elements, &m.visits).max(),
+            None => timing.segments[timing.endpoint_segment()].charged_arrival().max(),
+        };
         let write = |ext: &str, text: String| -> Result<()> {
             let file = folder.join(format!("{}.{ext}", path.name));
             std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
@@ -1142,6 +1157,33 @@ capture = { cell = "dff", phase = 1 }
         fast.period -= 0.1 * PS;
         let failing = time_path(&library, &fast);
         assert!(failing.as_ref().map_or(true, |t| !t.passes()));
+    }
+
+    #[test]
+    fn a_mixed_path_gets_an_sdf_only_where_opensta_opens_its_latches_as_the_walk_does() {
+        let folder = std::env::temp_dir().join(format!("eptick-mixed-sdf-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let lib = folder.join("demo.lib");
+        std::fs::write(&lib, LIBRARY).unwrap();
+        let library = library();
+        let path = PathDesc::parse(MIXED, "test").unwrap();
+        let timed = time_path(&library, &path).unwrap();
+        let mixed = timed.mixed.clone().unwrap();
+        let expected = crate::calc::walk::sta_arrival(&mixed.clocking, &mixed.elements, &mixed.visits).max();
+        // the same path with its latch on phase 1, as the flip-flop before it
+        let text = MIXED.replace("cell = \"dlat\", phase = 2", "cell = \"dlat\", phase = 1").replace("cell = \"dlat\", wire = 1.0e-15, phase = 2", "cell = \"dlat\", wire = 1.0e-15, phase = 1").replace("name = \"mixed\"", "name = \"same\"");
+        let same = PathDesc::parse(&text, "test").unwrap();
+        let timed_same = time_path(&library, &same).unwrap();
+        assert!(report(&library, &[(same.clone(), Ok(timed_same.clone()))]).contains("no SDF is written for this path"));
+        write_sdf_files(&folder, &lib, &[(path, Ok(timed)), (same, Ok(timed_same))]).unwrap();
+        let read = |name: &str| std::fs::read_to_string(folder.join("sdf").join(name));
+        let (verilog, sdc, arrival) = (read("mixed.v").unwrap(), read("mixed.sdc").unwrap(), read("mixed.arrival").unwrap());
+        let none = read("same.sdf").is_err();
+        std::fs::remove_dir_all(&folder).ok();
+        assert!(verilog.contains("module mixed (phi1, phi2, d, q);") && verilog.contains("dlat flop2 (") && verilog.contains("(phi2)"), "{verilog}");
+        assert!(sdc.contains("-name phi1") && sdc.contains("-name phi2"), "{sdc}");
+        assert!((arrival.trim().parse::<f64>().unwrap() * 1e-9 - expected).abs() < 1e-6 * 1e-9, "{arrival} {expected:e}");
+        assert!(none);
     }
 
     #[test]

@@ -1,6 +1,6 @@
 //! The walk of a mixed path, element by element, on the two-phase clock. Each element takes
 //! the first opening (latch) or rising (flip-flop) edge of its own phase strictly after the
-//! edge of the element that launches into it, as OpenSTA relates a single-cycle path. A
+//! edge of the element that launches into it. A
 //! flip-flop sends on at its edge plus tpcq + c, and a latch at the later of its opening edge
 //! plus its clock-to-Q and its D arrival plus its D-to-Q, so data that come while it is open
 //! borrow time from the next segment. The same walk without any charge gives the earliest
@@ -253,6 +253,26 @@ pub fn bound_period(clocking: &Clocking, elements: &[Element], hops: &[Hop], sha
         tc > floor && !matches!(walk(&at, elements, hops, share), Err(past) if past.element == first)
     })?;
     Ok(Some(period))
+}
+
+/// The latest arrival at the last element's D by D's edge as OpenSTA reckons it. OpenSTA
+/// starts every path afresh at the element that launches into that D, even a latch that
+/// passes D on, and counts from that element's edge in the first period, which is half a
+/// period in for phase 2.
+pub fn sta_arrival(clocking: &Clocking, elements: &[Element], visits: &[Visit]) -> Edges {
+    let last = visits.len() - 1;
+    let late = visits[last].late.expect("the last element captures");
+    let half = |phase: u8| if phase == 2 { clocking.period / 2.0 } else { 0.0 };
+    let shift = visits[last - 1].edge + half(elements[0].phase) - half(elements[last - 1].phase);
+    Edges::new(late.rise - shift, late.fall - shift)
+}
+
+/// Whether OpenSTA opens every latch of the path on the edge the walk takes. OpenSTA checks
+/// a latch against the window whose closing edge first follows the launching edge, so a
+/// latch on the same phase as the element before it (a flip-flop is on phase 1) would be
+/// opened by that element's own edge, a period before the walk's.
+pub fn opened_alike(elements: &[Element]) -> bool {
+    elements.windows(2).all(|pair| !(pair[1].kind == Kind::Latch && pair[1].phase == pair[0].phase))
 }
 
 /// The mixed path's own figures, beside the segments' and rows' of PathTiming.
@@ -554,6 +574,24 @@ mod tests {
         // (D at 1350 ps, so Q at 1550 ps earliest and 1570 ps latest)
         let through = walk(&clock, &elements, &[hop(1250.0), hop(30.0)], LATCH_SHARE).unwrap();
         assert!(near(through[2].early.unwrap().rise, 1580.0 * PS) && near(through[2].late.unwrap().rise, 1600.0 * PS), "{:?}", through[2]);
+    }
+
+    #[test]
+    fn opensta_counts_each_arrival_from_the_element_before_in_the_first_period() {
+        // the reviewed path: D reaches the flip-flop at 2400 ps from the latch, which opened at
+        // 1000 ps on phase 2, half a period into OpenSTA's first period as well
+        let (clock, elements, hops) = review();
+        let visits = walk(&clock, &elements, &hops, LATCH_SHARE).unwrap();
+        assert!(near(sta_arrival(&clock, &elements, &visits).rise, 2400.0 * PS));
+        // from a phase 1 latch opened a period after the first edge, a period less: the latch
+        // opens at 2000 with D there since 1300, and D reaches the flip-flop at 2400
+        let section = vec![flop(300.0, 100.0, 0.0), latch(1, 300.0, 300.0, 100.0, 0.0), flop(300.0, 100.0, 0.0)];
+        let visits = walk(&clock, &section, &[hop(1000.0), hop(100.0)], LATCH_SHARE).unwrap();
+        assert!(near(visits[2].late.unwrap().rise, 2400.0 * PS), "{:?}", visits[2].late);
+        assert!(near(sta_arrival(&clock, &section, &visits).rise, 400.0 * PS));
+        // OpenSTA opens that phase 1 latch on the flip-flop's edge, and the phase 2 one as the walk
+        assert!(!opened_alike(&section) && opened_alike(&elements));
+        assert!(!opened_alike(&[latch(2, 1.0, 1.0, 1.0, 0.0), latch(2, 1.0, 1.0, 1.0, 0.0)]) && opened_alike(&[latch(2, 1.0, 1.0, 1.0, 0.0), flop(1.0, 1.0, 0.0)]));
     }
 
     #[test]
