@@ -1,10 +1,9 @@
 //! The walk of a mixed path, element by element, on the two-phase clock. Each element takes
 //! the first opening (latch) or rising (flip-flop) edge of its own phase strictly after the
-//! edge of the element that launches into it. A
-//! flip-flop sends on at its edge plus tpcq + c, and a latch at the later of its opening edge
-//! plus its clock-to-Q and its D arrival plus its D-to-Q, so data that come while it is open
-//! borrow time from the next segment. The same walk without any charge gives the earliest
-//! arrivals, which each element checks against its hold one period back.
+//! edge of the element that launches into it. A flip-flop sends on at its edge plus tpcq + c,
+//! and a latch at the later of its opening edge plus its clock-to-Q and its D arrival plus
+//! tpdq + c, so data that come while it is open borrow time from the next segment. The same
+//! walk without any charge gives the earliest arrivals, for each element's hold.
 
 use super::dcalc::{sequencer, time_segment, Edges, SegmentTiming, Sequencer};
 use super::library::Library;
