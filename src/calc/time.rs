@@ -1200,7 +1200,7 @@ capture = { cell = "dff", phase = 1 }
         let mut short = PathDesc::parse(MIXED, "test").unwrap();
         short.period = 0.3e-9;
         let error = format!("{:#}", time_path(&library, &short).unwrap_err());
-        assert!(error.contains("element 1 (dlat, phase 2): element 1: D") && error.contains("past its borrow bound"), "{error}");
+        assert!(error.contains("element 1 (dlat, phase 2): D rise arrives") && error.contains("past its borrow bound"), "{error}");
         // a clock slew outside the clock-to-Q table
         let mut slow = PathDesc::parse(MIXED, "test").unwrap();
         slow.clock_slew = 5.0 * PS;

@@ -102,8 +102,7 @@ impl std::fmt::Display for PastBound {
     fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
         write!(
             f,
-            "element {}: D {} arrives {:.2} ps after the latch opens, past its borrow bound of {:.2} ps",
-            self.element,
+            "D {} arrives {:.2} ps after the latch opens, past its borrow bound of {:.2} ps",
             if self.rising { "rise" } else { "fall" },
             self.arrival * 1e12,
             self.bound * 1e12
@@ -497,7 +496,7 @@ mod tests {
         let past = walk(&clock, &elements, &[hop(1500.1)], LATCH_SHARE).unwrap_err();
         assert_eq!((past.element, past.rising), (1, true));
         assert!(near(past.arrival, 800.1 * PS) && near(past.bound, 800.0 * PS));
-        assert_eq!(past.to_string(), "element 1: D rise arrives 800.10 ps after the latch opens, past its borrow bound of 800.00 ps");
+        assert_eq!(past.to_string(), "D rise arrives 800.10 ps after the latch opens, past its borrow bound of 800.00 ps");
         // skew narrows the bound: 20 ps of it puts the first case 19.9 ps past
         let skewed = Clocking { skew: 20.0 * PS, ..clock };
         assert!(near(walk(&skewed, &elements, &[hop(1499.9)], LATCH_SHARE).unwrap_err().bound, 780.0 * PS));
