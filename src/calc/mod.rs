@@ -9,3 +9,4 @@ pub mod sdf;
 pub mod side;
 pub mod search;
 pub mod time;
+pub mod walk;

@@ -103,7 +103,7 @@ mod tests {
     #[test]
     fn the_main_and_side_segments_tie_each_other_at_the_steering_level() {
         let library = parse_library(LIBRARY, "demo.lib").unwrap();
-        let flop = |wire: f64| Element { cell: "dff".into(), wire, d_slew: None };
+        let flop = |wire: f64| Element { cell: "dff".into(), wire, d_slew: None, phase: None };
         let segment = Segment {
             launch: flop(1e-15),
             stages: vec![stage("inv", "A"), stage("nand", "A")],

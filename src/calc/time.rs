@@ -6,6 +6,7 @@ use super::library::{Library, PushoutSource};
 use super::path::{PathDesc, Scheme};
 use super::sdf::{instance_names, side_names, CheckKind, Edge as SdfEdge, IoPath, SdfDesign, SdfInstance, TimeScale, TimingCheck};
 use super::search::{time_path, PathTiming, PickOutcome, SegmentResult, SlewSource};
+use super::walk::{opened_alike, Kind, Mixed, LATCH_SHARE};
 use anyhow::{bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
@@ -70,13 +71,15 @@ impl PathTiming {
                 rise: (segment.tccq, timing.launch.delay.rise + charge.rise),
                 fall: (segment.tccq, timing.launch.delay.fall + charge.fall),
             }];
+            // a latch that passes D on is charged tpdq + c in a mixed path
+            let share = if path.scheme == Scheme::Mixed { 1.0 + LATCH_SHARE } else { 1.0 };
             if let Some(dq) = segment.data_to_q {
                 iopaths.push(IoPath {
                     input: timing.launch.data_pin.clone(),
                     input_edge: None,
                     output: timing.launch.output.clone(),
-                    rise: (dq.min(), dq.rise),
-                    fall: (dq.min(), dq.fall),
+                    rise: (dq.min(), share * dq.rise),
+                    fall: (dq.min(), share * dq.fall),
                 });
             }
             instance_entry(&mut instances, &names[k].launch, &timing.launch.cell).iopaths.extend(iopaths);
@@ -120,7 +123,11 @@ impl PathTiming {
             }
 
             let (setup, hold) = self.chosen_pair(k);
-            let clock_edge = if path.scheme == Scheme::FlipFlops { SdfEdge::Posedge } else { SdfEdge::Negedge };
+            let capture_flop = match &self.mixed {
+                Some(mixed) => mixed.elements[k + 1].kind == Kind::FlipFlop,
+                None => path.scheme == Scheme::FlipFlops,
+            };
+            let clock_edge = if capture_flop { SdfEdge::Posedge } else { SdfEdge::Negedge };
             let capture = instance_entry(&mut instances, &names[k].capture, &timing.capture_cell);
             for (kind, values) in [(CheckKind::Setup, setup), (CheckKind::Hold, hold)] {
                 for rising in [true, false] {
@@ -191,7 +198,7 @@ fn edge_name(rising: bool) -> &'static str {
 }
 
 /// The stage table and the figures of one segment or side launch.
-fn write_segment(out: &mut String, heading: &str, segment: &SegmentResult) {
+fn write_segment(out: &mut String, heading: &str, segment: &SegmentResult, mixed: bool) {
     let timing = &segment.timing;
     let _ = writeln!(out, "\n### {heading}\n");
     let _ = writeln!(out, "| stage | cell and arc | input slew ps | load fF | delay ps | output slew ps |\n|---|---|---|---|---|---|");
@@ -241,8 +248,12 @@ fn write_segment(out: &mut String, heading: &str, segment: &SegmentResult) {
     }
     let _ = writeln!(out, "| stage delays by D's edge: tpd and tcd | {} | {} and {} |", pair(timing.stage_delay, 1e12), ps(segment.tpd), ps(segment.tcd));
     let _ = writeln!(out, "| D slew | {} | |", pair(timing.data_slew, 1e12));
-    let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
-    if segment.charge.is_some() {
+    if mixed {
+        let _ = writeln!(out, "| latest arrival at D from the first element's edge, every launch charged | {} | |", pair(segment.charged_arrival(), 1e12));
+    } else {
+        let _ = writeln!(out, "| arrival at D from the launching clock edge | {} | |", pair(segment.arrival, 1e12));
+    }
+    if segment.charge.is_some() && !mixed {
         let _ = writeln!(out, "| arrival at D with the launch charged c, as in the SDF | {} | |", pair(segment.charged_arrival(), 1e12));
     }
     let _ = writeln!(out, "| clock-to-Q of the chain ending in each D edge | {} | |", pair(timing.launch_delay, 1e12));
@@ -267,11 +278,11 @@ fn write_path(out: &mut String, timed: &PathTiming) {
 
     for (k, segment) in timed.segments.iter().enumerate() {
         let timing = &segment.timing;
-        write_segment(out, &format!("Segment {k}: {} to {}", short(&timing.launch.cell), short(&timing.capture_cell)), segment);
+        write_segment(out, &format!("Segment {k}: {} to {}", short(&timing.launch.cell), short(&timing.capture_cell)), segment, path.scheme == Scheme::Mixed);
         for (j, side) in segment.sides.iter().enumerate() {
             let description = &path.segments[k].side[j];
             let heading = format!("Side launch {j}: {} to pin {} of stage {}, then to {}", short(&side.timing.launch.cell), description.pin, description.stage, short(&side.timing.capture_cell));
-            write_segment(out, &heading, side);
+            write_segment(out, &heading, side, false);
         }
     }
 
@@ -318,6 +329,11 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             );
             let _ = writeln!(out, "| min-delay | tcd >= thold - tccq + tpw + tskew | {} |", edges(segment.hold_slack));
         }
+        Scheme::Mixed => {
+            if let Some(mixed) = &timed.mixed {
+                write_mixed_rows(out, timed, mixed);
+            }
+        }
     }
     for row in &timed.pulse_rows {
         let (phase, table) = if row.high { ("high", "rise_constraint") } else { ("low", "fall_constraint") };
@@ -338,7 +354,7 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             ps(row.slack)
         );
     }
-    for (k, segment) in timed.segments.iter().enumerate() {
+    for (k, segment) in timed.segments.iter().enumerate().filter(|_| path.scheme != Scheme::Mixed) {
         if let [rise, fall] = segment.borrows[..] {
             let _ = writeln!(
                 out,
@@ -407,6 +423,9 @@ fn write_path(out: &mut String, timed: &PathTiming) {
             }
         }
     }
+    if let Some(mixed) = &timed.mixed {
+        write_mixed_walk(out, timed, mixed);
+    }
     if let Some(pipeline) = timed.pipeline_period {
         let _ = writeln!(
             out,
@@ -459,6 +478,103 @@ fn write_path(out: &mut String, timed: &PathTiming) {
     }
 }
 
+fn element_name(path: &PathDesc, i: usize) -> String {
+    let element = path.elements()[i];
+    format!("element {i} ({}, phase {})", short(&element.cell), element.phase.unwrap_or(0))
+}
+
+/// The rows of a mixed path, one for each element's max-delay figure and its hold.
+fn write_mixed_rows(out: &mut String, timed: &PathTiming, mixed: &Mixed) {
+    let path = &timed.path;
+    let edges = |values: Edges| format!("{} | {}", ps(values.rise), ps(values.fall));
+    for (i, visit) in mixed.visits.iter().enumerate().skip(1) {
+        let name = element_name(path, i);
+        if let Some(slack) = visit.setup_slack {
+            let _ = writeln!(out, "| setup, {name} | arrival <= edge - (tsetup + tskew), no borrowing | {} |", edges(slack));
+        }
+        if let Some([rise, fall]) = visit.borrows {
+            let _ = writeln!(
+                out,
+                "| borrow, {name} | arrival from the opening edge <= Tc/2 - (tsetup + tnonoverlap + tskew), D rise {} <= {} ps, D fall {} <= {} ps | {} | {} |",
+                ps(rise.arrival),
+                ps(rise.bound),
+                ps(fall.arrival),
+                ps(fall.bound),
+                ps(rise.slack),
+                ps(fall.slack)
+            );
+        }
+    }
+    for (i, visit) in mixed.visits.iter().enumerate().skip(1) {
+        let name = element_name(path, i);
+        let back = if mixed.elements[i].kind == Kind::Latch { "the closing edge one period back" } else { "the rising edge one period back" };
+        if let Some(slack) = visit.hold_slack {
+            let _ = writeln!(out, "| min-delay, {name} | earliest arrival >= {back} + thold + tskew | {} |", edges(slack));
+        }
+    }
+}
+
+/// The walk of a mixed path element by element, its least periods and the charge on each
+/// pass through a latch.
+fn write_mixed_walk(out: &mut String, timed: &PathTiming, mixed: &Mixed) {
+    let path = &timed.path;
+    let _ = writeln!(
+        out,
+        "\n### Walk\n\nTimes are from the first element's edge. Each element captures on the first opening (latch) or rising \
+         (flip-flop) edge of its phase after the edge of the element before it. The charged pushout is what each Q edge's \
+         latest departure carries beyond tcq0 or tpdq.\n"
+    );
+    let _ = writeln!(
+        out,
+        "| element | edge ps | closes ps | latest arrival D rise / fall ps | earliest arrival D rise / fall ps | borrow D rise / fall ps | charged pushout Q rise / fall ps | departure Q rise / fall ps | max-delay slack ps | min-delay slack ps |\n|---|---|---|---|---|---|---|---|---|---|"
+    );
+    let last = mixed.visits.len() - 1;
+    for (i, visit) in mixed.visits.iter().enumerate() {
+        let kind = mixed.elements[i].kind;
+        let (charged, depart) = if i == last { (String::new(), String::new()) } else { (pair(visit.charged, 1e12), pair(visit.depart, 1e12)) };
+        let slack = match (visit.setup_slack, visit.borrows) {
+            (Some(setup), _) => ps(setup.min()),
+            (None, Some([rise, fall])) => ps(rise.slack.min(fall.slack)),
+            _ => String::new(),
+        };
+        let _ = writeln!(
+            out,
+            "| {} {} | {} | {} | {} | {} | {} | {charged} | {depart} | {slack} | {} |",
+            element_name(path, i),
+            kind.name(),
+            ps(visit.edge),
+            visit.close.map_or(String::new(), ps),
+            visit.late.map_or(String::new(), |e| pair(e, 1e12)),
+            visit.early.map_or(String::new(), |e| pair(e, 1e12)),
+            visit.borrows.map_or(String::new(), |[rise, fall]| format!("{} / {}", ps(rise.taken), ps(fall.taken))),
+            visit.hold_slack.map_or(String::new(), |h| ps(h.min()))
+        );
+    }
+    let _ = writeln!(
+        out,
+        "\nThe plateau's end, the latest D arrival at which a latch's D-to-Q is still within 2 ps of tpdq, is not measured, so every \
+         pass through a latch's D is charged tpdq + c, with c {:.0} % of tpdq. That is an upper bound. With tpdq alone the least \
+         period would be {} ps, so the bound costs {} ps of it.",
+        LATCH_SHARE * 100.0,
+        ps(mixed.plain_period),
+        ps(timed.least_period - mixed.plain_period)
+    );
+    if !opened_alike(&mixed.elements) {
+        let _ = writeln!(
+            out,
+            "A latch on this path is on the same phase as the element before it. OpenSTA would open it on that element's own edge, where the walk takes its next opening a period later, and a multicycle setup on that segment would move every later latch of the path as well, so no SDF is written for this path."
+        );
+    }
+    match mixed.bound_period {
+        Some(period) => {
+            let _ = writeln!(out, "The first capturing latch borrows exactly up to its bound at a period of {} ps.", ps(period));
+        }
+        None => {
+            let _ = writeln!(out, "No latch captures on this path, so none borrows.");
+        }
+    }
+}
+
 /// A path with its timing, or the reason it could not be timed.
 pub type Timed = (PathDesc, Result<PathTiming>);
 
@@ -478,7 +594,8 @@ pub fn report(library: &Library, results: &[Timed]) -> String {
          least period, tpcq + c, with c its pushout from {} at the clock slew and its own D slew. Latch launches \
          are not charged. In a chain of flip-flop segments each capturing flip-flop launches the next segment, \
          charged at the D slews of the segment before, each segment's rows are worked on their own, and the worst \
-         row is the path's.\n",
+         row is the path's. A mixed path of flip-flops and two-phase latches is walked element by element from the \
+         first element's edge, and there a latch that passes its D on is charged tpdq + c.\n",
         library.source,
         library.contour_source.as_deref().unwrap_or("nowhere"),
         match &library.pushout_source {
@@ -547,6 +664,12 @@ pub fn summary_line(path: &PathDesc, result: &Result<PathTiming>) -> String {
             }
             if let PickOutcome::Picked(pick) = &timed.pick {
                 let _ = write!(line, ", contour setup slack {} ps (period {} ps)", ps(pick.setup_slack), ps(pick.period));
+            }
+            if let Some(mixed) = &timed.mixed {
+                let _ = write!(line, " (tpdq + c on every pass through a latch adds {} ps to it)", ps(timed.least_period - mixed.plain_period));
+                if let Some(period) = mixed.bound_period {
+                    let _ = write!(line, ", first latch at its bound at {} ps", ps(period));
+                }
             }
             line.push_str(if timed.passes() { ", every row met" } else { ", rows violated" });
             line
@@ -625,9 +748,17 @@ pub fn write_sdf_files(build: &Path, lib: &Path, results: &[Timed]) -> Result<()
     let scale = super::sdf::TimeScale::from_liberty(unit)?;
     for (path, timed) in results {
         let Ok(timing) = timed else { continue };
+        if timing.mixed.as_ref().is_some_and(|m| !super::walk::opened_alike(&m.elements)) {
+            continue;
+        }
         let design = timing.sdf_design(scale.clone());
-        let end = &timing.segments[timing.endpoint_segment()];
-        let arrival = std::iter::once(end).chain(&end.sides).map(|s| s.charged_arrival().max()).fold(f64::NEG_INFINITY, f64::max);
+        let arrival = match &timing.mixed {
+            Some(m) => super::walk::sta_arrival(&m.clocking, &m.elements, &m.visits).max(),
+            None => {
+                let end = &timing.segments[timing.endpoint_segment()];
+                std::iter::once(end).chain(&end.sides).map(|s| s.charged_arrival().max()).fold(f64::NEG_INFINITY, f64::max)
+            }
+        };
         let write = |ext: &str, text: String| -> Result<()> {
             let file = folder.join(format!("{}.{ext}", path.name));
             std::fs::write(&file, text).with_context(|| format!("cannot write {}", file.display()))
@@ -1209,6 +1340,113 @@ capture = { cell = "dlat" }
         assert!((pipeline - whole(true).max(whole(false))).abs() < 1e-3 * PS, "{pipeline:e}");
     }
 
+    const MIXED: &str = r#"
+name = "mixed"
+scheme = "mixed"
+period = 2.0e-9
+skew = 1.0e-11
+clock_slew = 1.0e-11
+nonoverlap = 5.0e-11
+[[segments]]
+launch = { cell = "dff", wire = 1.0e-15, phase = 1 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dlat", phase = 2 }
+[[segments]]
+launch = { cell = "dlat", wire = 1.0e-15, phase = 2 }
+stages = [{ cell = "inv", pin = "A", wire = 1.0e-15 }]
+capture = { cell = "dff", phase = 1 }
+"#;
+
+    #[test]
+    fn a_mixed_path_end_to_end() {
+        let library = library();
+        let path = PathDesc::parse(MIXED, "test").unwrap();
+        let timed = time_path(&library, &path).unwrap();
+        let mixed = timed.mixed.as_ref().unwrap();
+        assert_eq!(mixed.visits.len(), 3);
+        // the latch opens half a period after the flip-flop's edge and the flip-flop a period
+        assert!(near(mixed.visits[1].edge, 1000.0 * PS) && near(mixed.visits[2].edge, 2000.0 * PS));
+        // each segment's charged arrival is the walk's latest arrival, from the first edge
+        for (k, segment) in timed.segments.iter().enumerate() {
+            let late = mixed.visits[k + 1].late.unwrap();
+            let charged = segment.charged_arrival();
+            assert!(near(charged.rise, late.rise) && near(charged.fall, late.fall), "{k}: {charged:?} {late:?}");
+        }
+        // the first segment carries the launching flip-flop's c on the Q edge behind each D edge
+        let first = &timed.segments[0];
+        let c = first.charge.unwrap().pushout;
+        assert!(near(mixed.visits[1].late.unwrap().fall - first.timing.arrival().fall, c.rise));
+        assert!(timed.passes() && timed.least_period < path.period && timed.least_period >= mixed.plain_period);
+        assert_eq!(timed.endpoint_segment(), 1);
+
+        // the report gives every element with its arrival, borrow, charge and slack
+        let text = report(&library, &[(path.clone(), Ok(timed.clone()))]);
+        for says in ["### Walk", "element 1 (dlat, phase 2) latch", "borrow, element 1 (dlat, phase 2)", "setup, element 2 (dff, phase 1)", "min-delay, element 2", "is not measured, so every pass", "borrows exactly up to its bound"] {
+            assert!(text.contains(says), "{says:?} not in the report");
+        }
+
+        // at the least period some row is used up, and 0.1 ps less fails one
+        let mut fast = path.clone();
+        fast.period = timed.least_period;
+        assert!(time_path(&library, &fast).unwrap().passes());
+        fast.period -= 0.1 * PS;
+        let failing = time_path(&library, &fast);
+        assert!(failing.as_ref().map_or(true, |t| !t.passes()));
+    }
+
+    #[test]
+    fn a_mixed_path_gets_an_sdf_only_where_opensta_opens_its_latches_as_the_walk_does() {
+        let folder = std::env::temp_dir().join(format!("eptick-mixed-sdf-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let lib = folder.join("demo.lib");
+        std::fs::write(&lib, LIBRARY).unwrap();
+        let library = library();
+        let path = PathDesc::parse(MIXED, "test").unwrap();
+        let timed = time_path(&library, &path).unwrap();
+        let mixed = timed.mixed.clone().unwrap();
+        let expected = crate::calc::walk::sta_arrival(&mixed.clocking, &mixed.elements, &mixed.visits).max();
+        // the same path with its latch on phase 1, as the flip-flop before it
+        let text = MIXED.replace("cell = \"dlat\", phase = 2", "cell = \"dlat\", phase = 1").replace("cell = \"dlat\", wire = 1.0e-15, phase = 2", "cell = \"dlat\", wire = 1.0e-15, phase = 1").replace("name = \"mixed\"", "name = \"same\"");
+        let same = PathDesc::parse(&text, "test").unwrap();
+        let timed_same = time_path(&library, &same).unwrap();
+        assert!(report(&library, &[(same.clone(), Ok(timed_same.clone()))]).contains("no SDF is written for this path"));
+        write_sdf_files(&folder, &lib, &[(path, Ok(timed)), (same, Ok(timed_same))]).unwrap();
+        let read = |name: &str| std::fs::read_to_string(folder.join("sdf").join(name));
+        let (verilog, sdc, arrival) = (read("mixed.v").unwrap(), read("mixed.sdc").unwrap(), read("mixed.arrival").unwrap());
+        let none = read("same.sdf").is_err();
+        std::fs::remove_dir_all(&folder).ok();
+        assert!(verilog.contains("module mixed (phi1, phi2, d, q);") && verilog.contains("dlat flop2 (") && verilog.contains("(phi2)"), "{verilog}");
+        assert!(sdc.contains("-name phi1") && sdc.contains("-name phi2"), "{sdc}");
+        assert!((arrival.trim().parse::<f64>().unwrap() * 1e-9 - expected).abs() < 1e-6 * 1e-9, "{arrival} {expected:e}");
+        assert!(none);
+    }
+
+    #[test]
+    fn a_mixed_path_the_walk_cannot_time_fails_with_its_element() {
+        let library = library();
+        let path = PathDesc::parse(&MIXED.replacen("phase = 1 }", "phase = 2 }", 1), "test");
+        // the launching flip-flop on phase 2 (the capture's phase is 2 as well, so the chain joins)
+        let error = format!("{:#}", time_path(&library, &path.unwrap()).unwrap_err());
+        assert!(error.contains("element 0 (dff, phase 2): a flip-flop takes phase 1's rising edge"), "{error}");
+        let first = PathDesc::parse(&MIXED.replacen("cell = \"dff\", wire = 1.0e-15, phase = 1", "cell = \"dlat\", wire = 1.0e-15, phase = 1, d_slew = 3e-11", 1), "test").unwrap();
+        let error = format!("{:#}", time_path(&library, &first).unwrap_err());
+        assert!(error.contains("element 0 (dlat, phase 1)") && error.contains("launches its settled D on its clock"), "{error}");
+        // a latch past its bound at the path's period
+        let mut short = PathDesc::parse(MIXED, "test").unwrap();
+        short.period = 0.3e-9;
+        let error = format!("{:#}", time_path(&library, &short).unwrap_err());
+        assert!(error.contains("element 1 (dlat, phase 2): D rise arrives") && error.contains("past its borrow bound"), "{error}");
+        // a clock slew outside the clock-to-Q table
+        let mut slow = PathDesc::parse(MIXED, "test").unwrap();
+        slow.clock_slew = 5.0 * PS;
+        let error = format!("{:#}", time_path(&library, &slow).unwrap_err());
+        assert!(error.contains("segment 0") && error.contains("not extrapolated"), "{error}");
+        // no pushouts for the launching flip-flop
+        let bare = parse_library(LIBRARY, "demo.lib").unwrap();
+        let error = format!("{:#}", time_path(&bare, &PathDesc::parse(MIXED, "test").unwrap()).unwrap_err());
+        assert!(error.contains("element 0 (dff, phase 1)") && error.contains("no pushouts.csv is read"), "{error}");
+    }
+
     #[test]
     fn the_committed_cases_against_the_committed_library() {
         let committed = Path::new("lib/eptick_tt_025C_1v80.lib");
@@ -1217,11 +1455,11 @@ capture = { cell = "dlat" }
 
         // no contours or pushouts are committed, so the flip-flop paths stop at the charge
         let library = super::super::library::read_library(committed).unwrap();
-        for name in ["ff_chain", "ff_long", "ff_short", "pulsed", "two_phase_loop"] {
+        for name in ["ff_chain", "ff_long", "ff_short", "mixed_phase2", "mixed_section", "pulsed", "two_phase_loop"] {
             let path = PathDesc::load(Path::new(&format!("tests/cases/paths/{name}.toml"))).unwrap();
             match (path.scheme, time_path(&library, &path)) {
-                (Scheme::FlipFlops, Err(error)) => assert!(format!("{error:#}").contains("no pushouts.csv is read"), "{error:#}"),
-                (Scheme::FlipFlops, Ok(_)) => panic!("{name} was timed with no contours"),
+                (Scheme::FlipFlops | Scheme::Mixed, Err(error)) => assert!(format!("{error:#}").contains("no pushouts.csv is read"), "{error:#}"),
+                (Scheme::FlipFlops | Scheme::Mixed, Ok(_)) => panic!("{name} was timed with no pushouts"),
                 (_, result) => assert!(result.is_ok(), "{name}: {:#}", result.unwrap_err()),
             }
         }

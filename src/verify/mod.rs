@@ -5,6 +5,7 @@
 pub mod clock_to_q;
 pub mod contour;
 pub mod knee;
+pub mod mixed;
 pub mod paths;
 pub mod rings;
 

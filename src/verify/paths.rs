@@ -117,6 +117,7 @@ pub fn edge_count(path: &PathDesc) -> usize {
     match path.scheme {
         Scheme::FlipFlops => EDGES + path.segments.len() - 1,
         Scheme::TwoPhase | Scheme::Pulsed => EDGES,
+        Scheme::Mixed => super::mixed::edge_count(path),
     }
 }
 
@@ -124,7 +125,7 @@ pub fn edge_count(path: &PathDesc) -> usize {
 pub fn windows(path: &PathDesc, s: usize) -> std::ops::RangeInclusive<usize> {
     match path.scheme {
         Scheme::FlipFlops => 1 + s..=edge_count(path) - 2,
-        Scheme::TwoPhase | Scheme::Pulsed => WINDOWS,
+        Scheme::TwoPhase | Scheme::Pulsed | Scheme::Mixed => WINDOWS,
     }
 }
 
@@ -170,6 +171,10 @@ pub struct PathPrediction {
     /// in the segments' order
     #[serde(default)]
     pub clock_to_q: Vec<LaunchClock>,
+    /// mixed only: the period at which the first capturing latch borrows exactly up to its
+    /// bound
+    #[serde(default)]
+    pub bound_period: Option<f64>,
 }
 
 /// Whether each D edge of a later flip-flop of a chain comes at its setup at the least
@@ -273,8 +278,13 @@ impl PathPrediction {
             (_, Some(_)) => bail!("path {name}: only a flip-flop path has a contour-pick period"),
             _ => {}
         }
+        match (path.scheme, self.bound_period) {
+            (Scheme::Mixed, Some(value)) => positive("bound period", value)?,
+            (_, Some(_)) => bail!("path {name}: only a mixed path has a bound period"),
+            _ => {}
+        }
         match (path.scheme, &self.launch_d) {
-            (Scheme::FlipFlops, Some(launch)) => {
+            (Scheme::FlipFlops | Scheme::Mixed, Some(launch)) => {
                 positive("launching D slew", launch.slew.rise)?;
                 positive("launching D slew", launch.slew.fall)?;
                 if !(launch.setup.rise.is_finite() && launch.setup.fall.is_finite()) {
@@ -312,6 +322,7 @@ pub fn calculated(library: &crate::calc::library::Library, path: &PathDesc) -> R
             let charge = timing.segments[0].charge.ok_or_else(|| anyhow!("path {}: the launching flip-flop is not charged", path.name))?;
             Some(LaunchD { slew: pair(charge.d_slew), setup: pair(charge.setup) })
         }
+        Scheme::Mixed => timing.segments[0].charge.map(|charge| LaunchD { slew: pair(charge.d_slew), setup: pair(charge.setup) }),
         _ => None,
     };
     let mut clock_to_q = Vec::new();
@@ -333,6 +344,7 @@ pub fn calculated(library: &crate::calc::library::Library, path: &PathDesc) -> R
         contour_period: figures.contour_period,
         launch_d,
         clock_to_q,
+        bound_period: timing.mixed.as_ref().and_then(|m| m.bound_period),
     })
 }
 
@@ -519,7 +531,7 @@ pub(crate) fn stage_arc(cells: &Path, cell: &str, pin: &str, ties: &BTreeMap<Str
 
 /// Node of net `j` of segment `s`: net 0 is the launching element's output, the last one
 /// the capturing element's D.
-fn net(s: usize, j: usize) -> String {
+pub(crate) fn net(s: usize, j: usize) -> String {
     format!("s{s}n{j}")
 }
 
@@ -615,7 +627,8 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
         }
     };
     match path.scheme {
-        Scheme::FlipFlops | Scheme::Pulsed => {
+        // a mixed path is wired as a chain, each element on a clock of its own
+        Scheme::FlipFlops | Scheme::Pulsed | Scheme::Mixed => {
             let count = path.segments.len();
             let _ = writeln!(instances, "{}", seq(&path.segments[0].launch.cell, "xlaunch", "ckl", "dl".into(), net(0, 0))?);
             for s in 1..count {
@@ -666,11 +679,12 @@ pub fn launch_level(circuit: &Circuit, s: usize, k: usize) -> bool {
     match circuit.scheme {
         Scheme::TwoPhase => (k % 2 == 1) ^ (s == 1 && circuit.inverting[0]),
         Scheme::FlipFlops | Scheme::Pulsed => ((k + s) % 2 == 1) ^ circuit.inverting[..s].iter().fold(false, |level, inverts| level ^ inverts),
+        Scheme::Mixed => (k % 2 == 1) ^ circuit.inverting[..s].iter().fold(false, |level, inverts| level ^ inverts),
     }
 }
 
 /// The clock node of sequencing element i of a chain of `count` segments.
-fn clock_node(i: usize, count: usize) -> String {
+pub(crate) fn clock_node(i: usize, count: usize) -> String {
     match i {
         0 => "ckl".to_string(),
         i if i == count => "ckc".to_string(),
@@ -703,7 +717,7 @@ impl Ramps {
         Ok(Ramps { rise: ramp::full_swing(conditions, slew, Edge::Rise)?, fall: ramp::full_swing(conditions, slew, Edge::Fall)? })
     }
 
-    fn most(&self) -> f64 {
+    pub(crate) fn most(&self) -> f64 {
         self.rise.max(self.fall)
     }
 }
@@ -770,6 +784,7 @@ pub fn waves(path: &PathDesc, ramps: Ramps, launch: Option<&LaunchRamps>, vdd: f
             }
             Ok(vec![one, two])
         }
+        Scheme::Mixed => super::mixed::waves(path, ramps, launch, vdd),
     }
 }
 
@@ -989,6 +1004,7 @@ fn order_floor(path: &PathDesc, ramps: Ramps, launch: Option<&LaunchRamps>, tn: 
         }
         Scheme::Pulsed => path.pulse_width.unwrap_or(0.0) + 2.0 * r + 2.0 * path.skew + margin,
         Scheme::TwoPhase => 2.0 * (tn.abs() + path.skew + r) + margin,
+        Scheme::Mixed => super::mixed::order_floor(ramps, launch, tn),
     }
 }
 
@@ -1012,8 +1028,8 @@ pub fn plan(path: &PathDesc, prediction: &PathPrediction, ramps: Ramps, launch: 
 }
 
 /// The end of a run, past the last clock edge of every element.
-fn stop(path: &PathDesc, values: &Values, ramps: Ramps) -> f64 {
-    let shifts = if path.scheme == Scheme::FlipFlops { path.segments.len() } else { 1 };
+pub(crate) fn stop(path: &PathDesc, values: &Values, ramps: Ramps) -> f64 {
+    let shifts = if matches!(path.scheme, Scheme::FlipFlops | Scheme::Mixed) { path.segments.len() } else { 1 };
     T0 + (edge_count(path) as f64 + 0.5) * values.tc + values.tn.abs() + shifts as f64 * values.sk.abs() + 4.0 * ramps.most()
 }
 
@@ -1025,7 +1041,7 @@ pub(crate) fn set(values: &Values) -> String {
     out
 }
 
-fn single(path: &PathDesc, kind: &str, what: &str, values: &Values, measure: &str, fields: &str, ramps: Ramps) -> String {
+pub(crate) fn single(path: &PathDesc, kind: &str, what: &str, values: &Values, measure: &str, fields: &str, ramps: Ramps) -> String {
     format!(
         "* {what}\n{}reset\ntran {} {}\n{measure}echo \"eptick {kind} tc=$&tcv tn=$&tnv sk=$&skv out=$&out {fields}\"\ndestroy all\n",
         set(values),
@@ -1404,7 +1420,7 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     Checked { path: name.clone(), figures, transients, notes }
 }
 
-fn ps(value: f64) -> String {
+pub(crate) fn ps(value: f64) -> String {
     format!("{:.2}", value * 1e12)
 }
 
@@ -1452,7 +1468,12 @@ pub fn report(checked: &[Checked], summary: &str, wall: f64, source: &str, limit
          threshold, in the first window of each Q edge. A Q edge whose D came at setup at the least period is held to \
          tcq0 + c, and one whose D came with slack to the band from tcq0 to tcq0 + c, each end widened by the same \
          bound. A run at a single period agrees when it works exactly where the \
-         predicted least period is no longer than that period. Each bisection starts from one bracket and stops when it \
+         predicted least period is no longer than that period. A mixed path runs one cycle more for each period its data \
+         take to reach the last element, with each element on a clock of its own phase. It works when, for the data of \
+         every judged window, each segment's arrival comes after its launching element's edge and before its capturing \
+         element closes (a latch) or samples (a flip-flop), and each capturing output, sampled just before its clock's \
+         next rising edge, holds the launched level. Its arrivals come from its own period, in the first window of each \
+         D edge, from the first element's edge. Each bisection starts from one bracket and stops when it \
          is narrower than {:.2} ps or after {} midpoints; a bracket whose ends agree, or that is still wider after the last \
          step, gives no figure.\n",
         WINDOWS.start(),
@@ -1564,7 +1585,11 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     let cells = Path::new("cells");
     let mut built = Vec::new();
     for (path, prediction) in paths.iter().zip(&predictions) {
-        built.push(deck(&setting, &kit.spice, cells, path, prediction, &limits)?);
+        let built_deck = match path.scheme {
+            Scheme::Mixed => super::mixed::deck(&setting, &kit.spice, cells, path, prediction, &limits)?,
+            _ => deck(&setting, &kit.spice, cells, path, prediction, &limits)?,
+        };
+        built.push(built_deck);
     }
     let mut knee_built = Vec::new();
     for path in &knees {
@@ -1582,7 +1607,10 @@ pub fn command(build: &Path, workers: usize, args: &[String]) -> Result<()> {
     let mut checked = Vec::new();
     for (((path, prediction), (_, circuit, plan)), output) in paths.iter().zip(&predictions).zip(&built).zip(outputs) {
         let records = output.map(|o| o.records).with_context(|| format!("path {}", path.name));
-        checked.push(figures(path, prediction, circuit, plan, vdd, &records, &limits));
+        checked.push(match path.scheme {
+            Scheme::Mixed => super::mixed::figures(path, prediction, circuit, plan, vdd, &records, &limits),
+            _ => figures(path, prediction, circuit, plan, vdd, &records, &limits),
+        });
     }
     for ((path, (_, circuit, plan, prediction)), output) in knees.iter().zip(&knee_built).zip(knee_outputs) {
         let records = output.map(|o| o.records).with_context(|| format!("path {}", path.name));
