@@ -288,9 +288,14 @@ with its rule.
      - Paths from flip-flops through the two-phase latch section to a flip-flop fit neither
        row of the table of inequalities, and time borrowed at a latch is not carried to the
        capturing flip-flop.
-     - Arrival times are propagated element by element. A latch launches at the later of
-       its opening plus ``tpcq`` and the data's arrival plus ``tpdq``, and a capturing
-       flip-flop is checked against its own edge less setup, with no borrowing.
+     - A mixed path is walked element by element. A flip-flop launches at its edge plus
+       ``tpcq + c``, a latch at the later of its opening plus GATE-to-Q and its D arrival
+       plus D-to-Q, a capturing flip-flop is checked against its own edge less setup with no
+       borrowing, and every element checks its hold. The review's own numbers are the unit
+       test ``the_reviewed_path_fails_at_its_capturing_flip_flop`` (slack -500 ps, where the
+       two-phase row passes). ``mixed_section`` (a flip-flop, two latches, a flip-flop, the
+       first latch borrowing) and ``mixed_phase2`` (the review's shape) are run whole, their
+       arrivals and least periods held to 10 %.
    * - S3
      - ``dlclkp_2`` setup for GATE falling and hold for GATE rising: the right result is
        that GCLK stays low, which the flip-flop rule counts as ``kept`` and so as a fail,
@@ -346,9 +351,12 @@ build it.
      - The element-by-element walk charged a latch launched by its D with ``tpdq``, while a
        latch at its borrow bound takes ``tpdq + c`` by its own setup rule. A mixed path at
        its least period was therefore reported passing 0.1 ``tpdq`` short.
-     - The walk charges ``tpdq + c`` past the plateau. Not built yet. The mixed path's
-       direct run at a period where its latch borrows up to its bound will cover it, built
-       by "The die's own paths".
+     - The end of the latch's plateau is not measured, so the walk charges ``tpdq + c`` to
+       every pass through a latch, an upper bound (unit test
+       ``a_latch_at_its_bound_is_charged_tpdq_plus_c``). The direct run of ``mixed_section``
+       at the period where its first latch borrows up to its bound fails, because D comes
+       12 ps later than the calculator has it. That run stands on the pending list as a
+       miss, and the plateau's measured end as a row of the plan not built.
    * - B4
      - The released library was never put through signoff. The CI sample's signoff sees no
        slew beyond the CI domain, and at a 1.5 ns clock slew the kit's setup and ngspice's

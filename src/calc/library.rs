@@ -354,9 +354,6 @@ impl Library {
             if clock <= 0.0 || data <= 0.0 {
                 bail!("{source}: line {line}: a slew must be positive");
             }
-            if pushout < 0.0 {
-                bail!("{source}: line {line}: pushout {} ps is negative, and clock-to-Q at setup is never earlier than tcq0", fields[5]);
-            }
             let found = self.cells.get(cell).ok_or_else(|| anyhow!("{source}: line {line}: pushouts of {cell}, which the library {} lacks", self.source))?;
             if !found.arcs.iter().any(|a| a.pin == pin && a.timing_type == "setup_rising") {
                 bail!("{source}: line {line}: pushouts of {cell} {pin}, which has no setup_rising arc in {}", self.source);
@@ -732,7 +729,6 @@ dff,D,fall,400.0000,200.0000,10.6000
             (PUSHOUTS.replace("dff,D,rise,100.0000,50", "dff,D,rise,1e0x,50"), "clock_slew_ps is"),
             (PUSHOUTS.replace("dff,D,rise,100.0000,50.0000,8.8000", "dff,D,rise,100.0000,50.0000"), "has 5 fields, not 6"),
             (PUSHOUTS.replace("7.5000", "NaN"), "not a number"),
-            (PUSHOUTS.replace("7.5000", "-0.0001"), "is negative"),
             (PUSHOUTS.replace("dff,D,rise,10.0000,50.0000", "dff,D,rose,10.0000,50.0000"), "neither rise nor fall"),
             (PUSHOUTS.replace("dff,D,rise,10.0000,10.0000", "dff,D,rise,0.0000,10.0000"), "positive"),
             (PUSHOUTS.replace(last_rise, ""), "incomplete grid, with no row at (400.0000 ps, 200.0000 ps)"),

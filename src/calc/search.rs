@@ -323,8 +323,11 @@ pub enum SlewSource {
 /// The pushout charged to a launching flip-flop.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Charge {
-    /// c by Q's edge, which is the launching flip-flop's D edge captured at setup
+    /// c by Q's edge, which is the launching flip-flop's D edge captured at setup, as charged:
+    /// never below zero
     pub pushout: Edges,
+    /// c as the pushouts give it, below zero where the flip-flop launches early at setup
+    pub measured: Edges,
     /// the launching flip-flop's D slew by its D edge, at which c is looked up
     pub d_slew: Edges,
     pub from: SlewSource,
@@ -564,10 +567,13 @@ pub(super) fn launch_charge(library: &Library, launch: &Sequencer, d_slew: Edges
             .pushout(&launch.cell.name, &launch.data_pin, edge, clock_slew, d_slew.get(rising))
             .with_context(|| format!("{label}, launching flip-flop's charge for Q {edge}"))
     };
-    let pushout = Edges::new(at(true)?, at(false)?);
+    let measured = Edges::new(at(true)?, at(false)?);
+    // At slow clock edges a D at setup launches a little before tcq0 (c below zero), while a
+    // D that comes earlier launches at tcq0, so the charge is never below zero.
+    let pushout = Edges::new(measured.rise.max(0.0), measured.fall.max(0.0));
     let here = format!("{label}, launching flip-flop {}", launch.cell.name);
     let setup = Edges::new(constraint(launch.setup, true, clock_slew, d_slew.rise, &here)?, constraint(launch.setup, false, clock_slew, d_slew.fall, &here)?);
-    Ok(Charge { pushout, d_slew, from, setup })
+    Ok(Charge { pushout, measured, d_slew, from, setup })
 }
 
 fn by_edge(f: impl Fn(bool) -> f64) -> Edges {

@@ -241,7 +241,12 @@ fn write_segment(out: &mut String, heading: &str, segment: &SegmentResult, mixed
         };
         let _ = writeln!(out, "| D slew of the launching flip-flop, from {slew} | {} | |", pair(charge.d_slew, 1e12));
         let _ = writeln!(out, "| setup of the launching flip-flop at that D slew | {} | |", pair(charge.setup, 1e12));
-        let _ = writeln!(out, "| c, the launching flip-flop's pushout at setup, by its D edge (Q's edge) | {} | |", pair(charge.pushout, 1e12));
+        if charge.measured != charge.pushout {
+            let _ = writeln!(out, "| c as measured, below zero where the flip-flop launches before tcq0 at setup | {} | |", pair(charge.measured, 1e12));
+            let _ = writeln!(out, "| c as charged, never below zero, since a D that comes earlier launches at tcq0 | {} | |", pair(charge.pushout, 1e12));
+        } else {
+            let _ = writeln!(out, "| c, the launching flip-flop's pushout at setup, by its D edge (Q's edge) | {} | |", pair(charge.pushout, 1e12));
+        }
     }
     if let Some(dq) = segment.data_to_q {
         let _ = writeln!(out, "| tpdq and tcdq, D to Q of the launching latch | {} | {} and {} |", pair(dq, 1e12), ps(dq.max()), ps(dq.min()));
@@ -999,6 +1004,27 @@ capture = { cell = "dff" }
         let clock_to_q = &sdf.instances[0].iopaths[0];
         assert_eq!((clock_to_q.rise.1, clock_to_q.fall.1), (segment.timing.launch.delay.rise, segment.timing.launch.delay.fall));
         assert!(!summary_line(&pulsed, &Ok(timed)).contains("pushout"));
+    }
+
+    #[test]
+    fn a_pushout_below_zero_is_charged_as_none() {
+        // every D fall pushout below zero, as at slow clock edges; D rise as before
+        let negative: String = PUSHOUTS.lines().map(|line| if line.contains(",fall,") { format!("{},-{}\n", &line[..line.rfind(',').unwrap()], &line[line.rfind(',').unwrap() + 1..]) } else { format!("{line}\n") }).collect();
+        let mut library = parse_library(LIBRARY, "demo.lib").unwrap();
+        library.add_contours(CSV, "demo.csv").unwrap();
+        library.add_pushouts(&negative, "demo_pushouts.csv").unwrap();
+        let path = PathDesc::parse(PATH, "test").unwrap();
+        let timed = time_path(&library, &path).unwrap();
+        let charge = timed.segments[0].charge.unwrap();
+        assert!(charge.measured.fall < 0.0 && charge.pushout.fall == 0.0, "{charge:?}");
+        assert!(charge.measured.rise > 0.0 && charge.pushout.rise == charge.measured.rise, "{charge:?}");
+        let report = report(&library, &[(path.clone(), Ok(timed.clone()))]);
+        assert!(report.contains("| c as measured, below zero") && report.contains("| c as charged, never below zero"), "{report}");
+
+        // the same path with every pushout positive charges more on Q fall, and no less on Q rise
+        let plain = time_path(&self::library(), &path).unwrap();
+        assert!(plain.segments[0].charge.unwrap().pushout.fall > 0.0);
+        assert_eq!(plain.segments[0].charge.unwrap().pushout.rise, charge.pushout.rise);
     }
 
     #[test]

@@ -355,7 +355,7 @@ CI job run from the deck cache of the CI run of 237be42, `ff_long` launches Q ri
 A slew outside the grid stops the path, as it does for the tables. A garbled file, a missing or
 repeated row and a grid short of a pair fail when the library is read, and a file that cannot
 be read fails each path that a flip-flop launches. Latch launches, in the two-phase loop and
-the pulsed latches, are not charged.
+the pulsed latches, are not charged (for mixed paths, see below).
 
 A chain of flip-flop segments, such as `ff_chain` (three `dfxtp_1` stages on one clock, each
 through two `inv_1`), is timed segment by segment. Each segment starts at the flip-flop that
@@ -371,6 +371,39 @@ reach each later flip-flop at setup there (a charged row with 1 ps of slack or l
 later flip-flop is still charged `c` on both Q edges, which is pessimistic by up to `c` on the
 edge with slack. A chain takes no contour pick, so it is timed with the independent setup and
 hold.
+
+The die's register pipeline feeds its two-phase latch section and takes from it, so a path
+may mix flip-flops and latches (`scheme = "mixed"`). Its elements form a chain of segments, as
+a flip-flop chain does, and each states the phase of the two-phase clock it is on (`phase = 1`
+or `2`, a flip-flop on phase 1's rising edge). The clocking is the two-phase loop's: phase 1 is
+high from 0 for `Tc/2 - tnonoverlap`, and phase 2 from `Tc/2` for as long. No single row of
+the table fits such a path, so the calculator walks it element by element from the first
+element's edge. Each element captures on the first opening (a latch) or rising (a flip-flop)
+edge of its phase that comes after its launching element's edge. So a phase 1 latch behind a
+flip-flop opens a whole period after the flip-flop's edge. A flip-flop launches at its edge
+plus `tpcq + c`, charged as in a chain. A latch launches at the later of its opening edge plus
+its GATE-to-Q delay and its D arrival plus its D-to-Q delay, and the time its D comes after
+it opens is borrowed, bounded by `Tc/2 - (tsetup + tnonoverlap + tskew)`. A capturing
+flip-flop checks its D against its own edge less setup, with no borrowing, and every element
+checks the earliest arrival against its hold. The report gives each element's edge, latest
+and earliest arrival, borrow, charged pushout, departure and slacks, the least period that
+meets every row (hold aside, since a longer period does not help it), and the period at which
+the first latch borrows exactly up to its bound. A latch whose borrow passes its bound at the
+path's own period stops the path with the element and the figure named.
+
+A latch's D-to-Q is `tpdq` while its D comes early and grows to `tpdq + c` at its setup
+(`c` is 10 % of `tpdq` by the latch's setup rule). We have not measured where that plateau
+ends, and the latch setup searches' own points do not show it, so the walk charges
+`tpdq + c` to every pass through a latch. That is an upper bound, and the report says what it
+costs. With the CI job's library, `mixed_section` (a flip-flop, 24 `inv_1`, a phase 1 latch,
+one `inv_1`, a phase 2 latch, one `inv_1`, a flip-flop) has its least period of 825.31 ps set
+by the phase 1 latch's bound, which the charge does not change. `mixed_phase2` is the shape
+of the second review's case (a flip-flop, ten `inv_1`, a phase 2 latch, two `inv_1`, a
+flip-flop), and there the charge adds 23.89 ps to a least period of 918.39 ps. The review's
+own figures are a unit test: with Tc = 2000 ps, tpcq = tpdq = 300 ps, setup 100 ps,
+nonoverlap 100 ps, tpd1 = 200 ps and tpd2 = 1100 ps, the two-phase row passes, while the walk
+has the latch open at 1000 ps, its Q at 1300 ps and D at the capturing flip-flop at 2400 ps,
+so the path fails there by 500 ps.
 
 Each sequencing element's clock is also held to its `min_pulse_width` at the path's clock
 slew: a flip-flop's clock is high and low for half the period, a two-phase latch's phase is
@@ -426,6 +459,7 @@ holds these runs, each over 6 cycles with windows 1 to 4 judged:
 | the period the contour pick predicts | max-delay | works, or misses (flip-flop paths with a contour pick) |
 | the predicted least period | max-delay | works, or misses, with a chain's arrivals and the clock-to-Q of each later flip-flop (chains only) |
 | the least periods of the contour pick and of the independent pair | max-delay | works or not, shown beside the bisection (paths with a side launch) |
+| the period at which the first latch borrows exactly up to its bound | max-delay | works, or misses (mixed paths) |
 
 A figure passes within 10 % of its direct value, a clock-to-Q within 5 % or 2 ps, whichever
 is larger, and a single run passes when it works exactly where the predicted least period says
@@ -460,6 +494,18 @@ came out at 344.98 ps against 349.46 ps predicted (+1.30 %), every stage stored 
 the predicted least period, the second and third flip-flops' Q fall took 168.24 ps and
 168.18 ps against 171.77 ps (`tcq0 + c`), and their Q rise 192.37 ps and 190.58 ps, inside the
 band from 189.46 ps to 202.18 ps.
+
+A mixed path has a clock for each element, on its phase, and runs one cycle more for each
+period its data take to reach the last element. It works when, for the data of every judged
+window, each segment's arrival comes after its launching element's edge and before its
+capturing element closes (a latch) or samples (a flip-flop), and each capturing output holds
+the launched level. Its arrivals at each element's D, from the first element's edge, come from
+its run at its own period and are held to 10 %, as is its least period. One more single run
+at the period where its first latch borrows exactly up to its bound must work. In the CI
+job's paths run from a copy of the CI deck cache at abeff52, `mixed_section`'s arrivals came
+within 1.2 % and its least period within 0.72 % (825.31 ps against 831.34 ps direct), and
+`mixed_phase2`'s within 2.7 % and 2.78 % (918.39 ps against 893.52 ps). The run at
+`mixed_section`'s bound period fails and is listed (`signoff/pending`).
 
 A path with a side launch runs on a deck of its own. Both launching flip-flops' D change
 exactly their setup before their launching edges, and the capturing clock is late by the
@@ -499,9 +545,13 @@ it too. `TIMINGCHECK` gives `SETUP` and `HOLD` for each D edge at the pair the p
 with (the contour pick's where it was made). A side launch is a flip-flop `side1` with its own
 input `side1_d`, driving the named pin, and a capture delay is the capturing clock pin's
 latency in the `.sdc` (`set_clock_latency` on `capture/CLK`). Where the pick trades, its hold
-is filed under the D edge that ends the pulse. `make sdfcheck` has OpenSTA read each set
-(`tcl/sdf_check.tcl`), and fails on any warning or error, on an arc of the path that the SDF
-leaves unannotated (OpenSTA would quietly take the Liberty's value), and on an arrival more
+is filed under the D edge that ends the pulse. A mixed path's netlist has the ports `phi1`,
+`phi2` and `d`, each element on the clock of its phase, and a latch's D-to-Q maximum is `tpdq +
+c`. OpenSTA opens a latch on the edge of the element before it where both are on the same
+phase, while the walk opens it a period later, so a mixed path with such a pair
+(`mixed_section`) gets no SDF, and its report says why. `make sdfcheck` has OpenSTA read each
+set (`tcl/sdf_check.tcl`), and fails on any warning or error, on an arc of the path that the
+SDF leaves unannotated (OpenSTA would quietly take the Liberty's value), and on an arrival more
 than 1 ps from the calculator's.
 
 ## Mapping
