@@ -754,10 +754,9 @@ fn time_rows(library: &Library, path: &PathDesc) -> Result<PathTiming> {
                 let (here, capture) = (&timed[0].0, &elements[0].1);
                 let launches: Vec<(&SegmentResult, FlopStage)> = std::iter::once(&segments[0]).chain(&segments[0].sides).map(|s| (s, flop_stage(s))).collect();
                 // The contour of a D edge is that of a pulse whose other edge comes after the
-                // clock, so with side launches the hold is given by the other D edge of the
-                // fastest launch and, as Liberty files a hold, looked up under that edge. A
-                // single launch keeps pairing each D edge with its own hold.
-                let trailing = |rising: bool| if launches.len() > 1 { !rising } else { rising };
+                // clock, so the hold is given by the other D edge of the fastest launch and, as
+                // Liberty files a hold, looked up under that edge.
+                let trailing = |rising: bool| !rising;
                 let mut edges = Vec::new();
                 let mut missing = None;
                 for rising in [true, false] {

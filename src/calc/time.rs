@@ -145,16 +145,16 @@ impl PathTiming {
         SdfDesign { design: path.name.clone(), timescale, instances }
     }
 
-    /// Setup and hold by D's edge for segment k, as the path is timed. With side launches
-    /// the pick's hold of each D edge's pulse is that of the other D edge after the clock, so
-    /// it is filed under that edge, as Liberty files a hold.
+    /// Setup and hold by D's edge for segment k, as the path is timed. The pick's hold of each
+    /// D edge's pulse is that of the other D edge after the clock, so it is filed under that
+    /// edge, as Liberty files a hold.
     pub fn chosen_pair(&self, k: usize) -> (Edges, Edges) {
         let constraints = self.segments[k].constraints;
         match &self.pick {
             PickOutcome::Picked(pick) => {
                 let edge = |rising: bool| pick.edges.iter().find(|e| e.rising == rising).expect("both edges picked").chosen;
                 let hold = Edges::new(edge(true).hold, edge(false).hold);
-                let hold = if self.segments[k].sides.is_empty() { hold } else { Edges::new(hold.fall, hold.rise) };
+                let hold = Edges::new(hold.fall, hold.rise);
                 (Edges::new(edge(true).setup, edge(false).setup), hold)
             }
             _ => (constraints.setup, constraints.hold),
@@ -855,7 +855,8 @@ capture = { cell = "dff" }
         let PickOutcome::Picked(pick) = &timed.pick else { panic!("{:?}", timed.pick) };
         for edge in &pick.edges {
             let d = edge.rising;
-            assert!(near(edge.available_hold, segment.launch_for(d) + segment.timing.stage_delay.get(d) - path.skew));
+            // the pulse's trailing edge, the other D edge, gives the hold
+            assert!(near(edge.available_hold, segment.launch_for(!d) + segment.timing.stage_delay.get(!d) - path.skew));
             assert!(edge.chosen.hold <= edge.available_hold);
             assert!(near(edge.period, segment.launch_for(d) + c.get(d) + edge.chosen.setup + path.skew + segment.timing.stage_delay.get(d)));
         }

@@ -413,7 +413,8 @@ that gives a sequencing element no `min_pulse_width` arc.
 
 A flip-flop path with hold to spare takes, on the contour at its own slews, the point with the
 least setup whose hold is no more than the hold the path gives (`tccq + tcd - tskew`), and the
-report gives both setup slacks. The command writes `build/reports/paths.md` with every stage,
+report gives both setup slacks. A contour belongs to a D pulse, so the hold of a D edge's
+contour is given by the other D edge's earliest arrival, which ends the pulse after the clock. The command writes `build/reports/paths.md` with every stage,
 every row, the borrow, the least working period and, for the two-phase loop, the least
 nonoverlap, and prints one line a path. A negative slack is reported, while a path that cannot
 be timed ends the command with an error. That covers a cell the library lacks, a slew outside a
@@ -544,8 +545,7 @@ edge plus its `c`, so OpenSTA's latest arrival carries the charge, and `NAME.arr
 it too. `TIMINGCHECK` gives `SETUP` and `HOLD` for each D edge at the pair the path is timed
 with (the contour pick's where it was made). A side launch is a flip-flop `side1` with its own
 input `side1_d`, driving the named pin, and a capture delay is the capturing clock pin's
-latency in the `.sdc` (`set_clock_latency` on `capture/CLK`). Where the pick trades, its hold
-is filed under the D edge that ends the pulse. A mixed path's netlist has the ports `phi1`,
+latency in the `.sdc` (`set_clock_latency` on `capture/CLK`). The pick's hold of a D edge's pulse is filed under the other D edge, which ends the pulse. A mixed path's netlist has the ports `phi1`,
 `phi2` and `d`, each element on the clock of its phase, and a latch's D-to-Q maximum is `tpdq +
 c`. OpenSTA opens a latch on the edge of the element before it where both are on the same
 phase, while the walk opens it a period later, so a mixed path with such a pair
