@@ -352,10 +352,13 @@ segment's capturing D slew of the same edge, as in a pipeline of like segments, 
 says which it used, with the launching flip-flop's own setup at that slew. For example, in the
 CI job run from the deck cache of the CI run of 237be42, `ff_long` launches Q rising with `c` =
 12.72 ps at a D slew of 28.45 ps, which takes its max-delay slack from -14.12 ps to -26.84 ps.
-A slew outside the grid stops the path, as it does for the tables. A garbled file, a missing or
-repeated row and a grid short of a pair fail when the library is read, and a file that cannot
-be read fails each path that a flip-flop launches. Latch launches, in the two-phase loop and
-the pulsed latches, are not charged (for mixed paths, see below).
+A slew outside the grid stops the path, as it does for the tables. At slow clock edges `c` can
+come out below zero (down to -4.06 ps at a 1.5 ns clock slew in the default job), where a D at
+setup launches before `tcq0`. It is charged as zero, because a D that comes earlier launches at
+`tcq0`, and the report gives both figures. A garbled file, a missing or repeated row and a grid
+short of a pair fail when the library is read, and a file that cannot be read fails each path
+that a flip-flop launches. Latch launches, in the two-phase loop and the pulsed latches, are
+not charged (for mixed paths, see below).
 
 A chain of flip-flop segments, such as `ff_chain` (three `dfxtp_1` stages on one clock, each
 through two `inv_1`), is timed segment by segment. Each segment starts at the flip-flop that
@@ -486,40 +489,40 @@ each takes its D near its setup. That run also gives the clock-to-Q of each late
 from its clock edge's 50 % point to its Q's output threshold, in the first judged window of
 each Q edge, which is held to `tpcq + c` of that edge.
 
-The clock-to-Q of a later flip-flop is held to `tpcq + c` of its Q edge only where the D
-edge that becomes it comes at setup. The other edge comes with slack and launches somewhere
-between `tcq0` and `tcq0 + c`, so it is held to that band, widened at each end by the same 5 %
-or 2 ps, and the report calls it a band check. In the CI job's paths run from a copy of the CI
-deck cache at fd7f3f0, `ff_chain` has D fall at setup at every later flip-flop. Its least period
+The clock-to-Q of a later flip-flop is held to `tpcq + c` of its Q edge only where the D edge
+that becomes it comes at setup. The other edge comes with slack and launches somewhere between
+`tcq0` and `tcq0 + c`, so it is held to that band, widened at each end by the same 5 % or 2 ps,
+and the report calls it a band check. In the two-core CI run of 38b138d (reports "CI figures",
+section "Paths"), `ff_chain` has D fall at setup at every later flip-flop. Its least period
 came out at 344.98 ps against 349.46 ps predicted (+1.30 %), every stage stored its value at
-the predicted least period, the second and third flip-flops' Q fall took 168.24 ps and
-168.18 ps against 171.77 ps (`tcq0 + c`), and their Q rise 192.37 ps and 190.58 ps, inside the
-band from 189.46 ps to 202.18 ps.
+the predicted least period, the second and third flip-flops' Q fall took 168.24 ps and 168.18
+ps against 171.77 ps (`tcq0 + c`), and their Q rise 192.37 ps and 190.58 ps, inside the band
+from 189.46 ps to 202.18 ps.
 
 A mixed path has a clock for each element, on its phase, and runs one cycle more for each
 period its data take to reach the last element. It works when, for the data of every judged
 window, each segment's arrival comes after its launching element's edge and before its
 capturing element closes (a latch) or samples (a flip-flop), and each capturing output holds
 the launched level. Its arrivals at each element's D, from the first element's edge, come from
-its run at its own period and are held to 10 %, as is its least period. One more single run
-at the period where its first latch borrows exactly up to its bound must work. In the CI
-job's paths run from a copy of the CI deck cache at abeff52, `mixed_section`'s arrivals came
-within 1.2 % and its least period within 0.72 % (825.31 ps against 831.34 ps direct), and
-`mixed_phase2`'s within 2.7 % and 2.78 % (918.39 ps against 893.52 ps). The run at
-`mixed_section`'s bound period fails and is listed (`signoff/pending`).
+its run at its own period and are held to 10 %, as is its least period. One more single run at
+the period where its first latch borrows exactly up to its bound must work. In the two-core CI
+run of 38b138d, `mixed_section`'s arrivals came within 1.2 % and its least period within 0.72 %
+(825.31 ps against 831.34 ps direct), and `mixed_phase2`'s within 2.7 % and 2.78 % (918.39 ps
+against 893.52 ps). The run at `mixed_section`'s bound period fails and is listed
+(`signoff/pending`).
 
 A path with a side launch runs on a deck of its own. Both launching flip-flops' D change
 exactly their setup before their launching edges, and the capturing clock is late by the
 capture delay, in every run. Every judged capture of the D pulse must take the pulse's level.
 The deck runs the path's own period, a bisection on the period, and single runs at the pick's
-and at the independent pair's least periods. The least period from the pick is held to 10 %
-of the direct one, like every other least period, and the run at the path's own period must
-work. The independent pair's period, the single runs at both periods, and the setup and hold
-of the pulse the run measured are shown beside it and cannot fail the command, because they
-are there to show how wrong the independent pair is. In the CI job's paths run from a copy of
-the CI deck cache at 9c2efd6, `ff_knee` took 1 deck and 15 transients. Its direct least period
-came out at 414.87 ps, against 423.82 ps from the pick (+2.16 %) and 402.21 ps from the
-independent pair (-3.05 %), and the run at 402.21 ps captured the wrong level.
+and at the independent pair's least periods. The least period from the pick is held to 10 % of
+the direct one, like every other least period, and the run at the path's own period must work.
+The independent pair's period, the single runs at both periods, and the setup and hold of the
+pulse the run measured are shown beside it and cannot fail the command, because they are there
+to show how wrong the independent pair is. In the two-core CI run of 38b138d, `ff_knee` took 1
+deck and 15 transients. Its direct least period came out at 414.87 ps, against 423.82 ps from
+the pick (+2.16 %) and 402.21 ps from the independent pair (-3.05 %), and the run at 402.21 ps
+captured the wrong level.
 
 The predictions come from the calculator on the library, contours and pushouts the build
 wrote, or on the library `--lib FILE` names (then with no contours unless `--contours CSV` is

@@ -35,10 +35,10 @@ medians as signoff wrote them, and our own errors by arc class.
 | `eptick run jobs/ci.toml` | 134 decks, 10479 transients | 200 decks, 16,000 transients | last lines of the command in the CI run, where it holds its counts to the job's `[budget]` |
 | `eptick second jobs/ci.toml` | 5 decks, 29 transients | | same run |
 | `eptick verify clock-to-q jobs/ci.toml` | 3 decks, 108 transients, all answered by the cache from the characteriser's test-point decks | | same run |
-| `eptick verify contour jobs/ci.toml` | 14 decks, 1212 transients, 4 of the decks answered by the cache (the constraint test pairs) | | same run |
+| `eptick verify contour jobs/ci.toml` | 16 decks, 1262 transients, 4 of the decks answered by the cache (the constraint test pairs) | | the two-core run of 38b138d, which adds the contours at `ff_knee`'s D slews (14 decks and 1212 transients in the CI run) |
 | `eptick verify rings` | 4 decks, 4 transients | | same run |
-| `eptick verify paths` | 4 decks, 66 transients (119.4 s) | | same run |
-| the direct checks together | 30 decks, 1419 transients | 3,000 transients | `eptick budget jobs/ci.toml` in the same run |
+| `eptick verify paths` | 8 decks, 123 transients (335.6 s on two cores) | | the two-core run of 38b138d, with the four paths added since the CI run (4 decks and 66 transients there) |
+| the direct checks together | 36 decks, 1526 transients | 3,000 transients | `eptick budget jobs/ci.toml` in the two-core run of 38b138d (30 decks and 1419 transients in the CI run) |
 | whole `.ci/run` on 8 cores | 1799 s | about 25 minutes | its own last line in the CI run |
 | whole `.ci/run` on 2 cores | see "Time on two and eight cores" | 100 minutes | |
 
@@ -99,6 +99,7 @@ run's (the same 134 decks and 10479 transients).
 | two cores, loaded | 9d0bc3e | 2 | 4504 s (75 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the README's main command on another clone for its first 43 minutes |
 | two cores, idle | acf4058 | 2 | 4895 s (82 minutes) | a clean clone pinned with `taskset -c 0,1`, with the other six cores idle |
 | two cores, with the resume test | fc5fe61 | 2 | 4867 s (81 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the default job from an empty cache on another clone and a helper's builds and tests |
+| two cores, with the four new paths | 38b138d | 2 | 5081 s (85 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the README's main command from an empty cache and then `make default` on another clone, and a helper's builds and tests, one of whose unit test runs was not pinned away from the two cores |
 
 The plan's bound is 100 minutes on two cores, under CI's 120. In the loaded two-core run the
 build, the unit tests and the characterisation took 53 minutes, the direct checks 11 (verify
@@ -111,6 +112,12 @@ decks and 10479 transients for the sample, 1419 transients for the direct checks
 signoff passed in all three. fc5fe61 adds the resume test (`tests/resume.rs`), which runs a
 small job of 4 decks and 42 transients three times with two workers and took 59 s of that
 run's unit tests.
+
+38b138d adds the pushout charge, four paths and one fault after fc5fe61, and changes no deck of
+the sample. Its two-core run wrote the same 134 decks and 10479 transients for the sample, and
+36 decks and 1526 transients for the direct checks (the four paths take 57 more transients and
+the contours at `ff_knee`'s D slews 50). Signoff passed, and its faults check, now with eight
+faults, took 878 s.
 
 ### Delay tables
 
@@ -215,53 +222,107 @@ contours directly: arc-length midpoints, seeded points, the contour interpolated
 ## Paths
 
 `eptick time` on the written library, and `eptick verify paths` on the kit's plain netlists,
-one deck a path, in the CI run. Arrivals are from the launching clock edge to the capturing D,
-at the path's own period.
+one deck a path. The figures below come from the two-core run of 38b138d (section "Time on
+two and eight cores"), which ran every deck afresh. Arrivals are from the launching clock edge
+to the capturing D (for a mixed path, from the first element's edge), at the path's own period
+and with the launching flip-flop's D at its setup, so they carry the charge `c`. A chain's
+arrivals and clock-to-Q come from its run at the predicted least period.
 
-| path | figure | calculator ps | direct ps | error | result |
-|---|---|---|---|---|---|
-| `ff_long` | arrival at D rising (segment 0) | 699.20 | 715.85 | -2.33 % | within |
-| `ff_long` | arrival at D falling (segment 0) | 604.14 | 608.19 | -0.66 % | within |
-| `ff_long` | at its own period | fails at 750.00 | fails: a judged window fails (outcome kept) |  | agrees |
-| `ff_long` | least period | 764.12 | 775.64 | -1.49 % | within |
-| `ff_long` | at the contour-pick period | works at 764.76 | fails: a judged window fails (outcome kept) |  | misses |
-| `ff_short` | arrival at D rising (segment 0) | 199.16 | 196.84 | +1.18 % | within |
-| `ff_short` | arrival at D falling (segment 0) | 214.65 | 213.35 | +0.61 % | within |
-| `ff_short` | at its own period | works at 1000.00 | works |  | agrees |
-| `ff_short` | least period | 325.28 | 309.63 | +5.06 % | within |
-| `ff_short` | at the contour-pick period | works at 325.26 | works |  | agrees |
-| `pulsed` | arrival at D rising (segment 0) | 344.14 | 343.32 | +0.24 % | within |
-| `pulsed` | arrival at D falling (segment 0) | 299.27 | 298.67 | +0.20 % | within |
-| `pulsed` | at its own period | works at 1000.00 | works |  | agrees |
-| `pulsed` | least period | 344.13 | 325.55 | +5.71 % | within |
-| `two_phase_loop` | arrival at D rising (segment 0) | 624.37 | 628.94 | -0.73 % | within |
-| `two_phase_loop` | arrival at D falling (segment 0) | 579.51 | 584.11 | -0.79 % | within |
-| `two_phase_loop` | arrival at D rising (segment 1) | 340.95 | 347.96 | -2.01 % | within |
-| `two_phase_loop` | arrival at D falling (segment 1) | 459.80 | 465.00 | -1.12 % | within |
-| `two_phase_loop` | at its own period | works at 1000.00 | works |  | agrees |
-| `two_phase_loop` | least period | 912.14 | 918.31 | -0.67 % | within |
-| `two_phase_loop` | least nonoverlap | -336.29 | -337.27 | +0.29 % | within |
+| path | figure | calculator ps | direct ps | error | bound | pass |
+|---|---|---|---|---|---|---|
+| `ff_chain` | arrival at D rising, segment 0 | 265.44 | 264.72 | +0.27 % | 10 % | yes |
+| `ff_chain` | arrival at D falling, segment 0 | 238.99 | 236.12 | +1.22 % | 10 % | yes |
+| `ff_chain` | arrival at D rising, segment 1 | 265.44 | 256.63 | +3.43 % | 10 % | yes |
+| `ff_chain` | arrival at D falling, segment 1 | 238.99 | 235.98 | +1.28 % | 10 % | yes |
+| `ff_chain` | arrival at D rising, segment 2 | 265.44 | 254.88 | +4.14 % | 10 % | yes |
+| `ff_chain` | arrival at D falling, segment 2 | 238.99 | 235.91 | +1.31 % | 10 % | yes |
+| `ff_chain` | at its own period | works at 1000.00 | works |  | agree | yes |
+| `ff_chain` | least period | 349.46 | 344.98 | +1.30 % | 10 % | yes |
+| `ff_chain` | at the predicted least period | works at 349.46 | works |  | agree | yes |
+| `ff_chain` | clock-to-Q band check, tcq0 to tcq0 + c, Q rising, segment 1's launch, D with slack | 189.46 to 202.18 | 192.37 | inside | band, 5 % or 2 ps past either end | yes |
+| `ff_chain` | clock-to-Q at setup, Q falling, segment 1's launch | 171.77 | 168.24 | +2.09 % | 5 % or 2 ps | yes |
+| `ff_chain` | clock-to-Q band check, tcq0 to tcq0 + c, Q rising, segment 2's launch, D with slack | 189.46 to 202.18 | 190.58 | inside | band, 5 % or 2 ps past either end | yes |
+| `ff_chain` | clock-to-Q at setup, Q falling, segment 2's launch | 171.77 | 168.18 | +2.14 % | 5 % or 2 ps | yes |
+| `ff_long` | arrival at D rising, segment 0 | 711.92 | 729.04 | -2.35 % | 10 % | yes |
+| `ff_long` | arrival at D falling, segment 0 | 611.78 | 615.46 | -0.60 % | 10 % | yes |
+| `ff_long` | at its own period | fails at 750.00 | fails: a judged window fails (outcome kept) |  | agree | yes |
+| `ff_long` | least period | 776.84 | 788.97 | -1.54 % | 10 % | yes |
+| `ff_long` | at the contour-pick period | works at 777.48 | fails: a judged window fails (outcome kept) |  | agree | MISSES |
+| `ff_short` | arrival at D rising, segment 0 | 206.79 | 204.16 | +1.29 % | 10 % | yes |
+| `ff_short` | arrival at D falling, segment 0 | 227.36 | 226.60 | +0.34 % | 10 % | yes |
+| `ff_short` | at its own period | works at 1000.00 | works |  | agree | yes |
+| `ff_short` | least period | 338.00 | 321.36 | +5.18 % | 10 % | yes |
+| `ff_short` | at the contour-pick period | works at 337.98 | works |  | agree | yes |
+| `mixed_phase2` | arrival at D rising, segment 0, from the first launching edge | 547.57 | 551.80 | -0.77 % | 10 % | yes |
+| `mixed_phase2` | arrival at D falling, segment 0, from the first launching edge | 520.28 | 522.90 | -0.50 % | 10 % | yes |
+| `mixed_phase2` | arrival at D rising, segment 1, from the first launching edge | 873.62 | 851.06 | +2.65 % | 10 % | yes |
+| `mixed_phase2` | arrival at D falling, segment 1, from the first launching edge | 757.45 | 747.46 | +1.34 % | 10 % | yes |
+| `mixed_phase2` | at its own period | works at 1000.00 | works |  | agree | yes |
+| `mixed_phase2` | least period | 918.39 | 893.52 | +2.78 % | 10 % | yes |
+| `mixed_phase2` | with the first latch borrowing up to its bound | fails at 747.56 | fails: segment 0, window 1: D came at 551.77 ps, 145.79 ps before the latch closes at 697.56 ps, and its output held 0.00 V where 1.80 V was launched |  | agree | yes |
+| `mixed_section` | arrival at D rising, segment 0, from the first launching edge | 1037.98 | 1050.21 | -1.16 % | 10 % | yes |
+| `mixed_section` | arrival at D falling, segment 0, from the first launching edge | 1010.69 | 1021.31 | -1.04 % | 10 % | yes |
+| `mixed_section` | arrival at D rising, segment 1, from the first launching edge | 1217.54 | 1215.13 | +0.20 % | 10 % | yes |
+| `mixed_section` | arrival at D falling, segment 1, from the first launching edge | 1327.03 | 1311.58 | +1.18 % | 10 % | yes |
+| `mixed_section` | arrival at D rising, segment 2, from the first launching edge | 1695.95 | 1694.25 | +0.10 % | 10 % | yes |
+| `mixed_section` | arrival at D falling, segment 2, from the first launching edge | 1734.10 | 1732.58 | +0.09 % | 10 % | yes |
+| `mixed_section` | at its own period | works at 1000.00 | works |  | agree | yes |
+| `mixed_section` | least period | 825.31 | 831.34 | -0.72 % | 10 % | yes |
+| `mixed_section` | with the first latch borrowing up to its bound | works at 825.31 | fails: segment 0, window 1: D came at 1050.20 ps, 137.77 ps before the latch closes at 1187.97 ps, and its output held 0.00 V where 1.80 V was launched |  | agree | MISSES |
+| `pulsed` | arrival at D rising, segment 0 | 344.14 | 343.32 | +0.24 % | 10 % | yes |
+| `pulsed` | arrival at D falling, segment 0 | 299.27 | 298.67 | +0.20 % | 10 % | yes |
+| `pulsed` | at its own period | works at 1000.00 | works |  | agree | yes |
+| `pulsed` | least period | 344.13 | 325.55 | +5.71 % | 10 % | yes |
+| `two_phase_loop` | arrival at D rising, segment 0 | 624.37 | 628.94 | -0.73 % | 10 % | yes |
+| `two_phase_loop` | arrival at D falling, segment 0 | 579.51 | 584.11 | -0.79 % | 10 % | yes |
+| `two_phase_loop` | arrival at D rising, segment 1 | 340.95 | 347.96 | -2.01 % | 10 % | yes |
+| `two_phase_loop` | arrival at D falling, segment 1 | 459.80 | 465.00 | -1.12 % | 10 % | yes |
+| `two_phase_loop` | at its own period | works at 1000.00 | works |  | agree | yes |
+| `two_phase_loop` | least period | 912.14 | 918.31 | -0.67 % | 10 % | yes |
+| `two_phase_loop` | least nonoverlap | -336.29 | -337.27 | +0.29 % | 10 % | yes |
+| `ff_knee` | least period at the capture delay, contour pick (D fall pulse) | 423.82 | 414.87 | +2.16 % | 10 % | yes |
+| `ff_knee` | least period at the capture delay, independent setup and hold | 402.21 | 414.87 | -3.05 % | shown | yes |
+| `ff_knee` | at its own period | works at 1000.00 | works |  | agree | yes |
+| `ff_knee` | at the contour pick's period | works at 423.82 | works |  | agree | yes |
+| `ff_knee` | at the independent pair's period | works at 402.21 | fails: a judged capture takes the wrong level |  | agree | yes |
+| `ff_knee` | hold of the D pulse at its own period | 1.59 | 6.94 | -77.07 % | shown | yes |
+| `ff_knee` | setup of the D pulse at the contour pick's period | 113.21 | 111.23 | +1.78 % | shown | yes |
 
-One figure misses and stands on the pending list. `ff_long` at the least period its contour
-pick gives (764.76 ps) does not work, because the calculator's least period is 1.5 % short of
-the direct one; the pending row gives the cause found outside CI, the ramp input of NLDM.
-`ff_long` is setup-critical by design and fails at its own 750 ps, as the calculator predicts
-(slack -14.12 ps). The `pulsed` path launches its settled input on the clock, so its least
-period takes the row without `tpdq` (374.11 ps with it, CI run of d6dd6b8, which the report
-now gives as the least period of a pipeline of like segments). Every element's clock also
-meets its minimum pulse width on the four paths, the least slack 28.24 ps (the `pulsed`
-path's 150 ps pulse against `dlxtp_1`'s 121.76 ps).
+Two figures miss and stand on the pending list. `ff_long` at the least period its contour pick
+gives (777.48 ps) does not work, because the calculator's least period is 1.54 % short of the
+direct one (the pending row gives the cause found outside CI, the ramp input of NLDM).
+`mixed_section` at its bound period (825.31 ps, where the calculator puts the phase 1 latch's D
+at its borrow bound) does not work, because D reaches that latch 12.2 ps later than the
+calculator has it and the latch's D-to-Q at its setup is longer in the path than at the load
+its setup was searched at. `ff_long` is setup-critical by design and fails at its own 750 ps,
+as the calculator predicts (slack -26.84 ps, of which the charge takes 12.72 ps).
 
-For `ff_short`, the hold the path can give (`tccq + tcd - tskew`) is 179.16 ps for D rising
-and 194.65 ps for D falling, more than the hold at the setup end of each contour, so the pick
-takes the setup end. For D falling, the edge that sets the period, the setup slack is
-674.72 ps with the independent pair and 674.74 ps with the chosen one, and the path runs at
-the 325.26 ps that the pick gives.
+Each later flip-flop of `ff_chain` takes its D fall at setup at the predicted least period,
+and its Q fall came out within 2.14 % of `tcq0 + c`, while its Q rise, whose D came with
+19.26 ps to spare, lies inside the band from `tcq0` to `tcq0 + c`. The `drop_charge` fault
+(signoff's faults check in the same run) predicts 341.83 ps for `ff_chain` without the charge,
+below the direct least period of 344.99 ps, and the run there fails: the third flip-flop's D
+fall came at 324.35 ps against the 231.36 ps the faulty calculator gives.
+
+`ff_knee` is the only path whose contour pick trades. The hold it gives its D fall pulse is
+1.59 ps, inside the knee, so the pick takes a setup of 113.21 ps against the independent
+91.59 ps. The least period from the pick, 423.82 ps, is 2.16 % longer than the direct
+414.87 ps, and the independent pair's 402.21 ps is 3.05 % shorter; the run at 402.21 ps
+captures the wrong level, so STA with the independent pair would pass a period at which the
+path does not work. The direct run measured the pulse's setup at the pick's period (111.23 ps
+against 113.21 ps) and its hold (6.94 ps at 1 ns against 1.59 ps given). The hold moves with
+the period (4.80 ps at 423.82 ps and 3.74 ps at 402.21 ps), because the fast launch's D is at
+setup and launches `c` late, which the min-delay row does not charge.
+
+`mixed_phase2` charges `tpdq + c` on its latch (the plateau's end is not measured), which adds
+23.89 ps to its least period; the direct least period is 893.52 ps against 918.39 ps. The
+`pulsed` path launches its settled input on the clock, so its least period takes the row
+without `tpdq`. Every element's clock meets its minimum pulse width on every path.
 
 `make mapcheck`: Yosys mapped `tests/cases/pipeline/pipeline.sv` onto the written library with
 18 `dfxtp_1`, 12 `dlxtp_1`, 35 `inv_1` and 59 `nand2_1` and no warning.
 
-`make sdfcheck`: OpenSTA read each of the four SDF files with its netlist, SDC and the library
+`make sdfcheck`: OpenSTA read each of the seven SDF files with its netlist, SDC and the library
 with no warning, every arc on the path annotated, and its latest arrival at the capturing D
 within 0.001 ns of the calculator's, the tolerance the check prints.
 

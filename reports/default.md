@@ -1,13 +1,14 @@
 # Default job
 
 The default job is the released library and the README's main command. Its figures come from
-three runs on the 8-core development machine, each on a clean clone with an empty deck cache:
+these runs on the 8-core development machine, each on a clean clone with an empty deck cache:
 
 | name | what was run | commit |
 |---|---|---|
 | the run | `cargo run --release -- run`, as a new user would | 818ed23 |
 | the second run | `eptick -j 6 run`, the same job with six workers, while CI's own test ran pinned to two cores beside it | fc5fe61 |
 | the checks | `make default` in the second run's folder, after its run | ad5fbcd |
+| the third run | `cargo run --release -- run` as a new user would, pinned to six cores (`taskset -c 2-7`) while CI's own test ran pinned to the other two, then `make default` in its folder | 38b138d |
 
 Between 818ed23 and fc5fe61 no deck text changed, and fc5fe61 adds one deck: the four direct
 runs that settle a setup search against its pushout fit where the two disagree. Both runs wrote
@@ -16,6 +17,11 @@ cache answered whole (315 decks, none run), then `eptick second`, the four verif
 readers, signoff on the default library, `eptick report` and the pending check held to the
 default job's rows. `make default` exited with status 0.
 
+38b138d changes no deck of the characterisation. It adds the pushout charge and four paths to
+the calculator and the path runs (the chain, the knee path and two mixed paths). The third run
+wrote byte for byte the same models and library as the first two, and its `make default`
+passed, with SIGNOFF PASS on the default library and the same kit medians.
+
 ## Time and counts
 
 | item | value | source |
@@ -23,11 +29,14 @@ default job's rows. `make default` exited with status 0.
 | the main command, from an empty cache | 3276 s (55 minutes) wall time, 314 decks, 24,415 transients, exit status 0 | the run; for its first 20 minutes a test of two ngspice processes ran beside it |
 | the same job, from an empty cache | 3703 s with six workers and a loaded machine, 315 decks, 24,419 transients, exit status 0 | the second run |
 | `make default` | 481 s, exit status 0 | the checks |
+| the main command, from an empty cache, on six cores | 4070 s (68 minutes) wall time with the build and the crates' download, 315 decks, 24,419 transients, exit status 0 | the third run |
+| `make default` | 592 s, exit status 0 | the third run |
 | `eptick second` | 5 decks, 29 transients | the checks |
 | `eptick verify clock-to-q` | 3 decks, 108 transients, answered by the cache from the test-point decks | the checks |
 | `eptick verify contour` | 10 decks, 1,167 transients, 4 of them answered by the cache (the constraint test pairs) | the checks |
 | `eptick verify rings` | 4 decks, 4 transients | the checks |
 | `eptick verify paths` | 4 decks, 66 transients | the checks |
+| `eptick verify paths`, eight paths | 8 decks, 123 transients | the third run |
 
 Both cells with constraint arcs take most of the run. `dfxtp_1`'s grid took 475 slew pairs and
 12,907 transients, `dlxtp_1`'s 255 pairs and 6,564.
@@ -128,19 +137,24 @@ stands in `signoff/pending` as
 | contours and constraint tables at unseen points | 100, none beyond | 3.19 ps | 5 ps |
 | rings | 4, none beyond | -1.80 % (`nand2_enable_x11`, 790.51 ps against 805.03 ps) | 10 % |
 | whole paths | 21 figures, 1 listed miss | the least period of `ff_short`, +5.06 % (325.28 ps against 309.63 ps) | 10 % |
+| whole paths, eight paths (the third run) | 57 figures, 2 listed misses | the least period of `ff_short`, +5.18 % (338.00 ps against 321.36 ps) | 10 % |
 
 The contour figures are those of `dfxtp_1` at the job's two contour slew pairs, (10 ps, 10 ps)
 and (10 ps, 30 ps), and the 48 table figures at the six test pairs of both cells, which the
 cache answered with the characteriser's own searches. The latch's two contours are traced and
 left out, as in CI, with their errors listed (worst 7.47 ps for D rising and 18.75 ps for D
-falling). The listed path miss is `ff_long` at the contour-pick period, the same as in CI: the
-direct run fails at 764.76 ps, and the direct least period is 775.64 ps.
+falling). The listed path miss in the checks is `ff_long` at the contour-pick period, the same
+as in CI: the direct run fails at 764.76 ps, and the direct least period is 775.64 ps. In the
+third run, with the charge, the same run fails at 777.48 ps against a direct least period of
+788.97 ps, and `mixed_section` misses at its bound period as in CI. Every path figure of the
+third run is the CI job's (reports "CI figures", section "Paths"), because at the paths' slews
+and loads the two libraries give the same numbers to the hundredth of a picosecond.
 
 ## Rows of the default job
 
 `make default` holds the build to the rows of `signoff/pending` that start with `default_job:`.
-There are four: the pushout law above, the latch's two contours and the `ff_long` contour
-period. The CI build reads them for their form only.
+There are five: the pushout law above, the latch's two contours, the `ff_long` contour period
+and the `mixed_section` bound period. The CI build reads them for their form only.
 
 The job's contours are traced only at the slew pairs it names, as in CI. Contours over the
 whole constraint grid belong to the release job, which is not built yet (row
