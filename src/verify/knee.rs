@@ -246,22 +246,7 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<KneeC
     wire(&y, joined.wire, &mut wires);
 
     // flip-flops
-    let flop = |cell: &str, label: &str, clock: &str, d: &str, q: &str| -> Result<String> {
-        let pins = paths::element(cells, cell).with_context(|| format!("path {name}"))?;
-        read[cell].instance(label, |port| {
-            supply_node(port).or_else(|| {
-                if port == pins.clock {
-                    Some(clock.to_string())
-                } else if port == pins.data {
-                    Some(d.to_string())
-                } else if port == pins.output {
-                    Some(q.to_string())
-                } else {
-                    None
-                }
-            })
-        })
-    };
+    let flop = |cell: &str, label: &str, clock: &str, d: &str, q: &str| -> Result<String> { paths::sequencer_instance(&read[cell], cells, cell, label, clock, d, q).with_context(|| format!("path {name}")) };
     let _ = writeln!(instances, "{}", flop(&segment.launch.cell, "xlaunch", "ckl", "dl", &main_net(0))?);
     let _ = writeln!(instances, "{}", flop(&side.launch.cell, "xside", "ckl", "ds", &side_net(0))?);
     let _ = writeln!(instances, "{}", flop(&segment.capture.cell, "xcapture", "ckc", &y, "qc")?);
@@ -652,6 +637,7 @@ pub fn figures(path: &PathDesc, prediction: &KneePrediction, circuit: &KneeCircu
 
 #[cfg(test)]
 mod tests {
+    use crate::verify::paths::tests::{setting, spice_file};
     use super::*;
 
     #[test]
@@ -721,17 +707,6 @@ mod tests {
         }
         pairs.extend(names.iter().map(String::as_str).zip(values));
         record(&pairs, out)
-    }
-
-    fn setting() -> Setting {
-        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
-        let kit = crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").expect("this test reads the kit, set PDK_ROOT");
-        Setting { conditions: crate::kit::read_conditions(&kit.lib).unwrap(), models: kit.models.clone(), section: "tt".into(), constraint_load: 0.0 }
-    }
-
-    fn spice_file() -> std::path::PathBuf {
-        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
-        crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").unwrap().spice
     }
 
     /// A prediction for ff_knee rounded from the CI library: D slews and setups of both

@@ -5,8 +5,8 @@
 //! a run at the period where the first capturing latch borrows exactly up to its bound.
 
 use super::paths::{
-    bisection, circuit, launch_level, net, ps, single, stop, At, Arrival, Bound, Checked, Circuit, Direct, Figure, Kind, LaunchRamps, PathPrediction, Plan, Ramps, Run, Values, Wave,
-    BAND, BOUND, EDGES, PERIOD_BRACKET, T0, WINDOWS,
+    bisection, circuit, launch_level, net, ps, single, stop, At, Arrival, Checked, Circuit, Direct, Figure, Kind, LaunchRamps, PathPrediction, Plan, Ramps, Run, Values, Wave,
+    BAND, EDGES, PERIOD_BRACKET, T0, WINDOWS,
 };
 use crate::calc::path::PathDesc;
 use crate::calc::walk::half_periods;
@@ -355,16 +355,8 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     let name = &path.name;
     let mut figures = Vec::new();
     let mut notes = Vec::new();
-    let figure = |key: String, what: String, predicted: f64, direct: Direct| Figure { path: name.clone(), key, what, predicted, expect: None, direct, bound: Bound::Share(BOUND) };
-    let run_figure = |key: &str, what: &str, period: f64, expect: bool, direct: Direct| Figure {
-        path: name.clone(),
-        key: key.into(),
-        what: what.into(),
-        predicted: period,
-        expect: Some(expect),
-        direct,
-        bound: Bound::Share(BOUND),
-    };
+    let figure = |key: String, what: String, predicted: f64, direct: Direct| Figure::within(name, key, what, predicted, direct);
+    let run_figure = |key: &str, what: &str, period: f64, expect: bool, direct: Direct| Figure::run(name, key, what, period, expect, direct);
     let arrival_figures = |figures: &mut Vec<Figure>, direct: &dyn Fn(usize, bool) -> Direct| {
         for (s, p) in prediction.arrivals.iter().enumerate() {
             figures.push(figure(format!("arrival_rise_{s}"), format!("arrival at D rising, segment {s}, from the first launching edge"), p.rise, direct(s, true)));
@@ -423,20 +415,10 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
 
 #[cfg(test)]
 mod tests {
+    use crate::verify::paths::tests::{setting, spice_file};
     use super::*;
     use crate::calc::path::Scheme;
     use crate::verify::paths::LaunchD;
-
-    fn setting() -> Setting {
-        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
-        let kit = crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").expect("this test reads the kit, set PDK_ROOT");
-        Setting { conditions: crate::kit::read_conditions(&kit.lib).unwrap(), models: kit.models.clone(), section: "tt".into(), constraint_load: 0.0 }
-    }
-
-    fn spice_file() -> std::path::PathBuf {
-        let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
-        crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").unwrap().spice
-    }
 
     /// mixed_phase2 with figures rounded from the CI library.
     fn phase2() -> (PathDesc, PathPrediction) {

@@ -480,6 +480,24 @@ pub(crate) struct Element {
     pub(crate) output: String,
 }
 
+/// The instance line of a sequencing element with its clock, D and Q on the given nets.
+pub(crate) fn sequencer_instance(subckt: &netlist::Subckt, cells: &Path, cell: &str, label: &str, clock: &str, d: &str, q: &str) -> Result<String> {
+    let pins = element(cells, cell)?;
+    subckt.instance(label, |port| {
+        supply_node(port).or_else(|| {
+            if port == pins.clock {
+                Some(clock.to_string())
+            } else if port == pins.data {
+                Some(d.to_string())
+            } else if port == pins.output {
+                Some(q.to_string())
+            } else {
+                None
+            }
+        })
+    })
+}
+
 pub(crate) fn element(cells: &Path, name: &str) -> Result<Element> {
     let desc = CellDesc::load(&cells.join(format!("{name}.toml")))?;
     let (clock, data, state) = match (&desc.ff, &desc.latch) {
@@ -599,22 +617,7 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<Circu
     }
 
     // sequencing elements
-    let seq = |name: &str, label: &str, clock: &str, d: String, q: String| -> Result<String> {
-        let pins = element(cells, name).with_context(|| format!("path {}", path.name))?;
-        read[name].instance(label, |port| {
-            supply_node(port).or_else(|| {
-                if port == pins.clock {
-                    Some(clock.to_string())
-                } else if port == pins.data {
-                    Some(d.clone())
-                } else if port == pins.output {
-                    Some(q.clone())
-                } else {
-                    None
-                }
-            })
-        })
-    };
+    let seq = |name: &str, label: &str, clock: &str, d: String, q: String| -> Result<String> { sequencer_instance(&read[name], cells, name, label, clock, &d, &q).with_context(|| format!("path {}", path.name)) };
     let last = |s: usize| path.segments[s].stages.len();
     let mut initial = Vec::new();
     // each net of a segment at the level its driver gives, from the segment's first net
@@ -1255,6 +1258,16 @@ pub struct Figure {
 }
 
 impl Figure {
+    /// A figure held to the 10 % bound.
+    pub fn within(path: &str, key: String, what: String, predicted: f64, direct: Direct) -> Figure {
+        Figure { path: path.to_string(), key, what, predicted, expect: None, direct, bound: Bound::Share(BOUND) }
+    }
+
+    /// A single run at a period, expected to work there or not.
+    pub fn run(path: &str, key: &str, what: &str, period: f64, expect: bool, direct: Direct) -> Figure {
+        Figure { path: path.to_string(), key: key.into(), what: what.into(), predicted: period, expect: Some(expect), direct, bound: Bound::Share(BOUND) }
+    }
+
     /// The prediction in picoseconds, or a band's two ends.
     pub fn predicted_text(&self) -> String {
         match self.bound {
@@ -1298,16 +1311,8 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
     let name = &path.name;
     let mut figures = Vec::new();
     let mut notes = Vec::new();
-    let figure = |key: String, what: String, predicted: f64, direct: Direct| Figure { path: name.clone(), key, what, predicted, expect: None, direct, bound: Bound::Share(BOUND) };
-    let run_figure = |key: &str, what: &str, period: f64, expect: bool, direct: Direct| Figure {
-        path: name.clone(),
-        key: key.into(),
-        what: what.into(),
-        predicted: period,
-        expect: Some(expect),
-        direct,
-        bound: Bound::Share(BOUND),
-    };
+    let figure = |key: String, what: String, predicted: f64, direct: Direct| Figure::within(name, key, what, predicted, direct);
+    let run_figure = |key: &str, what: &str, period: f64, expect: bool, direct: Direct| Figure::run(name, key, what, period, expect, direct);
     let clock_figures = |figures: &mut Vec<Figure>, direct: &dyn Fn(usize, bool) -> Direct| {
         for (k, p) in prediction.clock_to_q.iter().enumerate() {
             let s = k + 1;
@@ -1651,16 +1656,16 @@ pub fn unlisted(checked: &[Checked], listed: &[String]) -> (Vec<String>, Vec<Str
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
-    fn setting() -> Setting {
+    pub(crate) fn setting() -> Setting {
         let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
         let kit = crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").expect("this test reads the kit, set PDK_ROOT");
         Setting { conditions: crate::kit::read_conditions(&kit.lib).unwrap(), models: kit.models.clone(), section: "tt".into(), constraint_load: 0.0 }
     }
 
-    fn spice_file() -> std::path::PathBuf {
+    pub(crate) fn spice_file() -> std::path::PathBuf {
         let root = std::env::var_os("PDK_ROOT").map(std::path::PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
         crate::kit::kit_paths(&root, "sky130A", "sky130_fd_sc_hd", "tt_025C_1v80").unwrap().spice
     }
