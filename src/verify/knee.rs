@@ -272,8 +272,10 @@ pub fn circuit(spice_file: &Path, cells: &Path, path: &PathDesc) -> Result<KneeC
 
 // sources
 
-/// The clocks, the capturing one late by the capture delay, and the two launching D, each of
-/// whose edges comes exactly its flip-flop's setup before the clock edge that launches it.
+/// The clocks, the capturing one late by the capture delay, and the two launching D. The main
+/// launch's D comes exactly its setup before the clock edge that launches it, so it launches
+/// `c` late, as the max-delay row charges it. The side launch gives the hold, whose row takes
+/// tccq, so its D comes half a period early and it launches at tcq0.
 pub fn waves(path: &PathDesc, circuit: &KneeCircuit, ramps: Ramps, main: &LaunchRamps, side: &LaunchRamps, vdd: f64) -> Vec<Wave> {
     let clock = |source: &str, node: &str, delay: f64| {
         let mut wave = Wave::new(source, node, 0.0);
@@ -301,7 +303,8 @@ pub fn waves(path: &PathDesc, circuit: &KneeCircuit, ramps: Ramps, main: &Launch
                 continue;
             }
             let (setup, ramp) = if next { (launch.setup.rise, launch.ramps.rise) } else { (launch.setup.fall, launch.ramps.fall) };
-            wave.edge(At { a: T0 - setup, cycles: k as f64, tn: 0, sk: 0 }, ramp, if next { vdd } else { 0.0 });
+            let at = if of_main { At { a: T0 - setup, cycles: k as f64, tn: 0, sk: 0 } } else { At { a: T0, cycles: k as f64 - 0.5, tn: 0, sk: 0 } };
+            wave.edge(at, ramp, if next { vdd } else { 0.0 });
             now = next;
         }
         wave
@@ -761,16 +764,18 @@ mod tests {
         for (l, k) in launching.iter().zip(&capturing) {
             assert!((k.0 - l.0 - 200e-12).abs() < 1e-18 && k.1 == l.1);
         }
-        // Each launching D toggles every cycle, its setup before the launching edge: both
-        // rise before edges 1, 3 and 5 and fall before 2 and 4.
-        for (wave, launch) in [(&waves[2], &prediction.launch), (&waves[3], &prediction.side)] {
+        // Each launching D toggles every cycle: both rise before edges 1, 3 and 5 and fall
+        // before 2 and 4, the main one its setup before the edge, the side one half a period
+        // before it.
+        for (wave, launch, of_main) in [(&waves[2], &prediction.launch, true), (&waves[3], &prediction.side, false)] {
             let found = edges(wave, tc);
             assert_eq!(found.len(), EDGES - 1);
             for (k, (at, to)) in found.iter().enumerate() {
                 let edge = k + 1;
                 let rises = edge % 2 == 1;
                 let setup = if rises { launch.setup.rise } else { launch.setup.fall };
-                assert!((at - (T0 + edge as f64 * tc - setup)).abs() < 1e-18, "{at:e}");
+                let expected = if of_main { T0 + edge as f64 * tc - setup } else { T0 + (edge as f64 - 0.5) * tc };
+                assert!((at - expected).abs() < 1e-18, "{at:e}");
                 assert_eq!(*to > 0.0, rises);
             }
         }
