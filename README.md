@@ -442,9 +442,9 @@ The nand2 gives D a low pulse, its leading D fall from the slow launch before th
 edge and its trailing D rise from the fast launch just after it. The hold it gives is 1.59 ps,
 inside the knee of the D fall contour, which runs from about 25 ps down to -10 ps there. With
 the CI job's library, the independent pair (91.59 ps setup, -24.40 ps hold) gives a least
-period of 402.21 ps and the pick (113.21 ps setup at 1.59 ps hold) 423.82 ps. The direct
-run's least period is 414.87 ps, and a run at 402.21 ps captures the wrong level, so the
-independent pair passes a period the path cannot run at (see "Path runs").
+period of 402.21 ps and the pick (113.21 ps setup at 1.59 ps hold) 423.82 ps. The direct run's
+least period is 424.23 ps, and a run at 402.21 ps captures the wrong level, so the independent
+pair passes a period the path cannot run at (see "Path runs").
 
 ## Path runs
 
@@ -511,18 +511,20 @@ run of 38b138d, `mixed_section`'s arrivals came within 1.2 % and its least perio
 against 893.52 ps). The run at `mixed_section`'s bound period fails and is listed
 (`signoff/pending`).
 
-A path with a side launch runs on a deck of its own. Both launching flip-flops' D change
-exactly their setup before their launching edges, and the capturing clock is late by the
-capture delay, in every run. Every judged capture of the D pulse must take the pulse's level.
-The deck runs the path's own period, a bisection on the period, and single runs at the pick's
-and at the independent pair's least periods. The least period from the pick is held to 10 % of
-the direct one, like every other least period, and the run at the path's own period must work.
+A path with a side launch runs on a deck of its own, with the capturing clock late by the
+capture delay in every run. The main launch's D changes exactly its setup before its
+launching edge, so it launches `c` late as the max-delay row charges it. The side launch gives
+the hold, whose row takes `tccq`, so its D changes half a period early and it launches at
+`tcq0`. Every judged capture of the D pulse must take the pulse's level. The deck runs the
+path's own period, a bisection on the period, and single runs at the pick's and at the
+independent pair's least periods. The least period from the pick is held to 10 % of the
+direct one, like every other least period, and the run at the path's own period must work.
 The independent pair's period, the single runs at both periods, and the setup and hold of the
 pulse the run measured are shown beside it and cannot fail the command, because they are there
-to show how wrong the independent pair is. In the two-core CI run of 38b138d, `ff_knee` took 1
-deck and 15 transients. Its direct least period came out at 414.87 ps, against 423.82 ps from
-the pick (+2.16 %) and 402.21 ps from the independent pair (-3.05 %), and the run at 402.21 ps
-captured the wrong level.
+to show how wrong the independent pair is. In the CI run of d3f8672, `ff_knee` took 1 deck and
+15 transients. Its direct least period came out at 424.23 ps, against 423.82 ps from the pick
+(-0.10 %) and 402.21 ps from the independent pair (-5.19 %). The runs at both predicted
+periods captured the wrong level, the pick's by 0.41 ps.
 
 The predictions come from the calculator on the library, contours and pushouts the build
 wrote, or on the library `--lib FILE` names (then with no contours unless `--contours CSV` is

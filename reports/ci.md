@@ -100,6 +100,7 @@ run's (the same 134 decks and 10479 transients).
 | two cores, idle | acf4058 | 2 | 4895 s (82 minutes) | a clean clone pinned with `taskset -c 0,1`, with the other six cores idle |
 | two cores, with the resume test | fc5fe61 | 2 | 4867 s (81 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the default job from an empty cache on another clone and a helper's builds and tests |
 | two cores, with the four new paths | 38b138d | 2 | 5081 s (85 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the README's main command from an empty cache and then `make default` on another clone, and a helper's builds and tests, one of whose unit test runs was not pinned away from the two cores |
+| eight cores, the knee deck's side launch at `tcq0` | d3f8672 | 8 | 3007 s (50 minutes) | a clean clone with an empty HOME, with nothing else running; verify paths took 345.2 s and signoff's faults 519 s |
 
 The plan's bound is 100 minutes on two cores, under CI's 120. In the loaded two-core run the
 build, the unit tests and the characterisation took 53 minutes, the direct checks 11 (verify
@@ -222,8 +223,10 @@ contours directly: arc-length midpoints, seeded points, the contour interpolated
 ## Paths
 
 `eptick time` on the written library, and `eptick verify paths` on the kit's plain netlists,
-one deck a path. The figures below come from the two-core run of 38b138d (section "Time on
-two and eight cores"), which ran every deck afresh. Arrivals are from the launching clock edge
+one deck a path. The figures below come from the CI run of d3f8672 on eight cores, which ran
+every deck afresh. The two-core run of 38b138d (section "Time on two and eight cores") gave the
+same figures for every path but `ff_knee`, whose side launch then took its D at setup as well
+(its direct least period was 414.87 ps there). Arrivals are from the launching clock edge
 to the capturing D (for a mixed path, from the first element's edge), at the path's own period
 and with the launching flip-flop's D at its setup, so they carry the charge `c`. A chain's
 arrivals and clock-to-Q come from its run at the predicted least period.
@@ -280,13 +283,13 @@ arrivals and clock-to-Q come from its run at the predicted least period.
 | `two_phase_loop` | at its own period | works at 1000.00 | works |  | agree | yes |
 | `two_phase_loop` | least period | 912.14 | 918.31 | -0.67 % | 10 % | yes |
 | `two_phase_loop` | least nonoverlap | -336.29 | -337.27 | +0.29 % | 10 % | yes |
-| `ff_knee` | least period at the capture delay, contour pick (D fall pulse) | 423.82 | 414.87 | +2.16 % | 10 % | yes |
-| `ff_knee` | least period at the capture delay, independent setup and hold | 402.21 | 414.87 | -3.05 % | shown | yes |
+| `ff_knee` | least period at the capture delay, contour pick (D fall pulse) | 423.82 | 424.23 | -0.10 % | 10 % | yes |
+| `ff_knee` | least period at the capture delay, independent setup and hold | 402.21 | 424.23 | -5.19 % | shown | yes |
 | `ff_knee` | at its own period | works at 1000.00 | works |  | agree | yes |
-| `ff_knee` | at the contour pick's period | works at 423.82 | works |  | agree | yes |
+| `ff_knee` | at the contour pick's period | works at 423.82 | fails: a judged capture takes the wrong level |  | agree | yes |
 | `ff_knee` | at the independent pair's period | works at 402.21 | fails: a judged capture takes the wrong level |  | agree | yes |
-| `ff_knee` | hold of the D pulse at its own period | 1.59 | 6.94 | -77.07 % | shown | yes |
-| `ff_knee` | setup of the D pulse at the contour pick's period | 113.21 | 111.23 | +1.78 % | shown | yes |
+| `ff_knee` | hold of the D pulse at its own period | 1.59 | -0.47 | +438.52 % | shown | yes |
+| `ff_knee` | setup of the D pulse at the contour pick's period | 113.21 | 111.22 | +1.79 % | shown | yes |
 
 Two figures miss and stand on the pending list. `ff_long` at the least period its contour pick
 gives (777.48 ps) does not work, because the calculator's least period is 1.54 % short of the
@@ -300,19 +303,23 @@ as the calculator predicts (slack -26.84 ps, of which the charge takes 12.72 ps)
 Each later flip-flop of `ff_chain` takes its D fall at setup at the predicted least period,
 and its Q fall came out within 2.14 % of `tcq0 + c`, while its Q rise, whose D came with
 19.26 ps to spare, lies inside the band from `tcq0` to `tcq0 + c`. The `drop_charge` fault
-(signoff's faults check in the same run) predicts 341.83 ps for `ff_chain` without the charge,
+(signoff's faults check, in both runs alike) predicts 341.83 ps for `ff_chain` without the charge,
 below the direct least period of 344.99 ps, and the run there fails: the third flip-flop's D
 fall came at 324.35 ps against the 231.36 ps the faulty calculator gives.
 
 `ff_knee` is the only path whose contour pick trades. The hold it gives its D fall pulse is
 1.59 ps, inside the knee, so the pick takes a setup of 113.21 ps against the independent
-91.59 ps. The least period from the pick, 423.82 ps, is 2.16 % longer than the direct
-414.87 ps, and the independent pair's 402.21 ps is 3.05 % shorter; the run at 402.21 ps
+91.59 ps. The least period from the pick, 423.82 ps, is 0.10 % shorter than the direct
+424.23 ps, and the independent pair's 402.21 ps is 5.19 % shorter. The run at 402.21 ps
 captures the wrong level, so STA with the independent pair would pass a period at which the
-path does not work. The direct run measured the pulse's setup at the pick's period (111.23 ps
-against 113.21 ps) and its hold (6.94 ps at 1 ns against 1.59 ps given). The hold moves with
-the period (4.80 ps at 423.82 ps and 3.74 ps at 402.21 ps), because the fast launch's D is at
-setup and launches `c` late, which the min-delay row does not charge.
+path does not work, and so does the run at the pick's period, 0.41 ps short. The direct run
+measured the pulse's setup at the pick's period (111.22 ps against 113.21 ps) and its hold
+(-0.47 ps at 1 ns against the 1.59 ps the calculator gives). The hold falls with the period
+(-2.41 ps at 423.82 ps, -3.39 ps at 402.21 ps), though the side launch's D comes half a period
+early in every run. We have not traced why. One candidate is the nand2 itself: the time from
+the slow edge at its A input to the fast edge at its B input shrinks with the period (about
+690 ps at 1 ns, 110 ps at the pick's period), and a gate whose other input switched shortly
+before is not what its table describes.
 
 `mixed_phase2` charges `tpdq + c` on its latch (the plateau's end is not measured), which adds
 23.89 ps to its least period; the direct least period is 893.52 ps against 918.39 ps. The
