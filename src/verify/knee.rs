@@ -14,7 +14,7 @@ use crate::characterise::search::{search_verdict, SearchLimits, Verdict};
 use crate::characterise::Setting;
 use crate::model::Conditions;
 use crate::netlist::{self, supply_node};
-use crate::spice::{self, num, Deck, Outcome, Record};
+use crate::spice::{num, Deck, Outcome, Record};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -490,22 +490,8 @@ pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc,
     let levels: Vec<String> = circuit.initial.iter().map(|(node, high)| format!("v({node})={}", num(if *high { vdd } else { 0.0 }))).collect();
     let saves = ["v(ckl)", "v(ckc)", "v(dl)", "v(ds)", "v(qc)"].iter().map(|s| s.to_string()).chain([format!("v({})", circuit.capture_d)]).collect::<Vec<_>>();
 
-    let mut params = BTreeMap::new();
-    params.insert("title".to_string(), format!("path {name}, flip-flops with a side launch, direct runs"));
-    params.insert("models".into(), setting.models.display().to_string());
-    params.insert("section".into(), setting.section.clone());
-    params.insert("subckts".into(), circuit.subckts.clone());
-    params.insert("temp".into(), num(c.nom_temperature));
-    params.insert("vdd".into(), num(vdd));
-    params.insert("period".into(), num(path.period));
-    params.insert("nonoverlap".into(), num(0.0));
-    params.insert("sources".into(), sources);
-    params.insert("instances".into(), circuit.instances.clone());
-    params.insert("wires".into(), circuit.wires.clone());
-    params.insert("initial".into(), format!(".ic {}", levels.join(" ")));
-    params.insert("saves".into(), saves.join(" "));
-    params.insert("runs".into(), runs);
-    let text = spice::guard_tran(&spice::render(spice::template("path")?, &params)?)?;
+    let deck = paths::PathDeck { title: format!("path {name}, flip-flops with a side launch, direct runs"), period: path.period, nonoverlap: 0.0, sources, initial: format!(".ic {}", levels.join(" ")), saves: saves.join(" "), runs };
+    let text = paths::path_deck_text(setting, vdd, (&circuit.subckts, &circuit.instances, &circuit.wires), deck)?;
     Ok((Deck { name: format!("path {name}"), text }, circuit, plan))
 }
 

@@ -13,9 +13,8 @@ use crate::calc::walk::half_periods;
 use crate::characterise::search::SearchLimits;
 use crate::characterise::Setting;
 use crate::model::Conditions;
-use crate::spice::{self, num, Deck, Outcome, Record};
+use crate::spice::{num, Deck, Outcome, Record};
 use anyhow::{anyhow, bail, Context, Result};
-use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::path::Path;
 
@@ -279,22 +278,8 @@ pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc,
     }
     saves.push("v(qc)".into());
 
-    let mut params = BTreeMap::new();
-    params.insert("title".to_string(), format!("path {}, {}, direct runs", path.name, path.scheme.name()));
-    params.insert("models".into(), setting.models.display().to_string());
-    params.insert("section".into(), setting.section.clone());
-    params.insert("subckts".into(), circuit.subckts.clone());
-    params.insert("temp".into(), num(c.nom_temperature));
-    params.insert("vdd".into(), num(vdd));
-    params.insert("period".into(), num(path.period));
-    params.insert("nonoverlap".into(), num(path.nonoverlap.unwrap_or(0.0)));
-    params.insert("sources".into(), sources);
-    params.insert("instances".into(), circuit.instances.clone());
-    params.insert("wires".into(), circuit.wires.clone());
-    params.insert("initial".into(), format!(".ic {}", levels.join(" ")));
-    params.insert("saves".into(), saves.join(" "));
-    params.insert("runs".into(), runs);
-    let text = spice::guard_tran(&spice::render(spice::template("path")?, &params)?)?;
+    let deck = super::paths::PathDeck { title: format!("path {}, {}, direct runs", path.name, path.scheme.name()), period: path.period, nonoverlap: path.nonoverlap.unwrap_or(0.0), sources, initial: format!(".ic {}", levels.join(" ")), saves: saves.join(" "), runs };
+    let text = super::paths::path_deck_text(setting, vdd, (&circuit.subckts, &circuit.instances, &circuit.wires), deck)?;
     Ok((Deck { name: format!("path {}", path.name), text }, circuit, plan))
 }
 
@@ -415,6 +400,7 @@ pub fn figures(path: &PathDesc, prediction: &PathPrediction, circuit: &Circuit, 
 
 #[cfg(test)]
 mod tests {
+    use crate::spice;
     use crate::verify::paths::tests::{setting, spice_file};
     use super::*;
     use crate::calc::path::Scheme;

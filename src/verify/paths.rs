@@ -1137,23 +1137,42 @@ pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc,
         saves.push("v(qc)".into());
     }
 
+    let deck = PathDeck { title: format!("path {}, {}, direct runs", path.name, path.scheme.name()), period: path.period, nonoverlap: path.nonoverlap.unwrap_or(0.0), sources, initial: initial, saves: saves.join(" "), runs };
+    let text = path_deck_text(setting, vdd, (&circuit.subckts, &circuit.instances, &circuit.wires), deck)?;
+    Ok((Deck { name: format!("path {}", path.name), text }, circuit, plan))
+}
+
+/// The parts of a path deck that differ from path to path.
+pub(crate) struct PathDeck {
+    pub title: String,
+    pub period: f64,
+    pub nonoverlap: f64,
+    pub sources: String,
+    pub initial: String,
+    pub saves: String,
+    pub runs: String,
+}
+
+/// A path deck's text from the path template, with the circuit's subcircuits, instances and
+/// wires.
+pub(crate) fn path_deck_text(setting: &Setting, vdd: f64, circuit: (&str, &str, &str), deck: PathDeck) -> Result<String> {
+    let (subckts, instances, wires) = circuit;
     let mut params = BTreeMap::new();
-    params.insert("title".to_string(), format!("path {}, {}, direct runs", path.name, path.scheme.name()));
+    params.insert("title".to_string(), deck.title);
     params.insert("models".into(), setting.models.display().to_string());
     params.insert("section".into(), setting.section.clone());
-    params.insert("subckts".into(), circuit.subckts.clone());
-    params.insert("temp".into(), num(c.nom_temperature));
+    params.insert("subckts".into(), subckts.to_string());
+    params.insert("temp".into(), num(setting.conditions.nom_temperature));
     params.insert("vdd".into(), num(vdd));
-    params.insert("period".into(), num(path.period));
-    params.insert("nonoverlap".into(), num(path.nonoverlap.unwrap_or(0.0)));
-    params.insert("sources".into(), sources);
-    params.insert("instances".into(), circuit.instances.clone());
-    params.insert("wires".into(), circuit.wires.clone());
-    params.insert("initial".into(), initial);
-    params.insert("saves".into(), saves.join(" "));
-    params.insert("runs".into(), runs);
-    let text = spice::guard_tran(&spice::render(spice::template("path")?, &params)?)?;
-    Ok((Deck { name: format!("path {}", path.name), text }, circuit, plan))
+    params.insert("period".into(), num(deck.period));
+    params.insert("nonoverlap".into(), num(deck.nonoverlap));
+    params.insert("sources".into(), deck.sources);
+    params.insert("instances".into(), instances.to_string());
+    params.insert("wires".into(), wires.to_string());
+    params.insert("initial".into(), deck.initial);
+    params.insert("saves".into(), deck.saves);
+    params.insert("runs".into(), deck.runs);
+    spice::guard_tran(&spice::render(spice::template("path")?, &params)?)
 }
 
 // reading a deck's output
