@@ -101,6 +101,7 @@ run's (the same 134 decks and 10479 transients).
 | two cores, with the resume test | fc5fe61 | 2 | 4867 s (81 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the default job from an empty cache on another clone and a helper's builds and tests |
 | two cores, with the four new paths | 38b138d | 2 | 5081 s (85 minutes) | a clean clone pinned with `taskset -c 0,1`, while the other six cores ran the README's main command from an empty cache and then `make default` on another clone, and a helper's builds and tests, one of whose unit test runs was not pinned away from the two cores |
 | eight cores, the knee deck's side launch at `tcq0` | d3f8672 | 8 | 3007 s (50 minutes) | a clean clone with an empty HOME, with nothing else running; verify paths took 345.2 s and signoff's faults 519 s |
+| eight cores, the submitted code | ccc5356 | 8 | 1989 s (33 minutes) | a clean clone with an empty HOME, with nothing else running; the same decks, counts and path figures as d3f8672, and signoff's faults took 375 s |
 
 The plan's bound is 100 minutes on two cores, under CI's 120. In the loaded two-core run the
 build, the unit tests and the characterisation took 53 minutes, the direct checks 11 (verify
