@@ -14,7 +14,7 @@ use crate::characterise::search::{search_verdict, SearchLimits, Verdict};
 use crate::characterise::Setting;
 use crate::model::Conditions;
 use crate::netlist::{self, supply_node};
-use crate::spice::{num, Deck, Outcome, Record};
+use crate::spice::{num, Deck, Record};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
@@ -404,13 +404,7 @@ pub fn judge(path: &PathDesc, pulse: &Pulse, vdd: f64, record: &Record) -> Resul
         bad |= (q - expected).abs() > band;
         mid |= q > band && q < vdd - band;
     }
-    let expected = if mid {
-        Outcome::Unresolved
-    } else if bad {
-        Outcome::Kept
-    } else {
-        Outcome::Captured
-    };
+    let expected = paths::verdict(mid, bad);
     if expected != outcome {
         bail!("the deck judged a run at tc {:.3} ps {}, where its echoed values give {}", tc * 1e12, outcome.name(), expected.name());
     }

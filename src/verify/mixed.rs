@@ -13,7 +13,7 @@ use crate::calc::walk::half_periods;
 use crate::characterise::search::SearchLimits;
 use crate::characterise::Setting;
 use crate::model::Conditions;
-use crate::spice::{num, Deck, Outcome, Record};
+use crate::spice::{num, Deck, Record};
 use anyhow::{anyhow, bail, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -212,13 +212,7 @@ fn judge(path: &PathDesc, circuit: &Circuit, cells: &Path, vdd: f64, record: &Re
         }
         arrivals.push(mine);
     }
-    let expected = if mid {
-        Outcome::Unresolved
-    } else if bad {
-        Outcome::Kept
-    } else {
-        Outcome::Captured
-    };
+    let expected = super::paths::verdict(mid, bad);
     if expected != outcome {
         bail!("the deck judged a run at tc {:.3} ps {}, where its echoed values give {}", values.tc * 1e12, outcome.name(), expected.name());
     }

@@ -965,13 +965,7 @@ pub fn judge(path: &PathDesc, circuit: &Circuit, vdd: f64, record: &Record) -> R
         arrivals.push(mine);
         clock_to_q.push(launches);
     }
-    let expected = if mid {
-        Outcome::Unresolved
-    } else if bad {
-        Outcome::Kept
-    } else {
-        Outcome::Captured
-    };
+    let expected = verdict(mid, bad);
     if expected != outcome {
         bail!("the deck judged a run at tc {:.3} ps, tn {:.3} ps {}, where its echoed values give {}", values.tc * 1e12, values.tn * 1e12, outcome.name(), expected.name());
     }
@@ -1140,6 +1134,18 @@ pub fn deck(setting: &Setting, spice_file: &Path, cells: &Path, path: &PathDesc,
     let deck = PathDeck { title: format!("path {}, {}, direct runs", path.name, path.scheme.name()), period: path.period, nonoverlap: path.nonoverlap.unwrap_or(0.0), sources, initial: initial, saves: saves.join(" "), runs };
     let text = path_deck_text(setting, vdd, (&circuit.subckts, &circuit.instances, &circuit.wires), deck)?;
     Ok((Deck { name: format!("path {}", path.name), text }, circuit, plan))
+}
+
+/// A judged run's outcome from its echoed levels: any output between the bands is unresolved,
+/// else a late or wrong window keeps the old value.
+pub(crate) fn verdict(mid: bool, bad: bool) -> Outcome {
+    if mid {
+        Outcome::Unresolved
+    } else if bad {
+        Outcome::Kept
+    } else {
+        Outcome::Captured
+    }
 }
 
 /// The parts of a path deck that differ from path to path.
