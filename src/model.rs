@@ -131,7 +131,7 @@ pub struct ConstraintPoint {
     /// capture boundary, the least D-to-clock time that still captures
     pub tm: f64,
     pub setup: f64,
-    /// pushout criterion: tcq at setup less tcq0
+    /// the pushout at setup: tcq there less tcq0
     pub pushout: f64,
     pub hold: f64,
     /// the small-signal fit's setup, tm + tau, and tau
@@ -226,7 +226,8 @@ pub struct Contour {
     pub clock_slew: f64,
     pub data_slew: f64,
     pub tcq0: f64,
-    /// pushout criterion c of the contour
+    /// the contour's criterion, its clock-to-Q less tcq0: for a flip-flop the larger of the
+    /// pushout found at setup and 2.5 % of tcq0 (at least 1 ps)
     pub criterion: f64,
     /// visited points, (setup, hold), seconds
     pub points: Vec<(f64, f64)>,

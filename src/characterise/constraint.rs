@@ -1,8 +1,9 @@
 //! Setup and hold of a flip-flop at one slew pair. One deck runs, for each D edge, the
 //! reference clock-to-Q, the bisection for the capture boundary tm, a golden-section
-//! search for the least D-to-Q delay in ln(s - tm), and the hold bisection with the pushout
-//! found at setup as its limit. The searches themselves run in ngspice's control language,
-//! and the same deck can go on to trace the edge's contour.
+//! search for the least D-to-Q delay in ln(s - tm), and the hold bisection, whose limit is
+//! clock-to-Q pushed out by the larger of the pushout found at setup and 2.5 % of tcq0 (at
+//! least 1 ps). The searches themselves run in ngspice's control language, and the same deck
+//! can go on to trace the edge's contour.
 
 use super::ramp::{full_swing, Edge};
 use super::search::{self, point_searches, search_verdict, Bisection, Pair, PointSearch, SearchLimits, TraceLimits, Verdict};

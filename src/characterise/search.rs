@@ -56,10 +56,10 @@ pub struct SearchLimits {
     pub stencil: f64,
 }
 
-/// The hold search compares each run's clock-to-Q with tcq0 plus the pushout found at
-/// setup. Where that pushout is below half the arc bound (2.5 % of tcq0, 1 ps at least),
-/// the floor takes its place, because D's return edge couples about a picosecond into Q
-/// and a smaller limit would read that as a failed hold.
+/// The hold search passes a run whose clock-to-Q is pushed out by no more than the larger of
+/// the pushout found at setup and 2.5 % of tcq0 (at least 1 ps), which is half the arc
+/// bound. The floor is there because D's return edge couples about a picosecond into Q, and
+/// a smaller limit would read that as a failed hold.
 impl Default for SearchLimits {
     fn default() -> Self {
         SearchLimits {

@@ -1,15 +1,16 @@
 # Eptick
 
-Eptick characterises the sequencing cells of the SkyWater `sky130_fd_sc_hd` library in
-ngspice and writes Liberty that OpenSTA and Yosys read, with the setup-hold contours of the
-constraint arcs beside it. Every number in its library comes from its own ngspice runs of
-the kit's transistor netlists, with the kit's combined device models, at the conditions of
-the kit's `tt_025C_1v80` Liberty header. Flip-flop setup is
-measured as the D-to-clock time that gives the least D-to-Q delay (Sequential Circuit
-Design, section "Characterizing Sequencing Elements"), with hold measured against the
-clock-to-Q pushout found there. A latch is timed against its closing edge, with the
-plateau D-to-Q delay as reference. The contour of a constraint arc is the set of setup and
-hold pairs at which clock-to-Q (for the latch, D-to-Q) is pushed out by that same amount.
+Eptick characterises the sequencing cells of the SkyWater `sky130_fd_sc_hd` library in ngspice
+and writes Liberty that OpenSTA and Yosys read, with the setup-hold contours of the constraint
+arcs beside it. Every number in its library comes from its own ngspice runs of the kit's
+transistor netlists, with the kit's combined device models, at the conditions of the kit's
+`tt_025C_1v80` Liberty header. Flip-flop setup is measured as the D-to-clock time that gives
+the least D-to-Q delay (Sequential Circuit Design, section "Characterizing Sequencing
+Elements"), with hold measured where clock-to-Q is pushed out by the larger of the pushout
+found there and 2.5 % of `tcq0` (at least 1 ps). A latch is timed against its closing edge,
+with the plateau D-to-Q delay as reference. The contour of a constraint arc is the set of setup
+and hold pairs at which clock-to-Q (for the latch, D-to-Q) is pushed out by that same
+criterion.
 
 ## Commands
 
